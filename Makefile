@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIG = signoff/hebilock.toml
+CORNER ?= tt
+
+.PHONY: all build run blocks loop test unit signoff plots crossings cputime clean
+
+all: build
+
+# nothing is compiled yet; the circuits and benches are read as they are
+build:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
+	@for tool in ngspice signoff $(PYTHON); do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+
+run: build
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) bench/results.py build/signoff/hebilock.sim.blocks build/signoff/hebilock.sim.loop
+
+blocks: build
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+loop: build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: build unit signoff
+
+plots: build
+	$(PYTHON) bench/plots.py
+
+clean:
+	rm -rf build

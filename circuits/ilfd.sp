@@ -1,0 +1,23 @@
+.subckt ilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj out vdd vss
+
+* ring at half starving fins, injected through the tail of the first stage
+xstage0 out node1 vctrl vbn vbp vdd vss inj ring_stage starve=0.5
+xstage1 node1 node2 vctrl vbn vbp vdd vss mean ring_stage starve=0.5
+xstage2 node2 out vctrl vbn vbp vdd vss mean ring_stage starve=0.5
+xbank0 out b0 b1 b2 b3 b4 vdd vss band_bank
+xbank1 node1 b0 b1 b2 b3 b4 vdd vss band_bank
+xbank2 node2 b0 b1 b2 b3 b4 vdd vss band_bank
+
+* injection mean level for the two other tails
+rmeanup vdd mean {20k*rscale}
+rmeandown mean vss {20k*rscale}
+cmean mean vss {100f*cscale}
+cw_mean mean vss {cwire}
+
+* stand-in for the tap loads that each oscillator node carries
+ctap1 node1 vss {10f*cscale}
+ctap2 node2 vss {10f*cscale}
+ctap0 out vss {10f*cscale}
+cw_node1 node1 vss {cwire}
+cw_node2 node2 vss {cwire}
+.ends

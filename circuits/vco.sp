@@ -1,0 +1,21 @@
+.subckt vco vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap1 tap2 vdd vss
+
+* ring
+xstage0 tap0 tap1 vctrl vbn vbp vdd vss mean ring_stage
+xstage1 tap1 tap2 vctrl vbn vbp vdd vss mean ring_stage
+xstage2 tap2 tap0 vctrl vbn vbp vdd vss mean ring_stage
+xbank0 tap0 b0 b1 b2 b3 b4 vdd vss band_bank
+xbank1 tap1 b0 b1 b2 b3 b4 vdd vss band_bank
+xbank2 tap2 b0 b1 b2 b3 b4 vdd vss band_bank
+
+* series tails at the injection mean level, as in the divider
+rmeanup vdd mean {20k*rscale}
+rmeandown mean vss {20k*rscale}
+cmean mean vss {100f*cscale}
+cw_mean mean vss {cwire}
+
+* tap load dummies: each node carries one injection gate, one count_div2 input and one outbuf input
+Ndummy0 vss tap0 vss vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy1 vss tap1 vss vss nmos_slvt l=20n nfin=388 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy2 vss tap2 vss vss nmos_slvt l=20n nfin=388 delvtrand={mismatch*agauss(0,sigvt,1)}
+.ends
