@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 
-.PHONY: all build run blocks loop test unit signoff plots crossings cputime clean
+.PHONY: all build run blocks loop test unit signoff plots deck behavioural clean
 
 all: build
 
@@ -35,3 +35,10 @@ plots: build
 
 clean:
 	rm -rf build
+
+# one design deck at one corner, outside signoff: make deck DECK=benches/pfd.sp CORNER=ss
+deck: build
+	$(PYTHON) bench/run_deck.py $(DECK) $(CORNER)
+
+behavioural: build
+	$(PYTHON) bench/run_deck.py benches/loop_behavioural.sp $(CORNER)

@@ -201,7 +201,7 @@ def loop(corner):
 
     t_step = LOOP_SETTLE
     t_stop = LOOP_SETTLE + LOOP_AFTER_STEP
-    first_edge = (RATIO_N / 2) / (F_REF * RATIO_N / 2) + 50e-12
+    first_edge = 1 / F_REF + 150e-12
     reference_source(corner.folder / "ref_source.spice", corner.vdd, first_edge, t_step, t_stop)
     (corner.folder / "preset.spice").write_text(preset_lines(vctrl, corner.vdd))
 
@@ -223,9 +223,11 @@ def preset_lines(vctrl, vdd):
     volts = {"xcore.vctrl": f"{vctrl:.5f}", "xcore.cp": f"{vctrl:.5f}", "xcore.xfilter.c1_top": f"{vctrl:.5f}",
              "xcore.xvco.mean": mid, "xcore.xilfd.mean": mid, "xcore.tap0": "0", "xcore.half": "0"}
 
-    # detector idle with both latches armed
-    for node in ("ref_arm", "ref_latch", "fb_arm", "fb_latch", "reset_delay_b"):
+    # detector idle; the feedback latch starts disarmed because fdiv starts high,
+    # and it arms when fdiv falls one input period later
+    for node in ("ref_arm", "ref_latch", "fb_latch", "reset_delay_b"):
         volts[f"xcore.xpfd.{node}"] = high
+    volts["xcore.xpfd.fb_arm"] = "0"
     for node in ("reset_early", "reset"):
         volts[f"xcore.xpfd.{node}"] = "0"
     volts.update({"xcore.up": "0", "xcore.dn": "0", "xcore.upb": high, "xcore.dnb": high})

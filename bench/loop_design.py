@@ -47,6 +47,19 @@ def margins(pump_a=PUMP_A, kvco_hz_per_v=KVCO_HZ_PER_V, ratio=RATIO, values=FILT
     return unity_hz, margin
 
 
+def step_response(step_s=100e-12, span_s=3e-6, pump_a=PUMP_A, values=FILTER):
+    """fb minus ref edge time after the reference is delayed by step_s, in seconds."""
+    sample_s = 0.1e-9
+    count = 1 << int(np.ceil(np.log2(2 * span_s / sample_s)))
+    freq = np.fft.rfftfreq(count, sample_s)
+    freq[0] = 1e-3
+    error = 1.0 / (1.0 + open_loop(freq, pump_a, KVCO_HZ_PER_V, RATIO, values))
+    response = -step_s * np.cumsum(np.fft.irfft(error, count))
+    time = np.arange(count) * sample_s
+    keep = time < span_s
+    return time[keep], response[keep]
+
+
 def main():
     unity_hz, margin = margins()
     zero_hz = 1.0 / (2 * np.pi * FILTER["r1"] * FILTER["c1"])
@@ -59,6 +72,12 @@ def main():
     print(f"zero               {zero_hz / 1e6:.3f} MHz (fc/{unity_hz / zero_hz:.2f})")
     print(f"c2 pole            {pole_hz / 1e6:.1f} MHz ({pole_hz / unity_hz:.2f} fc)")
     print(f"extra pole         {extra_hz / 1e6:.1f} MHz ({extra_hz / unity_hz:.1f} fc)")
+
+    time, response = step_response()
+    peak = np.argmax(response)
+    outside = np.nonzero(np.abs(response) > 1e-12)[0]
+    print(f"step of 100 ps     overshoot {response[peak] * 1e12:.1f} ps at {time[peak] * 1e9:.0f} ns,"
+          f" within 1 ps after {time[outside[-1]] * 1e9:.0f} ns")
     return 0
 
 

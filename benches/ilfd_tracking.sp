@@ -6,7 +6,7 @@ ILFD tracking bench
 .param mismatch=0
 .param band=0
 .param vctrl_ratio=0.5
-.param tstop=5n
+.param tstop=8n
 
 * band code bits
 .param bit0={band-2*floor(band/2)}
@@ -47,16 +47,16 @@ xoutbuf tap2 clk_out vdd 0 outbuf
 cload clk_out 0 20f
 xdividerin half halfb vdd 0 outbuf
 
-.ic v(tap0)=0 v(tap1)={vdd} v(xvco.mean)={vdd/2} v(xilfd.mean)={vdd/2}
+.ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2} v(xilfd.mean)={vdd/2}
 .options method=trap rshunt=1e10
 .tran 1p {tstop}
 
 .meas tran tfirst when v(tap0)={vdd/2} rise=3
 .meas tran tlast when v(tap0)={vdd/2} rise=9
 .meas tran fosc param='6/(tlast-tfirst)'
-.meas tran hfirst when v(half)={vdd/2} rise=2
-.meas tran hlast when v(half)={vdd/2} rise=5
-.meas tran fhalf param='3/(hlast-hfirst)'
+.meas tran hfirst when v(half)={vdd/2} rise=4
+.meas tran hlast when v(half)={vdd/2} rise=8
+.meas tran fhalf param='4/(hlast-hfirst)'
 .meas tran tracking param='2*fhalf/fosc-1'
 .meas tran ivco avg i(vvco) from={tstop/2} to={tstop}
 .meas tran pvco param='-ivco*vdd'

@@ -1,14 +1,10 @@
 behavioural loop at N = 24 around the transistor detector, pump and filter
-.include /tmp/hebilock_corners/tt.spice
-.include ../circuits/pfd.sp
-.include ../circuits/pump.sp
-.include ../circuits/loop_filter.sp
+.include corner.spice
+.include leaves.spice
 .param mismatch=0
 .param fref=250e6 ratio=24 fcenter=6e9 kvco=2.5e9 vcenter=0.35
 .param step_cycles=125 step_time={step_cycles*4n} step_size=100p
-* Trapezoidal integration stalls on the 1 kOhm input nodes a little after a
-* reference edge, so this deck integrates with gear.
-.options method=gear
+.options method=trap
 
 vsupply vdd 0 {vdd}
 
@@ -30,27 +26,23 @@ rfb fb_source fb 1k
 bphase_error phase_error 0 v={1e12*(-v(excess)/fcenter-step_size*u(time-step_time))}
 
 * detector enabled after the operating point
-ven pfd_en 0 pwl(0 0 2.5n 0 2.525n {vdd})
+vpfd_en pfd_en 0 pwl(0 0 2.5n 0 2.525n {vdd})
 xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 
-* pump at code 7 with the bias block stand-in, 10 uA sunk
-ireference ibias 0 10u
+* pump at code 7, fed by the bias block
+ven en 0 {vdd}
+vcal cal 0 0
+xbias en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 {vdd}
 vicp2 icp2 0 {vdd}
 vicp3 icp3 0 0
 xpump up upb dn dnb icp0 icp1 icp2 icp3 ibias cp vdd 0 pump
 
-* filter with forcing off, taps from a ladder stand-in
+* filter with forcing off
 vforce_lo force_lo 0 0
 vforce_mid force_mid 0 0
 vforce_hi force_hi 0 0
-vtap_lo tap_lo 0 {0.42*vdd}
-vtap_mid tap_mid 0 {0.50*vdd}
-vtap_hi tap_hi 0 {0.58*vdd}
-rtap_lo tap_lo v_lo 500
-rtap_mid tap_mid v_mid 500
-rtap_hi tap_hi v_hi 500
 xfilter cp vctrl force_lo force_mid force_hi v_lo v_mid v_hi 0 loop_filter
 
 * control inputs of the oscillator and divider, estimated
@@ -61,31 +53,46 @@ cvco_load vctrl 0 10f
 
 .tran 1p 1000n 0 5p
 
-* settled state before the step
-.meas tran vctrl_settled avg v(vctrl) from=400n to=500n
-.meas tran ripple_pp pp v(vctrl) from=480n to=496n
-.meas tran phase_before_step find v(phase_error) at=499n
-.meas tran static_phase_error avg v(phase_error) from=300n to=500n
-
-* response to the step
-.meas tran peak_low min v(phase_error) from=500n to=1000n
-.meas tran peak_high max v(phase_error) from=500n to=1000n
-.meas tran static_after avg v(phase_error) from=900n to=1000n
-
 .control
 set noaskquit
 run
+
+* settled state before the step
+meas tran vctrl_settled avg v(vctrl) from=400n to=500n
+meas tran ripple_pp pp v(vctrl) from=480n to=496n
+meas tran phase_at_100n find v(phase_error) at=100n
+meas tran phase_at_300n find v(phase_error) at=300n
+meas tran phase_before_step find v(phase_error) at=499n
+
+* static error, mean fb minus ref edge time over the settled window
+meas tran static_phase_error avg v(phase_error) from=300n to=500n
+
+* response to the step
+meas tran peak_low min v(phase_error) from=500n to=1000n
+meas tran peak_high max v(phase_error) from=500n to=1000n
+meas tran phase_at_end find v(phase_error) at=999n
 let limit_low = static_phase_error - 1
 let limit_high = static_phase_error + 1
+let leave_low = 0
+let leave_high = 0
 meas tran leave_low when v(phase_error)=$&limit_low cross=LAST
 meas tran leave_high when v(phase_error)=$&limit_high cross=LAST
-let settle_low = leave_low - 500n
-let settle_high = leave_high - 500n
+let settle_ns = 1e9*(leave_low-500n)
+if leave_high > leave_low
+  let settle_ns = 1e9*(leave_high-500n)
+end
+
 echo vctrl_settled_v $&vctrl_settled
 echo ripple_pp_v $&ripple_pp
-echo phase_before_step_ps $&phase_before_step
+echo phase_ps at 100 ns $&phase_at_100n at 300 ns $&phase_at_300n before step $&phase_before_step
 echo static_phase_error_ps $&static_phase_error
-echo peak_phase_error_ps $&peak_low $&peak_high
-echo settle_1ps_ns_from_below $&settle_low from_above $&settle_high
+echo peak_phase_error_ps $&peak_low overshoot $&peak_high at end $&phase_at_end
+
+* A run that ends outside the band has not settled, whatever the last crossing.
+if abs(phase_at_end - static_phase_error) > 1
+  echo settle_within_1ps_ns not reached by 1000 ns
+else
+  echo settle_within_1ps_ns $&settle_ns
+end
 .endc
 .end

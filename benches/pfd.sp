@@ -1,7 +1,6 @@
 phase detector reset pulse and gain bench
-.include /tmp/hebilock_corners/tt.spice
-.include ../circuits/pfd.sp
-.include ../circuits/pump.sp
+.include corner.spice
+.include leaves.spice
 .param mismatch=0
 .param skew=0
 .options method=trap
@@ -20,7 +19,10 @@ ven en 0 pwl(0 0 0.5n 0 0.525n {vdd} 17.5n {vdd} 17.525n 0)
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 
 * pump as load, output held mid range
-ireference ibias 0 10u
+* reference current from the bias block
+vbias_en en 0 {vdd}
+vbias_cal cal 0 0
+xbias en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 {vdd}
 vicp2 icp2 0 {vdd}

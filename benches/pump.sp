@@ -1,13 +1,15 @@
 pump trim and matching bench
-.include /tmp/hebilock_corners/tt.spice
-.include ../circuits/pump.sp
+.include corner.spice
+.include leaves.spice
 .param mismatch=0
 .options method=trap
 
 vsupply vdd 0 {vdd}
 
-* bias block stand-in, 10 uA sunk from ibias
-ireference ibias 0 10u
+* reference current from the bias block
+vbias_en en 0 {vdd}
+vbias_cal cal 0 0
+xbias en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
 
 * detector levels and trim code, set from the control block
 vup up 0 0

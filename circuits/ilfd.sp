@@ -15,9 +15,9 @@ cmean mean vss {100f*cscale}
 cw_mean mean vss {cwire}
 
 * stand-in for the tap loads that each oscillator node carries
-ctap1 node1 vss {10f*cscale}
-ctap2 node2 vss {10f*cscale}
-ctap0 out vss {10f*cscale}
+ctap1 node1 vss {18f*cscale}
+ctap2 node2 vss {18f*cscale}
+ctap0 out vss {18f*cscale}
 cw_node1 node1 vss {cwire}
 cw_node2 node2 vss {cwire}
 .ends

@@ -46,7 +46,9 @@ Ndown_off dump dnb down_drain vss nmos_slvt l=20n nfin=32 delvtrand={mismatch*ag
 cw_down_drain down_drain vss {cwire}
 
 * Idle up and down currents meet at the dump node, which settles where they
-* are equal, so the dump node follows the output without a buffer.
+* are equal, so the dump node follows the output without a buffer. The
+* capacitor holds it while both sources are switched to the output.
+cdump dump vss {50e-15*cscale}
 cw_dump dump vss {cwire}
 
 * one-seventh replica with the up switch drop, held at the output voltage
