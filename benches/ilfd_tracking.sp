@@ -53,11 +53,11 @@ xdividerin half halfb vdd 0 outbuf
 
 .meas tran tfirst when v(tap0)={vdd/2} rise=3
 .meas tran tlast when v(tap0)={vdd/2} rise=9
-.meas tran fosc param='6/(tlast-tfirst)'
+.meas tran f_osc param='6/(tlast-tfirst)'
 .meas tran hfirst when v(half)={vdd/2} rise=4
 .meas tran hlast when v(half)={vdd/2} rise=8
-.meas tran fhalf param='4/(hlast-hfirst)'
-.meas tran tracking param='2*fhalf/fosc-1'
+.meas tran f_ilfd param='4/(hlast-hfirst)'
+.meas tran tracking param='2*f_ilfd/f_osc-1'
 .meas tran ivco avg i(vvco) from={tstop/2} to={tstop}
 .meas tran pvco param='-ivco*vdd'
 .meas tran iilfd avg i(vilfd) from={tstop/2} to={tstop}

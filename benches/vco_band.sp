@@ -49,7 +49,7 @@ xdividerin half halfb vdd 0 outbuf
 
 .meas tran tfirst when v(tap0)={vdd/2} rise=3
 .meas tran tlast when v(tap0)={vdd/2} rise=9
-.meas tran fosc param='6/(tlast-tfirst)'
+.meas tran f_osc param='6/(tlast-tfirst)'
 .meas tran ivco avg i(vvco) from={tstop/2} to={tstop}
 .meas tran pvco param='-ivco*vdd'
 .meas tran iilfd avg i(vilfd) from={tstop/2} to={tstop}

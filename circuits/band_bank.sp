@@ -1,9 +1,6 @@
 .subckt band_bank node b0 b1 b2 b3 b4 vdd vss
 
-* fixed part
-cfixed node vss {12f*cscale}
-
-* binary-weighted switched part, switch fins scale with the capacitor
+* binary-weighted switched capacitors, switch fins scale with the capacitor
 c0 node s0 {4f*cscale}
 c1 node s1 {8f*cscale}
 c2 node s2 {16f*cscale}

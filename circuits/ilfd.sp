@@ -14,10 +14,10 @@ rmeandown mean vss {20k*rscale}
 cmean mean vss {100f*cscale}
 cw_mean mean vss {cwire}
 
-* stand-in for the tap loads that each oscillator node carries
-ctap1 node1 vss {18f*cscale}
-ctap2 node2 vss {18f*cscale}
-ctap0 out vss {18f*cscale}
+* tap load dummies, the same gates as the oscillator carries on every node
+Ndummy0 vss out vss vss nmos_slvt l=20n nfin=360 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy1 vss node1 vss vss nmos_slvt l=20n nfin=364 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy2 vss node2 vss vss nmos_slvt l=20n nfin=364 delvtrand={mismatch*agauss(0,sigvt,1)}
 cw_node1 node1 vss {cwire}
 cw_node2 node2 vss {cwire}
 .ends

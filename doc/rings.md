@@ -2,7 +2,7 @@
 
 ## Topology
 
-The oscillator (vco) is a three-stage current-starved inverter ring. Each ring_stage holds a wide inverter between a pull-up starving device and a pull-down starving position, and a series tail device below the pull-down starving devices. Each node carries one band_bank, a fixed 12 fF capacitor plus five binary-weighted switched capacitors (4 fF to 64 fF, NMOS switches to vss). Band code 0 is the fastest and 31 the slowest.
+The oscillator (vco) is a three-stage current-starved inverter ring. Each ring_stage holds a wide inverter between a pull-up starving device and a pull-down starving position, and a series tail device below the pull-down starving devices. Each node carries one band_bank, five binary-weighted switched capacitors (4 fF to 64 fF, NMOS switches to vss) with no fixed part. Band code 0 is the fastest and 31 the slowest. An earlier fixed 12 fF part was removed, because band 0 at ss and band 31 at ff could not both hold with it. Without it the ratio of band 0 to band 31 rises from 2.4 to 2.6.
 
 The control voltage acts on the NMOS side only. The pull-down position holds a main part on vbn and a control part on vctrl, while the pull-up position holds only a main part on vbp. A PMOS control part with its gate on vctrl would lower the current as vctrl rises, and a vbp that follows vctrl would need vctrl in the bias block, which has no such port. With the control on one side the falling edges carry the whole gain.
 
@@ -10,7 +10,7 @@ The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and th
 
 The tail sits below the starving devices. Placed between the inverter and the starving devices it tracked worse (-12% at band 0), because the tail's drain capacitance then shares charge with the output node at the start of every falling edge.
 
-Each oscillator node carries the same tap load. tap0 drives the divider's injection gate (384 fins), tap1 the count_div2 input and tap2 the outbuf input (4 fins each). One NMOS dummy per node (8, 388 and 388 fins) makes the three loads equal. Each divider node carries an 18 fF capacitor in place of that tap load.
+Each oscillator node carries the same tap load. tap0 drives the divider's injection gate (384 fins), tap1 the count_div2 input and tap2 the outbuf input (4 fins each). One NMOS dummy per node (8, 388 and 388 fins) makes the three loads equal. The divider carries the same kind of dummy gate on each of its nodes (364, 364 and 360 fins on node1, node2 and out, where out also drives the divider's input inverter), so that the two rings see the same kind of load at every corner. The count is 28 fins below the oscillator's 392, which centres the tracking at tt.
 
 ## Ports
 
@@ -34,39 +34,53 @@ The internal nodes xvco.mean and xilfd.mean (tail gate bias) must be given vdd/2
 | pull-down control | nmos_slvt | 18 / 9 | 20 nm | 1 per stage | gain, moderate inversion down to 0.30 vdd |
 | tail | nmos_slvt | 768 / 384 | 20 nm | 1 per stage | injection point, nearly transparent at vdd/2 |
 | band switches | nmos_slvt | 12 to 192 | 20 nm | 5 per bank | 3 fins per fF, so that the switch resistance does not change the tracking |
-| tap dummies | nmos_slvt | 8, 388, 388 | 20 nm | 3 in vco | equal tap loads |
+| tap dummies | nmos_slvt | 8, 388, 388 / 364, 364, 360 | 20 nm | 3 in each ring | equal tap loads |
 
-The vco has 36 device instances and the ilfd 33, 69 together. The bias has 18.
+The vco has 36 device instances and the ilfd 36, 72 together. The bias has 21.
 
 ## Bias
 
-A 200 kOhm ladder, switched on by en, gives 0.2 vdd. A five-transistor amplifier with an rvt PMOS pair forces that voltage across rsense (13.15 kOhm), and the forced device sinks the pump reference from ibias. A copy device with one sixth of the resistance and six times the fins feeds a PMOS diode (vbp) and, through a PMOS mirror, an NMOS diode (vbn), at about 57 uA. Both pass 10 kOhm and 1 pF filters. A 4 kOhm ladder with a 128-fin footer gated by cal gives v_lo, v_mid and v_hi. When en is low every branch is open, vbn is pulled to vss and vbp to vdd.
+A 200 kOhm ladder, switched on by en, gives vref = 0.2 vdd. A two-stage amplifier forces vref across rsense (14 kOhm), and the forced device (nmos_slvt, 16 fins) sinks the pump reference of 0.2 vdd/rsense from ibias, 10 uA at tt. The first stage is an rvt PMOS pair with an NMOS mirror load, and the second an NMOS common-source device with a PMOS current source, compensated by 100 fF from its output to its input. Both PMOS current sources mirror a diode fed through 200 kOhm. The output device runs at the current density of the mirror load, so the amplifier has no systematic offset, and its output sits about 0.1 V below the PMOS pair's tail at ss. This removes the headroom that the earlier single-stage amplifier lacked at ss.
+
+A copy device with 6 times the fins and 2.55 kOhm of degeneration feeds a PMOS diode (vbp) and, through a PMOS mirror, an NMOS diode (vbn), at 55 uA at tt. Both diodes pass 4 kOhm and 1 pF filters. The filter resistance is set by the settling time at ss, because no timing signal exists to bypass a larger resistor after en rises. A 4 kOhm ladder with a 128-fin footer gated by cal gives v_lo, v_mid and v_hi. When en is low every branch is open, vbn is pulled to vss and vbp to vdd.
 
 ## Results
 
-Figures from benches/vco_band.sp and benches/ilfd_tracking.sp with the bias block, except where noted.
+Frequencies and tracking come from benches/vco_band.sp and benches/ilfd_tracking.sp with the bias block. Bias figures come from a bench that drives en with a 50 ps edge into the bias block with the pump's 11-fin PMOS diode on ibias and 60 fF and 80 fF on vbn and vbp. The locking range comes from a bench in which a second oscillator at its own band and control voltage drives inj.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band 0 at 0.30 / 0.50 / 0.70 vdd (GHz) | 6.19 / 6.64 / 7.20 | - / 5.25 / 5.62 | 7.15 / - / 8.47 |
-| band 31 at 0.30 / 0.50 / 0.70 vdd (GHz) | 2.61 / 2.79 / 3.02 | 1.85 / - / 2.12 | 3.71 / 4.03 / 4.01 |
-| tracking, bands 0, 15, 31 at 0.30 and 0.70 vdd | -0.1% to +1.5% | -2.7% to -4.9% (bands 0, 31) | +3.0% to +8.4% (bands 0, 31) |
-| vco power, band 0 at 0.50 vdd (mW) | 1.04 | 0.75 | - |
-| ilfd power, band 0 at 0.50 vdd (mW) | 0.47 | - | - |
+| band 0 at 0.30 / 0.50 / 0.70 vdd (GHz) | 6.93 / 7.47 / 8.15 | 6.24 / 6.63 / 7.16 | 7.28 / 7.99 / 8.84 |
+| band 15 at 0.30 / 0.70 vdd (GHz) | 3.93 / 4.59 | 3.22 / 3.69 | 4.60 / 5.52 |
+| band 31 at 0.30 / 0.50 / 0.70 vdd (GHz) | 2.67 / 2.87 / 3.10 | 2.09 / 2.23 / 2.40 | 3.28 / 3.58 / 3.91 |
+| smallest overlap of adjacent bands, fraction of the narrower span | 0.73 | 0.60 | 0.82 (bands 0 to 4, 15, 16, 30, 31) |
+| smallest ratio of band span to band step | 3.8 | 2.6 | 5.9 (same bands) |
+| tracking, bands 0, 15, 31 at 0.30, 0.50, 0.70 vdd | -1.1% to +0.5% | -1.4% to +0.5% | -1.3% to +0.2% |
+| vco power, band 0 at 0.50 vdd (mW) | 1.01 | 0.78 | 1.38 |
+| ilfd power, band 0 at 0.50 vdd (mW) | 0.51 | 0.41 | 0.69 |
 
-With an ideal bias current of 80 uA times vdd/0.7/rscale in place of the bias block, the range held at all three corners (ss band 0 at 0.70 vdd 6.67 GHz, ff band 31 at 0.50 vdd 3.73 GHz). Over all 32 bands at tt the span of a band over the control range is about 13% and the step to the next band 3.5% to 4%, so the span is about 3.4 times the step. The gain near 0.50 vdd is about 3.3 GHz/V at band 0 and 1.3 GHz/V at band 31 at tt.
-
-The locking range was measured with an oscillator of its own driving inj, at band 15 and 0.30 vdd at tt, with the divider's tap stand-in at 10 fF. The divider held lock from -9.9% to +9.5% of the input. With the 18 fF stand-in it has not been measured again.
+The span is taken from 0.30 to 0.70 vdd and the step at 0.30 vdd. The gain averaged over the control range is 4.3 GHz/V at band 0 and 1.6 GHz/V at band 31 at tt.
 
 | Bias figure | tt | ss | ff |
 |---|---|---|---|
-| ibias sink (uA) | 9.43 | 6.94 | 12.42 |
-| ring bias current (uA) | 56.7 | 41.1 | 75.4 |
-| vbn settling error 100 ns after en | 0.19% | 1.1% | 0.014% |
-| v_lo, v_mid, v_hi / vdd | 0.420, 0.500, 0.580 | 0.421, 0.501, 0.581 | 0.419, 0.499, 0.579 |
+| ibias sink (uA) | 10.00 | 8.27 | 12.35 |
+| ibias against 0.2 vdd/rsense | 0.0% | +0.1% | 0.0% |
+| ring bias current (uA) | 54.9 | 44.5 | 68.1 |
+| vbn settling error 100 ns after en | 0.0007% | 0.026% | 0.000002% |
+| vbp settling error 100 ns after en | 0.0002% | 0.011% | 0.0000004% |
+| v_lo, v_mid, v_hi / vdd | 0.420, 0.500, 0.580 | 0.421, 0.501, 0.581 | 0.419, 0.499, 0.580 |
+
+The locking range at band 15 and tt, as the input's offset from the oscillator's own frequency at the divider's band and control voltage:
+
+| Divider control voltage | Highest input held | Lowest input tried and held |
+|---|---|---|
+| 0.30 vdd | +3.0% (not held at +5.1%) | -15.2% |
+| 0.70 vdd | +2.4% (not held at +5.6%) | -16.0% |
+
+The range is lopsided because the tail can only take current away. At vdd/2 it is nearly transparent, so an input that is high gives stage 0 little more current than the free-running ring has, while an input that is low stops its falling edge altogether. Under injection the divider therefore runs about 3% below its free-running frequency, and the range is centred below the oscillator.
 
 ## Open items
 
-- At ss the amplifier does not force vref across rsense (ibias 6.9 uA instead of 8.3 uA) and vbn has not settled to 0.1% after 100 ns. The ring current falls to 0.72 of tt instead of 0.83, so band 0 reaches only 5.62 GHz at 0.70 vdd. The amplifier needs more gain and headroom at ss.
-- The tracking moves with the corner because the divider's 18 fF stand-in scales with cscale while the oscillator's tap loads are gate capacitance. Dummy gates in the divider in place of the capacitors would track, at three instances.
-- The locking range is about +-10%, short of +-12%, and it was measured only at 0.30 vdd.
+- The locking range above the input is +3% at both ends of the control range, short of +12%. A smaller tail (384 or 192 fins in the oscillator) or a lower tail level (0.40 or 0.30 vdd) moved the upper edge by only 1% to 3% and slowed the ring by 6% to 19%. An extra rvt pull-down of 48 fins on node1, gated by inj, held +5% and missed +8%, and at 96 fins it stopped the divider. The injection needs a stronger upward action, for example a tail that limits the current at the mean level.
+- The gain at band 0 (4.3 GHz/V at tt) is above the 3.5 GHz/V budget.
+- The crossings outside the three corners and the mismatch runs have not been simulated.
