@@ -59,8 +59,14 @@ def report(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def run_length(band, base, per_band):
+    """Transient length in ns that holds enough cycles at the slowest corner for this band."""
+    return f"{base + per_band * band:.2f}n"
+
+
 def oscillator(corner, band, ratio):
-    log = corner.run("vco_band.sp", {"band": band, "vctrl_ratio": ratio}, f"vco_b{band}_v{round(ratio * 100)}")
+    log = corner.run("vco_band.sp", {"band": band, "vctrl_ratio": ratio, "tstop": run_length(band, 2.5, 0.1)},
+                     f"vco_b{band}_v{round(ratio * 100)}")
     return measure.read_measures(log, ["f_osc"])["f_osc"]
 
 
@@ -76,7 +82,8 @@ def tracking_table(corner):
     rows = []
     for band in TRACKING_BANDS:
         for ratio in CONTROL_RATIOS:
-            log = corner.run("ilfd_tracking.sp", {"band": band, "vctrl_ratio": ratio},
+            log = corner.run("ilfd_tracking.sp", {"band": band, "vctrl_ratio": ratio,
+                                                  "tstop": run_length(band, 6.0, 0.15)},
                              f"ilfd_b{band}_v{round(ratio * 100)}")
             values = measure.read_measures(log, ["f_osc", "f_ilfd"])
             rows.append((band, ratio, values["f_osc"], values["f_ilfd"]))
@@ -126,6 +133,11 @@ def blocks(corner):
         values.append(value)
         report(f"tracking_b{band}_v{round(ratio * 100)}_pct", 100 * value, 4)
     report("tracking_worst_pct", 100 * measure.worst(values, "magnitude"), 4)
+
+    log = corner.run("bias_settling.sp", {}, "bias_settling")
+    settling = measure.read_measures(log, ["settling_vbn_pct", "settling_vbp_pct", "ibias_ua"])
+    report("bias_settling_pct", max(settling["settling_vbn_pct"], settling["settling_vbp_pct"]), 4)
+    report("ibias_ua", settling["ibias_ua"], 5)
 
     currents = pump_currents(corner)
     span, step_min, step_max = measure.pump_steps(currents.mean(axis=1))

@@ -18,10 +18,12 @@ CONTROL_RATIOS = (0.30, 0.50, 0.70)
 
 
 def run_folder(bench, corner):
-    folder = RUNS / f"hebilock.sim.{bench}" / "spec" / bench / corner
-    if not folder.is_dir():
-        raise SystemExit(f"no run at {folder}; run 'make run' first")
-    return folder
+    """The bench's run folder from the whole sign-off run, or else from 'make run'."""
+    for name in ("hebilock", f"hebilock.sim.{bench}"):
+        folder = RUNS / name / "spec" / bench / corner
+        if folder.is_dir():
+            return folder
+    raise SystemExit(f"no {bench} run at {corner} under {RUNS}; run 'make run' first")
 
 
 def tuning(corner):

@@ -13,28 +13,49 @@ hebilock closed loop at N = 24
 .param t_stop=1u
 .param t_max=2p
 
-* supply and static controls from the logic
+* supply
 vsupply vdd 0 {vdd}
-ven en 0 {vdd}
-vcal cal 0 0
-vpfd_en pfd_en 0 {vdd}
-vforce_lo force_lo 0 0
-vforce_mid force_mid 0 0
-vforce_hi force_hi 0 0
-vband0 band0 0 {vdd*(floor(band/1)-2*floor(band/2))}
-vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
-vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
-vband4 band4 0 {vdd*(floor(band/16)-2*floor(band/32))}
-vicp0 icp0 0 {vdd*(floor(icp/1)-2*floor(icp/2))}
-vicp1 icp1 0 {vdd*(floor(icp/2)-2*floor(icp/4))}
-vicp2 icp2 0 {vdd*(floor(icp/4)-2*floor(icp/8))}
-vicp3 icp3 0 {vdd*(floor(icp/8)-2*floor(icp/16))}
+
+* static controls from the logic, each behind the output resistance of a logic driver
+vsource_en source_en 0 {vdd}
+vsource_cal source_cal 0 0
+vsource_pfd_en source_pfd_en 0 {vdd}
+vsource_force_lo source_force_lo 0 0
+vsource_force_mid source_force_mid 0 0
+vsource_force_hi source_force_hi 0 0
+vsource_band0 source_band0 0 {vdd*(floor(band/1)-2*floor(band/2))}
+vsource_band1 source_band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vsource_band2 source_band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vsource_band3 source_band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vsource_band4 source_band4 0 {vdd*(floor(band/16)-2*floor(band/32))}
+vsource_icp0 source_icp0 0 {vdd*(floor(icp/1)-2*floor(icp/2))}
+vsource_icp1 source_icp1 0 {vdd*(floor(icp/2)-2*floor(icp/4))}
+vsource_icp2 source_icp2 0 {vdd*(floor(icp/4)-2*floor(icp/8))}
+vsource_icp3 source_icp3 0 {vdd*(floor(icp/8)-2*floor(icp/16))}
 
 * ratio 4 selects N = 24
-vratio0 ratio0 0 0
-vratio1 ratio1 0 0
-vratio2 ratio2 0 {vdd}
+vsource_ratio0 source_ratio0 0 0
+vsource_ratio1 source_ratio1 0 0
+vsource_ratio2 source_ratio2 0 {vdd}
+
+rdriver_en source_en en 1k
+rdriver_cal source_cal cal 1k
+rdriver_pfd_en source_pfd_en pfd_en 1k
+rdriver_force_lo source_force_lo force_lo 1k
+rdriver_force_mid source_force_mid force_mid 1k
+rdriver_force_hi source_force_hi force_hi 1k
+rdriver_band0 source_band0 band0 1k
+rdriver_band1 source_band1 band1 1k
+rdriver_band2 source_band2 band2 1k
+rdriver_band3 source_band3 band3 1k
+rdriver_band4 source_band4 band4 1k
+rdriver_icp0 source_icp0 icp0 1k
+rdriver_icp1 source_icp1 icp1 1k
+rdriver_icp2 source_icp2 icp2 1k
+rdriver_icp3 source_icp3 icp3 1k
+rdriver_ratio0 source_ratio0 ratio0 1k
+rdriver_ratio1 source_ratio1 ratio1 1k
+rdriver_ratio2 source_ratio2 ratio2 1k
 
 * reference through its source impedance, edges written by the corner script
 .include ref_source.spice

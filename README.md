@@ -23,7 +23,20 @@ logic, the real-number model, the noise budget and the C bring-up code are not b
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written transistor netlists with {cwire} on every
+local net, no extracted layout), simulated in ngspice 45 on the ASAP7 BSIM-CMG models by the sign-off
+run `signoff run signoff/hebilock.toml` that `bash .ci/run` makes. The blocks bench is
+`python3 bench/corner.py blocks` and the loop bench `python3 bench/corner.py loop`; each runs at tt
+(0.7 V, 25 °C), ss (0.665 V, 110 °C, R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
+Rows that depend on the model, the logic or the flow are not measured yet and stand in signoff/pending.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+BLOCK_ROWS
+LOOP_ROWS
+
+The ILFD's free-running tracking, 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31 and 0.30, 0.50 and
+0.70·VDD, is worst at TRACKING. Random jitter and phase noise have not been estimated yet.
 
 ## Use
 

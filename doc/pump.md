@@ -25,7 +25,7 @@ The detector is a tri-state PFD built from two dynamic edge latches and a shared
 | up, dn drivers | 4 and 3 | drive the second inverter and a 40-fin or 32-fin switch gate |
 | upb, dnb drivers | 8 and 6 | drive a 40-fin or 32-fin switch gate |
 
-The dynamic nodes have no DC path while their clock is low, so a deck must start with en low (or preset the latch nodes with .ic), otherwise the operating point may not converge. The core holds pfd_en low during start-up.
+The dynamic nodes have no DC path while their clock is low, so a deck must start with en low (or preset the latch nodes with .ic), otherwise the operating point may not converge. The logic holds pfd_en low during start-up, and the closed-loop deck presets the latch nodes by .ic.
 
 Reset overlap at zero skew, measured at half supply on up and dn in benches/pfd.sp with the pump as load (code 7, output held at half supply):
 
