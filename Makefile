@@ -2,12 +2,16 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 
-.PHONY: all build run blocks loop test unit signoff plots deck behavioural clean
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean
 
 all: build
 
+# python packages that the benches, tests and plots import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+
 # nothing is compiled yet; the circuits and benches are read as they are
-build:
+build: setup
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
 	@for tool in ngspice signoff $(PYTHON); do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 
@@ -22,7 +26,7 @@ blocks: build
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

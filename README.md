@@ -26,29 +26,46 @@ logic, the real-number model, the noise budget and the C bring-up code are not b
 Every figure below comes from the schematic (hand-written transistor netlists with {cwire} on every
 local net, no extracted layout), simulated in ngspice 45 on the ASAP7 BSIM-CMG models by the sign-off
 run `signoff run signoff/hebilock.toml` that `bash .ci/run` makes. The blocks bench is
-`python3 bench/corner.py blocks` and the loop bench `python3 bench/corner.py loop`; each runs at tt
+`python3 bench/corner.py blocks` and the loop bench `python3 bench/corner.py loop`. Each runs at tt
 (0.7 V, 25 °C), ss (0.665 V, 110 °C, R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
 Rows that depend on the model, the logic or the flow are not measured yet and stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-BLOCK_ROWS
-LOOP_ROWS
+| range_low, lowest f_osc over all bands | at most 4.0 GHz | 2.67 | 2.09 | 3.28 | blocks |
+| range_high, highest f_osc over all bands | at least 6.0 GHz | 8.15 | 7.16 | 8.84 | blocks |
+| band_overlap, least overlap of adjacent bands | at least 10% | 72.6 | 59.8 | 82.4 | blocks |
+| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks |
+| pump_step_low, least step | at least 12% | 15.6 | 14.9 | 14.9 | blocks |
+| pump_step_high, largest step | at most 22% | 17.7 | 17.9 | 17.8 | blocks |
+| ilfd_tracking, worst 2·f_ILFD/f_osc − 1 (own row) | within ±3% | −1.09 | −1.43 | −1.34 | blocks |
+| bias_settling, vbn and vbp 100 ns after en (own row) | at most 0.1% | 0.0006 | 0.023 | 0.000003 | blocks |
+| lock_typical and lock, 24 clk_out periods against the reference period | at most 100 ppm | 7.5 | 12.6 | 18.2 | loop |
+| ref_spur, sideband at 250 MHz | at most −35 dBc | −82.2 | −74.8 | −78.0 | loop |
+| power at 6 GHz with the buffer and its 20 fF | at most 20 mW (tt) | 1.79 | 1.41 | 2.35 | loop |
+| static_phase_error (stretch) | at most 15 ps | 3.0 | 5.0 | 5.1 | loop |
 
 The ILFD's free-running tracking, 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31 and 0.30, 0.50 and
-0.70·VDD, is worst at TRACKING. Random jitter and phase noise have not been estimated yet.
+0.70·VDD, is printed at every point by the blocks bench and is worst at −1.43% (ss, band 15, 0.50·VDD). Random jitter and phase noise have not been estimated yet.
+
+The plots come from the same sign-off run, written by `make plots` (bench/plots.py):
+doc/plots/tuning_tt.png shows the 32 tuning curves at tt and doc/plots/lock_tt.png the control voltage
+and the feedback phase through settling and the 100 ps reference step at tt.
 
 ## Use
 
-Two commands do all the set-up. The main job measures the blocks at the typical corner and runs the
-closed loop on transistors, then prints the table above:
+Two commands do all the set-up. The main job installs the Python packages it imports, measures the
+blocks at the typical corner, runs the closed loop on transistors and prints the figures:
 
     make run
 
-The tests install what they need, run the unit tests of the measurement code and then the whole
-sign-off:
+The tests install the same packages, run the unit tests of the measurement code and then the whole
+sign-off at every corner:
 
-    bash .ci/run
+    make test
+
+CI runs `bash .ci/run`, which installs the system packages, prints signoff/pending and calls
+`make test`. A whole run takes about an hour on 8 cores (doc/cpu_time.md).
 
 The project needs `signoff`, the sign-off command that the machine provides, together with ngspice
 45 and the ASAP7 kit under PDK_ROOT. `signoff run signoff/hebilock.toml` runs every bench at the
@@ -60,7 +77,7 @@ in signoff/pending, which .ci/run prints whole, the run ends in SIGNOFF OPEN.
 
 | Folder | Content |
 |---|---|
-| circuits/ | one subcircuit a file; core.sp, vco.sp and ilfd.sp are the levels above the leaves |
+| circuits/ | one subcircuit a file, with core.sp, vco.sp, ilfd.sp and divider.sp as the levels above the leaves |
 | benches/ | plain ngspice decks, filled in and run by the corner script |
 | bench/ | the corner script, its measurement code and the plot generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -22,7 +22,7 @@ disabled and locked clear. Software writes the ratio register and then sets the 
 control register. Start latches the ratio, clears locked, lock_lost and the failure flag, disables
 the detector and runs the whole sequence from bias start. A ratio write takes effect only at the
 next start, so the divider never changes its modulus under a running loop. After lock_lost the
-logic keeps the codes it has and raises the status bit; software restarts by setting start again.
+logic keeps the codes it has and raises the status bit, and software restarts by setting start again.
 
 ## Sequence
 

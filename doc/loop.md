@@ -41,7 +41,30 @@ from 20 ns before the step, which the real-number model will be compared against
 
 ## Results
 
-LOOP_RESULTS
+Figures of the loop bench in the sign-off run that `bash .ci/run` makes, on the schematic:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset band | 5 | 2 | 8 |
+| preset vctrl (V) | 0.3563 | 0.3543 | 0.3452 |
+| gain at the preset (GHz/V) | 3.46 | 3.25 | 3.79 |
+| trim code and its current (µA) | 5, 47.6 | 5, 39.8 | 4, 50.5 |
+| first_feedback_phase_ps | −100.9 | −87.1 | −101.3 |
+| phase_before_step_ps | 6.2 | 13.2 | 6.1 |
+| lock_error_ppm | 7.5 | 12.6 | 18.2 |
+| ref_spur_dbc | −82.2 | −74.8 | −78.0 |
+| power_mw | 1.79 | 1.41 | 2.35 |
+| static_phase_error_ps | 3.0 | 5.0 | 5.1 |
+| settled_vctrl_v | 0.3652 | 0.3645 | 0.3563 |
+| loop_cpu_s_per_100ns | 306 | 289 | 352 |
+
+The loop settles 9 to 11 mV above the preset vctrl taken from the oscillator bench, and the feedback
+lags the reference by 3 to 5 ps once settled. The detector alone gives about -2.6 ps at code 7
+(doc/pump.md). Neither offset has been traced to its cause yet. The reference spur is
+a deterministic figure of a noiseless run and says nothing of random jitter, which has not been
+estimated yet.
+
+![Lock transient at tt](plots/lock_tt.png)
 
 ## Filter
 

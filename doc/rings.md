@@ -46,15 +46,15 @@ A copy device with 6 times the fins and 2.55 kOhm of degeneration feeds a PMOS d
 
 ## Results
 
-Frequencies and tracking come from benches/vco_band.sp and benches/ilfd_tracking.sp with the bias block. Bias figures come from a bench that drives en with a 50 ps edge into the bias block with the pump's 11-fin PMOS diode on ibias and 60 fF and 80 fF on vbn and vbp. The locking range comes from a bench in which a second oscillator at its own band and control voltage drives inj.
+Frequencies and tracking come from benches/vco_band.sp and benches/ilfd_tracking.sp with the bias block. The ibias and settling rows of the bias table come from benches/bias_settling.sp in the blocks bench of the sign-off run, which loads the bias block with the pump and with still devices of the rings' main-part fins. The ring current and ladder rows come from an earlier bench of the bias block with capacitors in place of the ring gates. The locking range comes from benches/ilfd_lock.sp, in which a second oscillator at its own band and control voltage drives inj.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band 0 at 0.30 / 0.50 / 0.70 vdd (GHz) | 6.93 / 7.47 / 8.15 | 6.24 / 6.63 / 7.16 | 7.28 / 7.99 / 8.84 |
 | band 15 at 0.30 / 0.70 vdd (GHz) | 3.93 / 4.59 | 3.22 / 3.69 | 4.60 / 5.52 |
 | band 31 at 0.30 / 0.50 / 0.70 vdd (GHz) | 2.67 / 2.87 / 3.10 | 2.09 / 2.23 / 2.40 | 3.28 / 3.58 / 3.91 |
-| smallest overlap of adjacent bands, fraction of the narrower span | 0.73 | 0.60 | 0.82 (bands 0 to 4, 15, 16, 30, 31) |
-| smallest ratio of band span to band step | 3.8 | 2.6 | 5.9 (same bands) |
+| smallest overlap of adjacent bands, fraction of the narrower span (all 32 bands, sign-off blocks bench) | 0.73 | 0.60 | 0.82 |
+| smallest ratio of band span to band step | 3.8 | 2.6 | 5.9 (bands 0 to 4, 15, 16, 30, 31) |
 | tracking, bands 0, 15, 31 at 0.30, 0.50, 0.70 vdd | -1.1% to +0.5% | -1.4% to +0.5% | -1.3% to +0.2% |
 | vco power, band 0 at 0.50 vdd (mW) | 1.01 | 0.78 | 1.38 |
 | ilfd power, band 0 at 0.50 vdd (mW) | 0.51 | 0.41 | 0.69 |
@@ -63,11 +63,10 @@ The span is taken from 0.30 to 0.70 vdd and the step at 0.30 vdd. The gain avera
 
 | Bias figure | tt | ss | ff |
 |---|---|---|---|
-| ibias sink (uA) | 10.00 | 8.27 | 12.35 |
+| ibias sink (uA) | 10.01 | 8.27 | 12.35 |
 | ibias against 0.2 vdd/rsense | 0.0% | +0.1% | 0.0% |
 | ring bias current (uA) | 54.9 | 44.5 | 68.1 |
-| vbn settling error 100 ns after en | 0.0007% | 0.026% | 0.000002% |
-| vbp settling error 100 ns after en | 0.0002% | 0.011% | 0.0000004% |
+| larger of the vbn and vbp settling errors 100 ns after en | 0.0006% | 0.023% | 0.000003% |
 | v_lo, v_mid, v_hi / vdd | 0.420, 0.500, 0.580 | 0.421, 0.501, 0.581 | 0.419, 0.499, 0.580 |
 
 The locking range at band 15 and tt, as the input's offset from the oscillator's own frequency at the divider's band and control voltage:
