@@ -267,7 +267,7 @@ def judge_loop(corner, data, t_step, t_stop):
     out = measure.crossings(t, data["v(clk_out)"], level, "rise")
     window = (t_stop - FIGURE_WINDOW, t_stop)
 
-    # the first edges can lie more than half a period apart, so they are paired by hand
+    # the first edges can lie more than half a period apart, so the first pair is taken on its own
     first = fb[fb > 1e-9]
     if first.size == 0 or ref.size == 0:
         raise measure.MeasureError("no feedback or reference edge")
