@@ -93,3 +93,28 @@ def test_reference_source_steps_once(tmp_path):
     assert np.sum(np.abs(spacing - 4e-9) > 1e-15) == 1
     assert spacing[np.argmax(spacing)] == pytest.approx(4.1e-9)
     assert rises[rises > 20e-9][0] == pytest.approx(20.15e-9)
+
+
+def test_corner_without_signoff_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(spice.SimulationError):
+        corner.Corner()
+
+
+def test_corner_with_missing_netlist_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(spice.SimulationError):
+        corner.Corner()
+
+
+def test_report_refuses_a_non_finite_figure(capsys):
+    corner.report("power_mw", 1.5)
+    assert capsys.readouterr().out == "power_mw = 1.5\n"
+    with pytest.raises(corner.measure.MeasureError):
+        corner.report("power_mw", float("nan"))
