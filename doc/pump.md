@@ -70,7 +70,7 @@ The up and down sources never switch off. Each is steered either to out or to th
 | ccompensate | 2 pF | dominant pole of the replica loop |
 | cdump | 50 fF | holds dump while both sources are switched to out |
 
-Pump current at half supply for every code, from benches/pump.sp with an ideal 10 µA sink on ibias (up and down in µA):
+Pump current at half supply for every code, from an earlier version of benches/pump.sp that fed ibias from an ideal 10 µA sink (up and down in µA). The deck now takes the bias block, and the blocks bench of the sign-off run measures the codes with the bias block through benches/pump_code.sp (README).
 
 | Code | tt up | tt down | ss up | ss down | ff up | ff down |
 |---|---|---|---|---|---|---|
