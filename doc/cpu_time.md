@@ -22,7 +22,7 @@ count and the simulated time alone.
 
 ## Measured
 
-The loop figures come from the loop bench of the sign-off run that `bash .ci/run` made on 8 cores,
+The figures are CPU times of schematic decks. The loop figures come from the loop bench of the sign-off run that `bash .ci/run` made on 8 cores,
 with the blocks and loop benches of all three corners and a second sign-off run on the machine at
 the same time for its first 40 minutes, so they are upper figures for an unloaded core.
 

@@ -46,7 +46,7 @@ A copy device with 6 times the fins and 2.55 kOhm of degeneration feeds a PMOS d
 
 ## Results
 
-Frequencies and tracking come from benches/vco_band.sp and benches/ilfd_tracking.sp with the bias block. The ibias and settling rows of the bias table come from benches/bias_settling.sp in the blocks bench of the sign-off run, which loads the bias block with the pump and with still devices of the rings' main-part fins. The ring current and ladder rows come from an earlier bench of the bias block with capacitors in place of the ring gates. The locking range comes from benches/ilfd_lock.sp, in which a second oscillator at its own band and control voltage drives inj.
+Every figure below is simulated in ngspice on the schematic, with no extracted layout. Frequencies and tracking come from benches/vco_band.sp and benches/ilfd_tracking.sp with the bias block. The ibias and settling rows of the bias table come from benches/bias_settling.sp in the blocks bench of the sign-off run, which loads the bias block with the pump and with still devices of the rings' main-part fins. The ring current and ladder rows come from an earlier bench of the bias block with capacitors in place of the ring gates. The locking range comes from benches/ilfd_lock.sp, in which a second oscillator at its own band and control voltage drives inj.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
