@@ -18,7 +18,7 @@ build: setup
 run: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) bench/results.py build/signoff/hebilock.sim.blocks build/signoff/hebilock.sim.loop
+	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.blocks build/signoff/hebilock.sim.loop
 
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
@@ -35,14 +35,14 @@ signoff: build
 test: build unit signoff
 
 plots: build
-	$(PYTHON) bench/plots.py
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build
 
 # one design deck at one corner, outside signoff: make deck DECK=benches/pfd.sp CORNER=ss
 deck: build
-	$(PYTHON) bench/run_deck.py $(DECK) $(CORNER)
+	$(PYTHON) scripts/run_deck.py $(DECK) $(CORNER)
 
 behavioural: build
-	$(PYTHON) bench/run_deck.py benches/loop_behavioural.sp $(CORNER)
+	$(PYTHON) scripts/run_deck.py benches/loop_behavioural.sp $(CORNER)

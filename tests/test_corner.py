@@ -6,8 +6,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import blocks  # noqa: E402
 import corner  # noqa: E402
+import loop  # noqa: E402
 import spice  # noqa: E402
 
 FILTER = """* The cells of bench loop
@@ -33,31 +35,31 @@ def linear_oscillator(slope_per_band):
 
 
 def test_preset_band_finds_known_band(monkeypatch):
-    monkeypatch.setattr(corner, "oscillator", linear_oscillator(0.1e9))
-    band, vctrl, gain, _ = corner.preset_band(fake_corner())
+    monkeypatch.setattr(loop, "oscillator", linear_oscillator(0.1e9))
+    band, vctrl, gain, _ = loop.preset_band(fake_corner())
     assert band == 10
     assert vctrl == pytest.approx(0.35, abs=1e-9)
     assert gain == pytest.approx(1e9 / 0.7, rel=1e-9)
 
 
 def test_preset_band_between_bands_takes_nearer(monkeypatch):
-    monkeypatch.setattr(corner, "oscillator", lambda c, band, ratio: 6.03e9 - 0.1e9 * (band - 10) + (ratio - 0.5) * 1e9)
-    band, vctrl, _, _ = corner.preset_band(fake_corner())
+    monkeypatch.setattr(loop, "oscillator", lambda c, band, ratio: 6.03e9 - 0.1e9 * (band - 10) + (ratio - 0.5) * 1e9)
+    band, vctrl, _, _ = loop.preset_band(fake_corner())
     assert band == 10
     assert vctrl == pytest.approx(0.35 - 0.03 * 0.7, abs=1e-6)
 
 
 def test_preset_band_fails_when_bands_run_the_wrong_way(monkeypatch):
-    monkeypatch.setattr(corner, "oscillator", linear_oscillator(-0.1e9))
+    monkeypatch.setattr(loop, "oscillator", linear_oscillator(-0.1e9))
     with pytest.raises(spice.SimulationError):
-        corner.preset_band(fake_corner())
+        loop.preset_band(fake_corner())
 
 
 def test_trim_code_matches_bandwidth(monkeypatch):
     currents = np.array([[20e-6 * 1.17 ** k] * 2 for k in range(16)])
-    monkeypatch.setattr(corner, "pump_currents", lambda c: currents)
+    monkeypatch.setattr(loop, "pump_currents", lambda c: currents)
     gain = 2.5e9
-    code, current, wanted = corner.trim_code(fake_corner(), gain)
+    code, current, wanted = loop.trim_code(fake_corner(), gain)
     assert wanted == pytest.approx(7.75e6 * 2 * math.pi * 24 / (7.6e3 * gain), rel=1e-9)
     assert code == int(np.argmin(np.abs(np.log(currents[:, 0] / wanted))))
     assert code == 7
@@ -65,26 +67,26 @@ def test_trim_code_matches_bandwidth(monkeypatch):
 
 def test_trim_code_follows_gain_both_ways(monkeypatch):
     currents = np.array([[20e-6 * 1.17 ** k] * 2 for k in range(16)])
-    monkeypatch.setattr(corner, "pump_currents", lambda c: currents)
-    low_gain, _, _ = corner.trim_code(fake_corner(), 1.5e9)
-    high_gain, _, _ = corner.trim_code(fake_corner(), 3.5e9)
+    monkeypatch.setattr(loop, "pump_currents", lambda c: currents)
+    low_gain, _, _ = loop.trim_code(fake_corner(), 1.5e9)
+    high_gain, _, _ = loop.trim_code(fake_corner(), 3.5e9)
     assert low_gain > 7 > high_gain
 
 
 def test_filter_r1_reads_loop_filter_only():
-    assert corner.filter_r1(fake_corner(rscale=1.15)) == pytest.approx(7.6e3 * 1.15)
+    assert blocks.filter_r1(fake_corner(rscale=1.15)) == pytest.approx(7.6e3 * 1.15)
 
 
 def test_filter_r1_garbled_or_missing_fails():
     with pytest.raises(spice.SimulationError):
-        corner.filter_r1(fake_corner(cells=FILTER.replace("{7.6e3*rscale}", "7.6k")))
+        blocks.filter_r1(fake_corner(cells=FILTER.replace("{7.6e3*rscale}", "7.6k")))
     with pytest.raises(spice.SimulationError):
-        corner.filter_r1(fake_corner(cells=FILTER.replace("loop_filter", "other")))
+        blocks.filter_r1(fake_corner(cells=FILTER.replace("loop_filter", "other")))
 
 
 def test_reference_source_steps_once(tmp_path):
     path = tmp_path / "ref.spice"
-    corner.reference_source(path, 0.7, 4.05e-9, 20e-9, 40e-9)
+    loop.reference_source(path, 0.7, 4.05e-9, 20e-9, 40e-9)
     values = [float(word) for line in path.read_text().splitlines()[1:] for word in line.strip("+ )").split()]
     times = np.array(values[0::2])
     rises = times[1:][np.diff(np.array(values[1::2])) > 0] - 25e-12

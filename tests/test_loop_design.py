@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import loop_design  # noqa: E402
 
 # C2 and the extra pole pushed out of the way, so the loop is the textbook one

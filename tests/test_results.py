@@ -12,7 +12,7 @@ def write_log(folder, bench, corner, text):
 
 
 def run(*folders):
-    return subprocess.run([sys.executable, str(ROOT / "bench" / "results.py"), *map(str, folders)],
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "results.py"), *map(str, folders)],
                           capture_output=True, text=True)
 
 

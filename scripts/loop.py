@@ -1,153 +1,12 @@
-import argparse
 import math
-import os
-import re
-import resource
-import sys
-from pathlib import Path
 
 import numpy as np
 
 import measure
 import spice
-
-ROOT = spice.ROOT
-BENCHES = ROOT / "benches"
-
-F_REF = 250e6
-RATIO_N = 24
-FC_TARGET = 7.75e6
-CONTROL_RATIOS = (0.30, 0.50, 0.70)
-TRACKING_BANDS = (0, 15, 31)
-BANDS = 32
-PUMP_CODES = 16
-
-LOOP_SETTLE = 500e-9
-LOOP_AFTER_STEP = 500e-9
-REFERENCE_STEP = 100e-12
-LOOP_MAX_STEP = "2p"
-FIGURE_WINDOW = 100e-9
-
-
-class Corner:
-    """What signoff hands a command bench: the corner header, the leaf cells and a run folder."""
-
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(name)]
-        if missing:
-            raise spice.SimulationError(f"not set: {', '.join(missing)}")
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise spice.SimulationError(f"missing {path}")
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
-        self.name = os.environ.get("SIGNOFF_CORNER", "corner")
-        self.cells = self.netlist.read_text()
-
-    def run(self, template, params, name, raw=False):
-        text = spice.render(BENCHES / template, params, self.header, self.netlist)
-        return spice.run(text, self.folder, name, raw=raw)
-
-
-def report(name, value, digits=6):
-    if not math.isfinite(value):
-        raise measure.MeasureError(f"{name} is not finite")
-    print(f"{name} = {value:.{digits}g}", flush=True)
-
-
-def run_length(band, base, per_band):
-    """Transient length in ns that holds enough cycles at the slowest corner for this band."""
-    return f"{base + per_band * band:.2f}n"
-
-
-def oscillator(corner, band, ratio):
-    log = corner.run("vco_band.sp", {"band": band, "vctrl_ratio": ratio, "tstop": run_length(band, 2.5, 0.1)},
-                     f"vco_b{band}_v{round(ratio * 100)}")
-    return measure.read_measures(log, ["f_osc"])["f_osc"]
-
-
-def oscillator_table(corner, bands=range(BANDS)):
-    table = np.full((BANDS, len(CONTROL_RATIOS)), np.nan)
-    for band in bands:
-        for column, ratio in enumerate(CONTROL_RATIOS):
-            table[band, column] = oscillator(corner, band, ratio)
-    return table
-
-
-def tracking_table(corner):
-    rows = []
-    for band in TRACKING_BANDS:
-        for ratio in CONTROL_RATIOS:
-            log = corner.run("ilfd_tracking.sp", {"band": band, "vctrl_ratio": ratio,
-                                                  "tstop": run_length(band, 6.0, 0.15)},
-                             f"ilfd_b{band}_v{round(ratio * 100)}")
-            values = measure.read_measures(log, ["f_osc", "f_ilfd"])
-            rows.append((band, ratio, values["f_osc"], values["f_ilfd"]))
-    return rows
-
-
-def pump_currents(corner):
-    currents = []
-    for code in range(PUMP_CODES):
-        log = corner.run("pump_code.sp", {"icp": code}, f"pump_{code}")
-        values = measure.read_measures(log, ["i_up", "i_down"])
-        currents.append((values["i_up"], values["i_down"]))
-    return np.array(currents)
-
-
-def filter_r1(corner):
-    """R1 of the loop filter as simulated at this corner, read from the leaf netlist."""
-    inside = False
-    for line in corner.cells.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "loop_filter"
-        elif inside and words[0].lower() == "r1":
-            match = re.fullmatch(r"\{([0-9.eE+-]+)([kKmMgG]?)\*rscale\}", words[3])
-            if not match:
-                raise spice.SimulationError(f"cannot read R1 from '{line.strip()}'")
-            scale = {"": 1, "k": 1e3, "m": 1e-3, "g": 1e9}[match.group(2).lower()]
-            return float(match.group(1)) * scale * corner.rscale
-    raise spice.SimulationError("loop_filter has no resistor r1 in the netlist")
-
-
-def blocks(corner):
-    started = child_cpu()
-    table = oscillator_table(corner)
-    low, high = measure.range_ghz(table)
-    report("f_low_ghz", low)
-    report("f_high_ghz", high)
-    report("band_overlap_pct", measure.band_overlap_pct(table))
-    np.savetxt(corner.folder / "tuning.csv", table, delimiter=",", header="f_osc at 0.30 0.50 0.70 vdd, rows bands 0 to 31")
-
-    rows = tracking_table(corner)
-    values = []
-    for band, ratio, f_osc, f_ilfd in rows:
-        value = measure.tracking(f_ilfd, f_osc)
-        values.append(value)
-        report(f"tracking_b{band}_v{round(ratio * 100)}_pct", 100 * value, 4)
-    report("tracking_worst_pct", 100 * measure.worst(values, "magnitude"), 4)
-
-    log = corner.run("bias_settling.sp", {}, "bias_settling")
-    settling = measure.read_measures(log, ["settling_vbn_pct", "settling_vbp_pct", "ibias_ua"])
-    report("bias_settling_pct", max(settling["settling_vbn_pct"], settling["settling_vbp_pct"]), 4)
-    report("ibias_ua", settling["ibias_ua"], 5)
-
-    currents = pump_currents(corner)
-    span, step_min, step_max = measure.pump_steps(currents.mean(axis=1))
-    report("pump_span", span)
-    report("pump_step_min_pct", step_min)
-    report("pump_step_max_pct", step_max)
-    mismatch = (currents[:, 0] - currents[:, 1]) / currents.mean(axis=1)
-    report("pump_mismatch_worst_pct", 100 * measure.worst(mismatch, "magnitude"), 4)
-    np.savetxt(corner.folder / "pump.csv", currents, delimiter=",", header="i_up, i_down for codes 0 to 15")
-    report("blocks_cpu_s", child_cpu() - started)
+from blocks import oscillator, pump_currents, filter_r1
+from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, LOOP_AFTER_STEP, LOOP_MAX_STEP,
+                    LOOP_SETTLE, RATIO_N, REFERENCE_STEP, child_cpu, report)
 
 
 def preset_band(corner):
@@ -194,10 +53,6 @@ def reference_source(path, vdd, first_edge, t_step, t_stop, edge=25e-12):
         k += 1
     body = "\n".join(f"+ {t:.6e} {v:.4f}" for t, v in points)
     path.write_text(f"vref ref_source 0 pwl(\n{body} )\n")
-
-
-def child_cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def loop(corner):
@@ -288,19 +143,3 @@ def judge_loop(corner, data, t_step, t_stop):
     np.savetxt(corner.folder / "phase_after_step.csv", trace, delimiter=",", header="reference edge s, feedback minus reference s")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "loop"])
-    bench = parser.parse_args().bench
-    try:
-        corner = Corner()
-        spice.prepare(corner.folder)
-        {"blocks": blocks, "loop": loop}[bench](corner)
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"corner script failed: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

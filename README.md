@@ -26,7 +26,7 @@ logic, the real-number model, the noise budget and the C bring-up code are not b
 Every figure below comes from the schematic (hand-written transistor netlists with {cwire} on every
 local net, no extracted layout), simulated in ngspice 45 on the ASAP7 BSIM-CMG models by the sign-off
 run `signoff run signoff/hebilock.toml` that `bash .ci/run` makes. The blocks bench is
-`python3 bench/corner.py blocks` and the loop bench `python3 bench/corner.py loop`. Each runs at tt
+`python3 scripts/corner.py blocks` and the loop bench `python3 scripts/corner.py loop`. Each runs at tt
 (0.7 V, 25 °C), ss (0.665 V, 110 °C, R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
 Rows that depend on the model, the logic or the flow are not measured yet and stand in signoff/pending.
 
@@ -48,7 +48,7 @@ Rows that depend on the model, the logic or the flow are not measured yet and st
 The ILFD's free-running tracking, 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31 and 0.30, 0.50 and
 0.70·VDD, is printed at every point by the blocks bench and is worst at −1.43% (ss, band 15, 0.50·VDD). Random jitter and phase noise have not been estimated yet.
 
-The plots come from the same sign-off run, written by `make plots` (bench/plots.py):
+The plots come from the same sign-off run, written by `make plots` (scripts/plots.py):
 doc/plots/tuning_tt.png shows the 32 tuning curves at tt and doc/plots/lock_tt.png the control voltage
 and the feedback phase through settling and the 100 ps reference step at tt.
 
@@ -79,7 +79,7 @@ in signoff/pending, which .ci/run prints whole, the run ends in SIGNOFF OPEN.
 |---|---|
 | circuits/ | one subcircuit a file, with core.sp, vco.sp, ilfd.sp and divider.sp as the levels above the leaves |
 | benches/ | plain ngspice decks, filled in and run by the corner script |
-| bench/ | the corner script, its measurement code and the plot generator |
+| scripts/ | the corner script, its measurement code and the plot generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs (cases) and planted faults |
 | doc/ | design notes, the design review, failure notes, CPU time and plots |

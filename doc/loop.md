@@ -8,7 +8,7 @@ the forcing inputs low, pfd_en high, and the band and trim codes found below.
 
 ## Procedure
 
-The corner script (bench/corner.py, bench loop) runs these steps at each corner.
+The corner script (scripts/corner.py, bench loop) runs these steps at each corner.
 
 1. Band. A binary search over the band code at 0.50·VDD, on benches/vco_band.sp, finds the first
    band at or below 6.0 GHz, and the nearer of it and its neighbour is kept.
@@ -75,7 +75,7 @@ estimated yet.
 | C2 | 0.35 pF·cscale | ripple pole |
 | R3, C3 | 5 kOhm·rscale, 0.2 pF·cscale | extra pole |
 
-bench/loop_design.py gives the open-loop unity-gain frequency and phase margin from these values,
+scripts/loop_design.py gives the open-loop unity-gain frequency and phase margin from these values,
 with the detector's sampling delay of half a reference period. At the pump's code 7 (65.1 µA at tt)
 and 2.5 GHz/V it gives 7.86 MHz and 62.6°. The behavioural loop, benches/loop_behavioural.sp, closes
 the same detector, pump, filter and bias block on transistors around a behavioural oscillator and

@@ -133,7 +133,7 @@ With a 1 kΩ tap, c1_top settles from 0.30·vdd toward v_mid (a step of 0.133 V)
 
 ## Loop values
 
-bench/loop_design.py computes the open-loop gain from the filter values, the pump current at code 7 (65.1 µA at tt), Kvco = 2.5 GHz/V and N = 24, including the PFD sampling delay of half a reference period.
+scripts/loop_design.py computes the open-loop gain from the filter values, the pump current at code 7 (65.1 µA at tt), Kvco = 2.5 GHz/V and N = 24, including the PFD sampling delay of half a reference period.
 
 | Quantity | Value |
 |---|---|
@@ -158,6 +158,6 @@ benches/loop_behavioural.sp closes the loop at tt around the transistor pfd, pum
 | Phase error at 1000 ns | -1.3 ps |
 | Settling to within 1 ps of the static error | not reached by 1000 ns |
 
-The linear model in bench/loop_design.py (the open-loop gain above, closed and stepped by an inverse transform) gives an overshoot to +11.5 ps at 66 ns after the step and settles within 1 ps 391 ns after it. The transistor loop follows the model for the first 100 ns, then holds its error near +8 ps and +3.5 ps for about 100 ns each before moving on, so it settles more slowly than the model. The cause has not been found.
+The linear model in scripts/loop_design.py (the open-loop gain above, closed and stepped by an inverse transform) gives an overshoot to +11.5 ps at 66 ns after the step and settles within 1 ps 391 ns after it. The transistor loop follows the model for the first 100 ns, then holds its error near +8 ps and +3.5 ps for about 100 ns each before moving on, so it settles more slowly than the model. The cause has not been found.
 
 The run takes 3.0 minutes of CPU for 1000 ns with 63 transistors. Before cdump was added, the dump node floated while both sources were switched to out and collapsed toward ground, and the run stopped with a time step too small shortly after a reference edge (at 17 ns in one deck and between 565 and 601 ns in others), with trapezoidal and with gear integration alike.
