@@ -1,0 +1,87 @@
+module hebilock_trim (
+  input  logic         clock,
+  input  logic         reset_n,
+  input  logic         start,
+  input  logic [14:0]  delta,
+  input  logic [3:0]   modulus,
+  input  logic [15:0]  trim_constant,
+  input  logic [255:0] pump_table,
+  output logic         done,
+  output logic [3:0]   code
+);
+
+  typedef enum logic [1:0] {IDLE, DIVIDE, SEARCH} phase_t;
+
+  phase_t      phase;
+  logic [4:0]  step;
+  logic [23:0] dividend;
+  logic [23:0] quotient;
+  logic [15:0] remainder;
+  logic [16:0] shifted;
+  logic [3:0]  index;
+  logic [23:0] best_error;
+  logic [23:0] entry;
+  logic [23:0] error;
+
+  // The constant has 8 fractional bits and the table 12, so c*M is shifted by 4 before the division
+  // and the quotient c*M/delta lands in the table's format.
+  assign shifted = {remainder, dividend[23]};
+  assign entry   = 24'(pump_table[index*16 +: 16]);
+  assign error   = (entry > quotient) ? entry - quotient : quotient - entry;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      phase      <= IDLE;
+      step       <= '0;
+      dividend   <= '0;
+      quotient   <= '0;
+      remainder  <= '0;
+      index      <= '0;
+      best_error <= '1;
+      code       <= '0;
+      done       <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        dividend  <= {20'(trim_constant) * 20'(modulus), 4'd0};
+        quotient  <= '0;
+        remainder <= '0;
+        step      <= 5'd23;
+        phase     <= DIVIDE;
+      end else case (phase)
+        // restoring division, one quotient bit a cycle
+        DIVIDE: begin
+          if (shifted >= 17'(delta)) begin
+            remainder <= 16'(shifted - 17'(delta));
+            quotient  <= {quotient[22:0], 1'b1};
+          end else begin
+            remainder <= shifted[15:0];
+            quotient  <= {quotient[22:0], 1'b0};
+          end
+          dividend <= dividend << 1;
+          step     <= step - 5'd1;
+          if (step == 0) begin
+            index      <= '0;
+            best_error <= '1;
+            phase      <= SEARCH;
+          end
+        end
+
+        // nearest table entry, one a cycle, the lower code on a tie
+        SEARCH: begin
+          if (error < best_error) begin
+            best_error <= error;
+            code       <= index;
+          end
+          index <= index + 4'd1;
+          if (index == 4'd15) begin
+            done  <= 1'b1;
+            phase <= IDLE;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,139 @@
+`timescale 1ps/1fs
+module core_standin (
+  input  logic       ref_clock,
+  input  logic       en,
+  input  logic       cal,
+  input  logic       pfd_en,
+  input  logic [4:0] band,
+  input  logic [2:0] ratio,
+  input  logic [3:0] icp,
+  input  logic       force_lo,
+  input  logic       force_mid,
+  input  logic       force_hi,
+  output logic       clk_out,
+  output logic       fdiv,
+  output logic       fcnt,
+  output real        vctrl
+);
+  import model_params_pkg::*;
+
+  real c1_voltage;
+  real kick;
+  real kick_until;
+  real en_time;
+  real ilfd_cycles;
+  real ilfd_step;
+  real period;
+  real frequency;
+  real overshoot;
+  real up_time;
+  real down_time;
+  real pulse_start;
+  real reference_period;
+  real force_tau;
+  int  detector;
+
+  initial begin
+    clk_out     = 1'b0;
+    fdiv        = 1'b0;
+    fcnt        = 1'b0;
+    detector    = 0;
+    kick        = 0.0;
+    kick_until  = 0.0;
+    en_time     = 0.0;
+    ilfd_cycles = 0.0;
+    up_time     = 0.0;
+    down_time   = 0.0;
+    pulse_start = 0.0;
+    #0;
+    c1_voltage = 0.0;
+    vctrl      = 0.0;
+  end
+
+  always @(posedge en) en_time = $realtime;
+
+  function automatic real limited(input real value, input real low, input real high);
+    return value < low ? low : (value > high ? high : value);
+  endfunction
+
+  function automatic real bias_level();
+    real since;
+    since = ($realtime - en_time) * 1e-12 - bias_delay;
+    if (since <= 0.0) return 0.0;
+    return 1.0 - $exp(-since / bias_tau);
+  endfunction
+
+  // oscillator, one fcnt edge each oscillator period
+  always begin
+    frequency = en ? oscillator(band, limited(vctrl + (($realtime < kick_until) ? kick : 0.0),
+                                              0.05 * vdd, 0.95 * vdd)) * bias_level() : 0.0;
+    if (frequency < 1e8) begin
+      #100;
+    end else begin
+      period = 1e12 / frequency;
+      #(period);
+      fcnt = ~fcnt;
+
+      // The ILFD follows f_osc/2 inside its locking range and free-runs outside it. Its edge is
+      // placed one oscillator period late, which keeps the fraction of a period exact.
+      ilfd_step = (ilfd_offset >= ilfd_lock_low && ilfd_offset <= ilfd_lock_high) ? 0.5
+                                                                                 : 0.5 * (1.0 + ilfd_offset);
+      ilfd_cycles = ilfd_cycles + ilfd_step;
+      if (ilfd_cycles >= 8.0 + ratio) begin
+        ilfd_cycles = ilfd_cycles - (8.0 + ratio);
+        overshoot = ilfd_cycles / ilfd_step;
+        fdiv <= #(period * (1.0 - overshoot)) 1'b1;
+        fdiv <= #(period * (1.0 - overshoot) + 0.5 * period * (8.0 + ratio) / ilfd_step) 1'b0;
+      end
+    end
+  end
+
+  // detector and pump, the charge of each pulse taken at its end
+  always @(posedge ref_clock) begin
+    reference_period = 1.0 / f_ref;
+    if (pfd_en) begin
+      if (detector < 0) begin
+        down_time = ($realtime - pulse_start) * 1e-12;
+        pump_charge(-pump_down[icp] * down_time);
+        detector = 0;
+      end else if (detector == 0) begin
+        detector = 1;
+        pulse_start = $realtime;
+      end
+    end else begin
+      detector = 0;
+    end
+
+    // forcing through the tap, with R1 shorted
+    force_tau = 1e3 * c1;
+    if (cal && (force_lo || force_mid || force_hi)) begin
+      c1_voltage = (force_lo ? v_lo : (force_hi ? v_hi : v_mid)) +
+                   (c1_voltage - (force_lo ? v_lo : (force_hi ? v_hi : v_mid))) *
+                   $exp(-reference_period / force_tau);
+      kick = 0.0;
+      vctrl = c1_voltage;
+    end
+  end
+
+  always @(posedge fdiv) begin
+    if (pfd_en) begin
+      if (detector > 0) begin
+        up_time = ($realtime - pulse_start) * 1e-12;
+        pump_charge(pump_up[icp] * up_time);
+        detector = 0;
+      end else if (detector == 0) begin
+        detector = -1;
+        pulse_start = $realtime;
+      end
+    end
+  end
+
+  // The proportional path is spread over one reference period, which gives the same phase step.
+  task automatic pump_charge(input real charge);
+    c1_voltage = limited(c1_voltage + charge / c1, 0.05 * vdd, 0.95 * vdd);
+    kick = charge * r1 * f_ref;
+    kick_until = $realtime + 1e12 / f_ref;
+    vctrl = c1_voltage;
+  endtask
+
+endmodule

@@ -1,0 +1,392 @@
+`timescale 1ps/1fs
+module tb_hebilock;
+  import model_params_pkg::*;
+  import hebilock_registers_pkg::*;
+
+  localparam real REFERENCE_PERIOD = 4000.0;
+  localparam real LOCK_LIMIT = 8e6;
+  localparam real HOLD_TIME = 1e6;
+  localparam real MEASURE_TIME = 1e6;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = '0;
+  logic [15:0] pwdata = '0;
+  logic [15:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic        en, cal, pfd_en, force_lo, force_mid, force_hi, locked, lock_lost;
+  logic [4:0]  band;
+  logic [2:0]  ratio;
+  logic [3:0]  icp;
+  logic        clk_out, fdiv, fcnt;
+  real         vctrl;
+
+  string       case_name;
+  string       kind;
+  string       params_path;
+  string       problems;
+  int          failures;
+  real         start_time;
+  real         lock_time;
+  bit          ever_locked;
+
+  always #(REFERENCE_PERIOD / 2) clk = ~clk;
+
+  hebilock_ctrl dut (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .fcnt      (fcnt),
+    .psel      (psel),
+    .penable   (penable),
+    .pwrite    (pwrite),
+    .paddr     (paddr),
+    .pwdata    (pwdata),
+    .prdata    (prdata),
+    .pready    (pready),
+    .pslverr   (pslverr),
+    .en        (en),
+    .cal       (cal),
+    .pfd_en    (pfd_en),
+    .band      (band),
+    .ratio     (ratio),
+    .icp       (icp),
+    .force_lo  (force_lo),
+    .force_mid (force_mid),
+    .force_hi  (force_hi),
+    .locked    (locked),
+    .lock_lost (lock_lost)
+  );
+
+  core_standin core (
+    .ref_clock (clk),
+    .en        (en),
+    .cal       (cal),
+    .pfd_en    (pfd_en),
+    .band      (band),
+    .ratio     (ratio),
+    .icp       (icp),
+    .force_lo  (force_lo),
+    .force_mid (force_mid),
+    .force_hi  (force_hi),
+    .clk_out   (clk_out),
+    .fdiv      (fdiv),
+    .fcnt      (fcnt),
+    .vctrl     (vctrl)
+  );
+
+  always @(posedge locked) ever_locked = 1'b1;
+
+  function automatic void fail(input string reason);
+    failures++;
+    problems = {problems, "; ", reason};
+  endfunction
+
+  function automatic int cycles(input real span);
+    return $rtoi(span / REFERENCE_PERIOD + 0.5);
+  endfunction
+
+  // sequence timing, taken from the controls and the counter's gate
+  real control_time, bias_time, gate_time;
+  int  bias_cycles, search_windows, gain_windows, lock_windows, bad_windows, final_mid_cycles;
+  int  first_search_settle;
+  real final_mid_time;
+  string window_log;
+
+  always @(band, force_lo, force_mid, force_hi, pfd_en) control_time = $realtime;
+  always @(dut.sequencer.state) if (dut.sequencer.state == STATE_BIAS) bias_time = $realtime;
+  always @(posedge force_mid) if (bias_cycles < 0) bias_cycles = cycles($realtime - bias_time);
+  always @(posedge force_mid) if (!force_lo && !force_hi && dut.sequencer.state == STATE_FINAL_MID)
+    final_mid_time = $realtime;
+  always @(posedge pfd_en) final_mid_cycles = cycles($realtime - final_mid_time);
+  always @(posedge dut.counter.gate) gate_time = $realtime;
+  always @(negedge dut.counter.gate) begin : window_check
+    int length, settle;
+    length = cycles($realtime - gate_time);
+    settle = cycles(gate_time - control_time);
+    if (pfd_en) begin
+      lock_windows++;
+      if (length != LOCK_COUNT_CYCLES) bad_windows++;
+    end else if (force_lo || force_hi) begin
+      gain_windows++;
+      if (length != GAIN_COUNT_CYCLES || settle != GAIN_SETTLE_CYCLES) bad_windows++;
+    end else begin
+      search_windows++;
+      if (search_windows == 1) first_search_settle = settle;
+      if (length != SEARCH_COUNT_CYCLES || settle < SEARCH_SETTLE_CYCLES ||
+          (search_windows > 1 && settle != SEARCH_SETTLE_CYCLES)) bad_windows++;
+    end
+  end
+
+  task automatic reset_timing();
+    bias_cycles = -1;
+    search_windows = 0;
+    gain_windows = 0;
+    lock_windows = 0;
+    bad_windows = 0;
+    final_mid_cycles = -1;
+    final_mid_time = 0.0;
+  endtask
+
+  // APB, one transfer with setup and access phases
+  task automatic apb_write(input logic [5:0] address, input logic [15:0] data, output logic error);
+    @(negedge clk);
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(negedge clk);
+    penable = 1'b1;
+    @(posedge clk);
+    error = pslverr;
+    @(negedge clk);
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [5:0] address, output logic [15:0] data, output logic error);
+    @(negedge clk);
+    psel = 1'b1;
+    pwrite = 1'b0;
+    paddr = address;
+    @(negedge clk);
+    penable = 1'b1;
+    @(posedge clk);
+    data = prdata;
+    error = pslverr;
+    @(negedge clk);
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  task automatic write_checked(input logic [5:0] address, input logic [15:0] data);
+    logic error;
+    apb_write(address, data, error);
+    if (error) fail($sformatf("write of 0x%04h to 0x%02h refused", data, address));
+  endtask
+
+  function automatic logic [15:0] table_entry(input int code);
+    return 16'($rtoi(pump_table[code] * 4096.0 + 0.5));
+  endfunction
+
+  // bring-up as software does it: table, ratio, start
+  task automatic start_calibration(input int ratio_code);
+    for (int k = 0; k < 16; k++)
+      write_checked(PUMP_TABLE_ADDRESS + 6'(2 * k), table_entry(k));
+    write_checked(RATIO_ADDRESS, 16'(ratio_code));
+    reset_timing();
+    write_checked(CONTROL_ADDRESS, 16'd1 << CONTROL_START_LSB);
+    start_time = $realtime;
+    @(posedge clk);
+    @(posedge clk);
+    if (locked) fail("locked still high after start");
+  endtask
+
+  // until lock, a failure flag, lock_lost or the limit
+  task automatic wait_outcome(input real limit);
+    while ($realtime - start_time < limit && !locked && !lock_lost &&
+           !(dut.sequencer.state == STATE_FAILED))
+      @(posedge clk);
+    lock_time = locked ? $realtime - start_time : -1.0;
+  endtask
+
+  task automatic read_register(input logic [5:0] address, output logic [15:0] data);
+    logic error;
+    apb_read(address, data, error);
+    if (error) fail($sformatf("read of 0x%02h refused", address));
+  endtask
+
+  // the checks of a calibration that must lock
+  task automatic check_lock(input int ratio_code);
+    int          modulus;
+    real         target;
+    real         best_distance;
+    real         distance;
+    real         gain;
+    real         best_error;
+    real         expected;
+    int          chosen_band;
+    int          chosen_icp;
+    int          count_edges;
+    real         first_edge;
+    real         last_edge;
+    real         error_ppm;
+    logic [15:0] codes;
+    logic [15:0] status;
+    logic [15:0] band_count;
+    logic [15:0] low_count;
+    logic [15:0] high_count;
+    logic [15:0] constant;
+    logic [15:0] entry;
+
+    modulus = 8 + ratio_code;
+    target = 2.0 * modulus * f_ref;
+    wait_outcome(LOCK_LIMIT);
+    if (!locked) begin
+      fail($sformatf("no lock %0.2f us after start (state %0d)", LOCK_LIMIT * 1e-6,
+                     dut.sequencer.state));
+      return;
+    end
+    read_register(STATUS_ADDRESS, status);
+    read_register(CODES_ADDRESS, codes);
+    read_register(BAND_COUNT_ADDRESS, band_count);
+    read_register(GAIN_LOW_COUNT_ADDRESS, low_count);
+    read_register(GAIN_HIGH_COUNT_ADDRESS, high_count);
+    read_register(TRIM_CONSTANT_ADDRESS, constant);
+    chosen_band = codes[CODES_BAND_LSB +: CODES_BAND_WIDTH];
+    chosen_icp = codes[CODES_ICP_LSB +: CODES_ICP_WIDTH];
+    if (status[STATUS_CALIBRATION_FAILED_LSB] || status[STATUS_LOCK_LOST_LSB])
+      fail($sformatf("status 0x%04h with lock", status));
+    if (ratio != 3'(ratio_code)) fail($sformatf("ratio output %0d, written %0d", ratio, ratio_code));
+
+    // band nearest the target at v_mid, within two counts of 16 cycles
+    best_distance = 1e30;
+    for (int k = 0; k < 32; k++) begin
+      distance = band_mid[k] > target ? band_mid[k] - target : target - band_mid[k];
+      if (distance < best_distance) best_distance = distance;
+    end
+    distance = band_mid[chosen_band] > target ? band_mid[chosen_band] - target
+                                              : target - band_mid[chosen_band];
+    if (distance > best_distance + 4.0 * f_ref / SEARCH_COUNT_CYCLES)
+      fail($sformatf("band %0d is %0.1f MHz from the target, the nearest band %0.1f MHz",
+                     chosen_band, distance * 1e-6, best_distance * 1e-6));
+
+    // counts against the band curves, to 2%
+    expected = SEARCH_COUNT_CYCLES * oscillator(chosen_band, v_mid) / (2.0 * f_ref);
+    if (band_count < 0.98 * expected || band_count > 1.02 * expected)
+      fail($sformatf("band count %0d, expected %0.1f", band_count, expected));
+    expected = GAIN_COUNT_CYCLES * oscillator(chosen_band, v_lo) / f_ref;
+    if (low_count < 0.98 * expected || low_count > 1.02 * expected)
+      fail($sformatf("gain count at v_trim_lo %0d, expected %0.1f", low_count, expected));
+    expected = GAIN_COUNT_CYCLES * oscillator(chosen_band, v_hi) / f_ref;
+    if (high_count < 0.98 * expected || high_count > 1.02 * expected)
+      fail($sformatf("gain count at v_trim_hi %0d, expected %0.1f", high_count, expected));
+
+    // trim code nearest c*M/delta in the table as written
+    gain = (constant / 256.0) * modulus / (high_count - low_count);
+    best_error = 1e30;
+    for (int k = 0; k < 16; k++) begin
+      distance = table_entry(k) / 4096.0 - gain;
+      if (distance < 0.0) distance = -distance;
+      if (distance < best_error) best_error = distance;
+    end
+    distance = table_entry(chosen_icp) / 4096.0 - gain;
+    if (distance < 0.0) distance = -distance;
+    if (distance > best_error + 2.0 / 4096.0)
+      fail($sformatf("pump code %0d for a relative current of %0.3f", chosen_icp, gain));
+
+    // hold lock, then time fcnt against M times the reference
+    #(HOLD_TIME);
+    if (!locked || lock_lost) fail("lock not held");
+    @(posedge fcnt);
+    first_edge = $realtime;
+    count_edges = 0;
+    while ($realtime - first_edge < MEASURE_TIME) begin
+      @(posedge fcnt);
+      count_edges++;
+    end
+    last_edge = $realtime;
+    error_ppm = (count_edges / ((last_edge - first_edge) * 1e-12) / (modulus * f_ref) - 1.0) * 1e6;
+    if (error_ppm > 100.0 || error_ppm < -100.0)
+      fail($sformatf("fcnt %0.1f ppm from M times the reference", error_ppm));
+
+    // sequence timing
+    if (bias_cycles != BIAS_CYCLES) fail($sformatf("bias start took %0d cycles", bias_cycles));
+    if (search_windows != 6 || gain_windows != 2 || bad_windows != 0)
+      fail($sformatf("%0d search and %0d gain windows, %0d of wrong length or settling",
+                     search_windows, gain_windows, bad_windows));
+    if (final_mid_cycles < FORCE_MID_CYCLES)
+      fail($sformatf("final v_mid held %0d cycles", final_mid_cycles));
+    $display("result %s ratio %0d band %0d icp %0d lock_us %0.3f ppm %0.1f bias %0d first_settle %0d final_mid %0d lock_windows %0d",
+             case_name, ratio_code, chosen_band, chosen_icp, lock_time * 1e-6, error_ppm, bias_cycles,
+             first_search_settle, final_mid_cycles, lock_windows);
+  endtask
+
+  // a calibration that must fail with the flag, claim no lock and stop
+  task automatic check_failure(input int ratio_code);
+    logic [15:0] status;
+    wait_outcome(LOCK_LIMIT);
+    read_register(STATUS_ADDRESS, status);
+    #(HOLD_TIME);
+    if (ever_locked) fail("lock claimed");
+    if (!status[STATUS_CALIBRATION_FAILED_LSB]) fail($sformatf("no failure flag, status 0x%04h", status));
+    if (status[STATUS_BUSY_LSB]) fail("still busy");
+    if (!(status[STATUS_GAIN_IMPLAUSIBLE_LSB] || status[STATUS_OUT_OF_REACH_LSB]))
+      fail("no cause of the failure");
+    $display("calibration_failure_flag %0d locked %0d ratio %0d status 0x%04h",
+             status[STATUS_CALIBRATION_FAILED_LSB], ever_locked, ratio_code, status);
+  endtask
+
+  // a divider that stops dividing by two must not be taken for lock
+  task automatic check_no_lock(input int ratio_code);
+    logic [15:0] status;
+    wait_outcome(LOCK_LIMIT + HOLD_TIME);
+    read_register(STATUS_ADDRESS, status);
+    if (ever_locked) fail("lock claimed");
+    if (!(status[STATUS_LOCK_LOST_LSB] || status[STATUS_CALIBRATION_FAILED_LSB]))
+      fail($sformatf("neither lock_lost nor the failure flag, status 0x%04h", status));
+  endtask
+
+  initial begin
+    int          ratio_code;
+    int          second_ratio;
+    logic [15:0] status;
+    logic [2:0]  ratio_before;
+
+    failures = 0;
+    problems = "";
+    ever_locked = 1'b0;
+    reset_timing();
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "no +params");
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
+    if (!$value$plusargs("kind=%s", kind)) $fatal(1, "no +kind");
+    if (!$value$plusargs("ratio=%d", ratio_code)) $fatal(1, "no +ratio");
+    load(params_path);
+
+    repeat (5) @(posedge clk);
+    #1000 rst_n = 1'b1;
+    repeat (5) @(posedge clk);
+
+    // Icarus compares strings wrongly in a case statement, so the kinds are told apart by if
+    if (kind == "cold") begin
+      start_calibration(ratio_code);
+      check_lock(ratio_code);
+    end else if (kind == "fail") begin
+      start_calibration(ratio_code);
+      check_failure(ratio_code);
+    end else if (kind == "no_lock") begin
+      start_calibration(ratio_code);
+      check_no_lock(ratio_code);
+    end else if (kind == "ratio_change") begin
+      // a new ratio acts only at the next start, which recalibrates without reset
+      if (!$value$plusargs("second_ratio=%d", second_ratio)) $fatal(1, "no +second_ratio");
+      start_calibration(ratio_code);
+      check_lock(ratio_code);
+      ratio_before = ratio;
+      write_checked(RATIO_ADDRESS, 16'(second_ratio));
+      repeat (100) @(posedge clk);
+      if (ratio != ratio_before || !locked) fail("ratio write acted before start");
+      ever_locked = 1'b0;
+      reset_timing();
+      write_checked(CONTROL_ADDRESS, 16'd1 << CONTROL_START_LSB);
+      start_time = $realtime;
+      @(posedge clk);
+      @(posedge clk);
+      if (locked) fail("locked still high after the second start");
+      check_lock(second_ratio);
+      read_register(STATUS_ADDRESS, status);
+      if (status[STATUS_LOCK_LOST_LSB]) fail("lock_lost after the ratio change");
+    end else begin
+      $fatal(1, "unknown kind %s", kind);
+    end
+
+    if (failures == 0) $display("PASS %s", case_name);
+    else               $display("FAIL %s%s", case_name, problems);
+    $finish;
+  end
+
+endmodule
