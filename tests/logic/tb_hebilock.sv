@@ -107,17 +107,21 @@ module tb_hebilock;
     int length, settle;
     length = cycles($realtime - gate_time);
     settle = cycles(gate_time - control_time);
-    if (pfd_en) begin
-      lock_windows++;
-      if (length != LOCK_COUNT_CYCLES) bad_windows++;
-    end else if (force_lo || force_hi) begin
-      gain_windows++;
-      if (length != GAIN_COUNT_CYCLES || settle != GAIN_SETTLE_CYCLES) bad_windows++;
-    end else begin
-      search_windows++;
-      if (search_windows == 1) first_search_settle = settle;
-      if (length != SEARCH_COUNT_CYCLES || settle < SEARCH_SETTLE_CYCLES ||
-          (search_windows > 1 && settle != SEARCH_SETTLE_CYCLES)) bad_windows++;
+
+    // a window that a new start cut short belongs to the sequence before it
+    if (gate_time >= bias_time) begin
+      if (pfd_en) begin
+        lock_windows++;
+        if (length != LOCK_COUNT_CYCLES) bad_windows++;
+      end else if (force_lo || force_hi) begin
+        gain_windows++;
+        if (length != GAIN_COUNT_CYCLES || settle != GAIN_SETTLE_CYCLES) bad_windows++;
+      end else begin
+        search_windows++;
+        if (search_windows == 1) first_search_settle = settle;
+        if (length != SEARCH_COUNT_CYCLES || settle < SEARCH_SETTLE_CYCLES ||
+            (search_windows > 1 && settle != SEARCH_SETTLE_CYCLES)) bad_windows++;
+      end
     end
   end
 

@@ -1,0 +1,248 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "tests" / "logic"
+RTL = ["hebilock_registers_pkg.sv", "hebilock_reset_sync.sv", "hebilock_edge_counter.sv", "hebilock_counter.sv",
+       "hebilock_trim.sv", "hebilock_sequencer.sv", "hebilock_registers.sv", "hebilock_ctrl.sv"]
+BENCH_FILES = ["model_params_pkg.sv", "core_standin.sv", "tb_hebilock.sv"]
+CASE_SECONDS = 120
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    params: str
+    kind: str
+    ratio: int
+    second_ratio: int = -1
+
+
+CASE_LIST = [Case(f"cold_{corner}_ratio{ratio}", f"model_params_{corner}.txt", "cold", ratio)
+             for corner in ("tt", "ss", "ff") for ratio in range(5)]
+CASE_LIST += [
+    Case("unreachable", "model_params_unreachable.txt", "fail", 4),
+    Case("ratio_change", "model_params_tt.txt", "ratio_change", 0, 4),
+    Case("band_shift_ratio4", "model_params_band_shift.txt", "cold", 4),
+    Case("band_shift_ratio0", "model_params_band_shift.txt", "cold", 0),
+    Case("band0_between", "model_params_band0_between.txt", "cold", 4),
+    Case("band0_beyond", "model_params_band0_beyond.txt", "fail", 4),
+    Case("band31_between", "model_params_band31_between.txt", "cold", 0),
+    Case("band31_beyond", "model_params_band31_beyond.txt", "fail", 0),
+    Case("ilfd_outside", "model_params_ilfd_outside.txt", "no_lock", 4),
+]
+FAILING_CASE = "unreachable"
+
+
+# parameter sets changed from the corner sets
+
+def records(text):
+    """Each line of a parameter file split into fields, comments and blank lines left out."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields:
+            rows.append(fields)
+    return rows
+
+
+def bands(rows):
+    table = {int(row[1]): [float(value) for value in row[2:5]] for row in rows if row[0] == "band"}
+    if sorted(table) != list(range(32)):
+        raise BenchError("a parameter set lacks band records")
+    return table
+
+
+def rewrite(rows, table, ilfd=None):
+    lines = []
+    for row in rows:
+        if row[0] == "band":
+            lines.append("band {} {:.6e} {:.6e} {:.6e}".format(row[1], *table[int(row[1])]))
+        elif row[0] == "ilfd" and ilfd is not None:
+            lines.append("ilfd {} {} {}".format(*ilfd))
+        else:
+            lines.append(" ".join(row))
+    return lines
+
+
+def scaled(rows, factor):
+    return rewrite(rows, {k: [f * factor for f in values] for k, values in bands(rows).items()})
+
+
+def derive(name, base_text):
+    """One changed set, as text whose first line says from what and how."""
+    rows = records(base_text)
+    table = bands(rows)
+    if name == "model_params_unreachable.txt":
+        how, lines = "every band frequency times 0.6, so that no band reaches 6.0 GHz", scaled(rows, 0.6)
+    elif name == "model_params_band_shift.txt":
+        step = [a / b for a, b in zip(table[31], table[30])]
+        shifted = {k: table[k + 1] for k in range(31)}
+        shifted[31] = [f * s for f, s in zip(table[31], step)]
+        how = "band k given the frequencies of band k+1, and band 31 slowed by the step from band 30 to 31"
+        lines = rewrite(rows, shifted)
+    elif name == "model_params_band0_between.txt":
+        factor = 6.0e9 / (0.5 * (table[0][1] + table[0][2]))
+        how = f"every band frequency times {factor:.4f}, so that 6.0 GHz lies midway between band 0 at 0.50 and 0.70 VDD"
+        lines = scaled(rows, factor)
+    elif name == "model_params_band0_beyond.txt":
+        factor = 0.975 * 6.0e9 / table[0][2]
+        how = f"every band frequency times {factor:.4f}, so that band 0 reaches only 5.85 GHz at 0.70 VDD"
+        lines = scaled(rows, factor)
+    elif name == "model_params_band31_between.txt":
+        factor = 4.0e9 / (0.5 * (table[31][0] + table[31][1]))
+        how = f"every band frequency times {factor:.4f}, so that 4.0 GHz lies midway between band 31 at 0.30 and 0.50 VDD"
+        lines = scaled(rows, factor)
+    elif name == "model_params_band31_beyond.txt":
+        factor = 1.0375 * 4.0e9 / table[31][0]
+        how = f"every band frequency times {factor:.4f}, so that band 31 runs at 4.15 GHz at 0.30 VDD"
+        lines = scaled(rows, factor)
+    elif name == "model_params_ilfd_outside.txt":
+        how = "the ILFD's free-running offset set to +15%, outside its locking range of -15% to +3%"
+        lines = rewrite(rows, table, ilfd=("0.15", "-0.15", "0.03"))
+    else:
+        raise BenchError(f"no rule for {name}")
+    return lines, how
+
+
+DERIVED = {"model_params_unreachable.txt": "tt", "model_params_band_shift.txt": "tt",
+           "model_params_band0_between.txt": "ss", "model_params_band0_beyond.txt": "ss",
+           "model_params_band31_between.txt": "ff", "model_params_band31_beyond.txt": "ff",
+           "model_params_ilfd_outside.txt": "tt"}
+
+
+def derived_text(name, folder=CASES):
+    base = f"model_params_{DERIVED[name]}.txt"
+    lines, how = derive(name, (folder / base).read_text())
+    return "\n".join([f"# from {base}, {how}"] + lines) + "\n"
+
+
+# simulation
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not installed")
+    return path
+
+
+def compile_bench(iverilog, sources, output, folder):
+    result = subprocess.run([iverilog, "-g2012", "-o", str(output), *map(str, sources)],
+                            capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on {output.name}:\n{result.stderr}")
+
+
+def simulate(vvp, image, arguments, folder):
+    try:
+        result = subprocess.run([vvp, "-n", str(image), *arguments], capture_output=True, text=True,
+                                cwd=folder, timeout=CASE_SECONDS)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"vvp timed out after {CASE_SECONDS} s on {' '.join(arguments)}") from error
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in output or "VVP ERROR" in output:
+        raise BenchError(f"vvp failed on {' '.join(arguments)}:\n{output}")
+    return output
+
+
+def verdict(name, output):
+    """PASS or FAIL with its reasons, from the one verdict line that a case must print."""
+    lines = [line for line in output.splitlines() if re.match(rf"(PASS|FAIL) {re.escape(name)}(;|$)", line)]
+    if len(lines) != 1:
+        raise BenchError(f"case {name} printed {len(lines)} verdicts:\n{output}")
+    return lines[0].startswith("PASS"), lines[0]
+
+
+def failure_flagged(output):
+    match = re.search(r"^calibration_failure_flag (\d) locked (\d)", output, re.MULTILINE)
+    if match is None:
+        raise BenchError(f"the failing case printed no flag:\n{output}")
+    return int(match.group(1) == "1" and match.group(2) == "0")
+
+
+def unknown_outputs(output):
+    match = re.search(r"^reset_unknown_outputs (\d+)$", output, re.MULTILINE)
+    if match is None:
+        raise BenchError(f"the reset test printed no count:\n{output}")
+    return int(match.group(1))
+
+
+def run(folder, rtl_folder, cases):
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    folder.mkdir(parents=True, exist_ok=True)
+    rtl = [rtl_folder / name for name in RTL]
+    bench = folder / "bench.vvp"
+    reset = folder / "reset.vvp"
+    compile_bench(iverilog, rtl + [BENCH / name for name in BENCH_FILES], bench, folder)
+    compile_bench(iverilog, rtl + [BENCH / "tb_reset.sv"], reset, folder)
+
+    failures = 0
+    flagged = None
+    for case in cases:
+        params = CASES / case.params
+        if not params.exists():
+            raise BenchError(f"no parameter set {params}")
+        arguments = [f"+params={params}", f"+case={case.name}", f"+kind={case.kind}", f"+ratio={case.ratio}"]
+        if case.second_ratio >= 0:
+            arguments.append(f"+second_ratio={case.second_ratio}")
+        output = simulate(vvp, bench, arguments, folder)
+        passed, line = verdict(case.name, output)
+        failures += not passed
+        for result in re.findall(r"^result .*$", output, re.MULTILINE):
+            print(result)
+        print(line if passed else f"{line} (miss)")
+        if case.name == FAILING_CASE:
+            flagged = failure_flagged(output)
+
+    output = simulate(vvp, reset, [], folder)
+    unknown = unknown_outputs(output)
+    for line in re.findall(r"^unknown output .*$", output, re.MULTILINE):
+        print(line)
+    return failures, flagged, unknown
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the self-checking logic bench in Icarus")
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the logic to test")
+    parser.add_argument("--case", action="append", help="run only these cases")
+    parser.add_argument("--write-cases", action="store_true", help="rewrite the changed parameter sets")
+    arguments = parser.parse_args()
+    try:
+        if arguments.write_cases:
+            for name in DERIVED:
+                (CASES / name).write_text(derived_text(name))
+            return 0
+        cases = [case for case in CASE_LIST if not arguments.case or case.name in arguments.case]
+        if not cases:
+            raise BenchError("no case selected")
+        folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+        started = time.process_time()
+        failures, flagged, unknown = run(folder, arguments.rtl.resolve(), cases)
+    except (OSError, BenchError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    children = os.times()
+    cpu = time.process_time() - started + children.children_user + children.children_system
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    if flagged is not None:
+        print(f"cal_fail_flagged = {flagged}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"logic_cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
