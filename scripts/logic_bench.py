@@ -110,8 +110,8 @@ def derive(name, base_text):
         how = f"every band frequency times {factor:.4f}, so that band 31 runs at 4.15 GHz at 0.30 VDD"
         lines = scaled(rows, factor)
     elif name == "model_params_ilfd_outside.txt":
-        how = "the ILFD's free-running offset set to +15%, outside its locking range of -15% to +3%"
-        lines = rewrite(rows, table, ilfd=("0.15", "-0.15", "0.03"))
+        how = "the ILFD's free-running offset set to -10%, so that its input lies 11% above twice its own frequency, outside the locking range of -15% to +3%"
+        lines = rewrite(rows, table, ilfd=("-0.10", "-0.15", "0.03"))
     else:
         raise BenchError(f"no rule for {name}")
     return lines, how

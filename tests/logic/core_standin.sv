@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 module core_standin (
-  input  logic       ref_clock,
+  input  logic       reference,
   input  logic       en,
   input  logic       cal,
   input  logic       pfd_en,
@@ -13,7 +13,9 @@ module core_standin (
   output logic       clk_out,
   output logic       fdiv,
   output logic       fcnt,
-  output real        vctrl
+  output real        vctrl,
+  output real        f_osc,
+  output logic       ilfd_locked
 );
   import model_params_pkg::*;
 
@@ -23,6 +25,7 @@ module core_standin (
   real en_time;
   real ilfd_cycles;
   real ilfd_step;
+  real detuning;
   real period;
   real frequency;
   real overshoot;
@@ -35,6 +38,8 @@ module core_standin (
 
   initial begin
     clk_out     = 1'b0;
+    ilfd_locked = 1'b0;
+    f_osc       = 0.0;
     fdiv        = 1'b0;
     fcnt        = 1'b0;
     detector    = 0;
@@ -65,6 +70,7 @@ module core_standin (
 
   // oscillator, one fcnt edge each oscillator period
   always begin
+    f_osc = frequency;
     frequency = en ? oscillator(band, limited(vctrl + (($realtime < kick_until) ? kick : 0.0),
                                               0.05 * vdd, 0.95 * vdd)) * bias_level() : 0.0;
     if (frequency < 1e8) begin
@@ -74,10 +80,12 @@ module core_standin (
       #(period);
       fcnt = ~fcnt;
 
-      // The ILFD follows f_osc/2 inside its locking range and free-runs outside it. Its edge is
+      // The ILFD follows f_osc/2 while its input lies inside the locking range about twice its own
+      // free-running frequency, and free-runs otherwise. Its edge is
       // placed one oscillator period late, which keeps the fraction of a period exact.
-      ilfd_step = (ilfd_offset >= ilfd_lock_low && ilfd_offset <= ilfd_lock_high) ? 0.5
-                                                                                 : 0.5 * (1.0 + ilfd_offset);
+      detuning = 1.0 / (1.0 + ilfd_offset) - 1.0;
+      ilfd_locked = detuning >= ilfd_lock_low && detuning <= ilfd_lock_high;
+      ilfd_step = ilfd_locked ? 0.5 : 0.5 * (1.0 + ilfd_offset);
       ilfd_cycles = ilfd_cycles + ilfd_step;
       if (ilfd_cycles >= 8.0 + ratio) begin
         ilfd_cycles = ilfd_cycles - (8.0 + ratio);
@@ -89,7 +97,7 @@ module core_standin (
   end
 
   // detector and pump, the charge of each pulse taken at its end
-  always @(posedge ref_clock) begin
+  always @(posedge reference) begin
     reference_period = 1.0 / f_ref;
     if (pfd_en) begin
       if (detector < 0) begin

@@ -24,6 +24,8 @@ module tb_hebilock;
   logic [3:0]  icp;
   logic        clk_out, fdiv, fcnt;
   real         vctrl;
+  real         f_osc;
+  logic        ilfd_locked;
 
   string       case_name;
   string       kind;
@@ -61,21 +63,27 @@ module tb_hebilock;
     .lock_lost (lock_lost)
   );
 
-  core_standin core (
-    .ref_clock (clk),
-    .en        (en),
-    .cal       (cal),
-    .pfd_en    (pfd_en),
-    .band      (band),
-    .ratio     (ratio),
-    .icp       (icp),
-    .force_lo  (force_lo),
-    .force_mid (force_mid),
-    .force_hi  (force_hi),
-    .clk_out   (clk_out),
-    .fdiv      (fdiv),
-    .fcnt      (fcnt),
-    .vctrl     (vctrl)
+  // the model of the core, or the bench's own small stand-in
+`ifndef HEBILOCK_CORE
+  `define HEBILOCK_CORE core_model
+`endif
+  `HEBILOCK_CORE core (
+    .reference   (clk),
+    .en          (en),
+    .cal         (cal),
+    .pfd_en      (pfd_en),
+    .band        (band),
+    .ratio       (ratio),
+    .icp         (icp),
+    .force_lo    (force_lo),
+    .force_mid   (force_mid),
+    .force_hi    (force_hi),
+    .clk_out     (clk_out),
+    .fdiv        (fdiv),
+    .fcnt        (fcnt),
+    .vctrl       (vctrl),
+    .f_osc       (f_osc),
+    .ilfd_locked (ilfd_locked)
   );
 
   always @(posedge locked) ever_locked = 1'b1;
@@ -345,7 +353,7 @@ module tb_hebilock;
     problems = "";
     ever_locked = 1'b0;
     reset_timing();
-    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "no +params");
+    if (!$value$plusargs("model_params=%s", params_path)) $fatal(1, "no +model_params");
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
     if (!$value$plusargs("kind=%s", kind)) $fatal(1, "no +kind");
     if (!$value$plusargs("ratio=%d", ratio_code)) $fatal(1, "no +ratio");
