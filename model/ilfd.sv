@@ -1,0 +1,67 @@
+`timescale 1ps/1fs
+
+module ilfd (
+  input  logic       in,
+  input  logic [4:0] band,
+  input  real        vctrl,
+  input  real        ring_scale,
+  output logic       out,
+  output logic       locked
+);
+  import parameter_file::*;
+
+  localparam real STILL_FREQUENCY = 1e6;
+  localparam real POLL = 200.0;
+
+  real last_edge;
+  real input_frequency;
+  real natural_input;
+  real detuning;
+  real own;
+  bit  now_locked;
+
+  function automatic real free_running();
+    if ($isunknown(band))
+      return 0.0;
+    return ring_scale * band_frequency(band, vctrl) / 2 * (1 + ilfd_offset);
+  endfunction
+
+  initial begin
+    out = $test$plusargs("ilfd_start_high");
+    locked = $test$plusargs("ilfd_start_locked");
+    last_edge = -1;
+    load();
+    need_bands();
+    need(ilfd_seen, "ilfd");
+  end
+
+  // lock test at each input edge: the input against twice the divider's own frequency
+  always @(posedge in) begin
+    if (last_edge >= 0) begin
+      input_frequency = 1e12 / ($realtime - last_edge);
+      natural_input = 2 * free_running();
+      detuning = natural_input > 0 ? input_frequency / natural_input - 1 : 1e9;
+      now_locked = detuning >= ilfd_lock_low && detuning <= ilfd_lock_high;
+      if (locked && !now_locked && ring_scale > 0.99)
+        $warning("ilfd: input %.4g Hz is %.2f%% from its natural input, outside %.1f%% to %.1f%%, at %t",
+                 input_frequency, 100 * detuning, 100 * ilfd_lock_low, 100 * ilfd_lock_high, $realtime);
+      locked = now_locked;
+    end
+    last_edge = $realtime;
+    if (locked)
+      out = ~out;
+  end
+
+  // free running outside the window
+  initial forever begin
+    own = free_running();
+    if (locked || own < STILL_FREQUENCY) begin
+      #(POLL);
+    end else begin
+      #(0.5e12 / own);
+      if (!locked)
+        out = ~out;
+    end
+  end
+
+endmodule
