@@ -119,7 +119,7 @@ package hebilock_registers_pkg;
   localparam int GAIN_COUNT_CYCLES = 128;
   localparam int LOCK_COUNT_CYCLES = 32;
   localparam int COUNT_READ_CYCLES = 2;
-  localparam int ACQUIRE_WINDOWS = 32;
+  localparam int ACQUIRE_WINDOWS = 20;
   localparam int GAIN_COUNT_MIN = 24;
   localparam int GAIN_COUNT_MAX = 480;
 

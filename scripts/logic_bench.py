@@ -13,7 +13,9 @@ CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "tests" / "logic"
 RTL = ["hebilock_registers_pkg.sv", "hebilock_reset_sync.sv", "hebilock_edge_counter.sv", "hebilock_counter.sv",
        "hebilock_trim.sv", "hebilock_sequencer.sv", "hebilock_registers.sv", "hebilock_ctrl.sv"]
-BENCH_FILES = ["model_params_pkg.sv", "core_standin.sv", "tb_hebilock.sv"]
+MODEL = ROOT / "model"
+BENCH_FILES = ["tb_hebilock.sv"]
+STANDIN = "core_standin.sv"
 CASE_SECONDS = 120
 
 
@@ -179,14 +181,25 @@ def unknown_outputs(output):
     return int(match.group(1))
 
 
-def run(folder, rtl_folder, cases):
+def model_sources():
+    """The model's files, packages first, without its own testbenches."""
+    files = sorted(path for path in MODEL.glob("*.sv") if not path.name.startswith("tb_"))
+    if not any(path.name == "core_model.sv" for path in files):
+        raise BenchError(f"no core_model.sv in {MODEL}")
+    return sorted(files, key=lambda path: not re.search(r"^package ", path.read_text(), re.MULTILINE))
+
+
+def run(folder, rtl_folder, cases, standin=False):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     folder.mkdir(parents=True, exist_ok=True)
     rtl = [rtl_folder / name for name in RTL]
     bench = folder / "bench.vvp"
-    reset = folder / "reset.vvp"
-    compile_bench(iverilog, rtl + [BENCH / name for name in BENCH_FILES], bench, folder)
-    compile_bench(iverilog, rtl + [BENCH / "tb_reset.sv"], reset, folder)
+    if standin:
+        core = ["-DHEBILOCK_CORE=core_standin", MODEL / "parameter_file.sv", BENCH / STANDIN]
+    else:
+        core = model_sources()
+    compile_bench(iverilog, ["-s", "tb_hebilock", *core, *rtl, *[BENCH / name for name in BENCH_FILES]],
+                  bench, folder)
 
     failures = 0
     flagged = None
@@ -194,7 +207,7 @@ def run(folder, rtl_folder, cases):
         params = CASES / case.params
         if not params.exists():
             raise BenchError(f"no parameter set {params}")
-        arguments = [f"+params={params}", f"+case={case.name}", f"+kind={case.kind}", f"+ratio={case.ratio}"]
+        arguments = [f"+model_params={params}", f"+case={case.name}", f"+kind={case.kind}", f"+ratio={case.ratio}"]
         if case.second_ratio >= 0:
             arguments.append(f"+second_ratio={case.second_ratio}")
         output = simulate(vvp, bench, arguments, folder)
@@ -206,11 +219,18 @@ def run(folder, rtl_folder, cases):
         if case.name == FAILING_CASE:
             flagged = failure_flagged(output)
 
+    return failures, flagged, reset_check(rtl, folder)
+
+
+def reset_check(rtl, folder):
+    """Outputs of the logic seen unknown in or after reset."""
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    reset = folder / "reset.vvp"
+    compile_bench(iverilog, ["-s", "tb_reset", *rtl, BENCH / "tb_reset.sv"], reset, folder)
     output = simulate(vvp, reset, [], folder)
-    unknown = unknown_outputs(output)
     for line in re.findall(r"^unknown output .*$", output, re.MULTILINE):
         print(line)
-    return failures, flagged, unknown
+    return unknown_outputs(output)
 
 
 def main():
@@ -218,6 +238,7 @@ def main():
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the logic to test")
     parser.add_argument("--case", action="append", help="run only these cases")
     parser.add_argument("--write-cases", action="store_true", help="rewrite the changed parameter sets")
+    parser.add_argument("--standin", action="store_true", help="close the loops around the bench's small stand-in")
     arguments = parser.parse_args()
     try:
         if arguments.write_cases:
@@ -229,7 +250,7 @@ def main():
             raise BenchError("no case selected")
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
         started = time.process_time()
-        failures, flagged, unknown = run(folder, arguments.rtl.resolve(), cases)
+        failures, flagged, unknown = run(folder, arguments.rtl.resolve(), cases, arguments.standin)
     except (OSError, BenchError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

@@ -17,7 +17,7 @@ module core_standin (
   output real        f_osc,
   output logic       ilfd_locked
 );
-  import model_params_pkg::*;
+  import parameter_file::*;
 
   real c1_voltage;
   real kick;
@@ -50,7 +50,8 @@ module core_standin (
     up_time     = 0.0;
     down_time   = 0.0;
     pulse_start = 0.0;
-    #0;
+    load();
+    need_bands();
     c1_voltage = 0.0;
     vctrl      = 0.0;
   end
@@ -71,7 +72,7 @@ module core_standin (
   // oscillator, one fcnt edge each oscillator period
   always begin
     f_osc = frequency;
-    frequency = en ? oscillator(band, limited(vctrl + (($realtime < kick_until) ? kick : 0.0),
+    frequency = en ? band_frequency(band, limited(vctrl + (($realtime < kick_until) ? kick : 0.0),
                                               0.05 * vdd, 0.95 * vdd)) * bias_level() : 0.0;
     if (frequency < 1e8) begin
       #100;
@@ -113,10 +114,10 @@ module core_standin (
     end
 
     // forcing through the tap, with R1 shorted
-    force_tau = 1e3 * c1;
+    force_tau = 1e3 * filter_c1;
     if (cal && (force_lo || force_mid || force_hi)) begin
-      c1_voltage = (force_lo ? v_lo : (force_hi ? v_hi : v_mid)) +
-                   (c1_voltage - (force_lo ? v_lo : (force_hi ? v_hi : v_mid))) *
+      c1_voltage = (force_lo ? ladder_low : (force_hi ? ladder_high : ladder_mid)) +
+                   (c1_voltage - (force_lo ? ladder_low : (force_hi ? ladder_high : ladder_mid))) *
                    $exp(-reference_period / force_tau);
       kick = 0.0;
       vctrl = c1_voltage;
@@ -138,8 +139,8 @@ module core_standin (
 
   // The proportional path is spread over one reference period, which gives the same phase step.
   task automatic pump_charge(input real charge);
-    c1_voltage = limited(c1_voltage + charge / c1, 0.05 * vdd, 0.95 * vdd);
-    kick = charge * r1 * f_ref;
+    c1_voltage = limited(c1_voltage + charge / filter_c1, 0.05 * vdd, 0.95 * vdd);
+    kick = charge * filter_r1 * f_ref;
     kick_until = $realtime + 1e12 / f_ref;
     vctrl = c1_voltage;
   endtask

@@ -1,12 +1,12 @@
 `timescale 1ps/1fs
 module tb_hebilock;
-  import model_params_pkg::*;
+  import parameter_file::*;
   import hebilock_registers_pkg::*;
 
   localparam real REFERENCE_PERIOD = 4000.0;
   localparam real LOCK_LIMIT = 8e6;
-  localparam real HOLD_TIME = 1e6;
-  localparam real MEASURE_TIME = 1e6;
+  localparam real HOLD_TIME = 1e5;
+  localparam real MEASURE_TIME = 2e5;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -29,7 +29,6 @@ module tb_hebilock;
 
   string       case_name;
   string       kind;
-  string       params_path;
   string       problems;
   int          failures;
   real         start_time;
@@ -268,13 +267,13 @@ module tb_hebilock;
                      chosen_band, distance * 1e-6, best_distance * 1e-6));
 
     // counts against the band curves, to 2%
-    expected = SEARCH_COUNT_CYCLES * oscillator(chosen_band, v_mid) / (2.0 * f_ref);
+    expected = SEARCH_COUNT_CYCLES * band_frequency(chosen_band, ladder_mid) / (2.0 * f_ref);
     if (band_count < 0.98 * expected || band_count > 1.02 * expected)
       fail($sformatf("band count %0d, expected %0.1f", band_count, expected));
-    expected = GAIN_COUNT_CYCLES * oscillator(chosen_band, v_lo) / f_ref;
+    expected = GAIN_COUNT_CYCLES * band_frequency(chosen_band, ladder_low) / f_ref;
     if (low_count < 0.98 * expected || low_count > 1.02 * expected)
       fail($sformatf("gain count at v_trim_lo %0d, expected %0.1f", low_count, expected));
-    expected = GAIN_COUNT_CYCLES * oscillator(chosen_band, v_hi) / f_ref;
+    expected = GAIN_COUNT_CYCLES * band_frequency(chosen_band, ladder_high) / f_ref;
     if (high_count < 0.98 * expected || high_count > 1.02 * expected)
       fail($sformatf("gain count at v_trim_hi %0d, expected %0.1f", high_count, expected));
 
@@ -353,11 +352,13 @@ module tb_hebilock;
     problems = "";
     ever_locked = 1'b0;
     reset_timing();
-    if (!$value$plusargs("model_params=%s", params_path)) $fatal(1, "no +model_params");
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
     if (!$value$plusargs("kind=%s", kind)) $fatal(1, "no +kind");
     if (!$value$plusargs("ratio=%d", ratio_code)) $fatal(1, "no +ratio");
-    load(params_path);
+    load();
+    need_bands();
+    for (int k = 0; k < 16; k++)
+      if (!pump_table_seen[k]) $fatal(1, "%s: no pump_table %0d record", path, k);
 
     repeat (5) @(posedge clk);
     #1000 rst_n = 1'b1;
