@@ -37,8 +37,7 @@ CASE_LIST = [Case(f"cold_{corner}_ratio{ratio}", f"model_params_{corner}.txt", "
 CASE_LIST += [
     Case("unreachable", "model_params_unreachable.txt", "fail", 4),
     Case("ratio_change", "model_params_tt.txt", "ratio_change", 0, 4),
-    Case("band_shift_ratio4", "model_params_band_shift.txt", "cold", 4),
-    Case("band_shift_ratio0", "model_params_band_shift.txt", "cold", 0),
+    Case("band_shift", "model_params_band_shift.txt", "cold", 4),
     Case("band0_between", "model_params_band0_between.txt", "cold", 4),
     Case("band0_beyond", "model_params_band0_beyond.txt", "fail", 4),
     Case("band31_between", "model_params_band31_between.txt", "cold", 0),

@@ -301,8 +301,9 @@ module tb_hebilock;
       count_edges++;
     end
     last_edge = $realtime;
+    // within the lock window's own tolerance of one count in 32*M
     error_ppm = (count_edges / ((last_edge - first_edge) * 1e-12) / (modulus * f_ref) - 1.0) * 1e6;
-    if (error_ppm > 100.0 || error_ppm < -100.0)
+    if (error_ppm > 1e6 / (LOCK_COUNT_CYCLES * modulus) || error_ppm < -1e6 / (LOCK_COUNT_CYCLES * modulus))
       fail($sformatf("fcnt %0.1f ppm from M times the reference", error_ppm));
 
     // sequence timing
