@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean registers logic logic-synth
 
 all: build
 
@@ -46,3 +46,19 @@ deck: build
 
 behavioural: build
 	$(PYTHON) scripts/run_deck.py benches/loop_behavioural.sp $(CORNER)
+
+# the register package and table from rtl/registers.toml
+registers:
+	$(PYTHON) scripts/registers.py
+
+# the calibration logic around its model, in Icarus
+logic: setup
+	$(PYTHON) scripts/logic_bench.py
+
+RTL = rtl/hebilock_registers_pkg.sv $(filter-out rtl/hebilock_registers_pkg.sv,$(wildcard rtl/*.sv))
+
+# generic synthesis of the logic, failing on a latch or a problem of yosys's check pass
+logic-synth:
+	yosys -q -p "read_slang $(RTL) --top hebilock_ctrl; synth -top hebilock_ctrl; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; \
+	  check -assert; tee -o build/logic_synth_stat.txt stat"

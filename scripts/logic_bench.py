@@ -211,6 +211,9 @@ def run(folder, rtl_folder, cases, standin=False):
             arguments.append(f"+second_ratio={case.second_ratio}")
         output = simulate(vvp, bench, arguments, folder)
         passed, line = verdict(case.name, output)
+        errors = re.findall(r"^ERROR: .*$", output, re.MULTILINE)
+        if errors:
+            passed, line = False, f"FAIL {case.name}; the model reported {errors[0]}"
         failures += not passed
         for result in re.findall(r"^result .*$", output, re.MULTILINE):
             print(result)
