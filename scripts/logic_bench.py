@@ -215,7 +215,7 @@ def run(folder, rtl_folder, cases, standin=False):
         if errors:
             passed, line = False, f"FAIL {case.name}; the model reported {errors[0]}"
         failures += not passed
-        for result in re.findall(r"^result .*$", output, re.MULTILINE):
+        for result in re.findall(r"^(?:result|calibration_failure_flag) .*$", output, re.MULTILINE):
             print(result)
         print(line if passed else f"{line} (miss)")
         if case.name == FAILING_CASE:

@@ -341,6 +341,8 @@ module tb_hebilock;
     if (ever_locked) fail("lock claimed");
     if (!(status[STATUS_LOCK_LOST_LSB] || status[STATUS_CALIBRATION_FAILED_LSB]))
       fail($sformatf("neither lock_lost nor the failure flag, status 0x%04h", status));
+    $display("result %s ratio %0d status 0x%04h after %0.3f us", case_name, ratio_code, status,
+             ($realtime - start_time) * 1e-6);
   endtask
 
   initial begin
