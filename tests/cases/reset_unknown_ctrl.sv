@@ -1,5 +1,3 @@
-// a controller with two faults for the reset test: icp is never driven and locked comes from a
-// flop without reset
 module hebilock_ctrl (
   input  logic        clk,
   input  logic        rst_n,
@@ -27,6 +25,7 @@ module hebilock_ctrl (
 
   logic held;
 
+  // a flop without reset
   always_ff @(posedge clk) held <= held;
 
   assign prdata    = '0;
@@ -35,7 +34,7 @@ module hebilock_ctrl (
   assign {en, cal, pfd_en, force_lo, force_mid, force_hi, lock_lost} = '0;
   assign band      = '0;
   assign ratio     = 3'd4;
-  assign icp       = 'z;
+  assign icp       = 'z;  // never driven
   assign locked    = held;
 
 endmodule
