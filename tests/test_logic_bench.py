@@ -206,6 +206,11 @@ def test_planted_band_search_fault_is_counted(tmp_path):
     assert "failures = 1" in result.stdout
 
 
+def test_manual_codes_skip_search_and_trim(tmp_path):
+    case = logic_bench.Case("manual_tt_ratio4", "model_params_tt.txt", "manual", 4)
+    assert logic_bench.run(tmp_path, ROOT / "rtl", [case], standin=True)[0] == 0
+
+
 def test_reset_check_counts_unknown_outputs(tmp_path):
     rtl = [ROOT / "rtl" / "hebilock_registers_pkg.sv", ROOT / "tests" / "cases" / "reset_unknown_ctrl.sv"]
     assert logic_bench.reset_check(rtl, tmp_path) == 2

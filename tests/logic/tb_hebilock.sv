@@ -345,6 +345,32 @@ module tb_hebilock;
              ($realtime - start_time) * 1e-6);
   endtask
 
+  // manual band and pump code, the band nearest the target and a code away from the trim's
+  task automatic check_manual(input int ratio_code);
+    int          manual_band;
+    int          manual_icp;
+    real         target;
+    logic [15:0] codes;
+    logic [15:0] band_count;
+
+    target = 2.0 * (8 + ratio_code) * f_ref;
+    manual_band = 0;
+    for (int k = 1; k < 32; k++)
+      if ((band_mid[k] - target) ** 2 < (band_mid[manual_band] - target) ** 2) manual_band = k;
+    manual_icp = 12;
+    write_checked(OVERRIDE_ADDRESS, 16'(1) << OVERRIDE_BAND_MANUAL_LSB | 16'(1) << OVERRIDE_ICP_MANUAL_LSB |
+                  16'(manual_band) << OVERRIDE_BAND_LSB | 16'(manual_icp) << OVERRIDE_ICP_LSB);
+    start_calibration(ratio_code);
+    wait_outcome(LOCK_LIMIT);
+    read_register(CODES_ADDRESS, codes);
+    read_register(BAND_COUNT_ADDRESS, band_count);
+    if (!locked) fail("no lock with manual codes");
+    if (codes[CODES_BAND_LSB +: CODES_BAND_WIDTH] != manual_band || codes[CODES_ICP_LSB +: CODES_ICP_WIDTH] != manual_icp)
+      fail($sformatf("codes 0x%04h, manual band %0d and pump code %0d", codes, manual_band, manual_icp));
+    if (search_windows != 0 || gain_windows != 2 || band_count != 0)
+      fail($sformatf("%0d search and %0d gain windows with a manual band", search_windows, gain_windows));
+  endtask
+
   initial begin
     int          ratio_code;
     int          second_ratio;
@@ -377,6 +403,8 @@ module tb_hebilock;
     end else if (kind == "no_lock") begin
       start_calibration(ratio_code);
       check_no_lock(ratio_code);
+    end else if (kind == "manual") begin
+      check_manual(ratio_code);
     end else if (kind == "ratio_change") begin
       // a new ratio acts only at the next start, which recalibrates without reset
       if (!$value$plusargs("second_ratio=%d", second_ratio)) $fatal(1, "no +second_ratio");

@@ -8,6 +8,7 @@ and force_mid high, 8.6 s). The same run with the filter's fixed Runge-Kutta ste
 500 ps took 1.6 s, so the step sets most of the cost. Every cold start needs about 2.6 µs of it, because
 calibration alone takes 2.256 µs.
 
-One of the two band shift cases was dropped and the time after lock cut to 0.3 µs, and the next run
-took 144 s for 23 cases. That is inside the budget with little margin, so the bench carries
-minutes = 5. A filter that steps only where its input changes would restore the margin.
+One of the two band shift cases was dropped and the time after lock cut to 0.3 µs. The 23 cases then
+took 144 s in one run and 181 s under `signoff sim` on a machine with a load of about 10 on 8 cores,
+so the bench sits at its budget and carries minutes = 5. A filter that steps only where its input
+changes would bring it well inside. Still open.
