@@ -22,18 +22,21 @@ module bias (
   initial begin
     ring_scale = 0;
     load();
-    need(bias_seen, "bias");
-    need(ladder_seen, "ladder");
-    tau = bias_tau * 1e12;
-    delay = bias_delay * 1e12;
-    if (!(tau > 0 && delay >= 0))
-      $fatal(1, "bias: time constant %g s and dead time %g s must be positive", bias_tau, bias_delay);
     settled_start = $test$plusargs("bias_settled");
+    if (!settled_start) begin
+      need(bias_seen, "bias");
+      tau = bias_tau * 1e12;
+      delay = bias_delay * 1e12;
+      if (!(tau > 0 && delay >= 0))
+        $fatal(1, "bias: time constant %g s and dead time %g s must be positive", bias_tau, bias_delay);
+    end
   end
 
   // ladder taps
   always @(en or cal) begin
     taps_on = en && cal;
+    if (taps_on)
+      need(ladder_seen, "ladder");
     v_lo = taps_on ? ladder_low : 0.0;
     v_mid = taps_on ? ladder_mid : 0.0;
     v_hi = taps_on ? ladder_high : 0.0;
@@ -41,7 +44,7 @@ module bias (
 
   // ring current after en
   initial forever begin
-    @(posedge en);
+    wait (en);
     started = $realtime;
     while (en) begin
       elapsed = $realtime - started - delay;

@@ -49,7 +49,7 @@ module core_model (
   // oscillator and tracking divider
   vco xvco (.band(band), .vctrl(vctrl), .ring_scale(ring_scale), .loop_closed(loop_closed),
             .clk(tap), .frequency(f_osc));
-  ilfd xilfd (.in(tap), .band(band), .vctrl(vctrl), .ring_scale(ring_scale), .out(half),
+  ilfd xilfd (.in(tap), .input_frequency(f_osc), .band(band), .vctrl(vctrl), .ring_scale(ring_scale), .out(half),
               .locked(ilfd_locked));
 
   // counter clock, feedback divider and output

@@ -14,10 +14,10 @@ module count_div2 (
     last_edge = -1;
     too_fast = 0;
     load();
-    need(count_div2_seen, "count_div2");
   end
 
   always @(posedge in) begin
+    need(count_div2_seen, "count_div2");
     if (last_edge >= 0 && 1e12 / ($realtime - last_edge) > count_div2_f_max) begin
       if (!too_fast)
         $warning("count_div2: input above %.3g Hz at %t, output stopped", count_div2_f_max, $realtime);

@@ -25,12 +25,12 @@ module divider (
     count = 0;
     modulus = 0;
     load();
-    need(divider_seen, "divider");
   end
 
   // The cells count falling input edges. The modulus is taken at the output edge, where every
   // cell has finished its cycle, so a new ratio never cuts a cycle short.
   always @(negedge in) begin
+    need(divider_seen, "divider");
     if (last_edge >= 0 && 1e12 / ($realtime - last_edge) > divider_f_max) begin
       if (!too_fast)
         $warning("divider: input above %.3g Hz at %t, output stopped", divider_f_max, $realtime);

@@ -2,6 +2,7 @@
 
 module ilfd (
   input  logic       in,
+  input  real        input_frequency,
   input  logic [4:0] band,
   input  real        vctrl,
   input  real        ring_scale,
@@ -13,8 +14,6 @@ module ilfd (
   localparam real STILL_FREQUENCY = 1e6;
   localparam real POLL = 200.0;
 
-  real last_edge;
-  real input_frequency;
   real natural_input;
   real detuning;
   real own;
@@ -29,25 +28,20 @@ module ilfd (
   initial begin
     out = $test$plusargs("ilfd_start_high");
     locked = $test$plusargs("ilfd_start_locked");
-    last_edge = -1;
     load();
-    need_bands();
     need(ilfd_seen, "ilfd");
   end
 
-  // lock test at each input edge: the input against twice the divider's own frequency
+  // The lock test at each input edge takes the oscillator's present frequency, not the last period,
+  // because a band step moves both rings at once and must not read as an unlocked edge.
   always @(posedge in) begin
-    if (last_edge >= 0) begin
-      input_frequency = 1e12 / ($realtime - last_edge);
-      natural_input = 2 * free_running();
-      detuning = natural_input > 0 ? input_frequency / natural_input - 1 : 1e9;
-      now_locked = detuning >= ilfd_lock_low && detuning <= ilfd_lock_high;
-      if (locked && !now_locked && ring_scale > 0.99)
-        $warning("ilfd: input %.4g Hz is %.2f%% from its natural input, outside %.1f%% to %.1f%%, at %t",
-                 input_frequency, 100 * detuning, 100 * ilfd_lock_low, 100 * ilfd_lock_high, $realtime);
-      locked = now_locked;
-    end
-    last_edge = $realtime;
+    natural_input = 2 * free_running();
+    detuning = natural_input > 0 ? input_frequency / natural_input - 1 : 1e9;
+    now_locked = detuning >= ilfd_lock_low && detuning <= ilfd_lock_high;
+    if (locked && !now_locked && ring_scale > 0.99)
+      $warning("ilfd: input %.4g Hz is %.2f%% from its natural input, outside %.1f%% to %.1f%%, at %t",
+               input_frequency, 100 * detuning, 100 * ilfd_lock_low, 100 * ilfd_lock_high, $realtime);
+    locked = now_locked;
     if (locked)
       out = ~out;
   end

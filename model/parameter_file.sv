@@ -222,19 +222,14 @@ package parameter_file;
       $fatal(1, "%s: no %s record", path, what);
   endfunction
 
-  function automatic void need_bands();
-    int k;
-    need(vdd_seen, "vdd");
-    for (k = 0; k < BANDS; k++)
-      if (!band_seen[k])
-        $fatal(1, "%s: no band %0d record", path, k);
+  function automatic void need_band(int band);
+    if (!band_seen[band])
+      $fatal(1, "%s: no band %0d record", path, band);
   endfunction
 
-  function automatic void need_pump();
-    int k;
-    for (k = 0; k < PUMP_CODES; k++)
-      if (!pump_seen[k])
-        $fatal(1, "%s: no pump %0d record", path, k);
+  function automatic void need_pump(int code);
+    if (!pump_seen[code])
+      $fatal(1, "%s: no pump %0d record", path, code);
   endfunction
 
   // Quadratic through the band's three points inside 0.30 to 0.70 vdd, and straight on with the
@@ -245,6 +240,7 @@ package parameter_file;
     real slope;
     real curve;
     real value;
+    need_band(band);
     u = (vctrl / vdd - 0.5) / 0.2;
     slope = (band_high[band] - band_low[band]) / 2;
     curve = (band_high[band] + band_low[band] - 2 * band_mid[band]) / 2;

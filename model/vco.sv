@@ -23,7 +23,7 @@ module vco (
     frequency = 0;
     outside = 0;
     load();
-    need_bands();
+    need(vdd_seen, "vdd");
     stop_outside = $test$plusargs("stop_outside_range");
 
     // a bench that starts in lock places the first rising edge

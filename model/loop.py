@@ -1,0 +1,262 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import control
+import numpy as np
+
+FC_TARGET = 7.75e6
+BANDS = 32
+PUMP_CODES = 16
+COUNT_CYCLES = 128
+
+# The parameter file carries no mismatch figure, so the pump's code current sigma is the design
+# budget of the bias block.
+PUMP_SIGMA = 0.02
+CAPACITOR_SPREAD = 0.10
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Parameters:
+    vdd: float
+    f_ref: float
+    bands: np.ndarray
+    pump: np.ndarray
+    pump_table: np.ndarray
+    filter: dict
+    ladder: tuple
+
+
+RECORD_FIELDS = {"corner": 1, "vdd": 1, "f_ref": 1, "band": 4, "pump": 3, "pump_table": 2, "filter": 5,
+                 "ladder": 3, "ilfd": 3, "bias": 2, "pfd": 1, "count_div2": 1, "divider": 1}
+INDEXED = {"band": BANDS, "pump": PUMP_CODES, "pump_table": PUMP_CODES}
+
+
+def read_records(path):
+    """Every record of a model parameter file, as {name: fields} or {name: {index: fields}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no parameter file {path}")
+    records = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        name, fields = words[0], words[1:]
+        if name not in RECORD_FIELDS:
+            raise ModelError(f"{path}:{number}: unknown record '{name}'")
+        if len(fields) != RECORD_FIELDS[name]:
+            raise ModelError(f"{path}:{number}: {name} takes {RECORD_FIELDS[name]} fields, found {len(fields)}")
+        if name == "corner":
+            value = fields[0]
+        else:
+            try:
+                value = [float(field) for field in fields]
+            except ValueError:
+                raise ModelError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            if not all(math.isfinite(v) for v in value):
+                raise ModelError(f"{path}:{number}: a field is not finite")
+        if name in INDEXED:
+            index = value[0]
+            if index != int(index) or not 0 <= index < INDEXED[name]:
+                raise ModelError(f"{path}:{number}: {name} index {fields[0]} out of range")
+            table = records.setdefault(name, {})
+            if int(index) in table:
+                raise ModelError(f"{path}:{number}: {name} {int(index)} given twice")
+            table[int(index)] = value[1:]
+        else:
+            if name in records:
+                raise ModelError(f"{path}:{number}: {name} given twice")
+            records[name] = value
+    return records
+
+
+def read_parameters(path):
+    """The records that the loop model needs, each one required."""
+    records = read_records(path)
+
+    def need(name, count=None):
+        if name not in records:
+            raise ModelError(f"{path}: no {name} record")
+        if count is not None:
+            missing = sorted(set(range(count)) - set(records[name]))
+            if missing:
+                raise ModelError(f"{path}: no {name} record for {missing}")
+        return records[name]
+
+    bands = need("band", BANDS)
+    pump = need("pump", PUMP_CODES)
+    table = need("pump_table", PUMP_CODES)
+    r1, c1, c2, r3, c3 = need("filter")
+    return Parameters(vdd=need("vdd")[0], f_ref=need("f_ref")[0],
+                      bands=np.array([bands[k] for k in range(BANDS)]),
+                      pump=np.array([pump[k] for k in range(PUMP_CODES)]),
+                      pump_table=np.array([table[k][0] for k in range(PUMP_CODES)]),
+                      filter={"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3},
+                      ladder=tuple(need("ladder")))
+
+
+def band_frequency(parameters, band, vctrl):
+    """The oscillator's quadratic through its three points, as model/parameter_file.sv has it."""
+    low, mid, high = parameters.bands[band]
+    u = (vctrl / parameters.vdd - 0.5) / 0.2
+    slope = (high - low) / 2
+    curve = (high + low - 2 * mid) / 2
+    if u > 1:
+        return high + (u - 1) * (slope + 2 * curve)
+    if u < -1:
+        return low + (u + 1) * (slope - 2 * curve)
+    return mid + u * slope + u * u * curve
+
+
+def band_gain(parameters, band, vctrl):
+    """Kvco in Hz/V, the slope of band_frequency."""
+    low, mid, high = parameters.bands[band]
+    u = min(max((vctrl / parameters.vdd - 0.5) / 0.2, -1.0), 1.0)
+    return ((high - low) / 2 + u * (high + low - 2 * mid)) / (0.2 * parameters.vdd)
+
+
+def pump_current(parameters, code):
+    return float(parameters.pump[code].mean())
+
+
+def filter_impedance(values, unit=1.0):
+    """vctrl over the pump current: R1 and C1, C2 at cp, then R3 and C3.
+
+    Y(cp) = sC1/(1 + sR1C1) + sC2 + sC3/(1 + sR3C3), and vctrl = v(cp)/(1 + sR3C3), so
+    vctrl/I = (1 + sR1C1) / (s [C1 (1 + sR3C3) + C2 (1 + sR1C1)(1 + sR3C3) + C3 (1 + sR1C1)]).
+    The variable is in radians per unit seconds.
+    """
+    s = control.tf("s") / unit
+    r1, c1, c2, r3, c3 = (values[key] for key in ("r1", "c1", "c2", "r3", "c3"))
+    zero = 1 + s * r1 * c1
+    extra = 1 + s * r3 * c3
+    return zero / (s * (c1 * extra + c2 * zero * extra + c3 * zero))
+
+
+def open_loop(pump_a, kvco_hz_per_v, ratio, values, unit=1.0):
+    """Rational part of the open-loop gain: Icp/2pi, the filter, 2pi Kvco/s and 1/N."""
+    s = control.tf("s") / unit
+    detector = pump_a / (2 * math.pi)
+    oscillator = 2 * math.pi * kvco_hz_per_v / s
+    return detector * filter_impedance(values, unit) * oscillator / ratio
+
+
+def sampling_delay(f_ref):
+    """The detector samples once a reference period, about half a period of delay."""
+    return 0.5 / f_ref
+
+
+def margins(pump_a, kvco_hz_per_v, ratio, values, f_ref):
+    """Unity-gain frequency in Hz and phase margin in degrees, the delay taken at crossover."""
+    gain = open_loop(pump_a, kvco_hz_per_v, ratio, values)
+    _, rational_margin, _, crossover = control.margin(gain)
+    if not (math.isfinite(crossover) and crossover > 0):
+        raise ModelError("open-loop gain never crosses unity")
+    margin = rational_margin - math.degrees(crossover * sampling_delay(f_ref))
+    return crossover / (2 * math.pi), margin
+
+
+def phase_step(pump_a, kvco_hz_per_v, ratio, values, f_ref, step_s=100e-12, span_s=500e-9, order=6):
+    """Feedback minus reference edge time after the reference edges are delayed by step_s."""
+    # time in ns, because poles near 1e9 rad/s overflow the step response's matrix exponential in seconds
+    unit = 1e-9
+    numerator, denominator = control.pade(sampling_delay(f_ref) / unit, order)
+    delay = control.tf(numerator, denominator)
+    error = control.feedback(1, open_loop(pump_a, kvco_hz_per_v, ratio, values, unit) * delay)
+    time = np.linspace(0, span_s, 2001)
+    response = control.step_response(error, time / unit)
+    return time, -step_s * np.asarray(response.outputs).ravel()
+
+
+@dataclass
+class LockState:
+    ratio: int
+    band: int
+    vctrl: float
+    code: int
+
+
+def stack_terms(parameters, state, reference):
+    """The bandwidth stack at one lock state, each term a fraction of the bandwidth.
+
+    reference is the committed typical characterisation on which the trim constant and the pump
+    table rest.
+    """
+    table = parameters.pump_table
+    code = state.code
+    steps = [table[k + 1] / table[k] - 1 for k in (code - 1, code) if 0 <= k < PUMP_CODES - 1]
+    measured = parameters.pump.mean(axis=1)
+
+    v_lo, _, v_hi = parameters.ladder
+    chord = (band_frequency(parameters, state.band, v_hi) - band_frequency(parameters, state.band, v_lo)) / (v_hi - v_lo)
+    count_step = COUNT_CYCLES * chord * (v_hi - v_lo) / parameters.f_ref
+    if count_step <= 0:
+        raise ModelError(f"band {state.band} shows no gain between the forcing taps")
+
+    def icp_r1(p):
+        return p.pump[0].mean() * p.filter["r1"] / p.vdd
+
+    return {
+        "half_trim_step": 0.5 * max(steps),
+        "pump_table": abs(measured[code] / measured[0] / table[code] - 1),
+        "icp_r1": abs(icp_r1(parameters) / icp_r1(reference) - 1),
+        "gain_measurement": abs(chord / band_gain(parameters, state.band, state.vctrl) - 1) + 2 / count_step,
+        "capacitor_spread": capacitor_spread(parameters, state),
+        "pump_mismatch": 3 * PUMP_SIGMA,
+    }
+
+
+def ideal_current(parameters, state):
+    """The pump current that puts Icp R1 Kvco / (2 pi N) at the target, at the lock state."""
+    kvco = band_gain(parameters, state.band, state.vctrl)
+    return 2 * math.pi * 2 * (8 + state.ratio) * FC_TARGET / (parameters.filter["r1"] * kvco)
+
+
+def capacitor_spread(parameters, state):
+    """Largest move of the unity gain when every capacitor moves by the spread, Icp R1 held."""
+    kvco = band_gain(parameters, state.band, state.vctrl)
+    ratio = 2 * (8 + state.ratio)
+    pump_a = ideal_current(parameters, state)
+    centre, _ = margins(pump_a, kvco, ratio, parameters.filter, parameters.f_ref)
+    moves = []
+    for scale in (1 - CAPACITOR_SPREAD, 1 + CAPACITOR_SPREAD):
+        values = dict(parameters.filter)
+        for key in ("c1", "c2", "c3"):
+            values[key] *= scale
+        moved, _ = margins(pump_a, kvco, ratio, values, parameters.f_ref)
+        moves.append(abs(moved / centre - 1))
+    return max(moves)
+
+
+def loop_at(parameters, state, reference):
+    """Unity gain and margin as trimmed, and at both ends of the stack."""
+    kvco = band_gain(parameters, state.band, state.vctrl)
+    ratio = 2 * (8 + state.ratio)
+    values = parameters.filter
+    trimmed = pump_current(parameters, state.code)
+    fc, margin = margins(trimmed, kvco, ratio, values, parameters.f_ref)
+
+    terms = stack_terms(parameters, state, reference)
+    stack = sum(terms.values())
+    ideal = ideal_current(parameters, state)
+    fc_low, margin_low = margins(ideal * (1 - stack), kvco, ratio, values, parameters.f_ref)
+    fc_high, margin_high = margins(ideal * (1 + stack), kvco, ratio, values, parameters.f_ref)
+    return {"ratio": ratio, "band": state.band, "vctrl": state.vctrl, "code": state.code,
+            "kvco": kvco, "pump_a": trimmed, "fc": fc, "margin": margin, "terms": terms, "stack": stack,
+            "fc_low": min(fc_low, fc), "fc_high": max(fc_high, fc),
+            "margin_worst": min(margin, margin_low, margin_high),
+            "inside_stack": fc_low <= fc <= fc_high}
+
+
+def summary(rows):
+    """The three figures that the specification holds, worst over the ratios."""
+    if not rows:
+        raise ModelError("no lock state to judge")
+    return {"bandwidth_min_mhz": min(row["fc_low"] for row in rows) / 1e6,
+            "bandwidth_max_mhz": max(row["fc_high"] for row in rows) / 1e6,
+            "phase_margin_deg": min(row["margin_worst"] for row in rows)}

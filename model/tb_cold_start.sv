@@ -1,0 +1,155 @@
+`timescale 1ps/1fs
+
+module tb_cold_start;
+  import parameter_file::*;
+  import hebilock_registers_pkg::*;
+
+  localparam real LIMIT = 10e6;
+  localparam real HOLD = 1e6;
+  localparam int  AVERAGE_CYCLES = 25;
+
+  logic        clk;
+  logic        rst_n;
+  logic        psel, penable, pwrite;
+  logic [5:0]  paddr;
+  logic [15:0] pwdata;
+  logic [15:0] prdata;
+  logic        pready, pslverr;
+  logic        en, cal, pfd_en, force_lo, force_mid, force_hi;
+  logic [4:0]  band;
+  logic [2:0]  ratio;
+  logic [3:0]  icp;
+  logic        locked, lock_lost;
+  logic        clk_out, fdiv, fcnt, ilfd_locked;
+  real         vctrl, f_osc;
+  real         last_outside, worst_ppm;
+  real         period;
+  real         release_time;
+  real         outcome_time;
+  real         vctrl_sum;
+  int          ratio_code;
+  int          ratio_n;
+  logic [15:0] status;
+  logic [15:0] codes;
+  logic        error;
+  bit          held;
+
+  hebilock_ctrl xctrl (.clk(clk), .rst_n(rst_n), .fcnt(fcnt), .psel(psel), .penable(penable),
+                       .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
+                       .pready(pready), .pslverr(pslverr), .en(en), .cal(cal), .pfd_en(pfd_en),
+                       .band(band), .ratio(ratio), .icp(icp), .force_lo(force_lo),
+                       .force_mid(force_mid), .force_hi(force_hi), .locked(locked),
+                       .lock_lost(lock_lost));
+
+  core_model xcore (.reference(clk), .en(en), .cal(cal), .pfd_en(pfd_en), .band(band), .ratio(ratio),
+                    .icp(icp), .force_lo(force_lo), .force_mid(force_mid), .force_hi(force_hi),
+                    .clk_out(clk_out), .fdiv(fdiv), .fcnt(fcnt), .vctrl(vctrl), .f_osc(f_osc),
+                    .ilfd_locked(ilfd_locked));
+
+  lock_monitor xmonitor (.clk_out(clk_out), .ratio_n(ratio_n), .last_outside(last_outside),
+                         .worst_ppm_after(worst_ppm));
+
+  // reference
+  initial begin
+    load();
+    need(f_ref_seen, "f_ref");
+    period = 1e12 / f_ref;
+    clk = 0;
+    forever begin
+      #(period / 2) clk = 1;
+      #(period / 2) clk = 0;
+    end
+  end
+
+  task automatic apb_write(input logic [5:0] address, input logic [15:0] data);
+    @(negedge clk);
+    psel = 1;
+    pwrite = 1;
+    paddr = address;
+    pwdata = data;
+    @(negedge clk);
+    penable = 1;
+    @(posedge clk);
+    while (!pready) @(posedge clk);
+    if (pslverr)
+      $fatal(1, "tb_cold_start: write of %h to %h refused", data, address);
+    @(negedge clk);
+    psel = 0;
+    penable = 0;
+    pwrite = 0;
+  endtask
+
+  task automatic apb_read(input logic [5:0] address, output logic [15:0] data);
+    @(negedge clk);
+    psel = 1;
+    pwrite = 0;
+    paddr = address;
+    @(negedge clk);
+    penable = 1;
+    @(posedge clk);
+    while (!pready) @(posedge clk);
+    data = prdata;
+    if (pslverr)
+      $fatal(1, "tb_cold_start: read of %h refused", address);
+    @(negedge clk);
+    psel = 0;
+    penable = 0;
+  endtask
+
+  initial begin
+    if (!$value$plusargs("ratio=%d", ratio_code) || ratio_code < 0 || ratio_code > 4)
+      $fatal(1, "tb_cold_start: +ratio= must be 0 to 4");
+    ratio_n = 2 * (8 + ratio_code);
+    {psel, penable, pwrite} = 0;
+    paddr = 0;
+    pwdata = 0;
+    rst_n = 0;
+    load();
+    for (int k = 0; k < PUMP_CODES; k++)
+      need(pump_table_seen[k], $sformatf("pump_table %0d", k));
+
+    // reset release, then bring-up: pump table, ratio, start
+    repeat (4) @(posedge clk);
+    #(period / 4) rst_n = 1;
+    release_time = $realtime;
+    for (int k = 0; k < PUMP_CODES; k++)
+      apb_write(PUMP_TABLE_ADDRESS + 6'(2 * k), 16'($rtoi(pump_table[k] * 4096.0 + 0.5)));
+    apb_write(RATIO_ADDRESS, 16'(ratio_code));
+    apb_write(CONTROL_ADDRESS, 16'd1 << CONTROL_START_LSB);
+
+    // until lock, a flag or the limit, polled as software would
+    do begin
+      repeat (16) @(posedge clk);
+      apb_read(STATUS_ADDRESS, status);
+    end while (!status[STATUS_LOCKED_LSB] && !status[STATUS_CALIBRATION_FAILED_LSB] &&
+               !status[STATUS_LOCK_LOST_LSB] && $realtime - release_time < LIMIT);
+    outcome_time = $realtime;
+
+    // held for a while after the last edge outside the limit, with the lock voltage averaged at the end
+    #(HOLD);
+    while (last_outside > $realtime - HOLD && $realtime - release_time < LIMIT + HOLD)
+      #(last_outside + HOLD - $realtime + 1);
+    vctrl_sum = 0;
+    repeat (AVERAGE_CYCLES) begin
+      @(posedge clk);
+      vctrl_sum += vctrl;
+    end
+    apb_read(STATUS_ADDRESS, status);
+    apb_read(CODES_ADDRESS, codes);
+    held = status[STATUS_LOCKED_LSB] && last_outside <= $realtime - HOLD;
+
+    $display("ratio_code = %0d", ratio_code);
+    $display("locked = %0d", status[STATUS_LOCKED_LSB]);
+    $display("lock_lost = %0d", status[STATUS_LOCK_LOST_LSB]);
+    $display("calibration_failed = %0d", status[STATUS_CALIBRATION_FAILED_LSB]);
+    $display("held = %0d", held);
+    $display("lock_time_us = %.4f", (last_outside - release_time) * 1e-6);
+    $display("logic_lock_us = %.4f", (outcome_time - release_time) * 1e-6);
+    $display("band = %0d", codes[CODES_BAND_LSB +: CODES_BAND_WIDTH]);
+    $display("icp = %0d", codes[CODES_ICP_LSB +: CODES_ICP_WIDTH]);
+    $display("lock_vctrl_v = %.5f", vctrl_sum / AVERAGE_CYCLES);
+    $display("f_osc_hz = %.6e", f_osc);
+    $finish;
+  end
+
+endmodule

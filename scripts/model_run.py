@@ -1,0 +1,314 @@
+import argparse
+import importlib.util
+import math
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+RTL = ROOT / "rtl"
+REFERENCE_PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+
+MODEL_FILES = ["parameter_file.sv", "bias.sv", "vco.sv", "ilfd.sv", "count_div2.sv", "divider.sv", "pfd.sv",
+               "pump.sv", "loop_filter.sv", "core_model.sv", "lock_monitor.sv"]
+LOGIC_FILES = ["hebilock_registers_pkg.sv", "hebilock_reset_sync.sv", "hebilock_edge_counter.sv",
+               "hebilock_counter.sv", "hebilock_trim.sv", "hebilock_sequencer.sv", "hebilock_registers.sv",
+               "hebilock_ctrl.sv"]
+
+RATIO_CODES = range(5)
+LOOP_RATIO_CODE = 4
+REFERENCE_STEP = 100e-12
+RUN_SECONDS = 600
+
+# the step bench starts its first reference edge this far in, so that a leading feedback edge fits
+STEP_START = 1e-9
+
+COLD_START_FIELDS = ["ratio_code", "locked", "lock_lost", "calibration_failed", "held", "lock_time_us",
+                     "logic_lock_us", "band", "icp", "lock_vctrl_v", "f_osc_hz"]
+
+
+class ModelError(Exception):
+    pass
+
+
+def load_loop_model():
+    """model/loop.py under its own name, since scripts/loop.py is the transistor loop bench."""
+    spec = importlib.util.spec_from_file_location("loop_model", MODEL / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop_model = load_loop_model()
+
+
+def child_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def sources(testbench):
+    files = [MODEL / name for name in MODEL_FILES]
+    if testbench == "tb_cold_start":
+        files = [RTL / name for name in LOGIC_FILES] + files
+    return files + [MODEL / f"{testbench}.sv"]
+
+
+def compile_icarus(testbench, folder):
+    """Build one testbench with iverilog into folder and return the vvp file."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not installed")
+    missing = [str(path) for path in sources(testbench) if not path.is_file()]
+    if missing:
+        raise ModelError(f"missing model sources: {', '.join(missing)}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{testbench}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + [str(p) for p in sources(testbench)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed on {testbench}:\n{result.stderr}")
+    return output
+
+
+def simulate(vvp, plusargs, folder, name):
+    """Run a compiled testbench in folder, keep its output there, and fail on any fatal or error line."""
+    arguments = [f"+{key}" if value is None else f"+{key}={value}" for key, value in plusargs.items()]
+    try:
+        result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, capture_output=True, text=True,
+                                timeout=RUN_SECONDS, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: no result within {RUN_SECONDS} s") from None
+    text = result.stdout + result.stderr
+    (Path(folder) / f"{name}.out").write_text(text)
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR|VVP ERROR)", text, re.MULTILINE):
+        raise ModelError(f"{name} failed:\n{text[-2000:]}")
+    return text
+
+
+def read_figures(text, names, source):
+    """name = value lines of a testbench, each name required once."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in figures:
+                raise ModelError(f"{source}: {match.group(1)} printed twice")
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{source}: cannot read '{line.strip()}'") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{source}: no {', '.join(missing)}")
+    return figures
+
+
+def cold_start(parameters, folder, ratio_codes=RATIO_CODES):
+    """Cold start of the logic and the model at each ratio code, one row a ratio."""
+    parameters = Path(parameters).resolve()
+    vvp = compile_icarus("tb_cold_start", folder)
+    rows = []
+    for code in ratio_codes:
+        name = f"cold_start_ratio{code}"
+        text = simulate(vvp, {"model_params": parameters, "ratio": code}, folder, name)
+        row = read_figures(text, COLD_START_FIELDS, name)
+        if int(row["ratio_code"]) != code:
+            raise ModelError(f"{name}: ran ratio code {row['ratio_code']}")
+        rows.append(row)
+    return rows
+
+
+def lock_time_us(rows):
+    """Worst cold-start time over the ratios; a ratio that does not lock and hold fails the run."""
+    for row in rows:
+        if not (row["locked"] == 1 and row["held"] == 1 and row["calibration_failed"] == 0):
+            raise ModelError(f"ratio code {int(row['ratio_code'])} did not lock and hold: "
+                             f"locked {int(row['locked'])}, held {int(row['held'])}, "
+                             f"calibration_failed {int(row['calibration_failed'])}")
+    return max(row["lock_time_us"] for row in rows)
+
+
+def loop_rows(parameters, rows, reference=REFERENCE_PARAMETERS):
+    """The linear loop at each ratio, at the band, lock voltage and trim code of its cold start."""
+    values = loop_model.read_parameters(parameters)
+    typical = loop_model.read_parameters(reference)
+    return [loop_model.loop_at(values, loop_model.LockState(int(row["ratio_code"]), int(row["band"]),
+                                                            row["lock_vctrl_v"], int(row["icp"])), typical)
+            for row in rows]
+
+
+def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print):
+    """Cold start at every ratio, then the loop figures; echo prints the detail lines."""
+    started = child_cpu()
+    rows = cold_start(parameters, folder)
+    figures = {"lock_time_us": lock_time_us(rows)}
+    loops = loop_rows(parameters, rows, reference)
+    for row, state in zip(rows, loops):
+        terms = ", ".join(f"{key} {100 * value:.1f}%" for key, value in state["terms"].items())
+        echo(f"N = {state['ratio']}: band {state['band']}, icp {state['code']}, lock at {state['vctrl']:.4f} V, "
+             f"Kvco {state['kvco'] / 1e9:.3f} GHz/V, Icp {state['pump_a'] * 1e6:.1f} uA, "
+             f"fc {state['fc'] / 1e6:.3f} MHz, margin {state['margin']:.1f} deg, "
+             f"lock {row['lock_time_us']:.3f} us")
+        echo(f"N = {state['ratio']}: stack {100 * state['stack']:.1f}% ({terms}), "
+             f"fc {state['fc_low'] / 1e6:.3f} to {state['fc_high'] / 1e6:.3f} MHz, "
+             f"worst margin {state['margin_worst']:.1f} deg")
+        if not state["inside_stack"]:
+            echo(f"N = {state['ratio']}: the trimmed fc lies outside its stack, which is widened to it")
+    figures.update(loop_model.summary(loops))
+    figures["model_cpu_s"] = child_cpu() - started
+    return figures
+
+
+def read_step_state(path):
+    """step_state.txt of the loop bench, every record required once."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no step state {path}")
+    names = {"t_step", "phase", "period", "vctrl", "c1", "cp", "icp_code", "band"}
+    state = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in names or words[0] in state:
+            raise ModelError(f"{path}:{number}: cannot read '{line.strip()}'")
+        try:
+            state[words[0]] = float(words[1])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+        if not math.isfinite(state[words[0]]):
+            raise ModelError(f"{path}:{number}: {words[0]} is not finite")
+    missing = sorted(names - set(state))
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    if not state["period"] > 0:
+        raise ModelError(f"{path}: period must be positive")
+    return state
+
+
+def read_phase_trace(path):
+    """phase_after_step.csv: reference edge time and feedback minus reference, seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no phase trace {path}")
+    try:
+        trace = np.loadtxt(path, delimiter=",", comments="#", ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if trace.shape[1] != 2 or trace.shape[0] < 2:
+        raise ModelError(f"{path}: expected two columns and at least two rows")
+    if not np.all(np.isfinite(trace)) or np.any(np.diff(trace[:, 0]) <= 0):
+        raise ModelError(f"{path}: times must be finite and increasing")
+    return trace
+
+
+def control_voltage(records, band, frequency):
+    """vctrl at which the band runs at frequency, by bisection on the band's quadratic."""
+    low, high = 0.1 * records["vdd"], 0.9 * records["vdd"]
+    if not band_frequency(records, band, low) <= frequency <= band_frequency(records, band, high):
+        raise ModelError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if band_frequency(records, band, middle) < frequency:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def band_frequency(records, band, vctrl):
+    points = loop_model.Parameters(vdd=records["vdd"], f_ref=0, bands=np.array([records["band"][band]]),
+                                   pump=None, pump_table=None, filter=None, ladder=None)
+    return loop_model.band_frequency(points, 0, vctrl)
+
+
+def step_plusargs(parameters, state, edges):
+    """Start of the step bench: the transistor loop's edge phase, and a filter that gives its period."""
+    records = loop_model.read_records(parameters)
+    for name in ("vdd", "f_ref"):
+        if name not in records:
+            raise ModelError(f"{parameters}: no {name} record")
+    records["vdd"], records["f_ref"] = records["vdd"][0], records["f_ref"][0]
+    band = int(state["band"])
+    if band not in records.get("band", {}):
+        raise ModelError(f"{parameters}: no band {band} record")
+
+    ratio = 2 * (8 + LOOP_RATIO_CODE)
+    vctrl = control_voltage(records, band, ratio / state["period"])
+    first_reference = STEP_START + max(0.0, -state["phase"])
+    first_feedback = first_reference + state["phase"]
+    return {"model_params": Path(parameters).resolve(), "band": band, "icp": int(state["icp_code"]),
+            "ratio": LOOP_RATIO_CODE, "edges": edges, "step": f"{REFERENCE_STEP * 1e12:.6f}",
+            "reference_first_edge": f"{first_reference * 1e12:.6f}",
+            "vco_first_edge": f"{first_feedback * 1e12:.6f}",
+            "filter_start_time": f"{min(first_reference, first_feedback) * 1e12:.6f}",
+            "vctrl_start": f"{vctrl:.7f}", "c1_start": f"{vctrl + state['c1'] - state['vctrl']:.7f}",
+            "cp_start": f"{vctrl + state['cp'] - state['vctrl']:.7f}",
+            "bias_settled": None, "ilfd_start_high": None, "ilfd_start_locked": None, "divider_preset": None}
+
+
+def model_step(parameters, state, edges, folder):
+    """Feedback minus reference of the model after the step, one value a reference edge after it."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import measure
+
+    vvp = compile_icarus("tb_step", folder)
+    text = simulate(vvp, step_plusargs(parameters, state, edges), folder, "model_step")
+    reference = np.array([float(m) for m in re.findall(r"^reference (\S+)$", text, re.MULTILINE)]) * 1e-12
+    feedback = np.array([float(m) for m in re.findall(r"^feedback (\S+)$", text, re.MULTILINE)]) * 1e-12
+    if reference.size != edges + 1 or feedback.size < edges:
+        raise ModelError(f"model step: {reference.size} reference and {feedback.size} feedback edges "
+                         f"for {edges} after the step")
+    return measure.phase_offsets(feedback, reference)[1:]
+
+
+def agreement(model_after, transistor_after, step=REFERENCE_STEP):
+    """Largest difference of the two phase traces after the step, in percent of the step."""
+    model_after = np.asarray(model_after, dtype=float)
+    transistor_after = np.asarray(transistor_after, dtype=float)
+    if model_after.shape != transistor_after.shape or model_after.size == 0:
+        raise ModelError(f"traces of {model_after.size} and {transistor_after.size} edges")
+    if not (np.all(np.isfinite(model_after)) and np.all(np.isfinite(transistor_after))):
+        raise ModelError("a phase trace is not finite")
+    return float(np.max(np.abs(model_after - transistor_after)) / step * 100)
+
+
+def agreement_pct(folder, parameters=None):
+    """The model started from the loop bench's step_state.txt against its phase_after_step.csv."""
+    folder = Path(folder)
+    parameters = Path(parameters) if parameters else folder / "model_params.txt"
+    state = read_step_state(folder / "step_state.txt")
+    trace = read_phase_trace(folder / "phase_after_step.csv")
+    after = trace[trace[:, 0] > state["t_step"], 1]
+    if after.size < 10:
+        raise ModelError(f"only {after.size} reference edges after the step")
+    model_after = model_step(parameters, state, after.size, folder / "model")
+    return agreement(model_after, after)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="cold start and loop figures of the model")
+    parser.add_argument("parameters", help="model_params.txt")
+    parser.add_argument("--folder", default="build/model", help="run folder")
+    parser.add_argument("--reference", default=str(REFERENCE_PARAMETERS),
+                        help="typical characterisation behind the trim constant and the pump table")
+    arguments = parser.parse_args()
+    try:
+        figures = model_figures(arguments.parameters, arguments.folder, arguments.reference)
+    except (ModelError, loop_model.ModelError) as error:
+        print(f"model run failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
