@@ -1,0 +1,177 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+F_REF = 250e6
+ICP = 60e-6
+KVCO = 2.5e9
+RATIO = 24
+
+# no C2 and a vanishing extra pole leave the textbook loop A (1 + s tau) / s^2
+PLAIN = {"r1": 7e3, "c1": 20e-12, "c2": 0.0, "r3": 1e-3, "c3": 1e-21}
+
+
+def textbook(pump_a, kvco, ratio, values):
+    """Crossover and margin of A (1 + s tau) / s^2 in closed form, the delay excluded."""
+    a = pump_a * kvco / (ratio * values["c1"])
+    tau = values["r1"] * values["c1"]
+    omega = math.sqrt((a * a * tau * tau + math.sqrt(a ** 4 * tau ** 4 + 4 * a * a)) / 2)
+    return omega / (2 * math.pi), math.degrees(math.atan(omega * tau))
+
+
+def test_crossover_and_margin_of_textbook_loop():
+    unity, margin = loop.margins(ICP, KVCO, RATIO, PLAIN, F_REF)
+    expected_unity, expected_margin = textbook(ICP, KVCO, RATIO, PLAIN)
+    delay = math.degrees(2 * math.pi * expected_unity * 0.5 / F_REF)
+    assert unity == pytest.approx(expected_unity, rel=1e-4)
+    assert margin == pytest.approx(expected_margin - delay, abs=0.02)
+
+
+def test_unity_gain_follows_current_and_ratio():
+    low, _ = loop.margins(ICP, KVCO, RATIO, PLAIN, F_REF)
+    high, _ = loop.margins(4 * ICP, KVCO, RATIO, PLAIN, F_REF)
+    half, _ = loop.margins(ICP, KVCO, 2 * RATIO, PLAIN, F_REF)
+    assert textbook(4 * ICP, KVCO, RATIO, PLAIN)[0] / textbook(ICP, KVCO, RATIO, PLAIN)[0] == \
+        pytest.approx(high / low, rel=1e-4)
+    assert half < low
+
+
+def test_design_loop_with_extra_pole():
+    values = {"r1": 7.6e3, "c1": 20e-12, "c2": 0.35e-12, "r3": 5e3, "c3": 0.2e-12}
+    unity, margin = loop.margins(65.1e-6, 2.5e9, 24, values, F_REF)
+    # the open-loop magnitude at the crossover, from the impedance written out by hand
+    s = 2j * math.pi * unity
+    admittance = 1 / (values["r1"] + 1 / (s * values["c1"])) + s * values["c2"] + \
+        1 / (values["r3"] + 1 / (s * values["c3"]))
+    gain = 65.1e-6 / (2 * math.pi) / admittance / (1 + s * values["r3"] * values["c3"]) * \
+        2 * math.pi * 2.5e9 / (24 * s)
+    assert abs(gain) == pytest.approx(1, rel=1e-4)
+    expected = 180 + math.degrees(np.angle(gain)) - math.degrees(2 * math.pi * unity * 0.5 / F_REF)
+    assert margin == pytest.approx(expected, abs=0.02)
+    assert 50 < margin < 70
+
+
+def test_no_crossing_fails():
+    with pytest.raises(loop.ModelError):
+        loop.margins(1e-15, 1.0, RATIO, PLAIN, F_REF)
+
+
+def test_phase_step_starts_at_minus_step_and_settles():
+    values = {"r1": 7.6e3, "c1": 20e-12, "c2": 0.35e-12, "r3": 5e3, "c3": 0.2e-12}
+    time, phase = loop.phase_step(65.1e-6, 2.5e9, 24, values, F_REF, step_s=100e-12, span_s=1e-6)
+    assert phase[0] == pytest.approx(-100e-12, rel=1e-6)
+    assert phase.max() > 0
+    assert abs(phase[-1]) < 1e-12
+
+
+def synthetic(table_step=1.17, gain_curve=0.0, bias=1.0):
+    """A parameter set with a known stack: exact table steps, straight or bent bands."""
+    vdd = 0.7
+    bands = []
+    for k in range(loop.BANDS):
+        mid = 6e9 * 0.97 ** k
+        spread = 1.0e9 * 0.97 ** k
+        bands.append([mid - spread, mid - gain_curve * spread, mid + spread])
+    table = table_step ** np.arange(loop.PUMP_CODES)
+    pump = np.column_stack([20e-6 * table * bias, 20e-6 * table * bias])
+    return loop.Parameters(vdd=vdd, f_ref=F_REF, bands=np.array(bands), pump=pump, pump_table=table,
+                           filter={"r1": 7.6e3, "c1": 20e-12, "c2": 0.35e-12, "r3": 5e3, "c3": 0.2e-12},
+                           ladder=(0.42 * vdd, 0.5 * vdd, 0.58 * vdd))
+
+
+def test_stack_terms_have_known_values():
+    parameters = synthetic()
+    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=5)
+    terms = loop.stack_terms(parameters, state, parameters)
+    chord = 2e9 * 0.97 ** 3 / (0.4 * 0.7)
+    count = 128 * chord * 0.16 * 0.7 / F_REF
+    assert terms["half_trim_step"] == pytest.approx(0.085, rel=1e-9)
+    assert terms["pump_table"] == pytest.approx(0, abs=1e-12)
+    assert terms["icp_r1"] == pytest.approx(0, abs=1e-12)
+    assert terms["gain_measurement"] == pytest.approx(2 / count, rel=1e-6)
+    assert terms["pump_mismatch"] == pytest.approx(0.06)
+    assert 0.003 < terms["capacitor_spread"] < 0.03
+
+
+def test_stack_sees_a_pump_away_from_its_table_and_reference():
+    reference = synthetic()
+    high = synthetic(bias=1.1)
+    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=5)
+    assert loop.stack_terms(high, state, reference)["icp_r1"] == pytest.approx(0.1, rel=1e-9)
+    assert loop.stack_terms(reference, state, high)["icp_r1"] == pytest.approx(1 - 1 / 1.1, rel=1e-9)
+
+    bent = synthetic()
+    bent.pump[5] *= 1.2
+    assert loop.stack_terms(bent, state, reference)["pump_table"] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_gain_measurement_sees_curvature():
+    straight = synthetic()
+    bent = synthetic(gain_curve=0.2)
+    state = loop.LockState(ratio=4, band=3, vctrl=0.3 * 0.7, code=5)
+    assert loop.stack_terms(bent, state, bent)["gain_measurement"] > \
+        loop.stack_terms(straight, state, straight)["gain_measurement"] + 0.1
+
+
+def test_loop_at_brackets_the_trimmed_bandwidth():
+    parameters = synthetic()
+    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=0)
+    wanted = loop.ideal_current(parameters, state)
+    state.code = int(np.argmin(np.abs(np.log(parameters.pump.mean(axis=1) / wanted))))
+    row = loop.loop_at(parameters, state, parameters)
+    assert row["fc_low"] < row["fc"] < row["fc_high"]
+    assert row["fc_high"] / row["fc_low"] == pytest.approx((1 + row["stack"]) / (1 - row["stack"]), rel=0.05)
+    assert row["margin_worst"] <= row["margin"]
+
+
+def test_summary_takes_the_worst_in_either_order():
+    rows = [{"fc_low": 6.5e6, "fc_high": 9.0e6, "margin_worst": 60.0},
+            {"fc_low": 6.1e6, "fc_high": 9.6e6, "margin_worst": 57.0}]
+    for order in (rows, rows[::-1]):
+        figures = loop.summary(order)
+        assert figures["bandwidth_min_mhz"] == pytest.approx(6.1)
+        assert figures["bandwidth_max_mhz"] == pytest.approx(9.6)
+        assert figures["phase_margin_deg"] == pytest.approx(57.0)
+    with pytest.raises(loop.ModelError):
+        loop.summary([])
+
+
+def test_reader_takes_the_hand_made_set():
+    parameters = loop.read_parameters(CASES / "model_params_hand_tt.txt")
+    assert parameters.vdd == pytest.approx(0.7)
+    assert parameters.bands.shape == (32, 3)
+    assert parameters.pump_table[0] == pytest.approx(1.0)
+    assert parameters.filter["r1"] == pytest.approx(7.6e3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [l for l in lines if not l.startswith("filter ")], "no filter"),
+    (lambda lines: [l for l in lines if not l.startswith("band 7 ")], "band"),
+    (lambda lines: lines + ["filter 1 2 3 4 5"], "twice"),
+    (lambda lines: lines + ["phase_noise 1"], "unknown record"),
+    (lambda lines: [l.replace("vdd 0.7", "vdd 0.7x") for l in lines], "cannot read"),
+    (lambda lines: [l.replace("ladder ", "ladder 0.1 ") for l in lines], "fields"),
+    (lambda lines: lines + ["pump 16 1e-6 1e-6"], "out of range"),
+    (lambda lines: lines + ["f_ref nan"], "finite"),
+])
+def test_reader_fails_on_a_missing_or_garbled_record(tmp_path, change, message):
+    lines = (CASES / "model_params_hand_tt.txt").read_text().splitlines()
+    path = tmp_path / "model_params.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(loop.ModelError, match=message):
+        loop.read_parameters(path)
+
+
+def test_reader_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(loop.ModelError):
+        loop.read_parameters(tmp_path / "absent.txt")

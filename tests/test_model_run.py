@@ -1,0 +1,201 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_run  # noqa: E402
+
+HAND_TT = CASES / "model_params_hand_tt.txt"
+
+
+@pytest.fixture(scope="module")
+def core_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("core")
+    return folder, model_run.compile_icarus("tb_core", folder)
+
+
+def run_core(core_bench, parameters, **plusargs):
+    folder, vvp = core_bench
+    arguments = {"model_params": parameters, "band": 5, "icp": 5, "ratio": 4, "stop_us": 1.5}
+    arguments.update(plusargs)
+    return model_run.simulate(vvp, arguments, folder, "core")
+
+
+def figures(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+def test_read_figures_takes_each_name_once():
+    text = "a = 1\nnoise\nb = 2.5e-3\n"
+    assert model_run.read_figures(text, ["a", "b"], "run") == {"a": 1.0, "b": 2.5e-3}
+    with pytest.raises(model_run.ModelError, match="no b"):
+        model_run.read_figures("a = 1\n", ["a", "b"], "run")
+    with pytest.raises(model_run.ModelError, match="twice"):
+        model_run.read_figures("a = 1\na = 2\n", ["a"], "run")
+    with pytest.raises(model_run.ModelError, match="cannot read"):
+        model_run.read_figures("a = x1\n", ["a"], "run")
+
+
+def test_lock_time_is_the_worst_ratio_in_either_order():
+    rows = [{"ratio_code": 0, "locked": 1, "held": 1, "calibration_failed": 0, "lock_time_us": 2.9},
+            {"ratio_code": 1, "locked": 1, "held": 1, "calibration_failed": 0, "lock_time_us": 3.4}]
+    assert model_run.lock_time_us(rows) == 3.4
+    assert model_run.lock_time_us(rows[::-1]) == 3.4
+    rows[0]["held"] = 0
+    with pytest.raises(model_run.ModelError, match="ratio code 0"):
+        model_run.lock_time_us(rows)
+
+
+def test_agreement_is_the_largest_difference_over_the_step():
+    model = np.array([-100e-12, -60e-12, -20e-12, 5e-12, 2e-12])
+    assert model_run.agreement(model, model) == 0
+    shifted = model.copy()
+    shifted[3] += 7e-12
+    assert model_run.agreement(model, shifted) == pytest.approx(7.0)
+    shifted[3] -= 14e-12
+    assert model_run.agreement(model, shifted) == pytest.approx(7.0)
+    assert model_run.agreement(shifted, model) == pytest.approx(7.0)
+    with pytest.raises(model_run.ModelError):
+        model_run.agreement(model, model[:-1])
+    with pytest.raises(model_run.ModelError):
+        model_run.agreement(model, np.where(model > 0, np.nan, model))
+
+
+def test_model_locks_to_the_ratio_it_is_given(core_bench):
+    for ratio_code, target in ((4, 6.0e9), (0, 4.0e9)):
+        band = 5 if ratio_code == 4 else 17
+        result = figures(run_core(core_bench, HAND_TT, band=band, ratio=ratio_code))
+        assert result["f_osc_hz"] == pytest.approx(target, rel=1e-4)
+        assert result["ilfd_locked"] == 1
+        assert result["last_outside_us"] < 1.2
+        records = model_run.loop_model.read_records(HAND_TT)
+        records["vdd"] = records["vdd"][0]
+        assert result["vctrl_v"] == pytest.approx(model_run.control_voltage(records, band, target), abs=2e-3)
+
+
+def test_counter_clock_runs_at_half_the_oscillator(core_bench):
+    text = run_core(core_bench, HAND_TT)
+    clk, fcnt = (int(n) for n in re.search(r"clk_edges = (\d+) fcnt_edges = (\d+)", text).groups())
+    assert fcnt == pytest.approx(clk / 2, abs=1)
+    assert figures(text)["f_osc_hz"] == pytest.approx(6e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [l for l in lines if not l.startswith("filter ")], "no filter record"),
+    (lambda lines: [l.replace("pfd 6.3e-11", "pfd 6.3e-1l") for l in lines], "not a number"),
+    (lambda lines: lines + ["spread 1"], "unknown record"),
+    (lambda lines: [l.replace("ladder ", "ladder 0.1 ") for l in lines], "takes 3 fields"),
+    (lambda lines: lines + ["vdd 0.7"], "given twice"),
+    (lambda lines: lines + ["band 32 1 2 3"], "not below 32"),
+    (lambda lines: [l for l in lines if not l.startswith("band 5 ")], "no band 5 record"),
+])
+def test_model_fails_on_a_missing_or_garbled_record(core_bench, tmp_path, change, message):
+    lines = HAND_TT.read_text().splitlines()
+    path = tmp_path / "model_params.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(model_run.ModelError, match=message):
+        run_core(core_bench, path, stop_us=0.5)
+
+
+def test_model_fails_on_a_missing_file(core_bench, tmp_path):
+    with pytest.raises(model_run.ModelError, match="cannot open"):
+        run_core(core_bench, tmp_path / "absent.txt")
+
+
+def test_icarus_and_verilator_give_the_same_edges(core_bench, tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    sources = [str(p) for p in model_run.sources("tb_core")]
+    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "-Wno-ZERODLY", "--top-module", "tb_core", "-Mdir", str(tmp_path), "-o", "tb_core"]
+                           + sources, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr[-2000:]
+    arguments = [f"+model_params={HAND_TT}", "+band=5", "+icp=5", "+ratio=4", "+stop_us=1.0"]
+    verilated = subprocess.run([str(tmp_path / "tb_core")] + arguments, capture_output=True, text=True)
+    assert verilated.returncode == 0, verilated.stdout[-2000:]
+    icarus = run_core(core_bench, HAND_TT, stop_us=1.0)
+    edges = re.compile(r"clk_edges = (\d+) fcnt_edges = (\d+)")
+    assert edges.search(verilated.stdout).groups() == edges.search(icarus).groups()
+    assert int(edges.search(icarus).group(1)) > 5000
+
+
+def step_case(folder, phase=6e-12, period=4e-9, t_step=500e-9):
+    folder.mkdir(parents=True, exist_ok=True)
+    records = {"t_step": t_step, "phase": phase, "period": period, "vctrl": 0.3689, "c1": 0.3689, "cp": 0.3689,
+               "icp_code": 5, "band": 5}
+    (folder / "step_state.txt").write_text("".join(f"{k} {v}\n" for k, v in records.items()))
+    shutil.copy(HAND_TT, folder / "model_params.txt")
+    return records
+
+
+def write_trace(folder, t_step, after, before=5):
+    index = np.arange(before + len(after))
+    edges = t_step + 4e-9 * (index - before) + np.where(index >= before, 100e-12, 0)
+    phase = np.concatenate([np.full(before, 6e-12), after])
+    np.savetxt(folder / "phase_after_step.csv", np.column_stack([edges, phase]), delimiter=",",
+               header="reference edge s, feedback minus reference s")
+
+
+def test_agreement_of_a_trace_with_a_known_difference(tmp_path):
+    state = step_case(tmp_path / "run")
+    model = model_run.model_step(tmp_path / "run" / "model_params.txt", state, 60, tmp_path / "first")
+    assert model[0] == pytest.approx(-100e-12 + 6e-12, abs=3e-12)
+    assert model.max() > 0
+    assert abs(model[-1]) < 10e-12
+
+    transistor = model.copy()
+    transistor[12] += 8e-12
+    write_trace(tmp_path / "run", state["t_step"], transistor)
+    assert model_run.agreement_pct(tmp_path / "run") == pytest.approx(8.0, abs=0.01)
+
+    transistor = model - 3e-12
+    write_trace(tmp_path / "run", state["t_step"], transistor)
+    assert model_run.agreement_pct(tmp_path / "run") == pytest.approx(3.0, abs=0.01)
+
+
+def test_agreement_fails_without_its_inputs(tmp_path):
+    folder = tmp_path / "run"
+    step_case(folder)
+    with pytest.raises(model_run.ModelError, match="no phase trace"):
+        model_run.agreement_pct(folder)
+    write_trace(folder, 500e-9, np.zeros(5))
+    with pytest.raises(model_run.ModelError, match="only 5"):
+        model_run.agreement_pct(folder)
+    (folder / "step_state.txt").write_text("t_step 5e-7\nphase 6e-12\n")
+    with pytest.raises(model_run.ModelError, match="no "):
+        model_run.agreement_pct(folder)
+    (folder / "step_state.txt").write_text("t_step 5e-7 1\n")
+    with pytest.raises(model_run.ModelError, match="cannot read"):
+        model_run.agreement_pct(folder)
+    (folder / "step_state.txt").unlink()
+    with pytest.raises(model_run.ModelError, match="no step state"):
+        model_run.agreement_pct(folder)
+
+
+def test_cold_start_with_the_logic_picks_the_nearest_band(tmp_path):
+    rows = model_run.cold_start(HAND_TT, tmp_path, ratio_codes=[4])
+    row = rows[0]
+    assert row["locked"] == 1 and row["held"] == 1 and row["calibration_failed"] == 0
+    assert row["f_osc_hz"] == pytest.approx(6e9, rel=1e-4)
+    middle = [float(line.split()[3]) for line in HAND_TT.read_text().splitlines() if line.startswith("band ")]
+    assert row["band"] == int(np.argmin(np.abs(np.array(middle) - 6e9)))
+    assert 1.0 < model_run.lock_time_us(rows) < 5.0
+
+
+def test_pump_trim_bit_fault_moves_the_bandwidth(tmp_path):
+    clean = model_run.cold_start(HAND_TT, tmp_path / "clean", ratio_codes=[4])
+    faulty = model_run.cold_start(CASES / "model_params_fault_pump_trim_bit_tt.txt", tmp_path / "fault",
+                                  ratio_codes=[4])
+    clean_loop = model_run.loop_model.summary(model_run.loop_rows(HAND_TT, clean, HAND_TT))
+    faulty_loop = model_run.loop_model.summary(
+        model_run.loop_rows(CASES / "model_params_fault_pump_trim_bit_tt.txt", faulty, HAND_TT))
+    assert faulty[0]["icp"] == clean[0]["icp"]
+    assert clean_loop["bandwidth_max_mhz"] <= 10
+    assert faulty_loop["bandwidth_max_mhz"] > 10
