@@ -3,6 +3,7 @@ import re
 import numpy as np
 
 import measure
+import model_run
 import spice
 from corner import BANDS, CONTROL_RATIOS, PUMP_CODES, TRACKING_BANDS, child_cpu, report, run_length
 
@@ -91,5 +92,12 @@ def blocks(corner):
     report("pump_mismatch_worst_pct", 100 * measure.worst(mismatch, "magnitude"), 4)
     np.savetxt(corner.folder / "pump.csv", currents, delimiter=",", header="i_up, i_down for codes 0 to 15")
     report("blocks_cpu_s", child_cpu() - started)
+
+    # cold start with the logic and the loop figures, from the model parameters written above
+    try:
+        for name, value in model_run.model_figures(corner.folder / "model_params.txt", corner.folder / "model").items():
+            report(name, value)
+    except model_run.ModelError as error:
+        raise measure.MeasureError(f"model: {error}") from None
 
 

@@ -137,11 +137,14 @@ def lock_time_us(rows):
 
 def loop_rows(parameters, rows, reference=REFERENCE_PARAMETERS):
     """The linear loop at each ratio, at the band, lock voltage and trim code of its cold start."""
-    values = loop_model.read_parameters(parameters)
-    typical = loop_model.read_parameters(reference)
-    return [loop_model.loop_at(values, loop_model.LockState(int(row["ratio_code"]), int(row["band"]),
-                                                            row["lock_vctrl_v"], int(row["icp"])), typical)
-            for row in rows]
+    try:
+        values = loop_model.read_parameters(parameters)
+        typical = loop_model.read_parameters(reference)
+        return [loop_model.loop_at(values, loop_model.LockState(int(row["ratio_code"]), int(row["band"]),
+                                                                row["lock_vctrl_v"], int(row["icp"])), typical)
+                for row in rows]
+    except loop_model.ModelError as error:
+        raise ModelError(str(error)) from None
 
 
 def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print):
@@ -152,16 +155,19 @@ def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print
     loops = loop_rows(parameters, rows, reference)
     for row, state in zip(rows, loops):
         terms = ", ".join(f"{key} {100 * value:.1f}%" for key, value in state["terms"].items())
-        echo(f"N = {state['ratio']}: band {state['band']}, icp {state['code']}, lock at {state['vctrl']:.4f} V, "
+        echo(f"ratio {state['ratio']}: band {state['band']}, icp {state['code']}, lock at {state['vctrl']:.4f} V, "
              f"Kvco {state['kvco'] / 1e9:.3f} GHz/V, Icp {state['pump_a'] * 1e6:.1f} uA, "
              f"fc {state['fc'] / 1e6:.3f} MHz, margin {state['margin']:.1f} deg, "
              f"lock {row['lock_time_us']:.3f} us")
-        echo(f"N = {state['ratio']}: stack {100 * state['stack']:.1f}% ({terms}), "
+        echo(f"ratio {state['ratio']}: stack {100 * state['stack']:.1f}% ({terms}), "
              f"fc {state['fc_low'] / 1e6:.3f} to {state['fc_high'] / 1e6:.3f} MHz, "
              f"worst margin {state['margin_worst']:.1f} deg")
         if not state["inside_stack"]:
-            echo(f"N = {state['ratio']}: the trimmed fc lies outside its stack, which is widened to it")
-    figures.update(loop_model.summary(loops))
+            echo(f"ratio {state['ratio']}: the trimmed fc lies outside its stack, which is widened to it")
+    try:
+        figures.update(loop_model.summary(loops))
+    except loop_model.ModelError as error:
+        raise ModelError(str(error)) from None
     figures["model_cpu_s"] = child_cpu() - started
     return figures
 
@@ -231,7 +237,10 @@ def band_frequency(records, band, vctrl):
 
 def step_plusargs(parameters, state, edges):
     """Start of the step bench: the transistor loop's edge phase, and a filter that gives its period."""
-    records = loop_model.read_records(parameters)
+    try:
+        records = loop_model.read_records(parameters)
+    except loop_model.ModelError as error:
+        raise ModelError(str(error)) from None
     for name in ("vdd", "f_ref"):
         if name not in records:
             raise ModelError(f"{parameters}: no {name} record")
@@ -302,7 +311,7 @@ def main():
     arguments = parser.parse_args()
     try:
         figures = model_figures(arguments.parameters, arguments.folder, arguments.reference)
-    except (ModelError, loop_model.ModelError) as error:
+    except ModelError as error:
         print(f"model run failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
