@@ -19,7 +19,7 @@ module loop_filter #(
 );
   import parameter_file::*;
 
-  // Runge-Kutta steps of at most 20 ps, against a fastest time constant near 0.4 ns
+  // Runge-Kutta steps of at most 50 ps, against a fastest time constant near 0.4 ns
   localparam real STEP = 50.0;
 
   real r1, c1_value, c2, r3, c3;

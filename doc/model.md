@@ -1,0 +1,134 @@
+# Real-number model and loop model
+
+The model stands in for the analog core wherever a run is too long for transistors: the cold start with the calibration logic, the loop figures at every ratio, and the comparison with the transistor loop after a phase step. It has two parts. The real-number SystemVerilog model in model/ has one module for each analog block of circuits/core.sp, wired as that netlist wires them, and runs the logic's own RTL. The Python loop model, model/loop.py, is the linear loop at the state that the cold start leaves, with python-control for the open-loop gain, the margins and the step response.
+
+Both parts read their parameters from model_params.txt, which the blocks bench writes at its corner from transistor runs. The model therefore holds no frequency, current or filter value of its own.
+
+## Blocks
+
+Every module uses `timescale 1ps/1fs` and real ports, and runs in Icarus 13 (`iverilog -g2012`) and in Verilator 5 (`--binary --timing`). Frequencies are in Hz, times in ps and voltages in V.
+
+| Module | Ports | Behaviour |
+|---|---|---|
+| bias | en, cal; ring_scale, v_lo, v_mid, v_hi, taps_on | After en rises the ring current follows 1 − exp(−(t − t_en − DELAY)/TAU) from the bias record, and drops to zero with en. The ladder taps are on while en and cal are both high. |
+| vco | band, vctrl, ring_scale, loop_closed; clk, frequency | f = ring_scale · f_band(vctrl), a square wave whose half period is taken from f at each edge. |
+| ilfd | in, input_frequency, band, vctrl, ring_scale; out, locked | Free-runs at ring_scale · f_band(vctrl)/2 · (1 + OFFSET). It toggles on every rising input edge while the input lies between (1 + LOCK_LOW) and (1 + LOCK_HIGH) times twice its own frequency, and runs at its own frequency otherwise. |
+| count_div2 | in; out | Toggles on each rising input edge, and stops while the input is above F_MAX. |
+| divider | in, ratio[2:0]; out | Counts falling input edges. The output rises on the M-th edge, with M = 8 + ratio, and stays high for one input period. M is taken again at each output edge, so a new ratio never cuts a cycle short. It stops while the input is above F_MAX. |
+| pfd | reference, feedback, en; up, dn | Tri-state. up rises with the reference, dn with the feedback, and both clear RESET_PULSE after the later of the two. |
+| pump | up, dn, icp[3:0]; current | current = up · I_UP(icp) − dn · I_DOWN(icp), into cp. |
+| loop_filter | current, force_lo, force_mid, force_hi, v_lo, v_mid, v_hi, taps_on; cp, c1, vctrl | The three node equations below, by fourth-order Runge-Kutta steps of at most 50 ps, and at every change of the pump current or the forcing. |
+| core_model | reference, en, cal, pfd_en, band[4:0], ratio[2:0], icp[3:0], force_lo, force_mid, force_hi; clk_out, fdiv, fcnt, vctrl, f_osc, ilfd_locked | The blocks above as in circuits/core.sp. The outbuf is a wire from the oscillator to clk_out. |
+
+The port named ref in circuits/core.sp is reference here, because ref is a SystemVerilog keyword.
+
+The band curve f_band(v) is the quadratic through the band's three points at 0.30, 0.50 and 0.70·VDD. Outside that range it continues on the end slope, with a floor at half the low point so that a ring with vctrl near ground still runs on its main starving parts. model/loop.py uses the same curve and takes Kvco as its slope.
+
+The filter nodes obey
+
+    C1 dv(c1)/dt = (v(cp) − v(c1))/R1 + i_force,c1
+    C2 dv(cp)/dt = I_pump − (v(cp) − v(c1))/R1 − (v(cp) − v(vctrl))/R3 + i_force,cp
+    C3 dv(vctrl)/dt = (v(cp) − v(vctrl))/R3
+
+While a forcing input is high, the tap drives a node behind 1 kΩ of ladder, which reaches c1 through 0.2 kΩ and cp through 1.6 kΩ of switch (the 64-fin and 8-fin switches of circuits/loop_filter.sp). The fastest time constant of the filter is about 0.4 ns, so a 50 ps step keeps the Runge-Kutta error far below a microvolt.
+
+## Assertions
+
+| Module | Assumption | Action |
+|---|---|---|
+| parameter_file | every line is a known record with its field count, numbers are numbers, indices are in range, no record is given twice, and a record a module needs is present | fatal |
+| vco | vctrl between 0.30 and 0.70·VDD while the loop is closed (pfd_en high and no forcing) and the bias settled | warning once an excursion, fatal with +stop_outside_range |
+| vco, ilfd | band code known while the ring runs | fatal |
+| ilfd | the input inside the locking window | warning when it leaves, and the divider free-runs |
+| pump | trim code known while up or dn is high, and its pump record present | fatal |
+| divider | ratio code 0 to 4 at each output edge | fatal |
+| count_div2, divider | input below F_MAX | warning, and the output stops |
+| loop_filter | at most one forcing input high, and the taps on while forcing | fatal, warning |
+
+An assertion only warns where a real block would keep running in a wrong state, so that the logic bench can show that the logic sees it.
+
+## Parameter file
+
+The file has one record a line, as scripts/model_params.py writes it. Each module reads the records it uses at its first use, so a file that the loop bench writes for N = 24 alone serves the step bench.
+
+| Record | Read by |
+|---|---|
+| vdd, f_ref | vco, lock_monitor, testbenches |
+| band K (the bands in use) | vco, ilfd |
+| pump K (the codes in use) | pump |
+| pump_table K (all 16) | tb_cold_start, model/loop.py |
+| filter | loop_filter, model/loop.py |
+| ladder | bias when the taps turn on, model/loop.py |
+| ilfd | ilfd |
+| bias | bias, unless +bias_settled |
+| pfd | pfd |
+| count_div2, divider | count_div2, divider, at their first input edge |
+
+A run names the file with +model_params=PATH (default model_params.txt in the working folder).
+
+## Testbenches
+
+| Testbench | Use |
+|---|---|
+| model/tb_cold_start.sv | hebilock_ctrl and core_model. Bring-up writes the pump table from the pump_table records and the ratio through APB, sets start, and polls the status register until lock, a flag or 10 µs. |
+| model/tb_step.sv | core_model started in lock, for the comparison with the transistor loop |
+| model/tb_core.sv | core_model with codes set directly and v_mid forced for 24 cycles before release |
+
+lock_monitor times ratio_n output periods against one reference period at every output edge, the same measure as the loop bench's lock_error_ppm. The cold-start lock time is the last output edge at which that error is 100 ppm or more, counted from reset release. It counts only if the error then stays below 100 ppm for 1 µs and the logic holds locked. The lock voltage is vctrl averaged over the last 25 reference cycles of the run.
+
+The step testbench starts from the loop bench's step_state.txt. Its reference edge 0 is the last edge before the step, and every later edge is delayed by 100 ps. The oscillator's first rising edge, which the preset ILFD and divider pass straight to fdiv, comes at the measured phase after edge 0. vctrl is set to the voltage at which the band runs at N divided by the measured feedback period, and c1 and cp keep their measured offsets from vctrl. The bias starts settled.
+
+## Loop model
+
+The open-loop gain is
+
+    L(s) = Icp/(2π) · Z(s) · 2π Kvco/s · 1/N · exp(−s T_ref/2)
+    Z(s) = (1 + sR1C1) / (s [C1 (1 + sR3C3) + C2 (1 + sR1C1)(1 + sR3C3) + C3 (1 + sR1C1)])
+
+where Z is vctrl over the pump current and the exponential is the detector's sampling delay of half a reference period. The unity-gain frequency comes from the rational part with control.margin, and the delay is taken off the phase at that frequency. The phase step response uses a sixth-order Padé delay and time in ns, because poles near 1e9 rad/s overflow the matrix exponential in seconds.
+
+At each ratio the model takes the band, lock voltage and trim code that the cold start chose, Kvco as the band curve's slope at the lock voltage and Icp as the mean of the up and down currents of that code. This gives the trimmed unity-gain frequency and phase margin.
+
+The bandwidth stack is centred on the loop with the pump current that puts Icp·R1·Kvco/(2πN) exactly at 7.75 MHz, and the terms below are summed as magnitudes. The worst low and high bandwidths are the unity-gain frequencies with that current scaled by one minus and one plus the sum. The worst phase margin is the least of the three loops. If the trimmed bandwidth falls outside the stack, the stack is widened to it and the run says so.
+
+| Term | Taken as |
+|---|---|
+| half a trim step | half the larger register-table step next to the chosen code |
+| current table | measured code current over code 0 current, against the table entry |
+| Icp·R1 | code 0 current times R1 over VDD, against the same product in the typical set tests/cases/model_params_tt.txt |
+| gain measurement | the chord between the forcing taps against the slope at the lock voltage, plus two counts of the 128-cycle gain count |
+| capacitor spread | the move of the unity gain when all three capacitors move by 10% with Icp·R1 held |
+| pump mismatch | three times the 2% code current sigma of the bias budget, since the parameter file carries no mismatch figure |
+
+## Running
+
+`python3 scripts/model_run.py PARAMS [--folder F]` compiles tb_cold_start with iverilog, runs it at ratio codes 0 to 4, and prints the detail of each ratio and then the figures. The blocks bench makes the same call on the parameter file it has just written, so its figures go to signoff.
+
+| Figure | Row | Meaning |
+|---|---|---|
+| lock_time_us | lock_time | worst cold-start lock time over the ratios |
+| bandwidth_min_mhz | bandwidth_low | least worst-low bandwidth over the ratios |
+| bandwidth_max_mhz | bandwidth_high | greatest worst-high bandwidth over the ratios |
+| phase_margin_deg | phase_margin | least worst phase margin over the ratios |
+| model_cpu_s | none | CPU time of the model's runs |
+
+A ratio that does not lock and hold, or that ends with the calibration flag, fails the run rather than giving a lock time.
+
+`model_run.agreement_pct(folder)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). The loop bench calls it after it writes step_state.txt. scripts/loop_design.py prints the loop at its design values through the same model.
+
+## Results
+
+Figures of the model (real-number SystemVerilog with the RTL of hebilock_ctrl, and model/loop.py) on the hand-made parameter sets tests/cases/model_params_hand_{tt,ss,ff}.txt. These sets are typed from the schematic figures in doc/rings.md and doc/pump.md, with bands other than 0, 15 and 31 interpolated. The ss and ff pump currents there were measured with an ideal 10 µA reference, so Icp·R1 at those corners is 18 to 22% away from typical, which the bias block's ladder reference removes.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_us | 3.05 | 3.16 | 2.92 |
+| trimmed fc over the ratios (MHz) | 7.51 to 7.94 | 7.66 to 9.78 | 6.35 to 6.62 |
+| bandwidth_min_mhz | 5.94 | 4.00 | 4.94 |
+| bandwidth_max_mhz | 8.94 | 10.45 | 10.15 |
+| phase_margin_deg | 60.9 | 54.8 | 61.1 |
+| model_cpu_s (Icarus, five ratios) | 47 | 40 | 38 |
+
+At tt the logic chose band 5 and trim code 5 at N = 24, and the loop locked at 0.3689 V with Kvco = 3.46 GHz/V, which gives 7.94 MHz and 62.5°. The half trim step (8.7%) and the pump mismatch at 3 sigma (6%) take most of the stack. The terms of every ratio are printed by each run.
+
+The same tb_core run of 3 µs at tt (band 5, code 5, N = 24) gives 17,795 clk_out and 8,898 fcnt edges in Icarus and in Verilator, with equal lock figures. It takes 4.0 s of CPU in Icarus and 0.09 s in Verilator, after a Verilator build of about 30 s. The cold start of tb_cold_start takes about 9 s in Icarus and 0.12 s in Verilator at each ratio, after a build of 55 s.
