@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
+PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural model clean
 
 all: build
 
@@ -46,3 +47,7 @@ deck: build
 
 behavioural: build
 	$(PYTHON) scripts/run_deck.py benches/loop_behavioural.sp $(CORNER)
+
+# the model's cold start and loop figures from one parameter file: make model PARAMS=tests/cases/model_params_ss.txt
+model: setup
+	$(PYTHON) scripts/model_run.py $(PARAMS) --folder build/model
