@@ -67,7 +67,7 @@ def compile_icarus(testbench, folder):
     missing = [str(path) for path in sources(testbench) if not path.is_file()]
     if missing:
         raise ModelError(f"missing model sources: {', '.join(missing)}")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{testbench}.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + [str(p) for p in sources(testbench)],
