@@ -199,3 +199,11 @@ def test_pump_trim_bit_fault_moves_the_bandwidth(tmp_path):
     assert faulty[0]["icp"] == clean[0]["icp"]
     assert clean_loop["bandwidth_max_mhz"] <= 10
     assert faulty_loop["bandwidth_max_mhz"] > 10
+
+
+def test_control_range_warns_and_stops_a_bench_that_asks(core_bench):
+    # band 0 runs above 6.0 GHz over the whole control range, so the loop pulls vctrl below 0.30 vdd
+    text = run_core(core_bench, HAND_TT, band=0, stop_us=0.8)
+    assert re.search(r"vco: vctrl .* outside 0.30 to 0.70", text)
+    with pytest.raises(model_run.ModelError, match="stopped outside the control range"):
+        run_core(core_bench, HAND_TT, band=0, stop_us=0.8, stop_outside_range=None)
