@@ -32,7 +32,7 @@ module loop_filter #(
   bit  forcing;
   real preset;
 
-  // c1, cp and vctrl; a forced tap drives c1 and cp through its own and the switches' resistance
+  // node equations of c1, cp and vctrl
   task automatic slope(input real v1, input real vp, input real vc,
                        output real d1, output real dp, output real dc);
     real node;
@@ -82,7 +82,7 @@ module loop_filter #(
     if (!(r1 > 0 && c1_value > 0 && c2 > 0 && r3 > 0 && c3 > 0))
       $fatal(1, "loop_filter: every filter value must be positive");
 
-    // a bench that starts in lock presets the three nodes and the time they hold until
+    // preset of a bench that starts in lock
     if (!$value$plusargs("filter_start=%f", preset)) preset = 0;
     c1 = preset;
     cp = preset;

@@ -125,7 +125,7 @@ module tb_cold_start;
                !status[STATUS_LOCK_LOST_LSB] && $realtime - release_time < LIMIT);
     outcome_time = $realtime;
 
-    // held for a while after the last edge outside the limit, with the lock voltage averaged at the end
+    // hold past the last edge outside the limit, then average the lock voltage
     #(HOLD);
     while (last_outside > $realtime - HOLD && $realtime - release_time < LIMIT + HOLD)
       #(last_outside + HOLD - $realtime + 1);
