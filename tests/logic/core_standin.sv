@@ -51,7 +51,14 @@ module core_standin (
     down_time   = 0.0;
     pulse_start = 0.0;
     load();
-    need_bands();
+    need(vdd_seen, "vdd");
+    need(f_ref_seen, "f_ref");
+    need(filter_seen, "filter");
+    need(ladder_seen, "ladder");
+    need(ilfd_seen, "ilfd");
+    need(bias_seen, "bias");
+    for (int k = 0; k < 32; k++) need_band(k);
+    for (int k = 0; k < 16; k++) need_pump(k);
     c1_voltage = 0.0;
     vctrl      = 0.0;
   end

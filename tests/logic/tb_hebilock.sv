@@ -385,7 +385,10 @@ module tb_hebilock;
     if (!$value$plusargs("kind=%s", kind)) $fatal(1, "no +kind");
     if (!$value$plusargs("ratio=%d", ratio_code)) $fatal(1, "no +ratio");
     load();
-    need_bands();
+    need(vdd_seen, "vdd");
+    need(f_ref_seen, "f_ref");
+    need(ladder_seen, "ladder");
+    for (int k = 0; k < 32; k++) need_band(k);
     for (int k = 0; k < 16; k++)
       if (!pump_table_seen[k]) $fatal(1, "%s: no pump_table %0d record", path, k);
 
