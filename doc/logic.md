@@ -195,25 +195,25 @@ The command prints these figures for signoff.
 ### Results
 
 The figures below come from one run of `python3 scripts/logic_bench.py` with the RTL of rtl/ and the
-model core_model as first merged from model/, on the hand-made corner sets. They are model figures,
-with no transistor or layout in the loop. Lock is the time from the start write to locked, two lock
-windows after lock is reached, which is not the specification's lock time to 100 ppm. Every case
-passed, and the run took 144 CPU-seconds.
+model core_model of model/ as merged last, on the hand-made corner sets. They are model figures, with
+no transistor or layout in the loop. Lock is the time from the start write to locked, two lock windows
+after lock is reached, which is not the specification's lock time to 100 ppm. Every case passed, and
+the run took 188 CPU-seconds on a machine with a load of about 10 on 8 cores.
 
 | Corner set | Ratio | Band | Pump code | Lock (µs) |
 |---|---|---|---|---|
-| tt | 0, 1, 2, 3, 4 | 17, 13, 9, 7, 5 | 5, 5, 5, 5, 5 | 2.69, 2.69, 2.69, 2.69, 2.69 |
-| ss | 0, 1, 2, 3, 4 | 10, 7, 5, 3, 2 | 5, 5, 5, 5, 6 | 2.69, 2.55, 2.55, 2.69, 2.69 |
+| tt | 0, 1, 2, 3, 4 | 17, 13, 9, 7, 5 | 5, 5, 5, 5, 5 | 2.69, 2.69, 2.69, 2.55, 2.69 |
+| ss | 0, 1, 2, 3, 4 | 10, 7, 5, 3, 2 | 5, 5, 5, 5, 6 | 2.69, 2.69, 2.69, 2.69, 2.69 |
 | ff | 0, 1, 2, 3, 4 | 25, 19, 15, 11, 8 | 4, 4, 4, 4, 4 | 2.69, 2.69, 2.69, 2.69, 2.69 |
 
 | Case | Outcome |
 |---|---|
 | unreachable | calibration_failed and out_of_reach set, no lock, stopped in state failed |
 | ratio_change | band 17 and code 5 at ratio 0, then band 5 and code 5 at ratio 4, each locked at 2.69 µs |
-| band_shift | band 4 in place of 5, code 5 |
-| band0_between | band 0, code 6, no flag |
+| band_shift | band 4 in place of 5, code 5, locked at 2.69 µs |
+| band0_between | band 0, code 6, no flag, locked at 2.69 µs |
 | band0_beyond | calibration_failed and out_of_reach set, no lock |
-| band31_between | band 31, code 4, no flag |
+| band31_between | band 31, code 4, no flag, locked at 2.55 µs |
 | band31_beyond | calibration_failed and out_of_reach set, no lock |
 | ilfd_outside | no lock, lock_lost set 5.15 µs after start when the acquisition limit ran out |
 

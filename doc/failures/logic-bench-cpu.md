@@ -9,6 +9,7 @@ and force_mid high, 8.6 s). The same run with the filter's fixed Runge-Kutta ste
 calibration alone takes 2.256 µs.
 
 One of the two band shift cases was dropped and the time after lock cut to 0.3 µs. The 23 cases then
-took 144 s in one run and 181 s under `signoff sim` on a machine with a load of about 10 on 8 cores,
-so the bench sits at its budget and carries minutes = 5. A filter that steps only where its input
+took 144 s in one run, 181 s under `signoff sim` and 188 s with the model as merged last, the last two
+on a machine with a load of about 10 on 8 cores. The bench therefore sits at its budget and carries
+minutes = 5. A filter that steps only where its input
 changes would bring it well inside. Still open.
