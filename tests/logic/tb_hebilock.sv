@@ -345,6 +345,28 @@ module tb_hebilock;
              ($realtime - start_time) * 1e-6);
   endtask
 
+  // refused accesses and a table entry read back
+  task automatic check_registers();
+    logic        error;
+    logic [15:0] data;
+
+    apb_write(RATIO_ADDRESS, 16'd5, error);
+    if (!error) fail("ratio code 5 accepted");
+    apb_read(RATIO_ADDRESS, data, error);
+    if (data != RATIO_RESET) fail($sformatf("ratio reads %0d after a refused write", data));
+    apb_write(STATUS_ADDRESS, 16'hffff, error);
+    if (!error) fail("status write accepted");
+    apb_read(6'h01, data, error);
+    if (!error || data != 0) fail("odd address read accepted");
+    apb_read(6'h14, data, error);
+    if (!error || data != 0) fail("reserved address read accepted");
+    apb_write(PUMP_TABLE_ADDRESS + 6'd30, 16'h1234, error);
+    apb_read(PUMP_TABLE_ADDRESS + 6'd30, data, error);
+    if (error || data != 16'h1234) fail($sformatf("pump table entry 15 reads 0x%04h", data));
+    apb_read(PUMP_TABLE_ADDRESS + 6'd28, data, error);
+    if (error || data != PUMP_TABLE_RESET[14*16 +: 16]) fail($sformatf("pump table entry 14 reads 0x%04h", data));
+  endtask
+
   // manual band and pump code, the band nearest the target and a code away from the trim's
   task automatic check_manual(input int ratio_code);
     int          manual_band;
@@ -395,6 +417,7 @@ module tb_hebilock;
     repeat (5) @(posedge clk);
     #1000 rst_n = 1'b1;
     repeat (5) @(posedge clk);
+    check_registers();
 
     // Icarus compares strings wrongly in a case statement, so the kinds are told apart by if
     if (kind == "cold") begin
