@@ -290,9 +290,7 @@ module tb_hebilock;
     if (distance > best_error + 2.0 / 4096.0)
       fail($sformatf("pump code %0d for a relative current of %0.3f", chosen_icp, gain));
 
-    // hold lock, then time fcnt against M times the reference
-    #(HOLD_TIME);
-    if (!locked || lock_lost) fail("lock not held");
+    // time fcnt against M times the reference while lock holds
     @(posedge fcnt);
     first_edge = $realtime;
     count_edges = 0;
@@ -301,6 +299,8 @@ module tb_hebilock;
       count_edges++;
     end
     last_edge = $realtime;
+    if (!locked || lock_lost) fail("lock not held");
+
     // within the lock window's own tolerance of one count in 32*M
     error_ppm = (count_edges / ((last_edge - first_edge) * 1e-12) / (modulus * f_ref) - 1.0) * 1e6;
     if (error_ppm > 1e6 / (LOCK_COUNT_CYCLES * modulus) || error_ppm < -1e6 / (LOCK_COUNT_CYCLES * modulus))

@@ -162,8 +162,8 @@ a pump table entry reads back what was written. A case that must lock then check
 - band_count and the two gain counts lie within 2% of the counts that the parameter file's band curve
   gives.
 - The pump code is the table entry nearest c·M/Δ, recomputed in real numbers from the registers.
-- After 0.1 µs more, locked still holds, and the mean fcnt frequency over 0.2 µs lies within one count
-  in 32·M of M·f_ref.
+- The mean fcnt frequency over the next 0.2 µs lies within one count in 32·M of M·f_ref, and locked
+  holds through it.
 - Bias start took 25 cycles, six search windows of 16 cycles and two gain windows of 128 cycles were
   counted, every search window after the first settled exactly 8 cycles, each gain window 24, and the
   last v_mid step held at least 24 cycles.
