@@ -36,6 +36,7 @@ module core_standin (
   real force_tau;
   int  detector;
 
+  // clk_out stays low, because the logic never sees it
   initial begin
     clk_out     = 1'b0;
     ilfd_locked = 1'b0;

@@ -62,8 +62,8 @@ three more.
 | trim during force v_mid | force_mid | 43 |
 | release and acquire | pfd_en, lock windows | 32 + 4 each |
 
-Start to release takes 564 reference cycles (2.256 µs). The trim takes 41 cycles, so the last
-v_mid step lasts 43 cycles in place of 24.
+Start to release takes 564 reference cycles (2.256 µs). The trim result is ready 42 cycles after the
+second gain count, so the last v_mid step lasts 43 cycles in place of 24.
 
 ### Band search
 
@@ -101,7 +101,7 @@ detector off (state failed) until the next start.
 
 | Cause | Condition |
 |---|---|
-| gain_implausible | Δ below 24 or above 480 counts, that is below about 0.5 GHz/V or above about 8 GHz/V |
+| gain_implausible | Δ below 24 or above 480 counts, that is below 0.42 GHz/V or above 8.4 GHz/V at 0.7 V |
 | out_of_reach | 256·M lies below the low count extrapolated to 0.30·VDD, count_lo − 0.75·Δ, or above the high count extrapolated to 0.70·VDD, count_hi + 0.75·Δ |
 
 The extrapolation is linear. The rings' tuning curves are convex, so the straight line through the two
@@ -128,9 +128,10 @@ the reset. The counts cross the other way without synchronisers. They are captur
 has been closed for two reference cycles, when they no longer move, and the clear rises one cycle after
 the capture. The clear acts on the counters' asynchronous inputs and is released while the gate is
 closed, when the counters cannot move. The flow must treat the fcnt domain as a clock of its own, with
-the paths from the counts to the capture flops and from the gate to its first synchroniser flop
-excluded from single-cycle timing. When fcnt is slower than about one edge in 4 ns, the count may still
-move at the capture, and the counts then read wrong. Such an oscillator fails the gain check.
+the paths from the counts to the capture flops, from the gate to its first synchroniser flop and from
+the clear to the counters excluded from single-cycle timing. Below about 400 MHz on fcnt the last
+edges of a window can still reach the count at the capture, so the counts then read wrong. An
+oscillator that slow lies far outside every band's range.
 
 ## Reset
 
@@ -196,11 +197,12 @@ The command prints these figures for signoff.
 
 ### Results
 
-The figures below come from one run of `python3 scripts/logic_bench.py` with the RTL of rtl/ and the
-model core_model of model/ as merged last, on the hand-made corner sets. They are model figures, with
-no transistor or layout in the loop. Lock is the time from the start write to locked, two lock windows
-after lock is reached, which is not the specification's lock time to 100 ppm. Every case passed, and
-the run took 188 CPU-seconds on a machine with a load of about 10 on 8 cores.
+The figures below come from one run of the bench through `signoff sim signoff/hebilock.toml logic`,
+with the RTL of rtl/ and the model core_model of model/ as merged last, on the hand-made corner sets.
+They are model figures, with no transistor or layout in the loop. Lock is the time from the start
+write to locked, two lock windows after lock is reached, which is not the specification's lock time to
+100 ppm. Every case passed, and the run took 157 CPU-seconds on a machine with a load of about 9 on 8
+cores.
 
 | Corner set | Ratio | Band | Pump code | Lock (µs) |
 |---|---|---|---|---|
@@ -236,5 +238,5 @@ on one cold start with the stand-in.
 
 Yosys 0.69 read the RTL with read_slang and synthesised hebilock_ctrl to its generic cells
 (`make logic-synth`). It reported no latch, no problem from its check pass and 4,331 cells, 610 of them
-flops. The pump table with its 256 flops and two 16-way multiplexers is the largest part. The OpenROAD
-flow on the kit's cells has not been run.
+flops. Synthesised alone, the registers take 1,462 cells, the trim 1,340, the sequencer 1,251 and the
+counter 284. The OpenROAD flow on the kit's cells has not been run.
