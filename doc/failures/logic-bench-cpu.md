@@ -8,8 +8,7 @@ and force_mid high, 8.6 s). The same run with the filter's fixed Runge-Kutta ste
 500 ps took 1.6 s, so the step sets most of the cost. Every cold start needs about 2.6 µs of it, because
 calibration alone takes 2.256 µs.
 
-One of the two band shift cases was dropped and the time after lock cut to 0.25 µs. The 23 cases then
-took from 144 s to 188 s in four runs, three of them on a machine with a load of about 10 on 8 cores,
-and 157 s in the last under `signoff sim`. The bench therefore sits at its budget and carries
-minutes = 5. A filter that steps only where its input
+One of the two band shift cases was dropped and the time after lock cut to about 0.25 µs. The 23 cases
+then took between 144 s and 188 s in four runs on the shared machine, the last of them 157 s under
+`signoff sim`. The bench therefore sits at its budget and carries minutes = 5. A filter that steps only where its input
 changes would bring it well inside. Still open.
