@@ -10,5 +10,5 @@ calibration alone takes 2.256 µs.
 
 One of the two band shift cases was dropped and the time after lock cut to about 0.25 µs. The 23 cases
 then took between 144 s and 188 s in four runs on the shared machine, the last of them 157 s under
-`signoff sim`. The bench therefore sits at its budget and carries minutes = 5. A filter that steps only where its input
-changes would bring it well inside. Still open.
+`signoff sim`. The bench therefore sits at its budget and carries minutes = 5. A filter that steps
+only where its input changes would bring it well inside. Still open.
