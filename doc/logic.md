@@ -239,4 +239,5 @@ on one cold start with the stand-in.
 Yosys 0.69 read the RTL with read_slang and synthesised hebilock_ctrl to its generic cells
 (`make logic-synth`). It reported no latch, no problem from its check pass and 4,331 cells, 610 of them
 flops. Synthesised alone, the registers take 1,462 cells, the trim 1,340, the sequencer 1,251 and the
-counter 284. The OpenROAD flow on the kit's cells has not been run.
+counter 284. Verilator 5.046 lints the RTL with -Wall and gives no warning other than for package
+parameters that no module uses. The OpenROAD flow on the kit's cells has not been run.
