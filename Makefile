@@ -1,14 +1,15 @@
 PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
+PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural model clean registers logic logic-synth
 
 all: build
 
 # python packages that the benches, tests and plots import
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib control
 
 # nothing is compiled yet; the circuits and benches are read as they are
 build: setup
@@ -46,3 +47,23 @@ deck: build
 
 behavioural: build
 	$(PYTHON) scripts/run_deck.py benches/loop_behavioural.sp $(CORNER)
+
+# the register package and table from rtl/registers.toml
+registers:
+	$(PYTHON) scripts/registers.py
+
+# the calibration logic around its model, in Icarus
+logic: setup
+	$(PYTHON) scripts/logic_bench.py
+
+RTL = rtl/hebilock_registers_pkg.sv $(filter-out rtl/hebilock_registers_pkg.sv,$(wildcard rtl/*.sv))
+
+# generic synthesis of the logic, failing on a latch or a problem of yosys's check pass
+logic-synth:
+	yosys -q -p "read_slang $(RTL) --top hebilock_ctrl; synth -top hebilock_ctrl; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; \
+	  check -assert; tee -o build/logic_synth_stat.txt stat"
+
+# the model's cold start and loop figures from one parameter file: make model PARAMS=tests/cases/model_params_ss.txt
+model: setup
+	$(PYTHON) scripts/model_run.py $(PARAMS) --folder build/model
