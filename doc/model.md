@@ -114,6 +114,8 @@ The bandwidth stack is centred on the loop with the pump current that puts Icp·
 
 A ratio that does not lock and hold, or that ends with the calibration flag, fails the run rather than giving a lock time.
 
+Verilator builds the same testbenches with `verilator --binary --timing -Wno-fatal -Wno-ZERODLY --top-module TOP` and the file list of `model_run.sources(TOP)`. The ZERODLY warnings must be silenced, because every delay of the model is computed at run time, and none is zero.
+
 `model_run.agreement_pct(folder)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). The loop bench calls it after it writes step_state.txt. scripts/loop_design.py prints the loop at its design values through the same model.
 
 ## Results
