@@ -3,8 +3,35 @@ import re
 import numpy as np
 
 import measure
+import model_params
 import spice
-from corner import BANDS, CONTROL_RATIOS, PUMP_CODES, TRACKING_BANDS, child_cpu, report, run_length
+from corner import BENCHES, BANDS, CONTROL_RATIOS, PUMP_CODES, TRACKING_BANDS, child_cpu, report, run_length
+
+# band sweep: each group of bands is one transient whose band code steps once a dwell
+GROUP_SIZE = 8
+FIRST_GROUP_SIZE = 2
+STEPS_PER_CYCLE = 50
+BAND_EDGE = 20e-12
+DWELL_PERIODS = 4.0
+SETTLE_PERIODS = 1.0
+START_PERIODS = 3.0
+
+# Periods are bounded before anything is measured only for the first group at the top of the
+# control range, from the design: band 0 at 0.70 vdd runs at 113 ps at ff and 140 ps at ss.
+PERIOD_FIRST_MIN = 100e-12
+PERIOD_FIRST_MAX = 200e-12
+PERIOD_PER_BAND_MAX = 13e-12
+
+# a band runs at most this much slower at the next control level down, and an extrapolated
+# period is taken this much long
+LEVEL_MARGIN = 1.2
+EXTRAPOLATION_MARGIN = 1.15
+
+TRACKING_ILFD_RISES = 8
+TRACKING_MARGIN = 1.3
+
+BIAS_ENABLE = 10e-9
+BIAS_STOP = 300e-9
 
 
 def oscillator(corner, band, ratio):
@@ -13,37 +40,161 @@ def oscillator(corner, band, ratio):
     return measure.read_measures(log, ["f_osc"])["f_osc"]
 
 
-def oscillator_table(corner, bands=range(BANDS)):
+def window_frequency(edges, start, stop):
+    """Frequency from the rising edges inside the window, over an even number of periods where
+    there are more than two, because the injected divider loads every second cycle of tap0."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise measure.MeasureError(f"{inside.size} rising edges between {start:g} and {stop:g} s, needs 3")
+    periods = inside.size - 1
+    periods -= periods % 2
+    return periods / (inside[periods] - inside[0])
+
+
+def period_bounds(table, bands, column):
+    """Shortest period the group can run at, and the longest each of its bands can run at,
+    from what the table already holds."""
+    bands = np.asarray(bands)
+    with np.errstate(divide="ignore"):
+        periods = 1 / table
+    if column + 1 < table.shape[1] and np.all(np.isfinite(periods[bands, column + 1])):
+        above = periods[bands, column + 1]
+        return float(above.min()), LEVEL_MARGIN * above
+    measured = [band for band in range(bands[0]) if np.isfinite(periods[band, column])]
+    if len(measured) >= 2:
+        first, last = measured[0], measured[-1]
+        slope = (periods[last, column] - periods[first, column]) / (last - first)
+        return float(periods[last, column]), EXTRAPOLATION_MARGIN * (periods[last, column] + slope * (bands - last))
+    return PERIOD_FIRST_MIN, PERIOD_FIRST_MAX + PERIOD_PER_BAND_MAX * bands
+
+
+def band_sources(bands, starts, vdd, edge=BAND_EDGE):
+    """PWL sources bit0 to bit4 that hold band bands[i] from starts[i], with edges of the given length."""
+    lines = []
+    for bit in range(5):
+        levels = [vdd * ((band >> bit) & 1) for band in bands]
+        points = [(0.0, levels[0])]
+        for start, before, after in zip(starts[1:], levels[:-1], levels[1:]):
+            if after != before:
+                points += [(start, before), (start + edge, after)]
+        body = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+        lines.append(f"vbit{bit} bit{bit} 0 pwl({body})")
+    return "\n".join(lines) + "\n"
+
+
+def band_sweep(corner, ratio, bands, shortest, longest):
+    """Oscillator frequency of each band in one transient at one control level."""
+    longest = np.asarray(longest, dtype=float)
+    dwell = DWELL_PERIODS * longest
+    dwell[0] += START_PERIODS * longest[0]
+    starts = np.concatenate([[0.0], np.cumsum(dwell)[:-1]])
+    stop = float(starts[-1] + dwell[-1])
+    t_max = shortest / STEPS_PER_CYCLE
+
+    name = f"vco_bands_v{round(ratio * 100)}_b{bands[0]}"
+    (corner.folder / "band_steps.spice").write_text(band_sources(bands, starts, corner.vdd))
+    corner.run("vco_bands.sp", {"vctrl_ratio": ratio, "t_stop": f"{stop:.5e}", "t_max": f"{t_max:.4e}"}, name, raw=True)
+    data = spice.read_raw(corner.folder / f"{name}.raw")
+    edges = measure.crossings(data["time"], data["v(tap0)"], corner.vdd / 2, "rise")
+
+    frequencies = []
+    for start, length, period in zip(starts + dwell - DWELL_PERIODS * longest, starts + dwell, longest):
+        frequency = window_frequency(edges, start + SETTLE_PERIODS * period, length)
+        if 1 / frequency < 0.8 * shortest:
+            raise measure.MeasureError(f"a band at {ratio} vdd ran at {frequency / 1e9:.3g} GHz, faster than "
+                                       f"the time step of {t_max:.3g} s was set for")
+        frequencies.append(frequency)
+    return frequencies
+
+
+def band_groups(first_size):
+    starts = [0] + list(range(first_size, BANDS, GROUP_SIZE))
+    return [list(range(start, stop)) for start, stop in zip(starts, starts[1:] + [BANDS])]
+
+
+def oscillator_table(corner):
+    """f_osc of every band at 0.30, 0.50 and 0.70 of vdd. The top level runs first, so that every
+    lower level takes its time step and dwell from the band above it. Its first group is short,
+    because only that group runs on the design's period bounds."""
     table = np.full((BANDS, len(CONTROL_RATIOS)), np.nan)
-    for band in bands:
-        for column, ratio in enumerate(CONTROL_RATIOS):
-            table[band, column] = oscillator(corner, band, ratio)
+    top = len(CONTROL_RATIOS) - 1
+    for column in reversed(range(len(CONTROL_RATIOS))):
+        for bands in band_groups(FIRST_GROUP_SIZE if column == top else GROUP_SIZE):
+            shortest, longest = period_bounds(table, bands, column)
+            table[bands, column] = band_sweep(corner, CONTROL_RATIOS[column], bands, shortest, longest)
     return table
 
 
-def tracking_table(corner):
+def tracking_table(corner, table):
     rows = []
     for band in TRACKING_BANDS:
-        for ratio in CONTROL_RATIOS:
-            log = corner.run("ilfd_tracking.sp", {"band": band, "vctrl_ratio": ratio,
-                                                  "tstop": run_length(band, 6.0, 0.15)},
+        for column, ratio in enumerate(CONTROL_RATIOS):
+            stop = TRACKING_MARGIN * (2 * TRACKING_ILFD_RISES + 2) / table[band, column]
+            log = corner.run("ilfd_tracking.sp", {"band": band, "vctrl_ratio": ratio, "tstop": f"{stop:.4e}"},
                              f"ilfd_b{band}_v{round(ratio * 100)}")
             values = measure.read_measures(log, ["f_osc", "f_ilfd"])
             rows.append((band, ratio, values["f_osc"], values["f_ilfd"]))
     return rows
 
 
+PUMP_LINE = re.compile(r"^pump_code\s+(\d+)\s+i_up\s+(\S+)\s+i_down\s+(\S+)\s*$")
+LADDER_LINE = re.compile(r"^ladder\s+v_lo\s+(\S+)\s+v_mid\s+(\S+)\s+v_hi\s+(\S+)\s*$")
+
+
+def read_pump_log(log_text):
+    """Up and down currents of codes 0 to 15 and the forcing taps from the pump_codes deck's log."""
+    error = measure.log_error(log_text)
+    if error:
+        raise measure.MeasureError(f"ngspice log holds an error line: {error}")
+    currents = {}
+    ladder = None
+    for line in log_text.splitlines():
+        line = line.strip()
+        match = PUMP_LINE.match(line)
+        if match:
+            code = int(match.group(1))
+            if code in currents:
+                raise measure.MeasureError(f"pump code {code} printed twice")
+            currents[code] = _numbers(match.group(2, 3), line)
+        elif line.startswith("pump_code"):
+            raise measure.MeasureError(f"cannot read pump line '{line}'")
+        match = LADDER_LINE.match(line)
+        if match:
+            ladder = _numbers(match.group(1, 2, 3), line)
+        elif line.startswith("ladder"):
+            raise measure.MeasureError(f"cannot read ladder line '{line}'")
+    if sorted(currents) != list(range(PUMP_CODES)):
+        raise measure.MeasureError(f"pump codes {sorted(currents)} in the log, expected 0 to {PUMP_CODES - 1}")
+    if ladder is None:
+        raise measure.MeasureError("no ladder line in the log")
+    values = np.array([currents[code] for code in range(PUMP_CODES)])
+    if np.any(values <= 0):
+        raise measure.MeasureError("a pump current is not positive")
+    return values, ladder
+
+
+def _numbers(tokens, line):
+    try:
+        values = [float(token) for token in tokens]
+    except ValueError:
+        raise measure.MeasureError(f"cannot read numbers in '{line}'")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"non-finite number in '{line}'")
+    return values
+
+
 def pump_currents(corner):
-    currents = []
-    for code in range(PUMP_CODES):
-        log = corner.run("pump_code.sp", {"icp": code}, f"pump_{code}")
-        values = measure.read_measures(log, ["i_up", "i_down"])
-        currents.append((values["i_up"], values["i_down"]))
-    return np.array(currents)
+    currents, _ = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
+    return currents
 
 
-def filter_r1(corner):
-    """R1 of the loop filter as simulated at this corner, read from the leaf netlist."""
+FILTER_VALUE = re.compile(r"\{([0-9.eE+-]+)([a-zA-Z]*)\*(rscale|cscale)\}")
+SUFFIX = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def filter_value(corner, element):
+    """One resistor or capacitor of the loop filter as simulated at this corner, read from the leaf netlist."""
     inside = False
     for line in corner.cells.splitlines():
         words = line.split()
@@ -51,13 +202,38 @@ def filter_r1(corner):
             continue
         if words[0].lower() == ".subckt":
             inside = words[1].lower() == "loop_filter"
-        elif inside and words[0].lower() == "r1":
-            match = re.fullmatch(r"\{([0-9.eE+-]+)([kKmMgG]?)\*rscale\}", words[3])
-            if not match:
-                raise spice.SimulationError(f"cannot read R1 from '{line.strip()}'")
-            scale = {"": 1, "k": 1e3, "m": 1e-3, "g": 1e9}[match.group(2).lower()]
-            return float(match.group(1)) * scale * corner.rscale
-    raise spice.SimulationError("loop_filter has no resistor r1 in the netlist")
+        elif inside and words[0].lower() == element:
+            match = FILTER_VALUE.fullmatch(words[3]) if len(words) > 3 else None
+            if not match or match.group(2).lower() not in SUFFIX:
+                raise spice.SimulationError(f"cannot read {element} from '{line.strip()}'")
+            scale = corner.rscale if match.group(3) == "rscale" else corner.cscale
+            return float(match.group(1)) * SUFFIX[match.group(2).lower()] * scale
+    raise spice.SimulationError(f"loop_filter has no element {element} in the netlist")
+
+
+def filter_r1(corner):
+    return filter_value(corner, "r1")
+
+
+def bias_settling(corner):
+    text = spice.render(BENCHES / "bias_settling.sp", {"t_enable": f"{BIAS_ENABLE:g}", "t_stop": f"{BIAS_STOP:g}"},
+                        corner.header, corner.netlist)
+
+    # ngspice drops every .meas in batch mode with a raw file, so vbn is written by a control block,
+    # which quits at once because the netlist would otherwise measure a second time and fail
+    if not text.rstrip().lower().endswith("\n.end"):
+        raise spice.SimulationError("bias_settling.sp does not end in .end")
+    text = text.rstrip()[:-len(".end")] + ".control\nrun\nwrdata bias_vbn.txt v(vbn)\nquit\n.endc\n.end\n"
+    log = spice.run(text, corner.folder, "bias_settling")
+    values = measure.read_measures(log, ["settling_vbn_pct", "settling_vbp_pct", "ibias_ua"])
+    time, vbn = measure.read_wrdata(corner.folder / "bias_vbn.txt", ["v(vbn)"])["v(vbn)"]
+    tau, delay = model_params.settling_fit(time, vbn, BIAS_ENABLE)
+    return values, tau, delay
+
+
+def pfd_pulse(corner):
+    values = measure.read_measures(corner.run("pfd_pulse.sp", {}, "pfd_pulse"), ["up_width", "dn_width"])
+    return min(values["up_width"], values["dn_width"])
 
 
 def blocks(corner):
@@ -68,8 +244,9 @@ def blocks(corner):
     report("f_high_ghz", high)
     report("band_overlap_pct", measure.band_overlap_pct(table))
     np.savetxt(corner.folder / "tuning.csv", table, delimiter=",", header="f_osc at 0.30 0.50 0.70 vdd, rows bands 0 to 31")
+    report("oscillator_cpu_s", child_cpu() - started)
 
-    rows = tracking_table(corner)
+    rows = tracking_table(corner, table)
     values = []
     for band, ratio, f_osc, f_ilfd in rows:
         value = measure.tracking(f_ilfd, f_osc)
@@ -77,12 +254,13 @@ def blocks(corner):
         report(f"tracking_b{band}_v{round(ratio * 100)}_pct", 100 * value, 4)
     report("tracking_worst_pct", 100 * measure.worst(values, "magnitude"), 4)
 
-    log = corner.run("bias_settling.sp", {}, "bias_settling")
-    settling = measure.read_measures(log, ["settling_vbn_pct", "settling_vbp_pct", "ibias_ua"])
+    settling, tau, delay = bias_settling(corner)
     report("bias_settling_pct", max(settling["settling_vbn_pct"], settling["settling_vbp_pct"]), 4)
     report("ibias_ua", settling["ibias_ua"], 5)
+    report("bias_tau_ns", tau * 1e9, 4)
+    report("bias_delay_ns", delay * 1e9, 4)
 
-    currents = pump_currents(corner)
+    currents, ladder = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
     span, step_min, step_max = measure.pump_steps(currents.mean(axis=1))
     report("pump_span", span)
     report("pump_step_min_pct", step_min)
@@ -90,6 +268,11 @@ def blocks(corner):
     mismatch = (currents[:, 0] - currents[:, 1]) / currents.mean(axis=1)
     report("pump_mismatch_worst_pct", 100 * measure.worst(mismatch, "magnitude"), 4)
     np.savetxt(corner.folder / "pump.csv", currents, delimiter=",", header="i_up, i_down for codes 0 to 15")
+
+    pulse = pfd_pulse(corner)
+    report("pfd_pulse_ps", pulse * 1e12, 4)
+
+    filter_values = [filter_value(corner, element) for element in ("r1", "c1", "c2", "r3", "c3")]
+    model_params.write(corner.folder / "model_params.txt", corner.name, corner.vdd, table, currents, filter_values,
+                       ladder, float(np.mean(values)), (tau, delay), pulse)
     report("blocks_cpu_s", child_cpu() - started)
-
-

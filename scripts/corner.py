@@ -43,6 +43,7 @@ class Corner:
                 raise spice.SimulationError(f"missing {path}")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
+        self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
         self.name = os.environ.get("SIGNOFF_CORNER", "corner")
         self.cells = self.netlist.read_text()
 
