@@ -42,13 +42,13 @@ vcal cal 0 0
 xbias en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
 Npumpdiode ibias ibias vdd vdd pmos_lvt l=40n nfin=11 delvtrand={mismatch*agauss(0,sigvt,1)}
 xvco vctrlo vbn vbp o0 o1 o2 o3 o4 tap0 tap1 tap2 vdd 0 vco
-xilfd vctrl vbn vbp b0 b1 b2 b3 b4 tap0 half vdd 0 ilfd
+xilfd vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap2 tap1 half vdd 0 ilfd
 xcount tap1 fcnt vdd 0 count_div2
 xoutbuf tap2 clk_out vdd 0 outbuf
 cload clk_out 0 20f
 xdivin half halfb vdd 0 outbuf
 
-.ic v(tap0)=0 v(tap1)={vdd} v(xvco.mean)={vdd/2} v(xilfd.mean)={vdd/2}
+.ic v(tap0)=0 v(tap1)={vdd} v(xvco.mean)={vdd/2}
 .options method=trap rshunt=1e10
 .tran 1p {tstop}
 .meas tran o1 when v(tap0)={vdd/2} rise=1 td={tstop/2}

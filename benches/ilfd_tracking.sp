@@ -37,17 +37,19 @@ Npumpdiode ibias ibias vdd vdd pmos_lvt l=40n nfin=11 delvtrand={mismatch*agauss
 
 * oscillator, divider and the tap loads
 xvco vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap1 tap2 vddvco 0 vco
-* divider free-running with its injection gate held at the mean level
+* divider free-running with its injection gates held at the mean level, the taps loaded by stand-ins
 vmean injset 0 {vdd/2}
 rmean injset inj 1k
-Ninjload 0 tap0 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
-xilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj half vddilfd 0 ilfd
+Ninjload0 0 tap0 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ninjload1 0 tap1 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ninjload2 0 tap2 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+xilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj inj inj half vddilfd 0 ilfd
 xcount tap1 fcnt vdd 0 count_div2
 xoutbuf tap2 clk_out vdd 0 outbuf
 cload clk_out 0 20f
 xdividerin half halfb vdd 0 outbuf
 
-.ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2} v(xilfd.mean)={vdd/2}
+.ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2}
 .options method=trap rshunt=1e10
 .tran 1p {tstop}
 

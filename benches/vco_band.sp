@@ -37,13 +37,13 @@ Npumpdiode ibias ibias vdd vdd pmos_lvt l=40n nfin=11 delvtrand={mismatch*agauss
 
 * oscillator, divider and the tap loads
 xvco vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap1 tap2 vddvco 0 vco
-xilfd vctrl vbn vbp b0 b1 b2 b3 b4 tap0 half vddilfd 0 ilfd
+xilfd vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap2 tap1 half vddilfd 0 ilfd
 xcount tap1 fcnt vdd 0 count_div2
 xoutbuf tap2 clk_out vdd 0 outbuf
 cload clk_out 0 20f
 xdividerin half halfb vdd 0 outbuf
 
-.ic v(tap0)=0 v(tap1)={vdd} v(xvco.mean)={vdd/2} v(xilfd.mean)={vdd/2}
+.ic v(tap0)=0 v(tap1)={vdd} v(xvco.mean)={vdd/2}
 .options method=trap rshunt=1e10
 .tran 1p {tstop}
 

@@ -11,7 +11,8 @@ xfilter cp vctrl force_lo force_mid force_hi v_lo v_mid v_hi vss loop_filter
 
 * oscillator and tracking divider
 xvco vctrl vbn vbp band0 band1 band2 band3 band4 tap0 tap1 tap2 vdd vss vco
-xilfd vctrl vbn vbp band0 band1 band2 band3 band4 tap0 half vdd vss ilfd
+* stage k of the divider takes the tap whose phase at f_osc is twice its own at f_osc/2
+xilfd vctrl vbn vbp band0 band1 band2 band3 band4 tap0 tap2 tap1 half vdd vss ilfd
 
 * counter clock, feedback divider and output
 xcount tap1 fcnt vdd vss count_div2

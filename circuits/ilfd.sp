@@ -1,20 +1,14 @@
-.subckt ilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj out vdd vss
+.subckt ilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj0 inj1 inj2 out vdd vss
 
-* ring at half starving fins, injected through the tail of the first stage
-xstage0 out node1 vctrl vbn vbp vdd vss inj ring_stage starve=0.5
-xstage1 node1 node2 vctrl vbn vbp vdd vss mean ring_stage starve=0.5
-xstage2 node2 out vctrl vbn vbp vdd vss mean ring_stage starve=0.5
+* ring at half starving fins, each tail injected from its own oscillator tap
+xstage0 out node1 vctrl vbn vbp vdd vss inj0 ring_stage starve=0.5
+xstage1 node1 node2 vctrl vbn vbp vdd vss inj1 ring_stage starve=0.5
+xstage2 node2 out vctrl vbn vbp vdd vss inj2 ring_stage starve=0.5
 xbank0 out b0 b1 b2 b3 b4 vdd vss band_bank
 xbank1 node1 b0 b1 b2 b3 b4 vdd vss band_bank
 xbank2 node2 b0 b1 b2 b3 b4 vdd vss band_bank
 
-* injection mean level for the two other tails
-rmeanup vdd mean {20k*rscale}
-rmeandown mean vss {20k*rscale}
-cmean mean vss {100f*cscale}
-cw_mean mean vss {cwire}
-
-* tap load dummies, the same gates as the oscillator carries on every node
+* node load dummies, the same gates as the oscillator carries on every node
 Ndummy0 vss out vss vss nmos_slvt l=20n nfin=360 delvtrand={mismatch*agauss(0,sigvt,1)}
 Ndummy1 vss node1 vss vss nmos_slvt l=20n nfin=364 delvtrand={mismatch*agauss(0,sigvt,1)}
 Ndummy2 vss node2 vss vss nmos_slvt l=20n nfin=364 delvtrand={mismatch*agauss(0,sigvt,1)}

@@ -14,8 +14,7 @@ rmeandown mean vss {20k*rscale}
 cmean mean vss {100f*cscale}
 cw_mean mean vss {cwire}
 
-* tap load dummies: each node carries one injection gate, one count_div2 input and one outbuf input
-Ndummy0 vss tap0 vss vss nmos_slvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndummy1 vss tap1 vss vss nmos_slvt l=20n nfin=388 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndummy2 vss tap2 vss vss nmos_slvt l=20n nfin=388 delvtrand={mismatch*agauss(0,sigvt,1)}
+* tap load dummy: every tap drives one divider tail, tap1 the count_div2 input and tap2 the outbuf input
+Ndummy_p vdd tap0 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy_n vss tap0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
 .ends

@@ -88,7 +88,7 @@ def preset_lines(vctrl, vdd):
     high = f"{vdd:.4f}"
     mid = f"{vdd / 2:.4f}"
     volts = {"xcore.vctrl": f"{vctrl:.5f}", "xcore.cp": f"{vctrl:.5f}", "xcore.xfilter.c1_top": f"{vctrl:.5f}",
-             "xcore.xvco.mean": mid, "xcore.xilfd.mean": mid, "xcore.tap0": "0", "xcore.half": "0"}
+             "xcore.xvco.mean": mid, "xcore.tap0": "0", "xcore.half": "0"}
 
     # detector idle; the feedback latch starts disarmed because fdiv starts high,
     # and it arms when fdiv falls one input period later
