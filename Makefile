@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean lock-range tracking-seeds
 
 all: build
 
@@ -46,3 +46,11 @@ deck: build
 
 behavioural: build
 	$(PYTHON) scripts/run_deck.py benches/loop_behavioural.sp $(CORNER)
+
+# ILFD locking range at bands 0, 15 and 31 and both control range ends, three runs at a time
+lock-range: build
+	$(PYTHON) scripts/lock_range.py $(CORNER)
+
+# free-running ILFD tracking over mismatch seeds 1 to 16 at both control range ends
+tracking-seeds: build
+	$(PYTHON) scripts/tracking_seeds.py $(CORNER)
