@@ -3,7 +3,7 @@ CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural model clean
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural model clean lock-range tracking-seeds
 
 all: build
 
@@ -51,3 +51,11 @@ behavioural: build
 # the model's cold start and loop figures from one parameter file: make model PARAMS=tests/cases/model_params_ss.txt
 model: setup
 	$(PYTHON) scripts/model_run.py $(PARAMS) --folder build/model
+
+# ILFD locking range at bands 0, 15 and 31 and both control range ends, three runs at a time
+lock-range: build
+	$(PYTHON) scripts/lock_range.py $(CORNER)
+
+# free-running ILFD tracking over mismatch seeds 1 to 16 at both control range ends
+tracking-seeds: build
+	$(PYTHON) scripts/tracking_seeds.py $(CORNER)
