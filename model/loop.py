@@ -1,9 +1,13 @@
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import control
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import model_params  # noqa: E402
 
 FC_TARGET = 7.75e6
 BANDS = 32
@@ -31,73 +35,17 @@ class Parameters:
     ladder: tuple
 
 
-RECORD_FIELDS = {"corner": 1, "vdd": 1, "f_ref": 1, "band": 4, "pump": 3, "pump_table": 2, "filter": 5,
-                 "ladder": 3, "ilfd": 3, "bias": 2, "pfd": 1, "count_div2": 1, "divider": 1}
-INDEXED = {"band": BANDS, "pump": PUMP_CODES, "pump_table": PUMP_CODES}
-
-
-def read_records(path):
-    """Every record of a model parameter file, as {name: fields} or {name: {index: fields}}."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no parameter file {path}")
-    records = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        name, fields = words[0], words[1:]
-        if name not in RECORD_FIELDS:
-            raise ModelError(f"{path}:{number}: unknown record '{name}'")
-        if len(fields) != RECORD_FIELDS[name]:
-            raise ModelError(f"{path}:{number}: {name} takes {RECORD_FIELDS[name]} fields, found {len(fields)}")
-        if name == "corner":
-            value = fields[0]
-        else:
-            try:
-                value = [float(field) for field in fields]
-            except ValueError:
-                raise ModelError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-            if not all(math.isfinite(v) for v in value):
-                raise ModelError(f"{path}:{number}: a field is not finite")
-        if name in INDEXED:
-            index = value[0]
-            if index != int(index) or not 0 <= index < INDEXED[name]:
-                raise ModelError(f"{path}:{number}: {name} index {fields[0]} out of range")
-            table = records.setdefault(name, {})
-            if int(index) in table:
-                raise ModelError(f"{path}:{number}: {name} {int(index)} given twice")
-            table[int(index)] = value[1:]
-        else:
-            if name in records:
-                raise ModelError(f"{path}:{number}: {name} given twice")
-            records[name] = value
-    return records
-
-
 def read_parameters(path):
-    """The records that the loop model needs, each one required."""
-    records = read_records(path)
-
-    def need(name, count=None):
-        if name not in records:
-            raise ModelError(f"{path}: no {name} record")
-        if count is not None:
-            missing = sorted(set(range(count)) - set(records[name]))
-            if missing:
-                raise ModelError(f"{path}: no {name} record for {missing}")
-        return records[name]
-
-    bands = need("band", BANDS)
-    pump = need("pump", PUMP_CODES)
-    table = need("pump_table", PUMP_CODES)
-    r1, c1, c2, r3, c3 = need("filter")
-    return Parameters(vdd=need("vdd")[0], f_ref=need("f_ref")[0],
-                      bands=np.array([bands[k] for k in range(BANDS)]),
-                      pump=np.array([pump[k] for k in range(PUMP_CODES)]),
-                      pump_table=np.array([table[k][0] for k in range(PUMP_CODES)]),
-                      filter={"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3},
-                      ladder=tuple(need("ladder")))
+    """The records that the loop model needs, each one required, through the blocks bench's reader."""
+    try:
+        records = model_params.read(path)
+        r1, c1, c2, r3, c3 = records.fields("filter")
+        return Parameters(vdd=records.value("vdd"), f_ref=records.value("f_ref"), bands=records.table("band"),
+                          pump=records.table("pump"), pump_table=records.table("pump_table")[:, 0],
+                          filter={"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3},
+                          ladder=tuple(records.fields("ladder")))
+    except model_params.ModelParamsError as error:
+        raise ModelError(str(error)) from None
 
 
 def band_frequency(parameters, band, vctrl):

@@ -65,6 +65,14 @@ class ModelParams:
     def has(self, name):
         return name in self._records
 
+    def row(self, name, index):
+        """One row of an indexed record, for a file that holds only the rows a bench needs."""
+        if name not in INDEXED:
+            raise ModelParamsError(f"{name} is not an indexed record")
+        if index not in self._records.get(name, {}):
+            raise ModelParamsError(f"{self.source}: no {name} {index} record")
+        return self._records[name][index]
+
 
 def _number(token, where):
     try:

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+import model_params
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl"
@@ -215,42 +217,38 @@ def read_phase_trace(path):
     return trace
 
 
-def control_voltage(records, band, frequency):
-    """vctrl at which the band runs at frequency, by bisection on the band's quadratic."""
-    low, high = 0.1 * records["vdd"], 0.9 * records["vdd"]
-    if not band_frequency(records, band, low) <= frequency <= band_frequency(records, band, high):
-        raise ModelError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
+def band_frequency(vdd, points, vctrl):
+    curve = loop_model.Parameters(vdd=vdd, f_ref=0.0, bands=np.array([points]), pump=None, pump_table=None,
+                                  filter=None, ladder=None)
+    return loop_model.band_frequency(curve, 0, vctrl)
+
+
+def control_voltage(vdd, points, frequency):
+    """vctrl at which a band with these three points runs at frequency, by bisection."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    if not band_frequency(vdd, points, low) <= frequency <= band_frequency(vdd, points, high):
+        raise ModelError(f"the band does not reach {frequency / 1e9:.4f} GHz")
     for _ in range(60):
         middle = (low + high) / 2
-        if band_frequency(records, band, middle) < frequency:
+        if band_frequency(vdd, points, middle) < frequency:
             low = middle
         else:
             high = middle
     return (low + high) / 2
 
 
-def band_frequency(records, band, vctrl):
-    points = loop_model.Parameters(vdd=records["vdd"], f_ref=0, bands=np.array([records["band"][band]]),
-                                   pump=None, pump_table=None, filter=None, ladder=None)
-    return loop_model.band_frequency(points, 0, vctrl)
-
-
 def step_plusargs(parameters, state, edges):
     """Start of the step bench: the transistor loop's edge phase, and a filter that gives its period."""
-    try:
-        records = loop_model.read_records(parameters)
-    except loop_model.ModelError as error:
-        raise ModelError(str(error)) from None
-    for name in ("vdd", "f_ref"):
-        if name not in records:
-            raise ModelError(f"{parameters}: no {name} record")
-    records["vdd"], records["f_ref"] = records["vdd"][0], records["f_ref"][0]
     band = int(state["band"])
-    if band not in records.get("band", {}):
-        raise ModelError(f"{parameters}: no band {band} record")
+    try:
+        records = model_params.read(parameters)
+        vdd = records.value("vdd")
+        points = records.row("band", band)
+    except model_params.ModelParamsError as error:
+        raise ModelError(str(error)) from None
 
     ratio = 2 * (8 + LOOP_RATIO_CODE)
-    vctrl = control_voltage(records, band, ratio / state["period"])
+    vctrl = control_voltage(vdd, points, ratio / state["period"])
     first_reference = STEP_START + max(0.0, -state["phase"])
     first_feedback = first_reference + state["phase"]
     return {"model_params": Path(parameters).resolve(), "band": band, "icp": int(state["icp_code"]),

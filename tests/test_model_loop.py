@@ -159,9 +159,9 @@ def test_reader_takes_the_hand_made_set():
     (lambda lines: [l for l in lines if not l.startswith("band 7 ")], "band"),
     (lambda lines: lines + ["filter 1 2 3 4 5"], "twice"),
     (lambda lines: lines + ["phase_noise 1"], "unknown record"),
-    (lambda lines: [l.replace("vdd 0.7", "vdd 0.7x") for l in lines], "cannot read"),
+    (lambda lines: [l.replace("vdd 0.7", "vdd 0.7x") for l in lines], "not a number"),
     (lambda lines: [l.replace("ladder ", "ladder 0.1 ") for l in lines], "fields"),
-    (lambda lines: lines + ["pump 16 1e-6 1e-6"], "out of range"),
+    (lambda lines: lines + ["pump 16 1e-6 1e-6"], "is not 0 to 15"),
     (lambda lines: lines + ["f_ref nan"], "finite"),
 ])
 def test_reader_fails_on_a_missing_or_garbled_record(tmp_path, change, message):

@@ -75,9 +75,9 @@ def test_model_locks_to_the_ratio_it_is_given(core_bench):
         assert result["f_osc_hz"] == pytest.approx(target, rel=1e-4)
         assert result["ilfd_locked"] == 1
         assert result["last_outside_us"] < 1.2
-        records = model_run.loop_model.read_records(HAND_TT)
-        records["vdd"] = records["vdd"][0]
-        assert result["vctrl_v"] == pytest.approx(model_run.control_voltage(records, band, target), abs=2e-3)
+        records = model_run.model_params.read(HAND_TT)
+        expected = model_run.control_voltage(records.value("vdd"), records.row("band", band), target)
+        assert result["vctrl_v"] == pytest.approx(expected, abs=2e-3)
 
 
 def test_counter_clock_runs_at_half_the_oscillator(core_bench):
