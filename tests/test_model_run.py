@@ -168,6 +168,11 @@ def test_agreement_fails_without_its_inputs(tmp_path):
     write_trace(folder, 500e-9, np.zeros(5))
     with pytest.raises(model_run.ModelError, match="only 5"):
         model_run.agreement_pct(folder)
+    write_trace(folder, 500e-9, np.zeros(20))
+    lines = HAND_TT.read_text().splitlines()
+    (folder / "model_params.txt").write_text("\n".join(l for l in lines if not l.startswith("band 5 ")) + "\n")
+    with pytest.raises(model_run.ModelError, match="no band 5 record"):
+        model_run.agreement_pct(folder)
     (folder / "step_state.txt").write_text("t_step 5e-7\nphase 6e-12\n")
     with pytest.raises(model_run.ModelError, match="no "):
         model_run.agreement_pct(folder)
