@@ -24,6 +24,11 @@ PUMP_TABLE = (1.0000, 1.1673, 1.3742, 1.6031, 1.8868, 2.1993, 2.5837, 3.0062,
 ILFD_LOCK_LOW = -0.11
 ILFD_LOCK_HIGH = 0.11
 
+# highest inputs of count_div2 and the divider, from their benches in doc/dividers.md at every
+# corner; the frequency lists of those benches stopped at these values, so they are lower bounds
+COUNT_DIV2_F_MAX = 14e9
+DIVIDER_F_MAX = 6e9
+
 # share of the settling error over which the bias fit is made
 FIT_HIGH = 0.5
 FIT_LOW = 0.02
@@ -190,6 +195,7 @@ def write(path, corner, vdd, bands, pump, filter_values, ladder, ilfd_offset, bi
              "# ilfd: the offset is the mean free-running tracking measured at this corner; the locking range "
              "edges are design figures",
              "# pump_table: relative currents of the committed tt characterisation, not re-measured",
+             "# count_div2, divider: lower bounds of the highest input from the divider benches, not measured here",
              f"corner {corner}",
              f"vdd {vdd:.6g}",
              f"f_ref {F_REF:.6g}"]
@@ -200,7 +206,9 @@ def write(path, corner, vdd, bands, pump, filter_values, ladder, ilfd_offset, bi
               "ladder " + " ".join(f"{value:.6g}" for value in ladder),
               f"ilfd {ilfd_offset:.5g} {ILFD_LOCK_LOW:g} {ILFD_LOCK_HIGH:g}",
               f"bias {bias[0]:.5g} {bias[1]:.5g}",
-              f"pfd {pfd_pulse:.5g}"]
+              f"pfd {pfd_pulse:.5g}",
+              f"count_div2 {COUNT_DIV2_F_MAX:.5g}",
+              f"divider {DIVIDER_F_MAX:.5g}"]
     text = "\n".join(lines) + "\n"
 
     # the file must read back whole before it is written

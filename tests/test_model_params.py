@@ -74,7 +74,7 @@ def test_pump_table_rises_in_steps_of_about_17_percent():
 
 def test_a_missing_record_fails_when_asked_for(tmp_path):
     text = written(tmp_path).read_text()
-    params = model_params.parse(text.replace("pfd ", "# pfd "))
+    params = model_params.parse(text.replace("pfd ", "# pfd ").replace("\ndivider ", "\n# divider "))
     with pytest.raises(ModelParamsError):
         params.value("pfd")
     with pytest.raises(ModelParamsError):
