@@ -8,7 +8,7 @@ all: build
 
 # python packages that the benches, tests and plots import
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib spicelib
 
 # nothing is compiled yet; the circuits and benches are read as they are
 build: setup

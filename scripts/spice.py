@@ -5,6 +5,8 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
 
 import measure
 
@@ -73,48 +75,32 @@ def run(deck_text, folder, name, raw=False):
 
 
 def read_raw(path):
-    """Read an ngspice binary raw file of one real transient plot into a dict of arrays."""
+    """Read an ngspice raw file of one real transient plot into a dict of arrays, keyed by
+    lower-case trace name."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no raw file {path}")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise SimulationError(f"{path}: not a binary raw file")
-    header = data[:marker].decode("ascii", "replace").splitlines()
-    fields = {}
-    names = []
-    in_variables = False
-    for line in header:
-        if in_variables:
-            parts = line.split()
-            if len(parts) >= 3 and parts[0].isdigit():
-                names.append(parts[1])
-                continue
-            in_variables = False
-        if line.startswith("Variables:"):
-            in_variables = True
-            continue
-        if ":" in line:
-            key, value = line.split(":", 1)
-            fields[key.strip()] = value.strip()
-    if "complex" in fields.get("Flags", ""):
-        raise SimulationError(f"{path}: complex data is not a transient")
     try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise SimulationError(f"{path}: header lacks variable or point count")
-    if count != len(names) or count < 2:
-        raise SimulationError(f"{path}: {count} variables declared, {len(names)} listed")
-    body = data[marker + len(b"Binary:\n"):]
-    expected = count * points * 8
-    if len(body) < expected or points < 2:
-        raise SimulationError(f"{path}: {len(body)} bytes of data, {expected} expected")
-    values = np.frombuffer(body[:expected], dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(values)):
-        raise SimulationError(f"{path}: non-finite samples")
-    result = {name.lower(): values[:, i].copy() for i, name in enumerate(names)}
-    if np.any(np.diff(result[names[0].lower()]) <= 0):
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    except (SpiceReadException, ValueError, KeyError, IndexError, UnicodeDecodeError) as error:
+        raise SimulationError(f"{path}: unreadable raw file ({error})") from error
+    if raw.get_nr_plots() != 1:
+        raise SimulationError(f"{path}: {raw.get_nr_plots()} plots, expected one transient")
+    names = raw.get_trace_names()
+    if len(names) < 2 or names[0].lower() != "time":
+        raise SimulationError(f"{path}: not a transient with time and a trace, got {names}")
+    if "complex" in raw.get_raw_property("Flags"):
+        raise SimulationError(f"{path}: complex data is not a transient")
+
+    # the axis is taken as stored, because spicelib returns its magnitude
+    result = {"time": np.array(raw.get_trace(0).data, dtype=float)}
+    for name in names[1:]:
+        result[name.lower()] = np.array(raw.get_wave(name), dtype=float)
+    if result["time"].size < 2:
+        raise SimulationError(f"{path}: {result['time'].size} points")
+    for name, values in result.items():
+        if not np.all(np.isfinite(values)):
+            raise SimulationError(f"{path}: non-finite samples in {name}")
+    if np.any(np.diff(result["time"]) <= 0):
         raise SimulationError(f"{path}: time does not increase")
     return result

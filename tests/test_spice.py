@@ -77,6 +77,37 @@ def test_read_raw_missing_and_text_fail(tmp_path):
         spice.read_raw(path)
 
 
+def test_read_raw_non_finite_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(out)"], [[0, 0.1], [1e-12, float("nan")], [2e-12, 0.3]])
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(path)
+
+
+def test_read_raw_negative_time_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(out)"], [[0, 0.1], [-2e-12, 0.2], [3e-12, 0.3]])
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(path)
+
+
+def test_read_raw_of_ngspice_rc(tmp_path):
+    deck = """rc step into a raw file
+v1 in 0 pulse(0 1 1n 1p 1p 10n 20n)
+r1 in out 1k
+c1 out 0 1p
+.options method=trap
+.tran 1p 5n 0 10p
+.end
+"""
+    spice.run(deck, tmp_path, "rc", raw=True)
+    data = spice.read_raw(tmp_path / "rc.raw")
+    assert set(data) >= {"time", "v(in)", "v(out)"}
+    at_one_tau = np.interp(2e-9, data["time"], data["v(out)"])
+    assert at_one_tau == pytest.approx(1 - np.exp(-1), abs=5e-3)
+    assert data["time"][-1] == pytest.approx(5e-9)
+
+
 def test_run_rc_time_constant(tmp_path):
     deck = """rc step
 v1 in 0 pulse(0 1 1n 1p 1p 10n 20n)
