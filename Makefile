@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean
+.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural clean
 
 all: build
 
@@ -17,14 +17,18 @@ build: setup
 
 run: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.blocks build/signoff/hebilock.sim.loop
+	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.blocks
 
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.loop
+
+# the loop bench run to 1 us, outside signoff, in build/loop_long/CORNER
+loop-long: build
+	$(PYTHON) scripts/loop_long.py $(CORNER)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

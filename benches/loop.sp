@@ -10,6 +10,7 @@ hebilock closed loop at N = 24
 .param band=0
 .param icp=0
 .param vctrl_preset=0.35
+.param pfd_enable=1
 .param t_stop=1u
 .param t_max=2p
 
@@ -19,7 +20,7 @@ vsupply vdd 0 {vdd}
 * static controls from the logic, each behind the output resistance of a logic driver
 vsource_en source_en 0 {vdd}
 vsource_cal source_cal 0 0
-vsource_pfd_en source_pfd_en 0 {vdd}
+vsource_pfd_en source_pfd_en 0 {vdd*pfd_enable}
 vsource_force_lo source_force_lo 0 0
 vsource_force_mid source_force_mid 0 0
 vsource_force_hi source_force_hi 0 0
@@ -74,6 +75,6 @@ cfcnt fcnt 0 0.6f
 
 * rshunt gives the dynamic nodes of the dividers and the detector a path at the operating point
 .options method=trap rshunt=1e10 chgtol=1e-16 abstol=1e-10
-.save v(ref) v(fdiv) v(clk_out) v(xcore.vctrl) i(vsupply)
+.save v(ref) v(fdiv) v(clk_out) v(xcore.vctrl) v(xcore.cp) v(xcore.xfilter.c1_top) v(xcore.vbn) v(xcore.vbp) i(vsupply)
 .tran 1p {t_stop} 0 {t_max}
 .end

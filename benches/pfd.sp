@@ -14,9 +14,9 @@ vfb_source fb_source 0 pulse(0 {vdd} {1n+skew} 25p 25p 1.975n 4n)
 rfb fb_source fb 1k
 
 * en rises before the first edge and drops after the fifth
-ven en 0 pwl(0 0 0.5n 0 0.525n {vdd} 17.5n {vdd} 17.525n 0)
+vpfd_en pfd_en 0 pwl(0 0 0.5n 0 0.525n {vdd} 17.5n {vdd} 17.525n 0)
 
-xpfd ref fb en up upb dn dnb vdd 0 pfd
+xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd
 
 * pump as load, output held mid range
 * reference current from the bias block

@@ -6,11 +6,25 @@ import measure
 import spice
 from blocks import oscillator, pump_currents, filter_r1
 from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, LOOP_AFTER_STEP, LOOP_MAX_STEP,
-                    LOOP_SETTLE, RATIO_N, REFERENCE_STEP, child_cpu, report)
+                    LOOP_STEP_AT, RATIO_N, REFERENCE_STEP, child_cpu, report)
+
+REFERENCE_EDGE = 25e-12
+
+# The start of the ring kicks the bias filter capacitors, which then take about 30 ns to settle,
+# so the open-loop run that measures the settled frequency lasts past that.
+SETTLING_RUN = 32e-9
+EDGE_RUN = 5e-9
+FREQUENCY_WINDOW = 8e-9
+START_REFERENCE_EDGE = 2e-9
+BIAS_NODES = ("vbn", "vbp")
+
+# the local gain is taken over this span of vctrl above the bench's vctrl for 6.0 GHz
+GAIN_SPAN = 12e-3
 
 
 def preset_band(corner):
-    """The band whose curve holds 6.0 GHz nearest its middle, and the vctrl that gives it."""
+    """The band whose curve holds 6.0 GHz nearest its middle, the vctrl that the oscillator
+    bench gives for 6.0 GHz in it, and the gain there."""
     target = F_REF * RATIO_N
     low, high = 0, BANDS - 1
     middle = {}
@@ -25,13 +39,19 @@ def preset_band(corner):
     for band in candidates:
         middle.setdefault(band, oscillator(corner, band, 0.50))
     band = min(candidates, key=lambda b: abs(middle[b] - target))
-    curve = [oscillator(corner, band, ratio) for ratio in CONTROL_RATIOS]
+    curve = np.array([oscillator(corner, band, ratio) if ratio != 0.50 else middle[band] for ratio in CONTROL_RATIOS])
     volts = np.array(CONTROL_RATIOS) * corner.vdd
     if not curve[0] <= target <= curve[-1]:
         raise spice.SimulationError(f"band {band} does not hold {target / 1e9} GHz: {curve}")
     vctrl = float(np.interp(target, curve, volts))
-    gain = float(np.interp(vctrl, (volts[:-1] + volts[1:]) / 2, np.diff(curve) / np.diff(volts)))
-    return band, vctrl, gain, curve
+
+    # local gain from two runs, since the curve's three points are 0.2 vdd apart
+    low = oscillator(corner, band, vctrl / corner.vdd)
+    high = oscillator(corner, band, (vctrl + GAIN_SPAN) / corner.vdd)
+    gain = (high - low) / GAIN_SPAN
+    if gain <= 0:
+        raise spice.SimulationError(f"band {band} does not rise with vctrl near {vctrl:.4f} V")
+    return band, vctrl, gain
 
 
 def trim_code(corner, gain):
@@ -41,7 +61,8 @@ def trim_code(corner, gain):
     return code, currents[code], wanted
 
 
-def reference_source(path, vdd, first_edge, t_step, t_stop, edge=25e-12):
+def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE):
+    """PWL reference from first_edge at F_REF, every edge from t_step on delayed by REFERENCE_STEP."""
     points = [(0.0, 0.0)]
     period = 1 / F_REF
     k = 0
@@ -51,44 +72,111 @@ def reference_source(path, vdd, first_edge, t_step, t_stop, edge=25e-12):
             break
         points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
         k += 1
+    write_source(path, points)
+
+
+def write_source(path, points):
     body = "\n".join(f"+ {t:.6e} {v:.4f}" for t, v in points)
     path.write_text(f"vref ref_source 0 pwl(\n{body} )\n")
 
 
-def loop(corner):
+def open_loop(corner, name, band, code, vctrl, bias, t_stop, settling=True):
+    """The core with its detector off and the filter preset at vctrl: the settled output
+    frequency over the last FREQUENCY_WINDOW, the mean bias levels there, the first feedback
+    rising edge, and the delay from the start of a reference source edge to its crossing at
+    the detector input."""
+    edge = START_REFERENCE_EDGE
+    write_source(corner.folder / "ref_source.spice", [(0.0, 0.0), (edge, 0.0), (edge + REFERENCE_EDGE, corner.vdd)])
+    (corner.folder / "preset.spice").write_text(preset_lines(vctrl, corner.vdd, bias))
+    corner.run("loop.sp", {"band": band, "icp": code, "pfd_enable": 0, "t_stop": f"{t_stop:.4e}",
+                           "t_max": LOOP_MAX_STEP}, name, raw=True)
+    data = spice.read_raw(corner.folder / f"{name}.raw")
+    t = data["time"]
+    level = corner.vdd / 2
+    feedback = measure.crossings(t, data["v(fdiv)"], level, "rise")
+    reference = measure.crossings(t, data["v(ref)"], level, "rise")
+    feedback = feedback[feedback > 1e-9]
+    if feedback.size == 0 or reference.size != 1:
+        raise measure.MeasureError(f"{name}: {feedback.size} feedback edges after 1 ns, {reference.size} reference edges")
+    result = {"first_feedback": float(feedback[0]), "reference_delay": float(reference[0] - edge)}
+    if settling:
+        window = (t_stop - FREQUENCY_WINDOW, t_stop)
+        result["frequency"] = measure.frequency(t, data["v(clk_out)"], level, *window)
+        result["bias_preset"] = bias_preset(t, data, t_stop)
+    return result
+
+
+def bias_preset(t, data, t_stop):
+    """vbn and vbp to preset so that the ring's start lands them on their settled level. The start
+    kicks each filter capacitor by a fixed charge that then decays, so the decay is fitted on 2 ns
+    means and its amplitude taken off the operating point."""
+    starts = np.arange(2e-9, t_stop - 2e-9 + 1e-12, 2e-9)
+    preset = {}
+    for node in BIAS_NODES:
+        trace = data[f"v(xcore.{node})"]
+        means = [measure.mean_level(t, trace, start, start + 2e-9) for start in starts]
+        try:
+            _, amplitude, _ = measure.exponential_fit(starts + 1e-9, means, 1e-9, 200e-9)
+        except measure.MeasureError:
+            print(f"{node} shows no decay after the start and is preset at its operating point")
+            amplitude = 0.0
+        preset[node] = float(trace[0]) - amplitude
+    return preset
+
+
+def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_MAX_STEP):
     started = child_cpu()
-    band, vctrl, gain, curve = preset_band(corner)
+    band, vctrl_bench, gain = preset_band(corner)
     code, current, wanted = trim_code(corner, gain)
     report("preset_band", band)
-    report("preset_vctrl_v", vctrl)
+    report("bench_vctrl_v", vctrl_bench)
     report("preset_gain_ghz_per_v", gain / 1e9)
     report("preset_icp_code", code)
     report("preset_icp_ua", current * 1e6)
     report("blocks_cpu_s", child_cpu() - started)
 
-    t_step = LOOP_SETTLE
-    t_stop = LOOP_SETTLE + LOOP_AFTER_STEP
-    first_edge = 1 / F_REF + 150e-12
-    reference_source(corner.folder / "ref_source.spice", corner.vdd, first_edge, t_step, t_stop)
-    (corner.folder / "preset.spice").write_text(preset_lines(vctrl, corner.vdd))
-
+    # open-loop runs of the deck itself give the settled frequency, the bias presets and the first feedback edge
     child = child_cpu()
-    corner.run("loop.sp", {"band": band, "icp": code, "vctrl_preset": f"{vctrl:.5f}",
-                           "t_stop": f"{t_stop:.4e}", "t_max": LOOP_MAX_STEP}, "loop", raw=True)
+    settling = open_loop(corner, "open_loop_settling", band, code, vctrl_bench, None, SETTLING_RUN)
+    vctrl = vctrl_bench + (F_REF * RATIO_N - settling["frequency"]) / gain
+    start = open_loop(corner, "open_loop_edge", band, code, vctrl, settling["bias_preset"], EDGE_RUN, settling=False)
+    report("open_loop_ghz", settling["frequency"] / 1e9, 7)
+    report("preset_vctrl_v", vctrl, 5)
+    report("open_loop_cpu_s", child_cpu() - child)
+
+    # the reference's first edge is placed on the first feedback edge of the open-loop run
+    first_edge = start["first_feedback"] - start["reference_delay"]
+    t_stop = t_step + after_step
+    reference_source(corner.folder / "ref_source.spice", corner.vdd, first_edge, t_step, t_stop)
+    (corner.folder / "preset.spice").write_text(preset_lines(vctrl, corner.vdd, settling["bias_preset"]))
+    child = child_cpu()
+    corner.run("loop.sp", {"band": band, "icp": code, "pfd_enable": 1, "t_stop": f"{t_stop:.4e}",
+                           "t_max": max_step}, "loop", raw=True)
     cpu = child_cpu() - child
+    report("loop_cpu_s", cpu)
     report("loop_cpu_s_per_100ns", cpu / (t_stop / 100e-9))
 
     data = spice.read_raw(corner.folder / "loop.raw")
-    judge_loop(corner, data, t_step, t_stop)
+    state = judge_loop(corner, data, t_step, t_stop, vctrl)
+    state.update({"icp_code": code, "band": band})
+    write_records(corner.folder / "step_state.txt", state)
+
+    # model_agreement: the model started from step_state.txt, against phase_after_step.csv,
+    # reports agreement_pct here
+
+    report("bench_cpu_s", child_cpu() - started)
 
 
-def preset_lines(vctrl, vdd):
-    """Initial conditions of the closed loop: filter at the preset vctrl, detector idle,
-    dividers just past an output edge, ring taps broken out of their symmetric point."""
+def preset_lines(vctrl, vdd, bias=None):
+    """Initial conditions of the closed loop: filter at the preset vctrl, ring bias at its
+    oscillating levels where given, detector idle, dividers just past an output edge, ring taps
+    broken out of their symmetric point."""
     high = f"{vdd:.4f}"
     mid = f"{vdd / 2:.4f}"
-    volts = {"xcore.vctrl": f"{vctrl:.5f}", "xcore.cp": f"{vctrl:.5f}", "xcore.xfilter.c1_top": f"{vctrl:.5f}",
+    volts = {"xcore.vctrl": f"{vctrl:.6f}", "xcore.cp": f"{vctrl:.6f}", "xcore.xfilter.c1_top": f"{vctrl:.6f}",
              "xcore.xvco.mean": mid, "xcore.xilfd.mean": mid, "xcore.tap0": "0", "xcore.half": "0"}
+    for node, level in (bias or {}).items():
+        volts[f"xcore.{node}"] = f"{level:.6f}"
 
     # detector idle; the feedback latch starts disarmed because fdiv starts high,
     # and it arms when fdiv falls one input period later
@@ -114,7 +202,37 @@ def preset_lines(vctrl, vdd):
     return "".join(f".ic v({node})={value}\n" for node, value in volts.items())
 
 
-def judge_loop(corner, data, t_step, t_stop):
+def step_state(t, traces, ref, fb, t_step):
+    """Loop state at the last reference edge before the step: edge phase, feedback period and the
+    filter voltages there. t_step is where the first delayed reference edge would have come."""
+    before = ref[ref < t_step]
+    if before.size < 2:
+        raise measure.MeasureError("fewer than two reference edges before the step")
+    edge = before[-1]
+    offset = measure.phase_offsets(fb, before[-2:])[-1]
+    nearest = edge + offset
+    index = int(np.argmin(np.abs(fb - nearest)))
+    if index == 0:
+        raise measure.MeasureError("no feedback edge before the one at the step")
+    state = {"t_step": edge + 1 / F_REF, "phase": offset, "period": fb[index] - fb[index - 1]}
+    for name, trace in traces.items():
+        state[name] = float(np.interp(edge, t, trace))
+    return state
+
+
+def write_records(path, records):
+    lines = []
+    for name, value in records.items():
+        if isinstance(value, (int, np.integer)):
+            lines.append(f"{name} {int(value)}")
+        else:
+            if not math.isfinite(value):
+                raise measure.MeasureError(f"{name} is not finite")
+            lines.append(f"{name} {value:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def judge_loop(corner, data, t_step, t_stop, vctrl_bench):
     t = data["time"]
     level = corner.vdd / 2
     ref = measure.crossings(t, data["v(ref)"], level, "rise")
@@ -122,7 +240,7 @@ def judge_loop(corner, data, t_step, t_stop):
     out = measure.crossings(t, data["v(clk_out)"], level, "rise")
     window = (t_stop - FIGURE_WINDOW, t_stop)
 
-    # the first edges can lie more than half a period apart, so the first pair is taken on its own
+    # the first pair is taken on its own, since a preset far off could put it more than half a period apart
     first = fb[fb > 1e-9]
     if first.size == 0 or ref.size == 0:
         raise measure.MeasureError("no feedback or reference edge")
@@ -135,11 +253,23 @@ def judge_loop(corner, data, t_step, t_stop):
     report("ref_spur_dbc", measure.ref_spur_dbc(out, F_REF, *window), 4)
     report("power_mw", measure.power_mw(t, -data["i(vsupply)"], corner.vdd, *window), 4)
     report("static_phase_error_ps", abs(measure.static_phase_error_ps(fb, ref, *window)), 4)
-    inside = (t >= window[0]) & (t <= window[1])
-    report("settled_vctrl_v", float(np.trapezoid(data["v(xcore.vctrl)"][inside], t[inside]) / FIGURE_WINDOW), 5)
+    settled = measure.mean_level(t, data["v(xcore.vctrl)"], *window)
+    report("settled_vctrl_v", settled, 5)
+    report("vctrl_offset_mv", (settled - vctrl_bench) * 1e3, 4)
 
     steps = ref[ref > t_step - 20e-9]
-    trace = np.column_stack([steps, measure.phase_offsets(fb[fb > t_step - 25e-9], steps)])
-    np.savetxt(corner.folder / "phase_after_step.csv", trace, delimiter=",", header="reference edge s, feedback minus reference s")
+    offsets = measure.phase_offsets(fb[fb > t_step - 25e-9], steps)
+    np.savetxt(corner.folder / "phase_after_step.csv", np.column_stack([steps, offsets]), delimiter=",",
+               header="reference edge s, feedback minus reference s")
+    after = steps > t_step
+    report("peak_after_step_ps", measure.worst(offsets[after], "magnitude") * 1e12, 4)
+    report("overshoot_ps", measure.worst(offsets[after], "max") * 1e12, 4)
+    final = measure.static_phase_error_ps(fb, ref, *window) * 1e-12
+    settled = measure.settling_time(steps[after], offsets[after], 1e-12, final)
+    if settled is None:
+        print("the phase is not within 1 ps of its final value at the end of the run")
+    else:
+        report("settle_1ps_ns", (settled - t_step) * 1e9, 4)
 
-
+    traces = {"vctrl": data["v(xcore.vctrl)"], "c1": data["v(xcore.xfilter.c1_top)"], "cp": data["v(xcore.cp)"]}
+    return step_state(t, traces, ref, fb, t_step)

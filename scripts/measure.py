@@ -339,17 +339,65 @@ def ref_spur_dbc(out_edges, f_ref, t_start, t_stop):
 def power_mw(t, i_supply, vdd, t_start, t_stop):
     """Mean supply power in mW over the window. i_supply is the current delivered by the
     supply, positive for a consuming circuit."""
-    time, current = _waveform(t, i_supply, "i_supply")
     vdd = _scalar("vdd", vdd, positive=True)
-    start, stop = _window_inside(time, t_start, t_stop)
-    inner = (time > start) & (time < stop)
-    points = np.concatenate([[start], time[inner], [stop]])
-    samples = np.interp(points, time, current)
-    charge = float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)))
-    power = vdd * charge / (stop - start) * 1e3
+    power = vdd * mean_level(t, i_supply, t_start, t_stop) * 1e3
     if power <= 0:
         raise MeasureError(f"mean supply power {power:g} mW is not positive; check the current's sign")
     return power
+
+
+def mean_level(t, v, t_start, t_stop):
+    """Time average of v over the window, by the trapezoid rule on the samples and the
+    interpolated window ends."""
+    time, value = _waveform(t, v)
+    start, stop = _window_inside(time, t_start, t_stop)
+    inner = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inner], [stop]])
+    samples = np.interp(points, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)) / (stop - start))
+
+
+def settling_time(times, values, band, final):
+    """The first of times after which every value stays within band of final, or None when
+    the last value is outside it."""
+    time = _increasing("times", times, 1)
+    value = _vector("values", values, 1)
+    if value.size != time.size:
+        raise MeasureError(f"times has {time.size} values but values has {value.size}")
+    band = _scalar("band", band, positive=True)
+    final = _scalar("final", final)
+    outside = np.flatnonzero(np.abs(value - final) > band)
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        return None
+    return float(time[outside[-1] + 1])
+
+
+def exponential_fit(times, values, tau_min, tau_max):
+    """Fit values = final + amplitude * exp(-times / tau) by least squares over a log grid of tau
+    between tau_min and tau_max, and return (final, amplitude, tau). A best tau at either end of
+    the grid means the data hold no such decay, and fails."""
+    time = _increasing("times", times, 4)
+    value = _vector("values", values, 4)
+    if value.size != time.size:
+        raise MeasureError(f"times has {time.size} values but values has {value.size}")
+    tau_min = _scalar("tau_min", tau_min, positive=True)
+    tau_max = _scalar("tau_max", tau_max, positive=True)
+    if tau_max <= tau_min:
+        raise MeasureError("tau_max must exceed tau_min")
+    best = None
+    taus = np.geomspace(tau_min, tau_max, 400)
+    for index, tau in enumerate(taus):
+        basis = np.column_stack([np.ones(time.size), np.exp(-time / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
+        residual = float(np.sum((basis @ coefficients - value) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, index, coefficients)
+    _, index, (final, amplitude) = best
+    if index in (0, taus.size - 1):
+        raise MeasureError(f"no decay between {tau_min:g} and {tau_max:g} s fits the values")
+    return float(final), float(amplitude), float(taus[index])
 
 
 def _band_table(freq):

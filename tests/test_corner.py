@@ -36,7 +36,7 @@ def linear_oscillator(slope_per_band):
 
 def test_preset_band_finds_known_band(monkeypatch):
     monkeypatch.setattr(loop, "oscillator", linear_oscillator(0.1e9))
-    band, vctrl, gain, _ = loop.preset_band(fake_corner())
+    band, vctrl, gain = loop.preset_band(fake_corner())
     assert band == 10
     assert vctrl == pytest.approx(0.35, abs=1e-9)
     assert gain == pytest.approx(1e9 / 0.7, rel=1e-9)
@@ -44,15 +44,30 @@ def test_preset_band_finds_known_band(monkeypatch):
 
 def test_preset_band_between_bands_takes_nearer(monkeypatch):
     monkeypatch.setattr(loop, "oscillator", lambda c, band, ratio: 6.03e9 - 0.1e9 * (band - 10) + (ratio - 0.5) * 1e9)
-    band, vctrl, _, _ = loop.preset_band(fake_corner())
+    band, vctrl, _ = loop.preset_band(fake_corner())
     assert band == 10
     assert vctrl == pytest.approx(0.35 - 0.03 * 0.7, abs=1e-6)
+    monkeypatch.setattr(loop, "oscillator", lambda c, band, ratio: 5.93e9 - 0.1e9 * (band - 10) + (ratio - 0.5) * 1e9)
+    band, _, _ = loop.preset_band(fake_corner())
+    assert band == 9
 
 
 def test_preset_band_fails_when_bands_run_the_wrong_way(monkeypatch):
     monkeypatch.setattr(loop, "oscillator", linear_oscillator(-0.1e9))
     with pytest.raises(spice.SimulationError):
         loop.preset_band(fake_corner())
+
+
+def test_preset_band_gain_is_local(monkeypatch):
+    # 6.0 GHz at 0.35 V in band 10, gain 2 GHz/V there and 4 GHz/V over the whole curve
+    def oscillator(_corner, band, ratio):
+        volts = ratio * 0.7
+        return 6.0e9 - 0.1e9 * (band - 10) + 2e9 * (volts - 0.35) + 10e9 * (volts - 0.35) ** 2
+    monkeypatch.setattr(loop, "oscillator", oscillator)
+    band, vctrl, gain = loop.preset_band(fake_corner())
+    assert band == 10
+    assert vctrl == pytest.approx(0.35, abs=1e-9)
+    assert gain == pytest.approx(2e9 + 10e9 * loop.GAIN_SPAN, rel=1e-6)
 
 
 def test_trim_code_matches_bandwidth(monkeypatch):
@@ -120,3 +135,52 @@ def test_report_refuses_a_non_finite_figure(capsys):
     assert capsys.readouterr().out == "power_mw = 1.5\n"
     with pytest.raises(corner.measure.MeasureError):
         corner.report("power_mw", float("nan"))
+
+
+def edge_trains(phase, period=4e-9, count=30):
+    ref = 4e-9 + period * np.arange(count)
+    fb = ref + phase
+    return ref, fb
+
+
+def test_step_state_reads_the_edge_before_the_step():
+    ref, fb = edge_trains(3e-12)
+
+    # the feedback period before the step is 2 ps longer than the reference's
+    fb[-8:] += 2e-12 * np.arange(1, 9)
+    t = np.linspace(0, 130e-9, 1301)
+    traces = {"vctrl": 0.35 + 1e-3 * t / 130e-9, "c1": np.full(t.size, 0.351), "cp": np.full(t.size, 0.349)}
+    t_step = ref[-6] + 1e-9
+    state = loop.step_state(t, traces, ref, fb, t_step)
+    assert state["t_step"] == pytest.approx(ref[-6] + 4e-9)
+    assert state["phase"] == pytest.approx(3e-12 + 2e-12 * 3, abs=1e-16)
+    assert state["period"] == pytest.approx(4e-9 + 2e-12, abs=1e-16)
+    assert state["vctrl"] == pytest.approx(0.35 + 1e-3 * ref[-6] / 130e-9, abs=1e-9)
+    assert state["c1"] == pytest.approx(0.351)
+    assert state["cp"] == pytest.approx(0.349)
+
+
+def test_step_state_leading_feedback_keeps_its_sign():
+    ref, fb = edge_trains(-7e-12)
+    t = np.linspace(0, 130e-9, 11)
+    traces = {"vctrl": np.full(t.size, 0.3)}
+    state = loop.step_state(t, traces, ref, fb, ref[10] + 1e-9)
+    assert state["phase"] == pytest.approx(-7e-12, abs=1e-16)
+
+
+def test_step_state_without_edges_before_the_step_fails():
+    ref, fb = edge_trains(0.0)
+    t = np.linspace(0, 130e-9, 11)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.step_state(t, {"vctrl": np.zeros(t.size)}, ref, fb, ref[1] - 1e-9)
+
+
+def test_write_records_formats_and_refuses_non_finite(tmp_path):
+    path = tmp_path / "step_state.txt"
+    loop.write_records(path, {"t_step": 1.6e-7, "phase": -3.5e-12, "icp_code": np.int64(5), "band": 7})
+    lines = path.read_text().splitlines()
+    assert lines[0].split()[0] == "t_step" and float(lines[0].split()[1]) == pytest.approx(1.6e-7)
+    assert float(lines[1].split()[1]) == pytest.approx(-3.5e-12)
+    assert lines[2:] == ["icp_code 5", "band 7"]
+    with pytest.raises(loop.measure.MeasureError):
+        loop.write_records(path, {"phase": float("nan")})

@@ -408,3 +408,59 @@ def test_worst_keys():
     for values, key in (([], "max"), ([1, float("nan")], "max"), ([1, 2], "largest")):
         with pytest.raises(MeasureError):
             measure.worst(values, key)
+
+
+def test_mean_level_of_a_ramp():
+    time = np.linspace(0, 10e-9, 11)
+    level = 0.1 * time / 1e-9
+    assert measure.mean_level(time, level, 2e-9, 6e-9) == pytest.approx(0.4, rel=1e-9)
+    assert measure.mean_level(time, level, 2.5e-9, 3.5e-9) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_mean_level_outside_or_garbled_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_level(time, time, 5e-9, 12e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_level(time, np.full(11, np.nan), 2e-9, 6e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_level(time[::-1], time, 2e-9, 6e-9)
+
+
+def test_settling_time_known_decay():
+    time = np.arange(40) * 4e-9
+    error = 100e-12 * np.exp(-time / 20e-9)
+    # 100 ps decays below 1 ps after 20 ns times ln 100, 92.1 ns, so the first edge inside is at 96 ns
+    assert measure.settling_time(time, error, 1e-12, 0.0) == pytest.approx(96e-9)
+    assert measure.settling_time(time, -error, 1e-12, 0.0) == pytest.approx(96e-9)
+    assert measure.settling_time(time, error + 5e-12, 1e-12, 5e-12) == pytest.approx(96e-9)
+
+
+def test_settling_time_not_reached_or_garbled():
+    time = np.arange(5) * 4e-9
+    assert measure.settling_time(time, [0, 0, 0, 0, 2e-12], 1e-12, 0.0) is None
+    assert measure.settling_time(time, np.zeros(5), 1e-12, 0.0) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, np.zeros(4), 1e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, np.zeros(5), 0.0, 0.0)
+
+
+def test_exponential_fit_known_decay():
+    time = np.arange(2e-9, 32e-9, 2e-9)
+    for amplitude in (2e-3, -1e-3):
+        values = 0.416 + amplitude * np.exp(-time / 7e-9)
+        final, fitted, tau = measure.exponential_fit(time, values, 1e-9, 40e-9)
+        assert final == pytest.approx(0.416, abs=2e-6)
+        assert fitted == pytest.approx(amplitude, rel=0.02)
+        assert tau == pytest.approx(7e-9, rel=0.02)
+
+
+def test_exponential_fit_without_decay_or_garbled_fails():
+    time = np.arange(2e-9, 32e-9, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.exponential_fit(time, 0.4 + 1e-3 * time / 32e-9, 1e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.exponential_fit(time, np.full(time.size, np.nan), 1e-9, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.exponential_fit(time[:3], time[:3], 1e-9, 40e-9)
