@@ -174,7 +174,7 @@ def preset_lines(vctrl, vdd, bias=None):
     high = f"{vdd:.4f}"
     mid = f"{vdd / 2:.4f}"
     volts = {"xcore.vctrl": f"{vctrl:.6f}", "xcore.cp": f"{vctrl:.6f}", "xcore.xfilter.c1_top": f"{vctrl:.6f}",
-             "xcore.xvco.mean": mid, "xcore.xilfd.mean": mid, "xcore.tap0": "0", "xcore.half": "0"}
+             "xcore.xvco.mean": mid, "xcore.tap0": "0", "xcore.half": "0"}
     for node, level in (bias or {}).items():
         volts[f"xcore.{node}"] = f"{level:.6f}"
 
