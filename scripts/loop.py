@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 import measure
+import model_run
 import spice
 from blocks import oscillator, pump_currents, filter_r1
 from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, LOOP_AFTER_STEP, LOOP_MAX_STEP,
@@ -161,8 +162,12 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
     state.update({"icp_code": code, "band": band})
     write_records(corner.folder / "step_state.txt", state)
 
-    # model_agreement: the model started from step_state.txt, against phase_after_step.csv,
-    # reports agreement_pct here
+    # model_agreement: the model started from step_state.txt, against phase_after_step.csv
+    try:
+        model_run.write_step_parameters(corner, band)
+        report("agreement_pct", model_run.agreement_pct(corner.folder), 4)
+    except model_run.ModelError as error:
+        raise measure.MeasureError(f"model: {error}") from None
 
     report("bench_cpu_s", child_cpu() - started)
 

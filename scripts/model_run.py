@@ -261,6 +261,40 @@ def step_plusargs(parameters, state, edges):
             "bias_settled": None, "ilfd_start_high": None, "ilfd_start_locked": None, "divider_preset": None}
 
 
+def step_parameters(corner_name, vdd, band, curve, pump, filter_values, pfd_pulse):
+    """model_params.txt for the step bench, from the loop bench's own block runs: its band, every pump
+    code, the filter and the detector's pulse. The ILFD is not measured there, so its record is the
+    design locking range about zero offset, which only decides that the preset divider stays locked."""
+    pump = np.asarray(pump, dtype=float)
+    lines = ["# written by scripts/model_run.py from the loop bench's block runs at corner " + corner_name,
+             "# ilfd, count_div2, divider: design figures, not measured by the loop bench",
+             f"corner {corner_name}", f"vdd {vdd:.6g}", f"f_ref {model_params.F_REF:.6g}",
+             f"band {band} " + " ".join(f"{value:.7g}" for value in curve)]
+    lines += [f"pump {k} {row[0]:.6g} {row[1]:.6g}" for k, row in enumerate(pump)]
+    lines += ["filter " + " ".join(f"{value:.6g}" for value in filter_values),
+              f"ilfd 0 {model_params.ILFD_LOCK_LOW:g} {model_params.ILFD_LOCK_HIGH:g}",
+              f"pfd {pfd_pulse:.5g}",
+              f"count_div2 {model_params.COUNT_DIV2_F_MAX:.5g}",
+              f"divider {model_params.DIVIDER_F_MAX:.5g}"]
+    text = "\n".join(lines) + "\n"
+    try:
+        model_params.parse(text, "step parameters")
+    except model_params.ModelParamsError as error:
+        raise ModelError(str(error)) from None
+    return text
+
+
+def write_step_parameters(corner, band):
+    """Measure what the step bench needs at the loop bench's corner and write it to its folder."""
+    import blocks
+
+    curve = [blocks.oscillator(corner, band, ratio) for ratio in (0.30, 0.50, 0.70)]
+    filter_values = [blocks.filter_value(corner, element) for element in ("r1", "c1", "c2", "r3", "c3")]
+    text = step_parameters(corner.name, corner.vdd, band, curve, blocks.pump_currents(corner), filter_values,
+                           blocks.pfd_pulse(corner))
+    (corner.folder / "model_params.txt").write_text(text)
+
+
 def model_step(parameters, state, edges, folder):
     """Feedback minus reference of the model after the step, one value a reference edge after it."""
     sys.path.insert(0, str(ROOT / "scripts"))

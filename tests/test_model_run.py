@@ -212,3 +212,23 @@ def test_control_range_warns_and_stops_a_bench_that_asks(core_bench):
     assert re.search(r"vco: vctrl .* outside 0.30 to 0.70", text)
     with pytest.raises(model_run.ModelError, match="stopped outside the control range"):
         run_core(core_bench, HAND_TT, band=0, stop_us=0.8, stop_outside_range=None)
+
+
+def test_step_parameters_of_the_loop_bench_serve_the_step_bench(tmp_path):
+    records = model_run.model_params.read(HAND_TT)
+    text = model_run.step_parameters("tt", 0.7, 5, records.row("band", 5), records.table("pump"),
+                                     records.fields("filter"), records.value("pfd"))
+    written = model_run.model_params.parse(text)
+    assert written.row("band", 5) == pytest.approx(records.row("band", 5))
+    assert not written.has("bias") and not written.has("ladder")
+    path = tmp_path / "model_params.txt"
+    path.write_text(text)
+
+    state = step_case(tmp_path / "run")
+    own = model_run.model_step(path, state, 30, tmp_path / "own")
+    hand = model_run.model_step(HAND_TT, state, 30, tmp_path / "hand")
+    assert own == pytest.approx(hand, abs=1e-15)
+
+    with pytest.raises(model_run.ModelError):
+        model_run.step_parameters("tt", 0.7, 5, records.row("band", 5), records.table("pump")[:3] * -1,
+                                  records.fields("filter"), records.value("pfd"))
