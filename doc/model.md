@@ -49,7 +49,7 @@ An assertion only warns where a real block would keep running in a wrong state, 
 
 ## Parameter file
 
-The file has one record a line, as scripts/model_params.py writes it. Each module reads the records it uses at its first use, so a file that the loop bench writes for N = 24 alone serves the step bench.
+The file has one record a line, as scripts/model_params.py writes it and reads it for the Python side. Each module reads the records it uses at its first use, so a file that holds only the N = 24 band and code serves the step bench. The loop bench writes such a file with model_run.write_step_parameters from its own runs of the preset band at the three control levels, the pump codes, the filter and the detector pulse. It has no ILFD measurement, so its ilfd record is the design locking range about zero offset, which only keeps the preset divider locked.
 
 | Record | Read by |
 |---|---|
@@ -116,7 +116,7 @@ A ratio that does not lock and hold, or that ends with the calibration flag, fai
 
 Verilator builds the same testbenches with `verilator --binary --timing -Wno-fatal -Wno-ZERODLY --top-module TOP` and the file list of `model_run.sources(TOP)`. The ZERODLY warnings must be silenced, because every delay of the model is computed at run time, and none is zero.
 
-`model_run.agreement_pct(folder)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). The loop bench calls it after it writes step_state.txt. scripts/loop_design.py prints the loop at its design values through the same model.
+`model_run.agreement_pct(folder)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). The loop bench writes its parameter file and makes this call after it writes step_state.txt, and prints agreement_pct. scripts/loop_design.py prints the loop at its design values through the same model.
 
 ## Results
 
