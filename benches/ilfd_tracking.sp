@@ -7,6 +7,7 @@ ILFD tracking bench
 .param band=0
 .param vctrl_ratio=0.5
 .param tstop=8n
+.param t_max=1p
 
 * band code bits
 .param bit0={band-2*floor(band/2)}
@@ -47,11 +48,20 @@ xilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj inj inj half vddilfd 0 ilfd
 xcount tap1 fcnt vdd 0 count_div2
 xoutbuf tap2 clk_out vdd 0 outbuf
 cload clk_out 0 20f
-xdividerin half halfb vdd 0 outbuf
+* loads: a counter flip-flop's clock pin on fcnt and the divider's input on half, since an output that
+* switches unloaded stops a run at a step above 1 ps
+cfcnt fcnt 0 0.6f
+
+* divider input inverter, with the clock gates of its first 2/3 cell
+Ndivider_in_p clock half vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndivider_in_n clock half 0 0 nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ncell_clock_p vdd clock vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ncell_clock_n 0 clock 0 0 nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigvt,1)}
+cw_clock clock 0 {cwire}
 
 .ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2}
 .options method=trap rshunt=1e10
-.tran 1p {tstop}
+.tran 1p {tstop} 0 {t_max}
 
 .meas tran tfirst when v(tap0)={vdd/2} rise=3
 .meas tran tlast when v(tap0)={vdd/2} rise=9

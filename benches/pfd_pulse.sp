@@ -33,8 +33,10 @@ ricp3 icp3_source icp3 1k
 vout out 0 {0.5*vdd}
 xpump up upb dn dnb icp0 icp1 icp2 icp3 ibias out vdd 0 pump
 
-.options method=trap rshunt=1e10
-.tran 1p 5.6n 0 {t_max}
+* autostop ends the run once both widths are measured, because at a 2 ps maximum step the
+* run can stop with 'timestep too small' on its very last step
+.options method=trap rshunt=1e10 autostop
+.tran 1p 6n 0 {t_max}
 
 * the second edge pair, so that the first pulse's start-up does not count
 .meas tran up_width trig v(up) val={0.5*vdd} rise=2 targ v(up) val={0.5*vdd} fall=2

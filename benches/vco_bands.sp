@@ -35,7 +35,8 @@ Npumpdiode ibias ibias vdd vdd pmos_lvt l=40n nfin=11 delvtrand={mismatch*agauss
 
 * oscillator, divider and the tap loads
 xvco vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap1 tap2 vddvco 0 vco
-xilfd vctrl vbn vbp b0 b1 b2 b3 b4 tap0 half vddilfd 0 ilfd
+* stage k of the divider takes the tap whose phase at f_osc is twice its own at f_osc/2
+xilfd vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap2 tap1 half vddilfd 0 ilfd
 xcount tap1 fcnt vdd 0 count_div2
 xoutbuf tap2 clk_out vdd 0 outbuf
 
@@ -54,7 +55,7 @@ cw_clock clock 0 {cwire}
 cw_half half 0 {cwire}
 cw_fcnt fcnt 0 {cwire}
 
-.ic v(tap0)=0 v(tap1)={vdd} v(xvco.mean)={vdd/2} v(xilfd.mean)={vdd/2}
+.ic v(tap0)=0 v(tap1)={vdd} v(xvco.mean)={vdd/2}
 .options method=trap rshunt=1e10
 .save v(tap0)
 .tran 1p {t_stop} 0 {t_max}

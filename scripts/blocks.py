@@ -27,8 +27,9 @@ PERIOD_PER_BAND_MAX = 13e-12
 LEVEL_MARGIN = 1.2
 EXTRAPOLATION_MARGIN = 1.15
 
+# the tracking deck times the divider to its eighth rising edge, after about two oscillator periods of start-up
 TRACKING_ILFD_RISES = 8
-TRACKING_MARGIN = 1.3
+TRACKING_MARGIN = 1.15
 
 BIAS_ENABLE = 10e-9
 BIAS_STOP = 300e-9
@@ -130,8 +131,10 @@ def tracking_table(corner, table):
     rows = []
     for band in TRACKING_BANDS:
         for column, ratio in enumerate(CONTROL_RATIOS):
-            stop = TRACKING_MARGIN * (2 * TRACKING_ILFD_RISES + 2) / table[band, column]
-            log = corner.run("ilfd_tracking.sp", {"band": band, "vctrl_ratio": ratio, "tstop": f"{stop:.4e}"},
+            period = 1 / table[band, column]
+            stop = TRACKING_MARGIN * (2 * TRACKING_ILFD_RISES + 2) * period
+            log = corner.run("ilfd_tracking.sp", {"band": band, "vctrl_ratio": ratio, "tstop": f"{stop:.4e}",
+                                                  "t_max": f"{period / STEPS_PER_CYCLE:.4e}"},
                              f"ilfd_b{band}_v{round(ratio * 100)}")
             values = measure.read_measures(log, ["f_osc", "f_ilfd"])
             rows.append((band, ratio, values["f_osc"], values["f_ilfd"]))
