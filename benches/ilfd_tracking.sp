@@ -60,7 +60,9 @@ Ncell_clock_n 0 clock 0 0 nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sig
 cw_clock clock 0 {cwire}
 
 .ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2}
-.options method=trap rshunt=1e10
+* trtol=1 shortens the step through the fast inner edges of count_div2, where a 6 ps step once
+* stopped the run with 'timestep too small'
+.options method=trap rshunt=1e10 trtol=1
 .tran 1p {tstop} 0 {t_max}
 
 .meas tran tfirst when v(tap0)={vdd/2} rise=3

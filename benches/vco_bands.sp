@@ -56,7 +56,9 @@ cw_half half 0 {cwire}
 cw_fcnt fcnt 0 {cwire}
 
 .ic v(tap0)=0 v(tap1)={vdd} v(xvco.mean)={vdd/2}
-.options method=trap rshunt=1e10
+* trtol=1 shortens the step through the fast inner edges of count_div2, where a 6 ps step once
+* stopped the run with 'timestep too small'
+.options method=trap rshunt=1e10 trtol=1
 .save v(tap0)
 .tran 1p {t_stop} 0 {t_max}
 .end
