@@ -158,3 +158,14 @@ def test_settling_fit_refuses_bad_input():
         model_params.settling_fit(time, voltage, 400e-9)
     with pytest.raises(ModelParamsError):
         model_params.settling_fit(time[::400], voltage[::400], 10e-9)
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_recorded_corner_files_read(corner):
+    path = CASES / f"model_params_{corner}.txt"
+    params = model_params.read(path)
+    first = path.read_text().splitlines()[0]
+    assert "scripts/model_params.py" in first and corner in first
+    assert params.value("corner") == corner
+    assert params.table("band").shape == (32, 3)
+    assert params.table("pump").shape == (16, 2)
+    assert params.table("pump_table")[:, 0] == pytest.approx(model_params.PUMP_TABLE)
+    assert math.isclose(params.value("f_ref"), 250e6)

@@ -31,15 +31,58 @@ the same time for its first 40 minutes, so they are upper figures for an unloade
 | loop deck, CPU per 100 ns simulated (s) | 306 | 289 | 352 |
 | loop deck, 1 µs (min) | 51 | 48 | 59 |
 | loop bench, the blocks it needs before the deck (s) | 105 | 96 | 116 |
-| blocks bench, whole (s) | 1464 | 1432 | 1436 |
+| blocks bench with 96 single oscillator runs, whole (s) | 1464 | 1432 | 1436 |
 | whole .ci/run (min) | 63 | | |
 
 On an unloaded core the same tt deck took 235 s per 100 ns in an earlier 500 ns run with an ideal
-stand-in for the bias block. The blocks bench is over its 5-minute budget, mostly in the 96 oscillator
-runs of 2.5 ns to 5.6 ns each.
+stand-in for the bias block.
 
 The sign-off runs the blocks and loop benches at the three corners at once, six single-threaded
 ngspice processes on 8 cores, so a whole run takes about as long as the slowest loop bench. The loop
 deck projects above 30 minutes a corner, so the loop bench carries minutes = 90 in
 signoff/hebilock.toml. The specification's two-run form (a behavioural settling run and ten reference
 cycles on transistors) would take its place only with rows that the locked limits do not hold yet.
+
+## Blocks bench
+
+The blocks bench measures the oscillator table in 13 transients. Each one holds one control level
+and steps the band code through a group of eight bands (two in the first group at 0.70·VDD), from
+PWL register drivers behind 1 kΩ with 20 ps edges (benches/vco_bands.sp). A band dwells four of its
+longest expected periods, and its frequency is taken from the rising edges of tap0 after the first
+of them, over an even number of periods because the injected divider loads every second cycle.
+The levels run from 0.70·VDD down, so that each band's period at the level above sets the maximum
+time step (50 steps a cycle) and, with 20% added, the dwell at the level below. Along the top level
+the periods are extrapolated from the bands already measured, with 15% added, and only its first
+two bands run on the design's bounds (100 ps shortest, 200 ps plus 13 ps a band longest). A band
+that runs faster than its time step was set for, or that leaves fewer than three edges in its
+window, fails the bench.
+
+The nine ILFD tracking runs take their length (20.7 oscillator periods) and time step from the same
+table. The 16 pump codes are 16 operating points in one ngspice run (benches/pump_codes.sp), which
+also reads the forcing taps. The bias settling run writes vbn for the fit of the model's bias
+record, and a 6 ns deck (benches/pfd_pulse.sp) gives the detector's reset pulse.
+
+CPU seconds of each step, from the sign-off command `signoff sim signoff/hebilock.toml blocks
+--corner X` on the schematic with the multi-phase injected ILFD, while other runs shared the
+machine:
+
+| Step | tt | ss | ff |
+|---|---|---|---|
+| oscillator table, 13 transients | 142 | 140 | 154 |
+| ILFD tracking, 9 transients | 53 | 56 | 60 |
+| bias settling | 36 | 36 | 32 |
+| pump codes | 14 | 12 | 14 |
+| detector reset pulse | 5 | 6 | 6 |
+| whole bench | 249 | 250 | 266 |
+
+That leaves about 1.6 CPU-minutes a corner of the 6 that the architecture gives the blocks bench
+with the model.
+
+The old per-band runs and the new sweep were compared at tt on the same netlists, the circuits as
+they were before the multi-phase injection. Every band and level of the sweep was within −0.28% to
++0.09% of the 96 single runs (mean −0.19%, largest at band 7 and 0.30·VDD). range_low, range_high
+and band_overlap moved from 2.669 GHz, 8.145 GHz and 72.56% to 2.662 GHz, 8.131 GHz and 72.32%. The
+sweep reads lower because the ring keeps slowing for tens of nanoseconds after start-up (by 0.45%
+over a 20 ns run at band 0, 0.50·VDD), which the single runs of 2.5 to 5.6 ns did not reach. The pump
+currents of the one-run deck matched the 16 single runs within 0.001%. In that comparison the old
+bench took 1605 CPU-seconds, and the sweep 126 s for the same table.
