@@ -124,3 +124,34 @@ def test_band_groups_cover_every_band_once():
         groups = blocks.band_groups(first)
         assert sum(groups, []) == list(range(32))
         assert len(groups[0]) == first and all(len(group) <= blocks.GROUP_SIZE for group in groups)
+
+
+class LogCorner:
+    def __init__(self, text):
+        self.text = text
+
+    def run(self, template, params, name, raw=False):
+        return self.text
+
+
+def test_pfd_pulse_takes_the_shorter_width_in_either_order():
+    assert blocks.pfd_pulse(LogCorner("up_width = 6.3e-11\ndn_width = 6.5e-11\n")) == pytest.approx(63e-12)
+    assert blocks.pfd_pulse(LogCorner("up_width = 6.5e-11\ndn_width = 6.3e-11\n")) == pytest.approx(63e-12)
+
+
+def test_pfd_pulse_without_a_width_fails():
+    with pytest.raises(measure.MeasureError):
+        blocks.pfd_pulse(LogCorner("up_width = 6.3e-11\ndn_width = failed\n"))
+    with pytest.raises(measure.MeasureError):
+        blocks.pfd_pulse(LogCorner("up_width = 6.3e-11\n"))
+
+
+def test_period_bounds_take_the_shortest_period_wherever_it_lies():
+    table = np.full((32, 3), np.nan)
+    table[:, 2] = 5e9
+    table[11, 2] = 6e9
+    shortest, _ = blocks.period_bounds(table, range(8, 16), 1)
+    assert shortest == pytest.approx(1 / 6e9)
+    table[11, 2], table[8, 2] = 5e9, 6e9
+    shortest, _ = blocks.period_bounds(table, range(8, 16), 1)
+    assert shortest == pytest.approx(1 / 6e9)
