@@ -195,12 +195,12 @@ def test_cold_start_with_the_logic_picks_the_nearest_band(tmp_path):
 
 
 def test_pump_trim_bit_fault_moves_the_bandwidth(tmp_path):
-    clean = model_run.cold_start(HAND_TT, tmp_path / "clean", ratio_codes=[4])
-    faulty = model_run.cold_start(CASES / "model_params_fault_pump_trim_bit_tt.txt", tmp_path / "fault",
-                                  ratio_codes=[4])
-    clean_loop = model_run.loop_model.summary(model_run.loop_rows(HAND_TT, clean, HAND_TT))
-    faulty_loop = model_run.loop_model.summary(
-        model_run.loop_rows(CASES / "model_params_fault_pump_trim_bit_tt.txt", faulty, HAND_TT))
+    typical = CASES / "model_params_tt.txt"
+    fault = CASES / "model_params_fault_pump_trim_bit_tt.txt"
+    clean = model_run.cold_start(typical, tmp_path / "clean", ratio_codes=[4])
+    faulty = model_run.cold_start(fault, tmp_path / "fault", ratio_codes=[4])
+    clean_loop = model_run.loop_model.summary(model_run.loop_rows(typical, clean, typical))
+    faulty_loop = model_run.loop_model.summary(model_run.loop_rows(fault, faulty, typical))
     assert faulty[0]["icp"] == clean[0]["icp"]
     assert clean_loop["bandwidth_max_mhz"] <= 10
     assert faulty_loop["bandwidth_max_mhz"] > 10
