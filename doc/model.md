@@ -120,17 +120,30 @@ Verilator builds the same testbenches with `verilator --binary --timing -Wno-fat
 
 ## Results
 
-Figures of the model (real-number SystemVerilog with the RTL of hebilock_ctrl, and model/loop.py) on the hand-made parameter sets tests/cases/model_params_hand_{tt,ss,ff}.txt. These sets are typed from the schematic figures in doc/rings.md and doc/pump.md, with bands other than 0, 15 and 31 interpolated. The ss and ff pump currents there were measured with an ideal 10 µA reference, so Icp·R1 at those corners is 18 to 22% away from typical, which the bias block's ladder reference removes.
+Figures of the model (real-number SystemVerilog with the RTL of hebilock_ctrl, and model/loop.py), run by `python3 scripts/model_run.py` on the parameter sets tests/cases/model_params_{tt,ss,ff}.txt. The blocks bench wrote these sets from schematic runs at each corner, and the count_div2 and divider records were added with the values that scripts/model_params.py now writes.
 
-| Figure | tt | ss | ff |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_time_us | at most 5 | 3.00 | 3.18 | 2.92 |
+| bandwidth_min_mhz | at least 6 | 6.06 | 5.46 | 6.23 |
+| bandwidth_max_mhz | at most 10 | 8.82 | 9.14 | 8.88 |
+| phase_margin_deg | at least 55 | 61.1 | 57.8 | 62.6 |
+| trimmed fc over the ratios (MHz) | | 7.76 to 8.05 | 6.66 to 8.43 | 6.96 to 7.96 |
+| trimmed phase margin over the ratios (°) | | 62.4 to 62.8 | 59.4 to 63.0 | 63.5 to 64.2 |
+| stack over the ratios | | 17.0 to 19.7% | 25.0 to 27.0% | 17.3 to 18.5% |
+| CPU of the run, five ratios in Icarus (s) | | 52 | 52 | 51 |
+
+bandwidth_low fails at ss (doc/failures/bandwidth-stack-ss.md). Every trimmed bandwidth lies inside 6 to 10 MHz, but the gain measurement takes 6.8 to 8.8% of the ss stack against its 4% budget. At tt and ff the gain measurement takes 1.5 to 4.4%, and half a trim step (8.7 to 8.8%) and the pump mismatch at 3 sigma (6%) are the largest terms.
+
+| Cold start at N = 24 | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us | 3.05 | 3.16 | 2.92 |
-| trimmed fc over the ratios (MHz) | 7.51 to 7.94 | 7.66 to 9.78 | 6.35 to 6.62 |
-| bandwidth_min_mhz | 5.94 | 4.00 | 4.94 |
-| bandwidth_max_mhz | 8.94 | 10.45 | 10.15 |
-| phase_margin_deg | 60.9 | 54.8 | 61.1 |
-| model_cpu_s (Icarus, five ratios) | 47 | 40 | 38 |
+| band, trim code | 5, 5 | 2, 6 | 8, 3 |
+| lock voltage (V) | 0.3623 | 0.3647 | 0.3516 |
+| Kvco there (GHz/V) | 3.51 | 3.33 | 3.86 |
+| lock time (µs) | 3.00 | 3.14 | 2.91 |
 
-At tt the logic chose band 5 and trim code 5 at N = 24, and the loop locked at 0.3689 V with Kvco = 3.46 GHz/V, which gives 7.94 MHz and 62.5°. The half trim step (8.7%) and the pump mismatch at 3 sigma (6%) take most of the stack. The terms of every ratio are printed by each run.
+The lock time counts from reset release and holds the APB writes of bring-up (about 0.2 µs), the calibration sequence (about 2.1 µs, the ring bias settling of the bias record included) and the acquisition. The logic declares lock at 2.95 µs at every ratio, and the output reaches 100 ppm between 2.57 and 3.18 µs.
 
-The same tb_core run of 3 µs at tt (band 5, code 5, N = 24) gives 17,795 clk_out and 8,898 fcnt edges in Icarus and in Verilator, with equal lock figures. It takes 4.0 s of CPU in Icarus and 0.09 s in Verilator, after a Verilator build of about 30 s. The cold start of tb_cold_start takes about 9 s in Icarus and 0.12 s in Verilator at each ratio, after a build of 55 s.
+With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.59 and bandwidth_min_mhz = 4.18, so the fault fails bandwidth_high, which the clean set passes at 8.82 MHz.
+
+The same tb_core run of 3 µs (band 5, code 5, N = 24, on the hand-made set tests/cases/model_params_hand_tt.txt) gives 17,795 clk_out and 8,898 fcnt edges in Icarus and in Verilator, with equal lock figures. It takes 4.0 s of CPU in Icarus and 0.09 s in Verilator, after a Verilator build of about 30 s. tb_cold_start takes about 9 s in Icarus and 0.12 s in Verilator at each ratio, after a build of 55 s.
