@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 module core_standin (
-  input  logic       ref_clock,
+  input  logic       reference,
   input  logic       en,
   input  logic       cal,
   input  logic       pfd_en,
@@ -13,9 +13,11 @@ module core_standin (
   output logic       clk_out,
   output logic       fdiv,
   output logic       fcnt,
-  output real        vctrl
+  output real        vctrl,
+  output real        f_osc,
+  output logic       ilfd_locked
 );
-  import model_params_pkg::*;
+  import parameter_file::*;
 
   real c1_voltage;
   real kick;
@@ -23,6 +25,7 @@ module core_standin (
   real en_time;
   real ilfd_cycles;
   real ilfd_step;
+  real detuning;
   real period;
   real frequency;
   real overshoot;
@@ -33,8 +36,11 @@ module core_standin (
   real force_tau;
   int  detector;
 
+  // clk_out stays low, because the logic never sees it
   initial begin
     clk_out     = 1'b0;
+    ilfd_locked = 1'b0;
+    f_osc       = 0.0;
     fdiv        = 1'b0;
     fcnt        = 1'b0;
     detector    = 0;
@@ -45,7 +51,15 @@ module core_standin (
     up_time     = 0.0;
     down_time   = 0.0;
     pulse_start = 0.0;
-    #0;
+    load();
+    need(vdd_seen, "vdd");
+    need(f_ref_seen, "f_ref");
+    need(filter_seen, "filter");
+    need(ladder_seen, "ladder");
+    need(ilfd_seen, "ilfd");
+    need(bias_seen, "bias");
+    for (int k = 0; k < 32; k++) need_band(k);
+    for (int k = 0; k < 16; k++) need_pump(k);
     c1_voltage = 0.0;
     vctrl      = 0.0;
   end
@@ -65,7 +79,8 @@ module core_standin (
 
   // oscillator, one fcnt edge each oscillator period
   always begin
-    frequency = en ? oscillator(band, limited(vctrl + (($realtime < kick_until) ? kick : 0.0),
+    f_osc = frequency;
+    frequency = en ? band_frequency(band, limited(vctrl + (($realtime < kick_until) ? kick : 0.0),
                                               0.05 * vdd, 0.95 * vdd)) * bias_level() : 0.0;
     if (frequency < 1e8) begin
       #100;
@@ -74,10 +89,12 @@ module core_standin (
       #(period);
       fcnt = ~fcnt;
 
-      // The ILFD follows f_osc/2 inside its locking range and free-runs outside it. Its edge is
+      // The ILFD follows f_osc/2 while its input lies inside the locking range about twice its own
+      // free-running frequency, and free-runs otherwise. Its edge is
       // placed one oscillator period late, which keeps the fraction of a period exact.
-      ilfd_step = (ilfd_offset >= ilfd_lock_low && ilfd_offset <= ilfd_lock_high) ? 0.5
-                                                                                 : 0.5 * (1.0 + ilfd_offset);
+      detuning = 1.0 / (1.0 + ilfd_offset) - 1.0;
+      ilfd_locked = detuning >= ilfd_lock_low && detuning <= ilfd_lock_high;
+      ilfd_step = ilfd_locked ? 0.5 : 0.5 * (1.0 + ilfd_offset);
       ilfd_cycles = ilfd_cycles + ilfd_step;
       if (ilfd_cycles >= 8.0 + ratio) begin
         ilfd_cycles = ilfd_cycles - (8.0 + ratio);
@@ -89,7 +106,7 @@ module core_standin (
   end
 
   // detector and pump, the charge of each pulse taken at its end
-  always @(posedge ref_clock) begin
+  always @(posedge reference) begin
     reference_period = 1.0 / f_ref;
     if (pfd_en) begin
       if (detector < 0) begin
@@ -105,10 +122,10 @@ module core_standin (
     end
 
     // forcing through the tap, with R1 shorted
-    force_tau = 1e3 * c1;
+    force_tau = 1e3 * filter_c1;
     if (cal && (force_lo || force_mid || force_hi)) begin
-      c1_voltage = (force_lo ? v_lo : (force_hi ? v_hi : v_mid)) +
-                   (c1_voltage - (force_lo ? v_lo : (force_hi ? v_hi : v_mid))) *
+      c1_voltage = (force_lo ? ladder_low : (force_hi ? ladder_high : ladder_mid)) +
+                   (c1_voltage - (force_lo ? ladder_low : (force_hi ? ladder_high : ladder_mid))) *
                    $exp(-reference_period / force_tau);
       kick = 0.0;
       vctrl = c1_voltage;
@@ -130,8 +147,8 @@ module core_standin (
 
   // The proportional path is spread over one reference period, which gives the same phase step.
   task automatic pump_charge(input real charge);
-    c1_voltage = limited(c1_voltage + charge / c1, 0.05 * vdd, 0.95 * vdd);
-    kick = charge * r1 * f_ref;
+    c1_voltage = limited(c1_voltage + charge / filter_c1, 0.05 * vdd, 0.95 * vdd);
+    kick = charge * filter_r1 * f_ref;
     kick_until = $realtime + 1e12 / f_ref;
     vctrl = c1_voltage;
   endtask

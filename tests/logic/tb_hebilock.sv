@@ -1,12 +1,12 @@
 `timescale 1ps/1fs
 module tb_hebilock;
-  import model_params_pkg::*;
+  import parameter_file::*;
   import hebilock_registers_pkg::*;
 
   localparam real REFERENCE_PERIOD = 4000.0;
   localparam real LOCK_LIMIT = 8e6;
-  localparam real HOLD_TIME = 1e6;
-  localparam real MEASURE_TIME = 1e6;
+  localparam real HOLD_TIME = 1e5;
+  localparam real MEASURE_TIME = 2e5;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -24,10 +24,11 @@ module tb_hebilock;
   logic [3:0]  icp;
   logic        clk_out, fdiv, fcnt;
   real         vctrl;
+  real         f_osc;
+  logic        ilfd_locked;
 
   string       case_name;
   string       kind;
-  string       params_path;
   string       problems;
   int          failures;
   real         start_time;
@@ -61,21 +62,27 @@ module tb_hebilock;
     .lock_lost (lock_lost)
   );
 
-  core_standin core (
-    .ref_clock (clk),
-    .en        (en),
-    .cal       (cal),
-    .pfd_en    (pfd_en),
-    .band      (band),
-    .ratio     (ratio),
-    .icp       (icp),
-    .force_lo  (force_lo),
-    .force_mid (force_mid),
-    .force_hi  (force_hi),
-    .clk_out   (clk_out),
-    .fdiv      (fdiv),
-    .fcnt      (fcnt),
-    .vctrl     (vctrl)
+  // the model of the core, or the bench's own small stand-in
+`ifndef HEBILOCK_CORE
+  `define HEBILOCK_CORE core_model
+`endif
+  `HEBILOCK_CORE core (
+    .reference   (clk),
+    .en          (en),
+    .cal         (cal),
+    .pfd_en      (pfd_en),
+    .band        (band),
+    .ratio       (ratio),
+    .icp         (icp),
+    .force_lo    (force_lo),
+    .force_mid   (force_mid),
+    .force_hi    (force_hi),
+    .clk_out     (clk_out),
+    .fdiv        (fdiv),
+    .fcnt        (fcnt),
+    .vctrl       (vctrl),
+    .f_osc       (f_osc),
+    .ilfd_locked (ilfd_locked)
   );
 
   always @(posedge locked) ever_locked = 1'b1;
@@ -107,17 +114,21 @@ module tb_hebilock;
     int length, settle;
     length = cycles($realtime - gate_time);
     settle = cycles(gate_time - control_time);
-    if (pfd_en) begin
-      lock_windows++;
-      if (length != LOCK_COUNT_CYCLES) bad_windows++;
-    end else if (force_lo || force_hi) begin
-      gain_windows++;
-      if (length != GAIN_COUNT_CYCLES || settle != GAIN_SETTLE_CYCLES) bad_windows++;
-    end else begin
-      search_windows++;
-      if (search_windows == 1) first_search_settle = settle;
-      if (length != SEARCH_COUNT_CYCLES || settle < SEARCH_SETTLE_CYCLES ||
-          (search_windows > 1 && settle != SEARCH_SETTLE_CYCLES)) bad_windows++;
+
+    // a window that a new start cut short belongs to the sequence before it
+    if (gate_time >= bias_time) begin
+      if (pfd_en) begin
+        lock_windows++;
+        if (length != LOCK_COUNT_CYCLES) bad_windows++;
+      end else if (force_lo || force_hi) begin
+        gain_windows++;
+        if (length != GAIN_COUNT_CYCLES || settle != GAIN_SETTLE_CYCLES) bad_windows++;
+      end else begin
+        search_windows++;
+        if (search_windows == 1) first_search_settle = settle;
+        if (length != SEARCH_COUNT_CYCLES || settle < SEARCH_SETTLE_CYCLES ||
+            (search_windows > 1 && settle != SEARCH_SETTLE_CYCLES)) bad_windows++;
+      end
     end
   end
 
@@ -256,13 +267,13 @@ module tb_hebilock;
                      chosen_band, distance * 1e-6, best_distance * 1e-6));
 
     // counts against the band curves, to 2%
-    expected = SEARCH_COUNT_CYCLES * oscillator(chosen_band, v_mid) / (2.0 * f_ref);
+    expected = SEARCH_COUNT_CYCLES * band_frequency(chosen_band, ladder_mid) / (2.0 * f_ref);
     if (band_count < 0.98 * expected || band_count > 1.02 * expected)
       fail($sformatf("band count %0d, expected %0.1f", band_count, expected));
-    expected = GAIN_COUNT_CYCLES * oscillator(chosen_band, v_lo) / f_ref;
+    expected = GAIN_COUNT_CYCLES * band_frequency(chosen_band, ladder_low) / f_ref;
     if (low_count < 0.98 * expected || low_count > 1.02 * expected)
       fail($sformatf("gain count at v_trim_lo %0d, expected %0.1f", low_count, expected));
-    expected = GAIN_COUNT_CYCLES * oscillator(chosen_band, v_hi) / f_ref;
+    expected = GAIN_COUNT_CYCLES * band_frequency(chosen_band, ladder_high) / f_ref;
     if (high_count < 0.98 * expected || high_count > 1.02 * expected)
       fail($sformatf("gain count at v_trim_hi %0d, expected %0.1f", high_count, expected));
 
@@ -279,9 +290,7 @@ module tb_hebilock;
     if (distance > best_error + 2.0 / 4096.0)
       fail($sformatf("pump code %0d for a relative current of %0.3f", chosen_icp, gain));
 
-    // hold lock, then time fcnt against M times the reference
-    #(HOLD_TIME);
-    if (!locked || lock_lost) fail("lock not held");
+    // time fcnt against M times the reference while lock holds
     @(posedge fcnt);
     first_edge = $realtime;
     count_edges = 0;
@@ -290,8 +299,11 @@ module tb_hebilock;
       count_edges++;
     end
     last_edge = $realtime;
+    if (!locked || lock_lost) fail("lock not held");
+
+    // within the lock window's own tolerance of one count in 32*M
     error_ppm = (count_edges / ((last_edge - first_edge) * 1e-12) / (modulus * f_ref) - 1.0) * 1e6;
-    if (error_ppm > 100.0 || error_ppm < -100.0)
+    if (error_ppm > 1e6 / (LOCK_COUNT_CYCLES * modulus) || error_ppm < -1e6 / (LOCK_COUNT_CYCLES * modulus))
       fail($sformatf("fcnt %0.1f ppm from M times the reference", error_ppm));
 
     // sequence timing
@@ -329,6 +341,56 @@ module tb_hebilock;
     if (ever_locked) fail("lock claimed");
     if (!(status[STATUS_LOCK_LOST_LSB] || status[STATUS_CALIBRATION_FAILED_LSB]))
       fail($sformatf("neither lock_lost nor the failure flag, status 0x%04h", status));
+    $display("result %s ratio %0d status 0x%04h after %0.3f us", case_name, ratio_code, status,
+             ($realtime - start_time) * 1e-6);
+  endtask
+
+  // refused accesses and a table entry read back
+  task automatic check_registers();
+    logic        error;
+    logic [15:0] data;
+
+    apb_write(RATIO_ADDRESS, 16'd5, error);
+    if (!error) fail("ratio code 5 accepted");
+    apb_read(RATIO_ADDRESS, data, error);
+    if (data != RATIO_RESET) fail($sformatf("ratio reads %0d after a refused write", data));
+    apb_write(STATUS_ADDRESS, 16'hffff, error);
+    if (!error) fail("status write accepted");
+    apb_read(6'h01, data, error);
+    if (!error || data != 0) fail("odd address read accepted");
+    apb_read(6'h14, data, error);
+    if (!error || data != 0) fail("reserved address read accepted");
+    apb_write(PUMP_TABLE_ADDRESS + 6'd30, 16'h1234, error);
+    apb_read(PUMP_TABLE_ADDRESS + 6'd30, data, error);
+    if (error || data != 16'h1234) fail($sformatf("pump table entry 15 reads 0x%04h", data));
+    apb_read(PUMP_TABLE_ADDRESS + 6'd28, data, error);
+    if (error || data != PUMP_TABLE_RESET[14*16 +: 16]) fail($sformatf("pump table entry 14 reads 0x%04h", data));
+  endtask
+
+  // manual band and pump code, the band nearest the target and a code away from the trim's
+  task automatic check_manual(input int ratio_code);
+    int          manual_band;
+    int          manual_icp;
+    real         target;
+    logic [15:0] codes;
+    logic [15:0] band_count;
+
+    target = 2.0 * (8 + ratio_code) * f_ref;
+    manual_band = 0;
+    for (int k = 1; k < 32; k++)
+      if ((band_mid[k] - target) ** 2 < (band_mid[manual_band] - target) ** 2) manual_band = k;
+    manual_icp = 12;
+    write_checked(OVERRIDE_ADDRESS, 16'(1) << OVERRIDE_BAND_MANUAL_LSB | 16'(1) << OVERRIDE_ICP_MANUAL_LSB |
+                  16'(manual_band) << OVERRIDE_BAND_LSB | 16'(manual_icp) << OVERRIDE_ICP_LSB);
+    start_calibration(ratio_code);
+    wait_outcome(LOCK_LIMIT);
+    read_register(CODES_ADDRESS, codes);
+    read_register(BAND_COUNT_ADDRESS, band_count);
+    if (!locked) fail("no lock with manual codes");
+    if (codes[CODES_BAND_LSB +: CODES_BAND_WIDTH] != manual_band || codes[CODES_ICP_LSB +: CODES_ICP_WIDTH] != manual_icp)
+      fail($sformatf("codes 0x%04h, manual band %0d and pump code %0d", codes, manual_band, manual_icp));
+    if (search_windows != 0 || gain_windows != 2 || band_count != 0)
+      fail($sformatf("%0d search and %0d gain windows with a manual band", search_windows, gain_windows));
   endtask
 
   initial begin
@@ -341,15 +403,21 @@ module tb_hebilock;
     problems = "";
     ever_locked = 1'b0;
     reset_timing();
-    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "no +params");
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
     if (!$value$plusargs("kind=%s", kind)) $fatal(1, "no +kind");
     if (!$value$plusargs("ratio=%d", ratio_code)) $fatal(1, "no +ratio");
-    load(params_path);
+    load();
+    need(vdd_seen, "vdd");
+    need(f_ref_seen, "f_ref");
+    need(ladder_seen, "ladder");
+    for (int k = 0; k < 32; k++) need_band(k);
+    for (int k = 0; k < 16; k++)
+      if (!pump_table_seen[k]) $fatal(1, "%s: no pump_table %0d record", path, k);
 
     repeat (5) @(posedge clk);
     #1000 rst_n = 1'b1;
     repeat (5) @(posedge clk);
+    check_registers();
 
     // Icarus compares strings wrongly in a case statement, so the kinds are told apart by if
     if (kind == "cold") begin
@@ -361,6 +429,8 @@ module tb_hebilock;
     end else if (kind == "no_lock") begin
       start_calibration(ratio_code);
       check_no_lock(ratio_code);
+    end else if (kind == "manual") begin
+      check_manual(ratio_code);
     end else if (kind == "ratio_change") begin
       // a new ratio acts only at the next start, which recalibrates without reset
       if (!$value$plusargs("second_ratio=%d", second_ratio)) $fatal(1, "no +second_ratio");
