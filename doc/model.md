@@ -142,6 +142,8 @@ bandwidth_low fails at ss (doc/failures/bandwidth-stack-ss.md). Every trimmed ba
 | Kvco there (GHz/V) | 3.51 | 3.33 | 3.86 |
 | lock time (µs) | 3.00 | 3.14 | 2.91 |
 
+The bias records of the three sets give time constants of 5.2 to 9.8 ns and dead times of 13 to 20 ns after en. The ring current is then within 1 ppm of its final value 156 ns after en at ss, before the first band count opens at 228 ns.
+
 The lock time counts from reset release and holds the APB writes of bring-up (about 0.2 µs), the calibration sequence (about 2.1 µs, the ring bias settling of the bias record included) and the acquisition. The testbench reads the locked bit at 2.95 µs, or at 2.81 µs at tt for N = 16 and 22, and the output reaches 100 ppm between 2.57 and 3.18 µs.
 
 With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.59 and bandwidth_min_mhz = 4.18, so the fault fails bandwidth_high, which the clean set passes at 8.82 MHz.
