@@ -20,7 +20,7 @@ Every module uses `timescale 1ps/1fs` and real ports, and runs in Icarus 13 (`iv
 | loop_filter | current, force_lo, force_mid, force_hi, v_lo, v_mid, v_hi, taps_on; cp, c1, vctrl | The three node equations below, by fourth-order Runge-Kutta steps of at most 50 ps, and at every change of the pump current or the forcing. |
 | core_model | reference, en, cal, pfd_en, band[4:0], ratio[2:0], icp[3:0], force_lo, force_mid, force_hi; clk_out, fdiv, fcnt, vctrl, f_osc, ilfd_locked | The blocks above as in circuits/core.sp. The outbuf is a wire from the oscillator to clk_out. |
 
-The port named ref in circuits/core.sp is reference here, because ref is a SystemVerilog keyword.
+The port named ref in circuits/core.sp is reference here, because ref is a SystemVerilog keyword. The circuit's ILFD takes three injection taps, one a stage, and the model's ilfd takes the oscillator output once, since the model has no phases inside a ring.
 
 The band curve f_band(v) is the quadratic through the band's three points at 0.30, 0.50 and 0.70·VDD. Outside that range it continues on the end slope, with a floor at half the low point so that a ring with vctrl near ground still runs on its main starving parts. model/loop.py uses the same curve and takes Kvco as its slope.
 
@@ -38,7 +38,7 @@ While a forcing input is high, the tap drives a node behind 1 kΩ of ladder, whi
 |---|---|---|
 | parameter_file | every line is a known record with its field count, numbers are numbers, indices are in range, no record is given twice, and a record a module needs is present | fatal |
 | vco | vctrl between 0.30 and 0.70·VDD while the loop is closed (pfd_en high and no forcing) and the bias settled | warning once an excursion, fatal with +stop_outside_range |
-| vco, ilfd | band code known while the ring runs | fatal |
+| vco | band code known while the ring runs | fatal |
 | ilfd | the input inside the locking window | warning when it leaves, and the divider free-runs |
 | pump | trim code known while up or dn is high, and its pump record present | fatal |
 | divider | ratio code 0 to 4 at each output edge | fatal |
