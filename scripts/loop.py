@@ -10,6 +10,13 @@ from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, LOOP
 
 REFERENCE_EDGE = 25e-12
 
+# At the 3.3 ps largest step the detector and pump edges are under-resolved, and the charge of
+# a cycle then depends on where the time points fall, by up to 0.2 fC. Corners every 5 ps
+# on the reference from 30 ps before each rising edge to 150 ps after it force finer steps there.
+REFINE_BEFORE = 30e-12
+REFINE_AFTER = 150e-12
+REFINE_SPACING = 5e-12
+
 # The start of the ring kicks the bias filter capacitors, which then take about 30 ns to settle,
 # so the open-loop run that measures the settled frequency lasts past that.
 SETTLING_RUN = 32e-9
@@ -62,7 +69,9 @@ def trim_code(corner, gain):
 
 
 def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE):
-    """PWL reference from first_edge at F_REF, every edge from t_step on delayed by REFERENCE_STEP."""
+    """PWL reference from first_edge at F_REF, every edge from t_step on delayed by REFERENCE_STEP.
+    Each rising edge carries extra collinear corners, which change nothing in the waveform but
+    make ngspice take time points where the detector and the pump switch."""
     points = [(0.0, 0.0)]
     period = 1 / F_REF
     k = 0
@@ -70,13 +79,16 @@ def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE)
         start = first_edge + k * period + (REFERENCE_STEP if first_edge + k * period >= t_step else 0)
         if start + period / 2 > t_stop:
             break
-        points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
+        offsets = np.arange(-REFINE_BEFORE, REFINE_AFTER + REFINE_SPACING / 2, REFINE_SPACING)
+        offsets = np.unique(np.round(np.append(offsets, [0.0, edge]), 16))
+        points += [(start + offset, vdd * min(max(offset / edge, 0.0), 1.0)) for offset in offsets]
+        points += [(start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
         k += 1
     write_source(path, points)
 
 
 def write_source(path, points):
-    body = "\n".join(f"+ {t:.6e} {v:.4f}" for t, v in points)
+    body = "\n".join(f"+ {t:.10e} {v:.5f}" for t, v in points)
     path.write_text(f"vref ref_source 0 pwl(\n{body} )\n")
 
 

@@ -99,17 +99,39 @@ def test_filter_r1_garbled_or_missing_fails():
         blocks.filter_r1(fake_corner(cells=FILTER.replace("loop_filter", "other")))
 
 
+def read_source(path):
+    values = [float(word) for line in path.read_text().splitlines()[1:] for word in line.strip("+ )").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
 def test_reference_source_steps_once(tmp_path):
     path = tmp_path / "ref.spice"
     loop.reference_source(path, 0.7, 4.05e-9, 20e-9, 40e-9)
-    values = [float(word) for line in path.read_text().splitlines()[1:] for word in line.strip("+ )").split()]
-    times = np.array(values[0::2])
-    rises = times[1:][np.diff(np.array(values[1::2])) > 0] - 25e-12
+    times, volts = read_source(path)
+    assert np.all(np.diff(times) > 0)
+    fine = np.arange(0, 40e-9, 0.1e-12)
+    rises = loop.measure.crossings(fine, np.interp(fine, times, volts), 0.35, "rise")
     spacing = np.diff(rises)
-    assert rises[0] == pytest.approx(4.05e-9)
+    assert rises[0] == pytest.approx(4.05e-9 + 12.5e-12, abs=1e-15)
     assert np.sum(np.abs(spacing - 4e-9) > 1e-15) == 1
-    assert spacing[np.argmax(spacing)] == pytest.approx(4.1e-9)
-    assert rises[rises > 20e-9][0] == pytest.approx(20.15e-9)
+    assert spacing[np.argmax(spacing)] == pytest.approx(4.1e-9, abs=1e-15)
+    assert rises[rises > 20e-9][0] == pytest.approx(20.15e-9 + 12.5e-12, abs=1e-15)
+
+
+def test_reference_source_corners_keep_the_waveform(tmp_path):
+    path = tmp_path / "ref.spice"
+    loop.reference_source(path, 0.7, 4.05e-9, 20e-9, 40e-9)
+    times, volts = read_source(path)
+
+    # every corner lies on the plain trapezoid of 25 ps edges
+    period = 4e-9
+    phase = (times - 4.05e-9 - np.where(times >= 20.05e-9, 100e-12, 0)) % period
+    plain = np.interp(phase, [0, 25e-12, 2e-9, 2.025e-9, period], [0, 0.7, 0.7, 0, 0])
+    assert np.allclose(volts[times > 3e-9], plain[times > 3e-9], atol=1e-5)
+
+    # corners every 5 ps from 30 ps before to 150 ps after each rising edge
+    near = times[(times > 8.05e-9 - 31e-12) & (times < 8.05e-9 + 151e-12)]
+    assert near.size == 37
 
 
 def test_corner_without_signoff_environment_fails(monkeypatch):
