@@ -3,8 +3,13 @@
 The closed-loop deck benches/loop.sp holds the whole core at N = 24 (ratio 4, 6.0 GHz) with every
 analog block on transistors. The reference enters through 1 kOhm with 25 ps edges, clk_out drives the
 specified 20 fF, and fcnt drives 0.6 fF in place of the counter flip-flop's clock pin. The logic is
-not built yet, so its outputs are static sources at the levels it would hold in lock: en high, cal and
-the forcing inputs low, pfd_en high, and the band and trim codes found below.
+not built yet, so its outputs are sources behind 1 kOhm at the levels it would hold in lock: en high,
+cal and the forcing inputs low, pfd_en high, and the band and trim codes found below.
+
+The loop starts as close to lock as the bench can place it, so that the whole run after the
+reference step is the loop's response to that step. The preset puts C1 on the vctrl where the deck's
+own oscillator runs at 6.0 GHz, the ring bias on its settled level and the first feedback edge on the
+first reference edge.
 
 ## Procedure
 
@@ -12,16 +17,33 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
 
 1. Band. A binary search over the band code at 0.50·VDD, on benches/vco_band.sp, finds the first
    band at or below 6.0 GHz, and the nearer of it and its neighbour is kept.
-2. Preset vctrl. The chosen band is simulated at 0.30, 0.50 and 0.70·VDD, and vctrl for 6.0 GHz is
-   interpolated. The gain there comes from the neighbouring segment slopes.
+2. Bench vctrl. The chosen band is simulated at 0.30 and 0.70·VDD, and vctrl for 6.0 GHz is
+   interpolated. Two more runs, at that vctrl and 12 mV above it, give the local gain.
 3. Trim code. All 16 pump codes are simulated with the bias block (benches/pump_code.sp), and the code
    whose current is nearest, on a log scale, to 2π·N·fc/(R1·Kvco) for fc = 7.75 MHz is kept. R1 is read
    from the loop filter in the simulated netlist at the corner's rscale.
-4. Initial state. The filter nodes (cp, c1_top, vctrl) start at the preset vctrl, the detector in its
-   idle state with the feedback latch disarmed, the divider just past an output edge, the tail mean
-   nodes at VDD/2 and one ring tap low. The operating point is then solved with these nodes held.
-5. Transient. 500 ns of settling, a 100 ps delay of every reference edge from 500 ns on, and 500 ns
-   more, with trapezoidal integration and a 2 ps maximum step.
+4. Settling run. The deck runs open-loop for 32 ns, with pfd_en low and the filter preset at the
+   bench vctrl. The output frequency over its last 8 ns, against the local gain, moves the preset
+   vctrl onto 6.0 GHz. The decay of vbn and vbp after the start is fitted, and both are preset below
+   their operating points by the fitted kick (doc/failures/loop-preset-offset.md).
+5. Edge run. A 5 ns open-loop run from the final preset gives the first rising edge of fdiv and the
+   delay of a reference edge through its 1 kOhm. The reference's first edge is placed on that fdiv
+   edge.
+6. Transient. The reference runs at 250 MHz, every edge from 150 ns on is delayed by 100 ps, and the
+   run ends at 600 ns, with trapezoidal integration and a 3.3 ps largest step (50 steps a cycle at
+   6 GHz). Every rising reference edge carries corners every 5 ps from 30 ps before to 150 ps after
+   it, which force finer steps where the detector and pump switch
+   (doc/failures/loop-plateaus.md).
+
+Both open-loop runs and the transient start from the same initial state: the filter nodes cp,
+c1_top and vctrl at the preset vctrl, vbn and vbp at their presets, the detector idle with the
+feedback latch disarmed, the divider just past an output edge, the ring tail mean node at VDD/2 and
+one ring tap low. The operating point is solved with these nodes held.
+
+`make loop` runs the bench at one corner through signoff. `make loop-long` runs the same bench outside
+signoff to 1 µs (step at 150 ns, 850 ns after it) in build/loop_long/CORNER, and
+`python3 scripts/loop_long.py CORNER --after 450e-9 --max-step 2p` repeats the bench's own run with
+a smaller step.
 
 ## Figures
 
@@ -31,40 +53,40 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
 | ref_spur_dbc | sideband at 250 MHz from the clk_out edge times over the last 100 ns, as narrow-band phase modulation |
 | power_mw | mean supply power over the last 100 ns, with the buffer and its load |
 | static_phase_error_ps | magnitude of the mean fdiv minus ref edge time over the last 100 ns |
+| settled_vctrl_v | mean vctrl over the last 100 ns |
+| vctrl_offset_mv | settled_vctrl_v minus the preset vctrl, the vctrl for 6.0 GHz from the settling run (row settled_vctrl, within ±2 mV) |
 | first_feedback_phase_ps | first fdiv edge minus the nearest reference edge |
 | phase_before_step_ps | mean fdiv minus ref over the 20 ns before the step |
-| settled_vctrl_v | mean vctrl over the last 100 ns |
-| loop_cpu_s_per_100ns | ngspice CPU time of the transient per 100 ns simulated |
+| peak_after_step_ps, overshoot_ps | fdiv minus ref of largest magnitude after the step, and its most positive value |
+| settle_1ps_ns | time from the step after which fdiv minus ref stays within 1 ps of its final mean |
+| blocks_cpu_s, open_loop_cpu_s, loop_cpu_s, bench_cpu_s | CPU time of the block runs, the open-loop runs, the transient and the whole bench |
 
-The script also writes phase_after_step.csv, the fdiv minus ref edge time of every reference cycle
-from 20 ns before the step, which the real-number model will be compared against.
+## Step state
+
+The bench writes phase_after_step.csv, the fdiv minus ref edge time of every reference cycle from
+20 ns before the step, and step_state.txt, from which the model starts its own response to the same
+step. step_state.txt has one record a line, in SI units.
+
+| Record | Content |
+|---|---|
+| t_step | where the first delayed reference edge would have come without the step |
+| phase | fdiv minus ref at the last reference edge before the step, one reference period before t_step |
+| period | fdiv period ending at that edge |
+| vctrl, c1, cp | filter voltages at that edge |
+| icp_code | pump trim code |
+| band | band code |
 
 ## Results
 
-Figures of the loop bench in the sign-off run that `bash .ci/run` makes, on the schematic:
+Figures of the loop bench on the schematic, with the multi-phase ILFD injection. Each row names
+its run.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| preset band | 5 | 2 | 8 |
-| preset vctrl (V) | 0.3563 | 0.3543 | 0.3452 |
-| gain at the preset (GHz/V) | 3.46 | 3.25 | 3.79 |
-| trim code and its current (µA) | 5, 47.6 | 5, 39.8 | 4, 50.5 |
-| first_feedback_phase_ps | −100.9 | −87.1 | −101.3 |
-| phase_before_step_ps | 6.2 | 13.2 | 6.1 |
-| lock_error_ppm | 7.5 | 12.6 | 18.2 |
-| ref_spur_dbc | −82.2 | −74.8 | −78.0 |
-| power_mw | 1.79 | 1.41 | 2.35 |
-| static_phase_error_ps | 3.0 | 5.0 | 5.1 |
-| settled_vctrl_v | 0.3652 | 0.3645 | 0.3563 |
-| loop_cpu_s_per_100ns | 306 | 289 | 352 |
+RESULTS_TABLE
 
-The loop settles 9 to 11 mV above the preset vctrl taken from the oscillator bench, and the feedback
-lags the reference by 3 to 5 ps once settled. The detector alone gives about -2.6 ps at code 7
-(doc/pump.md). Neither offset has been traced to its cause yet. The reference spur is
-a deterministic figure of a noiseless run and says nothing of random jitter, which has not been
-estimated yet.
+The reference spur is a deterministic figure of a noiseless run and says nothing of random jitter,
+which has not been estimated yet.
 
-![Lock transient at tt](plots/lock_tt.png)
+LONG_RUN
 
 ## Filter
 
@@ -77,8 +99,21 @@ estimated yet.
 
 scripts/loop_design.py gives the open-loop unity-gain frequency and phase margin from these values,
 with the detector's sampling delay of half a reference period. At the pump's code 7 (65.1 µA at tt)
-and 2.5 GHz/V it gives 7.86 MHz and 62.6°. The behavioural loop, benches/loop_behavioural.sp, closes
-the same detector, pump, filter and bias block on transistors around a behavioural oscillator and
-divider. At tt it settles to vctrl = 0.3500 V with a static phase error of -1.34 ps and, after the
-100 ps step, peaks at -101.3 ps, overshoots to +9.4 ps and ends at -1.13 ps at 1000 ns (run with
-`make behavioural`).
+and 2.5 GHz/V it gives 7.86 MHz and 62.6°, and a 100 ps step settles within 1 ps 391 ns after it.
+
+The behavioural loop, benches/loop_behavioural.sp, closes the same detector, pump, filter and bias
+block on transistors around a behavioural oscillator and divider (run with `make behavioural`). As
+committed it runs with a 5 ps largest step and no corners on its reference, and it shows the
+plateaus of doc/failures/loop-plateaus.md. A copy of it at tt whose reference carried the loop
+bench's corners, run with a 3.3 ps largest step, follows the linear model within 1 ps from 66 ns
+after the step.
+
+| Time after the step | Behavioural loop, minus its static error | Linear model |
+|---|---|---|
+| 10 ns | -71.4 ps | -80.6 ps |
+| 66 ns | +9.8 ps | +11.5 ps |
+| 100 ns | +9.7 ps | +9.4 ps |
+| 200 ns | +4.7 ps | +4.3 ps |
+| 300 ns | +1.7 ps | +2.0 ps |
+| 391 ns | +0.8 ps | +1.0 ps |
+| 499 ns | +0.3 ps | +0.4 ps |

@@ -35,7 +35,7 @@ Reset overlap at zero skew, measured at half supply on up and dn in benches/pfd.
 | ss | 89 ps | 91 ps |
 | ff | 45 ps | 47 ps |
 
-At tt with the pump at code 7 (65 µA), a lag of fb against ref of 5, 10, 20 and 100 ps gives a net pump charge of 0.48, 0.81, 1.43 and 6.16 fC in one reference period, a lead of the same amounts gives -0.16, -0.48, -1.11 and -6.13 fC, and zero skew gives 0.17 fC. The offset of 0.17 fC corresponds to a static phase error of about -2.6 ps. With en low the largest level on up and dn is below 0.5 mV at every corner.
+At tt with the pump at code 7 (65 µA), a lag of fb against ref of 5, 10, 20 and 100 ps gives a net pump charge of 0.48, 0.81, 1.43 and 6.16 fC in one reference period, a lead of the same amounts gives -0.16, -0.48, -1.11 and -6.13 fC, and zero skew gives 0.17 fC. The offset of 0.17 fC corresponds to a static phase error of about -2.6 ps. A sweep of the skew from -8 to +12 ps in 1 ps steps with a 1 ps largest step gives a net charge that rises by 0.054 to 0.078 fC from one picosecond to the next, 0.064 fC a picosecond on average, with no flat stretch near zero skew. The detector's enable is the net pfd_en in benches/pfd.sp, apart from the bias block's en. With en low the largest level on up and dn is below 0.5 mV at every corner.
 
 ## pump
 
@@ -158,6 +158,6 @@ benches/loop_behavioural.sp closes the loop at tt around the transistor pfd, pum
 | Phase error at 1000 ns | -1.3 ps |
 | Settling to within 1 ps of the static error | not reached by 1000 ns |
 
-The linear model in scripts/loop_design.py (the open-loop gain above, closed and stepped by an inverse transform) gives an overshoot to +11.5 ps at 66 ns after the step and settles within 1 ps 391 ns after it. The transistor loop follows the model for the first 100 ns, then holds its error near +8 ps and +3.5 ps for about 100 ns each before moving on, so it settles more slowly than the model. The cause has not been found.
+The linear model in scripts/loop_design.py (the open-loop gain above, closed and stepped by an inverse transform) gives an overshoot to +11.5 ps at 66 ns after the step and settles within 1 ps 391 ns after it. The run above follows the model for the first 100 ns, then holds its error near +8 ps and +3.5 ps for about 100 ns each. Its 5 ps largest step under-resolves the detector and pump edges, so the charge of a cycle depends on where the time points fall (doc/failures/loop-plateaus.md). With corners every 5 ps on each rising reference edge and a 3.3 ps largest step, the same loop follows the model within 1 ps from 66 ns after the step (doc/loop.md).
 
 The run takes 3.0 minutes of CPU for 1000 ns with 63 transistors. Before cdump was added, the dump node floated while both sources were switched to out and collapsed toward ground, and the run stopped with a time step too small shortly after a reference edge (at 17 ns in one deck and between 565 and 601 ns in others), with trapezoidal and with gear integration alike.
