@@ -206,3 +206,22 @@ def test_write_records_formats_and_refuses_non_finite(tmp_path):
     assert lines[2:] == ["icp_code 5", "band 7"]
     with pytest.raises(loop.measure.MeasureError):
         loop.write_records(path, {"phase": float("nan")})
+
+
+def test_bias_preset_takes_the_kick_off_the_operating_point():
+    t = np.linspace(0, 32e-9, 32001)
+    data = {}
+    for node, settled, kick in (("vbn", 0.416, 1.6e-3), ("vbp", 0.257, -0.4e-3)):
+        trace = settled + kick * np.exp(-t / 6e-9) + 2e-3 * np.sin(2 * np.pi * 6e9 * t)
+        trace[0] = settled
+        data[f"v(xcore.{node})"] = trace
+    preset = loop.bias_preset(t, data, 32e-9)
+    assert preset["vbn"] == pytest.approx(0.416 - 1.6e-3, abs=30e-6)
+    assert preset["vbp"] == pytest.approx(0.257 + 0.4e-3, abs=30e-6)
+
+
+def test_loop_long_without_pdk_fails(monkeypatch):
+    import loop_long
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setattr(sys, "argv", ["loop_long.py", "tt"])
+    assert loop_long.main() == 1
