@@ -1,15 +1,60 @@
 .subckt ring_stage in out vctrl vbn vbp vdd vss tail starve=1
 
-* pull-up starving, main part only
-Npmain pvirt vbp vdd vdd pmos_lvt l=40n nfin={192*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+* Each main part is twelve instances in parallel, so that their threshold offsets average out between
+* the oscillator and the divider. Decks without mismatch take each part as one device of the same fins.
+* pull-up starving, main part
+.if (mismatch == 0)
+Npmain pvirt vbp vdd vdd pmos_slvt l=40n nfin={120*starve} delvtrand=0
+.else
+Npmain0 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain1 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain2 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain3 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain4 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain5 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain6 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain7 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain8 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain9 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain10 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npmain11 pvirt vbp vdd vdd pmos_slvt l=40n nfin={10*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+.endif
+
+* The divider's virtual rails carry the drain capacitance of the starving fins that they lack, so that
+* both rings share the same charge between rail and output at the start of every edge.
+cpfill pvirt vdd {4f*(1-starve)*cscale}
+cnfill nvirt vss {3.2f*(1-starve)*cscale}
 
 * inverter, wide so that the starving devices set the edge
 Npinv out in pvirt vdd pmos_slvt l=20n nfin=360 delvtrand={mismatch*agauss(0,sigvt,1)}
 Nninv out in nvirt vss nmos_slvt l=20n nfin=288 delvtrand={mismatch*agauss(0,sigvt,1)}
 
-* pull-down starving, main and control parts
-Nnmain nvirt vbn foot vss nmos_lvt l=40n nfin={144*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nncontrol nvirt vctrl foot vss nmos_slvt l=20n nfin={18*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+* pull-down starving, main part
+.if (mismatch == 0)
+Nnmain nvirt vbn foot vss nmos_slvt l=40n nfin={96*starve} delvtrand=0
+.else
+Nnmain0 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain1 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain2 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain3 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain4 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain5 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain6 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain7 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain8 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain9 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain10 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nnmain11 nvirt vbn foot vss nmos_slvt l=40n nfin={8*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+.endif
+
+* pull-down control part, three instances because it carries a quarter of the current at 0.70 vdd
+.if (mismatch == 0)
+Nncontrol nvirt vctrl foot vss nmos_slvt l=20n nfin={18*starve} delvtrand=0
+.else
+Nncontrol0 nvirt vctrl foot vss nmos_slvt l=20n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nncontrol1 nvirt vctrl foot vss nmos_slvt l=20n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nncontrol2 nvirt vctrl foot vss nmos_slvt l=20n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+.endif
 
 * series tail, the injection point in the divider
 Ntail foot tail vss vss nmos_slvt l=20n nfin={768*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
