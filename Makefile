@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural bias-seeds clean
 
 all: build
 
@@ -46,3 +46,7 @@ deck: build
 
 behavioural: build
 	$(PYTHON) scripts/run_deck.py benches/loop_behavioural.sp $(CORNER)
+
+# bias and pump currents over mismatch seeds 1 to 16 at one corner: make bias-seeds CORNER=ss
+bias-seeds: build
+	$(PYTHON) scripts/bias_seeds.py $(CORNER)
