@@ -225,3 +225,64 @@ def test_loop_long_without_pdk_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     monkeypatch.setattr(sys, "argv", ["loop_long.py", "tt"])
     assert loop_long.main() == 1
+
+
+def square(t, edges, period, vdd=0.7, edge=10e-12):
+    """A clock whose rising edges cross vdd/2 at the given times, high for half a period."""
+    times = np.column_stack([edges - edge / 2, edges + edge / 2, edges + period / 2 - edge / 2,
+                             edges + period / 2 + edge / 2]).ravel()
+    levels = np.tile([0.0, vdd, vdd, 0.0], edges.size)
+    return np.interp(t, times, levels, left=0.0, right=0.0)
+
+
+def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=150e-9, t_stop=600e-9):
+    # reference stepped by 100 ps at t_step, feedback lagging it by lag and following the step 40 ns later
+    base = 4.05e-9 + 4e-9 * np.arange(149)
+    ref_edges = base + np.where(base >= t_step, 100e-12, 0)
+    fb_edges = base + lag + np.where(base >= t_step + 40e-9, 100e-12, 0)
+    out_edges = 4.05e-9 + np.arange(3577) / 6e9
+    out_edges += spur_amplitude * np.sin(2 * np.pi * 250e6 * out_edges)
+    t = np.arange(0, t_stop + 1e-12, 2e-12)
+    data = {"time": t, "i(vsupply)": np.full(t.size, -2e-3),
+            "v(xcore.vctrl)": np.full(t.size, vctrl_settled), "v(xcore.cp)": np.full(t.size, vctrl_settled),
+            "v(xcore.xfilter.c1_top)": np.full(t.size, vctrl_settled)}
+    data["v(ref)"] = square(t, ref_edges, 4e-9)
+    data["v(fdiv)"] = square(t, fb_edges, 4e-9)
+    data["v(clk_out)"] = square(t, out_edges, 1 / 6e9)
+    return data
+
+
+def test_judge_loop_known_figures(tmp_path, capsys):
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3612)
+    state = loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, 150e-9, 600e-9, 0.3600)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["static_phase_error_ps"]) == pytest.approx(3.0, abs=0.05)
+    assert float(figures["phase_before_step_ps"]) == pytest.approx(3.0, abs=0.05)
+    assert float(figures["vctrl_offset_mv"]) == pytest.approx(1.2, abs=1e-3)
+    assert float(figures["power_mw"]) == pytest.approx(1.4, rel=1e-4)
+    assert float(figures["lock_error_ppm"]) < 20
+
+    # 0.1 ps of edge modulation at 6 GHz is a phase index of 3.77e-3, one sideband at -54.5 dBc
+    assert float(figures["ref_spur_dbc"]) == pytest.approx(-54.5, abs=0.3)
+    assert float(figures["peak_after_step_ps"]) == pytest.approx(-97.0, abs=0.1)
+    assert state["phase"] == pytest.approx(3e-12, abs=0.05e-12)
+    assert state["t_step"] == pytest.approx(4.05e-9 + 4e-9 * 37, abs=1e-12)
+    assert state["vctrl"] == pytest.approx(0.3612)
+    assert (tmp_path / "phase_after_step.csv").is_file()
+
+
+def test_judge_loop_leading_feedback_reads_the_same_magnitude(tmp_path, capsys):
+    data = synthetic_loop(lag=-3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3588)
+    state = loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, 150e-9, 600e-9, 0.3600)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["static_phase_error_ps"]) == pytest.approx(3.0, abs=0.05)
+    assert float(figures["phase_before_step_ps"]) == pytest.approx(-3.0, abs=0.05)
+    assert float(figures["vctrl_offset_mv"]) == pytest.approx(-1.2, abs=1e-3)
+    assert state["phase"] == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_judge_loop_without_feedback_fails(tmp_path):
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.36)
+    data["v(fdiv)"] = np.zeros(data["time"].size)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, 150e-9, 600e-9, 0.36)
