@@ -3,7 +3,7 @@ CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth
+.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds
 
 all: build
 
@@ -79,3 +79,7 @@ lock-range: build
 # free-running ILFD tracking over mismatch seeds 1 to 16 at both control range ends
 tracking-seeds: build
 	$(PYTHON) scripts/tracking_seeds.py $(CORNER)
+
+# bias and pump currents over mismatch seeds 1 to 16 at one corner: make bias-seeds CORNER=ss
+bias-seeds: build
+	$(PYTHON) scripts/bias_seeds.py $(CORNER)
