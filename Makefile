@@ -3,13 +3,13 @@ CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural model clean registers logic logic-synth
+.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds
 
 all: build
 
 # python packages that the benches, tests and plots import
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib control
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib spicelib control
 
 # nothing is compiled yet; the circuits and benches are read as they are
 build: setup
@@ -18,14 +18,18 @@ build: setup
 
 run: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.blocks build/signoff/hebilock.sim.loop
+	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.blocks
 
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.loop
+
+# the loop bench run to 1 us, outside signoff, in build/loop_long/CORNER
+loop-long: build
+	$(PYTHON) scripts/loop_long.py $(CORNER)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -67,3 +71,15 @@ logic-synth:
 # the model's cold start and loop figures from one parameter file: make model PARAMS=tests/cases/model_params_ss.txt
 model: setup
 	$(PYTHON) scripts/model_run.py $(PARAMS) --folder build/model
+
+# ILFD locking range at bands 0, 15 and 31 and both control range ends, three runs at a time
+lock-range: build
+	$(PYTHON) scripts/lock_range.py $(CORNER)
+
+# free-running ILFD tracking over mismatch seeds 1 to 16 at both control range ends
+tracking-seeds: build
+	$(PYTHON) scripts/tracking_seeds.py $(CORNER)
+
+# bias and pump currents over mismatch seeds 1 to 16 at one corner: make bias-seeds CORNER=ss
+bias-seeds: build
+	$(PYTHON) scripts/bias_seeds.py $(CORNER)

@@ -7,6 +7,7 @@ ILFD tracking bench
 .param band=0
 .param vctrl_ratio=0.5
 .param tstop=8n
+.param t_max=1p
 
 * band code bits
 .param bit0={band-2*floor(band/2)}
@@ -37,19 +38,32 @@ Npumpdiode ibias ibias vdd vdd pmos_lvt l=40n nfin=11 delvtrand={mismatch*agauss
 
 * oscillator, divider and the tap loads
 xvco vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap1 tap2 vddvco 0 vco
-* divider free-running with its injection gate held at the mean level
+* divider free-running with its injection gates held at the mean level, the taps loaded by stand-ins
 vmean injset 0 {vdd/2}
 rmean injset inj 1k
-Ninjload 0 tap0 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
-xilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj half vddilfd 0 ilfd
+Ninjload0 0 tap0 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ninjload1 0 tap1 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ninjload2 0 tap2 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+xilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj inj inj half vddilfd 0 ilfd
 xcount tap1 fcnt vdd 0 count_div2
 xoutbuf tap2 clk_out vdd 0 outbuf
 cload clk_out 0 20f
-xdividerin half halfb vdd 0 outbuf
+* loads: a counter flip-flop's clock pin on fcnt and the divider's input on half, since an output that
+* switches unloaded stops a run at a step above 1 ps
+cfcnt fcnt 0 0.6f
 
-.ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2} v(xilfd.mean)={vdd/2}
-.options method=trap rshunt=1e10
-.tran 1p {tstop}
+* divider input inverter, with the clock gates of its first 2/3 cell
+Ndivider_in_p clock half vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndivider_in_n clock half 0 0 nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ncell_clock_p vdd clock vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ncell_clock_n 0 clock 0 0 nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigvt,1)}
+cw_clock clock 0 {cwire}
+
+.ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2}
+* trtol=1 shortens the step through the fast inner edges of count_div2, where a 6 ps step once
+* stopped the run with 'timestep too small'
+.options method=trap rshunt=1e10 trtol=1
+.tran 1p {tstop} 0 {t_max}
 
 .meas tran tfirst when v(tap0)={vdd/2} rise=3
 .meas tran tlast when v(tap0)={vdd/2} rise=9

@@ -20,10 +20,12 @@ TRACKING_BANDS = (0, 15, 31)
 BANDS = 32
 PUMP_CODES = 16
 
-LOOP_SETTLE = 500e-9
-LOOP_AFTER_STEP = 500e-9
+LOOP_STEP_AT = 150e-9
+LOOP_AFTER_STEP = 450e-9
 REFERENCE_STEP = 100e-12
-LOOP_MAX_STEP = "2p"
+
+# 50 time steps a cycle at 6 GHz
+LOOP_MAX_STEP = "3.3p"
 FIGURE_WINDOW = 100e-9
 
 
@@ -43,6 +45,7 @@ class Corner:
                 raise spice.SimulationError(f"missing {path}")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
+        self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
         self.name = os.environ.get("SIGNOFF_CORNER", "corner")
         self.cells = self.netlist.read_text()
 

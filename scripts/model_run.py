@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+import model_params
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl"
@@ -215,42 +217,38 @@ def read_phase_trace(path):
     return trace
 
 
-def control_voltage(records, band, frequency):
-    """vctrl at which the band runs at frequency, by bisection on the band's quadratic."""
-    low, high = 0.1 * records["vdd"], 0.9 * records["vdd"]
-    if not band_frequency(records, band, low) <= frequency <= band_frequency(records, band, high):
-        raise ModelError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
+def band_frequency(vdd, points, vctrl):
+    curve = loop_model.Parameters(vdd=vdd, f_ref=0.0, bands=np.array([points]), pump=None, pump_table=None,
+                                  filter=None, ladder=None)
+    return loop_model.band_frequency(curve, 0, vctrl)
+
+
+def control_voltage(vdd, points, frequency):
+    """vctrl at which a band with these three points runs at frequency, by bisection."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    if not band_frequency(vdd, points, low) <= frequency <= band_frequency(vdd, points, high):
+        raise ModelError(f"the band does not reach {frequency / 1e9:.4f} GHz")
     for _ in range(60):
         middle = (low + high) / 2
-        if band_frequency(records, band, middle) < frequency:
+        if band_frequency(vdd, points, middle) < frequency:
             low = middle
         else:
             high = middle
     return (low + high) / 2
 
 
-def band_frequency(records, band, vctrl):
-    points = loop_model.Parameters(vdd=records["vdd"], f_ref=0, bands=np.array([records["band"][band]]),
-                                   pump=None, pump_table=None, filter=None, ladder=None)
-    return loop_model.band_frequency(points, 0, vctrl)
-
-
 def step_plusargs(parameters, state, edges):
     """Start of the step bench: the transistor loop's edge phase, and a filter that gives its period."""
-    try:
-        records = loop_model.read_records(parameters)
-    except loop_model.ModelError as error:
-        raise ModelError(str(error)) from None
-    for name in ("vdd", "f_ref"):
-        if name not in records:
-            raise ModelError(f"{parameters}: no {name} record")
-    records["vdd"], records["f_ref"] = records["vdd"][0], records["f_ref"][0]
     band = int(state["band"])
-    if band not in records.get("band", {}):
-        raise ModelError(f"{parameters}: no band {band} record")
+    try:
+        records = model_params.read(parameters)
+        vdd = records.value("vdd")
+        points = records.row("band", band)
+    except model_params.ModelParamsError as error:
+        raise ModelError(str(error)) from None
 
     ratio = 2 * (8 + LOOP_RATIO_CODE)
-    vctrl = control_voltage(records, band, ratio / state["period"])
+    vctrl = control_voltage(vdd, points, ratio / state["period"])
     first_reference = STEP_START + max(0.0, -state["phase"])
     first_feedback = first_reference + state["phase"]
     return {"model_params": Path(parameters).resolve(), "band": band, "icp": int(state["icp_code"]),
@@ -261,6 +259,40 @@ def step_plusargs(parameters, state, edges):
             "vctrl_start": f"{vctrl:.7f}", "c1_start": f"{vctrl + state['c1'] - state['vctrl']:.7f}",
             "cp_start": f"{vctrl + state['cp'] - state['vctrl']:.7f}",
             "bias_settled": None, "ilfd_start_high": None, "ilfd_start_locked": None, "divider_preset": None}
+
+
+def step_parameters(corner_name, vdd, band, curve, pump, filter_values, pfd_pulse):
+    """model_params.txt for the step bench, from the loop bench's own block runs: its band, every pump
+    code, the filter and the detector's pulse. The ILFD is not measured there, so its record is the
+    design locking range about zero offset, which only decides that the preset divider stays locked."""
+    pump = np.asarray(pump, dtype=float)
+    lines = ["# written by scripts/model_run.py from the loop bench's block runs at corner " + corner_name,
+             "# ilfd, count_div2, divider: design figures, not measured by the loop bench",
+             f"corner {corner_name}", f"vdd {vdd:.6g}", f"f_ref {model_params.F_REF:.6g}",
+             f"band {band} " + " ".join(f"{value:.7g}" for value in curve)]
+    lines += [f"pump {k} {row[0]:.6g} {row[1]:.6g}" for k, row in enumerate(pump)]
+    lines += ["filter " + " ".join(f"{value:.6g}" for value in filter_values),
+              f"ilfd 0 {model_params.ILFD_LOCK_LOW:g} {model_params.ILFD_LOCK_HIGH:g}",
+              f"pfd {pfd_pulse:.5g}",
+              f"count_div2 {model_params.COUNT_DIV2_F_MAX:.5g}",
+              f"divider {model_params.DIVIDER_F_MAX:.5g}"]
+    text = "\n".join(lines) + "\n"
+    try:
+        model_params.parse(text, "step parameters")
+    except model_params.ModelParamsError as error:
+        raise ModelError(str(error)) from None
+    return text
+
+
+def write_step_parameters(corner, band):
+    """Measure what the step bench needs at the loop bench's corner and write it to its folder."""
+    import blocks
+
+    curve = [blocks.oscillator(corner, band, ratio) for ratio in (0.30, 0.50, 0.70)]
+    filter_values = [blocks.filter_value(corner, element) for element in ("r1", "c1", "c2", "r3", "c3")]
+    text = step_parameters(corner.name, corner.vdd, band, curve, blocks.pump_currents(corner), filter_values,
+                           blocks.pfd_pulse(corner))
+    (corner.folder / "model_params.txt").write_text(text)
 
 
 def model_step(parameters, state, edges, folder):

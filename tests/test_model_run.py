@@ -75,9 +75,9 @@ def test_model_locks_to_the_ratio_it_is_given(core_bench):
         assert result["f_osc_hz"] == pytest.approx(target, rel=1e-4)
         assert result["ilfd_locked"] == 1
         assert result["last_outside_us"] < 1.2
-        records = model_run.loop_model.read_records(HAND_TT)
-        records["vdd"] = records["vdd"][0]
-        assert result["vctrl_v"] == pytest.approx(model_run.control_voltage(records, band, target), abs=2e-3)
+        records = model_run.model_params.read(HAND_TT)
+        expected = model_run.control_voltage(records.value("vdd"), records.row("band", band), target)
+        assert result["vctrl_v"] == pytest.approx(expected, abs=2e-3)
 
 
 def test_counter_clock_runs_at_half_the_oscillator(core_bench):
@@ -168,6 +168,11 @@ def test_agreement_fails_without_its_inputs(tmp_path):
     write_trace(folder, 500e-9, np.zeros(5))
     with pytest.raises(model_run.ModelError, match="only 5"):
         model_run.agreement_pct(folder)
+    write_trace(folder, 500e-9, np.zeros(20))
+    lines = HAND_TT.read_text().splitlines()
+    (folder / "model_params.txt").write_text("\n".join(l for l in lines if not l.startswith("band 5 ")) + "\n")
+    with pytest.raises(model_run.ModelError, match="no band 5 record"):
+        model_run.agreement_pct(folder)
     (folder / "step_state.txt").write_text("t_step 5e-7\nphase 6e-12\n")
     with pytest.raises(model_run.ModelError, match="no "):
         model_run.agreement_pct(folder)
@@ -190,12 +195,12 @@ def test_cold_start_with_the_logic_picks_the_nearest_band(tmp_path):
 
 
 def test_pump_trim_bit_fault_moves_the_bandwidth(tmp_path):
-    clean = model_run.cold_start(HAND_TT, tmp_path / "clean", ratio_codes=[4])
-    faulty = model_run.cold_start(CASES / "model_params_fault_pump_trim_bit_tt.txt", tmp_path / "fault",
-                                  ratio_codes=[4])
-    clean_loop = model_run.loop_model.summary(model_run.loop_rows(HAND_TT, clean, HAND_TT))
-    faulty_loop = model_run.loop_model.summary(
-        model_run.loop_rows(CASES / "model_params_fault_pump_trim_bit_tt.txt", faulty, HAND_TT))
+    typical = CASES / "model_params_tt.txt"
+    fault = CASES / "model_params_fault_pump_trim_bit_tt.txt"
+    clean = model_run.cold_start(typical, tmp_path / "clean", ratio_codes=[4])
+    faulty = model_run.cold_start(fault, tmp_path / "fault", ratio_codes=[4])
+    clean_loop = model_run.loop_model.summary(model_run.loop_rows(typical, clean, typical))
+    faulty_loop = model_run.loop_model.summary(model_run.loop_rows(fault, faulty, typical))
     assert faulty[0]["icp"] == clean[0]["icp"]
     assert clean_loop["bandwidth_max_mhz"] <= 10
     assert faulty_loop["bandwidth_max_mhz"] > 10
@@ -207,3 +212,23 @@ def test_control_range_warns_and_stops_a_bench_that_asks(core_bench):
     assert re.search(r"vco: vctrl .* outside 0.30 to 0.70", text)
     with pytest.raises(model_run.ModelError, match="stopped outside the control range"):
         run_core(core_bench, HAND_TT, band=0, stop_us=0.8, stop_outside_range=None)
+
+
+def test_step_parameters_of_the_loop_bench_serve_the_step_bench(tmp_path):
+    records = model_run.model_params.read(HAND_TT)
+    text = model_run.step_parameters("tt", 0.7, 5, records.row("band", 5), records.table("pump"),
+                                     records.fields("filter"), records.value("pfd"))
+    written = model_run.model_params.parse(text)
+    assert written.row("band", 5) == pytest.approx(records.row("band", 5))
+    assert not written.has("bias") and not written.has("ladder")
+    path = tmp_path / "model_params.txt"
+    path.write_text(text)
+
+    state = step_case(tmp_path / "run")
+    own = model_run.model_step(path, state, 30, tmp_path / "own")
+    hand = model_run.model_step(HAND_TT, state, 30, tmp_path / "hand")
+    assert own == pytest.approx(hand, abs=1e-15)
+
+    with pytest.raises(model_run.ModelError):
+        model_run.step_parameters("tt", 0.7, 5, records.row("band", 5), records.table("pump")[:3] * -1,
+                                  records.fields("filter"), records.value("pfd"))
