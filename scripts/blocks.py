@@ -249,6 +249,7 @@ def blocks(corner):
     np.savetxt(corner.folder / "tuning.csv", table, delimiter=",", header="f_osc at 0.30 0.50 0.70 vdd, rows bands 0 to 31")
     report("oscillator_cpu_s", child_cpu() - started)
 
+    step = child_cpu()
     rows = tracking_table(corner, table)
     values = []
     for band, ratio, f_osc, f_ilfd in rows:
@@ -256,13 +257,17 @@ def blocks(corner):
         values.append(value)
         report(f"tracking_b{band}_v{round(ratio * 100)}_pct", 100 * value, 4)
     report("tracking_worst_pct", 100 * measure.worst(values, "magnitude"), 4)
+    report("tracking_cpu_s", child_cpu() - step)
 
+    step = child_cpu()
     settling, tau, delay = bias_settling(corner)
     report("bias_settling_pct", max(settling["settling_vbn_pct"], settling["settling_vbp_pct"]), 4)
     report("ibias_ua", settling["ibias_ua"], 5)
     report("bias_tau_ns", tau * 1e9, 4)
     report("bias_delay_ns", delay * 1e9, 4)
+    report("bias_cpu_s", child_cpu() - step)
 
+    step = child_cpu()
     currents, ladder = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
     span, step_min, step_max = measure.pump_steps(currents.mean(axis=1))
     report("pump_span", span)
@@ -271,9 +276,12 @@ def blocks(corner):
     mismatch = (currents[:, 0] - currents[:, 1]) / currents.mean(axis=1)
     report("pump_mismatch_worst_pct", 100 * measure.worst(mismatch, "magnitude"), 4)
     np.savetxt(corner.folder / "pump.csv", currents, delimiter=",", header="i_up, i_down for codes 0 to 15")
+    report("pump_cpu_s", child_cpu() - step)
 
+    step = child_cpu()
     pulse = pfd_pulse(corner)
     report("pfd_pulse_ps", pulse * 1e12, 4)
+    report("pfd_cpu_s", child_cpu() - step)
 
     filter_values = [filter_value(corner, element) for element in ("r1", "c1", "c2", "r3", "c3")]
     model_params.write(corner.folder / "model_params.txt", corner.name, corner.vdd, table, currents, filter_values,
