@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean lock-range tracking-seeds
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean lock-range tracking-seeds bias-seeds
 
 all: build
 
@@ -54,3 +54,7 @@ lock-range: build
 # free-running ILFD tracking over mismatch seeds 1 to 16 at both control range ends
 tracking-seeds: build
 	$(PYTHON) scripts/tracking_seeds.py $(CORNER)
+
+# bias and pump currents over mismatch seeds 1 to 16 at one corner: make bias-seeds CORNER=ss
+bias-seeds: build
+	$(PYTHON) scripts/bias_seeds.py $(CORNER)
