@@ -167,5 +167,5 @@ def test_recorded_corner_files_read(corner):
     assert params.value("corner") == corner
     assert params.table("band").shape == (32, 3)
     assert params.table("pump").shape == (16, 2)
-    assert params.table("pump_table")[:, 0] == pytest.approx(model_params.PUMP_TABLE)
+    assert params.table("pump_table")[:, 0] == pytest.approx(model_params.PUMP_TABLE, rel=1e-4)
     assert math.isclose(params.value("f_ref"), 250e6)

@@ -63,19 +63,19 @@ also reads the forcing taps. The bias settling run writes vbn for the fit of the
 record, and a 6 ns deck (benches/pfd_pulse.sp) gives the detector's reset pulse.
 
 CPU seconds of each step, from the sign-off command `signoff sim signoff/hebilock.toml blocks
---corner X` on the schematic with the multi-phase injected ILFD, while other runs shared the
-machine:
+--corner X` on the schematic with the multi-phase injected ILFD, the averaged starving parts and the
+repeated-pair bias block, while other runs shared the machine:
 
 | Step | tt | ss | ff |
 |---|---|---|---|
-| oscillator table, 13 transients | 142 | 140 | 154 |
-| ILFD tracking, 9 transients | 53 | 56 | 60 |
-| bias settling | 36 | 36 | 32 |
-| pump codes | 14 | 12 | 14 |
-| detector reset pulse | 5 | 6 | 6 |
-| whole bench | 249 | 250 | 266 |
+| oscillator table, 13 transients | 161 | 166 | 131 |
+| ILFD tracking, 9 transients | 52 | 55 | 59 |
+| bias settling | 46 | 41 | 35 |
+| pump codes | 13 | 11 | 16 |
+| detector reset pulse | 5 | 7 | 4 |
+| whole bench | 277 | 280 | 244 |
 
-That leaves about 1.6 CPU-minutes a corner of the 6 that the architecture gives the blocks bench
+That leaves at least 1.3 CPU-minutes a corner of the 6 that the architecture gives the blocks bench
 with the model.
 
 The old per-band runs and the new sweep were compared at tt on the same netlists, the circuits as
