@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean divider-seeds
 
 all: build
 
@@ -46,3 +46,8 @@ deck: build
 
 behavioural: build
 	$(PYTHON) scripts/run_deck.py benches/loop_behavioural.sp $(CORNER)
+
+# nominal circuit and seeds 1 to 16 of both divider benches at every corner, two runs at a time;
+# rows land in build/divider_seeds/results.csv as they finish
+divider-seeds: build
+	$(PYTHON) scripts/divider.py seeds --corners $(or $(CORNERS),tt ss ff) --seeds $(or $(SEEDS),16) --jobs 2

@@ -68,7 +68,8 @@ def child_cpu():
 
 
 # bench name, module and function
-BENCHES_RUN = {"blocks": ("blocks", "blocks"), "loop": ("loop", "loop")}
+BENCHES_RUN = {"blocks": ("blocks", "blocks"), "loop": ("loop", "loop"),
+               "divider_low": ("divider", "divider_low"), "divider_high": ("divider", "divider_high")}
 
 
 def main():

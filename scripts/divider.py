@@ -1,0 +1,488 @@
+import argparse
+import csv
+import math
+import multiprocessing
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import run_deck
+import spice
+from corner import BANDS, BENCHES, child_cpu, report
+
+# A divider whose half locking range is HALF_RANGE of the input and whose free-running point lies
+# OUTSIDE beyond that edge beats against f_osc/2 with a period of 1/sqrt((HALF_RANGE + OUTSIDE)^2
+# - HALF_RANGE^2) divider cycles (Adler), and over that period its phase slips one divider cycle.
+HALF_RANGE = 0.08
+OUTSIDE = 0.01
+BEAT_CYCLES = math.ceil(1 / math.sqrt((HALF_RANGE + OUTSIDE) ** 2 - HALF_RANGE ** 2))
+SETTLE_CYCLES = 6
+DRIFT_LIMIT_UI = 0.1
+
+# schedule
+START = 1.5e-9
+SCHEDULE_MARGIN = 0.08
+BIT_EDGE = 20e-12
+STEPS_PER_CYCLE = 50
+MAX_STEP = 5e-12
+
+# period run: band 0, then band 31
+PERIOD_SWITCH = 2.5e-9
+PERIOD_STOP = 7e-9
+PERIOD_MAX_STEP = 4e-12
+
+# seed of each end and corner; the sweep takes seeds 1 to 16 and never these
+SEEDS = {("low", "tt"): 101, ("low", "ss"): 102, ("low", "ff"): 103,
+         ("high", "tt"): 201, ("high", "ss"): 202, ("high", "ff"): 203}
+CONTROL_ENDS = {"low": 0.30, "high": 0.70}
+
+# free-running tracking in the sweep, and the locking range budget its margin is taken against
+TRACKING_BANDS = (0, 15, 31)
+TRACKING_CYCLES = 8
+LOCK_BUDGET = 0.11
+SWEEP_FOLDER = spice.ROOT / "build" / "divider_seeds"
+
+# known case of the rule
+KNOWN_CORNER = "tt"
+KNOWN_BAND = 15
+KNOWN_RATIO = 0.30
+KNOWN_STOP = 36e-9
+KNOWN_OFFSET_LIMIT = 0.12
+KNOWN_RESOLUTION = 0.0025
+
+
+def band_periods(period_first, period_last, bands=BANDS):
+    """Oscillator period of every band, linear in the code between the first and the last band,
+    because the bank adds capacitance in proportion to the code."""
+    first = measure._scalar("period_first", period_first, positive=True)
+    last = measure._scalar("period_last", period_last, positive=True)
+    return first + (last - first) * np.arange(bands) / (bands - 1)
+
+
+def schedule(periods, start=START, margin=SCHEDULE_MARGIN):
+    """Start, judging start and end time of each band's dwell, from the expected oscillator
+    periods. Each band settles for SETTLE_CYCLES and is judged over BEAT_CYCLES of the divider."""
+    periods = measure._vector("periods", periods)
+    if np.any(periods <= 0):
+        raise measure.MeasureError("periods must be positive")
+    rows = []
+    time = start
+    for period in periods:
+        divider_period = 2 * period * (1 + margin)
+        judged = time + SETTLE_CYCLES * divider_period
+        end = judged + BEAT_CYCLES * divider_period
+        rows.append((time, judged, end))
+        time = end
+    return np.array(rows)
+
+
+def bit_sources(bands, starts, vdd, edge=BIT_EDGE):
+    """PWL sources of the five band bits, each switching at the start of a band's dwell."""
+    lines = []
+    for bit in range(5):
+        levels = [(band >> bit) & 1 for band in bands]
+        points = [(0.0, levels[0])]
+        for previous, level, time in zip(levels, levels[1:], starts[1:]):
+            if level != previous:
+                points += [(time, previous), (time + edge, level)]
+        body = " ".join(f"{t:.6e} {level * vdd:.4f}" for t, level in points)
+        lines.append(f"vsource_band{bit} source_band{bit} 0 pwl({body})")
+    return "\n".join(lines) + "\n"
+
+
+def phase_drift(osc_edges, divider_edges, t_start, t_stop):
+    """Spread, in divider cycles, of the divider's rising edges placed on the oscillator's
+    cycle count inside the window, after the two oscillator cycles per divider cycle that
+    lock asks for are taken out. A locked divider gives a spread near zero, and one that
+    beats slips one divider cycle a beat. Also returns the oscillator period, the number of
+    divider edges judged and the divider's frequency over the oscillator's."""
+    oscillator = measure._increasing("osc_edges", osc_edges, 2)
+    divider = measure._increasing("divider_edges", divider_edges, 1)
+    start, stop = measure._window(t_start, t_stop)
+    inside = oscillator[(oscillator >= start) & (oscillator <= stop)]
+    if inside.size < 3:
+        raise measure.MeasureError(f"{inside.size} oscillator edges from {start:g} to {stop:g} s, needs 3")
+    judged = divider[(divider >= inside[0]) & (divider < inside[-1])]
+    if judged.size < 3:
+        raise measure.MeasureError(f"{judged.size} divider edges from {start:g} to {stop:g} s, needs 3")
+    index = np.searchsorted(inside, judged, side="right") - 1
+    position = index + (judged - inside[index]) / (inside[index + 1] - inside[index])
+    slip = (position - 2 * np.arange(judged.size)) / 2
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    ratio = 2 * (judged.size - 1) / (judged[-1] - judged[0]) * period - 1
+    return float(np.ptp(slip)), float(period), int(judged.size), float(ratio)
+
+
+def judge(osc_edges, divider_edges, rows, limit=DRIFT_LIMIT_UI, cycles=BEAT_CYCLES):
+    """Drift of every band's judged window. Raises when a window is shorter than the beat it
+    must show, measured in periods of f_osc/2, or holds too few edges to judge."""
+    results = []
+    for band, (_, judged, end) in enumerate(rows):
+        drift, period, edges, ratio = phase_drift(osc_edges, divider_edges, judged, end)
+        held = (end - judged) / (2 * period)
+        if held < cycles:
+            raise measure.MeasureError(f"band {band} is judged over {held:.1f} cycles of f_osc/2, "
+                                       f"needs {cycles}")
+        if edges < cycles // 2:
+            raise measure.MeasureError(f"band {band} shows {edges} divider edges, too few to judge")
+        results.append({"band": band, "drift_ui": drift, "f_osc": 1 / period, "ratio_error": ratio,
+                        "edges": edges, "locked": drift < limit})
+    return results
+
+
+def unlocked_points(results):
+    return sum(1 for row in results if not row["locked"])
+
+
+def worst_drift(results):
+    if not results:
+        raise measure.MeasureError("no bands judged")
+    return measure.worst([row["drift_ui"] for row in results], "max")
+
+
+def set_seed(text, seed):
+    """Put the run's seed on the deck's one '.option seed' line."""
+    lines = text.splitlines()
+    found = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".option seed=")]
+    if len(found) != 1:
+        raise spice.SimulationError(f"the deck has {len(found)} '.option seed' lines, needs 1")
+    lines[found[0]] = f".option seed={int(seed)}"
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, name, seed, mismatch, ratio, bands, starts, t_stop, t_max, free_running=0):
+    (corner.folder / "band_schedule.spice").write_text(bit_sources(bands, starts, corner.vdd))
+    params = {"mismatch": mismatch, "vctrl_ratio": ratio, "t_stop": f"{t_stop:.6e}", "t_max": f"{t_max:.4e}",
+              "free_running": free_running}
+    text = spice.render(BENCHES / "divider_lock.sp", params, corner.header, corner.netlist)
+    spice.run(set_seed(text, seed), corner.folder, name, raw=True)
+    data = spice.read_raw(corner.folder / f"{name}.raw")
+    return data
+
+
+def rising(data, node, vdd):
+    return measure.crossings(data["time"], data[f"v({node})"], vdd / 2, "rise")
+
+
+def mean_current(data, source):
+    time = data["time"]
+    return float(np.trapezoid(data[f"i({source})"], time) / (time[-1] - time[0]))
+
+
+def end_periods(corner, seed, mismatch, ratio):
+    """Oscillator period at band 0 and at band 31 from a short run of the same deck and seed,
+    which draws the same offsets because only the band sources and the run length differ."""
+    data = simulate(corner, "periods", seed, mismatch, ratio, [0, BANDS - 1], [0.0, PERIOD_SWITCH],
+                    PERIOD_STOP, PERIOD_MAX_STEP)
+    edges = rising(data, "tap0", corner.vdd)
+    first = edges[(edges > PERIOD_SWITCH / 2) & (edges < PERIOD_SWITCH)]
+    last = edges[edges > (PERIOD_SWITCH + PERIOD_STOP) / 2]
+    if first.size < 3 or last.size < 3:
+        raise measure.MeasureError(f"the period run shows {first.size} and {last.size} oscillator edges "
+                                   f"at bands 0 and {BANDS - 1}, needs 3 each")
+    return float(np.mean(np.diff(first))), float(np.mean(np.diff(last)))
+
+
+def lock_run(corner, seed, mismatch, ratio):
+    """One transient through every band at one control voltage, judged band by band."""
+    period_first, period_last = end_periods(corner, seed, mismatch, ratio)
+    periods = band_periods(period_first, period_last)
+    rows = schedule(periods)
+    t_max = min(MAX_STEP, float(np.mean(periods)) / STEPS_PER_CYCLE)
+    data = simulate(corner, "lock", seed, mismatch, ratio, list(range(BANDS)), rows[:, 0],
+                    rows[-1, 2] + 20e-12, t_max)
+    results = judge(rising(data, "tap0", corner.vdd), rising(data, "half", corner.vdd), rows)
+    currents = {"ibias_ua": -1e6 * mean_current(data, "vsense_ibias"),
+                "ring_bias_n_ua": -1e6 * mean_current(data, "vprobe_n"),
+                "ring_bias_p_ua": 1e6 * mean_current(data, "vprobe_p")}
+    return results, currents, rows, t_max, periods
+
+
+def write_bands(path, results, rows):
+    with open(path, "w") as table:
+        table.write("band,start_s,judged_s,end_s,f_osc_hz,ratio_error,drift_ui,edges,locked\n")
+        for row, (start, judged, end) in zip(results, rows):
+            table.write(f"{row['band']},{start:.6e},{judged:.6e},{end:.6e},{row['f_osc']:.6e},"
+                        f"{row['ratio_error']:.5f},{row['drift_ui']:.4f},{row['edges']},{int(row['locked'])}\n")
+
+
+def lock_bench(corner, end):
+    started = child_cpu()
+    if (end, corner.name) not in SEEDS:
+        raise spice.SimulationError(f"no seed for end {end} at corner {corner.name}")
+    seed = SEEDS[(end, corner.name)]
+    report("seed", seed)
+    results, currents, rows, t_max, _ = lock_run(corner, seed, 1, CONTROL_ENDS[end])
+    write_bands(corner.folder / "bands.csv", results, rows)
+    for row in results:
+        if not row["locked"]:
+            print(f"unlocked band {row['band']}: drift {row['drift_ui']:.3f} cycles, "
+                  f"2*f_ilfd/f_osc - 1 = {row['ratio_error']:+.4f}", flush=True)
+    report("unlocked_points", unlocked_points(results))
+    report("worst_drift_ui", worst_drift(results), 4)
+    for name, value in currents.items():
+        report(name, value, 5)
+    report("max_step_ps", t_max * 1e12, 3)
+    report("simulated_ns", rows[-1, 2] * 1e9, 4)
+    report("divider_cpu_s", child_cpu() - started)
+
+
+def divider_low(corner):
+    lock_bench(corner, "low")
+
+
+def divider_high(corner):
+    lock_bench(corner, "high")
+
+
+class DeckCorner:
+    """A corner outside signoff: the header and leaf cells that scripts/run_deck.py writes."""
+
+    def __init__(self, name, folder):
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise spice.SimulationError("PDK_ROOT is not set")
+        self.name = name
+        self.folder = spice.prepare(folder)
+        self.header = self.folder / "header.spice"
+        self.netlist = self.folder / "cells.spice"
+        self.header.write_text(run_deck.header(name, pdk_root))
+        self.netlist.write_text(run_deck.leaves())
+        corners = {row["name"]: row for row in tomllib.loads(run_deck.LIMITS.read_text())["corner"]}
+        self.vdd = float(corners[name]["vdd"])
+
+
+def known_run(corner, name, osc_offset, free_running, t_stop):
+    params = {"vctrl_ratio": KNOWN_RATIO, "osc_offset": f"{osc_offset:.5f}", "free_running": int(free_running),
+              "t_stop": f"{t_stop:.4e}", "t_max": "3p"}
+    (corner.folder / "band_schedule.spice").write_text(bit_sources([KNOWN_BAND], [0.0], corner.vdd))
+    text = spice.render(BENCHES / "divider_known.sp", params, corner.header, corner.netlist)
+    spice.run(text, corner.folder, name, raw=True)
+    data = spice.read_raw(corner.folder / f"{name}.raw")
+    return rising(data, "tap0", corner.vdd), rising(data, "half", corner.vdd)
+
+
+def known_case(folder, cases):
+    """Find the upper edge of the divider's locking range at one band, then run the divider
+    1% of the input outside and 1% inside that edge and write both edge trains as cases."""
+    corner = DeckCorner(KNOWN_CORNER, folder)
+    _, free = known_run(corner, "free", 0.0, True, 12e-9)
+    f_free = 1 / float(np.mean(np.diff(free[free > 4e-9])))
+    print(f"free-running divider {f_free / 1e9:.5f} GHz", flush=True)
+
+    def trial(offset):
+        oscillator, divider = known_run(corner, f"offset_{offset * 1e3:.1f}mv", offset, False, KNOWN_STOP)
+        drift, period, _, _ = phase_drift(oscillator, divider, KNOWN_STOP / 3, KNOWN_STOP)
+        detuning = 1 - 2 * f_free * period
+        print(f"offset {offset * 1e3:6.1f} mV: input {detuning * 100:+.3f}% from 2*f_free, drift {drift:.3f}",
+              flush=True)
+        return detuning, drift < DRIFT_LIMIT_UI
+
+    # bisect the oscillator's control offset between a held and a lost point
+    low, high = 0.0, KNOWN_OFFSET_LIMIT
+    points = [(low,) + trial(low), (high,) + trial(high)]
+    if not points[0][2] or points[1][2]:
+        raise measure.MeasureError("the edge is not bracketed by the offsets tried")
+    while high - low > KNOWN_RESOLUTION:
+        middle = (low + high) / 2
+        points.append((middle,) + trial(middle))
+        if points[-1][2]:
+            low = middle
+        else:
+            high = middle
+    points.sort()
+    offsets = np.array([p[0] for p in points])
+    detunings = np.array([p[1] for p in points])
+    held = max(p[1] for p in points if p[2])
+    lost = min(p[1] for p in points if not p[2])
+    edge = (held + lost) / 2
+    print(f"edge at {edge * 100:+.3f}% of the input (held {held * 100:+.3f}%, lost {lost * 100:+.3f}%)", flush=True)
+
+    for label, detuning in (("outside", edge + OUTSIDE), ("inside", edge - OUTSIDE)):
+        offset = float(np.interp(detuning, detunings, offsets))
+        settle = SETTLE_CYCLES / f_free
+        oscillator, divider = known_run(corner, label, offset, False, KNOWN_STOP)
+        judged = KNOWN_STOP - (BEAT_CYCLES + 1) / f_free
+        drift, period, _, _ = phase_drift(oscillator, divider, judged, KNOWN_STOP)
+        measured = 1 - 2 * f_free * period
+        lines = [f"# divider {label} its locking range, made by benches/divider_known.sp at {KNOWN_CORNER}, "
+                 f"band {KNOWN_BAND}, vctrl_ratio {KNOWN_RATIO}, mismatch 0, osc_offset {offset:.5f} V, "
+                 f"t_max 3p, t_stop {KNOWN_STOP:.3g} s",
+                 f"# free-running divider {f_free:.6e} Hz, edge of the range {edge:+.5f}, input {measured:+.5f} "
+                 f"of the input from 2*f_free, drift {drift:.4f} divider cycles from {judged:.6e} s",
+                 f"window {judged:.6e} {KNOWN_STOP:.6e}"]
+        lines += [f"oscillator {t:.6e}" for t in oscillator[oscillator >= judged - settle]]
+        lines += [f"divider {t:.6e}" for t in divider[divider >= judged - settle]]
+        (cases / f"divider_{label}.txt").write_text("\n".join(lines) + "\n")
+        print(f"{label}: input {measured * 100:+.3f}%, drift {drift:.4f}", flush=True)
+
+
+def tracking_run(corner, seed, mismatch, ratio, periods):
+    """Free-running 2*f_ilfd/f_osc - 1 at the tracking bands, from one transient of the same
+    deck with the divider's injection held at its mean level."""
+    rows = []
+    time = START
+    for band in TRACKING_BANDS:
+        length = 2 * TRACKING_CYCLES * 2 * periods[band] * (1 + SCHEDULE_MARGIN)
+        rows.append((time, time + length / 2, time + length))
+        time += length
+    rows = np.array(rows)
+    data = simulate(corner, "tracking", seed, mismatch, ratio, list(TRACKING_BANDS), rows[:, 0],
+                    rows[-1, 2] + 20e-12, min(MAX_STEP, float(np.min(periods)) / STEPS_PER_CYCLE),
+                    free_running=1)
+    values = []
+    for _, start, stop in rows:
+        f_osc = measure.frequency(data["time"], data["v(tap0)"], corner.vdd / 2, start, stop)
+        f_ilfd = measure.frequency(data["time"], data["v(half)"], corner.vdd / 2, start, stop)
+        values.append(measure.tracking(f_ilfd, f_osc))
+    return values
+
+
+def sweep_task(task):
+    corner_name, end, seed = task
+    label = "nominal" if seed is None else f"seed{seed}"
+    started = child_cpu()
+    row = {"corner": corner_name, "end": end, "seed": label}
+    try:
+        corner = DeckCorner(corner_name, SWEEP_FOLDER / f"{corner_name}_{end}_{label}")
+        mismatch = 0 if seed is None else 1
+        results, currents, _, _, periods = lock_run(corner, seed or 1, mismatch, CONTROL_ENDS[end])
+        tracking = tracking_run(corner, seed or 1, mismatch, CONTROL_ENDS[end], periods)
+        for raw in corner.folder.glob("*.raw"):
+            raw.unlink()
+        row.update(currents)
+        row.update({f"tracking_b{band}": value for band, value in zip(TRACKING_BANDS, tracking)})
+        row["unlocked_points"] = unlocked_points(results)
+        row["unlocked_bands"] = " ".join(str(r["band"]) for r in results if not r["locked"])
+        row["worst_drift_ui"] = worst_drift(results)
+        row["status"] = "ok"
+    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+        row["status"] = f"failed: {error}"
+    row["cpu_s"] = child_cpu() - started
+    return row
+
+
+SWEEP_FIELDS = ["corner", "end", "seed", "status", "unlocked_points", "unlocked_bands", "worst_drift_ui",
+                "ibias_ua", "ring_bias_n_ua", "ring_bias_p_ua"] + [f"tracking_b{band}" for band in TRACKING_BANDS] + ["cpu_s"]
+
+
+def sweep(corners, seeds, jobs):
+    """Nominal circuit and seeds 1 to seeds at each corner and end, jobs runs at a time,
+    each row appended to the results file as it finishes."""
+    SWEEP_FOLDER.mkdir(parents=True, exist_ok=True)
+    table = SWEEP_FOLDER / "results.csv"
+    tasks = [(corner, end, seed) for corner in corners for end in CONTROL_ENDS
+             for seed in [None] + list(range(1, seeds + 1))]
+    failed = 0
+    with open(table, "a", newline="") as handle, multiprocessing.Pool(jobs) as pool:
+        writer = csv.DictWriter(handle, fieldnames=SWEEP_FIELDS, extrasaction="ignore")
+        if handle.tell() == 0:
+            writer.writeheader()
+        for row in pool.imap_unordered(sweep_task, tasks):
+            writer.writerow(row)
+            handle.flush()
+            print(", ".join(f"{key} {row.get(key, '')}" for key in SWEEP_FIELDS), flush=True)
+            failed += row["status"] != "ok"
+    print(summary(table))
+    return failed
+
+
+def summary(table):
+    """Markdown tables of the sweep: unlocked points, tracking and bias spread at each corner and end."""
+    rows = [row for row in csv.DictReader(open(table)) if row["status"] == "ok"]
+    failures = [row for row in csv.DictReader(open(table)) if row["status"] != "ok"]
+    heads = (["Corner", "End", "Nominal unlocked", "Seeds run", "Seeds unlocked", "Unlocked points"]
+             + [f"Tracking band {band} mean, sigma (%)" for band in TRACKING_BANDS]
+             + ["Margin to the ±11% range (sigmas)", "ibias sigma (%)", "Ring bias sigma n, p (%)", "CPU a run (s)"])
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    for corner in ("tt", "ss", "ff"):
+        for end in CONTROL_ENDS:
+            group = [row for row in rows if row["corner"] == corner and row["end"] == end]
+            if not group:
+                continue
+            nominal = [row for row in group if row["seed"] == "nominal"]
+            seeded = [row for row in group if row["seed"] != "nominal"]
+            cells = [corner, end, nominal[0]["unlocked_points"] if nominal else "not run", str(len(seeded)),
+                     str(sum(int(row["unlocked_points"]) > 0 for row in seeded)),
+                     str(sum(int(row["unlocked_points"]) for row in seeded))]
+            margins = []
+            for band in TRACKING_BANDS:
+                values = np.array([float(row[f"tracking_b{band}"]) for row in seeded]) * 100
+                if values.size >= 2:
+                    sigma = float(np.std(values, ddof=1))
+                    centre = float(nominal[0][f"tracking_b{band}"]) * 100 if nominal else float(np.mean(values))
+                    cells.append(f"{np.mean(values):+.2f}, {sigma:.2f}")
+                    margins.append((LOCK_BUDGET * 100 - abs(centre)) / sigma)
+                else:
+                    cells.append("")
+            cells.append(f"{min(margins):.1f}" if margins else "")
+            for keys in (["ibias_ua"], ["ring_bias_n_ua", "ring_bias_p_ua"]):
+                spreads = []
+                for key in keys:
+                    values = np.array([float(row[key]) for row in seeded])
+                    spreads.append(f"{100 * np.std(values, ddof=1) / np.mean(values):.2f}" if values.size >= 2 else "")
+                cells.append(", ".join(spreads))
+            cells.append(f"{np.mean([float(row['cpu_s']) for row in group]):.0f}")
+            lines.append("| " + " | ".join(cells) + " |")
+    for row in failures:
+        lines.append(f"\nfailed: {row['corner']} {row['end']} {row['seed']}: {row['status']}")
+    return "\n".join(lines)
+
+
+def read_case(path):
+    """Window and edge trains of a case file: 'window START STOP', 'oscillator T' and 'divider T'
+    lines, with '#' comments."""
+    window = None
+    edges = {"oscillator": [], "divider": []}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            if words[0] == "window" and len(words) == 3 and window is None:
+                window = (float(words[1]), float(words[2]))
+                continue
+            if words[0] in edges and len(words) == 2:
+                edges[words[0]].append(float(words[1]))
+                continue
+        except ValueError:
+            pass
+        raise measure.MeasureError(f"{path}:{number}: cannot read '{line.strip()}'")
+    if window is None:
+        raise measure.MeasureError(f"{path} has no window line")
+    return window, np.array(edges["oscillator"]), np.array(edges["divider"])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("command", choices=["known-case", "seeds", "summary"])
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--seeds", type=int, default=16)
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args()
+    try:
+        if arguments.command == "known-case":
+            known_case(spice.ROOT / "build" / "known_case", spice.ROOT / "tests" / "cases")
+        elif arguments.command == "seeds":
+            failed = sweep(arguments.corners, arguments.seeds, arguments.jobs)
+            if failed:
+                print(f"{failed} sweep runs failed", file=sys.stderr)
+                return 1
+        else:
+            print(summary(SWEEP_FOLDER / "results.csv"))
+    except (spice.SimulationError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"divider script failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
