@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean divider-seeds
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean lock-range tracking-seeds divider-seeds
 
 all: build
 
@@ -51,3 +51,11 @@ behavioural: build
 # rows land in build/divider_seeds/results.csv as they finish
 divider-seeds: build
 	$(PYTHON) scripts/divider.py seeds --corners $(or $(CORNERS),tt ss ff) --seeds $(or $(SEEDS),16) --jobs 2
+
+# ILFD locking range at bands 0, 15 and 31 and both control range ends, three runs at a time
+lock-range: build
+	$(PYTHON) scripts/lock_range.py $(CORNER)
+
+# free-running ILFD tracking over mismatch seeds 1 to 16 at both control range ends
+tracking-seeds: build
+	$(PYTHON) scripts/tracking_seeds.py $(CORNER)
