@@ -41,10 +41,12 @@ xvco vctrl_osc vbn vbp band0 band1 band2 band3 band4 tap0 tap1 tap2 vdd 0 vco
 .if (free_running == 1)
 vsource_mean source_mean 0 {vdd/2}
 rmean source_mean mean 1k
-Ninjection_gate 0 tap0 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
-xilfd vctrl vbn vbp band0 band1 band2 band3 band4 mean half vdd 0 ilfd
+Ninjection_gate0 0 tap0 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ninjection_gate1 0 tap1 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ninjection_gate2 0 tap2 0 0 nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+xilfd vctrl vbn vbp band0 band1 band2 band3 band4 mean mean mean half vdd 0 ilfd
 .else
-xilfd vctrl vbn vbp band0 band1 band2 band3 band4 tap0 half vdd 0 ilfd
+xilfd vctrl vbn vbp band0 band1 band2 band3 band4 tap0 tap2 tap1 half vdd 0 ilfd
 .endif
 
 * count_div2 input on tap1 and outbuf input on tap2, as still gates of the same fins
@@ -81,7 +83,7 @@ cw_tap2 tap2 0 {cwire}
 cw_half half 0 {cwire}
 cw_clock clock 0 {cwire}
 
-.ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2} v(xilfd.mean)={vdd/2}
+.ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2}
 .options method=trap rshunt=1e10
 .save v(tap0) v(half) i(vsense_ibias) i(vprobe_n) i(vprobe_p)
 .tran 1p {t_stop} 0 {t_max}

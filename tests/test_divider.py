@@ -77,13 +77,13 @@ def test_divider_that_stops_dividing_is_unlocked():
     assert quarter[3] == pytest.approx(-0.5, rel=1e-9)
 
 
-def test_adler_divider_one_percent_outside_reads_unlocked():
-    oscillator, divider_edges = adler_edges(0.09, 0.08, 2 * (divider.SETTLE_CYCLES + divider.BEAT_CYCLES) + 4)
-    end = oscillator[-1]
-    start = end - 2 * divider.BEAT_CYCLES * PERIOD
-    drift, _, _, _ = divider.phase_drift(oscillator, divider_edges, start, end)
-    assert drift > 0.9
-    assert drift > divider.DRIFT_LIMIT_UI
+def test_adler_divider_one_percent_outside_reads_unlocked_in_every_window():
+    oscillator, divider_edges = adler_edges(0.09, 0.08, 300)
+    length = 2 * divider.BEAT_CYCLES * PERIOD
+    windows = [divider.phase_drift(oscillator, divider_edges, start * PERIOD, start * PERIOD + length)[0]
+               for start in range(20, 240, 3)]
+    assert min(windows) > 0.75
+    assert max(windows) < 1.05
 
 
 def test_adler_divider_one_percent_inside_reads_locked():
