@@ -429,7 +429,7 @@ def summary(table):
             cells.append(f"{np.mean([float(row['cpu_s']) for row in group]):.0f}")
             lines.append("| " + " | ".join(cells) + " |")
     for row in failures:
-        lines.append(f"\nfailed: {row['corner']} {row['end']} {row['seed']}: {row['status']}")
+        lines.append(f"\n{row['corner']} {row['end']} {row['seed']} {row['status']}")
     return "\n".join(lines)
 
 

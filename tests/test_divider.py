@@ -1,3 +1,4 @@
+import csv
 import math
 import sys
 from pathlib import Path
@@ -233,3 +234,35 @@ def test_every_end_and_corner_has_its_own_seed():
     seeds = list(divider.SEEDS.values())
     assert len(seeds) == 6 and len(set(seeds)) == 6
     assert not set(seeds) & set(range(1, 17))
+
+
+def sweep_table(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=divider.SWEEP_FIELDS, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow(row)
+    return path
+
+
+def sweep_row(seed, tracking, unlocked=0, ibias=10.0, status="ok"):
+    row = {"corner": "tt", "end": "low", "seed": seed, "status": status, "unlocked_points": unlocked,
+           "unlocked_bands": "", "worst_drift_ui": 0.001, "ibias_ua": ibias, "ring_bias_n_ua": 1000.0,
+           "ring_bias_p_ua": 1000.0, "cpu_s": 300}
+    row.update({f"tracking_b{band}": tracking for band in divider.TRACKING_BANDS})
+    return row
+
+
+def test_summary_gives_sigma_margin_and_unlocked_counts(tmp_path):
+    rows = [sweep_row("nominal", 0.01), sweep_row("seed1", 0.02, unlocked=3, ibias=9.0),
+            sweep_row("seed2", 0.00, ibias=11.0), sweep_row("seed3", 0.01, status="failed: no edges")]
+    forward = divider.summary(sweep_table(tmp_path / "forward.csv", rows))
+    backward = divider.summary(sweep_table(tmp_path / "backward.csv", rows[::-1]))
+    assert forward == backward
+    cells = [cell.strip() for cell in forward.splitlines()[2].split("|")[1:-1]]
+    assert cells[:6] == ["tt", "low", "0", "2", "1", "3"]
+    sigma = math.sqrt(2) * 1.0
+    assert cells[6] == f"+1.00, {sigma:.2f}"
+    assert float(cells[9]) == pytest.approx((11 - 1) / sigma, abs=0.05)
+    assert float(cells[10]) == pytest.approx(100 * math.sqrt(2) / 10, abs=0.01)
+    assert "seed3 failed: no edges" in forward

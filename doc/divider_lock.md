@@ -1,0 +1,89 @@
+# Divider lock benches
+
+The benches divider_low and divider_high check that the ILFD holds f_osc/2 at every band at one end of the control range, 0.30·VDD for divider_low and 0.70·VDD for divider_high. Each bench is one transient of the oscillator, the ILFD and the bias block that steps through the 32 bands, with every device drawn with a threshold offset of sigma {sigvt} under one fixed seed. They hold the rows divider_lock_low and divider_lock_high, at most 0 unlocked points at tt, ss and ff.
+
+## Bench
+
+The deck is benches/divider_lock.sp, run by scripts/divider.py through scripts/corner.py. It holds the circuits as circuits/core.sp connects them, with the loads of the next stages:
+
+| Block | Driven by | Load |
+|---|---|---|
+| vco | vctrl, vbn, vbp, band0 to band4 | the ILFD injection, the count_div2 input on tap1 and the outbuf input on tap2 |
+| ilfd | the same controls, injected from the oscillator as in circuits/core.sp | the divider's input inverter (3 and 2 fins), itself loaded by the clock gates of the first 2/3 cell |
+| bias | en high, cal low | the pump's ibias diode (11 fins) and the gates of both rings |
+
+The count_div2 and outbuf inputs are written as still gates of their input fins (2 p and 2 n fins each), which load the taps alike at a fraction of the CPU time of the switching blocks. The band bits come from PWL sources with 20 ps edges behind 1 kΩ, the output resistance of a logic driver, so the bank sees real edges at every band change. The control voltage is held at its end of the range behind 1 kΩ.
+
+Two still devices of one ring stage's main-part size (144 n fins on vbn, 192 p fins on vbp, drains at VDD/2) read the ring bias current. They carry no offset, so they read the bias block's error and not their own. The pump reference current is read in series with the ibias diode.
+
+The seed is set by the bench on the first line after the title. It must come before the corner header, because ngspice keeps the first `.option seed` it reads and the header carries one of its own.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| divider_low, 0.30·VDD | 101 | 102 | 103 |
+| divider_high, 0.70·VDD | 201 | 202 | 203 |
+
+## Dwell rule
+
+A divider injected at its second harmonic obeys Adler's equation. If its half locking range is L and its free-running point lies a distance D beyond the edge, both as fractions of the input, its output beats against f_osc/2 with a period of 1/sqrt((L + D)² − L²) divider cycles and slips one divider cycle in each beat. The rule takes L = 8% and D = 1%, which gives 24.25 cycles. A divider with a wider range beats faster, so the rule covers every divider whose half range is at least 8%, below the ±11% that the design is held to.
+
+Each band dwells for its own time:
+
+| Part | Length |
+|---|---|
+| settling after the band change | 5 divider cycles |
+| judged window | 25 divider cycles |
+| schedule margin on both | 5% of the expected period |
+
+The expected period of each band comes from a short run of the same deck and seed (band 0 for 2.5 ns, then band 31 to 7 ns), interpolated linearly in the code because the bank adds capacitance in proportion to it. Only the band sources and the run length differ, so that run draws the same offsets. The bench then checks each judged window against the oscillator period it measured there and stops with an error if a window holds fewer than 25 cycles of f_osc/2.
+
+In each judged window every rising edge of the divider output is placed on the oscillator's cycle count (the edges of tap0, interpolated between them), and twice its own edge number is taken off. The spread of what remains, halved, is the drift in divider cycles. A locked divider keeps a fixed phase and gives a spread near zero, and one that beats slips one divider cycle a beat. A point counts as locked when its drift is below 0.1 divider cycle. The bench stops with an error when a band shows fewer than 12 divider edges, because a divider that has stopped cannot be judged on its phase.
+
+The maximum time step is the mean oscillator period over the bands divided by 50, and at most 5 ps. A maximum step of 8 ps stopped the start-up with 'timestep too small' at tt.
+
+### Proof on a known case
+
+benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD, mismatch 0 and a 3 ps step. It measures the free-running divider, bisects osc_offset to 2.5 mV for the upper edge of the locking range, and runs the divider 1% of the input outside and 1% inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it.
+
+| Run (schematic, tt, band 15, 0.30·VDD, three-tap injection) | Input from 2·f_free, share of the input | Drift over the last 26 divider cycles |
+|---|---|---|
+| free-running divider | 1.94779 GHz | |
+| upper edge of the locking range | +10.71% (held at +10.67%, lost at +10.74%) | |
+| outside | +11.71% | 4.60 cycles, unlocked |
+| inside | +9.72% | 0.0001 cycles, locked |
+
+The same procedure on the single-tap ILFD that preceded it found the edge at +3.53% and gave a drift of 1.50 cycles outside (+4.52%) and 0.0001 cycles inside (+2.44%).
+
+tests/test_divider.py judges both cases with the bench's own code, and checks the rule on edge trains from Adler's equation. A divider 1% outside an 8% half range drifts by more than 0.75 cycles in any judged window of the bench's length, and one 1% inside settles below the limit. A window of 8 divider cycles, a third of the beat, can read the divider outside its range as locked, which is why each band dwells for the whole beat.
+
+## Printed figures
+
+| Figure | Meaning |
+|---|---|
+| seed | the bench's fixed seed |
+| unlocked_points | bands whose drift is 0.1 divider cycle or more (the row's figure) |
+| worst_drift_ui | largest drift over the bands, in divider cycles |
+| ibias_ua | pump reference current into the bias block |
+| ring_bias_n_ua, ring_bias_p_ua | ring bias current of one stage's main part on vbn and on vbp |
+| max_step_ps, simulated_ns | the transient's step limit and length |
+| divider_cpu_s | CPU time of the bench's ngspice runs |
+
+The bench also prints a line for every unlocked band and writes bands.csv in its run folder with the schedule, f_osc, 2·f_ilfd/f_osc − 1, the drift and the edge count of every band.
+
+## Results
+
+Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout), run by `signoff sim signoff/hebilock.toml BENCH --corner CORNER`.
+
+RESULTS
+
+## Seed sweep
+
+`make divider-seeds` runs the nominal circuit and seeds 1 to 16 of both benches at tt, ss and ff, two runs at a time, outside CI. Each run is the bench's period run and lock run, and a third short transient of the same deck with free_running = 1 that gives the free-running tracking 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31. The rows land in build/divider_seeds/results.csv as they finish, and `python3 scripts/divider.py summary` prints the table below from it. The margin is the number of tracking sigmas between the nominal tracking and the edge of the ±11% locking range that the design is held to, taken at the worst of the three bands. It is measured against that budget, not against each seed's own locking range.
+
+SWEEP
+
+## Fault
+
+tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. The divider then free-runs near f_osc and cannot hold f_osc/2.
+
+FAULT
