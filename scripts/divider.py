@@ -375,8 +375,8 @@ def sweep(corners, seeds, jobs):
     each row appended to the results file as it finishes."""
     SWEEP_FOLDER.mkdir(parents=True, exist_ok=True)
     table = SWEEP_FOLDER / "results.csv"
-    tasks = [(corner, end, seed) for corner in corners for end in CONTROL_ENDS
-             for seed in [None] + list(range(1, seeds + 1))]
+    tasks = [(corner, end, seed) for corner in corners for seed in [None] + list(range(1, seeds + 1))
+             for end in CONTROL_ENDS]
     failed = 0
     with open(table, "a", newline="") as handle, multiprocessing.Pool(jobs) as pool:
         writer = csv.DictWriter(handle, fieldnames=SWEEP_FIELDS, extrasaction="ignore")
