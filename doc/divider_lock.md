@@ -74,7 +74,21 @@ The bench also prints a line for every unlocked band and writes bands.csv in its
 
 Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout), run by `signoff sim signoff/hebilock.toml BENCH --corner CORNER`.
 
-RESULTS
+The seeds are those of the table above, under mismatch = 1. The single-tap rows are the ILFD injected at its first stage alone, as it stood before the multi-phase injection, and were run with 6 settling cycles and an 8% schedule margin. The bias block is the one whose ring current moves by about 9% for a 12 mV offset of its amplifier (finding R14), so each seed moves the whole oscillator.
+
+| Bench | Corner | ILFD | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Simulated (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| divider_low | tt | single tap | 0 | 0.0022 | 10.03 | 1236, 1343 | 538 | 369 |
+| divider_high | tt | single tap | 32 | 3.30 | 13.21 | 1548, 1586 | 389 | 396 |
+| divider_low | ss | single tap | 30 | 1.15 | 6.43 | 631, 793 | 911 | 602 |
+| divider_high | ss | single tap | 32 | 4.25 | 7.09 | 767, 766 | 679 | 454 |
+| divider_low | tt | three taps | 0 | 0.0010 | 10.03 | 1236, 1343 | 507 | 372 |
+| divider_high | tt | three taps | 0 | 0.0010 | 13.21 | 1548, 1586 | 366 | 332 |
+| divider_low | ss | three taps | 0 | 0.0016 | 6.43 | 631, 793 | 859 | 597 |
+| divider_high | ss | three taps | 2 | 2.52 | 7.09 | 767, 767 | 640 | 447 |
+THREE_TAP_MORE
+
+The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/failures/divider-lock-single-injection.md). With three taps, bands 30 and 31 of divider_high at ss averaged 9.3% and 10.7% below f_osc/2 (doc/failures/divider-lock-ss-slow-bands.md). The bias currents of a seed are the same with either ILFD, which shows that the offsets are drawn in the same order whatever the divider's injection.
 
 ## Seed sweep
 
@@ -86,4 +100,4 @@ SWEEP
 
 tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. The divider then free-runs near f_osc and cannot hold f_osc/2.
 
-FAULT
+On a copy of the project with the patch applied, `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic) gave 32 unlocked points. The full-fin divider locked one to one with the oscillator (2·f_ilfd/f_osc − 1 = +1.000 at every band, drift 25 cycles), and the run took 419 s of CPU. The sign-off's [[fault]] entry names the row divider_lock_low and reruns it at every corner.
