@@ -35,7 +35,7 @@ PERIOD_SWITCH = 2.5e-9
 PERIOD_STOP = 7e-9
 PERIOD_MAX_STEP = 4e-12
 
-# seed of each end and corner; the sweep takes seeds 1 to 16 and never these
+# fixed seeds of the benches, apart from the seeds 1 to 16 of the sweep
 SEEDS = {("low", "tt"): 101, ("low", "ss"): 102, ("low", "ff"): 103,
          ("high", "tt"): 201, ("high", "ss"): 202, ("high", "ff"): 203}
 CONTROL_ENDS = {"low": 0.30, "high": 0.70}
