@@ -16,7 +16,7 @@ The count_div2 and outbuf inputs are written as still gates of their input fins 
 
 Two still devices of one ring stage's main-part size (144 n fins on vbn, 192 p fins on vbp, drains at VDD/2) read the ring bias current. They carry no offset, so they read the bias block's error and not their own. The pump reference current is read in series with the ibias diode.
 
-The seed is set by the bench on the first line after the title. It must come before the corner header, because ngspice keeps the first `.option seed` it reads and the header carries one of its own.
+The bench writes its seed on the deck's `.option seed` line, which must come before the corner header, because ngspice keeps the first `.option seed` it reads and the header carries one of its own.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -86,7 +86,8 @@ The seeds are those of the table above, under mismatch = 1. The single-tap rows 
 | divider_high | tt | three taps | 0 | 0.0010 | 13.21 | 1548, 1586 | 366 | 332 |
 | divider_low | ss | three taps | 0 | 0.0016 | 6.43 | 631, 793 | 859 | 597 |
 | divider_high | ss | three taps | 2 | 2.52 | 7.09 | 767, 767 | 640 | 447 |
-THREE_TAP_MORE
+| divider_low | ff | three taps | 0 | 0.0032 | 12.64 | 1341, 1539 | 474 | 429 |
+| divider_high | ff | three taps | 0 | 0.0021 | 6.85 | 838, 858 | 609 | 474 |
 
 The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/failures/divider-lock-single-injection.md). With three taps, bands 30 and 31 of divider_high at ss averaged 9.3% and 10.7% below f_osc/2 (doc/failures/divider-lock-ss-slow-bands.md). The bias currents of a seed are the same with either ILFD, which shows that the offsets are drawn in the same order whatever the divider's injection.
 
