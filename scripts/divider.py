@@ -425,7 +425,7 @@ def summary(table):
                 for key in keys:
                     values = np.array([float(row[key]) for row in seeded])
                     spreads.append(f"{100 * np.std(values, ddof=1) / np.mean(values):.2f}" if values.size >= 2 else "")
-                cells.append(", ".join(spreads))
+                cells.append(", ".join(spreads) if any(spreads) else "")
             cells.append(f"{np.mean([float(row['cpu_s']) for row in group]):.0f}")
             lines.append("| " + " | ".join(cells) + " |")
     for row in failures:
