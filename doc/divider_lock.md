@@ -43,7 +43,7 @@ The maximum time step is the mean oscillator period over the bands divided by 50
 
 ### Proof on a known case
 
-benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD, mismatch 0 and a 3 ps step. It measures the free-running divider, bisects osc_offset to 2.5 mV for the upper edge of the locking range, and runs the divider 1% of the input outside and 1% inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it.
+benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD, mismatch 0 and a 3 ps step. It measures the free-running divider, bisects osc_offset to 2.5 mV for the upper edge of the locking range, and runs the divider 1% of the input outside and 1% inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it. They were made on the three-tap ILFD before its starving parts were averaged over repeated instances, and have not been made again since.
 
 | Run (schematic, tt, band 15, 0.30·VDD, three-tap injection) | Input from 2·f_free, share of the input | Drift over the last 26 divider cycles |
 |---|---|---|
@@ -95,7 +95,14 @@ The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/
 
 `make divider-seeds` runs the nominal circuit and seeds 1 to 16 of both benches at tt, ss and ff, two runs at a time, outside CI. Each run is the bench's period run and lock run, and a third short transient of the same deck with free_running = 1 that gives the free-running tracking 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31. The rows land in build/divider_seeds/results.csv as they finish, and `python3 scripts/divider.py summary` prints the table below from it. The margin is the number of tracking sigmas between the nominal tracking and the edge of the ±11% locking range that the design is held to, taken at the worst of the three bands. It is measured against that budget, not against each seed's own locking range.
 
-SWEEP
+Only the nominal circuit at tt has run so far, on the three-tap ILFD before its starving parts were averaged over repeated instances (`make divider-seeds CORNERS=tt`, stopped after the first two rows). The seeds and the other corners have not been run.
+
+| Corner | End | Unlocked points | Worst drift (cycles) | Tracking at bands 0, 15, 31 (%) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | low | 0 | 0.0009 | −0.19, −0.98, −0.85 | 10.00 | 1193, 1267 | 424 |
+| tt | high | 0 | 0.0008 | +0.54, −0.41, −0.21 | 10.00 | 1193, 1267 | 416 |
+
+The tracking sigma, the margin and the bias sigmas therefore have no figure yet.
 
 ## Fault
 
