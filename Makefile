@@ -3,7 +3,7 @@ CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds
+.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-seeds
 
 all: build
 
@@ -71,6 +71,11 @@ logic-synth:
 # the model's cold start and loop figures from one parameter file: make model PARAMS=tests/cases/model_params_ss.txt
 model: setup
 	$(PYTHON) scripts/model_run.py $(PARAMS) --folder build/model
+
+# nominal circuit and seeds 1 to 16 of both divider benches at every corner, two runs at a time;
+# rows land in build/divider_seeds/results.csv as they finish
+divider-seeds: build
+	$(PYTHON) scripts/divider.py seeds --corners $(or $(CORNERS),tt ss ff) --seeds $(or $(SEEDS),16) --jobs 2
 
 # ILFD locking range at bands 0, 15 and 31 and both control range ends, three runs at a time
 lock-range: build
