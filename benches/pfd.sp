@@ -20,9 +20,9 @@ xpfd ref fb en up upb dn dnb vdd 0 pfd
 
 * pump as load, output held mid range
 * reference current from the bias block
-vbias_en en 0 {vdd}
+vbias_en bias_en 0 {vdd}
 vbias_cal cal 0 0
-xbias en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
+xbias bias_en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 {vdd}
 vicp2 icp2 0 {vdd}
