@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
+JOBS ?= 1
 
-.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural clean
+.PHONY: all setup build run blocks loop test unit signoff plots deck behavioural crossings clean
 
 all: build
 
@@ -46,3 +47,7 @@ deck: build
 
 behavioural: build
 	$(PYTHON) scripts/run_deck.py benches/loop_behavioural.sp $(CORNER)
+
+# each block's shortest deck at the crossings of the ranges, outside signoff: make crossings JOBS=2
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
