@@ -70,6 +70,8 @@ class Budget:
 
     def text(self):
         word = ("above", "below") if self.strict else ("at least", "at most")
+        if self.low is not None and self.low == self.high:
+            return f"exactly {self.low:g}"
         if self.low is not None and self.high is not None:
             return f"{self.low:g} to {self.high:g}"
         if self.low is not None:

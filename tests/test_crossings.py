@@ -83,6 +83,8 @@ def test_budget_edges_and_sides():
     assert Budget(high=3.8).holds(3.8) and not Budget(high=3.8).holds(3.81)
     assert not Budget(low=0, strict=True).holds(0) and Budget(low=0, strict=True).holds(1e-3)
     assert not Budget(high=0, strict=True).holds(0) and Budget(high=0, strict=True).holds(-1e-3)
+    assert Budget(low=2, high=2).text() == "exactly 2" and Budget(low=40, high=100).text() == "40 to 100"
+    assert Budget(low=2, high=2).holds(2) and not Budget(low=2, high=2).holds(1)
 
 
 def test_runs_of_every_block():
