@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
+JOBS ?= 1
+
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-seeds
+.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-seeds crossings
 
 all: build
 
@@ -88,3 +90,7 @@ tracking-seeds: build
 # bias and pump currents over mismatch seeds 1 to 16 at one corner: make bias-seeds CORNER=ss
 bias-seeds: build
 	$(PYTHON) scripts/bias_seeds.py $(CORNER)
+
+# each block's shortest deck at the crossings of the ranges, outside signoff: make crossings JOBS=2
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
