@@ -2,7 +2,6 @@ PYTHON ?= python3
 CONFIG = signoff/hebilock.toml
 CORNER ?= tt
 JOBS ?= 1
-
 PARAMS ?= tests/cases/model_params_tt.txt
 
 .PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-seeds crossings
