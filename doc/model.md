@@ -150,11 +150,11 @@ With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean
 
 The model was compared with one transistor loop run at tt, the whole schematic deck at N = 24 (band 6, trim code 4) made by `python3 scripts/loop_long.py tt` in the loop bench's environment. Its step_state.txt, phase_after_step.csv and the parameter file built by model_run.step_parameters from that run's band, pump and filter figures (with the 63.2 ps detector pulse of the tt blocks set) gave agreement_pct = 6.7, against the specification's 20%, over the 112 reference edges after the step. The run started 0.08 ps from lock with a feedback period of 3.99998 ns.
 
-| Phase error after the step (ps) | 0 ns | 20 ns | 40 ns | 80 ns | 120 ns | 240 ns | 400 ns |
-|---|---|---|---|---|---|---|---|
-| transistors | −99.7 | −38.2 | −2.9 | 12.5 | 9.8 | 5.4 | 5.1 |
-| model | −100.1 | −44.2 | −9.5 | 8.7 | 7.0 | 2.0 | 1.0 |
+| Phase error after the step (ps) | 0 ns | 20 ns | 40 ns | 80 ns | 120 ns | 160 ns | 240 ns | 320 ns | 400 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| transistors | −99.7 | −38.2 | −2.9 | 12.5 | 11.7 | 9.8 | 7.2 | 5.4 | 5.1 |
+| model | −100.1 | −44.2 | −9.5 | 8.7 | 9.0 | 7.0 | 3.7 | 2.0 | 1.0 |
 
-The largest difference, 6.7 ps, comes 40 ns after the step, where the transistor loop pulls in faster. The transistor loop also peaks higher (12.7 ps against 9.5 ps) and settles near +4.8 ps, its static phase error, where the model settles near +0.8 ps, because the model's pump has no offset at zero phase error.
+The largest difference, 6.7 ps, comes 36 ns after the step, where the transistor loop pulls in faster. The transistor loop also peaks higher (12.7 ps against 9.5 ps) and settles near +4.8 ps, its static phase error, where the model settles near +0.8 ps, because the model's pump has no offset at zero phase error.
 
 The same tb_core run of 3 µs (band 5, code 5, N = 24, on the hand-made set tests/cases/model_params_hand_tt.txt) gives 17,795 clk_out and 8,898 fcnt edges in Icarus and in Verilator, with equal lock figures. It takes 4.0 s of CPU in Icarus and 0.09 s in Verilator, after a Verilator build of about 30 s. tb_cold_start takes about 9 s in Icarus and 0.12 s in Verilator at each ratio, after a build of 55 s.
