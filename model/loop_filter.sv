@@ -19,8 +19,10 @@ module loop_filter #(
 );
   import parameter_file::*;
 
-  // Runge-Kutta steps of at most 50 ps, against a fastest time constant near 0.4 ns
-  localparam real STEP = 50.0;
+  // Runge-Kutta steps of at most 50 ps while forcing, against a time constant near 0.4 ns through
+  // the switches, and 250 ps otherwise, where the fastest time constant is about 1 ns
+  localparam real STEP_FORCED = 50.0;
+  localparam real STEP_FREE = 250.0;
 
   real r1, c1_value, c2, r3, c3;
   real last_time;
@@ -57,7 +59,7 @@ module loop_filter #(
     int  steps;
     span = ($realtime - last_time) * 1e-12;
     if (span <= 0) return;
-    steps = int'(span / (STEP * 1e-12) + 0.999999);
+    steps = int'(span / ((held_forcing ? STEP_FORCED : STEP_FREE) * 1e-12) + 0.999999);
     h = span / steps;
     repeat (steps) begin
       slope(c1, cp, vctrl, a1, ap, ac);
@@ -120,7 +122,7 @@ module loop_filter #(
   initial begin
     #(start_time);
     forever begin
-      #(STEP);
+      #(forcing ? STEP_FORCED : STEP_FREE);
       advance();
     end
   end
