@@ -8,10 +8,19 @@ xbank0 out b0 b1 b2 b3 b4 vdd vss band_bank
 xbank1 node1 b0 b1 b2 b3 b4 vdd vss band_bank
 xbank2 node2 b0 b1 b2 b3 b4 vdd vss band_bank
 
-* node load dummies, the same gates as the oscillator carries on every node
-Ndummy0 vss out vss vss nmos_slvt l=20n nfin=380 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndummy1 vss node1 vss vss nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndummy2 vss node2 vss vss nmos_slvt l=20n nfin=384 delvtrand={mismatch*agauss(0,sigvt,1)}
+* node load dummies, the same gates as the oscillator carries on every node, in two instances each
+.if (mismatch == 0)
+Ndummy0 vss out vss vss nmos_slvt l=20n nfin=380 delvtrand=0
+Ndummy1 vss node1 vss vss nmos_slvt l=20n nfin=384 delvtrand=0
+Ndummy2 vss node2 vss vss nmos_slvt l=20n nfin=384 delvtrand=0
+.else
+Ndummy0a vss out vss vss nmos_slvt l=20n nfin=190 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy0b vss out vss vss nmos_slvt l=20n nfin=190 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy1a vss node1 vss vss nmos_slvt l=20n nfin=192 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy1b vss node1 vss vss nmos_slvt l=20n nfin=192 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy2a vss node2 vss vss nmos_slvt l=20n nfin=192 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndummy2b vss node2 vss vss nmos_slvt l=20n nfin=192 delvtrand={mismatch*agauss(0,sigvt,1)}
+.endif
 cw_node1 node1 vss {cwire}
 cw_node2 node2 vss {cwire}
 .ends
