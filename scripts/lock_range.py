@@ -22,6 +22,9 @@ SHIFT = 0.04
 T_HOLD = 6e-9
 T_RAMP = 32e-9
 
+# At ff, -40 C, ngspice stops on a time step too small with a 2 ps limit, so that corner runs at 1 ps.
+TIME_STEP = {"tt": "2p", "ss": "2p", "ff": "1p"}
+
 # the divider settles from its initial condition within this time
 SETTLE = 3e-9
 
@@ -99,7 +102,7 @@ def sweep(corner, band, ratio, direction, mismatch=0, seed=1):
     (folder / "header.spice").write_text(header_text(corner, seed))
     (folder / "cells.spice").write_text(run_deck.leaves())
     params = {"band": band, "vctrl_ratio": ratio, "shift": direction * SHIFT, "mismatch": mismatch,
-              "t_hold": f"{T_HOLD:g}", "t_ramp": f"{T_RAMP:g}"}
+              "t_hold": f"{T_HOLD:g}", "t_ramp": f"{T_RAMP:g}", "t_step": TIME_STEP[corner]}
     text = spice.render(DECK, params, folder / "header.spice", folder / "cells.spice")
     spice.run(text, folder, "lock", raw=True)
     data = spice.read_raw(folder / "lock.raw")

@@ -2,15 +2,27 @@
 
 ## Topology
 
-The oscillator (vco) is a three-stage current-starved inverter ring. Each ring_stage holds a wide inverter between a pull-up starving device and a pull-down starving position, and a series tail device below the pull-down starving devices. Each node carries one band_bank, five binary-weighted switched capacitors (4 fF to 64 fF, NMOS switches to vss) with no fixed part. Band code 0 is the fastest and 31 the slowest. An earlier fixed 12 fF part was removed, because band 0 at ss and band 31 at ff could not both hold with it. Without it the ratio of band 0 to band 31 rises from 2.4 to 2.6.
+The oscillator (vco) is a three-stage current-starved inverter ring. Each ring_stage holds a wide inverter between a pull-up starving position and a pull-down starving position, and a series tail device below the pull-down position. Each node carries one band_bank, five binary-weighted switched capacitors (4 fF to 64 fF, NMOS switches to vss) with no fixed part. Band code 0 is the fastest and 31 the slowest.
 
-The control voltage acts on the NMOS side only. The pull-down position holds a main part on vbn and a control part on vctrl, while the pull-up position holds only a main part on vbp. A PMOS control part with its gate on vctrl would lower the current as vctrl rises, and a vbp that follows vctrl would need vctrl in the bias block, which has no such port. With the control on one side the falling edges carry the whole gain.
+The pull-down position holds a main part on vbn and a control part on vctrl, and the pull-up position a main part on vbp. The control acts on the NMOS side only, because a PMOS control part would lower the current as vctrl rises and the bias block has no vctrl input. The main parts are slvt devices at twice the minimum length. At the bias block's vbn (0.42 V at tt) and vbp (0.44 V below vdd) an slvt device runs at a larger overdrive than the lvt diodes that set those voltages, so its current moves by 7.3% (NMOS) and 6.7% (PMOS) for a 12 mV threshold shift, against 10.8% and 9.3% for an lvt device. Over the corners its current follows the bias within 5% of the lvt device's.
 
-The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and three band_bank instances. The parameter halves the main, control and tail fins, so the divider carries half the current into the same node capacitance and free-runs at f_osc/2. The divider is injected through the tail of its first stage, whose gate is the inj port (tap0). The tails of the two other stages sit at vdd/2 from a resistor divider. The oscillator stages carry the same tail at the same mean level, so that the only difference between the two rings is the halved fins. Without the tail in the oscillator the divider ran 14% to 20% slow, because the tail degenerates the starving devices. This tail is the one extra port of ring_stage (tail).
+Every group of devices that sets an edge is written as repeated instances, because the specification gives each instance its own 12 mV threshold sigma whatever its fins. The pull-up main part has 20 instances, the pull-down main part 24, the control part 3, the inverter's PMOS 4 and its NMOS 2. In decks run with mismatch = 0 each group is one device of the summed fins under `.if (mismatch == 0)`, which is the same circuit at nominal (checked in ngspice 45 inside a .subckt, with the same current from both branches) and costs one instance.
 
-The tail sits below the starving devices. Placed between the inverter and the starving devices it tracked worse (-12% at band 0), because the tail's drain capacitance then shares charge with the output node at the start of every falling edge.
+The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and three band_bank instances. The parameter halves the main, control and tail fins, so the divider carries half the current into the same node capacitance and free-runs at f_osc/2. At the start of every edge the output shares its charge with the virtual rail, whose capacitance is mostly the drains of the starving devices, and the divider has half of them. The parameter therefore also places fill capacitors of 2.0 fF on the divider's pull-up rail and 1.6 fF on its pull-down rail. Fill devices were tried first and leaked into the edges when hot (doc/failures/ilfd-fill-leakage.md).
 
-Each oscillator node carries the same tap load. tap0 drives the divider's injection gate (384 fins), tap1 the count_div2 input and tap2 the outbuf input (4 fins each). One NMOS dummy per node (8, 388 and 388 fins) makes the three loads equal. The divider carries the same kind of dummy gate on each of its nodes (364, 364 and 360 fins on node1, node2 and out, where out also drives the divider's input inverter), so that the two rings see the same kind of load at every corner. The count is 28 fins below the oscillator's 392, which centres the tracking at tt.
+## Injection
+
+Each of the divider's three tails is driven from the oscillator tap whose phase at f_osc is twice the stage's own phase at f_osc/2 (progressive multi-phase injection, as in "Multi-Phase Injection Widens Lock Range of Ring-Oscillator-Based Frequency Dividers", IEEE Journal of Solid-State Circuits, vol. 43, no. 3). The taps of an inverting three-stage ring follow each other by 240° at f_osc, and the divider's nodes by 240° at f_osc/2, so stage k wants the tap 480°·k behind tap0.
+
+| Divider stage | Input node, output node | Tail port | Oscillator tap |
+|---|---|---|---|
+| xstage0 | out, node1 | inj0 | tap0 |
+| xstage1 | node1, node2 | inj1 | tap2 |
+| xstage2 | node2, out | inj2 | tap1 |
+
+A tail common to all three stages would cancel the second harmonic and divide by three. With progressive phases no stage keeps a tail at a fixed level, so the oscillator's tails sit at vdd/2 from a 20 kOhm divider to match the divider's tails at the injection's mean level. The two rings then differ only in the halved fins.
+
+Every oscillator tap drives one 384-fin divider tail. tap1 also drives the count_div2 input and tap2 the outbuf input (4 fins each), and tap0 carries a dummy gate of two PMOS and two NMOS lvt fins in their place. The divider's nodes carry NMOS dummy gates of 384 fins (380 on out, which also drives the divider's input inverter), in two instances each, to match the oscillator's tap loads.
 
 ## Ports
 
@@ -19,24 +31,31 @@ Each oscillator node carries the same tap load. tap0 drives the divider's inject
 | ring_stage | in out vctrl vbn vbp vdd vss tail | starve (1 in vco, 0.5 in ilfd) |
 | band_bank | node b0 b1 b2 b3 b4 vdd vss | none |
 | vco | vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap1 tap2 vdd vss | none |
-| ilfd | vctrl vbn vbp b0 b1 b2 b3 b4 inj out vdd vss | none |
+| ilfd | vctrl vbn vbp b0 b1 b2 b3 b4 inj0 inj1 inj2 out vdd vss | none |
 | bias | en cal ibias vbn vbp v_lo v_mid v_hi vdd vss | none |
 
-The internal nodes xvco.mean and xilfd.mean (tail gate bias) must be given vdd/2 by .ic in transient runs, because they charge through 10 kOhm into about 0.3 pF of gate.
+The internal node xvco.mean (tail gate bias) must be given vdd/2 by .ic in transient runs, because it charges through 10 kOhm into about 0.3 pF of gate.
 
 ## Devices
 
-| Device | Type | Fins (vco / ilfd) | Length | Instances | Reason |
+| Device | Type | Fins (vco / ilfd) | Length | Instances a stage | Reason |
 |---|---|---|---|---|---|
-| pull-up main | pmos_lvt | 192 / 96 | 40 nm | 1 per stage | sets the rising edge from vbp |
-| inverter | pmos_slvt, nmos_slvt | 360, 288 | 20 nm | 2 per stage | strong enough that the starving devices set the edge |
-| pull-down main | nmos_lvt | 144 / 72 | 40 nm | 1 per stage | sets the falling edge from vbn |
-| pull-down control | nmos_slvt | 18 / 9 | 20 nm | 1 per stage | gain, moderate inversion down to 0.30 vdd |
-| tail | nmos_slvt | 768 / 384 | 20 nm | 1 per stage | injection point, nearly transparent at vdd/2 |
-| band switches | nmos_slvt | 12 to 192 | 20 nm | 5 per bank | 3 fins per fF, so that the switch resistance does not change the tracking |
-| tap dummies | nmos_slvt | 8, 388, 388 / 364, 364, 360 | 20 nm | 3 in each ring | equal tap loads |
+| pull-up main | pmos_slvt | 120 / 60 | 40 nm | 20 | sets the rising edge from vbp |
+| inverter | pmos_slvt, nmos_slvt | 360, 288 | 20 nm | 4 and 2 | strong enough that the starving devices set the edge |
+| pull-down main | nmos_slvt | 96 / 48 | 40 nm | 24 | sets the falling edge from vbn |
+| pull-down control | nmos_slvt | 18 / 9 | 20 nm | 3 | gain, a quarter of the falling current at 0.70·VDD |
+| tail | nmos_slvt | 768 / 384 | 20 nm | 1 | injection point, nearly transparent at vdd/2 |
+| rail fill | capacitor | 0 / 2.0 fF and 1.6 fF | | 2 | the drain capacitance of the missing starving fins |
+| band switches | nmos_slvt | 12 to 192 | 20 nm | 5 a bank | 3 fins per fF, so that the switch resistance does not change the tracking |
+| tap dummies | lvt, nmos_slvt | 2 + 2 on tap0 / 380, 384, 384 | 20 nm | 2 in the vco, 6 in the ilfd | equal tap loads |
 
-The vco has 36 device instances and the ilfd 36, 72 together. The bias has 21.
+| Block | Instances, mismatch = 0 | Instances, mismatch = 1 |
+|---|---|---|
+| ring_stage | 6 | 54 |
+| vco | 35 | 179 |
+| ilfd | 36 | 183 |
+
+Before this design the vco and the ilfd had 36 instances each. Decks run with mismatch = 0, such as the closed loop, keep that count.
 
 ## Bias
 
@@ -46,20 +65,66 @@ A copy device with 6 times the fins and 2.55 kOhm of degeneration feeds a PMOS d
 
 ## Results
 
-Every figure below is simulated in ngspice on the schematic, with no extracted layout. Frequencies and tracking come from benches/vco_band.sp and benches/ilfd_tracking.sp with the bias block. The ibias and settling rows of the bias table come from benches/bias_settling.sp in the blocks bench of the sign-off run, which loads the bias block with the pump and with still devices of the rings' main-part fins. The ring current and ladder rows come from an earlier bench of the bias block with capacitors in place of the ring gates. The locking range comes from benches/ilfd_lock.sp, in which a second oscillator at its own band and control voltage drives inj.
+Every figure below comes from ngspice on the schematic (hand-written netlists with {cwire} on every local net, no extracted layout), at the sign-off corners. Frequencies, power and tracking come from benches/ilfd_tracking.sp with the bias block, in which the divider free-runs with its tails held at vdd/2 and the oscillator's taps carry stand-ins for the tails.
 
-| Figure | tt | ss | ff |
+Nominal circuit, benches/ilfd_tracking.sp, oscillator frequency (GHz) and free-running tracking 2·f_ILFD/f_osc − 1 at 0.30, 0.50 and 0.70·VDD:
+
+| Band | Corner | f_osc (GHz) | Tracking |
 |---|---|---|---|
-| band 0 at 0.30 / 0.50 / 0.70 vdd (GHz) | 6.93 / 7.47 / 8.15 | 6.24 / 6.63 / 7.16 | 7.28 / 7.99 / 8.84 |
-| band 15 at 0.30 / 0.70 vdd (GHz) | 3.93 / 4.59 | 3.22 / 3.69 | 4.60 / 5.52 |
-| band 31 at 0.30 / 0.50 / 0.70 vdd (GHz) | 2.67 / 2.87 / 3.10 | 2.09 / 2.23 / 2.40 | 3.28 / 3.58 / 3.91 |
-| smallest overlap of adjacent bands, fraction of the narrower span (all 32 bands, sign-off blocks bench) | 0.73 | 0.60 | 0.82 |
-| smallest ratio of band span to band step | 3.8 | 2.6 | 5.9 (bands 0 to 4, 15, 16, 30, 31) |
-| tracking, bands 0, 15, 31 at 0.30, 0.50, 0.70 vdd | -1.1% to +0.5% | -1.4% to +0.5% | -1.3% to +0.2% |
-| vco power, band 0 at 0.50 vdd (mW) | 1.01 | 0.78 | 1.38 |
-| ilfd power, band 0 at 0.50 vdd (mW) | 0.51 | 0.41 | 0.69 |
+| 0 | tt | 7.321 / 7.824 / 8.449 | +1.17% / +1.40% / +2.57% |
+| 0 | ss | 6.214 / 6.582 / 7.059 | +1.16% / +1.45% / +2.70% |
+| 0 | ff | 8.278 / 8.966 / 9.768 | +0.73% / +0.93% / +2.14% |
+| 15 | tt | 4.129 / 4.401 / 4.732 | +0.34% / +0.45% / +1.36% |
+| 15 | ss | 3.186 / 3.371 / 3.606 | -0.15% / +0.03% / +0.99% |
+| 15 | ff | 5.192 / 5.602 / 6.065 | +0.12% / +0.21% / +1.17% |
+| 31 | tt | 2.793 / 2.972 / 3.188 | +0.46% / +0.60% / +1.46% |
+| 31 | ss | 2.072 / 2.189 / 2.337 | -0.07% / +0.14% / +1.09% |
+| 31 | ff | 3.689 / 3.970 / 4.285 | +0.18% / +0.28% / +1.16% |
 
-The span is taken from 0.30 to 0.70 vdd and the step at 0.30 vdd. The gain averaged over the control range is 4.3 GHz/V at band 0 and 1.6 GHz/V at band 31 at tt.
+| Power at band 0 and 0.50·VDD (mW) | tt | ss | ff |
+|---|---|---|---|
+| vco | 1.01 | 0.75 | 1.45 |
+| ilfd | 0.55 | 0.43 | 0.77 |
+
+The gain averaged over the control range at tt is 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31.
+
+### Tracking under mismatch
+
+`make tracking-seeds CORNER=tt` (scripts/tracking_seeds.py) runs benches/ilfd_tracking.sp with mismatch = 1 at band 15 over seeds 1 to 16 at both ends of the control range. Every device instance, the bias block's included, carries its own threshold offset.
+
+| Corner | Control voltage | Mean | Sigma | Least | Largest | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.30·VDD | +0.20% | 1.53% | -2.81% | +2.65% | 3316 for both ends |
+| tt | 0.70·VDD | +1.13% | 1.27% | -1.16% | +3.27% | |
+
+The oscillator frequency of the same seeds spreads by 9.0% (sigma) at 0.30·VDD, from the bias block's mismatch, and the tracking correlates with it (doc/failures/ilfd-tracking-sigma.md). The sweep has not been run at ss and ff.
+
+### Locking range
+
+`make lock-range CORNER=tt` (scripts/lock_range.py) runs benches/ilfd_lock.sp at bands 0, 15 and 31 and at 0.30 and 0.70·VDD. A second oscillator at the divider's band and control voltage drives the three tails. It holds for 6 ns, which gives the operating point's input frequency, and then its bias is shifted by up to 40 mV over 32 ns, which sweeps its frequency up (or down) by about 20% or more. The edge is the input frequency at the last divider edge before the divider's position against the input moves by half an input cycle from its position in the hold. An entry marked beyond means that the divider held lock to the end of the sweep. The figures are fractions of the input at the operating point, on the nominal circuit.
+
+| Corner | Band | Control voltage (·VDD) | Lowest input held | Highest input held |
+|---|---|---|---|---|
+| tt | 0 | 0.30 | beyond -23.1% | +19.1% |
+| tt | 0 | 0.70 | beyond -19.4% | beyond +18.0% |
+| tt | 15 | 0.30 | beyond -22.8% | +14.0% |
+| tt | 15 | 0.70 | beyond -19.5% | +17.0% |
+| tt | 31 | 0.30 | beyond -22.4% | +12.7% |
+| tt | 31 | 0.70 | beyond -19.2% | +15.6% |
+| ss | 0 | 0.30 | beyond -19.9% | +16.5% |
+| ss | 0 | 0.70 | beyond -16.7% | beyond +15.5% |
+| ss | 15 | 0.30 | beyond -19.7% | +10.5% |
+| ss | 15 | 0.70 | beyond -16.9% | +14.7% |
+| ss | 31 | 0.30 | beyond -19.3% | +9.7% |
+| ss | 31 | 0.70 | beyond -16.4% | +13.1% |
+| ff | 0 | 0.30 | beyond -26.7% | +20.4% |
+| ff | 0 | 0.70 | beyond -22.2% | beyond +20.7% |
+| ff | 15 | 0.30 | beyond -26.2% | +15.3% |
+| ff | 15 | 0.70 | beyond -22.6% | +18.4% |
+| ff | 31 | 0.30 | beyond -25.8% | +14.1% |
+| ff | 31 | 0.70 | beyond -22.4% | +16.5% |
+
+The runs took 961 s (tt), 780 s (ss) and 1687 s (ff) of CPU for the twelve sweeps of a corner. The ff runs use a 1 ps step limit (doc/failures/lock-bench-timestep-ff.md). The divider holds at least +12.7% and beyond -19% at tt and ff, and misses +11% at ss at band 15 and band 31 at 0.30·VDD.
 
 | Bias figure | tt | ss | ff |
 |---|---|---|---|
@@ -69,17 +134,11 @@ The span is taken from 0.30 to 0.70 vdd and the step at 0.30 vdd. The gain avera
 | larger of the vbn and vbp settling errors 100 ns after en | 0.0006% | 0.023% | 0.000003% |
 | v_lo, v_mid, v_hi / vdd | 0.420, 0.500, 0.580 | 0.421, 0.501, 0.581 | 0.419, 0.499, 0.580 |
 
-The locking range at band 15 and tt, as the input's offset from the oscillator's own frequency at the divider's band and control voltage:
-
-| Divider control voltage | Highest input held | Lowest input tried and held |
-|---|---|---|
-| 0.30 vdd | +3.0% (not held at +5.1%) | -15.2% |
-| 0.70 vdd | +2.4% (not held at +5.6%) | -16.0% |
-
-The range is lopsided because the tail can only take current away. At vdd/2 it is nearly transparent, so an input that is high gives stage 0 little more current than the free-running ring has, while an input that is low stops its falling edge altogether. Under injection the divider therefore runs about 3% below its free-running frequency, and the range is centred below the oscillator.
+The ring current and ladder rows come from an earlier bench of the bias block with capacitors in place of the ring gates, and the ibias and settling rows from benches/bias_settling.sp in the blocks bench.
 
 ## Open items
 
-- The locking range above the input is +3% at both ends of the control range, short of +12%. A smaller tail (384 or 192 fins in the oscillator) or a lower tail level (0.40 or 0.30 vdd) moved the upper edge by only 1% to 3% and slowed the ring by 6% to 19%. An extra rvt pull-down of 48 fins on node1, gated by inj, held +5% and missed +8%, and at 96 fins it stopped the divider. The injection needs a stronger upward action, for example a tail that limits the current at the mean level.
-- The gain at band 0 (4.3 GHz/V at tt) is above the 3.5 GHz/V budget.
-- The crossings outside the three corners and the mismatch runs have not been simulated.
+- The tracking sigma at 0.30·VDD is 1.53% at tt against 1.4% (doc/failures/ilfd-tracking-sigma.md), and the sweep has not been run at ss and ff.
+- The upper locking edge at ss is +9.7% at band 31 and +10.5% at band 15, both at 0.30·VDD, against 11% (doc/failures/ilfd-lock-upper-ss.md).
+- Band 31 at 0.50·VDD runs at 3.97 GHz at ff, above the 3.9 GHz range budget. Band overlap over all 32 bands, the starving share and the crossings have not been measured on this circuit.
+- The gain near 0.50·VDD is 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 at tt, outside 1.5 to 3.5 GHz/V at both ends, because the bands span a ratio of 2.7 while the control part carries a fixed share of the current.
