@@ -97,7 +97,7 @@ The gain averaged over the control range at tt is 4.0 GHz/V at band 0 and 1.4 GH
 | tt | 0.30·VDD | +0.20% | 1.53% | -2.81% | +2.65% | 3316 for both ends |
 | tt | 0.70·VDD | +1.13% | 1.27% | -1.16% | +3.27% | |
 
-The oscillator frequency of the same seeds spreads by 9.0% (sigma) at 0.30·VDD, from the bias block's mismatch, and the tracking correlates with it. Seeds 1 to 9 at 0.30·VDD with the bias block's offsets set to zero give 1.12% against 1.37% with them (doc/failures/ilfd-tracking-sigma.md). The sweep has not been run at ss and ff.
+The oscillator frequency of the same seeds spreads by 9.0% (sigma) at 0.30·VDD, from the bias block's mismatch, and the tracking correlates with it. Seeds 1 to 9 at 0.30·VDD with the bias block's offsets set to zero give 1.12% against 1.46% with them (doc/failures/ilfd-tracking-sigma.md). The sweep has not been run at ss and ff.
 
 ### Locking range
 
