@@ -90,6 +90,8 @@ The seeds are those of the table above, under mismatch = 1. The single-tap rows 
 | divider_high | ff | three taps | 0 | 0.0021 | 6.85 | 838, 858 | 609 | 474 |
 | divider_low | tt | three taps, averaged | 0 | 0.0005 | 10.03 | 1238, 1343 | 266 | 894 |
 | divider_high | ss | three taps, averaged | 0 | 0.0011 | 7.09 | 768, 767 | 360 | 856 |
+| divider_low | ss | three taps, averaged | 0 | 0.0012 | 6.43 | 631, 793 | 430 | 892 |
+| divider_high | tt | three taps, averaged | 0 | 0.0005 | 13.21 | 1549, 1586 | 220 | 930 |
 AVERAGED_MORE
 
 The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/failures/divider-lock-single-injection.md). With three taps, bands 30 and 31 of divider_high at ss averaged 9.3% and 10.7% below f_osc/2 (doc/failures/divider-lock-ss-slow-bands.md). The bias currents of a seed are the same with either ILFD, which shows that the offsets are drawn in the same order whatever the divider's injection.
