@@ -94,7 +94,7 @@ The seeds are those of the table above, under mismatch = 1. The single-tap rows 
 | divider_high | tt | three taps, averaged | 0 | 0.0005 | 13.21 | 1549, 1586 | 220 | 930 |
 AVERAGED_MORE
 
-The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/failures/divider-lock-single-injection.md). With three taps, bands 30 and 31 of divider_high at ss averaged 9.3% and 10.7% below f_osc/2 (doc/failures/divider-lock-ss-slow-bands.md). The bias currents of a seed are the same with either ILFD, which shows that the offsets are drawn in the same order whatever the divider's injection.
+The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/failures/divider-lock-single-injection.md). With three taps and single-instance starving parts, bands 30 and 31 of divider_high at ss averaged 9.3% and 10.7% below f_osc/2 (doc/failures/divider-lock-ss-slow-bands.md), and with the averaged parts they held. The bias currents of a seed are the same with every ILFD, because the deck draws the bias block's offsets before those of the rings.
 
 ## Seed sweep
 
