@@ -74,7 +74,7 @@ The bench also prints a line for every unlocked band and writes bands.csv in its
 
 Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout), run by `signoff sim signoff/hebilock.toml BENCH --corner CORNER`.
 
-The seeds are those of the table above, under mismatch = 1. The single-tap rows are the ILFD injected at its first stage alone, as it stood before the multi-phase injection, and were run with 6 settling cycles and an 8% schedule margin. The averaged rows have each starving main part as twelve instances and the control part as three, in both rings. They overran the bench's 10 minutes (doc/failures/divider-bench-cpu.md), so they were run on a copy of the project with the bench's limit raised to 40 minutes. The ff corner has not been run with the averaged parts. The bias block is the one whose ring current moves by about 9% for a 12 mV offset of its amplifier (finding R14), so each seed moves the whole oscillator.
+The seeds are those of the table above, under mismatch = 1. The single-tap rows are the ILFD injected at its first stage alone, as it stood before the multi-phase injection, and were run with 6 settling cycles and an 8% schedule margin. The averaged rows have each starving main part as twelve instances and the control part as three, in both rings. They overran the bench's 10 minutes (doc/failures/divider-bench-cpu.md), so they were run on a copy of the project with the bench's limit raised to 40 minutes. The bias block is the one whose ring current moves by about 9% for a 12 mV offset of its amplifier (finding R14), so each seed moves the whole oscillator.
 
 | Bench | Corner | ILFD | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Simulated (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -92,7 +92,8 @@ The seeds are those of the table above, under mismatch = 1. The single-tap rows 
 | divider_high | ss | three taps, averaged | 0 | 0.0011 | 7.09 | 768, 767 | 360 | 856 |
 | divider_low | ss | three taps, averaged | 0 | 0.0012 | 6.43 | 631, 793 | 430 | 892 |
 | divider_high | tt | three taps, averaged | 0 | 0.0005 | 13.21 | 1549, 1586 | 220 | 930 |
-AVERAGED_MORE
+| divider_low | ff | three taps, averaged | 0 | 0.0007 | 12.64 | 1343, 1540 | 227 | 1129 |
+| divider_high | ff | three taps, averaged | 0 | 0.0007 | 6.85 | 839, 859 | 255 | 1094 |
 
 The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/failures/divider-lock-single-injection.md). With three taps and single-instance starving parts, bands 30 and 31 of divider_high at ss averaged 9.3% and 10.7% below f_osc/2 (doc/failures/divider-lock-ss-slow-bands.md), and with the averaged parts they held. The bias currents of a seed are the same with every ILFD, because the deck draws the bias block's offsets before those of the rings.
 
