@@ -78,15 +78,77 @@ step. step_state.txt has one record a line, in SI units.
 
 ## Results
 
-Figures of the loop bench on the schematic, with the multi-phase ILFD injection. Each row names
-its run.
+The figures below come from the schematic, with the multi-phase ILFD injection and the bias
+references with repeated input pairs, at mismatch 0. Each corner ran the loop bench's own code and
+lengths outside signoff (`python3 scripts/loop_long.py CORNER --after 450e-9`, step at 150 ns, end
+at 600 ns). The tt and ss runs shared the machine with other work at a load average of about 10 on
+8 cores.
 
-RESULTS_TABLE
+| Figure | tt | ss |
+|---|---|---|
+| preset band | 6 | 2 |
+| bench vctrl for 6.0 GHz (V) | 0.37289 | 0.35289 |
+| local gain (GHz/V) | 3.68 | 3.27 |
+| trim code and its current (µA) | 4, 40.9 | 5, 39.8 |
+| settled open-loop frequency at the bench vctrl (GHz) | 5.98100 | 5.98082 |
+| preset vctrl (V) | 0.37805 | 0.35877 |
+| first_feedback_phase_ps | 0.02 | -0.08 |
+| phase_before_step_ps | -0.02 | 2.37 |
+| lock_error_ppm | 29.8 | 12.0 |
+| ref_spur_dbc | -63.5 | -58.9 |
+| power_mw | 2.07 | 1.60 |
+| static_phase_error_ps | 5.06 | 4.54 |
+| settled_vctrl_v | 0.37744 | 0.35871 |
+| vctrl_offset_mv | -0.61 | -0.06 |
+| peak_after_step_ps | -99.7 | -97.5 |
+| overshoot_ps | 12.7 | 12.1 |
+| settle_1ps_ns | 290 | 306 |
+| blocks_cpu_s | 180 | 158 |
+| open_loop_cpu_s | 146 | 118 |
+| loop_cpu_s | 2425 | 1978 |
+| bench_cpu_s | 2751 | 2254 |
+
+FF_RESULT
+
+The phase error after the step, minus its mean over the 20 ns before the step, against the linear
+model of scripts/loop_design.py with the corner's pump current, local gain and filter values:
+
+| Time after the step | tt, transistors | tt, model | ss, transistors | ss, model |
+|---|---|---|---|---|
+| 10 ns | -70.0 ps | -82.0 ps | -73.4 ps | -85.0 ps |
+| 66 ns | +10.9 ps | +11.5 ps | +8.6 ps | +11.0 ps |
+| 100 ns | +12.5 ps | +10.5 ps | +9.3 ps | +9.1 ps |
+| 200 ns | +8.6 ps | +4.8 ps | +5.7 ps | +4.9 ps |
+| 300 ns | +5.8 ps | +2.2 ps | +3.2 ps | +2.7 ps |
+| 440 ns | +4.8 ps | +0.7 ps | +1.8 ps | +1.2 ps |
+
+The trace has no plateaus. At ss it follows the model within 0.8 ps from 80 ns after the step. At tt
+it carries a slow drift of about 4 ps on top of the model's tail. The closed loop at tt settles
+0.61 mV below the preset, so C1 still has 12 fC to lose when the step comes, and the loop delivers it
+as a lag of a few picoseconds over the time constant R1·C1 (152 ns). The preset is within the 1 mV
+that the procedure asks for, but a clean tail at every corner needs it within about 0.1 mV of the
+closed loop's own level, which the open-loop runs do not give.
+
+The 2 ps check of the 3.3 ps largest step has not been run on the whole loop. In the open-loop
+deck before the multi-phase injection (tt, band 5, vctrl 0.3563 V) the first feedback edge came
+2.6 ps later at 3.3 ps than at 2 ps, a frequency 0.065% lower. The bench takes its preset from
+open-loop runs at the same largest step as the loop, so the row settled_vctrl compares like with
+like.
 
 The reference spur is a deterministic figure of a noiseless run and says nothing of random jitter,
 which has not been estimated yet.
 
-LONG_RUN
+`make loop-long` (1 µs) has not been run on this version of the circuit.
+
+## CPU time
+
+The bench took 46 CPU-minutes at tt and 38 at ss, against a budget of 25. The transient is most
+of it, at 404 and 330 s per 100 ns. The loop deck before these changes took 306 s per 100 ns at a
+2 ps largest step in the sign-off run of doc/cpu_time.md. The 3.3 ps step takes 1.65 times fewer
+points and the reference corners add about 12% back, so about 210 s per 100 ns was expected. The
+runs here shared 8 cores with a load average near 10, and how much of the difference that load
+explains has not been measured on an idle core. The core also holds 271 instances at mismatch 0,
+against 254 before, since the bias block has grown from 21 to 39.
 
 ## Filter
 
