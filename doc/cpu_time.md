@@ -43,3 +43,16 @@ ngspice processes on 8 cores, so a whole run takes about as long as the slowest 
 deck projects above 30 minutes a corner, so the loop bench carries minutes = 90 in
 signoff/hebilock.toml. The specification's two-run form (a behavioural settling run and ten reference
 cycles on transistors) would take its place only with rows that the locked limits do not hold yet.
+
+## Loop bench after the step at 150 ns
+
+The loop bench now runs 600 ns at a 3.3 ps largest step with corners on the reference edges
+(doc/loop.md). Its CPU time, from runs of the bench's own code through scripts/loop_long.py with a
+load average near 10 on the 8 cores, is below in seconds.
+
+| Part | tt | ss |
+|---|---|---|
+| band, gain and pump runs | 180 | 158 |
+| open-loop runs, 32 ns and 5 ns | 146 | 118 |
+| loop transient, 600 ns | 2425 | 1978 |
+| whole bench | 2751 | 2254 |
