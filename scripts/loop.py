@@ -92,7 +92,7 @@ def write_source(path, points):
     path.write_text(f"vref ref_source 0 pwl(\n{body} )\n")
 
 
-def open_loop(corner, name, band, code, vctrl, bias, t_stop, settling=True):
+def open_loop(corner, name, band, code, vctrl, bias, t_stop, max_step, settling=True):
     """The core with its detector off and the filter preset at vctrl: the settled output
     frequency over the last FREQUENCY_WINDOW, the mean bias levels there, the first feedback
     rising edge, and the delay from the start of a reference source edge to its crossing at
@@ -101,7 +101,7 @@ def open_loop(corner, name, band, code, vctrl, bias, t_stop, settling=True):
     write_source(corner.folder / "ref_source.spice", [(0.0, 0.0), (edge, 0.0), (edge + REFERENCE_EDGE, corner.vdd)])
     (corner.folder / "preset.spice").write_text(preset_lines(vctrl, corner.vdd, bias))
     corner.run("loop.sp", {"band": band, "icp": code, "pfd_enable": 0, "t_stop": f"{t_stop:.4e}",
-                           "t_max": LOOP_MAX_STEP}, name, raw=True)
+                           "t_max": max_step}, name, raw=True)
     data = spice.read_raw(corner.folder / f"{name}.raw")
     t = data["time"]
     level = corner.vdd / 2
@@ -149,9 +149,10 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
 
     # open-loop runs of the deck itself give the settled frequency, the bias presets and the first feedback edge
     child = child_cpu()
-    settling = open_loop(corner, "open_loop_settling", band, code, vctrl_bench, None, SETTLING_RUN)
+    settling = open_loop(corner, "open_loop_settling", band, code, vctrl_bench, None, SETTLING_RUN, max_step)
     vctrl = vctrl_bench + (F_REF * RATIO_N - settling["frequency"]) / gain
-    start = open_loop(corner, "open_loop_edge", band, code, vctrl, settling["bias_preset"], EDGE_RUN, settling=False)
+    start = open_loop(corner, "open_loop_edge", band, code, vctrl, settling["bias_preset"], EDGE_RUN, max_step,
+                      settling=False)
     report("open_loop_ghz", settling["frequency"] / 1e9, 7)
     report("preset_vctrl_v", vctrl, 5)
     report("open_loop_cpu_s", child_cpu() - child)
