@@ -129,14 +129,27 @@ as a lag of a few picoseconds over the time constant R1·C1 (152 ns). The preset
 that the procedure asks for, but a clean tail at every corner needs it within about 0.1 mV of the
 closed loop's own level, which the open-loop runs do not give.
 
-The 2 ps check of the 3.3 ps largest step has not been run on the whole loop. In the open-loop
-deck before the multi-phase injection (tt, band 5, vctrl 0.3563 V) the first feedback edge came
-2.6 ps later at 3.3 ps than at 2 ps, a frequency 0.065% lower. The bench takes its preset from
-open-loop runs at the same largest step as the loop, so the row settled_vctrl compares like with
-like.
+A check at tt with a 2 ps largest step ran the same bench to 250 ns
+(`python3 scripts/loop_long.py tt --after 100e-9 --max-step 2p`), so its end figures fall inside the
+step's transient and only its trace compares. Against the 3.3 ps run it gives the following.
 
-The reference spur is a deterministic figure of a noiseless run and says nothing of random jitter,
-which has not been estimated yet.
+| Quantity | 3.3 ps | 2 ps |
+|---|---|---|
+| settled open-loop frequency at the bench vctrl (GHz) | 5.98100 | 5.98653 |
+| preset vctrl (V) | 0.37805 | 0.37655 |
+| first_feedback_phase_ps | 0.02 | 0.06 |
+| fdiv minus ref at 52 ns and 148 ns | -2.50, +0.08 ps | +3.85, +3.56 ps |
+| drift of C1 from 4 ns to 148 ns | -0.38 mV | -0.05 mV |
+| phase at the first delayed edge, minus the 20 ns before | -99.8 ps | -100.0 ps |
+| the same 52 ns and 92 ns after the step | +6.0, +12.6 ps | +5.1, +11.2 ps |
+| power_mw | 2.065 | 2.062 |
+
+The step response agrees within 1.5 ps over the 100 ns that both runs cover. The ring runs 0.09%
+slower at 3.3 ps, which moves vctrl for 6.0 GHz by 1.5 mV, and the row settled_vctrl takes both its
+figures at the same step. At 2 ps the loop sits at a lag of about 3.5 ps from its first cycles
+with C1 nearly still, while at 3.3 ps it starts at zero and drifts toward its lag of 5 ps. The slow
+tail at tt (doc/failures/loop-step-tail.md) is therefore at least partly an error of the 3.3 ps
+step that the reference corners do not remove.
 
 `make loop-long` (1 µs) has not been run on this version of the circuit.
 
