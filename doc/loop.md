@@ -140,8 +140,8 @@ step's transient and only its trace compares. Against the 3.3 ps run it gives th
 | first_feedback_phase_ps | 0.02 | 0.06 |
 | fdiv minus ref at 52 ns and 148 ns | -2.50, +0.08 ps | +3.85, +3.56 ps |
 | drift of C1 from 4 ns to 148 ns | -0.38 mV | -0.05 mV |
-| phase at the first delayed edge, minus the 20 ns before | -99.8 ps | -100.0 ps |
-| the same 52 ns and 92 ns after the step | +6.0, +12.6 ps | +5.1, +11.2 ps |
+| fdiv minus ref at the first delayed edge, minus its mean over the 20 ns before | -99.7 ps | -99.9 ps |
+| the same 52 ns and 92 ns after the step | +6.1, +12.7 ps | +5.1, +11.2 ps |
 | power_mw | 2.065 | 2.062 |
 
 The step response agrees within 1.5 ps over the 100 ns that both runs cover. The ring runs 0.09%
