@@ -86,3 +86,16 @@ sweep reads lower because the ring keeps slowing for tens of nanoseconds after s
 over a 20 ns run at band 0, 0.50·VDD), which the single runs of 2.5 to 5.6 ns did not reach. The pump
 currents of the one-run deck matched the 16 single runs within 0.001%. In that comparison the old
 bench took 1605 CPU-seconds, and the sweep 126 s for the same table.
+
+## Loop bench after the step at 150 ns
+
+The loop bench now runs 600 ns at a 3.3 ps largest step with corners on the reference edges
+(doc/loop.md). Its CPU time, from runs of the bench's own code through scripts/loop_long.py with a
+load average near 10 on the 8 cores, is below in seconds.
+
+| Part | tt | ss |
+|---|---|---|
+| band, gain and pump runs | 180 | 158 |
+| open-loop runs, 32 ns and 5 ns | 146 | 118 |
+| loop transient, 600 ns | 2425 | 1978 |
+| whole bench | 2751 | 2254 |
