@@ -50,9 +50,12 @@ The loop bench now runs 600 ns at a 3.3 ps largest step with corners on the refe
 (doc/loop.md). Its CPU time, from runs of the bench's own code through scripts/loop_long.py with a
 load average near 10 on the 8 cores, is below in seconds.
 
-| Part | tt | ss |
-|---|---|---|
-| band, gain and pump runs | 180 | 158 |
-| open-loop runs, 32 ns and 5 ns | 146 | 118 |
-| loop transient, 600 ns | 2425 | 1978 |
-| whole bench | 2751 | 2254 |
+| Part | tt | ss | ff |
+|---|---|---|---|
+| band, gain and pump runs | 180 | 158 | 173 |
+| open-loop runs, 32 ns and 5 ns | 146 | 118 | 151 |
+| loop transient | 2425 | 1978 | 2020 |
+| whole bench | 2751 | 2254 | 2344 |
+
+The transient ran 600 ns at tt and ss and was shortened to 400 ns at ff. A check at tt with a 2 ps
+largest step, run to 250 ns, took 1298 s for its transient (519 s per 100 ns) and 1650 s in all.

@@ -108,7 +108,13 @@ at 600 ns). The tt and ss runs shared the machine with other work at a load aver
 | loop_cpu_s | 2425 | 1978 |
 | bench_cpu_s | 2751 | 2254 |
 
-FF_RESULT
+At ff the bench ran shortened to 400 ns (`python3 scripts/loop_long.py ff --after 250e-9`), so
+its end figures come from 170 to 250 ns after the step, while the loop still settles. It chose band
+11, a local gain of 4.24 GHz/V and code 3 (42.9 µA), and preset vctrl at 0.35306 V from an open-loop
+frequency of 5.96232 GHz at the bench's 0.34418 V. It gave first_feedback_phase_ps 0.11,
+phase_before_step_ps 3.55, lock_error_ppm 81.6, ref_spur_dbc -64.4, power_mw 2.80,
+static_phase_error_ps 11.1, vctrl_offset_mv -0.48 and overshoot_ps 18.7, in 2344 s of CPU (2020 s
+for the 400 ns transient). The full 600 ns run at ff has not been made.
 
 The phase error after the step, minus its mean over the 20 ns before the step, against the linear
 model of scripts/loop_design.py with the corner's pump current, local gain and filter values:
