@@ -32,6 +32,10 @@ EXTRAPOLATION_MARGIN = 1.15
 TRACKING_ILFD_RISES = 8
 TRACKING_MARGIN = 1.15
 
+# Time the tracking runs at 200 steps a cycle. The row compares two rings whose frequencies differ by a
+# few per cent, and at 50 steps a cycle band 0 at 0.70 vdd and ss read 0.12 points higher.
+TRACKING_STEPS_PER_CYCLE = 200
+
 BIAS_ENABLE = 10e-9
 BIAS_STOP = 300e-9
 
@@ -135,7 +139,7 @@ def tracking_table(corner, table):
             period = 1 / table[band, column]
             stop = TRACKING_MARGIN * (2 * TRACKING_ILFD_RISES + 2) * period
             log = corner.run("ilfd_tracking.sp", {"band": band, "vctrl_ratio": ratio, "tstop": f"{stop:.4e}",
-                                                  "t_max": f"{period / STEPS_PER_CYCLE:.4e}"},
+                                                  "t_max": f"{period / TRACKING_STEPS_PER_CYCLE:.4e}"},
                              f"ilfd_b{band}_v{round(ratio * 100)}")
             values = measure.read_measures(log, ["f_osc", "f_ilfd"])
             rows.append((band, ratio, values["f_osc"], values["f_ilfd"]))

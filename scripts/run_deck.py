@@ -27,7 +27,7 @@ def header(corner_name, pdk_root):
 def leaves():
     """Every leaf cell that the sign-off configuration lists, in one netlist."""
     cells = tomllib.loads(CONFIG.read_text())["cell"]
-    return "".join((ROOT / cell["schematic"]).read_text() + "\n" for cell in cells)
+    return "".join((ROOT / (cell.get("schematic") or cell["netlist"])).read_text() + "\n" for cell in cells)
 
 
 def main():

@@ -124,25 +124,68 @@ because the machine's load stayed above 7).
 | outbuf | fall, 90% to 10% | ps | none | printed | 19.6 | 15.6 | 14.6 | 23.1 | 12.3 |
 
 Three figures miss. The ILFD's free-running tracking leaves its ±3% window at ff_hot, at −3.06%
-(band 15) and −3.32% (band 31), both at 0.30·VDD (doc/failures/ilfd-tracking-ff-hot.md). The
+(band 15) and −3.32% (band 31), both at 0.30·VDD (doc/failures/ilfd-tracking-crossings.md). The
 pump's code 15 falls 6.24% short of its tt table entry at ss_passives_low
-(doc/failures/pump-table-low-resistors.md). Every other figure is within its budget at every crossing,
+(doc/failures/pump-table-crossings.md). Every other figure is within its budget at every crossing,
 and no run failed.
 
-The pfd deck could not start at any corner before commit 5bf5b5ff4e, because the source that enables
-the bias block and the source that drives the detector's en were both tied to node en, which left
-the matrix singular. That commit gives the bias block its own enable node and changes nothing else
+Before commit 5bf5b5ff4e the pfd deck could not find its operating point at tt, the one corner
+tried, because the source that enables the bias block and the source that drives the detector's en
+were both tied to node en, which left the matrix singular. That commit gives the bias block its own enable node and changes nothing else
 in the deck.
 
-The range budget holds with room at every crossing. The closest figures are band 0 at 0.50·VDD at
-ff_passives_high (6.19 GHz against 6.1 GHz), where the 15% larger bias resistors lower the ring
-current, and band 31 at 0.50·VDD at ff_hot (3.45 GHz against 3.9 GHz). At ff_hot the ILFD runs
+The range budget holds at every crossing, most narrowly for band 0 at 0.50·VDD at ff_passives_high
+(6.19 GHz against 6.1 GHz), where the 15% larger bias resistors lower the ring current. Band 31
+reaches at most 3.45 GHz at 0.50·VDD (ff_hot) against 3.9 GHz. At ff_hot the ILFD runs
 slower than f_osc/2 at every point, by 1.1% to 3.3%, and the error grows toward the low end of the
 control range and toward band 31. At ss_cold and ss_passives_low it runs faster, by up to 2.4%.
 
+### After the ring, ILFD, bias and pump repairs
+
+The rings branch (multi-phase injection of the ILFD, repeated starving parts) and the bias branch
+(repeated amplifier input pairs, a pump trimmed by one ratio of degenerated units) were merged
+into this branch, and the oscillator, ILFD, bias and pump rows were run again on the circuits and
+benches as last changed in commit ce27f824db (`python3 scripts/crossings.py --jobs 2 --blocks
+vco,ilfd,bias,pump --crossings NAME`, one crossing a run, in the order ff_hot, ss_passives_low,
+ss_cold, ff_hot_low and ff_passives_high). The count_div2, divider, pfd and outbuf rows above were
+not rerun. Their own circuits did not change in the merge, but the pfd deck loads the detector with
+the bias block and the pump, which did. The second sweep covered all five crossings.
+
+| Block | Figure | Unit | Budget | Source | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|---|---|
+| vco | band 0 at 0.70 VDD | GHz | at least 6.3 | range budget | 8.07 | 8.38 | 8.41 | 8.99 | 7.18 |
+| vco | band 0 at 0.50 VDD | GHz | at least 6.1 | range budget | 7.45 | 7.8 | 7.81 | 8.58 | 6.36 |
+| vco | band 0 at 0.30 VDD | GHz | none | printed | 7.07 | 7.31 | 7.25 | 8.27 | 5.63 |
+| vco | band 31 at 0.30 VDD | GHz | at most 3.8 | range budget | 2.29 | 3.25 | 3.29 | 3.18 | 2.25 |
+| vco | band 31 at 0.50 VDD | GHz | at most 3.9 | range budget | 2.4 | 3.45 | 3.53 | 3.29 | 2.51 |
+| vco | band 31 at 0.70 VDD | GHz | none | printed | 2.58 | 3.69 | 3.78 | 3.44 | 2.78 |
+| ilfd | tracking, band 0 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | **4.01 miss** | 0.167 | -1.13 | **5.17 miss** | -0.973 |
+| ilfd | tracking, band 0 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | **5.2 miss** | 1.82 | 0.584 | **6.34 miss** | 0.843 |
+| ilfd | tracking, band 15 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 2.35 | -0.745 | -1.96 | **3.63 miss** | -1.49 |
+| ilfd | tracking, band 15 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | **3.09 miss** | 0.606 | -0.531 | **4.54 miss** | -0.158 |
+| ilfd | tracking, band 31 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 2.42 | -0.959 | -2.12 | **3.65 miss** | -1.41 |
+| ilfd | tracking, band 31 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | **3.14 miss** | 0.383 | -0.718 | **4.55 miss** | -0.135 |
+| bias | vbn and vbp error 100 ns after en | % | at most 0.1 | row bias_settling | 0.006 | 3.8e-06 | 3.4e-06 | **0.125 miss** | 0.004 |
+| bias | pump reference current | µA | none | printed | 8.27 | 11.2 | 12.4 | 11.2 | 9.13 |
+| pump | code 15 over code 0 | ratio | 8.5 to 12 | row pump_span | 9.63 | 8.71 | 8.8 | 8.84 | 9.59 |
+| pump | least step | % | at least 12 | row pump_step_low | 14.6 | 13.8 | 13.9 | 14.1 | 14.6 |
+| pump | largest step | % | at most 22 | row pump_step_high | 19.6 | 18.8 | 18.9 | 19 | 19.5 |
+| pump | worst code against the tt table | % | -3 to 3 | pump budget | 1.42 | **-8.24 miss** | **-7.3 miss** | **-6.88 miss** | 0.970 |
+| pump | worst up and down mismatch at 0.50 VDD | % | -5 to 5 | pump budget | 0.479 | 0.784 | 0.605 | 1.77 | 0.212 |
+
+The repairs bring the ILFD's tracking at ff_hot inside its window (worst −2.12% at band 31,
+0.30·VDD), but at the slow crossings the divider now runs fast, most of all at band 0 and at
+0.70·VDD. Four of the six points miss at ss_cold (up to +5.2%) and all six at ss_passives_low (up to
++6.34%). The repaired bias block settles to 0.125% in 100 ns at ss_passives_low, against 0.1%. The
+repaired pump's ratios fall behind the tt table by about 0.5% a code at ff_hot_low, ff_hot and
+ss_passives_low, to −8.24%, −7.3% and −6.88% at code 15, and stay within 1.42% at ss_cold, while the
+span and the steps meet their rows at every crossing run. At ff_hot_low every repaired row other
+than the pump table is met, and at ff_passives_high every repaired row is met. These misses are open (doc/failures/ilfd-tracking-crossings.md,
+doc/failures/bias-settling-low-resistors.md and doc/failures/pump-table-crossings.md).
+
 ## CPU time
 
-CPU seconds of ngspice for each deck at each crossing, summed over its runs, from the sweep above:
+CPU seconds of ngspice for each deck at each crossing, summed over its runs, from the sweep of the landed circuits:
 
 | Deck | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
@@ -157,3 +200,14 @@ CPU seconds of ngspice for each deck at each crossing, summed over its runs, fro
 
 The whole sweep took 4,734 s (79 minutes) of CPU, of which the tt pump table took 10 s. The divider
 deck takes 44% of it.
+
+CPU seconds of the repaired rows, from the second sweep:
+
+| Deck | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| bias_settling.sp | 60 | 64 | 59 | 64 | 63 |
+| ilfd_tracking.sp | 241 | 217 | 211 | 235 | 230 |
+| pump_code.sp | 18 | 20 | 16 | 14 | 28 |
+| vco_band.sp | 120 | 100 | 95 | 95 | 103 |
+
+Each crossing of the second sweep took 15 s to 19 s for its tt pump table and 399 s to 458 s in all, 2,137 s for the five.
