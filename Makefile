@@ -12,10 +12,10 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib spicelib control
 
-# nothing is compiled yet; the circuits and benches are read as they are
+# the circuits and benches are read as they are, and the benches compile the logic and the model
 build: setup
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
-	@for tool in ngspice signoff $(PYTHON); do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+	@for tool in ngspice signoff iverilog vvp verilator $(PYTHON); do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 
 run: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)

@@ -9,69 +9,109 @@ tuning.
 
 ```
 ref ──► pfd ──up/dn──► pump ──► loop_filter ──vctrl──┬──► vco ──┬──► outbuf ──► clk_out (20 fF)
-         ▲              ▲ icp[3:0]  ▲ force_*        │    ▲     ├──► count_div2 ──► fcnt
-         │              │ ibias     │ ladder taps    │ band[4:0]│ injection (tail device, one stage)
+         ▲              ▲ icp[3:0]  ▲ force_*        │    ▲     ├──► count_div2 ──► fcnt ──► logic
+         │              │ ibias     │ ladder taps    │ band[4:0]│ injection (tail devices, three taps)
          │            bias ─vbn,vbp─┼────────────────┴──► ilfd ◄┘
          │                                                │ f_osc/2, 2.0 to 3.0 GHz
          └────────────── fdiv ◄── divider ÷8..12 ◄────────┘
                                    ▲ ratio[2:0]
 ```
 
-The analog blocks are hand-written SPICE subcircuits in circuits/, one a file. The calibration
-logic, the real-number model, the noise budget and the C bring-up code are not built yet
-(doc/logic.md fixes the behaviour they will share). The design notes are in doc/.
+The analog blocks are hand-written SPICE subcircuits in circuits/, one a file. The ILFD is injected
+at all three stages, each tail from the oscillator tap whose phase at f_osc is twice the stage's own
+phase at f_osc/2 (tap0, tap2 and tap1 to stages 0, 1 and 2), which centres its locking range. The
+calibration logic hebilock_ctrl (rtl/) runs the start-up sequence, the binary band search with its
+neighbouring count, the gain counts at two forced control voltages, the pump trim from a register
+table, and lock and loss-of-lock detection. A real-number SystemVerilog model of every analog block
+(model/) closes the loop around the logic in Icarus and in Verilator, and model/loop.py gives the
+loop's bandwidth and phase margin after trim. The register map is doc/registers.md, generated with
+the SystemVerilog package from rtl/registers.toml. The noise budget, the C bring-up code, the flow
+and the datasheet are not built yet. The design notes are in doc/.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written transistor netlists with {cwire} on every
-local net, no extracted layout), simulated in ngspice 45 on the ASAP7 BSIM-CMG models by the sign-off
-run `signoff run signoff/hebilock.toml` that `bash .ci/run` makes. The blocks bench is
-`python3 scripts/corner.py blocks` and the loop bench `python3 scripts/corner.py loop`. Each runs at tt
-(0.7 V, 25 °C), ss (0.665 V, 110 °C, R +15%, C +10%) and ff (0.735 V, -40 °C, R -15%, C -10%).
-Rows that depend on the model, the logic or the flow are not measured yet and stand in signoff/pending.
+The corners are tt (0.7 V, 25 °C), ss (0.665 V, 110 °C, R +15%, C +10%) and ff (0.735 V, −40 °C,
+R −15%, C −10%). Figures marked schematic come from hand-written transistor netlists with {cwire}
+on every local net and no extracted layout, simulated in ngspice 45 on the ASAP7 BSIM-CMG models.
+Figures marked model come from the real-number model with parameters that the blocks bench
+measured on the schematic at the same corner. The runs are `signoff sim signoff/hebilock.toml
+BENCH` of this revision (blocks, divider_low, divider_high, logic), and for the loop rows
+`python3 scripts/loop_long.py CORNER`, which runs the loop bench's own code outside signoff (600 ns
+at tt and ss, shortened to 400 ns at ff, where the figures are taken 170 to 250 ns after the step
+while the loop was still settling). The sign-off run that `bash .ci/run` makes prints the same
+rows for every corner.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| range_low, lowest f_osc over all bands | at most 4.0 GHz | 2.67 | 2.09 | 3.28 | blocks |
-| range_high, highest f_osc over all bands | at least 6.0 GHz | 8.15 | 7.16 | 8.84 | blocks |
-| band_overlap, least overlap of adjacent bands | at least 10% | 72.6 | 59.8 | 82.4 | blocks |
-| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks |
-| pump_step_low, least step | at least 12% | 15.6 | 14.9 | 14.9 | blocks |
-| pump_step_high, largest step | at most 22% | 17.7 | 17.9 | 17.8 | blocks |
-| ilfd_tracking, worst 2·f_ILFD/f_osc − 1 (own row) | within ±3% | −1.09 | −1.43 | −1.34 | blocks |
-| bias_settling, vbn and vbp 100 ns after en (own row) | at most 0.1% | 0.0006 | 0.023 | 0.000003 | blocks |
-| lock_typical and lock, 24 clk_out periods against the reference period | at most 100 ppm | 7.5 | 12.6 | 18.2 | loop |
-| ref_spur, sideband at 250 MHz | at most −35 dBc | −82.2 | −74.8 | −78.0 | loop |
-| power at 6 GHz with the buffer and its 20 fF | at most 20 mW (tt) | 1.79 | 1.41 | 2.35 | loop |
-| static_phase_error (stretch) | at most 15 ps | 3.0 | 5.0 | 5.1 | loop |
+| range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | blocks, schematic |
+| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.35 | 7.10 | 9.54 | blocks, schematic |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.5 | 56.1 | 80.4 | blocks, schematic |
+| divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_low, schematic |
+| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_high, schematic |
+| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks, schematic |
+| pump_step_low, least step (%) | at least 12 | 15.6 | 14.9 | 14.9 | blocks, schematic |
+| pump_step_high, largest step (%) | at most 22 | 17.7 | 18.0 | 17.8 | blocks, schematic |
+| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.03 | 5.20 (missed) | 6.23 | blocks, model |
+| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.85 | 9.38 | 8.88 | blocks, model |
+| phase_margin, least after trim (°) | at least 55 | 61.1 | 57.3 | 62.6 | blocks, model |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.03 | 3.10 | 2.92 | blocks, model with the logic |
+| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 29.8 | 12.0 | 81.6 | loop_long, schematic |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −63.5 | −58.9 | −64.4 | loop_long, schematic |
+| power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.07 | 1.60 | 2.80 | loop_long, schematic |
+| static_phase_error, stretch (ps) | at most 15 | 5.06 | 4.54 | 11.1 | loop_long, schematic |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 6.7 | not run | not run | loop_long and the model |
+| logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
+| logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
+| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | 2.45 | 2.97 | 1.88 | blocks, schematic |
+| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000177 | blocks, schematic |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.61 | −0.06 | −0.48 | loop_long, schematic |
 
-The ILFD's free-running tracking, 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31 and 0.30, 0.50 and
-0.70·VDD, is printed at every point by the blocks bench and is worst at −1.43% (ss, band 15, 0.50·VDD). Random jitter and phase noise have not been estimated yet.
+The rows jitter, bringup and the flow rows are not measured yet. Every row that is missed or not
+measured stands in signoff/pending with its figure and reason, together with the design budgets of
+the architecture that are not met yet. The mismatch sweeps, the ILFD's locking range and the
+crossings of the specification's ranges are recorded in doc/rings.md, doc/divider_lock.md and
+doc/crossings.md. Random jitter and phase noise have not been estimated yet.
 
-The plots come from the same sign-off run, written by `make plots` (scripts/plots.py):
-doc/plots/tuning_tt.png shows the 32 tuning curves at tt and doc/plots/lock_tt.png the control voltage
-and the feedback phase through settling and the 100 ps reference step at tt.
+doc/plots/tuning_tt.png and doc/plots/lock_tt.png, written by `make plots` (scripts/plots.py),
+come from the first closed loop's sign-off run, before the ILFD and bias repairs, and have not been
+made again.
 
 ## Use
 
 Two commands do all the set-up. The main job installs the Python packages it imports, measures the
-blocks at the typical corner, runs the closed loop on transistors and prints the figures:
+blocks at the typical corner, runs the model's cold start with the logic at every ratio and prints
+the figures:
 
     make run
 
-The tests install the same packages, run the unit tests of the measurement code and then the whole
-sign-off at every corner:
+The tests install the same packages, run the unit tests and then the whole sign-off at every corner:
 
     make test
 
 CI runs `bash .ci/run`, which installs the system packages, prints signoff/pending and calls
-`make test`. A whole run takes about an hour on 8 cores (doc/cpu_time.md).
+`make test`. The CPU time of every bench is in doc/cpu_time.md.
 
 The project needs `signoff`, the sign-off command that the machine provides, together with ngspice
-45 and the ASAP7 kit under PDK_ROOT. `signoff run signoff/hebilock.toml` runs every bench at the
-corners tt, ss and ff and holds each figure to the specification's limits in
-signoff/hebilock.limits.toml. Only a run that ends in SIGNOFF PASS is signed off. While items remain
-in signoff/pending, which .ci/run prints whole, the run ends in SIGNOFF OPEN.
+45, Icarus Verilog, Verilator and the ASAP7 kit under PDK_ROOT (Yosys for `make logic-synth`).
+`signoff run signoff/hebilock.toml` runs every bench at the corners tt, ss and ff and holds each
+figure to the specification's limits in signoff/hebilock.limits.toml. Only a run that ends in
+SIGNOFF PASS is signed off. While items remain in signoff/pending, which .ci/run prints whole, the
+run ends in SIGNOFF OPEN.
+
+Longer runs are make targets outside CI, whose results are recorded in doc/:
+
+| Target | Run | Record |
+|---|---|---|
+| make loop CORNER=tt | the loop bench through signoff at one corner | doc/loop.md |
+| make loop-long CORNER=tt | the loop bench's code run to 1 µs outside signoff | doc/loop.md |
+| make divider-seeds | both divider benches, nominal and sixteen seeds, at the three corners | doc/divider_lock.md |
+| make tracking-seeds CORNER=tt | free-running ILFD tracking over sixteen seeds | doc/rings.md |
+| make lock-range CORNER=tt | ILFD locking range at bands 0, 15 and 31 | doc/rings.md |
+| make bias-seeds CORNER=tt | ring and pump currents over sixteen seeds | doc/bias.md |
+| make crossings | each block's shortest deck at the crossings of the ranges | doc/crossings.md |
+| make logic | the logic bench alone | doc/logic.md |
+| make model PARAMS=tests/cases/model_params_ss.txt | the model's cold start and loop figures from one parameter file | doc/model.md |
 
 ## Repository
 
@@ -79,7 +119,9 @@ in signoff/pending, which .ci/run prints whole, the run ends in SIGNOFF OPEN.
 |---|---|
 | circuits/ | one subcircuit a file, with core.sp, vco.sp, ilfd.sp and divider.sp as the levels above the leaves |
 | benches/ | plain ngspice decks, filled in and run by the corner script |
-| scripts/ | the corner script, its measurement code and the plot generator |
+| scripts/ | the corner script and its bench modules, the measurement code, the logic bench and the plot generator |
+| rtl/ | the calibration logic hebilock_ctrl and the register source |
+| model/ | the real-number model of the analog blocks, its testbenches and the Python loop model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, test inputs (cases) and planted faults |
+| tests/ | unit tests, the logic bench (tests/logic/), test inputs (cases) and planted faults |
 | doc/ | design notes, the design review, failure notes, CPU time and plots |

@@ -1,4 +1,4 @@
-# Oscillator, tracking divider and bias
+# Oscillator and tracking divider
 
 ## Topology
 
@@ -56,12 +56,6 @@ The internal node xvco.mean (tail gate bias) must be given vdd/2 by .ic in trans
 | ilfd | 36 | 183 |
 
 Before this design the vco and the ilfd had 36 instances each. Decks run with mismatch = 0, such as the closed loop, keep that count.
-
-## Bias
-
-A 200 kOhm ladder, switched on by en, gives vref = 0.2 vdd. A two-stage amplifier forces vref across rsense (14 kOhm), and the forced device (nmos_slvt, 16 fins) sinks the pump reference of 0.2 vdd/rsense from ibias, 10 uA at tt. The first stage is an rvt PMOS pair with an NMOS mirror load, and the second an NMOS common-source device with a PMOS current source, compensated by 100 fF from its output to its input. Both PMOS current sources mirror a diode fed through 200 kOhm. The output device runs at the current density of the mirror load, so the amplifier has no systematic offset, and its output sits about 0.1 V below the PMOS pair's tail at ss. This removes the headroom that the earlier single-stage amplifier lacked at ss.
-
-A copy device with 6 times the fins and 2.55 kOhm of degeneration feeds a PMOS diode (vbp) and, through a PMOS mirror, an NMOS diode (vbn), at 55 uA at tt. Both diodes pass 4 kOhm and 1 pF filters. The filter resistance is set by the settling time at ss, because no timing signal exists to bypass a larger resistor after en rises. A 4 kOhm ladder with a 128-fin footer gated by cal gives v_lo, v_mid and v_hi. When en is low every branch is open, vbn is pulled to vss and vbp to vdd.
 
 ## Results
 
@@ -125,16 +119,6 @@ The oscillator frequency of the same seeds spreads by 9.0% (sigma) at 0.30·VDD,
 | ff | 31 | 0.70 | beyond -22.4% | +16.5% |
 
 The runs took 961 s (tt), 780 s (ss) and 1687 s (ff) of CPU for the twelve sweeps of a corner. The ff runs use a 1 ps step limit (doc/failures/lock-bench-timestep-ff.md). The divider holds at least +12.7% and beyond -19% at tt and ff, and misses +11% at ss at band 15 and band 31 at 0.30·VDD.
-
-| Bias figure | tt | ss | ff |
-|---|---|---|---|
-| ibias sink (uA) | 10.01 | 8.27 | 12.35 |
-| ibias against 0.2 vdd/rsense | 0.0% | +0.1% | 0.0% |
-| ring bias current (uA) | 54.9 | 44.5 | 68.1 |
-| larger of the vbn and vbp settling errors 100 ns after en | 0.0006% | 0.023% | 0.000003% |
-| v_lo, v_mid, v_hi / vdd | 0.420, 0.500, 0.580 | 0.421, 0.501, 0.581 | 0.419, 0.499, 0.580 |
-
-The ring current and ladder rows come from an earlier bench of the bias block with capacitors in place of the ring gates, and the ibias and settling rows from benches/bias_settling.sp in the blocks bench.
 
 ## Open items
 
