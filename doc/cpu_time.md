@@ -7,20 +7,50 @@ count and the simulated time alone.
 
 ## Instances
 
-| Block | Instances |
-|---|---|
-| vco | 36 |
-| ilfd | 36 |
-| divider (input inverter and three 2/3 cells) | 80 |
-| pump | 30 |
-| pfd | 28 |
-| bias | 21 |
-| count_div2 | 11 |
-| outbuf | 6 |
-| loop_filter | 6 |
-| core | 254 |
+Decks run with mismatch = 0 take each repeated group as one device of the summed fins, and the
+mismatch decks (divider benches, seed sweeps) carry every instance.
 
-## Measured
+| Block | Instances, mismatch = 0 | Instances, mismatch = 1 |
+|---|---|---|
+| vco | 35 | 179 |
+| ilfd | 36 | 183 |
+| divider (input inverter and three 2/3 cells) | 80 | 80 |
+| pump | 30 | 30 |
+| pfd | 28 | 28 |
+| bias | 39 | 449 |
+| count_div2 | 11 | 11 |
+| outbuf | 6 | 6 |
+| loop_filter | 6 | 6 |
+| core | 271 | |
+
+## Benches of this revision
+
+CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks and
+divider figures come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the loop
+figures from `python3 scripts/loop_long.py CORNER` (the loop bench's own code, 600 ns at tt and
+ss, 400 ns at ff), and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
+shared the 8 cores with six to ten other single-threaded runs, so the figures are upper figures for
+an unloaded core.
+
+| Bench | Budget | tt | ss | ff |
+|---|---|---|---|---|
+| blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
+| loop | 25 | 45.9 | 37.6 | 39.1 (400 ns) |
+| divider_low | 10 | DLT | DLS | DLF |
+| divider_high | 10 | DHT | DHS | DHF |
+| logic (no corners) | 3 | 3.1 | | |
+
+The faults rerun their rows at every corner: band_search_farther the logic bench once,
+pump_trim_bit the blocks bench and ilfd_full_fin the divider_low bench at the three corners. With
+the unit tests (about 2 minutes, Verilator builds included) CI adds up to about 400 CPU-minutes
+against the architecture's 170, so it does not fit a 2-core machine within 120 minutes, and the
+whole of CI on 8 cores is timed below.
+
+| Run | Wall time |
+|---|---|
+| whole .ci/run on 8 cores, clean clone of this revision | CIWALL |
+
+## First closed loop
 
 The figures are CPU times of schematic decks. The loop figures come from the loop bench of the sign-off run that `bash .ci/run` made on 8 cores,
 with the blocks and loop benches of all three corners and a second sign-off run on the machine at

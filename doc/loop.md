@@ -2,9 +2,10 @@
 
 The closed-loop deck benches/loop.sp holds the whole core at N = 24 (ratio 4, 6.0 GHz) with every
 analog block on transistors. The reference enters through 1 kOhm with 25 ps edges, clk_out drives the
-specified 20 fF, and fcnt drives 0.6 fF in place of the counter flip-flop's clock pin. The logic is
-not built yet, so its outputs are sources behind 1 kOhm at the levels it would hold in lock: en high,
-cal and the forcing inputs low, pfd_en high, and the band and trim codes found below.
+specified 20 fF, and fcnt drives 0.6 fF in place of the counter flip-flop's clock pin. The logic's
+outputs do not change once it has released the loop, so they are sources behind 1 kOhm at the levels
+it holds in lock: en high, cal and the forcing inputs low, pfd_en high, and the band and trim codes
+found below. The logic's own lock detection is exercised around the model by the logic bench.
 
 The loop starts as close to lock as the bench can place it, so that the whole run after the
 reference step is the loop's response to that step. The preset puts C1 on the vctrl where the deck's
