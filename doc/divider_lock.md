@@ -114,4 +114,4 @@ The tracking sigma, the margin and the bias sigmas therefore have no figure yet.
 
 tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. The divider then free-runs near f_osc and cannot hold f_osc/2.
 
-On a copy of the project with the patch applied, `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic) gave 32 unlocked points. The full-fin divider locked one to one with the oscillator (2·f_ilfd/f_osc − 1 = +1.000 at every band, drift 25 cycles), and the run took 419 s of CPU. The sign-off's [[fault]] entry names the row divider_lock_low and reruns it at every corner.
+On a copy of the project with the patch applied, `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic) gave 32 unlocked points. The full-fin divider locked one to one with the oscillator (2·f_ilfd/f_osc − 1 = +1.000 at every band, drift 25 cycles), and the run took 419 s of CPU. The patch has no [[fault]] entry in signoff/hebilock.toml yet: the sign-off would rerun divider_lock_low at every corner with two cores after the benches, which takes CI past its 120-minute limit (signoff/pending, fault_ilfd_full_fin).
