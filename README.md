@@ -46,8 +46,8 @@ rows for every corner.
 | range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | blocks, schematic |
 | range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.35 | 7.10 | 9.54 | blocks, schematic |
 | band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.5 | 56.1 | 80.4 | blocks, schematic |
-| divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_low, schematic |
-| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_high, schematic |
+| divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | not measured | not measured | not measured | divider_low, schematic (pending) |
+| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | not measured | not measured | not measured | divider_high, schematic (pending) |
 | pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks, schematic |
 | pump_step_low, least step (%) | at least 12 | 15.6 | 14.9 | 14.9 | blocks, schematic |
 | pump_step_high, largest step (%) | at most 22 | 17.7 | 18.0 | 17.8 | blocks, schematic |
@@ -59,7 +59,7 @@ rows for every corner.
 | ref_spur, sideband at 250 MHz (dBc) | at most −35 | −63.5 | −58.9 | −64.4 | loop_long, schematic |
 | power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.07 | 1.60 | 2.80 | loop_long, schematic |
 | static_phase_error, stretch (ps) | at most 15 | 5.06 | 4.54 | 11.1 | loop_long, schematic |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 6.7 | not run | not run | loop_long and the model |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 6.7 | 6.44 | not run | loop_long (tt) and the sign-off loop bench (ss), with the model |
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
@@ -67,7 +67,9 @@ rows for every corner.
 | bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000177 | blocks, schematic |
 | settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.61 | −0.06 | −0.48 | loop_long, schematic |
 
-The rows jitter, bringup and the flow rows are not measured yet. Every row that is missed or not
+The divider benches do not finish within their limit on this revision's mismatch decks, so their
+rows have no figure (signoff/pending). The rows jitter, bringup and the flow rows are not measured
+yet. Every row that is missed or not
 measured stands in signoff/pending with its figure and reason, together with the design budgets of
 the architecture that are not met yet. The mismatch sweeps, the ILFD's locking range and the
 crossings of the specification's ranges are recorded in doc/rings.md, doc/divider_lock.md and

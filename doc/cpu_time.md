@@ -25,19 +25,20 @@ mismatch decks (divider benches, seed sweeps) carry every instance.
 
 ## Benches of this revision
 
-CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks and
-divider figures come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the loop
-figures from `python3 scripts/loop_long.py CORNER` (the loop bench's own code, 600 ns at tt and
-ss, 400 ns at ff), and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
+CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks figures
+come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the divider figures from the
+sign-off run of this revision, whose divider runs were stopped when the session's time ran out, the loop
+figures from `python3 scripts/loop_long.py CORNER` (the loop bench's own code, 600 ns at tt, 400 ns
+at ff) and from the sign-off run at ss, and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
 shared the 8 cores with six to ten other single-threaded runs, so the figures are upper figures for
 an unloaded core.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
 | blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
-| loop | 25 | 45.9 | 37.6 | 39.1 (400 ns) |
-| divider_low | 10 | DLT | DLS | DLF |
-| divider_high | 10 | DHT | DHS | DHF |
+| loop | 25 | 45.9 | 34.7 | 39.1 (400 ns) |
+| divider_low | 10 | over 41, stopped | 35 at 321 ns of 860, stopped by the simulator | over 41, stopped |
+| divider_high | 10 | over 41, stopped | over 41, stopped | over 34, stopped |
 | logic (no corners) | 3 | 3.1 | | |
 
 The faults rerun their rows after the benches, with the cores shared among them:
@@ -49,9 +50,10 @@ architecture's 170, so it does not fit a 2-core machine within 120 minutes. On 8
 runs eight benches at a time in the order of the locked rows, so the third loop bench starts only
 when the first divider benches finish, and the whole run takes about 100 minutes by that schedule.
 
-| Run | Wall time |
-|---|---|
-| whole .ci/run on 8 cores, clean clone of this revision | CIWALL |
+The whole .ci/run on 8 cores was started on a clean clone of this revision, but it could not be
+completed and timed within the working session, so its wall time is not recorded. The divider
+benches now carry a 20-minute limit, twice their budget, so that their time-out does not hold back
+the loop benches.
 
 ## First closed loop
 

@@ -115,3 +115,14 @@ The tracking sigma, the margin and the bias sigmas therefore have no figure yet.
 tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. The divider then free-runs near f_osc and cannot hold f_osc/2.
 
 On a copy of the project with the patch applied, `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic) gave 32 unlocked points. The full-fin divider locked one to one with the oscillator (2·f_ilfd/f_osc − 1 = +1.000 at every band, drift 25 cycles), and the run took 419 s of CPU. The patch has no [[fault]] entry in signoff/hebilock.toml yet: the sign-off would rerun divider_lock_low at every corner with two cores after the benches, which takes CI past its 120-minute limit (signoff/pending, fault_ilfd_full_fin).
+
+## This revision
+
+The repaired bias block carries 449 device instances under mismatch, and the rings' inverters and
+dummies are now split into repeated instances as well (179 in the vco and 183 in the ilfd). In the
+sign-off run of this revision the lock transient advanced about 9 ns a CPU-minute, so the benches
+need 40 to 95 CPU-minutes a corner against their 10-minute budget, and none finished. divider_low at
+ss (seed 102) also stopped at 321 ns with 'Timestep too small' on the source of cal
+(doc/failures/divider-ss-timestep.md). The benches carry a 20-minute limit, and the two rows stand in
+signoff/pending until the mismatch deck fits its budget. The results table above belongs to the
+earlier bias block and the rings before that split.
