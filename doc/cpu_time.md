@@ -45,8 +45,8 @@ The faults rerun their rows after the benches, with the cores shared among them:
 band_search_farther the logic bench once and pump_trim_bit the blocks bench at the three corners.
 A third fault, ilfd_full_fin, would rerun divider_low at the three corners on two cores, about 70
 minutes more, and is left out of the configuration for that reason (signoff/pending). With the unit
-tests (about 2 minutes, Verilator builds included) CI adds up to about 370 CPU-minutes against the
-architecture's 170, so it does not fit a 2-core machine within 120 minutes. On 8 cores the sign-off
+tests (about 2 minutes, Verilator builds included) CI adds up to about 300 CPU-minutes against the
+architecture's 170, with the divider benches stopped at their limit, so it does not fit a 2-core machine within 120 minutes. On 8 cores the sign-off
 runs eight benches at a time in the order of the locked rows, so the third loop bench starts only
 when the first divider benches finish, and the whole run takes about 100 minutes by that schedule.
 
