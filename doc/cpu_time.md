@@ -46,14 +46,16 @@ band_search_farther the logic bench once and pump_trim_bit the blocks bench at t
 A third fault, ilfd_full_fin, would rerun divider_low at the three corners on two cores, about 70
 minutes more, and is left out of the configuration for that reason (signoff/pending). With the unit
 tests (about 2 minutes, Verilator builds included) CI adds up to about 300 CPU-minutes against the
-architecture's 170, with the divider benches stopped at their limit, so it does not fit a 2-core machine within 120 minutes. On 8 cores the sign-off
-runs eight benches at a time in the order of the locked rows, so the third loop bench starts only
-when the first divider benches finish, and the whole run takes about 100 minutes by that schedule.
+architecture's 170, with the divider benches stopped at their limit, so it does not fit a 2-core
+machine within 120 minutes. On 8 cores the sign-off runs eight benches at a time in the order of the
+locked rows, so the third loop bench starts only when the divider benches stop, about 20 minutes in,
+and the whole run takes about 80 to 90 minutes by that schedule, an estimate from the bench times
+above.
 
 The whole .ci/run on 8 cores was started on a clean clone of this revision, but it could not be
-completed and timed within the working session, so its wall time is not recorded. The divider
-benches now carry a 20-minute limit, twice their budget, so that their time-out does not hold back
-the loop benches.
+completed and timed within the working session, so its wall time is not recorded. In that run the
+divider benches still had a 60-minute limit. They now carry a 20-minute limit, twice their budget,
+so that their time-out does not hold back the loop benches.
 
 ## First closed loop
 
