@@ -38,7 +38,8 @@ measured on the schematic at the same corner. The runs are `signoff sim signoff/
 BENCH` of this revision (blocks, divider_low, divider_high, logic), and for the loop rows
 `python3 scripts/loop_long.py CORNER`, which runs the loop bench's own code outside signoff (600 ns
 at tt and ss, shortened to 400 ns at ff, where the figures are taken 170 to 250 ns after the step
-while the loop was still settling). The sign-off run that `bash .ci/run` makes prints the same
+while the loop was still settling). The sign-off loop bench of this revision gave the same tt and ss
+figures to the digits shown, and the agreement with the model. The sign-off run that `bash .ci/run` makes prints the same
 rows for every corner.
 
 | Row | Limit | tt | ss | ff | Run, source |
@@ -59,7 +60,7 @@ rows for every corner.
 | ref_spur, sideband at 250 MHz (dBc) | at most −35 | −63.5 | −58.9 | −64.4 | loop_long, schematic |
 | power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.07 | 1.60 | 2.80 | loop_long, schematic |
 | static_phase_error, stretch (ps) | at most 15 | 5.06 | 4.54 | 11.1 | loop_long, schematic |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 6.7 | 6.44 | not run | loop_long (tt) and the sign-off loop bench (ss), with the model |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 6.54 | 6.44 | not run | sign-off loop bench, with the model |
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
