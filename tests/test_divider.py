@@ -207,7 +207,7 @@ def test_phase_drift_rejects_missing_or_garbled_edges():
 
 
 def test_read_case_rejects_garbled_lines(tmp_path):
-    good = "# made by hand\nwindow 0 1e-9\noscillator 1e-10\ndivider 2e-10\n"
+    good = "# written for this test\nwindow 0 1e-9\noscillator 1e-10\ndivider 2e-10\n"
     path = tmp_path / "case.txt"
     path.write_text(good)
     window, oscillator, divider_edges = divider.read_case(path)

@@ -49,7 +49,7 @@ def test_unity_gain_follows_current_and_ratio():
 def test_design_loop_with_extra_pole():
     values = {"r1": 7.6e3, "c1": 20e-12, "c2": 0.35e-12, "r3": 5e3, "c3": 0.2e-12}
     unity, margin = loop.margins(65.1e-6, 2.5e9, 24, values, F_REF)
-    # the open-loop magnitude at the crossover, from the impedance written out by hand
+    # the open-loop magnitude at the crossover, from the impedance written out in closed form
     s = 2j * math.pi * unity
     admittance = 1 / (values["r1"] + 1 / (s * values["c1"])) + s * values["c2"] + \
         1 / (values["r3"] + 1 / (s * values["c3"]))
