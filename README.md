@@ -47,8 +47,8 @@ rows for every corner.
 | range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | blocks, schematic |
 | range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.35 | 7.10 | 9.54 | blocks, schematic |
 | band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.5 | 56.1 | 80.4 | blocks, schematic |
-| divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | not measured | not measured | not measured | divider_low, schematic (pending) |
-| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | not measured | not measured | not measured | divider_high, schematic (pending) |
+| divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | stopped | 0 | sign-off run with a 60-minute limit, schematic (pending) |
+| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | not finished | sign-off run with a 60-minute limit, schematic (pending) |
 | pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks, schematic |
 | pump_step_low, least step (%) | at least 12 | 15.6 | 14.9 | 14.9 | blocks, schematic |
 | pump_step_high, largest step (%) | at most 22 | 17.7 | 18.0 | 17.8 | blocks, schematic |
@@ -68,8 +68,10 @@ rows for every corner.
 | bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000177 | blocks, schematic |
 | settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.61 | −0.06 | −0.48 | loop_long, schematic |
 
-The divider benches do not finish within their limit on this revision's mismatch decks, so their
-rows have no figure (signoff/pending). The rows jitter, bringup and the flow rows are not measured
+The divider benches take 52 to 55 CPU-minutes a corner on this revision's mismatch decks. They
+gave the figures above in a sign-off run with a 60-minute limit, and divider_low stopped at ss on a
+time step (doc/failures/divider-ss-timestep.md). With their present 20-minute limit they give no
+figure, and both rows stand in signoff/pending. The rows jitter, bringup and the flow rows are not measured
 yet. Every row that is missed or not
 measured stands in signoff/pending with its figure and reason, together with the design budgets of
 the architecture that are not met yet. The mismatch sweeps, the ILFD's locking range and the

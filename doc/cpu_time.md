@@ -27,7 +27,7 @@ mismatch decks (divider benches, seed sweeps) carry every instance.
 
 CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks figures
 come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the divider figures from the
-sign-off run of this revision, whose divider runs were stopped when the session's time ran out, the loop
+sign-off run of this revision with a 60-minute limit, the loop
 figures from `python3 scripts/loop_long.py CORNER` (the loop bench's own code, 600 ns at tt, 400 ns
 at ff) and from the sign-off run at ss, and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
 shared the 8 cores with six to ten other single-threaded runs, so the figures are upper figures for
@@ -37,8 +37,8 @@ an unloaded core.
 |---|---|---|---|---|
 | blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
 | loop | 25 | 45.9 | 34.7 | 39.1 (400 ns) |
-| divider_low | 10 | over 41, stopped | 35 at 321 ns of 860, stopped by the simulator | over 41, stopped |
-| divider_high | 10 | over 41, stopped | over 41, stopped | over 34, stopped |
+| divider_low | 10 | 53.9 | 35.1, stopped by the simulator at 321 ns | 54.8 |
+| divider_high | 10 | 52.3 | 53.8 | over 52, not finished |
 | logic (no corners) | 3 | 3.1 | | |
 
 The faults rerun their rows after the benches, with the cores shared among them:
