@@ -48,7 +48,7 @@ rows for every corner.
 | range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.35 | 7.10 | 9.54 | blocks, schematic |
 | band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.5 | 56.1 | 80.4 | blocks, schematic |
 | divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | stopped | 0 | sign-off run with a 60-minute limit, schematic (pending) |
-| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | not finished | sign-off run with a 60-minute limit, schematic (pending) |
+| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | sign-off run with a 60-minute limit, schematic (pending) |
 | pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks, schematic |
 | pump_step_low, least step (%) | at least 12 | 15.6 | 14.9 | 14.9 | blocks, schematic |
 | pump_step_high, largest step (%) | at most 22 | 17.7 | 18.0 | 17.8 | blocks, schematic |

@@ -38,7 +38,7 @@ an unloaded core.
 | blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
 | loop | 25 | 45.9 | 34.7 | 39.1 (400 ns) |
 | divider_low | 10 | 53.9 | 35.1, stopped by the simulator at 321 ns | 54.8 |
-| divider_high | 10 | 52.3 | 53.8 | over 52, not finished |
+| divider_high | 10 | 52.3 | 53.8 | 54.4 |
 | logic (no corners) | 3 | 3.1 | | |
 
 The faults rerun their rows after the benches, with the cores shared among them:

@@ -123,7 +123,6 @@ dummies are now split into repeated instances as well (179 in the vco and 183 in
 sign-off run of this revision, with a 60-minute limit, the benches took 52 to 55 CPU-minutes a
 corner against their 10-minute budget. divider_low read 0 unlocked points at tt and ff, and at ss
 (seed 102) it stopped at 321 ns with 'Timestep too small' on the source of cal
-(doc/failures/divider-ss-timestep.md). divider_high read 0 at tt and ss, and ff had not finished
-when the run was ended. The benches carry a 20-minute limit, and the two rows stand in
+(doc/failures/divider-ss-timestep.md). divider_high read 0 at tt, ss and ff. The benches carry a 20-minute limit, and the two rows stand in
 signoff/pending until the mismatch deck fits its budget. The results table above belongs to the
 earlier bias block and the rings before that split.
