@@ -35,7 +35,9 @@ R −15%, C −10%). Figures marked schematic come from hand-written transistor 
 on every local net and no extracted layout, simulated in ngspice 45 on the ASAP7 BSIM-CMG models.
 Figures marked model come from the real-number model with parameters that the blocks bench
 measured on the schematic at the same corner. The runs are `signoff sim signoff/hebilock.toml
-BENCH` of this revision (blocks, divider_low, divider_high, logic), and for the loop rows
+BENCH` of this revision (blocks, logic), the sign-off run of `bash .ci/run` on a clean clone of
+this revision before its last configuration change (divider_low, divider_high, and the loop at tt
+and ss), and for the loop rows
 `python3 scripts/loop_long.py CORNER`, which runs the loop bench's own code outside signoff (600 ns
 at tt and ss, shortened to 400 ns at ff, where the figures are taken 170 to 250 ns after the step
 while the loop was still settling). The sign-off loop bench of this revision gave the same tt and ss
@@ -71,9 +73,8 @@ rows for every corner.
 The divider benches take 52 to 55 CPU-minutes a corner on this revision's mismatch decks. They
 gave the figures above in a sign-off run with a 60-minute limit, and divider_low stopped at ss on a
 time step (doc/failures/divider-ss-timestep.md). With their present 20-minute limit they give no
-figure, and both rows stand in signoff/pending. The rows jitter, bringup and the flow rows are not measured
-yet. Every row that is missed or not
-measured stands in signoff/pending with its figure and reason, together with the design budgets of
+figure, and both rows stand in signoff/pending. The rows jitter, bringup and the flow rows are not
+measured yet. Every row that is missed or not measured stands in signoff/pending with its figure and reason, together with the design budgets of
 the architecture that are not met yet. The mismatch sweeps, the ILFD's locking range and the
 crossings of the specification's ranges are recorded in doc/rings.md, doc/divider_lock.md and
 doc/crossings.md. Random jitter and phase noise have not been estimated yet.
