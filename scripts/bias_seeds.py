@@ -3,7 +3,6 @@ import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -37,14 +36,7 @@ def spread(values):
     return mean, 100 * float(array.std(ddof=1)) / mean
 
 
-def seeded_header(text, seed):
-    """Replace the corner header's one seed option by the seed asked for."""
-    lines = text.splitlines()
-    found = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".option seed=")]
-    if len(found) != 1:
-        raise spice.SimulationError(f"the corner header holds {len(found)} seed options, expected one")
-    lines[found[0]] = f".option seed={seed}"
-    return "\n".join(lines) + "\n"
+seeded_header = spice.set_seed
 
 
 def judge(table):

@@ -144,14 +144,7 @@ def worst_drift(results):
     return measure.worst([row["drift_ui"] for row in results], "max")
 
 
-def set_seed(text, seed):
-    """Put the run's seed on the deck's one '.option seed' line."""
-    lines = text.splitlines()
-    found = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".option seed=")]
-    if len(found) != 1:
-        raise spice.SimulationError(f"the deck has {len(found)} '.option seed' lines, needs 1")
-    lines[found[0]] = f".option seed={int(seed)}"
-    return "\n".join(lines) + "\n"
+set_seed = spice.set_seed
 
 
 def simulate(corner, name, seed, mismatch, ratio, bands, starts, t_stop, t_max, free_running=0):

@@ -104,3 +104,13 @@ def read_raw(path):
     if np.any(np.diff(result["time"]) <= 0):
         raise SimulationError(f"{path}: time does not increase")
     return result
+
+
+def set_seed(text, seed):
+    """Put the run's seed on the one '.option seed' line of a deck or corner header."""
+    lines = text.splitlines()
+    found = [i for i, line in enumerate(lines) if line.strip().lower().startswith(".option seed=")]
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} '.option seed' lines where one is needed")
+    lines[found[0]] = f".option seed={int(seed)}"
+    return "\n".join(lines) + "\n"
