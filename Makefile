@@ -10,7 +10,7 @@ all: build
 
 # python packages that the benches, tests and plots import
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib spicelib control
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib spicelib control scipy
 
 # the circuits and benches are read as they are, and the benches compile the logic and the model
 build: setup

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import control
 import numpy as np
+from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import model_params  # noqa: E402
@@ -13,6 +14,10 @@ FC_TARGET = 7.75e6
 BANDS = 32
 PUMP_CODES = 16
 COUNT_CYCLES = 128
+
+# The gain counts are each within one count, and the logic rounds its curvature correction to a
+# whole count.
+COUNT_ERROR = 2.5
 
 # The parameter file carries no mismatch figure, so the pump's code current sigma is the design
 # budget of the bias block.
@@ -127,6 +132,34 @@ class LockState:
     band: int
     vctrl: float
     code: int
+    curvature: float
+
+
+def gain_curvature(parameters):
+    """Rise of the gain from the middle tap to the high tap over the gain at the middle tap, mean of all bands."""
+    _, v_mid, v_hi = parameters.ladder
+    return float(np.mean([band_gain(parameters, band, v_hi) / band_gain(parameters, band, v_mid) - 1
+                          for band in range(BANDS)]))
+
+
+def trim_gain(parameters, state):
+    """The gain that the trim takes for the lock point, in Hz/V, and its count over the tap step.
+
+    The logic places the lock point between the taps linearly in the counts, at
+    x = (2 f_N - f_lo - f_hi) / (f_hi - f_lo) half tap steps above the middle tap, and scales the
+    chord by 1 + curvature x.
+    """
+    v_lo, _, v_hi = parameters.ladder
+    f_lo = band_frequency(parameters, state.band, v_lo)
+    f_hi = band_frequency(parameters, state.band, v_hi)
+    if f_hi <= f_lo:
+        raise ModelError(f"band {state.band} shows no gain between the forcing taps")
+    target = 2 * (8 + state.ratio) * parameters.f_ref
+    place = (2 * target - f_lo - f_hi) / (f_hi - f_lo)
+    scale = 1 + state.curvature * place
+    if scale <= 0:
+        raise ModelError(f"band {state.band} leaves no gain at the lock point for curvature {state.curvature}")
+    return scale * (f_hi - f_lo) / (v_hi - v_lo), scale * COUNT_CYCLES * (f_hi - f_lo) / parameters.f_ref
 
 
 def stack_terms(parameters, state, reference):
@@ -139,12 +172,7 @@ def stack_terms(parameters, state, reference):
     code = state.code
     steps = [table[k + 1] / table[k] - 1 for k in (code - 1, code) if 0 <= k < PUMP_CODES - 1]
     measured = parameters.pump.mean(axis=1)
-
-    v_lo, _, v_hi = parameters.ladder
-    chord = (band_frequency(parameters, state.band, v_hi) - band_frequency(parameters, state.band, v_lo)) / (v_hi - v_lo)
-    count_step = COUNT_CYCLES * chord * (v_hi - v_lo) / parameters.f_ref
-    if count_step <= 0:
-        raise ModelError(f"band {state.band} shows no gain between the forcing taps")
+    gain, count = trim_gain(parameters, state)
 
     def icp_r1(p):
         return p.pump[0].mean() * p.filter["r1"] / p.vdd
@@ -153,23 +181,48 @@ def stack_terms(parameters, state, reference):
         "half_trim_step": 0.5 * max(steps),
         "pump_table": abs(measured[code] / measured[0] / table[code] - 1),
         "icp_r1": abs(icp_r1(parameters) / icp_r1(reference) - 1),
-        "gain_measurement": abs(chord / band_gain(parameters, state.band, state.vctrl) - 1) + 2 / count_step,
-        "capacitor_spread": capacitor_spread(parameters, state),
+        "gain_measurement": abs(gain / band_gain(parameters, state.band, state.vctrl) - 1) + COUNT_ERROR / count,
+        "capacitor_spread": capacitor_spread(parameters, state, trim_target(reference)),
         "pump_mismatch": 3 * PUMP_SIGMA,
     }
 
 
-def ideal_current(parameters, state):
-    """The pump current that puts Icp R1 Kvco / (2 pi N) at the target, at the lock state."""
+def trim_target(reference):
+    """The Icp R1 Kvco / (2 pi N) at which the unity gain is FC_TARGET with the reference's filter.
+
+    C2 and C3 take part of the pump current near the crossover, so the unity gain lies below
+    Icp R1 Kvco / (2 pi N). The open-loop gain rests on Icp Kvco / N alone, so one gain and ratio serve.
+    """
+    r1 = reference.filter["r1"]
+
+    def unity(target):
+        return margins(2 * math.pi * target / r1, 1.0, 1, reference.filter, reference.f_ref)[0]
+
+    return optimize.brentq(lambda target: unity(target) - FC_TARGET, FC_TARGET / 2, 2 * FC_TARGET, xtol=1.0)
+
+
+def trim_constant(reference):
+    """The constant c of the trim, for which the code of relative current c M / delta meets the trim target.
+
+    delta is the gain count over the forced step, COUNT_CYCLES Kvco (v_hi - v_lo) / f_ref, and the code's
+    current is that relative current times the code 0 current.
+    """
+    v_lo, _, v_hi = reference.ladder
+    current_r1 = reference.pump[0].mean() * reference.filter["r1"]
+    return 4 * math.pi * COUNT_CYCLES * (v_hi - v_lo) * trim_target(reference) / (current_r1 * reference.f_ref)
+
+
+def ideal_current(parameters, state, target):
+    """The pump current that puts Icp R1 Kvco / (2 pi N) at target, at the lock state."""
     kvco = band_gain(parameters, state.band, state.vctrl)
-    return 2 * math.pi * 2 * (8 + state.ratio) * FC_TARGET / (parameters.filter["r1"] * kvco)
+    return 2 * math.pi * 2 * (8 + state.ratio) * target / (parameters.filter["r1"] * kvco)
 
 
-def capacitor_spread(parameters, state):
+def capacitor_spread(parameters, state, target):
     """Largest move of the unity gain when every capacitor moves by the spread, Icp R1 held."""
     kvco = band_gain(parameters, state.band, state.vctrl)
     ratio = 2 * (8 + state.ratio)
-    pump_a = ideal_current(parameters, state)
+    pump_a = ideal_current(parameters, state, target)
     centre, _ = margins(pump_a, kvco, ratio, parameters.filter, parameters.f_ref)
     moves = []
     for scale in (1 - CAPACITOR_SPREAD, 1 + CAPACITOR_SPREAD):
@@ -191,7 +244,7 @@ def loop_at(parameters, state, reference):
 
     terms = stack_terms(parameters, state, reference)
     stack = sum(terms.values())
-    ideal = ideal_current(parameters, state)
+    ideal = ideal_current(parameters, state, trim_target(reference))
     fc_low, margin_low = margins(ideal * (1 - stack), kvco, ratio, values, parameters.f_ref)
     fc_high, margin_high = margins(ideal * (1 + stack), kvco, ratio, values, parameters.f_ref)
     return {"ratio": ratio, "band": state.band, "vctrl": state.vctrl, "code": state.code,

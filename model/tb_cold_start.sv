@@ -31,6 +31,7 @@ module tb_cold_start;
   int          ratio_n;
   logic [15:0] status;
   logic [15:0] codes;
+  logic [15:0] curvature;
   logic        error;
   bit          held;
 
@@ -136,6 +137,7 @@ module tb_cold_start;
     end
     apb_read(STATUS_ADDRESS, status);
     apb_read(CODES_ADDRESS, codes);
+    apb_read(GAIN_CURVATURE_ADDRESS, curvature);
     held = status[STATUS_LOCKED_LSB] && last_outside <= $realtime - HOLD;
 
     $display("ratio_code = %0d", ratio_code);
@@ -149,6 +151,7 @@ module tb_cold_start;
     $display("icp = %0d", codes[CODES_ICP_LSB +: CODES_ICP_WIDTH]);
     $display("lock_vctrl_v = %.5f", vctrl_sum / AVERAGE_CYCLES);
     $display("f_osc_hz = %.6e", f_osc);
+    $display("gain_curvature = %.6f", curvature[GAIN_CURVATURE_VALUE_LSB +: GAIN_CURVATURE_VALUE_WIDTH] / 256.0);
     $finish;
   end
 

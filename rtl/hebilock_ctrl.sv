@@ -32,6 +32,7 @@ module hebilock_ctrl
   logic          start;
   logic [2:0]    ratio_request;
   logic [15:0]   trim_constant;
+  logic [7:0]    gain_curvature;
   logic          band_manual;
   logic [4:0]    band_override;
   logic          icp_manual;
@@ -46,7 +47,6 @@ module hebilock_ctrl
   logic [14:0]   count_both;
 
   logic          trim_start;
-  logic [14:0]   trim_delta;
   logic [3:0]    modulus;
   logic          trim_done;
   logic [3:0]    trim_code;
@@ -81,6 +81,7 @@ module hebilock_ctrl
     .start              (start),
     .ratio_request      (ratio_request),
     .trim_constant      (trim_constant),
+    .gain_curvature     (gain_curvature),
     .band_manual        (band_manual),
     .band_override      (band_override),
     .icp_manual         (icp_manual),
@@ -117,7 +118,6 @@ module hebilock_ctrl
     .count_rising       (count_rising),
     .count_both         (count_both),
     .trim_start         (trim_start),
-    .trim_delta         (trim_delta),
     .modulus            (modulus),
     .trim_done          (trim_done),
     .trim_code          (trim_code),
@@ -156,15 +156,17 @@ module hebilock_ctrl
   );
 
   hebilock_trim trim (
-    .clock         (clk),
-    .reset_n       (reset_n),
-    .start         (trim_start),
-    .delta         (trim_delta),
-    .modulus       (modulus),
-    .trim_constant (trim_constant),
-    .pump_table    (pump_table),
-    .done          (trim_done),
-    .code          (trim_code)
+    .clock          (clk),
+    .reset_n        (reset_n),
+    .start          (trim_start),
+    .count_low      (gain_low_count),
+    .count_high     (gain_high_count),
+    .modulus        (modulus),
+    .trim_constant  (trim_constant),
+    .gain_curvature (gain_curvature),
+    .pump_table     (pump_table),
+    .done           (trim_done),
+    .code           (trim_code)
   );
 
 endmodule

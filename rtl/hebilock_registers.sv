@@ -16,6 +16,7 @@ module hebilock_registers
   output logic          start,
   output logic [2:0]    ratio_request,
   output logic [15:0]   trim_constant,
+  output logic [7:0]    gain_curvature,
   output logic          band_manual,
   output logic [4:0]    band_override,
   output logic          icp_manual,
@@ -101,9 +102,10 @@ module hebilock_registers
           read_value = 16'(lock_count);
           writable   = 1'b0;
         end
-        TRIM_CONSTANT_ADDRESS: read_value = trim_constant;
-        OVERRIDE_ADDRESS:      read_value = override_value;
-        default:               known = 1'b0;
+        TRIM_CONSTANT_ADDRESS:  read_value = trim_constant;
+        GAIN_CURVATURE_ADDRESS: read_value = 16'(gain_curvature);
+        OVERRIDE_ADDRESS:       read_value = override_value;
+        default:                known = 1'b0;
       endcase
     end
   end
@@ -117,14 +119,15 @@ module hebilock_registers
   // register writes
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      start         <= 1'b0;
-      ratio_request <= RATIO_RESET[RATIO_CODE_WIDTH-1:0];
-      trim_constant <= TRIM_CONSTANT_RESET;
-      band_manual   <= OVERRIDE_RESET[OVERRIDE_BAND_MANUAL_LSB];
-      icp_manual    <= OVERRIDE_RESET[OVERRIDE_ICP_MANUAL_LSB];
-      band_override <= OVERRIDE_RESET[OVERRIDE_BAND_LSB +: OVERRIDE_BAND_WIDTH];
-      icp_override  <= OVERRIDE_RESET[OVERRIDE_ICP_LSB +: OVERRIDE_ICP_WIDTH];
-      pump_table    <= PUMP_TABLE_RESET;
+      start          <= 1'b0;
+      ratio_request  <= RATIO_RESET[RATIO_CODE_WIDTH-1:0];
+      trim_constant  <= TRIM_CONSTANT_RESET;
+      gain_curvature <= GAIN_CURVATURE_RESET[GAIN_CURVATURE_VALUE_LSB +: GAIN_CURVATURE_VALUE_WIDTH];
+      band_manual    <= OVERRIDE_RESET[OVERRIDE_BAND_MANUAL_LSB];
+      icp_manual     <= OVERRIDE_RESET[OVERRIDE_ICP_MANUAL_LSB];
+      band_override  <= OVERRIDE_RESET[OVERRIDE_BAND_LSB +: OVERRIDE_BAND_WIDTH];
+      icp_override   <= OVERRIDE_RESET[OVERRIDE_ICP_LSB +: OVERRIDE_ICP_WIDTH];
+      pump_table     <= PUMP_TABLE_RESET;
     end else begin
       start <= 1'b0;
       if (writing && !pslverr) begin
@@ -132,9 +135,10 @@ module hebilock_registers
           pump_table[table_index*16 +: 16] <= pwdata;
         end else begin
           case (paddr)
-            CONTROL_ADDRESS:       start <= pwdata[CONTROL_START_LSB];
-            RATIO_ADDRESS:         ratio_request <= pwdata[RATIO_CODE_LSB +: RATIO_CODE_WIDTH];
-            TRIM_CONSTANT_ADDRESS: trim_constant <= pwdata;
+            CONTROL_ADDRESS:        start <= pwdata[CONTROL_START_LSB];
+            RATIO_ADDRESS:          ratio_request <= pwdata[RATIO_CODE_LSB +: RATIO_CODE_WIDTH];
+            TRIM_CONSTANT_ADDRESS:  trim_constant <= pwdata;
+            GAIN_CURVATURE_ADDRESS: gain_curvature <= pwdata[GAIN_CURVATURE_VALUE_LSB +: GAIN_CURVATURE_VALUE_WIDTH];
             OVERRIDE_ADDRESS: begin
               band_manual   <= pwdata[OVERRIDE_BAND_MANUAL_LSB];
               icp_manual    <= pwdata[OVERRIDE_ICP_MANUAL_LSB];

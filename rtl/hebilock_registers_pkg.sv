@@ -86,7 +86,7 @@ package hebilock_registers_pkg;
 
   // trim_constant
   localparam logic [5:0] TRIM_CONSTANT_ADDRESS = 6'h10;
-  localparam logic [15:0] TRIM_CONSTANT_RESET = 16'h2200;
+  localparam logic [15:0] TRIM_CONSTANT_RESET = 16'h235e;
   localparam int TRIM_CONSTANT_VALUE_LSB = 0;
   localparam int TRIM_CONSTANT_VALUE_WIDTH = 16;
 
@@ -101,6 +101,12 @@ package hebilock_registers_pkg;
   localparam int OVERRIDE_BAND_WIDTH = 5;
   localparam int OVERRIDE_ICP_LSB = 12;
   localparam int OVERRIDE_ICP_WIDTH = 4;
+
+  // gain_curvature
+  localparam logic [5:0] GAIN_CURVATURE_ADDRESS = 6'h14;
+  localparam logic [15:0] GAIN_CURVATURE_RESET = 16'h0014;
+  localparam int GAIN_CURVATURE_VALUE_LSB = 0;
+  localparam int GAIN_CURVATURE_VALUE_WIDTH = 8;
 
   // pump_table
   localparam logic [5:0] PUMP_TABLE_ADDRESS = 6'h20;

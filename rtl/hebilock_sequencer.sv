@@ -19,7 +19,6 @@ module hebilock_sequencer
   input  logic [14:0]   count_both,
 
   output logic          trim_start,
-  output logic [14:0]   trim_delta,
   output logic [3:0]    modulus,
   input  logic          trim_done,
   input  logic [3:0]    trim_code,
@@ -100,7 +99,6 @@ module hebilock_sequencer
 
   assign busy = (state != STATE_IDLE) && (state != STATE_LOCKED) && (state != STATE_LOST) &&
                 (state != STATE_FAILED);
-  assign trim_delta = gain_high_count - gain_low_count;
 
   // Every analog control is set from a register in the transition that enters its state, so that the
   // settling counts start at the edge that changes the control.

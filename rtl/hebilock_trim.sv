@@ -2,9 +2,11 @@ module hebilock_trim (
   input  logic         clock,
   input  logic         reset_n,
   input  logic         start,
-  input  logic [14:0]  delta,
+  input  logic [14:0]  count_low,
+  input  logic [14:0]  count_high,
   input  logic [3:0]   modulus,
   input  logic [15:0]  trim_constant,
+  input  logic [7:0]   gain_curvature,
   input  logic [255:0] pump_table,
   output logic         done,
   output logic [3:0]   code
@@ -12,19 +14,32 @@ module hebilock_trim (
 
   typedef enum logic [1:0] {IDLE, DIVIDE, SEARCH} phase_t;
 
-  phase_t      phase;
-  logic [4:0]  step;
-  logic [23:0] dividend;
-  logic [23:0] quotient;
-  logic [15:0] remainder;
-  logic [16:0] shifted;
-  logic [3:0]  index;
-  logic [23:0] best_error;
-  logic [23:0] entry;
-  logic [23:0] error;
+  phase_t             phase;
+  logic [14:0]        delta;
+  logic signed [17:0] offset;
+  logic signed [26:0] correction;
+  logic signed [26:0] lock_delta;
+  logic [14:0]        divisor;
+  logic [4:0]         step;
+  logic [23:0]        dividend;
+  logic [23:0]        quotient;
+  logic [15:0]        remainder;
+  logic [16:0]        shifted;
+  logic [3:0]         index;
+  logic [23:0]        best_error;
+  logic [23:0]        entry;
+  logic [23:0]        error;
+
+  // Gain count at the lock point, delta*(1 + curvature*x), where x = (512*M - low - high)/delta is the
+  // lock point's place between the taps in half tap steps, linear in the counts. The curvature has 8
+  // fractional bits and the product is rounded.
+  assign delta      = count_high - count_low;
+  assign offset     = 18'sd512 * $signed(18'(modulus)) - $signed(18'(count_low)) - $signed(18'(count_high));
+  assign correction = (27'(offset) * $signed(27'(gain_curvature)) + 27'sd128) >>> 8;
+  assign lock_delta = $signed(27'(delta)) + correction;
 
   // The constant has 8 fractional bits and the table 12, so c*M is shifted by 4 before the division
-  // and the quotient c*M/delta lands in the table's format.
+  // and the quotient c*M/divisor lands in the table's format.
   assign shifted = {remainder, dividend[23]};
   assign entry   = 24'(pump_table[index*16 +: 16]);
   assign error   = (entry > quotient) ? entry - quotient : quotient - entry;
@@ -34,6 +49,7 @@ module hebilock_trim (
       phase      <= IDLE;
       step       <= '0;
       dividend   <= '0;
+      divisor    <= '0;
       quotient   <= '0;
       remainder  <= '0;
       index      <= '0;
@@ -44,6 +60,12 @@ module hebilock_trim (
       done <= 1'b0;
       if (start) begin
         dividend  <= {20'(trim_constant) * 20'(modulus), 4'd0};
+        if (lock_delta < 27'sd1)
+          divisor <= 15'd1;
+        else if (lock_delta > 27'sd32767)
+          divisor <= 15'h7fff;
+        else
+          divisor <= 15'(lock_delta);
         quotient  <= '0;
         remainder <= '0;
         step      <= 5'd23;
@@ -51,8 +73,8 @@ module hebilock_trim (
       end else case (phase)
         // restoring division, one quotient bit a cycle
         DIVIDE: begin
-          if (shifted >= 17'(delta)) begin
-            remainder <= 16'(shifted - 17'(delta));
+          if (shifted >= 17'(divisor)) begin
+            remainder <= 16'(shifted - 17'(divisor));
             quotient  <= {quotient[22:0], 1'b1};
           end else begin
             remainder <= shifted[15:0];

@@ -32,7 +32,7 @@ RUN_SECONDS = 600
 STEP_START = 1e-9
 
 COLD_START_FIELDS = ["ratio_code", "locked", "lock_lost", "calibration_failed", "held", "lock_time_us",
-                     "logic_lock_us", "band", "icp", "lock_vctrl_v", "f_osc_hz"]
+                     "logic_lock_us", "band", "icp", "lock_vctrl_v", "f_osc_hz", "gain_curvature"]
 
 
 class ModelError(Exception):
@@ -142,9 +142,9 @@ def loop_rows(parameters, rows, reference=REFERENCE_PARAMETERS):
     try:
         values = loop_model.read_parameters(parameters)
         typical = loop_model.read_parameters(reference)
-        return [loop_model.loop_at(values, loop_model.LockState(int(row["ratio_code"]), int(row["band"]),
-                                                                row["lock_vctrl_v"], int(row["icp"])), typical)
-                for row in rows]
+        states = [loop_model.LockState(int(row["ratio_code"]), int(row["band"]), row["lock_vctrl_v"], int(row["icp"]),
+                                       row["gain_curvature"]) for row in rows]
+        return [loop_model.loop_at(values, state, typical) for state in states]
     except loop_model.ModelError as error:
         raise ModelError(str(error)) from None
 

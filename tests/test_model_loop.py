@@ -91,14 +91,14 @@ def synthetic(table_step=1.17, gain_curve=0.0, bias=1.0):
 
 def test_stack_terms_have_known_values():
     parameters = synthetic()
-    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=5)
+    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=5, curvature=0.0)
     terms = loop.stack_terms(parameters, state, parameters)
     chord = 2e9 * 0.97 ** 3 / (0.4 * 0.7)
     count = 128 * chord * 0.16 * 0.7 / F_REF
     assert terms["half_trim_step"] == pytest.approx(0.085, rel=1e-9)
     assert terms["pump_table"] == pytest.approx(0, abs=1e-12)
     assert terms["icp_r1"] == pytest.approx(0, abs=1e-12)
-    assert terms["gain_measurement"] == pytest.approx(2 / count, rel=1e-6)
+    assert terms["gain_measurement"] == pytest.approx(2.5 / count, rel=1e-6)
     assert terms["pump_mismatch"] == pytest.approx(0.06)
     assert 0.003 < terms["capacitor_spread"] < 0.03
 
@@ -106,7 +106,7 @@ def test_stack_terms_have_known_values():
 def test_stack_sees_a_pump_away_from_its_table_and_reference():
     reference = synthetic()
     high = synthetic(bias=1.1)
-    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=5)
+    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=5, curvature=0.0)
     assert loop.stack_terms(high, state, reference)["icp_r1"] == pytest.approx(0.1, rel=1e-9)
     assert loop.stack_terms(reference, state, high)["icp_r1"] == pytest.approx(1 - 1 / 1.1, rel=1e-9)
 
@@ -118,15 +118,88 @@ def test_stack_sees_a_pump_away_from_its_table_and_reference():
 def test_gain_measurement_sees_curvature():
     straight = synthetic()
     bent = synthetic(gain_curve=0.2)
-    state = loop.LockState(ratio=4, band=3, vctrl=0.3 * 0.7, code=5)
+    state = loop.LockState(ratio=4, band=3, vctrl=0.3 * 0.7, code=5, curvature=0.0)
     assert loop.stack_terms(bent, state, bent)["gain_measurement"] > \
         loop.stack_terms(straight, state, straight)["gain_measurement"] + 0.1
 
 
+def lock_state(parameters, band, ratio, curvature):
+    """The lock state of a band at ratio code ratio, at the control voltage where the band meets the target."""
+    target = 2 * (8 + ratio) * F_REF
+    voltages = np.linspace(0.3, 0.7, 40001) * parameters.vdd
+    frequencies = np.array([loop.band_frequency(parameters, band, v) for v in voltages])
+    vctrl = float(voltages[np.argmin(np.abs(frequencies - target))])
+    return loop.LockState(ratio=ratio, band=band, vctrl=vctrl, code=5, curvature=curvature)
+
+
+def test_trim_gain_follows_the_lock_point():
+    # Band 0 of this set is f(u) = 5.75 + u + 0.25 u^2 GHz with u = (vctrl/vdd - 0.5)/0.2, so the taps at
+    # u = -0.4 and 0.4 run at 5.39 and 6.19 GHz, the chord is 0.8 GHz over 0.112 V, the curvature is
+    # 0.8 * 0.25 = 0.2, and 6.0 GHz lies at (12 - 11.58)/0.8 = 0.525 half tap steps above v_mid.
+    bent = synthetic(gain_curve=0.25)
+    assert loop.gain_curvature(bent) == pytest.approx(0.2, rel=1e-9)
+    state = lock_state(bent, 0, 4, 0.2)
+    gain, count = loop.trim_gain(bent, state)
+    assert gain == pytest.approx(0.8e9 / 0.112 * 1.105, rel=1e-9)
+    assert count == pytest.approx(128 * 0.8e9 / F_REF * 1.105, rel=1e-9)
+
+    # the slope at 6.0 GHz, u = 2 (sqrt(1.25) - 1), is (1 + 0.5 u) GHz over 0.14 V
+    slope = (1 + (math.sqrt(1.25) - 1)) * 1e9 / 0.14
+    assert loop.band_gain(bent, 0, state.vctrl) == pytest.approx(slope, rel=1e-4)
+    assert gain / slope - 1 == pytest.approx(-0.0117, abs=0.0005)
+
+
+@pytest.mark.parametrize("ratio, band", [(4, 0), (1, 9), (0, 13)])
+def test_curvature_takes_the_gain_to_the_lock_point(ratio, band):
+    # The corrected gain misses the slope at the lock point only by the error of the linear place, at
+    # most curvature^2/2 = 2%; no correction, half or twice the curvature and the wrong sign miss by more.
+    bent = synthetic(gain_curve=0.25)
+    curvature = loop.gain_curvature(bent)
+    state = lock_state(bent, band, ratio, curvature)
+    slope = loop.band_gain(bent, band, state.vctrl)
+    place = (state.vctrl / 0.7 - 0.5) / 0.08
+    assert abs(place) > 0.3
+
+    def error(factor):
+        state.curvature = factor * curvature
+        return abs(loop.trim_gain(bent, state)[0] / slope - 1)
+
+    assert error(1) < 0.02
+    for factor in (0, 0.5, 2, -1):
+        assert error(factor) > error(1) + 0.04 * abs(place)
+
+
+def test_register_resets_follow_the_typical_characterisation():
+    import tomllib
+    source = tomllib.loads((ROOT / "rtl" / "registers.toml").read_text())
+    resets = {register["name"]: register["field"][0]["reset"] for register in source["register"]}
+    typical = loop.read_parameters(CASES / "model_params_tt.txt")
+    assert resets["trim_constant"] == round(256 * loop.trim_constant(typical))
+    assert resets["gain_curvature"] == round(256 * loop.gain_curvature(typical))
+
+
+def test_trim_target_puts_the_unity_gain_on_target():
+    parameters = synthetic()
+    target = loop.trim_target(parameters)
+    unity, _ = loop.margins(2 * math.pi * 24 * target / (7.6e3 * 3e9), 3e9, 24, parameters.filter, F_REF)
+    assert unity == pytest.approx(loop.FC_TARGET, rel=1e-5)
+    # C2 and C3 take current at the crossover, so the target lies a few per cent above the unity gain
+    assert 1.01 * loop.FC_TARGET < target < 1.1 * loop.FC_TARGET
+
+
+def test_trim_constant_of_the_textbook_loop():
+    # with the filter's shunt capacitors nearly gone the target is the unity gain itself, and
+    # c = 4 pi 128 0.16 fc vdd / (I0 R1 f_ref)
+    parameters = synthetic()
+    parameters.filter = dict(PLAIN, r1=7.6e3)
+    expected = 4 * math.pi * 128 * 0.16 * 0.7 * loop.FC_TARGET / (20e-6 * 7.6e3 * F_REF)
+    assert loop.trim_constant(parameters) == pytest.approx(expected, rel=0.01)
+
+
 def test_loop_at_brackets_the_trimmed_bandwidth():
     parameters = synthetic()
-    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=0)
-    wanted = loop.ideal_current(parameters, state)
+    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=0, curvature=0.0)
+    wanted = loop.ideal_current(parameters, state, loop.trim_target(parameters))
     state.code = int(np.argmin(np.abs(np.log(parameters.pump.mean(axis=1) / wanted))))
     row = loop.loop_at(parameters, state, parameters)
     assert row["fc_low"] < row["fc"] < row["fc_high"]

@@ -115,8 +115,9 @@ module tb_hebilock;
     length = cycles($realtime - gate_time);
     settle = cycles(gate_time - control_time);
 
-    // a window that a new start cut short belongs to the sequence before it
-    if (gate_time >= bias_time) begin
+    // A window that a new start cut short or met belongs to the sequence before it. It closes in bias
+    // start, where no window of the new sequence runs, and bias_time may not yet have moved at that edge.
+    if (gate_time >= bias_time && dut.sequencer.state != STATE_BIAS) begin
       if (pfd_en) begin
         lock_windows++;
         if (length != LOCK_COUNT_CYCLES) bad_windows++;
@@ -232,6 +233,7 @@ module tb_hebilock;
     logic [15:0] low_count;
     logic [15:0] high_count;
     logic [15:0] constant;
+    logic [15:0] curvature;
     logic [15:0] entry;
 
     modulus = 8 + ratio_code;
@@ -248,6 +250,7 @@ module tb_hebilock;
     read_register(GAIN_LOW_COUNT_ADDRESS, low_count);
     read_register(GAIN_HIGH_COUNT_ADDRESS, high_count);
     read_register(TRIM_CONSTANT_ADDRESS, constant);
+    read_register(GAIN_CURVATURE_ADDRESS, curvature);
     chosen_band = codes[CODES_BAND_LSB +: CODES_BAND_WIDTH];
     chosen_icp = codes[CODES_ICP_LSB +: CODES_ICP_WIDTH];
     if (status[STATUS_CALIBRATION_FAILED_LSB] || status[STATUS_LOCK_LOST_LSB])
@@ -277,8 +280,9 @@ module tb_hebilock;
     if (high_count < 0.98 * expected || high_count > 1.02 * expected)
       fail($sformatf("gain count at v_trim_hi %0d, expected %0.1f", high_count, expected));
 
-    // trim code nearest c*M/delta in the table as written
-    gain = (constant / 256.0) * modulus / (high_count - low_count);
+    // trim code nearest c*M/delta_lock in the table as written, the correction rounded to whole counts
+    gain = (constant / 256.0) * modulus /
+           (high_count - low_count + $floor(curvature * (512.0 * modulus - low_count - high_count) / 256.0 + 0.5));
     best_error = 1e30;
     for (int k = 0; k < 16; k++) begin
       distance = table_entry(k) / 4096.0 - gain;
@@ -358,7 +362,7 @@ module tb_hebilock;
     if (!error) fail("status write accepted");
     apb_read(6'h01, data, error);
     if (!error || data != 0) fail("odd address read accepted");
-    apb_read(6'h14, data, error);
+    apb_read(6'h16, data, error);
     if (!error || data != 0) fail("reserved address read accepted");
     apb_write(PUMP_TABLE_ADDRESS + 6'd30, 16'h1234, error);
     apb_read(PUMP_TABLE_ADDRESS + 6'd30, data, error);
