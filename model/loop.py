@@ -16,8 +16,8 @@ PUMP_CODES = 16
 COUNT_CYCLES = 128
 
 # The gain counts are each within one count, and the logic rounds its curvature correction to a
-# whole count.
-COUNT_ERROR = 2.5
+# quarter count.
+COUNT_ERROR = 2.125
 
 # The parameter file carries no mismatch figure, so the pump's code current sigma is the design
 # budget of the bias block.

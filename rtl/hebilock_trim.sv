@@ -18,30 +18,30 @@ module hebilock_trim (
   logic [14:0]        delta;
   logic signed [17:0] offset;
   logic signed [26:0] correction;
-  logic signed [26:0] lock_delta;
-  logic [14:0]        divisor;
+  logic signed [26:0] lock_quarters;
+  logic [16:0]        divisor;
   logic [4:0]         step;
-  logic [23:0]        dividend;
-  logic [23:0]        quotient;
-  logic [15:0]        remainder;
-  logic [16:0]        shifted;
+  logic [25:0]        dividend;
+  logic [25:0]        quotient;
+  logic [16:0]        remainder;
+  logic [17:0]        shifted;
   logic [3:0]         index;
-  logic [23:0]        best_error;
-  logic [23:0]        entry;
-  logic [23:0]        error;
+  logic [25:0]        best_error;
+  logic [25:0]        entry;
+  logic [25:0]        error;
 
   // Gain count at the lock point, delta*(1 + curvature*x), where x = (512*M - low - high)/delta is the
-  // lock point's place between the taps in half tap steps, linear in the counts. The curvature has 8
-  // fractional bits and the product is rounded.
-  assign delta      = count_high - count_low;
-  assign offset     = 18'sd512 * $signed(18'(modulus)) - $signed(18'(count_low)) - $signed(18'(count_high));
-  assign correction = (27'(offset) * $signed(27'(gain_curvature)) + 27'sd128) >>> 8;
-  assign lock_delta = $signed(27'(delta)) + correction;
+  // lock point's place between the taps in half tap steps, linear in the counts. It is kept in quarter
+  // counts, so that rounding the curvature's product adds at most an eighth of a count.
+  assign delta         = count_high - count_low;
+  assign offset        = 18'sd512 * $signed(18'(modulus)) - $signed(18'(count_low)) - $signed(18'(count_high));
+  assign correction    = (27'(offset) * $signed(27'(gain_curvature)) + 27'sd32) >>> 6;
+  assign lock_quarters = $signed(27'(delta)) * 27'sd4 + correction;
 
-  // The constant has 8 fractional bits and the table 12, so c*M is shifted by 4 before the division
-  // and the quotient c*M/divisor lands in the table's format.
-  assign shifted = {remainder, dividend[23]};
-  assign entry   = 24'(pump_table[index*16 +: 16]);
+  // The constant has 8 fractional bits, the divisor 2 and the table 12, so c*M is shifted by 6 before
+  // the division and the quotient lands in the table's format.
+  assign shifted = {remainder, dividend[25]};
+  assign entry   = 26'(pump_table[index*16 +: 16]);
   assign error   = (entry > quotient) ? entry - quotient : quotient - entry;
 
   always_ff @(posedge clock or negedge reset_n)
@@ -59,26 +59,26 @@ module hebilock_trim (
     end else begin
       done <= 1'b0;
       if (start) begin
-        dividend  <= {20'(trim_constant) * 20'(modulus), 4'd0};
-        if (lock_delta < 27'sd1)
-          divisor <= 15'd1;
-        else if (lock_delta > 27'sd32767)
-          divisor <= 15'h7fff;
+        dividend  <= {20'(trim_constant) * 20'(modulus), 6'd0};
+        if (lock_quarters < 27'sd1)
+          divisor <= 17'd1;
+        else if (lock_quarters > 27'sd131071)
+          divisor <= 17'h1ffff;
         else
-          divisor <= 15'(lock_delta);
+          divisor <= 17'(lock_quarters);
         quotient  <= '0;
         remainder <= '0;
-        step      <= 5'd23;
+        step      <= 5'd25;
         phase     <= DIVIDE;
       end else case (phase)
         // restoring division, one quotient bit a cycle
         DIVIDE: begin
-          if (shifted >= 17'(divisor)) begin
-            remainder <= 16'(shifted - 17'(divisor));
-            quotient  <= {quotient[22:0], 1'b1};
+          if (shifted >= 18'(divisor)) begin
+            remainder <= 17'(shifted - 18'(divisor));
+            quotient  <= {quotient[24:0], 1'b1};
           end else begin
-            remainder <= shifted[15:0];
-            quotient  <= {quotient[22:0], 1'b0};
+            remainder <= shifted[16:0];
+            quotient  <= {quotient[24:0], 1'b0};
           end
           dividend <= dividend << 1;
           step     <= step - 5'd1;

@@ -98,7 +98,7 @@ def test_stack_terms_have_known_values():
     assert terms["half_trim_step"] == pytest.approx(0.085, rel=1e-9)
     assert terms["pump_table"] == pytest.approx(0, abs=1e-12)
     assert terms["icp_r1"] == pytest.approx(0, abs=1e-12)
-    assert terms["gain_measurement"] == pytest.approx(2.5 / count, rel=1e-6)
+    assert terms["gain_measurement"] == pytest.approx(2.125 / count, rel=1e-6)
     assert terms["pump_mismatch"] == pytest.approx(0.06)
     assert 0.003 < terms["capacitor_spread"] < 0.03
 

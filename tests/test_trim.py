@@ -36,27 +36,29 @@ def trim(bench, low, high, modulus, curvature):
 # At M = 12 the lock target is 512*M = 6144 counts of low plus high. Low 2896 and high 3072 put it one
 # half tap step above v_mid (x = +1, delta 176), low 3072 and high 3248 one below (x = -1). A curvature
 # of 64 (0.25) moves the gain count by a quarter, more than a table step, so that each wrong rule picks
-# another code: 176 gives code 5, 220 code 4, 132 code 7, 264 code 3 and 88 code 10.
-@pytest.mark.parametrize("low, high, curvature, divisor, code", [
+# another code: 176 counts give code 5, 220 code 4, 132 code 7, 264 code 3 and 88 code 10. The divisor
+# is in quarter counts.
+@pytest.mark.parametrize("low, high, curvature, counts, code", [
     (2896, 3072, 0, 176, 5),
     (2896, 3072, 64, 220, 4),
     (3072, 3248, 64, 132, 7),
     (2896, 3072, 128, 264, 3),
     (3072, 3248, 128, 88, 10),
 ])
-def test_gain_count_moves_to_the_lock_point(trim_bench, low, high, curvature, divisor, code):
+def test_gain_count_moves_to_the_lock_point(trim_bench, low, high, curvature, counts, code):
     result = trim(trim_bench, low, high, 12, curvature)
-    assert result["divisor"] == divisor
+    assert result["divisor"] == 4 * counts
     assert result["code"] == code
 
 
 def test_lock_point_at_mid_needs_no_correction(trim_bench):
-    assert trim(trim_bench, 2984, 3160, 12, 64)["divisor"] == 176
+    assert trim(trim_bench, 2984, 3160, 12, 64)["divisor"] == 4 * 176
 
 
 def test_reset_curvature_rounds_its_correction(trim_bench):
-    # 176 * 20 / 256 = 13.75, rounded to 14
-    assert trim(trim_bench, 2896, 3072, 12, 20)["divisor"] == 190
+    # 176 * 20 / 256 = 13.75 counts, 55 quarters; 170 * 20 / 256 = 13.28 counts, rounded to 53 quarters
+    assert trim(trim_bench, 2896, 3072, 12, 20)["divisor"] == 4 * 176 + 55
+    assert trim(trim_bench, 2902, 3072, 12, 20)["divisor"] == 4 * 170 + 53
 
 
 def test_divisor_is_held_above_zero(trim_bench):
@@ -66,7 +68,7 @@ def test_divisor_is_held_above_zero(trim_bench):
 
 
 def test_result_is_ready_within_the_last_mid_step(trim_bench):
-    assert trim(trim_bench, 2896, 3072, 12, 20)["cycles"] <= 42
+    assert trim(trim_bench, 2896, 3072, 12, 20)["cycles"] <= 44
 
 
 def test_missing_argument_fails(trim_bench):

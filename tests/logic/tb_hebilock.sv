@@ -280,9 +280,9 @@ module tb_hebilock;
     if (high_count < 0.98 * expected || high_count > 1.02 * expected)
       fail($sformatf("gain count at v_trim_hi %0d, expected %0.1f", high_count, expected));
 
-    // trim code nearest c*M/delta_lock in the table as written, the correction rounded to whole counts
+    // trim code nearest c*M/delta_lock in the table as written, the correction rounded to quarter counts
     gain = (constant / 256.0) * modulus /
-           (high_count - low_count + $floor(curvature * (512.0 * modulus - low_count - high_count) / 256.0 + 0.5));
+           (high_count - low_count + $floor(curvature * (512.0 * modulus - low_count - high_count) / 64.0 + 0.5) / 4.0);
     best_error = 1e30;
     for (int k = 0; k < 16; k++) begin
       distance = table_entry(k) / 4096.0 - gain;
