@@ -59,11 +59,11 @@ three more.
 | neighbouring band | force_mid, the other band of the pair | 8 + 16 + 3 |
 | gain count at v_trim_lo | force_lo | 24 + 128 + 3 |
 | gain count at v_trim_hi | force_hi | 24 + 128 + 3 |
-| trim during force v_mid | force_mid | 43 |
+| trim during force v_mid | force_mid | 45 |
 | release and acquire | pfd_en, lock windows | 32 + 4 each |
 
-Start to release takes 564 reference cycles (2.256 µs). The trim result is ready 42 cycles after the
-second gain count, so the last v_mid step lasts 43 cycles in place of 24.
+Start to release takes 566 reference cycles (2.264 µs). The trim result is ready 44 cycles after the
+second gain count, so the last v_mid step lasts 45 cycles in place of 24.
 
 ### Band search
 
@@ -78,20 +78,40 @@ The end codes 0 and 31 pass through the same pair rule, and the search itself ne
 
 The oscillator is counted on both edges of fcnt over 128 cycles with vctrl forced to v_trim_lo
 (0.42·VDD) and then v_trim_hi (0.58·VDD). The difference Δ of the two counts is the gain over the
-forced step of 0.16·VDD, Kvco = Δ·f_ref/(128 × 0.16·VDD).
+forced step of 0.16·VDD, Kvco = Δ·f_ref/(128 × 0.16·VDD). That is the chord between the taps, the
+slope at v_mid on a quadratic curve. The loop locks where the band meets the target, anywhere from
+about 0.42 to 0.55·VDD, and the rings' tuning curves are convex, so the slope there differs from the
+chord by up to 11% at ss (doc/failures/bandwidth-stack-ss.md).
 
-The loop's unity-gain frequency is held at fc = Icp·R1·Kvco/(2π·N) = 7.75 MHz with N = 2·M. The pump
-current is Icp = g·I0, where g is the pump table entry of the code and I0 the current of code 0. Both
-I0·R1 and the forced step scale with VDD, so the supply drops out and the code needs
+The trim therefore takes the gain count at the lock point,
 
-g = c·M/Δ, with c = 4π × 128 × 0.16 × fc·VDD/(I0·R1·f_ref).
+Δ_lock = Δ·(1 + κ·x), with x = (512·M − count_lo − count_hi)/Δ,
 
-With the pump's code 0 current of 21.6 µA at tt (doc/pump.md) and R1 = 7.6 kΩ (doc/loop.md),
-I0·R1/VDD is 0.2345 and c is 34.0. The trim_constant register holds c with eight fractional bits and
-resets to 34.0. The trim module divides c·M by Δ in 24 cycles (restoring division, one quotient bit a
-cycle) and then compares the quotient with the 16 table entries, one a cycle, keeping the entry of
-least distance and the lower code on a tie. The table entry nearest c·M/Δ is the one of least relative
-bandwidth error, because that error is g/(c·M/Δ) − 1.
+where x is the lock point's place above v_mid in units of half the tap step, interpolated linearly
+between the two counts (512·M is twice the count of the target frequency), and κ is the rise of the
+gain from v_mid to v_trim_hi relative to the gain at v_mid. κ is a property of the ring's control
+devices. The gain_curvature register holds it with eight fractional bits and resets to 20 (0.078),
+the mean over all 32 bands of the typical characterisation. The ss and ff bands give 0.097 and 0.050,
+so a lock point one half step from v_mid leaves up to 2% of gain error at ss and 3% at ff.
+
+The pump current is Icp = g·I0, where g is the pump table entry of the code and I0 the current of
+code 0. Both I0·R1 and the forced step scale with VDD, so the supply drops out and the code needs
+
+g = c·M/Δ_lock, with c = 4π × 128 × 0.16 × F·VDD/(I0·R1·f_ref),
+
+which puts Icp·R1·Kvco/(2π·N) at F with N = 2·M. F is not the unity-gain frequency itself, because C2
+and C3 take part of the pump current near the crossover. With the typical filter the loop's unity gain
+is 7.75 MHz for F = 8.08 MHz, and with the pump's code 0 current and R1 of the typical
+characterisation c is 35.37. The trim_constant register holds c with eight fractional bits and resets
+to 0x235E. Both reset values are computed by model/loop.py from tests/cases/model_params_tt.txt, and
+a unit test holds the registers to them.
+
+The trim module forms Δ_lock in quarter counts, with the product κ·(512·M − count_lo − count_hi)
+rounded, and holds it between one quarter and 2^17 − 1 quarters. It then divides c·M by Δ_lock in 26
+cycles (restoring division, one quotient bit a cycle) and compares the quotient with the 16 table
+entries, one a cycle, keeping the entry of least distance and the lower code on a tie. The table entry
+nearest c·M/Δ_lock is the one of least relative bandwidth error, because that error is
+g/(c·M/Δ_lock) − 1.
 
 ### Failure
 
@@ -162,7 +182,8 @@ a pump table entry reads back what was written. A case that must lock then check
   band's distance to the target.
 - band_count and the two gain counts lie within 2% of the counts that the parameter file's band curve
   gives.
-- The pump code is the table entry nearest c·M/Δ, recomputed in real numbers from the registers.
+- The pump code is the table entry nearest c·M/Δ_lock, recomputed in real numbers from the registers
+  with the correction rounded to quarter counts as the logic rounds it.
 - The mean fcnt frequency over the next 0.2 µs lies within one count in 32·M of M·f_ref, and locked
   holds through it.
 - Bias start took 25 cycles, six search windows of 16 cycles and two gain windows of 128 cycles were
@@ -181,9 +202,8 @@ a pump table entry reads back what was written. A case that must lock then check
 | band31_beyond | ff scaled so that band 31 runs at 4.15 GHz at 0.30·VDD | flag at ratio 0, claim no lock, stop |
 | ilfd_outside | tt with the ILFD's input 11% above twice its free-running frequency | never lock, end with lock_lost or the flag |
 
-The three corner sets are hand-made from the schematic figures in doc/rings.md, doc/pump.md and
-doc/loop.md until the blocks bench writes them, as their first lines say. Their bands 1 to 30 are
-interpolated between the measured bands 0 and 31. The changed sets are written from the corner sets by
+The three corner sets were written by the blocks bench from schematic runs at each corner, as their
+first lines say. The changed sets are written from the corner sets by
 `python3 scripts/logic_bench.py --write-cases`, and each first line says from what and how.
 
 The command prints these figures for signoff.
@@ -198,28 +218,36 @@ The command prints these figures for signoff.
 ### Results
 
 The figures below come from one run of the bench through `signoff sim signoff/hebilock.toml logic`,
-with the RTL of rtl/ and the model core_model of model/ as merged last, on the hand-made corner sets.
-They are model figures, with no transistor or layout in the loop. Lock is the time from the start
-write to locked, two lock windows after lock is reached, which is not the specification's lock time to
-100 ppm. Every case passed, and the run took 157 CPU-seconds on a machine with a load of about 9 on 8
-cores.
+with the RTL of rtl/ that trims from the gain at the lock point, on the corner sets of the blocks
+bench. They are model figures, with no transistor or layout in the loop. Lock is the time from the
+start write to locked, two lock windows after lock is reached, which is not the specification's lock
+time to 100 ppm. Every case passed, and the run took 124 CPU-seconds on a machine with a load of about
+11 on 8 cores.
 
 | Corner set | Ratio | Band | Pump code | Lock (µs) |
 |---|---|---|---|---|
-| tt | 0, 1, 2, 3, 4 | 17, 13, 9, 7, 5 | 5, 5, 5, 5, 5 | 2.69, 2.69, 2.69, 2.55, 2.69 |
-| ss | 0, 1, 2, 3, 4 | 10, 7, 5, 3, 2 | 5, 5, 5, 5, 6 | 2.69, 2.69, 2.69, 2.69, 2.69 |
-| ff | 0, 1, 2, 3, 4 | 25, 19, 15, 11, 8 | 4, 4, 4, 4, 4 | 2.69, 2.69, 2.69, 2.69, 2.69 |
+| tt | 0, 1, 2, 3, 4 | 18, 14, 11, 8, 6 | 6, 6, 5, 5, 5 | 2.70 at every ratio |
+| ss | 0, 1, 2, 3, 4 | 11, 8, 5, 3, 2 | 7, 6, 7, 7, 6 | 2.70, 2.70, 2.70, 2.70, 2.56 |
+| ff | 0, 1, 2, 3, 4 | 29, 23, 19, 15, 11 | 5, 5, 5, 5, 5 | 2.70 at every ratio |
 
 | Case | Outcome |
 |---|---|
 | unreachable | calibration_failed and out_of_reach set, no lock, stopped in state failed |
-| ratio_change | band 17 and code 5 at ratio 0, then band 5 and code 5 at ratio 4, each locked at 2.69 µs |
-| band_shift | band 4 in place of 5, code 5, locked at 2.69 µs |
-| band0_between | band 0, code 6, no flag, locked at 2.69 µs |
+| ratio_change | band 18 and code 6 at ratio 0, then band 6 and code 5 at ratio 4, each locked at 2.70 µs |
+| band_shift | band 5 in place of 6, code 5, locked at 2.70 µs |
+| band0_between | band 0, code 6, no flag, locked at 2.70 µs |
 | band0_beyond | calibration_failed and out_of_reach set, no lock |
-| band31_between | band 31, code 4, no flag, locked at 2.55 µs |
+| band31_between | band 31, code 5, no flag, locked at 2.70 µs |
 | band31_beyond | calibration_failed and out_of_reach set, no lock |
-| ilfd_outside | no lock, lock_lost set 5.15 µs after start when the acquisition limit ran out |
+| ilfd_outside | no lock, lock_lost set 5.16 µs after start when the acquisition limit ran out |
+
+### Trim test
+
+tests/logic/tb_trim.sv runs hebilock_trim alone on given counts, modulus, curvature and trim constant
+and prints the divisor in quarter counts, the code and the cycles to the result. tests/test_trim.py
+holds it to hand-worked cases at M = 12 and c = 34.0, where the lock point lies one half tap step above
+or below v_mid and a curvature of 0.25 moves the gain count by more than a table step. A correction of
+the wrong sign, of twice or half the size or on the wrong target then picks another code.
 
 ### Reset test
 
@@ -237,7 +265,7 @@ on one cold start with the stand-in.
 ### Synthesis
 
 Yosys 0.69 read the RTL with read_slang and synthesised hebilock_ctrl to its generic cells
-(`make logic-synth`). It reported no latch, no problem from its check pass and 4,331 cells, 610 of them
-flops. Synthesised alone, the registers take 1,462 cells, the trim 1,340, the sequencer 1,251 and the
-counter 284. Verilator 5.046 lints the RTL with -Wall and gives no warning other than for package
+(`make logic-synth`). It reported no latch, no problem from its check pass and 5,459 cells, 640 of them
+flops. Synthesised alone, the registers take 1,518 cells, the trim 2,554, the sequencer 1,171 and the
+counter 284. The trim grew from 1,340 cells with the curvature product and the wider division. Verilator 5.046 lints the RTL with -Wall and gives no warning other than for package
 parameters that no module uses. The OpenROAD flow on the kit's cells has not been run.

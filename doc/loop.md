@@ -22,7 +22,9 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    interpolated. Two more runs, at that vctrl and 12 mV above it, give the local gain.
 3. Trim code. All 16 pump codes are simulated with the bias block (benches/pump_code.sp), and the code
    whose current is nearest, on a log scale, to 2π·N·fc/(R1·Kvco) for fc = 7.75 MHz is kept. R1 is read
-   from the loop filter in the simulated netlist at the corner's rscale.
+   from the loop filter in the simulated netlist at the corner's rscale. The calibration logic aims
+   the same product at 8.08 MHz, where the typical loop's unity gain itself is 7.75 MHz
+   (doc/logic.md), so the bench's code can lie one below the logic's.
 4. Settling run. The deck runs open-loop for 32 ns, with pfd_en low and the filter preset at the
    bench vctrl. The output frequency over its last 8 ns, against the local gain, moves the preset
    vctrl onto 6.0 GHz. The decay of vbn and vbp after the start is fitted, and both are preset below

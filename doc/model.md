@@ -70,7 +70,7 @@ A run names the file with +model_params=PATH (default model_params.txt in the wo
 
 | Testbench | Use |
 |---|---|
-| model/tb_cold_start.sv | hebilock_ctrl and core_model. Bring-up writes the pump table from the pump_table records and the ratio through APB, sets start, and polls the status register until lock, a flag or 10 µs. |
+| model/tb_cold_start.sv | hebilock_ctrl and core_model. Bring-up writes the pump table from the pump_table records and the ratio through APB, sets start, and polls the status register until lock, a flag or 10 µs. It then reads back the codes and the gain_curvature register, which the loop model takes. |
 | model/tb_step.sv | core_model started in lock, for the comparison with the transistor loop |
 | model/tb_core.sv | core_model with codes set directly and v_mid forced for 24 cycles before release |
 
@@ -89,14 +89,14 @@ where Z is vctrl over the pump current and the exponential is the detector's sam
 
 At each ratio the model takes the band, lock voltage and trim code that the cold start chose, Kvco as the band curve's slope at the lock voltage and Icp as the mean of the up and down currents of that code. This gives the trimmed unity-gain frequency and phase margin.
 
-The bandwidth stack is centred on the loop with the pump current that puts Icp·R1·Kvco/(2πN) exactly at 7.75 MHz, and the terms below are summed as magnitudes. The worst low and high bandwidths are the unity-gain frequencies with that current scaled by one minus and one plus the sum. The worst phase margin is the least of the three loops. If the trimmed bandwidth falls outside the stack, the stack is widened to it and the run says so.
+The bandwidth stack is centred on the loop with the pump current that the trim aims at. That current puts Icp·R1·Kvco/(2πN) at the trim target F, the figure at which the typical filter's unity gain is 7.75 MHz (8.08 MHz with tests/cases/model_params_tt.txt), because C2 and C3 pull the unity gain below Icp·R1·Kvco/(2πN). The logic's trim constant is computed from the same F (doc/logic.md). The terms below are summed as magnitudes. The worst low and high bandwidths are the unity-gain frequencies with that current scaled by one minus and one plus the sum. The worst phase margin is the least of the three loops. If the trimmed bandwidth falls outside the stack, the stack is widened to it and the run says so.
 
 | Term | Taken as |
 |---|---|
 | half a trim step | half the larger register-table step next to the chosen code |
 | current table | measured code current over code 0 current, against the table entry |
 | Icp·R1 | code 0 current times R1 over VDD, against the same product in the typical set tests/cases/model_params_tt.txt |
-| gain measurement | the chord between the forcing taps against the slope at the lock voltage, plus two counts of the 128-cycle gain count |
+| gain measurement | the logic's gain at the lock point, the chord between the forcing taps times 1 + κ·x with the gain_curvature κ that the cold start read back, against the slope at the lock voltage, plus 2.125 counts of that gain count (one count each for the two counts and an eighth for the rounding of the correction) |
 | capacitor spread | the move of the unity gain when all three capacitors move by 10% with Icp·R1 held |
 | pump mismatch | three times the 2% code current sigma of the bias budget, since the parameter file carries no mismatch figure |
 
@@ -120,33 +120,34 @@ Verilator builds the same testbenches with `verilator --binary --timing -Wno-fat
 
 ## Results
 
-Figures of the model (real-number SystemVerilog with the RTL of hebilock_ctrl, and model/loop.py), run by `python3 scripts/model_run.py` on the parameter sets tests/cases/model_params_{tt,ss,ff}.txt. The blocks bench wrote these sets from schematic runs at each corner, and the count_div2 and divider records were added with the values that scripts/model_params.py now writes.
+Figures of the model (real-number SystemVerilog with the RTL of hebilock_ctrl, and model/loop.py) from the blocks bench, `signoff sim signoff/hebilock.toml blocks --corner CORNER`, which wrote its parameter file from schematic runs at the corner and ran scripts/model_run.py on it. The logic trims from the gain at the lock point with the trim constant on the unity gain (doc/logic.md).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_time_us | at most 5 | 3.00 | 3.18 | 2.92 |
-| bandwidth_min_mhz | at least 6 | 6.06 | 5.46 | 6.23 |
-| bandwidth_max_mhz | at most 10 | 8.82 | 9.14 | 8.88 |
-| phase_margin_deg | at least 55 | 61.1 | 57.8 | 62.6 |
-| trimmed fc over the ratios (MHz) | | 7.76 to 8.05 | 6.66 to 8.43 | 6.96 to 7.96 |
-| trimmed phase margin over the ratios (°) | | 62.4 to 62.8 | 59.4 to 63.0 | 63.5 to 64.2 |
-| stack over the ratios | | 17.0 to 19.7% | 25.0 to 27.0% | 17.3 to 18.5% |
-| CPU of the run, five ratios in Icarus (s) | | 52 | 52 | 51 |
+| lock_time_us | at most 5 | 3.02 | 3.10 | 2.92 |
+| bandwidth_min_mhz | at least 6 | 6.47 | 6.04 | 6.51 |
+| bandwidth_max_mhz | at most 10 | 9.01 | 9.16 | 9.22 |
+| phase_margin_deg | at least 55 | 60.8 | 57.8 | 62.2 |
+| trimmed fc over the ratios (MHz) | | 7.21 to 8.19 | 7.35 to 8.30 | 7.99 to 8.34 |
+| trimmed phase margin over the ratios (°) | | 62.1 to 63.6 | 59.7 to 61.7 | 63.2 to 63.5 |
+| stack over the ratios | | 16.8 to 17.5% | 20.9 to 22.2% | 17.4 to 18.2% |
+| gain measurement over the ratios | | 1.5 to 2.1% | 2.4 to 3.7% | 1.6 to 2.4% |
+| CPU of the model, five ratios in Icarus (s) | | 37 | 38 | 32 |
 
-bandwidth_low fails at ss (doc/failures/bandwidth-stack-ss.md). Every trimmed bandwidth lies inside 6 to 10 MHz, but the gain measurement takes 6.8 to 8.8% of the ss stack against its 4% budget. At tt and ff the gain measurement takes 1.5 to 4.4%, and half a trim step (8.7 to 8.8%) and the pump mismatch at 3 sigma (6%) are the largest terms.
+The ss corner sets the low end. There half a trim step (8.2 to 8.7%) and the pump mismatch at 3 sigma (6%) are the largest terms, the Icp·R1 term is 2.0%, and the gain measurement is mostly the quantisation of the gain counts in the slow bands (1.4 to 2.1%). Before the trim took the gain at the lock point and aimed at the unity gain itself, the same bench at ss gave 5.20 MHz (doc/failures/bandwidth-stack-ss.md).
 
 | Cold start at N = 24 | tt | ss | ff |
 |---|---|---|---|
-| band, trim code | 5, 5 | 2, 6 | 8, 3 |
-| lock voltage (V) | 0.3623 | 0.3647 | 0.3516 |
-| Kvco there (GHz/V) | 3.51 | 3.33 | 3.86 |
-| lock time (µs) | 3.00 | 3.14 | 2.91 |
+| band, trim code | 6, 5 | 2, 6 | 11, 5 |
+| lock voltage (V) | 0.3762 | 0.3564 | 0.3461 |
+| Kvco there (GHz/V) | 3.18 | 2.87 | 3.40 |
+| lock time (µs) | 2.98 | 3.00 | 2.89 |
 
-The bias records of the three sets give time constants of 5.2 to 9.8 ns and dead times of 13 to 20 ns after en. The ring current is then within 1 ppm of its final value 156 ns after en at ss, before the first band count opens at 228 ns.
+The bias records of tests/cases/model_params_{tt,ss,ff}.txt give time constants of 5.2 to 9.8 ns and dead times of 13 to 20 ns after en. The ring current is then within 1 ppm of its final value 156 ns after en at ss, before the first band count opens at 228 ns.
 
-The lock time counts from reset release and holds the APB writes of bring-up (about 0.2 µs), the calibration sequence (about 2.1 µs, the ring bias settling of the bias record included) and the acquisition. The testbench reads the locked bit at 2.95 µs, or at 2.81 µs at tt for N = 16 and 22, and the output reaches 100 ppm between 2.57 and 3.18 µs.
+The lock time counts from reset release and holds the APB writes of bring-up (about 0.2 µs), the calibration sequence (about 2.1 µs, the ring bias settling of the bias record included) and the acquisition. In the three blocks bench runs above the output reaches 100 ppm between 2.58 and 3.10 µs.
 
-With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.59 and bandwidth_min_mhz = 4.18, so the fault fails bandwidth_high, which the clean set passes at 8.82 MHz. On a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) gave bandwidth_max_mhz = 10.61 and bandwidth_min_mhz = 4.15, against 8.85 and 6.03 on the clean copy.
+With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52 (`python3 scripts/model_run.py` on it), so the fault fails bandwidth_high, which the clean blocks bench at tt passes at 9.01 MHz. With the earlier trim from the chord, on a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) gave bandwidth_max_mhz = 10.61 and bandwidth_min_mhz = 4.15, against 8.85 and 6.03 on the clean copy. The patched copy has not been run with this revision's trim.
 
 The model was compared with one transistor loop run at tt, the whole schematic deck at N = 24 (band 6, trim code 4) made by `python3 scripts/loop_long.py tt` in the loop bench's environment. Its step_state.txt, phase_after_step.csv and the parameter file built by model_run.step_parameters from that run's band, pump and filter figures (with the 63.2 ps detector pulse of the tt blocks set) gave agreement_pct = 6.7, against the specification's 20%, over the 112 reference edges after the step. The run started 0.08 ps from lock with a feedback period of 3.99998 ns.
 
