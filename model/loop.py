@@ -198,7 +198,10 @@ def trim_target(reference):
     def unity(target):
         return margins(2 * math.pi * target / r1, 1.0, 1, reference.filter, reference.f_ref)[0]
 
-    return optimize.brentq(lambda target: unity(target) - FC_TARGET, FC_TARGET / 2, 2 * FC_TARGET, xtol=1.0)
+    try:
+        return optimize.brentq(lambda target: unity(target) - FC_TARGET, FC_TARGET / 2, 2 * FC_TARGET, xtol=1.0)
+    except ValueError:
+        raise ModelError(f"no trim target within a factor of 2 of {FC_TARGET / 1e6} MHz") from None
 
 
 def trim_constant(reference):

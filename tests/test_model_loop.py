@@ -187,6 +187,13 @@ def test_trim_target_puts_the_unity_gain_on_target():
     assert 1.01 * loop.FC_TARGET < target < 1.1 * loop.FC_TARGET
 
 
+def test_trim_target_fails_without_a_crossing_near_the_target():
+    parameters = synthetic()
+    parameters.filter = dict(parameters.filter, c2=200e-12)
+    with pytest.raises(loop.ModelError, match="no trim target"):
+        loop.trim_target(parameters)
+
+
 def test_trim_constant_of_the_textbook_loop():
     # with the filter's shunt capacitors nearly gone the target is the unity gain itself, and
     # c = 4 pi 128 0.16 fc vdd / (I0 R1 f_ref)
