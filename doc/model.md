@@ -147,7 +147,7 @@ The bias records of tests/cases/model_params_{tt,ss,ff}.txt give time constants 
 
 The lock time counts from reset release and holds the APB writes of bring-up (about 0.2 µs), the calibration sequence (about 2.1 µs, the ring bias settling of the bias record included) and the acquisition. In the three blocks bench runs above the output reaches 100 ppm between 2.58 and 3.10 µs.
 
-With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52 (`python3 scripts/model_run.py` on it), so the fault fails bandwidth_high, which the clean blocks bench at tt passes at 9.01 MHz. With the earlier trim from the chord, on a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) gave bandwidth_max_mhz = 10.61 and bandwidth_min_mhz = 4.15, against 8.85 and 6.03 on the clean copy. The patched copy has not been run with this revision's trim.
+With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52 (`python3 scripts/model_run.py` on it), so the fault fails bandwidth_high, which the clean blocks bench at tt passes at 9.01 MHz. On a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) gave bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52, against 9.01 and 6.47 on the clean project.
 
 The model was compared with one transistor loop run at tt, the whole schematic deck at N = 24 (band 6, trim code 4) made by `python3 scripts/loop_long.py tt` in the loop bench's environment. Its step_state.txt, phase_after_step.csv and the parameter file built by model_run.step_parameters from that run's band, pump and filter figures (with the 63.2 ps detector pulse of the tt blocks set) gave agreement_pct = 6.7, against the specification's 20%, over the 112 reference edges after the step. The run started 0.08 ps from lock with a feedback period of 3.99998 ns.
 
