@@ -258,8 +258,9 @@ the number of output ports seen with an x or z bit.
 ### Planted fault
 
 tests/faults/band_search_farther.patch makes the band search keep the farther band of the pair.
-Applied to a copy of the project, it made 12 of the 23 cases fail around the model, among them 8 of
-the 15 cold starts and band0_between, which then flagged its calibration. The bench's tests repeat it
+Applied to a copy of the project with the trim from the gain at the lock point, it made 11 of the 23
+cases fail around the model, among them 7 of the 15 cold starts and band0_between, which then flagged
+its calibration. The bench's tests repeat it
 on one cold start with the stand-in.
 
 ### Synthesis
