@@ -18,6 +18,7 @@ module ilfd (
   real detuning;
   real own;
   bit  now_locked;
+  bit  reported;
 
   function automatic real free_running();
     if ($isunknown(band))
@@ -38,9 +39,15 @@ module ilfd (
     natural_input = 2 * free_running();
     detuning = natural_input > 0 ? input_frequency / natural_input - 1 : 1e9;
     now_locked = detuning >= ilfd_lock_low && detuning <= ilfd_lock_high;
-    if (locked && !now_locked && ring_scale > 0.99)
+
+    // once an excursion at full bias, also for a divider that never locked
+    if (!now_locked && !reported && ring_scale > 0.99) begin
       $warning("ilfd: input %.4g Hz is %.2f%% from its natural input, outside %.1f%% to %.1f%%, at %t",
                input_frequency, 100 * detuning, 100 * ilfd_lock_low, 100 * ilfd_lock_high, $realtime);
+      reported = 1;
+    end
+    if (now_locked)
+      reported = 0;
     locked = now_locked;
     if (locked)
       out = ~out;

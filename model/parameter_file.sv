@@ -177,6 +177,9 @@ package parameter_file;
       if (!(ilfd_lock_low < 0 && ilfd_lock_high > 0))
         $fatal(1, "%s:%0d: locking range %g to %g does not hold zero", path, line_number,
                ilfd_lock_low, ilfd_lock_high);
+      if (!(ilfd_offset > -1))
+        $fatal(1, "%s:%0d: ilfd offset %g gives no positive free-running frequency", path, line_number,
+               ilfd_offset);
       ilfd_seen = 1;
     end else if (key == "bias") begin
       fields(2); once(bias_seen);

@@ -149,6 +149,8 @@ module tb_cold_start;
     $display("icp = %0d", codes[CODES_ICP_LSB +: CODES_ICP_WIDTH]);
     $display("lock_vctrl_v = %.5f", vctrl_sum / AVERAGE_CYCLES);
     $display("f_osc_hz = %.6e", f_osc);
+    $display("ilfd_locked = %0d", ilfd_locked);
+    $display("limit_us = %.4f", LIMIT * 1e-6);
     $finish;
   end
 

@@ -93,8 +93,10 @@ def _check(name, values, where):
     if name == "ilfd":
         if not values[1] < 0 < values[2]:
             raise ModelParamsError(f"{where}: ilfd needs LOCK_LOW < 0 < LOCK_HIGH")
-        if abs(values[0]) >= 1:
-            raise ModelParamsError(f"{where}: ilfd offset {values[0]} is not a fraction")
+        # Leave the offset open above, so that a divider free-running at f_osc (offset 1) reaches the
+        # model as the fault it is. Only a positive frequency bounds it.
+        if values[0] <= -1:
+            raise ModelParamsError(f"{where}: ilfd offset {values[0]} gives no positive free-running frequency")
     elif name == "bias":
         if values[0] <= 0 or values[1] < 0:
             raise ModelParamsError(f"{where}: bias needs TAU > 0 and DELAY >= 0")

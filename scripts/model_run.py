@@ -32,7 +32,8 @@ RUN_SECONDS = 600
 STEP_START = 1e-9
 
 COLD_START_FIELDS = ["ratio_code", "locked", "lock_lost", "calibration_failed", "held", "lock_time_us",
-                     "logic_lock_us", "band", "icp", "lock_vctrl_v", "f_osc_hz"]
+                     "logic_lock_us", "band", "icp", "lock_vctrl_v", "f_osc_hz", "ilfd_locked", "limit_us"]
+WARNING_LINE = re.compile(r"^WARNING: \S+:\d+: (\w+):", re.MULTILINE)
 
 
 class ModelError(Exception):
@@ -123,18 +124,38 @@ def cold_start(parameters, folder, ratio_codes=RATIO_CODES):
         row = read_figures(text, COLD_START_FIELDS, name)
         if int(row["ratio_code"]) != code:
             raise ModelError(f"{name}: ran ratio code {row['ratio_code']}")
+        row["warnings"] = warnings(text)
         rows.append(row)
     return rows
 
 
+def warnings(text):
+    """The module named by each assertion warning of a run, in order."""
+    lines = re.findall(r"^WARNING:.*$", text, re.MULTILINE)
+    modules = WARNING_LINE.findall(text)
+    if len(modules) != len(lines):
+        raise ModelError("cannot read the module of every warning in:\n" + "\n".join(lines))
+    return modules
+
+
+def locked_and_held(row):
+    return row["locked"] == 1 and row["held"] == 1 and row["calibration_failed"] == 0
+
+
+def ratio_lock_time_us(row):
+    """Lock time of one ratio. A ratio that does not lock and hold is given the testbench's limit, or its
+    last output edge outside 100 ppm where that is later, as a lower bound, because the logic claims no
+    lock after its calibration flag or a lost lock until software starts it again."""
+    if locked_and_held(row):
+        return row["lock_time_us"]
+    return max(row["lock_time_us"], row["limit_us"])
+
+
 def lock_time_us(rows):
-    """Worst cold-start time over the ratios; a ratio that does not lock and hold fails the run."""
-    for row in rows:
-        if not (row["locked"] == 1 and row["held"] == 1 and row["calibration_failed"] == 0):
-            raise ModelError(f"ratio code {int(row['ratio_code'])} did not lock and hold: "
-                             f"locked {int(row['locked'])}, held {int(row['held'])}, "
-                             f"calibration_failed {int(row['calibration_failed'])}")
-    return max(row["lock_time_us"] for row in rows)
+    """Worst cold-start time over the ratios."""
+    if not rows:
+        raise ModelError("no cold-start rows")
+    return max(ratio_lock_time_us(row) for row in rows)
 
 
 def loop_rows(parameters, rows, reference=REFERENCE_PARAMETERS):
@@ -154,6 +175,27 @@ def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print
     started = child_cpu()
     rows = cold_start(parameters, folder)
     figures = {"lock_time_us": lock_time_us(rows)}
+    figures.update({f"lock_time_ratio{int(row['ratio_code'])}_us": ratio_lock_time_us(row) for row in rows})
+    unlocked = [row for row in rows if not locked_and_held(row)]
+    figures["unlocked_ratios"] = len(unlocked)
+    figures["model_warnings"] = sum(len(row["warnings"]) for row in rows)
+    for row in rows:
+        if row["warnings"]:
+            counts = {module: row["warnings"].count(module) for module in dict.fromkeys(row["warnings"])}
+            echo(f"ratio {int(row['ratio_code'])}: warnings " + ", ".join(f"{module} {count}"
+                                                                         for module, count in counts.items()))
+    for row in unlocked:
+        echo(f"ratio {int(row['ratio_code'])}: no lock held (locked {int(row['locked'])}, held {int(row['held'])}, "
+             f"lock_lost {int(row['lock_lost'])}, calibration_failed {int(row['calibration_failed'])}, "
+             f"ilfd_locked {int(row['ilfd_locked'])}), f_osc {row['f_osc_hz'] / 1e9:.4f} GHz at vctrl "
+             f"{row['lock_vctrl_v']:.4f} V, lock time taken as {ratio_lock_time_us(row):.3f} us")
+
+    # the loop figures hold at every ratio, so one unlocked ratio leaves them out and their rows unmet
+    if unlocked:
+        echo("no bandwidth or phase margin figures, since a ratio did not lock and hold")
+        figures["model_cpu_s"] = child_cpu() - started
+        return figures
+
     loops = loop_rows(parameters, rows, reference)
     for row, state in zip(rows, loops):
         terms = ", ".join(f"{key} {100 * value:.1f}%" for key, value in state["terms"].items())

@@ -46,6 +46,17 @@ def test_written_file_reads_back(tmp_path):
     assert params.value("pfd") == pytest.approx(89e-12)
 
 
+@pytest.mark.parametrize("offset", [1.0, 1.35, -0.6])
+def test_a_divider_far_from_half_the_oscillator_is_written(tmp_path, offset):
+    params = model_params.read(written(tmp_path, ilfd_offset=offset))
+    assert params.fields("ilfd") == pytest.approx((offset, -0.11, 0.11))
+
+
+def test_an_offset_without_a_positive_frequency_is_refused(tmp_path):
+    with pytest.raises(ModelParamsError, match="no positive free-running frequency"):
+        written(tmp_path, ilfd_offset=-1.0)
+
+
 def test_first_line_names_writer_and_corner(tmp_path):
     first = written(tmp_path, corner="ff").read_text().splitlines()[0]
     assert first.startswith("#") and "scripts/model_params.py" in first and "ff" in first
@@ -90,7 +101,8 @@ def test_a_missing_band_fails(tmp_path):
 
 @pytest.mark.parametrize("line", ["vdd", "vdd 0.7 0.7", "vdd 0,7", "vdd nan", "vdd -0.7", "band 32 1e9 2e9 3e9",
                                   "band x 1e9 2e9 3e9", "pump 3 1e-5", "corner xx", "supply 0.7",
-                                  "ilfd 0.01 0.05 0.11", "bias 0 1e-9", "f_ref 250MHz"])
+                                  "ilfd 0.01 0.05 0.11", "ilfd -1 -0.11 0.11", "ilfd -1.4 -0.11 0.11",
+                                  "ilfd 1,0 -0.11 0.11", "bias 0 1e-9", "f_ref 250MHz"])
 def test_a_garbled_line_fails(line):
     with pytest.raises(ModelParamsError):
         model_params.parse(f"corner tt\n{line}\n")

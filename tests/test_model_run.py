@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_run  # noqa: E402
 
 HAND_TT = CASES / "model_params_hand_tt.txt"
+FULL_FIN_TT = CASES / "model_params_fault_ilfd_full_fin_tt.txt"
 
 
 @pytest.fixture(scope="module")
@@ -43,14 +44,54 @@ def test_read_figures_takes_each_name_once():
         model_run.read_figures("a = x1\n", ["a"], "run")
 
 
+def cold_row(code, lock_time, locked=1, held=1, failed=0, lost=0):
+    return {"ratio_code": code, "locked": locked, "held": held, "calibration_failed": failed, "lock_lost": lost,
+            "lock_time_us": lock_time, "logic_lock_us": 2.8, "band": 6, "icp": 5, "lock_vctrl_v": 0.37,
+            "f_osc_hz": 6e9, "ilfd_locked": locked, "limit_us": 10.0, "warnings": []}
+
+
 def test_lock_time_is_the_worst_ratio_in_either_order():
-    rows = [{"ratio_code": 0, "locked": 1, "held": 1, "calibration_failed": 0, "lock_time_us": 2.9},
-            {"ratio_code": 1, "locked": 1, "held": 1, "calibration_failed": 0, "lock_time_us": 3.4}]
+    rows = [cold_row(0, 2.9), cold_row(1, 3.4)]
     assert model_run.lock_time_us(rows) == 3.4
     assert model_run.lock_time_us(rows[::-1]) == 3.4
-    rows[0]["held"] = 0
-    with pytest.raises(model_run.ModelError, match="ratio code 0"):
-        model_run.lock_time_us(rows)
+    with pytest.raises(model_run.ModelError):
+        model_run.lock_time_us([])
+
+
+def test_a_ratio_without_lock_takes_the_limit_or_its_last_edge_outside():
+    rows = [cold_row(0, 2.9, held=0), cold_row(1, 3.4)]
+    assert model_run.ratio_lock_time_us(rows[0]) == 10.0
+    assert model_run.lock_time_us(rows) == 10.0
+    assert model_run.lock_time_us(rows[::-1]) == 10.0
+    late = cold_row(2, 11.5, locked=0, held=0, lost=1)
+    assert model_run.lock_time_us([late, rows[1]]) == 11.5
+    assert model_run.lock_time_us([rows[1], late]) == 11.5
+    assert model_run.ratio_lock_time_us(cold_row(3, 2.5, failed=1)) == 10.0
+
+
+def test_warnings_name_their_modules():
+    text = ("WARNING: /m/vco.sv:51: vco: vctrl 0.2 V is 0.29 of vdd, outside 0.30 to 0.70, at 5\n"
+            "         Time: 5  Scope: tb.xcore.xvco\nlocked = 0\n"
+            "WARNING: /m/ilfd.sv:45: ilfd: input 6e9 Hz is -50.00% from its natural input\n")
+    assert model_run.warnings(text) == ["vco", "ilfd"]
+    assert model_run.warnings("locked = 1\n") == []
+    with pytest.raises(model_run.ModelError, match="module of every warning"):
+        model_run.warnings("WARNING: something went wrong\n")
+
+
+def test_an_unlocked_ratio_prints_its_lock_time_and_no_loop_figures(monkeypatch, tmp_path):
+    rows = [cold_row(0, 2.9), cold_row(1, 11.5, locked=0, held=0, lost=1)]
+    rows[1]["warnings"] = ["ilfd", "divider", "divider"]
+    monkeypatch.setattr(model_run, "cold_start", lambda parameters, folder: rows)
+    lines = []
+    figures = model_run.model_figures(CASES / "model_params_tt.txt", tmp_path, echo=lines.append)
+    assert figures["lock_time_us"] == 11.5
+    assert figures["lock_time_ratio0_us"] == 2.9 and figures["lock_time_ratio1_us"] == 11.5
+    assert figures["unlocked_ratios"] == 1
+    assert figures["model_warnings"] == 3
+    assert not {"bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"} & set(figures)
+    assert any("ratio 1: warnings ilfd 1, divider 2" in line for line in lines)
+    assert any(line.startswith("ratio 1: no lock held") for line in lines)
 
 
 def test_agreement_is_the_largest_difference_over_the_step():
@@ -95,6 +136,7 @@ def test_counter_clock_runs_at_half_the_oscillator(core_bench):
     (lambda lines: lines + ["vdd 0.7"], "given twice"),
     (lambda lines: lines + ["band 32 1 2 3"], "not below 32"),
     (lambda lines: [l for l in lines if not l.startswith("band 5 ")], "no band 5 record"),
+    (lambda lines: [re.sub(r"^ilfd \S+", "ilfd -1", l) for l in lines], "no positive free-running frequency"),
 ])
 def test_model_fails_on_a_missing_or_garbled_record(core_bench, tmp_path, change, message):
     lines = HAND_TT.read_text().splitlines()
@@ -192,6 +234,20 @@ def test_cold_start_with_the_logic_picks_the_nearest_band(tmp_path):
     middle = [float(line.split()[3]) for line in HAND_TT.read_text().splitlines() if line.startswith("band ")]
     assert row["band"] == int(np.argmin(np.abs(np.array(middle) - 6e9)))
     assert 1.0 < model_run.lock_time_us(rows) < 5.0
+
+
+def test_full_fin_divider_does_not_divide_by_two_and_no_lock_is_claimed(tmp_path):
+    # The divider free-runs at f_osc, so the loop locks the oscillator at half of 6.0 GHz, and the
+    # counter on count_div2 sees it.
+    rows = model_run.cold_start(FULL_FIN_TT, tmp_path, ratio_codes=[4])
+    row = rows[0]
+    assert row["locked"] == 0 and row["held"] == 0 and row["ilfd_locked"] == 0
+    assert row["lock_lost"] == 1 or row["calibration_failed"] == 1
+    offset = model_run.model_params.read(FULL_FIN_TT).fields("ilfd")[0]
+    assert offset == pytest.approx(1.0, abs=0.01)
+    assert row["f_osc_hz"] == pytest.approx(2 * 12 * 250e6 / (1 + offset), rel=1e-3)
+    assert "ilfd" in row["warnings"]
+    assert model_run.lock_time_us(rows) >= row["limit_us"] == 10.0
 
 
 def test_pump_trim_bit_fault_moves_the_bandwidth(tmp_path):
