@@ -40,8 +40,16 @@ module loop_filter #(
     real node;
     real into_c1;
     real into_cp;
+    real pumped;
     into_c1 = 0;
     into_cp = 0;
+
+    // Cut the pump current at the rail it drives towards, because the pump's output devices leave
+    // saturation there and an ideal source would carry vctrl past the supply.
+    pumped = held_current;
+    if ((vp >= vdd && pumped > 0) || (vp <= 0 && pumped < 0))
+      pumped = 0;
+
     if (held_forcing) begin
       node = (held_tap / TAP_RESISTANCE + v1 / C1_SWITCH_RESISTANCE + vp / CP_SWITCH_RESISTANCE)
              / (1 / TAP_RESISTANCE + 1 / C1_SWITCH_RESISTANCE + 1 / CP_SWITCH_RESISTANCE);
@@ -49,7 +57,7 @@ module loop_filter #(
       into_cp = (node - vp) / CP_SWITCH_RESISTANCE;
     end
     d1 = ((vp - v1) / r1 + into_c1) / c1_value;
-    dp = (held_current - (vp - v1) / r1 - (vp - vc) / r3 + into_cp) / c2;
+    dp = (pumped - (vp - v1) / r1 - (vp - vc) / r3 + into_cp) / c2;
     dc = (vp - vc) / (r3 * c3);
   endtask
 
@@ -76,6 +84,7 @@ module loop_filter #(
   initial begin
     load();
     need(filter_seen, "filter");
+    need(vdd_seen, "vdd");
     r1 = filter_r1;
     c1_value = filter_c1;
     c2 = filter_c2;

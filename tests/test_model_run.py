@@ -237,15 +237,19 @@ def test_cold_start_with_the_logic_picks_the_nearest_band(tmp_path):
 
 
 def test_full_fin_divider_does_not_divide_by_two_and_no_lock_is_claimed(tmp_path):
-    # The divider free-runs at f_osc, so the loop locks the oscillator at half of 6.0 GHz, and the
-    # counter on count_div2 sees it.
+    # The divider free-runs at f_osc, so the detector pulls the oscillator down from 6.0 GHz towards
+    # half of it, the pump stops at ground, and the counter on count_div2 sees the oscillator.
     rows = model_run.cold_start(FULL_FIN_TT, tmp_path, ratio_codes=[4])
     row = rows[0]
     assert row["locked"] == 0 and row["held"] == 0 and row["ilfd_locked"] == 0
     assert row["lock_lost"] == 1 or row["calibration_failed"] == 1
-    offset = model_run.model_params.read(FULL_FIN_TT).fields("ilfd")[0]
+    assert row["lock_vctrl_v"] == pytest.approx(0, abs=1e-3)
+    records = model_run.model_params.read(FULL_FIN_TT)
+    offset = records.fields("ilfd")[0]
     assert offset == pytest.approx(1.0, abs=0.01)
-    assert row["f_osc_hz"] == pytest.approx(2 * 12 * 250e6 / (1 + offset), rel=1e-3)
+    grounded = model_run.band_frequency(records.value("vdd"), records.row("band", int(row["band"])), 0.0)
+    assert row["f_osc_hz"] == pytest.approx(grounded, rel=1e-3)
+    assert 6e9 / (1 + offset) < row["f_osc_hz"] < 0.9 * 6e9
     assert "ilfd" in row["warnings"]
     assert model_run.lock_time_us(rows) >= row["limit_us"] == 10.0
 
@@ -268,6 +272,15 @@ def test_control_range_warns_and_stops_a_bench_that_asks(core_bench):
     assert re.search(r"vco: vctrl .* outside 0.30 to 0.70", text)
     with pytest.raises(model_run.ModelError, match="stopped outside the control range"):
         run_core(core_bench, HAND_TT, band=0, stop_us=0.8, stop_outside_range=None)
+
+
+def test_pump_stops_at_the_rail_it_drives_towards(core_bench):
+    # band 31 never reaches 6.0 GHz and band 0 never comes down to it, so the loop rails both ways
+    high = figures(run_core(core_bench, HAND_TT, band=31, stop_us=1.5))
+    low = figures(run_core(core_bench, HAND_TT, band=0, stop_us=1.5))
+    vdd = model_run.model_params.read(HAND_TT).value("vdd")
+    assert high["vctrl_v"] == pytest.approx(vdd, abs=1e-3)
+    assert low["vctrl_v"] == pytest.approx(0, abs=1e-3)
 
 
 def test_step_parameters_of_the_loop_bench_serve_the_step_bench(tmp_path):
