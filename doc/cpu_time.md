@@ -42,15 +42,19 @@ an unloaded core.
 | logic (no corners) | 3 | 3.1 | | |
 
 The faults rerun their rows after the benches, with the cores shared among them:
-band_search_farther the logic bench once and pump_trim_bit the blocks bench at the three corners.
-A third fault, ilfd_full_fin, would rerun divider_low at the three corners on two cores, about 70
-minutes more, and is left out of the configuration for that reason (signoff/pending). With the unit
-tests (about 2 minutes, Verilator builds included) CI adds up to about 300 CPU-minutes against the
-architecture's 170, with the divider benches stopped at their limit, so it does not fit a 2-core
-machine within 120 minutes. On 8 cores the sign-off runs eight benches at a time in the order of the
-locked rows, so the third loop bench starts only when the divider benches stop, about 20 minutes in,
-and the whole run takes about 80 to 90 minutes by that schedule, an estimate from the bench times
-above.
+band_search_farther the logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at
+the three corners each. Under ilfd_full_fin the blocks bench took 8.4, 8.2 and 9.3 CPU-minutes at
+tt, ss and ff (user time of `signoff sim signoff/hebilock.toml blocks` on a patched copy, with other
+runs on the machine), against 7.5 at tt on the clean copy in the same session. Its ngspice runs cost
+about what they cost on the clean circuit, and its model runs take 80 to 97 s a corner instead of
+34 to 41 s, because every ratio runs on to the testbench's 10 µs limit and 1 µs of hold. The fault
+therefore adds about 26 CPU-minutes. With the unit tests (about 2 minutes, Verilator builds
+included) CI adds up to about 330 CPU-minutes against the architecture's 170, with the divider
+benches stopped at their limit, so it does not fit a 2-core machine within 120 minutes. On 8 cores
+the sign-off runs eight benches at a time in the order of the locked rows, so the third loop bench
+starts only when the divider benches stop, about 20 minutes in, and the whole run takes about 80 to
+90 minutes by that schedule, an estimate from the bench times above. The three runs of
+ilfd_full_fin, 8.6 to 10.2 minutes of wall time each, are not in that estimate.
 
 The whole .ci/run on 8 cores was started on a clean clone of this revision, but it could not be
 completed and timed within the working session, so its wall time is not recorded. In that run the

@@ -30,30 +30,34 @@ The filter nodes obey
     C2 dv(cp)/dt = I_pump − (v(cp) − v(c1))/R1 − (v(cp) − v(vctrl))/R3 + i_force,cp
     C3 dv(vctrl)/dt = (v(cp) − v(vctrl))/R3
 
+I_pump is taken as zero while cp is at 0 V or VDD and the pump drives it further, because the pump's output devices leave saturation at the rails. A loop that cannot reach its target therefore rests with vctrl at a rail instead of running past the supply.
+
 While a forcing input is high, the tap drives a node behind 1 kΩ of ladder, which reaches c1 through 0.2 kΩ and cp through 1.6 kΩ of switch (the 64-fin and 8-fin switches of circuits/loop_filter.sp). The fastest time constant of the filter is about 0.4 ns, so a 50 ps step keeps the Runge-Kutta error far below a microvolt.
 
 ## Assertions
 
 | Module | Assumption | Action |
 |---|---|---|
-| parameter_file | every line is a known record with its field count, numbers are numbers, indices are in range, no record is given twice, and a record a module needs is present | fatal |
+| parameter_file | every line is a known record with its field count, numbers are numbers, indices are in range, no record is given twice, the ILFD offset is above −1, and a record a module needs is present | fatal |
 | vco | vctrl between 0.30 and 0.70·VDD while the loop is closed (pfd_en high and no forcing) and the bias settled | warning once an excursion, fatal with +stop_outside_range |
 | vco | band code known while the ring runs | fatal |
-| ilfd | the input inside the locking window | warning when it leaves, and the divider free-runs |
+| ilfd | the input inside the locking window while the ring runs at full bias | warning once an excursion, also for a divider that never locked, and the divider free-runs |
 | pump | trim code known while up or dn is high, and its pump record present | fatal |
 | divider | ratio code 0 to 4 at each output edge | fatal |
 | count_div2, divider | input below F_MAX | warning, and the output stops |
 | loop_filter | at most one forcing input high, and the taps on while forcing | fatal, warning |
 
-An assertion only warns where a real block would keep running in a wrong state, so that the logic bench can show that the logic sees it.
+An assertion only warns where a real block would keep running in a wrong state, so that the logic bench can show that the logic sees it. The cold start counts the warnings of each ratio by module, so the blocks bench prints them without ending its run.
 
 ## Parameter file
 
 The file has one record a line, as scripts/model_params.py writes it and reads it for the Python side. Each module reads the records it uses at its first use, so a file that holds only the N = 24 band and code serves the step bench. The loop bench writes such a file with model_run.write_step_parameters from its own runs of the preset band at the three control levels, the pump codes, the filter and the detector pulse. It has no ILFD measurement, so its ilfd record is the design locking range about zero offset, which only keeps the preset divider locked.
 
+The ilfd offset may take any value above −1, where the free-running frequency would reach zero. A divider that free-runs far from f_osc/2 therefore reaches the model as a measured result, and the model shows what it does to the cold start.
+
 | Record | Read by |
 |---|---|
-| vdd, f_ref | vco, lock_monitor, testbenches |
+| vdd, f_ref | vco, loop_filter, lock_monitor, testbenches |
 | band K (the bands in use) | vco, ilfd |
 | pump K (the codes in use) | pump |
 | pump_table K (all 16) | tb_cold_start, model/loop.py |
@@ -110,9 +114,12 @@ The bandwidth stack is centred on the loop with the pump current that puts Icp·
 | bandwidth_min_mhz | bandwidth_low | least worst-low bandwidth over the ratios |
 | bandwidth_max_mhz | bandwidth_high | greatest worst-high bandwidth over the ratios |
 | phase_margin_deg | phase_margin | least worst phase margin over the ratios |
+| lock_time_ratioK_us | none | lock time at ratio code K |
+| unlocked_ratios | none | ratios that did not lock and hold |
+| model_warnings | none | assertion warnings of the cold starts, all ratios together |
 | model_cpu_s | none | CPU time of the model's runs |
 
-A ratio that does not lock and hold, or that ends with the calibration flag, fails the run rather than giving a lock time.
+A ratio that does not lock and hold, or that ends with the calibration flag, has no lock time. It is given the testbench's 10 µs limit instead, or its last output edge outside 100 ppm where that comes later, which is a lower bound, because the logic claims no lock after its calibration flag or a lost lock until software starts it again. The loop figures are then left out, since they must hold at every ratio, and the bandwidth and phase margin rows fail for want of a figure.
 
 Verilator builds the same testbenches with `verilator --binary --timing -Wno-fatal -Wno-ZERODLY --top-module TOP` and the file list of `model_run.sources(TOP)`. The ZERODLY warnings must be silenced, because every delay of the model is computed at run time, and none is zero.
 
@@ -147,6 +154,19 @@ The bias records of the three sets give time constants of 5.2 to 9.8 ns and dead
 The lock time counts from reset release and holds the APB writes of bring-up (about 0.2 µs), the calibration sequence (about 2.1 µs, the ring bias settling of the bias record included) and the acquisition. The testbench reads the locked bit at 2.95 µs, or at 2.81 µs at tt for N = 16 and 22, and the output reaches 100 ppm between 2.57 and 3.18 µs.
 
 With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.59 and bandwidth_min_mhz = 4.18, so the fault fails bandwidth_high, which the clean set passes at 8.82 MHz. On a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) gave bandwidth_max_mhz = 10.61 and bandwidth_min_mhz = 4.15, against 8.85 and 6.03 on the clean copy.
+
+With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of +100% at all nine points, so the divider ran at f_osc, and wrote an ilfd offset of 1.0003 (tests/cases/model_params_fault_ilfd_full_fin_tt.txt). In the cold start the divider never locked, and its output at f_osc made the detector pull the oscillator down until the pump stopped at ground, where the oscillator ran at 3.41 to 5.01 GHz over the ratios. The counter on count_div2 saw the oscillator, and the logic raised lock_lost at every ratio without claiming lock. Every ratio took 11.52 µs, its last output edge outside 100 ppm, as its lock time, and the bench printed lock_time_us = 11.52, which fails lock_time. The bandwidth and phase margin figures were left out. The same bench on the clean copy gave lock_time_us = 3.03 with every ratio locked.
+
+| Blocks bench at tt | Clean | Full-fin ILFD |
+|---|---|---|
+| tracking_worst_pct | 2.45 | 100 |
+| f_high_ghz | 8.35 | 6.40 |
+| lock_time_us | 3.03 | 11.52 |
+| unlocked_ratios | 0 | 5 |
+| model_warnings | 5 (vco) | 11 (ilfd, vco, divider) |
+| bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg | 6.03, 8.85, 61.1 | not given |
+
+The same patched bench printed lock_time_us = 11.52 at ss and at ff. Every ratio there ended with lock_lost and vctrl at ground, except ratio code 4. At ss it ended with the calibration flag, because the faulty oscillator reaches only 5.53 GHz, and at ff with vctrl at VDD, because the divider stops above its F_MAX of 6 GHz and the detector then sees no feedback.
 
 The model was compared with one transistor loop run at tt, the whole schematic deck at N = 24 (band 6, trim code 4) made by `python3 scripts/loop_long.py tt` in the loop bench's environment. Its step_state.txt, phase_after_step.csv and the parameter file built by model_run.step_parameters from that run's band, pump and filter figures (with the 63.2 ps detector pulse of the tt blocks set) gave agreement_pct = 6.7, against the specification's 20%, over the 112 reference edges after the step. The run started 0.08 ps from lock with a feedback period of 3.99998 ns.
 
