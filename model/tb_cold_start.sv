@@ -152,6 +152,8 @@ module tb_cold_start;
     $display("lock_vctrl_v = %.5f", vctrl_sum / AVERAGE_CYCLES);
     $display("f_osc_hz = %.6e", f_osc);
     $display("gain_curvature = %.6f", curvature[GAIN_CURVATURE_VALUE_LSB +: GAIN_CURVATURE_VALUE_WIDTH] / 256.0);
+    $display("ilfd_locked = %0d", ilfd_locked);
+    $display("limit_us = %.4f", LIMIT * 1e-6);
     $finish;
   end
 
