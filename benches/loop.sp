@@ -74,7 +74,7 @@ cfcnt fcnt 0 0.6f
 .include preset.spice
 
 * rshunt gives the dynamic nodes of the dividers and the detector a path at the operating point
-.options method=trap rshunt=1e10 chgtol=1e-16 abstol=1e-10
+.options method=trap rshunt=1e10 abstol=1e-10
 .save v(ref) v(fdiv) v(clk_out) v(xcore.vctrl) v(xcore.cp) v(xcore.xfilter.c1_top) v(xcore.vbn) v(xcore.vbp) i(vsupply)
 .tran 1p {t_stop} 0 {t_max}
 .end

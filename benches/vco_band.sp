@@ -44,14 +44,12 @@ cload clk_out 0 20f
 xdividerin half halfb vdd 0 outbuf
 
 .ic v(tap0)=0 v(tap1)={vdd} v(xvco.mean)={vdd/2}
-.options method=trap rshunt=1e10
+
+* autostop ends the run at the ninth rising edge, and tstop only bounds a ring that runs slow
+.options method=trap rshunt=1e10 autostop
 .tran 1p {tstop}
 
 .meas tran tfirst when v(tap0)={vdd/2} rise=3
 .meas tran tlast when v(tap0)={vdd/2} rise=9
 .meas tran f_osc param='6/(tlast-tfirst)'
-.meas tran ivco avg i(vvco) from={tstop/2} to={tstop}
-.meas tran pvco param='-ivco*vdd'
-.meas tran iilfd avg i(vilfd) from={tstop/2} to={tstop}
-.meas tran pilfd param='-iilfd*vdd'
 .end

@@ -32,7 +32,7 @@ GAIN_SPAN = 12e-3
 
 def preset_band(corner):
     """The band whose curve holds 6.0 GHz nearest its middle, the vctrl that the oscillator
-    bench gives for 6.0 GHz in it, and the gain there."""
+    bench gives for 6.0 GHz in it, the gain there, and the band's frequencies at CONTROL_RATIOS."""
     target = F_REF * RATIO_N
     low, high = 0, BANDS - 1
     middle = {}
@@ -59,11 +59,12 @@ def preset_band(corner):
     gain = (high - low) / GAIN_SPAN
     if gain <= 0:
         raise spice.SimulationError(f"band {band} does not rise with vctrl near {vctrl:.4f} V")
-    return band, vctrl, gain
+    return band, vctrl, gain, curve
 
 
-def trim_code(corner, gain):
-    currents = pump_currents(corner).mean(axis=1)
+def trim_code(corner, gain, pump):
+    """The pump code nearest the bandwidth target, from the up and down currents of every code."""
+    currents = np.asarray(pump, dtype=float).mean(axis=1)
     wanted = FC_TARGET * 2 * math.pi * RATIO_N / (filter_r1(corner) * gain)
     code = int(np.argmin(np.abs(np.log(currents / wanted))))
     return code, currents[code], wanted
@@ -139,8 +140,9 @@ def bias_preset(t, data, t_stop):
 
 def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_MAX_STEP):
     started = child_cpu()
-    band, vctrl_bench, gain = preset_band(corner)
-    code, current, wanted = trim_code(corner, gain)
+    band, vctrl_bench, gain, curve = preset_band(corner)
+    pump = pump_currents(corner)
+    code, current, wanted = trim_code(corner, gain, pump)
     report("preset_band", band)
     report("bench_vctrl_v", vctrl_bench)
     report("preset_gain_ghz_per_v", gain / 1e9)
@@ -177,7 +179,7 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
 
     # model_agreement: the model started from step_state.txt, against phase_after_step.csv
     try:
-        model_run.write_step_parameters(corner, band)
+        model_run.write_step_parameters(corner, band, curve, pump)
         report("agreement_pct", model_run.agreement_pct(corner.folder), 4)
     except model_run.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from None

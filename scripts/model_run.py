@@ -284,14 +284,14 @@ def step_parameters(corner_name, vdd, band, curve, pump, filter_values, pfd_puls
     return text
 
 
-def write_step_parameters(corner, band):
-    """Measure what the step bench needs at the loop bench's corner and write it to its folder."""
+def write_step_parameters(corner, band, curve, pump):
+    """Write what the step bench needs to the loop bench's folder, from the band curve at 0.30, 0.50 and
+    0.70 of vdd and the pump currents that the loop bench has measured, with the filter and the
+    detector's pulse at its corner."""
     import blocks
 
-    curve = [blocks.oscillator(corner, band, ratio) for ratio in (0.30, 0.50, 0.70)]
     filter_values = [blocks.filter_value(corner, element) for element in ("r1", "c1", "c2", "r3", "c3")]
-    text = step_parameters(corner.name, corner.vdd, band, curve, blocks.pump_currents(corner), filter_values,
-                           blocks.pfd_pulse(corner))
+    text = step_parameters(corner.name, corner.vdd, band, curve, pump, filter_values, blocks.pfd_pulse(corner))
     (corner.folder / "model_params.txt").write_text(text)
 
 

@@ -36,7 +36,7 @@ def linear_oscillator(slope_per_band):
 
 def test_preset_band_finds_known_band(monkeypatch):
     monkeypatch.setattr(loop, "oscillator", linear_oscillator(0.1e9))
-    band, vctrl, gain = loop.preset_band(fake_corner())
+    band, vctrl, gain, _ = loop.preset_band(fake_corner())
     assert band == 10
     assert vctrl == pytest.approx(0.35, abs=1e-9)
     assert gain == pytest.approx(1e9 / 0.7, rel=1e-9)
@@ -44,11 +44,11 @@ def test_preset_band_finds_known_band(monkeypatch):
 
 def test_preset_band_between_bands_takes_nearer(monkeypatch):
     monkeypatch.setattr(loop, "oscillator", lambda c, band, ratio: 6.03e9 - 0.1e9 * (band - 10) + (ratio - 0.5) * 1e9)
-    band, vctrl, _ = loop.preset_band(fake_corner())
+    band, vctrl, _, _ = loop.preset_band(fake_corner())
     assert band == 10
     assert vctrl == pytest.approx(0.35 - 0.03 * 0.7, abs=1e-6)
     monkeypatch.setattr(loop, "oscillator", lambda c, band, ratio: 5.93e9 - 0.1e9 * (band - 10) + (ratio - 0.5) * 1e9)
-    band, _, _ = loop.preset_band(fake_corner())
+    band, _, _, _ = loop.preset_band(fake_corner())
     assert band == 9
 
 
@@ -64,27 +64,25 @@ def test_preset_band_gain_is_local(monkeypatch):
         volts = ratio * 0.7
         return 6.0e9 - 0.1e9 * (band - 10) + 2e9 * (volts - 0.35) + 10e9 * (volts - 0.35) ** 2
     monkeypatch.setattr(loop, "oscillator", oscillator)
-    band, vctrl, gain = loop.preset_band(fake_corner())
+    band, vctrl, gain, _ = loop.preset_band(fake_corner())
     assert band == 10
     assert vctrl == pytest.approx(0.35, abs=1e-9)
     assert gain == pytest.approx(2e9 + 10e9 * loop.GAIN_SPAN, rel=1e-6)
 
 
-def test_trim_code_matches_bandwidth(monkeypatch):
+def test_trim_code_matches_bandwidth():
     currents = np.array([[20e-6 * 1.17 ** k] * 2 for k in range(16)])
-    monkeypatch.setattr(loop, "pump_currents", lambda c: currents)
     gain = 2.5e9
-    code, current, wanted = loop.trim_code(fake_corner(), gain)
+    code, current, wanted = loop.trim_code(fake_corner(), gain, currents)
     assert wanted == pytest.approx(7.75e6 * 2 * math.pi * 24 / (7.6e3 * gain), rel=1e-9)
     assert code == int(np.argmin(np.abs(np.log(currents[:, 0] / wanted))))
     assert code == 7
 
 
-def test_trim_code_follows_gain_both_ways(monkeypatch):
+def test_trim_code_follows_gain_both_ways():
     currents = np.array([[20e-6 * 1.17 ** k] * 2 for k in range(16)])
-    monkeypatch.setattr(loop, "pump_currents", lambda c: currents)
-    low_gain, _, _ = loop.trim_code(fake_corner(), 1.5e9)
-    high_gain, _, _ = loop.trim_code(fake_corner(), 3.5e9)
+    low_gain, _, _ = loop.trim_code(fake_corner(), 1.5e9, currents)
+    high_gain, _, _ = loop.trim_code(fake_corner(), 3.5e9, currents)
     assert low_gain > 7 > high_gain
 
 
