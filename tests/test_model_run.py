@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -232,3 +233,23 @@ def test_step_parameters_of_the_loop_bench_serve_the_step_bench(tmp_path):
     with pytest.raises(model_run.ModelError):
         model_run.step_parameters("tt", 0.7, 5, records.row("band", 5), records.table("pump")[:3] * -1,
                                   records.fields("filter"), records.value("pfd"))
+
+
+def test_step_parameters_are_written_from_the_loop_bench_runs(tmp_path, monkeypatch):
+    import blocks
+
+    records = model_run.model_params.read(HAND_TT)
+    cells = (ROOT / "circuits" / "loop_filter.sp").read_text()
+    corner = SimpleNamespace(name="ss", vdd=0.665, cells=cells, rscale=1.15, cscale=1.1, folder=tmp_path)
+    monkeypatch.setattr(blocks, "pfd_pulse", lambda c: 60e-12)
+    curve = [5.5e9, 5.9e9, 6.3e9]
+    pump = records.table("pump")
+    model_run.write_step_parameters(corner, 7, curve, pump)
+    written = model_run.model_params.read(tmp_path / "model_params.txt")
+    assert written.row("band", 7) == pytest.approx(curve)
+    assert written.table("pump") == pytest.approx(pump)
+    assert written.fields("filter")[0] == pytest.approx(7.6e3 * 1.15)
+    assert written.fields("filter")[1] == pytest.approx(20e-12 * 1.1)
+
+    with pytest.raises(model_run.ModelError):
+        model_run.write_step_parameters(corner, 7, curve, pump * -1)
