@@ -17,12 +17,14 @@ first reference edge.
 The corner script (scripts/corner.py, bench loop) runs these steps at each corner.
 
 1. Band. A binary search over the band code at 0.50·VDD, on benches/vco_band.sp, finds the first
-   band at or below 6.0 GHz, and the nearer of it and its neighbour is kept.
+   band at or below 6.0 GHz, and the nearer of it and its neighbour is kept. Each oscillator run
+   stops at the ninth rising edge of tap0, where its frequency is taken.
 2. Bench vctrl. The chosen band is simulated at 0.30 and 0.70·VDD, and vctrl for 6.0 GHz is
    interpolated. Two more runs, at that vctrl and 12 mV above it, give the local gain.
-3. Trim code. All 16 pump codes are simulated with the bias block (benches/pump_code.sp), and the code
-   whose current is nearest, on a log scale, to 2π·N·fc/(R1·Kvco) for fc = 7.75 MHz is kept. R1 is read
-   from the loop filter in the simulated netlist at the corner's rscale.
+3. Trim code. All 16 pump codes are simulated with the bias block in one run
+   (benches/pump_codes.sp), and the code whose current is nearest, on a log scale, to
+   2π·N·fc/(R1·Kvco) for fc = 7.75 MHz is kept. R1 is read from the loop filter in the simulated
+   netlist at the corner's rscale.
 4. Settling run. The deck runs open-loop for 32 ns, with pfd_en low and the filter preset at the
    bench vctrl. The output frequency over its last 8 ns, against the local gain, moves the preset
    vctrl onto 6.0 GHz. The decay of vbn and vbp after the start is fitted, and both are preset below
@@ -34,7 +36,10 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    run ends at 600 ns, with trapezoidal integration and a 3.3 ps largest step (50 steps a cycle at
    6 GHz). Every rising reference edge carries corners every 5 ps from 30 ps before to 150 ps after
    it, which force finer steps where the detector and pump switch
-   (doc/failures/loop-plateaus.md).
+   (doc/failures/loop-plateaus.md). The deck runs at ngspice's default charge tolerance
+   (doc/failures/loop-bench-cpu.md).
+7. Model. The model's parameters for the step (model_params.txt) take the band curve of step 2 and
+   the pump currents of step 3, with the filter values and the detector's reset pulse at the corner.
 
 Both open-loop runs and the transient start from the same initial state: the filter nodes cp,
 c1_top and vctrl at the preset vctrl, vbn and vbp at their presets, the detector idle with the
@@ -80,10 +85,11 @@ step. step_state.txt has one record a line, in SI units.
 ## Results
 
 The figures below come from the schematic, with the multi-phase ILFD injection and the bias
-references with repeated input pairs, at mismatch 0. Each corner ran the loop bench's own code and
-lengths outside signoff (`python3 scripts/loop_long.py CORNER --after 450e-9`, step at 150 ns, end
-at 600 ns). The tt and ss runs shared the machine with other work at a load average of about 10 on
-8 cores.
+references with repeated input pairs, at mismatch 0. The tt column is the sign-off command
+`signoff sim signoff/hebilock.toml loop --corner tt`. The ss column is the loop bench's own code and
+lengths outside signoff (`python3 scripts/loop_long.py ss --after 450e-9`, step at 150 ns, end at
+600 ns) on the deck before its charge tolerance went back to the default. Both runs shared the
+machine with other work at a load average of 8 to 11 on 8 cores.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -91,84 +97,95 @@ at 600 ns). The tt and ss runs shared the machine with other work at a load aver
 | bench vctrl for 6.0 GHz (V) | 0.37289 | 0.35289 |
 | local gain (GHz/V) | 3.68 | 3.27 |
 | trim code and its current (µA) | 4, 40.9 | 5, 39.8 |
-| settled open-loop frequency at the bench vctrl (GHz) | 5.98100 | 5.98082 |
-| preset vctrl (V) | 0.37805 | 0.35877 |
-| first_feedback_phase_ps | 0.02 | -0.08 |
-| phase_before_step_ps | -0.02 | 2.37 |
-| lock_error_ppm | 29.8 | 12.0 |
-| ref_spur_dbc | -63.5 | -58.9 |
+| settled open-loop frequency at the bench vctrl (GHz) | 5.98070 | 5.98082 |
+| preset vctrl (V) | 0.37813 | 0.35877 |
+| first_feedback_phase_ps | 0.03 | -0.08 |
+| phase_before_step_ps | 3.51 | 2.37 |
+| lock_error_ppm | 9.8 | 12.0 |
+| ref_spur_dbc | -58.3 | -58.9 |
 | power_mw | 2.07 | 1.60 |
 | static_phase_error_ps | 5.06 | 4.54 |
-| settled_vctrl_v | 0.37744 | 0.35871 |
-| vctrl_offset_mv | -0.61 | -0.06 |
-| peak_after_step_ps | -99.7 | -97.5 |
-| overshoot_ps | 12.7 | 12.1 |
+| settled_vctrl_v | 0.37803 | 0.35871 |
+| vctrl_offset_mv | -0.10 | -0.06 |
+| peak_after_step_ps | -96.1 | -97.5 |
+| overshoot_ps | 14.7 | 12.1 |
 | settle_1ps_ns | 290 | 306 |
-| blocks_cpu_s | 180 | 158 |
-| open_loop_cpu_s | 146 | 118 |
-| loop_cpu_s | 2425 | 1978 |
-| bench_cpu_s | 2751 | 2254 |
+| agreement_pct | 7.46 | 6.44 |
+| blocks_cpu_s | 100 | 158 |
+| open_loop_cpu_s | 127 | 118 |
+| loop_cpu_s | 2288 | 1978 |
+| bench_cpu_s | 2522 | 2254 |
 
-At ff the bench ran shortened to 400 ns (`python3 scripts/loop_long.py ff --after 250e-9`), so
-its end figures come from 170 to 250 ns after the step, while the loop still settles. It chose band
-11, a local gain of 4.24 GHz/V and code 3 (42.9 µA), and preset vctrl at 0.35306 V from an open-loop
-frequency of 5.96232 GHz at the bench's 0.34418 V. It gave first_feedback_phase_ps 0.11,
-phase_before_step_ps 3.55, lock_error_ppm 81.6, ref_spur_dbc -64.4, power_mw 2.80,
-static_phase_error_ps 11.1, vctrl_offset_mv -0.48 and overshoot_ps 18.7, in 2344 s of CPU (2020 s
-for the 400 ns transient). The full 600 ns run at ff has not been made.
+At ff the bench ran shortened to 400 ns (`python3 scripts/loop_long.py ff --after 250e-9`) on the
+deck before the change, so its end figures come from 170 to 250 ns after the step, while the loop
+still settles. It chose band 11, a local gain of 4.24 GHz/V and code 3 (42.9 µA), and preset vctrl
+at 0.35306 V from an open-loop frequency of 5.96232 GHz at the bench's 0.34418 V. It gave
+first_feedback_phase_ps 0.11, phase_before_step_ps 3.55, lock_error_ppm 81.6, ref_spur_dbc -64.4,
+power_mw 2.80, static_phase_error_ps 11.1, vctrl_offset_mv -0.48 and overshoot_ps 18.7, in 2344 s
+of CPU (2020 s for the 400 ns transient). The full 600 ns run at ff has not been made.
 
 The phase error after the step, minus its mean over the 20 ns before the step, against the linear
 model of scripts/loop_design.py with the corner's pump current, local gain and filter values:
 
 | Time after the step | tt, transistors | tt, model | ss, transistors | ss, model |
 |---|---|---|---|---|
-| 10 ns | -70.0 ps | -82.0 ps | -73.4 ps | -85.0 ps |
-| 66 ns | +10.9 ps | +11.5 ps | +8.6 ps | +11.0 ps |
-| 100 ns | +12.5 ps | +10.5 ps | +9.3 ps | +9.1 ps |
-| 200 ns | +8.6 ps | +4.8 ps | +5.7 ps | +4.9 ps |
-| 300 ns | +5.8 ps | +2.2 ps | +3.2 ps | +2.7 ps |
-| 440 ns | +4.8 ps | +0.7 ps | +1.8 ps | +1.2 ps |
+| 10 ns | -77.4 ps | -82.0 ps | -73.4 ps | -85.0 ps |
+| 66 ns | +8.9 ps | +11.5 ps | +8.6 ps | +11.0 ps |
+| 98 ns | +11.1 ps | +10.5 ps | +9.3 ps | +9.1 ps |
+| 198 ns | +5.8 ps | +4.8 ps | +5.7 ps | +4.9 ps |
+| 298 ns | +2.3 ps | +2.2 ps | +3.2 ps | +2.7 ps |
+| 438 ns | +1.2 ps | +0.7 ps | +1.8 ps | +1.2 ps |
 
-The trace has no plateaus. At ss it follows the model within 0.8 ps from 80 ns after the step. At tt
-it carries a slow drift of about 4 ps on top of the model's tail. The closed loop at tt settles
-0.61 mV below the preset, so C1 still has 12 fC to lose when the step comes, and the loop delivers it
-as a lag of a few picoseconds over the time constant R1·C1 (152 ns). The preset is within the 1 mV
-that the procedure asks for, but a clean tail at every corner needs it within about 0.1 mV of the
-closed loop's own level, which the open-loop runs do not give.
+The trace has no plateaus. From 200 ns after the step it follows the model within 1 ps at tt and
+ss. The settled loop at tt sits 0.10 mV below its preset, and C1 moved by 0.08 mV between the start
+and the last edge before the step.
 
-A check at tt with a 2 ps largest step ran the same bench to 250 ns
-(`python3 scripts/loop_long.py tt --after 100e-9 --max-step 2p`), so its end figures fall inside the
-step's transient and only its trace compares. Against the 3.3 ps run it gives the following.
+## Charge tolerance
 
-| Quantity | 3.3 ps | 2 ps |
+The deck ran with chgtol at 1e-16 until this revision. The table compares that deck with the
+present one at tt. Before is the loop bench's own code outside signoff on the revision before
+(`python3 scripts/loop_long.py tt --after 450e-9`), after is the sign-off run of the Results. The
+two runs overlapped in time on the same loaded machine, and only the deck options and the reuse of
+the preset runs for the model differ between them.
+
+| Figure | chgtol 1e-16 | default chgtol |
 |---|---|---|
-| settled open-loop frequency at the bench vctrl (GHz) | 5.98100 | 5.98653 |
-| preset vctrl (V) | 0.37805 | 0.37655 |
-| first_feedback_phase_ps | 0.02 | 0.06 |
-| fdiv minus ref at 52 ns and 148 ns | -2.50, +0.08 ps | +3.85, +3.56 ps |
-| drift of C1 from 4 ns to 148 ns | -0.38 mV | -0.05 mV |
-| fdiv minus ref at the first delayed edge, minus its mean over the 20 ns before | -99.7 ps | -99.9 ps |
-| the same 52 ns and 92 ns after the step | +6.1, +12.7 ps | +5.1, +11.2 ps |
-| power_mw | 2.065 | 2.062 |
+| settled open-loop frequency at the bench vctrl (GHz) | 5.98100 | 5.98070 |
+| preset vctrl (V) | 0.37805 | 0.37813 |
+| phase_before_step_ps | -0.02 | 3.51 |
+| lock_error_ppm | 29.8 | 9.8 |
+| ref_spur_dbc | -63.5 | -58.3 |
+| power_mw | 2.065 | 2.065 |
+| static_phase_error_ps | 5.06 | 5.06 |
+| vctrl_offset_mv | -0.61 | -0.10 |
+| peak_after_step_ps | -99.7 | -96.1 |
+| overshoot_ps | 12.7 | 14.7 |
+| settle_1ps_ns | 290 | 290 |
+| agreement_pct | 6.54 | 7.46 |
+| blocks_cpu_s | 180 | 100 |
+| open_loop_cpu_s | 132 | 127 |
+| loop_cpu_s | 2666 | 2288 |
+| bench_cpu_s | 3049 | 2522 |
 
-The step response agrees within 1.5 ps over the 100 ns that both runs cover. The ring runs 0.09%
-slower at 3.3 ps, which moves vctrl for 6.0 GHz by 1.5 mV, and the row settled_vctrl takes both its
-figures at the same step. At 2 ps the loop sits at a lag of about 3.5 ps from its first cycles
-with C1 nearly still, while at 3.3 ps it starts at zero and drifts toward its lag of 5 ps. The slow
-tail at tt (doc/failures/loop-step-tail.md) is therefore at least partly an error of the 3.3 ps
-step that the reference corners do not remove.
+Every row keeps its figure within its limit. With chgtol at 1e-16 the loop at tt started at zero
+phase and drifted toward a lag of 5 ps, with C1 losing 0.38 mV before the step, and after the step
+it kept a tail 3.5 to 4 ps above the model from 200 ns on. At the default the loop holds a lag of
+3.5 ps from its first cycles with C1 nearly still, and the tail follows the model. An earlier check
+at tt with a 2 ps largest step and chgtol at 1e-16 (`python3 scripts/loop_long.py tt --after 100e-9
+--max-step 2p`, run to 250 ns) also held +3.85 ps at 52 ns and +3.56 ps at 148 ns, with C1 drifting
+0.05 mV, and its step response was within 1.5 ps of the 3.3 ps run over the 100 ns after the step.
+The lag before the step and the still C1 therefore come from the finer solution, and the drift of
+the old deck was an error of its time steps (doc/failures/loop-step-tail.md).
 
 `make loop-long` (1 µs) has not been run on this version of the circuit.
 
 ## CPU time
 
-The bench took 46 CPU-minutes at tt and 38 at ss, against a budget of 25. The transient is most
-of it, at 404 and 330 s per 100 ns. The loop deck before these changes took 306 s per 100 ns at a
-2 ps largest step in the sign-off run of doc/cpu_time.md. The 3.3 ps step takes 1.65 times fewer
-points and the reference corners add about 12% back, so about 210 s per 100 ns was expected. The
-runs here shared 8 cores with a load average near 10, and how much of the difference that load
-explains has not been measured on an idle core. The core also holds 271 instances at mismatch 0,
-against 254 before, since the bias block has grown from 21 to 39.
+The bench took 42 CPU-minutes at tt against a budget of 25, and the transient 381 s per 100 ns, on a
+machine at a load average of 8 to 11. The deck evaluates 271 BSIM-CMG instances at every Newton
+iteration, takes about 3.75 iterations at each time point and needs at least 181,818 points, so the
+transient alone stays near 28 minutes at the 2.5 ms an iteration measured here. doc/failures/loop-bench-cpu.md gives the
+measurements, the attempts and the floor.
 
 ## Filter
 

@@ -1,0 +1,22 @@
+# Loop bench over its CPU budget
+
+The loop bench took 46 CPU-minutes at tt and 35 at ss against the architecture's 25, and its transient was about 88% of that. The transient's length (150 ns to the step and 450 ns after it) and its largest step (3.3 ps, 50 steps a cycle at 6 GHz) are fixed by the procedure, so at least 181,818 time points must be solved.
+
+The bench's own deck was run at tt for 28 ns with `.option acct`, preset by the bench's code and with the step at 20 ns (build folder of `python3 scripts/loop_long.py tt --step 20e-9 --after 8e-9`, then the deck alone with ngspice). Every run below shared the 8 cores with other work at a load average of 8 to 11.
+
+| Deck variant | Accepted points | Rejected points | Newton iterations | CPU (s) |
+|---|---|---|---|---|
+| as committed, chgtol 1e-16, reference corners | 10,082 | 1,430 | 41,946 | 116.4 |
+| chgtol 1e-16, no reference corners | 9,327 | 1,486 | 40,114 | 99.5 |
+| default chgtol, reference corners | 9,377 | 0 | 35,198 | 98.6 |
+| default chgtol, no reference corners | 8,567 | 0 | 33,019 | 94.0 |
+
+A 28 ns run needs 8,485 points at 3.3 ps. The device load took about 90% of the analysis time and the KLU factor and solve about 6%, so the cost is the count of device evaluations, 271 BSIM-CMG instances in every Newton iteration at 2.5 to 2.8 ms of CPU an iteration. With chgtol at 1e-16 the truncation error test rejected 12% of the steps. That tolerance had been set with abstol against a 'timestep too small' stop that the 1 kOhm control drivers then removed (doc/failures/loop-timestep.md). At the default chgtol no step was rejected and the iterations fell by 16%, so the loop deck now runs at the default. The reference corners cost 6% of the iterations and stay, because they remove the plateaus of doc/failures/loop-plateaus.md.
+
+The Newton tolerances were tried on a 5 ns open-loop run of the same deck at the default chgtol (6,226 iterations, 1,666 points). vntol 1e-5 and 1e-4 saved 2.5% and 5% of the iterations, reltol 2e-3 saved 3.4% and abstol 1e-8 saved nothing, and each moved the output edges by 0.1 to 0.3 ps in 5 ns. None was kept. The iterations stay near 3.75 a point whatever the tolerance, which suggests that the BSIM-CMG devices through OSDI get no predicted operating point at a new time point. Every repeated group of the core is already one instance at mismatch = 0, and no two instances of the core share all four terminals.
+
+The runs before the transient were cut as well. The oscillator runs of the band search and the gain now stop at the ninth rising edge (ngspice's autostop) with the same frequency to the last digit, which took the band, gain and pump runs from 180 s to 100 s at tt. The model's band curve and pump currents are taken from those runs instead of running them again after the transient, which saved about 60 s more.
+
+The whole bench at tt went from 3,049 CPU-seconds (51 minutes, `python3 scripts/loop_long.py tt --after 450e-9` on the revision before) to 2,522 s (42 minutes, `signoff sim signoff/hebilock.toml loop --corner tt`), with the transient from 2,666 s to 2,288 s. Both runs overlapped on the same machine at a load average of 8 to 11, and every row kept its figure within its limit (doc/loop.md).
+
+At 3.75 iterations a point and 2.5 ms an iteration the transient alone needs about 1,700 CPU-seconds (28 minutes), before the band, gain, pump and open-loop runs. The bench therefore cannot fit 25 minutes through simulator options. It needs fewer device evaluations a time point, from fewer instances in the core or a simulator that predicts the device state, or a budget that follows this floor. This is still open.
