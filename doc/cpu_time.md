@@ -28,15 +28,16 @@ mismatch decks (divider benches, seed sweeps) carry every instance.
 CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks figures
 come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the divider figures from the
 sign-off run of this revision with a 60-minute limit, the loop
-figures from `python3 scripts/loop_long.py CORNER` (the loop bench's own code, 600 ns at tt, 400 ns
-at ff) and from the sign-off run at ss, and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
+figure at tt from `signoff sim signoff/hebilock.toml loop --corner tt` at the default charge
+tolerance, the loop figures at ss and ff from the deck before it (`python3 scripts/loop_long.py
+CORNER`, 400 ns at ff, and the sign-off run at ss), and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
 shared the 8 cores with six to ten other single-threaded runs, so the figures are upper figures for
 an unloaded core.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
 | blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
-| loop | 25 | 45.9 | 34.7 | 39.1 (400 ns) |
+| loop | 25 | 42.0 | 34.7 | 39.1 (400 ns) |
 | divider_low | 10 | 53.9 | 35.1, stopped by the simulator at 321 ns | 54.8 |
 | divider_high | 10 | 52.3 | 53.8 | 54.4 |
 | logic (no corners) | 3 | 3.1 | | |
@@ -139,3 +140,24 @@ load average near 10 on the 8 cores, is below in seconds.
 
 The transient ran 600 ns at tt and ss and was shortened to 400 ns at ff. A check at tt with a 2 ps
 largest step, run to 250 ns, took 1298 s for its transient (519 s per 100 ns) and 1650 s in all.
+
+## Loop bench at the default charge tolerance
+
+The loop deck now runs at ngspice's default chgtol, the oscillator runs of the band search stop at
+their ninth rising edge, and the model takes its band curve and pump currents from the preset runs
+(doc/failures/loop-bench-cpu.md). The table gives CPU seconds at tt for the same bench before and
+after, from `python3 scripts/loop_long.py tt --after 450e-9` on the revision before and from
+`signoff sim signoff/hebilock.toml loop --corner tt`. The two runs overlapped on the 8 cores at a
+load average of 8 to 11.
+
+| Part | Before | After |
+|---|---|---|
+| band, gain and pump runs | 180 | 100 |
+| open-loop runs, 32 ns and 5 ns | 132 | 127 |
+| loop transient | 2666 | 2288 |
+| model parameters and step model | 71 | 7 |
+| whole bench | 3049 | 2522 |
+
+A 28 ns run of the tt deck with `.option acct` (doc/failures/loop-bench-cpu.md) took 41,946 Newton
+iterations before and 35,198 after. The device load is about 90% of the transient, at 2.5 to 2.8 ms
+of CPU an iteration for the 271 instances of the core.
