@@ -85,11 +85,9 @@ step. step_state.txt has one record a line, in SI units.
 ## Results
 
 The figures below come from the schematic, with the multi-phase ILFD injection and the bias
-references with repeated input pairs, at mismatch 0. The tt column is the sign-off command
-`signoff sim signoff/hebilock.toml loop --corner tt`. The ss column is the loop bench's own code and
-lengths outside signoff (`python3 scripts/loop_long.py ss --after 450e-9`, step at 150 ns, end at
-600 ns) on the deck before its charge tolerance went back to the default. Both runs shared the
-machine with other work at a load average of 8 to 11 on 8 cores.
+references with repeated input pairs, at mismatch 0. Each column is the sign-off command
+`signoff sim signoff/hebilock.toml loop --corner CORNER` (step at 150 ns, end at 600 ns). Both runs
+shared the machine with other work at a load average of 8 to 11 on 8 cores.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -97,24 +95,24 @@ machine with other work at a load average of 8 to 11 on 8 cores.
 | bench vctrl for 6.0 GHz (V) | 0.37289 | 0.35289 |
 | local gain (GHz/V) | 3.68 | 3.27 |
 | trim code and its current (µA) | 4, 40.9 | 5, 39.8 |
-| settled open-loop frequency at the bench vctrl (GHz) | 5.98070 | 5.98082 |
-| preset vctrl (V) | 0.37813 | 0.35877 |
-| first_feedback_phase_ps | 0.03 | -0.08 |
-| phase_before_step_ps | 3.51 | 2.37 |
-| lock_error_ppm | 9.8 | 12.0 |
-| ref_spur_dbc | -58.3 | -58.9 |
+| settled open-loop frequency at the bench vctrl (GHz) | 5.98070 | 5.98061 |
+| preset vctrl (V) | 0.37813 | 0.35883 |
+| first_feedback_phase_ps | 0.03 | -0.01 |
+| phase_before_step_ps | 3.51 | 2.28 |
+| lock_error_ppm | 9.8 | 15.3 |
+| ref_spur_dbc | -58.3 | -59.2 |
 | power_mw | 2.07 | 1.60 |
-| static_phase_error_ps | 5.06 | 4.54 |
-| settled_vctrl_v | 0.37803 | 0.35871 |
-| vctrl_offset_mv | -0.10 | -0.06 |
-| peak_after_step_ps | -96.1 | -97.5 |
-| overshoot_ps | 14.7 | 12.1 |
-| settle_1ps_ns | 290 | 306 |
-| agreement_pct | 7.46 | 6.44 |
-| blocks_cpu_s | 100 | 158 |
-| open_loop_cpu_s | 127 | 118 |
-| loop_cpu_s | 2288 | 1978 |
-| bench_cpu_s | 2522 | 2254 |
+| static_phase_error_ps | 5.06 | 4.50 |
+| settled_vctrl_v | 0.37803 | 0.35878 |
+| vctrl_offset_mv | -0.10 | -0.05 |
+| peak_after_step_ps | -96.1 | -97.6 |
+| overshoot_ps | 14.7 | 12.0 |
+| settle_1ps_ns | 290 | 310 |
+| agreement_pct | 7.46 | 6.17 |
+| blocks_cpu_s | 100 | 111 |
+| open_loop_cpu_s | 127 | 141 |
+| loop_cpu_s | 2288 | 2427 |
+| bench_cpu_s | 2522 | 2687 |
 
 At ff the bench ran shortened to 400 ns (`python3 scripts/loop_long.py ff --after 250e-9`) on the
 deck before the change, so its end figures come from 170 to 250 ns after the step, while the loop
@@ -129,16 +127,16 @@ model of scripts/loop_design.py with the corner's pump current, local gain and f
 
 | Time after the step | tt, transistors | tt, model | ss, transistors | ss, model |
 |---|---|---|---|---|
-| 10 ns | -77.4 ps | -82.0 ps | -73.4 ps | -85.0 ps |
-| 66 ns | +8.9 ps | +11.5 ps | +8.6 ps | +11.0 ps |
-| 98 ns | +11.1 ps | +10.5 ps | +9.3 ps | +9.1 ps |
-| 198 ns | +5.8 ps | +4.8 ps | +5.7 ps | +4.9 ps |
-| 298 ns | +2.3 ps | +2.2 ps | +3.2 ps | +2.7 ps |
-| 438 ns | +1.2 ps | +0.7 ps | +1.8 ps | +1.2 ps |
+| 10 ns | -77.4 ps | -82.0 ps | -80.2 ps | -85.0 ps |
+| 66 ns | +8.9 ps | +11.5 ps | +8.3 ps | +11.0 ps |
+| 98 ns | +11.1 ps | +10.5 ps | +9.6 ps | +9.1 ps |
+| 198 ns | +5.8 ps | +4.8 ps | +5.9 ps | +4.9 ps |
+| 298 ns | +2.3 ps | +2.2 ps | +3.3 ps | +2.7 ps |
+| 438 ns | +1.2 ps | +0.7 ps | +1.9 ps | +1.2 ps |
 
 The trace has no plateaus. From 200 ns after the step it follows the model within 1 ps at tt and
-ss. The settled loop at tt sits 0.10 mV below its preset, and C1 moved by 0.08 mV between the start
-and the last edge before the step.
+ss. The settled loop sits 0.10 mV below its preset at tt and 0.05 mV below it at ss, and at tt C1
+moved by 0.08 mV between the start and the last edge before the step.
 
 ## Charge tolerance
 

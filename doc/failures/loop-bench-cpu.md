@@ -17,6 +17,6 @@ The Newton tolerances were tried on a 5 ns open-loop run of the same deck at the
 
 The runs before the transient were cut as well. The oscillator runs of the band search and the gain now stop at the ninth rising edge (ngspice's autostop) with the same frequency to the last digit, which took the band, gain and pump runs from 180 s to 100 s at tt. The model's band curve and pump currents are taken from those runs instead of running them again after the transient, which saved about 60 s more.
 
-The whole bench at tt went from 3,049 CPU-seconds (51 minutes, `python3 scripts/loop_long.py tt --after 450e-9` on the revision before) to 2,522 s (42 minutes, `signoff sim signoff/hebilock.toml loop --corner tt`), with the transient from 2,666 s to 2,288 s. Both runs overlapped on the same machine at a load average of 8 to 11, and every row kept its figure within its limit (doc/loop.md).
+The whole bench at tt went from 3,049 CPU-seconds (51 minutes, `python3 scripts/loop_long.py tt --after 450e-9` on the revision before) to 2,522 s (42 minutes, `signoff sim signoff/hebilock.toml loop --corner tt`), with the transient from 2,666 s to 2,288 s. Both runs overlapped on the same machine at a load average of 8 to 11, and every row kept its figure within its limit (doc/loop.md). At ss the sign-off run of the present bench took 2,687 s, more than the 2,254 s of the deck before it in an earlier run, and the two were not run side by side, so the change at ss is not measured.
 
 At 3.75 iterations a point and 2.5 ms an iteration the transient alone needs about 1,700 CPU-seconds (28 minutes), before the band, gain, pump and open-loop runs. The bench therefore cannot fit 25 minutes through simulator options. It needs fewer device evaluations a time point, from fewer instances in the core or a simulator that predicts the device state, or a budget that follows this floor. This is still open.
