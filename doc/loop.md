@@ -167,23 +167,23 @@ the preset runs for the model differ between them.
 
 Every row keeps its figure within its limit. With chgtol at 1e-16 the loop at tt started at zero
 phase and drifted toward a lag of 5 ps, with C1 losing 0.38 mV before the step, and after the step
-it kept a tail 3.5 to 4 ps above the model from 200 ns on. At the default the loop holds a lag of
+it kept a tail 3.7 to 4.1 ps above the model from 200 ns on. At the default the loop holds a lag of
 3.5 ps from its first cycles with C1 nearly still, and the tail follows the model. An earlier check
 at tt with a 2 ps largest step and chgtol at 1e-16 (`python3 scripts/loop_long.py tt --after 100e-9
 --max-step 2p`, run to 250 ns) also held +3.85 ps at 52 ns and +3.56 ps at 148 ns, with C1 drifting
 0.05 mV, and its step response was within 1.5 ps of the 3.3 ps run over the 100 ns after the step.
-The lag before the step and the still C1 therefore come from the finer solution, and the drift of
-the old deck was an error of its time steps (doc/failures/loop-step-tail.md).
+The present deck therefore agrees with the finer step where the old one drifted, and that drift
+was an error of the old deck's time steps (doc/failures/loop-step-tail.md).
 
 `make loop-long` (1 µs) has not been run on this version of the circuit.
 
 ## CPU time
 
-The bench took 42 CPU-minutes at tt against a budget of 25, and the transient 381 s per 100 ns, on a
-machine at a load average of 8 to 11. The deck evaluates 271 BSIM-CMG instances at every Newton
-iteration, takes about 3.75 iterations at each time point and needs at least 181,818 points, so the
-transient alone stays near 28 minutes at the 2.5 ms an iteration measured here. doc/failures/loop-bench-cpu.md gives the
-measurements, the attempts and the floor.
+The bench took 42 CPU-minutes at tt and 45 at ss against a budget of 25, with its transient at 381
+and 404 s per 100 ns, on a machine at a load average of 8 to 11. The deck evaluates 271 BSIM-CMG
+instances at every Newton iteration, takes about 3.75 iterations at each time point and needs at
+least 181,818 points, so the transient alone stays near 28 minutes at the 2.5 ms an iteration
+measured here. doc/failures/loop-bench-cpu.md gives the measurements, the attempts and the floor.
 
 ## Filter
 
