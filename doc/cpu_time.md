@@ -28,16 +28,16 @@ mismatch decks (divider benches, seed sweeps) carry every instance.
 CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks figures
 come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the divider figures from the
 sign-off run of this revision with a 60-minute limit, the loop
-figures at tt and ss from `signoff sim signoff/hebilock.toml loop --corner CORNER` at the default
-charge tolerance, the loop figure at ff from the deck before it (`python3 scripts/loop_long.py ff`,
-400 ns), and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
+figures at tt and ss from `signoff sim signoff/hebilock.toml loop --corner CORNER` and at ff from
+`python3 scripts/loop_long.py ff --after 450e-9` (the loop bench's own code), all at the default
+charge tolerance, and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
 shared the 8 cores with six to ten other single-threaded runs, so the figures are upper figures for
 an unloaded core.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
 | blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
-| loop | 25 | 42.0 | 44.8 | 39.1 (400 ns) |
+| loop | 25 | 42.0 | 44.8 | 49.6 |
 | divider_low | 10 | 53.9 | 35.1, stopped by the simulator at 321 ns | 54.8 |
 | divider_high | 10 | 52.3 | 53.8 | 54.4 |
 | logic (no corners) | 3 | 3.1 | | |
@@ -161,7 +161,8 @@ load average of 8 to 11.
 At ss the sign-off run of the present bench took 2687 s (111 s of band, gain and pump runs, 141 s of
 open-loop runs and 2427 s of transient), against 2254 s for the deck before it in an earlier run at a
 similar load. The two ss runs were not made side by side and their iterations were not counted, so
-how much of that difference is load has not been measured.
+how much of that difference is load has not been measured. At ff the whole 600 ns bench took 2977 s
+(105 s, 154 s and 2709 s), and no 600 ns run of the deck before it was made.
 
 A 28 ns run of the tt deck with `.option acct` (doc/failures/loop-bench-cpu.md) took 41,946 Newton
 iterations before and 35,198 after. The device load is about 90% of the transient, at 2.5 to 2.8 ms

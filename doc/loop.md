@@ -114,13 +114,16 @@ shared the machine with other work at a load average of 8 to 11 on 8 cores.
 | loop_cpu_s | 2288 | 2427 |
 | bench_cpu_s | 2522 | 2687 |
 
-At ff the bench ran shortened to 400 ns (`python3 scripts/loop_long.py ff --after 250e-9`) on the
-deck before the change, so its end figures come from 170 to 250 ns after the step, while the loop
-still settles. It chose band 11, a local gain of 4.24 GHz/V and code 3 (42.9 µA), and preset vctrl
-at 0.35306 V from an open-loop frequency of 5.96232 GHz at the bench's 0.34418 V. It gave
-first_feedback_phase_ps 0.11, phase_before_step_ps 3.55, lock_error_ppm 81.6, ref_spur_dbc -64.4,
-power_mw 2.80, static_phase_error_ps 11.1, vctrl_offset_mv -0.48 and overshoot_ps 18.7, in 2344 s
-of CPU (2020 s for the 400 ns transient). The full 600 ns run at ff has not been made.
+At ff the bench ran its whole 600 ns once, outside signoff with the bench's own code
+(`python3 scripts/loop_long.py ff --after 450e-9`), at the default charge tolerance and the same load.
+It chose band 11, a local gain of 4.24 GHz/V and code 3 (42.9 µA), and preset vctrl at 0.35339 V from
+an open-loop frequency of 5.96092 GHz at the bench's 0.34418 V. It gave first_feedback_phase_ps
+-0.09, phase_before_step_ps 7.98, lock_error_ppm 4.0, ref_spur_dbc -59.6, power_mw 2.80,
+static_phase_error_ps 7.72, vctrl_offset_mv 0.16, peak_after_step_ps -91.9, overshoot_ps 19.6,
+settle_1ps_ns 258 and agreement_pct 16.2, in 2977 s of CPU (105 s of band, gain and pump runs, 154 s
+of open-loop runs and 2709 s of transient). Its phase error after the step, minus its mean before,
+was -72.9, +10.7, +10.6, +3.6, 0.0 and -0.3 ps at 10, 66, 98, 198, 298 and 438 ns. The model's
+agreement at ff is the widest of the three corners and has not been traced.
 
 The phase error after the step, minus its mean over the 20 ns before the step, against the linear
 model of scripts/loop_design.py with the corner's pump current, local gain and filter values:

@@ -4,4 +4,4 @@ At tt the transistor loop follows the linear model for 80 ns after the step and 
 
 The preset meets the procedure's 1 mV, but a tail that follows the model needs it within about 0.1 mV of the closed loop's own level. With a 2 ps largest step (the same bench to 250 ns) C1 drifted only 0.05 mV before the step and the loop held a lag of about 3.5 ps from its first cycles, so most of the gap comes from the 3.3 ps step. This is still open.
 
-The loop deck then went back to ngspice's default charge tolerance from 1e-16 (doc/failures/loop-bench-cpu.md). In the sign-off loop bench at tt the loop held a lag of 3.5 ps from its first cycles, as the 2 ps run did, settled 0.10 mV below its preset, and its trace after the step came within 1 ps of the model from 200 ns on (+1.2 ps against +0.7 ps 438 ns after the step). The tail at tt was therefore an error of the time steps under the tight charge tolerance, and it is removed at tt. The ss and ff runs on the present deck are recorded in doc/loop.md where they have been made.
+The loop deck then went back to ngspice's default charge tolerance from 1e-16 (doc/failures/loop-bench-cpu.md). In the sign-off loop bench at tt the loop held a lag of 3.5 ps from its first cycles, as the 2 ps run did, settled 0.10 mV below its preset, and its trace after the step came within 1 ps of the model from 200 ns on (+1.2 ps against +0.7 ps 438 ns after the step). The tail at tt was therefore an error of the time steps under the tight charge tolerance, and it is removed at tt. At ss the trace came within 1 ps of the model from 200 ns on as before. The ff run settled to -0.3 ps of its mean before the step 438 ns after it, and agreement_pct there was 16.2%, the widest of the three corners, which is not traced yet.
