@@ -1,5 +1,34 @@
 # ILFD tracking at the crossings
 
-At ff, 110 °C and 0.735 V (crossing ff_hot) the free-running ILFD of commit 5bf5b5ff4e ran 3.06% below f_osc/2 at band 15 and 3.32% below at band 31, both at 0.30·VDD, outside the ±3% window of the row ilfd_tracking. At the same crossing every other point was slow by 1.1% to 2.3%, and at 0.665 V (ff_hot_low) the worst point was −2.52%, so the error grew with supply, with temperature and toward the low end of the control range. The sign-off blocks bench at the locked ff corner (-40 °C) gave −1.34% at its worst point.
+The ILFD's free-running tracking 2·f_ILFD/f_osc − 1 must stay within ±3% (row ilfd_tracking). In the crossing sweep of commit 7952483595 (`make crossings JOBS=1`, benches/ilfd_tracking.sp, schematic, mismatch = 0) it misses at ss, −40 °C and 0.665 V (ss_cold) at four of six points and at ss, 110 °C and 0.665 V with low passives (ss_passives_low) at band 0.
 
-The multi-phase injection and the repeated starving parts of commit ce27f824db bring ff_hot inside the window (worst −2.12%), but at the slow crossings the divider now runs fast. At ss with resistors 15% and capacitors 10% low (ss_passives_low) every point misses, by +3.63% to +6.34%, and at ss_cold four of six points miss, by up to +5.2%, most of all at band 0. The cause has not been traced, and the miss is still open.
+| Point | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| band 0, 0.30·VDD | +4.29% | −0.11% | −1.55% | +3.15% | −0.30% |
+| band 0, 0.70·VDD | +5.40% | +1.56% | +0.17% | +4.38% | +1.27% |
+| band 15, 0.30·VDD | +2.57% | −0.98% | −2.33% | +1.90% | −0.92% |
+| band 15, 0.70·VDD | +3.26% | +0.38% | −0.88% | +2.87% | +0.18% |
+| band 31, 0.30·VDD | +2.65% | −1.19% | −2.49% | +1.94% | −0.82% |
+| band 31, 0.70·VDD | +3.33% | +0.17% | −1.07% | +2.91% | +0.24% |
+
+The divider runs fast with slow transistors, low supply and cold, and slow with fast transistors and heat. At band 31 and 0.30·VDD alone the tracking moves from +2.65% (ss_cold) to −2.49% (ff_hot), and over all points it spans 7.9%, more than the 6% window. A designed offset set by the fin ratio therefore cannot hold every crossing.
+
+## Cause
+
+Single changes to the ss_cold deck at band 0 and 0.70·VDD, and to the ff_hot deck at band 31 and 0.30·VDD, were run on copies of the rendered decks (schematic, mismatch = 0, nothing of them committed):
+
+| Change | ss_cold, band 0, 0.70·VDD | ff_hot, band 31, 0.30·VDD |
+|---|---|---|
+| none | +5.40% (f_osc 8.38 GHz) | −2.49% |
+| supply 0.735 V in place of 0.665 V | +3.34% | not run |
+| inverter fins doubled in both rings (720 and 576) | +1.86% (f_osc 5.26 GHz) | not run |
+| divider rail fill doubled (4.0 fF and 3.2 fF) | +8.00% | −2.20% |
+| divider rail fill removed | +3.07% | −2.77% |
+
+Part of each edge is not set by the starving current: the charge that the virtual rail shares with the output at the start of the edge, and the inverter's own drive while its input is still moving. The divider keeps the full inverter and, through the fill capacitors, the oscillator's rail capacitance, so that part does not halve with the starving fins and the divider runs faster than f_osc/2. It grows as the headroom shrinks. At ss_cold, band 0 and 0.70·VDD the divider's pull-up rail falls to 0.350 V and its pull-down rail rises to 0.278 V during an edge, against 0.381 V and 0.248 V in the oscillator, on a 0.665 V supply. Raising the supply to 0.735 V, or giving the inverter twice the fins, takes out 2.1% and 3.5% of the error, and the rail fill alone accounts for 2.3% at ss_cold but only 0.3% at ff_hot, with the same sign. The negative side at ff_hot has not been traced to a device.
+
+## Status
+
+Open. No small change inside the divider closes it. Removing the fill would bring ss_cold at band 0 to about +3.1%, but the band 15 and band 31 points at ss_cold, which the fill barely moves, would still miss, and ff_hot at band 31 would go to −2.77%. Doubling the inverter pulls band 0 at ss_cold to 5.26 GHz at 0.70·VDD, below the 6.3 GHz range budget, and changes the oscillator that every other bench uses. A repair needs more headroom for the starving devices at 0.665 V (main parts at a lower overdrive, or a smaller rail swing) in both rings, rerun at the three corners and the five crossings with the lock range and the divider lock benches.
+
+The landed circuits of commit 5bf5b5ff4e missed at ff_hot instead (−3.06% and −3.32% at bands 15 and 31, 0.30·VDD), and commit ce27f824db with the earlier bias block missed at ss_cold (up to +5.2%) and at every point of ss_passives_low (up to +6.34%).
