@@ -128,7 +128,9 @@ Seven figures miss. The ILFD's free-running tracking leaves its ±3% window at s
 points, by up to +5.40% (band 0, 0.70·VDD), and at ss_passives_low at band 0, by +3.15% and +4.38%
 (doc/failures/ilfd-tracking-crossings.md). Over all crossings the tracking spans −2.49% (ff_hot,
 band 31, 0.30·VDD) to +5.40%, which is wider than the 6% window, so no designed offset can hold
-every crossing. The pump's code 15 falls 6.20% short of its tt table entry at ss_passives_low
+every crossing. The divider still locks at the worst point, from beyond −19.9% to beyond +17.9% of
+its input at ss_cold, band 0 and 0.70·VDD, so the miss uses up margin rather than stopping it. The
+pump's code 15 falls 6.20% short of its tt table entry at ss_passives_low
 (doc/failures/pump-table-crossings.md). Every other figure is within its budget at every crossing.
 
 The bias block settles to 0.014% at ss_passives_low, so the miss of the earlier bias block there
@@ -141,6 +143,30 @@ The count_div2, divider, pfd, outbuf and pump figures are within one unit of the
 of those of the landed circuits, because their own circuits did not change (this revision's pump is
 the landed one). Only the two dividers' margins moved, with the highest oscillator frequency that
 sets them.
+
+### Locking range at the crossings
+
+The sweep does not run the locking range, so a few points of it were run after the sweep with
+benches/ilfd_lock.sp and the crossing's header, through the sweep of scripts/lock_range.py (nominal
+circuit, 2 ps step). A one-off wrapper, not committed, gave lock_range.py the header that
+scripts/crossings.py writes for the crossing. Each figure is the input, as a fraction above or below the operating point,
+at which the divider first slips, or the end of the sweep where marked beyond.
+
+| Crossing | Band | Control voltage | Edge | Figure | CPU (s) |
+|---|---|---|---|---|---|
+| ss_cold | 0 | 0.70·VDD | lower | beyond −19.9% | 117 |
+| ss_cold | 0 | 0.70·VDD | upper | beyond +17.9% | 120 |
+| ss_cold | 31 | 0.30·VDD | upper | beyond +21.3% | 104 |
+| ff_hot | 31 | 0.30·VDD | upper | **+3.4% miss** | 104 |
+| ff_hot | 15 | 0.30·VDD | upper | **+3.9% miss** | 98 |
+| ff_hot_low | 31 | 0.30·VDD | upper | **+6.7% miss** | 97 |
+| ff_hot | 31 | 0.70·VDD | upper | **+6.2% miss** | 100 |
+
+The ff_hot point at band 31 was run again with a 1 ps step and gave +3.4% (180 s). Against the
+architecture's ±11%, the divider's upper edge is far short at 110 °C with fast transistors, most of
+all at 0.30·VDD, while the locked ff corner at −40 °C gives +14.1% for the same point
+(doc/failures/ilfd-lock-upper-crossings.md). No sign-off row sees this, because the divider lock
+benches run at the locked corners only.
 
 ### Earlier runs
 

@@ -13,6 +13,8 @@ The ILFD's free-running tracking 2·f_ILFD/f_osc − 1 must stay within ±3% (ro
 
 The divider runs fast with slow transistors, low supply and cold, and slow with fast transistors and heat. At band 31 and 0.30·VDD alone the tracking moves from +2.65% (ss_cold) to −2.49% (ff_hot), and over all points it spans 7.9%, more than the 6% window. A designed offset set by the fin ratio therefore cannot hold every crossing.
 
+The divider still locks where it misses. benches/ilfd_lock.sp, run with the ss_cold header by the sweep of scripts/lock_range.py (nominal circuit, 2 ps step), holds the divider from beyond −19.9% to beyond +17.9% of the input about its operating point at band 0 and 0.70·VDD, and to beyond +21.3% at band 31 and 0.30·VDD, so the miss eats into the margin that the tracking budget keeps for mismatch rather than stopping the divider.
+
 ## Cause
 
 Single changes to the ss_cold deck at band 0 and 0.70·VDD, and to the ff_hot deck at band 31 and 0.30·VDD, were run on copies of the rendered decks (schematic, mismatch = 0, nothing of them committed):
