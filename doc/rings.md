@@ -126,4 +126,5 @@ The runs took 961 s (tt), 780 s (ss) and 1687 s (ff) of CPU for the twelve sweep
 - The upper locking edge at ss is +9.7% at band 31 and +10.5% at band 15, both at 0.30·VDD, against 11% (doc/failures/ilfd-lock-upper-ss.md).
 - Band 31 at 0.50·VDD runs at 3.97 GHz at ff, above the 3.9 GHz range budget. Band overlap over all 32 bands and the starving share have not been measured on this circuit.
 - At the crossings the free-running tracking reaches +5.40% at ss, −40 °C and 0.665 V (band 0, 0.70·VDD) and −2.49% at ff, 110 °C and 0.735 V (band 31, 0.30·VDD), so it misses ±3% on the slow side (doc/crossings.md, doc/failures/ilfd-tracking-crossings.md).
+- At ff, 110 °C and 0.735 V the upper locking edge is +3.4% at band 31 and +3.9% at band 15, both at 0.30·VDD, against 11% (doc/failures/ilfd-lock-upper-crossings.md).
 - The gain near 0.50·VDD is 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 at tt, outside 1.5 to 3.5 GHz/V at both ends, because the bands span a ratio of 2.7 while the control part carries a fixed share of the current.
