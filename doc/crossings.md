@@ -149,8 +149,9 @@ sets them.
 The sweep does not run the locking range, so a few points of it were run after the sweep with
 benches/ilfd_lock.sp and the crossing's header, through the sweep of scripts/lock_range.py (nominal
 circuit, 2 ps step). A one-off wrapper, not committed, gave lock_range.py the header that
-scripts/crossings.py writes for the crossing. Each figure is the input, as a fraction above or below the operating point,
-at which the divider first slips, or the end of the sweep where marked beyond.
+scripts/crossings.py writes for the crossing. Each figure is the input, as a fraction above or
+below the operating point, at which the divider first slips, or the end of the sweep where marked
+beyond.
 
 | Crossing | Band | Control voltage | Edge | Figure | CPU (s) |
 |---|---|---|---|---|---|
@@ -161,10 +162,14 @@ at which the divider first slips, or the end of the sweep where marked beyond.
 | ff_hot | 15 | 0.30·VDD | upper | **+3.9% miss** | 98 |
 | ff_hot_low | 31 | 0.30·VDD | upper | **+6.7% miss** | 97 |
 | ff_hot | 31 | 0.70·VDD | upper | **+6.2% miss** | 100 |
+| ff_passives_high | 31 | 0.30·VDD | upper | +12.1% (1 ps step) | 183 |
 
-The ff_hot point at band 31 was run again with a 1 ps step and gave +3.4% (180 s). Against the
+The ff_hot point at band 31 was run again with a 1 ps step and gave +3.4% (180 s). At
+ff_passives_high a 2 ps step stopped ngspice with a time step too small, as at the locked ff corner
+(doc/failures/lock-bench-timestep-ff.md), so that point ran at 1 ps. Against the
 architecture's ±11%, the divider's upper edge is far short at 110 °C with fast transistors, most of
-all at 0.30·VDD, while the locked ff corner at −40 °C gives +14.1% for the same point
+all at 0.30·VDD, while the locked ff corner and ff_passives_high, both at −40 °C, give +14.1% and +12.1% for the
+same point
 (doc/failures/ilfd-lock-upper-crossings.md). No sign-off row sees this, because the divider lock
 benches run at the locked corners only.
 
