@@ -166,12 +166,11 @@ beyond.
 
 The ff_hot point at band 31 was run again with a 1 ps step and gave +3.4% (180 s). At
 ff_passives_high a 2 ps step stopped ngspice with a time step too small, as at the locked ff corner
-(doc/failures/lock-bench-timestep-ff.md), so that point ran at 1 ps. Against the
-architecture's ±11%, the divider's upper edge is far short at 110 °C with fast transistors, most of
-all at 0.30·VDD, while the locked ff corner and ff_passives_high, both at −40 °C, give +14.1% and +12.1% for the
-same point
-(doc/failures/ilfd-lock-upper-crossings.md). No sign-off row sees this, because the divider lock
-benches run at the locked corners only.
+(doc/failures/lock-bench-timestep-ff.md), so that point ran at 1 ps. Against the architecture's
+±11%, the divider's upper edge is far short at 110 °C with fast transistors, most of all at
+0.30·VDD, while the locked ff corner and ff_passives_high, both at −40 °C, give +14.1% and +12.1%
+for the same point (doc/failures/ilfd-lock-upper-crossings.md). No sign-off row sees this, because
+the divider lock benches run at the locked corners only.
 
 ### Earlier runs
 
