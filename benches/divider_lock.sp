@@ -12,10 +12,12 @@ ILFD lock through the 32 bands at one end of the control range
 .param t_max=4p
 .param free_running=0
 
-* supply and static controls
+* supply, and the static controls behind a logic driver
 vsupply vdd 0 {vdd}
-ven en 0 {vdd}
-vcal cal 0 0
+vsource_en source_en 0 {vdd}
+rdriver_en source_en en 1k
+vsource_cal source_cal 0 0
+rdriver_cal source_cal cal 1k
 
 * band code steps, written by the corner script, each bit behind a logic driver
 .include band_schedule.spice
@@ -72,6 +74,8 @@ cw_band2 band2 0 {cwire}
 cw_band3 band3 0 {cwire}
 cw_band4 band4 0 {cwire}
 cw_vctrl vctrl 0 {cwire}
+cw_en en 0 {cwire}
+cw_cal cal 0 {cwire}
 cw_vbn vbn 0 {cwire}
 cw_vbp vbp 0 {cwire}
 cw_ibias ibias 0 {cwire}

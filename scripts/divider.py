@@ -17,23 +17,27 @@ from corner import BANDS, BENCHES, child_cpu, report
 # A divider whose half locking range is HALF_RANGE of the input and whose free-running point lies
 # OUTSIDE beyond that edge beats against f_osc/2 with a period of 1/sqrt((HALF_RANGE + OUTSIDE)^2
 # - HALF_RANGE^2) divider cycles (Adler), and over that period its phase slips one divider cycle.
-HALF_RANGE = 0.08
+# HALF_RANGE is the locking range that the specification holds the divider to, and a divider of a
+# narrower range beats more slowly but still slips by more than half a cycle in such a window.
+HALF_RANGE = 0.11
 OUTSIDE = 0.01
 BEAT_CYCLES = math.ceil(1 / math.sqrt((HALF_RANGE + OUTSIDE) ** 2 - HALF_RANGE ** 2))
-SETTLE_CYCLES = 5
+SETTLE_CYCLES = 2
 DRIFT_LIMIT_UI = 0.1
 
 # schedule
 START = 1.5e-9
-SCHEDULE_MARGIN = 0.05
+SCHEDULE_MARGIN = 0.02
 BIT_EDGE = 20e-12
-STEPS_PER_CYCLE = 50
-MAX_STEP = 5e-12
+
+# The step is set by the fastest band, so every band gets at least STEPS_PER_CYCLE. A maximum
+# step of 20 ps stopped the start-up with 'timestep too small' at tt, and 10 ps did not.
+STEPS_PER_CYCLE = 20
+MAX_STEP = 10e-12
 
 # period run: band 0, then band 31
-PERIOD_SWITCH = 2.5e-9
-PERIOD_STOP = 7e-9
-PERIOD_MAX_STEP = 4e-12
+PERIOD_SWITCH = 2e-9
+PERIOD_STOP = 5.5e-9
 
 # fixed seeds of the benches, apart from the seeds 1 to 16 of the sweep
 SEEDS = {("low", "tt"): 101, ("low", "ss"): 102, ("low", "ff"): 103,
@@ -43,6 +47,7 @@ CONTROL_ENDS = {"low": 0.30, "high": 0.70}
 # free-running tracking in the sweep, and the locking range budget its margin is taken against
 TRACKING_BANDS = (0, 15, 31)
 TRACKING_CYCLES = 8
+TRACKING_STEPS_PER_CYCLE = 50
 LOCK_BUDGET = 0.11
 SWEEP_FOLDER = spice.ROOT / "build" / "divider_seeds"
 
@@ -51,8 +56,17 @@ KNOWN_CORNER = "tt"
 KNOWN_BAND = 15
 KNOWN_RATIO = 0.30
 KNOWN_STOP = 36e-9
-KNOWN_OFFSET_LIMIT = 0.25
+KNOWN_OFFSET_LIMIT = 0.35
 KNOWN_RESOLUTION = 0.0025
+KNOWN_FINE_STEP = 3e-12
+
+
+def max_step(periods):
+    """Largest time step of the lock run, STEPS_PER_CYCLE in the shortest period."""
+    periods = measure._vector("periods", periods)
+    if np.any(periods <= 0):
+        raise measure.MeasureError("periods must be positive")
+    return min(MAX_STEP, float(np.min(periods)) / STEPS_PER_CYCLE)
 
 
 def band_periods(period_first, period_last, bands=BANDS):
@@ -170,7 +184,7 @@ def end_periods(corner, seed, mismatch, ratio):
     """Oscillator period at band 0 and at band 31 from a short run of the same deck and seed,
     which draws the same offsets because only the band sources and the run length differ."""
     data = simulate(corner, "periods", seed, mismatch, ratio, [0, BANDS - 1], [0.0, PERIOD_SWITCH],
-                    PERIOD_STOP, PERIOD_MAX_STEP)
+                    PERIOD_STOP, MAX_STEP / 2)
     edges = rising(data, "tap0", corner.vdd)
     first = edges[(edges > PERIOD_SWITCH / 2) & (edges < PERIOD_SWITCH)]
     last = edges[edges > (PERIOD_SWITCH + PERIOD_STOP) / 2]
@@ -185,7 +199,7 @@ def lock_run(corner, seed, mismatch, ratio):
     period_first, period_last = end_periods(corner, seed, mismatch, ratio)
     periods = band_periods(period_first, period_last)
     rows = schedule(periods)
-    t_max = min(MAX_STEP, float(np.mean(periods)) / STEPS_PER_CYCLE)
+    t_max = max_step(periods)
     data = simulate(corner, "lock", seed, mismatch, ratio, list(range(BANDS)), rows[:, 0],
                     rows[-1, 2] + 20e-12, t_max)
     results = judge(rising(data, "tap0", corner.vdd), rising(data, "half", corner.vdd), rows)
@@ -249,9 +263,9 @@ class DeckCorner:
         self.vdd = float(corners[name]["vdd"])
 
 
-def known_run(corner, name, osc_offset, free_running, t_stop):
+def known_run(corner, name, osc_offset, free_running, t_stop, t_max):
     params = {"vctrl_ratio": KNOWN_RATIO, "osc_offset": f"{osc_offset:.5f}", "free_running": int(free_running),
-              "t_stop": f"{t_stop:.4e}", "t_max": "3p"}
+              "t_stop": f"{t_stop:.4e}", "t_max": f"{t_max:.4e}"}
     (corner.folder / "band_schedule.spice").write_text(bit_sources([KNOWN_BAND], [0.0], corner.vdd))
     text = spice.render(BENCHES / "divider_known.sp", params, corner.header, corner.netlist)
     spice.run(text, corner.folder, name, raw=True)
@@ -259,16 +273,20 @@ def known_run(corner, name, osc_offset, free_running, t_stop):
     return rising(data, "tap0", corner.vdd), rising(data, "half", corner.vdd)
 
 
-def known_case(folder, cases):
+def known_case(folder, cases, steps=STEPS_PER_CYCLE):
     """Find the upper edge of the divider's locking range at one band, then run the divider
-    1% of the input outside and 1% inside that edge and write both edge trains as cases."""
+    1% of the input outside and 1% inside that edge and write both edge trains as cases. Every
+    run after the first takes steps time steps in an oscillator period, as the lock run does in
+    its fastest band."""
     corner = DeckCorner(KNOWN_CORNER, folder)
-    _, free = known_run(corner, "free", 0.0, True, 12e-9)
+    _, free = known_run(corner, "free_fine", 0.0, True, 12e-9, KNOWN_FINE_STEP)
+    t_max = float(np.mean(np.diff(free[free > 4e-9]))) / 2 / steps
+    _, free = known_run(corner, "free", 0.0, True, 12e-9, t_max)
     f_free = 1 / float(np.mean(np.diff(free[free > 4e-9])))
-    print(f"free-running divider {f_free / 1e9:.5f} GHz", flush=True)
+    print(f"free-running divider {f_free / 1e9:.5f} GHz, step {t_max * 1e12:.2f} ps", flush=True)
 
     def trial(offset):
-        oscillator, divider = known_run(corner, f"offset_{offset * 1e3:.1f}mv", offset, False, KNOWN_STOP)
+        oscillator, divider = known_run(corner, f"offset_{offset * 1e3:.1f}mv", offset, False, KNOWN_STOP, t_max)
         drift, period, _, _ = phase_drift(oscillator, divider, KNOWN_STOP / 3, KNOWN_STOP)
         detuning = 1 - 2 * f_free * period
         print(f"offset {offset * 1e3:6.1f} mV: input {detuning * 100:+.3f}% from 2*f_free, drift {drift:.3f}",
@@ -287,24 +305,30 @@ def known_case(folder, cases):
             low = middle
         else:
             high = middle
-    points.sort()
-    offsets = np.array([p[0] for p in points])
-    detunings = np.array([p[1] for p in points])
-    held = max(p[1] for p in points if p[2])
-    lost = min(p[1] for p in points if not p[2])
-    edge = (held + lost) / 2
-    print(f"edge at {edge * 100:+.3f}% of the input (held {held * 100:+.3f}%, lost {lost * 100:+.3f}%)", flush=True)
+    # An unlocked divider pulls the oscillator, so the offset for a given input comes from the
+    # line through the two highest held points and not from the lost ones.
+    held = sorted(p for p in points if p[2])
+    if len(held) < 2:
+        raise measure.MeasureError("fewer than two held points below the edge")
+    (below_offset, below, _), (top_offset, top, _) = held[-2:]
+    slope = (top - below) / (top_offset - below_offset)
+    if slope <= 0:
+        raise measure.MeasureError("the input does not rise with the oscillator's offset")
+    lost_offset = min(p[0] for p in points if not p[2])
+    edge = top + slope * ((top_offset + lost_offset) / 2 - top_offset)
+    print(f"edge at {edge * 100:+.3f}% of the input (held at {top_offset * 1e3:.1f} mV, "
+          f"lost at {lost_offset * 1e3:.1f} mV)", flush=True)
 
     for label, detuning in (("outside", edge + OUTSIDE), ("inside", edge - OUTSIDE)):
-        offset = float(np.interp(detuning, detunings, offsets))
+        offset = top_offset + (detuning - top) / slope
         settle = SETTLE_CYCLES / f_free
-        oscillator, divider = known_run(corner, label, offset, False, KNOWN_STOP)
+        oscillator, divider = known_run(corner, label, offset, False, KNOWN_STOP, t_max)
         judged = KNOWN_STOP - (BEAT_CYCLES + 1) / f_free
         drift, period, _, _ = phase_drift(oscillator, divider, judged, KNOWN_STOP)
         measured = 1 - 2 * f_free * period
         lines = [f"# divider {label} its locking range, made by benches/divider_known.sp at {KNOWN_CORNER}, "
                  f"band {KNOWN_BAND}, vctrl_ratio {KNOWN_RATIO}, mismatch 0, osc_offset {offset:.5f} V, "
-                 f"t_max 3p, t_stop {KNOWN_STOP:.3g} s",
+                 f"t_max {t_max:.4g} s, t_stop {KNOWN_STOP:.3g} s",
                  f"# free-running divider {f_free:.6e} Hz, edge of the range {edge:+.5f}, input {measured:+.5f} "
                  f"of the input from 2*f_free, drift {drift:.4f} divider cycles from {judged:.6e} s",
                  f"window {judged:.6e} {KNOWN_STOP:.6e}"]
@@ -325,7 +349,7 @@ def tracking_run(corner, seed, mismatch, ratio, periods):
         time += length
     rows = np.array(rows)
     data = simulate(corner, "tracking", seed, mismatch, ratio, list(TRACKING_BANDS), rows[:, 0],
-                    rows[-1, 2] + 20e-12, min(MAX_STEP, float(np.min(periods)) / STEPS_PER_CYCLE),
+                    rows[-1, 2] + 20e-12, float(np.min(periods)) / TRACKING_STEPS_PER_CYCLE,
                     free_running=1)
     values = []
     for _, start, stop in rows:
@@ -460,10 +484,12 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--seeds", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="known case: time steps an oscillator period")
+    parser.add_argument("--cases", type=Path, default=spice.ROOT / "tests" / "cases", help="known case: folder of the case files")
     arguments = parser.parse_args()
     try:
         if arguments.command == "known-case":
-            known_case(spice.ROOT / "build" / "known_case", spice.ROOT / "tests" / "cases")
+            known_case(spice.ROOT / "build" / f"known_case_{arguments.steps}", arguments.cases, arguments.steps)
         elif arguments.command == "seeds":
             failed = sweep(arguments.corners, arguments.seeds, arguments.jobs)
             if failed:

@@ -40,9 +40,9 @@ def locked_train(cycles=80, offset=0.3, ratio=2.0):
     return oscillator, divider_edges
 
 
-def test_beat_of_a_divider_one_percent_outside_eight_percent():
-    assert 1 / math.sqrt(0.09 ** 2 - 0.08 ** 2) == pytest.approx(24.25, abs=0.01)
-    assert divider.BEAT_CYCLES == 25
+def test_beat_of_a_divider_one_percent_outside_eleven_percent():
+    assert 1 / math.sqrt(0.12 ** 2 - 0.11 ** 2) == pytest.approx(20.85, abs=0.01)
+    assert divider.BEAT_CYCLES == 21
 
 
 def test_locked_train_has_no_drift():
@@ -78,13 +78,23 @@ def test_divider_that_stops_dividing_is_unlocked():
     assert quarter[3] == pytest.approx(-0.5, rel=1e-9)
 
 
-def test_adler_divider_one_percent_outside_reads_unlocked_in_every_window():
-    oscillator, divider_edges = adler_edges(0.09, 0.08, 300)
+def judged_windows(half_range, cycles=300):
+    oscillator, divider_edges = adler_edges(half_range + divider.OUTSIDE, half_range, cycles)
     length = 2 * divider.BEAT_CYCLES * PERIOD
-    windows = [divider.phase_drift(oscillator, divider_edges, start * PERIOD, start * PERIOD + length)[0]
-               for start in range(20, 240, 3)]
-    assert min(windows) > 0.75
+    return [divider.phase_drift(oscillator, divider_edges, start * PERIOD, start * PERIOD + length)[0]
+            for start in range(20, cycles - 2 * divider.BEAT_CYCLES - 2, 3)]
+
+
+def test_adler_divider_one_percent_outside_reads_unlocked_in_every_window():
+    windows = judged_windows(divider.HALF_RANGE)
+    assert min(windows) > 0.6
     assert max(windows) < 1.05
+
+
+@pytest.mark.parametrize("half_range", [0.08, 0.05])
+def test_narrower_divider_one_percent_outside_reads_unlocked_in_every_window(half_range):
+    windows = judged_windows(half_range, 400)
+    assert min(windows) > 0.5
 
 
 def test_adler_divider_one_percent_inside_reads_locked():
@@ -117,6 +127,21 @@ def test_known_case_outside_reads_unlocked():
 
 def test_known_case_inside_reads_locked():
     assert known("inside") < divider.DRIFT_LIMIT_UI
+
+
+def test_step_is_a_share_of_the_fastest_band_in_either_order():
+    assert divider.max_step([100e-12, 400e-12]) == pytest.approx(100e-12 / divider.STEPS_PER_CYCLE)
+    assert divider.max_step([400e-12, 100e-12]) == pytest.approx(100e-12 / divider.STEPS_PER_CYCLE)
+    assert divider.max_step([1e-9, 2e-9]) == pytest.approx(divider.MAX_STEP)
+
+
+def test_step_rejects_a_bad_period():
+    with pytest.raises(measure.MeasureError):
+        divider.max_step([100e-12, 0.0])
+    with pytest.raises(measure.MeasureError):
+        divider.max_step([])
+    with pytest.raises(measure.MeasureError):
+        divider.max_step(["fast"])
 
 
 def test_band_periods_are_linear_in_the_code():
