@@ -85,7 +85,7 @@ cw_tap2 tap2 0 {cwire}
 cw_half half 0 {cwire}
 cw_clock clock 0 {cwire}
 
-* A maximum step of 8 ps stopped the start-up with 'timestep too small', so the script keeps it at 5 ps or less.
+* A maximum step of 20 ps stopped the start-up with 'timestep too small', so the script keeps it at 10 ps or less.
 .ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2}
 .options method=trap rshunt=1e10
 .save v(tap0) v(half) i(vsense_ibias) i(vprobe_n) i(vprobe_p)

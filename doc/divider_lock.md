@@ -12,7 +12,7 @@ The deck is benches/divider_lock.sp, run by scripts/divider.py through scripts/c
 | ilfd | the same controls, injected from the oscillator as in circuits/core.sp | the divider's input inverter (3 and 2 fins), itself loaded by the clock gates of the first 2/3 cell |
 | bias | en high, cal low | the pump's ibias diode (11 fins) and the gates of both rings |
 
-The count_div2 and outbuf inputs are written as still gates of their input fins (2 p and 2 n fins each), which load the taps alike at a fraction of the CPU time of the switching blocks. The band bits come from PWL sources with 20 ps edges behind 1 kΩ, the output resistance of a logic driver, so the bank sees real edges at every band change. The control voltage is held at its end of the range behind 1 kΩ.
+The count_div2 and outbuf inputs are written as still gates of their input fins (2 p and 2 n fins each), which load the taps alike at a fraction of the CPU time of the switching blocks. The band bits come from PWL sources with 20 ps edges behind 1 kΩ, the output resistance of a logic driver, so the bank sees real edges at every band change. The control voltage is held at its end of the range behind 1 kΩ, and en and cal are held high and low behind the same 1 kΩ, because an ideal source on the gates alone stopped a run at ss (doc/failures/divider-ss-timestep.md).
 
 Two still devices of one ring stage's main-part size (144 n fins on vbn, 192 p fins on vbp, drains at VDD/2) read the ring bias current. They carry no offset, so they read the bias block's error and not their own. The pump reference current is read in series with the ibias diode.
 
@@ -25,36 +25,42 @@ The bench writes its seed on the deck's `.option seed` line, which must come bef
 
 ## Dwell rule
 
-A divider injected at its second harmonic obeys Adler's equation. If its half locking range is L and its free-running point lies a distance D beyond the edge, both as fractions of the input, its output beats against f_osc/2 with a period of 1/sqrt((L + D)² − L²) divider cycles and slips one divider cycle in each beat. The rule takes L = 8% and D = 1%, which gives 24.25 cycles. A divider with a wider range beats faster, so the rule covers every divider whose half range is at least 8%, below the ±11% that the design is held to.
+A divider injected at its second harmonic obeys Adler's equation. If its half locking range is L and its free-running point lies a distance D beyond the edge, both as fractions of the input, its output beats against f_osc/2 with a period of 1/sqrt((L + D)² − L²) divider cycles and slips one divider cycle in each beat. The rule takes the ±11% locking range that the specification holds the divider to, and D = 1%, which gives a beat of 20.85 divider cycles. A divider with a narrower range beats more slowly, but over 21 divider cycles one 1% outside an 8% range still drifts by at least 0.59 cycles and one outside a 5% range by at least 0.54 cycles, whatever the window's start.
 
 Each band dwells for its own time:
 
 | Part | Length |
 |---|---|
-| settling after the band change | 5 divider cycles |
-| judged window | 25 divider cycles |
-| schedule margin on both | 5% of the expected period |
+| settling after the band change | 2 divider cycles |
+| judged window | 21 divider cycles |
+| schedule margin on both | 2% of the expected period |
 
-The expected period of each band comes from a short run of the same deck and seed (band 0 for 2.5 ns, then band 31 to 7 ns), interpolated linearly in the code because the bank adds capacitance in proportion to it. Only the band sources and the run length differ, so that run draws the same offsets. The bench then checks each judged window against the oscillator period it measured there and stops with an error if a window holds fewer than 25 cycles of f_osc/2.
+The expected period of each band comes from a short run of the same deck and seed (band 0 for 2 ns, then band 31 to 5.5 ns), interpolated linearly in the code because the bank adds capacitance in proportion to it. Only the band sources and the run length differ, so that run draws the same offsets. The interpolation overestimates the middle bands' periods by at most 1.6% (the sign-off runs with the earlier schedule), so the margin covers the ring's slow drift after start-up. The bench then checks each judged window against the oscillator period it measured there and stops with an error if a window holds fewer than 21 cycles of f_osc/2.
 
-In each judged window every rising edge of the divider output is placed on the oscillator's cycle count (the edges of tap0, interpolated between them), and twice its own edge number is taken off. The spread of what remains, halved, is the drift in divider cycles. A locked divider keeps a fixed phase and gives a spread near zero, and one that beats slips one divider cycle a beat. A point counts as locked when its drift is below 0.1 divider cycle. The bench stops with an error when a band shows fewer than 12 divider edges, because a divider that has stopped cannot be judged on its phase.
+In each judged window every rising edge of the divider output is placed on the oscillator's cycle count (the edges of tap0, interpolated between them), and twice its own edge number is taken off. The spread of what remains, halved, is the drift in divider cycles. A locked divider keeps a fixed phase and gives a spread near zero, and one that beats slips one divider cycle a beat. A point counts as locked when its drift is below 0.1 divider cycle. The bench stops with an error when a band shows fewer than 10 divider edges, because a divider that has stopped cannot be judged on its phase.
 
-The maximum time step is the mean oscillator period over the bands divided by 50, and at most 5 ps. A maximum step of 8 ps stopped the start-up with 'timestep too small' at tt.
+Two settling cycles are enough because a divider near the middle of its range pulls in within about one cycle. In the sign-off runs of the earlier schedule (divider_low at tt, divider_high at ss and ff), a 21-cycle window that started one divider cycle after the band change drifted by at most 0.0077 cycles, and one that started after two by at most 0.0036. A divider near its edge pulls in more slowly, and a window that catches its pull-in reads a larger drift, so fewer settling cycles can only fail a band, never pass one.
+
+## Time step
+
+The lock run takes one maximum time step for the whole transient, 20 steps in the shortest band period (band 0), and at most 10 ps. The slower bands get more steps a cycle in proportion to their period, up to 2.6 times as many at band 31. A maximum step of 20 ps stopped the start-up at tt with 'timestep too small', and steps of 7, 8 and 10 ps did not (tt, seed 101, 0.30·VDD, band 0, 3 ns).
+
+A coarse step slows the oscillator more than the divider, whose edges are slower, so the divider's free-running point moves up against the input. On the known case below, the input at zero offset read −0.94% of 2·f_free at 80 steps a cycle, −1.26% at 28, −1.60% at 20 and −2.04% at 16, while the upper edge of the range stayed at +10.3% to +10.7% of the input from each step's own free-running point. At 20 steps a cycle the lock run therefore places the divider up to 0.66% of the input further from its upper edge than a fine step does, at band 0, and less at the slower bands. The earlier schedule's step gave band 0 28 to 31 steps a cycle, about 0.3% by the same measure.
 
 ### Proof on a known case
 
-benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD, mismatch 0 and a 3 ps step. It measures the free-running divider, bisects osc_offset to 2.5 mV for the upper edge of the locking range, and runs the divider 1% of the input outside and 1% inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it. They were made on the three-tap ILFD before its starving parts were averaged over repeated instances, and have not been made again since.
+benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD and mismatch 0. It measures the free-running divider, sets the step to 20 in an oscillator period as the lock run does at its fastest band, and bisects osc_offset to within 2.5 mV for the upper edge of the locking range. An unlocked divider pulls the oscillator, so the offsets of the outside and inside runs come from the line through the two highest held points. It then runs the divider 1% of the input outside and inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it.
 
-| Run (schematic, tt, band 15, 0.30·VDD, three-tap injection) | Input from 2·f_free, share of the input | Drift over the last 26 divider cycles |
+| Run (schematic, tt, band 15, 0.30·VDD, 12.16 ps step) | Input from 2·f_free, share of the input | Drift over the last 22 divider cycles |
 |---|---|---|
-| free-running divider | 1.94779 GHz | |
-| upper edge of the locking range | +10.71% (held at +10.67%, lost at +10.74%) | |
-| outside | +11.71% | 4.60 cycles, unlocked |
-| inside | +9.72% | 0.0001 cycles, locked |
+| free-running divider | 2.05150 GHz | |
+| upper edge of the locking range | +10.51% (held at 263.9 mV, lost at 265.2 mV) | |
+| outside, osc_offset 285.0 mV | +11.18%, read from the pulled oscillator | 4.70 cycles, unlocked |
+| inside, osc_offset 244.1 mV | +9.83% | 0.0081 cycles, locked |
 
-The same procedure on the single-tap ILFD that preceded it found the edge at +3.53% and gave a drift of 1.50 cycles outside (+4.52%) and 0.0001 cycles inside (+2.44%).
+The same bisection at 16 steps a cycle found the edge at +10.28% and gave 4.57 cycles outside and 0.0012 inside.
 
-tests/test_divider.py judges both cases with the bench's own code, and checks the rule on edge trains from Adler's equation. A divider 1% outside an 8% half range drifts by more than 0.75 cycles in any judged window of the bench's length, and one 1% inside settles below the limit. A window of 8 divider cycles, a third of the beat, can read the divider outside its range as locked, which is why each band dwells for the whole beat.
+tests/test_divider.py judges both cases with the bench's own code, and checks the rule on edge trains from Adler's equation. A divider 1% outside an 11% half range drifts by more than 0.6 cycles in any judged window of the bench's length, one 1% outside an 8% or a 5% range by more than 0.5, and one 1% inside an 11% range settles below the limit. A window of 8 divider cycles, a third of the beat of an 8% range, can read the divider outside its range as locked, which is why each band dwells for a whole beat.
 
 ## Printed figures
 

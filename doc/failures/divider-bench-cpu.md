@@ -1,3 +1,36 @@
-# Divider benches over their CPU budget with averaged starving parts
+# Divider benches over their CPU budget
 
-With each starving main part written as twelve instances and the control part as three, so that their offsets average out, a deck with mismatch on holds about 250 device instances where it held about 100. divider_low at tt and divider_high at ss then did not finish within the bench's 10 minutes, and both timed out about half way through their band sweep. Run to the end with a longer limit, the runs took 856 s to 930 s of CPU at tt and ss and 1094 s and 1129 s at ff. The step count is set by 50 steps in a mean oscillator cycle and the dwell by the beat rule, so the CPU time grows with the instance count alone. This remains open. The instance count of the rings or the bench's steps in a cycle must change for the benches to fit 10 minutes a corner.
+The divider benches have a budget of 10 CPU-minutes a bench and corner, and do not meet it.
+
+## Where the time goes
+
+A short run of the lock deck shows the cost of one time point (tt, seed 101, 0.30·VDD, band 0, 4 ns, 4.88 ps step, mismatch 1, schematic, `.options acct`, on the shared machine).
+
+| Figure | Value |
+|---|---|
+| device instances in the deck | 823 (bias 449, vco 179, ilfd 183, bench loads and probes 12) |
+| circuit equations | 1772 |
+| time points, all accepted | 830 |
+| Newton iterations a time point | 4.2 |
+| device load time, share of the transient | 92% |
+| load time an iteration | 7.1 ms, 8.6 µs an instance |
+| the same run with the bias block's outputs held by sources, for the count alone | 3.9 ms an iteration |
+
+The device evaluations set the cost, and the matrix factor and solve take about 5% of it. The bias block's 449 instances take about 45% of every iteration, although its outputs do not move once it has settled. The pump reference loop is 125 of those instances, about 12% of the load.
+
+The step stays at its maximum throughout, because the local truncation error never limits it. With a maximum step of 9.76 ps the same run took 421 time points and 5.15 iterations a point, so doubling the step cuts the cost to 0.62 of its value.
+
+## Changes
+
+| Change | Cost | Evidence |
+|---|---|---|
+| judged window from the beat of the specified ±11% range, 21 divider cycles, not of an 8% range, 25 | 0.84 | doc/divider_lock.md, tests/test_divider.py |
+| 2 settling cycles, not 5, and a 2% schedule margin, not 5% | 0.89 | the drift of the earlier sign-off runs one and two cycles after each band change |
+| step of 20 in band 0's period, not 50 in the mean period (28 to 31 in band 0's) | about 0.8 | the known case at 20 and 16 steps a cycle (doc/failures/divider-coarse-step.md) |
+| period run of 5.5 ns at 5 ps, not 7 ns at 4 ps | about 0.5 of that run | |
+
+The bias block was not split into a ring part and a pump part. The pump loop shares the amplifiers' bias and foot with the ring loops, so a lock deck without it would not hold the ring bias of the circuit, and its share is 12%.
+
+## Open
+
+The benches still need several times their budget (doc/cpu_time.md). Within one transient the step is set by the fastest band, so the slow bands take up to 2.6 times the steps a cycle that band 0 does. The deck's cost is in its instances, and about half of them are in the bias block.
