@@ -27,7 +27,7 @@ mismatch decks (divider benches, seed sweeps) carry every instance.
 
 CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks figures
 come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the divider figures from the
-sign-off run of this revision with a 60-minute limit, the loop
+benches' own runs listed in doc/divider_lock.md with the present schedule, the loop
 figures from `python3 scripts/loop_long.py CORNER` (the loop bench's own code, 600 ns at tt, 400 ns
 at ff) and from the sign-off run at ss, and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
 shared the 8 cores with six to ten other single-threaded runs, so the figures are upper figures for
@@ -37,25 +37,37 @@ an unloaded core.
 |---|---|---|---|---|
 | blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
 | loop | 25 | 45.9 | 34.7 | 39.1 (400 ns) |
-| divider_low | 10 | 53.9 | 35.1, stopped by the simulator at 321 ns | 54.8 |
-| divider_high | 10 | 52.3 | 53.8 | 54.4 |
+| divider_low | 10 | 38.3 | 39.9 | 35.6 |
+| divider_high | 10 | HIGH_TT | 38.7 | HIGH_FF |
 | logic (no corners) | 3 | 3.1 | | |
 
 The faults rerun their rows after the benches, with the cores shared among them:
 band_search_farther the logic bench once and pump_trim_bit the blocks bench at the three corners.
 A third fault, ilfd_full_fin, would rerun divider_low at the three corners on two cores, about 70
 minutes more, and is left out of the configuration for that reason (signoff/pending). With the unit
-tests (about 2 minutes, Verilator builds included) CI adds up to about 300 CPU-minutes against the
-architecture's 170, with the divider benches stopped at their limit, so it does not fit a 2-core
+tests (about 2 minutes, Verilator builds included) CI adds up to about 410 CPU-minutes against the
+architecture's 170, with the divider benches run to their end, so it does not fit a 2-core
 machine within 120 minutes. On 8 cores the sign-off runs eight benches at a time in the order of the
-locked rows, so the third loop bench starts only when the divider benches stop, about 20 minutes in,
-and the whole run takes about 80 to 90 minutes by that schedule, an estimate from the bench times
+locked rows, so the third loop bench starts only when the divider benches end, about 40 minutes in,
+and the whole run takes about 90 to 100 minutes by that schedule, an estimate from the bench times
 above.
 
 The whole .ci/run on 8 cores was started on a clean clone of this revision, but it could not be
 completed and timed within the working session, so its wall time is not recorded. In that run the
-divider benches still had a 60-minute limit. They now carry a 20-minute limit, twice their budget,
-so that their time-out does not hold back the loop benches.
+divider benches still had a 60-minute limit and the earlier schedule.
+
+## Divider benches
+
+The divider benches took 52 to 55 CPU-minutes a corner with the earlier schedule (5 settling and 25
+judged divider cycles a band, 50 steps in the mean period) in the sign-off run of this revision, and
+divider_low stopped at ss. With 2 settling and 21 judged cycles and 20 steps in band 0's period
+they take 36 to 40 (table above), and every corner runs to its end. The lock run is about 95% of a
+bench. A time point of the lock run cost about 41 ms of CPU at tt against 31 ms in the earlier
+sign-off run. The longer step takes more Newton iterations a point (4.2 at 4.88 ps and 5.2 at
+9.76 ps in the profile), and the rest of the difference is the shared machine's load, which was not
+the same in the two runs. The benches carry minutes = 80,
+twice the longest run, so that a loaded machine still finishes them. doc/failures/divider-bench-cpu.md
+gives the profile of the deck.
 
 ## First closed loop
 

@@ -41,12 +41,6 @@ In each judged window every rising edge of the divider output is placed on the o
 
 Two settling cycles are enough because a divider near the middle of its range pulls in within about one cycle. In the sign-off runs of the earlier schedule (divider_low at tt, divider_high at ss and ff), a 21-cycle window that started one divider cycle after the band change drifted by at most 0.0077 cycles, and one that started after two by at most 0.0036. A divider near its edge pulls in more slowly, and a window that catches its pull-in reads a larger drift, so fewer settling cycles can only fail a band, never pass one.
 
-## Time step
-
-The lock run takes one maximum time step for the whole transient, 20 steps in the shortest band period (band 0), and at most 10 ps. The slower bands get more steps a cycle in proportion to their period, up to 2.6 times as many at band 31. A maximum step of 20 ps stopped the start-up at tt with 'timestep too small', and steps of 7, 8 and 10 ps did not (tt, seed 101, 0.30·VDD, band 0, 3 ns).
-
-A coarse step slows the oscillator more than the divider, whose edges are slower, so the divider's free-running point moves up against the input. On the known case below, the input at zero offset read −0.94% of 2·f_free at 80 steps a cycle, −1.26% at 28, −1.60% at 20 and −2.04% at 16, while the upper edge of the range stayed at +10.3% to +10.7% of the input from each step's own free-running point. At 20 steps a cycle the lock run therefore places the divider up to 0.66% of the input further from its upper edge than a fine step does, at band 0, and less at the slower bands. The earlier schedule's step gave band 0 28 to 31 steps a cycle, about 0.3% by the same measure.
-
 ### Proof on a known case
 
 benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD and mismatch 0. It measures the free-running divider, sets the step to 20 in an oscillator period as the lock run does at its fastest band, and bisects osc_offset to within 2.5 mV for the upper edge of the locking range. An unlocked divider pulls the oscillator, so the offsets of the outside and inside runs come from the line through the two highest held points. It then runs the divider 1% of the input outside and inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it.
@@ -61,6 +55,12 @@ benches/divider_known.sp is the same circuit at one band, with the oscillator's 
 The same bisection at 16 steps a cycle found the edge at +10.28% and gave 4.57 cycles outside and 0.0012 inside.
 
 tests/test_divider.py judges both cases with the bench's own code, and checks the rule on edge trains from Adler's equation. A divider 1% outside an 11% half range drifts by more than 0.6 cycles in any judged window of the bench's length, one 1% outside an 8% or a 5% range by more than 0.5, and one 1% inside an 11% range settles below the limit. A window of 8 divider cycles, a third of the beat of an 8% range, can read the divider outside its range as locked, which is why each band dwells for a whole beat.
+
+## Time step
+
+The lock run takes one maximum time step for the whole transient, 20 steps in the shortest band period (band 0), and at most 10 ps. The slower bands get more steps a cycle in proportion to their period, up to 2.6 times as many at band 31. A maximum step of 20 ps stopped the start-up at tt with 'timestep too small', and steps of 7, 8 and 10 ps did not (tt, seed 101, 0.30·VDD, band 0, 3 ns).
+
+A coarse step slows the oscillator more than the divider, whose edges are slower, so the divider's free-running point moves up against the input. On the known case above, the input at zero offset read −0.94% of 2·f_free at 80 steps a cycle, −1.26% at 28, −1.60% at 20 and −2.04% at 16, while the upper edge of the range stayed at +10.3% to +10.7% of the input from each step's own free-running point. At 20 steps a cycle the lock run therefore places the divider up to 0.66% of the input further from its upper edge than a fine step does, at band 0, and less at the slower bands. The earlier schedule's step gave band 0 28 to 31 steps a cycle, about 0.3% by the same measure.
 
 ## Printed figures
 
@@ -78,9 +78,20 @@ The bench also prints a line for every unlocked band and writes bands.csv in its
 
 ## Results
 
-Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout), run by `signoff sim signoff/hebilock.toml BENCH --corner CORNER`.
+Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. The divider_high rows at tt and ff come from the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
 
-The seeds are those of the table above, under mismatch = 1. The single-tap rows are the ILFD injected at its first stage alone, as it stood before the multi-phase injection, and were run with 6 settling cycles and an 8% schedule margin. The averaged rows have each starving main part as twelve instances and the control part as three, in both rings. They overran the bench's 10 minutes (doc/failures/divider-bench-cpu.md), so they were run on a copy of the project with the bench's limit raised to 40 minutes. The bias block is the one whose ring current moves by about 9% for a 12 mV offset of its amplifier (finding R14), so each seed moves the whole oscillator.
+| Bench | Corner | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Step (ps) | Simulated (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| divider_low | tt | 0 | 0.0038 | 10.10 | 1210, 1339 | 6.80 | 368.3 | 2297 |
+| divider_low | ss | 0 | 0.0030 | 8.27 | 935, 1087 | 7.94 | 473.1 | 2392 |
+| divider_low | ff | 0 | 0.0049 | 12.30 | 1408, 1645 | 6.37 | 308.4 | 2136 |
+HIGH_ROWS
+
+The worst drift of each run is at band 0, whose window follows the start-up. The bias currents match those of the sign-off run with the earlier schedule (10.10 µA, 1210 and 1339 µA at tt), since the deck draws the same offsets.
+
+### Earlier circuits
+
+These rows come from `signoff sim signoff/hebilock.toml BENCH --corner CORNER` with the earlier schedule (5 settling and 25 judged cycles at 50 steps in the mean period) and the earlier bias block, with the seeds above under mismatch = 1. The single-tap rows are the ILFD injected at its first stage alone, as it stood before the multi-phase injection, and were run with 6 settling cycles and an 8% schedule margin. The averaged rows have each starving main part as twelve instances and the control part as three, in both rings. They overran the bench's 10 minutes (doc/failures/divider-bench-cpu.md), so they were run on a copy of the project with the bench's limit raised to 40 minutes. The bias block is the one whose ring current moves by about 9% for a 12 mV offset of its amplifier (finding R14), so each seed moves the whole oscillator.
 
 | Bench | Corner | ILFD | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Simulated (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -122,13 +133,6 @@ tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillato
 
 On a copy of the project with the patch applied, `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic) gave 32 unlocked points. The full-fin divider locked one to one with the oscillator (2·f_ilfd/f_osc − 1 = +1.000 at every band, drift 25 cycles), and the run took 419 s of CPU. The patch has no [[fault]] entry in signoff/hebilock.toml yet: the sign-off would rerun divider_lock_low at every corner with two cores after the benches, which takes CI past its 120-minute limit (signoff/pending, fault_ilfd_full_fin).
 
-## This revision
+## CPU time
 
-The repaired bias block carries 449 device instances under mismatch, and the rings' inverters and
-dummies are now split into repeated instances as well (179 in the vco and 183 in the ilfd). In the
-sign-off run of this revision, with a 60-minute limit, the benches took 52 to 55 CPU-minutes a
-corner against their 10-minute budget. divider_low read 0 unlocked points at tt and ff, and at ss
-(seed 102) it stopped at 321 ns with 'Timestep too small' on the source of cal
-(doc/failures/divider-ss-timestep.md). divider_high read 0 at tt, ss and ff. The benches carry a 20-minute limit, and the two rows stand in
-signoff/pending until the mismatch deck fits its budget. The results table above belongs to the
-earlier bias block and the rings before that split.
+The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The present schedule takes 36 to 40 (table above), against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and what was changed, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.

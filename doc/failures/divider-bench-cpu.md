@@ -22,15 +22,16 @@ The step stays at its maximum throughout, because the local truncation error nev
 
 ## Changes
 
-| Change | Cost | Evidence |
-|---|---|---|
-| judged window from the beat of the specified ±11% range, 21 divider cycles, not of an 8% range, 25 | 0.84 | doc/divider_lock.md, tests/test_divider.py |
-| 2 settling cycles, not 5, and a 2% schedule margin, not 5% | 0.89 | the drift of the earlier sign-off runs one and two cycles after each band change |
-| step of 20 in band 0's period, not 50 in the mean period (28 to 31 in band 0's) | about 0.8 | the known case at 20 and 16 steps a cycle (doc/failures/divider-coarse-step.md) |
-| period run of 5.5 ns at 5 ps, not 7 ns at 4 ps | about 0.5 of that run | |
+| Change | Share of the lock run's time points |
+|---|---|
+| judged window from the beat of the specified ±11% range, 21 divider cycles, not of an 8% range, 25 | 0.87 |
+| 2 settling cycles, not 5, and a 2% schedule margin, not 5% | 0.86 |
+| step of 20 in band 0's period, not 50 in the mean period (28 to 31 in band 0's) | about 0.72 |
+
+The period run now lasts 5.5 ns at 5 ps, not 7 ns at 4 ps. Together the lock run of divider_low at tt went from 101,303 time points to 54,386, and of divider_high at ss from 114,069 to 60,134. The bench's CPU fell by less, from 53.9 to 38.3 CPU-minutes at tt and from 53.8 to 38.7 at ss (doc/cpu_time.md), because each point takes more Newton iterations at the longer step and the machine's load was not the same in the two runs. The window's length is proven in tests/test_divider.py and doc/divider_lock.md, the settling by the drift of the earlier sign-off runs one and two cycles after each band change, and the step on the known case (doc/failures/divider-coarse-step.md).
 
 The bias block was not split into a ring part and a pump part. The pump loop shares the amplifiers' bias and foot with the ring loops, so a lock deck without it would not hold the ring bias of the circuit, and its share is 12%.
 
 ## Open
 
-The benches still need several times their budget (doc/cpu_time.md). Within one transient the step is set by the fastest band, so the slow bands take up to 2.6 times the steps a cycle that band 0 does. The deck's cost is in its instances, and about half of them are in the bias block.
+The benches still need several times their budget (doc/cpu_time.md). Within one transient the step is set by the fastest band, so the slow bands take up to 2.6 times the steps a cycle that band 0 does. The deck's cost is in its instances, and 55% of them are in the bias block. Four transients of eight bands, each with its own step, would cut the lock run's points by about 37% at tt, but the architecture asks for one transient through the 32 bands. No ngspice option was tried, because the matrix factor and solve that the solver options touch take 5% of the run.
