@@ -78,14 +78,15 @@ The bench also prints a line for every unlocked band and writes bands.csv in its
 
 ## Results
 
-Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. The divider_high rows at tt and ff come from the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
+Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. divider_high at tt and ff was started with the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
 
 | Bench | Corner | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Step (ps) | Simulated (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | divider_low | tt | 0 | 0.0038 | 10.10 | 1210, 1339 | 6.80 | 368.3 | 2297 |
 | divider_low | ss | 0 | 0.0030 | 8.27 | 935, 1087 | 7.94 | 473.1 | 2392 |
 | divider_low | ff | 0 | 0.0049 | 12.30 | 1408, 1645 | 6.37 | 308.4 | 2136 |
-HIGH_ROWS
+| divider_high | ss | 0 | 0.0025 | 8.27 | 975, 1027 | 7.08 | 424.5 | 2321 |
+| divider_high | tt, ff | not finished within the working session | | | | 6.08, 5.21 | 330.9, 255.3 | |
 
 The worst drift of each run is at band 0, whose window follows the start-up. The bias currents match those of the sign-off run with the earlier schedule (10.10 µA, 1210 and 1339 µA at tt), since the deck draws the same offsets.
 
@@ -135,4 +136,4 @@ On a copy of the project with the patch applied, `signoff sim signoff/hebilock.t
 
 ## CPU time
 
-The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The present schedule takes 36 to 40 (table above), against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and what was changed, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.
+The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The present schedule takes 36 to 40 at the four corners that finished (table above), against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and what was changed, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.
