@@ -128,6 +128,8 @@ Only the nominal circuit at tt has run so far, on the three-tap ILFD before its 
 
 The tracking sigma, the margin and the bias sigmas therefore have no figure yet.
 
+The sweep has not run on the present schedule or on this revision's bias block. One of its runs takes about 40 CPU-minutes for the period and lock runs, and the benches' own runs took every core this work was allowed.
+
 ## Fault
 
 tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. The divider then free-runs near f_osc and cannot hold f_osc/2.
