@@ -88,7 +88,7 @@ Every figure comes from the schematic (hand-written netlists with {cwire} on eve
 | divider_high | ss | 0 | 0.0025 | 8.27 | 975, 1027 | 7.08 | 424.5 | 2321 |
 | divider_high | tt, ff | not finished within the working session | | | | 6.08, 5.21 | 330.9, 255.3 | |
 
-The worst drift of each run is at band 0, whose window follows the start-up. The bias currents match those of the sign-off run with the earlier schedule (10.10 µA, 1210 and 1339 µA at tt), since the deck draws the same offsets.
+Every band drifted by at most 0.0049 cycles, a twentieth of the limit, and every judged window held at least 20 divider edges. The bias currents match those of the sign-off run with the earlier schedule (10.10 µA, 1210 and 1339 µA at tt), since the deck draws the same offsets.
 
 ### Earlier circuits
 
