@@ -78,15 +78,16 @@ The bench also prints a line for every unlocked band and writes bands.csv in its
 
 ## Results
 
-Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. divider_high at tt and ff was started with the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
+Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. The divider_high rows at tt and ff come from the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
 
 | Bench | Corner | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Step (ps) | Simulated (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | divider_low | tt | 0 | 0.0038 | 10.10 | 1210, 1339 | 6.80 | 368.3 | 2297 |
 | divider_low | ss | 0 | 0.0030 | 8.27 | 935, 1087 | 7.94 | 473.1 | 2392 |
 | divider_low | ff | 0 | 0.0049 | 12.30 | 1408, 1645 | 6.37 | 308.4 | 2136 |
+| divider_high | tt | 0 | 0.0023 | 9.93 | 1171, 1270 | 6.08 | 330.9 | 2377 |
 | divider_high | ss | 0 | 0.0025 | 8.27 | 975, 1027 | 7.08 | 424.5 | 2321 |
-| divider_high | tt, ff | not finished within the working session | | | | 6.08, 5.21 | 330.9, 255.3 | |
+| divider_high | ff | 0 | 0.0032 | 12.49 | 1490, 1611 | 5.21 | 255.2 | 2242 |
 
 Every band drifted by at most 0.0049 cycles, a twentieth of the limit, and every judged window held at least 20 divider edges. The bias currents match those of the sign-off run with the earlier schedule (10.10 µA, 1210 and 1339 µA at tt), since the deck draws the same offsets.
 
@@ -119,16 +120,18 @@ The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/
 
 `make divider-seeds` runs the nominal circuit and seeds 1 to 16 of both benches at tt, ss and ff, two runs at a time, outside CI. Each run is the bench's period run and lock run, and a third short transient of the same deck with free_running = 1 that gives the free-running tracking 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31. The rows land in build/divider_seeds/results.csv as they finish, and `python3 scripts/divider.py summary` prints the table below from it. The margin is the number of tracking sigmas between the nominal tracking and the edge of the ±11% locking range that the design is held to, taken at the worst of the three bands. It is measured against that budget, not against each seed's own locking range.
 
-Only the nominal circuit at tt has run so far, on the three-tap ILFD before its starving parts were averaged over repeated instances (`make divider-seeds CORNERS=tt`, stopped after the first two rows). The seeds and the other corners have not been run.
+On this revision and the present schedule, only the nominal circuit has run (`python3 scripts/divider.py seeds --corners CORNERS --seeds 0 --jobs 1`, the sweep's own code with one run at a time and no seeds). The seeds have not been run.
 
 | Corner | End | Unlocked points | Worst drift (cycles) | Tracking at bands 0, 15, 31 (%) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | low | 0 | 0.0009 | −0.19, −0.98, −0.85 | 10.00 | 1193, 1267 | 424 |
-| tt | high | 0 | 0.0008 | +0.54, −0.41, −0.21 | 10.00 | 1193, 1267 | 416 |
+| tt | low | 0 | 0.0030 | +1.53, +0.49, +0.56 | 10.01 | 1175, 1270 | 355 |
+| tt | high | 0 | 0.0031 | +2.89, +1.49, +1.52 | 10.01 | 1175, 1270 | 347 |
+| ss | low | 0 | 0.0022 | +1.99, +0.33, +0.29 | 8.27 | 959, 1026 | 382 |
+| ss | high | 0 | 0.0035 | +3.53, +1.48, +1.44 | 8.27 | 959, 1026 | 376 |
+| ff | low | 0 | 0.0039 | +0.92, +0.23, +0.27 | 12.36 | 1462, 1591 | 350 |
+| ff | high | not finished within the working session | | | | | |
 
-The tracking sigma, the margin and the bias sigmas therefore have no figure yet.
-
-The sweep has not run on the present schedule or on this revision's bias block. One of its runs takes about 40 CPU-minutes for the period and lock runs, and the benches' own runs took every core this work was allowed.
+The tracking sigma, the margin and the bias sigmas therefore have no figure yet. The nominal tracking at band 0 and 0.70·VDD reads +2.89% at tt and +3.53% at ss in this deck, against the ±3% window that the row ilfd_tracking holds the blocks bench's figure to.
 
 ## Fault
 
@@ -138,4 +141,4 @@ On a copy of the project with the patch applied, `signoff sim signoff/hebilock.t
 
 ## CPU time
 
-The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The present schedule takes 36 to 40 at the four corners that finished (table above), against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and what was changed, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.
+The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The present schedule takes 36 to 40 (table above), against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and what was changed, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.
