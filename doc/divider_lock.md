@@ -129,7 +129,7 @@ On this revision and the present schedule, only the nominal circuit has run (`py
 | ss | low | 0 | 0.0022 | +1.99, +0.33, +0.29 | 8.27 | 959, 1026 | 382 |
 | ss | high | 0 | 0.0035 | +3.53, +1.48, +1.44 | 8.27 | 959, 1026 | 376 |
 | ff | low | 0 | 0.0039 | +0.92, +0.23, +0.27 | 12.36 | 1462, 1591 | 350 |
-| ff | high | not finished within the working session | | | | | |
+| ff | high | 0 | 0.0048 | +2.26, +1.19, +1.16 | 12.36 | 1462, 1591 | 349 |
 
 The tracking sigma, the margin and the bias sigmas therefore have no figure yet. The nominal tracking at band 0 and 0.70·VDD reads +2.89% at tt and +3.53% at ss in this deck, against the ±3% window that the row ilfd_tracking holds the blocks bench's figure to.
 
