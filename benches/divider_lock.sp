@@ -12,10 +12,12 @@ ILFD lock through the 32 bands at one end of the control range
 .param t_max=4p
 .param free_running=0
 
-* supply and static controls
+* supply, and the static controls behind a logic driver
 vsupply vdd 0 {vdd}
-ven en 0 {vdd}
-vcal cal 0 0
+vsource_en source_en 0 {vdd}
+rdriver_en source_en en 1k
+vsource_cal source_cal 0 0
+rdriver_cal source_cal cal 1k
 
 * band code steps, written by the corner script, each bit behind a logic driver
 .include band_schedule.spice
@@ -72,6 +74,8 @@ cw_band2 band2 0 {cwire}
 cw_band3 band3 0 {cwire}
 cw_band4 band4 0 {cwire}
 cw_vctrl vctrl 0 {cwire}
+cw_en en 0 {cwire}
+cw_cal cal 0 {cwire}
 cw_vbn vbn 0 {cwire}
 cw_vbp vbp 0 {cwire}
 cw_ibias ibias 0 {cwire}
@@ -81,7 +85,7 @@ cw_tap2 tap2 0 {cwire}
 cw_half half 0 {cwire}
 cw_clock clock 0 {cwire}
 
-* A maximum step of 8 ps stopped the start-up with 'timestep too small', so the script keeps it at 5 ps or less.
+* A maximum step of 20 ps stopped the start-up with 'timestep too small', so the script keeps it at 10 ps or less.
 .ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2}
 .options method=trap rshunt=1e10
 .save v(tap0) v(half) i(vsense_ibias) i(vprobe_n) i(vprobe_p)

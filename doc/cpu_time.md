@@ -27,7 +27,7 @@ mismatch decks (divider benches, seed sweeps) carry every instance.
 
 CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks figures
 come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the divider figures from the
-sign-off run of this revision with a 60-minute limit, the loop
+sign-off runs and the benches' own runs listed in doc/divider_lock.md with the present schedule, the loop
 figures at tt and ss from `signoff sim signoff/hebilock.toml loop --corner CORNER` and at ff from
 `python3 scripts/loop_long.py ff --after 450e-9` (the loop bench's own code), all at the default
 charge tolerance, and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
@@ -38,8 +38,8 @@ an unloaded core.
 |---|---|---|---|---|
 | blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
 | loop | 25 | 42.0 | 44.8 | 49.6 |
-| divider_low | 10 | 53.9 | 35.1, stopped by the simulator at 321 ns | 54.8 |
-| divider_high | 10 | 52.3 | 53.8 | 54.4 |
+| divider_low | 10 | 38.3 | 39.9 | 35.6 |
+| divider_high | 10 | 39.6 | 38.7 | 37.4 |
 | logic (no corners) | 3 | 3.1 | | |
 
 The faults rerun their rows after the benches, with the cores shared among them:
@@ -49,18 +49,29 @@ tt, ss and ff (user time of `signoff sim signoff/hebilock.toml blocks` on a patc
 runs on the machine), against 7.5 at tt on the clean copy in the same session. Its ngspice runs cost
 about what they cost on the clean circuit, and its model runs take 80 to 97 s a corner instead of
 34 to 41 s, because every ratio runs on to the testbench's 10 µs limit and 1 µs of hold. The fault
-therefore adds about 26 CPU-minutes. With the unit tests (about 2 minutes, Verilator builds
-included) CI adds up to about 330 CPU-minutes against the architecture's 170, with the divider
-benches stopped at their limit, so it does not fit a 2-core machine within 120 minutes. On 8 cores
-the sign-off runs eight benches at a time in the order of the locked rows, so the third loop bench
-starts only when the divider benches stop, about 20 minutes in, and the whole run takes about 80 to
-90 minutes by that schedule, an estimate from the bench times above. The three runs of
-ilfd_full_fin, 8.6 to 10.2 minutes of wall time each, are not in that estimate.
+therefore adds about 26 CPU-minutes. With the unit tests (about 3 minutes, Verilator builds
+included) CI adds up to about 440 CPU-minutes against the architecture's 170, with the divider
+benches run to their end, so it does not fit a 2-core machine within 120 minutes. On 8 cores the
+sign-off runs eight benches at a time in the order of the locked rows, so the third loop bench
+starts only when the first divider bench ends, about 40 minutes in, and the faults start when it
+ends, so the whole run takes about 90 to 100 minutes by that schedule, an estimate from the bench
+times above.
 
-The whole .ci/run on 8 cores was started on a clean clone of this revision, but it could not be
-completed and timed within the working session, so its wall time is not recorded. In that run the
-divider benches still had a 60-minute limit. They now carry a 20-minute limit, twice their budget,
-so that their time-out does not hold back the loop benches.
+The landed revision before this one, with the divider benches stopped at a 20-minute limit and two
+faults, took 4,369 s of wall time in CI.
+
+## Divider benches
+
+The divider benches took 52 to 55 CPU-minutes a corner with the earlier schedule (5 settling and 25
+judged divider cycles a band, 50 steps in the mean period) in the sign-off run of this revision, and
+divider_low stopped at ss. With 2 settling and 21 judged cycles and 20 steps in band 0's period
+they take 36 to 40 (table above), and every corner runs to its end. The lock run is about 95% of a
+bench. A time point of the lock run cost about 41 ms of CPU at tt against 31 ms in the earlier
+sign-off run. The longer step takes more Newton iterations a point (4.2 at 4.88 ps and 5.2 at
+9.76 ps in the profile), and the rest of the difference is the shared machine's load, which was not
+the same in the two runs. The benches carry minutes = 80,
+twice the longest run, so that a loaded machine still finishes them. doc/failures/divider-bench-cpu.md
+gives the profile of the deck.
 
 ## First closed loop
 

@@ -12,7 +12,7 @@ The deck is benches/divider_lock.sp, run by scripts/divider.py through scripts/c
 | ilfd | the same controls, injected from the oscillator as in circuits/core.sp | the divider's input inverter (3 and 2 fins), itself loaded by the clock gates of the first 2/3 cell |
 | bias | en high, cal low | the pump's ibias diode (11 fins) and the gates of both rings |
 
-The count_div2 and outbuf inputs are written as still gates of their input fins (2 p and 2 n fins each), which load the taps alike at a fraction of the CPU time of the switching blocks. The band bits come from PWL sources with 20 ps edges behind 1 kΩ, the output resistance of a logic driver, so the bank sees real edges at every band change. The control voltage is held at its end of the range behind 1 kΩ.
+The count_div2 and outbuf inputs are written as still gates of their input fins (2 p and 2 n fins each), which load the taps alike at a fraction of the CPU time of the switching blocks. The band bits come from PWL sources with 20 ps edges behind 1 kΩ, the output resistance of a logic driver, so the bank sees real edges at every band change. The control voltage is held at its end of the range behind 1 kΩ, and en and cal are held high and low behind the same 1 kΩ, because an ideal source on the gates alone stopped a run at ss (doc/failures/divider-ss-timestep.md).
 
 Two still devices of one ring stage's main-part size (144 n fins on vbn, 192 p fins on vbp, drains at VDD/2) read the ring bias current. They carry no offset, so they read the bias block's error and not their own. The pump reference current is read in series with the ibias diode.
 
@@ -25,36 +25,42 @@ The bench writes its seed on the deck's `.option seed` line, which must come bef
 
 ## Dwell rule
 
-A divider injected at its second harmonic obeys Adler's equation. If its half locking range is L and its free-running point lies a distance D beyond the edge, both as fractions of the input, its output beats against f_osc/2 with a period of 1/sqrt((L + D)² − L²) divider cycles and slips one divider cycle in each beat. The rule takes L = 8% and D = 1%, which gives 24.25 cycles. A divider with a wider range beats faster, so the rule covers every divider whose half range is at least 8%, below the ±11% that the design is held to.
+A divider injected at its second harmonic obeys Adler's equation. If its half locking range is L and its free-running point lies a distance D beyond the edge, both as fractions of the input, its output beats against f_osc/2 with a period of 1/sqrt((L + D)² − L²) divider cycles and slips one divider cycle in each beat. The rule takes the ±11% locking range that the specification holds the divider to, and D = 1%, which gives a beat of 20.85 divider cycles. A divider with a narrower range beats more slowly, but over 21 divider cycles one 1% outside an 8% range still drifts by at least 0.59 cycles and one outside a 5% range by at least 0.54 cycles, whatever the window's start.
 
 Each band dwells for its own time:
 
 | Part | Length |
 |---|---|
-| settling after the band change | 5 divider cycles |
-| judged window | 25 divider cycles |
-| schedule margin on both | 5% of the expected period |
+| settling after the band change | 2 divider cycles |
+| judged window | 21 divider cycles |
+| schedule margin on both | 2% of the expected period |
 
-The expected period of each band comes from a short run of the same deck and seed (band 0 for 2.5 ns, then band 31 to 7 ns), interpolated linearly in the code because the bank adds capacitance in proportion to it. Only the band sources and the run length differ, so that run draws the same offsets. The bench then checks each judged window against the oscillator period it measured there and stops with an error if a window holds fewer than 25 cycles of f_osc/2.
+The expected period of each band comes from a short run of the same deck and seed (band 0 for 2 ns, then band 31 to 5.5 ns), interpolated linearly in the code because the bank adds capacitance in proportion to it. Only the band sources and the run length differ, so that run draws the same offsets. The interpolation overestimates the middle bands' periods by at most 1.6% (the sign-off runs with the earlier schedule), so the margin covers the ring's slow drift after start-up. The bench then checks each judged window against the oscillator period it measured there and stops with an error if a window holds fewer than 21 cycles of f_osc/2.
 
-In each judged window every rising edge of the divider output is placed on the oscillator's cycle count (the edges of tap0, interpolated between them), and twice its own edge number is taken off. The spread of what remains, halved, is the drift in divider cycles. A locked divider keeps a fixed phase and gives a spread near zero, and one that beats slips one divider cycle a beat. A point counts as locked when its drift is below 0.1 divider cycle. The bench stops with an error when a band shows fewer than 12 divider edges, because a divider that has stopped cannot be judged on its phase.
+In each judged window every rising edge of the divider output is placed on the oscillator's cycle count (the edges of tap0, interpolated between them), and twice its own edge number is taken off. The spread of what remains, halved, is the drift in divider cycles. A locked divider keeps a fixed phase and gives a spread near zero, and one that beats slips one divider cycle a beat. A point counts as locked when its drift is below 0.1 divider cycle. The bench stops with an error when a band shows fewer than 10 divider edges, because a divider that has stopped cannot be judged on its phase.
 
-The maximum time step is the mean oscillator period over the bands divided by 50, and at most 5 ps. A maximum step of 8 ps stopped the start-up with 'timestep too small' at tt.
+Two settling cycles are enough because a divider near the middle of its range pulls in within about one cycle. In the sign-off runs of the earlier schedule (divider_low at tt, divider_high at ss and ff), a 21-cycle window that started one divider cycle after the band change drifted by at most 0.0077 cycles, and one that started after two by at most 0.0036. A divider near its edge pulls in more slowly, and a window that catches its pull-in reads a larger drift, so fewer settling cycles can only fail a band, never pass one.
 
 ### Proof on a known case
 
-benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD, mismatch 0 and a 3 ps step. It measures the free-running divider, bisects osc_offset to 2.5 mV for the upper edge of the locking range, and runs the divider 1% of the input outside and 1% inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it. They were made on the three-tap ILFD before its starving parts were averaged over repeated instances, and have not been made again since.
+benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD and mismatch 0. It measures the free-running divider, sets the step to 20 in an oscillator period as the lock run does at its fastest band, and bisects osc_offset to within 2.5 mV for the upper edge of the locking range. An unlocked divider pulls the oscillator, so the offsets of the outside and inside runs come from the line through the two highest held points. It then runs the divider 1% of the input outside and inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it.
 
-| Run (schematic, tt, band 15, 0.30·VDD, three-tap injection) | Input from 2·f_free, share of the input | Drift over the last 26 divider cycles |
+| Run (schematic, tt, band 15, 0.30·VDD, 12.16 ps step) | Input from 2·f_free, share of the input | Drift over the last 22 divider cycles |
 |---|---|---|
-| free-running divider | 1.94779 GHz | |
-| upper edge of the locking range | +10.71% (held at +10.67%, lost at +10.74%) | |
-| outside | +11.71% | 4.60 cycles, unlocked |
-| inside | +9.72% | 0.0001 cycles, locked |
+| free-running divider | 2.05150 GHz | |
+| upper edge of the locking range | +10.51% (held at 263.9 mV, lost at 265.2 mV) | |
+| outside, osc_offset 285.0 mV | +11.18%, read from the pulled oscillator | 4.70 cycles, unlocked |
+| inside, osc_offset 244.1 mV | +9.83% | 0.0081 cycles, locked |
 
-The same procedure on the single-tap ILFD that preceded it found the edge at +3.53% and gave a drift of 1.50 cycles outside (+4.52%) and 0.0001 cycles inside (+2.44%).
+The same bisection at 16 steps a cycle found the edge at +10.28% and gave 4.57 cycles outside and 0.0012 inside.
 
-tests/test_divider.py judges both cases with the bench's own code, and checks the rule on edge trains from Adler's equation. A divider 1% outside an 8% half range drifts by more than 0.75 cycles in any judged window of the bench's length, and one 1% inside settles below the limit. A window of 8 divider cycles, a third of the beat, can read the divider outside its range as locked, which is why each band dwells for the whole beat.
+tests/test_divider.py judges both cases with the bench's own code, and checks the rule on edge trains from Adler's equation. A divider 1% outside an 11% half range drifts by more than 0.6 cycles in any judged window of the bench's length, one 1% outside an 8% or a 5% range by more than 0.5, and one 1% inside an 11% range settles below the limit. A window of 8 divider cycles, a third of the beat of an 8% range, can read the divider outside its range as locked, which is why each band dwells for a whole beat.
+
+## Time step
+
+The lock run takes one maximum time step for the whole transient, 20 steps in the shortest band period (band 0), and at most 10 ps. The slower bands get more steps a cycle in proportion to their period, up to 2.6 times as many at band 31. A maximum step of 20 ps stopped the start-up at tt with 'timestep too small', and steps of 7, 8 and 10 ps did not (tt, seed 101, 0.30·VDD, band 0, 3 ns).
+
+A coarse step slows the oscillator more than the divider, whose edges are slower, so the divider's free-running point moves up against the input. On the known case above, the input at zero offset read −0.94% of 2·f_free at 80 steps a cycle, −1.26% at 28, −1.60% at 20 and −2.04% at 16, while the upper edge of the range stayed at +10.3% to +10.7% of the input from each step's own free-running point. At 20 steps a cycle the lock run therefore places the divider up to 0.66% of the input further from its upper edge than a fine step does, at band 0, and less at the slower bands. The earlier schedule's step gave band 0 28 to 31 steps a cycle, about 0.3% by the same measure.
 
 ## Printed figures
 
@@ -72,9 +78,22 @@ The bench also prints a line for every unlocked band and writes bands.csv in its
 
 ## Results
 
-Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout), run by `signoff sim signoff/hebilock.toml BENCH --corner CORNER`.
+Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. The divider_high rows at tt and ff come from the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
 
-The seeds are those of the table above, under mismatch = 1. The single-tap rows are the ILFD injected at its first stage alone, as it stood before the multi-phase injection, and were run with 6 settling cycles and an 8% schedule margin. The averaged rows have each starving main part as twelve instances and the control part as three, in both rings. They overran the bench's 10 minutes (doc/failures/divider-bench-cpu.md), so they were run on a copy of the project with the bench's limit raised to 40 minutes. The bias block is the one whose ring current moves by about 9% for a 12 mV offset of its amplifier (finding R14), so each seed moves the whole oscillator.
+| Bench | Corner | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Step (ps) | Simulated (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| divider_low | tt | 0 | 0.0038 | 10.10 | 1210, 1339 | 6.80 | 368.3 | 2297 |
+| divider_low | ss | 0 | 0.0030 | 8.27 | 935, 1087 | 7.94 | 473.1 | 2392 |
+| divider_low | ff | 0 | 0.0049 | 12.30 | 1408, 1645 | 6.37 | 308.4 | 2136 |
+| divider_high | tt | 0 | 0.0023 | 9.93 | 1171, 1270 | 6.08 | 330.9 | 2377 |
+| divider_high | ss | 0 | 0.0025 | 8.27 | 975, 1027 | 7.08 | 424.5 | 2321 |
+| divider_high | ff | 0 | 0.0032 | 12.49 | 1490, 1611 | 5.21 | 255.2 | 2242 |
+
+Every band drifted by at most 0.0049 cycles, a twentieth of the limit, and every judged window held at least 20 divider edges. The bias currents match those of the sign-off run with the earlier schedule (10.10 µA, 1210 and 1339 µA at tt), since the deck draws the same offsets.
+
+### Earlier circuits
+
+These rows come from `signoff sim signoff/hebilock.toml BENCH --corner CORNER` with the earlier schedule (5 settling and 25 judged cycles at 50 steps in the mean period) and the earlier bias block, with the seeds above under mismatch = 1. The single-tap rows are the ILFD injected at its first stage alone, as it stood before the multi-phase injection, and were run with 6 settling cycles and an 8% schedule margin. The averaged rows have each starving main part as twelve instances and the control part as three, in both rings. They overran the bench's 10 minutes (doc/failures/divider-bench-cpu.md), so they were run on a copy of the project with the bench's limit raised to 40 minutes. The bias block is the one whose ring current moves by about 9% for a 12 mV offset of its amplifier (finding R14), so each seed moves the whole oscillator.
 
 | Bench | Corner | ILFD | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Simulated (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -101,14 +120,18 @@ The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/
 
 `make divider-seeds` runs the nominal circuit and seeds 1 to 16 of both benches at tt, ss and ff, two runs at a time, outside CI. Each run is the bench's period run and lock run, and a third short transient of the same deck with free_running = 1 that gives the free-running tracking 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31. The rows land in build/divider_seeds/results.csv as they finish, and `python3 scripts/divider.py summary` prints the table below from it. The margin is the number of tracking sigmas between the nominal tracking and the edge of the ±11% locking range that the design is held to, taken at the worst of the three bands. It is measured against that budget, not against each seed's own locking range.
 
-Only the nominal circuit at tt has run so far, on the three-tap ILFD before its starving parts were averaged over repeated instances (`make divider-seeds CORNERS=tt`, stopped after the first two rows). The seeds and the other corners have not been run.
+On this revision and the present schedule, only the nominal circuit has run (`python3 scripts/divider.py seeds --corners CORNERS --seeds 0 --jobs 1`, the sweep's own code with one run at a time and no seeds). The seeds have not been run.
 
 | Corner | End | Unlocked points | Worst drift (cycles) | Tracking at bands 0, 15, 31 (%) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | low | 0 | 0.0009 | −0.19, −0.98, −0.85 | 10.00 | 1193, 1267 | 424 |
-| tt | high | 0 | 0.0008 | +0.54, −0.41, −0.21 | 10.00 | 1193, 1267 | 416 |
+| tt | low | 0 | 0.0030 | +1.53, +0.49, +0.56 | 10.01 | 1175, 1270 | 355 |
+| tt | high | 0 | 0.0031 | +2.89, +1.49, +1.52 | 10.01 | 1175, 1270 | 347 |
+| ss | low | 0 | 0.0022 | +1.99, +0.33, +0.29 | 8.27 | 959, 1026 | 382 |
+| ss | high | 0 | 0.0035 | +3.53, +1.48, +1.44 | 8.27 | 959, 1026 | 376 |
+| ff | low | 0 | 0.0039 | +0.92, +0.23, +0.27 | 12.36 | 1462, 1591 | 350 |
+| ff | high | 0 | 0.0048 | +2.26, +1.19, +1.16 | 12.36 | 1462, 1591 | 349 |
 
-The tracking sigma, the margin and the bias sigmas therefore have no figure yet.
+The tracking sigma, the margin and the bias sigmas therefore have no figure yet. The nominal tracking at band 0 and 0.70·VDD reads +2.89% at tt and +3.53% at ss in this deck, against the ±3% window that the row ilfd_tracking holds the blocks bench's figure to.
 
 ## Fault
 
@@ -116,13 +139,6 @@ tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillato
 
 On a copy of the project with the patch applied, `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic) gave 32 unlocked points. The full-fin divider locked one to one with the oscillator (2·f_ilfd/f_osc − 1 = +1.000 at every band, drift 25 cycles), and the run took 419 s of CPU. The patch has no [[fault]] entry in signoff/hebilock.toml yet: the sign-off would rerun divider_lock_low at every corner with two cores after the benches, which takes CI past its 120-minute limit (signoff/pending, fault_ilfd_full_fin).
 
-## This revision
+## CPU time
 
-The repaired bias block carries 449 device instances under mismatch, and the rings' inverters and
-dummies are now split into repeated instances as well (179 in the vco and 183 in the ilfd). In the
-sign-off run of this revision, with a 60-minute limit, the benches took 52 to 55 CPU-minutes a
-corner against their 10-minute budget. divider_low read 0 unlocked points at tt and ff, and at ss
-(seed 102) it stopped at 321 ns with 'Timestep too small' on the source of cal
-(doc/failures/divider-ss-timestep.md). divider_high read 0 at tt, ss and ff. The benches carry a 20-minute limit, and the two rows stand in
-signoff/pending until the mismatch deck fits its budget. The results table above belongs to the
-earlier bias block and the rings before that split.
+The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The present schedule takes 36 to 40 (table above), against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and what was changed, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.
