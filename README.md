@@ -35,49 +35,51 @@ R −15%, C −10%). Figures marked schematic come from hand-written transistor 
 on every local net and no extracted layout, simulated in ngspice 45 on the ASAP7 BSIM-CMG models.
 Figures marked model come from the real-number model with parameters that the blocks bench
 measured on the schematic at the same corner. The runs are `signoff sim signoff/hebilock.toml
-BENCH` of this revision (blocks, logic), the sign-off run of `bash .ci/run` on a clean clone of
-this revision before its last configuration change (divider_low, divider_high, and the loop at tt
-and ss), and for the loop rows
-`python3 scripts/loop_long.py CORNER`, which runs the loop bench's own code outside signoff (600 ns
-at tt and ss, shortened to 400 ns at ff, where the figures are taken 170 to 250 ns after the step
-while the loop was still settling). The sign-off loop bench of this revision gave the same tt and ss
-figures to the digits shown, and the agreement with the model. The sign-off run that `bash .ci/run` makes prints the same
-rows for every corner.
+BENCH` of this revision for the blocks (tt, ss, ff), the logic, divider_low, divider_high at ss and
+the loop at tt and ss, the divider bench's own command (`python3 scripts/corner.py divider_high`
+with the header and cells that signoff wrote) for divider_high at tt and ff, and for the loop at ff
+`python3 scripts/loop_long.py ff --after 450e-9`, which runs the loop bench's own code outside
+signoff. The sign-off run that `bash .ci/run` makes prints the same rows for every corner.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | blocks, schematic |
 | range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.35 | 7.10 | 9.54 | blocks, schematic |
 | band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.5 | 56.1 | 80.4 | blocks, schematic |
-| divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | stopped | 0 | sign-off run with a 60-minute limit, schematic (pending) |
-| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | sign-off run with a 60-minute limit, schematic (pending) |
+| divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_low, schematic with mismatch |
+| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_high, schematic with mismatch |
 | pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks, schematic |
 | pump_step_low, least step (%) | at least 12 | 15.6 | 14.9 | 14.9 | blocks, schematic |
 | pump_step_high, largest step (%) | at most 22 | 17.7 | 18.0 | 17.8 | blocks, schematic |
-| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.03 | 5.20 (missed) | 6.23 | blocks, model |
-| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.85 | 9.38 | 8.88 | blocks, model |
-| phase_margin, least after trim (°) | at least 55 | 61.1 | 57.3 | 62.6 | blocks, model |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.03 | 3.10 | 2.92 | blocks, model with the logic |
-| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 29.8 | 12.0 | 81.6 | loop_long, schematic |
-| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −63.5 | −58.9 | −64.4 | loop_long, schematic |
-| power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.07 | 1.60 | 2.80 | loop_long, schematic |
-| static_phase_error, stretch (ps) | at most 15 | 5.06 | 4.54 | 11.1 | loop_long, schematic |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 6.54 | 6.44 | not run | sign-off loop bench, with the model |
+| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.47 | 6.04 | 6.51 | blocks, model |
+| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 9.01 | 9.16 | 9.22 | blocks, model |
+| phase_margin, least after trim (°) | at least 55 | 60.8 | 57.8 | 62.2 | blocks, model |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.02 | 3.10 | 2.92 | blocks, model with the logic |
+| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 9.79 | 15.3 | 4.03 | loop, schematic |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −58.3 | −59.2 | −59.6 | loop, schematic |
+| power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.07 | 1.60 | 2.80 | loop, schematic |
+| static_phase_error, stretch (ps) | at most 15 | 5.06 | 4.50 | 7.72 | loop, schematic |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 7.46 | 6.17 | 16.2 | loop, schematic and model |
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | 2.45 | 2.97 | 1.88 | blocks, schematic |
 | bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000177 | blocks, schematic |
-| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.61 | −0.06 | −0.48 | loop_long, schematic |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.10 | −0.05 | 0.16 | loop, schematic |
 
-The divider benches take 52 to 55 CPU-minutes a corner on this revision's mismatch decks. They
-gave the figures above in a sign-off run with a 60-minute limit, and divider_low stopped at ss on a
-time step (doc/failures/divider-ss-timestep.md). With their present 20-minute limit they give no
-figure, and both rows stand in signoff/pending. The rows jitter, bringup and the flow rows are not
-measured yet. Every row that is missed or not measured stands in signoff/pending with its figure and reason, together with the design budgets of
-the architecture that are not met yet. The mismatch sweeps, the ILFD's locking range and the
-crossings of the specification's ranges are recorded in doc/rings.md, doc/divider_lock.md and
-doc/crossings.md. Random jitter and phase noise have not been estimated yet.
+The divider benches run every instance of the oscillator, the ILFD and the bias block with its own
+threshold offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). They take
+36 to 40 CPU-minutes a corner and the loop bench 42 to 50, against the architecture's 10 and 25
+(doc/cpu_time.md). The rows jitter, bringup and the flow rows are not measured yet. Every row that is
+missed or not measured stands in signoff/pending with its figure and reason, together with the
+design budgets of the architecture that are not met yet. The mismatch sweeps, the ILFD's locking
+range and the crossings of the specification's ranges are recorded in doc/rings.md, doc/bias.md,
+doc/divider_lock.md and doc/crossings.md. Random jitter and phase noise have not been estimated yet.
+
+The sign-off plants three faults in copies of the project, each a patch in tests/faults/:
+band_search_farther (the band search keeps the farther neighbour, caught by logic_bench),
+pump_trim_bit (a pump trim bit of the wrong weight, caught by bandwidth_high) and ilfd_full_fin (the
+ILFD's starving devices at full fins, caught by lock_time).
 
 doc/plots/tuning_tt.png and doc/plots/lock_tt.png, written by `make plots` (scripts/plots.py),
 come from the first closed loop's sign-off run, before the ILFD and bias repairs, and have not been
