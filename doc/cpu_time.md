@@ -57,8 +57,20 @@ starts only when the first divider bench ends, about 40 minutes in, and the faul
 ends, so the whole run takes about 90 to 100 minutes by that schedule, an estimate from the bench
 times above.
 
-The landed revision before this one, with the divider benches stopped at a 20-minute limit and two
-faults, took 4,369 s of wall time in CI.
+The sign-off of `bash .ci/run` on a clean clone of this revision, on 8 cores, gave the CPU times
+below (the benches' own printed CPU, in minutes). The whole .ci/run took 5,891 s of wall time, of
+which the specification's rows took 4,743 s and the three faults 1,006 s. Three seeded divider runs
+of the sweep shared the machine for its last 48 minutes at a lower priority, so the wall time is an
+upper figure. The landed revision before this one, with the divider benches stopped at a 20-minute
+limit and two faults, took 4,369 s.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| blocks, with the model | 8.5 | 8.3 | 8.7 |
+| loop | 42.4 | 40.0 | 42.2 |
+| divider_low | 37.4 | 38.8 | 35.2 |
+| divider_high | 37.3 | 38.0 | 34.3 |
+| logic (no corners) | 3.0 | | |
 
 ## Divider benches
 

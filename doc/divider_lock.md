@@ -131,13 +131,21 @@ On this revision and the present schedule, only the nominal circuit has run (`py
 | ff | low | 0 | 0.0039 | +0.92, +0.23, +0.27 | 12.36 | 1462, 1591 | 350 |
 | ff | high | 0 | 0.0048 | +2.26, +1.19, +1.16 | 12.36 | 1462, 1591 | 349 |
 
-The tracking sigma, the margin and the bias sigmas therefore have no figure yet. The nominal tracking at band 0 and 0.70·VDD reads +2.89% at tt and +3.53% at ss in this deck, against the ±3% window that the row ilfd_tracking holds the blocks bench's figure to.
+A first pass of the seeds at tt (`python3 scripts/divider.py seeds --corners tt --seeds 16 --jobs 3`, run beside the sign-off of this revision) was stopped after three seeded runs, because each takes about 40 CPU-minutes with every instance carrying its offset, against about 6 for the nominal circuit, whose repeated groups are one device each. All three held every band.
+
+| Corner | End | Seed | Unlocked points | Worst drift (cycles) | Tracking at bands 0, 15, 31 (%) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | low | 1 | 0 | 0.0029 | +0.99, −0.01, +0.07 | 9.94 | 1145, 1272 | 2370 |
+| tt | high | 1 | 0 | 0.0027 | +1.75, +0.40, +0.46 | 9.94 | 1145, 1272 | 2378 |
+| tt | low | 2 | 0 | 0.0047 | +1.05, −0.38, −0.47 | 10.16 | 1179, 1289 | 2423 |
+
+The whole sweep, 96 seeded runs at about 40 CPU-minutes, needs about 64 CPU-hours, so the tracking sigma, the margin and the bias sigmas have no figure yet. The nominal tracking at band 0 and 0.70·VDD reads +2.89% at tt and +3.53% at ss in this deck, against the ±3% window that the row ilfd_tracking holds the blocks bench's figure to.
 
 ## Fault
 
 tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. The divider then free-runs near f_osc and cannot hold f_osc/2.
 
-On a copy of the project with the patch applied, `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic) gave 32 unlocked points. The full-fin divider locked one to one with the oscillator (2·f_ilfd/f_osc − 1 = +1.000 at every band, drift 25 cycles), and the run took 419 s of CPU. The patch has no [[fault]] entry in signoff/hebilock.toml yet: the sign-off would rerun divider_lock_low at every corner with two cores after the benches, which takes CI past its 120-minute limit (signoff/pending, fault_ilfd_full_fin).
+On a copy of the project with the patch applied, `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic) gave 32 unlocked points. The full-fin divider locked one to one with the oscillator (2·f_ilfd/f_osc − 1 = +1.000 at every band, drift 25 cycles), and the run took 419 s of CPU. That run was made on the earlier schedule and on the ILFD before its starving parts were averaged. The sign-off's [[fault]] entry aims the patch at lock_time instead, through the blocks bench, which costs far less CPU than rerunning a divider bench at three corners (doc/model.md).
 
 ## CPU time
 
