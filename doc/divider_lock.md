@@ -131,7 +131,7 @@ On this revision and the present schedule, only the nominal circuit has run (`py
 | ff | low | 0 | 0.0039 | +0.92, +0.23, +0.27 | 12.36 | 1462, 1591 | 350 |
 | ff | high | 0 | 0.0048 | +2.26, +1.19, +1.16 | 12.36 | 1462, 1591 | 349 |
 
-A first pass of the seeds at tt (`python3 scripts/divider.py seeds --corners tt --seeds 16 --jobs 3`, run beside the sign-off of this revision) was stopped after three seeded runs, because each takes about 40 CPU-minutes with every instance carrying its offset, against about 6 for the nominal circuit, whose repeated groups are one device each. All three held every band.
+A first pass of the seeds at tt (`python3 scripts/divider.py seeds --corners tt --seeds 16 --jobs 3`, schematic with mismatch on, run beside the sign-off of this revision) was stopped after three seeded runs, because each takes about 40 CPU-minutes with every instance carrying its offset, against about 6 for the nominal circuit, whose repeated groups are one device each. All three held every band.
 
 | Corner | End | Seed | Unlocked points | Worst drift (cycles) | Tracking at bands 0, 15, 31 (%) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
