@@ -49,3 +49,26 @@ The mismatch of the ring and pump currents is measured by `make bias-seeds CORNE
 | pump down current, codes 0, 7 and 15 | 14.2, 46.0 and 176 uA | 87.9%, 73.1% and 58.9% | 2% |
 
 The sweep took 468 CPU-seconds and was not run at ss or ff. The ring currents meet their budget. The pump's code currents are set by its own single-instance trim mirrors in weak inversion, not by the bias block, and miss theirs by a factor of 15 to 40 (doc/failures/bias-reference-mismatch.md).
+
+## Forcing taps
+
+The architecture asks the forcing taps to settle vctrl to 1 mV within the logic's 24 settling cycles
+at ss, from a source of at most 2 kOhm. The forcing ladder's resistance seen at v_mid is about
+0.40 kOhm (800 Ohm and 781 Ohm in parallel) at the typical resistors, and the 64-fin switch to c1 adds
+about 0.2 kOhm at ss. benches/forcing_settling.sp runs the bias block, the loop filter, the idle pump
+at code 7 and the rings' gate loads through the calibration's order of forced levels, with en, cal and
+the force selects behind 1 kOhm drivers. The filter starts empty, en and cal rise together, and each
+level holds for 24 reference cycles: v_mid 25 cycles after en, then v_lo, v_hi and v_mid again. The
+table gives vctrl minus the forced tap at the end of each level, from `make deck
+DECK=benches/forcing_settling.sp CORNER=X` (schematic, mismatch = 0, 29 CPU-seconds at ss).
+
+| Level held | tt (mV) | ss (mV) | ff (mV) |
+|---|---|---|---|
+| v_mid, from an empty filter | −0.031 | −0.318 | −0.0017 |
+| v_lo, from v_mid | −0.0078 | −0.167 | −0.00025 |
+| v_hi, from v_lo | −0.0051 | −0.046 | −0.00070 |
+| v_mid, from v_hi | 0.00096 | 0.013 | −0.00032 |
+
+Every level settles within 1 mV at every corner, the slowest being the first v_mid at ss. The taps
+read 0.420, 0.421 and 0.419 of VDD for v_lo and 0.580, 0.581 and 0.580 for v_hi at tt, ss and ff.
+This deck is not part of the sign-off.
