@@ -5,6 +5,7 @@ bias start-up: ring bias settling after en rises
 .param mismatch=0
 .param t_enable=10n
 .param t_stop=300n
+.param t_max=100p
 
 vsupply vdd 0 {vdd}
 ven en 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
@@ -21,7 +22,7 @@ Nring_pmos vdd vbp vdd vdd pmos_lvt l=40n nfin=864
 Nring_nmos 0 vbn 0 0 nmos_lvt l=40n nfin=648
 
 .options method=trap rshunt=1e10
-.tran 0.1n {t_stop} 0 10p
+.tran 0.1n {t_stop} 0 {t_max}
 .meas tran vbn_end find v(vbn) at={t_stop}
 .meas tran vbp_end find v(vbp) at={t_stop}
 .meas tran vbn_start find v(vbn) at={t_enable+100n}

@@ -258,4 +258,17 @@ package parameter_file;
     return value;
   endfunction
 
+  // The ILFD's free-running frequency follows the band curve with a fixed offset, so its detuning
+  // from an input at f_osc is the same at every band, control voltage and ring current.
+  function automatic real ilfd_steady_detuning();
+    need(ilfd_seen, "ilfd");
+    return 1.0 / (1.0 + ilfd_offset) - 1.0;
+  endfunction
+
+  function automatic bit ilfd_can_hold();
+    real detuning;
+    detuning = ilfd_steady_detuning();
+    return detuning >= ilfd_lock_low && detuning <= ilfd_lock_high;
+  endfunction
+
 endpackage

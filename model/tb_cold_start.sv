@@ -109,6 +109,20 @@ module tb_cold_start;
     for (int k = 0; k < PUMP_CODES; k++)
       need(pump_table_seen[k], $sformatf("pump_table %0d", k));
 
+    // A divider outside its locking range at the steady detuning passes single edges at band steps
+    // but never holds f_osc/2, so no band or trim can lock the ratio. It ends here with the limit
+    // as its lock time, and +full_run runs the whole cold start instead.
+    if (!ilfd_can_hold() && !$test$plusargs("full_run")) begin
+      $warning("ilfd: steady detuning %.2f%% is outside %.1f%% to %.1f%%, so the ratio cannot lock",
+               100 * ilfd_steady_detuning(), 100 * ilfd_lock_low, 100 * ilfd_lock_high);
+      $display("ratio_code = %0d", ratio_code);
+      $display("divider_unlockable = 1");
+      $display("ilfd_detuning_pct = %.4f", 100 * ilfd_steady_detuning());
+      $display("lock_time_us = %.4f", LIMIT * 1e-6);
+      $display("limit_us = %.4f", LIMIT * 1e-6);
+      $finish;
+    end
+
     // reset release, then bring-up: pump table, ratio, start
     repeat (4) @(posedge clk);
     #(period / 4) rst_n = 1;
@@ -141,6 +155,7 @@ module tb_cold_start;
     held = status[STATUS_LOCKED_LSB] && last_outside <= $realtime - HOLD;
 
     $display("ratio_code = %0d", ratio_code);
+    $display("divider_unlockable = 0");
     $display("locked = %0d", status[STATUS_LOCKED_LSB]);
     $display("lock_lost = %0d", status[STATUS_LOCK_LOST_LSB]);
     $display("calibration_failed = %0d", status[STATUS_CALIBRATION_FAILED_LSB]);

@@ -28,7 +28,8 @@ PERIOD_PER_BAND_MAX = 13e-12
 LEVEL_MARGIN = 1.2
 EXTRAPOLATION_MARGIN = 1.15
 
-# the tracking deck times the divider to its eighth rising edge, after about two oscillator periods of start-up
+# The tracking deck times the divider to its eighth rising edge. The divider starts from its .ic state
+# within half an oscillator period of its first rise, so that edge comes about 14.2 periods in.
 TRACKING_ILFD_RISES = 8
 TRACKING_MARGIN = 1.15
 
@@ -38,6 +39,7 @@ TRACKING_STEPS_PER_CYCLE = 200
 
 BIAS_ENABLE = 10e-9
 BIAS_STOP = 300e-9
+BIAS_MAX_STEP = 100e-12
 
 
 def oscillator(corner, band, ratio):
@@ -137,7 +139,7 @@ def tracking_table(corner, table):
     for band in TRACKING_BANDS:
         for column, ratio in enumerate(CONTROL_RATIOS):
             period = 1 / table[band, column]
-            stop = TRACKING_MARGIN * (2 * TRACKING_ILFD_RISES + 2) * period
+            stop = TRACKING_MARGIN * (2 * TRACKING_ILFD_RISES - 1) * period
             log = corner.run("ilfd_tracking.sp", {"band": band, "vctrl_ratio": ratio, "tstop": f"{stop:.4e}",
                                                   "t_max": f"{period / TRACKING_STEPS_PER_CYCLE:.4e}"},
                              f"ilfd_b{band}_v{round(ratio * 100)}")
@@ -224,7 +226,8 @@ def filter_r1(corner):
 
 
 def bias_settling(corner):
-    text = spice.render(BENCHES / "bias_settling.sp", {"t_enable": f"{BIAS_ENABLE:g}", "t_stop": f"{BIAS_STOP:g}"},
+    text = spice.render(BENCHES / "bias_settling.sp", {"t_enable": f"{BIAS_ENABLE:g}", "t_stop": f"{BIAS_STOP:g}",
+                                                     "t_max": f"{BIAS_MAX_STEP:g}"},
                         corner.header, corner.netlist)
 
     # ngspice drops every .meas in batch mode with a raw file, so vbn is written by a control block,

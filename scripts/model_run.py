@@ -31,9 +31,10 @@ RUN_SECONDS = 600
 # the step bench starts its first reference edge this far in, so that a leading feedback edge fits
 STEP_START = 1e-9
 
-COLD_START_FIELDS = ["ratio_code", "locked", "lock_lost", "calibration_failed", "held", "lock_time_us",
-                     "logic_lock_us", "band", "icp", "lock_vctrl_v", "f_osc_hz",
+COLD_START_FIELDS = ["ratio_code", "divider_unlockable", "locked", "lock_lost", "calibration_failed", "held",
+                     "lock_time_us", "logic_lock_us", "band", "icp", "lock_vctrl_v", "f_osc_hz",
                      "gain_curvature", "ilfd_locked", "limit_us"]
+UNLOCKABLE_FIELDS = ["ratio_code", "divider_unlockable", "ilfd_detuning_pct", "lock_time_us", "limit_us"]
 WARNING_LINE = re.compile(r"^WARNING: \S+:\d+: (\w+):", re.MULTILINE)
 
 
@@ -114,15 +115,32 @@ def read_figures(text, names, source):
     return figures
 
 
-def cold_start(parameters, folder, ratio_codes=RATIO_CODES):
-    """Cold start of the logic and the model at each ratio code, one row a ratio."""
+def read_cold_start(text, source):
+    """Figures of one cold start. A ratio whose divider cannot lock ends at its start and prints
+    only its steady detuning and the limit."""
+    unlockable = read_figures(text, ["divider_unlockable"], source)["divider_unlockable"]
+    if unlockable not in (0, 1):
+        raise ModelError(f"{source}: divider_unlockable is {unlockable:g}")
+    row = read_figures(text, UNLOCKABLE_FIELDS if unlockable else COLD_START_FIELDS, source)
+    if unlockable:
+        if row["lock_time_us"] != row["limit_us"]:
+            raise ModelError(f"{source}: an unlockable ratio must take the limit as its lock time")
+    return row
+
+
+def cold_start(parameters, folder, ratio_codes=RATIO_CODES, full_run=False):
+    """Cold start of the logic and the model at each ratio code, one row a ratio. full_run keeps a
+    ratio whose divider cannot lock running to the testbench's limit."""
     parameters = Path(parameters).resolve()
     vvp = compile_icarus("tb_cold_start", folder)
     rows = []
     for code in ratio_codes:
         name = f"cold_start_ratio{code}"
-        text = simulate(vvp, {"model_params": parameters, "ratio": code}, folder, name)
-        row = read_figures(text, COLD_START_FIELDS, name)
+        plusargs = {"model_params": parameters, "ratio": code}
+        if full_run:
+            plusargs["full_run"] = None
+        text = simulate(vvp, plusargs, folder, name)
+        row = read_cold_start(text, name)
         if int(row["ratio_code"]) != code:
             raise ModelError(f"{name}: ran ratio code {row['ratio_code']}")
         row["warnings"] = warnings(text)
@@ -140,6 +158,8 @@ def warnings(text):
 
 
 def locked_and_held(row):
+    if row["divider_unlockable"]:
+        return False
     return row["locked"] == 1 and row["held"] == 1 and row["calibration_failed"] == 0
 
 
@@ -186,6 +206,11 @@ def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print
             echo(f"ratio {int(row['ratio_code'])}: warnings " + ", ".join(f"{module} {count}"
                                                                          for module, count in counts.items()))
     for row in unlocked:
+        if row["divider_unlockable"]:
+            echo(f"ratio {int(row['ratio_code'])}: the divider cannot lock at a steady detuning of "
+                 f"{row['ilfd_detuning_pct']:.2f}%, so the run ended at its start and the lock time is taken as "
+                 f"{ratio_lock_time_us(row):.3f} us")
+            continue
         echo(f"ratio {int(row['ratio_code'])}: no lock held (locked {int(row['locked'])}, held {int(row['held'])}, "
              f"lock_lost {int(row['lock_lost'])}, calibration_failed {int(row['calibration_failed'])}, "
              f"ilfd_locked {int(row['ilfd_locked'])}), f_osc {row['f_osc_hz'] / 1e9:.4f} GHz at vctrl "

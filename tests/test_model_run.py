@@ -46,7 +46,7 @@ def test_read_figures_takes_each_name_once():
 
 
 def cold_row(code, lock_time, locked=1, held=1, failed=0, lost=0):
-    return {"ratio_code": code, "locked": locked, "held": held, "calibration_failed": failed, "lock_lost": lost,
+    return {"ratio_code": code, "divider_unlockable": 0, "locked": locked, "held": held, "calibration_failed": failed, "lock_lost": lost,
             "lock_time_us": lock_time, "logic_lock_us": 2.8, "band": 6, "icp": 5, "lock_vctrl_v": 0.37,
             "f_osc_hz": 6e9, "ilfd_locked": locked, "limit_us": 10.0, "warnings": []}
 
@@ -240,8 +240,9 @@ def test_cold_start_with_the_logic_picks_the_nearest_band(tmp_path):
 def test_full_fin_divider_does_not_divide_by_two_and_no_lock_is_claimed(tmp_path):
     # The divider free-runs at f_osc, so the detector pulls the oscillator down from 6.0 GHz towards
     # half of it, the pump stops at ground, and the counter on count_div2 sees the oscillator.
-    rows = model_run.cold_start(FULL_FIN_TT, tmp_path, ratio_codes=[4])
+    rows = model_run.cold_start(FULL_FIN_TT, tmp_path, ratio_codes=[4], full_run=True)
     row = rows[0]
+    assert row["divider_unlockable"] == 0
     assert row["locked"] == 0 and row["held"] == 0 and row["ilfd_locked"] == 0
     assert row["lock_lost"] == 1 or row["calibration_failed"] == 1
     assert row["lock_vctrl_v"] == pytest.approx(0, abs=1e-3)
@@ -253,6 +254,53 @@ def test_full_fin_divider_does_not_divide_by_two_and_no_lock_is_claimed(tmp_path
     assert 6e9 / (1 + offset) < row["f_osc_hz"] < 0.9 * 6e9
     assert "ilfd" in row["warnings"]
     assert model_run.lock_time_us(rows) >= row["limit_us"] == 10.0
+
+
+def with_ilfd_offset(folder, offset):
+    """The hand-written tt parameters, whose locking range of -15% to +3% is lopsided, at another offset."""
+    lines = [f"ilfd {offset} -0.15 0.03" if line.startswith("ilfd ") else line
+             for line in HAND_TT.read_text().splitlines()]
+    path = Path(folder) / f"model_params_offset_{offset}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("offset, detuning_pct", [(-0.04, 4.1667), (0.19, -15.966)])
+def test_a_divider_outside_its_range_ends_the_cold_start_with_the_limit(tmp_path, offset, detuning_pct):
+    rows = model_run.cold_start(with_ilfd_offset(tmp_path, offset), tmp_path, ratio_codes=[4])
+    row = rows[0]
+    assert row["divider_unlockable"] == 1
+    assert row["ilfd_detuning_pct"] == pytest.approx(detuning_pct, abs=1e-3)
+    assert row["warnings"] == ["ilfd"]
+    assert model_run.ratio_lock_time_us(row) == row["limit_us"] == 10.0
+    assert "finish called at 0 " in (tmp_path / "cold_start_ratio4.out").read_text()
+
+
+def test_a_divider_inside_its_lopsided_range_runs_the_cold_start(tmp_path):
+    # a detuning of -14.5%, which the range holds and a swapped sign would not
+    rows = model_run.cold_start(with_ilfd_offset(tmp_path, 0.17), tmp_path, ratio_codes=[4])
+    row = rows[0]
+    assert row["divider_unlockable"] == 0
+    assert row["locked"] == 1 and row["held"] == 1 and row["ilfd_locked"] == 1
+
+
+def test_the_full_fin_divider_ends_every_ratio_at_its_start(tmp_path):
+    rows = model_run.cold_start(FULL_FIN_TT, tmp_path)
+    assert [int(row["ratio_code"]) for row in rows] == list(model_run.RATIO_CODES)
+    assert all(row["divider_unlockable"] == 1 for row in rows)
+    assert model_run.lock_time_us(rows) == 10.0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ratio_code = 4\ndivider_unlockable = 2\n", "divider_unlockable is 2"),
+    ("ratio_code = 4\ndivider_unlockable = 1\nilfd_detuning_pct = -50\nlimit_us = 10\n", "no lock_time_us"),
+    ("ratio_code = 4\ndivider_unlockable = 1\nilfd_detuning_pct = -50\nlock_time_us = 3\nlimit_us = 10\n",
+     "limit as its lock time"),
+    ("ratio_code = 4\nlocked = 1\n", "no divider_unlockable"),
+])
+def test_a_garbled_cold_start_fails(text, message):
+    with pytest.raises(model_run.ModelError, match=message):
+        model_run.read_cold_start(text, "run")
 
 
 def test_pump_trim_bit_fault_moves_the_bandwidth(tmp_path):
