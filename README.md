@@ -39,7 +39,7 @@ BENCH` of this revision for the blocks (tt, ss, ff), the logic, divider_low, div
 the loop at tt and ss, the divider bench's own command (`python3 scripts/corner.py divider_high`
 with the header and cells that signoff wrote) for divider_high at tt and ff, and for the loop at ff
 `python3 scripts/loop_long.py ff --after 450e-9`, which runs the loop bench's own code outside
-signoff. The sign-off run of `bash .ci/run` on a clean clone of this revision gave the same figures to the digits shown, and its loop bench at ff gave the ff column, where the bench's own code outside signoff had read a model_agreement of 16.2%.
+signoff. The sign-off run of `bash .ci/run` on a clean clone of the revision before gave the same figures to the digits shown, except lock_time at tt and bias_settling at ff, which the bias settling run's longer time step moved from 3.02 µs and 0.0000177%, and its loop bench at ff gave the ff column, where the bench's own code outside signoff had read a model_agreement of 16.2%.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ signoff. The sign-off run of `bash .ci/run` on a clean clone of this revision ga
 | bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.47 | 6.04 | 6.51 | blocks, model |
 | bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 9.01 | 9.16 | 9.22 | blocks, model |
 | phase_margin, least after trim (°) | at least 55 | 60.8 | 57.8 | 62.2 | blocks, model |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.02 | 3.10 | 2.92 | blocks, model with the logic |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.05 | 3.10 | 2.92 | blocks, model with the logic |
 | lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 9.79 | 15.3 | 4.03 | loop, schematic |
 | ref_spur, sideband at 250 MHz (dBc) | at most −35 | −58.3 | −59.2 | −59.6 | loop, schematic |
 | power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.07 | 1.60 | 2.80 | loop, schematic |
@@ -64,7 +64,7 @@ signoff. The sign-off run of `bash .ci/run` on a clean clone of this revision ga
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | 2.45 | 2.97 | 1.88 | blocks, schematic |
-| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000177 | blocks, schematic |
+| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000178 | blocks, schematic |
 | settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.10 | −0.05 | 0.16 | loop, schematic |
 
 The divider benches run every instance of the oscillator, the ILFD and the bias block with its own

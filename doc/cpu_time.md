@@ -36,32 +36,37 @@ an unloaded core.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
+| blocks, with the model | 6 | 5.8 | 5.1 | 6.0 |
 | loop | 25 | 42.0 | 44.8 | 49.6 |
 | divider_low | 10 | 38.3 | 39.9 | 35.6 |
 | divider_high | 10 | 39.6 | 38.7 | 37.4 |
 | logic (no corners) | 3 | 3.1 | | |
 
+The blocks figures are the user time of `signoff sim signoff/hebilock.toml blocks --corner CORNER` (349, 305 and 357 s at tt, ss and ff), run one after the other at a load average of 7 to 9.
+
 The faults rerun their rows after the benches, with the cores shared among them:
 band_search_farther the logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at
-the three corners each. Under ilfd_full_fin the blocks bench took 8.4, 8.2 and 9.3 CPU-minutes at
-tt, ss and ff (user time of `signoff sim signoff/hebilock.toml blocks` on a patched copy, with other
-runs on the machine), against 7.5 at tt on the clean copy in the same session. Its ngspice runs cost
-about what they cost on the clean circuit, and its model runs take 80 to 97 s a corner instead of
-34 to 41 s, because every ratio runs on to the testbench's 10 µs limit and 1 µs of hold. The fault
-therefore adds about 26 CPU-minutes. With the unit tests (about 3 minutes, Verilator builds
-included) CI adds up to about 440 CPU-minutes against the architecture's 170, with the divider
-benches run to their end, so it does not fit a 2-core machine within 120 minutes. On 8 cores the
+the three corners each. Under ilfd_full_fin the blocks bench took 372 CPU-seconds at tt (user time
+of `signoff sim signoff/hebilock.toml blocks` on a patched copy of this revision at a load average
+of 7), against 349 s on the clean copy. Its ngspice runs cost about what they cost on the clean
+circuit, and its model took 0.38 s, because every cold start ends at its start when the divider
+cannot lock (doc/model.md). On the revision before, the model ran every ratio on to the testbench's
+10 µs limit and 1 µs of hold and took 80 to 97 s a corner. The sign-off run of `bash .ci/run` on
+the revision before put CI at about 440 CPU-minutes. This revision takes about 1.3 minutes from
+each of the nine blocks bench runs (three corners and six fault runs, from the time points of each
+step at the load of that sign-off) and 4 to 5 minutes from the full-fin fault's model, so CI comes
+to about 425 CPU-minutes against the architecture's 170, with the divider benches run to their end,
+an estimate that has not been run. It does not fit a 2-core machine within 120 minutes. On 8 cores the
 sign-off runs eight benches at a time in the order of the locked rows, so the third loop bench
 starts only when the first divider bench ends, about 40 minutes in, and the faults start when it
 ends, so the whole run takes about 90 to 100 minutes by that schedule, an estimate from the bench
 times above.
 
-The sign-off of `bash .ci/run` on a clean clone of this revision, on 8 cores, gave the CPU times
+The sign-off of `bash .ci/run` on a clean clone of the revision before, on 8 cores, gave the CPU times
 below (the benches' own printed CPU, in minutes). The whole .ci/run took 5,891 s of wall time, of
 which the specification's rows took 4,743 s and the three faults 1,006 s. Three seeded divider runs
 of the sweep shared the machine for its last 48 minutes at a lower priority, so the wall time is an
-upper figure. The landed revision before this one, with the divider benches stopped at a 20-minute
+upper figure. The landed revision before that one, with the divider benches stopped at a 20-minute
 limit and two faults, took 4,369 s.
 
 | Bench | tt | ss | ff |
@@ -122,26 +127,33 @@ two bands run on the design's bounds (100 ps shortest, 200 ps plus 13 ps a band 
 that runs faster than its time step was set for, or that leaves fewer than three edges in its
 window, fails the bench.
 
-The nine ILFD tracking runs take their length (20.7 oscillator periods) and time step from the same
+The nine ILFD tracking runs take their length (17.25 oscillator periods) and time step from the same
 table. The 16 pump codes are 16 operating points in one ngspice run (benches/pump_codes.sp), which
-also reads the forcing taps. The bias settling run writes vbn for the fit of the model's bias
+also reads the forcing taps. The bias settling run, 300 ns at a largest step of 100 ps, writes vbn for the fit of the model's bias
 record, and a 6 ns deck (benches/pfd_pulse.sp) gives the detector's reset pulse.
 
-CPU seconds of each step, from the sign-off command `signoff sim signoff/hebilock.toml blocks
---corner X` on the schematic with the multi-phase injected ILFD, the averaged starving parts and the
-repeated-pair bias block, while other runs shared the machine:
+CPU seconds of each step of this revision, from the sign-off command `signoff sim
+signoff/hebilock.toml blocks --corner X` on the schematic, run one corner after the other while
+other runs shared the machine at a load average of 7 to 9:
 
 | Step | tt | ss | ff |
 |---|---|---|---|
-| oscillator table, 13 transients | 161 | 166 | 131 |
-| ILFD tracking, 9 transients | 52 | 55 | 59 |
-| bias settling | 46 | 41 | 35 |
-| pump codes | 13 | 11 | 16 |
-| detector reset pulse | 5 | 7 | 4 |
-| whole bench | 277 | 280 | 244 |
+| oscillator table, 13 transients | 158 | 143 | 142 |
+| ILFD tracking, 9 transients | 131 | 114 | 139 |
+| bias settling | 5 | 4 | 3 |
+| pump codes | 12 | 7 | 21 |
+| detector reset pulse | 5 | 4 | 7 |
+| ngspice runs together | 311 | 272 | 311 |
+| model | 31 | 27 | 39 |
+| whole bench, user time | 349 | 305 | 357 |
 
-That leaves at least 1.3 CPU-minutes a corner of the 6 that the architecture gives the blocks bench
-with the model.
+The same oscillator table took 94 s at tt at a load average of 5 to 6 in the run before the cuts,
+so the load accounts for most of the difference from the figures of earlier runs. The bias settling
+run and the tracking runs were shortened without moving their figures, and the oscillator table was
+left as it is, because the model's bandwidth rows at ss rest on its exact points
+(doc/failures/blocks-bench-cpu.md). At this load the bench stays within 6 CPU-minutes at every corner, by 3 s at ff. The whole
+sign-off loads the machine more, and took the revision before to 498 to 520 s a corner, so there the
+bench is estimated at 420 to 440 s (doc/failures/blocks-bench-cpu.md).
 
 The old per-band runs and the new sweep were compared at tt on the same netlists, the circuits as
 they were before the multi-phase injection. Every band and level of the sweep was within −0.28% to

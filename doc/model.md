@@ -119,6 +119,8 @@ The bandwidth stack is centred on the loop with the pump current that the trim a
 | model_warnings | none | assertion warnings of the cold starts, all ratios together |
 | model_cpu_s | none | CPU time of the model's runs |
 
+The ILFD's free-running frequency follows the oscillator's band curve times 1 + offset, so an input at f_osc sees the same steady detuning, 1/(1 + offset) − 1, at every band, control voltage and ring current. Where that detuning lies outside the locking range, the divider passes single edges at band steps but never holds f_osc/2, and no band or trim can lock the ratio. tb_cold_start then ends at time zero with an ilfd warning, prints divider_unlockable = 1 with the detuning, and takes the 10 µs limit as the lock time. `+full_run` (cold_start(..., full_run=True)) runs the whole cold start instead. Every other run prints divider_unlockable = 0.
+
 A ratio that does not lock and hold, or that ends with the calibration flag, has no lock time. It is given the testbench's 10 µs limit instead, or its last output edge outside 100 ppm where that comes later, which is a lower bound, because the logic claims no lock after its calibration flag or a lost lock until software starts it again. The loop figures are then left out, since they must hold at every ratio, and the bandwidth and phase margin rows fail for want of a figure.
 
 Verilator builds the same testbenches with `verilator --binary --timing -Wno-fatal -Wno-ZERODLY --top-module TOP` and the file list of `model_run.sources(TOP)`. The ZERODLY warnings must be silenced, because every delay of the model is computed at run time, and none is zero.
@@ -156,18 +158,17 @@ The lock time counts from reset release and holds the APB writes of bring-up (ab
 
 With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52 (`python3 scripts/model_run.py` on it), so the fault fails bandwidth_high, which the clean blocks bench at tt passes at 9.01 MHz. On a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) gave bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52, against 9.01 and 6.47 on the clean project.
 
-With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of +100% at all nine points, so the divider ran at f_osc, and wrote an ilfd offset of 1.0003 (tests/cases/model_params_fault_ilfd_full_fin_tt.txt). In the cold start the divider never locked, and its output at f_osc made the detector pull the oscillator down until the pump stopped at ground, where the oscillator ran at 3.41 to 5.01 GHz over the ratios. The counter on count_div2 saw the oscillator, and the logic raised lock_lost at every ratio without claiming lock. Every ratio took 11.52 µs, its last output edge outside 100 ppm, as its lock time, and the bench printed lock_time_us = 11.52, which fails lock_time. The bandwidth and phase margin figures were left out. The same bench on the clean copy gave lock_time_us = 3.03 with every ratio locked.
+With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a copy of this revision with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of +100% at all nine points, so the divider ran at f_osc. Its steady detuning of −50.01% lies outside the locking range, so every cold start ended at its start with the 10 µs limit as its lock time, and the bench printed lock_time_us = 10, which fails lock_time, in 0.38 s of model. The bandwidth and phase margin figures were left out.
 
 | Blocks bench at tt | Clean | Full-fin ILFD |
 |---|---|---|
 | tracking_worst_pct | 2.45 | 100 |
 | f_high_ghz | 8.35 | 6.40 |
-| lock_time_us | 3.03 | 11.52 |
+| lock_time_us | 3.05 | 10 |
 | unlocked_ratios | 0 | 5 |
-| model_warnings | 5 (vco) | 11 (ilfd, vco, divider) |
-| bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg | 6.03, 8.85, 61.1 | not given |
+| model_cpu_s | 31.2 | 0.38 |
 
-The same patched bench printed lock_time_us = 11.52 at ss and at ff. Every ratio there ended with lock_lost and vctrl at ground, except ratio code 4. At ss it ended with the calibration flag, because the faulty oscillator reaches only 5.53 GHz, and at ff with vctrl at VDD, because the divider stops above its F_MAX of 6 GHz and the detector then sees no feedback.
+The whole cold start (`+full_run`) shows what the divider does in the loop. In the earlier runs of the patched bench, which ran it at every ratio, the divider never locked, and its output at f_osc made the detector pull the oscillator down until the pump stopped at ground, where the oscillator ran at 3.41 to 5.01 GHz over the ratios. The counter on count_div2 saw the oscillator, and the logic raised lock_lost at every ratio without claiming lock. Every ratio took 11.52 µs, its last output edge outside 100 ppm, as its lock time at tt, ss and ff. At ss ratio code 4 ended with the calibration flag, because the faulty oscillator reaches only 5.53 GHz, and at ff with vctrl at VDD, because the divider stops above its F_MAX of 6 GHz and the detector then sees no feedback. tests/test_model_run.py keeps that run at ratio code 4 on tests/cases/model_params_fault_ilfd_full_fin_tt.txt.
 
 The model was compared with one transistor loop run at tt, the whole schematic deck at N = 24 (band 6, trim code 4) made by `python3 scripts/loop_long.py tt` in the loop bench's environment. Its step_state.txt, phase_after_step.csv and the parameter file built by model_run.step_parameters from that run's band, pump and filter figures (with the 63.2 ps detector pulse of the tt blocks set) gave agreement_pct = 6.7, against the specification's 20%, over the 112 reference edges after the step. The run started 0.08 ps from lock with a feedback period of 3.99998 ns.
 
