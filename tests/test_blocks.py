@@ -155,3 +155,43 @@ def test_period_bounds_take_the_shortest_period_wherever_it_lies():
     table[11, 2], table[8, 2] = 5e9, 6e9
     shortest, _ = blocks.period_bounds(table, range(8, 16), 1)
     assert shortest == pytest.approx(1 / 6e9)
+
+
+def test_tracking_runs_cover_the_eighth_divider_rise_of_a_slow_divider():
+    table = np.full((32, 3), np.nan)
+    table[:, 0], table[:, 1], table[:, 2] = 4e9, 5e9, 8e9
+    runs = []
+
+    def run(template, params, name):
+        runs.append(params)
+        return "f_osc = 5e9\nf_ilfd = 2.5e9\n"
+
+    rows = blocks.tracking_table(SimpleNamespace(run=run), table)
+    assert len(rows) == 9 and rows[0][2:] == (5e9, 2.5e9)
+    for params, (band, ratio, _, _) in zip(runs, rows):
+        period = 1 / table[band, blocks.CONTROL_RATIOS.index(ratio)]
+        assert float(params["tstop"]) == pytest.approx(1.15 * 15 * period, rel=1e-4)
+        assert float(params["t_max"]) == pytest.approx(period / 200, rel=1e-4)
+
+        # the eighth rise comes 14.2 periods in, 14.6 for a divider 3% slow
+        assert float(params["tstop"]) > 1.03 * 14.2 * period
+
+
+def test_tracking_fails_on_a_log_without_the_divider():
+    table = np.full((32, 3), 5e9)
+    with pytest.raises(measure.MeasureError):
+        blocks.tracking_table(SimpleNamespace(run=lambda *args: "f_osc = 5e9\n"), table)
+
+
+def test_bias_settling_deck_takes_the_bench_step_and_length(tmp_path):
+    params = {"t_enable": f"{blocks.BIAS_ENABLE:g}", "t_stop": f"{blocks.BIAS_STOP:g}", "t_max": f"{blocks.BIAS_MAX_STEP:g}"}
+    text = spice.render(blocks.BENCHES / "bias_settling.sp", params, tmp_path / "h.spice", tmp_path / "n.spice")
+    lines = [line.strip() for line in text.splitlines()]
+    assert ".param t_max=1e-10" in lines and ".param t_stop=3e-07" in lines
+    assert ".tran 0.1n {t_stop} 0 {t_max}" in lines
+
+    # the measurement is taken 100 ns after en, which the run must pass
+    assert blocks.BIAS_STOP > blocks.BIAS_ENABLE + 100e-9
+    with pytest.raises(spice.SimulationError):
+        spice.render(blocks.BENCHES / "bias_settling.sp", {**params, "t_step": "1p"}, tmp_path / "h", tmp_path / "n")
+
