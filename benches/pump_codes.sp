@@ -28,7 +28,9 @@ xbias_taps en cal_on ibias_taps vbn_taps vbp_taps v_lo v_mid v_hi vdd 0 bias
 Ntaps_diode ibias_taps ibias_taps vdd vdd pmos_lvt l=40n nfin=11 delvtrand={mismatch*agauss(0,sigvt,1)}
 xfilter cp vctrl 0 0 0 v_lo v_mid v_hi 0 loop_filter
 
-.options rshunt=1e10
+* noopiter starts every operating point in gmin stepping, because the direct Newton attempt fails
+* after its 100 iterations at every code
+.options rshunt=1e10 noopiter
 .control
 let supply = @vsupply[dc]
 let code = 0

@@ -28,7 +28,9 @@ Each attempt below was measured on its own before it was kept.
 | ILFD tracking runs ended at 1.15 times 15 oscillator periods, not 18 | the nine decks through the bench's code at tt, then the sign-off run | every tracking figure the same to its printed digits, 17% fewer time points | yes |
 | cold start ended at its start where the divider cannot lock | tb_cold_start on tests/cases/model_params_tt.txt with the ilfd offset set to 1.0, and the sign-off run on a patched copy | 41.0 s of model before, 0.38 s after, lock_time_us = 10 | yes |
 | pump codes as four DC sweeps of two bits each, not 16 operating points | the pump deck alone at tt | the same currents to six digits, 7,650 Newton iterations against 8,403, no CPU saved | no |
+| pump codes with noopiter, so that each operating point starts in gmin stepping, where it ended after 100 failed direct iterations | the pump deck alone at tt, ss and ff | the same currents and taps to every printed digit, 6,786, 4,195 and 11,594 Newton iterations against 8,403, 5,743 and 13,219 | yes |
 | operating point without gmin stepping (gminsteps=0) in a tracking deck | one tracking deck at tt | 438 operating point iterations against 722, 3% of the run, tracking moved in its sixth digit | no |
+| noopiter in a tracking deck | one tracking deck at tt | the same figures, 96 of 11,186 iterations saved | no |
 | model with a bias step of 200 ps, an ILFD poll of 2 ns or a filter step of 1 ns | tb_cold_start at ratio code 4, tt | 8.1, 8.5 and 7.9 s against 8.1 s, and the lock time moved by up to 69 ns | no |
 
 The bias settling figures at both steps are below.
