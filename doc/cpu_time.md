@@ -36,13 +36,13 @@ an unloaded core.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with the model | 6 | 5.8 | 5.1 | 6.0 |
+| blocks, with the model | 6 | 3.9 | 5.1 | 6.0 |
 | loop | 25 | 42.0 | 44.8 | 49.6 |
 | divider_low | 10 | 38.3 | 39.9 | 35.6 |
 | divider_high | 10 | 39.6 | 38.7 | 37.4 |
 | logic (no corners) | 3 | 3.1 | | |
 
-The blocks figures are the user time of `signoff sim signoff/hebilock.toml blocks --corner CORNER` (349, 305 and 357 s at tt, ss and ff), run one after the other at a load average of 7 to 9.
+The blocks figures are the user time of `signoff sim signoff/hebilock.toml blocks --corner CORNER` (237, 305 and 357 s at tt, ss and ff), run one after the other at a load average of 7 to 9. The ss and ff runs were made before the pump deck took noopiter, which leaves its currents the same to every printed digit.
 
 The faults rerun their rows after the benches, with the cores shared among them:
 band_search_farther the logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at
@@ -134,21 +134,23 @@ record, and a 6 ns deck (benches/pfd_pulse.sp) gives the detector's reset pulse.
 
 CPU seconds of each step of this revision, from the sign-off command `signoff sim
 signoff/hebilock.toml blocks --corner X` on the schematic, run one corner after the other while
-other runs shared the machine at a load average of 7 to 9:
+other runs shared the machine at a load average of 7 to 9. The ss and ff runs were made before the
+pump deck took noopiter.
 
 | Step | tt | ss | ff |
 |---|---|---|---|
-| oscillator table, 13 transients | 158 | 143 | 142 |
-| ILFD tracking, 9 transients | 131 | 114 | 139 |
-| bias settling | 5 | 4 | 3 |
-| pump codes | 12 | 7 | 21 |
-| detector reset pulse | 5 | 4 | 7 |
-| ngspice runs together | 311 | 272 | 311 |
-| model | 31 | 27 | 39 |
-| whole bench, user time | 349 | 305 | 357 |
+| oscillator table, 13 transients | 112 | 143 | 142 |
+| ILFD tracking, 9 transients | 80 | 114 | 139 |
+| bias settling | 3 | 4 | 3 |
+| pump codes | 6 | 7 | 21 |
+| detector reset pulse | 4 | 4 | 7 |
+| ngspice runs together | 204 | 272 | 311 |
+| model | 26 | 27 | 39 |
+| whole bench, user time | 237 | 305 | 357 |
 
 The same oscillator table took 94 s at tt at a load average of 5 to 6 in the run before the cuts,
-so the load accounts for most of the difference from the figures of earlier runs. The bias settling
+and 158 s in an earlier tt run of this revision at a load average of 7 to 9, so the kind of work
+that shares the machine moves every figure by more than the cuts do. The bias settling
 run and the tracking runs were shortened without moving their figures, and the oscillator table was
 left as it is, because the model's bandwidth rows at ss rest on its exact points
 (doc/failures/blocks-bench-cpu.md). At this load the bench stays within 6 CPU-minutes at every corner, by 3 s at ff. The whole

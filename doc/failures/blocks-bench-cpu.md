@@ -53,8 +53,8 @@ The oscillator table's transient lengths, dwell and step were left as they are, 
 
 ## Result
 
-The sign-off command at each corner on this revision (`signoff sim signoff/hebilock.toml blocks --corner CORNER`, schematic and model, one corner after the other at a load average of 7 to 9) met every row that the bench prints. ilfd_tracking read 2.449%, 2.967% and 1.875% at tt, ss and ff, and bandwidth_low 6.465, 6.035 and 6.506 MHz, the same as the run before the change at tt and as the README's figures of the revision before at ss and ff. The bench took 349, 305 and 357 CPU-seconds.
+The sign-off command at each corner on this revision (`signoff sim signoff/hebilock.toml blocks --corner CORNER`, schematic and model, one corner after the other at a load average of 7 to 9) met every row that the bench prints. ilfd_tracking read 2.449%, 2.967% and 1.875% at tt, ss and ff, and bandwidth_low 6.465, 6.035 and 6.506 MHz, the same as the run before the change at tt and as the README's figures of the revision before at ss and ff. The bench took 349, 305 and 357 CPU-seconds. With the pump deck's noopiter added, a last tt run at a load average of 7.2 to 7.3 gave the same figures in 237 CPU-seconds, with 112 s of oscillator table and 80 s of tracking, so the machine's load moved the tt figure by a third between two runs of nearly the same bench.
 
 ## Open
 
-Those runs stay within 6 CPU-minutes, by 3 s at ff, and 289 s of the tt run went to the oscillator table and the tracking, which can be cut only by a different measurement with its own proof at ss. Scaled by the time points of each step, the tt run before the change would have taken about 214 s instead of 252 s at its load. The whole sign-off took the revision before to about twice its 252 s, so the bench is estimated at 420 to 440 s a corner there. That estimate has not been run, and the row blocks_cpu stays pending.
+Those runs stay within 6 CPU-minutes, by 3 s at ff, and 289 s of the first tt run went to the oscillator table and the tracking, which can be cut only by a different measurement with its own proof at ss. Scaled by the time points of each step, the tt run before the change would have taken about 214 s instead of 252 s at its load. The whole sign-off took the revision before to about twice its 252 s, so the bench is estimated at 420 to 440 s a corner there. That estimate has not been run, and the row blocks_cpu stays pending.
