@@ -18,7 +18,8 @@ vicp1 icp1 0 0
 vicp2 icp2 0 0
 vicp3 icp3 0 0
 vout out 0 {0.5*vdd}
-xpump up upb dn dnb icp0 icp1 icp2 icp3 ibias out vdd 0 pump
+vreference ibias pump_ibias 0
+xpump up upb dn dnb icp0 icp1 icp2 icp3 pump_ibias out vdd 0 pump
 
 * One stage's main starving devices without mismatch of their own, drains at half supply, so that
 * their currents show what the bias block alone does to the rings.
@@ -34,12 +35,15 @@ let v = @vsupply[dc]
 let ring_n = 0
 let ring_p = 0
 let iu = 0
+let reference = 0
 let id = 0
 op
 let ring_n = -@vring_n[i]
 let ring_p = @vring_p[i]
 echo ring_n_current = $&ring_n
 echo ring_p_current = $&ring_p
+let reference = -@vreference[i]
+echo pump_reference = $&reference
 
 foreach code 0 7 15
   let b0 = $code - 2*floor($code/2)

@@ -19,7 +19,10 @@ RING_LIMIT_PCT = 3.0
 PUMP_LIMIT_PCT = 2.0
 
 RING_FIGURES = ("ring_n_current", "ring_p_current")
-PUMP_FIGURES = tuple(f"pump_{side}_{code}" for code in CODES for side in ("up", "down"))
+
+# The reference that the bias block sinks from the pump is judged against the pump's limit too,
+# because every code current takes its offset whole.
+PUMP_FIGURES = ("pump_reference",) + tuple(f"pump_{side}_{code}" for code in CODES for side in ("up", "down"))
 FIGURES = RING_FIGURES + PUMP_FIGURES
 
 

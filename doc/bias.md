@@ -48,7 +48,7 @@ The mismatch of the ring and pump currents is measured by `make bias-seeds CORNE
 | pump up current, codes 0, 7 and 15 | 20.9, 63.9 and 211 uA | 44.9%, 38.7% and 31.6% | 2% |
 | pump down current, codes 0, 7 and 15 | 14.2, 46.0 and 176 uA | 87.9%, 73.1% and 58.9% | 2% |
 
-The sweep took 468 CPU-seconds and was not run at ss or ff. The ring currents meet their budget. The pump's code currents are set by its own single-instance trim mirrors in weak inversion, not by the bias block, and miss theirs by a factor of 15 to 40 (doc/failures/bias-reference-mismatch.md).
+The sweep took 468 CPU-seconds and was not run at ss or ff. The ring currents meet their budget. The pump's code currents are set by its own single-instance trim mirrors in weak inversion, not by the bias block, and miss theirs by a factor of 15 to 40 (doc/failures/bias-reference-mismatch.md). Three pump redesigns that stayed off this revision are recorded in doc/failures/pump-grouped-units.md and doc/failures/pump-third-attempt.md. The sweep now also prints the current that the bias block sinks from ibias as pump_reference, and it has not been run on this revision since that was added.
 
 ## Forcing taps
 
