@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 1
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-seeds crossings
+.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings
 
 all: build
 
@@ -73,10 +73,14 @@ logic-synth:
 model: setup
 	$(PYTHON) scripts/model_run.py $(PARAMS) --folder build/model
 
-# nominal circuit and seeds 1 to 16 of both divider benches at every corner, two runs at a time;
-# rows land in build/divider_seeds/results.csv as they finish
-divider-seeds: build
-	$(PYTHON) scripts/divider.py seeds --corners $(or $(CORNERS),tt ss ff) --seeds $(or $(SEEDS),16) --jobs 2
+# divider seed sweep, nominal circuit and seeds 1 to 16 at both ends and every corner
+# the tracking runs of every seed go first, then the lock runs; rows land in
+# build/divider_seeds/results.csv as they finish, and a finished run is not made again
+divider-tracking: build
+	$(PYTHON) scripts/divider.py seeds --parts tracking --corners $(or $(CORNERS),tt ss ff) --seeds $(or $(SEEDS),16) --jobs $(JOBS)
+
+divider-seeds: divider-tracking
+	$(PYTHON) scripts/divider.py seeds --parts lock --corners $(or $(CORNERS),tt ss ff) --seeds $(or $(SEEDS),16) --jobs $(JOBS)
 
 # ILFD locking range at bands 0, 15 and 31 and both control range ends, three runs at a time
 lock-range: build

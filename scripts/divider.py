@@ -46,7 +46,7 @@ CONTROL_ENDS = {"low": 0.30, "high": 0.70}
 
 # free-running tracking in the sweep, and the locking range budget its margin is taken against
 TRACKING_BANDS = (0, 15, 31)
-TRACKING_CYCLES = 8
+TRACKING_CYCLES = 4
 TRACKING_STEPS_PER_CYCLE = 50
 LOCK_BUDGET = 0.11
 SWEEP_FOLDER = spice.ROOT / "build" / "divider_seeds"
@@ -339,8 +339,8 @@ def known_case(folder, cases, steps=STEPS_PER_CYCLE):
 
 
 def tracking_run(corner, seed, mismatch, ratio, periods):
-    """Free-running 2*f_ilfd/f_osc - 1 at the tracking bands, from one transient of the same
-    deck with the divider's injection held at its mean level."""
+    """Free-running 2*f_ilfd/f_osc - 1 at the tracking bands, and the bias currents, from one
+    transient of the same deck with the divider's injection held at its mean level."""
     rows = []
     time = START
     for band in TRACKING_BANDS:
@@ -356,44 +356,124 @@ def tracking_run(corner, seed, mismatch, ratio, periods):
         f_osc = measure.frequency(data["time"], data["v(tap0)"], corner.vdd / 2, start, stop)
         f_ilfd = measure.frequency(data["time"], data["v(half)"], corner.vdd / 2, start, stop)
         values.append(measure.tracking(f_ilfd, f_osc))
-    return values
+    currents = {"ibias_ua": -1e6 * mean_current(data, "vsense_ibias"),
+                "ring_bias_n_ua": -1e6 * mean_current(data, "vprobe_n"),
+                "ring_bias_p_ua": 1e6 * mean_current(data, "vprobe_p")}
+    return values, currents
+
+
+def seed_label(seed):
+    return "nominal" if seed is None else f"seed{seed}"
 
 
 def sweep_task(task):
-    corner_name, end, seed = task
-    label = "nominal" if seed is None else f"seed{seed}"
+    """One run of the sweep, the tracking part or the lock part, as one row of the results file."""
+    corner_name, end, seed, part = task
+    label = seed_label(seed)
     started = child_cpu()
-    row = {"corner": corner_name, "end": end, "seed": label}
+    row = {"corner": corner_name, "end": end, "seed": label, "part": part}
+    folder = SWEEP_FOLDER / f"{corner_name}_{end}_{label}_{part}"
     try:
-        corner = DeckCorner(corner_name, SWEEP_FOLDER / f"{corner_name}_{end}_{label}")
+        corner = DeckCorner(corner_name, folder)
         mismatch = 0 if seed is None else 1
-        results, currents, _, _, periods = lock_run(corner, seed or 1, mismatch, CONTROL_ENDS[end])
-        tracking = tracking_run(corner, seed or 1, mismatch, CONTROL_ENDS[end], periods)
-        for raw in corner.folder.glob("*.raw"):
-            raw.unlink()
+        ratio = CONTROL_ENDS[end]
+        if part == "tracking":
+            # Every seed takes its windows and its step from the nominal circuit's period run, so
+            # that the step's own pull on the tracking is the same for all of them.
+            periods = band_periods(*end_periods(corner, 1, 0, ratio))
+            tracking, currents = tracking_run(corner, seed or 1, mismatch, ratio, periods)
+            row.update({f"tracking_b{band}": value for band, value in zip(TRACKING_BANDS, tracking)})
+        else:
+            results, currents, _, _, _ = lock_run(corner, seed or 1, mismatch, ratio)
+            row["unlocked_points"] = unlocked_points(results)
+            row["unlocked_bands"] = " ".join(str(r["band"]) for r in results if not r["locked"])
+            row["worst_drift_ui"] = worst_drift(results)
         row.update(currents)
-        row.update({f"tracking_b{band}": value for band, value in zip(TRACKING_BANDS, tracking)})
-        row["unlocked_points"] = unlocked_points(results)
-        row["unlocked_bands"] = " ".join(str(r["band"]) for r in results if not r["locked"])
-        row["worst_drift_ui"] = worst_drift(results)
         row["status"] = "ok"
     except (spice.SimulationError, measure.MeasureError, OSError) as error:
         row["status"] = f"failed: {error}"
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
     row["cpu_s"] = child_cpu() - started
     return row
 
 
-SWEEP_FIELDS = ["corner", "end", "seed", "status", "unlocked_points", "unlocked_bands", "worst_drift_ui",
-                "ibias_ua", "ring_bias_n_ua", "ring_bias_p_ua"] + [f"tracking_b{band}" for band in TRACKING_BANDS] + ["cpu_s"]
+SWEEP_PARTS = ("tracking", "lock")
+SWEEP_CORNERS = ("tt", "ss", "ff")
+TRACKING_FIELDS = [f"tracking_b{band}" for band in TRACKING_BANDS]
+CURRENT_FIELDS = ["ibias_ua", "ring_bias_n_ua", "ring_bias_p_ua"]
+SWEEP_FIELDS = (["corner", "end", "seed", "part", "status", "unlocked_points", "unlocked_bands", "worst_drift_ui"]
+                + CURRENT_FIELDS + TRACKING_FIELDS + ["cpu_s"])
 
 
-def sweep(corners, seeds, jobs):
-    """Nominal circuit and seeds 1 to seeds at each corner and end, jobs runs at a time,
-    each row appended to the results file as it finishes."""
+def sweep_tasks(corners, seeds, parts, nominal=True):
+    """Runs in the order they start: every tracking run before any lock run, corner by corner,
+    both ends of one seed together."""
+    for corner in corners:
+        if corner not in SWEEP_CORNERS:
+            raise measure.MeasureError(f"no corner {corner} in the sweep")
+    for part in parts:
+        if part not in SWEEP_PARTS:
+            raise measure.MeasureError(f"no part {part} in the sweep")
+    chosen = ([None] if nominal else []) + list(range(1, seeds + 1))
+    return [(corner, end, seed, part) for part in SWEEP_PARTS if part in parts for corner in corners
+            for seed in chosen for end in CONTROL_ENDS]
+
+
+def read_results(table):
+    """Rows of the results file, the numbers of every finished run as floats. Fails on a file of
+    another layout, an unknown corner, end or part, a number that does not read, or a run that
+    stands twice."""
+    try:
+        with open(table, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != SWEEP_FIELDS:
+                raise measure.MeasureError(f"{table} has the columns {reader.fieldnames}, not {SWEEP_FIELDS}")
+            rows = list(reader)
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {table}: {error}") from error
+    seen = set()
+    for number, row in enumerate(rows, 2):
+        label = row["seed"] or ""
+        if None in row or row["corner"] not in SWEEP_CORNERS or row["end"] not in CONTROL_ENDS \
+                or row["part"] not in SWEEP_PARTS or not row["status"] \
+                or not (label == "nominal" or label.removeprefix("seed").isdigit()):
+            raise measure.MeasureError(f"{table}:{number}: garbled row")
+        if row["status"] != "ok":
+            continue
+        key = (row["corner"], row["end"], row["seed"], row["part"])
+        if key in seen:
+            raise measure.MeasureError(f"{table}:{number}: {' '.join(key)} stands twice")
+        seen.add(key)
+        names = CURRENT_FIELDS + ["cpu_s"]
+        names += TRACKING_FIELDS if row["part"] == "tracking" else ["unlocked_points", "worst_drift_ui"]
+        for name in names:
+            try:
+                row[name] = float(row[name])
+            except ValueError:
+                raise measure.MeasureError(f"{table}:{number}: {name} '{row[name]}' is not a number") from None
+            if not math.isfinite(row[name]):
+                raise measure.MeasureError(f"{table}:{number}: {name} is not finite")
+    return rows
+
+
+def finished(table):
+    """Runs that stand in the results file with status ok."""
+    if not Path(table).is_file():
+        return set()
+    return {(row["corner"], row["end"], row["seed"], row["part"]) for row in read_results(table)
+            if row["status"] == "ok"}
+
+
+def sweep(corners, seeds, jobs, parts=SWEEP_PARTS, nominal=True):
+    """Runs of the sweep that have not finished yet, jobs at a time, each row appended to the
+    results file as it finishes."""
     SWEEP_FOLDER.mkdir(parents=True, exist_ok=True)
     table = SWEEP_FOLDER / "results.csv"
-    tasks = [(corner, end, seed) for corner in corners for seed in [None] + list(range(1, seeds + 1))
-             for end in CONTROL_ENDS]
+    done = finished(table)
+    tasks = [task for task in sweep_tasks(corners, seeds, parts, nominal)
+             if (task[0], task[1], seed_label(task[2]), task[3]) not in done]
+    print(f"{len(tasks)} runs to make, {len(done)} finished before", flush=True)
     failed = 0
     with open(table, "a", newline="") as handle, multiprocessing.Pool(jobs) as pool:
         writer = csv.DictWriter(handle, fieldnames=SWEEP_FIELDS, extrasaction="ignore")
@@ -408,45 +488,98 @@ def sweep(corners, seeds, jobs):
     return failed
 
 
+def sample_sigma(values):
+    return float(np.std(values, ddof=1)) if len(values) >= 2 else None
+
+
 def summary(table):
-    """Markdown tables of the sweep: unlocked points, tracking and bias spread at each corner and end."""
-    rows = [row for row in csv.DictReader(open(table)) if row["status"] == "ok"]
-    failures = [row for row in csv.DictReader(open(table)) if row["status"] != "ok"]
-    heads = (["Corner", "End", "Nominal unlocked", "Seeds run", "Seeds unlocked", "Unlocked points"]
+    """Markdown tables of the sweep: spread at each corner and end, then every seed's figures."""
+    rows = read_results(table)
+    finished_rows = {(row["corner"], row["end"], row["seed"], row["part"]): row for row in rows
+                     if row["status"] == "ok"}
+    heads = (["Corner", "End", "Seeds tracked"]
              + [f"Tracking band {band} mean, sigma (%)" for band in TRACKING_BANDS]
-             + ["Margin to the ±11% range (sigmas)", "ibias sigma (%)", "Ring bias sigma n, p (%)", "CPU a run (s)"])
+             + ["Margin to the ±11% range (sigmas)", "ibias sigma (%)", "Ring bias sigma n, p (%)",
+                "Seeds locked", "Seeds unlocked", "Unlocked points", "Nominal unlocked",
+                "CPU a tracking run, a lock run (s)"])
     lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
-    for corner in ("tt", "ss", "ff"):
+    for corner in SWEEP_CORNERS:
         for end in CONTROL_ENDS:
-            group = [row for row in rows if row["corner"] == corner and row["end"] == end]
-            if not group:
+            group = {part: [row for key, row in sorted(finished_rows.items())
+                            if key[:2] == (corner, end) and key[3] == part and key[2] != "nominal"]
+                     for part in SWEEP_PARTS}
+            nominal = {part: finished_rows.get((corner, end, "nominal", part)) for part in SWEEP_PARTS}
+            if not any(group.values()) and not any(nominal.values()):
                 continue
-            nominal = [row for row in group if row["seed"] == "nominal"]
-            seeded = [row for row in group if row["seed"] != "nominal"]
-            cells = [corner, end, nominal[0]["unlocked_points"] if nominal else "not run", str(len(seeded)),
-                     str(sum(int(row["unlocked_points"]) > 0 for row in seeded)),
-                     str(sum(int(row["unlocked_points"]) for row in seeded))]
+            tracked, locked = group["tracking"], group["lock"]
+            cells = [corner, end, str(len(tracked))]
             margins = []
-            for band in TRACKING_BANDS:
-                values = np.array([float(row[f"tracking_b{band}"]) for row in seeded]) * 100
-                if values.size >= 2:
-                    sigma = float(np.std(values, ddof=1))
-                    centre = float(nominal[0][f"tracking_b{band}"]) * 100 if nominal else float(np.mean(values))
-                    cells.append(f"{np.mean(values):+.2f}, {sigma:.2f}")
-                    margins.append((LOCK_BUDGET * 100 - abs(centre)) / sigma)
-                else:
+            for name in TRACKING_FIELDS:
+                values = [100 * row[name] for row in tracked]
+                sigma = sample_sigma(values)
+                if sigma is None:
                     cells.append("")
+                    continue
+                centre = 100 * nominal["tracking"][name] if nominal["tracking"] else float(np.mean(values))
+                cells.append(f"{np.mean(values):+.2f}, {sigma:.2f}")
+                margins.append((LOCK_BUDGET * 100 - abs(centre)) / sigma)
             cells.append(f"{min(margins):.1f}" if margins else "")
-            for keys in (["ibias_ua"], ["ring_bias_n_ua", "ring_bias_p_ua"]):
+            for names in (["ibias_ua"], ["ring_bias_n_ua", "ring_bias_p_ua"]):
                 spreads = []
-                for key in keys:
-                    values = np.array([float(row[key]) for row in seeded])
-                    spreads.append(f"{100 * np.std(values, ddof=1) / np.mean(values):.2f}" if values.size >= 2 else "")
+                for name in names:
+                    values = [row[name] for row in tracked]
+                    sigma = sample_sigma(values)
+                    spreads.append(f"{100 * sigma / np.mean(values):.2f}" if sigma is not None else "")
                 cells.append(", ".join(spreads) if any(spreads) else "")
-            cells.append(f"{np.mean([float(row['cpu_s']) for row in group]):.0f}")
+            cells += [str(len(locked)), str(sum(row["unlocked_points"] > 0 for row in locked)),
+                      f"{sum(row['unlocked_points'] for row in locked):.0f}",
+                      f"{nominal['lock']['unlocked_points']:.0f}" if nominal["lock"] else "not run"]
+            times = []
+            for part in SWEEP_PARTS:
+                runs = [row["cpu_s"] for row in group[part] + [nominal[part]] if row]
+                times.append(f"{np.mean(runs):.0f}" if runs else "")
+            cells.append(", ".join(times))
             lines.append("| " + " | ".join(cells) + " |")
+    failures = [row for row in rows if row["status"] != "ok"
+                and (row["corner"], row["end"], row["seed"], row["part"]) not in finished_rows]
+    failed = {(row["corner"], row["end"], row["seed"], row["part"]) for row in failures}
+    lines += ["", seed_table(finished_rows, failed)]
     for row in failures:
-        lines.append(f"\n{row['corner']} {row['end']} {row['seed']} {row['status']}")
+        lines.append(f"\n{row['corner']} {row['end']} {row['seed']} {row['part']} {row['status']}")
+    return "\n".join(lines)
+
+
+def seed_table(finished_rows, failed=()):
+    """One line a corner, end and seed: tracking, its margin to the ±11% range in points of the
+    input, the bias currents of the tracking run, and the lock run's unlocked points where it ran."""
+    heads = ["Corner", "End", "Seed", "Tracking at bands 0, 15, 31 (%)", "Margin (%)", "ibias (µA)",
+             "Ring bias n, p (µA)", "Unlocked points", "Unlocked bands"]
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    keys = {key[:3] for key in finished_rows} | {key[:3] for key in failed}
+    order = {corner: i for i, corner in enumerate(SWEEP_CORNERS)}
+    sides = {end: i for i, end in enumerate(CONTROL_ENDS)}
+
+    def place(key):
+        corner, end, seed = key
+        return order[corner], -1 if seed == "nominal" else int(seed.removeprefix("seed")), sides[end]
+
+    for key in sorted(keys, key=place):
+        tracking = finished_rows.get(key + ("tracking",))
+        lock = finished_rows.get(key + ("lock",))
+        cells = list(key)
+        if tracking:
+            values = [100 * tracking[name] for name in TRACKING_FIELDS]
+            cells += [", ".join(f"{value:+.2f}" for value in values),
+                      f"{100 * LOCK_BUDGET - max(abs(value) for value in values):.2f}",
+                      f"{tracking['ibias_ua']:.2f}",
+                      f"{tracking['ring_bias_n_ua']:.0f}, {tracking['ring_bias_p_ua']:.0f}"]
+        else:
+            cells += ["failed" if key + ("tracking",) in failed else "not run", "", "", ""]
+        if lock:
+            cells += [f"{lock['unlocked_points']:.0f}", lock["unlocked_bands"] or "none"]
+        else:
+            cells += ["failed" if key + ("lock",) in failed else "not run", ""]
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -484,6 +617,8 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--seeds", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--parts", nargs="+", default=list(SWEEP_PARTS), help="seeds: tracking, lock or both")
+    parser.add_argument("--without-nominal", action="store_true", help="seeds: leave out the nominal circuit")
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="known case: time steps an oscillator period")
     parser.add_argument("--cases", type=Path, default=spice.ROOT / "tests" / "cases", help="known case: folder of the case files")
     arguments = parser.parse_args()
@@ -491,7 +626,8 @@ def main():
         if arguments.command == "known-case":
             known_case(spice.ROOT / "build" / f"known_case_{arguments.steps}", arguments.cases, arguments.steps)
         elif arguments.command == "seeds":
-            failed = sweep(arguments.corners, arguments.seeds, arguments.jobs)
+            failed = sweep(arguments.corners, arguments.seeds, arguments.jobs, arguments.parts,
+                           not arguments.without_nominal)
             if failed:
                 print(f"{failed} sweep runs failed", file=sys.stderr)
                 return 1

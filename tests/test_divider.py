@@ -261,33 +261,104 @@ def test_every_end_and_corner_has_its_own_seed():
     assert not set(seeds) & set(range(1, 17))
 
 
-def sweep_table(path, rows):
+def sweep_table(path, rows, fields=None):
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=divider.SWEEP_FIELDS, extrasaction="ignore")
+        writer = csv.DictWriter(handle, fieldnames=fields or divider.SWEEP_FIELDS, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
             writer.writerow(row)
     return path
 
 
-def sweep_row(seed, tracking, unlocked=0, ibias=10.0, status="ok"):
-    row = {"corner": "tt", "end": "low", "seed": seed, "status": status, "unlocked_points": unlocked,
-           "unlocked_bands": "", "worst_drift_ui": 0.001, "ibias_ua": ibias, "ring_bias_n_ua": 1000.0,
-           "ring_bias_p_ua": 1000.0, "cpu_s": 300}
-    row.update({f"tracking_b{band}": tracking for band in divider.TRACKING_BANDS})
+def tracking_row(seed, tracking, ibias=10.0, end="low", status="ok"):
+    row = {"corner": "tt", "end": end, "seed": seed, "part": "tracking", "status": status, "ibias_ua": ibias,
+           "ring_bias_n_ua": 1000.0, "ring_bias_p_ua": 1200.0, "cpu_s": 100}
+    row.update({name: tracking for name in divider.TRACKING_FIELDS})
     return row
 
 
+def lock_row(seed, unlocked=0, bands="", end="low", status="ok"):
+    return {"corner": "tt", "end": end, "seed": seed, "part": "lock", "status": status, "unlocked_points": unlocked,
+            "unlocked_bands": bands, "worst_drift_ui": 0.001, "ibias_ua": 10.0, "ring_bias_n_ua": 1000.0,
+            "ring_bias_p_ua": 1200.0, "cpu_s": 2400}
+
+
+SWEEP_ROWS = [tracking_row("nominal", 0.01), tracking_row("seed1", 0.04, ibias=9.0),
+              tracking_row("seed2", -0.02, ibias=11.0), tracking_row("seed3", 0.0, status="failed: no edges"),
+              lock_row("seed1", unlocked=3, bands="29 30 31"), lock_row("seed2"), lock_row("nominal")]
+
+
+def cells(line):
+    return [cell.strip() for cell in line.split("|")[1:-1]]
+
+
 def test_summary_gives_sigma_margin_and_unlocked_counts(tmp_path):
-    rows = [sweep_row("nominal", 0.01), sweep_row("seed1", 0.02, unlocked=3, ibias=9.0),
-            sweep_row("seed2", 0.00, ibias=11.0), sweep_row("seed3", 0.01, status="failed: no edges")]
-    forward = divider.summary(sweep_table(tmp_path / "forward.csv", rows))
-    backward = divider.summary(sweep_table(tmp_path / "backward.csv", rows[::-1]))
+    forward = divider.summary(sweep_table(tmp_path / "forward.csv", SWEEP_ROWS))
+    backward = divider.summary(sweep_table(tmp_path / "backward.csv", SWEEP_ROWS[::-1]))
     assert forward == backward
-    cells = [cell.strip() for cell in forward.splitlines()[2].split("|")[1:-1]]
-    assert cells[:6] == ["tt", "low", "0", "2", "1", "3"]
-    sigma = math.sqrt(2) * 1.0
-    assert cells[6] == f"+1.00, {sigma:.2f}"
-    assert float(cells[9]) == pytest.approx((11 - 1) / sigma, abs=0.05)
-    assert float(cells[10]) == pytest.approx(100 * math.sqrt(2) / 10, abs=0.01)
-    assert "seed3 failed: no edges" in forward
+    row = cells(forward.splitlines()[2])
+    sigma = 3 * math.sqrt(2)
+    assert row[:3] == ["tt", "low", "2"]
+    assert row[3] == f"+1.00, {sigma:.2f}"
+    assert float(row[6]) == pytest.approx((11 - 1) / sigma, abs=0.05)
+    assert float(row[7]) == pytest.approx(100 * math.sqrt(2) / 10, abs=0.01)
+    assert row[9:13] == ["2", "1", "3", "0"]
+    assert row[13] == "100, 2400"
+    assert "seed3 tracking failed: no edges" in forward
+
+
+def test_margin_is_taken_from_the_nominal_tracking_of_either_sign():
+    rows = {("tt", "low", "nominal", "tracking"): tracking_row("nominal", 0.0),
+            ("tt", "low", "seed1", "tracking"): tracking_row("seed1", 0.0)}
+    for sign in (1, -1):
+        for key, value in (("nominal", 0.02), ("seed1", 0.05)):
+            rows[("tt", "low", key, "tracking")].update({name: sign * value for name in divider.TRACKING_FIELDS})
+        assert cells(divider.seed_table(rows).splitlines()[3])[4] == "6.00"
+
+
+def test_seed_table_lists_every_seed_and_what_did_not_run(tmp_path):
+    text = divider.summary(sweep_table(tmp_path / "table.csv", SWEEP_ROWS))
+    seeds = {cells(line)[2]: cells(line) for line in text.splitlines() if line.startswith("| tt | low | ")}
+    assert seeds["nominal"][3:9] == ["+1.00, +1.00, +1.00", "10.00", "10.00", "1000, 1200", "0", "none"]
+    assert seeds["seed1"][3:9] == ["+4.00, +4.00, +4.00", "7.00", "9.00", "1000, 1200", "3", "29 30 31"]
+    assert seeds["seed3"][3:8] == ["failed", "", "", "", "not run"]
+
+
+def test_tracking_runs_come_before_lock_runs_corner_by_corner():
+    tasks = divider.sweep_tasks(["tt", "ss"], 2, ["lock", "tracking"])
+    assert len(tasks) == 2 * 2 * 3 * 2
+    assert {task[3] for task in tasks[:12]} == {"tracking"}
+    assert tasks[0] == ("tt", "low", None, "tracking") and tasks[1] == ("tt", "high", None, "tracking")
+    assert tasks[6][0] == "ss" and tasks[12] == ("tt", "low", None, "lock")
+    assert divider.sweep_tasks(["ff"], 1, ["lock"], nominal=False) == [("ff", "low", 1, "lock"),
+                                                                       ("ff", "high", 1, "lock")]
+
+
+@pytest.mark.parametrize("corners, parts", [(["xx"], ["lock"]), (["tt"], ["period"])])
+def test_sweep_tasks_reject_an_unknown_corner_or_part(corners, parts):
+    with pytest.raises(measure.MeasureError):
+        divider.sweep_tasks(corners, 1, parts)
+
+
+def test_finished_runs_are_skipped_and_failed_ones_not(tmp_path):
+    table = sweep_table(tmp_path / "table.csv", SWEEP_ROWS)
+    done = divider.finished(table)
+    assert ("tt", "low", "seed1", "lock") in done and ("tt", "low", "seed3", "tracking") not in done
+    assert divider.finished(tmp_path / "absent.csv") == set()
+
+
+@pytest.mark.parametrize("change", [{"tracking_b15": "0.0x"}, {"ibias_ua": ""}, {"ibias_ua": "nan"},
+                                    {"part": "period"}, {"corner": "sf"}, {"seed": "seven"}])
+def test_garbled_results_fail(tmp_path, change):
+    rows = [dict(SWEEP_ROWS[1], **change)]
+    with pytest.raises(measure.MeasureError):
+        divider.summary(sweep_table(tmp_path / "table.csv", rows))
+
+
+def test_results_of_another_layout_or_twice_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        divider.summary(sweep_table(tmp_path / "old.csv", SWEEP_ROWS[:3], fields=divider.SWEEP_FIELDS[:3]))
+    with pytest.raises(measure.MeasureError):
+        divider.summary(sweep_table(tmp_path / "twice.csv", SWEEP_ROWS + SWEEP_ROWS[:1]))
+    with pytest.raises(measure.MeasureError):
+        divider.summary(tmp_path / "absent.csv")
