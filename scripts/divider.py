@@ -531,9 +531,10 @@ def summary(table):
                     sigma = sample_sigma(values)
                     spreads.append(f"{100 * sigma / np.mean(values):.2f}" if sigma is not None else "")
                 cells.append(", ".join(spreads) if any(spreads) else "")
-            cells += [str(len(locked)), str(sum(row["unlocked_points"] > 0 for row in locked)),
-                      f"{sum(row['unlocked_points'] for row in locked):.0f}",
-                      f"{nominal['lock']['unlocked_points']:.0f}" if nominal["lock"] else "not run"]
+            cells.append(str(len(locked)))
+            cells += [str(sum(row["unlocked_points"] > 0 for row in locked)),
+                      f"{sum(row['unlocked_points'] for row in locked):.0f}"] if locked else ["", ""]
+            cells.append(f"{nominal['lock']['unlocked_points']:.0f}" if nominal["lock"] else "not run")
             times = []
             for part in SWEEP_PARTS:
                 runs = [row["cpu_s"] for row in group[part] + [nominal[part]] if row]

@@ -85,6 +85,18 @@ the same in the two runs. The benches carry minutes = 80,
 twice the longest run, so that a loaded machine still finishes them. doc/failures/divider-bench-cpu.md
 gives the profile of the deck.
 
+## Divider seed sweep
+
+The tracking part of the divider seed sweep (doc/divider_lock.md) makes the nominal circuit's period run and one transient of about 14 ns at 50 steps in band 0's period a run. The table gives the CPU of a run from the results file, the ngspice child CPU of `python3 scripts/divider.py seeds --parts tracking` with one run at a time under nice 10, while other runs loaded the machine to 6 to 9 on its 8 cores.
+
+| Corner | Nominal circuit, low and high (s) | Seeded runs | Seeded, mean (s) | Seeded, least to largest (s) |
+|---|---|---|---|---|
+| tt | 16, 21 | 32 | 142 | 114 to 175 |
+| ss | 20, 20 | 9 | 149 | 114 to 181 |
+| ff | 24, 27 | 7 | 141 | 115 to 164 |
+
+The 55 runs, with the failed one, took 118 CPU-minutes. The whole tracking part, 96 seeded runs, therefore needs about 3.8 CPU-hours, against about 62 for the 93 seeded lock runs that remain.
+
 ## First closed loop
 
 The figures are CPU times of schematic decks. The loop figures come from the loop bench of the sign-off run that `bash .ci/run` made on 8 cores,

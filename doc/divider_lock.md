@@ -118,28 +118,123 @@ The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/
 
 ## Seed sweep
 
-`make divider-seeds` runs the nominal circuit and seeds 1 to 16 of both benches at tt, ss and ff, two runs at a time, outside CI. Each run is the bench's period run and lock run, and a third short transient of the same deck with free_running = 1 that gives the free-running tracking 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31. The rows land in build/divider_seeds/results.csv as they finish, and `python3 scripts/divider.py summary` prints the table below from it. The margin is the number of tracking sigmas between the nominal tracking and the edge of the ±11% locking range that the design is held to, taken at the worst of the three bands. It is measured against that budget, not against each seed's own locking range.
+`make divider-seeds` runs the nominal circuit and seeds 1 to 16 at both ends of the control range at tt, ss and ff, outside CI, in two parts. The tracking part of every seed, corner and end runs first, corner by corner, and `make divider-tracking` runs it alone. The lock part follows in the same order. Every run appends its row to build/divider_seeds/results.csv as it finishes, and a run whose row already stands there with status ok is not made again, so the sweep can be stopped and taken up later. `python3 scripts/divider.py summary` prints the two tables below from that file.
 
-On this revision and the present schedule, only the nominal circuit has run (`python3 scripts/divider.py seeds --corners CORNERS --seeds 0 --jobs 1`, the sweep's own code with one run at a time and no seeds). The seeds have not been run.
+| Part | Runs | Figures |
+|---|---|---|
+| tracking | the nominal circuit's period run, then one transient of the deck with free_running = 1 through bands 0, 15 and 31 | free-running tracking 2·f_ILFD/f_osc − 1 at the three bands, ibias, ring bias n and p |
+| lock | the bench's own period run and lock run, under the sweep's seed | unlocked points and bands, worst drift, the same currents |
 
-| Corner | End | Unlocked points | Worst drift (cycles) | Tracking at bands 0, 15, 31 (%) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | low | 0 | 0.0030 | +1.53, +0.49, +0.56 | 10.01 | 1175, 1270 | 355 |
-| tt | high | 0 | 0.0031 | +2.89, +1.49, +1.52 | 10.01 | 1175, 1270 | 347 |
-| ss | low | 0 | 0.0022 | +1.99, +0.33, +0.29 | 8.27 | 959, 1026 | 382 |
-| ss | high | 0 | 0.0035 | +3.53, +1.48, +1.44 | 8.27 | 959, 1026 | 376 |
-| ff | low | 0 | 0.0039 | +0.92, +0.23, +0.27 | 12.36 | 1462, 1591 | 350 |
-| ff | high | 0 | 0.0048 | +2.26, +1.19, +1.16 | 12.36 | 1462, 1591 | 349 |
+Each band of the tracking run settles for 4 divider cycles and is measured over the next 4, at 50 time steps in band 0's period. Every seed takes these windows and the step from the nominal circuit's period run at its corner and end, so the coarse step's pull on the divider's free-running point (see Time step) is the same for every seed instead of moving with each seed's own band 0 period. The currents of the tracking part are means over its transient. The nominal circuit and seeds 1 and 2 read as follows against the runs of the earlier form, in which each seed's tracking run followed its own lock run and measured 8 divider cycles after 8 of settling.
 
-A first pass of the seeds at tt (`python3 scripts/divider.py seeds --corners tt --seeds 16 --jobs 3`, schematic with mismatch on, run beside the sign-off of this revision) was stopped after three seeded runs, because each takes about 40 CPU-minutes with every instance carrying its offset, against about 6 for the nominal circuit, whose repeated groups are one device each. All three held every band.
+| Corner, end, circuit | Tracking at bands 0, 15, 31, tracking part (%) | The same, earlier form (%) | Ring bias n, tracking part against lock run (µA) |
+|---|---|---|---|
+| tt, low, nominal | +1.50, +0.49, +0.56 | +1.53, +0.49, +0.56 | 1179 against 1175 |
+| tt, high, nominal | +2.87, +1.49, +1.52 | +2.89, +1.49, +1.52 | 1179 against 1175 |
+| ss, low, nominal | +1.96, +0.32, +0.29 | +1.99, +0.33, +0.29 | 961 against 959 |
+| ss, high, nominal | +3.50, +1.46, +1.44 | +3.53, +1.48, +1.44 | 961 against 959 |
+| ff, low, nominal | +0.94, +0.24, +0.26 | +0.92, +0.23, +0.27 | 1470 against 1462 |
+| ff, high, nominal | +2.27, +1.21, +1.16 | +2.26, +1.19, +1.16 | 1470 against 1462 |
+| tt, low, seed 1 | +1.01, −0.01, +0.07 | +0.99, −0.01, +0.07 | 1149 against 1145 |
+| tt, high, seed 1 | +1.76, +0.41, +0.46 | +1.75, +0.40, +0.46 | 1149 against 1145 |
+| tt, low, seed 2 | +1.11, −0.37, −0.47 | +1.05, −0.38, −0.47 | 1184 against 1179 |
 
-| Corner | End | Seed | Unlocked points | Worst drift (cycles) | Tracking at bands 0, 15, 31 (%) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
+The margin is the number of tracking sigmas between the nominal tracking and the edge of the ±11% locking range that the design is held to, taken at the worst of the three bands. It is measured against that budget, not against each seed's own locking range. The margin of a single seed is 11% less the largest magnitude of its tracking over the three bands, in points of the input.
+
+### Sweep results
+
+Every figure below is from the schematic under mismatch = 1 (the nominal rows under mismatch = 0), from `python3 scripts/divider.py seeds --parts tracking` with one run at a time under nice 10, on a machine that other runs loaded to 6 to 9 on its 8 cores. A sigma is the sample standard deviation over the seeds run, and a bias sigma is taken relative to the mean.
+
+| Corner | End | Seeds tracked | Tracking band 0 mean, sigma (%) | Tracking band 15 mean, sigma (%) | Tracking band 31 mean, sigma (%) | Margin to the ±11% range (sigmas) | ibias sigma (%) | Ring bias sigma n, p (%) | Seeds locked | Seeds unlocked | Unlocked points | Nominal unlocked | CPU a tracking run, a lock run (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | low | 16 | +1.36, 1.09 | +0.30, 1.08 | +0.36, 1.10 | 8.7 | 1.39 | 1.60, 2.19 | 0 |  |  | not run | 135,  |
+| tt | high | 16 | +2.80, 1.08 | +1.34, 1.08 | +1.36, 1.10 | 7.5 | 1.39 | 1.60, 2.19 | 0 |  |  | not run | 136,  |
+| ss | low | 5 | +1.71, 0.40 | -0.00, 0.31 | -0.10, 0.33 | 22.8 | 1.51 | 1.02, 3.17 | 0 |  |  | not run | 125,  |
+| ss | high | 4 | +3.08, 0.44 | +0.98, 0.44 | +0.90, 0.49 | 17.0 | 1.62 | 1.11, 3.33 | 0 |  |  | not run | 127,  |
+| ff | low | 3 | +0.46, 0.08 | -0.39, 0.27 | -0.43, 0.36 | 29.4 | 1.29 | 2.06, 3.19 | 0 |  |  | not run | 112,  |
+| ff | high | 4 | +1.62, 0.44 | +0.52, 0.38 | +0.46, 0.44 | 19.8 | 1.06 | 2.06, 3.26 | 0 |  |  | not run | 119,  |
+
+| Corner | End | Seed | Tracking at bands 0, 15, 31 (%) | Margin (%) | ibias (µA) | Ring bias n, p (µA) | Unlocked points | Unlocked bands |
 |---|---|---|---|---|---|---|---|---|
-| tt | low | 1 | 0 | 0.0029 | +0.99, −0.01, +0.07 | 9.94 | 1145, 1272 | 2370 |
-| tt | high | 1 | 0 | 0.0027 | +1.75, +0.40, +0.46 | 9.94 | 1145, 1272 | 2378 |
-| tt | low | 2 | 0 | 0.0047 | +1.05, −0.38, −0.47 | 10.16 | 1179, 1289 | 2423 |
+| tt | low | nominal | +1.50, +0.49, +0.56 | 9.50 | 10.01 | 1179, 1269 | not run |  |
+| tt | high | nominal | +2.87, +1.49, +1.52 | 8.13 | 10.01 | 1179, 1270 | not run |  |
+| tt | low | seed1 | +1.01, -0.01, +0.07 | 9.99 | 9.94 | 1149, 1271 | not run |  |
+| tt | high | seed1 | +1.76, +0.41, +0.46 | 9.24 | 9.94 | 1149, 1272 | not run |  |
+| tt | low | seed2 | +1.11, -0.37, -0.47 | 9.89 | 10.16 | 1184, 1288 | not run |  |
+| tt | high | seed2 | +2.51, +0.61, +0.48 | 8.49 | 10.16 | 1184, 1289 | not run |  |
+| tt | low | seed3 | +1.16, +0.11, +0.16 | 9.84 | 9.86 | 1170, 1219 | not run |  |
+| tt | high | seed3 | +2.76, +1.32, +1.32 | 8.24 | 9.86 | 1170, 1219 | not run |  |
+| tt | low | seed4 | +0.61, -0.09, +0.13 | 10.39 | 10.02 | 1146, 1307 | not run |  |
+| tt | high | seed4 | +2.29, +1.17, +1.33 | 8.71 | 10.02 | 1146, 1308 | not run |  |
+| tt | low | seed5 | +2.07, +0.85, +0.83 | 8.93 | 9.90 | 1151, 1257 | not run |  |
+| tt | high | seed5 | +3.49, +1.86, +1.79 | 7.51 | 9.90 | 1151, 1258 | not run |  |
+| tt | low | seed6 | +0.61, -0.52, -0.47 | 10.39 | 10.06 | 1195, 1225 | not run |  |
+| tt | high | seed6 | +1.87, +0.37, +0.38 | 9.13 | 10.06 | 1195, 1226 | not run |  |
+| tt | low | seed7 | +0.40, -0.55, -0.44 | 10.45 | 9.90 | 1188, 1241 | not run |  |
+| tt | high | seed7 | +1.69, +0.42, +0.51 | 9.31 | 9.90 | 1188, 1242 | not run |  |
+| tt | low | seed8 | +3.24, +2.07, +2.10 | 7.76 | 10.02 | 1183, 1272 | not run |  |
+| tt | high | seed8 | +4.84, +3.27, +3.25 | 6.16 | 10.02 | 1183, 1273 | not run |  |
+| tt | low | seed9 | +0.57, -0.40, -0.29 | 10.43 | 10.24 | 1183, 1330 | not run |  |
+| tt | high | seed9 | +2.35, +0.98, +1.05 | 8.65 | 10.24 | 1183, 1331 | not run |  |
+| tt | low | seed10 | +4.18, +3.47, +3.70 | 6.82 | 10.37 | 1159, 1285 | not run |  |
+| tt | high | seed10 | +5.38, +4.32, +4.51 | 5.62 | 10.37 | 1159, 1285 | not run |  |
+| tt | low | seed11 | +1.19, -0.06, -0.05 | 9.81 | 10.15 | 1197, 1269 | not run |  |
+| tt | high | seed11 | +2.13, +0.54, +0.55 | 8.87 | 10.15 | 1197, 1269 | not run |  |
+| tt | low | seed12 | +1.31, +0.20, +0.27 | 9.69 | 9.96 | 1198, 1273 | not run |  |
+| tt | high | seed12 | +2.98, +1.47, +1.49 | 8.02 | 9.96 | 1198, 1273 | not run |  |
+| tt | low | seed13 | +1.62, +0.16, +0.03 | 9.38 | 10.03 | 1189, 1271 | not run |  |
+| tt | high | seed13 | +3.62, +1.56, +1.32 | 7.38 | 10.03 | 1189, 1272 | not run |  |
+| tt | low | seed14 | -0.30, -0.81, -0.57 | 10.19 | 9.91 | 1188, 1259 | not run |  |
+| tt | high | seed14 | +1.72, +0.82, +1.01 | 9.28 | 9.91 | 1188, 1260 | not run |  |
+| tt | low | seed15 | +1.77, +0.59, +0.58 | 9.23 | 9.93 | 1148, 1257 | not run |  |
+| tt | high | seed15 | +2.47, +0.92, +0.89 | 8.53 | 9.93 | 1148, 1258 | not run |  |
+| tt | low | seed16 | +1.21, +0.13, +0.18 | 9.79 | 10.03 | 1185, 1277 | not run |  |
+| tt | high | seed16 | +2.99, +1.46, +1.43 | 8.01 | 10.03 | 1185, 1278 | not run |  |
+| ss | low | nominal | +1.96, +0.32, +0.29 | 9.04 | 8.27 | 961, 1026 | not run |  |
+| ss | high | nominal | +3.50, +1.46, +1.44 | 7.50 | 8.27 | 961, 1026 | not run |  |
+| ss | low | seed1 | +1.50, -0.18, -0.20 | 9.50 | 8.22 | 945, 1035 | not run |  |
+| ss | high | seed1 | +2.56, +0.51, +0.51 | 8.44 | 8.22 | 945, 1035 | not run |  |
+| ss | low | seed2 | +1.88, -0.22, -0.57 | 9.12 | 8.44 | 961, 1054 | not run |  |
+| ss | high | seed2 | +3.29, +0.77, +0.45 | 7.71 | 8.44 | 961, 1054 | not run |  |
+| ss | low | seed3 | +1.84, +0.19, +0.08 | 9.16 | 8.12 | 957, 989 | not run |  |
+| ss | high | seed3 | +3.57, +1.53, +1.42 | 7.43 | 8.12 | 957, 989 | not run |  |
+| ss | low | seed4 | +1.15, -0.25, -0.14 | 9.85 | 8.29 | 938, 1068 | not run |  |
+| ss | high | seed4 | +2.92, +1.11, +1.21 | 8.08 | 8.29 | 938, 1068 | not run |  |
+| ss | low | seed5 | +2.18, +0.45, +0.32 | 8.82 | 8.17 | 943, 1006 | not run |  |
+| ff | low | nominal | +0.94, +0.24, +0.26 | 10.06 | 12.36 | 1470, 1590 | not run |  |
+| ff | high | nominal | +2.27, +1.21, +1.16 | 8.73 | 12.36 | 1470, 1591 | not run |  |
+| ff | low | seed1 | +0.51, -0.22, -0.20 | 10.49 | 12.29 | 1423, 1585 | not run |  |
+| ff | high | seed1 | +1.08, +0.06, +0.03 | 9.92 | 12.29 | 1423, 1587 | not run |  |
+| ff | low | seed2 | +0.37, -0.70, -0.85 | 10.15 | 12.51 | 1483, 1617 | not run |  |
+| ff | high | seed2 | +1.89, +0.37, +0.14 | 9.11 | 12.51 | 1483, 1618 | not run |  |
+| ff | low | seed3 | +0.49, -0.25, -0.25 | 10.51 | 12.20 | 1460, 1518 | not run |  |
+| ff | high | seed3 | +2.07, +0.91, +0.85 | 8.93 | 12.20 | 1460, 1520 | not run |  |
+| ff | low | seed4 | failed |  |  |  | not run |  |
+| ff | high | seed4 | +1.46, +0.72, +0.82 | 9.54 | 12.38 | 1421, 1639 | not run |  |
 
-The whole sweep, 96 seeded runs at about 40 CPU-minutes, needs about 64 CPU-hours, so the tracking sigma, the margin and the bias sigmas have no figure yet. The nominal tracking at band 0 and 0.70·VDD reads +2.89% at tt and +3.53% at ss in this deck, against the ±3% window that the row ilfd_tracking holds the blocks bench's figure to.
+The tracking part has run for seeds 1 to 16 at tt and for seeds 1 to 5 at ss low, 1 to 4 at ss high and ff high, and 1 to 3 at ff low, with the nominal circuit at every corner and end. Seeds 5 to 16 at ss high and ff high, 6 to 16 at ss low, and 4 to 16 at ff low have not run. At tt the tracking sigma over sixteen seeds is 1.08% to 1.10% at both ends and every band, within the architecture's 1.4%, and the margin is 8.7 sigmas at 0.30·VDD and 7.5 at 0.70·VDD, both set by band 0. The ring bias sigmas at tt, 1.60% and 2.19%, are those of `make bias-seeds` for the same seeds, because both decks draw the bias block's offsets first. At ss and ff the sigmas rest on three to five seeds and are not a sixteen-seed figure. Their ring bias p sigma of 3.17% to 3.33% exceeds the 3% budget on those few seeds.
+
+At tt and band 15 the divider deck gives a tracking sigma of 1.08% at 0.30·VDD and 1.08% at 0.70·VDD, where `make tracking-seeds` gave 1.53% and 1.27% for the same sixteen seeds with benches/ilfd_tracking.sp (doc/rings.md). The two decks load the taps differently (still gates here, switching count_div2 and outbuf with offset-carrying injection stand-ins there) and measure at different times after start-up. Which difference sets the gap has not been traced.
+
+The tracking run of seed 4 at ff and 0.30·VDD stopped at its initial time point with "Timestep too small" on node en, after the nominal period run of the same corner and end had run (doc/failures/divider-seed-ff-initial-point.md). The largest seeded tracking is +5.38% (seed 10, tt, 0.70·VDD, band 0) against the nominal +2.87%, still 5.6 points of the input inside the ±11% range.
+
+### Lock runs
+
+The lock part has not run in its present form, and the results file holds no lock rows. The runs below were made in the earlier form, where one task made the bench's period run and lock run and then the tracking run, for the nominal circuit (`python3 scripts/divider.py seeds --corners CORNERS --seeds 0 --jobs 1`) and for three seeds at tt before that pass was stopped. Their lock runs are the same as those of the lock part, and every one held every band. The CPU column is the whole earlier task, lock run and tracking run together. A seeded lock run takes about 40 CPU-minutes with every instance carrying its offset, against about 6 for the nominal circuit, whose repeated groups are one device each.
+
+| Corner | End | Circuit | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | low | nominal | 0 | 0.0030 | 10.01 | 1175, 1270 | 355 |
+| tt | high | nominal | 0 | 0.0031 | 10.01 | 1175, 1270 | 347 |
+| ss | low | nominal | 0 | 0.0022 | 8.27 | 959, 1026 | 382 |
+| ss | high | nominal | 0 | 0.0035 | 8.27 | 959, 1026 | 376 |
+| ff | low | nominal | 0 | 0.0039 | 12.36 | 1462, 1591 | 350 |
+| ff | high | nominal | 0 | 0.0048 | 12.36 | 1462, 1591 | 349 |
+| tt | low | seed 1 | 0 | 0.0029 | 9.94 | 1145, 1272 | 2370 |
+| tt | high | seed 1 | 0 | 0.0027 | 9.94 | 1145, 1272 | 2378 |
+| tt | low | seed 2 | 0 | 0.0047 | 10.16 | 1179, 1289 | 2423 |
+
+The other 93 seeded lock runs have not run. At about 40 CPU-minutes each they need about 62 CPU-hours, so the lock part stays a long make target.
 
 ## Fault
 
