@@ -212,7 +212,7 @@ Every figure below is from the schematic under mismatch = 1 (the nominal rows un
 | ff | low | seed4 | failed |  |  |  | not run |  |
 | ff | high | seed4 | +1.46, +0.72, +0.82 | 9.54 | 12.38 | 1421, 1639 | not run |  |
 
-The tracking part has run for seeds 1 to 16 at tt and for seeds 1 to 5 at ss low, 1 to 4 at ss high and ff high, and 1 to 3 at ff low, with the nominal circuit at every corner and end. Seeds 5 to 16 at ss high and ff high, 6 to 16 at ss low, and 4 to 16 at ff low have not run. At tt the tracking sigma over sixteen seeds is 1.08% to 1.10% at both ends and every band, within the architecture's 1.4%, and the margin is 8.7 sigmas at 0.30·VDD and 7.5 at 0.70·VDD, both set by band 0. The ring bias sigmas at tt, 1.60% and 2.19%, are those of `make bias-seeds` for the same seeds, because both decks draw the bias block's offsets first. At ss and ff the sigmas rest on three to five seeds and are not a sixteen-seed figure. Their ring bias p sigma of 3.17% to 3.33% exceeds the 3% budget on those few seeds.
+The tracking part has run for seeds 1 to 16 at tt and for seeds 1 to 5 at ss low, 1 to 4 at ss high and ff high, and 1 to 3 at ff low, with the nominal circuit at every corner and end. Seeds 5 to 16 at ss high and ff high, 6 to 16 at ss low, and 4 to 16 at ff low have not run. At tt the tracking sigma over sixteen seeds is 1.08% to 1.10% at both ends and every band, within the architecture's 1.4%, and the margin is 8.7 sigmas at 0.30·VDD and 7.5 at 0.70·VDD, both set by band 0. The ring bias sigmas at tt, 1.60% and 2.19%, equal those that `make bias-seeds` gave for the same seeds (doc/bias.md). At ss and ff the sigmas rest on three to five seeds and are not a sixteen-seed figure. Their ring bias p sigma of 3.17% to 3.33% exceeds the 3% budget on those few seeds.
 
 At tt and band 15 the divider deck gives a tracking sigma of 1.08% at 0.30·VDD and 1.08% at 0.70·VDD, where `make tracking-seeds` gave 1.53% and 1.27% for the same sixteen seeds with benches/ilfd_tracking.sp (doc/rings.md). The two decks load the taps differently (still gates here, switching count_div2 and outbuf with offset-carrying injection stand-ins there) and measure at different times after start-up. Which difference sets the gap has not been traced.
 
