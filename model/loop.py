@@ -9,11 +9,19 @@ from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import model_params  # noqa: E402
+import registers  # noqa: E402
 
 FC_TARGET = 7.75e6
 BANDS = 32
 PUMP_CODES = 16
 COUNT_CYCLES = 128
+
+# register formats of hebilock_trim
+TABLE_ONE = 4096
+COUNT_LIMIT = 1 << 15
+DIVISOR_LIMIT = (1 << 17) - 1
+GAIN_COUNT_MIN = 24
+GAIN_COUNT_MAX = 480
 
 # The gain counts are each within one count, and the logic rounds its curvature correction to a
 # quarter count.
@@ -160,6 +168,49 @@ def trim_gain(parameters, state):
     if scale <= 0:
         raise ModelError(f"band {state.band} leaves no gain at the lock point for curvature {state.curvature}")
     return scale * (f_hi - f_lo) / (v_hi - v_lo), scale * COUNT_CYCLES * (f_hi - f_lo) / parameters.f_ref
+
+
+def gain_count(f_osc, f_ref):
+    """The logic's gain count, both edges of fcnt (f_osc/2) over COUNT_CYCLES reference cycles, to the
+    nearest whole count, which is the likelier of the two counts a gate can catch."""
+    return int(round(COUNT_CYCLES * f_osc / f_ref))
+
+
+def logic_registers():
+    """What the trim reads after the model's bring-up: trim_constant and gain_curvature at their resets,
+    which bring-up leaves alone, and the pump table as bring-up writes it from the pump_table records."""
+    try:
+        source = registers.load(registers.SOURCE.read_text())
+    except registers.RegisterError as error:
+        raise ModelError(str(error)) from None
+    resets = {register["name"]: register["resets"] for register in source["register"]}
+    table = [int(value * TABLE_ONE + 0.5) for value in model_params.PUMP_TABLE]
+    return resets["trim_constant"][0], resets["gain_curvature"][0], table
+
+
+def logic_trim_code(count_low, count_high, modulus, constant, curvature, table):
+    """The pump code that hebilock_trim picks, in its own integer arithmetic, and the quotient c M / delta_lock
+    in the table's format that it matches. A gain count outside the logic's plausible range fails, as the
+    calibration does."""
+    if not (0 <= count_low < COUNT_LIMIT and 0 <= count_high < COUNT_LIMIT):
+        raise ModelError(f"gain counts {count_low} and {count_high} do not fit 15 bits")
+    if not (8 <= modulus <= 12 and 0 <= constant < 1 << 16 and 0 <= curvature < 1 << 8):
+        raise ModelError(f"modulus {modulus}, constant {constant} or curvature {curvature} out of range")
+    if len(table) != PUMP_CODES or not all(0 <= entry < 1 << 16 for entry in table):
+        raise ModelError("the pump table needs 16 entries of 16 bits")
+    delta = count_high - count_low
+    if not GAIN_COUNT_MIN <= delta <= GAIN_COUNT_MAX:
+        raise ModelError(f"gain count {delta} outside {GAIN_COUNT_MIN} to {GAIN_COUNT_MAX}, the calibration fails")
+
+    # delta_lock in quarter counts, the curvature's product rounded and shifted down arithmetically
+    offset = 512 * modulus - count_low - count_high
+    quarters = 4 * delta + ((offset * curvature + 32) >> 6)
+    divisor = min(max(quarters, 1), DIVISOR_LIMIT)
+    quotient = ((constant * modulus) << 6) // divisor
+
+    # nearest entry, the lower code on a tie
+    errors = [abs(entry - quotient) for entry in table]
+    return errors.index(min(errors)), quotient
 
 
 def stack_terms(parameters, state, reference):

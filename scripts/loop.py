@@ -5,9 +5,11 @@ import numpy as np
 import measure
 import model_run
 import spice
-from blocks import oscillator, pump_currents, filter_r1
-from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, LOOP_AFTER_STEP, LOOP_MAX_STEP,
-                    LOOP_STEP_AT, RATIO_N, REFERENCE_STEP, child_cpu, report)
+from blocks import oscillator, read_pump_log
+from corner import (BANDS, CONTROL_RATIOS, F_REF, FIGURE_WINDOW, LOOP_AFTER_STEP, LOOP_MAX_STEP, LOOP_STEP_AT,
+                    RATIO_N, REFERENCE_STEP, child_cpu, report)
+
+loop_model = model_run.loop_model
 
 REFERENCE_EDGE = 25e-12
 
@@ -62,12 +64,18 @@ def preset_band(corner):
     return band, vctrl, gain, curve
 
 
-def trim_code(corner, gain, pump):
-    """The pump code nearest the bandwidth target, from the up and down currents of every code."""
-    currents = np.asarray(pump, dtype=float).mean(axis=1)
-    wanted = FC_TARGET * 2 * math.pi * RATIO_N / (filter_r1(corner) * gain)
-    code = int(np.argmin(np.abs(np.log(currents / wanted))))
-    return code, currents[code], wanted
+def trim_code(corner, band, ladder):
+    """The pump code that the logic picks in this band: its two gain counts, taken here from oscillator runs
+    with vctrl on the forcing taps v_lo and v_hi that the pump run measured, through the trim's arithmetic
+    with the registers as the model's bring-up leaves them."""
+    v_low, _, v_high = ladder
+    counts = [loop_model.gain_count(oscillator(corner, band, volts / corner.vdd), F_REF) for volts in (v_low, v_high)]
+    constant, curvature, table = loop_model.logic_registers()
+    try:
+        code, quotient = loop_model.logic_trim_code(*counts, RATIO_N // 2, constant, curvature, table)
+    except loop_model.ModelError as error:
+        raise measure.MeasureError(f"trim: {error}") from None
+    return code, counts, quotient / loop_model.TABLE_ONE
 
 
 def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE):
@@ -141,13 +149,16 @@ def bias_preset(t, data, t_stop):
 def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_MAX_STEP):
     started = child_cpu()
     band, vctrl_bench, gain, curve = preset_band(corner)
-    pump = pump_currents(corner)
-    code, current, wanted = trim_code(corner, gain, pump)
+    pump, ladder = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
+    code, counts, wanted = trim_code(corner, band, ladder)
     report("preset_band", band)
     report("bench_vctrl_v", vctrl_bench)
     report("preset_gain_ghz_per_v", gain / 1e9)
+    report("gain_count_low", counts[0])
+    report("gain_count_high", counts[1])
+    report("trim_relative_current", wanted, 5)
     report("preset_icp_code", code)
-    report("preset_icp_ua", current * 1e6)
+    report("preset_icp_ua", pump[code].mean() * 1e6)
     report("blocks_cpu_s", child_cpu() - started)
 
     # open-loop runs of the deck itself give the settled frequency, the bias presets and the first feedback edge

@@ -178,6 +178,34 @@ def test_register_resets_follow_the_typical_characterisation():
     assert resets["gain_curvature"] == round(256 * loop.gain_curvature(typical))
 
 
+def test_logic_registers_are_the_resets_and_the_written_table():
+    constant, curvature, table = loop.logic_registers()
+    assert (constant, curvature) == (0x235E, 20)
+    assert table[0] == 4096 and table[15] == round(4096 * 10.2927)
+    assert len(table) == 16
+
+
+def test_gain_count_takes_both_edges_of_half_the_oscillator():
+    # 6.0 GHz counts 256 M = 3072 over 128 reference cycles at M = 12
+    assert loop.gain_count(6.0e9, F_REF) == 3072
+    assert loop.gain_count(6.0e9 + 1.5e6, F_REF) == 3073
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((2944, 2944 + 23, 12), "gain count"),
+    ((2944, 2944 + 481, 12), "gain count"),
+    ((3123, 2944, 12), "gain count"),
+    ((2944, 1 << 15, 12), "15 bits"),
+    ((2944, 3123, 13), "modulus"),
+])
+def test_logic_trim_code_refuses_what_the_logic_flags_or_cannot_hold(arguments, message):
+    constant, curvature, table = loop.logic_registers()
+    with pytest.raises(loop.ModelError, match=message):
+        loop.logic_trim_code(*arguments, constant, curvature, table)
+    with pytest.raises(loop.ModelError, match="16 entries"):
+        loop.logic_trim_code(2944, 3123, 12, constant, curvature, table[:15])
+
+
 def test_trim_target_puts_the_unity_gain_on_target():
     parameters = synthetic()
     target = loop.trim_target(parameters)

@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -75,3 +76,30 @@ def test_missing_argument_fails(trim_bench):
     result = subprocess.run(["vvp", "-n", str(trim_bench), "+low=2896", "+high=3072", "+modulus=12",
                              f"+constant={CONSTANT}"], capture_output=True, text=True)
     assert "needs +low" in result.stdout
+
+
+def python_trim():
+    spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# the mirror that the transistor loop bench takes its code from, against the logic itself, with the
+# lock point on either side of the taps' middle and at both ends of the table
+@pytest.mark.parametrize("low, high, modulus, curvature", [
+    (2896, 3072, 12, 20),
+    (2902, 3072, 12, 20),
+    (3072, 3248, 12, 64),
+    (2946, 3122, 12, 20),
+    (2967, 3117, 12, 25),
+    (1950, 2110, 8, 13),
+    (2600, 2624, 10, 255),
+    (2500, 2980, 11, 0),
+])
+def test_python_mirror_picks_the_logic_code(trim_bench, low, high, modulus, curvature):
+    model = python_trim()
+    table = model.registers.load(model.registers.SOURCE.read_text())
+    resets = {register["name"]: register["resets"] for register in table["register"]}
+    code, quotient = model.logic_trim_code(low, high, modulus, CONSTANT, curvature, resets["pump_table"])
+    assert trim(trim_bench, low, high, modulus, curvature)["code"] == code
