@@ -34,7 +34,7 @@ GAIN_SPAN = 12e-3
 
 def preset_band(corner):
     """The band whose curve holds 6.0 GHz nearest its middle, the vctrl that the oscillator
-    bench gives for 6.0 GHz in it, the gain there, and the band's frequencies at CONTROL_RATIOS."""
+    bench gives for 6.0 GHz in it, the gain there, and the band record for the step model."""
     target = F_REF * RATIO_N
     low, high = 0, BANDS - 1
     middle = {}
@@ -61,7 +61,11 @@ def preset_band(corner):
     gain = (high - low) / GAIN_SPAN
     if gain <= 0:
         raise spice.SimulationError(f"band {band} does not rise with vctrl near {vctrl:.4f} V")
-    return band, vctrl, gain, curve
+
+    # The step model gets the band as the line through the two local runs, written at CONTROL_RATIOS.
+    # The quadratic through the curve's three points misses the slope at the lock point by 12 to 19%.
+    line = low + gain * (np.array(CONTROL_RATIOS) * corner.vdd - vctrl)
+    return band, vctrl, gain, line
 
 
 def trim_code(corner, band, ladder):
@@ -148,7 +152,7 @@ def bias_preset(t, data, t_stop):
 
 def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_MAX_STEP):
     started = child_cpu()
-    band, vctrl_bench, gain, curve = preset_band(corner)
+    band, vctrl_bench, gain, line = preset_band(corner)
     pump, ladder = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
     code, counts, wanted = trim_code(corner, band, ladder)
     report("preset_band", band)
@@ -190,7 +194,7 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
 
     # model_agreement: the model started from step_state.txt, against phase_after_step.csv
     try:
-        model_run.write_step_parameters(corner, band, curve, pump)
+        model_run.write_step_parameters(corner, band, line, pump)
         report("agreement_pct", model_run.agreement_pct(corner.folder), 4)
     except model_run.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from None

@@ -328,7 +328,7 @@ def step_parameters(corner_name, vdd, band, curve, pump, filter_values, pfd_puls
 
 
 def write_step_parameters(corner, band, curve, pump):
-    """Write what the step bench needs to the loop bench's folder, from the band curve at 0.30, 0.50 and
+    """Write what the step bench needs to the loop bench's folder, from the band record at 0.30, 0.50 and
     0.70 of vdd and the pump currents that the loop bench has measured, with the filter and the
     detector's pulse at its corner."""
     import blocks

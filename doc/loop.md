@@ -22,11 +22,13 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
 2. Bench vctrl. The chosen band is simulated at 0.30 and 0.70·VDD, and vctrl for 6.0 GHz is
    interpolated. Two more runs, at that vctrl and 12 mV above it, give the local gain.
 3. Trim code. All 16 pump codes are simulated with the bias block in one run
-   (benches/pump_codes.sp), and the code whose current is nearest, on a log scale, to
-   2π·N·fc/(R1·Kvco) for fc = 7.75 MHz is kept. R1 is read from the loop filter in the simulated
-   netlist at the corner's rscale. The calibration logic aims the same product at 8.08 MHz, where
-   the typical loop's unity gain itself is 7.75 MHz (doc/logic.md), so the bench's code can lie one
-   below the logic's.
+   (benches/pump_codes.sp), which also reads the forcing taps v_lo and v_hi of the ladder. The
+   chosen band is simulated once with vctrl on each tap, and each frequency gives the gain count that
+   the logic would take, 128·f_osc/f_ref to the nearest count. The code is the one that hebilock_trim
+   picks from these two counts at M = 12, with trim_constant and gain_curvature at their resets and
+   the pump table that bring-up writes (logic_trim_code in model/loop.py, which tests/test_trim.py
+   holds to the logic itself). The transistor loop therefore runs the code that the calibration
+   would set at its corner.
 4. Settling run. The deck runs open-loop for 32 ns, with pfd_en low and the filter preset at the
    bench vctrl. The output frequency over its last 8 ns, against the local gain, moves the preset
    vctrl onto 6.0 GHz. The decay of vbn and vbp after the start is fitted, and both are preset below
@@ -57,6 +59,9 @@ a smaller step.
 
 | Figure | Definition |
 |---|---|
+| gain_count_low, gain_count_high | the logic's gain counts from the oscillator runs on the forcing taps |
+| trim_relative_current | the quotient c·M/Δ_lock that the trim matches against the pump table |
+| preset_icp_code, preset_icp_ua | the logic's trim code and the mean of its up and down currents |
 | lock_error_ppm | largest error of the time of 24 clk_out periods against the reference period, over the last 20 reference cycles |
 | ref_spur_dbc | sideband at 250 MHz from the clk_out edge times over the last 100 ns, as narrow-band phase modulation |
 | power_mw | mean supply power over the last 100 ns, with the buffer and its load |

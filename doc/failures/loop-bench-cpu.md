@@ -20,3 +20,21 @@ The runs before the transient were cut as well. The oscillator runs of the band 
 The whole bench at tt went from 3,049 CPU-seconds (51 minutes, `python3 scripts/loop_long.py tt --after 450e-9` on the revision before) to 2,522 s (42 minutes, `signoff sim signoff/hebilock.toml loop --corner tt`), with the transient from 2,666 s to 2,288 s. Both runs overlapped on the same machine at a load average of 8 to 11, and every row kept its figure within its limit (doc/loop.md). At ss the sign-off run of the present bench took 2,687 s, more than the 2,254 s of the deck before it in an earlier run, and the two were not run side by side, so the change at ss is not measured.
 
 At 3.75 iterations a point and 2.5 ms an iteration the transient alone needs about 1,700 CPU-seconds (28 minutes), before the band, gain, pump and open-loop runs. The bench therefore cannot fit 25 minutes through simulator options. It needs fewer device evaluations a time point, from fewer instances in the core or a simulator that predicts the device state, or a budget that follows this floor. This is still open.
+
+## Second attempt: the transient's levers
+
+The deck of the present bench at tt (band 6, code 4) was run for 28 ns with `.option acct`, from the build folder of `python3 scripts/loop_long.py tt --step 20e-9 --after 8e-9` and then alone with ngspice, one variant after another beside the sign-off loop run at tt. The CPU time of an iteration moved with the machine's load, so the load average at the start and end of each run is given.
+
+| Deck variant | Points | Newton iterations | Iterations a point | CPU (s) | CPU an iteration (ms) | Load average |
+|---|---|---|---|---|---|---|
+| as the bench runs it (trap, 3.3 ps, reference corners, default chgtol) | 9,377 | 35,215 | 3.76 | 88.0 | 2.50 | 4.3 to 5.4 |
+| the same, run again | 9,377 | 35,215 | 3.76 | 95.8 | 2.72 | 7.2 to 8.9 |
+| Gear integration of order 2 | 9,377 | 35,588 | 3.80 | 93.9 | 2.64 | 5.4 to 7.0 |
+| reltol 2e-3 and vntol 1e-4 | 9,377 | 32,573 | 3.47 | 69.7 | 2.14 | 6.4 to 7.4 |
+| largest step 1.65 ps | 17,672 | 56,548 | 3.20 | 133.4 | 2.36 | 7.2 to 7.4 |
+
+Inside the bench's own run (`loop_long.py` above) the same deck took 55.2 s, 1.57 ms an iteration, at a load average of 2.5 to 5 at the start of the session.
+
+No step was rejected in any variant. The points are set by the 3.3 ps largest step (8,485 in 28 ns) and the reference corners, which add 10.5%. ngspice starts every Newton loop from the last point's solution and tests convergence from the second iteration on, so two iterations a point is the least it can take. The rest depends on how far the circuit moves in one step. Halving the step brought the count down to 3.20 a point but raised the iterations by 61% in all. Gear integration changed nothing. The looser tolerances saved 7.5% of the iterations and were not taken, because they moved the output edges by 0.1 to 0.3 ps in the earlier 5 ns test and no full run was made with them.
+
+The expanded deck holds 271 BSIM-CMG instances at mismatch = 0 (`listing expand`): bias 39, pump 30, detector 28, divider 80, count_div2 11, oscillator 35, ILFD 36, outbuf 6 and filter 6. The bias block and the 30 band-bank devices hold their state through the run. ngspice's OSDI interface evaluates and loads every instance in every iteration and has no bypass (ngspice 45 source, the OSDI load routine), so a still device costs as much as a switching one. No lever within the procedure and the circuits brings the transient near 25 minutes at the loaded cost of an iteration. Not met.
