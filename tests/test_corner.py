@@ -58,12 +58,14 @@ def test_preset_band_fails_when_bands_run_the_wrong_way(monkeypatch):
         loop.preset_band(fake_corner())
 
 
-def test_preset_band_gain_is_local(monkeypatch):
+def curved_oscillator(_corner, band, ratio):
     # 6.0 GHz at 0.35 V in band 10, gain 2 GHz/V there and 4 GHz/V over the whole curve
-    def oscillator(_corner, band, ratio):
-        volts = ratio * 0.7
-        return 6.0e9 - 0.1e9 * (band - 10) + 2e9 * (volts - 0.35) + 10e9 * (volts - 0.35) ** 2
-    monkeypatch.setattr(loop, "oscillator", oscillator)
+    volts = ratio * 0.7
+    return 6.0e9 - 0.1e9 * (band - 10) + 2e9 * (volts - 0.35) + 10e9 * (volts - 0.35) ** 2
+
+
+def test_preset_band_gain_is_local(monkeypatch):
+    monkeypatch.setattr(loop, "oscillator", curved_oscillator)
     band, vctrl, gain, _ = loop.preset_band(fake_corner())
     assert band == 10
     assert vctrl == pytest.approx(0.35, abs=1e-9)
@@ -73,10 +75,7 @@ def test_preset_band_gain_is_local(monkeypatch):
 def test_preset_band_gives_the_model_the_local_line(monkeypatch):
     # the same band, whose line through 0.35 V and 0.362 V rises 2.12 GHz/V from 6.0 GHz, where the
     # quadratic's own points at 0.21, 0.35 and 0.49 V would give 2 GHz/V at 0.35 V
-    def oscillator(_corner, band, ratio):
-        volts = ratio * 0.7
-        return 6.0e9 - 0.1e9 * (band - 10) + 2e9 * (volts - 0.35) + 10e9 * (volts - 0.35) ** 2
-    monkeypatch.setattr(loop, "oscillator", oscillator)
+    monkeypatch.setattr(loop, "oscillator", curved_oscillator)
     _, _, _, line = loop.preset_band(fake_corner())
     assert line == pytest.approx([6.0e9 - 0.14 * 2.12e9, 6.0e9, 6.0e9 + 0.14 * 2.12e9], rel=1e-9)
 
