@@ -5,9 +5,9 @@ import numpy as np
 import measure
 import model_run
 import spice
-from blocks import oscillator, read_pump_log
-from corner import (BANDS, CONTROL_RATIOS, F_REF, FIGURE_WINDOW, LOOP_AFTER_STEP, LOOP_MAX_STEP, LOOP_STEP_AT,
-                    RATIO_N, REFERENCE_STEP, child_cpu, report)
+from blocks import filter_r1, oscillator, read_pump_log
+from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, LOOP_AFTER_STEP, LOOP_MAX_STEP,
+                    LOOP_STEP_AT, RATIO_N, REFERENCE_STEP, child_cpu, report)
 
 loop_model = model_run.loop_model
 
@@ -68,7 +68,15 @@ def preset_band(corner):
     return band, vctrl, gain, line
 
 
-def trim_code(corner, band, ladder):
+def trim_code(corner, gain, pump):
+    """The pump code nearest the bandwidth target, from the up and down currents of every code."""
+    currents = np.asarray(pump, dtype=float).mean(axis=1)
+    wanted = FC_TARGET * 2 * math.pi * RATIO_N / (filter_r1(corner) * gain)
+    code = int(np.argmin(np.abs(np.log(currents / wanted))))
+    return code, currents[code], wanted
+
+
+def logic_code(corner, band, ladder):
     """The pump code that the logic picks in this band: its two gain counts, taken here from oscillator runs
     with vctrl on the forcing taps v_lo and v_hi that the pump run measured, through the trim's arithmetic
     with the registers as the model's bring-up leaves them."""
@@ -154,15 +162,20 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
     started = child_cpu()
     band, vctrl_bench, gain, line = preset_band(corner)
     pump, ladder = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
-    code, counts, wanted = trim_code(corner, band, ladder)
+    code, current, _ = trim_code(corner, gain, pump)
+
+    # The loop runs the bench's own code. The logic's code at the same corner is printed beside it,
+    # because at ff it set a higher current under which the loop met a plateau and missed lock.
+    logic, counts, wanted = logic_code(corner, band, ladder)
     report("preset_band", band)
     report("bench_vctrl_v", vctrl_bench)
     report("preset_gain_ghz_per_v", gain / 1e9)
     report("gain_count_low", counts[0])
     report("gain_count_high", counts[1])
     report("trim_relative_current", wanted, 5)
+    report("logic_icp_code", logic)
     report("preset_icp_code", code)
-    report("preset_icp_ua", pump[code].mean() * 1e6)
+    report("preset_icp_ua", current * 1e6)
     report("blocks_cpu_s", child_cpu() - started)
 
     # open-loop runs of the deck itself give the settled frequency, the bias presets and the first feedback edge

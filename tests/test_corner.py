@@ -80,6 +80,22 @@ def test_preset_band_gives_the_model_the_local_line(monkeypatch):
     assert line == pytest.approx([6.0e9 - 0.14 * 2.12e9, 6.0e9, 6.0e9 + 0.14 * 2.12e9], rel=1e-9)
 
 
+def test_trim_code_matches_bandwidth():
+    currents = np.array([[20e-6 * 1.17 ** k] * 2 for k in range(16)])
+    gain = 2.5e9
+    code, current, wanted = loop.trim_code(fake_corner(), gain, currents)
+    assert wanted == pytest.approx(7.75e6 * 2 * math.pi * 24 / (7.6e3 * gain), rel=1e-9)
+    assert code == int(np.argmin(np.abs(np.log(currents[:, 0] / wanted))))
+    assert code == 7
+
+
+def test_trim_code_follows_gain_both_ways():
+    currents = np.array([[20e-6 * 1.17 ** k] * 2 for k in range(16)])
+    low_gain, _, _ = loop.trim_code(fake_corner(), 1.5e9, currents)
+    high_gain, _, _ = loop.trim_code(fake_corner(), 3.5e9, currents)
+    assert low_gain > 7 > high_gain
+
+
 LADDER = (0.294, 0.35, 0.406)
 
 
@@ -90,34 +106,34 @@ def tap_oscillator(f_low, f_high):
     return oscillator
 
 
-def test_trim_code_takes_the_logic_rule(monkeypatch):
+def test_logic_code_takes_the_logic_rule(monkeypatch):
     # 5.75 and 6.10 GHz on the taps count 2944 and 3123, so delta is 179 and the lock point lies
     # 6144 - 2944 - 3123 = 77 counts above the taps' middle. The reset curvature 20 adds
     # (77 * 20 + 32) >> 6 = 24 quarters to 716, and 9054 * 12 * 64 // 740 = 9396 is nearest the table's
     # 9008 (code 5). A correction of the wrong sign gives 10048 and code 6, counts of half the
     # frequency give code 2.
     monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.75e9, 6.10e9))
-    code, counts, relative = loop.trim_code(fake_corner(), 6, LADDER)
+    code, counts, relative = loop.logic_code(fake_corner(), 6, LADDER)
     assert counts == [2944, 3123]
     assert relative == pytest.approx(9396 / 4096, abs=1e-12)
     assert code == 5
 
 
-def test_trim_code_follows_gain_both_ways(monkeypatch):
+def test_logic_code_follows_gain_both_ways(monkeypatch):
     monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.90e9, 6.10e9))
-    high_gain, _, _ = loop.trim_code(fake_corner(), 6, LADDER)
+    high_gain, _, _ = loop.logic_code(fake_corner(), 6, LADDER)
     monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.50e9, 6.30e9))
-    low_gain, _, _ = loop.trim_code(fake_corner(), 6, LADDER)
+    low_gain, _, _ = loop.logic_code(fake_corner(), 6, LADDER)
     assert high_gain > 5 > low_gain
 
 
-def test_trim_code_fails_where_the_logic_flags_the_gain(monkeypatch):
+def test_logic_code_fails_where_the_logic_flags_the_gain(monkeypatch):
     monkeypatch.setattr(loop, "oscillator", tap_oscillator(6.00e9, 6.02e9))
     with pytest.raises(loop.measure.MeasureError, match="gain count"):
-        loop.trim_code(fake_corner(), 6, LADDER)
+        loop.logic_code(fake_corner(), 6, LADDER)
     monkeypatch.setattr(loop, "oscillator", tap_oscillator(6.10e9, 5.75e9))
     with pytest.raises(loop.measure.MeasureError, match="gain count"):
-        loop.trim_code(fake_corner(), 6, LADDER)
+        loop.logic_code(fake_corner(), 6, LADDER)
 
 
 def test_filter_r1_reads_loop_filter_only():
