@@ -194,3 +194,24 @@ how much of that difference is load has not been measured. At ff the whole 600 n
 A 28 ns run of the tt deck with `.option acct` (doc/failures/loop-bench-cpu.md) took 41,946 Newton
 iterations before and 35,198 after. The device load is about 90% of the transient, at 2.5 to 2.8 ms
 of CPU an iteration for the 271 instances of the core.
+
+## Loop bench with the logic's code beside its own
+
+The bench now also runs the chosen band on the two forcing taps to give the logic's code, and writes
+the step model's band record from its local gain runs. The table gives CPU seconds of the sign-off
+command `signoff sim signoff/hebilock.toml loop --corner CORNER` of this revision, run one after the
+other on the 8 cores at the load average shown. The tt run and the first ff run ran the logic's code
+(4 at both), the second ff run the bench's own code 3 (doc/loop.md).
+
+| Part | tt, code 4 | ff, code 4 | ff, code 3 |
+|---|---|---|---|
+| band, gain, tap and pump runs | 111 | 86 | FF2_BLOCKS |
+| open-loop runs, 32 ns and 5 ns | 93 | 144 | FF2_OPEN |
+| loop transient | 1968 | 1957 | FF2_TRANSIENT |
+| model parameters and step model | 6 | 6 | FF2_MODEL |
+| whole bench | 2177 | 2193 | FF2_BENCH |
+| load average at start and end | 5.5, 8.0 | 6.4, 5.2 | FF2_LOAD |
+
+The tt deck is the deck of the revision before, whose transient took 2288 s in its own sign-off run,
+so the difference is load. The same 28 ns deck cost 1.57 to 2.72 ms of CPU a Newton iteration in the
+runs of doc/failures/loop-bench-cpu.md, and the tt transient above about 2.61 ms.

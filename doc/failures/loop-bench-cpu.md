@@ -38,3 +38,11 @@ Inside the bench's own run (`loop_long.py` above) the same deck took 55.2 s, 1.5
 No step was rejected in any variant. The points are set by the 3.3 ps largest step (8,485 in 28 ns) and the reference corners, which add 10.5%. ngspice starts every Newton loop from the last point's solution and tests convergence from the second iteration on, so two iterations a point is the least it can take. The rest depends on how far the circuit moves in one step. Halving the step brought the count down to 3.20 a point but raised the iterations by 61% in all. Gear integration changed nothing. The looser tolerances saved 7.5% of the iterations and were not taken, because they moved the output edges by 0.1 to 0.3 ps in the earlier 5 ns test and no full run was made with them.
 
 The expanded deck holds 271 BSIM-CMG instances at mismatch = 0 (`listing expand`): bias 39, pump 30, detector 28, divider 80, count_div2 11, oscillator 35, ILFD 36, outbuf 6 and filter 6. The bias block and the 30 band-bank devices hold their state through the run. ngspice's OSDI interface evaluates and loads every instance in every iteration and has no bypass (ngspice 45 source, the OSDI load routine), so a still device costs as much as a switching one. No lever within the procedure and the circuits brings the transient near 25 minutes at the loaded cost of an iteration. Not met.
+
+## Third attempt: the runs before the transient, the model step and the load
+
+The sign-off run of the present bench at tt (`signoff sim signoff/hebilock.toml loop --corner tt`, load average 5.5 to 8.0) took 2,177 CPU-seconds (36.3 minutes). The band, gain, tap and pump runs took 111 s, the open-loop runs 93 s, the transient 1,968 s and the model's parameters and step 6 s. Its transient is the same deck as in the sign-off run of the revision before, which took 2,288 s, so the 14% between them is the machine's load alone.
+
+The eleven oscillator runs before the transient (five of the band search, two for the curve, two for the local gain and two on the forcing taps) took 4.5 to 9.3 s each and the pump run 9.2 s, when their decks were run again alone at a load average near 7. The open-loop runs cover 37 ns, set by the 30 ns that the bias filter needs to settle after the ring starts. All of this is 9.4% of the bench. Without any of it, the transient alone would still take 32.8 minutes at this load, so no cut before the transient can meet the budget. The model step is below 0.3%.
+
+The whole transient needs about 201,000 points (600 ns at 3.3 ps and the 10.5% of the reference corners) and 754,600 Newton iterations at 3.76 a point, so the tt transient cost 2.61 ms an iteration. At the 1.57 ms of the quietest run above, the transient would take 1,185 s, and the bench about 22 minutes with the runs before it at that load (about 140 s). The bench therefore meets 25 minutes only where an iteration costs less than about 1.81 ms, which this machine gave only with few other runs on it. With the sign-off running eight benches on eight cores it costs 2.5 to 2.8 ms, and the budget is out of reach without fewer device evaluations a point. Not met, and the row stays pending with 36.3 minutes at tt as its best figure.
