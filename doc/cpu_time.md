@@ -28,16 +28,15 @@ mismatch decks (divider benches, seed sweeps) carry every instance.
 CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks figures
 come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the divider figures from the
 sign-off runs and the benches' own runs listed in doc/divider_lock.md with the present schedule, the loop
-figures at tt and ss from `signoff sim signoff/hebilock.toml loop --corner CORNER` and at ff from
-`python3 scripts/loop_long.py ff --after 450e-9` (the loop bench's own code), all at the default
-charge tolerance, and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
+figures at tt and ff from `signoff sim signoff/hebilock.toml loop --corner CORNER` of this revision
+and at ss from the same command on the revision before, and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
 shared the 8 cores with six to ten other single-threaded runs, so the figures are upper figures for
 an unloaded core.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
 | blocks, with the model | 6 | 7.3 | 7.1 | 7.8 |
-| loop | 25 | 42.0 | 44.8 | 49.6 |
+| loop | 25 | 36.3 | 44.8 | 36.9 |
 | divider_low | 10 | 38.3 | 39.9 | 35.6 |
 | divider_high | 10 | 39.6 | 38.7 | 37.4 |
 | logic (no corners) | 3 | 3.1 | | |
@@ -205,12 +204,12 @@ other on the 8 cores at the load average shown. The tt run and the first ff run 
 
 | Part | tt, code 4 | ff, code 4 | ff, code 3 |
 |---|---|---|---|
-| band, gain, tap and pump runs | 111 | 86 | FF2_BLOCKS |
-| open-loop runs, 32 ns and 5 ns | 93 | 144 | FF2_OPEN |
-| loop transient | 1968 | 1957 | FF2_TRANSIENT |
-| model parameters and step model | 6 | 6 | FF2_MODEL |
-| whole bench | 2177 | 2193 | FF2_BENCH |
-| load average at start and end | 5.5, 8.0 | 6.4, 5.2 | FF2_LOAD |
+| band, gain, tap and pump runs | 111 | 86 | 91 |
+| open-loop runs, 32 ns and 5 ns | 93 | 144 | 119 |
+| loop transient | 1968 | 1957 | 1995 |
+| model parameters and step model | 6 | 6 | 7 |
+| whole bench | 2177 | 2193 | 2212 |
+| load average at start and end | 5.5, 8.0 | 6.4, 5.2 | 4.8, 4.1 |
 
 The tt deck is the deck of the revision before, whose transient took 2288 s in its own sign-off run,
 so the difference is load. The same 28 ns deck cost 1.57 to 2.72 ms of CPU a Newton iteration in the

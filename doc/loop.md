@@ -101,7 +101,7 @@ step. step_state.txt has one record a line, in SI units.
 The figures below come from the schematic, with the multi-phase ILFD injection and the bias
 references with repeated input pairs, at mismatch 0. Every column is the sign-off command
 `signoff sim signoff/hebilock.toml loop --corner CORNER` (step at 150 ns, end at 600 ns), run one
-after the other at a load average of 5 to 8 on 8 cores. The tt column and the ff column with code 4
+after the other at a load average of 4 to 8 on 8 cores. The tt column and the ff column with code 4
 come from this revision while its loop ran the logic's code, and the ff column with code 3 from the
 present bench. The ss column comes from the revision before and has not been run again.
 
@@ -120,30 +120,33 @@ the revision before and gave the same figures to the last digit.
 | preset band | 6 | 2 | 11 | 11 |
 | bench vctrl for 6.0 GHz (V) | 0.37289 | 0.35289 | 0.34418 | 0.34418 |
 | local gain (GHz/V) | 3.68 | 3.27 | 4.24 | 4.24 |
-| trim code and its current (µA) | 4, 40.9 | 5, 39.8 | FF_CODE | 4, 50.5 |
+| trim code and its current (µA) | 4, 40.9 | 5, 39.8 | 3, 42.9 | 4, 50.5 |
 | settled open-loop frequency at the bench vctrl (GHz) | 5.98070 | 5.98061 | 5.96092 | 5.96092 |
 | preset vctrl (V) | 0.37813 | 0.35883 | 0.35339 | 0.35339 |
-| first_feedback_phase_ps | 0.03 | -0.01 | FF_FIRST | -0.09 |
-| phase_before_step_ps | 3.51 | 2.28 | FF_BEFORE | 4.49 |
-| lock_error_ppm | 9.8 | 15.3 | FF_LOCK | 148.7 |
-| ref_spur_dbc | -58.3 | -59.2 | FF_SPUR | -57.5 |
-| power_mw | 2.07 | 1.60 | FF_POWER | 2.79 |
-| static_phase_error_ps | 5.06 | 4.50 | FF_STATIC | 5.25 |
-| settled_vctrl_v | 0.37803 | 0.35878 | FF_SETTLED | 0.35361 |
-| vctrl_offset_mv | -0.10 | -0.05 | FF_OFFSET | 0.22 |
-| peak_after_step_ps | -96.1 | -97.6 | FF_PEAK | -95.3 |
-| overshoot_ps | 14.7 | 12.0 | FF_OVERSHOOT | 17.4 |
-| settle_1ps_ns | 290 | 310 | FF_SETTLE | none |
-| agreement_pct | 7.46 | 6.17 | FF_AGREEMENT | 8.76 |
-| blocks_cpu_s | 111 | 111 | FF_BLOCKS | 86 |
-| open_loop_cpu_s | 93 | 141 | FF_OPEN | 144 |
-| loop_cpu_s | 1968 | 2427 | FF_TRANSIENT | 1957 |
-| bench_cpu_s | 2177 | 2687 | FF_BENCH | 2193 |
+| first_feedback_phase_ps | 0.03 | -0.01 | -0.09 | -0.09 |
+| phase_before_step_ps | 3.51 | 2.28 | 7.98 | 4.49 |
+| lock_error_ppm | 9.8 | 15.3 | 4.0 | 148.7 |
+| ref_spur_dbc | -58.3 | -59.2 | -59.6 | -57.5 |
+| power_mw | 2.07 | 1.60 | 2.80 | 2.79 |
+| static_phase_error_ps | 5.06 | 4.50 | 7.72 | 5.25 |
+| settled_vctrl_v | 0.37803 | 0.35878 | 0.35355 | 0.35361 |
+| vctrl_offset_mv | -0.10 | -0.05 | 0.16 | 0.22 |
+| peak_after_step_ps | -96.1 | -97.6 | -91.9 | -95.3 |
+| overshoot_ps | 14.7 | 12.0 | 19.6 | 17.4 |
+| settle_1ps_ns | 290 | 310 | 258 | none |
+| agreement_pct | 7.46 | 6.17 | 10.17 | 8.76 |
+| blocks_cpu_s | 111 | 111 | 91 | 86 |
+| open_loop_cpu_s | 93 | 141 | 119 | 144 |
+| loop_cpu_s | 1968 | 2427 | 1995 | 1957 |
+| bench_cpu_s | 2177 | 2687 | 2212 | 2193 |
 
 The tt run was made before the step model took the line band record of step 7, so its
 agreement_pct is that of the quadratic record. The model step run again on the same run's files
 with the line record, as the bench now writes it, gives 5.96% (Model agreement below). The trace has
-no plateaus. The settled loop sits 0.10 mV below its preset at tt and 0.05 mV below it at ss.
+no plateaus at tt. The settled loop sits 0.10 mV below its preset at tt and 0.05 mV below it at ss.
+With code 4 at ff the loop held a plateau near +7.5 ps after the step and left it within the last
+20 reference cycles, so lock_error_ppm missed its row and the phase never came within 1 ps of its
+final value (doc/failures/loop-logic-code-ff.md).
 
 ## Model agreement
 
@@ -176,7 +179,7 @@ runs. The model step run again on the files of the tt sign-off run above gave th
 
 The largest difference moved from -7.46 ps at 36 ns with the quadratic to -5.96 ps at 128 ns with
 the line. What remains is mostly the transistor loop's static phase error, which the model does not
-have and which lies under the whole trace (3.5 ps before the step at tt). FF_AGREEMENT_TEXT
+have and which lies under the whole trace (3.5 ps before the step at tt). At ff with code 3 the present bench gave 10.17%, where the sign-off run of the revision before gave 15.5% with the quadratic.
 
 The blocks bench's model takes its gain from the same quadratic for the bandwidth and phase margin
 rows. How far those rows move with the local slope has not been assessed.
@@ -222,11 +225,12 @@ was an error of the old deck's time steps (doc/failures/loop-step-tail.md).
 
 ## CPU time
 
-The bench took 42 CPU-minutes at tt and 45 at ss against a budget of 25, with its transient at 381
-and 404 s per 100 ns, on a machine at a load average of 8 to 11. The deck evaluates 271 BSIM-CMG
-instances at every Newton iteration, takes about 3.75 iterations at each time point and needs at
-least 181,818 points, so the transient alone stays near 28 minutes at the 2.5 ms an iteration
-measured here. doc/failures/loop-bench-cpu.md gives the measurements, the attempts and the floor.
+The bench took 36.3 CPU-minutes at tt and 36.9 at ff in the sign-off runs of this revision, and
+44.8 at ss in the revision before, against a budget of 25, on a machine at a load average of 4 to 8.
+The deck evaluates 271 BSIM-CMG instances at every Newton iteration and needs about 754,600
+iterations, which cost 1.57 to 2.72 ms each with the machine's load. The bench therefore meets 25
+minutes only below about 1.81 ms an iteration. doc/failures/loop-bench-cpu.md gives the
+measurements, the three attempts and the floor.
 
 ## Filter
 

@@ -33,7 +33,7 @@ The deck of the present bench at tt (band 6, code 4) was run for 28 ns with `.op
 | reltol 2e-3 and vntol 1e-4 | 9,377 | 32,573 | 3.47 | 69.7 | 2.14 | 6.4 to 7.4 |
 | largest step 1.65 ps | 17,672 | 56,548 | 3.20 | 133.4 | 2.36 | 7.2 to 7.4 |
 
-Inside the bench's own run (`loop_long.py` above) the same deck took 55.2 s, 1.57 ms an iteration, at a load average of 2.5 to 5 at the start of the session.
+Inside the bench's own run (`loop_long.py` above) the same deck took 55.2 s, 1.57 ms an iteration, at a load average between 2.5 and 5, the lowest of these runs.
 
 No step was rejected in any variant. The points are set by the 3.3 ps largest step (8,485 in 28 ns) and the reference corners, which add 10.5%. ngspice starts every Newton loop from the last point's solution and tests convergence from the second iteration on, so two iterations a point is the least it can take. The rest depends on how far the circuit moves in one step. Halving the step brought the count down to 3.20 a point but raised the iterations by 61% in all. Gear integration changed nothing. The looser tolerances saved 7.5% of the iterations and were not taken, because they moved the output edges by 0.1 to 0.3 ps in the earlier 5 ns test and no full run was made with them.
 
