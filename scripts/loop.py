@@ -5,9 +5,11 @@ import numpy as np
 import measure
 import model_run
 import spice
-from blocks import oscillator, pump_currents, filter_r1
+from blocks import filter_r1, oscillator, read_pump_log
 from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, LOOP_AFTER_STEP, LOOP_MAX_STEP,
                     LOOP_STEP_AT, RATIO_N, REFERENCE_STEP, child_cpu, report)
+
+loop_model = model_run.loop_model
 
 REFERENCE_EDGE = 25e-12
 
@@ -32,7 +34,7 @@ GAIN_SPAN = 12e-3
 
 def preset_band(corner):
     """The band whose curve holds 6.0 GHz nearest its middle, the vctrl that the oscillator
-    bench gives for 6.0 GHz in it, the gain there, and the band's frequencies at CONTROL_RATIOS."""
+    bench gives for 6.0 GHz in it, the gain there, and the band record for the step model."""
     target = F_REF * RATIO_N
     low, high = 0, BANDS - 1
     middle = {}
@@ -59,7 +61,11 @@ def preset_band(corner):
     gain = (high - low) / GAIN_SPAN
     if gain <= 0:
         raise spice.SimulationError(f"band {band} does not rise with vctrl near {vctrl:.4f} V")
-    return band, vctrl, gain, curve
+
+    # The step model gets the band as the line through the two local runs, written at CONTROL_RATIOS.
+    # The quadratic through the curve's three points misses the slope at the lock point by 12 to 19%.
+    line = low + gain * (np.array(CONTROL_RATIOS) * corner.vdd - vctrl)
+    return band, vctrl, gain, line
 
 
 def trim_code(corner, gain, pump):
@@ -68,6 +74,20 @@ def trim_code(corner, gain, pump):
     wanted = FC_TARGET * 2 * math.pi * RATIO_N / (filter_r1(corner) * gain)
     code = int(np.argmin(np.abs(np.log(currents / wanted))))
     return code, currents[code], wanted
+
+
+def logic_code(corner, band, ladder):
+    """The pump code that the logic picks in this band: its two gain counts, taken here from oscillator runs
+    with vctrl on the forcing taps v_lo and v_hi that the pump run measured, through the trim's arithmetic
+    with the registers as the model's bring-up leaves them."""
+    v_low, _, v_high = ladder
+    counts = [loop_model.gain_count(oscillator(corner, band, volts / corner.vdd), F_REF) for volts in (v_low, v_high)]
+    constant, curvature, table = loop_model.logic_registers()
+    try:
+        code, quotient = loop_model.logic_trim_code(*counts, RATIO_N // 2, constant, curvature, table)
+    except loop_model.ModelError as error:
+        raise measure.MeasureError(f"trim: {error}") from None
+    return code, counts, quotient / loop_model.TABLE_ONE
 
 
 def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE):
@@ -140,12 +160,20 @@ def bias_preset(t, data, t_stop):
 
 def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_MAX_STEP):
     started = child_cpu()
-    band, vctrl_bench, gain, curve = preset_band(corner)
-    pump = pump_currents(corner)
-    code, current, wanted = trim_code(corner, gain, pump)
+    band, vctrl_bench, gain, line = preset_band(corner)
+    pump, ladder = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
+    code, current, _ = trim_code(corner, gain, pump)
+
+    # The loop runs the bench's own code. The logic's code at the same corner is printed beside it,
+    # because at ff it set a higher current under which the loop met a plateau and missed lock.
+    logic, counts, wanted = logic_code(corner, band, ladder)
     report("preset_band", band)
     report("bench_vctrl_v", vctrl_bench)
     report("preset_gain_ghz_per_v", gain / 1e9)
+    report("gain_count_low", counts[0])
+    report("gain_count_high", counts[1])
+    report("trim_relative_current", wanted, 5)
+    report("logic_icp_code", logic)
     report("preset_icp_code", code)
     report("preset_icp_ua", current * 1e6)
     report("blocks_cpu_s", child_cpu() - started)
@@ -179,7 +207,7 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
 
     # model_agreement: the model started from step_state.txt, against phase_after_step.csv
     try:
-        model_run.write_step_parameters(corner, band, curve, pump)
+        model_run.write_step_parameters(corner, band, line, pump)
         report("agreement_pct", model_run.agreement_pct(corner.folder), 4)
     except model_run.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from None

@@ -58,16 +58,26 @@ def test_preset_band_fails_when_bands_run_the_wrong_way(monkeypatch):
         loop.preset_band(fake_corner())
 
 
-def test_preset_band_gain_is_local(monkeypatch):
+def curved_oscillator(_corner, band, ratio):
     # 6.0 GHz at 0.35 V in band 10, gain 2 GHz/V there and 4 GHz/V over the whole curve
-    def oscillator(_corner, band, ratio):
-        volts = ratio * 0.7
-        return 6.0e9 - 0.1e9 * (band - 10) + 2e9 * (volts - 0.35) + 10e9 * (volts - 0.35) ** 2
-    monkeypatch.setattr(loop, "oscillator", oscillator)
+    volts = ratio * 0.7
+    return 6.0e9 - 0.1e9 * (band - 10) + 2e9 * (volts - 0.35) + 10e9 * (volts - 0.35) ** 2
+
+
+def test_preset_band_gain_is_local(monkeypatch):
+    monkeypatch.setattr(loop, "oscillator", curved_oscillator)
     band, vctrl, gain, _ = loop.preset_band(fake_corner())
     assert band == 10
     assert vctrl == pytest.approx(0.35, abs=1e-9)
     assert gain == pytest.approx(2e9 + 10e9 * loop.GAIN_SPAN, rel=1e-6)
+
+
+def test_preset_band_gives_the_model_the_local_line(monkeypatch):
+    # the same band, whose line through 0.35 V and 0.362 V rises 2.12 GHz/V from 6.0 GHz, where the
+    # quadratic's own points at 0.21, 0.35 and 0.49 V would give 2 GHz/V at 0.35 V
+    monkeypatch.setattr(loop, "oscillator", curved_oscillator)
+    _, _, _, line = loop.preset_band(fake_corner())
+    assert line == pytest.approx([6.0e9 - 0.14 * 2.12e9, 6.0e9, 6.0e9 + 0.14 * 2.12e9], rel=1e-9)
 
 
 def test_trim_code_matches_bandwidth():
@@ -84,6 +94,46 @@ def test_trim_code_follows_gain_both_ways():
     low_gain, _, _ = loop.trim_code(fake_corner(), 1.5e9, currents)
     high_gain, _, _ = loop.trim_code(fake_corner(), 3.5e9, currents)
     assert low_gain > 7 > high_gain
+
+
+LADDER = (0.294, 0.35, 0.406)
+
+
+def tap_oscillator(f_low, f_high):
+    def oscillator(_corner, band, ratio):
+        assert band == 6
+        return {round(LADDER[0] / 0.7, 9): f_low, round(LADDER[2] / 0.7, 9): f_high}[round(ratio, 9)]
+    return oscillator
+
+
+def test_logic_code_takes_the_logic_rule(monkeypatch):
+    # 5.75 and 6.10 GHz on the taps count 2944 and 3123, so delta is 179 and the lock point lies
+    # 6144 - 2944 - 3123 = 77 counts above the taps' middle. The reset curvature 20 adds
+    # (77 * 20 + 32) >> 6 = 24 quarters to 716, and 9054 * 12 * 64 // 740 = 9396 is nearest the table's
+    # 9008 (code 5). A correction of the wrong sign gives 10048 and code 6, counts of half the
+    # frequency give code 2.
+    monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.75e9, 6.10e9))
+    code, counts, relative = loop.logic_code(fake_corner(), 6, LADDER)
+    assert counts == [2944, 3123]
+    assert relative == pytest.approx(9396 / 4096, abs=1e-12)
+    assert code == 5
+
+
+def test_logic_code_follows_gain_both_ways(monkeypatch):
+    monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.90e9, 6.10e9))
+    high_gain, _, _ = loop.logic_code(fake_corner(), 6, LADDER)
+    monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.50e9, 6.30e9))
+    low_gain, _, _ = loop.logic_code(fake_corner(), 6, LADDER)
+    assert high_gain > 5 > low_gain
+
+
+def test_logic_code_fails_where_the_logic_flags_the_gain(monkeypatch):
+    monkeypatch.setattr(loop, "oscillator", tap_oscillator(6.00e9, 6.02e9))
+    with pytest.raises(loop.measure.MeasureError, match="gain count"):
+        loop.logic_code(fake_corner(), 6, LADDER)
+    monkeypatch.setattr(loop, "oscillator", tap_oscillator(6.10e9, 5.75e9))
+    with pytest.raises(loop.measure.MeasureError, match="gain count"):
+        loop.logic_code(fake_corner(), 6, LADDER)
 
 
 def test_filter_r1_reads_loop_filter_only():

@@ -20,3 +20,29 @@ The runs before the transient were cut as well. The oscillator runs of the band 
 The whole bench at tt went from 3,049 CPU-seconds (51 minutes, `python3 scripts/loop_long.py tt --after 450e-9` on the revision before) to 2,522 s (42 minutes, `signoff sim signoff/hebilock.toml loop --corner tt`), with the transient from 2,666 s to 2,288 s. Both runs overlapped on the same machine at a load average of 8 to 11, and every row kept its figure within its limit (doc/loop.md). At ss the sign-off run of the present bench took 2,687 s, more than the 2,254 s of the deck before it in an earlier run, and the two were not run side by side, so the change at ss is not measured.
 
 At 3.75 iterations a point and 2.5 ms an iteration the transient alone needs about 1,700 CPU-seconds (28 minutes), before the band, gain, pump and open-loop runs. The bench therefore cannot fit 25 minutes through simulator options. It needs fewer device evaluations a time point, from fewer instances in the core or a simulator that predicts the device state, or a budget that follows this floor. This is still open.
+
+## Second attempt: the transient's levers
+
+The deck of the present bench at tt (band 6, code 4) was run for 28 ns with `.option acct`, from the build folder of `python3 scripts/loop_long.py tt --step 20e-9 --after 8e-9` and then alone with ngspice, one variant after another beside the sign-off loop run at tt. The CPU time of an iteration moved with the machine's load, so the load average at the start and end of each run is given.
+
+| Deck variant | Points | Newton iterations | Iterations a point | CPU (s) | CPU an iteration (ms) | Load average |
+|---|---|---|---|---|---|---|
+| as the bench runs it (trap, 3.3 ps, reference corners, default chgtol) | 9,377 | 35,215 | 3.76 | 88.0 | 2.50 | 4.3 to 5.4 |
+| the same, run again | 9,377 | 35,215 | 3.76 | 95.8 | 2.72 | 7.2 to 8.9 |
+| Gear integration of order 2 | 9,377 | 35,588 | 3.80 | 93.9 | 2.64 | 5.4 to 7.0 |
+| reltol 2e-3 and vntol 1e-4 | 9,377 | 32,573 | 3.47 | 69.7 | 2.14 | 6.4 to 7.4 |
+| largest step 1.65 ps | 17,672 | 56,548 | 3.20 | 133.4 | 2.36 | 7.2 to 7.4 |
+
+Inside the bench's own run (`loop_long.py` above) the same deck took 55.2 s, 1.57 ms an iteration, at a load average between 2.5 and 5, the lowest of these runs.
+
+No step was rejected in any variant. The points are set by the 3.3 ps largest step (8,485 in 28 ns) and the reference corners, which add 10.5%. ngspice starts every Newton loop from the last point's solution and tests convergence from the second iteration on, so two iterations a point is the least it can take. The rest depends on how far the circuit moves in one step. Halving the step brought the count down to 3.20 a point but raised the iterations by 61% in all. Gear integration changed nothing. The looser tolerances saved 7.5% of the iterations and were not taken, because they moved the output edges by 0.1 to 0.3 ps in the earlier 5 ns test and no full run was made with them.
+
+The expanded deck holds 271 BSIM-CMG instances at mismatch = 0 (`listing expand`): bias 39, pump 30, detector 28, divider 80, count_div2 11, oscillator 35, ILFD 36, outbuf 6 and filter 6. The bias block and the 30 band-bank devices hold their state through the run. ngspice's OSDI interface evaluates and loads every instance in every iteration and has no bypass (ngspice 45 source, the OSDI load routine), so a still device costs as much as a switching one. No lever within the procedure and the circuits brings the transient near 25 minutes at the loaded cost of an iteration. Not met.
+
+## Third attempt: the runs before the transient, the model step and the load
+
+The sign-off run of the present bench at tt (`signoff sim signoff/hebilock.toml loop --corner tt`, load average 5.5 to 8.0) took 2,177 CPU-seconds (36.3 minutes). The band, gain, tap and pump runs took 111 s, the open-loop runs 93 s, the transient 1,968 s and the model's parameters and step 6 s. Its transient is the same deck as in the sign-off run of the revision before, which took 2,288 s, so the 14% between them is the machine's load alone.
+
+The eleven oscillator runs before the transient (five of the band search, two for the curve, two for the local gain and two on the forcing taps) took 4.5 to 9.3 s each and the pump run 9.2 s, when their decks were run again alone at a load average near 7. The open-loop runs cover 37 ns, set by the 30 ns that the bias filter needs to settle after the ring starts. All of this is 9.4% of the bench. Without any of it, the transient alone would still take 32.8 minutes at this load, so no cut before the transient can meet the budget. The model step is below 0.3%.
+
+The whole transient needs about 201,000 points (600 ns at 3.3 ps and the 10.5% of the reference corners) and 754,600 Newton iterations at 3.76 a point, so the tt transient cost 2.61 ms an iteration. At the 1.57 ms of the quietest run above, the transient would take 1,185 s, and the bench about 22 minutes with the runs before it at that load (about 140 s). The bench therefore meets 25 minutes only where an iteration costs less than about 1.81 ms, which this machine gave only with few other runs on it. With the sign-off running eight benches on eight cores it costs 2.5 to 2.8 ms, and the budget is out of reach without fewer device evaluations a point. Not met, and the row stays pending with 36.3 minutes at tt as its best figure.
