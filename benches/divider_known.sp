@@ -88,7 +88,7 @@ cw_half half 0 {cwire}
 cw_clock clock 0 {cwire}
 
 .ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2}
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 trtol=0.7 abstol=1e-10
 .save v(tap0) v(half) i(vsense_ibias) i(vprobe_n) i(vprobe_p)
 .tran 1p {t_stop} 0 {t_max}
 .end

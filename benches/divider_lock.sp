@@ -85,9 +85,9 @@ cw_tap2 tap2 0 {cwire}
 cw_half half 0 {cwire}
 cw_clock clock 0 {cwire}
 
-* A maximum step of 20 ps stopped the start-up with 'timestep too small', so the script keeps it at 10 ps or less.
+* Keep trtol tight and equal to the known case's, because the truncation error, not the maximum step, sets the step.
 .ic v(tap0)=0 v(tap1)={vdd} v(half)=0 v(xilfd.node1)={vdd} v(xvco.mean)={vdd/2}
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e10 trtol=0.7 abstol=1e-10
 .save v(tap0) v(half) i(vsense_ibias) i(vprobe_n) i(vprobe_p)
 .tran 1p {t_stop} 0 {t_max}
 .end

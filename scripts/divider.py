@@ -30,10 +30,9 @@ START = 1.5e-9
 SCHEDULE_MARGIN = 0.02
 BIT_EDGE = 20e-12
 
-# The step is set by the fastest band, so every band gets at least STEPS_PER_CYCLE. A maximum
-# step of 20 ps stopped the start-up with 'timestep too small' at tt, and 10 ps did not.
-STEPS_PER_CYCLE = 20
-MAX_STEP = 10e-12
+# The decks leave the step to ngspice's truncation error control with a tight trtol, so that
+# each band takes the steps its own waveform needs, and MAX_STEP only bounds it.
+MAX_STEP = 20e-12
 
 # period run: band 0, then band 31
 PERIOD_SWITCH = 2e-9
@@ -59,14 +58,6 @@ KNOWN_STOP = 36e-9
 KNOWN_OFFSET_LIMIT = 0.35
 KNOWN_RESOLUTION = 0.0025
 KNOWN_FINE_STEP = 3e-12
-
-
-def max_step(periods):
-    """Largest time step of the lock run, STEPS_PER_CYCLE in the shortest period."""
-    periods = measure._vector("periods", periods)
-    if np.any(periods <= 0):
-        raise measure.MeasureError("periods must be positive")
-    return min(MAX_STEP, float(np.min(periods)) / STEPS_PER_CYCLE)
 
 
 def band_periods(period_first, period_last, bands=BANDS):
@@ -184,7 +175,7 @@ def end_periods(corner, seed, mismatch, ratio):
     """Oscillator period at band 0 and at band 31 from a short run of the same deck and seed,
     which draws the same offsets because only the band sources and the run length differ."""
     data = simulate(corner, "periods", seed, mismatch, ratio, [0, BANDS - 1], [0.0, PERIOD_SWITCH],
-                    PERIOD_STOP, MAX_STEP / 2)
+                    PERIOD_STOP, MAX_STEP)
     edges = rising(data, "tap0", corner.vdd)
     first = edges[(edges > PERIOD_SWITCH / 2) & (edges < PERIOD_SWITCH)]
     last = edges[edges > (PERIOD_SWITCH + PERIOD_STOP) / 2]
@@ -199,22 +190,39 @@ def lock_run(corner, seed, mismatch, ratio):
     period_first, period_last = end_periods(corner, seed, mismatch, ratio)
     periods = band_periods(period_first, period_last)
     rows = schedule(periods)
-    t_max = max_step(periods)
     data = simulate(corner, "lock", seed, mismatch, ratio, list(range(BANDS)), rows[:, 0],
-                    rows[-1, 2] + 20e-12, t_max)
+                    rows[-1, 2] + 20e-12, MAX_STEP)
     results = judge(rising(data, "tap0", corner.vdd), rising(data, "half", corner.vdd), rows)
+    steps = steps_per_period(data["time"], rows, [row["f_osc"] for row in results])
     currents = {"ibias_ua": -1e6 * mean_current(data, "vsense_ibias"),
                 "ring_bias_n_ua": -1e6 * mean_current(data, "vprobe_n"),
                 "ring_bias_p_ua": 1e6 * mean_current(data, "vprobe_p")}
-    return results, currents, rows, t_max, periods
+    return results, currents, rows, steps, periods
 
 
-def write_bands(path, results, rows):
+def steps_per_period(time, rows, frequencies):
+    """Accepted time points in each band's judged window, per oscillator period measured there."""
+    time = measure._increasing("time", time, 2)
+    frequencies = measure._vector("frequencies", frequencies)
+    if frequencies.size != len(rows):
+        raise measure.MeasureError(f"{frequencies.size} frequencies for {len(rows)} bands")
+    if np.any(frequencies <= 0):
+        raise measure.MeasureError("frequencies must be positive")
+    counts = []
+    for (_, judged, end), frequency in zip(rows, frequencies):
+        if end <= judged:
+            raise measure.MeasureError(f"judged window from {judged:g} to {end:g} s is empty")
+        counts.append(np.count_nonzero((time >= judged) & (time < end)) / ((end - judged) * frequency))
+    return np.array(counts)
+
+
+def write_bands(path, results, rows, steps):
     with open(path, "w") as table:
-        table.write("band,start_s,judged_s,end_s,f_osc_hz,ratio_error,drift_ui,edges,locked\n")
-        for row, (start, judged, end) in zip(results, rows):
+        table.write("band,start_s,judged_s,end_s,f_osc_hz,ratio_error,drift_ui,edges,locked,steps_per_period\n")
+        for row, (start, judged, end), count in zip(results, rows, steps):
             table.write(f"{row['band']},{start:.6e},{judged:.6e},{end:.6e},{row['f_osc']:.6e},"
-                        f"{row['ratio_error']:.5f},{row['drift_ui']:.4f},{row['edges']},{int(row['locked'])}\n")
+                        f"{row['ratio_error']:.5f},{row['drift_ui']:.4f},{row['edges']},{int(row['locked'])},"
+                        f"{count:.2f}\n")
 
 
 def lock_bench(corner, end):
@@ -223,8 +231,8 @@ def lock_bench(corner, end):
         raise spice.SimulationError(f"no seed for end {end} at corner {corner.name}")
     seed = SEEDS[(end, corner.name)]
     report("seed", seed)
-    results, currents, rows, t_max, _ = lock_run(corner, seed, 1, CONTROL_ENDS[end])
-    write_bands(corner.folder / "bands.csv", results, rows)
+    results, currents, rows, steps, _ = lock_run(corner, seed, 1, CONTROL_ENDS[end])
+    write_bands(corner.folder / "bands.csv", results, rows, steps)
     for row in results:
         if not row["locked"]:
             print(f"unlocked band {row['band']}: drift {row['drift_ui']:.3f} cycles, "
@@ -233,7 +241,9 @@ def lock_bench(corner, end):
     report("worst_drift_ui", worst_drift(results), 4)
     for name, value in currents.items():
         report(name, value, 5)
-    report("max_step_ps", t_max * 1e12, 3)
+    report("max_step_ps", MAX_STEP * 1e12, 3)
+    report("fewest_steps_per_period", measure.worst(steps, "min"), 3)
+    report("most_steps_per_period", measure.worst(steps, "max"), 3)
     report("simulated_ns", rows[-1, 2] * 1e9, 4)
     report("divider_cpu_s", child_cpu() - started)
 
@@ -263,6 +273,18 @@ class DeckCorner:
         self.vdd = float(corners[name]["vdd"])
 
 
+def deck_options(path):
+    """The one .options line of a deck, which sets its integration and step control."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    found = [line.strip() for line in lines if line.strip().lower().startswith(".options")]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path} has {len(found)} .options lines where one is needed")
+    return " ".join(found[0].split())
+
+
 def known_run(corner, name, osc_offset, free_running, t_stop, t_max):
     params = {"vctrl_ratio": KNOWN_RATIO, "osc_offset": f"{osc_offset:.5f}", "free_running": int(free_running),
               "t_stop": f"{t_stop:.4e}", "t_max": f"{t_max:.4e}"}
@@ -273,17 +295,19 @@ def known_run(corner, name, osc_offset, free_running, t_stop, t_max):
     return rising(data, "tap0", corner.vdd), rising(data, "half", corner.vdd)
 
 
-def known_case(folder, cases, steps=STEPS_PER_CYCLE):
+def known_case(folder, cases):
     """Find the upper edge of the divider's locking range at one band, then run the divider
     1% of the input outside and 1% inside that edge and write both edge trains as cases. Every
-    run after the first takes steps time steps in an oscillator period, as the lock run does in
-    its fastest band."""
+    run after the first takes the lock run's step control, and the first, at a fine step, gives
+    the free-running divider that the step control is compared with."""
     corner = DeckCorner(KNOWN_CORNER, folder)
-    _, free = known_run(corner, "free_fine", 0.0, True, 12e-9, KNOWN_FINE_STEP)
-    t_max = float(np.mean(np.diff(free[free > 4e-9]))) / 2 / steps
-    _, free = known_run(corner, "free", 0.0, True, 12e-9, t_max)
+    _, fine = known_run(corner, "free_fine", 0.0, True, 12e-9, KNOWN_FINE_STEP)
+    _, free = known_run(corner, "free", 0.0, True, 12e-9, MAX_STEP)
+    f_fine = 1 / float(np.mean(np.diff(fine[fine > 4e-9])))
     f_free = 1 / float(np.mean(np.diff(free[free > 4e-9])))
-    print(f"free-running divider {f_free / 1e9:.5f} GHz, step {t_max * 1e12:.2f} ps", flush=True)
+    t_max = MAX_STEP
+    print(f"free-running divider {f_free / 1e9:.5f} GHz, {f_fine / 1e9:.5f} GHz at a "
+          f"{KNOWN_FINE_STEP * 1e12:.0f} ps step", flush=True)
 
     def trial(offset):
         oscillator, divider = known_run(corner, f"offset_{offset * 1e3:.1f}mv", offset, False, KNOWN_STOP, t_max)
@@ -328,7 +352,7 @@ def known_case(folder, cases, steps=STEPS_PER_CYCLE):
         measured = 1 - 2 * f_free * period
         lines = [f"# divider {label} its locking range, made by benches/divider_known.sp at {KNOWN_CORNER}, "
                  f"band {KNOWN_BAND}, vctrl_ratio {KNOWN_RATIO}, mismatch 0, osc_offset {offset:.5f} V, "
-                 f"t_max {t_max:.4g} s, t_stop {KNOWN_STOP:.3g} s",
+                 f"t_max {t_max:.4g} s, t_stop {KNOWN_STOP:.3g} s, '{deck_options(BENCHES / 'divider_known.sp')}'",
                  f"# free-running divider {f_free:.6e} Hz, edge of the range {edge:+.5f}, input {measured:+.5f} "
                  f"of the input from 2*f_free, drift {drift:.4f} divider cycles from {judged:.6e} s",
                  f"window {judged:.6e} {KNOWN_STOP:.6e}"]
@@ -484,12 +508,11 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--seeds", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="known case: time steps an oscillator period")
     parser.add_argument("--cases", type=Path, default=spice.ROOT / "tests" / "cases", help="known case: folder of the case files")
     arguments = parser.parse_args()
     try:
         if arguments.command == "known-case":
-            known_case(spice.ROOT / "build" / f"known_case_{arguments.steps}", arguments.cases, arguments.steps)
+            known_case(spice.ROOT / "build" / "known_case", arguments.cases)
         elif arguments.command == "seeds":
             failed = sweep(arguments.corners, arguments.seeds, arguments.jobs)
             if failed:

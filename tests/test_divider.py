@@ -129,19 +129,49 @@ def test_known_case_inside_reads_locked():
     assert known("inside") < divider.DRIFT_LIMIT_UI
 
 
-def test_step_is_a_share_of_the_fastest_band_in_either_order():
-    assert divider.max_step([100e-12, 400e-12]) == pytest.approx(100e-12 / divider.STEPS_PER_CYCLE)
-    assert divider.max_step([400e-12, 100e-12]) == pytest.approx(100e-12 / divider.STEPS_PER_CYCLE)
-    assert divider.max_step([1e-9, 2e-9]) == pytest.approx(divider.MAX_STEP)
+def test_steps_per_period_count_each_judged_window():
+    rows = np.array([(0.0, 1e-9, 3e-9), (3e-9, 4e-9, 8e-9)])
+    time = np.concatenate([np.arange(0, 3e-9, 10e-12), np.arange(3e-9, 8e-9 + 1e-15, 20e-12)])
+    steps = divider.steps_per_period(time, rows, [5e9, 2e9])
+    assert steps[0] == pytest.approx(20, abs=0.1)
+    assert steps[1] == pytest.approx(25, abs=0.1)
+    assert measure.worst(steps, "min") == pytest.approx(steps[0])
+    assert measure.worst(steps[::-1], "min") == pytest.approx(steps[0])
 
 
-def test_step_rejects_a_bad_period():
+def test_steps_per_period_rejects_bad_input():
+    rows = np.array([(0.0, 1e-9, 3e-9)])
+    time = np.arange(0, 3e-9, 10e-12)
     with pytest.raises(measure.MeasureError):
-        divider.max_step([100e-12, 0.0])
+        divider.steps_per_period(time, rows, [5e9, 2e9])
     with pytest.raises(measure.MeasureError):
-        divider.max_step([])
+        divider.steps_per_period(time, rows, [0.0])
     with pytest.raises(measure.MeasureError):
-        divider.max_step(["fast"])
+        divider.steps_per_period(time[::-1], rows, [5e9])
+    with pytest.raises(measure.MeasureError):
+        divider.steps_per_period(time, np.array([(0.0, 2e-9, 1e-9)]), [5e9])
+
+
+def test_known_case_deck_takes_the_lock_run_step_control():
+    lock = divider.deck_options(divider.BENCHES / "divider_lock.sp")
+    assert lock == divider.deck_options(divider.BENCHES / "divider_known.sp")
+    assert "trtol=" in lock and "method=trap" in lock
+    for label in ("outside", "inside"):
+        assert f"'{lock}'" in (CASES / f"divider_{label}.txt").read_text().splitlines()[0]
+
+
+def test_deck_options_needs_exactly_one_line(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.options  method=trap   trtol=0.7\n.end\n")
+    assert divider.deck_options(deck) == ".options method=trap trtol=0.7"
+    deck.write_text("title\n.end\n")
+    with pytest.raises(measure.MeasureError):
+        divider.deck_options(deck)
+    deck.write_text("title\n.options method=trap\n.options trtol=1\n.end\n")
+    with pytest.raises(measure.MeasureError):
+        divider.deck_options(deck)
+    with pytest.raises(measure.MeasureError):
+        divider.deck_options(tmp_path / "missing.sp")
 
 
 def test_band_periods_are_linear_in_the_code():
