@@ -193,11 +193,12 @@ def lock_run(corner, seed, mismatch, ratio):
     data = simulate(corner, "lock", seed, mismatch, ratio, list(range(BANDS)), rows[:, 0],
                     rows[-1, 2] + 20e-12, MAX_STEP)
     results = judge(rising(data, "tap0", corner.vdd), rising(data, "half", corner.vdd), rows)
-    steps = steps_per_period(data["time"], rows, [row["f_osc"] for row in results])
+    stepping = {"per_period": steps_per_period(data["time"], rows, [row["f_osc"] for row in results]),
+                "points": int(data["time"].size)}
     currents = {"ibias_ua": -1e6 * mean_current(data, "vsense_ibias"),
                 "ring_bias_n_ua": -1e6 * mean_current(data, "vprobe_n"),
                 "ring_bias_p_ua": 1e6 * mean_current(data, "vprobe_p")}
-    return results, currents, rows, steps, periods
+    return results, currents, rows, stepping, periods
 
 
 def steps_per_period(time, rows, frequencies):
@@ -231,8 +232,8 @@ def lock_bench(corner, end):
         raise spice.SimulationError(f"no seed for end {end} at corner {corner.name}")
     seed = SEEDS[(end, corner.name)]
     report("seed", seed)
-    results, currents, rows, steps, _ = lock_run(corner, seed, 1, CONTROL_ENDS[end])
-    write_bands(corner.folder / "bands.csv", results, rows, steps)
+    results, currents, rows, stepping, _ = lock_run(corner, seed, 1, CONTROL_ENDS[end])
+    write_bands(corner.folder / "bands.csv", results, rows, stepping["per_period"])
     for row in results:
         if not row["locked"]:
             print(f"unlocked band {row['band']}: drift {row['drift_ui']:.3f} cycles, "
@@ -242,8 +243,9 @@ def lock_bench(corner, end):
     for name, value in currents.items():
         report(name, value, 5)
     report("max_step_ps", MAX_STEP * 1e12, 3)
-    report("fewest_steps_per_period", measure.worst(steps, "min"), 3)
-    report("most_steps_per_period", measure.worst(steps, "max"), 3)
+    report("fewest_steps_per_period", measure.worst(stepping["per_period"], "min"), 3)
+    report("most_steps_per_period", measure.worst(stepping["per_period"], "max"), 3)
+    report("time_points", stepping["points"])
     report("simulated_ns", rows[-1, 2] * 1e9, 4)
     report("divider_cpu_s", child_cpu() - started)
 

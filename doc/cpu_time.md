@@ -42,6 +42,9 @@ an unloaded core.
 | divider_high | 10 | 39.6 | 38.7 | 37.4 |
 | logic (no corners) | 3 | 3.1 | | |
 
+The divider figures above are those of the fixed step of 20 in band 0's period. The present step
+control is given below under Divider benches.
+
 The faults rerun their rows after the benches, with the cores shared among them:
 band_search_farther the logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at
 the three corners each. Under ilfd_full_fin the blocks bench took 8.4, 8.2 and 9.3 CPU-minutes at
@@ -50,8 +53,10 @@ runs on the machine), against 7.5 at tt on the clean copy in the same session. I
 about what they cost on the clean circuit, and its model runs take 80 to 97 s a corner instead of
 34 to 41 s, because every ratio runs on to the testbench's 10 µs limit and 1 µs of hold. The fault
 therefore adds about 26 CPU-minutes. With the unit tests (about 3 minutes, Verilator builds
-included) CI adds up to about 440 CPU-minutes against the architecture's 170, with the divider
-benches run to their end, so it does not fit a 2-core machine within 120 minutes. On 8 cores the
+included) CI added up to about 440 CPU-minutes against the architecture's 170 with the fixed divider
+step, so it does not fit a 2-core machine within 120 minutes. With the present divider step control
+and the three divider runs above standing for all six, the divider benches take about 190
+CPU-minutes instead of 229 and CI about 400, an estimate that has not been measured in a sign-off run. On 8 cores the
 sign-off runs eight benches at a time in the order of the locked rows, so the third loop bench
 starts only when the first divider bench ends, about 40 minutes in, and the faults start when it
 ends, so the whole run takes about 90 to 100 minutes by that schedule, an estimate from the bench
@@ -75,15 +80,24 @@ limit and two faults, took 4,369 s.
 ## Divider benches
 
 The divider benches took 52 to 55 CPU-minutes a corner with the earlier schedule (5 settling and 25
-judged divider cycles a band, 50 steps in the mean period) in the sign-off run of this revision, and
-divider_low stopped at ss. With 2 settling and 21 judged cycles and 20 steps in band 0's period
-they take 36 to 40 (table above), and every corner runs to its end. The lock run is about 95% of a
-bench. A time point of the lock run cost about 41 ms of CPU at tt against 31 ms in the earlier
-sign-off run. The longer step takes more Newton iterations a point (4.2 at 4.88 ps and 5.2 at
-9.76 ps in the profile), and the rest of the difference is the shared machine's load, which was not
-the same in the two runs. The benches carry minutes = 80,
-twice the longest run, so that a loaded machine still finishes them. doc/failures/divider-bench-cpu.md
-gives the profile of the deck.
+judged divider cycles a band, 50 steps in the mean period), and divider_low stopped at ss. With 2
+settling and 21 judged cycles and 20 steps in band 0's period they took 36 to 40 (table above). The
+decks now leave the step to ngspice's truncation error control (trap, trtol 0.7, abstol 1e-10, at
+most 20 ps), which gives every band about the same count of steps in its own period. The lock run
+is about 95% of a bench. The runs below come from `signoff sim signoff/hebilock.toml BENCH --corner
+CORNER`, with other runs on the 8 cores at a load average of 6 to 7.7.
+
+| Bench | Corner | Time points of the lock run | CPU-minutes |
+|---|---|---|---|
+| divider_low | tt | 36,451 | 31.6 |
+| divider_high | ss | 33,613 | 27.5 |
+| divider_low | ff | 43,272 | 35.7 |
+
+divider_low at ss and divider_high at tt and ff have not been run with the present control. A time
+point cost about 51 ms of CPU in these runs and 23 ms in a 10 ns probe of the same deck on a nearly
+idle machine, at 4.1 Newton iterations a point in both (doc/failures/divider-bench-cpu.md), so the
+figures depend on the machine's load by about a factor of two. The benches carry minutes = 80,
+twice the longest run with either step, so that a loaded machine still finishes them.
 
 ## First closed loop
 

@@ -43,24 +43,23 @@ Two settling cycles are enough because a divider near the middle of its range pu
 
 ### Proof on a known case
 
-benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD and mismatch 0. It measures the free-running divider, sets the step to 20 in an oscillator period as the lock run does at its fastest band, and bisects osc_offset to within 2.5 mV for the upper edge of the locking range. An unlocked divider pulls the oscillator, so the offsets of the outside and inside runs come from the line through the two highest held points. It then runs the divider 1% of the input outside and inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it.
+benches/divider_known.sp is the same circuit at one band, with the oscillator's control voltage moved off the divider's by osc_offset, and with the divider free-running when free_running is 1. `python3 scripts/divider.py known-case` runs it at tt, band 15, 0.30·VDD and mismatch 0. It measures the free-running divider once at a fixed 3 ps step and once at the lock run's step control, and then bisects osc_offset to within 2.5 mV for the upper edge of the locking range, every point at the lock run's step control. An unlocked divider pulls the oscillator, so the offsets of the outside and inside runs come from the line through the two highest held points. It then runs the divider 1% of the input outside and inside that edge for 36 ns. The cases are tests/cases/divider_outside.txt and tests/cases/divider_inside.txt, each with a line naming the deck, corner and parameters that made it.
 
-| Run (schematic, tt, band 15, 0.30·VDD, 12.16 ps step) | Input from 2·f_free, share of the input | Drift over the last 22 divider cycles |
+| Run (schematic, tt, band 15, 0.30·VDD, lock run's step control) | Input from 2·f_free, share of the input | Drift over the last 22 divider cycles |
 |---|---|---|
-| free-running divider | 2.05150 GHz | |
-| upper edge of the locking range | +10.51% (held at 263.9 mV, lost at 265.2 mV) | |
-| outside, osc_offset 285.0 mV | +11.18%, read from the pulled oscillator | 4.70 cycles, unlocked |
-| inside, osc_offset 244.1 mV | +9.83% | 0.0081 cycles, locked |
+| free-running divider | 2.05262 GHz, 2.05565 GHz at a 3 ps step | |
+| zero offset | −1.36% | 0.002 cycles, locked |
+| upper edge of the locking range | +10.72% (held at 257.0 mV, lost at 258.4 mV) | |
+| outside, osc_offset 282.9 mV | +11.61%, read from the pulled oscillator | 4.79 cycles, unlocked |
+| inside, osc_offset 232.5 mV | +9.75% | 0.0015 cycles, locked |
 
-The same bisection at 16 steps a cycle found the edge at +10.28% and gave 4.57 cycles outside and 0.0012 inside.
-
-tests/test_divider.py judges both cases with the bench's own code, and checks the rule on edge trains from Adler's equation. A divider 1% outside an 11% half range drifts by more than 0.6 cycles in any judged window of the bench's length, one 1% outside an 8% or a 5% range by more than 0.5, and one 1% inside an 11% range settles below the limit. A window of 8 divider cycles, a third of the beat of an 8% range, can read the divider outside its range as locked, which is why each band dwells for a whole beat.
+tests/test_divider.py judges both cases with the bench's own code, checks that both decks carry the same options line and that the cases name it, and checks the rule on edge trains from Adler's equation. A divider 1% outside an 11% half range drifts by more than 0.6 cycles in any judged window of the bench's length, one 1% outside an 8% or a 5% range by more than 0.5, and one 1% inside an 11% range settles below the limit. A window of 8 divider cycles, a third of the beat of an 8% range, can read the divider outside its range as locked, which is why each band dwells for a whole beat.
 
 ## Time step
 
-The lock run takes one maximum time step for the whole transient, 20 steps in the shortest band period (band 0), and at most 10 ps. The slower bands get more steps a cycle in proportion to their period, up to 2.6 times as many at band 31. A maximum step of 20 ps stopped the start-up at tt with 'timestep too small', and steps of 7, 8 and 10 ps did not (tt, seed 101, 0.30·VDD, band 0, 3 ns).
+Both decks run trap with trtol 0.7 and abstol 1e-10, and the lock run and its period run bound the step at 20 ps. The truncation error control then sets the step, so that each band takes about the same count of steps in its own period. In the tt run of divider_low below that was 22.5 to 25.5 steps an oscillator period over the 32 bands.
 
-A coarse step slows the oscillator more than the divider, whose edges are slower, so the divider's free-running point moves up against the input. On the known case above, the input at zero offset read −0.94% of 2·f_free at 80 steps a cycle, −1.26% at 28, −1.60% at 20 and −2.04% at 16, while the upper edge of the range stayed at +10.3% to +10.7% of the input from each step's own free-running point. At 20 steps a cycle the lock run therefore places the divider up to 0.66% of the input further from its upper edge than a fine step does, at band 0, and less at the slower bands. The earlier schedule's step gave band 0 28 to 31 steps a cycle, about 0.3% by the same measure.
+A coarse step slows the oscillator more than the divider, whose edges are slower, so the divider's free-running point moves up against the input. On the known case the input at zero offset read −0.94% of 2·f_free at a fixed 80 steps a cycle and −1.36% under this control, while the upper edge of the range stayed at +10.3% to +10.7% of the input from each control's own free-running point. The lock run therefore places band 15 about 0.42% of the input further from its upper edge than a fine step does. On a 10 ns piece of the lock deck with mismatch on (tt, seed 101), the free-running tracking under this control read 0.71% above that of a fixed 1.7 ps step at band 0 and 0.53% above at band 31. doc/failures/divider-bench-cpu.md compares the controls that were tried, and doc/failures/divider-coarse-step.md the fixed steps before them.
 
 ## Printed figures
 
@@ -71,14 +70,24 @@ A coarse step slows the oscillator more than the divider, whose edges are slower
 | worst_drift_ui | largest drift over the bands, in divider cycles |
 | ibias_ua | pump reference current into the bias block |
 | ring_bias_n_ua, ring_bias_p_ua | ring bias current of one stage's main part on vbn and on vbp |
-| max_step_ps, simulated_ns | the transient's step limit and length |
+| max_step_ps, simulated_ns | the transient's step bound and length |
+| fewest_steps_per_period, most_steps_per_period | accepted time points a period of f_osc in the band's judged window, fewest and most over the bands |
+| time_points | accepted time points of the lock run |
 | divider_cpu_s | CPU time of the bench's ngspice runs |
 
-The bench also prints a line for every unlocked band and writes bands.csv in its run folder with the schedule, f_osc, 2·f_ilfd/f_osc − 1, the drift and the edge count of every band.
+The bench also prints a line for every unlocked band and writes bands.csv in its run folder with the schedule, f_osc, 2·f_ilfd/f_osc − 1, the drift, the edge count and the steps a period of every band.
 
 ## Results
 
-Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. The divider_high rows at tt and ff come from the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
+Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. The rows with the present step control come from `signoff sim signoff/hebilock.toml BENCH --corner CORNER`.
+
+| Bench | Corner | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Steps an oscillator period | Simulated (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| divider_low | tt | 0 | 0.0032 | 10.10 | 1210, 1339 | 22.5 to 25.5 | 370.0 | 1894 |
+| divider_high | ss | 0 | 0.0026 | 8.27 | 975, 1027 | 19.0 to 24.0 | 427.2 | 1652 |
+| divider_low | ff | 0 | 0.0037 | 12.30 | 1408, 1645 | 27.0 to 30.1 | 308.6 | 2145 |
+
+The rows below were run with the fixed step that the bench took before, 20 steps in band 0's period. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. The divider_high rows at tt and ff come from the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
 
 | Bench | Corner | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Step (ps) | Simulated (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -89,7 +98,7 @@ Every figure comes from the schematic (hand-written netlists with {cwire} on eve
 | divider_high | ss | 0 | 0.0025 | 8.27 | 975, 1027 | 7.08 | 424.5 | 2321 |
 | divider_high | ff | 0 | 0.0032 | 12.49 | 1490, 1611 | 5.21 | 255.2 | 2242 |
 
-Every band drifted by at most 0.0049 cycles, a twentieth of the limit, and every judged window held at least 20 divider edges. The bias currents match those of the sign-off run with the earlier schedule (10.10 µA, 1210 and 1339 µA at tt), since the deck draws the same offsets.
+Every band drifted by at most 0.0049 cycles, a twentieth of the limit, and every judged window held at least 20 divider edges. The bias currents of a seed are the same under both step controls, and match those of the sign-off run with the earlier schedule (10.10 µA, 1210 and 1339 µA at tt), since the deck draws the same offsets.
 
 ### Earlier circuits
 
@@ -120,7 +129,7 @@ The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/
 
 `make divider-seeds` runs the nominal circuit and seeds 1 to 16 of both benches at tt, ss and ff, two runs at a time, outside CI. Each run is the bench's period run and lock run, and a third short transient of the same deck with free_running = 1 that gives the free-running tracking 2·f_ILFD/f_osc − 1 at bands 0, 15 and 31. The rows land in build/divider_seeds/results.csv as they finish, and `python3 scripts/divider.py summary` prints the table below from it. The margin is the number of tracking sigmas between the nominal tracking and the edge of the ±11% locking range that the design is held to, taken at the worst of the three bands. It is measured against that budget, not against each seed's own locking range.
 
-On this revision and the present schedule, only the nominal circuit has run (`python3 scripts/divider.py seeds --corners CORNERS --seeds 0 --jobs 1`, the sweep's own code with one run at a time and no seeds). The seeds have not been run.
+On this revision and the present schedule, only the nominal circuit has run (`python3 scripts/divider.py seeds --corners CORNERS --seeds 0 --jobs 1`, the sweep's own code with one run at a time and no seeds). The seeds have not been run. The rows below were run with the fixed step of 20 in band 0's period, and the sweep, which now runs under the decks' trtol 0.7, has not been run again.
 
 | Corner | End | Unlocked points | Worst drift (cycles) | Tracking at bands 0, 15, 31 (%) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
 |---|---|---|---|---|---|---|---|
@@ -149,4 +158,4 @@ On a copy of the project with the patch applied, `signoff sim signoff/hebilock.t
 
 ## CPU time
 
-The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The present schedule takes 36 to 40 (table above), against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and what was changed, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.
+The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The fixed step of 20 in band 0's period took 36 to 40, and the present step control 27.5 to 35.7 in the three runs above, against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and the three attempts, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.
