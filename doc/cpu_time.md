@@ -91,6 +91,7 @@ CORNER`, with other runs on the 8 cores at a load average of 6 to 7.7.
 |---|---|---|---|
 | divider_low | tt | 36,451 | 31.6 |
 | divider_high | ss | 33,613 | 27.5 |
+| divider_low | ss | 31,671 | 23.1 |
 | divider_low | ff | 43,272 | 35.7 |
 
 divider_low at ss and divider_high at tt and ff have not been run with the present control. A time

@@ -57,7 +57,7 @@ tests/test_divider.py judges both cases with the bench's own code, checks that b
 
 ## Time step
 
-Both decks run trap with trtol 0.7 and abstol 1e-10, and the lock run and its period run bound the step at 20 ps. The truncation error control then sets the step, so that each band takes about the same count of steps in its own period. In the tt run of divider_low below that was 22.5 to 25.5 steps an oscillator period over the 32 bands.
+Both decks run trap with trtol 0.7 and abstol 1e-10, and the lock run and its period run bound the step at 20 ps. The truncation error control then sets the step, so that each band takes about the same count of steps in its own period. In the runs below that was 17.9 to 30.1 steps an oscillator period, fewest in the fast bands at ss and most at ff.
 
 A coarse step slows the oscillator more than the divider, whose edges are slower, so the divider's free-running point moves up against the input. On the known case the input at zero offset read −0.94% of 2·f_free at a fixed 80 steps a cycle and −1.36% under this control, while the upper edge of the range stayed at +10.3% to +10.7% of the input from each control's own free-running point. The lock run therefore places band 15 about 0.42% of the input further from its upper edge than a fine step does. On a 10 ns piece of the lock deck with mismatch on (tt, seed 101), the free-running tracking under this control read 0.71% above that of a fixed 1.7 ps step at band 0 and 0.53% above at band 31. doc/failures/divider-bench-cpu.md compares the controls that were tried, and doc/failures/divider-coarse-step.md the fixed steps before them.
 
@@ -85,6 +85,7 @@ Every figure comes from the schematic (hand-written netlists with {cwire} on eve
 |---|---|---|---|---|---|---|---|---|
 | divider_low | tt | 0 | 0.0032 | 10.10 | 1210, 1339 | 22.5 to 25.5 | 370.0 | 1894 |
 | divider_high | ss | 0 | 0.0026 | 8.27 | 975, 1027 | 19.0 to 24.0 | 427.2 | 1652 |
+| divider_low | ss | 0 | 0.0035 | 8.27 | 935, 1087 | 17.9 to 24.0 | 475.8 | 1387 |
 | divider_low | ff | 0 | 0.0037 | 12.30 | 1408, 1645 | 27.0 to 30.1 | 308.6 | 2145 |
 
 The rows below were run with the fixed step that the bench took before, 20 steps in band 0's period. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. The divider_high rows at tt and ff come from the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
@@ -158,4 +159,4 @@ On a copy of the project with the patch applied, `signoff sim signoff/hebilock.t
 
 ## CPU time
 
-The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The fixed step of 20 in band 0's period took 36 to 40, and the present step control 27.5 to 35.7 in the three runs above, against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and the three attempts, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.
+The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The fixed step of 20 in band 0's period took 36 to 40, and the present step control 23.1 to 35.7 in the runs above, against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and the three attempts, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.

@@ -53,15 +53,16 @@ The second attempt took trtol 0.5 at most 20 ps. On the known case (below) it he
 
 The third attempt takes trtol 0.7 and abstol 1e-10, which costs 15% fewer points than the second at a shift below the first attempt's at band 0. The period run now runs under the same control and bound instead of a fixed 5 ps, so that the periods that set the schedule come from the step that the lock run takes. benches/divider_lock.sp and benches/divider_known.sp carry the same options line, and tests/test_divider.py checks that they do and that the known case's files name it.
 
-`signoff sim signoff/hebilock.toml divider_low --corner tt` took 1,894 CPU-seconds (31.6 minutes) for the bench, with 36,451 time points in the lock run at 22.5 to 25.5 steps an oscillator period, 0 unlocked points and a worst drift of 0.0032 cycles. The bias currents were those of the first attempt to the last digit printed, since the deck draws the same offsets. The second and third attempts ran side by side at a load average of 7.5 on the 8 cores, and both took about 51 ms of CPU a time point, against about 42 ms in the first attempt's runs. The probe above shows the same 4.1 iterations a point for the fixed 6.8 ps step and for the third attempt's control, so the difference in the cost of a point is most likely the machine's load, and at equal load the lock run costs about 0.67 of the first attempt's. The same deck ran divider_high at ss and divider_low at ff through `signoff sim signoff/hebilock.toml BENCH --corner CORNER`, side by side and with other runs on the machine (load average 6 to 7.7).
+`signoff sim signoff/hebilock.toml divider_low --corner tt` took 1,894 CPU-seconds (31.6 minutes) for the bench, with 36,451 time points in the lock run at 22.5 to 25.5 steps an oscillator period, 0 unlocked points and a worst drift of 0.0032 cycles. The bias currents were those of the first attempt to the last digit printed, since the deck draws the same offsets. The second and third attempts ran side by side at a load average of 7.5 on the 8 cores, and both took about 51 ms of CPU a time point, against about 42 ms in the first attempt's runs. The probe above shows the same 4.1 iterations a point for the fixed 6.8 ps step and for the third attempt's control, so the difference in the cost of a point is most likely the machine's load, and at equal load the lock run costs about 0.67 of the first attempt's. The same deck ran divider_high at ss and divider_low at ff, and then divider_low at ss and divider_high at tt, each pair side by side through `signoff sim signoff/hebilock.toml BENCH --corner CORNER` and with other runs on the machine (load average 6 to 7.7).
 
 | Bench | Corner | Time points, first attempt | Time points, third attempt | Steps an oscillator period | CPU-minutes, first attempt | CPU-minutes, third attempt |
 |---|---|---|---|---|---|---|
 | divider_low | tt | 54,386 | 36,451 | 22.5 to 25.5 | 38.3 | 31.6 |
 | divider_high | ss | 60,134 | 33,613 | 19.0 to 24.0 | 38.7 | 27.5 |
 | divider_low | ff | | 43,272 | 27.0 to 30.1 | 35.6 | 35.7 |
+| divider_low | ss | | 31,671 | 17.9 to 24.0 | 39.9 | 23.1 |
 
-Every run held every band (0 unlocked points). At ff the truncation error control takes more steps a period, so the lock run saves little there, and why ff needs more has not been traced. The first attempt's ff point count was not recorded, and at its 6.37 ps step the 308.4 ns run needed about 48,400 points. divider_low at ss and divider_high at tt and ff have not been run with the third attempt's control.
+Every run held every band (0 unlocked points). At ff the truncation error control takes more steps a period, so the lock run saves little there, and why ff needs more has not been traced. The first attempt's point counts of divider_low at ff and ss were not recorded, and at their 6.37 ps and 7.94 ps steps the runs needed about 48,400 and 59,600 points. At ss the control takes as few as 17.9 steps a period in the fast bands, fewer than the 24 of the known case at tt, and the known case has not been run at ss. divider_high at ff has not been run with the third attempt's control.
 
 ### Proof on the known case
 
