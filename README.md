@@ -69,7 +69,7 @@ signoff. The sign-off run of `bash .ci/run` on a clean clone of this revision ga
 
 The divider benches run every instance of the oscillator, the ILFD and the bias block with its own
 threshold offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). They took
-36 to 40 CPU-minutes a corner with a fixed step and 27.5 to 35.7 in the three runs made with the
+36 to 40 CPU-minutes a corner with a fixed step and 23.1 to 35.7 in the five runs made with the
 present truncation error control, all with 0 unlocked points, and the loop bench takes 42 to 50,
 against the architecture's 10 and 25 (doc/cpu_time.md). The rows jitter, bringup and the flow rows are not measured yet. Every row that is
 missed or not measured stands in signoff/pending with its figure and reason, together with the

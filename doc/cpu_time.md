@@ -55,8 +55,8 @@ about what they cost on the clean circuit, and its model runs take 80 to 97 s a 
 therefore adds about 26 CPU-minutes. With the unit tests (about 3 minutes, Verilator builds
 included) CI added up to about 440 CPU-minutes against the architecture's 170 with the fixed divider
 step, so it does not fit a 2-core machine within 120 minutes. With the present divider step control
-and the three divider runs above standing for all six, the divider benches take about 190
-CPU-minutes instead of 229 and CI about 400, an estimate that has not been measured in a sign-off run. On 8 cores the
+and the five divider runs above standing for all six, the divider benches take about 180
+CPU-minutes instead of 229 and CI about 390, an estimate that has not been measured in a sign-off run. On 8 cores the
 sign-off runs eight benches at a time in the order of the locked rows, so the third loop bench
 starts only when the first divider bench ends, about 40 minutes in, and the faults start when it
 ends, so the whole run takes about 90 to 100 minutes by that schedule, an estimate from the bench
@@ -93,8 +93,9 @@ CORNER`, with other runs on the 8 cores at a load average of 6 to 7.7.
 | divider_high | ss | 33,613 | 27.5 |
 | divider_low | ss | 31,671 | 23.1 |
 | divider_low | ff | 43,272 | 35.7 |
+| divider_high | tt | 37,732 | 33.0 |
 
-divider_low at ss and divider_high at tt and ff have not been run with the present control. A time
+divider_high at ff has not been run with the present control. A time
 point cost about 51 ms of CPU in these runs and 23 ms in a 10 ns probe of the same deck on a nearly
 idle machine, at 4.1 Newton iterations a point in both (doc/failures/divider-bench-cpu.md), so the
 figures depend on the machine's load by about a factor of two. The benches carry minutes = 80,

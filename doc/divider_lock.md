@@ -87,6 +87,7 @@ Every figure comes from the schematic (hand-written netlists with {cwire} on eve
 | divider_high | ss | 0 | 0.0026 | 8.27 | 975, 1027 | 19.0 to 24.0 | 427.2 | 1652 |
 | divider_low | ss | 0 | 0.0035 | 8.27 | 935, 1087 | 17.9 to 24.0 | 475.8 | 1387 |
 | divider_low | ff | 0 | 0.0037 | 12.30 | 1408, 1645 | 27.0 to 30.1 | 308.6 | 2145 |
+| divider_high | tt | 0 | 0.0029 | 9.93 | 1171, 1270 | 22.5 to 26.5 | 332.3 | 1978 |
 
 The rows below were run with the fixed step that the bench took before, 20 steps in band 0's period. The divider_low rows come from `signoff sim signoff/hebilock.toml divider_low` and the divider_high row at ss from `signoff sim signoff/hebilock.toml divider_high --corner ss`. The divider_high rows at tt and ff come from the bench's own command, `python3 scripts/corner.py divider_high`, given the corner header and cells that the divider_low sign-off run wrote, because a second sign-off run of the same bench empties the first one's folder.
 

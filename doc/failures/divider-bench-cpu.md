@@ -61,8 +61,9 @@ The third attempt takes trtol 0.7 and abstol 1e-10, which costs 15% fewer points
 | divider_high | ss | 60,134 | 33,613 | 19.0 to 24.0 | 38.7 | 27.5 |
 | divider_low | ff | | 43,272 | 27.0 to 30.1 | 35.6 | 35.7 |
 | divider_low | ss | | 31,671 | 17.9 to 24.0 | 39.9 | 23.1 |
+| divider_high | tt | | 37,732 | 22.5 to 26.5 | 39.6 | 33.0 |
 
-Every run held every band (0 unlocked points). At ff the truncation error control takes more steps a period, so the lock run saves little there, and why ff needs more has not been traced. The first attempt's point counts of divider_low at ff and ss were not recorded, and at their 6.37 ps and 7.94 ps steps the runs needed about 48,400 and 59,600 points. At ss the control takes as few as 17.9 steps a period in the fast bands, fewer than the 24 of the known case at tt, and the known case has not been run at ss. divider_high at ff has not been run with the third attempt's control.
+Every run held every band (0 unlocked points). At ff the truncation error control takes more steps a period, so the lock run saves little there, and why ff needs more has not been traced. The first attempt's point counts of the last three rows were not recorded, and at their steps of 6.37, 7.94 and 6.08 ps those runs needed about 48,400, 59,600 and 54,400 points. At ss the control takes as few as 17.9 steps a period in the fast bands, fewer than the 24 of the known case at tt, and the known case has not been run at ss. divider_high at ff has not been run with the third attempt's control.
 
 ### Proof on the known case
 
