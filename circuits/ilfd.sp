@@ -23,4 +23,19 @@ Ndummy2b vss node2 vss vss nmos_slvt l=20n nfin=192 delvtrand={mismatch*agauss(0
 .endif
 cw_node1 node1 vss {cwire}
 cw_node2 node2 vss {cwire}
+
+* The stages carry half the oscillator's inverter. The other half loads each node here as the
+* oscillator's does, with its sources left on their own nodes so that it carries no stage current.
+Nload_p0 node1 out load_p0 vdd pmos_slvt l=20n nfin=180 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nload_n0 node1 out load_n0 vss nmos_slvt l=20n nfin=144 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nload_p1 node2 node1 load_p1 vdd pmos_slvt l=20n nfin=180 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nload_n1 node2 node1 load_n1 vss nmos_slvt l=20n nfin=144 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nload_p2 out node2 load_p2 vdd pmos_slvt l=20n nfin=180 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nload_n2 out node2 load_n2 vss nmos_slvt l=20n nfin=144 delvtrand={mismatch*agauss(0,sigvt,1)}
+cw_load_p0 load_p0 vss {cwire}
+cw_load_n0 load_n0 vss {cwire}
+cw_load_p1 load_p1 vss {cwire}
+cw_load_n1 load_n1 vss {cwire}
+cw_load_p2 load_p2 vss {cwire}
+cw_load_n2 load_n2 vss {cwire}
 .ends

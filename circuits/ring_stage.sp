@@ -36,19 +36,21 @@ cpfill pvirt vdd {4f*(1-starve)*cscale}
 cnfill nvirt vss {3.2f*(1-starve)*cscale}
 
 * inverter, wide so that the starving devices set the edge
+* Its fins scale with starve, because the inverter sets part of each edge while its input is still
+* moving, and a full inverter in the divider made it run fast at low headroom.
 .if (mismatch == 0)
-Npinv out in pvirt vdd pmos_slvt l=20n nfin=360 delvtrand=0
+Npinv out in pvirt vdd pmos_slvt l=20n nfin={360*starve} delvtrand=0
 .else
-Npinv0 out in pvirt vdd pmos_slvt l=20n nfin=90 delvtrand={mismatch*agauss(0,sigvt,1)}
-Npinv1 out in pvirt vdd pmos_slvt l=20n nfin=90 delvtrand={mismatch*agauss(0,sigvt,1)}
-Npinv2 out in pvirt vdd pmos_slvt l=20n nfin=90 delvtrand={mismatch*agauss(0,sigvt,1)}
-Npinv3 out in pvirt vdd pmos_slvt l=20n nfin=90 delvtrand={mismatch*agauss(0,sigvt,1)}
+Npinv0 out in pvirt vdd pmos_slvt l=20n nfin={90*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npinv1 out in pvirt vdd pmos_slvt l=20n nfin={90*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npinv2 out in pvirt vdd pmos_slvt l=20n nfin={90*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Npinv3 out in pvirt vdd pmos_slvt l=20n nfin={90*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
 .endif
 .if (mismatch == 0)
-Nninv out in nvirt vss nmos_slvt l=20n nfin=288 delvtrand=0
+Nninv out in nvirt vss nmos_slvt l=20n nfin={288*starve} delvtrand=0
 .else
-Nninv0 out in nvirt vss nmos_slvt l=20n nfin=144 delvtrand={mismatch*agauss(0,sigvt,1)}
-Nninv1 out in nvirt vss nmos_slvt l=20n nfin=144 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nninv0 out in nvirt vss nmos_slvt l=20n nfin={144*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
+Nninv1 out in nvirt vss nmos_slvt l=20n nfin={144*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
 .endif
 
 * pull-down starving, main part
