@@ -8,12 +8,14 @@ count and the simulated time alone.
 ## Instances
 
 Decks run with mismatch = 0 take each repeated group as one device of the summed fins, and the
-mismatch decks (divider benches, seed sweeps) carry every instance.
+mismatch decks (divider benches, seed sweeps) carry every instance. The loop and divider bench times
+below were measured before the ILFD gained its six inverter load devices, with 271 instances in the core
+and 183 in the ILFD's mismatch deck.
 
 | Block | Instances, mismatch = 0 | Instances, mismatch = 1 |
 |---|---|---|
 | vco | 35 | 179 |
-| ilfd | 36 | 183 |
+| ilfd | 42 | 189 |
 | divider (input inverter and three 2/3 cells) | 80 | 80 |
 | pump | 30 | 30 |
 | pfd | 28 | 28 |
@@ -21,7 +23,7 @@ mismatch decks (divider benches, seed sweeps) carry every instance.
 | count_div2 | 11 | 11 |
 | outbuf | 6 | 6 |
 | loop_filter | 6 | 6 |
-| core | 271 | |
+| core | 277 | |
 
 ## Benches of this revision
 

@@ -8,7 +8,7 @@ The pull-down position holds a main part on vbn and a control part on vctrl, and
 
 Every group of devices that sets an edge is written as repeated instances, because the specification gives each instance its own 12 mV threshold sigma whatever its fins. The pull-up main part has 20 instances, the pull-down main part 24, the control part 3, the inverter's PMOS 4 and its NMOS 2. In decks run with mismatch = 0 each group is one device of the summed fins under `.if (mismatch == 0)`, which is the same circuit at nominal (checked in ngspice 45 inside a .subckt, with the same current from both branches) and costs one instance.
 
-The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and three band_bank instances. The parameter halves the main, control and tail fins, so the divider carries half the current into the same node capacitance and free-runs at f_osc/2. At the start of every edge the output shares its charge with the virtual rail, whose capacitance is mostly the drains of the starving devices, and the divider has half of them. The parameter therefore also places fill capacitors of 2.0 fF on the divider's pull-up rail and 1.6 fF on its pull-down rail. Fill devices were tried first and leaked into the edges when hot (doc/failures/ilfd-fill-leakage.md).
+The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and three band_bank instances. The parameter halves the main, control and tail fins and the inverter, so every device that carries the stage current is half the oscillator's. The other half of each stage's inverter sits on the divider's nodes as load devices, gates on the stage input and drains on its output, each source on a node of its own, so that they carry no stage current. The divider therefore carries half the current into the same node capacitance and free-runs at f_osc/2. A divider stage with the full inverter ran up to 5.4% fast at ss, −40 °C and 0.665 V, because the inverter sets part of each edge while its input is still moving and the oscillator draws twice the current through it (doc/failures/ilfd-inverter-share.md). At the start of every edge the output shares its charge with the virtual rail, whose capacitance is mostly the drains of the starving devices, and the divider has half of them. The parameter therefore also places fill capacitors of 2.0 fF on the divider's pull-up rail and 1.6 fF on its pull-down rail. Fill devices were tried first and leaked into the edges when hot (doc/failures/ilfd-fill-leakage.md).
 
 ## Injection
 
@@ -41,7 +41,8 @@ The internal node xvco.mean (tail gate bias) must be given vdd/2 by .ic in trans
 | Device | Type | Fins (vco / ilfd) | Length | Instances a stage | Reason |
 |---|---|---|---|---|---|
 | pull-up main | pmos_slvt | 120 / 60 | 40 nm | 20 | sets the rising edge from vbp |
-| inverter | pmos_slvt, nmos_slvt | 360, 288 | 20 nm | 4 and 2 | strong enough that the starving devices set the edge |
+| inverter | pmos_slvt, nmos_slvt | 360, 288 / 180, 144 | 20 nm | 4 and 2 | strong enough that the starving devices set the edge |
+| inverter load | pmos_slvt, nmos_slvt | 0 / 180, 144 | 20 nm | 1 and 1 a node | the inverter half that the divider's stages lack |
 | pull-down main | nmos_slvt | 96 / 48 | 40 nm | 24 | sets the falling edge from vbn |
 | pull-down control | nmos_slvt | 18 / 9 | 20 nm | 3 | gain, a quarter of the falling current at 0.70·VDD |
 | tail | nmos_slvt | 768 / 384 | 20 nm | 1 | injection point, nearly transparent at vdd/2 |
@@ -53,9 +54,9 @@ The internal node xvco.mean (tail gate bias) must be given vdd/2 by .ic in trans
 |---|---|---|
 | ring_stage | 6 | 54 |
 | vco | 35 | 179 |
-| ilfd | 36 | 183 |
+| ilfd | 42 | 189 |
 
-Before this design the vco and the ilfd had 36 instances each. Decks run with mismatch = 0, such as the closed loop, keep that count.
+With mismatch = 0, as in the closed loop, the vco has 35 instances and the ilfd 42.
 
 ## Results
 
