@@ -3,7 +3,7 @@
 Hebilock is a core-clock PLL IP for ASAP7 at 0.7 V. It multiplies a 250 MHz reference to 4.0 to
 6.0 GHz in 500 MHz steps. It is an integer-N charge-pump loop whose first divide-by-two is an
 injection-locked ring divider (ILFD) built from the oscillator's own delay cell and band bank, with
-starving devices of half the fins. The ILFD takes the oscillator's control voltage and band code, so
+half the fins in its starving devices and inverters. The ILFD takes the oscillator's control voltage and band code, so
 its free-running frequency follows f_osc/2 at every code and its narrow locking range never limits
 tuning.
 
@@ -39,22 +39,27 @@ BENCH` of this revision for the blocks (tt, ss, ff), the logic, divider_low, div
 the loop at tt and ss, the divider bench's own command (`python3 scripts/corner.py divider_high`
 with the header and cells that signoff wrote) for divider_high at tt and ff, and for the loop at ff
 `python3 scripts/loop_long.py ff --after 450e-9`, which runs the loop bench's own code outside
-signoff. The sign-off run of `bash .ci/run` on a clean clone of this revision gave the same figures to the digits shown, and its loop bench at ff gave the ff column, where the bench's own code outside signoff had read a model_agreement of 16.2%.
+signoff. The sign-off run of `bash .ci/run` on a clean clone of the revision before the ILFD's
+inverter was scaled gave the same figures to the digits shown, and its loop bench at ff gave the ff
+column, where the bench's own code outside signoff had read a model_agreement of 16.2%. The rows of
+the blocks bench were measured again on this revision with `signoff sim signoff/hebilock.toml blocks`
+at tt, ss and ff. The divider, loop and logic rows come from the revision before and have not been
+rerun on this one.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | blocks, schematic |
-| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.35 | 7.10 | 9.54 | blocks, schematic |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.5 | 56.1 | 80.4 | blocks, schematic |
+| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.34 | 7.12 | 9.54 | blocks, schematic |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.7 | 55.3 | 80.4 | blocks, schematic |
 | divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_low, schematic with mismatch |
 | divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_high, schematic with mismatch |
 | pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks, schematic |
 | pump_step_low, least step (%) | at least 12 | 15.6 | 14.9 | 14.9 | blocks, schematic |
 | pump_step_high, largest step (%) | at most 22 | 17.7 | 18.0 | 17.8 | blocks, schematic |
-| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.47 | 6.04 | 6.51 | blocks, model |
-| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 9.01 | 9.16 | 9.22 | blocks, model |
-| phase_margin, least after trim (°) | at least 55 | 60.8 | 57.8 | 62.2 | blocks, model |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.02 | 3.10 | 2.92 | blocks, model with the logic |
+| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.47 | 6.03 | 6.51 | blocks, model |
+| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 9.01 | 9.17 | 9.22 | blocks, model |
+| phase_margin, least after trim (°) | at least 55 | 60.8 | 57.7 | 62.2 | blocks, model |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.06 | 3.13 | 2.93 | blocks, model with the logic |
 | lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 9.79 | 15.3 | 4.03 | loop, schematic |
 | ref_spur, sideband at 250 MHz (dBc) | at most −35 | −58.3 | −59.2 | −59.6 | loop, schematic |
 | power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.07 | 1.60 | 2.80 | loop, schematic |
@@ -63,7 +68,7 @@ signoff. The sign-off run of `bash .ci/run` on a clean clone of this revision ga
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | 2.45 | 2.97 | 1.88 | blocks, schematic |
+| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −1.39 | −2.21 | −0.94 | blocks, schematic |
 | bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000177 | blocks, schematic |
 | settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.10 | −0.05 | 0.16 | loop, schematic |
 

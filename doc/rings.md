@@ -62,24 +62,24 @@ With mismatch = 0, as in the closed loop, the vco has 35 instances and the ilfd 
 
 Every figure below comes from ngspice on the schematic (hand-written netlists with {cwire} on every local net, no extracted layout), at the sign-off corners. Frequencies, power and tracking come from benches/ilfd_tracking.sp with the bias block, in which the divider free-runs with its tails held at vdd/2 and the oscillator's taps carry stand-ins for the tails.
 
-Nominal circuit, benches/ilfd_tracking.sp, oscillator frequency (GHz) and free-running tracking 2·f_ILFD/f_osc − 1 at 0.30, 0.50 and 0.70·VDD:
+Nominal circuit, oscillator frequency (GHz) and free-running tracking 2·f_ILFD/f_osc − 1 at 0.30, 0.50 and 0.70·VDD, from the ILFD runs of `signoff sim signoff/hebilock.toml blocks --corner X` on this revision:
 
 | Band | Corner | f_osc (GHz) | Tracking |
 |---|---|---|---|
-| 0 | tt | 7.321 / 7.824 / 8.449 | +1.17% / +1.40% / +2.57% |
-| 0 | ss | 6.214 / 6.582 / 7.059 | +1.16% / +1.45% / +2.70% |
-| 0 | ff | 8.278 / 8.966 / 9.768 | +0.73% / +0.93% / +2.14% |
-| 15 | tt | 4.129 / 4.401 / 4.732 | +0.34% / +0.45% / +1.36% |
-| 15 | ss | 3.186 / 3.371 / 3.606 | -0.15% / +0.03% / +0.99% |
-| 15 | ff | 5.192 / 5.602 / 6.065 | +0.12% / +0.21% / +1.17% |
-| 31 | tt | 2.793 / 2.972 / 3.188 | +0.46% / +0.60% / +1.46% |
-| 31 | ss | 2.072 / 2.189 / 2.337 | -0.07% / +0.14% / +1.09% |
-| 31 | ff | 3.689 / 3.970 / 4.285 | +0.18% / +0.28% / +1.16% |
+| 0 | tt | 7.284 / 7.791 / 8.422 | +0.01% / +0.02% / +0.08% |
+| 0 | ss | 6.372 / 6.733 / 7.199 | −0.84% / −0.86% / −0.84% |
+| 0 | ff | 8.098 / 8.801 / 9.623 | +0.39% / +0.42% / +0.57% |
+| 15 | tt | 4.109 / 4.383 / 4.717 | −1.22% / −1.31% / −1.39% |
+| 15 | ss | 3.266 / 3.446 / 3.676 | −1.99% / −2.09% / −2.21% |
+| 15 | ff | 5.083 / 5.502 / 5.979 | −0.70% / −0.78% / −0.81% |
+| 31 | tt | 2.780 / 2.960 / 3.178 | −1.16% / −1.23% / −1.30% |
+| 31 | ss | 2.123 / 2.237 / 2.382 | −1.71% / −1.77% / −1.85% |
+| 31 | ff | 3.613 / 3.902 / 4.227 | −0.82% / −0.89% / −0.94% |
 
 | Power at band 0 and 0.50·VDD (mW) | tt | ss | ff |
 |---|---|---|---|
-| vco | 1.01 | 0.75 | 1.45 |
-| ilfd | 0.55 | 0.43 | 0.77 |
+| vco | 1.01 | 0.76 | 1.43 |
+| ilfd | 0.51 | 0.39 | 0.72 |
 
 The gain averaged over the control range at tt is 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31.
 

@@ -58,10 +58,29 @@ The sign-off blocks bench (`signoff sim signoff/hebilock.toml blocks --corner X`
 | ss | 2.97% | −2.21% |
 | ff | 1.88% | −0.94% |
 
-The same runs met every other row of the bench at the three corners. The oscillator rows moved by at most 1.6%, because the divider's tails load the oscillator's taps in the oscillator table runs: range_low 2.764, 2.112 and 3.588 GHz, range_high 8.340, 7.116 and 9.544 GHz, band_overlap 69.7%, 55.3% and 80.4%, and bandwidth_low 6.47, 6.03 and 6.51 MHz at tt, ss and ff. The divider's power at band 0 and 0.50·VDD falls from 0.55, 0.43 and 0.77 mW to 0.51, 0.39 and 0.72 mW.
+The same runs met every other row of the bench at the three corners. The oscillator rows moved by at most 1.6%, because the oscillator table runs carry the injected divider on the taps: range_low 2.764, 2.112 and 3.588 GHz, range_high 8.340, 7.116 and 9.544 GHz, band_overlap 69.7%, 55.3% and 80.4%, and bandwidth_low 6.47, 6.03 and 6.51 MHz at tt, ss and ff. The divider's power at band 0 and 0.50·VDD falls from 0.55, 0.43 and 0.77 mW to 0.51, 0.39 and 0.72 mW.
 
-LOCK_RESULTS
+The locking range was rerun with the sweep of scripts/lock_range.py, one sweep at a time, on the nominal circuit (2 ps step). The crossing points use the crossing's header from scripts/crossings.py. Figures are fractions of the input about the operating point.
+
+| Corner | Band | Control voltage | Edge | Before | After | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss | 0 | 0.30·VDD | upper | +16.5% | beyond +17.9% | 59 |
+| ss | 0 | 0.70·VDD | upper | beyond +15.5% | beyond +15.0% | 75 |
+| ss | 0 | 0.70·VDD | lower | beyond −16.7% | beyond −16.2% | 96 |
+| ss | 15 | 0.30·VDD | upper | +10.5% | +11.2% | 75 |
+| ss | 15 | 0.70·VDD | upper | +14.7% | +13.3% | 65 |
+| ss | 31 | 0.30·VDD | upper | +9.7% | +10.1% | 86 |
+| ss | 31 | 0.30·VDD | lower | beyond −19.3% | beyond −18.8% | 88 |
+| ss | 31 | 0.70·VDD | upper | +13.1% | +11.8% | 55 |
+| ff_hot | 15 | 0.30·VDD | upper | +3.9% | +7.2% | 84 |
+| ff_hot | 31 | 0.30·VDD | upper | +3.4% | +6.4% | 101 |
+| ff_hot | 31 | 0.70·VDD | upper | +6.2% | +7.6% | 83 |
+| ff_hot_low | 31 | 0.30·VDD | upper | +6.7% | +7.9% | 70 |
+
+TT_FF_LOCK
 
 ## Status
 
-The tracking across the crossings is mended. LOCK_STATUS
+The tracking is mended at every crossing and corner that was run. The free-running point now sits 1% to 2% below f_osc/2 at bands 15 and 31 at every corner, so the operating point lies that far up the locking range, on its short side. The upper edge gains at 0.30·VDD, where it was shortest, and loses 1.3% to 1.4% at 0.70·VDD at ss. It still misses 11% at ss, band 31 and 0.30·VDD (+10.1%), and at 110 °C with fast transistors (+6.4% to +7.9%), which remain open under doc/failures/ilfd-lock-upper-ss.md and ilfd-lock-upper-crossings.md.
+
+The divider deck's own tracking run (doc/failures/ilfd-tracking-divider-deck-ss.md), the divider lock benches, the loop bench, the tracking seed sweep and the crossings of the other blocks have not been rerun on this circuit. BANK_PROBE
