@@ -172,6 +172,37 @@ ff_passives_high a 2 ps step stopped ngspice with a time step too small, as at t
 for the same point (doc/failures/ilfd-lock-upper-crossings.md). No sign-off row sees this, because
 the divider lock benches run at the locked corners only.
 
+### ILFD with the scaled inverter
+
+The divider's inverter now scales with its starving fins, and the other half of each stage's
+inverter loads the divider's nodes (doc/failures/ilfd-inverter-share.md). The ILFD's runs alone were
+repeated on that circuit with `python3 scripts/crossings.py --blocks ilfd --jobs 1` (schematic,
+mismatch = 0, seed 1), and they replace the ilfd rows of the table above. The other blocks were not
+rerun.
+
+| Figure | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| tracking, band 0 at 0.30 VDD (%) | 1.56 | -1.01 | -1.13 | -0.940 | 0.515 |
+| tracking, band 0 at 0.70 VDD (%) | 1.61 | -1.05 | -1.15 | -0.945 | 0.771 |
+| tracking, band 15 at 0.30 VDD (%) | -0.828 | -1.71 | -1.69 | -2.06 | -0.645 |
+| tracking, band 15 at 0.70 VDD (%) | -1.02 | -1.9 | -1.88 | -2.23 | -0.791 |
+| tracking, band 31 at 0.30 VDD (%) | -0.853 | -1.79 | -1.73 | -1.85 | -0.723 |
+| tracking, band 31 at 0.70 VDD (%) | -0.996 | -1.91 | -1.86 | -1.98 | -0.857 |
+| ilfd_tracking.sp, CPU (s) | 224 | 205 | 161 | 174 | 210 |
+
+Every point is within ±3%, and the spread over all crossings is 3.84% against 7.9% before. The
+upper locking edge was rerun at the points below in the same way as above, and it still misses 11%
+at 110 °C with fast transistors.
+
+| Crossing | Band | Control voltage | Edge | Figure | CPU (s) |
+|---|---|---|---|---|---|
+| ff_hot | 15 | 0.30·VDD | upper | **+7.2% miss** | 84 |
+| ff_hot | 31 | 0.30·VDD | upper | **+6.4% miss** | 101 |
+| ff_hot | 31 | 0.70·VDD | upper | **+7.6% miss** | 83 |
+| ff_hot_low | 31 | 0.30·VDD | upper | **+7.9% miss** | 70 |
+
+The load average of the machine was 7 to 8 on 8 cores during these runs.
+
 ### Earlier runs
 
 The same sweep on the landed circuits (commit 5bf5b5ff4e) missed the tracking window at ff_hot,

@@ -96,7 +96,7 @@ The oscillator frequency of the same seeds spreads by 9.0% (sigma) at 0.30·VDD,
 
 ### Locking range
 
-`make lock-range CORNER=tt` (scripts/lock_range.py) runs benches/ilfd_lock.sp at bands 0, 15 and 31 and at 0.30 and 0.70·VDD. A second oscillator at the divider's band and control voltage drives the three tails. It holds for 6 ns, which gives the operating point's input frequency, and then its bias is shifted by up to 40 mV over 32 ns, which sweeps its frequency up (or down) by about 20% or more. The edge is the input frequency at the last divider edge before the divider's position against the input moves by half an input cycle from its position in the hold. An entry marked beyond means that the divider held lock to the end of the sweep. The figures are fractions of the input at the operating point, on the nominal circuit.
+`make lock-range CORNER=tt` (scripts/lock_range.py) runs benches/ilfd_lock.sp at bands 0, 15 and 31 and at 0.30 and 0.70·VDD. A second oscillator at the divider's band and control voltage drives the three tails. It holds for 6 ns, which gives the operating point's input frequency, and then its bias is shifted by up to 40 mV over 32 ns, which sweeps its frequency up (or down) by about 20% or more. The edge is the input frequency at the last divider edge before the divider's position against the input moves by half an input cycle from its position in the hold. An entry marked beyond means that the divider held lock to the end of the sweep. The figures are fractions of the input at the operating point, on the nominal circuit before the divider's inverter was scaled (commit 9736b353ca).
 
 | Corner | Band | Control voltage (·VDD) | Lowest input held | Highest input held |
 |---|---|---|---|---|
@@ -121,11 +121,15 @@ The oscillator frequency of the same seeds spreads by 9.0% (sigma) at 0.30·VDD,
 
 The runs took 961 s (tt), 780 s (ss) and 1687 s (ff) of CPU for the twelve sweeps of a corner. The ff runs use a 1 ps step limit (doc/failures/lock-bench-timestep-ff.md). The divider holds at least +12.7% and beyond -19% at tt and ff, and misses +11% at ss at band 15 and band 31 at 0.30·VDD.
 
+On this revision the same sweep was rerun one point at a time (doc/failures/ilfd-inverter-share.md, nominal circuit, 2 ps step at tt and ss, 1 ps at ff):
+
+RERUN_TABLE
+
 ## Open items
 
 - The tracking sigma at 0.30·VDD is 1.53% at tt against 1.4% (doc/failures/ilfd-tracking-sigma.md), and the sweep has not been run at ss and ff.
-- The upper locking edge at ss is +9.7% at band 31 and +10.5% at band 15, both at 0.30·VDD, against 11% (doc/failures/ilfd-lock-upper-ss.md).
-- Band 31 at 0.50·VDD runs at 3.97 GHz at ff, above the 3.9 GHz range budget. Band overlap over all 32 bands and the starving share have not been measured on this circuit.
-- At the crossings the free-running tracking reaches +5.40% at ss, −40 °C and 0.665 V (band 0, 0.70·VDD) and −2.49% at ff, 110 °C and 0.735 V (band 31, 0.30·VDD), so it misses ±3% on the slow side (doc/crossings.md, doc/failures/ilfd-tracking-crossings.md).
-- At ff, 110 °C and 0.735 V the upper locking edge is +3.4% at band 31 and +3.9% at band 15, both at 0.30·VDD, against 11% (doc/failures/ilfd-lock-upper-crossings.md).
+- The upper locking edge at ss is +10.1% at band 31 and 0.30·VDD against 11% (doc/failures/ilfd-lock-upper-ss.md).
+- Band 31 at 0.50·VDD runs at 3.902 GHz at ff, above the 3.9 GHz range budget. Band overlap over all 32 bands and the starving share have not been measured on this circuit.
+- The free-running point sits 1% to 2.2% below f_osc/2 at bands 15 and 31 at every corner and crossing, and band 0 runs 1% to 2.6% above them, for reasons not traced (doc/failures/ilfd-inverter-share.md). The tracking sigma under mismatch has not been measured on this circuit.
+- At ff, 110 °C and 0.735 V the upper locking edge is +6.4% at band 31 and +7.2% at band 15, both at 0.30·VDD, against 11% (doc/failures/ilfd-lock-upper-crossings.md).
 - The gain near 0.50·VDD is 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 at tt, outside 1.5 to 3.5 GHz/V at both ends, because the bands span a ratio of 2.7 while the control part carries a fixed share of the current.

@@ -34,3 +34,5 @@ Part of each edge is not set by the starving current: the charge that the virtua
 Open. No small change inside the divider closes it. Removing the fill brings ss_cold at band 0 and 0.70·VDD to +3.07%, still outside the window, and takes ff_hot at band 31 to −2.77%. The band 15 and band 31 points at ss_cold (+3.26% and +3.33% at 0.70·VDD) would still miss if the fill moves them as little as it moves band 31 at ff_hot, which was not run at ss_cold. Doubling the inverter pulls band 0 at ss_cold to 5.26 GHz at 0.70·VDD, below the 6.3 GHz range budget, and changes the oscillator that every other bench uses. A repair needs more headroom for the starving devices at 0.665 V (main parts at a lower overdrive, or a smaller rail swing) in both rings, rerun at the three corners and the five crossings with the lock range and the divider lock benches.
 
 The landed circuits of commit 5bf5b5ff4e missed at ff_hot instead (−3.06% and −3.32% at bands 15 and 31, 0.30·VDD), and commit ce27f824db with the earlier bias block missed at ss_cold (up to +5.2%) and at every point of ss_passives_low (up to +6.34%).
+
+The cause was later found in the inverter, which the divider kept at full size while its starving fins were halved. With the inverter scaled as well and its other half kept on the nodes as load, every crossing point is within ±3%, from −2.23% to +1.61% (doc/failures/ilfd-inverter-share.md).
