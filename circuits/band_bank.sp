@@ -1,11 +1,11 @@
-.subckt band_bank node b0 b1 b2 b3 b4 vdd vss
+.subckt band_bank node b0 b1 b2 b3 b4 vdd vss size=1
 
 * binary-weighted switched capacitors, switch fins scale with the capacitor
-c0 node s0 {4f*cscale}
-c1 node s1 {8f*cscale}
-c2 node s2 {16f*cscale}
-c3 node s3 {32f*cscale}
-c4 node s4 {64f*cscale}
+c0 node s0 {4f*size*cscale}
+c1 node s1 {8f*size*cscale}
+c2 node s2 {16f*size*cscale}
+c3 node s3 {32f*size*cscale}
+c4 node s4 {64f*size*cscale}
 Nswitch0 s0 b0 vss vss nmos_slvt l=20n nfin=12 delvtrand={mismatch*agauss(0,sigvt,1)}
 Nswitch1 s1 b1 vss vss nmos_slvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigvt,1)}
 Nswitch2 s2 b2 vss vss nmos_slvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigvt,1)}

@@ -4,9 +4,11 @@
 xstage0 out node1 vctrl vbn vbp vdd vss inj0 ring_stage starve=0.5
 xstage1 node1 node2 vctrl vbn vbp vdd vss inj1 ring_stage starve=0.5
 xstage2 node2 out vctrl vbn vbp vdd vss inj2 ring_stage starve=0.5
-xbank0 out b0 b1 b2 b3 b4 vdd vss band_bank
-xbank1 node1 b0 b1 b2 b3 b4 vdd vss band_bank
-xbank2 node2 b0 b1 b2 b3 b4 vdd vss band_bank
+* The banks are 2% smaller than the oscillator's, because the divider otherwise free-runs 1% to 2%
+* below f_osc/2 at the slow bands, on the short side of its locking range.
+xbank0 out b0 b1 b2 b3 b4 vdd vss band_bank size=0.98
+xbank1 node1 b0 b1 b2 b3 b4 vdd vss band_bank size=0.98
+xbank2 node2 b0 b1 b2 b3 b4 vdd vss band_bank size=0.98
 
 * node load dummies, the same gates as the oscillator carries on every node, in two instances each
 .if (mismatch == 0)
