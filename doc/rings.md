@@ -8,7 +8,7 @@ The pull-down position holds a main part on vbn and a control part on vctrl, and
 
 Every group of devices that sets an edge is written as repeated instances, because the specification gives each instance its own 12 mV threshold sigma whatever its fins. The pull-up main part has 20 instances, the pull-down main part 24, the control part 3, the inverter's PMOS 4 and its NMOS 2. In decks run with mismatch = 0 each group is one device of the summed fins under `.if (mismatch == 0)`, which is the same circuit at nominal (checked in ngspice 45 inside a .subckt, with the same current from both branches) and costs one instance.
 
-The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and three band_bank instances. The parameter halves the main, control and tail fins and the inverter, so every device that carries the stage current is half the oscillator's. The other half of each stage's inverter sits on the divider's nodes as load devices, gates on the stage input and drains on its output, each source on a node of its own, so that they carry no stage current. The divider therefore carries half the current into the same node capacitance and free-runs at f_osc/2. A divider stage with the full inverter ran up to 5.4% fast at ss, −40 °C and 0.665 V, because the inverter sets part of each edge while its input is still moving and the oscillator draws twice the current through it (doc/failures/ilfd-inverter-share.md). At the start of every edge the output shares its charge with the virtual rail, whose capacitance is mostly the drains of the starving devices, and the divider has half of them. The parameter therefore also places fill capacitors of 2.0 fF on the divider's pull-up rail and 1.6 fF on its pull-down rail. Fill devices were tried first and leaked into the edges when hot (doc/failures/ilfd-fill-leakage.md).
+The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and three band_bank instances. The parameter halves the main, control and tail fins and the inverter, so every device that carries the stage current is half the oscillator's. The other half of each stage's inverter sits on the divider's nodes as load devices, gates on the stage input and drains on its output, each source on a node of its own, so that they carry no stage current. The divider therefore carries half the current into the same node capacitance and free-runs at f_osc/2. A divider stage with the full inverter ran up to 5.4% fast at ss, −40 °C and 0.665 V, because the inverter sets part of each edge while its input is still moving and the oscillator draws twice the current through it (doc/failures/ilfd-inverter-share.md). At the start of every edge the output shares its charge with the virtual rail, whose capacitance is mostly the drains of the starving devices, and the divider has half of them. The parameter therefore also places fill capacitors of 2.0 fF on the divider's pull-up rail and 1.6 fF on its pull-down rail. Fill devices were tried first and leaked into the edges when hot (doc/failures/ilfd-fill-leakage.md). The divider's banks are built with size = 0.98, so their capacitors are 2% smaller than the oscillator's and their switches the same. Without that the divider free-ran 1% to 2% below f_osc/2 at the slow bands, which moves its operating point up the short side of its locking range (doc/failures/ilfd-bank-offset.md).
 
 ## Injection
 
@@ -29,7 +29,7 @@ Every oscillator tap drives one 384-fin divider tail. tap1 also drives the count
 | Subcircuit | Ports | Parameters |
 |---|---|---|
 | ring_stage | in out vctrl vbn vbp vdd vss tail | starve (1 in vco, 0.5 in ilfd) |
-| band_bank | node b0 b1 b2 b3 b4 vdd vss | none |
+| band_bank | node b0 b1 b2 b3 b4 vdd vss | size (1 in vco, 0.98 in ilfd) |
 | vco | vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap1 tap2 vdd vss | none |
 | ilfd | vctrl vbn vbp b0 b1 b2 b3 b4 inj0 inj1 inj2 out vdd vss | none |
 | bias | en cal ibias vbn vbp v_lo v_mid v_hi vdd vss | none |

@@ -1,0 +1,36 @@
+# ILFD free-running point at the slow bands
+
+With the divider's inverter scaled to its starving fins (doc/failures/ilfd-inverter-share.md) the free-running tracking 2·f_ILFD/f_osc − 1 sat between −0.6% and −2.2% at bands 15 and 31 at every corner and crossing, while band 0 read −1.2% to +1.6%. Tail injection reaches much further below the operating point than above it, so a divider that free-runs below f_osc/2 starts up its short side. At ss, band 31 and 0.30·VDD the upper locking edge was +10.1% against 11% (row ilfd_locking_range).
+
+## Change
+
+The divider's three band banks take a size parameter of 0.98, which scales their capacitors and leaves their switches as they are. The oscillator's banks keep size = 1. The bank capacitance is most of a node's load at the slow bands and none of it at band 0, where every switch is off, so the change raises bands 15 and 31 and leaves band 0 where it was.
+
+The probe that chose the value ran on copies of the decks with the same netlist as the committed circuit (schematic, mismatch = 0):
+
+| Run | Point | Without | With |
+|---|---|---|---|
+| benches/ilfd_tracking.sp | ss, band 31, 0.30·VDD | −1.67% | −0.35% |
+| benches/ilfd_tracking.sp | ss, band 15, 0.70·VDD | −2.21% | −1.22% |
+| benches/ilfd_tracking.sp | ss, band 0, 0.70·VDD | −0.84% | −0.84% |
+| benches/ilfd_tracking.sp | ss_cold, band 0, 0.70·VDD | +1.61% | +1.61% |
+| benches/ilfd_tracking.sp | ss_cold, band 15, 0.70·VDD | −1.02% | +0.02% |
+| benches/ilfd_tracking.sp | ss_passives_low, band 15, 0.70·VDD | −2.23% | −1.34% |
+| lock_range.py sweep, upper edge | ss, band 31, 0.30·VDD | +10.1% | +11.6% |
+| lock_range.py sweep, upper edge | ss, band 31, 0.70·VDD | +11.8% | +13.6% |
+
+## Results
+
+Every figure is from the schematic, mismatch = 0. The sign-off blocks bench (`signoff sim signoff/hebilock.toml blocks --corner X`) gives the row ilfd_tracking at its worst point of bands 0, 15 and 31 and three control levels:
+
+| Corner | Scaled inverter alone | With the smaller banks |
+|---|---|---|
+| tt | −1.39% | −0.49% |
+| ss | −2.21% | −1.22% |
+| ff | −0.94% | FF_BANK |
+
+BANK_MORE
+
+## Status
+
+BANK_STATUS
