@@ -50,7 +50,7 @@ rerun on this one.
 |---|---|---|---|---|---|
 | range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | blocks, schematic |
 | range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.34 | 7.12 | 9.54 | blocks, schematic |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.7 | 55.3 | 80.4 | blocks, schematic |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.7 | 55.2 | 80.4 | blocks, schematic |
 | divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_low, schematic with mismatch |
 | divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_high, schematic with mismatch |
 | pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks, schematic |
@@ -59,7 +59,7 @@ rerun on this one.
 | bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.47 | 6.03 | 6.51 | blocks, model |
 | bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 9.01 | 9.17 | 9.22 | blocks, model |
 | phase_margin, least after trim (°) | at least 55 | 60.8 | 57.7 | 62.2 | blocks, model |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.06 | 3.13 | 2.93 | blocks, model with the logic |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.07 | 3.14 | 2.92 | blocks, model with the logic |
 | lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 9.79 | 15.3 | 4.03 | loop, schematic |
 | ref_spur, sideband at 250 MHz (dBc) | at most −35 | −58.3 | −59.2 | −59.6 | loop, schematic |
 | power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.07 | 1.60 | 2.80 | loop, schematic |
@@ -68,7 +68,7 @@ rerun on this one.
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −1.39 | −2.21 | −0.94 | blocks, schematic |
+| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.49 | −1.22 | 0.57 | blocks, schematic |
 | bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000177 | blocks, schematic |
 | settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.10 | −0.05 | 0.16 | loop, schematic |
 
