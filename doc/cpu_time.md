@@ -44,16 +44,16 @@ an unloaded core.
 | divider_high | 10 | 39.6 | 38.7 | 37.4 |
 | logic (no corners) | 3 | 3.1 | | |
 
-After the divider's inverter was scaled, the blocks bench was run again with `signoff sim
-signoff/hebilock.toml blocks --corner X`, one corner at a time, at a load average of 6.7 to 7.9 on the
+With the divider's scaled inverter and smaller banks, the blocks bench was run again with `signoff sim
+signoff/hebilock.toml blocks --corner X`, one corner at a time, at a load average of 5.3 to 6.5 on the
 8 cores. The table gives the user CPU of the whole command in minutes, with the bench's own printed
 ngspice and model seconds.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| whole command (min) | 6.0 | 6.6 | 6.3 |
-| blocks_cpu_s | 312 | 362 | 331 |
-| model_cpu_s | 42 | 41 | 25 |
+| whole command (min) | 6.4 | 7.1 | 6.3 |
+| blocks_cpu_s | 349 | 374 | 345 |
+| model_cpu_s | 27 | 42 | 26 |
 
 The faults rerun their rows after the benches, with the cores shared among them:
 band_search_farther the logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at

@@ -29,7 +29,7 @@ Every figure is from the schematic, mismatch = 0. The sign-off blocks bench (`si
 | ss | −2.21% | −1.22% |
 | ff | −0.94% | +0.57% |
 
-The same runs met every other row of the bench at the three corners, and the oscillator and model rows stayed within 0.4% of the runs with the scaled inverter alone: band_overlap 69.7%, 55.2% and 80.4%, lock_time 3.07, 3.14 and 2.92 µs, and bandwidth_low 6.47, 6.03 and 6.51 MHz at tt, ss and ff. The bench took 6.4, 7.1 and 6.3 CPU-minutes at tt, ss and ff at a load average of 5.3 to 6.5 on 8 cores.
+The same runs met every other row of the bench at the three corners, and the oscillator and model rows stayed within 0.4% of the runs with the scaled inverter alone: band_overlap 69.7%, 55.2% and 80.4%, lock_time 3.07, 3.14 and 2.92 µs, and bandwidth_low 6.47, 6.03 and 6.51 MHz at tt, ss and ff. Its CPU time is in doc/cpu_time.md.
 
 BANK_MORE
 
