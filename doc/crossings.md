@@ -203,6 +203,22 @@ at 110 °C with fast transistors.
 
 The load average of the machine was 7 to 8 on 8 cores during these runs.
 
+The divider's banks were then made 2% smaller (doc/failures/ilfd-bank-offset.md). That leaves band 0
+as it was, because every switch is off there, so only bands 15 and 31 were run again, on copies of
+the same decks with the crossing headers of scripts/crossings.py and the committed netlist (schematic,
+mismatch = 0). Band 0 at 0.70·VDD read the same at ss and ss_cold with and without the change.
+
+| Figure | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| tracking, band 15 at 0.30 VDD (%) | 0.21 | -0.94 | -0.93 | -1.17 | 0.24 |
+| tracking, band 15 at 0.70 VDD (%) | 0.02 | -1.12 | -1.11 | -1.34 | 0.11 |
+| tracking, band 31 at 0.30 VDD (%) | 0.56 | -0.64 | -0.60 | -0.59 | 0.54 |
+| tracking, band 31 at 0.70 VDD (%) | 0.42 | -0.76 | -0.72 | -0.71 | 0.42 |
+
+With the band 0 figures above, every crossing point lies between −1.34% and +1.61%, a spread of
+2.95%. The upper locking edge at band 31 and 0.30·VDD reads **+7.6% miss** at ff_hot (64 s) and
+**+9.1% miss** at ff_hot_low (99 s) with the smaller banks.
+
 ### Earlier runs
 
 The same sweep on the landed circuits (commit 5bf5b5ff4e) missed the tracking window at ff_hot,

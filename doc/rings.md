@@ -123,13 +123,20 @@ The runs took 961 s (tt), 780 s (ss) and 1687 s (ff) of CPU for the twelve sweep
 
 On this revision the same sweep was rerun one point at a time (doc/failures/ilfd-inverter-share.md, nominal circuit, 2 ps step at tt and ss, 1 ps at ff):
 
-RERUN_TABLE
+| Corner | Band | Control voltage (·VDD) | Highest input held |
+|---|---|---|---|
+| tt | 31 | 0.30 | +14.2% |
+| ss | 15 | 0.30 | +12.5% |
+| ss | 31 | 0.30 | +11.6% |
+| ss | 31 | 0.70 | +13.6% |
+| ff | 31 | 0.30 | +15.5% |
+
+The lower edges and the other points have not been rerun on this revision (doc/failures/ilfd-bank-offset.md).
 
 ## Open items
 
-- The tracking sigma at 0.30·VDD is 1.53% at tt against 1.4% (doc/failures/ilfd-tracking-sigma.md), and the sweep has not been run at ss and ff.
-- The upper locking edge at ss is +10.1% at band 31 and 0.30·VDD against 11% (doc/failures/ilfd-lock-upper-ss.md).
+- The tracking sigma at 0.30·VDD was 1.53% at tt against 1.4% on the circuit before the inverter scaling (doc/failures/ilfd-tracking-sigma.md). The sweep has not been run at ss and ff, nor on this revision.
+- The lower locking edges and most upper edges have not been rerun on this revision, whose banks and inverters differ from the circuit of the full table.
 - Band 31 at 0.50·VDD runs at 3.903 GHz at ff, above the 3.9 GHz range budget. Band overlap over all 32 bands and the starving share have not been measured on this circuit.
-- The free-running point sits 1% to 2.2% below f_osc/2 at bands 15 and 31 at every corner and crossing, and band 0 runs 1% to 2.6% above them, for reasons not traced (doc/failures/ilfd-inverter-share.md). The tracking sigma under mismatch has not been measured on this circuit.
-- At ff, 110 °C and 0.735 V the upper locking edge is +6.4% at band 31 and +7.2% at band 15, both at 0.30·VDD, against 11% (doc/failures/ilfd-lock-upper-crossings.md).
+- At ff, 110 °C and 0.735 V the upper locking edge is +7.6% at band 31 and 0.30·VDD against 11% (doc/failures/ilfd-lock-upper-crossings.md).
 - The gain near 0.50·VDD is 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 at tt, outside 1.5 to 3.5 GHz/V at both ends, because the bands span a ratio of 2.7 while the control part carries a fixed share of the current.

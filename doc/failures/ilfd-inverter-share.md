@@ -77,10 +77,10 @@ The locking range was rerun with the sweep of scripts/lock_range.py, one sweep a
 | ff_hot | 31 | 0.70·VDD | upper | +6.2% | +7.6% | 83 |
 | ff_hot_low | 31 | 0.30·VDD | upper | +6.7% | +7.9% | 70 |
 
-TT_FF_LOCK
+The locked tt and ff corners were not rerun on this circuit alone.
 
 ## Status
 
 The tracking is mended at every crossing and corner that was run. The free-running point now sits 1% to 2% below f_osc/2 at bands 15 and 31 at every corner, so the operating point lies that far up the locking range, on its short side. The upper edge gains at 0.30·VDD, where it was shortest, and loses 1.3% to 1.4% at 0.70·VDD at ss. It still misses 11% at ss, band 31 and 0.30·VDD (+10.1%), and at 110 °C with fast transistors (+6.4% to +7.9%), which remain open under doc/failures/ilfd-lock-upper-ss.md and ilfd-lock-upper-crossings.md.
 
-The divider deck's own tracking run (doc/failures/ilfd-tracking-divider-deck-ss.md), the divider lock benches, the loop bench, the tracking seed sweep and the crossings of the other blocks have not been rerun on this circuit. BANK_PROBE
+The divider deck's own tracking run (doc/failures/ilfd-tracking-divider-deck-ss.md), the divider lock benches, the loop bench, the tracking seed sweep and the crossings of the other blocks have not been rerun on this circuit. The divider's banks were then made 2% smaller to raise the slow bands (doc/failures/ilfd-bank-offset.md).

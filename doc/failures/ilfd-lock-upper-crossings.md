@@ -9,3 +9,5 @@ At ss, −40 °C and 0.665 V (ss_cold) the same sweep holds beyond +21.3% at ban
 This is open. The divider lock benches run at the locked corners only, so no sign-off row sees it. With the tracking sigma of about 1.5% under mismatch, a divider at ff_hot would lose lock at band 31 and 0.30·VDD about once in a hundred parts (3.4% is 2.3 sigmas), an estimate from the nominal edge and the tt sigma, not a run with mismatch.
 
 With the divider's inverter scaled to its starving fins (doc/failures/ilfd-inverter-share.md) the same sweeps give +6.4% at band 31 and +7.2% at band 15 at 0.30·VDD, and +7.6% at band 31 at 0.70·VDD, at ff_hot, and +7.9% at ff_hot_low. The free-running tracking at ff_hot is −1.73% at band 31 and 0.30·VDD on that circuit. The edge is still short of 11% and its device cause is still not traced.
+
+With the divider's banks then made 2% smaller (doc/failures/ilfd-bank-offset.md) the edge at band 31 and 0.30·VDD is +7.6% at ff_hot and +9.1% at ff_hot_low, and the free-running tracking at that ff_hot point is −0.60%. It is still short of 11%.
