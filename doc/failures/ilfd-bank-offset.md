@@ -4,7 +4,7 @@ With the divider's inverter scaled to its starving fins (doc/failures/ilfd-inver
 
 ## Change
 
-The divider's three band banks take a size parameter of 0.98, which scales their capacitors and leaves their switches as they are. The oscillator's banks keep size = 1. The bank capacitance is most of a node's load at the slow bands and none of it at band 0, where every switch is off, so the change raises bands 15 and 31 and leaves band 0 where it was.
+The divider's three band banks take a size parameter of 0.98, which scales their capacitors and leaves their switches as they are. The oscillator's banks keep size = 1. The bank capacitance is most of a node's load at the slow bands and little of it at band 0, where every switch is off and each capacitor sits in series with a switch's drain, so the change raises bands 15 and 31 and leaves band 0 where it was.
 
 The probe that chose the value ran on copies of the decks with the same netlist as the committed circuit (schematic, mismatch = 0):
 
