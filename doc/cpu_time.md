@@ -8,12 +8,14 @@ count and the simulated time alone.
 ## Instances
 
 Decks run with mismatch = 0 take each repeated group as one device of the summed fins, and the
-mismatch decks (divider benches, seed sweeps) carry every instance.
+mismatch decks (divider benches, seed sweeps) carry every instance. The loop and divider bench times
+below were measured before the ILFD gained its six inverter load devices, with 271 instances in the core
+and 183 in the ILFD's mismatch deck.
 
 | Block | Instances, mismatch = 0 | Instances, mismatch = 1 |
 |---|---|---|
 | vco | 35 | 179 |
-| ilfd | 36 | 183 |
+| ilfd | 42 | 189 |
 | divider (input inverter and three 2/3 cells) | 80 | 80 |
 | pump | 30 | 30 |
 | pfd | 28 | 28 |
@@ -21,7 +23,7 @@ mismatch decks (divider benches, seed sweeps) carry every instance.
 | count_div2 | 11 | 11 |
 | outbuf | 6 | 6 |
 | loop_filter | 6 | 6 |
-| core | 271 | |
+| core | 277 | |
 
 ## Benches of this revision
 
@@ -46,6 +48,17 @@ control is given below under Divider benches, and with it the divider benches ta
 CPU-minutes instead of 229 by the five divider runs there standing for all six.
 
 The blocks figures are the user time of `signoff sim signoff/hebilock.toml blocks --corner CORNER` (237, 305 and 357 s at tt, ss and ff), run one after the other at a load average of 7 to 9. The ss and ff runs were made before the pump deck took noopiter, which leaves its currents the same to every printed digit.
+
+With the divider's scaled inverter and smaller banks, the blocks bench was run again with `signoff sim
+signoff/hebilock.toml blocks --corner X`, one corner at a time, at a load average of 5.3 to 6.5 on the
+8 cores. The table gives the user CPU of the whole command in minutes, with the bench's own printed
+ngspice and model seconds.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| whole command (min) | 6.4 | 7.1 | 6.3 |
+| blocks_cpu_s | 349 | 374 | 345 |
+| model_cpu_s | 27 | 42 | 26 |
 
 The faults rerun their rows after the benches, with the cores shared among them:
 band_search_farther the logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at

@@ -162,10 +162,10 @@ Every figure below is from the schematic under mismatch = 1 (the nominal rows un
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | low | 16 | +1.36, 1.09 | +0.30, 1.08 | +0.36, 1.10 | 8.7 | 1.39 | 1.60, 2.19 | 0 |  |  | not run | 135,  |
 | tt | high | 16 | +2.80, 1.08 | +1.34, 1.08 | +1.36, 1.10 | 7.5 | 1.39 | 1.60, 2.19 | 0 |  |  | not run | 136,  |
-| ss | low | 5 | +1.71, 0.40 | -0.00, 0.31 | -0.10, 0.33 | 22.8 | 1.51 | 1.02, 3.17 | 0 |  |  | not run | 125,  |
-| ss | high | 4 | +3.08, 0.44 | +0.98, 0.44 | +0.90, 0.49 | 17.0 | 1.62 | 1.11, 3.33 | 0 |  |  | not run | 127,  |
-| ff | low | 3 | +0.46, 0.08 | -0.39, 0.27 | -0.43, 0.36 | 29.4 | 1.29 | 2.06, 3.19 | 0 |  |  | not run | 112,  |
-| ff | high | 4 | +1.62, 0.44 | +0.52, 0.38 | +0.46, 0.44 | 19.8 | 1.06 | 2.06, 3.26 | 0 |  |  | not run | 119,  |
+| ss | low | 16 | +1.90, 0.96 | +0.19, 0.92 | +0.12, 0.93 | 9.4 | 1.69 | 1.31, 2.28 | 0 |  |  | not run | 157,  |
+| ss | high | 16 | +3.47, 0.97 | +1.35, 0.93 | +1.28, 0.94 | 7.7 | 1.69 | 1.31, 2.28 | 0 |  |  | not run | 162,  |
+| ff | low | 8 | +0.64, 1.09 | -0.12, 1.06 | -0.14, 1.05 | 9.2 | 1.19 | 1.72, 3.27 | 0 |  |  | not run | 153,  |
+| ff | high | 9 | +1.96, 1.15 | +0.86, 1.08 | +0.80, 1.07 | 7.6 | 1.12 | 1.88, 3.26 | 0 |  |  | not run | 151,  |
 
 | Corner | End | Seed | Tracking at bands 0, 15, 31 (%) | Margin (%) | ibias (µA) | Ring bias n, p (µA) | Unlocked points | Unlocked bands |
 |---|---|---|---|---|---|---|---|---|
@@ -214,6 +214,29 @@ Every figure below is from the schematic under mismatch = 1 (the nominal rows un
 | ss | low | seed4 | +1.15, -0.25, -0.14 | 9.85 | 8.29 | 938, 1068 | not run |  |
 | ss | high | seed4 | +2.92, +1.11, +1.21 | 8.08 | 8.29 | 938, 1068 | not run |  |
 | ss | low | seed5 | +2.18, +0.45, +0.32 | 8.82 | 8.17 | 943, 1006 | not run |  |
+| ss | high | seed5 | +3.80, +1.62, +1.48 | 7.20 | 8.17 | 943, 1007 | not run |  |
+| ss | low | seed6 | +1.27, -0.64, -0.53 | 9.73 | 8.32 | 975, 1009 | not run |  |
+| ss | high | seed6 | +2.69, +0.40, +0.50 | 8.31 | 8.32 | 975, 1009 | not run |  |
+| ss | low | seed7 | +1.09, -0.54, -0.60 | 9.91 | 8.17 | 970, 1010 | not run |  |
+| ss | high | seed7 | +2.57, +0.57, +0.54 | 8.43 | 8.17 | 970, 1010 | not run |  |
+| ss | low | seed8 | +3.54, +1.61, +1.52 | 7.46 | 8.27 | 968, 1030 | not run |  |
+| ss | high | seed8 | +5.17, +2.84, +2.75 | 5.83 | 8.27 | 968, 1031 | not run |  |
+| ss | low | seed9 | +1.32, -0.31, -0.28 | 9.68 | 8.49 | 964, 1078 | not run |  |
+| ss | high | seed9 | +3.07, +1.08, +1.10 | 7.93 | 8.49 | 964, 1078 | not run |  |
+| ss | low | seed10 | +4.28, +2.85, +2.95 | 6.72 | 8.64 | 952, 1051 | not run |  |
+| ss | high | seed10 | +5.73, +3.92, +4.02 | 5.27 | 8.64 | 952, 1052 | not run |  |
+| ss | low | seed11 | +1.55, -0.31, -0.37 | 9.45 | 8.40 | 978, 1032 | not run |  |
+| ss | high | seed11 | +2.69, +0.46, +0.43 | 8.31 | 8.40 | 978, 1033 | not run |  |
+| ss | low | seed12 | +1.71, -0.04, +0.04 | 9.29 | 8.23 | 973, 1021 | not run |  |
+| ss | high | seed12 | +3.54, +1.35, +1.41 | 7.46 | 8.23 | 973, 1021 | not run |  |
+| ss | low | seed13 | +2.76, +0.56, +0.19 | 8.24 | 8.29 | 969, 1043 | not run |  |
+| ss | high | seed13 | +4.70, +1.97, +1.58 | 6.30 | 8.29 | 969, 1043 | not run |  |
+| ss | low | seed14 | +0.37, -0.74, -0.83 | 10.17 | 8.15 | 965, 1024 | not run |  |
+| ss | high | seed14 | +2.53, +0.99, +0.90 | 8.47 | 8.15 | 965, 1024 | not run |  |
+| ss | low | seed15 | +2.20, +0.49, +0.29 | 8.80 | 8.19 | 942, 1033 | not run |  |
+| ss | high | seed15 | +3.11, +1.03, +0.87 | 7.89 | 8.19 | 942, 1033 | not run |  |
+| ss | low | seed16 | +1.76, +0.06, +0.00 | 9.24 | 8.30 | 963, 1018 | not run |  |
+| ss | high | seed16 | +3.61, +1.47, +1.37 | 7.39 | 8.30 | 963, 1019 | not run |  |
 | ff | low | nominal | +0.94, +0.24, +0.26 | 10.06 | 12.36 | 1470, 1590 | not run |  |
 | ff | high | nominal | +2.27, +1.21, +1.16 | 8.73 | 12.36 | 1470, 1591 | not run |  |
 | ff | low | seed1 | +0.51, -0.22, -0.20 | 10.49 | 12.29 | 1423, 1585 | not run |  |
@@ -224,8 +247,22 @@ Every figure below is from the schematic under mismatch = 1 (the nominal rows un
 | ff | high | seed3 | +2.07, +0.91, +0.85 | 8.93 | 12.20 | 1460, 1520 | not run |  |
 | ff | low | seed4 | failed |  |  |  | not run |  |
 | ff | high | seed4 | +1.46, +0.72, +0.82 | 9.54 | 12.38 | 1421, 1639 | not run |  |
+| ff | low | seed5 | +1.69, +0.82, +0.75 | 9.31 | 12.25 | 1427, 1585 | not run |  |
+| ff | high | seed5 | +3.08, +1.77, +1.63 | 7.92 | 12.25 | 1427, 1587 | not run |  |
+| ff | low | seed6 | -0.13, -0.91, -0.92 | 10.08 | 12.41 | 1491, 1524 | not run |  |
+| ff | high | seed6 | +1.10, -0.04, -0.11 | 9.90 | 12.41 | 1491, 1526 | not run |  |
+| ff | low | seed7 | -0.23, -0.86, -0.81 | 10.14 | 12.23 | 1476, 1548 | not run |  |
+| ff | high | seed7 | +1.01, +0.06, +0.08 | 9.99 | 12.23 | 1476, 1550 | not run |  |
+| ff | low | seed8 | +2.81, +2.07, +2.05 | 8.19 | 12.39 | 1471, 1598 | not run |  |
+| ff | high | seed8 | +4.48, +3.34, +3.25 | 6.52 | 12.39 | 1471, 1600 | not run |  |
+| ff | low | seed9 | -0.36, -0.93, -0.85 | 10.07 | 12.62 | 1477, 1676 | not run |  |
+| ff | high | seed9 | +1.49, +0.55, +0.55 | 9.51 | 12.62 | 1477, 1677 | not run |  |
 
-The tracking part has run for seeds 1 to 16 at tt and for seeds 1 to 5 at ss low, 1 to 4 at ss high and ff high, and 1 to 3 at ff low, with the nominal circuit at every corner and end. Seeds 5 to 16 at ss high and ff high, 6 to 16 at ss low, and 4 to 16 at ff low have not run. At tt the tracking sigma over sixteen seeds is 1.08% to 1.10% at both ends and every band, within the architecture's 1.4%, and the margin is 8.7 sigmas at 0.30·VDD and 7.5 at 0.70·VDD, both set by band 0. The ring bias sigmas at tt, 1.60% and 2.19%, equal those that `make bias-seeds` gave for the same seeds (doc/bias.md). At ss and ff the sigmas rest on three to five seeds and are not a sixteen-seed figure. Their ring bias p sigma of 3.17% to 3.33% exceeds the 3% budget on those few seeds.
+ff low seed4 tracking failed: ngspice exited 1 on /work/sweep/build/divider_seeds/ff_low_seed4_tracking/tracking.sp; see /work/sweep/build/divider_seeds/ff_low_seed4_tracking/tracking.log
+
+ff low seed4 tracking failed: ngspice exited 1 on /work/sweep/build/divider_seeds/ff_low_seed4_tracking/tracking.sp; see /work/sweep/build/divider_seeds/ff_low_seed4_tracking/tracking.log
+
+The tracking part has run for seeds 1 to 16 at tt and ss, both ends, and for seeds 1 to 8 at ff at 0.30·VDD and 1 to 9 at ff at 0.70·VDD, with the nominal circuit at every corner and end. Seeds 9 to 16 at ff and 0.30·VDD and 10 to 16 at ff and 0.70·VDD have not run. The runs at ss and ff after the first five seeds were made with `make divider-tracking CORNERS="ss ff" JOBS=3` under nice 10 on the circuits before the divider's inverter was scaled (doc/failures/ilfd-inverter-share.md), so the whole table belongs to that circuit and has not been run on the present one. Over sixteen seeds the tracking sigma is 1.08% to 1.10% at tt and 0.92% to 0.97% at ss, and over eight and nine seeds 1.05% to 1.15% at ff, within the architecture's 1.4% at every corner, end and band. The margin to the ±11% range is 7.5 to 9.4 sigmas, set by band 0 at 0.70·VDD. The ring bias sigmas are 1.60% and 2.19% at tt and 1.31% and 2.28% at ss over sixteen seeds, within 3%, and at ff the pull-up figure is 3.27% over eight seeds and 3.26% over nine, above the 3% budget. The ring bias at ff is listed in signoff/pending under divider_seeds.
 
 At tt and band 15 the divider deck gives a tracking sigma of 1.08% at 0.30·VDD and 1.08% at 0.70·VDD, where `make tracking-seeds` gave 1.53% and 1.27% for the same sixteen seeds with benches/ilfd_tracking.sp (doc/rings.md). The two decks load the taps differently (still gates here, switching count_div2 and outbuf with offset-carrying injection stand-ins there) and measure at different times after start-up. Which difference sets the gap has not been traced.
 

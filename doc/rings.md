@@ -8,7 +8,7 @@ The pull-down position holds a main part on vbn and a control part on vctrl, and
 
 Every group of devices that sets an edge is written as repeated instances, because the specification gives each instance its own 12 mV threshold sigma whatever its fins. The pull-up main part has 20 instances, the pull-down main part 24, the control part 3, the inverter's PMOS 4 and its NMOS 2. In decks run with mismatch = 0 each group is one device of the summed fins under `.if (mismatch == 0)`, which is the same circuit at nominal (checked in ngspice 45 inside a .subckt, with the same current from both branches) and costs one instance.
 
-The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and three band_bank instances. The parameter halves the main, control and tail fins, so the divider carries half the current into the same node capacitance and free-runs at f_osc/2. At the start of every edge the output shares its charge with the virtual rail, whose capacitance is mostly the drains of the starving devices, and the divider has half of them. The parameter therefore also places fill capacitors of 2.0 fF on the divider's pull-up rail and 1.6 fF on its pull-down rail. Fill devices were tried first and leaked into the edges when hot (doc/failures/ilfd-fill-leakage.md).
+The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and three band_bank instances. The parameter halves the main, control and tail fins and the inverter, so every device that carries the stage current is half the oscillator's. The other half of each stage's inverter sits on the divider's nodes as load devices, gates on the stage input and drains on its output, each source on a node of its own, so that they carry no stage current. The divider therefore carries half the current into the same node capacitance and free-runs at f_osc/2. A divider stage with the full inverter ran up to 5.4% fast at ss, −40 °C and 0.665 V, because the inverter sets part of each edge while its input is still moving and the oscillator draws twice the current through it (doc/failures/ilfd-inverter-share.md). At the start of every edge the output shares its charge with the virtual rail, whose capacitance is mostly the drains of the starving devices, and the divider has half of them. The parameter therefore also places fill capacitors of 2.0 fF on the divider's pull-up rail and 1.6 fF on its pull-down rail. Fill devices were tried first and leaked into the edges when hot (doc/failures/ilfd-fill-leakage.md). The divider's banks are built with size = 0.98, so their capacitors are 2% smaller than the oscillator's and their switches the same. Without that the divider free-ran 1% to 2% below f_osc/2 at the slow bands, which moves its operating point up the short side of its locking range (doc/failures/ilfd-bank-offset.md).
 
 ## Injection
 
@@ -29,7 +29,7 @@ Every oscillator tap drives one 384-fin divider tail. tap1 also drives the count
 | Subcircuit | Ports | Parameters |
 |---|---|---|
 | ring_stage | in out vctrl vbn vbp vdd vss tail | starve (1 in vco, 0.5 in ilfd) |
-| band_bank | node b0 b1 b2 b3 b4 vdd vss | none |
+| band_bank | node b0 b1 b2 b3 b4 vdd vss | size (1 in vco, 0.98 in ilfd) |
 | vco | vctrl vbn vbp b0 b1 b2 b3 b4 tap0 tap1 tap2 vdd vss | none |
 | ilfd | vctrl vbn vbp b0 b1 b2 b3 b4 inj0 inj1 inj2 out vdd vss | none |
 | bias | en cal ibias vbn vbp v_lo v_mid v_hi vdd vss | none |
@@ -41,7 +41,8 @@ The internal node xvco.mean (tail gate bias) must be given vdd/2 by .ic in trans
 | Device | Type | Fins (vco / ilfd) | Length | Instances a stage | Reason |
 |---|---|---|---|---|---|
 | pull-up main | pmos_slvt | 120 / 60 | 40 nm | 20 | sets the rising edge from vbp |
-| inverter | pmos_slvt, nmos_slvt | 360, 288 | 20 nm | 4 and 2 | strong enough that the starving devices set the edge |
+| inverter | pmos_slvt, nmos_slvt | 360, 288 / 180, 144 | 20 nm | 4 and 2 | strong enough that the starving devices set the edge |
+| inverter load | pmos_slvt, nmos_slvt | 0 / 180, 144 | 20 nm | 1 and 1 a node | the inverter half that the divider's stages lack |
 | pull-down main | nmos_slvt | 96 / 48 | 40 nm | 24 | sets the falling edge from vbn |
 | pull-down control | nmos_slvt | 18 / 9 | 20 nm | 3 | gain, a quarter of the falling current at 0.70·VDD |
 | tail | nmos_slvt | 768 / 384 | 20 nm | 1 | injection point, nearly transparent at vdd/2 |
@@ -53,32 +54,32 @@ The internal node xvco.mean (tail gate bias) must be given vdd/2 by .ic in trans
 |---|---|---|
 | ring_stage | 6 | 54 |
 | vco | 35 | 179 |
-| ilfd | 36 | 183 |
+| ilfd | 42 | 189 |
 
-Before this design the vco and the ilfd had 36 instances each. Decks run with mismatch = 0, such as the closed loop, keep that count.
+With mismatch = 0, as in the closed loop, the vco has 35 instances and the ilfd 42.
 
 ## Results
 
 Every figure below comes from ngspice on the schematic (hand-written netlists with {cwire} on every local net, no extracted layout), at the sign-off corners. Frequencies, power and tracking come from benches/ilfd_tracking.sp with the bias block, in which the divider free-runs with its tails held at vdd/2 and the oscillator's taps carry stand-ins for the tails.
 
-Nominal circuit, benches/ilfd_tracking.sp, oscillator frequency (GHz) and free-running tracking 2·f_ILFD/f_osc − 1 at 0.30, 0.50 and 0.70·VDD:
+Nominal circuit, oscillator frequency (GHz) and free-running tracking 2·f_ILFD/f_osc − 1 at 0.30, 0.50 and 0.70·VDD, from the ILFD runs of `signoff sim signoff/hebilock.toml blocks --corner X` on this revision:
 
 | Band | Corner | f_osc (GHz) | Tracking |
 |---|---|---|---|
-| 0 | tt | 7.321 / 7.824 / 8.449 | +1.17% / +1.40% / +2.57% |
-| 0 | ss | 6.214 / 6.582 / 7.059 | +1.16% / +1.45% / +2.70% |
-| 0 | ff | 8.278 / 8.966 / 9.768 | +0.73% / +0.93% / +2.14% |
-| 15 | tt | 4.129 / 4.401 / 4.732 | +0.34% / +0.45% / +1.36% |
-| 15 | ss | 3.186 / 3.371 / 3.606 | -0.15% / +0.03% / +0.99% |
-| 15 | ff | 5.192 / 5.602 / 6.065 | +0.12% / +0.21% / +1.17% |
-| 31 | tt | 2.793 / 2.972 / 3.188 | +0.46% / +0.60% / +1.46% |
-| 31 | ss | 2.072 / 2.189 / 2.337 | -0.07% / +0.14% / +1.09% |
-| 31 | ff | 3.689 / 3.970 / 4.285 | +0.18% / +0.28% / +1.16% |
+| 0 | tt | 7.284 / 7.791 / 8.422 | +0.01% / +0.02% / +0.08% |
+| 0 | ss | 6.372 / 6.733 / 7.199 | −0.85% / −0.87% / −0.85% |
+| 0 | ff | 8.098 / 8.801 / 9.623 | +0.40% / +0.42% / +0.57% |
+| 15 | tt | 4.109 / 4.383 / 4.717 | −0.32% / −0.41% / −0.49% |
+| 15 | ss | 3.266 / 3.446 / 3.676 | −1.00% / −1.10% / −1.22% |
+| 15 | ff | 5.083 / 5.503 / 5.980 | +0.09% / +0.00% / −0.01% |
+| 31 | tt | 2.780 / 2.960 / 3.179 | +0.12% / +0.05% / −0.01% |
+| 31 | ss | 2.123 / 2.237 / 2.382 | −0.35% / −0.41% / −0.49% |
+| 31 | ff | 3.613 / 3.903 / 4.227 | +0.35% / +0.27% / +0.24% |
 
 | Power at band 0 and 0.50·VDD (mW) | tt | ss | ff |
 |---|---|---|---|
-| vco | 1.01 | 0.75 | 1.45 |
-| ilfd | 0.55 | 0.43 | 0.77 |
+| vco | 1.01 | 0.76 | 1.43 |
+| ilfd | 0.51 | 0.39 | 0.72 |
 
 The gain averaged over the control range at tt is 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31.
 
@@ -95,7 +96,7 @@ The oscillator frequency of the same seeds spreads by 9.0% (sigma) at 0.30·VDD,
 
 ### Locking range
 
-`make lock-range CORNER=tt` (scripts/lock_range.py) runs benches/ilfd_lock.sp at bands 0, 15 and 31 and at 0.30 and 0.70·VDD. A second oscillator at the divider's band and control voltage drives the three tails. It holds for 6 ns, which gives the operating point's input frequency, and then its bias is shifted by up to 40 mV over 32 ns, which sweeps its frequency up (or down) by about 20% or more. The edge is the input frequency at the last divider edge before the divider's position against the input moves by half an input cycle from its position in the hold. An entry marked beyond means that the divider held lock to the end of the sweep. The figures are fractions of the input at the operating point, on the nominal circuit.
+`make lock-range CORNER=tt` (scripts/lock_range.py) runs benches/ilfd_lock.sp at bands 0, 15 and 31 and at 0.30 and 0.70·VDD. A second oscillator at the divider's band and control voltage drives the three tails. It holds for 6 ns, which gives the operating point's input frequency, and then its bias is shifted by up to 40 mV over 32 ns, which sweeps its frequency up (or down) by about 20% or more. The edge is the input frequency at the last divider edge before the divider's position against the input moves by half an input cycle from its position in the hold. An entry marked beyond means that the divider held lock to the end of the sweep. The figures are fractions of the input at the operating point, on the nominal circuit before the divider's inverter was scaled (commit 9736b353ca).
 
 | Corner | Band | Control voltage (·VDD) | Lowest input held | Highest input held |
 |---|---|---|---|---|
@@ -120,11 +121,22 @@ The oscillator frequency of the same seeds spreads by 9.0% (sigma) at 0.30·VDD,
 
 The runs took 961 s (tt), 780 s (ss) and 1687 s (ff) of CPU for the twelve sweeps of a corner. The ff runs use a 1 ps step limit (doc/failures/lock-bench-timestep-ff.md). The divider holds at least +12.7% and beyond -19% at tt and ff, and misses +11% at ss at band 15 and band 31 at 0.30·VDD.
 
+On this revision the same sweep was rerun one point at a time (doc/failures/ilfd-inverter-share.md, nominal circuit, 2 ps step at tt and ss, 1 ps at ff):
+
+| Corner | Band | Control voltage (·VDD) | Highest input held |
+|---|---|---|---|
+| tt | 31 | 0.30 | +14.2% |
+| ss | 15 | 0.30 | +12.5% |
+| ss | 31 | 0.30 | +11.6% |
+| ss | 31 | 0.70 | +13.6% |
+| ff | 31 | 0.30 | +15.5% |
+
+The lower edges and the other points have not been rerun on this revision (doc/failures/ilfd-bank-offset.md).
+
 ## Open items
 
-- The tracking sigma at 0.30·VDD is 1.53% at tt against 1.4% (doc/failures/ilfd-tracking-sigma.md), and the sweep has not been run at ss and ff.
-- The upper locking edge at ss is +9.7% at band 31 and +10.5% at band 15, both at 0.30·VDD, against 11% (doc/failures/ilfd-lock-upper-ss.md).
-- Band 31 at 0.50·VDD runs at 3.97 GHz at ff, above the 3.9 GHz range budget. Band overlap over all 32 bands and the starving share have not been measured on this circuit.
-- At the crossings the free-running tracking reaches +5.40% at ss, −40 °C and 0.665 V (band 0, 0.70·VDD) and −2.49% at ff, 110 °C and 0.735 V (band 31, 0.30·VDD), so it misses ±3% on the slow side (doc/crossings.md, doc/failures/ilfd-tracking-crossings.md).
-- At ff, 110 °C and 0.735 V the upper locking edge is +3.4% at band 31 and +3.9% at band 15, both at 0.30·VDD, against 11% (doc/failures/ilfd-lock-upper-crossings.md).
+- The tracking sigma at 0.30·VDD was 1.53% at tt against 1.4% on the circuit before the inverter scaling (doc/failures/ilfd-tracking-sigma.md). The sweep has not been run at ss and ff, nor on this revision.
+- The lower locking edges and most upper edges have not been rerun on this revision, whose banks and inverters differ from the circuit of the full table.
+- Band 31 at 0.50·VDD runs at 3.903 GHz at ff, above the 3.9 GHz range budget. Band overlap over all 32 bands and the starving share have not been measured on this circuit.
+- At ff, 110 °C and 0.735 V the upper locking edge is +7.6% at band 31 and 0.30·VDD against 11% (doc/failures/ilfd-lock-upper-crossings.md).
 - The gain near 0.50·VDD is 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 at tt, outside 1.5 to 3.5 GHz/V at both ends, because the bands span a ratio of 2.7 while the control part carries a fixed share of the current.
