@@ -34,17 +34,11 @@ The corners are tt (0.7 V, 25 °C), ss (0.665 V, 110 °C, R +15%, C +10%) and ff
 R −15%, C −10%). Figures marked schematic come from hand-written transistor netlists with {cwire}
 on every local net and no extracted layout, simulated in ngspice 45 on the ASAP7 BSIM-CMG models.
 Figures marked model come from the real-number model with parameters that the blocks bench
-measured on the schematic at the same corner. The runs are `signoff sim signoff/hebilock.toml
-BENCH` of this revision for the blocks (tt, ss, ff), the logic, divider_low, divider_high at ss and
-the loop at tt and ss, the divider bench's own command (`python3 scripts/corner.py divider_high`
-with the header and cells that signoff wrote) for divider_high at tt and ff, and for the loop at ff
-`python3 scripts/loop_long.py ff --after 450e-9`, which runs the loop bench's own code outside
-signoff. The sign-off run of `bash .ci/run` on a clean clone of the revision before the ILFD's
-inverter was scaled gave the same figures to the digits shown, and its loop bench at ff gave the ff
-column, where the bench's own code outside signoff had read a model_agreement of 16.2%. The rows of
-the blocks bench were measured again on this revision with `signoff sim signoff/hebilock.toml blocks`
-at tt, ss and ff. The divider, loop and logic rows come from the revision before and have not been
-rerun on this one.
+measured on the schematic at the same corner. Every figure in the table comes from the sign-off run
+of `bash .ci/run` on a clean clone of commit 95b92df, whose circuits, benches and logic are those of
+this revision. The loop bench runs its own pump code and prints the logic's code beside it. They
+are the same at tt and ff (4 and 3), and at ss the bench runs 5 where the logic would choose 6
+(doc/failures/loop-logic-code-ff.md, signoff/pending loop_trim_rule).
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -59,24 +53,23 @@ rerun on this one.
 | bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.47 | 6.03 | 6.51 | blocks, model |
 | bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 9.01 | 9.17 | 9.22 | blocks, model |
 | phase_margin, least after trim (°) | at least 55 | 60.8 | 57.7 | 62.2 | blocks, model |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.07 | 3.14 | 2.92 | blocks, model with the logic |
-| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 9.79 | 15.3 | 4.03 | loop, schematic |
-| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −58.3 | −59.2 | −59.6 | loop, schematic |
-| power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.07 | 1.60 | 2.80 | loop, schematic |
-| static_phase_error, stretch (ps) | at most 15 | 5.06 | 4.50 | 7.72 | loop, schematic |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 5.96 | 6.17 | 10.17 | loop, schematic and model |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.01 | 3.15 | 2.93 | blocks, model with the logic |
+| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 8.02 | 11.0 | 2.98 | loop, schematic |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −58.3 | −58.9 | −58.9 | loop, schematic |
+| power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.04 | 1.58 | 2.77 | loop, schematic |
+| static_phase_error, stretch (ps) | at most 15 | 5.05 | 4.30 | 7.70 | loop, schematic |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 6.02 | 4.07 | 10.79 | loop, schematic and model |
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.49 | −1.22 | 0.57 | blocks, schematic |
-| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000177 | blocks, schematic |
-| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.10 | −0.05 | 0.16 | loop, schematic |
+| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000178 | blocks, schematic |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.14 | −0.0044 | +0.13 | loop, schematic |
 
 The divider benches run every instance of the oscillator, the ILFD and the bias block with its own
-threshold offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). They took
-36 to 40 CPU-minutes a corner with a fixed step and 23.1 to 35.7 in the five runs made with the
-present truncation error control, all with 0 unlocked points, and the loop bench takes 42 to 50,
-against the architecture's 10 and 25 (doc/cpu_time.md). The rows jitter, bringup and the flow rows are not measured yet. Every row that is
+threshold offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). In that sign-off run they took
+29.2 to 45.4 CPU-minutes a corner, all with 0 unlocked points, the loop bench 43.3 to 45.6 and the
+blocks bench 7.4 to 8.1, against the architecture's 10, 25 and 6 (doc/cpu_time.md). The rows jitter, bringup and the flow rows are not measured yet. Every row that is
 missed or not measured stands in signoff/pending with its figure and reason, together with the
 design budgets of the architecture that are not met yet. The mismatch sweeps, the ILFD's locking
 range and the crossings of the specification's ranges are recorded in doc/rings.md, doc/bias.md,

@@ -27,21 +27,27 @@ and 183 in the ILFD's mismatch deck.
 
 ## Benches of this revision
 
-CPU minutes of each sign-off bench at each corner against the architecture's table. The blocks figures
-come from `signoff sim signoff/hebilock.toml BENCH` of this revision, the divider figures from the
-sign-off runs and the benches' own runs listed in doc/divider_lock.md with the present schedule, the loop
-figures at tt and ff from `signoff sim signoff/hebilock.toml loop --corner CORNER` of this revision
-and at ss from the same command on the revision before, and the logic figure from `signoff sim signoff/hebilock.toml logic`. Every run
-shared the 8 cores with six to ten other single-threaded runs, so the figures are upper figures for
-an unloaded core.
+CPU minutes of each sign-off bench at each corner against the architecture's table, from the
+benches' own printed CPU in the sign-off run of `bash .ci/run` on a clean clone of commit 95b92df on
+8 cores (blocks_cpu_s with model_cpu_s, divider_cpu_s, bench_cpu_s, and the logic bench's user
+time). The sign-off runs eight benches at a time, so every figure was taken at a load of about 8.
+The whole .ci/run took 5,315 s of wall time, of which the specification's rows took 4,374 s and
+the three faults 803 s.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with the model | 6 | 3.9 | 5.1 | 6.0 |
-| loop | 25 | 36.3 | 44.8 | 36.9 |
-| divider_low | 10 | 38.3 | 39.9 | 35.6 |
-| divider_high | 10 | 39.6 | 38.7 | 37.4 |
-| logic (no corners) | 3 | 3.1 | | |
+| blocks, with the model | 6 | 7.4 | 7.5 | 8.1 |
+| loop | 25 | 45.6 | 43.3 | 42.9 |
+| divider_low | 10 | 37.8 | 29.2 | 45.4 |
+| divider_high | 10 | 39.5 | 34.7 | 41.4 |
+| logic (no corners) | 3 | 2.8 | | |
+
+CI as a whole took about 438 CPU-minutes against 170. That sum takes the benches' printed CPU above, counts the faults as two more blocks runs a corner and one logic run, since their own CPU was not read off their logs, and adds about 3 minutes of unit tests.
+
+The earlier single runs of the sections below, made one bench at a time beside the helpers' runs,
+read lower than the sign-off's figures (3.9 to 6.0 minutes for the blocks, 23.1 to 35.7 for the
+divider benches, 36.3 and 36.9 for the loop), because the cost of a Newton iteration grows with the
+machine's load (doc/failures/loop-bench-cpu.md).
 
 The divider figures above are those of the fixed step of 20 in band 0's period. The present step
 control is given below under Divider benches, and with it the divider benches take about 180
@@ -78,7 +84,7 @@ starts only when the first divider bench ends, about 40 minutes in, and the faul
 ends, so the whole run takes about 90 to 100 minutes by that schedule, an estimate from the bench
 times above.
 
-The sign-off of `bash .ci/run` on a clean clone of the revision before, on 8 cores, gave the CPU times
+The sign-off of `bash .ci/run` on a clean clone of commit 886d9ba, on 8 cores, gave the CPU times
 below (the benches' own printed CPU, in minutes). The whole .ci/run took 5,891 s of wall time, of
 which the specification's rows took 4,743 s and the three faults 1,006 s. Three seeded divider runs
 of the sweep shared the machine for its last 48 minutes at a lower priority, so the wall time is an

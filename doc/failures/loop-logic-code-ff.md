@@ -9,3 +9,5 @@ The loop bench was changed to run the code that the logic would set, which is 4 
 The hold and the sudden fall are the plateau of doc/failures/loop-plateaus.md, where the charge that a cycle delivers depends on where the time points fall around the detector's and the pump's edges. The reference corners every 5 ps removed it at code 4 at tt and at code 3 at ff, but not at code 4 at ff. The circuit was not changed, and the same detector and pump carry code 4 at tt without a plateau.
 
 The bench therefore runs its own code again, and prints the logic's code as logic_icp_code. Finer corners around the reference edges, or a smaller largest step near them, were not tried, because a tt and an ff run of about 37 CPU-minutes each did not fit this revision. This is open.
+
+With the divider's inverter scaled to its starving fins (doc/failures/ilfd-inverter-share.md), the sign-off run of .ci/run on a clean clone of commit 95b92df printed logic_icp_code = 3 at ff, the bench's own code, so the ff loop now runs the logic's code. At ss the logic's code is 6 against the bench's 5, and no loop run has been made with code 6.
