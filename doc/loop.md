@@ -30,8 +30,10 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    nearest count, and the code is the one that hebilock_trim picks from these counts at M = 12, with
    trim_constant and gain_curvature at their resets and the pump table that bring-up writes
    (logic_trim_code in model/loop.py, which tests/test_trim.py holds to the logic itself). The loop
-   does not run the logic's code yet, because at ff its higher current led the loop onto a plateau
-   that missed the lock row (doc/failures/loop-logic-code-ff.md).
+   does not run the logic's code yet, because on the circuits before the divider's inverter was scaled
+   the logic's code 4 at ff led the loop onto a plateau that missed the lock row
+   (doc/failures/loop-logic-code-ff.md). In the sign-off run of .ci/run on a clean clone of commit
+   95b92df (schematic) the two codes are 4 and 4 at tt, 5 and 6 at ss, and 3 and 3 at ff.
 4. Settling run. The deck runs open-loop for 32 ns, with pfd_en low and the filter preset at the
    bench vctrl. The output frequency over its last 8 ns, against the local gain, moves the preset
    vctrl onto 6.0 GHz. The decay of vbn and vbp after the start is fitted, and both are preset below
