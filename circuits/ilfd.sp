@@ -1,4 +1,4 @@
-.subckt ilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj0 inj1 inj2 out vdd vss
+.subckt ilfd vctrl vbn vbp b0 b1 b2 b3 b4 inj0 inj1 inj2 out vdd vss dummy_units=2
 
 * ring at half starving fins, each tail injected from its own oscillator tap
 xstage0 out node1 vctrl vbn vbp vdd vss inj0 ring_stage starve=0.5
@@ -10,19 +10,10 @@ xbank0 out b0 b1 b2 b3 b4 vdd vss band_bank size=0.98
 xbank1 node1 b0 b1 b2 b3 b4 vdd vss band_bank size=0.98
 xbank2 node2 b0 b1 b2 b3 b4 vdd vss band_bank size=0.98
 
-* node load dummies, the same gates as the oscillator carries on every node, in two instances each
-.if (mismatch == 0)
-Ndummy0 vss out vss vss nmos_slvt l=20n nfin=380 delvtrand=0
-Ndummy1 vss node1 vss vss nmos_slvt l=20n nfin=384 delvtrand=0
-Ndummy2 vss node2 vss vss nmos_slvt l=20n nfin=384 delvtrand=0
-.else
-Ndummy0a vss out vss vss nmos_slvt l=20n nfin=190 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndummy0b vss out vss vss nmos_slvt l=20n nfin=190 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndummy1a vss node1 vss vss nmos_slvt l=20n nfin=192 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndummy1b vss node1 vss vss nmos_slvt l=20n nfin=192 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndummy2a vss node2 vss vss nmos_slvt l=20n nfin=192 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndummy2b vss node2 vss vss nmos_slvt l=20n nfin=192 delvtrand={mismatch*agauss(0,sigvt,1)}
-.endif
+* node load dummies, the same gates as the oscillator carries on every node, in two units each
+Ndummy0 vss out vss vss nmos_slvt l=20n nfin={190*dummy_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(dummy_units)}
+Ndummy1 vss node1 vss vss nmos_slvt l=20n nfin={192*dummy_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(dummy_units)}
+Ndummy2 vss node2 vss vss nmos_slvt l=20n nfin={192*dummy_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(dummy_units)}
 cw_node1 node1 vss {cwire}
 cw_node2 node2 vss {cwire}
 

@@ -1,34 +1,12 @@
 .subckt ring_stage in out vctrl vbn vbp vdd vss tail starve=1
++ pmain_units=20 pinv_units=4 ninv_units=2 nmain_units=24 ncontrol_units=3
 
-* Every part that sets an edge is split into repeated instances, so that their threshold offsets average
-* out between the oscillator and the divider. Decks without mismatch take each group as one device of
-* the summed fins, which is the same circuit.
+* Every part that sets an edge is a group of identical devices under the multiplier rule, one
+* instance of the summed fins whose offset has the sigma of the group's mean. The units parameter
+* of each group sets both, so that the oscillator and the divider average the same number of offsets.
 
-* pull-up starving, main part
-.if (mismatch == 0)
-Npmain pvirt vbp vdd vdd pmos_slvt l=40n nfin={120*starve} delvtrand=0
-.else
-Npmain0 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain1 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain2 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain3 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain4 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain5 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain6 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain7 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain8 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain9 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain10 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain11 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain12 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain13 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain14 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain15 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain16 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain17 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain18 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npmain19 pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-.endif
+* pull-up starving, main part, units of 6 fins
+Npmain pvirt vbp vdd vdd pmos_slvt l=40n nfin={6*starve*pmain_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(pmain_units)}
 
 * The divider's virtual rails carry the drain capacitance of the starving fins that they lack, so that
 * both rings share the same charge between rail and output at the start of every edge.
@@ -38,59 +16,14 @@ cnfill nvirt vss {3.2f*(1-starve)*cscale}
 * inverter, wide so that the starving devices set the edge
 * Its fins scale with starve, because the inverter sets part of each edge while its input is still
 * moving, and a full inverter in the divider made it run fast at low headroom.
-.if (mismatch == 0)
-Npinv out in pvirt vdd pmos_slvt l=20n nfin={360*starve} delvtrand=0
-.else
-Npinv0 out in pvirt vdd pmos_slvt l=20n nfin={90*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npinv1 out in pvirt vdd pmos_slvt l=20n nfin={90*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npinv2 out in pvirt vdd pmos_slvt l=20n nfin={90*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Npinv3 out in pvirt vdd pmos_slvt l=20n nfin={90*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-.endif
-.if (mismatch == 0)
-Nninv out in nvirt vss nmos_slvt l=20n nfin={288*starve} delvtrand=0
-.else
-Nninv0 out in nvirt vss nmos_slvt l=20n nfin={144*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nninv1 out in nvirt vss nmos_slvt l=20n nfin={144*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-.endif
+Npinv out in pvirt vdd pmos_slvt l=20n nfin={90*starve*pinv_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(pinv_units)}
+Nninv out in nvirt vss nmos_slvt l=20n nfin={144*starve*ninv_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(ninv_units)}
 
-* pull-down starving, main part
-.if (mismatch == 0)
-Nnmain nvirt vbn foot vss nmos_slvt l=40n nfin={96*starve} delvtrand=0
-.else
-Nnmain0 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain1 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain2 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain3 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain4 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain5 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain6 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain7 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain8 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain9 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain10 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain11 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain12 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain13 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain14 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain15 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain16 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain17 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain18 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain19 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain20 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain21 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain22 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nnmain23 nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-.endif
+* pull-down starving, main part, units of 4 fins
+Nnmain nvirt vbn foot vss nmos_slvt l=40n nfin={4*starve*nmain_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(nmain_units)}
 
-* pull-down control part
-.if (mismatch == 0)
-Nncontrol nvirt vctrl foot vss nmos_slvt l=20n nfin={18*starve} delvtrand=0
-.else
-Nncontrol0 nvirt vctrl foot vss nmos_slvt l=20n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nncontrol1 nvirt vctrl foot vss nmos_slvt l=20n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-Nncontrol2 nvirt vctrl foot vss nmos_slvt l=20n nfin={6*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
-.endif
+* pull-down control part, units of 6 fins
+Nncontrol nvirt vctrl foot vss nmos_slvt l=20n nfin={6*starve*ncontrol_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(ncontrol_units)}
 
 * series tail, the injection point in the divider
 Ntail foot tail vss vss nmos_slvt l=20n nfin={768*starve} delvtrand={mismatch*agauss(0,sigvt,1)}
