@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 1
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings
+.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence
 
 all: build
 
@@ -17,9 +17,11 @@ build: setup
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
 	@for tool in ngspice signoff iverilog vvp verilator $(PYTHON); do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 
+# signoff sim exits non-zero on an unmeasured row, so its verdicts are kept and held to signoff/pending
 run: build
-	signoff sim $(CONFIG) blocks --corner $(CORNER)
-	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.blocks
+	@mkdir -p build/run
+	signoff sim $(CONFIG) blocks --corner $(CORNER) 2>&1 | tee build/run/blocks.log
+	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.blocks --rows build/run/blocks.log --pending signoff/pending
 
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
@@ -97,3 +99,7 @@ bias-seeds: build
 # each block's shortest deck at the crossings of the ranges, outside signoff: make crossings JOBS=2
 crossings: build
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# the multiplier rule against every group expanded, sixteen seeds at tt and ff, three runs at a time
+equivalence: build
+	$(PYTHON) scripts/equivalence.py

@@ -1,8 +1,12 @@
+import argparse
+import fnmatch
 import re
 import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+ROW = re.compile(r"^row ([a-z_][a-z0-9_]*), (.+)$")
+CONFIG_NAME = "hebilock"
 
 
 def figures(log):
@@ -15,22 +19,79 @@ def figures(log):
     return found
 
 
-def main():
-    folders = [Path(name) for name in sys.argv[1:]]
+def row_verdicts(text):
+    """Each row's verdict as signoff sim printed it, in order, as (row, verdict)."""
+    return [(match.group(1), match.group(2)) for match in map(ROW.match, text.splitlines()) if match]
+
+
+def pending_keys(text):
+    """The keys of the pending list, one a line before the reason."""
+    keys = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise ValueError(f"pending line {number} has a key and no reason")
+        keys.append(parts[0])
+    return keys
+
+
+def unmet_outside(verdicts, keys):
+    """Rows that signoff did not find met and that no pending key covers."""
+    outside = []
+    for row, verdict in verdicts:
+        if verdict.startswith("met"):
+            continue
+        key = f"{CONFIG_NAME}:spec:{row}"
+        if not any(fnmatch.fnmatchcase(key, pattern) for pattern in keys):
+            outside.append(row)
+    return outside
+
+
+def print_figures(folders):
     logs = sorted(log for folder in folders for log in folder.glob("spec/*/*/command.log"))
     if not logs:
-        print("no bench runs found under " + ", ".join(map(str, folders)), file=sys.stderr)
-        return 1
+        raise ValueError("no bench runs found under " + ", ".join(map(str, folders)))
     print("| Bench | Corner | Figure | Value | Source |")
     print("|---|---|---|---|---|")
     for log in logs:
         bench, corner = log.parent.parent.name, log.parent.name
         values = figures(log)
         if not values:
-            print(f"{log}: the run printed no figure", file=sys.stderr)
-            return 1
+            raise ValueError(f"{log}: the run printed no figure")
         for name, value in values:
             print(f"| {bench} | {corner} | {name} | {value:.6g} | schematic |")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the figures of signoff sim runs and their rows against the pending list")
+    parser.add_argument("folders", nargs="+", type=Path)
+    parser.add_argument("--rows", type=Path, help="what signoff sim printed")
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    arguments = parser.parse_args()
+    try:
+        print_figures(arguments.folders)
+        if arguments.rows is None:
+            return 0
+        verdicts = row_verdicts(arguments.rows.read_text())
+        if not verdicts:
+            raise ValueError(f"{arguments.rows}: signoff sim printed no row")
+        keys = pending_keys(arguments.pending.read_text())
+    except (OSError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    outside = unmet_outside(verdicts, keys)
+    print()
+    print("| Row | Verdict |")
+    print("|---|---|")
+    for row, verdict in verdicts:
+        note = "" if verdict.startswith("met") else (", outside signoff/pending" if row in outside else ", pending")
+        print(f"| {row} | {verdict}{note} |")
+    if outside:
+        print(f"unmet outside signoff/pending: {', '.join(outside)}", file=sys.stderr)
+        return 1
     return 0
 
 

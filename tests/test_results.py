@@ -4,6 +4,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+MET = "row range_low, met on the schematic: 2.76387 GHz (at most 4) at tt\n"
+UNMEASURED = "row jitter, not measured: 1 of 1 runs gave no value: at tt, no line 'jitter_ps = number' was printed\n"
+MISSED = "row bandwidth_low, missed on the schematic: 5.9 MHz (at least 6) at tt\n"
+PENDING = "hebilock:spec:jitter   the noise budget is not built yet\nnoise_budget   not written\n"
+
 
 def write_log(folder, bench, corner, text):
     log = folder / "spec" / bench / corner / "command.log"
@@ -11,9 +16,16 @@ def write_log(folder, bench, corner, text):
     log.write_text(text)
 
 
-def run(*folders):
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "results.py"), *map(str, folders)],
+def run(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "results.py"), *map(str, arguments)],
                           capture_output=True, text=True)
+
+
+def rows_case(tmp_path, printed, pending=PENDING):
+    write_log(tmp_path, "blocks", "tt", "f_low_ghz = 2.76\n")
+    (tmp_path / "sim.log").write_text("blocks tt: f_low_ghz=2.76\n" + printed + "Not a sign-off.\n")
+    (tmp_path / "pending").write_text(pending)
+    return run(tmp_path, "--rows", tmp_path / "sim.log", "--pending", tmp_path / "pending")
 
 
 def test_table_lists_each_figure(tmp_path):
@@ -31,3 +43,39 @@ def test_run_without_figures_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert run(tmp_path / "none").returncode == 1
+
+
+def test_unmeasured_row_in_pending_passes_and_prints_the_table(tmp_path):
+    result = rows_case(tmp_path, MET + UNMEASURED)
+    assert result.returncode == 0
+    assert "| blocks | tt | f_low_ghz | 2.76 | schematic |" in result.stdout
+    assert "| jitter | not measured" in result.stdout and ", pending |" in result.stdout
+
+
+def test_unmet_row_outside_pending_fails(tmp_path):
+    result = rows_case(tmp_path, MET + UNMEASURED + MISSED)
+    assert result.returncode == 1
+    assert "bandwidth_low" in result.stderr and "jitter" not in result.stderr
+    assert "| f_low_ghz | 2.76 |" in result.stdout
+
+
+def test_wildcard_pending_key_covers_the_row(tmp_path):
+    assert rows_case(tmp_path, MISSED, "hebilock:spec:*   every row open\n").returncode == 0
+
+
+def test_pending_row_of_another_design_does_not_cover(tmp_path):
+    assert rows_case(tmp_path, UNMEASURED, "otherchip:spec:jitter   not built\n").returncode == 1
+
+
+def test_log_without_rows_fails(tmp_path):
+    assert rows_case(tmp_path, "signoff: cannot read the configuration\n").returncode == 1
+
+
+def test_pending_key_without_reason_fails(tmp_path):
+    assert rows_case(tmp_path, UNMEASURED, "hebilock:spec:jitter\n").returncode == 1
+
+
+def test_missing_pending_file_fails(tmp_path):
+    write_log(tmp_path, "blocks", "tt", "f_low_ghz = 2.76\n")
+    (tmp_path / "sim.log").write_text(UNMEASURED)
+    assert run(tmp_path, "--rows", tmp_path / "sim.log", "--pending", tmp_path / "none").returncode == 1
