@@ -20,13 +20,21 @@ TRACKING_BANDS = (0, 15, 31)
 BANDS = 32
 PUMP_CODES = 16
 
-LOOP_STEP_AT = 150e-9
-LOOP_AFTER_STEP = 450e-9
 REFERENCE_STEP = 100e-12
+
+# The model starts from the loop's measured state at the step, so the loop runs only ten reference
+# cycles before it. Every length is whole reference cycles, so that the figure window averages whole
+# cycles and the run ends at the reference phase where it started.
+LOOP_CYCLES_BEFORE_STEP = 10
+STEP_SETTLING_CYCLES = 75
+FIGURE_WINDOW_CYCLES = 25
+LOOP_STEP_AT = LOOP_CYCLES_BEFORE_STEP / F_REF
+STEP_SETTLING = STEP_SETTLING_CYCLES / F_REF
+FIGURE_WINDOW = FIGURE_WINDOW_CYCLES / F_REF
+LOOP_AFTER_STEP = STEP_SETTLING + FIGURE_WINDOW
 
 # 50 time steps a cycle at 6 GHz
 LOOP_MAX_STEP = "3.3p"
-FIGURE_WINDOW = 100e-9
 
 
 class Corner:

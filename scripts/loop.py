@@ -99,7 +99,10 @@ def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE)
     k = 0
     while True:
         start = first_edge + k * period + (REFERENCE_STEP if first_edge + k * period >= t_step else 0)
-        if start + period / 2 > t_stop:
+
+        # Every rising edge before t_stop is written, even where its falling edge lies past the end,
+        # because a feedback edge without its reference edge drives the pump down to the end of the run.
+        if start > t_stop:
             break
         offsets = np.arange(-REFINE_BEFORE, REFINE_AFTER + REFINE_SPACING / 2, REFINE_SPACING)
         offsets = np.unique(np.round(np.append(offsets, [0.0, edge]), 16))
@@ -294,7 +297,10 @@ def judge_loop(corner, data, t_step, t_stop, vctrl_bench):
         raise measure.MeasureError("no feedback or reference edge")
     nearest = ref[np.argmin(np.abs(ref - first[0]))]
     report("first_feedback_phase_ps", (first[0] - nearest) * 1e12, 4)
-    before = measure.static_phase_error_ps(fb, ref, t_step - 20e-9, t_step - 1e-12)
+
+    # the later half of the run before the step, clear of the preset's first cycles
+    quiet = t_step / 2
+    before = measure.static_phase_error_ps(fb, ref, quiet, t_step - 1e-12)
     report("phase_before_step_ps", before, 4)
 
     report("lock_error_ppm", measure.lock_error_ppm(out, ref, 24, 20), 4)
@@ -305,8 +311,8 @@ def judge_loop(corner, data, t_step, t_stop, vctrl_bench):
     report("settled_vctrl_v", settled, 5)
     report("vctrl_offset_mv", (settled - vctrl_bench) * 1e3, 4)
 
-    steps = ref[ref > t_step - 20e-9]
-    offsets = measure.phase_offsets(fb[fb > t_step - 25e-9], steps)
+    steps = ref[ref > quiet]
+    offsets = measure.phase_offsets(fb[fb > quiet - 1 / F_REF], steps)
     np.savetxt(corner.folder / "phase_after_step.csv", np.column_stack([steps, offsets]), delimiter=",",
                header="reference edge s, feedback minus reference s")
     after = steps > t_step
@@ -318,6 +324,8 @@ def judge_loop(corner, data, t_step, t_stop, vctrl_bench):
         print("the phase is not within 1 ps of its final value at the end of the run")
     else:
         report("settle_1ps_ns", (settled - t_step) * 1e9, 4)
+        if settled > window[0]:
+            print(f"the phase settles {(settled - window[0]) * 1e9:.1f} ns into the figure window")
 
     traces = {"vctrl": data["v(xcore.vctrl)"], "c1": data["v(xcore.xfilter.c1_top)"], "cp": data["v(xcore.cp)"]}
     return step_state(t, traces, ref, fb, t_step)

@@ -9,12 +9,14 @@ import measure
 import run_deck
 import spice
 
+LONG_RUN = 1e-6
+
 
 def main():
     parser = argparse.ArgumentParser(description="the loop bench outside signoff, with its own run length")
     parser.add_argument("corner", choices=sorted(run_deck.MODELS))
-    parser.add_argument("--step", type=float, default=150e-9, help="time of the reference step, s")
-    parser.add_argument("--after", type=float, default=850e-9, help="run time after the step, s")
+    parser.add_argument("--step", type=float, default=corner.LOOP_STEP_AT, help="time of the reference step, s")
+    parser.add_argument("--after", type=float, default=LONG_RUN - corner.LOOP_STEP_AT, help="run time after the step, s")
     parser.add_argument("--max-step", default=corner.LOOP_MAX_STEP, help="largest time step")
     arguments = parser.parse_args()
     pdk_root = os.environ.get("PDK_ROOT")

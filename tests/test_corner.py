@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -166,6 +167,23 @@ def test_reference_source_steps_once(tmp_path):
     assert rises[rises > 20e-9][0] == pytest.approx(20.15e-9 + 12.5e-12, abs=1e-15)
 
 
+def test_reference_source_keeps_an_edge_whose_fall_is_past_the_end(tmp_path):
+    # the edge at 36.15 ns falls at 38.15 ns, after the end at 37 ns, and must still rise
+    path = tmp_path / "ref.spice"
+    loop.reference_source(path, 0.7, 4.05e-9, 20e-9, 37e-9)
+    times, volts = read_source(path)
+    fine = np.arange(0, 37e-9, 0.1e-12)
+    rises = loop.measure.crossings(fine, np.interp(fine, times, volts), 0.35, "rise")
+    assert rises.size == 9
+    assert rises[-1] == pytest.approx(36.15e-9 + 12.5e-12, abs=1e-15)
+
+    # and no edge starts after the end
+    loop.reference_source(path, 0.7, 4.05e-9, 20e-9, 36.1e-9)
+    times, volts = read_source(path)
+    fine = np.arange(0, 37e-9, 0.1e-12)
+    assert loop.measure.crossings(fine, np.interp(fine, times, volts), 0.35, "rise").size == 8
+
+
 def test_reference_source_corners_keep_the_waveform(tmp_path):
     path = tmp_path / "ref.spice"
     loop.reference_source(path, 0.7, 4.05e-9, 20e-9, 40e-9)
@@ -283,12 +301,25 @@ def square(t, edges, period, vdd=0.7, edge=10e-12):
     return np.interp(t, times, levels, left=0.0, right=0.0)
 
 
-def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=150e-9, t_stop=600e-9):
-    # reference stepped by 100 ps at t_step, feedback lagging it by lag and following the step 40 ns later
-    base = 4.05e-9 + 4e-9 * np.arange(149)
+RUN_END = corner.LOOP_STEP_AT + corner.LOOP_AFTER_STEP
+
+
+def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=corner.LOOP_STEP_AT, t_stop=RUN_END,
+                   preset_lag=None, frequency_error=0.0, tail=None, residual=None):
+    # reference stepped by 100 ps at t_step, feedback lagging it by lag and following the step 40 ns later;
+    # preset_lag replaces lag over the first half of the run before the step, tail is added to the last
+    # edges, and residual adds a lag to the edges from 40 ns after the step up to a time
+    base = 4.05e-9 + 4e-9 * np.arange(int((t_stop - 4.05e-9) / 4e-9) + 1)
     ref_edges = base + np.where(base >= t_step, 100e-12, 0)
     fb_edges = base + lag + np.where(base >= t_step + 40e-9, 100e-12, 0)
-    out_edges = 4.05e-9 + np.arange(3577) / 6e9
+    if preset_lag is not None:
+        fb_edges[base < t_step / 2] += preset_lag - lag
+    if tail is not None:
+        fb_edges[-len(tail):] += tail
+    if residual is not None:
+        until, size = residual
+        fb_edges[(base >= t_step + 40e-9) & (base < until)] += size
+    out_edges = 4.05e-9 + np.arange(int((t_stop - 4.05e-9) * 6e9) + 1) / (6e9 * (1 + frequency_error))
     out_edges += spur_amplitude * np.sin(2 * np.pi * 250e6 * out_edges)
     t = np.arange(0, t_stop + 1e-12, 2e-12)
     data = {"time": t, "i(vsupply)": np.full(t.size, -2e-3),
@@ -300,37 +331,173 @@ def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=150e-9, t_stop=600
     return data
 
 
+def judged(tmp_path, capsys, data, vctrl_bench=0.3600, t_stop=RUN_END):
+    state = loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, corner.LOOP_STEP_AT, t_stop, vctrl_bench)
+    out = capsys.readouterr().out
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+    return state, figures, out
+
+
+def test_loop_timing_holds_the_lock_window_after_the_settling():
+    # ten reference cycles before the step and 110 in all
+    assert corner.LOOP_STEP_AT == pytest.approx(10 / corner.F_REF)
+    assert RUN_END == pytest.approx(440e-9)
+    assert corner.LOOP_AFTER_STEP - corner.FIGURE_WINDOW == pytest.approx(corner.STEP_SETTLING)
+    for length in (corner.LOOP_STEP_AT, corner.STEP_SETTLING, corner.FIGURE_WINDOW):
+        assert length * corner.F_REF == pytest.approx(round(length * corner.F_REF), abs=1e-9)
+
+    # the lock row's last 20 reference cycles lie inside the figure window
+    assert 20 / corner.F_REF < corner.FIGURE_WINDOW
+
+
 def test_judge_loop_known_figures(tmp_path, capsys):
     data = synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3612)
-    state = loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, 150e-9, 600e-9, 0.3600)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["static_phase_error_ps"]) == pytest.approx(3.0, abs=0.05)
-    assert float(figures["phase_before_step_ps"]) == pytest.approx(3.0, abs=0.05)
-    assert float(figures["vctrl_offset_mv"]) == pytest.approx(1.2, abs=1e-3)
-    assert float(figures["power_mw"]) == pytest.approx(1.4, rel=1e-4)
-    assert float(figures["lock_error_ppm"]) < 20
+    state, figures, _ = judged(tmp_path, capsys, data)
+    assert figures["static_phase_error_ps"] == pytest.approx(3.0, abs=0.05)
+    assert figures["phase_before_step_ps"] == pytest.approx(3.0, abs=0.05)
+    assert figures["vctrl_offset_mv"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(1.4, rel=1e-4)
+    assert figures["lock_error_ppm"] < 1
 
     # 0.1 ps of edge modulation at 6 GHz is a phase index of 3.77e-3, one sideband at -54.5 dBc
-    assert float(figures["ref_spur_dbc"]) == pytest.approx(-54.5, abs=0.3)
-    assert float(figures["peak_after_step_ps"]) == pytest.approx(-97.0, abs=0.1)
+    assert figures["ref_spur_dbc"] == pytest.approx(-54.5, abs=0.3)
+    assert figures["peak_after_step_ps"] == pytest.approx(-97.0, abs=0.1)
+
+    # the feedback follows at the first reference edge from 80 ns on, 40.15 ns after the step
+    assert figures["settle_1ps_ns"] == pytest.approx(40.15, abs=0.01)
+
+    # the last reference edge before the step at 40 ns is the ninth, at 36.05 ns
     assert state["phase"] == pytest.approx(3e-12, abs=0.05e-12)
-    assert state["t_step"] == pytest.approx(4.05e-9 + 4e-9 * 37, abs=1e-12)
+    assert state["t_step"] == pytest.approx(4.05e-9 + 4e-9 * 9, abs=1e-12)
     assert state["vctrl"] == pytest.approx(0.3612)
-    assert (tmp_path / "phase_after_step.csv").is_file()
+    trace = np.loadtxt(tmp_path / "phase_after_step.csv", delimiter=",")
+    assert trace[0, 0] == pytest.approx(20.05e-9, abs=1e-12)
+    assert trace[-1, 0] == pytest.approx(436.15e-9, abs=1e-12)
 
 
 def test_judge_loop_leading_feedback_reads_the_same_magnitude(tmp_path, capsys):
     data = synthetic_loop(lag=-3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3588)
-    state = loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, 150e-9, 600e-9, 0.3600)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["static_phase_error_ps"]) == pytest.approx(3.0, abs=0.05)
-    assert float(figures["phase_before_step_ps"]) == pytest.approx(-3.0, abs=0.05)
-    assert float(figures["vctrl_offset_mv"]) == pytest.approx(-1.2, abs=1e-3)
+    state, figures, _ = judged(tmp_path, capsys, data)
+    assert figures["static_phase_error_ps"] == pytest.approx(3.0, abs=0.05)
+    assert figures["phase_before_step_ps"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["vctrl_offset_mv"] == pytest.approx(-1.2, abs=1e-3)
     assert state["phase"] == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_judge_loop_phase_before_step_leaves_out_the_preset_cycles(tmp_path, capsys):
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, preset_lag=20e-12)
+    _, figures, _ = judged(tmp_path, capsys, data)
+    assert figures["first_feedback_phase_ps"] == pytest.approx(20.0, abs=0.05)
+    assert figures["phase_before_step_ps"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_judge_loop_lock_error_of_a_known_frequency_offset(tmp_path, capsys):
+    # clk_out 30 ppm fast, so 24 of its periods fall 30 ppm short of the reference period
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, frequency_error=30e-6)
+    _, figures, _ = judged(tmp_path, capsys, data)
+    assert figures["lock_error_ppm"] == pytest.approx(30.0, abs=0.5)
+
+
+def test_judge_loop_late_settling_is_reported(tmp_path, capsys):
+    # 3 ps of residual lag up to 348 ns, so that the phase settles at the edge of 348.15 ns, 8.15 ns into
+    # the figure window that starts at 340 ns
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(348e-9, 3e-12))
+    _, figures, out = judged(tmp_path, capsys, data)
+    assert figures["settle_1ps_ns"] == pytest.approx(308.15, abs=0.06)
+    late = re.search(r"the phase settles ([0-9.]+) ns into the figure window", out)
+    assert late and float(late.group(1)) == pytest.approx(8.15, abs=0.06)
+
+    # settled 4 ns before the window, nothing is said
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(336e-9, 3e-12))
+    _, figures, out = judged(tmp_path, capsys, data)
+    assert figures["settle_1ps_ns"] == pytest.approx(296.15, abs=0.06)
+    assert "into the figure window" not in out
+
+
+def test_judge_loop_unsettled_tail_is_reported(tmp_path, capsys):
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, tail=[2e-12, 4e-12])
+    _, figures, out = judged(tmp_path, capsys, data)
+    assert "settle_1ps_ns" not in figures
+    assert "not within 1 ps of its final value" in out
 
 
 def test_judge_loop_without_feedback_fails(tmp_path):
     data = synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.36)
     data["v(fdiv)"] = np.zeros(data["time"].size)
     with pytest.raises(loop.measure.MeasureError):
-        loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, 150e-9, 600e-9, 0.36)
+        loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, corner.LOOP_STEP_AT, RUN_END, 0.36)
+
+
+def test_judge_loop_run_cut_short_fails(tmp_path):
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.36, t_stop=300e-9)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, corner.LOOP_STEP_AT, RUN_END, 0.36)
+
+
+class RecordingCorner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 0.7
+        self.rscale = 1.0
+        self.cells = FILTER
+        self.name = "tt"
+        self.runs = []
+
+    def run(self, template, params, name, raw=False):
+        self.runs.append((template, dict(params), name))
+        return ""
+
+
+def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
+    recording = RecordingCorner(tmp_path)
+    pump = np.array([[20e-6 * 1.17 ** k] * 2 for k in range(16)])
+    open_runs = []
+
+    def open_loop(_corner, name, band, code, vctrl, bias, t_stop, max_step, settling=True):
+        open_runs.append((name, vctrl, t_stop, max_step))
+        result = {"first_feedback": 4.1e-9, "reference_delay": 50e-12}
+        if settling:
+            result.update({"frequency": 5.98e9, "bias_preset": {"vbn": 0.41, "vbp": 0.26}})
+        return result
+
+    monkeypatch.setattr(loop, "preset_band", lambda _corner: (6, 0.373, 3.68e9, np.array([5.5e9, 6.0e9, 6.5e9])))
+    monkeypatch.setattr(loop, "read_pump_log", lambda _log: (pump, LADDER))
+    monkeypatch.setattr(loop, "logic_code", lambda _corner, _band, _ladder: (5, [2932, 3137], 2.0))
+    monkeypatch.setattr(loop, "open_loop", open_loop)
+    monkeypatch.setattr(loop.spice, "read_raw", lambda _path: synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12,
+                                                                             vctrl_settled=0.3785))
+    monkeypatch.setattr(loop.model_run, "write_step_parameters", lambda *_arguments: None)
+    monkeypatch.setattr(loop.model_run, "agreement_pct", lambda _folder: 6.0)
+    loop.loop(recording)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+    # both open-loop runs at the deck's own step, the edge run from the vctrl moved onto 6.0 GHz
+    assert [(name, t_stop) for name, _, t_stop, _ in open_runs] == [("open_loop_settling", loop.SETTLING_RUN),
+                                                                   ("open_loop_edge", loop.EDGE_RUN)]
+    assert {max_step for *_, max_step in open_runs} == {corner.LOOP_MAX_STEP}
+    assert open_runs[1][1] == pytest.approx(0.373 + 20e6 / 3.68e9, abs=1e-9)
+
+    # one closed-loop transient of 440 ns
+    closed = [params for template, params, name in recording.runs if name == "loop"]
+    assert len(closed) == 1
+    assert float(closed[0]["t_stop"]) == pytest.approx(440e-9, rel=1e-4)
+    assert closed[0]["pfd_enable"] == 1
+
+    # the reference, first rising at 4.05 ns, is delayed once, from its edge at 40.05 ns, and its last
+    # edge is the one at 436.15 ns
+    times, volts = read_source(tmp_path / "ref_source.spice")
+    fine = np.arange(0, 440e-9, 0.1e-12)
+    rises = loop.measure.crossings(fine, np.interp(fine, times, volts), 0.35, "rise")
+    assert rises[0] == pytest.approx(4.05e-9 + 12.5e-12, abs=1e-15)
+    assert rises[-1] == pytest.approx(436.15e-9 + 12.5e-12, abs=1e-15)
+    late = np.flatnonzero(np.abs(np.diff(rises) - 4e-9) > 1e-15)
+    assert late.size == 1 and rises[late[0] + 1] == pytest.approx(40.15e-9 + 12.5e-12, abs=1e-15)
+
+    # every row of the bench, and its CPU
+    for name in ("lock_error_ppm", "ref_spur_dbc", "power_mw", "static_phase_error_ps", "vctrl_offset_mv",
+                 "agreement_pct", "loop_cpu_s", "open_loop_cpu_s", "bench_cpu_s"):
+        assert name in figures
+    assert float(figures["vctrl_offset_mv"]) == pytest.approx((0.3785 - 0.373 - 20e6 / 3.68e9) * 1e3, abs=1e-3)
+    assert float(figures["agreement_pct"]) == pytest.approx(6.0)
+    state = (tmp_path / "step_state.txt").read_text()
+    assert "t_step 4.005" in state and "icp_code 5" in state

@@ -274,3 +274,21 @@ other on the 8 cores at the load average shown. The tt run and the first ff run 
 The tt deck is the deck of the revision before, whose transient took 2288 s in its own sign-off run,
 so the difference is load. The same 28 ns deck cost 1.57 to 2.72 ms of CPU a Newton iteration in the
 runs of doc/failures/loop-bench-cpu.md, and the tt transient above about 2.61 ms.
+
+## Loop bench of 372 ns
+
+The loop bench now runs 372 ns, ten reference cycles before the step and the step's settling and
+the 100 ns figure window after it (doc/loop.md). The table gives CPU seconds of signoff sim loop at
+tt on the working tree, schematic, at a load average of 6.4 to 8.1 on the 8 cores.
+
+| Part | tt |
+|---|---|
+| band, gain, tap and pump runs | 80 |
+| open-loop runs, 32 ns and 5 ns | 94 |
+| loop transient | 991 |
+| model parameters and step model | 3 |
+| whole bench | 1169 |
+| command user time | 1174 |
+
+The bench has not run at ss and ff or in CI. With its transient scaled from 600 to 372 ns, the tt
+bench of the sign-off run of commit 95b92df (45.6 minutes) would take about 29.6 minutes.

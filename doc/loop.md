@@ -41,10 +41,14 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
 5. Edge run. A 5 ns open-loop run from the final preset gives the first rising edge of fdiv and the
    delay of a reference edge through its 1 kOhm. The reference's first edge is placed on that fdiv
    edge.
-6. Transient. The reference runs at 250 MHz, every edge from 150 ns on is delayed by 100 ps, and the
-   run ends at 600 ns, with trapezoidal integration and a 3.3 ps largest step (50 steps a cycle at
-   6 GHz). Every rising reference edge carries corners every 5 ps from 30 ps before to 150 ps after
-   it, which force finer steps where the detector and pump switch
+6. Transient. The reference runs at 250 MHz, every edge from 40 ns on is delayed by 100 ps, and the
+   run ends at 440 ns, with trapezoidal integration and a 3.3 ps largest step (50 steps a cycle at
+   6 GHz). The model starts from the loop's state at the step, so the loop needs only ten reference
+   cycles past its preset before it. The 100 cycles after the step hold 75 for the step to settle
+   (300 ns) and the 25 of the 100 ns figure window, whose last 20 give the lock row. Every length is
+   whole reference cycles, and every rising reference edge before the end is written
+   (doc/failures/loop-run-end-reference.md). Every rising reference edge carries corners every 5 ps
+   from 30 ps before to 150 ps after it, which force finer steps where the detector and pump switch
    (doc/failures/loop-plateaus.md). The deck runs at ngspice's default charge tolerance
    (doc/failures/loop-bench-cpu.md).
 7. Model. The model's parameters for the step (model_params.txt) take the pump currents of step 3
@@ -59,8 +63,8 @@ feedback latch disarmed, the divider just past an output edge, the ring tail mea
 one ring tap low. The operating point is solved with these nodes held.
 
 `make loop` runs the bench at one corner through signoff. `make loop-long` runs the same bench outside
-signoff to 1 µs (step at 150 ns, 850 ns after it) in build/loop_long/CORNER, and
-`python3 scripts/loop_long.py CORNER --after 450e-9 --max-step 2p` repeats the bench's own run with
+signoff to 1 µs (step at 40 ns, 960 ns after it) in build/loop_long/CORNER, and
+`python3 scripts/loop_long.py CORNER --after 332e-9 --max-step 2p` repeats the bench's own run with
 a smaller step.
 
 ## Figures
@@ -78,16 +82,16 @@ a smaller step.
 | settled_vctrl_v | mean vctrl over the last 100 ns |
 | vctrl_offset_mv | settled_vctrl_v minus the preset vctrl, the vctrl for 6.0 GHz from the settling run (row settled_vctrl, within ±2 mV) |
 | first_feedback_phase_ps | first fdiv edge minus the nearest reference edge |
-| phase_before_step_ps | mean fdiv minus ref over the 20 ns before the step |
+| phase_before_step_ps | mean fdiv minus ref over the later half of the run before the step (20 ns) |
 | peak_after_step_ps, overshoot_ps | fdiv minus ref of largest magnitude after the step, and its most positive value |
-| settle_1ps_ns | time from the step after which fdiv minus ref stays within 1 ps of its final mean |
+| settle_1ps_ns | time from the step after which fdiv minus ref stays within 1 ps of its final mean, with a notice where that lies inside the figure window |
 | blocks_cpu_s, open_loop_cpu_s, loop_cpu_s, bench_cpu_s | CPU time of the block runs, the open-loop runs, the transient and the whole bench |
 
 ## Step state
 
 The bench writes phase_after_step.csv, the fdiv minus ref edge time of every reference cycle from
-20 ns before the step, and step_state.txt, from which the model starts its own response to the same
-step. step_state.txt has one record a line, in SI units.
+the middle of the run before the step (20 ns before it), and step_state.txt, from which the model
+starts its own response to the same step. step_state.txt has one record a line, in SI units.
 
 | Record | Content |
 |---|---|
@@ -99,6 +103,55 @@ step. step_state.txt has one record a line, in SI units.
 | band | band code |
 
 ## Results
+
+### Run of 372 ns
+
+The bench first ran 372 ns, with 58 cycles for the step to settle, and the run below showed its figure
+window holding the end of the settling. The settling was then raised to 75 cycles (440 ns) from
+these figures and from the settling of the 600 ns runs below (290 ns at tt and 310 ns at ss), and the
+440 ns bench has run only in the sign-off run of doc/cpu_time.md. The figures of the 372 ns bench come from signoff sim loop at tt on the working tree, schematic
+(`signoff sim signoff/hebilock.toml loop --corner tt`, step at 40 ns, end at 372 ns), with the
+circuits of commit 39abfa9, whose groups of parallel devices are single instances under the
+multiplier rule, at mismatch 0. The load average of the 8 cores was 6.4 at the start and about 8
+through the transient. The sign-off figures of the README, from the 600 ns bench on the circuits of
+commit 95b92df in the sign-off run of .ci/run, are given beside them. The notice of a settling
+inside the figure window was added to the bench after this run, and on its figures it reads 16.1 ns.
+
+| Figure | 372 ns, working tree | 600 ns, sign-off of 95b92df | Limit |
+|---|---|---|---|
+| preset band, bench vctrl (V) | 6, 0.37413 | | |
+| local gain (GHz/V) | 3.68 | | |
+| logic and bench code, current (µA) | 4 and 4, 40.9 | | |
+| settled open-loop frequency at the bench vctrl (GHz) | 5.98839 | | |
+| preset vctrl (V) | 0.37728 | | |
+| first_feedback_phase_ps | -0.10 | | |
+| phase_before_step_ps | 2.14 | | |
+| lock_error_ppm | 48.6 | 8.02 | at most 100 |
+| ref_spur_dbc | -60.6 | -58.3 | at most -35 |
+| power_mw | 2.04 | 2.04 | at most 20 |
+| static_phase_error_ps | 6.34 | 5.05 | at most 15 |
+| vctrl_offset_mv | -0.12 | -0.14 | -2 to 2 |
+| peak_after_step_ps, overshoot_ps | -97.4, 13.7 | | |
+| settle_1ps_ns | 248 | | |
+| agreement_pct | 5.48 | 6.02 | at most 20 |
+| blocks_cpu_s | 80 | | |
+| open_loop_cpu_s | 94 | | |
+| loop_cpu_s, and per 100 ns | 991, 266 | | |
+| bench_cpu_s | 1169 | | |
+
+Every row is met. The phase came within 1 ps of its mean over the figure window 248 ns after the
+step, 16 ns into the window, so the window holds the end of the settling. The lock row, the largest
+of the 20 windows that start from 288 ns, reads the first of them (-48.6 ppm). The errors fall to
+-10.7 ppm in the window from 328 ns and lie between -7.1 and -8.0 ppm in the last eight, as in the
+settled 600 ns run. The mean phase was 7.38 ps from 272 to 302 ns, 6.13 ps from 302 to 332 ns and
+5.66 ps from 332 to 372 ns, so the static phase error reads about 1.3 ps above the 600 ns run
+(doc/failures/loop-short-run-settling.md).
+
+A first run of 370 ns, made before the repair of doc/failures/loop-run-end-reference.md, gave the
+same preset, step and agreement figures and read ref_spur_dbc -48.3 and vctrl_offset_mv -0.66 from
+the pump's down pulse at the end of the run.
+
+### Runs of 600 ns
 
 The figures below come from the schematic, with the multi-phase ILFD injection and the bias
 references with repeated input pairs, at mismatch 0. Every column is the sign-off command
@@ -227,12 +280,17 @@ was an error of the old deck's time steps (doc/failures/loop-step-tail.md).
 
 ## CPU time
 
-The bench took 36.3 CPU-minutes at tt and 36.9 at ff in the sign-off runs of this revision, and
+The bench of 372 ns took 1169 CPU-seconds (19.5 minutes) at tt in signoff sim loop at tt on the
+working tree, and the command 1174 s of user time in 19 minutes 38 of wall time, at a load average
+of 6.4 to 8.1 on the 8 cores. Its transient of 126,251 time points took 991 s, 266 s a 100 ns, so
+the 440 ns bench should take about 22 minutes at that load. Its figures in CI are in doc/cpu_time.md.
+
+The 600 ns bench took 36.3 CPU-minutes at tt and 36.9 at ff in single sign-off runs, and
 44.8 at ss in the revision before, against a budget of 25, on a machine at a load average of 4 to 8.
-The deck evaluates 271 BSIM-CMG instances at every Newton iteration and needs about 754,600
-iterations, which cost 1.57 to 2.72 ms each with the machine's load. The bench therefore meets 25
+Its deck evaluates 271 BSIM-CMG instances at every Newton iteration and needs about 754,600
+iterations, which cost 1.57 to 2.72 ms each with the machine's load. That bench therefore met 25
 minutes only below about 1.81 ms an iteration. doc/failures/loop-bench-cpu.md gives the
-measurements, the three attempts and the floor.
+measurements and the four attempts.
 
 ## Filter
 

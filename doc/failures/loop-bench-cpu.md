@@ -46,3 +46,30 @@ The sign-off run of the present bench at tt (`signoff sim signoff/hebilock.toml 
 The eleven oscillator runs before the transient (five of the band search, two for the curve, two for the local gain and two on the forcing taps) took 4.5 to 9.3 s each and the pump run 9.2 s, when their decks were run again alone at a load average near 7. The open-loop runs cover 37 ns, set by the 30 ns that the bias filter needs to settle after the ring starts. All of this is 9.4% of the bench. Without any of it, the transient alone would still take 32.8 minutes at this load, so no cut before the transient can meet the budget. The model step is below 0.3%.
 
 The whole transient needs about 201,000 points (600 ns at 3.3 ps and the 10.5% of the reference corners) and 754,600 Newton iterations at 3.76 a point, so the tt transient cost 2.61 ms an iteration. At the 1.57 ms of the quietest run above, the transient would take 1,185 s, and the bench about 22 minutes with the runs before it at that load (about 140 s). The bench therefore meets 25 minutes only where an iteration costs less than about 1.81 ms, which this machine gave only with few other runs on it. With the sign-off running eight benches on eight cores it costs 2.5 to 2.8 ms, and the budget is out of reach without fewer device evaluations a point. Not met, and the row stays pending with 36.3 minutes at tt as its best figure.
+
+## Fourth attempt: the shorter run
+
+The model starts from the transistor loop's measured state at the step, so the bench now runs ten
+reference cycles past its preset before the step and ends after the step's settling and the 100 ns
+figure window, 372 ns in all instead of 600 (doc/loop.md). The deck, its 3.3 ps largest step and its
+reference corners are unchanged. The band, gain, tap and pump runs and both open-loop runs serve the
+preset, which moves every figure, and they were kept.
+
+| Part | CPU (s) |
+|---|---|
+| band, gain, tap and pump runs | 80 |
+| open-loop runs, 32 ns and 5 ns | 94 |
+| loop transient, 126,251 time points | 991 |
+| model parameters and step model | 3 |
+| whole bench | 1169 |
+| command user time | 1174 |
+
+These are the figures of signoff sim loop at tt on the working tree, schematic, at a load average
+of 6.4 to 8.1 on the 8 cores, which met every row. The bench meets 25 minutes at tt at that load.
+It has not run in CI. The transient of the 600 ns sign-off run of commit 95b92df cost about 420 s a
+100 ns against 266 s here, and at that cost the 372 ns bench would take about 29.6 minutes, still
+over 25 and within half a minute of 30. At tt the figure window of the 372 ns run holds the end of
+the step's settling (doc/failures/loop-short-run-settling.md), so the run was lengthened to 440 ns,
+which at 266 s a 100 ns of transient comes to about 22 minutes. In CI the divider benches now end
+within minutes, so the loop benches run most of their transient beside each other alone, at a lower
+load than the 600 ns sign-off run had. The sign-off figures are in doc/cpu_time.md.
