@@ -16,7 +16,7 @@ The forced current flows straight into the diode that it biases, so no copy mirr
 
 A separate 1.58 kOhm ladder with a 256-fin footer gated by cal gives v_lo, v_mid and v_hi at 0.42, 0.50 and 0.58 of VDD. When en is low every ladder and amplifier is open, the forced devices' gates are pulled off, vbn is pulled to vss and vbp to vdd.
 
-In decks run with mismatch = 0 each repeated group is one device of the summed fins under `.if (mismatch == 0)`, which is the same circuit at nominal. The signoff configuration therefore gives the bias cell with `netlist`, included as it is (doc/failures/signoff-if-netlist.md).
+Each amplifier's input devices, its mirror loads and the two ring diodes are groups under the multiplier rule. A group of n single-fin units is one instance of n fins whose threshold offset is drawn with sigma sigvt/√n, and one parameter of the subcircuit (low_ref_units, pdiode_units and so on) sets both. The input pairs have 48 units a side, the loads 12 and the diodes 32.
 
 ## Ports
 

@@ -6,7 +6,7 @@ The oscillator (vco) is a three-stage current-starved inverter ring. Each ring_s
 
 The pull-down position holds a main part on vbn and a control part on vctrl, and the pull-up position a main part on vbp. The control acts on the NMOS side only, because a PMOS control part would lower the current as vctrl rises and the bias block has no vctrl input. The main parts are slvt devices at twice the minimum length. At the bias block's vbn (0.42 V at tt) and vbp (0.44 V below vdd) an slvt device runs at a larger overdrive than the lvt diodes that set those voltages, so its current moves by 7.3% (NMOS) and 6.7% (PMOS) for a 12 mV threshold shift, against 10.8% and 9.3% for an lvt device. Over the corners its current follows the bias within 5% of the lvt device's.
 
-Every group of devices that sets an edge is written as repeated instances, because the specification gives each instance its own 12 mV threshold sigma whatever its fins. The pull-up main part has 20 instances, the pull-down main part 24, the control part 3, the inverter's PMOS 4 and its NMOS 2. In decks run with mismatch = 0 each group is one device of the summed fins under `.if (mismatch == 0)`, which is the same circuit at nominal (checked in ngspice 45 inside a .subckt, with the same current from both branches) and costs one instance.
+Every group of devices that sets an edge is a group of identical units under the multiplier rule, because the specification gives each device its own 12 mV threshold sigma whatever its fins. The pull-up main part has 20 units, the pull-down main part 24, the control part 3, the inverter's PMOS 4 and its NMOS 2. Each group is one instance of the summed fins whose offset is drawn with sigma sigvt/√n, with one parameter of ring_stage (pmain_units, nmain_units, ncontrol_units, pinv_units, ninv_units) setting both, so a mismatch deck costs what a nominal one does. The ILFD's stages keep the same unit counts at half the fins, and its node dummies are two units each (dummy_units). The lumped form is held against the expanded one by the equivalence run (doc/equivalence.md).
 
 The tracking divider (ilfd) is three ring_stage instances with starve=0.5 and three band_bank instances. The parameter halves the main, control and tail fins and the inverter, so every device that carries the stage current is half the oscillator's. The other half of each stage's inverter sits on the divider's nodes as load devices, gates on the stage input and drains on its output, each source on a node of its own, so that they carry no stage current. The divider therefore carries half the current into the same node capacitance and free-runs at f_osc/2. A divider stage with the full inverter ran up to 5.4% fast at ss, −40 °C and 0.665 V, because the inverter sets part of each edge while its input is still moving and the oscillator draws twice the current through it (doc/failures/ilfd-inverter-share.md). At the start of every edge the output shares its charge with the virtual rail, whose capacitance is mostly the drains of the starving devices, and the divider has half of them. The parameter therefore also places fill capacitors of 2.0 fF on the divider's pull-up rail and 1.6 fF on its pull-down rail. Fill devices were tried first and leaked into the edges when hot (doc/failures/ilfd-fill-leakage.md). The divider's banks are built with size = 0.98, so their capacitors are 2% smaller than the oscillator's and their switches the same. Without that the divider free-ran 1% to 2% below f_osc/2 at the slow bands, which moves its operating point up the short side of its locking range (doc/failures/ilfd-bank-offset.md).
 

@@ -83,3 +83,7 @@ At 80 fixed steps a cycle the input at zero offset read −0.94% (doc/failures/d
 The budget stays missed after three attempts. The lock run has to show 23.5 divider cycles at each of the 32 bands, 1,500 oscillator periods in one transient, and at about 20 steps a period, the fewest that the known case has been held to, that is about 30,000 time points. On the probe above, run while the machine was nearly idle, a point took 4.1 Newton iterations and 23 ms of CPU for the 823 instances, so the lock run alone needs about 690 CPU-seconds on an idle core. The bench runs of the second and third attempts took about 51 ms a point on the shared machine. No ngspice option was found that cuts the iterations, because the BSIM-CMG devices through OSDI get no predicted operating point at a new time point (doc/failures/loop-bench-cpu.md). reltol 3e-3 saved 6% of the iterations and abstol 1e-10 5% in the probe, and only abstol was kept, because reltol also loosens the truncation error control.
 
 The remaining lever is the cost of an iteration, which is set by the instance count. The bias block holds 449 of the 823 instances, most of them the single-fin input pairs of its three amplifiers (48 a side) and their degenerated loads (12 a side). Each pair's offset falls as the square root of its instance count, and it counts against the loop's sense voltage, 0.20·VDD for the vbp loop. A sense voltage twice as large would hold the same current sigma with a quarter of the pair and load instances, which would take the bias block to about 180 instances and the deck to about 550, and cut the cost of an iteration by about a third. By the instance count alone that would bring the third attempt's bench to about 1,270 CPU-seconds at this run's load and about 560 on an idle core, and the headroom of a forced device with 0.40·VDD across its sense resistor at ss has not been analysed. The ring currents' sigma at tt is 1.60% and 2.19% against 3% (doc/bias.md), so part of the count could also go without a larger sense voltage. Neither design has been built or simulated.
+
+## Fix: the multiplier rule
+
+Every group of identical parallel devices is now one instance whose offset has sigma sigvt/√n (doc/rings.md, doc/bias.md), so the mismatch deck holds the same instances as the nominal one, about 120 for the oscillator, the ILFD and the bias block instead of 823. The schedule, the dwell rule and the third attempt's step control are unchanged. divider_low at tt then took 171 CPU-seconds (2.9 minutes) with 0 unlocked points and a worst drift of 0.0032 cycles, 38,477 time points at 24 to 26.5 steps an oscillator period (`signoff sim signoff/hebilock.toml divider_low --corner tt`, schematic, seed 101, at a load average of about 1). The sign-off figures at every corner are in doc/cpu_time.md.
