@@ -118,6 +118,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | make lock-range CORNER=tt | ILFD locking range at bands 0, 15 and 31 | doc/rings.md |
 | make bias-seeds CORNER=tt | ring and pump currents over sixteen seeds | doc/bias.md |
 | make crossings | each block's shortest deck at the crossings of the ranges | doc/crossings.md |
+| make equivalence | the ILFD tracking and the ring and pump currents with every group lumped under the multiplier rule against every group expanded, sixteen seeds at tt and ff | doc/equivalence.md |
 | make logic | the logic bench alone | doc/logic.md |
 | make model PARAMS=tests/cases/model_params_ss.txt | the model's cold start and loop figures from one parameter file | doc/model.md |
 
