@@ -19,7 +19,11 @@ ref ──► pfd ──up/dn──► pump ──► loop_filter ──vctrl─
 
 The analog blocks are hand-written SPICE subcircuits in circuits/, one a file. The ILFD is injected
 at all three stages, each tail from the oscillator tap whose phase at f_osc is twice the stage's own
-phase at f_osc/2 (tap0, tap2 and tap1 to stages 0, 1 and 2), which centres its locking range. The
+phase at f_osc/2 (tap0, tap2 and tap1 to stages 0, 1 and 2), which centres its locking range.
+Every group of identical parallel devices is one instance of the summed fins whose threshold offset
+is drawn with sigma sigvt/√n, and one parameter of its subcircuit gives n and sets both, so a
+mismatch deck costs what a nominal one does. `make equivalence` holds this multiplier rule against
+the same circuits with every device of a group its own instance (doc/equivalence.md). The
 calibration logic hebilock_ctrl (rtl/) runs the start-up sequence, the binary band search with its
 neighbouring count, the gain counts at two forced control voltages, the pump trim from a register
 table, and lock and loss-of-lock detection. A real-number SystemVerilog model of every analog block
@@ -35,7 +39,7 @@ R −15%, C −10%). Figures marked schematic come from hand-written transistor 
 on every local net and no extracted layout, simulated in ngspice 45 on the ASAP7 BSIM-CMG models.
 Figures marked model come from the real-number model with parameters that the blocks bench
 measured on the schematic at the same corner. Every figure in the table comes from the sign-off run
-of `bash .ci/run` on a clean clone of commit 95b92df, whose circuits, benches and logic are those of
+of `bash .ci/run` on a clean clone of commit 3dabfa1, whose circuits, benches and logic are those of
 this revision. The loop bench runs its own pump code and prints the logic's code beside it. They
 are the same at tt and ff (4 and 3), and at ss the bench runs 5 where the logic would choose 6
 (doc/failures/loop-logic-code-ff.md, signoff/pending loop_trim_rule).
@@ -54,26 +58,31 @@ are the same at tt and ff (4 and 3), and at ss the bench runs 5 where the logic 
 | bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 9.01 | 9.17 | 9.22 | blocks, model |
 | phase_margin, least after trim (°) | at least 55 | 60.8 | 57.7 | 62.2 | blocks, model |
 | lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.01 | 3.15 | 2.93 | blocks, model with the logic |
-| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 8.02 | 11.0 | 2.98 | loop, schematic |
-| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −58.3 | −58.9 | −58.9 | loop, schematic |
+| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 8.39 | 16.3 | 3.70 | loop, schematic |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −59.1 | −59.3 | −58.8 | loop, schematic |
 | power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.04 | 1.58 | 2.77 | loop, schematic |
-| static_phase_error, stretch (ps) | at most 15 | 5.05 | 4.30 | 7.70 | loop, schematic |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 6.02 | 4.07 | 10.79 | loop, schematic and model |
+| static_phase_error, stretch (ps) | at most 15 | 5.37 | 4.85 | 7.76 | loop, schematic |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 5.48 | 4.12 | 10.35 | loop, schematic and model |
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.49 | −1.22 | 0.57 | blocks, schematic |
 | bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000178 | blocks, schematic |
-| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.14 | −0.0044 | +0.13 | loop, schematic |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.14 | +0.0046 | +0.13 | loop, schematic |
 
-The divider benches run every instance of the oscillator, the ILFD and the bias block with its own
-threshold offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). In that sign-off run they took
-29.2 to 45.4 CPU-minutes a corner, all with 0 unlocked points, the loop bench 43.3 to 45.6 and the
-blocks bench 7.4 to 8.1, against the architecture's 10, 25 and 6 (doc/cpu_time.md). The rows jitter, bringup and the flow rows are not measured yet. Every row that is
+The divider benches run the oscillator, the ILFD and the bias block with every device's threshold
+offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). In that sign-off run
+they took 1.8 to 2.7 CPU-minutes a corner, all with 0 unlocked points, the loop bench 12.3 to 13.3 and
+the blocks bench 2.9 to 3.1, within the architecture's 8, 25 and 6, and the whole .ci/run took 22
+minutes on 8 cores and 79 CPU-minutes (doc/cpu_time.md). The loop bench runs 440 ns, ten reference
+cycles before the 100 ps step and 100 after it, of which the last 25 are the figure window
+(doc/loop.md). The rows jitter, bringup and the flow rows are not measured yet. Every row that is
 missed or not measured stands in signoff/pending with its figure and reason, together with the
 design budgets of the architecture that are not met yet. The mismatch sweeps, the ILFD's locking
 range and the crossings of the specification's ranges are recorded in doc/rings.md, doc/bias.md,
-doc/divider_lock.md and doc/crossings.md. Random jitter and phase noise have not been estimated yet.
+doc/divider_lock.md, doc/equivalence.md and doc/crossings.md. In `make divider-seeds` every one of
+the 96 seeded lock runs and the 6 nominal ones held every band, and the ILFD's free-running tracking
+sigma over sixteen seeds is 0.65% to 1.04% at every corner and end (schematic, doc/divider_lock.md). Random jitter and phase noise have not been estimated yet.
 
 The sign-off plants three faults in copies of the project, each a patch in tests/faults/:
 band_search_farther (the band search keeps the farther neighbour, caught by logic_bench),
@@ -88,7 +97,8 @@ made again.
 
 Two commands do all the set-up. The main job installs the Python packages it imports, measures the
 blocks at the typical corner, runs the model's cold start with the logic at every ratio and prints
-the figures:
+the figures and each row's verdict. It exits 0 while every unmet row stands in signoff/pending, and
+fails on a row that is unmet outside it:
 
     make run
 

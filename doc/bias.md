@@ -48,7 +48,17 @@ The mismatch of the ring and pump currents is measured by `make bias-seeds CORNE
 | pump up current, codes 0, 7 and 15 | 20.9, 63.9 and 211 uA | 44.9%, 38.7% and 31.6% | 2% |
 | pump down current, codes 0, 7 and 15 | 14.2, 46.0 and 176 uA | 87.9%, 73.1% and 58.9% | 2% |
 
-The sweep took 468 CPU-seconds and was not run at ss or ff. The ring currents meet their budget. The pump's code currents are set by its own single-instance trim mirrors in weak inversion, not by the bias block, and miss theirs by a factor of 15 to 40 (doc/failures/bias-reference-mismatch.md). Three pump redesigns that stayed off this revision are recorded in doc/failures/pump-grouped-units.md and doc/failures/pump-third-attempt.md. The sweep now also prints the current that the bias block sinks from ibias as pump_reference, and it has not been run on this revision since that was added.
+With every group one instance under the multiplier rule the draws of each seed differ, and the same sweep (`python3 scripts/bias_seeds.py tt`, schematic) gives the figures below in 27 CPU-seconds. Eighty seeds of the same deck gave 2.68% and 2.97% for the ring currents, so the pull-up ring current sits at the 3% budget (signoff/pending, ring_bias_sigma).
+
+| Figure at tt, 16 seeds, multiplier rule | Mean | Sigma | Budget |
+|---|---|---|---|
+| ring pull-down main part current | 1168 uA | 2.31% | 3% |
+| ring pull-up main part current | 1264 uA | 3.49% | 3% |
+| pump reference | 10.04 uA | 1.26% | 2% |
+| pump up current, codes 0, 7 and 15 | 26.2, 73.1 and 258 uA | 55.5%, 39.7% and 42.2% | 2% |
+| pump down current, codes 0, 7 and 15 | 21.5, 62.9 and 223 uA | 48.5%, 37.8% and 41.2% | 2% |
+
+The expanded sweep above took 468 CPU-seconds and was not run at ss or ff. The ring currents meet their budget. The pump's code currents are set by its own single-instance trim mirrors in weak inversion, not by the bias block, and miss theirs by a factor of 15 to 40 (doc/failures/bias-reference-mismatch.md). Three pump redesigns that stayed off this revision are recorded in doc/failures/pump-grouped-units.md and doc/failures/pump-third-attempt.md. The sweep now also prints the current that the bias block sinks from ibias as pump_reference, and it has not been run on this revision since that was added.
 
 ## Forcing taps
 

@@ -7,99 +7,77 @@ count and the simulated time alone.
 
 ## Instances
 
-Decks run with mismatch = 0 take each repeated group as one device of the summed fins, and the
-mismatch decks (divider benches, seed sweeps) carry every instance. The loop and divider bench times
-below were measured before the ILFD gained its six inverter load devices, with 271 instances in the core
-and 183 in the ILFD's mismatch deck.
+Every group of identical parallel devices is one instance under the multiplier rule, so a deck run
+with mismatch = 1 holds the same instances as one run with mismatch = 0.
 
-| Block | Instances, mismatch = 0 | Instances, mismatch = 1 |
-|---|---|---|
-| vco | 35 | 179 |
-| ilfd | 42 | 189 |
-| divider (input inverter and three 2/3 cells) | 80 | 80 |
-| pump | 30 | 30 |
-| pfd | 28 | 28 |
-| bias | 39 | 449 |
-| count_div2 | 11 | 11 |
-| outbuf | 6 | 6 |
-| loop_filter | 6 | 6 |
-| core | 277 | |
+| Block | Instances |
+|---|---|
+| vco | 35 |
+| ilfd | 42 |
+| divider (input inverter and three 2/3 cells) | 80 |
+| pump | 30 |
+| pfd | 28 |
+| bias | 39 |
+| count_div2 | 11 |
+| outbuf | 6 |
+| loop_filter | 6 |
+| core | 277 |
 
-## Benches of this revision
+The divider benches' mismatch deck held 823 instances when each device of a group was its own
+instance, and holds about 130 now.
+
+## Sign-off run
 
 CPU minutes of each sign-off bench at each corner against the architecture's table, from the
-benches' own printed CPU in the sign-off run of `bash .ci/run` on a clean clone of commit 95b92df on
-8 cores (blocks_cpu_s with model_cpu_s, divider_cpu_s, bench_cpu_s, and the logic bench's user
-time). The sign-off runs eight benches at a time, so every figure was taken at a load of about 8.
-The whole .ci/run took 5,315 s of wall time, of which the specification's rows took 4,374 s and
-the three faults 803 s.
+benches' own printed CPU in the sign-off run of `bash .ci/run` on a clean clone of commit 3dabfa1 on
+8 cores, with an empty HOME (blocks_cpu_s with model_cpu_s, divider_cpu_s, bench_cpu_s and
+logic_cpu_s). The sign-off ran every bench of the three corners at once, so the blocks, divider and
+logic benches ran at a load of about 8 and the loop benches mostly at a load of 3.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with the model | 6 | 7.4 | 7.5 | 8.1 |
-| loop | 25 | 45.6 | 43.3 | 42.9 |
-| divider_low | 10 | 37.8 | 29.2 | 45.4 |
-| divider_high | 10 | 39.5 | 34.7 | 41.4 |
-| logic (no corners) | 3 | 2.8 | | |
+| blocks, with the model | 6 | 3.0 | 2.9 | 3.1 |
+| loop | 25 | 12.9 | 12.3 | 13.3 |
+| divider_low | 8 | 2.3 | 1.8 | 2.7 |
+| divider_high | 8 | 2.3 | 2.1 | 2.4 |
+| logic (no corners) | 3 | 1.1 | | |
 
-CI as a whole took about 438 CPU-minutes against 170. That sum takes the benches' printed CPU above, counts the faults as two more blocks runs a corner and one logic run, since their own CPU was not read off their logs, and adds about 3 minutes of unit tests.
+The faults reran their rows afterwards, with the cores shared among them: band_search_farther the
+logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at each corner. Their blocks
+benches took 2.2 to 2.4 CPU-minutes of ngspice and up to 0.2 of model each, the model of
+ilfd_full_fin ending every cold start at its start. The whole .ci/run took 22.1 minutes of wall time
+and 79.2 CPU-minutes of user time, with apt, pip and 452 unit tests in 77 s, the specification's rows
+in 944 s and the faults in 300 s. On a 2-core machine that is about 40 minutes of CPU a core, within
+the architecture's 220 CPU-minutes and CI's 120 minutes.
 
-The earlier single runs of the sections below, made one bench at a time beside the helpers' runs,
-read lower than the sign-off's figures (3.9 to 6.0 minutes for the blocks, 23.1 to 35.7 for the
-divider benches, 36.3 and 36.9 for the loop), because the cost of a Newton iteration grows with the
-machine's load (doc/failures/loop-bench-cpu.md).
+## Make targets outside CI
 
-The divider figures above are those of the fixed step of 20 in band 0's period. The present step
-control is given below under Divider benches, and with it the divider benches take about 180
-CPU-minutes instead of 229 by the five divider runs there standing for all six.
+| Target | Run | CPU |
+|---|---|---|
+| make run | the blocks bench at tt and its table, user time of the whole command at a load of about 5 | 4.0 minutes |
+| make equivalence | tt and ff, sixteen seeds, both copies (doc/equivalence.md) | 179.3 minutes in 61.9 of wall time, 3 runs at a time |
+| make divider-seeds | nominal and sixteen seeds, both ends, three corners, 102 tracking and 102 lock runs (doc/divider_lock.md) | 16 to 20 s a tracking run and 161 to 213 s a lock run, 4 runs at a time at a load of 7 to 8 |
 
-The blocks figures are the user time of `signoff sim signoff/hebilock.toml blocks --corner CORNER` (237, 305 and 357 s at tt, ss and ff), run one after the other at a load average of 7 to 9. The ss and ff runs were made before the pump deck took noopiter, which leaves its currents the same to every printed digit.
+The sections below record the CPU of earlier revisions, whose divider decks carried every device
+of a group as its own instance and whose loop ran 600 ns.
 
-With the divider's scaled inverter and smaller banks, the blocks bench was run again with `signoff sim
-signoff/hebilock.toml blocks --corner X`, one corner at a time, at a load average of 5.3 to 6.5 on the
-8 cores. The table gives the user CPU of the whole command in minutes, with the bench's own printed
-ngspice and model seconds.
+## Earlier revisions
 
-| Run | tt | ss | ff |
-|---|---|---|---|
-| whole command (min) | 6.4 | 7.1 | 6.3 |
-| blocks_cpu_s | 349 | 374 | 345 |
-| model_cpu_s | 27 | 42 | 26 |
+### Sign-off run of commit 95b92df
 
-The faults rerun their rows after the benches, with the cores shared among them:
-band_search_farther the logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at
-the three corners each. Under ilfd_full_fin the blocks bench took 372 CPU-seconds at tt (user time
-of `signoff sim signoff/hebilock.toml blocks` on a patched copy of this revision at a load average
-of 7), against 349 s on the clean copy. Its ngspice runs cost about what they cost on the clean
-circuit, and its model took 0.38 s, because every cold start ends at its start when the divider
-cannot lock (doc/model.md). On the revision before, the model ran every ratio on to the testbench's
-10 µs limit and 1 µs of hold and took 80 to 97 s a corner. The sign-off run of `bash .ci/run` on
-the revision before put CI at about 440 CPU-minutes. This revision takes about 1.3 minutes from
-each of the nine blocks bench runs (three corners and six fault runs, from the time points of each
-step at the load of that sign-off) and 4 to 5 minutes from the full-fin fault's model, so CI comes
-to about 425 CPU-minutes against the architecture's 170, with the divider benches run to their end,
-an estimate that has not been run. It does not fit a 2-core machine within 120 minutes. On 8 cores the
-sign-off runs eight benches at a time in the order of the locked rows, so the third loop bench
-starts only when the first divider bench ends, about 40 minutes in, and the faults start when it
-ends, so the whole run takes about 90 to 100 minutes by that schedule, an estimate from the bench
-times above.
-
-The sign-off of `bash .ci/run` on a clean clone of commit 886d9ba, on 8 cores, gave the CPU times
-below (the benches' own printed CPU, in minutes). The whole .ci/run took 5,891 s of wall time, of
-which the specification's rows took 4,743 s and the three faults 1,006 s. Three seeded divider runs
-of the sweep shared the machine for its last 48 minutes at a lower priority, so the wall time is an
-upper figure. The landed revision before that one, with the divider benches stopped at a 20-minute
-limit and two faults, took 4,369 s.
+The sign-off run of `bash .ci/run` on a clean clone of commit 95b92df on 8 cores, with a divider deck
+of 823 instances and a 600 ns loop, took 5,315 s of wall time and about 438 CPU-minutes. The benches'
+own printed CPU in minutes:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks, with the model | 8.5 | 8.3 | 8.7 |
-| loop | 42.4 | 40.0 | 42.2 |
-| divider_low | 37.4 | 38.8 | 35.2 |
-| divider_high | 37.3 | 38.0 | 34.3 |
-| logic (no corners) | 3.0 | | |
+| blocks, with the model | 7.4 | 7.5 | 8.1 |
+| loop | 45.6 | 43.3 | 42.9 |
+| divider_low | 37.8 | 29.2 | 45.4 |
+| divider_high | 39.5 | 34.7 | 41.4 |
+| logic (no corners) | 2.8 | | |
 
-## Divider benches
+### Divider benches
 
 The divider benches took 52 to 55 CPU-minutes a corner with the earlier schedule (5 settling and 25
 judged divider cycles a band, 50 steps in the mean period), and divider_low stopped at ss. With 2
@@ -123,7 +101,7 @@ idle machine, at 4.1 Newton iterations a point in both (doc/failures/divider-ben
 figures depend on the machine's load by about a factor of two. The benches carry minutes = 80,
 twice the longest run with either step, so that a loaded machine still finishes them.
 
-## Divider seed sweep
+### Divider seed sweep
 
 The tracking part of the divider seed sweep (doc/divider_lock.md) makes the nominal circuit's period run and one transient of about 14 ns at 50 steps in band 0's period a run. The table gives the CPU of a run from the results file, the ngspice child CPU of `python3 scripts/divider.py seeds --parts tracking` with one run at a time under nice 10, while other runs loaded the machine to 6 to 9 on its 8 cores.
 
@@ -135,7 +113,7 @@ The tracking part of the divider seed sweep (doc/divider_lock.md) makes the nomi
 
 The 55 runs, with the failed one, took 118 CPU-minutes. The whole tracking part, 96 seeded runs, therefore needs about 3.8 CPU-hours, against about 62 for the 93 seeded lock runs that remain.
 
-## First closed loop
+### First closed loop
 
 The figures are CPU times of schematic decks. The loop figures come from the loop bench of the sign-off run that `bash .ci/run` made on 8 cores,
 with the blocks and loop benches of all three corners and a second sign-off run on the machine at
@@ -158,7 +136,7 @@ deck projects above 30 minutes a corner, so the loop bench carries minutes = 90 
 signoff/hebilock.toml. The specification's two-run form (a behavioural settling run and ten reference
 cycles on transistors) would take its place only with rows that the locked limits do not hold yet.
 
-## Blocks bench
+### Blocks bench
 
 The blocks bench measures the oscillator table in 13 transients. Each one holds one control level
 and steps the band code through a group of eight bands (two in the first group at 0.70·VDD), from
@@ -211,7 +189,7 @@ over a 20 ns run at band 0, 0.50·VDD), which the single runs of 2.5 to 5.6 ns d
 currents of the one-run deck matched the 16 single runs within 0.001%. In that comparison the old
 bench took 1605 CPU-seconds, and the sweep 126 s for the same table.
 
-## Loop bench after the step at 150 ns
+### Loop bench after the step at 150 ns
 
 The loop bench now runs 600 ns at a 3.3 ps largest step with corners on the reference edges
 (doc/loop.md). Its CPU time, from runs of the bench's own code through scripts/loop_long.py with a
@@ -227,7 +205,7 @@ load average near 10 on the 8 cores, is below in seconds.
 The transient ran 600 ns at tt and ss and was shortened to 400 ns at ff. A check at tt with a 2 ps
 largest step, run to 250 ns, took 1298 s for its transient (519 s per 100 ns) and 1650 s in all.
 
-## Loop bench at the default charge tolerance
+### Loop bench at the default charge tolerance
 
 The loop deck now runs at ngspice's default chgtol, the oscillator runs of the band search stop at
 their ninth rising edge, and the model takes its band curve and pump currents from the preset runs
@@ -254,7 +232,7 @@ A 28 ns run of the tt deck with `.option acct` (doc/failures/loop-bench-cpu.md) 
 iterations before and 35,198 after. The device load is about 90% of the transient, at 2.5 to 2.8 ms
 of CPU an iteration for the 271 instances of the core.
 
-## Loop bench with the logic's code beside its own
+### Loop bench with the logic's code beside its own
 
 The bench now also runs the chosen band on the two forcing taps to give the logic's code, and writes
 the step model's band record from its local gain runs. The table gives CPU seconds of the sign-off
@@ -275,7 +253,7 @@ The tt deck is the deck of the revision before, whose transient took 2288 s in i
 so the difference is load. The same 28 ns deck cost 1.57 to 2.72 ms of CPU a Newton iteration in the
 runs of doc/failures/loop-bench-cpu.md, and the tt transient above about 2.61 ms.
 
-## Loop bench of 372 ns
+### Loop bench of 372 ns
 
 The loop bench now runs 372 ns, ten reference cycles before the step and the step's settling and
 the 100 ns figure window after it (doc/loop.md). The table gives CPU seconds of signoff sim loop at

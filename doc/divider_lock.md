@@ -79,7 +79,18 @@ The bench also prints a line for every unlocked band and writes bands.csv in its
 
 ## Results
 
-Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. The rows with the present step control come from `signoff sim signoff/hebilock.toml BENCH --corner CORNER`.
+Every figure comes from the schematic (hand-written netlists with {cwire} on every local net, no extracted layout) under mismatch = 1 with the seeds above. With every group of parallel devices one instance under the multiplier rule, the sign-off run of `bash .ci/run` on a clean clone of commit 3dabfa1 gave the figures below.
+
+| Bench | Corner | Unlocked points | Worst drift (cycles) | CPU (s) |
+|---|---|---|---|---|
+| divider_low | tt | 0 | 0.0032 | 136 |
+| divider_low | ss | 0 | 0.0024 | 109 |
+| divider_low | ff | 0 | 0.0022 | 164 |
+| divider_high | tt | 0 | 0.0035 | 140 |
+| divider_high | ss | 0 | 0.0034 | 128 |
+| divider_high | ff | 0 | 0.0015 | 144 |
+
+The rows below come from the circuits before the multiplier rule, whose every device of a group was its own instance, with the present step control, from `signoff sim signoff/hebilock.toml BENCH --corner CORNER`.
 
 | Bench | Corner | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | Steps an oscillator period | Simulated (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -136,8 +147,6 @@ The single-tap ILFD averaged 2% to 16% below f_osc/2 in its unlocked bands (doc/
 | tracking | the nominal circuit's period run, then one transient of the deck with free_running = 1 through bands 0, 15 and 31 | free-running tracking 2·f_ILFD/f_osc − 1 at the three bands, ibias, ring bias n and p |
 | lock | the bench's own period run and lock run, under the sweep's seed | unlocked points and bands, worst drift, the same currents |
 
-The sweep's runs in this section were made with the lock deck's earlier options. The decks now run under trtol 0.7 (doc/failures/divider-bench-cpu.md), and the sweep has not been run again under them.
-
 Each band of the tracking run settles for 4 divider cycles and is measured over the next 4, at 50 time steps in band 0's period. Every seed takes these windows and the step from the nominal circuit's period run at its corner and end, so the coarse step's pull on the divider's free-running point (see Time step) is the same for every seed instead of moving with each seed's own band 0 period. The currents of the tracking part are means over its transient. The nominal circuit and seeds 1 and 2 read as follows against the runs of the earlier form, in which each seed's tracking run followed its own lock run and measured 8 divider cycles after 8 of settling.
 
 | Corner, end, circuit | Tracking at bands 0, 15, 31, tracking part (%) | The same, earlier form (%) | Ring bias n, tracking part against lock run (µA) |
@@ -156,135 +165,123 @@ The margin is the number of tracking sigmas between the nominal tracking and the
 
 ### Sweep results
 
-Every figure below is from the schematic under mismatch = 1 (the nominal rows under mismatch = 0), from `python3 scripts/divider.py seeds --parts tracking` with one run at a time under nice 10, on a machine that other runs loaded to 6 to 9 on its 8 cores. A sigma is the sample standard deviation over the seeds run, and a bias sigma is taken relative to the mean.
+Every figure below is from the schematic under mismatch = 1 (the nominal rows under mismatch = 0), with every group of parallel devices one instance under the multiplier rule, from `make divider-seeds JOBS=4` on commit 39abfa9, whose circuits are those of this revision. The sweep ran beside other work on the 8 cores, at a load average of 7 to 8. The tables are the output of `python3 scripts/divider.py summary` on its results file. A sigma is the sample standard deviation over the seeds, and a bias sigma is taken relative to the mean.
 
 | Corner | End | Seeds tracked | Tracking band 0 mean, sigma (%) | Tracking band 15 mean, sigma (%) | Tracking band 31 mean, sigma (%) | Margin to the ±11% range (sigmas) | ibias sigma (%) | Ring bias sigma n, p (%) | Seeds locked | Seeds unlocked | Unlocked points | Nominal unlocked | CPU a tracking run, a lock run (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | low | 16 | +1.36, 1.09 | +0.30, 1.08 | +0.36, 1.10 | 8.7 | 1.39 | 1.60, 2.19 | 0 |  |  | not run | 135,  |
-| tt | high | 16 | +2.80, 1.08 | +1.34, 1.08 | +1.36, 1.10 | 7.5 | 1.39 | 1.60, 2.19 | 0 |  |  | not run | 136,  |
-| ss | low | 16 | +1.90, 0.96 | +0.19, 0.92 | +0.12, 0.93 | 9.4 | 1.69 | 1.31, 2.28 | 0 |  |  | not run | 157,  |
-| ss | high | 16 | +3.47, 0.97 | +1.35, 0.93 | +1.28, 0.94 | 7.7 | 1.69 | 1.31, 2.28 | 0 |  |  | not run | 162,  |
-| ff | low | 8 | +0.64, 1.09 | -0.12, 1.06 | -0.14, 1.05 | 9.2 | 1.19 | 1.72, 3.27 | 0 |  |  | not run | 153,  |
-| ff | high | 9 | +1.96, 1.15 | +0.86, 1.08 | +0.80, 1.07 | 7.6 | 1.12 | 1.88, 3.26 | 0 |  |  | not run | 151,  |
+| tt | low | 16 | +0.38, 0.87 | -0.19, 0.75 | +0.17, 0.72 | 12.2 | 1.26 | 2.31, 3.48 | 16 | 0 | 0 | 0 | 18, 197 |
+| tt | high | 16 | +0.34, 0.97 | -0.46, 0.81 | -0.06, 0.77 | 10.8 | 1.26 | 2.31, 3.48 | 16 | 0 | 0 | 0 | 18, 201 |
+| ss | low | 16 | -0.29, 0.84 | -0.79, 0.71 | -0.31, 0.65 | 12.7 | 1.42 | 2.11, 4.01 | 16 | 0 | 0 | 0 | 16, 161 |
+| ss | high | 16 | -0.40, 0.90 | -1.10, 0.74 | -0.54, 0.69 | 11.9 | 1.42 | 2.11, 4.01 | 16 | 0 | 0 | 0 | 16, 182 |
+| ff | low | 16 | +0.77, 0.95 | +0.28, 0.84 | +0.48, 0.81 | 10.8 | 1.12 | 2.59, 3.68 | 16 | 0 | 0 | 0 | 19, 213 |
+| ff | high | 16 | +0.80, 1.04 | +0.04, 0.89 | +0.24, 0.85 | 9.7 | 1.12 | 2.59, 3.68 | 16 | 0 | 0 | 0 | 20, 201 |
 
 | Corner | End | Seed | Tracking at bands 0, 15, 31 (%) | Margin (%) | ibias (µA) | Ring bias n, p (µA) | Unlocked points | Unlocked bands |
 |---|---|---|---|---|---|---|---|---|
-| tt | low | nominal | +1.50, +0.49, +0.56 | 9.50 | 10.01 | 1179, 1269 | not run |  |
-| tt | high | nominal | +2.87, +1.49, +1.52 | 8.13 | 10.01 | 1179, 1270 | not run |  |
-| tt | low | seed1 | +1.01, -0.01, +0.07 | 9.99 | 9.94 | 1149, 1271 | not run |  |
-| tt | high | seed1 | +1.76, +0.41, +0.46 | 9.24 | 9.94 | 1149, 1272 | not run |  |
-| tt | low | seed2 | +1.11, -0.37, -0.47 | 9.89 | 10.16 | 1184, 1288 | not run |  |
-| tt | high | seed2 | +2.51, +0.61, +0.48 | 8.49 | 10.16 | 1184, 1289 | not run |  |
-| tt | low | seed3 | +1.16, +0.11, +0.16 | 9.84 | 9.86 | 1170, 1219 | not run |  |
-| tt | high | seed3 | +2.76, +1.32, +1.32 | 8.24 | 9.86 | 1170, 1219 | not run |  |
-| tt | low | seed4 | +0.61, -0.09, +0.13 | 10.39 | 10.02 | 1146, 1307 | not run |  |
-| tt | high | seed4 | +2.29, +1.17, +1.33 | 8.71 | 10.02 | 1146, 1308 | not run |  |
-| tt | low | seed5 | +2.07, +0.85, +0.83 | 8.93 | 9.90 | 1151, 1257 | not run |  |
-| tt | high | seed5 | +3.49, +1.86, +1.79 | 7.51 | 9.90 | 1151, 1258 | not run |  |
-| tt | low | seed6 | +0.61, -0.52, -0.47 | 10.39 | 10.06 | 1195, 1225 | not run |  |
-| tt | high | seed6 | +1.87, +0.37, +0.38 | 9.13 | 10.06 | 1195, 1226 | not run |  |
-| tt | low | seed7 | +0.40, -0.55, -0.44 | 10.45 | 9.90 | 1188, 1241 | not run |  |
-| tt | high | seed7 | +1.69, +0.42, +0.51 | 9.31 | 9.90 | 1188, 1242 | not run |  |
-| tt | low | seed8 | +3.24, +2.07, +2.10 | 7.76 | 10.02 | 1183, 1272 | not run |  |
-| tt | high | seed8 | +4.84, +3.27, +3.25 | 6.16 | 10.02 | 1183, 1273 | not run |  |
-| tt | low | seed9 | +0.57, -0.40, -0.29 | 10.43 | 10.24 | 1183, 1330 | not run |  |
-| tt | high | seed9 | +2.35, +0.98, +1.05 | 8.65 | 10.24 | 1183, 1331 | not run |  |
-| tt | low | seed10 | +4.18, +3.47, +3.70 | 6.82 | 10.37 | 1159, 1285 | not run |  |
-| tt | high | seed10 | +5.38, +4.32, +4.51 | 5.62 | 10.37 | 1159, 1285 | not run |  |
-| tt | low | seed11 | +1.19, -0.06, -0.05 | 9.81 | 10.15 | 1197, 1269 | not run |  |
-| tt | high | seed11 | +2.13, +0.54, +0.55 | 8.87 | 10.15 | 1197, 1269 | not run |  |
-| tt | low | seed12 | +1.31, +0.20, +0.27 | 9.69 | 9.96 | 1198, 1273 | not run |  |
-| tt | high | seed12 | +2.98, +1.47, +1.49 | 8.02 | 9.96 | 1198, 1273 | not run |  |
-| tt | low | seed13 | +1.62, +0.16, +0.03 | 9.38 | 10.03 | 1189, 1271 | not run |  |
-| tt | high | seed13 | +3.62, +1.56, +1.32 | 7.38 | 10.03 | 1189, 1272 | not run |  |
-| tt | low | seed14 | -0.30, -0.81, -0.57 | 10.19 | 9.91 | 1188, 1259 | not run |  |
-| tt | high | seed14 | +1.72, +0.82, +1.01 | 9.28 | 9.91 | 1188, 1260 | not run |  |
-| tt | low | seed15 | +1.77, +0.59, +0.58 | 9.23 | 9.93 | 1148, 1257 | not run |  |
-| tt | high | seed15 | +2.47, +0.92, +0.89 | 8.53 | 9.93 | 1148, 1258 | not run |  |
-| tt | low | seed16 | +1.21, +0.13, +0.18 | 9.79 | 10.03 | 1185, 1277 | not run |  |
-| tt | high | seed16 | +2.99, +1.46, +1.43 | 8.01 | 10.03 | 1185, 1278 | not run |  |
-| ss | low | nominal | +1.96, +0.32, +0.29 | 9.04 | 8.27 | 961, 1026 | not run |  |
-| ss | high | nominal | +3.50, +1.46, +1.44 | 7.50 | 8.27 | 961, 1026 | not run |  |
-| ss | low | seed1 | +1.50, -0.18, -0.20 | 9.50 | 8.22 | 945, 1035 | not run |  |
-| ss | high | seed1 | +2.56, +0.51, +0.51 | 8.44 | 8.22 | 945, 1035 | not run |  |
-| ss | low | seed2 | +1.88, -0.22, -0.57 | 9.12 | 8.44 | 961, 1054 | not run |  |
-| ss | high | seed2 | +3.29, +0.77, +0.45 | 7.71 | 8.44 | 961, 1054 | not run |  |
-| ss | low | seed3 | +1.84, +0.19, +0.08 | 9.16 | 8.12 | 957, 989 | not run |  |
-| ss | high | seed3 | +3.57, +1.53, +1.42 | 7.43 | 8.12 | 957, 989 | not run |  |
-| ss | low | seed4 | +1.15, -0.25, -0.14 | 9.85 | 8.29 | 938, 1068 | not run |  |
-| ss | high | seed4 | +2.92, +1.11, +1.21 | 8.08 | 8.29 | 938, 1068 | not run |  |
-| ss | low | seed5 | +2.18, +0.45, +0.32 | 8.82 | 8.17 | 943, 1006 | not run |  |
-| ss | high | seed5 | +3.80, +1.62, +1.48 | 7.20 | 8.17 | 943, 1007 | not run |  |
-| ss | low | seed6 | +1.27, -0.64, -0.53 | 9.73 | 8.32 | 975, 1009 | not run |  |
-| ss | high | seed6 | +2.69, +0.40, +0.50 | 8.31 | 8.32 | 975, 1009 | not run |  |
-| ss | low | seed7 | +1.09, -0.54, -0.60 | 9.91 | 8.17 | 970, 1010 | not run |  |
-| ss | high | seed7 | +2.57, +0.57, +0.54 | 8.43 | 8.17 | 970, 1010 | not run |  |
-| ss | low | seed8 | +3.54, +1.61, +1.52 | 7.46 | 8.27 | 968, 1030 | not run |  |
-| ss | high | seed8 | +5.17, +2.84, +2.75 | 5.83 | 8.27 | 968, 1031 | not run |  |
-| ss | low | seed9 | +1.32, -0.31, -0.28 | 9.68 | 8.49 | 964, 1078 | not run |  |
-| ss | high | seed9 | +3.07, +1.08, +1.10 | 7.93 | 8.49 | 964, 1078 | not run |  |
-| ss | low | seed10 | +4.28, +2.85, +2.95 | 6.72 | 8.64 | 952, 1051 | not run |  |
-| ss | high | seed10 | +5.73, +3.92, +4.02 | 5.27 | 8.64 | 952, 1052 | not run |  |
-| ss | low | seed11 | +1.55, -0.31, -0.37 | 9.45 | 8.40 | 978, 1032 | not run |  |
-| ss | high | seed11 | +2.69, +0.46, +0.43 | 8.31 | 8.40 | 978, 1033 | not run |  |
-| ss | low | seed12 | +1.71, -0.04, +0.04 | 9.29 | 8.23 | 973, 1021 | not run |  |
-| ss | high | seed12 | +3.54, +1.35, +1.41 | 7.46 | 8.23 | 973, 1021 | not run |  |
-| ss | low | seed13 | +2.76, +0.56, +0.19 | 8.24 | 8.29 | 969, 1043 | not run |  |
-| ss | high | seed13 | +4.70, +1.97, +1.58 | 6.30 | 8.29 | 969, 1043 | not run |  |
-| ss | low | seed14 | +0.37, -0.74, -0.83 | 10.17 | 8.15 | 965, 1024 | not run |  |
-| ss | high | seed14 | +2.53, +0.99, +0.90 | 8.47 | 8.15 | 965, 1024 | not run |  |
-| ss | low | seed15 | +2.20, +0.49, +0.29 | 8.80 | 8.19 | 942, 1033 | not run |  |
-| ss | high | seed15 | +3.11, +1.03, +0.87 | 7.89 | 8.19 | 942, 1033 | not run |  |
-| ss | low | seed16 | +1.76, +0.06, +0.00 | 9.24 | 8.30 | 963, 1018 | not run |  |
-| ss | high | seed16 | +3.61, +1.47, +1.37 | 7.39 | 8.30 | 963, 1019 | not run |  |
-| ff | low | nominal | +0.94, +0.24, +0.26 | 10.06 | 12.36 | 1470, 1590 | not run |  |
-| ff | high | nominal | +2.27, +1.21, +1.16 | 8.73 | 12.36 | 1470, 1591 | not run |  |
-| ff | low | seed1 | +0.51, -0.22, -0.20 | 10.49 | 12.29 | 1423, 1585 | not run |  |
-| ff | high | seed1 | +1.08, +0.06, +0.03 | 9.92 | 12.29 | 1423, 1587 | not run |  |
-| ff | low | seed2 | +0.37, -0.70, -0.85 | 10.15 | 12.51 | 1483, 1617 | not run |  |
-| ff | high | seed2 | +1.89, +0.37, +0.14 | 9.11 | 12.51 | 1483, 1618 | not run |  |
-| ff | low | seed3 | +0.49, -0.25, -0.25 | 10.51 | 12.20 | 1460, 1518 | not run |  |
-| ff | high | seed3 | +2.07, +0.91, +0.85 | 8.93 | 12.20 | 1460, 1520 | not run |  |
-| ff | low | seed4 | failed |  |  |  | not run |  |
-| ff | high | seed4 | +1.46, +0.72, +0.82 | 9.54 | 12.38 | 1421, 1639 | not run |  |
-| ff | low | seed5 | +1.69, +0.82, +0.75 | 9.31 | 12.25 | 1427, 1585 | not run |  |
-| ff | high | seed5 | +3.08, +1.77, +1.63 | 7.92 | 12.25 | 1427, 1587 | not run |  |
-| ff | low | seed6 | -0.13, -0.91, -0.92 | 10.08 | 12.41 | 1491, 1524 | not run |  |
-| ff | high | seed6 | +1.10, -0.04, -0.11 | 9.90 | 12.41 | 1491, 1526 | not run |  |
-| ff | low | seed7 | -0.23, -0.86, -0.81 | 10.14 | 12.23 | 1476, 1548 | not run |  |
-| ff | high | seed7 | +1.01, +0.06, +0.08 | 9.99 | 12.23 | 1476, 1550 | not run |  |
-| ff | low | seed8 | +2.81, +2.07, +2.05 | 8.19 | 12.39 | 1471, 1598 | not run |  |
-| ff | high | seed8 | +4.48, +3.34, +3.25 | 6.52 | 12.39 | 1471, 1600 | not run |  |
-| ff | low | seed9 | -0.36, -0.93, -0.85 | 10.07 | 12.62 | 1477, 1676 | not run |  |
-| ff | high | seed9 | +1.49, +0.55, +0.55 | 9.51 | 12.62 | 1477, 1677 | not run |  |
+| tt | low | nominal | +0.43, -0.10, +0.28 | 10.57 | 10.01 | 1179, 1269 | 0 | none |
+| tt | high | nominal | +0.50, -0.28, +0.12 | 10.50 | 10.01 | 1179, 1270 | 0 | none |
+| tt | low | seed1 | +0.29, -0.24, +0.12 | 10.71 | 10.02 | 1101, 1296 | 0 | none |
+| tt | high | seed1 | +0.13, -0.61, -0.20 | 10.39 | 10.02 | 1101, 1297 | 0 | none |
+| tt | low | seed2 | +0.10, -0.47, -0.12 | 10.53 | 10.01 | 1153, 1262 | 0 | none |
+| tt | high | seed2 | +0.06, -0.76, -0.38 | 10.24 | 10.01 | 1153, 1262 | 0 | none |
+| tt | low | seed3 | +0.11, -0.49, -0.14 | 10.51 | 9.84 | 1184, 1259 | 0 | none |
+| tt | high | seed3 | -0.39, -1.11, -0.68 | 9.89 | 9.84 | 1184, 1260 | 0 | none |
+| tt | low | seed4 | +1.11, +0.26, +0.56 | 9.89 | 10.21 | 1210, 1244 | 0 | none |
+| tt | high | seed4 | +1.57, +0.43, +0.72 | 9.43 | 10.21 | 1210, 1245 | 0 | none |
+| tt | low | seed5 | +1.09, +1.00, +1.53 | 9.47 | 10.18 | 1153, 1259 | 0 | none |
+| tt | high | seed5 | +0.79, +0.49, +1.07 | 9.93 | 10.18 | 1153, 1260 | 0 | none |
+| tt | low | seed6 | +1.26, +0.29, +0.49 | 9.74 | 9.91 | 1198, 1250 | 0 | none |
+| tt | high | seed6 | +1.05, -0.19, +0.03 | 9.95 | 9.91 | 1198, 1251 | 0 | none |
+| tt | low | seed7 | +0.20, -0.19, +0.25 | 10.75 | 10.02 | 1186, 1257 | 0 | none |
+| tt | high | seed7 | +0.94, +0.20, +0.64 | 10.06 | 10.02 | 1186, 1258 | 0 | none |
+| tt | low | seed8 | +0.92, +0.27, +0.61 | 10.08 | 10.23 | 1144, 1239 | 0 | none |
+| tt | high | seed8 | +0.10, -0.77, -0.38 | 10.23 | 10.23 | 1144, 1240 | 0 | none |
+| tt | low | seed9 | +0.54, -0.06, +0.27 | 10.46 | 10.07 | 1191, 1324 | 0 | none |
+| tt | high | seed9 | +0.23, -0.63, -0.28 | 10.37 | 10.07 | 1191, 1325 | 0 | none |
+| tt | low | seed10 | +0.13, -0.63, -0.32 | 10.37 | 10.08 | 1197, 1354 | 0 | none |
+| tt | high | seed10 | -0.19, -1.06, -0.67 | 9.94 | 10.08 | 1197, 1355 | 0 | none |
+| tt | low | seed11 | -0.68, -1.03, -0.56 | 9.97 | 9.98 | 1182, 1233 | 0 | none |
+| tt | high | seed11 | -0.77, -1.35, -0.86 | 9.65 | 9.98 | 1182, 1233 | 0 | none |
+| tt | low | seed12 | +1.72, +0.71, +0.89 | 9.28 | 9.89 | 1169, 1311 | 0 | none |
+| tt | high | seed12 | +2.44, +1.01, +1.17 | 8.56 | 9.89 | 1169, 1311 | 0 | none |
+| tt | low | seed13 | +1.12, +0.42, +0.76 | 9.88 | 9.92 | 1195, 1252 | 0 | none |
+| tt | high | seed13 | +1.29, +0.35, +0.71 | 9.71 | 9.92 | 1195, 1252 | 0 | none |
+| tt | low | seed14 | -1.88, -2.18, -1.71 | 8.82 | 10.26 | 1182, 1217 | 0 | none |
+| tt | high | seed14 | -1.58, -2.17, -1.69 | 8.83 | 10.26 | 1182, 1218 | 0 | none |
+| tt | low | seed15 | -0.22, -0.47, +0.01 | 10.53 | 10.07 | 1160, 1285 | 0 | none |
+| tt | high | seed15 | -0.12, -0.52, +0.03 | 10.48 | 10.07 | 1160, 1286 | 0 | none |
+| tt | low | seed16 | +0.24, -0.25, +0.17 | 10.75 | 9.99 | 1162, 1169 | 0 | none |
+| tt | high | seed16 | -0.05, -0.72, -0.26 | 10.28 | 9.99 | 1162, 1170 | 0 | none |
+| ss | low | nominal | -0.30, -0.73, -0.22 | 10.27 | 8.27 | 961, 1026 | 0 | none |
+| ss | high | nominal | -0.30, -0.97, -0.37 | 10.03 | 8.27 | 961, 1026 | 0 | none |
+| ss | low | seed1 | -0.35, -0.87, -0.41 | 10.13 | 8.28 | 901, 1054 | 0 | none |
+| ss | high | seed1 | -0.45, -1.16, -0.61 | 9.84 | 8.28 | 901, 1055 | 0 | none |
+| ss | low | seed2 | -0.64, -0.94, -0.55 | 10.06 | 8.28 | 942, 1011 | 0 | none |
+| ss | high | seed2 | -0.80, -1.34, -0.85 | 9.66 | 8.28 | 942, 1011 | 0 | none |
+| ss | low | seed3 | -0.78, -1.13, -0.64 | 9.87 | 8.10 | 964, 1003 | 0 | none |
+| ss | high | seed3 | -1.25, -1.73, -1.13 | 9.27 | 8.10 | 964, 1003 | 0 | none |
+| ss | low | seed4 | +0.37, -0.34, +0.19 | 10.63 | 8.45 | 982, 1006 | 0 | none |
+| ss | high | seed4 | +0.62, -0.34, +0.23 | 10.38 | 8.45 | 982, 1006 | 0 | none |
+| ss | low | seed5 | +0.38, +0.42, +0.85 | 10.15 | 8.44 | 936, 1007 | 0 | none |
+| ss | high | seed5 | +0.10, -0.08, +0.46 | 10.54 | 8.44 | 936, 1007 | 0 | none |
+| ss | low | seed6 | +0.63, -0.21, +0.03 | 10.37 | 8.16 | 973, 1032 | 0 | none |
+| ss | high | seed6 | +0.35, -0.72, -0.40 | 10.28 | 8.16 | 973, 1032 | 0 | none |
+| ss | low | seed7 | -0.49, -0.86, -0.14 | 10.14 | 8.29 | 964, 1031 | 0 | none |
+| ss | high | seed7 | +0.02, -0.63, +0.12 | 10.37 | 8.29 | 964, 1031 | 0 | none |
+| ss | low | seed8 | -0.00, -0.64, +0.01 | 10.36 | 8.48 | 933, 1011 | 0 | none |
+| ss | high | seed8 | -0.72, -1.55, -0.83 | 9.45 | 8.48 | 933, 1011 | 0 | none |
+| ss | low | seed9 | +0.29, -0.42, -0.29 | 10.58 | 8.34 | 968, 1060 | 0 | none |
+| ss | high | seed9 | -0.12, -1.05, -0.80 | 9.95 | 8.34 | 968, 1060 | 0 | none |
+| ss | low | seed10 | -0.71, -1.39, -0.92 | 9.61 | 8.34 | 971, 1099 | 0 | none |
+| ss | high | seed10 | -1.03, -1.85, -1.26 | 9.15 | 8.34 | 971, 1099 | 0 | none |
+| ss | low | seed11 | -1.25, -1.51, -0.98 | 9.49 | 8.25 | 964, 994 | 0 | none |
+| ss | high | seed11 | -1.39, -1.87, -1.26 | 9.13 | 8.25 | 964, 994 | 0 | none |
+| ss | low | seed12 | +1.11, +0.09, +0.40 | 9.89 | 8.17 | 954, 1070 | 0 | none |
+| ss | high | seed12 | +1.57, +0.22, +0.60 | 9.43 | 8.17 | 954, 1070 | 0 | none |
+| ss | low | seed13 | +0.40, -0.17, +0.29 | 10.60 | 8.19 | 971, 1009 | 0 | none |
+| ss | high | seed13 | +0.45, -0.34, +0.18 | 10.55 | 8.19 | 971, 1009 | 0 | none |
+| ss | low | seed14 | -2.30, -2.56, -1.91 | 8.44 | 8.49 | 964, 988 | 0 | none |
+| ss | high | seed14 | -2.02, -2.54, -1.82 | 8.46 | 8.49 | 964, 988 | 0 | none |
+| ss | low | seed15 | -0.99, -1.12, -0.57 | 9.88 | 8.32 | 948, 1040 | 0 | none |
+| ss | high | seed15 | -0.97, -1.27, -0.61 | 9.73 | 8.32 | 948, 1040 | 0 | none |
+| ss | low | seed16 | -0.38, -0.94, -0.29 | 10.06 | 8.25 | 947, 918 | 0 | none |
+| ss | high | seed16 | -0.70, -1.40, -0.67 | 9.60 | 8.25 | 947, 918 | 0 | none |
+| ff | low | nominal | +0.82, +0.35, +0.56 | 10.18 | 12.36 | 1470, 1590 | 0 | none |
+| ff | high | nominal | +0.93, +0.21, +0.41 | 10.07 | 12.36 | 1470, 1591 | 0 | none |
+| ff | low | seed1 | +0.81, +0.29, +0.47 | 10.19 | 12.36 | 1364, 1623 | 0 | none |
+| ff | high | seed1 | +0.56, -0.16, +0.04 | 10.44 | 12.36 | 1364, 1624 | 0 | none |
+| ff | low | seed2 | +0.55, +0.01, +0.20 | 10.45 | 12.35 | 1435, 1592 | 0 | none |
+| ff | high | seed2 | +0.65, -0.21, -0.03 | 10.35 | 12.35 | 1435, 1593 | 0 | none |
+| ff | low | seed3 | +0.71, +0.13, +0.29 | 10.29 | 12.19 | 1478, 1587 | 0 | none |
+| ff | high | seed3 | +0.11, -0.54, -0.31 | 10.46 | 12.19 | 1479, 1589 | 0 | none |
+| ff | low | seed4 | +1.31, +0.65, +0.77 | 9.69 | 12.59 | 1516, 1556 | 0 | none |
+| ff | high | seed4 | +2.08, +0.97, +1.02 | 8.92 | 12.59 | 1516, 1558 | 0 | none |
+| ff | low | seed5 | +1.56, +1.52, +1.92 | 9.08 | 12.53 | 1441, 1585 | 0 | none |
+| ff | high | seed5 | +1.24, +1.02, +1.43 | 9.57 | 12.53 | 1441, 1587 | 0 | none |
+| ff | low | seed6 | +1.66, +0.78, +0.80 | 9.34 | 12.26 | 1500, 1558 | 0 | none |
+| ff | high | seed6 | +1.54, +0.33, +0.33 | 9.46 | 12.26 | 1500, 1560 | 0 | none |
+| ff | low | seed7 | +0.31, +0.04, +0.34 | 10.66 | 12.36 | 1480, 1584 | 0 | none |
+| ff | high | seed7 | +1.24, +0.62, +0.87 | 9.76 | 12.36 | 1480, 1585 | 0 | none |
+| ff | low | seed8 | +1.56, +1.00, +1.15 | 9.44 | 12.60 | 1424, 1546 | 0 | none |
+| ff | high | seed8 | +0.71, -0.16, -0.01 | 10.29 | 12.60 | 1424, 1547 | 0 | none |
+| ff | low | seed9 | +0.93, +0.45, +0.64 | 10.07 | 12.42 | 1489, 1664 | 0 | none |
+| ff | high | seed9 | +0.72, -0.11, +0.07 | 10.28 | 12.42 | 1489, 1666 | 0 | none |
+| ff | low | seed10 | +0.75, +0.06, +0.17 | 10.25 | 12.44 | 1499, 1707 | 0 | none |
+| ff | high | seed10 | +0.43, -0.36, -0.17 | 10.57 | 12.44 | 1500, 1709 | 0 | none |
+| ff | low | seed11 | -0.38, -0.67, -0.37 | 10.33 | 12.33 | 1468, 1551 | 0 | none |
+| ff | high | seed11 | -0.42, -0.97, -0.68 | 10.03 | 12.33 | 1468, 1553 | 0 | none |
+| ff | low | seed12 | +2.11, +1.22, +1.24 | 8.89 | 12.23 | 1453, 1630 | 0 | none |
+| ff | high | seed12 | +2.94, +1.65, +1.58 | 8.06 | 12.23 | 1453, 1631 | 0 | none |
+| ff | low | seed13 | +1.40, +0.87, +1.04 | 9.60 | 12.27 | 1497, 1569 | 0 | none |
+| ff | high | seed13 | +1.78, +0.90, +1.04 | 9.22 | 12.27 | 1497, 1571 | 0 | none |
+| ff | low | seed14 | -1.86, -2.10, -1.81 | 8.90 | 12.66 | 1472, 1509 | 0 | none |
+| ff | high | seed14 | -1.54, -2.09, -1.83 | 8.91 | 12.66 | 1472, 1510 | 0 | none |
+| ff | low | seed15 | +0.17, -0.01, +0.33 | 10.67 | 12.42 | 1438, 1619 | 0 | none |
+| ff | high | seed15 | +0.35, +0.04, +0.43 | 10.57 | 12.42 | 1438, 1621 | 0 | none |
+| ff | low | seed16 | +0.68, +0.24, +0.46 | 10.32 | 12.33 | 1448, 1463 | 0 | none |
+| ff | high | seed16 | +0.38, -0.25, -0.01 | 10.62 | 12.33 | 1448, 1465 | 0 | none |
 
-ff low seed4 tracking failed: ngspice exited 1 on /work/sweep/build/divider_seeds/ff_low_seed4_tracking/tracking.sp; see /work/sweep/build/divider_seeds/ff_low_seed4_tracking/tracking.log
-
-ff low seed4 tracking failed: ngspice exited 1 on /work/sweep/build/divider_seeds/ff_low_seed4_tracking/tracking.sp; see /work/sweep/build/divider_seeds/ff_low_seed4_tracking/tracking.log
-
-The tracking part has run for seeds 1 to 16 at tt and ss, both ends, and for seeds 1 to 8 at ff at 0.30·VDD and 1 to 9 at ff at 0.70·VDD, with the nominal circuit at every corner and end. Seeds 9 to 16 at ff and 0.30·VDD and 10 to 16 at ff and 0.70·VDD have not run. The runs at ss and ff after the first five seeds were made with `make divider-tracking CORNERS="ss ff" JOBS=3` under nice 10 on the circuits before the divider's inverter was scaled (doc/failures/ilfd-inverter-share.md), so the whole table belongs to that circuit and has not been run on the present one. Over sixteen seeds the tracking sigma is 1.08% to 1.10% at tt and 0.92% to 0.97% at ss, and over eight and nine seeds 1.05% to 1.15% at ff, within the architecture's 1.4% at every corner, end and band. The margin to the ±11% range is 7.5 to 9.4 sigmas, set by band 0 at 0.70·VDD. The ring bias sigmas are 1.60% and 2.19% at tt and 1.31% and 2.28% at ss over sixteen seeds, within 3%, and at ff the pull-up figure is 3.27% over eight seeds and 3.26% over nine, above the 3% budget. The ring bias at ff is listed in signoff/pending under divider_seeds.
-
-At tt and band 15 the divider deck gives a tracking sigma of 1.08% at 0.30·VDD and 1.08% at 0.70·VDD, where `make tracking-seeds` gave 1.53% and 1.27% for the same sixteen seeds with benches/ilfd_tracking.sp (doc/rings.md). The two decks load the taps differently (still gates here, switching count_div2 and outbuf with offset-carrying injection stand-ins there) and measure at different times after start-up. Which difference sets the gap has not been traced.
-
-The tracking run of seed 4 at ff and 0.30·VDD stopped at its initial time point with "Timestep too small" on node en, after the nominal period run of the same corner and end had run (doc/failures/divider-seed-ff-initial-point.md). The largest seeded tracking is +5.38% (seed 10, tt, 0.70·VDD, band 0) against the nominal +2.87%, still 5.6 points of the input inside the ±11% range.
-
-### Lock runs
-
-The lock part has not run in its present form, and the results file holds no lock rows. The runs below were made in the earlier form, where one task made the bench's period run and lock run and then the tracking run, for the nominal circuit (`python3 scripts/divider.py seeds --corners CORNERS --seeds 0 --jobs 1`) and for three seeds at tt before that pass was stopped. Their lock runs are the same as those of the lock part, and every one held every band. The CPU column is the whole earlier task, lock run and tracking run together. A seeded lock run takes about 40 CPU-minutes with every instance carrying its offset, against about 6 for the nominal circuit, whose repeated groups are one device each.
-
-| Corner | End | Circuit | Unlocked points | Worst drift (cycles) | ibias (µA) | Ring bias n, p (µA) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | low | nominal | 0 | 0.0030 | 10.01 | 1175, 1270 | 355 |
-| tt | high | nominal | 0 | 0.0031 | 10.01 | 1175, 1270 | 347 |
-| ss | low | nominal | 0 | 0.0022 | 8.27 | 959, 1026 | 382 |
-| ss | high | nominal | 0 | 0.0035 | 8.27 | 959, 1026 | 376 |
-| ff | low | nominal | 0 | 0.0039 | 12.36 | 1462, 1591 | 350 |
-| ff | high | nominal | 0 | 0.0048 | 12.36 | 1462, 1591 | 349 |
-| tt | low | seed 1 | 0 | 0.0029 | 9.94 | 1145, 1272 | 2370 |
-| tt | high | seed 1 | 0 | 0.0027 | 9.94 | 1145, 1272 | 2378 |
-| tt | low | seed 2 | 0 | 0.0047 | 10.16 | 1179, 1289 | 2423 |
-
-The other 93 seeded lock runs have not run. At about 40 CPU-minutes each they need about 62 CPU-hours, so the lock part stays a long make target.
+Every lock run held every band, 96 seeded runs and 6 nominal ones, 3,264 points in all. The tracking sigma is 0.65% to 1.04% over sixteen seeds at every corner, end and band, within the architecture's 1.4%, and the margin to the ±11% range is 9.7 to 12.7 sigmas. The largest seeded tracking magnitude is 2.94% (seed 12, ff, 0.70·VDD, band 0), and the worst drift of any band in a lock run 0.0042 cycles. The ring bias sigma of the pull-down side is 2.11% to 2.59%, within 3%, and that of the pull-up side 3.48% to 4.01%, above it at every corner (signoff/pending, ring_bias_sigma). A tracking run took 16 to 20 CPU-seconds and a lock run 161 to 213, against about 40 CPU-minutes for a lock run when every device of a group was its own instance.
 
 ## Fault
 
@@ -294,4 +291,4 @@ On a copy of the project with the patch applied, `signoff sim signoff/hebilock.t
 
 ## CPU time
 
-The earlier schedule took 52 to 55 CPU-minutes a bench and corner on this revision's circuit, with 101,303 time points at tt for divider_low. The fixed step of 20 in band 0's period took 36 to 40, and the present step control 23.1 to 35.7 in the runs above, against the architecture's 10. doc/failures/divider-bench-cpu.md gives where the time goes and the three attempts, and the benches carry a limit of twice their largest run in signoff/hebilock.toml.
+Under the multiplier rule the mismatch deck holds about 130 instances, and the benches took 1.8 to 2.7 CPU-minutes a corner in the sign-off run above, against the architecture's 8. With every device of a group its own instance (823 instances) the earlier schedule took 52 to 55 CPU-minutes, the fixed step of 20 in band 0's period 36 to 40, and the present step control 23.1 to 35.7. doc/failures/divider-bench-cpu.md gives where the time went and the attempts.

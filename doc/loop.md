@@ -104,6 +104,30 @@ starts its own response to the same step. step_state.txt has one record a line, 
 
 ## Results
 
+### Sign-off run
+
+The figures of the present bench come from the sign-off run of `bash .ci/run` on a clean clone of
+commit 3dabfa1 (schematic, the model for agreement_pct), 440 ns with the step at 40 ns. The phase came
+within 1 ps of its settled value 264 to 280 ns after the step, before the figure window at 300 ns.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| preset band, bench vctrl (V) | 6, 0.37413 | 2, 0.34992 | 11, 0.34404 | |
+| local gain (GHz/V) | 3.68 | 3.28 | 4.24 | |
+| logic and bench code, current (µA) | 4 and 4, 40.9 | 6 and 5, 39.8 | 3 and 3, 42.9 | |
+| first_feedback_phase_ps | -0.10 | -0.03 | 0.11 | |
+| phase_before_step_ps | 2.14 | 3.02 | 5.26 | |
+| lock_error_ppm | 8.39 | 16.3 | 3.70 | at most 100 |
+| ref_spur_dbc | -59.1 | -59.3 | -58.8 | at most -35 |
+| power_mw | 2.04 | 1.58 | 2.77 | at most 20 at tt |
+| static_phase_error_ps | 5.37 | 4.85 | 7.76 | at most 15, stretch |
+| vctrl_offset_mv | -0.14 | 0.005 | 0.13 | -2 to 2 |
+| peak_after_step_ps, overshoot_ps | -97.4, 13.7 | -97.1, 12.0 | -93.5, 20.8 | |
+| settle_1ps_ns | 268 | 280 | 264 | |
+| agreement_pct | 5.48 | 4.12 | 10.35 | at most 20 |
+| loop_cpu_s, and per 100 ns | 659, 150 | 626, 142 | 683, 155 | |
+| bench_cpu_s | 771 | 736 | 800 | |
+
 ### Run of 372 ns
 
 The bench first ran 372 ns, with 58 cycles for the step to settle, and the run below showed its figure
@@ -113,8 +137,8 @@ these figures and from the settling of the 600 ns runs below (290 ns at tt and 3
 (`signoff sim signoff/hebilock.toml loop --corner tt`, step at 40 ns, end at 372 ns), with the
 circuits of commit 39abfa9, whose groups of parallel devices are single instances under the
 multiplier rule, at mismatch 0. The load average of the 8 cores was 6.4 at the start and about 8
-through the transient. The sign-off figures of the README, from the 600 ns bench on the circuits of
-commit 95b92df in the sign-off run of .ci/run, are given beside them. The notice of a settling
+through the transient. The figures of the 600 ns bench on the circuits of commit 95b92df in its
+sign-off run of .ci/run are given beside them. The notice of a settling
 inside the figure window was added to the bench after this run, and on its figures it reads 16.1 ns.
 
 | Figure | 372 ns, working tree | 600 ns, sign-off of 95b92df | Limit |
