@@ -45,7 +45,7 @@ logic benches ran at a load of about 8 and the loop benches mostly at a load of 
 The faults reran their rows afterwards, with the cores shared among them: band_search_farther the
 logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at each corner. Their blocks
 benches took 2.2 to 2.4 CPU-minutes of ngspice and up to 0.2 of model each, the model of
-ilfd_full_fin ending every cold start at its start. The whole .ci/run took 22.1 minutes of wall time
+ilfd_full_fin ending every cold start at its start. A divider bench costs about as much (1.8 to 2.7 minutes), so ilfd_full_fin stays aimed at lock_time, a row of the model. The whole .ci/run took 22.1 minutes of wall time
 and 79.2 CPU-minutes of user time, with apt, pip and 452 unit tests in 77 s, the specification's rows
 in 944 s and the faults in 300 s. On a 2-core machine that is about 40 minutes of CPU a core, within
 the architecture's 220 CPU-minutes and CI's 120 minutes.
