@@ -48,7 +48,7 @@ The mismatch of the ring and pump currents is measured by `make bias-seeds CORNE
 | pump up current, codes 0, 7 and 15 | 20.9, 63.9 and 211 uA | 44.9%, 38.7% and 31.6% | 2% |
 | pump down current, codes 0, 7 and 15 | 14.2, 46.0 and 176 uA | 87.9%, 73.1% and 58.9% | 2% |
 
-With every group one instance under the multiplier rule the draws of each seed differ, and the same sweep (`python3 scripts/bias_seeds.py tt`, schematic) gives the figures below in 27 CPU-seconds. Eighty seeds of the same deck gave 2.68% and 2.97% for the ring currents, so the pull-up ring current sits at the 3% budget (signoff/pending, ring_bias_sigma).
+With every group one instance under the multiplier rule the draws of each seed differ, and the same sweep (`python3 scripts/bias_seeds.py tt`, schematic) gives the figures below in 27 CPU-seconds. Seeds 1 to 80 of the same deck, run through the sweep's own seed function (bias_seeds.run_seed) outside the make target, gave 2.68% and 2.97% for the ring currents (schematic), so the pull-up ring current sits at the 3% budget, and the divider sweep reads it above (doc/failures/ring-bias-sigma.md).
 
 | Figure at tt, 16 seeds, multiplier rule | Mean | Sigma | Budget |
 |---|---|---|---|
