@@ -27,10 +27,8 @@ GAIN_COUNT_MAX = 480
 # quarter count.
 COUNT_ERROR = 2.125
 
-# The parameter file carries no mismatch figure, so the pump's code current sigma is the design
-# budget of the bias block.
-PUMP_SIGMA = 0.02
 CAPACITOR_SPREAD = 0.10
+PUMP_SIGMA_FACTOR = 3
 
 
 class ModelError(Exception):
@@ -46,6 +44,7 @@ class Parameters:
     pump_table: np.ndarray
     filter: dict
     ladder: tuple
+    pump_sigma: float = None
 
 
 def read_parameters(path):
@@ -56,7 +55,7 @@ def read_parameters(path):
         return Parameters(vdd=records.value("vdd"), f_ref=records.value("f_ref"), bands=records.table("band"),
                           pump=records.table("pump"), pump_table=records.table("pump_table")[:, 0],
                           filter={"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3},
-                          ladder=tuple(records.fields("ladder")))
+                          ladder=tuple(records.fields("ladder")), pump_sigma=records.value("pump_sigma"))
     except model_params.ModelParamsError as error:
         raise ModelError(str(error)) from None
 
@@ -219,6 +218,8 @@ def stack_terms(parameters, state, reference):
     reference is the committed typical characterisation on which the trim constant and the pump
     table rest.
     """
+    if parameters.pump_sigma is None:
+        raise ModelError("no pump sigma measured by the blocks bench")
     table = parameters.pump_table
     code = state.code
     steps = [table[k + 1] / table[k] - 1 for k in (code - 1, code) if 0 <= k < PUMP_CODES - 1]
@@ -234,7 +235,7 @@ def stack_terms(parameters, state, reference):
         "icp_r1": abs(icp_r1(parameters) / icp_r1(reference) - 1),
         "gain_measurement": abs(gain / band_gain(parameters, state.band, state.vctrl) - 1) + COUNT_ERROR / count,
         "capacitor_spread": capacitor_spread(parameters, state, trim_target(reference)),
-        "pump_mismatch": 3 * PUMP_SIGMA,
+        "pump_mismatch": PUMP_SIGMA_FACTOR * parameters.pump_sigma,
     }
 
 
@@ -299,7 +300,12 @@ def loop_at(parameters, state, reference):
     terms = stack_terms(parameters, state, reference)
     stack = sum(terms.values())
     ideal = ideal_current(parameters, state, trim_target(reference))
-    fc_low, margin_low = margins(ideal * (1 - stack), kvco, ratio, values, parameters.f_ref)
+
+    # A stack of 100% or more leaves the low end no pump current, so that loop has no bandwidth and no margin.
+    if stack < 1:
+        fc_low, margin_low = margins(ideal * (1 - stack), kvco, ratio, values, parameters.f_ref)
+    else:
+        fc_low, margin_low = 0.0, 0.0
     fc_high, margin_high = margins(ideal * (1 + stack), kvco, ratio, values, parameters.f_ref)
     return {"ratio": ratio, "band": state.band, "vctrl": state.vctrl, "code": state.code,
             "kvco": kvco, "pump_a": trimmed, "fc": fc, "margin": margin, "terms": terms, "stack": stack,

@@ -15,6 +15,7 @@ package parameter_file;
   real   pump_up [PUMP_CODES];
   real   pump_down [PUMP_CODES];
   real   pump_table [PUMP_CODES];
+  real   pump_sigma;
   real   filter_r1, filter_c1, filter_c2, filter_r3, filter_c3;
   real   ladder_low, ladder_mid, ladder_high;
   real   ilfd_offset, ilfd_lock_low, ilfd_lock_high;
@@ -24,7 +25,7 @@ package parameter_file;
   real   divider_f_max;
 
   bit    corner_seen, vdd_seen, f_ref_seen, filter_seen, ladder_seen, ilfd_seen, bias_seen;
-  bit    pfd_seen, count_div2_seen, divider_seen;
+  bit    pfd_seen, count_div2_seen, divider_seen, pump_sigma_seen;
   bit    band_seen [BANDS];
   bit    pump_seen [PUMP_CODES];
   bit    pump_table_seen [PUMP_CODES];
@@ -162,6 +163,12 @@ package parameter_file;
       once(pump_table_seen[k]);
       pump_table[k] = number(2);
       pump_table_seen[k] = 1;
+    end else if (key == "pump_sigma") begin
+      fields(1); once(pump_sigma_seen);
+      pump_sigma = number(1);
+      if (!(pump_sigma > 0))
+        $fatal(1, "%s:%0d: pump sigma %g is not positive", path, line_number, pump_sigma);
+      pump_sigma_seen = 1;
     end else if (key == "filter") begin
       fields(5); once(filter_seen);
       filter_r1 = number(1); filter_c1 = number(2); filter_c2 = number(3);

@@ -1,7 +1,9 @@
+import math
 import re
 
 import numpy as np
 
+import lock_range
 import measure
 import model_params
 import model_run
@@ -40,6 +42,20 @@ TRACKING_STEPS_PER_CYCLE = 200
 BIAS_ENABLE = 10e-9
 BIAS_STOP = 300e-9
 BIAS_MAX_STEP = 100e-12
+
+PUMP_SEEDS = range(1, 17)
+
+# codes that the trim chooses at any corner, ratio and band
+TRIM_CODES = range(3, 12)
+
+# The ILFD's locking edges come from one ramp each way at one band and v_mid, after a hold at the
+# operating point that leaves 2 ns of divider edges past the settling of lock_range.lock_edge. The
+# lower edge lies beyond -30% at every corner, so its ramp goes twice as far in half the time and
+# mostly gives a bound.
+LOCK_BAND = 15
+LOCK_RATIO = 0.50
+LOCK_HOLD = 5e-9
+LOCK_RAMPS = {"low": (-0.08, 8e-9), "high": (0.04, 16e-9)}
 
 
 def oscillator(corner, band, ratio):
@@ -199,6 +215,104 @@ def pump_currents(corner):
     return currents
 
 
+PUMP_SEED_LINE = re.compile(r"^pump_seed\s+(up|down)\s+(\d+)\s+(\S+)\s*$")
+
+
+def read_pump_seed_log(log_text):
+    """Up and down currents of codes 0 to 15 from one seed's run of the pump_seeds deck."""
+    error = measure.log_error(log_text)
+    if error:
+        raise measure.MeasureError(f"ngspice log holds an error line: {error}")
+    currents = {}
+    for line in log_text.splitlines():
+        line = line.strip()
+        if not line.startswith("pump_seed"):
+            continue
+        match = PUMP_SEED_LINE.match(line)
+        if not match:
+            raise measure.MeasureError(f"cannot read pump line '{line}'")
+        key = (int(match.group(2)), match.group(1))
+        if key in currents:
+            raise measure.MeasureError(f"pump code {key[0]} {key[1]} printed twice")
+        currents[key] = _numbers([match.group(3)], line)[0]
+    expected = {(code, side) for code in range(PUMP_CODES) for side in ("up", "down")}
+    if set(currents) != expected:
+        raise measure.MeasureError(f"{len(currents)} pump currents in the log, expected up and down at codes "
+                                   f"0 to {PUMP_CODES - 1}")
+    values = np.array([[currents[(code, "up")], currents[(code, "down")]] for code in range(PUMP_CODES)])
+    if np.any(values <= 0):
+        raise measure.MeasureError("a pump current is not positive")
+    return values
+
+
+def pump_seed_currents(corner, seeds=PUMP_SEEDS):
+    """Up and down currents of every code at each seed, one ngspice run a seed."""
+    text = spice.render(BENCHES / "pump_seeds.sp", {"mismatch": 1}, corner.header, corner.netlist)
+    runs = []
+    for seed in seeds:
+        log = spice.run(spice.set_seed(text, seed), corner.folder, f"pump_seed{seed}")
+        runs.append(read_pump_seed_log(log))
+    return np.array(runs)
+
+
+def code_sigma_pct(currents):
+    """Sample sigma over the seeds of each code's up and down current, in percent of its mean."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 3 or currents.shape[1:] != (PUMP_CODES, 2) or currents.shape[0] < 2:
+        raise measure.MeasureError(f"pump currents of shape {currents.shape}, expected seeds by "
+                                   f"{PUMP_CODES} codes by up and down, at least two seeds")
+    if not np.all(np.isfinite(currents)):
+        raise measure.MeasureError("a pump current is not finite")
+    mean = currents.mean(axis=0)
+    if np.any(mean <= 0):
+        raise measure.MeasureError("a pump current's mean over the seeds is not positive")
+    return 100 * currents.std(axis=0, ddof=1) / mean
+
+
+def worst_sigma(sigmas, chosen):
+    """Worst sigma over up and down at the chosen codes, and at the other codes (None when no code is left)."""
+    sigmas = np.asarray(sigmas, dtype=float)
+    if sigmas.shape != (PUMP_CODES, 2):
+        raise measure.MeasureError(f"sigma table of shape {sigmas.shape}")
+    chosen = sorted({int(code) for code in chosen})
+    if not chosen or chosen[0] < 0 or chosen[-1] >= PUMP_CODES:
+        raise measure.MeasureError(f"chosen codes {chosen} are not among 0 to {PUMP_CODES - 1}")
+    other = [code for code in range(PUMP_CODES) if code not in chosen]
+    return float(sigmas[chosen].max()), (float(sigmas[other].max()) if other else None)
+
+
+def lock_edges(corner):
+    """Lower and upper locking edges of the ILFD at LOCK_BAND and v_mid, as fractions of the input at
+    the operating point, each with whether the divider held to the end of its ramp."""
+    if corner.name not in lock_range.TIME_STEP:
+        raise spice.SimulationError(f"no locking-run time step for corner {corner.name}")
+    edges = {}
+    for side, (shift, ramp) in LOCK_RAMPS.items():
+        name = f"ilfd_edge_{side}"
+        params = {"band": LOCK_BAND, "vctrl_ratio": LOCK_RATIO, "shift": shift, "mismatch": 0,
+                  "t_hold": f"{LOCK_HOLD:g}", "t_ramp": f"{ramp:g}", "t_step": lock_range.TIME_STEP[corner.name]}
+        corner.run("ilfd_edges.sp", params, name, raw=True)
+        edges[side] = lock_range.ramp_edge(spice.read_raw(corner.folder / f"{name}.raw"), corner.vdd, LOCK_HOLD)
+    return checked_edges(edges["low"], edges["high"])
+
+
+def checked_edges(low, high):
+    """The two ramps' edges, which must lie on either side of the operating point."""
+    if not low[0] < 0 < high[0]:
+        raise measure.MeasureError(f"locking edges {100 * low[0]:+.2f}% and {100 * high[0]:+.2f}% do not hold "
+                                   "the operating point")
+    return low, high
+
+
+def tracking_at(rows, band, ratio):
+    """Free-running tracking of the tracking table's row at this band and control level."""
+    found = [measure.tracking(f_ilfd, f_osc) for row_band, row_ratio, f_osc, f_ilfd in rows
+             if row_band == band and math.isclose(row_ratio, ratio)]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} tracking rows at band {band} and {ratio} vdd, expected one")
+    return found[0]
+
+
 FILTER_VALUE = re.compile(r"\{([0-9.eE+-]+)([a-zA-Z]*)\*(rscale|cscale)\}")
 SUFFIX = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -291,14 +405,55 @@ def blocks(corner):
     report("pfd_pulse_ps", pulse * 1e12, 4)
     report("pfd_cpu_s", child_cpu() - step)
 
+    step = child_cpu()
+    sigmas = code_sigma_pct(pump_seed_currents(corner))
+    np.savetxt(corner.folder / "pump_sigma.csv", sigmas, delimiter=",",
+               header=f"sigma of i_up, i_down over seeds {PUMP_SEEDS[0]} to {PUMP_SEEDS[-1]} in percent of the mean, "
+                      "codes 0 to 15")
+    report("pump_seed_cpu_s", child_cpu() - step)
+
+    step = child_cpu()
+    (lock_low, low_beyond), (lock_high, high_beyond) = lock_edges(corner)
+    report("ilfd_lock_low_pct", 100 * lock_low, 4)
+    report("ilfd_lock_high_pct", 100 * lock_high, 4)
+    report("ilfd_lock_low_beyond", int(low_beyond))
+    report("ilfd_lock_high_beyond", int(high_beyond))
+    report("lock_edge_cpu_s", child_cpu() - step)
+
     filter_values = [filter_value(corner, element) for element in ("r1", "c1", "c2", "r3", "c3")]
-    model_params.write(corner.folder / "model_params.txt", corner.name, corner.vdd, table, currents, filter_values,
-                       ladder, float(np.mean(values)), (tau, delay), pulse)
+    try:
+        edges = model_params.ilfd_record_edges(lock_low, lock_high, tracking_at(rows, LOCK_BAND, LOCK_RATIO))
+    except model_params.ModelParamsError as error:
+        raise measure.MeasureError(str(error)) from None
+    ilfd = (float(np.mean(values)),) + edges
+    path = corner.folder / "model_params.txt"
+
+    def write_parameters(codes):
+        worst, other = worst_sigma(sigmas, codes)
+        try:
+            model_params.write(path, corner.name, corner.vdd, table, currents, filter_values, ladder, ilfd,
+                               (tau, delay), pulse, worst / 100)
+        except model_params.ModelParamsError as error:
+            raise measure.MeasureError(f"model parameters: {error}") from None
+        return worst, other
+
+    write_parameters(TRIM_CODES)
     report("blocks_cpu_s", child_cpu() - started)
+
+    # The sigma is taken again over any code that the model's own trim picks outside TRIM_CODES, and
+    # the parameter file rewritten, before the loop model reads it.
+    def take_trim_codes(cold_start_rows):
+        codes = set(TRIM_CODES) | set(model_run.trim_codes(cold_start_rows))
+        worst, other = write_parameters(codes)
+        report("pump_sigma_pct", worst, 4)
+        if other is not None:
+            report("pump_sigma_other_pct", other, 4)
+        print(f"pump sigma codes: {', '.join(str(code) for code in sorted(codes))}", flush=True)
 
     # cold start with the logic and the loop figures, from the model parameters written above
     try:
-        for name, value in model_run.model_figures(corner.folder / "model_params.txt", corner.folder / "model").items():
+        for name, value in model_run.model_figures(path, corner.folder / "model",
+                                                   after_cold_start=take_trim_codes).items():
             report(name, value)
-    except model_run.ModelError as error:
+    except (model_run.ModelError, model_params.ModelParamsError) as error:
         raise measure.MeasureError(f"model: {error}") from None

@@ -85,6 +85,21 @@ def lock_edge(input_edges, output_edges, t_hold, settle=SETTLE, slip=SLIP):
     return f_start, input_frequency(inputs, times[slipped[0] - 1]), f_end
 
 
+def ramp_edge(data, vdd, t_hold):
+    """Lock edge of one ramped run of benches/ilfd_lock.sp or benches/ilfd_edges.sp as a fraction of
+    the input at the operating point, and whether the divider held to the end of the ramp, which
+    makes the edge a bound."""
+    for trace in ("v(tap0)", "v(half)"):
+        if trace not in data:
+            raise measure.MeasureError(f"no {trace} in the run")
+    inputs = measure.crossings(data["time"], data["v(tap0)"], vdd / 2, "rise")
+    outputs = measure.crossings(data["time"], data["v(half)"], vdd / 2, "rise")
+    f_start, f_lost, f_end = lock_edge(inputs, outputs, t_hold)
+    if f_lost is None:
+        return f_end / f_start - 1, True
+    return f_lost / f_start - 1, False
+
+
 def header_text(corner, seed):
     """The corner header with the mismatch seed set."""
     text = run_deck.header(corner, os.environ["PDK_ROOT"])
@@ -107,12 +122,7 @@ def sweep(corner, band, ratio, direction, mismatch=0, seed=1):
     spice.run(text, folder, "lock", raw=True)
     data = spice.read_raw(folder / "lock.raw")
     vdd = float(run_deck.header(corner, os.environ["PDK_ROOT"]).split(".param vdd=")[1].split()[0])
-    inputs = measure.crossings(data["time"], data["v(tap0)"], vdd / 2, "rise")
-    outputs = measure.crossings(data["time"], data["v(half)"], vdd / 2, "rise")
-    f_start, f_lost, f_end = lock_edge(inputs, outputs, T_HOLD)
-    if f_lost is None:
-        return f_end / f_start - 1, True
-    return f_lost / f_start - 1, False
+    return ramp_edge(data, vdd, T_HOLD)
 
 
 def bound_text(value, bound):

@@ -8,8 +8,8 @@ F_REF = 250e6
 CORNERS = ("tt", "ss", "ff")
 
 # record name: number of fields after the name; the first field of an indexed record is its index
-FIELDS = {"corner": 1, "vdd": 1, "f_ref": 1, "band": 4, "pump": 3, "pump_table": 2, "filter": 5, "ladder": 3,
-          "ilfd": 3, "bias": 2, "pfd": 1, "count_div2": 1, "divider": 1}
+FIELDS = {"corner": 1, "vdd": 1, "f_ref": 1, "band": 4, "pump": 3, "pump_table": 2, "pump_sigma": 1, "filter": 5,
+          "ladder": 3, "ilfd": 3, "bias": 2, "pfd": 1, "count_div2": 1, "divider": 1}
 INDEXED = {"band": 32, "pump": 16, "pump_table": 16}
 
 # Register table that bring-up writes: code k current over code 0 current, the mean of up and down,
@@ -18,11 +18,6 @@ INDEXED = {"band": 32, "pump": 16, "pump_table": 16}
 # pump_table records.
 PUMP_TABLE = (1.0000, 1.1673, 1.3742, 1.6031, 1.8868, 2.1992, 2.5836, 3.0061,
               3.4764, 4.0538, 4.7658, 5.5507, 6.5193, 7.5814, 8.8791, 10.2927)
-
-# edges of the ILFD's locking range about its free-running point, as fractions of the input: the
-# architecture's design figures, not measured by the blocks bench
-ILFD_LOCK_LOW = -0.11
-ILFD_LOCK_HIGH = 0.11
 
 # highest inputs of count_div2 and the divider, from their benches in doc/dividers.md at every
 # corner; the frequency lists of those benches stopped at these values, so they are lower bounds
@@ -187,15 +182,29 @@ def settling_fit(time, voltage, t_enable):
     return float(tau), float(max(delay, 0.0))
 
 
-def write(path, corner, vdd, bands, pump, filter_values, ladder, ilfd_offset, bias, pfd_pulse):
-    """Write the parameter file of one corner from what the blocks bench measured."""
+def ilfd_record_edges(low, high, tracking):
+    """Locking edges about the divider's natural input, 2 f_free = f_osc (1 + tracking), from edges
+    measured about the operating point, where the input is f_osc."""
+    if not low < 0 < high:
+        raise ModelParamsError(f"locking edges {low:g} and {high:g} do not hold the operating point")
+    if tracking <= -1:
+        raise ModelParamsError(f"tracking {tracking:g} gives no positive free-running frequency")
+    return (1 + low) / (1 + tracking) - 1, (1 + high) / (1 + tracking) - 1
+
+
+def write(path, corner, vdd, bands, pump, filter_values, ladder, ilfd, bias, pfd_pulse, pump_sigma):
+    """Write the parameter file of one corner from what the blocks bench measured. ilfd is the
+    offset and the two locking edges about the natural input, pump_sigma a fraction of the mean."""
     bands = np.asarray(bands, dtype=float)
     pump = np.asarray(pump, dtype=float)
     if bands.shape != (INDEXED["band"], 3) or pump.shape != (INDEXED["pump"], 2):
         raise ModelParamsError(f"band table {bands.shape} or pump table {pump.shape} has the wrong shape")
+    if len(ilfd) != 3:
+        raise ModelParamsError(f"ilfd takes an offset and two edges, got {len(ilfd)} values")
     lines = [f"# written by scripts/model_params.py from the blocks bench at corner {corner}",
-             "# ilfd: the offset is the mean free-running tracking measured at this corner; the locking range "
-             "edges are design figures",
+             "# ilfd: the offset is the mean free-running tracking measured at this corner, and the locking "
+             "edges were measured at band 15 and v_mid and taken about the free-running point there",
+             "# pump_sigma: worst code current sigma over sixteen mismatch seeds at the codes the trim chooses",
              "# pump_table: relative currents of the committed tt characterisation, not re-measured",
              "# count_div2, divider: lower bounds of the highest input from the divider benches, not measured here",
              f"corner {corner}",
@@ -204,9 +213,10 @@ def write(path, corner, vdd, bands, pump, filter_values, ladder, ilfd_offset, bi
     lines += [f"band {k} {row[0]:.7g} {row[1]:.7g} {row[2]:.7g}" for k, row in enumerate(bands)]
     lines += [f"pump {k} {row[0]:.6g} {row[1]:.6g}" for k, row in enumerate(pump)]
     lines += [f"pump_table {k} {value:.5g}" for k, value in enumerate(PUMP_TABLE)]
-    lines += ["filter " + " ".join(f"{value:.6g}" for value in filter_values),
+    lines += [f"pump_sigma {pump_sigma:.5g}",
+              "filter " + " ".join(f"{value:.6g}" for value in filter_values),
               "ladder " + " ".join(f"{value:.6g}" for value in ladder),
-              f"ilfd {ilfd_offset:.5g} {ILFD_LOCK_LOW:g} {ILFD_LOCK_HIGH:g}",
+              "ilfd " + " ".join(f"{value:.5g}" for value in ilfd),
               f"bias {bias[0]:.5g} {bias[1]:.5g}",
               f"pfd {pfd_pulse:.5g}",
               f"count_div2 {COUNT_DIV2_F_MAX:.5g}",
@@ -228,10 +238,12 @@ def main():
         params.table("band")
         params.table("pump")
         params.table("pump_table")
+        params.value("pump_sigma")
     except ModelParamsError as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
-    print(f"{sys.argv[1]}: corner {params.value('corner')}, every band, pump and pump_table row present")
+    print(f"{sys.argv[1]}: corner {params.value('corner')}, every band, pump and pump_table row and "
+          "the pump sigma present")
     return 0
 
 

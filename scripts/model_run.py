@@ -31,6 +31,10 @@ RUN_SECONDS = 600
 # the step bench starts its first reference edge this far in, so that a leading feedback edge fits
 STEP_START = 1e-9
 
+# The loop bench measures no ILFD, so the step bench's file takes the architecture's least locking
+# range about zero offset. It only keeps the preset divider locked.
+STEP_ILFD_LOCK = (-0.11, 0.11)
+
 COLD_START_FIELDS = ["ratio_code", "divider_unlockable", "locked", "lock_lost", "calibration_failed", "held",
                      "lock_time_us", "logic_lock_us", "band", "icp", "lock_vctrl_v", "f_osc_hz",
                      "gain_curvature", "ilfd_locked", "limit_us"]
@@ -191,10 +195,18 @@ def loop_rows(parameters, rows, reference=REFERENCE_PARAMETERS):
         raise ModelError(str(error)) from None
 
 
-def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print):
-    """Cold start at every ratio, then the loop figures; echo prints the detail lines."""
+def trim_codes(rows):
+    """Pump codes that the trim chose in the cold starts, leaving out ratios whose divider cannot lock."""
+    return sorted({int(row["icp"]) for row in rows if not row["divider_unlockable"]})
+
+
+def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print, after_cold_start=None):
+    """Cold start at every ratio, then the loop figures; echo prints the detail lines. after_cold_start
+    takes the cold-start rows before the loop model reads the parameter file, so that it may rewrite it."""
     started = child_cpu()
     rows = cold_start(parameters, folder)
+    if after_cold_start is not None:
+        after_cold_start(rows)
     figures = {"lock_time_us": lock_time_us(rows)}
     figures.update({f"lock_time_ratio{int(row['ratio_code'])}_us": ratio_lock_time_us(row) for row in rows})
     unlocked = [row for row in rows if not locked_and_held(row)]
@@ -340,7 +352,7 @@ def step_parameters(corner_name, vdd, band, curve, pump, filter_values, pfd_puls
              f"band {band} " + " ".join(f"{value:.7g}" for value in curve)]
     lines += [f"pump {k} {row[0]:.6g} {row[1]:.6g}" for k, row in enumerate(pump)]
     lines += ["filter " + " ".join(f"{value:.6g}" for value in filter_values),
-              f"ilfd 0 {model_params.ILFD_LOCK_LOW:g} {model_params.ILFD_LOCK_HIGH:g}",
+              f"ilfd 0 {STEP_ILFD_LOCK[0]:g} {STEP_ILFD_LOCK[1]:g}",
               f"pfd {pfd_pulse:.5g}",
               f"count_div2 {model_params.COUNT_DIV2_F_MAX:.5g}",
               f"divider {model_params.DIVIDER_F_MAX:.5g}"]

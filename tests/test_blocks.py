@@ -195,3 +195,128 @@ def test_bias_settling_deck_takes_the_bench_step_and_length(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.render(blocks.BENCHES / "bias_settling.sp", {**params, "t_step": "1p"}, tmp_path / "h", tmp_path / "n")
 
+
+
+def pump_seed_log(up=None, down=None, codes=range(16)):
+    up = 20e-6 * 1.17 ** np.arange(16) if up is None else up
+    down = 19e-6 * 1.17 ** np.arange(16) if down is None else down
+    lines = [f"pump_seed up {k} {up[k]:.6E}" for k in codes] + [f"pump_seed down {k} {down[k]:.6E}" for k in codes]
+    return "Circuit: pump code currents of one mismatch seed at dc, fed by the bias block\n" + "\n".join(lines) + "\n"
+
+
+def test_read_pump_seed_log():
+    currents = blocks.read_pump_seed_log(pump_seed_log())
+    assert currents.shape == (16, 2)
+    assert currents[0] == pytest.approx([20e-6, 19e-6])
+    assert currents[15, 1] / currents[0, 1] == pytest.approx(1.17 ** 15, rel=1e-5)
+
+
+@pytest.mark.parametrize("log", [
+    pump_seed_log(codes=range(15)),
+    pump_seed_log().replace("pump_seed down 7 ", "pump_seed dn 7 "),
+    pump_seed_log() + "pump_seed up 3 2.0E-05\n",
+    pump_seed_log() + "pump_seed up 16 2.0E-05\n",
+    pump_seed_log().replace("pump_seed up 4 ", "pump_seed up 4 x"),
+    pump_seed_log(down=-19e-6 * np.ones(16)),
+    pump_seed_log() + "Error: no such vector\n",
+    "",
+])
+def test_read_pump_seed_log_refuses_a_short_or_garbled_log(log):
+    with pytest.raises(measure.MeasureError):
+        blocks.read_pump_seed_log(log)
+
+
+def seed_table(up_spread, down_spread, mean=50e-6):
+    """Three seeds at every code, up at mean (1 - s, 1, 1 + s) and down likewise, so that the
+    sample sigma is s of the mean."""
+    table = np.empty((3, 16, 2))
+    for seed, step in enumerate((-1, 0, 1)):
+        table[seed, :, 0] = mean * (1 + step * np.asarray(up_spread))
+        table[seed, :, 1] = mean * (1 + step * np.asarray(down_spread))
+    return table
+
+
+def test_code_sigma_is_the_sample_sigma_in_percent_of_the_mean():
+    sigmas = blocks.code_sigma_pct(seed_table(0.10, 0.20))
+    assert sigmas[:, 0] == pytest.approx(10.0)
+    assert sigmas[:, 1] == pytest.approx(20.0)
+
+    # four seeds 1, 2, 3, 4 give a mean of 2.5 and a sample sigma of 1.291
+    table = np.ones((4, 16, 2)) * np.arange(1, 5)[:, None, None]
+    assert blocks.code_sigma_pct(table) == pytest.approx(100 * 1.2909944 / 2.5)
+
+
+@pytest.mark.parametrize("table", [seed_table(0.1, 0.1)[:1], seed_table(0.1, 0.1)[:, :15],
+                                   np.where(np.arange(16)[None, :, None] == 4, np.nan, seed_table(0.1, 0.1)),
+                                   -seed_table(0.1, 0.1)])
+def test_code_sigma_refuses_short_or_garbled_tables(table):
+    with pytest.raises(measure.MeasureError):
+        blocks.code_sigma_pct(table)
+
+
+def test_worst_sigma_takes_either_side_at_the_chosen_codes():
+    sigmas = np.full((16, 2), 1.0)
+    sigmas[5, 0] = 4.0
+    sigmas[9, 1] = 6.0
+    sigmas[1, 1] = 30.0
+    sigmas[14, 0] = 20.0
+    assert blocks.worst_sigma(sigmas, blocks.TRIM_CODES) == (6.0, 30.0)
+    swapped = sigmas[:, ::-1]
+    assert blocks.worst_sigma(swapped, blocks.TRIM_CODES) == (6.0, 30.0)
+    sigmas[5, 0], sigmas[9, 1] = 6.0, 4.0
+    assert blocks.worst_sigma(sigmas, range(3, 12)) == (6.0, 30.0)
+    assert blocks.worst_sigma(sigmas, list(range(3, 12)) + [14]) == (20.0, 30.0)
+    assert blocks.worst_sigma(sigmas, list(range(3, 12)) + [1]) == (30.0, 20.0)
+    assert blocks.worst_sigma(sigmas, range(16)) == (30.0, None)
+
+
+@pytest.mark.parametrize("codes", [[], [16], [-1, 3]])
+def test_worst_sigma_refuses_codes_outside_the_pump(codes):
+    with pytest.raises(measure.MeasureError):
+        blocks.worst_sigma(np.ones((16, 2)), codes)
+
+
+def test_trim_codes_are_3_to_11():
+    assert list(blocks.TRIM_CODES) == list(range(3, 12))
+
+
+def test_locking_edges_must_hold_the_operating_point():
+    assert blocks.checked_edges((-0.30, True), (0.16, False)) == ((-0.30, True), (0.16, False))
+    with pytest.raises(measure.MeasureError):
+        blocks.checked_edges((0.16, False), (-0.30, True))
+    with pytest.raises(measure.MeasureError):
+        blocks.checked_edges((0.01, False), (0.16, False))
+
+
+def test_locking_edges_need_a_time_step_for_the_corner():
+    corner = SimpleNamespace(name="tt_hot")
+    with pytest.raises(spice.SimulationError, match="time step"):
+        blocks.lock_edges(corner)
+
+
+def test_tracking_at_takes_its_own_row():
+    rows = [(0, 0.5, 5e9, 2.6e9), (15, 0.5, 4e9, 2.04e9), (15, 0.3, 3e9, 1.47e9), (31, 0.5, 3e9, 1.5e9)]
+    assert blocks.tracking_at(rows, 15, 0.5) == pytest.approx(0.02)
+    assert blocks.tracking_at(rows, 15, 0.3) == pytest.approx(-0.02)
+    with pytest.raises(measure.MeasureError):
+        blocks.tracking_at(rows, 15, 0.7)
+    with pytest.raises(measure.MeasureError):
+        blocks.tracking_at(rows + [(15, 0.5, 4e9, 2e9)], 15, 0.5)
+
+
+def test_pump_seed_deck_measures_both_sides_of_every_code():
+    text = (spice.ROOT / "benches" / "pump_seeds.sp").read_text()
+    assert text.splitlines()[2].strip().lower() == ".option seed=1"
+    assert ".param mismatch=1" in text
+    assert "echo pump_seed up $&code" in text and "echo pump_seed down $&code" in text
+    assert "vout out 0 {0.5*vdd}" in text
+    assert spice.set_seed(text, 7).count(".option seed=7") == 1
+
+
+def test_locking_deck_loads_the_bias_with_the_pump():
+    text = (spice.ROOT / "benches" / "ilfd_edges.sp").read_text()
+    assert "Npumpdiode" not in text
+    pump = [line for line in text.splitlines() if line.startswith("xpump ")]
+    assert len(pump) == 1 and pump[0].split()[-1] == "pump"
+    # code 7: icp0 to icp2 high, icp3 low, and the bias block's ibias on the pump's
+    assert pump[0].split()[5:10] == ["vdd", "vdd", "vdd", "0", "ibias"]

@@ -76,3 +76,41 @@ def test_garbled_edges_fail():
         lock_range.lock_edge([], outputs, T_HOLD)
     with pytest.raises(MeasureError):
         lock_range.lock_edge(inputs, outputs[outputs > 10e-9], T_HOLD)
+
+
+def ramp_run(slope, t_slip, vdd=0.7):
+    """Sampled tap0 and half of a ramped run whose divider slips at t_slip."""
+    inputs, time, phase = input_edges(slope)
+    natural = F0 / 2 * (1 - 0.1 * np.sign(slope))
+    outputs = divider_edges(time, phase, t_slip, natural)
+    divided = np.interp(time, outputs, np.arange(outputs.size), left=0, right=outputs.size - 1)
+    data = {"time": time, "v(tap0)": vdd / 2 * (1 + np.sin(2 * np.pi * phase)),
+            "v(half)": vdd / 2 * (1 + np.sin(2 * np.pi * divided))}
+    return data, frequency_at(time, phase, t_slip) / F0 - 1
+
+
+@pytest.mark.parametrize("slope, t_slip", [(3e16, 20e-9), (-3e16, 30e-9), (1.5e16, 20e-9)])
+def test_ramp_edge_of_sampled_traces(slope, t_slip):
+    data, expected = ramp_run(slope, t_slip)
+    edge, beyond = lock_range.ramp_edge(data, 0.7, T_HOLD)
+    assert not beyond
+    assert edge == pytest.approx(expected, abs=0.01)
+    assert np.sign(edge) == np.sign(slope)
+
+
+def test_ramp_edge_held_to_the_end_is_a_bound():
+    data, _ = ramp_run(-3e16, T_END)
+    edge, beyond = lock_range.ramp_edge(data, 0.7, T_HOLD)
+    assert beyond
+    assert edge == pytest.approx(-3e16 * (T_END - T_HOLD) / F0, abs=0.01)
+
+
+def test_ramp_edge_without_a_trace_fails():
+    data, _ = ramp_run(3e16, 20e-9)
+    del data["v(half)"]
+    with pytest.raises(MeasureError, match="half"):
+        lock_range.ramp_edge(data, 0.7, T_HOLD)
+    data, _ = ramp_run(3e16, 20e-9)
+    data["v(tap0)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        lock_range.ramp_edge(data, 0.7, T_HOLD)

@@ -74,7 +74,7 @@ def test_phase_step_starts_at_minus_step_and_settles():
     assert abs(phase[-1]) < 1e-12
 
 
-def synthetic(table_step=1.17, gain_curve=0.0, bias=1.0):
+def synthetic(table_step=1.17, gain_curve=0.0, bias=1.0, pump_sigma=0.02):
     """A parameter set with a known stack: exact table steps, straight or bent bands."""
     vdd = 0.7
     bands = []
@@ -86,7 +86,7 @@ def synthetic(table_step=1.17, gain_curve=0.0, bias=1.0):
     pump = np.column_stack([20e-6 * table * bias, 20e-6 * table * bias])
     return loop.Parameters(vdd=vdd, f_ref=F_REF, bands=np.array(bands), pump=pump, pump_table=table,
                            filter={"r1": 7.6e3, "c1": 20e-12, "c2": 0.35e-12, "r3": 5e3, "c3": 0.2e-12},
-                           ladder=(0.42 * vdd, 0.5 * vdd, 0.58 * vdd))
+                           ladder=(0.42 * vdd, 0.5 * vdd, 0.58 * vdd), pump_sigma=pump_sigma)
 
 
 def test_stack_terms_have_known_values():
@@ -101,6 +101,38 @@ def test_stack_terms_have_known_values():
     assert terms["gain_measurement"] == pytest.approx(2.125 / count, rel=1e-6)
     assert terms["pump_mismatch"] == pytest.approx(0.06)
     assert 0.003 < terms["capacitor_spread"] < 0.03
+
+
+def test_stack_takes_three_times_the_measured_pump_sigma():
+    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=5, curvature=0.0)
+    reference = synthetic()
+    for sigma in (0.014, 0.40):
+        terms = loop.stack_terms(synthetic(pump_sigma=sigma), state, reference)
+        assert terms["pump_mismatch"] == pytest.approx(3 * sigma, rel=1e-12)
+
+    # the reference's own sigma plays no part
+    assert loop.stack_terms(reference, state, synthetic(pump_sigma=0.3))["pump_mismatch"] == pytest.approx(0.06)
+
+
+def test_stack_without_a_measured_sigma_fails():
+    parameters = synthetic(pump_sigma=None)
+    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=5, curvature=0.0)
+    with pytest.raises(loop.ModelError, match="pump sigma"):
+        loop.stack_terms(parameters, state, synthetic())
+
+
+def test_a_stack_of_the_whole_current_leaves_no_low_bandwidth_or_margin():
+    parameters = synthetic(pump_sigma=0.40)
+    state = loop.LockState(ratio=4, band=3, vctrl=0.35, code=5, curvature=0.0)
+    row = loop.loop_at(parameters, state, synthetic())
+    assert row["stack"] > 1
+    assert row["fc_low"] == 0 and row["margin_worst"] == 0
+    assert row["fc_high"] > row["fc"]
+
+    # a wide stack below the whole current still gives a low loop, below the trimmed one
+    wide = loop.loop_at(synthetic(pump_sigma=0.2), state, synthetic())
+    assert 0 < wide["stack"] < 1
+    assert 0 < wide["fc_low"] < wide["fc"]
 
 
 def test_stack_sees_a_pump_away_from_its_table_and_reference():
@@ -271,6 +303,8 @@ def test_reader_takes_the_hand_made_set():
     (lambda lines: [l.replace("ladder ", "ladder 0.1 ") for l in lines], "fields"),
     (lambda lines: lines + ["pump 16 1e-6 1e-6"], "is not 0 to 15"),
     (lambda lines: lines + ["f_ref nan"], "finite"),
+    (lambda lines: [l for l in lines if not l.startswith("pump_sigma ")], "no pump_sigma"),
+    (lambda lines: [l.replace("pump_sigma 0.02", "pump_sigma 2%") for l in lines], "not a number"),
 ])
 def test_reader_fails_on_a_missing_or_garbled_record(tmp_path, change, message):
     lines = (CASES / "model_params_hand_tt.txt").read_text().splitlines()
@@ -283,3 +317,14 @@ def test_reader_fails_on_a_missing_or_garbled_record(tmp_path, change, message):
 def test_reader_fails_on_a_missing_file(tmp_path):
     with pytest.raises(loop.ModelError):
         loop.read_parameters(tmp_path / "absent.txt")
+
+
+def test_the_measured_tt_sigma_leaves_the_low_loop_no_current():
+    # the blocks bench at tt measured 58.9%, so three sigmas exceed the whole pump current
+    parameters = loop.read_parameters(CASES / "model_params_measured_tt.txt")
+    assert parameters.pump_sigma == pytest.approx(0.58945)
+    state = loop.LockState(ratio=4, band=6, vctrl=0.3762, code=5, curvature=loop.gain_curvature(parameters))
+    row = loop.loop_at(parameters, state, loop.read_parameters(CASES / "model_params_tt.txt"))
+    assert row["terms"]["pump_mismatch"] == pytest.approx(3 * 0.58945)
+    assert row["fc_low"] == 0 and row["margin_worst"] == 0
+    assert 6e6 < row["fc"] < 10e6 < row["fc_high"]

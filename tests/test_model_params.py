@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -25,7 +26,7 @@ def pump():
 def written(tmp_path, **changes):
     arguments = dict(corner="ss", vdd=0.665, bands=bands(), pump=pump(),
                      filter_values=(8.74e3, 22e-12, 0.385e-12, 5.75e3, 0.22e-12), ladder=(0.2793, 0.3325, 0.3857),
-                     ilfd_offset=-0.012, bias=(4.2e-9, 1.5e-9), pfd_pulse=89e-12)
+                     ilfd=(-0.012, -0.35, 0.14), bias=(4.2e-9, 1.5e-9), pfd_pulse=89e-12, pump_sigma=0.014)
     arguments.update(changes)
     path = tmp_path / "model_params.txt"
     model_params.write(path, **arguments)
@@ -41,20 +42,50 @@ def test_written_file_reads_back(tmp_path):
     assert params.table("pump") == pytest.approx(pump(), rel=1e-5)
     assert params.table("pump_table")[:, 0] == pytest.approx(model_params.PUMP_TABLE, rel=1e-4)
     assert params.fields("filter") == pytest.approx((8.74e3, 22e-12, 0.385e-12, 5.75e3, 0.22e-12))
-    assert params.fields("ilfd") == pytest.approx((-0.012, -0.11, 0.11))
+    assert params.fields("ilfd") == pytest.approx((-0.012, -0.35, 0.14))
     assert params.fields("bias") == pytest.approx((4.2e-9, 1.5e-9))
     assert params.value("pfd") == pytest.approx(89e-12)
+    assert params.value("pump_sigma") == pytest.approx(0.014)
 
 
 @pytest.mark.parametrize("offset", [1.0, 1.35, -0.6])
 def test_a_divider_far_from_half_the_oscillator_is_written(tmp_path, offset):
-    params = model_params.read(written(tmp_path, ilfd_offset=offset))
+    params = model_params.read(written(tmp_path, ilfd=(offset, -0.11, 0.11)))
     assert params.fields("ilfd") == pytest.approx((offset, -0.11, 0.11))
 
 
 def test_an_offset_without_a_positive_frequency_is_refused(tmp_path):
     with pytest.raises(ModelParamsError, match="no positive free-running frequency"):
-        written(tmp_path, ilfd_offset=-1.0)
+        written(tmp_path, ilfd=(-1.0, -0.11, 0.11))
+
+
+@pytest.mark.parametrize("ilfd", [(0.01, 0.02, 0.11), (0.01, -0.11, -0.02), (0.01, -0.11), (0.01, -0.11, 0.11, 0)])
+def test_written_edges_must_hold_the_free_running_point(tmp_path, ilfd):
+    with pytest.raises(ModelParamsError):
+        written(tmp_path, ilfd=ilfd)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -0.01, math.nan])
+def test_a_pump_sigma_that_is_not_positive_is_refused(tmp_path, sigma):
+    with pytest.raises(ModelParamsError):
+        written(tmp_path, pump_sigma=sigma)
+
+
+def test_edges_move_from_the_operating_point_to_the_free_running_point():
+    # a divider 2% fast free-runs at 1.02 f_osc / 2, so an input 20% above f_osc is 17.6% above its own
+    low, high = model_params.ilfd_record_edges(-0.30, 0.20, 0.02)
+    assert high == pytest.approx(1.20 / 1.02 - 1)
+    assert low == pytest.approx(0.70 / 1.02 - 1)
+    slow_low, slow_high = model_params.ilfd_record_edges(-0.30, 0.20, -0.02)
+    assert slow_high == pytest.approx(1.20 / 0.98 - 1)
+    assert slow_high > 0.20 > high
+    assert model_params.ilfd_record_edges(-0.30, 0.20, 0.0) == pytest.approx((-0.30, 0.20))
+
+
+@pytest.mark.parametrize("low, high, tracking", [(0.01, 0.2, 0.0), (-0.3, -0.01, 0.0), (-0.3, 0.2, -1.0)])
+def test_edges_that_miss_the_operating_point_are_refused(low, high, tracking):
+    with pytest.raises(ModelParamsError):
+        model_params.ilfd_record_edges(low, high, tracking)
 
 
 def test_first_line_names_writer_and_corner(tmp_path):
@@ -102,7 +133,8 @@ def test_a_missing_band_fails(tmp_path):
 @pytest.mark.parametrize("line", ["vdd", "vdd 0.7 0.7", "vdd 0,7", "vdd nan", "vdd -0.7", "band 32 1e9 2e9 3e9",
                                   "band x 1e9 2e9 3e9", "pump 3 1e-5", "corner xx", "supply 0.7",
                                   "ilfd 0.01 0.05 0.11", "ilfd -1 -0.11 0.11", "ilfd -1.4 -0.11 0.11",
-                                  "ilfd 1,0 -0.11 0.11", "bias 0 1e-9", "f_ref 250MHz"])
+                                  "ilfd 1,0 -0.11 0.11", "bias 0 1e-9", "f_ref 250MHz", "pump_sigma",
+                                  "pump_sigma 0", "pump_sigma -0.02", "pump_sigma 2%", "pump_sigma 0.02 0.03"])
 def test_a_garbled_line_fails(line):
     with pytest.raises(ModelParamsError):
         model_params.parse(f"corner tt\n{line}\n")
@@ -181,3 +213,17 @@ def test_recorded_corner_files_read(corner):
     assert params.table("pump").shape == (16, 2)
     assert params.table("pump_table")[:, 0] == pytest.approx(model_params.PUMP_TABLE, rel=1e-4)
     assert math.isclose(params.value("f_ref"), 250e6)
+    assert params.value("pump_sigma") > 0
+
+
+def test_every_case_file_carries_the_pump_sigma_and_says_where_it_came_from():
+    for path in sorted(CASES.glob("model_params_*.txt")):
+        params = model_params.read(path)
+        assert params.value("pump_sigma") > 0, path.name
+        # a set derived from a corner set says so on its first line and takes that set's record
+        text = path.read_text()
+        derived = re.match(r"# from (model_params_\w+\.txt),", text)
+        if derived:
+            text = (CASES / derived.group(1)).read_text()
+        comments = [line for line in text.splitlines() if line.startswith("#")]
+        assert any("pump_sigma" in line for line in comments), path.name

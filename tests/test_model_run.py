@@ -51,6 +51,31 @@ def cold_row(code, lock_time, locked=1, held=1, failed=0, lost=0):
             "f_osc_hz": 6e9, "ilfd_locked": locked, "limit_us": 10.0, "warnings": []}
 
 
+def test_trim_codes_leave_out_a_ratio_that_cannot_lock():
+    rows = [cold_row(0, 2.9), cold_row(1, 3.0), cold_row(2, 3.1)]
+    rows[1]["icp"] = 12
+    rows[2] = {"ratio_code": 2, "divider_unlockable": 1, "lock_time_us": 10.0, "limit_us": 10.0}
+    assert model_run.trim_codes(rows) == [5, 12]
+
+
+def test_the_cold_start_rows_reach_the_hook_before_the_loop_reads_the_file(monkeypatch, tmp_path):
+    path = tmp_path / "model_params.txt"
+    path.write_text((CASES / "model_params_tt.txt").read_text())
+    rows = [dict(cold_row(code, 3.0), gain_curvature=0.05) for code in range(5)]
+    monkeypatch.setattr(model_run, "cold_start", lambda parameters, folder: rows)
+    seen = []
+
+    def widen(cold_start_rows):
+        seen.append(model_run.trim_codes(cold_start_rows))
+        path.write_text(path.read_text().replace("pump_sigma 0.02", "pump_sigma 0.05"))
+
+    lines = []
+    model_run.model_figures(path, tmp_path, echo=lines.append, after_cold_start=widen)
+    assert seen == [[5]]
+    assert all("pump_mismatch 15.0%" in line for line in lines if " stack " in line)
+    assert sum(" stack " in line for line in lines) == 5
+
+
 def test_lock_time_is_the_worst_ratio_in_either_order():
     rows = [cold_row(0, 2.9), cold_row(1, 3.4)]
     assert model_run.lock_time_us(rows) == 3.4
@@ -138,6 +163,8 @@ def test_counter_clock_runs_at_half_the_oscillator(core_bench):
     (lambda lines: lines + ["band 32 1 2 3"], "not below 32"),
     (lambda lines: [l for l in lines if not l.startswith("band 5 ")], "no band 5 record"),
     (lambda lines: [re.sub(r"^ilfd \S+", "ilfd -1", l) for l in lines], "no positive free-running frequency"),
+    (lambda lines: [l.replace("pump_sigma 0.02", "pump_sigma 0") for l in lines], "pump sigma 0 is not positive"),
+    (lambda lines: lines + ["pump_sigma 0.02"], "given twice"),
 ])
 def test_model_fails_on_a_missing_or_garbled_record(core_bench, tmp_path, change, message):
     lines = HAND_TT.read_text().splitlines()

@@ -1,0 +1,72 @@
+pump code currents of one mismatch seed at DC, fed by the bias block
+* The seed line must come before the corner header, because ngspice keeps the first one it reads.
+.option seed=1
+.include corner.spice
+.include leaves.spice
+
+.param mismatch=1
+
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vcal cal 0 0
+
+* vbn and vbp drive only ring gates, which draw no current at DC, so the rings are left out
+xbias en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
+
+* The code bits move linearly from each code to the next as vcode is swept in twentieths, so that every
+* point of the sweep starts from the one before. An operating point of its own at each code needs gmin
+* stepping and took four times the CPU, to the same currents within 0.1%.
+.func bit(n, k) {floor(n/2**k) - 2*floor(n/2**(k+1))}
+.func level(x, k) {vdd*((1 - x + floor(x))*bit(floor(x), k) + (x - floor(x))*bit(floor(x) + 1, k))}
+vcode code 0 0
+bicp0 icp0 0 v={level(v(code), 0)}
+bicp1 icp1 0 v={level(v(code), 1)}
+bicp2 icp2 0 v={level(v(code), 2)}
+bicp3 icp3 0 v={level(v(code), 3)}
+
+* up source on first, then the down sink
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xpump up upb dn dnb icp0 icp1 icp2 icp3 ibias out vdd 0 pump
+
+* output held at the middle of the control range
+vout out 0 {0.5*vdd}
+
+* noopiter starts the first point in gmin stepping, because the direct Newton attempt fails there
+.options rshunt=1e10 noopiter
+.control
+let supply = @vsupply[dc]
+
+dc vcode 0 15 0.05
+let pump_current = i(vout)
+let swept = v(code)
+let point = 0
+while point < length(swept)
+  let code = floor(swept[point] + 0.5)
+  if abs(swept[point] - code) < 1e-6
+    let value = pump_current[point]
+    echo pump_seed up $&code $&value
+  end
+  let point = point + 1
+end
+
+alter vup dc = 0
+alter vupb dc = supply
+alter vdn dc = supply
+alter vdnb dc = 0
+dc vcode 0 15 0.05
+let pump_current = -i(vout)
+let swept = v(code)
+let point = 0
+while point < length(swept)
+  let code = floor(swept[point] + 0.5)
+  if abs(swept[point] - code) < 1e-6
+    let value = pump_current[point]
+    echo pump_seed down $&code $&value
+  end
+  let point = point + 1
+end
+.endc
+.end

@@ -51,7 +51,7 @@ An assertion only warns where a real block would keep running in a wrong state, 
 
 ## Parameter file
 
-The file has one record a line, as scripts/model_params.py writes it and reads it for the Python side. Each module reads the records it uses at its first use, so a file that holds only the N = 24 band and code serves the step bench. The loop bench writes such a file with model_run.write_step_parameters from its own runs of the preset band at the three control levels, the pump codes, the filter and the detector pulse. It has no ILFD measurement, so its ilfd record is the design locking range about zero offset, which only keeps the preset divider locked.
+The file has one record a line, as scripts/model_params.py writes it and reads it for the Python side. Each module reads the records it uses at its first use, so a file that holds only the N = 24 band and code serves the step bench. The loop bench writes such a file with model_run.write_step_parameters from its own runs of the preset band at the three control levels, the pump codes, the filter and the detector pulse. It has no ILFD measurement, so its ilfd record takes the architecture's least locking range of ±11% about zero offset (model_run.STEP_ILFD_LOCK), which only keeps the preset divider locked. That file has no pump_sigma record, because the step bench does not run the loop model.
 
 The ilfd offset may take any value above −1, where the free-running frequency would reach zero. A divider that free-runs far from f_osc/2 therefore reaches the model as a measured result, and the model shows what it does to the cold start.
 
@@ -61,6 +61,7 @@ The ilfd offset may take any value above −1, where the free-running frequency 
 | band K (the bands in use) | vco, ilfd |
 | pump K (the codes in use) | pump |
 | pump_table K (all 16) | tb_cold_start, model/loop.py |
+| pump_sigma | model/loop.py, and parameter_file checks that it is positive |
 | filter | loop_filter, model/loop.py |
 | ladder | bias when the taps turn on, model/loop.py |
 | ilfd | ilfd |
@@ -69,6 +70,42 @@ The ilfd offset may take any value above −1, where the free-running frequency 
 | count_div2, divider | count_div2, divider, at their first input edge |
 
 A run names the file with +model_params=PATH (default model_params.txt in the working folder).
+
+### Where the records come from
+
+The blocks bench measures every record at its corner except the pump table and the dividers' highest inputs. A record that the model needs and the file lacks stops the run, and no record falls back to a design figure.
+
+| Record | Fields | Source at the corner |
+|---|---|---|
+| band K | f_osc at 0.30, 0.50 and 0.70·VDD | benches/vco_bands.sp, every band in groups of one transient |
+| pump K | up and down current at out = 0.5·VDD | benches/pump_codes.sp, nominal devices |
+| pump_sigma | code current sigma as a fraction of the mean | benches/pump_seeds.sp, seeds 1 to 16 |
+| pump_table K | relative current of code K | scripts/model_params.py, the committed tt characterisation |
+| filter | R1, C1, C2, R3, C3 | circuits/loop_filter.sp values with the corner's rscale and cscale |
+| ladder | v_lo, v_mid, v_hi | benches/pump_codes.sp, a bias block with cal high |
+| ilfd | offset, LOCK_LOW, LOCK_HIGH | offset from benches/ilfd_tracking.sp, edges from benches/ilfd_edges.sp |
+| bias | TAU, DELAY | fit to vbn in benches/bias_settling.sp |
+| pfd | reset pulse | benches/pfd_pulse.sp |
+| count_div2, divider | F_MAX | scripts/model_params.py, lower bounds from doc/dividers.md |
+
+#### Pump sigma
+
+benches/pump_seeds.sp holds one bias block feeding one pump, with mismatch = 1 on every device of both and out held at 0.5·VDD. Each seed is one ngspice run with `.option seed=N` ahead of the corner header. It sweeps the trim code at DC with the up source on and then with the down sink on. The code bits move linearly from each code to the next in twentieths of the sweep, so that every point starts from the one before, and only the first point of each sweep needs gmin stepping. A fresh operating point at each code gave the same currents within 0.1% at tt, ss and ff (seeds 1, 2 and 7) in four times the CPU. The bench takes the sample sigma of each code's up and down current over seeds 1 to 16 as a percentage of their mean, and writes the table to pump_sigma.csv in its run folder.
+
+pump_sigma_pct is the worst of those sigmas over up and down at the codes that the trim chooses, codes 3 to 11 and any code that the model's own cold start picks at this corner over the five ratios. pump_sigma_other_pct is the worst at the remaining codes. The bench writes the parameter file with the sigma over codes 3 to 11, runs the cold starts, widens the codes to those that the trim picked, and writes the file again before model/loop.py reads it. The cold start itself does not read pump_sigma.
+
+#### ILFD locking edges
+
+benches/ilfd_edges.sp is benches/ilfd_lock.sp with the bias block's ibias loaded by the idle pump at code 7, whose output drives cp of the loop filter with its forcing switches open. A second oscillator at the divider's band and control voltage drives the three injection taps, held for 5 ns and then ramped by a shift of its bias. The divider runs at band 15 and v_mid with nominal devices, at a largest step of 2 ps at tt and ss and 1 ps at ff (doc/failures/lock-bench-timestep-ff.md, doc/failures/ilfd-edges-timestep.md).
+
+| Ramp | Bias shift | Length | Use |
+|---|---|---|---|
+| down | −80 mV | 8 ns | lower edge, mostly a bound |
+| up | +40 mV | 16 ns | upper edge |
+
+scripts/lock_range.py finds each edge as the input frequency at the last divider edge before the divider's position against the input moves by half an input cycle from its position in the hold, as a fraction of the input in the hold. A divider that holds to the end of its ramp gives the ramp's end as a bound, and the bench prints ilfd_lock_low_beyond or ilfd_lock_high_beyond as 1. At tt the upper edge reads 16.59% with the 16 ns ramp and 16.10% with a 32 ns ramp, so the short ramp reads about half a point wide.
+
+The bench prints the edges about the operating point, where the input is f_osc, as ilfd_lock_low_pct and ilfd_lock_high_pct. The ilfd record holds them about the divider's natural input f_osc·(1 + t), with t the tracking measured at band 15 and v_mid, since the model's ilfd compares its input with twice its own frequency. An edge e about the operating point is written as (1 + e)/(1 + t) − 1.
 
 ## Testbenches
 
@@ -102,7 +139,9 @@ The bandwidth stack is centred on the loop with the pump current that the trim a
 | Icp·R1 | code 0 current times R1 over VDD, against the same product in the typical set tests/cases/model_params_tt.txt |
 | gain measurement | the logic's gain at the lock point, the chord between the forcing taps times 1 + κ·x with the gain_curvature κ that the cold start read back, against the slope at the lock voltage, plus 2.125 counts of that gain count (one count each for the two counts and an eighth for the rounding of the correction) |
 | capacitor spread | the move of the unity gain when all three capacitors move by 10% with Icp·R1 held |
-| pump mismatch | three times the 2% code current sigma of the bias budget, since the parameter file carries no mismatch figure |
+| pump mismatch | three times the pump_sigma record |
+
+A stack of 100% or more leaves the low end no pump current. That loop has no unity gain, so the model takes its bandwidth and its phase margin as zero, and bandwidth_min_mhz and phase_margin_deg fail.
 
 ## Running
 
@@ -119,6 +158,16 @@ The bandwidth stack is centred on the loop with the pump current that the trim a
 | model_warnings | none | assertion warnings of the cold starts, all ratios together |
 | model_cpu_s | none | CPU time of the model's runs |
 
+The blocks bench also prints the figures behind the pump_sigma and ilfd records, none of them a sign-off row. pump_sigma_pct and pump_sigma_other_pct come after the cold starts, because the trim's codes decide them.
+
+| Figure | Meaning |
+|---|---|
+| pump_sigma_pct | worst code current sigma at the codes the trim chooses, percent of the mean |
+| pump_sigma_other_pct | worst code current sigma at the other codes |
+| ilfd_lock_low_pct, ilfd_lock_high_pct | locking edges about the operating point, percent of the input |
+| ilfd_lock_low_beyond, ilfd_lock_high_beyond | 1 where the divider held to the end of that ramp |
+| pump_seed_cpu_s, lock_edge_cpu_s | CPU time of the sixteen pump runs and of the two locking runs |
+
 The ILFD's free-running frequency follows the oscillator's band curve times 1 + offset, so an input at f_osc sees the same steady detuning, 1/(1 + offset) − 1, at every band, control voltage and ring current. Where that detuning lies outside the locking range, the divider passes single edges at band steps but never holds f_osc/2, and no band or trim can lock the ratio. tb_cold_start then ends at time zero with an ilfd warning, prints divider_unlockable = 1 with the detuning, and takes the 10 µs limit as the lock time. `+full_run` (cold_start(..., full_run=True)) runs the whole cold start instead. Every other run prints divider_unlockable = 0.
 
 A ratio that does not lock and hold, or that ends with the calibration flag, has no lock time. It is given the testbench's 10 µs limit instead, or its last output edge outside 100 ppm where that comes later, which is a lower bound, because the logic claims no lock after its calibration flag or a lost lock until software starts it again. The loop figures are then left out, since they must hold at every ratio, and the bandwidth and phase margin rows fail for want of a figure.
@@ -128,6 +177,40 @@ Verilator builds the same testbenches with `verilator --binary --timing -Wno-fat
 `model_run.agreement_pct(folder)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). The loop bench writes its parameter file and makes this call after it writes step_state.txt, and prints agreement_pct. scripts/loop_design.py prints the loop at its design values through the same model.
 
 ## Results
+
+### Measured pump sigma and locking edges
+
+The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --corner CORNER`, on the schematic, one corner after the other at a load average of 4.6 to 5.6 on the 8 cores. The model ran on the parameter file that the bench wrote.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pump_sigma_pct | 58.94 | 48.80 | 69.09 |
+| pump_sigma_other_pct | 55.53 | 45.81 | 65.48 |
+| ilfd_lock_low_pct | beyond −38.46 | beyond −31.90 | beyond −43.88 |
+| ilfd_lock_high_pct | 16.59 | 13.62 | 18.39 |
+| ilfd record, LOCK_LOW and LOCK_HIGH | −0.38209, 0.17065 | −0.31141, 0.14877 | −0.43883, 0.18384 |
+| stack over the ratios | 187.7 to 188.3% | 161.3 to 162.7% | 218.6 to 219.5% |
+| bandwidth_min_mhz | 0 | 0 | 0 |
+| bandwidth_max_mhz | 19.78 | 17.50 | 22.59 |
+| phase_margin_deg | 0 | 0 | 0 |
+| lock_time_us | 3.013 | 3.145 | 2.929 |
+
+Three sigmas of the present pump exceed its whole current, so the bandwidth and phase margin rows fail at every corner (doc/failures/pump-sigma-blocks-bench.md). The locking edges hold the architecture's ±11% at band 15 and v_mid at every corner. tests/cases/model_params_measured_tt.txt is the tt file of these runs.
+
+| CPU of the bench (s) | tt | ss | ff |
+|---|---|---|---|
+| oscillator table | 74.7 | 67.0 | 81.9 |
+| ILFD tracking | 60.7 | 54.9 | 68.3 |
+| bias, pump codes and detector | 9.3 | 6.7 | 12.3 |
+| pump seeds, 16 runs | 17.1 | 12.2 | 26.6 |
+| locking edges, 2 runs | 42.7 | 37.0 | 78.4 |
+| blocks_cpu_s | 204.5 | 177.9 | 267.6 |
+| model_cpu_s | 14.0 | 13.6 | 13.2 |
+| whole bench | 218.5 | 191.5 | 280.8 |
+
+### Figures with the 2% budget
+
+The figures below come from an earlier revision whose stack took three times a 2% budget for the pump sigma and whose ilfd record held ±11%. They show the loop that the stack closes once the pump meets its budget.
 
 Figures of the model (real-number SystemVerilog with the RTL of hebilock_ctrl, and model/loop.py) from the blocks bench, `signoff sim signoff/hebilock.toml blocks --corner CORNER`, which wrote its parameter file from schematic runs at the corner and ran scripts/model_run.py on it. The logic trims from the gain at the lock point with the trim constant on the unity gain (doc/logic.md).
 
