@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 1
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence
+.PHONY: all setup build run blocks loop loop-long loop-mismatch test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence
 
 all: build
 
@@ -33,6 +33,12 @@ loop: build
 # the loop bench run to 1 us, outside signoff, in build/loop_long/CORNER
 loop-long: build
 	$(PYTHON) scripts/loop_long.py $(CORNER)
+
+# the sign-off loop bench with every device's offset drawn at one fixed seed, outside signoff,
+# its figures in build/loop_mismatch/CORNER/results.txt
+LOOP_MISMATCH_SEED = 7
+loop-mismatch: build
+	$(PYTHON) scripts/loop_long.py $(CORNER) --seed $(LOOP_MISMATCH_SEED)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -134,6 +134,20 @@ def phase_step(pump_a, kvco_hz_per_v, ratio, values, f_ref, step_s=100e-12, span
     return time, -step_s * np.asarray(response.outputs).ravel()
 
 
+def pump_offset(up_a, down_a, pulse_s):
+    """Feedback minus reference at which the model's detector and pump deliver no net charge. Both
+    sources stay on for the reset pulse, and the weaker one stays on longer by this offset."""
+    if not (up_a > 0 and down_a > 0 and pulse_s > 0):
+        raise ModelError(f"pump currents {up_a:g} and {down_a:g} A and pulse {pulse_s:g} s must be positive")
+    return pulse_s * (down_a - up_a) / min(up_a, down_a)
+
+
+def settled_offset(up_a, down_a, pulse_s, path_skew_s):
+    """Feedback minus reference at which the model's loop settles, its detector's reference path
+    path_skew_s slower than its feedback path."""
+    return pump_offset(up_a, down_a, pulse_s) + path_skew_s
+
+
 @dataclass
 class LockState:
     ratio: int

@@ -1,13 +1,14 @@
 import math
+import re
 
 import numpy as np
 
 import measure
 import model_run
 import spice
-from blocks import filter_r1, oscillator, read_pump_log
-from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, LOOP_AFTER_STEP, LOOP_MAX_STEP,
-                    LOOP_STEP_AT, RATIO_N, REFERENCE_STEP, child_cpu, report)
+from blocks import filter_r1, oscillator, pfd_pulse, read_pump_log
+from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, FIGURE_WINDOW_CYCLES, LOOP_AFTER_STEP,
+                    LOOP_MAX_STEP, LOOP_STEP_AT, RATIO_N, REFERENCE_STEP, child_cpu, report)
 
 loop_model = model_run.loop_model
 
@@ -30,6 +31,22 @@ BIAS_NODES = ("vbn", "vbp")
 
 # the local gain is taken over this span of vctrl above the bench's vctrl for 6.0 GHz
 GAIN_SPAN = 12e-3
+
+# The skew bench holds each feedback skew for two reference periods and takes the charge of the
+# second, so that the dump node and the pump's bias have recovered from the step in skew.
+SKEWS = (-15e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 15e-12)
+SKEW_FIRST_EDGE = 1e-9
+SKEW_START_PERIODS = 2
+SKEW_PERIODS_EACH = 2
+SKEW_MAX_STEP = "1p"
+SKEW_WINDOW_BEFORE = 1e-9
+
+# The skew deck runs a second time around the zero of its charges' line where the first run's
+# charges all have one sign. Skews stay within a quarter period, so that the edges keep their order.
+SKEW_RUNS = 2
+SKEW_LIMIT = 1e-9
+
+PUMP_LOCK_LINE = re.compile(r"^pump_lock_(up|down)\s+(\S+)\s*$")
 
 
 def preset_band(corner):
@@ -88,6 +105,152 @@ def logic_code(corner, band, ladder):
     except loop_model.ModelError as error:
         raise measure.MeasureError(f"trim: {error}") from None
     return code, counts, quotient / loop_model.TABLE_ONE
+
+
+def read_pump_lock(log_text):
+    """Up and down currents of the pump_lock deck's log, each printed once and positive."""
+    error = measure.log_error(log_text)
+    if error:
+        raise measure.MeasureError(f"ngspice log holds an error line: {error}")
+    currents = {}
+    for line in log_text.splitlines():
+        line = line.strip()
+        if not line.startswith("pump_lock"):
+            continue
+        match = PUMP_LOCK_LINE.match(line)
+        if not match:
+            raise measure.MeasureError(f"cannot read pump line '{line}'")
+        side = match.group(1)
+        if side in currents:
+            raise measure.MeasureError(f"pump {side} current printed twice")
+        try:
+            currents[side] = float(match.group(2))
+        except ValueError:
+            raise measure.MeasureError(f"cannot read pump line '{line}'") from None
+    missing = [side for side in ("up", "down") if side not in currents]
+    if missing:
+        raise measure.MeasureError(f"no pump {' or '.join(missing)} current in the log")
+    if not all(math.isfinite(value) and value > 0 for value in currents.values()):
+        raise measure.MeasureError(f"pump currents {currents} are not positive")
+    return currents["up"], currents["down"]
+
+
+def pump_at_lock(corner, code, vctrl):
+    """The pump's up and down currents at one code with its output held at vctrl."""
+    log = corner.run("pump_lock.sp", {"icp": code, "vout": f"{vctrl:.6f}"}, "pump_lock")
+    return read_pump_lock(log)
+
+
+def skew_schedule(skews):
+    """The feedback skew of every reference period of the skew bench, and the periods measured."""
+    schedule = [0.0] * SKEW_START_PERIODS
+    measured = []
+    for skew in skews:
+        schedule += [float(skew)] * SKEW_PERIODS_EACH
+        measured.append(len(schedule) - 1)
+    return schedule, measured
+
+
+def feedback_source(path, vdd, schedule, edge=REFERENCE_EDGE):
+    """PWL source of the feedback driver, the reference's waveform inverted, each period's edges
+    moved by its skew."""
+    period = 1 / F_REF
+    points = [(0.0, vdd)]
+    for k, skew in enumerate(schedule):
+        start = SKEW_FIRST_EDGE + k * period + skew
+        points += [(start, vdd), (start + edge, 0.0), (start + period / 2, 0.0), (start + period / 2 + edge, vdd)]
+    body = "\n".join(f"+ {t:.10e} {v:.5f}" for t, v in points)
+    path.write_text(f"vfb_source fb_source 0 pwl(\n{body} )\n")
+
+
+def period_charges(t, current, ref, fb, measured):
+    """Net charge into the pump output over each measured reference period, from 1 ns before its
+    reference edge to 1 ns before the next, and the feedback minus reference crossing there."""
+    period = 1 / F_REF
+    charges, skews = [], []
+    for k in measured:
+        edge = SKEW_FIRST_EDGE + k * period
+        start, stop = edge - SKEW_WINDOW_BEFORE, edge - SKEW_WINDOW_BEFORE + period
+        if t[0] > start or t[-1] < stop:
+            raise measure.MeasureError(f"the skew run does not cover {start:g} to {stop:g} s")
+        inside = (t > start) & (t < stop)
+        times = np.concatenate([[start], t[inside], [stop]])
+        values = np.interp(times, t, current)
+        charges.append(float(np.trapezoid(values, times)))
+        ref_edge = ref[(ref > start) & (ref < stop)]
+        fb_edge = fb[(fb > start) & (fb < stop)]
+        if ref_edge.size != 1 or fb_edge.size != 1:
+            raise measure.MeasureError(f"period {k}: {ref_edge.size} reference and {fb_edge.size} feedback edges")
+        skews.append(float(fb_edge[0] - ref_edge[0]))
+    return np.array(skews), np.array(charges)
+
+
+def zero_charge_skew(skews, charges):
+    """The skew at which a reference period delivers no net charge, linear between the two
+    measured skews that bracket it. The charge must rise with the feedback's lag and cross zero once."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 2:
+        raise measure.MeasureError(f"{skews.size} skews and {charges.size} charges, needs two or more of each")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("a skew or a charge is not finite")
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    if np.any(np.diff(skews) <= 0):
+        raise measure.MeasureError("two periods have the same skew")
+    signs = np.sign(charges)
+    crossings = [k for k in range(skews.size - 1) if signs[k] <= 0 < signs[k + 1] or signs[k] >= 0 > signs[k + 1]]
+    if len(crossings) != 1:
+        raise measure.MeasureError(f"the net charge crosses zero {len(crossings)} times between "
+                                   f"{skews[0] * 1e12:.1f} and {skews[-1] * 1e12:.1f} ps")
+    k = crossings[0]
+    if charges[k + 1] <= charges[k]:
+        raise measure.MeasureError("the net charge falls as the feedback lags, so up and down are swapped")
+    return float(skews[k] - charges[k] * (skews[k + 1] - skews[k]) / (charges[k + 1] - charges[k]))
+
+
+def line_zero(skews, charges):
+    """The skew where the straight line through the charges crosses zero, for a run whose charges
+    all have one sign. It must rise with the feedback's lag."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    slope, offset = np.polyfit(skews, charges, 1)
+    if not slope > 0:
+        raise measure.MeasureError("the net charge falls as the feedback lags, so up and down are swapped")
+    zero = -offset / slope
+    if abs(zero) > SKEW_LIMIT:
+        raise measure.MeasureError(f"the net charge's line crosses zero at {zero * 1e12:.0f} ps, "
+                                   f"beyond {SKEW_LIMIT * 1e12:.0f} ps")
+    return float(zero)
+
+
+def skew_run(corner, code, vctrl, shift, max_step):
+    """Skews at the detector inputs and net charges of one run of the skew deck, its sources moved by shift."""
+    schedule, measured = skew_schedule([skew + shift for skew in SKEWS])
+    feedback_source(corner.folder / "fb_source.spice", corner.vdd, schedule)
+    t_stop = SKEW_FIRST_EDGE + len(schedule) / F_REF
+    corner.run("pfd_skew.sp", {"icp": code, "vout": f"{vctrl:.6f}", "t_stop": f"{t_stop:.4e}", "t_max": max_step},
+               "pfd_skew", raw=True)
+    data = spice.read_raw(corner.folder / "pfd_skew.raw")
+    t = data["time"]
+    level = corner.vdd / 2
+    ref = measure.crossings(t, data["v(ref)"], level, "rise")
+    fb = measure.crossings(t, data["v(fb)"], level, "rise")
+    return period_charges(t, data["i(vout)"], ref, fb, measured)
+
+
+def detector_skew(corner, code, vctrl, max_step=SKEW_MAX_STEP):
+    """Feedback minus reference at the detector inputs at which the detector and the pump at this
+    code and vctrl deliver no net charge in a reference period. Where the charges of a run all have
+    one sign, as under offsets, the skews move onto the zero of their line and the deck runs again."""
+    shift = 0.0
+    for _ in range(SKEW_RUNS):
+        skews, charges = skew_run(corner, code, vctrl, shift, max_step)
+        if np.any(charges <= 0) and np.any(charges >= 0):
+            return zero_charge_skew(skews, charges)
+        shift += line_zero(skews, charges) - float(np.mean(skews))
+    raise measure.MeasureError(f"the net charge has one sign from {skews[0] * 1e12:.1f} to {skews[-1] * 1e12:.1f} ps "
+                               f"after {SKEW_RUNS} runs")
 
 
 def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE):
@@ -165,20 +328,37 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
     started = child_cpu()
     band, vctrl_bench, gain, line = preset_band(corner)
     pump, ladder = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
-    code, current, _ = trim_code(corner, gain, pump)
+    bench_code, _, _ = trim_code(corner, gain, pump)
 
-    # The loop runs the bench's own code. The logic's code at the same corner is printed beside it,
-    # because at ff it set a higher current under which the loop met a plateau and missed lock.
-    logic, counts, wanted = logic_code(corner, band, ladder)
+    # the loop runs the code that the logic's rule takes from the gain counts, as the chip does
+    code, counts, wanted = logic_code(corner, band, ladder)
+    current = pump[code].mean()
     report("preset_band", band)
     report("bench_vctrl_v", vctrl_bench)
     report("preset_gain_ghz_per_v", gain / 1e9)
     report("gain_count_low", counts[0])
     report("gain_count_high", counts[1])
     report("trim_relative_current", wanted, 5)
-    report("logic_icp_code", logic)
+    report("logic_icp_code", code)
+    report("bench_icp_code", bench_code)
     report("preset_icp_code", code)
     report("preset_icp_ua", current * 1e6)
+
+    # the model's pump and detector at the lock point, from block runs of the same corner
+    up, down = pump_at_lock(corner, code, vctrl_bench)
+    zero_skew = detector_skew(corner, code, vctrl_bench)
+    pulse = pfd_pulse(corner)
+    try:
+        pump_offset = loop_model.pump_offset(up, down, pulse)
+    except loop_model.ModelError as error:
+        raise measure.MeasureError(f"model: {error}") from None
+    path_skew = zero_skew - pump_offset
+    report("lock_up_ua", up * 1e6, 5)
+    report("lock_down_ua", down * 1e6, 5)
+    report("zero_charge_skew_ps", zero_skew * 1e12, 4)
+    report("pfd_pulse_ps", pulse * 1e12, 4)
+    report("model_pump_offset_ps", pump_offset * 1e12, 4)
+    report("model_path_skew_ps", path_skew * 1e12, 4)
     report("blocks_cpu_s", child_cpu() - started)
 
     # open-loop runs of the deck itself give the settled frequency, the bias presets and the first feedback edge
@@ -209,13 +389,25 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
     write_records(corner.folder / "step_state.txt", state)
 
     # model_agreement: the model started from step_state.txt, against phase_after_step.csv
+    lock_pump = np.array(pump, dtype=float)
+    lock_pump[code] = (up, down)
     try:
-        model_run.write_step_parameters(corner, band, line, pump)
-        report("agreement_pct", model_run.agreement_pct(corner.folder), 4)
+        model_run.write_step_parameters(corner, band, line, lock_pump, pulse)
+        model_after, transistor_after = model_run.step_traces(corner.folder, skew=path_skew)
+        report("model_settled_offset_ps", settled_offset(model_after), 4)
+        report("agreement_pct", model_run.agreement(model_after, transistor_after), 4)
     except model_run.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from None
 
     report("bench_cpu_s", child_cpu() - started)
+
+
+def settled_offset(trace, window=FIGURE_WINDOW_CYCLES):
+    """Mean feedback minus reference of a step trace over its last reference edges, in ps."""
+    trace = np.asarray(trace, dtype=float)
+    if trace.ndim != 1 or trace.size < window or not np.all(np.isfinite(trace)):
+        raise model_run.ModelError(f"a trace of {trace.size} edges has no settled window of {window}")
+    return float(np.mean(trace[-window:]) * 1e12)
 
 
 def preset_lines(vctrl, vdd, bias=None):

@@ -352,24 +352,31 @@ def step_parameters(corner_name, vdd, band, curve, pump, filter_values, pfd_puls
     return text
 
 
-def write_step_parameters(corner, band, curve, pump):
+def write_step_parameters(corner, band, curve, pump, pulse=None):
     """Write what the step bench needs to the loop bench's folder, from the band record at 0.30, 0.50 and
     0.70 of vdd and the pump currents that the loop bench has measured, with the filter and the
-    detector's pulse at its corner."""
+    detector's pulse at its corner, measured here unless given."""
     import blocks
 
     filter_values = [blocks.filter_value(corner, element) for element in ("r1", "c1", "c2", "r3", "c3")]
-    text = step_parameters(corner.name, corner.vdd, band, curve, pump, filter_values, blocks.pfd_pulse(corner))
+    if pulse is None:
+        pulse = blocks.pfd_pulse(corner)
+    text = step_parameters(corner.name, corner.vdd, band, curve, pump, filter_values, pulse)
     (corner.folder / "model_params.txt").write_text(text)
 
 
-def model_step(parameters, state, edges, folder):
-    """Feedback minus reference of the model after the step, one value a reference edge after it."""
+def model_step(parameters, state, edges, folder, skew=0.0):
+    """Feedback minus reference of the model after the step, one value a reference edge after it. skew is
+    the detector's path skew in seconds, positive where the reference path is the slower."""
     sys.path.insert(0, str(ROOT / "scripts"))
     import measure
 
+    if not math.isfinite(skew):
+        raise ModelError("the detector's path skew is not finite")
     vvp = compile_icarus("tb_step", folder)
-    text = simulate(vvp, step_plusargs(parameters, state, edges), folder, "model_step")
+    plusargs = step_plusargs(parameters, state, edges)
+    plusargs["pfd_skew"] = f"{skew * 1e12:.6f}"
+    text = simulate(vvp, plusargs, folder, "model_step")
     reference = np.array([float(m) for m in re.findall(r"^reference (\S+)$", text, re.MULTILINE)]) * 1e-12
     feedback = np.array([float(m) for m in re.findall(r"^feedback (\S+)$", text, re.MULTILINE)]) * 1e-12
     if reference.size != edges + 1 or feedback.size < edges:
@@ -389,8 +396,9 @@ def agreement(model_after, transistor_after, step=REFERENCE_STEP):
     return float(np.max(np.abs(model_after - transistor_after)) / step * 100)
 
 
-def agreement_pct(folder, parameters=None):
-    """The model started from the loop bench's step_state.txt against its phase_after_step.csv."""
+def step_traces(folder, parameters=None, skew=0.0):
+    """The model's trace after the step, started from the loop bench's step_state.txt, and the
+    transistors' trace from its phase_after_step.csv."""
     folder = Path(folder)
     parameters = Path(parameters) if parameters else folder / "model_params.txt"
     state = read_step_state(folder / "step_state.txt")
@@ -398,8 +406,12 @@ def agreement_pct(folder, parameters=None):
     after = trace[trace[:, 0] > state["t_step"], 1]
     if after.size < 10:
         raise ModelError(f"only {after.size} reference edges after the step")
-    model_after = model_step(parameters, state, after.size, folder / "model")
-    return agreement(model_after, after)
+    return model_step(parameters, state, after.size, folder / "model", skew), after
+
+
+def agreement_pct(folder, parameters=None, skew=0.0):
+    """The model started from the loop bench's step_state.txt against its phase_after_step.csv."""
+    return agreement(*step_traces(folder, parameters, skew))
 
 
 def main():

@@ -462,14 +462,52 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
 
     monkeypatch.setattr(loop, "preset_band", lambda _corner: (6, 0.373, 3.68e9, np.array([5.5e9, 6.0e9, 6.5e9])))
     monkeypatch.setattr(loop, "read_pump_log", lambda _log: (pump, LADDER))
-    monkeypatch.setattr(loop, "logic_code", lambda _corner, _band, _ladder: (5, [2932, 3137], 2.0))
+    monkeypatch.setattr(loop, "logic_code", lambda _corner, _band, _ladder: (6, [2932, 3137], 2.0))
     monkeypatch.setattr(loop, "open_loop", open_loop)
     monkeypatch.setattr(loop.spice, "read_raw", lambda _path: synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12,
                                                                              vctrl_settled=0.3785))
-    monkeypatch.setattr(loop.model_run, "write_step_parameters", lambda *_arguments: None)
-    monkeypatch.setattr(loop.model_run, "agreement_pct", lambda _folder: 6.0)
+    lock_runs = []
+
+    def pump_at_lock(_corner, code, vctrl):
+        lock_runs.append(("pump", code, vctrl))
+        return 40e-6, 42e-6
+
+    def detector_skew(_corner, code, vctrl):
+        lock_runs.append(("skew", code, vctrl))
+        return 4.5e-12
+
+    written = {}
+
+    def write_step_parameters(_corner, band, _line, pump_table, pulse):
+        written.update({"band": band, "pump": np.array(pump_table), "pulse": pulse})
+
+    def step_traces(_folder, skew):
+        written["skew"] = skew
+        return np.full(100, 4.4e-12), np.full(100, 4.46e-12)
+
+    monkeypatch.setattr(loop, "pump_at_lock", pump_at_lock)
+    monkeypatch.setattr(loop, "detector_skew", detector_skew)
+    monkeypatch.setattr(loop, "pfd_pulse", lambda _corner: 60e-12)
+    monkeypatch.setattr(loop.model_run, "write_step_parameters", write_step_parameters)
+    monkeypatch.setattr(loop.model_run, "step_traces", step_traces)
     loop.loop(recording)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+    # the loop and its block runs take the logic's code 6, and the bench's own rule gives 5
+    assert figures["logic_icp_code"] == "6" and figures["preset_icp_code"] == "6"
+    assert figures["bench_icp_code"] == "5"
+    assert lock_runs == [("pump", 6, 0.373), ("skew", 6, 0.373)]
+    assert {params["icp"] for template, params, _ in recording.runs if template == "loop.sp"} == {6}
+
+    # the model's pump row of code 6 is the lock point's, and its detector takes the zero-charge skew less
+    # the 60 ps pulse's 3 ps from the 5% stronger down current
+    assert written["pump"][6] == pytest.approx([40e-6, 42e-6])
+    assert written["pump"][5] == pytest.approx(pump[5])
+    assert written["pulse"] == 60e-12
+    assert written["skew"] == pytest.approx(1.5e-12, abs=1e-18)
+    assert float(figures["model_pump_offset_ps"]) == pytest.approx(3.0, abs=1e-3)
+    assert float(figures["model_path_skew_ps"]) == pytest.approx(1.5, abs=1e-3)
+    assert float(figures["model_settled_offset_ps"]) == pytest.approx(4.4, abs=1e-3)
 
     # both open-loop runs at the deck's own step, the edge run from the vctrl moved onto 6.0 GHz
     assert [(name, t_stop) for name, _, t_stop, _ in open_runs] == [("open_loop_settling", loop.SETTLING_RUN),
@@ -498,6 +536,6 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
                  "agreement_pct", "loop_cpu_s", "open_loop_cpu_s", "bench_cpu_s"):
         assert name in figures
     assert float(figures["vctrl_offset_mv"]) == pytest.approx((0.3785 - 0.373 - 20e6 / 3.68e9) * 1e3, abs=1e-3)
-    assert float(figures["agreement_pct"]) == pytest.approx(6.0)
+    assert float(figures["agreement_pct"]) == pytest.approx(0.06, abs=1e-4)
     state = (tmp_path / "step_state.txt").read_text()
-    assert "t_step 4.005" in state and "icp_code 5" in state
+    assert "t_step 4.005" in state and "icp_code 6" in state

@@ -22,26 +22,25 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
 2. Bench vctrl. The chosen band is simulated at 0.30 and 0.70·VDD, and vctrl for 6.0 GHz is
    interpolated. Two more runs, at that vctrl and 12 mV above it, give the local gain.
 3. Trim code. All 16 pump codes are simulated with the bias block in one run
-   (benches/pump_codes.sp), which also reads the forcing taps v_lo and v_hi of the ladder. The code
-   whose current is nearest, on a log scale, to 2π·N·fc/(R1·Kvco) for fc = 7.75 MHz is kept, with R1
-   read from the loop filter in the simulated netlist at the corner's rscale. The logic's code is
-   printed beside it (logic_icp_code). For that the chosen band is simulated once with vctrl on each
-   tap, each frequency gives the gain count that the logic would take, 128·f_osc/f_ref to the
+   (benches/pump_codes.sp), which also reads the forcing taps v_lo and v_hi of the ladder. The loop
+   runs the code that the logic would set. For that the chosen band is simulated once with vctrl on
+   each tap, each frequency gives the gain count that the logic would take, 128·f_osc/f_ref to the
    nearest count, and the code is the one that hebilock_trim picks from these counts at M = 12, with
    trim_constant and gain_curvature at their resets and the pump table that bring-up writes
-   (logic_trim_code in model/loop.py, which tests/test_trim.py holds to the logic itself). The loop
-   does not run the logic's code yet, because on the circuits before the divider's inverter was scaled
-   the logic's code 4 at ff led the loop onto a plateau that missed the lock row
-   (doc/failures/loop-logic-code-ff.md). In the sign-off run of .ci/run on a clean clone of commit
-   95b92df (schematic) the two codes are 4 and 4 at tt, 5 and 6 at ss, and 3 and 3 at ff.
-4. Settling run. The deck runs open-loop for 32 ns, with pfd_en low and the filter preset at the
+   (logic_trim_code in model/loop.py, which tests/test_trim.py holds to the logic itself). The
+   bench's own rule is printed beside it as bench_icp_code. It keeps the code whose current is
+   nearest, on a log scale, to 2π·N·fc/(R1·Kvco) for fc = 7.75 MHz, with R1 read from the loop
+   filter in the simulated netlist at the corner's rscale.
+4. Lock point of the pump and the detector. Two block decks at the chosen code give the model its
+   pump and detector at the bench vctrl of step 2 (see Static phase error).
+5. Settling run. The deck runs open-loop for 32 ns, with pfd_en low and the filter preset at the
    bench vctrl. The output frequency over its last 8 ns, against the local gain, moves the preset
    vctrl onto 6.0 GHz. The decay of vbn and vbp after the start is fitted, and both are preset below
    their operating points by the fitted kick (doc/failures/loop-preset-offset.md).
-5. Edge run. A 5 ns open-loop run from the final preset gives the first rising edge of fdiv and the
+6. Edge run. A 5 ns open-loop run from the final preset gives the first rising edge of fdiv and the
    delay of a reference edge through its 1 kOhm. The reference's first edge is placed on that fdiv
    edge.
-6. Transient. The reference runs at 250 MHz, every edge from 40 ns on is delayed by 100 ps, and the
+7. Transient. The reference runs at 250 MHz, every edge from 40 ns on is delayed by 100 ps, and the
    run ends at 440 ns, with trapezoidal integration and a 3.3 ps largest step (50 steps a cycle at
    6 GHz). The model starts from the loop's state at the step, so the loop needs only ten reference
    cycles past its preset before it. The 100 cycles after the step hold 75 for the step to settle
@@ -51,11 +50,12 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    from 30 ps before to 150 ps after it, which force finer steps where the detector and pump switch
    (doc/failures/loop-plateaus.md). The deck runs at ngspice's default charge tolerance
    (doc/failures/loop-bench-cpu.md).
-7. Model. The model's parameters for the step (model_params.txt) take the pump currents of step 3
-   and the filter values and the detector's reset pulse at the corner. The band record is the line
-   through the two local gain runs of step 2, written at 0.30, 0.50 and 0.70·VDD, because the
-   quadratic through the band's own three points misses the slope at the lock point (see Model
-   agreement).
+8. Model. The model's parameters for the step (model_params.txt) take the pump currents of step 3,
+   with the row of the loop's code replaced by the lock point's currents of step 4, and the filter
+   values and the detector's reset pulse at the corner. The model's detector takes the path skew of
+   step 4. The band record is the line through the two local gain runs of step 2, written at 0.30,
+   0.50 and 0.70·VDD, because the quadratic through the band's own three points misses the slope at
+   the lock point (see Model agreement).
 
 Both open-loop runs and the transient start from the same initial state: the filter nodes cp,
 c1_top and vctrl at the preset vctrl, vbn and vbp at their presets, the detector idle with the
@@ -65,7 +65,7 @@ one ring tap low. The operating point is solved with these nodes held.
 `make loop` runs the bench at one corner through signoff. `make loop-long` runs the same bench outside
 signoff to 1 µs (step at 40 ns, 960 ns after it) in build/loop_long/CORNER, and
 `python3 scripts/loop_long.py CORNER --after 332e-9 --max-step 2p` repeats the bench's own run with
-a smaller step.
+a smaller step. `make loop-mismatch` runs the sign-off bench with offsets (see Run with offsets).
 
 ## Figures
 
@@ -74,7 +74,14 @@ a smaller step.
 | gain_count_low, gain_count_high | the logic's gain counts from the oscillator runs on the forcing taps |
 | trim_relative_current | the quotient c·M/Δ_lock that the trim matches against the pump table |
 | logic_icp_code | the code that the logic would set from those counts |
-| preset_icp_code, preset_icp_ua | the code that the loop runs and the mean of its up and down currents |
+| bench_icp_code | the code of the bench's own rule from its local gain |
+| preset_icp_code, preset_icp_ua | the code that the loop runs, the logic's, and the mean of its up and down currents in the pump codes run |
+| lock_up_ua, lock_down_ua | up and down currents at that code with the output at the bench vctrl |
+| zero_charge_skew_ps | fdiv minus ref at the detector inputs at which a reference period leaves no net charge on the pump output |
+| pfd_pulse_ps | the detector's reset pulse that the model takes |
+| model_pump_offset_ps | fdiv minus ref at which the model's pump alone leaves no net charge |
+| model_path_skew_ps | the model detector's reference path delay over its feedback path, zero_charge_skew_ps less model_pump_offset_ps |
+| model_settled_offset_ps | mean fdiv minus ref of the model's step run over its last 25 reference edges |
 | lock_error_ppm | largest error of the time of 24 clk_out periods against the reference period, over the last 20 reference cycles |
 | ref_spur_dbc | sideband at 250 MHz from the clk_out edge times over the last 100 ns, as narrow-band phase modulation |
 | power_mw | mean supply power over the last 100 ns, with the buffer and its load |
@@ -102,11 +109,137 @@ starts its own response to the same step. step_state.txt has one record a line, 
 | icp_code | pump trim code |
 | band | band code |
 
+## Static phase error
+
+The transistor loop settles with fdiv behind ref by a few ps. The detector's latches switch away
+from VDD/2, and its two inputs arrive with different edges. ref rises from 20 to 80% of VDD in
+15.0 ps through its 1 kOhm, and fdiv in 4.3 ps from the divider's output inverter of 3 fins (tt).
+The pump's up and down currents also differ a little at the lock point, and the longer of its two
+pulses then makes up the difference. The model takes both effects from two block decks at the
+loop's code, with the pump output held at the bench vctrl of step 2 by a source that reads its
+current.
+
+| Deck | Circuit | Result |
+|---|---|---|
+| benches/pump_lock.sp | bias block and one pump, its switch inputs and code behind 1 kOhm | up current with up on and down off, then down current with down on and up off, one operating point each |
+| benches/pfd_skew.sp | detector loaded by the pump and fed by the bias block | net charge on the pump output in each reference period, and fdiv minus ref at VDD/2 at the inputs |
+
+The skew deck drives ref as the loop bench does, from 25 ps edges through 1 kOhm. It drives fb
+through an inverter of the divider's output size, whose input comes through 1 kOhm from an inverted
+copy of the reference's waveform, and so gives the input fdiv's edge. The corner script moves the
+feedback source by seven skews from -15 to +15 ps. The inverter's delay adds about 5 ps, so the
+skews at the inputs run from about -10 to +20 ps. The deck holds each skew for two reference
+periods after two at zero skew and takes the second, integrating the output current from 1 ns
+before its reference edge over one period, with a 1 ps largest step. zero_charge_skew_ps lies
+between the two skews whose charges bracket zero, by linear interpolation. Where all seven charges
+have one sign, as under offsets, the sources move so that the skews centre on the zero of the
+straight line through the charges, and the deck runs once more
+(doc/failures/pfd-skew-range-mismatch.md). The measurement fails where the charge crosses zero more
+than once, where it falls as the feedback lags, where the line's zero lies beyond 1 ns, or where the
+second run does not bracket the zero either.
+
+The model's pump takes the lock point's currents in the row of the loop's code. Its detector holds
+both outputs high for the reset pulse τ, so that pump alone settles at
+
+  Δ_pump = τ·(I_down − I_up) / min(I_up, I_down)
+
+of fdiv behind ref. Its detector then delays the reference path by zero_charge_skew_ps less Δ_pump
+(the plusarg +pfd_skew of model/pfd.sv), so that the model settles at zero_charge_skew_ps. The
+loop bench measures the model's settled offset on the model's own step run. No figure of the
+closed-loop run enters the model.
+
+The block decks hold the pump output still and give fb no gate load beyond the detector's, while
+in the loop cp ripples during the pulses and fdiv also drives the divider's first cell. The part of
+the loop's static phase error that the decks miss (see Results) has not been traced further. The
+leakage of the filter's forcing switches, 0.44 nA at tt with cp at 0.373 V in a DC check, moves the
+phase by only 0.04 ps.
+doc/failures/pfd-skew-input-edges.md gives the first form of the skew deck, whose equal input edges
+missed most of the offset.
+
+## Run with offsets
+
+`make loop-mismatch CORNER=c` runs the sign-off bench of 440 ns outside signoff, with every device's
+threshold offset drawn at the seed LOOP_MISMATCH_SEED of the Makefile, 7. The corner header carries
+`.option seed=7`, and every deck that the bench runs, the loop deck and each block deck, gets
+mismatch = 1. A deck without a mismatch parameter fails to render rather than run without offsets.
+The run folder is build/loop_mismatch/CORNER, and results.txt there holds one figure a line.
+
+| Record | Content |
+|---|---|
+| corner, seed, mismatch | the run's corner, its seed and 1 |
+| lock_error_ppm, ref_spur_dbc, static_phase_error_ps, vctrl_offset_mv, agreement_pct | the bench's figures |
+| logic_icp_code, bench_icp_code, preset_icp_code | the codes, as in Figures |
+| zero_charge_skew_ps, model_settled_offset_ps | the detector's measured offset and the model's settled offset |
+| bench_cpu_s | CPU time of the whole bench |
+
+ngspice draws the offsets of each deck in that deck's own order of instances. The block decks
+therefore see other offsets than the blocks inside the loop deck. The code, the lock point and the
+skew that the model takes belong to those draws, while the lock, spur and static phase error figures
+are the loop deck's own.
+
+`make loop-mismatch CORNER=tt` ran once on the working tree after commit 97346ab (schematic), to try
+the target on the pump of that commit, which is being redesigned. The coordinator's run on the final
+pump is the record.
+
+| Figure | tt, seed 7 | Limit |
+|---|---|---|
+| logic and bench code | 4 and 2 | |
+| lock_up_ua, lock_down_ua | 55.4, 63.4 | |
+| zero_charge_skew_ps | -50.4, from the second skew run | |
+| phase_before_step_ps | -65.9 | |
+| lock_error_ppm | 44.3 | at most 100 |
+| ref_spur_dbc | -55.8 | at most -35 |
+| static_phase_error_ps | 183.1 | at most 15, stretch |
+| vctrl_offset_mv | -0.25 | -2 to 2 |
+| settle_1ps_ns | 312, 12 ns into the figure window | |
+| model_settled_offset_ps, agreement_pct | -50.6, 157.5 | at most 20 |
+| bench_cpu_s | 863 | |
+
+The loop settled with fdiv 183 ps ahead of ref. Under offsets the pump's up and down currents part
+widely, as design review R24 found, so the static phase error misses its stretch limit by a factor
+of 12. The model's agreement means little here, because its pump and detector come from other
+draws of the offsets than the loop deck's.
+
 ## Results
 
-### Sign-off run
+### Runs with the lock-point model
 
-The figures of the present bench come from the sign-off run of `bash .ci/run` on a clean clone of
+These figures come from `signoff sim signoff/hebilock.toml loop --corner CORNER --out
+build/signoff/loop_CORNER` on the working tree (schematic, the model for agreement_pct), with the
+circuits of commit 97346ab, at mismatch 0. The loop ran the logic's code, which at tt and ff is also
+the bench's own. The ss run is the first loop run with the logic's code 6 there. The tt and ff runs
+overlapped, and the ss run overlapped a run of make loop-mismatch, one ngspice process each.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| preset band, bench vctrl (V) | 6, 0.37413 | 2, 0.34992 | 11, 0.34404 | |
+| gain counts | 2930, 3135 | 2963, 3134 | 2986, 3236 | |
+| logic and bench code, current (µA) | 4 and 4, 40.9 | 6 and 5, 46.7 | 3 and 3, 42.9 | |
+| lock_up_ua, lock_down_ua | 40.587, 40.665 | 46.561, 46.311 | 43.157, 43.181 | |
+| zero_charge_skew_ps | 4.51 | 1.61 | 6.88 | |
+| pfd_pulse_ps | 63.2 | 89.4 | 45.3 | |
+| model_pump_offset_ps, model_path_skew_ps | 0.12, 4.39 | -0.48, 2.09 | 0.03, 6.85 | |
+| phase_before_step_ps | 2.14 | 1.72 | 5.26 | |
+| lock_error_ppm | 8.39 | 16.1 | 3.70 | at most 100 |
+| ref_spur_dbc | -59.1 | -58.9 | -58.8 | at most -35 |
+| power_mw | 2.04 | 1.59 | 2.77 | at most 20 at tt |
+| static_phase_error_ps | 5.37 | 2.94 | 7.76 | at most 15, stretch |
+| vctrl_offset_mv | -0.14 | 0.02 | 0.13 | -2 to 2 |
+| settle_1ps_ns | 268 | 260 | 264 | |
+| model_settled_offset_ps | 5.94 | 3.28 | 7.68 | |
+| agreement_pct | 4.50 | 3.96 | 2.88 | at most 20 |
+| blocks_cpu_s, open_loop_cpu_s, loop_cpu_s | 97, 51, 653 | 104, 62, 624 | 99, 53, 687 | |
+| bench_cpu_s | 800 | 790 | 839 | |
+
+At tt and ff the transient's figures agree with those of the sign-off run below, since the code and
+the deck did not change there. At ss code 6 carries 17% more current than the bench's code 5, and
+the static phase error fell from 4.85 to 2.94 ps. zero_charge_skew_ps lies 0.86 ps at tt, 1.34 ps at
+ss and 0.89 ps at ff below the loop's static phase error. The model's trace still falls by about 1 ps over the last 100 ns, so
+model_settled_offset_ps reads above zero_charge_skew_ps.
+
+### Sign-off run before the lock-point model
+
+The figures of the bench before come from the sign-off run of `bash .ci/run` on a clean clone of
 commit 3dabfa1 (schematic, the model for agreement_pct), 440 ns with the step at 40 ns. The phase came
 within 1 ps of its settled value 264 to 280 ns after the step, before the figure window at 300 ns.
 
@@ -257,8 +390,24 @@ runs. The model step run again on the files of the tt sign-off run above gave th
 | 436 ns | +4.8 ps | +0.8 ps | +0.7 ps |
 
 The largest difference moved from -7.46 ps at 36 ns with the quadratic to -5.96 ps at 128 ns with
-the line. What remains is mostly the transistor loop's static phase error, which the model does not
-have and which lies under the whole trace (3.5 ps before the step at tt). At ff with code 3 the present bench gave 10.17%, where the sign-off run of the revision before gave 15.5% with the quadratic.
+the line. At ff with code 3 the bench gave 10.17%, where the sign-off run of the revision before gave
+15.5% with the quadratic. What remained was mostly the transistor loop's static phase error, which
+lay under the whole trace. The model now takes it from the block decks (see Static phase error). The
+model step run again on the files of the runs with the lock-point model, with the detector's path
+skew at zero and at its measured value, gives these phase errors.
+
+| Time after the step | Transistors, tt | Model, no skew | Model, 4.39 ps skew | Transistors, ff | Model, no skew | Model, 6.85 ps skew |
+|---|---|---|---|---|---|---|
+| 8 ns | -74.8 ps | -75.0 ps | -73.3 ps | -66.0 ps | -68.7 ps | -65.7 ps |
+| 64 ns | +11.6 ps | +8.0 ps | +12.8 ps | +19.4 ps | +9.5 ps | +17.2 ps |
+| 96 ns | +13.7 ps | +9.0 ps | +13.8 ps | +19.7 ps | +9.9 ps | +17.5 ps |
+| 196 ns | +9.1 ps | +4.5 ps | +9.1 ps | +11.9 ps | +3.7 ps | +10.9 ps |
+| 296 ns | +5.8 ps | +2.1 ps | +6.6 ps | +8.0 ps | +1.3 ps | +8.2 ps |
+| 396 ns | +5.0 ps | +1.0 ps | +5.5 ps | +7.7 ps | +0.4 ps | +7.3 ps |
+| agreement_pct | | 5.33 | 4.50 | | 10.40 | 2.88 |
+
+With the skew the largest difference at tt is +4.5 ps at 24 ns, where the model comes back from the step
+faster than the transistors, and at ff -2.9 ps at 148 ns.
 
 The blocks bench's model takes its gain from the same quadratic for the bandwidth and phase margin
 rows. How far those rows move with the local slope has not been assessed.

@@ -15,7 +15,7 @@ Every module uses `timescale 1ps/1fs` and real ports, and runs in Icarus 13 (`iv
 | ilfd | in, input_frequency, band, vctrl, ring_scale; out, locked | Free-runs at ring_scale · f_band(vctrl)/2 · (1 + OFFSET). It toggles on every rising input edge while the input lies between (1 + LOCK_LOW) and (1 + LOCK_HIGH) times twice its own frequency, and runs at its own frequency otherwise. |
 | count_div2 | in; out | Toggles on each rising input edge, and stops while the input is above F_MAX. |
 | divider | in, ratio[2:0]; out | Counts falling input edges. The output rises on the M-th edge, with M = 8 + ratio, and stays high for one input period. M is taken again at each output edge, so a new ratio never cuts a cycle short. It stops while the input is above F_MAX. |
-| pfd | reference, feedback, en; up, dn | Tri-state. up rises with the reference, dn with the feedback, and both clear RESET_PULSE after the later of the two. |
+| pfd | reference, feedback, en; up, dn | Tri-state. up rises with the reference, dn with the feedback, and both clear RESET_PULSE after the later of the two. The plusarg +pfd_skew gives a delay in ps of the reference path over the feedback path, negative for a slower feedback path, and is zero without it. |
 | pump | up, dn, icp[3:0]; current | current = up · I_UP(icp) − dn · I_DOWN(icp), into cp. |
 | loop_filter | current, force_lo, force_mid, force_hi, v_lo, v_mid, v_hi, taps_on; cp, c1, vctrl | The three node equations below, by fourth-order Runge-Kutta steps of at most 50 ps, and at every change of the pump current or the forcing. |
 | core_model | reference, en, cal, pfd_en, band[4:0], ratio[2:0], icp[3:0], force_lo, force_mid, force_hi; clk_out, fdiv, fcnt, vctrl, f_osc, ilfd_locked | The blocks above as in circuits/core.sp. The outbuf is a wire from the oscillator to clk_out. |
@@ -125,7 +125,7 @@ A ratio that does not lock and hold, or that ends with the calibration flag, has
 
 Verilator builds the same testbenches with `verilator --binary --timing -Wno-fatal -Wno-ZERODLY --top-module TOP` and the file list of `model_run.sources(TOP)`. The ZERODLY warnings must be silenced, because every delay of the model is computed at run time, and none is zero.
 
-`model_run.agreement_pct(folder)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). The loop bench writes its parameter file and makes this call after it writes step_state.txt, and prints agreement_pct. scripts/loop_design.py prints the loop at its design values through the same model.
+`model_run.agreement_pct(folder, skew=...)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, with the detector's path skew in seconds, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). `model_run.step_traces` returns the two traces themselves. The loop bench writes its parameter file and makes this call after it writes step_state.txt, and prints agreement_pct. scripts/loop_design.py prints the loop at its design values through the same model.
 
 ## Results
 

@@ -11,3 +11,5 @@ The hold and the sudden fall are the plateau of doc/failures/loop-plateaus.md, w
 The bench therefore runs its own code again, and prints the logic's code as logic_icp_code. Finer corners around the reference edges, or a smaller largest step near them, were not tried, because a tt and an ff run of about 37 CPU-minutes each did not fit this revision. This is open.
 
 With the divider's inverter scaled to its starving fins (doc/failures/ilfd-inverter-share.md), the sign-off run of .ci/run on a clean clone of commit 95b92df printed logic_icp_code = 3 at ff, the bench's own code, so the ff loop now runs the logic's code. At ss the logic's code is 6 against the bench's 5, and no loop run has been made with code 6.
+
+The bench now runs the logic's code at every corner. With the logic's code 6 at ss, in `signoff sim signoff/hebilock.toml loop --corner ss --out build/signoff/loop_ss` on the working tree after commit 97346ab (schematic), the loop came within 1 ps of its settled phase 260 ns after the step and met every loop row (doc/loop.md, Results). The plateau at code 4 at ff was on circuits that are no longer in the tree and has not been run again.
