@@ -24,3 +24,7 @@ More diode units, or a larger sense voltage for the vbp loop with more pair unit
 pull-up side under 3%. Either changes the bias block, whose figures would then be run again at every
 corner, and no attempt has been made on this revision. The row stays in signoff/pending as
 ring_bias_sigma.
+
+## Status
+
+The bias block now has input pairs of 3 rows of 96 units a side, degenerated 2-row loads and amplifier tails and sources under the multiplier rule (doc/bias.md). `python3 scripts/bias_seeds.py X` over seeds 1 to 16 gives the pull-up side 1.52%, 1.26% and 1.95% at tt, ss and ff, and the pull-down side 2.37%, 2.01% and 2.83% (bias-pull-down-sigma-ff.md). The divider sweep has not been run on this block.
