@@ -37,6 +37,7 @@ let ring_p = 0
 let iu = 0
 let reference = 0
 let id = 0
+let level = 0
 op
 let ring_n = -@vring_n[i]
 let ring_p = @vring_p[i]
@@ -45,7 +46,7 @@ echo ring_p_current = $&ring_p
 let reference = -@vreference[i]
 echo pump_reference = $&reference
 
-foreach code 0 7 15
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
   let b2 = floor($code/4) - 2*floor($code/8)
@@ -60,6 +61,7 @@ foreach code 0 7 15
   alter vdnb dc = v
   op
   let iu = @vout[i]
+  let level = v(ibias)/v
   alter vup dc = 0
   alter vupb dc = v
   alter vdn dc = v
@@ -68,6 +70,7 @@ foreach code 0 7 15
   let id = -@vout[i]
   echo pump_up_$code = $&iu
   echo pump_down_$code = $&id
+  echo ibias_level_$code = $&level
 end
 .endc
 .end

@@ -2,7 +2,7 @@ pump trim and matching bench
 .include corner.spice
 .include leaves.spice
 .param mismatch=0
-.options method=trap
+.options method=trap rshunt=1e10
 
 vsupply vdd 0 {vdd}
 
@@ -32,6 +32,7 @@ let v = @vsupply[dc]
 let codes = vector(16)
 let iup = vector(16)
 let idn = vector(16)
+let ibias_level = vector(16)
 let level = 0
 let span = 0
 let iu = 0
@@ -56,6 +57,7 @@ while k < 16
   alter vdnb dc = v
   op
   let iup[k] = @vout[i]
+  let ibias_level[k] = v(ibias)/v
   alter vup dc = 0
   alter vupb dc = v
   alter vdn dc = v
@@ -65,7 +67,7 @@ while k < 16
   let k = k + 1
 end
 let step = iup[1,15]/iup[0,14]
-print iup idn
+print iup idn ibias_level
 print step
 let span = iup[15]/iup[0]
 let stepmin = 100*(vecmin(step)-1)

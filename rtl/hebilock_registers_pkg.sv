@@ -86,7 +86,7 @@ package hebilock_registers_pkg;
 
   // trim_constant
   localparam logic [5:0] TRIM_CONSTANT_ADDRESS = 6'h10;
-  localparam logic [15:0] TRIM_CONSTANT_RESET = 16'h235e;
+  localparam logic [15:0] TRIM_CONSTANT_RESET = 16'h260d;
   localparam int TRIM_CONSTANT_VALUE_LSB = 0;
   localparam int TRIM_CONSTANT_VALUE_WIDTH = 16;
 
@@ -112,7 +112,7 @@ package hebilock_registers_pkg;
   localparam logic [5:0] PUMP_TABLE_ADDRESS = 6'h20;
   localparam int PUMP_TABLE_COUNT = 16;
   localparam int PUMP_TABLE_STRIDE = 2;
-  localparam logic [255:0] PUMP_TABLE_RESET = {16'ha639, 16'h8f2f, 16'h7a26, 16'h68e4, 16'h5942, 16'h4c98, 16'h411c, 16'h37c7, 16'h3039, 16'h2968, 16'h2342, 16'h1e39, 16'h19b4, 16'h1600, 16'h12ab, 16'h1000};
+  localparam logic [255:0] PUMP_TABLE_RESET = {16'ha497, 16'h8cff, 16'h78b7, 16'h675e, 16'h588e, 16'h4bd5, 16'h40e9, 16'h3793, 16'h2f83, 16'h28af, 16'h22d2, 16'h1dd0, 16'h1981, 16'h15d6, 16'h12b1, 16'h1000};
   localparam int PUMP_TABLE_RELATIVE_CURRENT_LSB = 0;
   localparam int PUMP_TABLE_RELATIVE_CURRENT_WIDTH = 16;
 

@@ -16,8 +16,8 @@ INDEXED = {"band": 32, "pump": 16, "pump_table": 16}
 # from benches/pump_codes.sp in the blocks bench at tt on the schematic. It is not re-measured at
 # other corners, so that a pump whose steps move at a corner shows as a gap between the pump and
 # pump_table records.
-PUMP_TABLE = (1.0000, 1.1673, 1.3742, 1.6031, 1.8868, 2.1992, 2.5836, 3.0061,
-              3.4764, 4.0538, 4.7658, 5.5507, 6.5193, 7.5814, 8.8791, 10.2927)
+PUMP_TABLE = (1.0000, 1.1681, 1.3648, 1.5939, 1.8632, 2.1763, 2.5427, 2.9696,
+              3.4734, 4.0569, 4.7395, 5.5346, 6.4604, 7.5446, 8.8122, 10.2868)
 
 # edges of the ILFD's locking range about its free-running point, as fractions of the input: the
 # architecture's design figures, not measured by the blocks bench

@@ -108,15 +108,15 @@ def tap_oscillator(f_low, f_high):
 
 
 def test_logic_code_takes_the_logic_rule(monkeypatch):
-    # 5.75 and 6.10 GHz on the taps count 2944 and 3123, so delta is 179 and the lock point lies
-    # 6144 - 2944 - 3123 = 77 counts above the taps' middle. The reset curvature 20 adds
-    # (77 * 20 + 32) >> 6 = 24 quarters to 716, and 9054 * 12 * 64 // 740 = 9396 is nearest the table's
-    # 9008 (code 5). A correction of the wrong sign gives 10048 and code 6, counts of half the
+    # 5.72 and 6.10 GHz on the taps count 2929 and 3123, so delta is 194 and the lock point lies
+    # 6144 - 2929 - 3123 = 92 counts above the taps' middle. The reset curvature 20 adds
+    # (92 * 20 + 32) >> 6 = 29 quarters to 776, and 9741 * 12 * 64 // 805 = 9293 is nearest the table's
+    # 8914 (code 5). A correction of the wrong sign gives 10014 and code 6, counts of half the
     # frequency give code 2.
-    monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.75e9, 6.10e9))
+    monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.72e9, 6.10e9))
     code, counts, relative = loop.logic_code(fake_corner(), 6, LADDER)
-    assert counts == [2944, 3123]
-    assert relative == pytest.approx(9396 / 4096, abs=1e-12)
+    assert counts == [2929, 3123]
+    assert relative == pytest.approx(9293 / 4096, abs=1e-12)
     assert code == 5
 
 

@@ -39,75 +39,118 @@ At tt with the pump at code 7 (65 µA), a lag of fb against ref of 5, 10, 20 and
 
 ## pump
 
-The pump is a current-steering charge pump whose current is trimmed by four cascaded single-bit mirror ratios, so that the current is the product of one factor per bit. The bias block sinks I_ref = 10 µA from ibias, which the pump holds with its own diode-connected PMOS (0.418 V at tt).
+The pump is a current-steering charge pump whose up path is one mirror from ibias. The bias block sinks I_ref = 10 µA from ibias through the pump's input diode, and every up source segment and the replica source share its gate. Every PMOS group runs at one current density per fin and one resistor drop, so that a ratio of currents is a ratio of fins at every corner. Every group reaches its rail through a source switch of one fin per 25 device fins, whether the switch is a trim switch or an always-on copy, so that the switch resistance scales with the group too.
 
-The chain is as follows. The input diode at ibias has 11 fins plus 2 that bit 0 disconnects (factor 13/11). The first PMOS mirror has 10 fins plus 4 that bit 1 connects by switching their gate between ibias and vdd (factor 14/10). An NMOS mirror of 3 to 5 fins turns the current around into a second PMOS diode, pmirror, of 14 fins plus 13 that bit 2 disconnects (factor 27/14). The up source has 42 fins on pmirror plus 105 fins on trim3_gate, which bit 3 switches between pmirror and vdd (factor 147/42). The nominal factors are 1.18, 1.40, 1.93 and 3.50, a little above 1.17, 1.17², 1.17⁴ and 1.17⁸, because the measured factors come out 1 to 3% low.
+Bits 0 and 1 act on the input diode. The diode has a base of 466 units, segments of 117 and 217 units that bits 0 and 1 switch off, and a segment of 32 units that comes back on when both are set. The active diode then has 800, 683, 583 and 498 units at fine codes 0 to 3, so the density of the whole PMOS side rises by 1.17 at each fine step and the three fine steps are equal, which two removable segments alone can't give. Each segment carries its own resistor, so the drop across a group's switch and resistor rises with the density. At half supply it is 0.083 V at fine code 0 and 0.132 V at fine code 3 at tt, and 0.081 V and 0.127 V at ss. Bits 2 and 3 act on the output, which is built from four segments at the diode's density. The base segment is always on, the second is on with bit 2, the third with bit 3 and the fourth with both, through two series switches. The segments give 1.865, 3.48 and 6.49 times the base current. The fine bits move the output density by 1.61 at most, so every code keeps at least 0.08 V of degeneration.
 
-The up and down sources never switch off. Each is steered either to out or to the dump node by a pair of slvt switches (up and upb for the PMOS pair, dn and dnb for the NMOS pair). While both are idle, the up current flows into dump and the down current out of it, so dump settles where the two are equal. A replica of one seventh of the up source, with a copy of the up switch, feeds a one-seventh NMOS sink. A five-transistor amplifier compares the replica node with out and drives down_bias, the gate of both NMOS sinks, so the down current equals the up current at the output voltage.
+The up and down sources never switch off. Each is steered to out or to the dump node by a pair of slvt switches of 40 fins (up, upb) or 32 fins (dn, dnb), the gate loads for which the detector's drivers are sized. While both are idle the up current flows into dump and the down current out of it. The degenerated sources have almost no output conductance, so dump has no pull of its own toward out. A follower holds it at out, and 2 pF hold it through a pulse, because the up and down drains carry about 10,000 fins each and would share their charge with out at every steering edge whenever dump sits apart from out (doc/failures/pump-dump-charge.md).
+
+The down sink has the up source's four segments in NMOS, with the same units and fins, switched by bits 2 and 3 at their source switches. A replica of the up base segment, with its own copies of both steering switches, feeds a replica sink of the down base segment. An amplifier with an slvt input pair holds the replica node at out. A follower sets the sink gates one slvt gate drop below the amplifier output, so that the input pair keeps its drain above its source up to 0.70·VDD. The loop follows a 50 mV step of out with 2 mV of overshoot at tt, and holds the sink gates within 1 mV from peak to peak under pulses near lock (doc/failures/pump-replica-kick.md). The coarse bits thin the replica's switch copies as they add output segments, so that the copies drop what the main switches drop at every code and the down current follows the up current where the up source leaves saturation. Down thus carries the spread of two mirror pairs, diode to replica and replica sink to sink, and up the spread of one.
 
 | Port | Direction | Use |
 |---|---|---|
 | up, upb | in | steer the up current to out (up high, upb low) |
 | dn, dnb | in | steer the down current to out (dn high, dnb low) |
 | icp0 to icp3 | in | trim code k, static CMOS levels |
-| ibias | in | reference current sunk by the bias block |
+| ibias | in | reference current sunk by the bias block, held at or above 0.42·VDD |
 | out | out | to cp of the filter |
 | vdd, vss | supply | |
 
-| Device | Type, L, fins | Reason |
-|---|---|---|
-| mirror and source devices | lvt, 40n | longer than minimum for ratio accuracy |
-| trim0_switch, trim2_switch | pmos_lvt, 20n, 1 and 4 | series switch in a diode branch, off when the bit is high |
-| trim1_pass, trim3_pass | nmos_lvt, 20n, 1 and 2 | pass the bias to the switched gate, no DC current |
-| trim1_off, trim3_off | pmos_lvt, 20n, 1 | hold the switched gate at vdd |
-| up_base, up_trim3 | pmos_lvt, 40n, 42 and 105 | below 2 µA a fin, so the source keeps its current with 0.2 V across it |
-| down_sink | nmos_lvt, 40n, 84 | headroom at 0.30·vdd at ss |
-| up_on, up_off | pmos_slvt, 20n, 40 | steering switch, also a cascode near the low end of the range |
-| down_on, down_off | nmos_slvt, 20n, 32 | the same on the down side |
-| replica devices | 6, 15, 6 and 12 fins | one seventh of the up source, switch and sink |
-| amplifier | slvt input pair, 2 fins | input common mode down to 0.30·vdd |
-| cdecouple_pmirror, cdecouple_trim3 | 200 fF to vdd | hold the source gates against the switching kick |
-| ccompensate | 2 pF | dominant pole of the replica loop |
-| cdump | 50 fF | holds dump while both sources are switched to out |
+Every group below is one instance under the multiplier rule, whose units parameter on the subcircuit line sets both its fins and its offset sigma. The resistor of a group is fin_resistance (6.4 MΩ) over its fins, scaled by rscale.
 
-Pump current at half supply for every code, from an earlier version of benches/pump.sp that fed ibias from an ideal 10 µA sink (up and down in µA). The deck now takes the bias block, and the blocks bench of the sign-off run measures the codes with the bias block through benches/pump_code.sp (README).
-
-| Code | tt up | tt down | ss up | ss down | ff up | ff down |
-|---|---|---|---|---|---|---|
-| 0 | 21.6 | 21.7 | 21.9 | 21.6 | 21.9 | 21.9 |
-| 1 | 25.2 | 25.3 | 25.4 | 25.2 | 25.6 | 25.6 |
-| 2 | 29.7 | 29.8 | 29.9 | 29.6 | 30.1 | 30.2 |
-| 3 | 34.7 | 34.7 | 34.7 | 34.4 | 35.2 | 35.2 |
-| 4 | 40.8 | 40.9 | 40.9 | 40.6 | 41.4 | 41.5 |
-| 5 | 47.6 | 47.6 | 47.4 | 47.0 | 48.4 | 48.4 |
-| 6 | 55.9 | 55.9 | 55.5 | 55.0 | 57.0 | 57.0 |
-| 7 | 65.1 | 65.0 | 64.0 | 63.5 | 66.5 | 66.4 |
-| 8 | 75.3 | 75.1 | 76.0 | 75.3 | 76.3 | 76.2 |
-| 9 | 87.9 | 87.6 | 88.3 | 87.4 | 89.1 | 88.9 |
-| 10 | 103.4 | 102.9 | 103.6 | 102.4 | 104.9 | 104.6 |
-| 11 | 120.5 | 119.8 | 119.9 | 118.3 | 122.5 | 122.0 |
-| 12 | 141.6 | 140.6 | 140.8 | 138.7 | 144.1 | 143.4 |
-| 13 | 164.9 | 163.3 | 162.4 | 159.5 | 168.1 | 167.1 |
-| 14 | 193.3 | 191.0 | 188.8 | 184.9 | 197.7 | 196.2 |
-| 15 | 224.4 | 221.2 | 216.2 | 210.8 | 230.5 | 228.3 |
-
-| Corner | Span (code 15 over code 0) | Smallest step | Largest step |
+| Device | Type, L | Units × fins | Reason |
 |---|---|---|---|
-| tt | 10.38 | 15.7% | 17.8% |
-| ss | 9.88 | 14.5% | 18.8% |
-| ff | 10.53 | 14.7% | 17.8% |
+| diode_base_first, diode_base_second, diode_bit0, diode_bit1, diode_both | pmos_rvt, 40n | 233, 233, 117, 217 and 32 × 1 | the diode's offset enters every code, so it takes the most units; rvt keeps the diode in saturation at ss, where an lvt diode has only 0.095 V across it |
+| up_base, up_bit2, up_bit3, up_both | pmos_rvt, 40n | 400 × 4, 346 × 4, 397 × 10, 343 × 10 | fins set the coarse ratios and units the matching; bit 3 and both serve codes 8 to 15 and take 10 fins a unit |
+| replica_source_first, replica_source_second | pmos_rvt, 40n | 400 × 2 each | copy of up_base |
+| down_base, down_bit2, down_bit3, down_both | nmos_rvt, 40n | as the up segments | rvt raises the sink gates |
+| replica_sink_first, replica_sink_second | nmos_rvt, 40n | 400 × 2 each | copy of down_base |
+| source switches | rvt, 20n | 1 fin per 25 device fins, twice that in the series pairs | resistance scales with the group, and an off switch leaks little at ss |
+| up_on, up_off | pmos_slvt, 20n, 40 fins | | steering |
+| down_on, down_off | nmos_slvt, 20n, 32 fins | | steering |
+| replica switch copies | slvt, 20n | PMOS 40, 21, 11 and 6 fins, NMOS 32, 17, 9 and 5 fins on at coarse codes 0 to 3 | the main switch over the coarse factor |
+| amplifier pair, loads | nmos_slvt 32 units, pmos_lvt 8 units, 40n | | input common mode 0.30 to 0.70·VDD |
+| follower, follower sink | nmos_slvt and nmos_lvt, 40 fins | | level shift to the sink gates at ten times the feed current, so that the kick of the steering edges dies within a nanosecond |
+| amplifier_feed, amplifier_bias | pmos_lvt 80 fins on ibias, nmos_lvt 4 fins | | 1 to 1.6 µA into the diode that the amplifier tail and the follower sink mirror |
+| ccompensate, rzero | 2 pF in series with 10 kΩ at the amplifier output | | dominant pole of the replica loop, and a zero below its crossover, because the replica node integrates as well |
+| cdecouple_down_bias | 1 pF on the sink gates | | holds them against the steering edges |
+| dump follower | nmos_slvt pair of 8 fins, pmos_lvt loads of 8 fins, nmos_lvt tail of 32 fins | | holds dump at out between pulses |
+| cdump | 2 pF | | holds dump through a pulse |
 
-Largest up and down mismatch, 2·(I_up − I_down)/(I_up + I_down), over the output range 0.30·vdd to 0.70·vdd in steps of 0.05·vdd:
+The pump has 70 transistors at mismatch = 0 and 5,527 with every group expanded, and its largest group has 400 units. The common gate carries about 13,600 fins and no capacitor of its own (doc/failures/pump-ibias-decoupling.md), and the steering edges move it by up to 40 mV for about a nanosecond.
 
-| Corner | Code 0 | Code 7 | Code 15 |
+## pump results
+
+All figures in this section come from the schematic. The nominal figures come from benches/pump.sp (`make deck DECK=benches/pump.sp CORNER=X`, mismatch = 0), which takes its reference from the bias block and holds out at 0.50·VDD. It took 24, 12 and 28 CPU-seconds at tt, ss and ff. The currents are in µA, and each code over code 0 is compared with the same ratio at tt.
+
+| Code | tt up | tt down | ss up | ss down | ff up | ff down | ss against the tt table | ff against the tt table |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 20.13 | 20.13 | 16.96 | 16.81 | 24.75 | 24.74 |  |  |
+| 1 | 23.52 | 23.51 | 19.75 | 19.60 | 28.93 | 28.92 | -0.33% | +0.06% |
+| 2 | 27.48 | 27.47 | 23.01 | 22.86 | 33.82 | 33.81 | -0.62% | +0.13% |
+| 3 | 32.09 | 32.08 | 26.80 | 26.66 | 39.53 | 39.51 | -0.88% | +0.20% |
+| 4 | 37.51 | 37.50 | 31.48 | 31.20 | 46.12 | 46.11 | -0.40% | +0.03% |
+| 5 | 43.82 | 43.80 | 36.67 | 36.39 | 53.91 | 53.89 | -0.68% | +0.09% |
+| 6 | 51.20 | 51.17 | 42.73 | 42.46 | 63.03 | 63.01 | -0.93% | +0.16% |
+| 7 | 59.80 | 59.76 | 49.80 | 49.52 | 73.67 | 73.64 | -1.16% | +0.23% |
+| 8 | 69.93 | 69.91 | 58.48 | 58.13 | 86.01 | 85.98 | -0.75% | +0.06% |
+| 9 | 81.69 | 81.64 | 68.13 | 67.78 | 100.54 | 100.49 | -1.00% | +0.12% |
+| 10 | 95.44 | 95.38 | 79.41 | 79.04 | 117.54 | 117.49 | -1.24% | +0.20% |
+| 11 | 111.46 | 111.37 | 92.52 | 92.13 | 137.37 | 137.29 | -1.48% | +0.27% |
+| 12 | 130.08 | 130.02 | 108.49 | 108.16 | 160.05 | 159.98 | -1.01% | +0.10% |
+| 13 | 151.92 | 151.83 | 126.36 | 126.00 | 187.07 | 186.97 | -1.28% | +0.17% |
+| 14 | 177.46 | 177.32 | 147.19 | 146.78 | 218.70 | 218.58 | -1.55% | +0.26% |
+| 15 | 207.17 | 206.97 | 171.27 | 170.76 | 255.58 | 255.40 | -1.88% | +0.36% |
+
+ibias is lowest at fine code 3, at 0.497·VDD at tt, 0.585·VDD at ss and 0.442·VDD at ff. The currents follow the reference, which is 8.3 µA at ss and 12.4 µA at ff, so the register table holds each code over code 0.
+
+| Corner | Span (code 15 over code 0) | Smallest step | Largest step | Largest up and down mismatch, 0.30 to 0.70·VDD |
+|---|---|---|---|---|
+| tt | 10.29 | 16.7% | 17.0% | 0.61% (code 15 at 0.70·VDD) |
+| ss | 10.10 | 16.4% | 17.5% | 0.88% (code 0 at 0.50·VDD) |
+| ff | 10.33 | 16.5% | 16.9% | 0.30% (code 15 at 0.70·VDD) |
+
+The mismatch is 2·(I_up − I_down)/(I_up + I_down) at codes 0, 7 and 15 in steps of 0.05·VDD. The bench reads each current with the other source idle, so dump runs toward a rail, and at ss the switch to out on the idle side then leaks into out (doc/failures/pump-dump-leak.md). Near the top of the control range the up source runs out of headroom and the down current follows it through the replica. At 0.70·VDD codes 0, 7 and 15 carry 2.5%, 4.2% and 9.2% less than at half supply at ss, 2.0%, 2.3% and 4.4% less at tt, and 1.8%, 1.6% and 2.2% less at ff.
+
+With this pump as its load at code 7, benches/pfd.sp (`make deck DECK=benches/pfd.sp CORNER=tt`, 104 CPU-seconds) gives up and dn pulses of 62.8 and 65.7 ps at zero skew and a net charge of 0.54 fC in one reference period, about 9 ps of the code's 60.0 µA. Lags of fb of 100 ps and −100 ps give 5.89 fC and −4.91 fC, against 6.0 fC for the code's current. The offset at zero skew comes from the overlap of the two pulses, in which the net current reaches about 10 µA toward out. The detector bench was not run at ss or ff.
+
+The code current spread comes from `make bias-seeds CORNER=X` (scripts/bias_seeds.py, benches/bias_mismatch.sp, seeds 1 to 16, mismatch = 1, every group of the pump and of the bias block under the multiplier rule, out at 0.50·VDD). Each sigma is in percent of the mean. The own columns give the sigma of the code current over the reference that the bias block sank at the same seed, which is the pump's own share. The reference spreads by 1.26% at tt, 1.42% at ss and 1.12% at ff. The budget is 1.4% at codes 3 to 11 and 3% at the others.
+
+| Code | tt up | tt down | tt own up | tt own down | ss up | ss down | ss own up | ss own down | ff up | ff down | ff own up | ff own down |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.08 | 1.51 | 0.70 | 1.00 | 1.24 | 1.48 | 0.77 | 1.07 | 0.96 | 1.43 | 0.70 | 1.02 |
+| 1 | 1.09 | 1.41 | 0.66 | 0.85 | 1.26 | 1.41 | 0.74 | 0.91 | 0.98 | 1.33 | 0.66 | 0.87 |
+| 2 | 1.02 | 1.36 | 0.52 | 0.79 | 1.17 | 1.38 | 0.56 | 0.83 | 0.89 | 1.26 | 0.52 | 0.80 |
+| 3 | 1.06 | 1.30 | 0.49 | 0.65 | 1.22 | 1.35 | 0.55 | 0.67 | 0.94 | 1.20 | 0.49 | 0.65 |
+| 4 | 1.02 | 1.39 | 0.58 | 0.82 | 1.14 | 1.42 | 0.60 | 0.92 | 0.90 | 1.30 | 0.59 | 0.83 |
+| 5 | 1.02 | 1.31 | 0.51 | 0.69 | 1.15 | 1.36 | 0.55 | 0.79 | 0.90 | 1.22 | 0.52 | 0.69 |
+| 6 | 1.01 | 1.29 | 0.50 | 0.69 | 1.14 | 1.35 | 0.50 | 0.75 | 0.89 | 1.19 | 0.50 | 0.68 |
+| 7 | 1.04 | 1.25 | 0.42 | 0.55 | 1.17 | 1.32 | 0.45 | 0.61 | 0.92 | 1.14 | 0.43 | 0.54 |
+| 8 | 1.12 | 1.47 | 0.55 | 0.96 | 1.29 | 1.53 | 0.54 | 1.02 | 1.00 | 1.39 | 0.56 | 0.97 |
+| 9 | 1.12 | 1.40 | 0.52 | 0.86 | 1.29 | 1.48 | 0.53 | 0.93 | 1.00 | 1.32 | 0.52 | 0.86 |
+| 10 | 1.07 | 1.34 | 0.43 | 0.78 | 1.24 | 1.42 | 0.42 | 0.83 | 0.94 | 1.24 | 0.42 | 0.78 |
+| 11 | 1.09 | 1.31 | 0.40 | 0.69 | 1.27 | 1.40 | 0.41 | 0.74 | 0.97 | 1.21 | 0.39 | 0.68 |
+| 12 | 1.05 | 1.41 | 0.54 | 0.91 | 1.18 | 1.49 | 0.53 | 0.94 | 0.93 | 1.34 | 0.55 | 0.92 |
+| 13 | 1.05 | 1.34 | 0.50 | 0.80 | 1.19 | 1.44 | 0.50 | 0.84 | 0.94 | 1.26 | 0.50 | 0.80 |
+| 14 | 1.03 | 1.32 | 0.45 | 0.78 | 1.17 | 1.41 | 0.45 | 0.81 | 0.91 | 1.22 | 0.46 | 0.78 |
+| 15 | 1.05 | 1.27 | 0.40 | 0.67 | 1.19 | 1.36 | 0.41 | 0.70 | 0.94 | 1.18 | 0.40 | 0.66 |
+
+At codes 3 to 11 the pump's own share is 0.40 to 0.58% up and 0.55 to 0.96% down at tt, 0.41 to 0.60% and 0.61 to 1.02% at ss, and 0.39 to 0.59% and 0.54 to 0.97% at ff. The down side carries two mirror pairs to the up side's one, and it is largest at codes 4, 8 and 9, where the degeneration is least. The code currents meet 1.4% at every code at ff, at all but codes 8 and 9 (down) at tt, and at codes 3, 5, 6, 7 and 11 at ss, where the reference alone spreads by 1.42% (doc/failures/pump-reference-share.md). The sigma of (I_up − I_down) over their mean lies between 0.49% and 0.96% at tt, 0.53% and 1.10% at ss and 0.50% and 0.97% at ff, and its mean within 0.31% at tt and ff and 0.73% at ss. The lowest ibias over all seeds and codes is 0.491·VDD at tt, 0.579·VDD at ss and 0.437·VDD at ff. The sweeps took 153, 75 and 180 CPU-seconds at tt, ss and ff.
+
+The register table's reset values (rtl/registers.toml, pump_table), the model's table (scripts/model_params.py) and the pump records of tests/cases/model_params_tt.txt come from benches/pump_codes.sp in the blocks bench at tt, as the mean of the up and down currents over code 0. The reset of trim_constant, 38.05, follows from that characterisation through model/loop.py. The blocks bench (`signoff sim signoff/hebilock.toml blocks --corner X --out build/signoff_X`) then gives the rows below.
+
+| Row | tt | ss | ff |
 |---|---|---|---|
-| tt | 4.9% at 0.70·vdd | 2.7% at 0.70·vdd | 2.7% at 0.30·vdd |
-| ss | 5.2% at 0.70·vdd | 4.5% at 0.70·vdd | 6.6% at 0.30·vdd |
-| ff | 4.9% at 0.70·vdd | 2.2% at 0.70·vdd | 1.4% at 0.30·vdd |
+| pump_span | 10.29 | 10.13 | 10.33 |
+| pump_step_low (%) | 16.73 | 16.35 | 16.52 |
+| pump_step_high (%) | 16.97 | 17.41 | 16.92 |
+| pump_mismatch_worst_pct at 0.50·VDD | 0.10 | 0.89 | 0.07 |
+| bandwidth_low (MHz) | 6.49 | 6.08 | 6.52 |
+| bandwidth_high (MHz) | 8.99 | 9.12 | 9.21 |
+| phase_margin (°) | 60.8 | 57.8 | 62.2 |
+| CPU of the bench (s) | 151 | 150 | 162 |
 
-The mismatch is largest at the ends of the range, where the source or the sink leaves saturation and the replica does not follow it exactly. The budget of 5% is exceeded at ss for code 0 at 0.70·vdd and code 15 at 0.30·vdd.
-
-The bench measures each current with the other source idle. That is valid for this pump because the idle source then steers into dump and the replica loop, not dump, sets down_bias.
+The model's stack still takes three times the 2% budget of pump code current sigma, not the sweep's figures.
 
 ## loop_filter
 

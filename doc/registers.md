@@ -21,7 +21,7 @@ hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is alwa
 | 0x0a | gain_low_count | count | 14:0 | ro | 0 | Rising and falling fcnt edges over 128 reference cycles at v_trim_lo. |
 | 0x0c | gain_high_count | count | 14:0 | ro | 0 | Rising and falling fcnt edges over 128 reference cycles at v_trim_hi. |
 | 0x0e | lock_count | count | 14:0 | ro | 0 | Rising fcnt edges in the last lock window of 32 reference cycles, against a target of 32·M. |
-| 0x10 | trim_constant | value | 15:0 | rw | 0x235e | The constant c of the trim, unsigned with 8 fractional bits. The trim looks for the pump table entry nearest c·M/Δ_lock, with Δ_lock from the gain_curvature register. |
+| 0x10 | trim_constant | value | 15:0 | rw | 0x260d | The constant c of the trim, unsigned with 8 fractional bits. The trim looks for the pump table entry nearest c·M/Δ_lock, with Δ_lock from the gain_curvature register. |
 | 0x12 | override | band_manual | 0 | rw | 0 | Use the band field and skip the band search. The gain counts and their checks still run. |
 |  |  | icp_manual | 1 | rw | 0 | Use the icp field in place of the trim result. |
 |  |  | band | 8:4 | rw | 0 | Manual band code. |
@@ -43,7 +43,7 @@ Reset values of pump_table.relative_current by index:
 
 | Index | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Reset | 4096 | 4779 | 5632 | 6580 | 7737 | 9026 | 10600 | 12345 | 14279 | 16668 | 19608 | 22850 | 26852 | 31270 | 36655 | 42553 |
+| Reset | 4096 | 4785 | 5590 | 6529 | 7632 | 8914 | 10415 | 12163 | 14227 | 16617 | 19413 | 22670 | 26462 | 30903 | 36095 | 42135 |
 
 Sequence constants, in reference cycles or counts, as the package gives them:
 
