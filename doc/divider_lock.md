@@ -283,6 +283,21 @@ Every figure below is from the schematic under mismatch = 1 (the nominal rows un
 
 Every lock run held every band, 96 seeded runs and 6 nominal ones, 3,264 points in all. The tracking sigma is 0.65% to 1.04% over sixteen seeds at every corner, end and band, within the architecture's 1.4%, and the margin to the ±11% range is 9.7 to 12.7 sigmas. The largest seeded tracking magnitude is 2.94% (seed 12, ff, 0.70·VDD, band 0), and the worst drift of any band in a lock run 0.0042 cycles. The ring bias sigma of the pull-down side is 2.11% to 2.59%, within 3%, and that of the pull-up side 3.48% to 4.01%, above it at every corner (signoff/pending, ring_bias_sigma). A tracking run took 16 to 20 CPU-seconds and a lock run 161 to 213, against about 40 CPU-minutes for a lock run when every device of a group was its own instance.
 
+### Tracking part on the restacked bias block
+
+The bias block's amplifiers were then stacked in rows of groups (doc/bias.md), which changes every seed's ring bias currents. `make divider-tracking JOBS=2` (schematic, seeds 1 to 16 and the nominal circuit, both ends, three corners) ran again on it in 22.6 CPU-minutes, about 13 CPU-seconds a run. The lock part was not run again on this bias block. The divider benches of the sign-off configuration, one fixed seed a corner and end, gave 0 unlocked points at tt low end (seed 101) and at ss high end (seed 202) on it, each in 2.1 CPU-minutes (`signoff sim signoff/hebilock.toml divider_low --corner tt`, and divider_high at ss).
+
+| Corner | End | Tracking band 0 mean, sigma (%) | Tracking band 15 mean, sigma (%) | Tracking band 31 mean, sigma (%) | Margin to the ±11% range (sigmas) | ibias sigma (%) | Ring bias sigma n, p (%) |
+|---|---|---|---|---|---|---|---|
+| tt | low | +0.68, 0.97 | +0.11, 0.81 | +0.47, 0.76 | 11.0 | 0.28 | 2.36, 1.52 |
+| tt | high | +0.67, 0.97 | -0.14, 0.83 | +0.26, 0.80 | 10.8 | 0.28 | 2.36, 1.52 |
+| ss | low | -0.09, 0.87 | -0.58, 0.70 | -0.05, 0.66 | 12.2 | 0.33 | 2.01, 1.26 |
+| ss | high | -0.15, 0.85 | -0.86, 0.71 | -0.25, 0.68 | 12.5 | 0.33 | 2.01, 1.26 |
+| ff | low | +1.11, 1.09 | +0.61, 0.95 | +0.80, 0.89 | 9.3 | 0.26 | 2.82, 1.95 |
+| ff | high | +1.13, 1.08 | +0.39, 0.95 | +0.59, 0.91 | 9.3 | 0.26 | 2.82, 1.95 |
+
+The ring bias sigma is now within the architecture's 3% on both sides at every corner, and the tracking sigma within its 1.4%. The largest seeded tracking magnitude is 2.72% (seed 15, ff, 0.30·VDD, band 0).
+
 ## Fault
 
 tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. The divider then free-runs near f_osc and cannot hold f_osc/2.
