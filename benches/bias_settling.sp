@@ -5,10 +5,13 @@ bias start-up: ring bias settling after en rises
 .param mismatch=0
 .param t_enable=10n
 .param t_stop=300n
-.param t_max=100p
+.param t_max=20p
 
 vsupply vdd 0 {vdd}
-ven en 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
+* en comes through 1 kOhm with a 200 ps edge, because a 50 ps edge, alone or through 1 kOhm or an
+* inverter pair, stopped the run at the edge with a time step too small
+ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable+200p} {vdd})
+ren en_source en 1k
 vcal cal 0 0
 xbias en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
 

@@ -6,6 +6,7 @@
 + down_base_units=400 down_bit2_units=346 down_bit3_units=397 down_both_units=343
 + replica_sink_first_units=400 replica_sink_second_units=400
 + amplifier_pair_units=32 amplifier_load_units=8
++ dump_pair_units=256 dump_load_units=256 dump_pull_up_units=512 dump_compensation=1p dump_zero_resistance=2k
 + fin_resistance=6.4meg
 
 * Give every group a source switch of one fin per 25 device fins, so that the switch resistance
@@ -121,11 +122,20 @@ cdump dump vss {2e-12*cscale}
 cw_dump dump vss {cwire}
 
 * dump follower
-Ndump_in_out dump_mirror out dump_tail vss nmos_slvt l=40n nfin=8 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndump_in_dump dump dump dump_tail vss nmos_slvt l=40n nfin=8 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndump_tail dump_tail amplifier_bias vss vss nmos_lvt l=40n nfin=32 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndump_load_diode dump_mirror dump_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={mismatch*agauss(0,sigvt,1)}
-Ndump_load dump dump_mirror vdd vdd pmos_lvt l=40n nfin=8 delvtrand={mismatch*agauss(0,sigvt,1)}
+* A second stage whose pull-up matches the load at twice its current puts the first stage's output at
+* the load diode's level, so the follower has no systematic offset from unequal drain voltages. A
+* one-stage follower held dump 3 mV above out at ss, which moved the static phase error by 15 ps.
+Ndump_in_dump dump_mirror dump dump_tail vss nmos_slvt l=40n nfin={dump_pair_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(dump_pair_units)}
+Ndump_in_out dump_stage1 out dump_tail vss nmos_slvt l=40n nfin={dump_pair_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(dump_pair_units)}
+Ndump_tail dump_tail amplifier_bias vss vss nmos_lvt l=40n nfin=64 delvtrand={mismatch*agauss(0,sigvt,1)}
+Ndump_load_diode dump_mirror dump_mirror vdd vdd pmos_lvt l=40n nfin={dump_load_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(dump_load_units)}
+Ndump_load dump_stage1 dump_mirror vdd vdd pmos_lvt l=40n nfin={dump_load_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(dump_load_units)}
+Ndump_pull_up dump dump_stage1 vdd vdd pmos_lvt l=40n nfin={dump_pull_up_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(dump_pull_up_units)}
+Ndump_pull_down dump amplifier_bias vss vss nmos_lvt l=40n nfin=64 delvtrand={mismatch*agauss(0,sigvt,1)}
+cdump_compensate dump_stage1 dump_zero {dump_compensation*cscale}
+rdump_zero dump_zero dump {dump_zero_resistance*rscale}
+cw_dump_stage1 dump_stage1 vss {cwire}
+cw_dump_zero dump_zero vss {cwire}
 cw_dump_tail dump_tail vss {cwire}
 cw_dump_mirror dump_mirror vss {cwire}
 

@@ -41,7 +41,10 @@ TRACKING_STEPS_PER_CYCLE = 200
 
 BIAS_ENABLE = 10e-9
 BIAS_STOP = 300e-9
-BIAS_MAX_STEP = 100e-12
+
+# The enable edge starts every amplifier and the pump's reference together, and with a largest step of
+# 100 ps the run stopped there with a time step too small at tt and ff.
+BIAS_MAX_STEP = 20e-12
 
 PUMP_SEEDS = range(1, 17)
 

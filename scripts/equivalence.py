@@ -621,8 +621,7 @@ def record(run):
         f"delvtrand and keep no offset in either copy. The nominal row runs both copies with every offset zero, "
         f"which shows the difference that the expansion alone makes, and its tracking stands beside the band "
         f"{BAND} rows of doc/rings.md, which the blocks bench ran at its own stop time and step. The ss corner, the divider benches' lock runs "
-        f"and the loop are not part of the run, and the pump has no groups yet, so its code currents differ between "
-        f"the copies only through the bias block's reference.",
+        f"and the loop are not part of the run.",
         "",
         "| Figure | Deck | Conditions |",
         "|---|---|---|",

@@ -187,7 +187,7 @@ def test_bias_settling_deck_takes_the_bench_step_and_length(tmp_path):
     params = {"t_enable": f"{blocks.BIAS_ENABLE:g}", "t_stop": f"{blocks.BIAS_STOP:g}", "t_max": f"{blocks.BIAS_MAX_STEP:g}"}
     text = spice.render(blocks.BENCHES / "bias_settling.sp", params, tmp_path / "h.spice", tmp_path / "n.spice")
     lines = [line.strip() for line in text.splitlines()]
-    assert ".param t_max=1e-10" in lines and ".param t_stop=3e-07" in lines
+    assert ".param t_max=2e-11" in lines and ".param t_stop=3e-07" in lines
     assert ".tran 0.1n {t_stop} 0 {t_max}" in lines
 
     # the measurement is taken 100 ns after en, which the run must pass

@@ -122,11 +122,12 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 |---|---|---|
 | make loop CORNER=tt | the loop bench through signoff at one corner | doc/loop.md |
 | make loop-long CORNER=tt | the loop bench's code run to 1 µs outside signoff | doc/loop.md |
+| make loop-mismatch CORNER=tt | the loop bench with every device's offset under the fixed seed 7, outside signoff | doc/loop.md |
 | make divider-tracking | the divider sweep's free-running tracking and bias currents, nominal and sixteen seeds, both ends, at the three corners | doc/divider_lock.md |
 | make divider-seeds | the same, then both divider benches' lock runs for the nominal circuit and sixteen seeds | doc/divider_lock.md |
 | make tracking-seeds CORNER=tt | free-running ILFD tracking over sixteen seeds | doc/rings.md |
 | make lock-range CORNER=tt | ILFD locking range at bands 0, 15 and 31 | doc/rings.md |
-| make bias-seeds CORNER=tt | ring and pump currents over sixteen seeds | doc/bias.md |
+| make bias-seeds CORNER=tt | ring currents, the pump reference and the pump's up and down currents at every code over sixteen seeds | doc/pump.md, doc/bias.md |
 | make crossings | each block's shortest deck at the crossings of the ranges | doc/crossings.md |
 | make equivalence | the ILFD tracking and the ring and pump currents with every group lumped under the multiplier rule against every group expanded, sixteen seeds at tt and ff | doc/equivalence.md |
 | make logic | the logic bench alone | doc/logic.md |

@@ -43,7 +43,7 @@ The pump is a current-steering charge pump whose up path is one mirror from ibia
 
 Bits 0 and 1 act on the input diode. The diode has a base of 466 units, segments of 117 and 217 units that bits 0 and 1 switch off, and a segment of 32 units that comes back on when both are set. The active diode then has 800, 683, 583 and 498 units at fine codes 0 to 3, so the density of the whole PMOS side rises by 1.17 at each fine step and the three fine steps are equal, which two removable segments alone can't give. Each segment carries its own resistor, so the drop across a group's switch and resistor rises with the density. At half supply it is 0.083 V at fine code 0 and 0.132 V at fine code 3 at tt, and 0.081 V and 0.127 V at ss. Bits 2 and 3 act on the output, which is built from four segments at the diode's density. The base segment is always on, the second is on with bit 2, the third with bit 3 and the fourth with both, through two series switches. The segments give 1.865, 3.48 and 6.49 times the base current. The fine bits move the output density by 1.61 at most, so every code keeps at least 0.08 V of degeneration.
 
-The up and down sources never switch off. Each is steered to out or to the dump node by a pair of slvt switches of 40 fins (up, upb) or 32 fins (dn, dnb), the gate loads for which the detector's drivers are sized. While both are idle the up current flows into dump and the down current out of it. The degenerated sources have almost no output conductance, so dump has no pull of its own toward out. A follower holds it at out, and 2 pF hold it through a pulse, because the up and down drains carry about 10,000 fins each and would share their charge with out at every steering edge whenever dump sits apart from out (doc/failures/pump-dump-charge.md).
+The up and down sources never switch off. Each is steered to out or to the dump node by a pair of slvt switches of 40 fins (up, upb) or 32 fins (dn, dnb), the gate loads for which the detector's drivers are sized. While both are idle the up current flows into dump and the down current out of it. The degenerated sources have almost no output conductance, so dump has no pull of its own toward out. A two-stage follower holds it within 0.12 mV of out from 0.30 to 0.70·VDD at every corner, and 2 pF hold it through a pulse, because the up and down drains carry about 10,000 fins each and would share their charge with out at every steering edge whenever dump sits apart from out (doc/failures/pump-dump-charge.md).
 
 The down sink has the up source's four segments in NMOS, with the same units and fins, switched by bits 2 and 3 at their source switches. A replica of the up base segment, with its own copies of both steering switches, feeds a replica sink of the down base segment. An amplifier with an slvt input pair holds the replica node at out. A follower sets the sink gates one slvt gate drop below the amplifier output, so that the input pair keeps its drain above its source up to 0.70·VDD. The loop follows a 50 mV step of out with 2 mV of overshoot at tt, and holds the sink gates within 1 mV from peak to peak under pulses near lock (doc/failures/pump-replica-kick.md). The coarse bits thin the replica's switch copies as they add output segments, so that the copies drop what the main switches drop at every code and the down current follows the up current where the up source leaves saturation. Down thus carries the spread of two mirror pairs, diode to replica and replica sink to sink, and up the spread of one.
 
@@ -74,10 +74,11 @@ Every group below is one instance under the multiplier rule, whose units paramet
 | amplifier_feed, amplifier_bias | pmos_lvt 80 fins on ibias, nmos_lvt 4 fins | | 1 to 1.6 µA into the diode that the amplifier tail and the follower sink mirror |
 | ccompensate, rzero | 2 pF in series with 10 kΩ at the amplifier output | | dominant pole of the replica loop, and a zero below its crossover, because the replica node integrates as well |
 | cdecouple_down_bias | 1 pF on the sink gates | | holds them against the steering edges |
-| dump follower | nmos_slvt pair of 8 fins, pmos_lvt loads of 8 fins, nmos_lvt tail of 32 fins | | holds dump at out between pulses |
+| dump follower, first stage | nmos_slvt pair and pmos_lvt loads, 40n, 256 units × 1 fin each, nmos_lvt tail of 64 fins | | holds dump at out between pulses, with a random offset of about 1.5 mV sigma |
+| dump follower, second stage | pmos_lvt pull-up of 512 units × 1 fin, nmos_lvt pull-down of 64 fins, 1 pF with 2 kΩ from the first stage's output to dump | | the pull-up matches the loads at twice their current, so the first stage's output sits at the load diode's level and the follower has no systematic offset (doc/failures/pump-dump-follower-offset.md) |
 | cdump | 2 pF | | holds dump through a pulse |
 
-The pump has 70 transistors at mismatch = 0 and 5,527 with every group expanded, and its largest group has 400 units. The common gate carries about 13,600 fins and no capacitor of its own (doc/failures/pump-ibias-decoupling.md), and the steering edges move it by up to 40 mV for about a nanosecond.
+The pump has 72 transistors at mismatch = 0 and 7,060 with every group expanded, and its largest group, the dump follower's pull-up, has 512 units. The common gate carries about 13,600 fins and no capacitor of its own (doc/failures/pump-ibias-decoupling.md), and the steering edges move it by up to 40 mV for about a nanosecond.
 
 ## pump results
 
@@ -112,7 +113,7 @@ ibias is lowest at fine code 3, at 0.497·VDD at tt, 0.585·VDD at ss and 0.442�
 
 The mismatch is 2·(I_up − I_down)/(I_up + I_down) at codes 0, 7 and 15 in steps of 0.05·VDD. The bench reads each current with the other source idle, so dump runs toward a rail, and at ss the switch to out on the idle side then leaks into out (doc/failures/pump-dump-leak.md). Near the top of the control range the up source runs out of headroom and the down current follows it through the replica. At 0.70·VDD codes 0, 7 and 15 carry 2.5%, 4.2% and 9.2% less than at half supply at ss, 2.0%, 2.3% and 4.4% less at tt, and 1.8%, 1.6% and 2.2% less at ff.
 
-With this pump as its load at code 7, benches/pfd.sp (`make deck DECK=benches/pfd.sp CORNER=tt`, 104 CPU-seconds) gives up and dn pulses of 62.8 and 65.7 ps at zero skew and a net charge of 0.54 fC in one reference period, about 9 ps of the code's 60.0 µA. Lags of fb of 100 ps and −100 ps give 5.89 fC and −4.91 fC, against 6.0 fC for the code's current. The offset at zero skew comes from the overlap of the two pulses, in which the net current reaches about 10 µA toward out. The detector bench was not run at ss or ff.
+With this pump as its load at code 7, benches/pfd.sp (`make deck DECK=benches/pfd.sp CORNER=tt`, schematic) gives up and dn pulses of 62.8 and 65.7 ps at zero skew and a net charge of 0.42 fC in one reference period, about 7 ps of the code's 60.0 µA. Lags of fb of 100 ps and −100 ps give 6.34 fC and −5.70 fC, against 6.0 fC for the code's current. With the one-stage dump follower before it the same deck gave 0.54 fC, 5.89 fC and −4.91 fC. The detector bench was not run at ss or ff, and the loop bench's own skew deck gives the zero-charge skew at its code and lock point at every corner (doc/loop.md).
 
 The code current spread comes from `make bias-seeds CORNER=X` (scripts/bias_seeds.py, benches/bias_mismatch.sp, seeds 1 to 16, mismatch = 1, every group of the pump and of the bias block under the multiplier rule, out at 0.50·VDD). Each sigma is in percent of the mean. The own columns give the sigma of the code current over the reference that the bias block sank at the same seed, which is the pump's own share. The reference spreads by 1.26% at tt, 1.42% at ss and 1.12% at ff. The budget is 1.4% at codes 3 to 11 and 3% at the others.
 
