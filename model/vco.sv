@@ -12,11 +12,14 @@ module vco (
 
   localparam real STILL_FREQUENCY = 1e6;
   localparam real STILL_POLL = 100.0;
+  localparam real SETTLING_STEP = 100.0;
 
   real first_edge;
   bit  stop_outside;
   bit  outside;
   real fraction;
+  real half_period;
+  real phase;
 
   initial begin
     clk = 0;
@@ -36,10 +39,26 @@ module vco (
       if (ring_scale > 0 && $isunknown(band))
         $fatal(1, "vco: band code unknown at %t", $realtime);
       frequency = ring_scale * band_frequency(band, vctrl);
-      if (frequency < STILL_FREQUENCY)
+      if (frequency < STILL_FREQUENCY) begin
+        phase = 0;
         #(STILL_POLL);
-      else
-        #(0.5e12 / frequency) clk = ~clk;
+      end else begin
+        half_period = 0.5e12 / frequency;
+
+        // While the bias settles, a long half period is taken in short steps of phase, because a half
+        // period fixed at the first slow instant held the oscillator back past the band search.
+        if (ring_scale < 1.0 && half_period > SETTLING_STEP) begin
+          phase = phase + SETTLING_STEP / half_period;
+          #(SETTLING_STEP);
+          if (phase >= 1.0) begin
+            phase = 0;
+            clk = ~clk;
+          end
+        end else begin
+          phase = 0;
+          #(half_period) clk = ~clk;
+        end
+      end
     end
   end
 

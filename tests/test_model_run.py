@@ -264,6 +264,13 @@ def test_cold_start_with_the_logic_picks_the_nearest_band(tmp_path):
     assert 1.0 < model_run.lock_time_us(rows) < 5.0
 
 
+def test_a_bias_that_starts_early_leaves_the_band_search_its_oscillator(tmp_path):
+    rows = model_run.cold_start(CASES / "model_params_bias_fast_start_ff.txt", tmp_path, ratio_codes=[0])
+    row = rows[0]
+    assert row["calibration_failed"] == 0 and row["locked"] == 1 and row["held"] == 1
+    assert row["f_osc_hz"] == pytest.approx(4e9, rel=1e-4)
+
+
 def test_full_fin_divider_does_not_divide_by_two_and_no_lock_is_claimed(tmp_path):
     # The divider free-runs at f_osc, so the detector pulls the oscillator down from 6.0 GHz towards
     # half of it, the pump stops at ground, and the counter on count_div2 sees the oscillator.

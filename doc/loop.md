@@ -177,28 +177,26 @@ therefore see other offsets than the blocks inside the loop deck. The code, the 
 skew that the model takes belong to those draws, while the lock, spur and static phase error figures
 are the loop deck's own.
 
-`make loop-mismatch CORNER=tt` ran once on the working tree after commit 97346ab (schematic), to try
-the target on the pump of that commit, which is being redesigned. The coordinator's run on the final
-pump is the record.
+`make loop-mismatch CORNER=tt` on the circuits of commit 7f89816 (schematic, seed 7) gives the record
+below. The run took 975 CPU-seconds.
 
 | Figure | tt, seed 7 | Limit |
 |---|---|---|
-| logic and bench code | 4 and 2 | |
-| lock_up_ua, lock_down_ua | 55.4, 63.4 | |
-| zero_charge_skew_ps | -50.4, from the second skew run | |
-| phase_before_step_ps | -65.9 | |
-| lock_error_ppm | 44.3 | at most 100 |
-| ref_spur_dbc | -55.8 | at most -35 |
-| static_phase_error_ps | 183.1 | at most 15, stretch |
-| vctrl_offset_mv | -0.25 | -2 to 2 |
-| settle_1ps_ns | 312, 12 ns into the figure window | |
-| model_settled_offset_ps, agreement_pct | -50.6, 157.5 | at most 20 |
-| bench_cpu_s | 863 | |
+| logic, bench and preset code | 5, 5 and 5 | |
+| zero_charge_skew_ps, model_settled_offset_ps | 2.08, 3.47 | |
+| lock_error_ppm | 14.06 | at most 100 |
+| ref_spur_dbc | -58.68 | at most -35 |
+| static_phase_error_ps | 0.99 | at most 15, stretch |
+| vctrl_offset_mv | 0.08 | -2 to 2 |
+| agreement_pct | 16.27 | at most 20 |
 
-The loop settled with fdiv 183 ps ahead of ref. Under offsets the pump's up and down currents part
-widely, as design review R24 found, so the static phase error misses its stretch limit by a factor
-of 12. The model's agreement means little here, because its pump and detector come from other
-draws of the offsets than the loop deck's.
+Two earlier runs of the target missed. On the pump of commit 97346ab, whose single-instance mirrors
+let up and down part under offsets (design review R24), the loop settled with fdiv 183 ps ahead of
+ref, with 44.3 ppm and -55.8 dBc. On the pump of degenerated groups with its first, one-stage dump
+follower the loop deck's own draw settled at 7.12 ps, 20.1 ppm and -57.3 dBc, but the skew deck's
+draw read -44.1 ps, of which the follower's offset made all but about 4 ps
+(doc/failures/pump-dump-follower-offset.md). The model's agreement means little under offsets,
+because its pump and detector come from other draws than the loop deck's.
 
 ## Results
 

@@ -115,26 +115,26 @@ The mismatch is 2·(I_up − I_down)/(I_up + I_down) at codes 0, 7 and 15 in ste
 
 With this pump as its load at code 7, benches/pfd.sp (`make deck DECK=benches/pfd.sp CORNER=tt`, schematic) gives up and dn pulses of 62.8 and 65.7 ps at zero skew and a net charge of 0.42 fC in one reference period, about 7 ps of the code's 60.0 µA. Lags of fb of 100 ps and −100 ps give 6.34 fC and −5.70 fC, against 6.0 fC for the code's current. With the one-stage dump follower before it the same deck gave 0.54 fC, 5.89 fC and −4.91 fC. The detector bench was not run at ss or ff, and the loop bench's own skew deck gives the zero-charge skew at its code and lock point at every corner (doc/loop.md).
 
-The code current spread comes from `make bias-seeds CORNER=X` (scripts/bias_seeds.py, benches/bias_mismatch.sp, seeds 1 to 16, mismatch = 1, every group of the pump and of the bias block under the multiplier rule, out at 0.50·VDD). Each sigma is in percent of the mean. The own columns give the sigma of the code current over the reference that the bias block sank at the same seed, which is the pump's own share. The reference spreads by 1.26% at tt, 1.42% at ss and 1.12% at ff. The budget is 1.4% at codes 3 to 11 and 3% at the others.
+The code current spread comes from `make bias-seeds CORNER=X` (scripts/bias_seeds.py, benches/bias_mismatch.sp, seeds 1 to 16, mismatch = 1, every group of the pump and of the bias block under the multiplier rule, out at 0.50·VDD), run on the circuits of commit 064fbdf, whose pump differs from this revision's only in the dump follower, which carries no code current in this deck. Each sigma is in percent of the mean. The own columns give the sigma of the code current over the reference that the bias block sank at the same seed, which is the pump's own share. The reference spreads by 0.28% at tt, 0.33% at ss and 0.26% at ff. The budget is 1.4% at codes 3 to 11 and 3% at the others. The worst at codes 3 to 11 is 0.87%, 0.96% and 0.87% at tt, ss and ff, and at the other codes 0.80%, 1.10% and 0.79%. The sweeps took 191, 113 and 214 CPU-seconds. With the bias block before its amplifiers were stacked, whose reference spread by 1.26% at tt, the same pump missed 1.4% at codes 8 and 9 at tt and at four codes at ss.
 
 | Code | tt up | tt down | tt own up | tt own down | ss up | ss down | ss own up | ss own down | ff up | ff down | ff own up | ff own down |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.08 | 1.51 | 0.70 | 1.00 | 1.24 | 1.48 | 0.77 | 1.07 | 0.96 | 1.43 | 0.70 | 1.02 |
-| 1 | 1.09 | 1.41 | 0.66 | 0.85 | 1.26 | 1.41 | 0.74 | 0.91 | 0.98 | 1.33 | 0.66 | 0.87 |
-| 2 | 1.02 | 1.36 | 0.52 | 0.79 | 1.17 | 1.38 | 0.56 | 0.83 | 0.89 | 1.26 | 0.52 | 0.80 |
-| 3 | 1.06 | 1.30 | 0.49 | 0.65 | 1.22 | 1.35 | 0.55 | 0.67 | 0.94 | 1.20 | 0.49 | 0.65 |
-| 4 | 1.02 | 1.39 | 0.58 | 0.82 | 1.14 | 1.42 | 0.60 | 0.92 | 0.90 | 1.30 | 0.59 | 0.83 |
-| 5 | 1.02 | 1.31 | 0.51 | 0.69 | 1.15 | 1.36 | 0.55 | 0.79 | 0.90 | 1.22 | 0.52 | 0.69 |
-| 6 | 1.01 | 1.29 | 0.50 | 0.69 | 1.14 | 1.35 | 0.50 | 0.75 | 0.89 | 1.19 | 0.50 | 0.68 |
-| 7 | 1.04 | 1.25 | 0.42 | 0.55 | 1.17 | 1.32 | 0.45 | 0.61 | 0.92 | 1.14 | 0.43 | 0.54 |
-| 8 | 1.12 | 1.47 | 0.55 | 0.96 | 1.29 | 1.53 | 0.54 | 1.02 | 1.00 | 1.39 | 0.56 | 0.97 |
-| 9 | 1.12 | 1.40 | 0.52 | 0.86 | 1.29 | 1.48 | 0.53 | 0.93 | 1.00 | 1.32 | 0.52 | 0.86 |
-| 10 | 1.07 | 1.34 | 0.43 | 0.78 | 1.24 | 1.42 | 0.42 | 0.83 | 0.94 | 1.24 | 0.42 | 0.78 |
-| 11 | 1.09 | 1.31 | 0.40 | 0.69 | 1.27 | 1.40 | 0.41 | 0.74 | 0.97 | 1.21 | 0.39 | 0.68 |
-| 12 | 1.05 | 1.41 | 0.54 | 0.91 | 1.18 | 1.49 | 0.53 | 0.94 | 0.93 | 1.34 | 0.55 | 0.92 |
-| 13 | 1.05 | 1.34 | 0.50 | 0.80 | 1.19 | 1.44 | 0.50 | 0.84 | 0.94 | 1.26 | 0.50 | 0.80 |
-| 14 | 1.03 | 1.32 | 0.45 | 0.78 | 1.17 | 1.41 | 0.45 | 0.81 | 0.91 | 1.22 | 0.46 | 0.78 |
-| 15 | 1.05 | 1.27 | 0.40 | 0.67 | 1.19 | 1.36 | 0.41 | 0.70 | 0.94 | 1.18 | 0.40 | 0.66 |
+| 0 | 0.69 | 0.64 | 0.53 | 0.61 | 0.78 | 1.10 | 0.56 | 1.04 | 0.70 | 0.62 | 0.55 | 0.60 |
+| 1 | 0.63 | 0.63 | 0.46 | 0.59 | 0.70 | 0.93 | 0.46 | 0.86 | 0.63 | 0.61 | 0.47 | 0.59 |
+| 2 | 0.61 | 0.54 | 0.43 | 0.48 | 0.70 | 0.85 | 0.47 | 0.77 | 0.61 | 0.52 | 0.44 | 0.46 |
+| 3 | 0.55 | 0.53 | 0.37 | 0.48 | 0.61 | 0.71 | 0.40 | 0.64 | 0.55 | 0.52 | 0.38 | 0.47 |
+| 4 | 0.66 | 0.60 | 0.52 | 0.57 | 0.75 | 0.86 | 0.51 | 0.77 | 0.65 | 0.58 | 0.53 | 0.56 |
+| 5 | 0.58 | 0.58 | 0.44 | 0.55 | 0.66 | 0.75 | 0.42 | 0.66 | 0.57 | 0.56 | 0.44 | 0.54 |
+| 6 | 0.56 | 0.50 | 0.39 | 0.43 | 0.65 | 0.72 | 0.41 | 0.62 | 0.55 | 0.48 | 0.40 | 0.42 |
+| 7 | 0.48 | 0.49 | 0.30 | 0.44 | 0.56 | 0.62 | 0.32 | 0.53 | 0.47 | 0.48 | 0.31 | 0.42 |
+| 8 | 0.50 | 0.87 | 0.36 | 0.80 | 0.56 | 0.96 | 0.36 | 0.83 | 0.49 | 0.87 | 0.38 | 0.82 |
+| 9 | 0.46 | 0.76 | 0.32 | 0.69 | 0.53 | 0.84 | 0.32 | 0.70 | 0.45 | 0.75 | 0.33 | 0.69 |
+| 10 | 0.50 | 0.71 | 0.35 | 0.63 | 0.55 | 0.81 | 0.36 | 0.68 | 0.49 | 0.70 | 0.36 | 0.63 |
+| 11 | 0.43 | 0.64 | 0.29 | 0.56 | 0.48 | 0.72 | 0.30 | 0.59 | 0.43 | 0.62 | 0.29 | 0.55 |
+| 12 | 0.55 | 0.80 | 0.40 | 0.74 | 0.60 | 0.84 | 0.38 | 0.72 | 0.54 | 0.79 | 0.42 | 0.75 |
+| 13 | 0.51 | 0.73 | 0.37 | 0.66 | 0.57 | 0.77 | 0.35 | 0.66 | 0.50 | 0.71 | 0.37 | 0.65 |
+| 14 | 0.48 | 0.69 | 0.30 | 0.60 | 0.52 | 0.75 | 0.29 | 0.63 | 0.47 | 0.67 | 0.31 | 0.59 |
+| 15 | 0.41 | 0.63 | 0.23 | 0.55 | 0.45 | 0.69 | 0.23 | 0.60 | 0.41 | 0.60 | 0.23 | 0.53 |
 
 At codes 3 to 11 the pump's own share is 0.40 to 0.58% up and 0.55 to 0.96% down at tt, 0.41 to 0.60% and 0.61 to 1.02% at ss, and 0.39 to 0.59% and 0.54 to 0.97% at ff. The down side carries two mirror pairs to the up side's one, and it is largest at codes 4, 8 and 9, where the degeneration is least. The code currents meet 1.4% at every code at ff, at all but codes 8 and 9 (down) at tt, and at codes 3, 5, 6, 7 and 11 at ss, where the reference alone spreads by 1.42% (doc/failures/pump-reference-share.md). The sigma of (I_up − I_down) over their mean lies between 0.49% and 0.96% at tt, 0.53% and 1.10% at ss and 0.50% and 0.97% at ff, and its mean within 0.31% at tt and ff and 0.73% at ss. The lowest ibias over all seeds and codes is 0.491·VDD at tt, 0.579·VDD at ss and 0.437·VDD at ff. The sweeps took 153, 75 and 180 CPU-seconds at tt, ss and ff.
 
