@@ -34,8 +34,10 @@ xpump up upb dn dnb icp0 icp1 icp2 icp3 ibias out vdd 0 pump
 * output held at the middle of the control range
 vout out 0 {0.5*vdd}
 
-* noopiter starts the first point in gmin stepping, because the direct Newton attempt fails there
-.options rshunt=1e10 noopiter
+* The first point starts with Newton's method and falls back to gmin stepping by itself. Starting in
+* gmin stepping with noopiter failed at ff for seed 16, where ngspice then stopped in its transient
+* operating point.
+.options rshunt=1e10
 .control
 let supply = @vsupply[dc]
 

@@ -200,7 +200,43 @@ because its pump and detector come from other draws than the loop deck's.
 
 ## Results
 
-### Runs with the lock-point model
+### Sign-off run of this revision
+
+These figures come from the sign-off run of `bash .ci/run` on a clean clone of commit ca8a64d
+(schematic, the model for agreement_pct), whose pump is built of degenerated groups with a two-stage
+dump follower and whose bias block has stacked amplifiers. The loop runs the logic's code at every
+corner. At ff the logic's code is 4 and the bench's own rule would give 3, and code 4 there now holds
+37.95 ppm, where the circuits before the divider's inverter was scaled held a plateau at code 4
+(doc/failures/loop-logic-code-ff.md).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| preset band, bench vctrl (V) | 6, 0.37394 | 2, 0.34896 | 11, 0.34400 | |
+| logic and bench code, current (µA) | 5 and 5, 43.8 | 6 and 6, 42.7 | 4 and 3, 46.1 | |
+| lock_up_ua, lock_down_ua | 43.718, 43.704 | 42.755, 42.572 | 46.237, 46.224 | |
+| zero_charge_skew_ps | -2.91 | -7.01 | 0.28 | |
+| pfd_pulse_ps | 62.8 | 88.7 | 45.0 | |
+| phase_before_step_ps | -5.32 | -6.43 | -0.33 | |
+| lock_error_ppm | 18.12 | 9.89 | 37.95 | at most 100 |
+| ref_spur_dbc | -56.73 | -58.37 | -57.35 | at most -35 |
+| power_mw | 2.17 | 1.68 | 2.92 | at most 20 at tt |
+| static_phase_error_ps | 5.31 | 9.71 | 1.43 | at most 15, stretch |
+| vctrl_offset_mv | -0.13 | -0.01 | 0.18 | -2 to 2 |
+| peak_after_step_ps, overshoot_ps | -107.2, 2.75 | -110.3, -2.57 | -100.3, 12.89 | |
+| settle_1ps_ns | 288 | 268 | 308 | |
+| model_settled_offset_ps | -1.53 | -5.23 | 1.03 | |
+| agreement_pct | 17.04 | 15.27 | 15.06 | at most 20 |
+| loop_cpu_s | 746 | 716 | 786 | |
+| bench_cpu_s | 973 | 938 | 1017 | |
+
+Every row is met. The model now settles within 2.3 to 3.8 ps of the transistors' phase before the
+step, but the transistor loop takes back the step more slowly in its first cycles than the model,
+and agreement_pct reads 15 to 17% against the architecture's 10% (signoff/pending
+model_agreement_budget, doc/failures/loop-agreement-grouped-pump.md). With the pump's first,
+one-stage dump follower the same bench at ss read 16.96 ps of static phase error against 15 ps
+(doc/failures/pump-dump-follower-offset.md).
+
+### Runs with the lock-point model on the earlier pump
 
 These figures come from `signoff sim signoff/hebilock.toml loop --corner CORNER --out
 build/signoff/loop_CORNER` on the working tree (schematic, the model for agreement_pct), with the
