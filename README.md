@@ -39,10 +39,9 @@ R −15%, C −10%). Figures marked schematic come from hand-written transistor 
 on every local net and no extracted layout, simulated in ngspice 45 on the ASAP7 BSIM-CMG models.
 Figures marked model come from the real-number model with parameters that the blocks bench
 measured on the schematic at the same corner. Every figure in the table comes from the sign-off run
-of `bash .ci/run` on a clean clone of commit 3dabfa1, whose circuits, benches and logic are those of
-this revision. The loop bench runs its own pump code and prints the logic's code beside it. They
-are the same at tt and ff (4 and 3), and at ss the bench runs 5 where the logic would choose 6
-(doc/failures/loop-logic-code-ff.md, signoff/pending loop_trim_rule).
+of `bash .ci/run` on a clean clone of commit 5a6bb8e, whose circuits, benches and logic are those of
+this revision. The loop bench runs the pump code that the logic's trim rule picks from its gain counts,
+5, 6 and 4 at tt, ss and ff, and prints its own rule's code beside it (5, 6 and 3).
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -51,43 +50,57 @@ are the same at tt and ff (4 and 3), and at ss the bench runs 5 where the logic 
 | band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.7 | 55.2 | 80.4 | blocks, schematic |
 | divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_low, schematic with mismatch |
 | divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_high, schematic with mismatch |
-| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.03 | 10.41 | blocks, schematic |
-| pump_step_low, least step (%) | at least 12 | 15.6 | 14.9 | 14.9 | blocks, schematic |
-| pump_step_high, largest step (%) | at most 22 | 17.7 | 18.0 | 17.8 | blocks, schematic |
-| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.47 | 6.03 | 6.51 | blocks, model |
-| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 9.01 | 9.17 | 9.22 | blocks, model |
-| phase_margin, least after trim (°) | at least 55 | 60.8 | 57.7 | 62.2 | blocks, model |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.01 | 3.15 | 2.93 | blocks, model with the logic |
-| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 8.39 | 16.3 | 3.70 | loop, schematic |
-| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −59.1 | −59.3 | −58.8 | loop, schematic |
-| power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.04 | 1.58 | 2.77 | loop, schematic |
-| static_phase_error, stretch (ps) | at most 15 | 5.37 | 4.85 | 7.76 | loop, schematic |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 5.48 | 4.12 | 10.35 | loop, schematic and model |
+| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.10 | 10.33 | blocks, schematic |
+| pump_step_low, least step (%) | at least 12 | 16.7 | 16.3 | 16.5 | blocks, schematic |
+| pump_step_high, largest step (%) | at most 22 | 17.0 | 17.6 | 16.9 | blocks, schematic |
+| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.75 | 6.28 | 6.78 | blocks, model |
+| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.74 | 8.94 | 8.95 | blocks, model |
+| phase_margin, least after trim (°) | at least 55 | 61.2 | 58.3 | 62.5 | blocks, model |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 2.98 | 3.17 | 2.94 | blocks, model with the logic |
+| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 18.1 | 9.9 | 38.0 | loop, schematic |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −56.7 | −58.4 | −57.4 | loop, schematic |
+| power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.17 | 1.68 | 2.92 | loop, schematic |
+| static_phase_error, stretch (ps) | at most 15 | 5.31 | 9.71 | 1.43 | loop, schematic |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 17.04 | 15.27 | 15.06 | loop, schematic and model |
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.49 | −1.22 | 0.57 | blocks, schematic |
-| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.00092 | 0.053 | 0.0000178 | blocks, schematic |
-| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.14 | +0.0046 | +0.13 | loop, schematic |
+| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0014 | 0.0138 | 0.00014 | blocks, schematic |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.13 | −0.01 | 0.18 | loop, schematic |
 
 The divider benches run the oscillator, the ILFD and the bias block with every device's threshold
 offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). In that sign-off run
-they took 1.8 to 2.7 CPU-minutes a corner, all with 0 unlocked points, the loop bench 12.3 to 13.3 and
-the blocks bench 2.9 to 3.1, within the architecture's 8, 25 and 6, and the whole .ci/run took 22
-minutes on 8 cores and 79 CPU-minutes (doc/cpu_time.md). The loop bench runs 440 ns, ten reference
+they took 1.9 to 2.8 CPU-minutes a corner, all with 0 unlocked points, and the loop bench 16.0 to 17.4,
+within the architecture's 8 and 25. The blocks bench took 6.5, 4.9 and 10.4 CPU-minutes at tt, ss and
+ff against its 6, because it now measures the pump over sixteen seeds (signoff/pending blocks_cpu,
+doc/cpu_time.md). The whole .ci/run took 35.0 minutes of wall time on 8 cores and 128 CPU-minutes
+of user time, within the architecture's 220. The loop bench runs 440 ns, ten reference
 cycles before the 100 ps step and 100 after it, of which the last 25 are the figure window
 (doc/loop.md). The rows jitter, bringup and the flow rows are not measured yet. Every row that is
 missed or not measured stands in signoff/pending with its figure and reason, together with the
 design budgets of the architecture that are not met yet. The mismatch sweeps, the ILFD's locking
 range and the crossings of the specification's ranges are recorded in doc/rings.md, doc/bias.md,
-doc/divider_lock.md, doc/equivalence.md and doc/crossings.md. In `make divider-seeds` every one of
-the 96 seeded lock runs and the 6 nominal ones held every band, and the ILFD's free-running tracking
-sigma over sixteen seeds is 0.65% to 1.04% at every corner and end (schematic, doc/divider_lock.md). Random jitter and phase noise have not been estimated yet.
+doc/pump.md, doc/divider_lock.md, doc/equivalence.md and doc/crossings.md. The blocks bench measures
+the pump's code currents over sixteen seeds at its corner and the model stacks three times that
+sigma, 0.84%, 0.86% and 0.85% at tt, ss and ff against 1.4% (pump_sigma_pct at the codes that the trim chooses, schematic).
+It also measures the ILFD's locking edges at band 15 and v_mid and hands them to the model. `make
+bias-seeds` gives the pump's code current sigma at most 0.96% at codes 3 to 11 and 1.10% at the
+others over tt, ss and ff, against 1.4% and 3% (schematic, doc/pump.md). `make loop-mismatch` at tt,
+seed 7, locks within 14.06 ppm with a static phase error of 0.99 ps (schematic, doc/loop.md). In
+`make divider-seeds` every one of the 96 seeded lock runs and the 6 nominal ones held every band on
+the bias block before its amplifiers were stacked, and on the present one the ILFD's free-running
+tracking sigma over sixteen seeds is 0.66% to 1.09% at every corner and end and the ring bias sigma
+1.26% to 2.82% (make divider-tracking, schematic, doc/divider_lock.md). Random jitter and phase noise
+have not been estimated yet.
 
 The sign-off plants three faults in copies of the project, each a patch in tests/faults/:
 band_search_farther (the band search keeps the farther neighbour, caught by logic_bench),
 pump_trim_bit (a pump trim bit of the wrong weight, caught by bandwidth_high) and ilfd_full_fin (the
-ILFD's starving devices at full fins, caught by lock_time).
+ILFD's starving devices at full fins, aimed at lock_time). In the sign-off run of commit 5a6bb8e the
+first two were caught and ilfd_full_fin was not, because the blocks bench on the patched copy stops
+on the locking edges that it now measures before lock_time is reached, so that run ended in SIGNOFF
+FAIL (doc/failures/fault-ilfd-full-fin-edges.md).
 
 doc/plots/tuning_tt.png and doc/plots/lock_tt.png, written by `make plots` (scripts/plots.py),
 come from the first closed loop's sign-off run, before the ILFD and bias repairs, and have not been

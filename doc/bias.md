@@ -87,16 +87,16 @@ The sweeps took 21.0, 18.3 and 34.5 CPU-seconds at tt, ss and ff, the pump's cod
 
 ### Settling and hold
 
-The blocks bench (`signoff sim signoff/hebilock.toml blocks --corner X`, schematic) met every row that it measured at each corner, and its jitter row is not measured yet. Row bias_settling is the error of vbn and vbp 100 ns after en, at most 0.1%.
+The blocks bench met every row that it measured at each corner, and its jitter row is not measured yet. Row bias_settling is the error of vbn and vbp 100 ns after en, at most 0.1%. The figures below come from the blocks bench in the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e (schematic), with the pump of degenerated groups as the load. That bench drives en through 1 kOhm with a 200 ps edge and runs the settling deck at a largest step of 20 ps, because the deck stopped at the enable edge on this load with a 50 ps edge and a 100 ps step (doc/failures/bias-settling-enable-step.md).
 
 | Blocks bench figure | tt | ss | ff |
 |---|---|---|---|
-| bias_settling | 0.0015% | 0.014% | 0.000040% |
-| ibias (uA) | 10.006 | 8.274 | 12.354 |
-| fitted ring bias time constant and dead time (ns) | 9.9 and 0 | 12.0 and 0 | 7.2 and 1.6 |
-| CPU of the whole bench (s) | 165 | 169 | 196 |
+| bias_settling | 0.0015% | 0.014% | 0.00014% |
+| ibias (uA) | 10.006 | 8.271 | 12.359 |
+| fitted ring bias time constant and dead time (ns) | 10.0 and 0.0 | 12.0 and 0.0 | 7.3 and 1.4 |
+| CPU of the bias part of the bench (s) | 16.5 | 15.9 | 16.8 |
 
-benches/bias_settling.sp, run alone (`python3 scripts/run_deck.py benches/bias_settling.sp X`, schematic, mismatch = 0), gives the same figures in 3.8, 3.1 and 3.3 CPU-seconds. benches/bias_hold.sp runs the same circuit to 1 us. It compares the average of ibias over 300 to 650 ns with that over 650 ns to 1 us and gives the swing of vbn and vbp from 300 ns on, in 8.0, 9.7 and 8.1 CPU-seconds.
+Before the pump was redesigned, the same bench with a 50 ps edge and a 100 ps step gave 0.0015%, 0.014% and 0.000040%, in 165, 169 and 196 CPU-seconds for the whole bench. On that earlier circuit benches/bias_settling.sp, run alone (`python3 scripts/run_deck.py benches/bias_settling.sp X`, schematic, mismatch = 0), gave the same figures in 3.8, 3.1 and 3.3 CPU-seconds. benches/bias_hold.sp runs the same circuit to 1 us. It compares the average of ibias over 300 to 650 ns with that over 650 ns to 1 us and gives the swing of vbn and vbp from 300 ns on, in 8.0, 9.7 and 8.1 CPU-seconds.
 
 | Hold figure | tt | ss | ff |
 |---|---|---|---|

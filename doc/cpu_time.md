@@ -29,26 +29,31 @@ instance, and holds about 130 now.
 ## Sign-off run
 
 CPU minutes of each sign-off bench at each corner against the architecture's table, from the
-benches' own printed CPU in the sign-off run of `bash .ci/run` on a clean clone of commit 3dabfa1 on
+benches' own printed CPU in the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e on
 8 cores, with an empty HOME (blocks_cpu_s with model_cpu_s, divider_cpu_s, bench_cpu_s and
-logic_cpu_s). The sign-off ran every bench of the three corners at once, so the blocks, divider and
-logic benches ran at a load of about 8 and the loop benches mostly at a load of 3.
+logic_cpu_s). The sign-off ran every bench of the three corners at once, so every bench ran at a load
+of about 8.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with the model | 6 | 3.0 | 2.9 | 3.1 |
-| loop | 25 | 12.9 | 12.3 | 13.3 |
-| divider_low | 8 | 2.3 | 1.8 | 2.7 |
-| divider_high | 8 | 2.3 | 2.1 | 2.4 |
-| logic (no corners) | 3 | 1.1 | | |
+| blocks, with the model | 6 | 6.5 | 4.9 | 10.4 |
+| loop | 25 | 16.6 | 16.0 | 17.4 |
+| divider_low | 8 | 2.2 | 1.9 | 2.8 |
+| divider_high | 8 | 2.4 | 2.2 | 2.6 |
+| logic (no corners) | 3 | 0.9 | | |
 
-The faults reran their rows afterwards, with the cores shared among them: band_search_farther the
-logic bench once, and pump_trim_bit and ilfd_full_fin the blocks bench at each corner. Their blocks
-benches took 2.2 to 2.4 CPU-minutes of ngspice and up to 0.2 of model each, the model of
-ilfd_full_fin ending every cold start at its start. A divider bench costs about as much (1.8 to 2.7 minutes), so ilfd_full_fin stays aimed at lock_time, a row of the model. The whole .ci/run took 22.1 minutes of wall time
-and 79.2 CPU-minutes of user time, with apt, pip and 452 unit tests in 77 s, the specification's rows
-in 944 s and the faults in 300 s. On a 2-core machine that is about 40 minutes of CPU a core, within
-the architecture's 220 CPU-minutes and CI's 120 minutes.
+The blocks bench misses its 6 minutes at tt and ff (signoff/pending blocks_cpu). It now runs the
+pump's sixteen mismatch seeds, 126, 41 and 306 CPU-seconds at tt, ss and ff, and the ILFD's two
+locking runs, and its bias settling deck runs at a 20 ps step (doc/model.md gives every part). The
+loop bench grew from 12.3 to 13.3 minutes a corner to 16.0 to 17.4, because the pump and the bias block now hold 72 and 60
+transistors against 30 and 39.
+
+The whole .ci/run took 35.0 minutes of wall time and 128.2 CPU-minutes of user time, with the
+specification's rows in 1191 s and the faults in 845 s, on 8 cores. On a 2-core machine that is
+about 64 minutes of CPU a core, within the architecture's 220 CPU-minutes and CI's 120 minutes.
+The faults reran the logic bench once and the blocks bench at each corner for pump_trim_bit and
+ilfd_full_fin, and the blocks benches of ilfd_full_fin stopped before their model
+(doc/failures/fault-ilfd-full-fin-edges.md).
 
 ## Make targets outside CI
 
@@ -62,6 +67,11 @@ The sections below record the CPU of earlier revisions, whose divider decks carr
 of a group as its own instance and whose loop ran 600 ns.
 
 ## Earlier revisions
+
+In the sign-off run of commit 3dabfa1, on the pump of single-instance mirrors and the bias block
+before its amplifiers were stacked, the blocks bench took 3.0, 2.9 and 3.1 CPU-minutes, the loop
+bench 12.9, 12.3 and 13.3, the divider benches 1.8 to 2.7 and the logic bench 1.1, and the whole
+.ci/run 22.1 minutes of wall time and 79.2 CPU-minutes.
 
 ### Sign-off run of commit 95b92df
 

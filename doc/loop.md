@@ -202,7 +202,7 @@ because its pump and detector come from other draws than the loop deck's.
 
 ### Sign-off run of this revision
 
-These figures come from the sign-off run of `bash .ci/run` on a clean clone of commit ca8a64d
+These figures come from the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e
 (schematic, the model for agreement_pct), whose pump is built of degenerated groups with a two-stage
 dump follower and whose bias block has stacked amplifiers. The loop runs the logic's code at every
 corner. At ff the logic's code is 4 and the bench's own rule would give 3, and code 4 there now holds
@@ -226,8 +226,8 @@ corner. At ff the logic's code is 4 and the bench's own rule would give 3, and c
 | settle_1ps_ns | 288 | 268 | 308 | |
 | model_settled_offset_ps | -1.53 | -5.23 | 1.03 | |
 | agreement_pct | 17.04 | 15.27 | 15.06 | at most 20 |
-| loop_cpu_s | 746 | 716 | 786 | |
-| bench_cpu_s | 973 | 938 | 1017 | |
+| loop_cpu_s | 774 | 743 | 806 | |
+| bench_cpu_s | 994 | 962 | 1043 | |
 
 Every row is met. The model now settles within 2.3 to 3.8 ps of the transistors' phase before the
 step, but the transistor loop takes back the step more slowly in its first cycles than the model,

@@ -90,7 +90,7 @@ The blocks bench measures every record at its corner except the pump table and t
 
 #### Pump sigma
 
-benches/pump_seeds.sp holds one bias block feeding one pump, with mismatch = 1 on every device of both and out held at 0.5·VDD. Each seed is one ngspice run with `.option seed=N` ahead of the corner header. It sweeps the trim code at DC with the up source on and then with the down sink on. The code bits move linearly from each code to the next in twentieths of the sweep, so that every point starts from the one before, and only the first point of each sweep needs gmin stepping. A fresh operating point at each code gave the same currents within 0.1% at tt, ss and ff (seeds 1, 2 and 7) in four times the CPU. The bench takes the sample sigma of each code's up and down current over seeds 1 to 16 as a percentage of their mean, and writes the table to pump_sigma.csv in its run folder.
+benches/pump_seeds.sp holds one bias block feeding one pump, with mismatch = 1 on every device of both and out held at 0.5·VDD. Each seed is one ngspice run with `.option seed=N` ahead of the corner header. It sweeps the trim code at DC with the up source on and then with the down sink on. The code bits move linearly from each code to the next in twentieths of the sweep, so that every point starts from the one before. The first point starts with Newton's method, which falls back to gmin stepping by itself (doc/failures/pump-seeds-operating-point-ff.md). A fresh operating point at each code gave the same currents within 0.1% at tt, ss and ff (seeds 1, 2 and 7) in four times the CPU. The bench takes the sample sigma of each code's up and down current over seeds 1 to 16 as a percentage of their mean, and writes the table to pump_sigma.csv in its run folder.
 
 pump_sigma_pct is the worst of those sigmas over up and down at the codes that the trim chooses, codes 3 to 11 and any code that the model's own cold start picks at this corner over the five ratios. pump_sigma_other_pct is the worst at the remaining codes. The bench writes the parameter file with the sigma over codes 3 to 11, runs the cold starts, widens the codes to those that the trim picked, and writes the file again before model/loop.py reads it. The cold start itself does not read pump_sigma.
 
@@ -180,7 +180,36 @@ Verilator builds the same testbenches with `verilator --binary --timing -Wno-fat
 
 ### Measured pump sigma and locking edges
 
-The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --corner CORNER`, on the schematic, one corner after the other at a load average of 4.6 to 5.6 on the 8 cores. The model ran on the parameter file that the bench wrote.
+The blocks bench in the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e (schematic, the model on the parameter file that the bench wrote), with the pump of degenerated groups and the stacked bias block.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pump_sigma_pct | 0.836 | 0.864 | 0.849 |
+| pump_sigma_other_pct | 0.834 | 0.798 | 0.843 |
+| ilfd_lock_low_pct | beyond −38.45 | beyond −31.84 | beyond −43.88 |
+| ilfd_lock_high_pct | +16.58 | +13.60 | +18.38 |
+| bandwidth_min_mhz | 6.747 | 6.278 | 6.775 |
+| bandwidth_max_mhz | 8.738 | 8.937 | 8.953 |
+| phase_margin_deg | 61.24 | 58.27 | 62.52 |
+| lock_time_us | 2.984 | 3.169 | 2.938 |
+
+| CPU of the bench (s) | tt | ss | ff |
+|---|---|---|---|
+| oscillator table | 86.9 | 82.7 | 86.2 |
+| ILFD tracking | 68.3 | 68.5 | 71.3 |
+| bias settling | 16.5 | 15.9 | 16.8 |
+| pump codes and detector | 16.0 | 11.2 | 20.8 |
+| pump seeds, 16 runs | 125.6 | 41.5 | 306.1 |
+| locking edges, 2 runs | 61.1 | 59.9 | 108.3 |
+| blocks_cpu_s | 374.4 | 279.7 | 609.3 |
+| model_cpu_s | 14.7 | 14.7 | 16.0 |
+| whole bench | 389.1 | 294.4 | 625.3 |
+
+The sign-off ran every bench of the three corners at once on the 8 cores, so these times were taken at a load of about 8.
+
+### Measured pump sigma and locking edges on the earlier pump
+
+The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --corner CORNER`, on the schematic of the pump before its redesign into degenerated groups, one corner after the other at a load average of 4.6 to 5.6 on the 8 cores. The model ran on the parameter file that the bench wrote.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
