@@ -223,21 +223,12 @@ PUMP_SEED_LINE = re.compile(r"^pump_seed\s+(up|down)\s+(\d+)\s+(\S+)\s*$")
 
 def read_pump_seed_log(log_text):
     """Up and down currents of codes 0 to 15 from one seed's run of the pump_seeds deck."""
-    error = measure.log_error(log_text)
-    if error:
-        raise measure.MeasureError(f"ngspice log holds an error line: {error}")
     currents = {}
-    for line in log_text.splitlines():
-        line = line.strip()
-        if not line.startswith("pump_seed"):
-            continue
-        match = PUMP_SEED_LINE.match(line)
-        if not match:
-            raise measure.MeasureError(f"cannot read pump line '{line}'")
+    for match in measure.tagged_lines(log_text, "pump_seed", PUMP_SEED_LINE):
         key = (int(match.group(2)), match.group(1))
         if key in currents:
             raise measure.MeasureError(f"pump code {key[0]} {key[1]} printed twice")
-        currents[key] = _numbers([match.group(3)], line)[0]
+        currents[key] = _numbers([match.group(3)], match.group(0))[0]
     expected = {(code, side) for code in range(PUMP_CODES) for side in ("up", "down")}
     if set(currents) != expected:
         raise measure.MeasureError(f"{len(currents)} pump currents in the log, expected up and down at codes "

@@ -109,24 +109,15 @@ def logic_code(corner, band, ladder):
 
 def read_pump_lock(log_text):
     """Up and down currents of the pump_lock deck's log, each printed once and positive."""
-    error = measure.log_error(log_text)
-    if error:
-        raise measure.MeasureError(f"ngspice log holds an error line: {error}")
     currents = {}
-    for line in log_text.splitlines():
-        line = line.strip()
-        if not line.startswith("pump_lock"):
-            continue
-        match = PUMP_LOCK_LINE.match(line)
-        if not match:
-            raise measure.MeasureError(f"cannot read pump line '{line}'")
+    for match in measure.tagged_lines(log_text, "pump_lock", PUMP_LOCK_LINE):
         side = match.group(1)
         if side in currents:
             raise measure.MeasureError(f"pump {side} current printed twice")
         try:
             currents[side] = float(match.group(2))
         except ValueError:
-            raise measure.MeasureError(f"cannot read pump line '{line}'") from None
+            raise measure.MeasureError(f"cannot read line '{match.group(0)}'") from None
     missing = [side for side in ("up", "down") if side not in currents]
     if missing:
         raise measure.MeasureError(f"no pump {' or '.join(missing)} current in the log")

@@ -170,6 +170,24 @@ def log_error(log_text):
     return None
 
 
+def tagged_lines(log_text, tag, pattern):
+    """The matches of pattern on every line of an ngspice log that starts with tag. A log with an
+    error line, or a tagged line that the pattern does not read, fails."""
+    error = log_error(log_text)
+    if error:
+        raise MeasureError(f"ngspice log holds an error line: {error}")
+    matches = []
+    for line in log_text.splitlines():
+        line = line.strip()
+        if not line.startswith(tag):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise MeasureError(f"cannot read line '{line}'")
+        matches.append(match)
+    return matches
+
+
 def read_measures(log_text, names):
     """Return {name: value} from the 'name = value' lines of an ngspice log. Names match
     without regard to case, because ngspice prints them in lower case."""

@@ -1,3 +1,4 @@
+import re
 import math
 import sys
 from pathlib import Path
@@ -464,3 +465,18 @@ def test_exponential_fit_without_decay_or_garbled_fails():
         measure.exponential_fit(time, np.full(time.size, np.nan), 1e-9, 40e-9)
     with pytest.raises(measure.MeasureError):
         measure.exponential_fit(time[:3], time[:3], 1e-9, 40e-9)
+
+
+def test_tagged_lines_read_only_their_tag_in_order():
+    pattern = re.compile(r"^pump_lock_(up|down)\s+(\S+)\s*$")
+    log = "pump_lock_down 2e-05\nother 1\npump_lock_up 3e-05\n"
+    matches = measure.tagged_lines(log, "pump_lock", pattern)
+    assert [(m.group(1), float(m.group(2))) for m in matches] == [("down", 2e-05), ("up", 3e-05)]
+
+
+def test_tagged_lines_fail_on_a_garbled_line_or_an_error():
+    pattern = re.compile(r"^pump_lock_(up|down)\s+(\S+)\s*$")
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.tagged_lines("pump_lock_up\n", "pump_lock", pattern)
+    with pytest.raises(measure.MeasureError, match="error line"):
+        measure.tagged_lines("Error: no such vector\npump_lock_up 1e-05\n", "pump_lock", pattern)
