@@ -43,7 +43,7 @@ The pump is a current-steering charge pump whose up path is one mirror from ibia
 
 Bits 0 and 1 act on the input diode. The diode has a base of 466 units, segments of 117 and 217 units that bits 0 and 1 switch off, and a segment of 32 units that comes back on when both are set. The active diode then has 800, 683, 583 and 498 units at fine codes 0 to 3, so the density of the whole PMOS side rises by 1.17 at each fine step and the three fine steps are equal, which two removable segments alone can't give. Each segment carries its own resistor, so the drop across a group's switch and resistor rises with the density. At half supply it is 0.083 V at fine code 0 and 0.132 V at fine code 3 at tt, and 0.081 V and 0.127 V at ss. Bits 2 and 3 act on the output, which is built from four segments at the diode's density. The base segment is always on, the second is on with bit 2, the third with bit 3 and the fourth with both, through two series switches. The segments give 1.865, 3.48 and 6.49 times the base current. The fine bits move the output density by 1.61 at most, so every code keeps at least 0.08 V of degeneration.
 
-The up and down sources never switch off. Each is steered to out or to the dump node by a pair of slvt switches of 40 fins (up, upb) or 32 fins (dn, dnb), the gate loads for which the detector's drivers are sized. While both are idle the up current flows into dump and the down current out of it. The degenerated sources have almost no output conductance, so dump has no pull of its own toward out. A two-stage follower holds it within 0.12 mV of out from 0.30 to 0.70·VDD at every corner, and 2 pF hold it through a pulse, because the up and down drains carry about 10,000 fins each and would share their charge with out at every steering edge whenever dump sits apart from out (doc/failures/pump-dump-charge.md).
+The up and down sources never switch off. Each is steered to out or to the dump node by a pair of slvt switches of 40 fins (up, upb) or 32 fins (dn, dnb), the gate loads for which the detector's drivers are sized. While both are idle the up current flows into dump and the down current out of it. The degenerated sources have almost no output conductance, so dump has no pull of its own toward out. A two-stage follower holds it within 0.12 mV of out from 0.30 to 0.70·VDD at every corner (operating points of the idle pump, schematic, doc/failures/pump-dump-follower-offset.md), and 2 pF hold it through a pulse, because the up and down drains carry about 10,000 fins each and would share their charge with out at every steering edge whenever dump sits apart from out (doc/failures/pump-dump-charge.md).
 
 The down sink has the up source's four segments in NMOS, with the same units and fins, switched by bits 2 and 3 at their source switches. A replica of the up base segment, with its own copies of both steering switches, feeds a replica sink of the down base segment. An amplifier with an slvt input pair holds the replica node at out. A follower sets the sink gates one slvt gate drop below the amplifier output, so that the input pair keeps its drain above its source up to 0.70·VDD. The loop follows a 50 mV step of out with 2 mV of overshoot at tt, and holds the sink gates within 1 mV from peak to peak under pulses near lock (doc/failures/pump-replica-kick.md). The coarse bits thin the replica's switch copies as they add output segments, so that the copies drop what the main switches drop at every code and the down current follows the up current where the up source leaves saturation. Down thus carries the spread of two mirror pairs, diode to replica and replica sink to sink, and up the spread of one.
 
