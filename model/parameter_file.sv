@@ -181,8 +181,8 @@ package parameter_file;
     end else if (key == "ilfd") begin
       fields(3); once(ilfd_seen);
       ilfd_offset = number(1); ilfd_lock_low = number(2); ilfd_lock_high = number(3);
-      if (!(ilfd_lock_low < 0 && ilfd_lock_high > 0))
-        $fatal(1, "%s:%0d: locking range %g to %g does not hold zero", path, line_number,
+      if (!(ilfd_lock_low > -1 && ilfd_lock_high > ilfd_lock_low))
+        $fatal(1, "%s:%0d: locking range %g to %g is empty or reaches zero input", path, line_number,
                ilfd_lock_low, ilfd_lock_high);
       if (!(ilfd_offset > -1))
         $fatal(1, "%s:%0d: ilfd offset %g gives no positive free-running frequency", path, line_number,

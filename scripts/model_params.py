@@ -86,8 +86,10 @@ def _number(token, where):
 
 def _check(name, values, where):
     if name == "ilfd":
-        if not values[1] < 0 < values[2]:
-            raise ModelParamsError(f"{where}: ilfd needs LOCK_LOW < 0 < LOCK_HIGH")
+        # The edges need not hold the free-running point. Under strong injection a ring that free-runs
+        # far from half its input still divides, and its measured range then lies to one side.
+        if not -1 < values[1] < values[2]:
+            raise ModelParamsError(f"{where}: ilfd needs -1 < LOCK_LOW < LOCK_HIGH")
         # Leave the offset open above, so that a divider free-running at f_osc (offset 1) reaches the
         # model as the fault it is. Only a positive frequency bounds it.
         if values[0] <= -1:

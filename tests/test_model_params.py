@@ -59,8 +59,14 @@ def test_an_offset_without_a_positive_frequency_is_refused(tmp_path):
         written(tmp_path, ilfd=(-1.0, -0.11, 0.11))
 
 
-@pytest.mark.parametrize("ilfd", [(0.01, 0.02, 0.11), (0.01, -0.11, -0.02), (0.01, -0.11), (0.01, -0.11, 0.11, 0)])
-def test_written_edges_must_hold_the_free_running_point(tmp_path, ilfd):
+@pytest.mark.parametrize("ilfd", [(0.65, -0.51, -0.29), (-0.3, 0.12, 0.40)])
+def test_edges_to_one_side_of_the_free_running_point_are_written(tmp_path, ilfd):
+    assert model_params.read(written(tmp_path, ilfd=ilfd)).fields("ilfd") == pytest.approx(ilfd)
+
+
+@pytest.mark.parametrize("ilfd", [(0.01, 0.11, -0.11), (0.01, 0.05, 0.05), (0.01, -1.0, 0.11), (0.01, -0.11),
+                                  (0.01, -0.11, 0.11, 0)])
+def test_written_edges_must_be_an_ordered_range(tmp_path, ilfd):
     with pytest.raises(ModelParamsError):
         written(tmp_path, ilfd=ilfd)
 
@@ -132,7 +138,7 @@ def test_a_missing_band_fails(tmp_path):
 
 @pytest.mark.parametrize("line", ["vdd", "vdd 0.7 0.7", "vdd 0,7", "vdd nan", "vdd -0.7", "band 32 1e9 2e9 3e9",
                                   "band x 1e9 2e9 3e9", "pump 3 1e-5", "corner xx", "supply 0.7",
-                                  "ilfd 0.01 0.05 0.11", "ilfd -1 -0.11 0.11", "ilfd -1.4 -0.11 0.11",
+                                  "ilfd 0.01 0.11 0.05", "ilfd 0.01 -1.2 0.1", "ilfd -1 -0.11 0.11", "ilfd -1.4 -0.11 0.11",
                                   "ilfd 1,0 -0.11 0.11", "bias 0 1e-9", "f_ref 250MHz", "pump_sigma",
                                   "pump_sigma 0", "pump_sigma -0.02", "pump_sigma 2%", "pump_sigma 0.02 0.03"])
 def test_a_garbled_line_fails(line):

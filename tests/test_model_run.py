@@ -163,6 +163,8 @@ def test_counter_clock_runs_at_half_the_oscillator(core_bench):
     (lambda lines: lines + ["band 32 1 2 3"], "not below 32"),
     (lambda lines: [l for l in lines if not l.startswith("band 5 ")], "no band 5 record"),
     (lambda lines: [re.sub(r"^ilfd \S+", "ilfd -1", l) for l in lines], "no positive free-running frequency"),
+    (lambda lines: [re.sub(r"^ilfd .*", "ilfd 0.6 -0.29 -0.51", l) for l in lines], "is empty or reaches zero"),
+    (lambda lines: [re.sub(r"^ilfd .*", "ilfd 0.6 -1.2 -0.29", l) for l in lines], "is empty or reaches zero"),
     (lambda lines: [l.replace("pump_sigma 0.02", "pump_sigma 0") for l in lines], "pump sigma 0 is not positive"),
     (lambda lines: lines + ["pump_sigma 0.02"], "given twice"),
 ])
@@ -316,6 +318,21 @@ def test_a_divider_inside_its_lopsided_range_runs_the_cold_start(tmp_path):
     row = rows[0]
     assert row["divider_unlockable"] == 0
     assert row["locked"] == 1 and row["held"] == 1 and row["ilfd_locked"] == 1
+
+
+@pytest.mark.parametrize("low, high, unlockable", [(-0.51, -0.29, 0), (-0.30, -0.10, 1)])
+def test_a_range_to_one_side_of_the_free_running_point_decides_the_cold_start(tmp_path, low, high, unlockable):
+    # an offset of +65% gives a steady detuning of -39.4%, inside the first range and below the second
+    lines = [f"ilfd 0.65 {low} {high}" if line.startswith("ilfd ") else line
+             for line in HAND_TT.read_text().splitlines()]
+    path = tmp_path / "model_params_one_side.txt"
+    path.write_text("\n".join(lines) + "\n")
+    row = model_run.cold_start(path, tmp_path, ratio_codes=[4])[0]
+    assert row["divider_unlockable"] == unlockable
+    if unlockable:
+        assert row["ilfd_detuning_pct"] == pytest.approx(-39.394, abs=1e-3)
+    else:
+        assert row["locked"] == 1 and row["ilfd_locked"] == 1
 
 
 def test_the_full_fin_divider_ends_every_ratio_at_its_start(tmp_path):

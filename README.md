@@ -94,13 +94,13 @@ tracking sigma over sixteen seeds is 0.66% to 1.09% at every corner and end and 
 1.26% to 2.82% (make divider-tracking, schematic, doc/divider_lock.md). Random jitter and phase noise
 have not been estimated yet.
 
-The sign-off plants three faults in copies of the project, each a patch in tests/faults/:
+The sign-off plants four faults in copies of the project, each a patch in tests/faults/:
 band_search_farther (the band search keeps the farther neighbour, caught by logic_bench),
-pump_trim_bit (a pump trim bit of the wrong weight, caught by bandwidth_high) and ilfd_full_fin (the
-ILFD's starving devices at full fins, aimed at lock_time). In the sign-off run of commit 5a6bb8e the
-first two were caught and ilfd_full_fin was not, because the blocks bench on the patched copy stops
-on the locking edges that it now measures before lock_time is reached, so that run ended in SIGNOFF
-FAIL (doc/failures/fault-ilfd-full-fin-edges.md).
+pump_trim_bit (a pump trim bit of the wrong weight, caught by bandwidth_high),
+ilfd_injection_rotation (the ILFD's second and third tails on each other's taps, aimed at
+divider_lock_low) and ilfd_full_fin (the ILFD's starving devices at full fins, aimed at lock_time).
+The full-fin divider still divides by two under injection, so lock_time does not move and that
+fault stands in signoff/pending as a listed miss (doc/failures/fault-ilfd-full-fin-edges.md).
 
 doc/plots/tuning_tt.png and doc/plots/lock_tt.png, written by `make plots` (scripts/plots.py),
 come from the first closed loop's sign-off run, before the ILFD and bias repairs, and have not been

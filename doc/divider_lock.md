@@ -300,9 +300,11 @@ The ring bias sigma is now within the architecture's 3% on both sides at every c
 
 ## Fault
 
-tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. The divider then free-runs near f_osc and cannot hold f_osc/2.
+tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. On the first ILFD, injected from one tap, the divider then locked one to one with the oscillator, and `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic, earlier schedule) gave 32 unlocked points in 419 s of CPU.
 
-On a copy of the project with the patch applied, `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic) gave 32 unlocked points. The full-fin divider locked one to one with the oscillator (2·f_ilfd/f_osc − 1 = +1.000 at every band, drift 25 cycles), and the run took 419 s of CPU. That run was made on the earlier schedule and on the ILFD before its starving parts were averaged. The sign-off's [[fault]] entry aims the patch at lock_time instead, through the blocks bench, which costs far less CPU than rerunning a divider bench at three corners (doc/model.md).
+The present divider, injected from three taps, still divides by two with full fins. On a patched copy of this revision the same command found 0 of 32 points unlocked, with a worst drift of 0.0078 UI, in 169 s of CPU, although the blocks bench measured the free-running divider 49.6 to 78.2% above f_osc/2. That fault now stands in signoff/pending as a listed miss (doc/failures/fault-ilfd-full-fin-edges.md).
+
+tests/faults/ilfd_injection_rotation.patch puts the second and third tails on each other's taps. On a patched copy of this revision divider_low at tt (seed 101, schematic) found all 32 points unlocked, with a worst drift of 4.03 UI, in 115 s of CPU. The sign-off aims it at divider_lock_low.
 
 ## CPU time
 

@@ -270,17 +270,17 @@ The lock time counts from reset release and holds the APB writes of bring-up (ab
 
 With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52 (`python3 scripts/model_run.py` on it), so the fault fails bandwidth_high, which the clean blocks bench at tt passes at 9.01 MHz. On a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) gave bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52, against 9.01 and 6.47 on the clean project.
 
-With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a copy of this revision with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of +100% at all nine points, so the divider ran at f_osc. Its steady detuning of −50.01% lies outside the locking range, so every cold start ended at its start with the 10 µs limit as its lock time, and the bench printed lock_time_us = 10, which fails lock_time, in 0.38 s of model. The bandwidth and phase margin figures were left out.
+With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a patched copy of this revision, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of 49.6 to 78.2% over the nine points and locking edges of −18.1% and beyond +19.8% about the input at band 15 and v_mid. The model took them as the record `ilfd 0.65353 -0.51295 -0.28773`, a range to one side of the free-running point, which holds the steady detuning of −39.5%. Every cold start locked, and the bench printed lock_time_us = 3.04, which meets lock_time, and tracking_worst_pct = 78.19, which misses ilfd_tracking. The transistor divider bench agrees that the slip does not break lock (doc/divider_lock.md).
 
-| Blocks bench at tt | Clean | Full-fin ILFD |
-|---|---|---|
-| tracking_worst_pct | 2.45 | 100 |
-| f_high_ghz | 8.35 | 6.40 |
-| lock_time_us | 3.05 | 10 |
-| unlocked_ratios | 0 | 5 |
-| model_cpu_s | 31.2 | 0.38 |
+| Blocks bench at tt, this revision | Full-fin ILFD |
+|---|---|
+| tracking_worst_pct | 78.19 |
+| ilfd_lock_low_pct | −18.06 |
+| ilfd_lock_high_pct | beyond +19.82 |
+| lock_time_us | 3.04 |
+| blocks_cpu_s | 339 |
 
-The whole cold start (`+full_run`) shows what the divider does in the loop. In the earlier runs of the patched bench, which ran it at every ratio, the divider never locked, and its output at f_osc made the detector pull the oscillator down until the pump stopped at ground, where the oscillator ran at 3.41 to 5.01 GHz over the ratios. The counter on count_div2 saw the oscillator, and the logic raised lock_lost at every ratio without claiming lock. Every ratio took 11.52 µs, its last output edge outside 100 ppm, as its lock time at tt, ss and ff. At ss ratio code 4 ended with the calibration flag, because the faulty oscillator reaches only 5.53 GHz, and at ff with vctrl at VDD, because the divider stops above its F_MAX of 6 GHz and the detector then sees no feedback. tests/test_model_run.py keeps that run at ratio code 4 on tests/cases/model_params_fault_ilfd_full_fin_tt.txt.
+On an earlier revision, whose full-fin ILFD free-ran at f_osc, the model took the design's ±11% about that offset, found a steady detuning of −50.01% outside it, and ended every cold start at its 10 µs limit. Its whole cold start (`+full_run`) showed the detector pulling the oscillator down until the pump stopped at ground, where the oscillator ran at 3.41 to 5.01 GHz over the ratios, and the logic raised lock_lost at every ratio without claiming lock. tests/test_model_run.py keeps that run at ratio code 4 on tests/cases/model_params_fault_ilfd_full_fin_tt.txt, as a test of the model on a divider at f_osc.
 
 The model was compared with one transistor loop run at tt, the whole schematic deck at N = 24 (band 6, trim code 4) made by `python3 scripts/loop_long.py tt` in the loop bench's environment. Its step_state.txt, phase_after_step.csv and the parameter file built by model_run.step_parameters from that run's band, pump and filter figures (with the 63.2 ps detector pulse of the tt blocks set) gave agreement_pct = 6.7, against the specification's 20%, over the 112 reference edges after the step. The run started 0.08 ps from lock with a feedback period of 3.99998 ns.
 

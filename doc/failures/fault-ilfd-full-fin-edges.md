@@ -1,11 +1,19 @@
 # Full-fin ILFD fault not caught once the blocks bench measures the locking edges
 
-In the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e, the fault ilfd_full_fin (tests/faults/ilfd_full_fin.patch, the ILFD's starving devices at the oscillator's full fins) was not caught. The blocks bench on the patched copy stopped at every corner before the model ran, with "ilfd needs LOCK_LOW < 0 < LOCK_HIGH", so lock_time went unmeasured instead of failing, and signoff counts that as a miss. The other two faults were caught. The sign-off ended in SIGNOFF FAIL for this reason alone, with spec OPEN at 23 of 28 rows and every row met before still met.
+In the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e, the fault ilfd_full_fin (tests/faults/ilfd_full_fin.patch, the ILFD's starving devices at the oscillator's full fins) was not caught. The blocks bench on the patched copy stopped at every corner before the model ran, with "ilfd needs LOCK_LOW < 0 < LOCK_HIGH", so lock_time went unmeasured instead of failing, and signoff counts that as a miss. The other two faults were caught.
 
 ## Cause
 
-At tt the patched ILFD free-runs 68.2% above f_osc/2 at band 15 and v_mid (tracking_b15_v50_pct), yet the edge runs, one ramp each way from the operating point, read a range of −18.1% to +19.8% about the input, because their lock test looks only for a steady phase and not for division by two. The bench then moves those edges onto the divider's free-running point, where they span about −51% to −29% and do not hold zero, and the parameter file's check stops the bench. Before the edges were measured, the model took the design's ±11% about the measured offset, found the divider unlockable and ran every cold start to its 10 µs limit.
+The full-fin divider still divides by two under injection. At tt it free-runs 68.2% above f_osc/2 at band 15 and v_mid (tracking_b15_v50_pct), and the edge runs held it at exactly two input cycles an output edge from −18.1% to beyond +19.8% about the input. The phase test in scripts/lock_range.py counts two input cycles for every output edge, so a steady phase there is division by two. An earlier reading of this failure took the opposite view and was wrong.
+
+Taken about the free-running point, that range runs from −51.3% to −28.8% and does not hold zero. The parameter writer and the model's reader both required a range about the free-running point, which is true of weak injection and not of this divider, and stopped the bench.
+
+Before the edges were measured the model took the design's ±11% about the measured offset, found the divider unlockable and ran every cold start to its 10 µs limit. That catch came from a design figure that the circuit does not have.
 
 ## Fix
 
-Not built in this revision. The edge runs should first hold that the divider's output runs at half its input during the hold, and a divider that does not divide by two there should reach the model as one that cannot lock, so that the cold start ends at its limit and lock_time fails as before.
+The writer and the model now take any ordered range above −1 (scripts/model_params.py, model/parameter_file.sv), with tests of a range to one side of the free-running point in tests/test_model_params.py and tests/test_model_run.py.
+
+On a patched copy of this revision at tt, `signoff sim signoff/hebilock.toml blocks --corner tt` (schematic and model) then gave lock_time 3.04 µs, which meets its limit, and ilfd_tracking 78.19%, which misses its ±3%. `signoff sim signoff/hebilock.toml divider_low --corner tt` on the same copy (seed 101, schematic) found 0 of 32 points unlocked. The slip does not break lock in this design, so the fault stays in signoff/hebilock.toml aimed at lock_time and stands in signoff/pending as a listed miss.
+
+The circuit fault that breaks the divider is now tests/faults/ilfd_injection_rotation.patch, the second and third tails on each other's taps. On a patched copy, divider_low at tt (seed 101, schematic) found all 32 points unlocked, and the sign-off aims it at divider_lock_low. Giving all three tails the first tap also left all 32 points unlocked in the same bench and was not kept as a fault.
