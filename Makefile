@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 1
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long loop-mismatch test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence
+.PHONY: all setup build run blocks loop loop-long loop-mismatch test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence power-blocks
 
 all: build
 
@@ -48,8 +48,10 @@ signoff: build
 
 test: build unit signoff
 
+# tuning curves at tt, ss and ff and the lock transient at tt, from the run folders of a sign-off run:
+# make plots RUNS=path/build/signoff
 plots: build
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py $(if $(RUNS),--runs $(RUNS))
 
 clean:
 	rm -rf build
@@ -105,6 +107,11 @@ bias-seeds: build
 # each block's shortest deck at the crossings of the ranges, outside signoff: make crossings JOBS=2
 crossings: build
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# power of every block at 6.0 GHz and clk_out into 20 fF, tt, ss and ff one after another,
+# the table in build/power_blocks/power_blocks.md
+power-blocks: build
+	$(PYTHON) scripts/power_blocks.py $(or $(CORNERS),tt ss ff)
 
 # the multiplier rule against every group expanded, sixteen seeds at tt and ff, three runs at a time
 equivalence: build

@@ -34,6 +34,8 @@ module tb_cold_start;
   logic [15:0] curvature;
   logic        error;
   bit          held;
+  string       trace_name;
+  int          trace_file;
 
   hebilock_ctrl xctrl (.clk(clk), .rst_n(rst_n), .fcnt(fcnt), .psel(psel), .penable(penable),
                        .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
@@ -59,6 +61,20 @@ module tb_cold_start;
     forever begin
       #(period / 2) clk = 1;
       #(period / 2) clk = 0;
+    end
+  end
+
+  // trace at every reference edge, on request
+  initial begin
+    if ($value$plusargs("trace=%s", trace_name)) begin
+      trace_file = $fopen(trace_name, "w");
+      if (trace_file == 0)
+        $fatal(1, "tb_cold_start: cannot open %s", trace_name);
+      $fdisplay(trace_file, "time_us,vctrl_v,f_osc_hz,band,icp,locked");
+      forever begin
+        @(posedge clk);
+        $fdisplay(trace_file, "%.6f,%.6f,%.6e,%0d,%0d,%0d", $realtime * 1e-6, vctrl, f_osc, band, icp, locked);
+      end
     end
   end
 

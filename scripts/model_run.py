@@ -132,9 +132,10 @@ def read_cold_start(text, source):
     return row
 
 
-def cold_start(parameters, folder, ratio_codes=RATIO_CODES, full_run=False):
+def cold_start(parameters, folder, ratio_codes=RATIO_CODES, full_run=False, trace=False):
     """Cold start of the logic and the model at each ratio code, one row a ratio. full_run keeps a
-    ratio whose divider cannot lock running to the testbench's limit."""
+    ratio whose divider cannot lock running to the testbench's limit, and trace writes vctrl, f_osc
+    and the codes at every reference edge to cold_start_ratioK.csv in folder."""
     parameters = Path(parameters).resolve()
     vvp = compile_icarus("tb_cold_start", folder)
     rows = []
@@ -143,6 +144,8 @@ def cold_start(parameters, folder, ratio_codes=RATIO_CODES, full_run=False):
         plusargs = {"model_params": parameters, "ratio": code}
         if full_run:
             plusargs["full_run"] = None
+        if trace:
+            plusargs["trace"] = f"{name}.csv"
         text = simulate(vvp, plusargs, folder, name)
         row = read_cold_start(text, name)
         if int(row["ratio_code"]) != code:

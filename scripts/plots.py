@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -8,26 +9,79 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-import measure  # noqa: E402
+import model_run  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
 RUNS = ROOT / "build" / "signoff"
 OUT = ROOT / "doc" / "plots"
 CONTROL_RATIOS = (0.30, 0.50, 0.70)
+COLD_START_RATIO = 4
+COLD_START_COLUMNS = ("time_us", "vctrl_v", "f_osc_hz", "band", "icp", "locked")
 
 
-def run_folder(bench, corner):
+class PlotError(Exception):
+    pass
+
+
+def run_folder(runs, bench, corner):
     """The bench's run folder from the whole sign-off run, or else from 'make run'."""
     for name in ("hebilock", f"hebilock.sim.{bench}"):
-        folder = RUNS / name / "spec" / bench / corner
+        folder = Path(runs) / name / "spec" / bench / corner
         if folder.is_dir():
             return folder
-    raise SystemExit(f"no {bench} run at {corner} under {RUNS}; run 'make run' first")
+    raise PlotError(f"no {bench} run at {corner} under {runs}; run 'make run' or the sign-off first")
 
 
-def tuning(corner):
-    table = np.loadtxt(run_folder("blocks", corner) / "tuning.csv", delimiter=",")
+def read_tuning(path):
+    """f_osc of 32 bands at 0.30, 0.50 and 0.70 of vdd, rising with vctrl and falling with the band code."""
+    if not Path(path).is_file():
+        raise PlotError(f"no tuning table {path}")
+    try:
+        table = np.loadtxt(path, delimiter=",", ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if table.shape != (32, len(CONTROL_RATIOS)) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise PlotError(f"{path}: {table.shape} table where 32 bands of {len(CONTROL_RATIOS)} positive points are needed")
+    if np.any(np.diff(table, axis=1) <= 0) or np.any(np.diff(table, axis=0) >= 0):
+        raise PlotError(f"{path}: the bands do not rise with vctrl and fall with the band code")
+    return table
+
+
+def read_cold_start(path):
+    """Columns of the cold start's trace, one row a reference edge, in time order."""
+    if not Path(path).is_file():
+        raise PlotError(f"no cold start trace {path}")
+    try:
+        trace = np.genfromtxt(path, delimiter=",", names=True, invalid_raise=True)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if trace.dtype.names is None or tuple(trace.dtype.names) != COLD_START_COLUMNS or trace.size < 2:
+        raise PlotError(f"{path}: columns {trace.dtype.names} and {trace.size} rows")
+    if not all(np.all(np.isfinite(trace[name])) for name in COLD_START_COLUMNS):
+        raise PlotError(f"{path}: a value is not a number")
+    if np.any(np.diff(trace["time_us"]) <= 0):
+        raise PlotError(f"{path}: time does not increase")
+    return trace
+
+
+def read_phase_trace(path):
+    """Reference edge times and feedback minus reference of the loop bench, in s."""
+    if not Path(path).is_file():
+        raise PlotError(f"no phase trace {path}")
+    try:
+        table = np.loadtxt(path, delimiter=",", ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise PlotError(f"{path}: {table.shape} table where two columns of edges are needed")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise PlotError(f"{path}: edge times do not increase")
+    return table[:, 0], table[:, 1]
+
+
+def tuning(runs, corner):
+    table = read_tuning(run_folder(runs, "blocks", corner) / "tuning.csv")
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for band in range(table.shape[0]):
         axes.plot(CONTROL_RATIOS, table[band] / 1e9, color=plt.cm.viridis(band / 31), linewidth=0.9)
@@ -37,34 +91,55 @@ def tuning(corner):
     axes.set_title(f"Oscillator bands 0 (top) to 31, schematic, {corner}")
     figure.tight_layout()
     figure.savefig(OUT / f"tuning_{corner}.png")
+    plt.close(figure)
 
 
-def lock_transient(corner):
-    folder = run_folder("loop", corner)
-    data = spice.read_raw(folder / "loop.raw")
-    t = data["time"]
-    vdd = float(np.max(data["v(ref)"]))
-    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(t, data["v(fdiv)"], vdd / 2, "rise")
-    offsets = measure.phase_offsets(fb[fb > 2e-9], ref[ref > 2e-9])
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=110, sharex=True)
-    step = max(1, len(t) // 4000)
-    top.plot(t[::step] * 1e9, data["v(xcore.vctrl)"][::step] * 1e3, linewidth=0.8)
-    top.set_ylabel("vctrl (mV)")
-    bottom.plot(ref[ref > 2e-9] * 1e9, offsets * 1e12, ".", markersize=2)
-    bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_xlabel("time (ns)")
-    top.set_title(f"Closed loop at N = 24, schematic, {corner}, 100 ps reference step")
+def lock_transient(runs, corner):
+    """The model's cold start at N = 24 on the parameters that the blocks bench measured, above the
+    transistor loop's phase after its 100 ps reference step."""
+    parameters = run_folder(runs, "blocks", corner) / "model_params.txt"
+    if not parameters.is_file():
+        raise PlotError(f"no parameter file {parameters}")
+    folder = ROOT / "build" / "plots" / f"cold_start_{corner}"
+    try:
+        rows = model_run.cold_start(parameters, folder, ratio_codes=[COLD_START_RATIO], full_run=True, trace=True)
+    except model_run.ModelError as error:
+        raise PlotError(f"cold start: {error}") from None
+    trace = read_cold_start(folder / f"cold_start_ratio{COLD_START_RATIO}.csv")
+    edges, phase = read_phase_trace(run_folder(runs, "loop", corner) / "phase_after_step.csv")
+
+    figure, (frequency, control, step) = plt.subplots(3, 1, figsize=(5.5, 6.2), dpi=110)
+    frequency.plot(trace["time_us"], trace["f_osc_hz"] / 1e9, linewidth=0.8)
+    frequency.axhline(6.0, color="0.6", linewidth=0.6)
+    frequency.set_ylabel("f_osc (GHz)")
+    frequency.set_title(f"Cold start at N = 24, model, {corner} (lock within 100 ppm at "
+                        f"{rows[0]['lock_time_us']:.2f} µs after reset release)", fontsize=9)
+    control.plot(trace["time_us"], trace["vctrl_v"] * 1e3, linewidth=0.8)
+    control.set_ylabel("vctrl (mV)")
+    control.set_xlabel("time (µs)")
+    step.plot(edges * 1e9, phase * 1e12, ".", markersize=2)
+    step.set_ylabel("fdiv - ref (ps)")
+    step.set_xlabel("time (ns)")
+    step.set_title(f"Transistor loop at N = 24, schematic, {corner}, 100 ps reference step", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / f"lock_{corner}.png")
+    plt.close(figure)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tuning curves and lock transient from a sign-off run's folders")
+    parser.add_argument("--runs", default=str(RUNS), help="the signoff build folder that holds the run folders")
+    parser.add_argument("--corners", default="tt,ss,ff", help="corners of the tuning curves")
+    parser.add_argument("--lock-corner", default="tt")
+    arguments = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
-    corners = sys.argv[1:] or ["tt"]
-    for corner in corners:
-        tuning(corner)
-        lock_transient(corner)
+    try:
+        for corner in arguments.corners.split(","):
+            tuning(arguments.runs, corner)
+        lock_transient(arguments.runs, arguments.lock_corner)
+    except PlotError as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -421,3 +421,14 @@ def test_step_parameters_are_written_from_the_loop_bench_runs(tmp_path, monkeypa
 
     with pytest.raises(model_run.ModelError):
         model_run.write_step_parameters(corner, 7, curve, pump * -1)
+
+
+def test_cold_start_trace_follows_the_run(tmp_path):
+    rows = model_run.cold_start(CASES / "model_params_tt.txt", tmp_path, ratio_codes=[4], trace=True)
+    trace = np.genfromtxt(tmp_path / "cold_start_ratio4.csv", delimiter=",", names=True)
+    assert list(trace.dtype.names) == ["time_us", "vctrl_v", "f_osc_hz", "band", "icp", "locked"]
+    assert np.all(np.diff(trace["time_us"]) == pytest.approx(0.004, rel=1e-3))
+    assert trace["band"][-1] == rows[0]["band"] and trace["icp"][-1] == rows[0]["icp"]
+    assert trace["f_osc_hz"][-1] == pytest.approx(6e9, rel=1e-3)
+    assert trace["locked"][-1] == 1 and trace["locked"][0] == 0
+    assert trace["time_us"][-1] > rows[0]["lock_time_us"]

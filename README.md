@@ -29,8 +29,8 @@ neighbouring count, the gain counts at two forced control voltages, the pump tri
 table, and lock and loss-of-lock detection. A real-number SystemVerilog model of every analog block
 (model/) closes the loop around the logic in Icarus and in Verilator, and model/loop.py gives the
 loop's bandwidth and phase margin after trim. The register map is doc/registers.md, generated with
-the SystemVerilog package from rtl/registers.toml. The noise budget, the C bring-up code, the flow
-and the datasheet are not built yet. The design notes are in doc/.
+the SystemVerilog package from rtl/registers.toml. The datasheet is doc/datasheet.md. The noise
+budget, the C bring-up code and the flow are not built yet. The design notes are in doc/.
 
 ## Results
 
@@ -99,12 +99,13 @@ band_search_farther (the band search keeps the farther neighbour, caught by logi
 pump_trim_bit (a pump trim bit of the wrong weight, caught by bandwidth_high),
 ilfd_injection_rotation (the ILFD's second and third tails on each other's taps, aimed at
 divider_lock_low) and ilfd_full_fin (the ILFD's starving devices at full fins, aimed at lock_time).
-The full-fin divider still divides by two under injection, so lock_time does not move and that
-fault stands in signoff/pending as a listed miss (doc/failures/fault-ilfd-full-fin-edges.md).
+The full-fin divider still divides by two under injection at tt and ff, where lock_time does not
+move, but at ss its measured locking range is under 1% and lock_time reads the cold start's 10 µs
+limit, which catches the fault (doc/failures/fault-ilfd-full-fin-edges.md).
 
-doc/plots/tuning_tt.png and doc/plots/lock_tt.png, written by `make plots` (scripts/plots.py),
-come from the first closed loop's sign-off run, before the ILFD and bias repairs, and have not been
-made again.
+The tuning curves at tt, ss and ff and the lock transient at tt in doc/plots/ are written by `make
+plots RUNS=path/build/signoff` (scripts/plots.py) from the run folders of the sign-off run of .ci/run
+on a clean clone of commit 66e5886 (doc/datasheet.md).
 
 ## Use
 
@@ -142,6 +143,8 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | make lock-range CORNER=tt | ILFD locking range at bands 0, 15 and 31 | doc/rings.md |
 | make bias-seeds CORNER=tt | ring currents, the pump reference and the pump's up and down currents at every code over sixteen seeds | doc/pump.md, doc/bias.md |
 | make crossings | each block's shortest deck at the crossings of the ranges | doc/crossings.md |
+| make power-blocks | the power of every block at 6.0 GHz and clk_out into 20 fF, tt, ss and ff | doc/datasheet.md |
+| make plots RUNS=path/build/signoff | tuning curves at tt, ss and ff and the lock transient at tt from a sign-off run's folders | doc/plots/, doc/datasheet.md |
 | make equivalence | the ILFD tracking and the ring and pump currents with every group lumped under the multiplier rule against every group expanded, sixteen seeds at tt and ff | doc/equivalence.md |
 | make logic | the logic bench alone | doc/logic.md |
 | make model PARAMS=tests/cases/model_params_ss.txt | the model's cold start and loop figures from one parameter file | doc/model.md |

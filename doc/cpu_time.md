@@ -29,24 +29,37 @@ instance, and holds about 130 now.
 ## Sign-off run
 
 CPU minutes of each sign-off bench at each corner against the architecture's table, from the
-benches' own printed CPU in the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e on
-8 cores, with an empty HOME (blocks_cpu_s with model_cpu_s, divider_cpu_s, bench_cpu_s and
-logic_cpu_s). The sign-off ran every bench of the three corners at once, so every bench ran at a load
-of about 8.
+benches' own printed CPU in the sign-off run of .ci/run on a clean clone of commit 66e5886 on 8
+cores (blocks_cpu_s with model_cpu_s, divider_cpu_s, bench_cpu_s and logic_cpu_s). The sign-off ran
+every bench of the three corners at once, with other simulations on the machine, at a load of 8 to
+13.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with the model | 6 | 6.5 | 4.9 | 10.4 |
-| loop | 25 | 16.6 | 16.0 | 17.4 |
-| divider_low | 8 | 2.2 | 1.9 | 2.8 |
-| divider_high | 8 | 2.4 | 2.2 | 2.6 |
+| blocks, with the model | 6 | 6.1 | 4.7 | 9.6 |
+| loop | 25 | 16.0 | 15.3 | 16.7 |
+| divider_low | 8 | 2.0 | 1.7 | 2.7 |
+| divider_high | 8 | 2.2 | 2.0 | 2.6 |
 | logic (no corners) | 3 | 0.9 | | |
 
-The blocks bench misses its 6 minutes at tt and ff (signoff/pending blocks_cpu). It now runs the
-pump's sixteen mismatch seeds, 126, 41 and 306 CPU-seconds at tt, ss and ff, and the ILFD's two
-locking runs, and its bias settling deck runs at a 20 ps step (doc/model.md gives every part). The
-loop bench grew from 12.3 to 13.3 minutes a corner to 16.0 to 17.4, because the pump and the bias block now hold 72 and 60
-transistors against 30 and 39.
+The blocks bench misses its 6 minutes at tt and ff (signoff/pending blocks_cpu). Of it the pump's
+sixteen mismatch seeds took 112, 40 and 275 CPU-seconds at tt, ss and ff, and the ILFD's two locking
+runs 61, 58 and 101 (doc/model.md gives every part). The loop deck took 746, 705 and 779 s of the
+loop bench.
+
+The whole .ci/run took 45.5 minutes of wall time and 131.0 CPU-minutes of user time, with the
+specification's rows in 1650 s and the faults in 1020 s, on 8 cores shared with other simulations.
+That is within the architecture's 220 CPU-minutes, and about 66 minutes of CPU a core on a 2-core
+machine, within CI's 120 minutes. The run ended in SIGNOFF FAIL only because the fault ilfd_full_fin
+was caught while its row still stood in signoff/pending (doc/failures/fault-ilfd-full-fin-edges.md).
+
+### Sign-off run of commit 5a6bb8e
+
+The same circuits in the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e on 8
+cores, with an empty HOME, gave the blocks bench 6.5, 4.9 and 10.4 CPU-minutes, the loop bench 16.6,
+16.0 and 17.4, divider_low 2.2, 1.9 and 2.8, divider_high 2.4, 2.2 and 2.6, and the logic bench 0.9.
+The loop bench grew from 12.3 to 13.3 minutes a corner in earlier runs to 16.0 to 17.4, because the
+pump and the bias block now hold 72 and 60 transistors against 30 and 39.
 
 The whole .ci/run took 35.0 minutes of wall time and 128.2 CPU-minutes of user time, with the
 specification's rows in 1191 s and the faults in 845 s, on 8 cores. On a 2-core machine that is
@@ -62,6 +75,8 @@ ilfd_full_fin, and the blocks benches of ilfd_full_fin stopped before their mode
 | make run | the blocks bench at tt and its table, user time of the whole command at a load of about 5 | 4.0 minutes |
 | make equivalence | tt and ff, sixteen seeds, both copies (doc/equivalence.md) | 179.3 minutes in 61.9 of wall time, 3 runs at a time |
 | make divider-seeds | nominal and sixteen seeds, both ends, three corners, 102 tracking and 102 lock runs (doc/divider_lock.md) | 16 to 20 s a tracking run and 161 to 213 s a lock run, 4 runs at a time at a load of 7 to 8 |
+| make power-blocks | the core at 6.0 GHz with a supply for each block, tt, ss and ff (doc/datasheet.md) | 195, 194 and 207 s of ngspice a corner, at a load of 8 to 13 |
+| make crossings | every block's shortest deck at five crossings, in two sweeps of this revision (doc/crossings.md) | 1,365 s for the oscillator, ILFD, bias, pump and detector decks, 1,123 s for count_div2, the divider and outbuf, one run at a time at a load of 8 to 13 |
 
 The sections below record the CPU of earlier revisions, whose divider decks carried every device
 of a group as its own instance and whose loop ran 600 ns.

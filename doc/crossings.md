@@ -79,9 +79,119 @@ table. A figure outside its budget is printed in bold with the word miss.
 
 ## Results
 
+Every block was run at every crossing on the circuits and benches as last changed in commit 5a6bb8e,
+which carry the pump of degenerated groups with its two-stage dump follower, the bias block with
+stacked amplifiers, and the ILFD with its scaled inverter and 2% smaller banks. The figures are from
+the schematic, with mismatch = 0 and seed 1, in two sweeps. The oscillator, ILFD, bias, pump and
+detector decks, whose circuits or loads changed since the sweep below, ran first with
+`python3 scripts/crossings.py --blocks vco,ilfd,bias,pump,pfd --jobs 1`. The count_div2, divider and
+outbuf decks, whose circuits have not changed, ran after it with `python3 scripts/crossings.py
+--blocks count_div2,divider,outbuf --jobs 1 --markdown build/crossings/crossings_dividers.md`, in a
+worktree that held the new power bench as its only uncommitted bench, which none of these decks
+reads. Both sweeps exited with status 0, so every figure was read and every figure is within its
+budget.
+
+| Block | Figure | Unit | Budget | Source | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|---|---|
+| vco | band 0 at 0.70 VDD | GHz | at least 6.3 | range budget | 8.32 | 8.21 | 8.09 | 8.17 | 8.16 |
+| vco | band 0 at 0.50 VDD | GHz | at least 6.1 | range budget | 7.69 | 7.63 | 7.48 | 7.72 | 7.33 |
+| vco | band 0 at 0.30 VDD | GHz | none | printed | 7.31 | 7.13 | 6.9 | 7.36 | 6.6 |
+| vco | band 31 at 0.30 VDD | GHz | at most 3.8 | range budget | 2.37 | 3.17 | 3.14 | 2.83 | 2.64 |
+| vco | band 31 at 0.50 VDD | GHz | at most 3.9 | range budget | 2.48 | 3.38 | 3.38 | 2.96 | 2.9 |
+| vco | band 31 at 0.70 VDD | GHz | none | printed | 2.67 | 3.62 | 3.64 | 3.13 | 3.18 |
+| ilfd | tracking, band 0 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 1.55 | -1 | -1.12 | -0.945 | 0.515 |
+| ilfd | tracking, band 0 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 1.61 | -1.04 | -1.14 | -0.950 | 0.771 |
+| ilfd | tracking, band 15 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.214 | -0.936 | -0.933 | -1.17 | 0.241 |
+| ilfd | tracking, band 15 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.023 | -1.12 | -1.11 | -1.34 | 0.112 |
+| ilfd | tracking, band 31 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.556 | -0.644 | -0.605 | -0.589 | 0.543 |
+| ilfd | tracking, band 31 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.416 | -0.756 | -0.722 | -0.712 | 0.422 |
+| bias | vbn and vbp error 100 ns after en | % | at most 0.1 | row bias_settling | 0.018 | 2e-05 | 2.4e-05 | 0.0001 | 0.015 |
+| bias | pump reference current | µA | none | printed | 8.26 | 11.2 | 12.4 | 11.2 | 9.13 |
+| pump | code 15 over code 0 | ratio | 8.5 to 12 | row pump_span | 10.3 | 10.1 | 10.1 | 10.1 | 10.3 |
+| pump | least step | % | at least 12 | row pump_step_low | 16.3 | 16.3 | 16.3 | 16 | 16.6 |
+| pump | largest step | % | at most 22 | row pump_step_high | 17 | 17.8 | 17.8 | 17.5 | 16.9 |
+| pump | worst code against the tt table | % | -3 to 3 | pump budget | 0.406 | -2.01 | -1.73 | -2.17 | 0.447 |
+| pump | worst up and down mismatch at 0.50 VDD | % | -5 to 5 | pump budget | 0.170 | 0.521 | 0.423 | 0.435 | 0.059 |
+| pfd | up reset pulse at zero skew | ps | 40 to 100 | pfd budget | 79.4 | 55.6 | 50.7 | 81.8 | 48.6 |
+| pfd | dn reset pulse at zero skew | ps | 40 to 100 | pfd budget | 81.6 | 59.3 | 54.4 | 85.8 | 51 |
+| pfd | charge, fb 100 ps late | fC | above 0 | sign check | 5.32 | 7.17 | 7.82 | 7.38 | 5.59 |
+| pfd | charge, fb 100 ps early | fC | below 0 | sign check | -4.55 | -6.45 | -7.23 | -6.19 | -5.32 |
+| count_div2 | highest input divided | GHz | none | printed | 14 | 14 | 14 | 14 | 14 |
+| count_div2 | highest input over highest f_osc | ratio | at least 1.2 | divider budget | 1.68 | 1.7 | 1.73 | 1.71 | 1.71 |
+| count_div2 | fewest output edges after a pause | edges | exactly 2 | bench pass rule | 2 | 2 | 2 | 2 | 2 |
+| divider | highest input divided, every ratio | GHz | none | printed | 6 | 6 | 6 | 6 | 6 |
+| divider | highest input over highest f_osc/2 | ratio | at least 1.2 | divider budget | 1.44 | 1.46 | 1.48 | 1.47 | 1.47 |
+| divider | first edge from .ic, ratio 4 at 3 GHz | cycles | 12 to 13 | bench pass rule | 12.1 | 12.1 | 12.1 | 12.1 | 12.1 |
+| divider | fdiv rise, 10% to 90% | ps | at most 20 | dividers note | 12.1 | 11.4 | 10.5 | 15.6 | 8.2 |
+| divider | fdiv fall, 90% to 10% | ps | at most 20 | dividers note | 7.6 | 6.8 | 6.6 | 9.2 | 5.4 |
+| outbuf | swing into 20 fF at 6 GHz | % of VDD | at least 90 | crossing check | 103.1 | 102.7 | 102.5 | 102.2 | 103.3 |
+| outbuf | duty cycle into 20 fF at 6 GHz | % | 45 to 55 | crossing check | 48.7 | 48.7 | 48.8 | 48.3 | 48.8 |
+| outbuf | rise, 10% to 90% | ps | none | printed | 19.9 | 16.2 | 14.9 | 25.4 | 12 |
+| outbuf | fall, 90% to 10% | ps | none | printed | 19.6 | 15.6 | 14.6 | 23.1 | 12.3 |
+
+Nothing misses. The pump's worst code now lies 2.17% below its tt table entry at ss_passives_low,
+within 3%, where the pump of single-instance mirrors missed by 6.20%
+(doc/failures/pump-table-crossings.md). The ILFD's free-running tracking spans −1.34% to +1.61% over
+the crossings, and the bias block settles to 0.018% or better. count_div2, the divider and outbuf
+give the same highest inputs, edges, swing and duty cycle as in the sweep on the earlier circuits,
+and their margins against the fastest oscillator point move by at most 0.01, with the oscillator's
+band 0 at 0.70·VDD, which moved by at most 0.02 GHz.
+
+### Locking range at the crossings
+
+The upper locking edge was run again at the points where it missed before, and at band 31 and
+0.30·VDD at every other crossing, together with four lower edges, with
+benches/ilfd_lock.sp through the sweep of scripts/lock_range.py and the crossing headers of
+scripts/crossings.py given to it by a one-off wrapper that is not committed (schematic, mismatch = 0,
+2 ps step).
+
+| Crossing | Band | Control voltage | Edge | Figure | CPU (s) |
+|---|---|---|---|---|---|
+| ff_hot | 31 | 0.30·VDD | upper | **+7.6% miss** | 40 |
+| ff_hot | 15 | 0.30·VDD | upper | **+8.1% miss** | 41 |
+| ff_hot | 31 | 0.70·VDD | upper | **+8.8% miss** | 43 |
+| ff_hot_low | 31 | 0.30·VDD | upper | **+9.5% miss** | 38 |
+| ss_cold | 31 | 0.30·VDD | upper | beyond +21.1% | 38 |
+| ss_passives_low | 31 | 0.30·VDD | upper | +11.9% | 37 |
+| ff_passives_high | 31 | 0.30·VDD | upper | +15.3% (1 ps step) | 72 |
+| ff_hot | 31 | 0.30·VDD | lower | beyond −21.6% | 42 |
+| ff_hot_low | 31 | 0.30·VDD | lower | beyond −21.8% | 36 |
+| ss_passives_low | 31 | 0.30·VDD | lower | beyond −15.7% | 37 |
+| ss_cold | 0 | 0.70·VDD | lower | beyond −19.8% | 45 |
+
+The divider's upper edge still falls short of the architecture's ±11% at 110 °C with fast
+transistors, at every point that was run there (signoff/pending ilfd_locking_range,
+doc/failures/ilfd-lock-upper-crossings.md). At the other three crossings it holds at least +11.9%,
+and every lower edge run lies beyond −15%. No sign-off row sees the miss, because the divider lock
+benches run at the locked corners only. Bands 0 and 15 and the top of the control range have not
+been run at ss_cold, ss_passives_low and ff_passives_high on this revision.
+
+### CPU time of this revision's sweeps
+
+CPU seconds of ngspice for each deck at each crossing, summed over its runs. The first sweep took
+1,365 s with the tt pump table and the second 1,123 s, with the machine at a load of 8 to 13 on its
+8 cores from a sign-off run beside them. The second sweep's fastest-oscillator runs (2 to 3 s a
+crossing) are left out.
+
+| Deck | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| bias_settling.sp | 16 | 16 | 18 | 16 | 17 |
+| count_div2.sp | 46 | 46 | 46 | 46 | 48 |
+| divider.sp | 169 | 174 | 177 | 171 | 185 |
+| ilfd_tracking.sp | 95 | 96 | 96 | 95 | 102 |
+| outbuf.sp | 0 | 0 | 0 | 0 | 0 |
+| pfd.sp | 128 | 118 | 117 | 119 | 122 |
+| pump_code.sp | 13 | 7 | 8 | 7 | 20 |
+| vco_band.sp | 27 | 24 | 22 | 27 | 29 |
+
+The ILFD tracking and bias settling decks take about half the CPU of the earlier sweep, because
+their runs were shortened (commit e2cc686).
+
+## Earlier results
+
 Every block was run at every crossing on the circuits and benches as last changed in commit
 7952483595, in one sweep (`make crossings JOBS=1`, that is `python3 scripts/crossings.py --jobs 1`,
-schematic, mismatch = 0, seed 1). This revision carries the bias block with three forced loops and
+schematic, mismatch = 0, seed 1). That revision carried the bias block with three forced loops and
 repeated amplifier input pairs, the ILFD with multi-phase injection and averaged starving parts, and
 the pump with single-instance trim mirrors. The script exited with status 2, so every figure was
 read and no run failed.
@@ -140,7 +250,7 @@ crossing, most narrowly for band 31 at 0.50·VDD at ff_hot (3.39 GHz against 3.9
 0.70·VDD between 8.11 and 8.31 GHz over all five crossings.
 
 The count_div2, divider, pfd, outbuf and pump figures are within one unit of the last printed digit
-of those of the landed circuits, because their own circuits did not change (this revision's pump is
+of those of the landed circuits, because their own circuits did not change (that revision's pump was
 the landed one). Only the two dividers' margins moved, with the highest oscillator frequency that
 sets them.
 
@@ -229,10 +339,9 @@ every point of ss_passives_low (up to +6.34%). That bias block settled to 0.125%
 and that pump, trimmed by one ratio of degenerated units, missed its table by up to −8.24% at
 ff_hot_low. Neither that bias block's vbn loop nor that pump is in this revision.
 
-## CPU time
+### CPU time of the sweep on commit 7952483595
 
-CPU seconds of ngspice for each deck at each crossing, summed over its runs, from the sweep of this
-revision:
+CPU seconds of ngspice for each deck at each crossing, summed over its runs, from that sweep:
 
 | Deck | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|

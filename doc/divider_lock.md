@@ -302,7 +302,7 @@ The ring bias sigma is now within the architecture's 3% on both sides at every c
 
 tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. On the first ILFD, injected from one tap, the divider then locked one to one with the oscillator, and `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic, earlier schedule) gave 32 unlocked points in 419 s of CPU.
 
-The present divider, injected from three taps, still divides by two with full fins. On a patched copy of this revision the same command found 0 of 32 points unlocked, with a worst drift of 0.0078 UI, in 169 s of CPU, although the blocks bench measured the free-running divider 49.6 to 78.2% above f_osc/2. That fault now stands in signoff/pending as a listed miss (doc/failures/fault-ilfd-full-fin-edges.md).
+The present divider, injected from three taps, still divides by two with full fins. On a patched copy of this revision the same command found 0 of 32 points unlocked, with a worst drift of 0.0078 UI, in 169 s of CPU, although the blocks bench measured the free-running divider 49.6 to 78.2% above f_osc/2. The sign-off aims the fault at lock_time, which catches it at ss, where the blocks bench measures the full-fin divider's locking range as −0.93% to +0.27% and the model's cold start cannot lock (doc/failures/fault-ilfd-full-fin-edges.md).
 
 tests/faults/ilfd_injection_rotation.patch puts the second and third tails on each other's taps. On a patched copy of this revision divider_low at tt (seed 101, schematic) found all 32 points unlocked, with a worst drift of 4.03 UI, in 115 s of CPU. The sign-off aims it at divider_lock_low.
 

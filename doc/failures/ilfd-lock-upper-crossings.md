@@ -11,3 +11,5 @@ This is open. The divider lock benches run at the locked corners only, so no sig
 With the divider's inverter scaled to its starving fins (doc/failures/ilfd-inverter-share.md) the same sweeps give +6.4% at band 31 and +7.2% at band 15 at 0.30·VDD, and +7.6% at band 31 at 0.70·VDD, at ff_hot, and +7.9% at ff_hot_low. The free-running tracking at ff_hot is −1.73% at band 31 and 0.30·VDD on that circuit. The edge is still short of 11% and its device cause is still not traced.
 
 With the divider's banks then made 2% smaller (doc/failures/ilfd-bank-offset.md) the edge at band 31 and 0.30·VDD is +7.6% at ff_hot and +9.1% at ff_hot_low, and the free-running tracking at that ff_hot point is −0.60%. It is still short of 11%.
+
+On the circuits of commit 5a6bb8e, with the pump of degenerated groups and the bias block with stacked amplifiers, the same sweeps with the crossing headers of scripts/crossings.py (schematic, mismatch = 0, 2 ps step) give +7.6% at band 31 and 0.30·VDD, +8.1% at band 15 and 0.30·VDD and +8.8% at band 31 and 0.70·VDD at ff_hot, and +9.5% at band 31 and 0.30·VDD at ff_hot_low, each in about 40 s of CPU. At band 31 and 0.30·VDD the lower edge lies beyond −21.6% at ff_hot and beyond −21.8% at ff_hot_low, and the other crossings hold +11.9% (ss_passives_low), +15.3% (ff_passives_high, 1 ps step) and beyond +21.1% (ss_cold) upper. The upper edge is still short of 11% at both fast and hot crossings.

@@ -1,0 +1,373 @@
+# Hebilock datasheet
+
+Hebilock is a core-clock PLL for ASAP7 at 0.7 V. It multiplies a 250 MHz reference to 4.0 to 6.0 GHz
+in 500 MHz steps (N = 16 to 24) and drives a 20 fF clock load. It is an integer-N charge-pump loop
+whose first divide-by-two is an injection-locked ring divider (ILFD) built from the oscillator's own
+delay cell and band bank, with half the fins in its current-defining devices. The ILFD takes the
+oscillator's control voltage and band code, so its free-running frequency follows f_osc/2 at every
+code and its locking range never limits tuning. Calibration logic clocked by the reference picks
+one of 32 bands by a binary search on a frequency count, measures the oscillator gain at two forced
+control voltages and sets the pump current from that gain and the ratio, so that the loop bandwidth
+holds at every ratio. The IP is delivered as hand-written SPICE (circuits/), synthesisable
+SystemVerilog (rtl/) and a real-number SystemVerilog model of the analog blocks (model/). It is a
+pre-layout design, and no figure in this document comes from an extracted layout.
+
+## Block diagram
+
+```
+ref ──► pfd ──up/dn──► pump ──► loop_filter ──vctrl──┬──► vco ──┬──► outbuf ──► clk_out (20 fF)
+         ▲              ▲ icp[3:0]  ▲ force_*        │    ▲     ├──► count_div2 ──► fcnt ──► logic
+         │              │ ibias     │ ladder taps    │ band[4:0]│ injection (tail devices, three taps)
+         │            bias ─vbn,vbp─┼────────────────┴──► ilfd ◄┘
+         │                                                │ f_osc/2, 2.0 to 3.0 GHz
+         └────────────── fdiv ◄── divider ÷8..12 ◄────────┘
+                                   ▲ ratio[2:0]
+logic hebilock_ctrl (clk = ref): sequencer, band search, gain trim, lock detect, APB registers
+```
+
+The oscillator is a three-stage current-starved inverter ring with a 5-bit switched-capacitor bank
+on each node, band 0 the fastest. Each starving position holds a main part biased from vbn and vbp
+and a light control part on vctrl, so the starving devices set the delay and the bands set the range.
+Each ILFD stage is injected through a tail device from the oscillator tap whose phase at f_osc is
+twice the stage's own phase at f_osc/2. count_div2 is a TSPC
+divide-by-two on an oscillator tap, so the logic counts the oscillator itself and sees an ILFD that
+stops dividing. The feedback divider is three TSPC 2/3 cells. The pump has a 4-bit trim in steps of
+about 17%. The filter is R1 with C1, C2 and an extra pole R3, C3, and during calibration a switch
+shorts R1 and the bias block's ladder taps force vctrl. The design notes are doc/rings.md,
+doc/dividers.md, doc/pump.md, doc/bias.md and doc/loop.md.
+
+## Pins
+
+### Analog core
+
+The top circuit is the subcircuit core of circuits/core.sp. Every control input is a static CMOS
+level from the logic.
+
+| Port | Direction | Use |
+|---|---|---|
+| ref | in | 250 MHz reference, rising edges used |
+| clk_out | out | output clock, 4.0 to 6.0 GHz, sized for 20 fF |
+| fdiv | out | feedback divider output, f_osc/N, also into the detector |
+| fcnt | out | f_osc/2 from count_div2, to the logic's counter |
+| en | in | starts the bias block and the ring bias |
+| cal | in | switches on the forcing ladder |
+| pfd_en | in | low holds up and dn low |
+| band[4:0] | in | band code, 0 the fastest |
+| ratio[2:0] | in | 0 to 4 for M = 8 to 12, N = 2·M |
+| icp[3:0] | in | pump trim code |
+| force_lo, force_mid, force_hi | in | force vctrl to 0.42, 0.50 or 0.58·VDD |
+| vdd, vss | supply | |
+
+### Logic
+
+hebilock_ctrl (rtl/) is clocked by the reference. Its analog controls connect one to one to the
+core's ports of the same names, and fcnt comes from the core.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | in | reference clock, 250 MHz |
+| rst_n | in | asynchronous reset, release synchronised after two reference edges |
+| fcnt | in | f_osc/2 from the core |
+| psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | APB register access |
+| prdata[15:0], pready, pslverr | out | APB response |
+| en, cal, pfd_en, band[4:0], ratio[2:0], icp[3:0], force_lo, force_mid, force_hi | out | analog controls |
+| locked, lock_lost | out | status, also in the status register |
+
+The fcnt counter is a clock domain of its own at up to 4.5 GHz. doc/logic.md gives its timing
+exceptions, which the flow must apply.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 0.665 to 0.735 V (0.7 V ±5%) |
+| Temperature | −40 to 110 °C |
+| Reference | 250 MHz |
+| Output | 4.0 to 6.0 GHz in 500 MHz steps, N = 16, 18, 20, 22, 24 |
+| Output load | 20 fF |
+| Resistors and capacitors | ±15% and ±10% |
+| Wire load | 0.15 fF on every local net |
+| Threshold mismatch | 12 mV sigma per device |
+
+Every figure of this document was simulated in ngspice 45 on the ASAP7 BSIM-CMG models at the
+three locked corners below, unless it names a crossing.
+
+| Corner | Transistors | Supply | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 °C | nominal | nominal |
+| ss | ss | 0.665 V | 110 °C | +15% | +10% |
+| ff | ff | 0.735 V | −40 °C | −15% | −10% |
+
+## Registers
+
+The logic has 16-bit registers on APB at even byte addresses. The full map, with every field, reset
+value and the pump table's reset values, is doc/registers.md, generated from rtl/registers.toml.
+
+| Address | Register | Use |
+|---|---|---|
+| 0x00 | control | writing 1 to start runs the whole calibration |
+| 0x02 | ratio | 0 to 4 for N = 16 to 24, taken at the next start |
+| 0x04 | status | locked, lock_lost, calibration_failed and its two cause bits, busy, sequencer state |
+| 0x06 | codes | band and pump code driven to the core |
+| 0x08 to 0x0e | band_count, gain_low_count, gain_high_count, lock_count | the last counts, for debug |
+| 0x10 | trim_constant | the constant c of the pump trim |
+| 0x12 | override | manual band and pump codes |
+| 0x14 | gain_curvature | the rise κ of the oscillator gain above v_mid |
+| 0x20 to 0x3e | pump_table | current of each pump code over that of code 0 |
+
+## Calibration
+
+Software writes the pump table and the ratio register and then writes 1 to start. Calibration never
+starts at reset release. The sequence runs in reference cycles as below. Every step takes its
+settling and counting cycles and three more to close and read its count window.
+
+| Step | Controls | Cycles |
+|---|---|---|
+| bias start | en, cal | 25 |
+| force v_mid | force_mid, band 16 | 24 |
+| band search, five trials | force_mid, trial band | 5 × (8 + 16 + 3) |
+| neighbouring band | force_mid, the other band of the pair | 8 + 16 + 3 |
+| gain count at v_trim_lo (0.42·VDD) | force_lo | 24 + 128 + 3 |
+| gain count at v_trim_hi (0.58·VDD) | force_hi | 24 + 128 + 3 |
+| trim during force v_mid | force_mid | 45 |
+| release and acquire | pfd_en, lock windows | 32 + 4 each |
+
+Start to release takes 566 reference cycles, 2.264 µs. After release, windows of 32 cycles count
+fcnt against 32·M. Two windows in a row within one count set locked. Once locked, a window off by
+more than two counts clears locked and sets lock_lost, as does the lack of lock 20 windows after
+release. Calibration fails, with calibration_failed and a cause bit set and no lock claimed, only
+when the gain count lies outside 24 to 480 or the chosen band extrapolated to 0.30·VDD and
+0.70·VDD does not reach the target. After lock_lost or a failure the logic waits for a new start.
+doc/logic.md describes the search, the trim arithmetic and the counter domain.
+
+The model's cold start to 100 ppm, band search and trim included, is the row lock_time below.
+
+## Performance
+
+Every figure in the table below comes from the sign-off run of .ci/run on a clean clone of commit
+66e5886, whose circuits, benches, logic and model are those of this revision. Schematic figures are
+ngspice runs of the hand-written netlists with {cwire} on every local net. Model figures come from the
+real-number model with the parameters that the blocks bench measured on the schematic at the same
+corner, and model with the logic means that hebilock_ctrl runs the calibration around it. The loop
+bench closes the whole core on transistors at N = 24 from preset codes and voltages with a 100 ps
+step on the reference (doc/loop.md). The margin is the distance of the worst corner's figure from the
+limit, in the row's unit.
+
+| Row | Limit | tt | ss | ff | Margin | Source | Doubled wire load |
+|---|---|---|---|---|---|---|---|
+| range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | 0.41 | blocks, schematic | not yet |
+| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.34 | 7.12 | 9.54 | 1.12 | blocks, schematic | not yet |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.7 | 55.2 | 80.4 | 45.2 | blocks, schematic | not yet |
+| divider_lock_low, unlocked bands at 0.30·VDD, seeds 101 to 103 | 0 | 0 | 0 | 0 | none unlocked | divider_low, schematic with mismatch | not yet |
+| divider_lock_high, unlocked bands at 0.70·VDD, seeds 201 to 203 | 0 | 0 | 0 | 0 | none unlocked | divider_high, schematic with mismatch | not yet |
+| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.10 | 10.33 | 1.60 | blocks, schematic | not yet |
+| pump_step_low, least step (%) | at least 12 | 16.7 | 16.3 | 16.5 | 4.3 | blocks, schematic | not yet |
+| pump_step_high, largest step (%) | at most 22 | 17.0 | 17.6 | 16.9 | 4.4 | blocks, schematic | not yet |
+| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.75 | 6.28 | 6.78 | 0.28 | blocks, model | not yet |
+| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.74 | 8.94 | 8.95 | 1.05 | blocks, model | not yet |
+| phase_margin, least after trim (°) | at least 55 | 61.2 | 58.3 | 62.5 | 3.3 | blocks, model | not yet |
+| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 | not measured | not measured | not measured | | | |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 2.98 | 3.17 | 2.94 | 1.83 | blocks, model with the logic | not yet |
+| lock_typical, 24 clk_out periods against the reference period (ppm) | at most 100, tt | 18.1 | | | 81.9 | loop, schematic | not yet |
+| lock, the same at every corner (ppm) | at most 100 | 18.1 | 9.9 | 38.0 | 62.0 | loop, schematic | not yet |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −56.7 | −58.4 | −57.4 | 21.7 | loop, schematic | not yet |
+| power at 6.0 GHz, buffer and 20 fF included (mW) | at most 20, tt | 2.17 | 1.68 | 2.92 | 17.83 | loop, schematic | not yet |
+| static_phase_error, stretch (ps) | at most 15 | 5.31 | 9.71 | 1.43 | 5.29 | loop, schematic | not yet |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 17.04 | 15.27 | 15.06 | 2.96 | loop, schematic and model | not yet |
+| logic_bench, failed checks of 23 cases | 0 | 0 | | | none failed | logic, model with the logic | |
+| logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | flagged | logic, model with the logic | |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | none unknown | logic, Icarus | |
+| bringup, failed steps of the C bring-up code | 0 | not measured | | | | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, at most 0 | not measured | | | | | |
+| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.49 | −1.22 | 0.57 | 1.78 | blocks, schematic | not yet |
+| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0015 | 0.0138 | 0.00014 | 0.086 | blocks, schematic | not yet |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.13 | −0.01 | 0.18 | 1.82 | loop, schematic | not yet |
+
+The power row is held at tt alone, and the ss and ff figures are printed for reference. The loop runs
+the pump code that the logic's trim rule takes from its gain counts, 5, 6 and 4 at tt, ss and ff, in
+bands 6, 2 and 11. The divider benches run the oscillator, the ILFD and the bias block with every
+device's offset under one fixed seed a corner and end, each band dwelling for the beat of a divider 1%
+outside its range (doc/divider_lock.md).
+
+## Doubled wire load
+
+The specification asks how every margin moves when the wire load on every local net doubles from
+0.15 fF to 0.3 fF. Those runs are not in this revision, and the column of the performance table is
+left open for their figures.
+
+## Phase noise and jitter
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient. The noise budget
+that makes that estimate (.noise sources and the ring's impulse sensitivity function) is not in this
+revision, so the row jitter has no figure yet, and no phase noise is given.
+
+## Power at 6.0 GHz
+
+benches/power_blocks.sp runs the core of circuits/core.sp with each block's vdd on its own supply
+source, in a closed loop at N = 24. Band, pump code and vctrl are found as the loop bench finds them:
+the band whose curve holds 6.0 GHz nearest its middle, the code that the logic's trim rule takes from
+its two gain counts, and vctrl from the oscillator runs, corrected by an open-loop run of the whole
+core. The reference comes through 1 kΩ with 25 ps edges, its first edge placed on the first feedback
+edge, and clk_out drives 20 fF. The run starts from the loop bench's preset state, lasts 12 reference
+cycles and is measured over the last 8. A block's supply current includes the charge that it delivers
+into the gates of the blocks it drives, so the oscillator carries the ILFD's injection gates and the
+inputs of count_div2 and outbuf. The budget is the architecture's table of power at 6 GHz, typical,
+which gives the detector and the pump one share together.
+
+The figures come from `python3 scripts/power_blocks.py tt`, then `python3 scripts/power_blocks.py ss
+ff`, the commands behind `make power-blocks` (schematic, mismatch = 0, circuits of this revision).
+
+| Block | Budget (mW) | tt (mW) | ss (mW) | ff (mW) |
+|---|---|---|---|---|
+| vco | 2.0 | 1.030 | 0.776 | 1.425 |
+| ilfd | 0.7 | 0.446 | 0.340 | 0.616 |
+| count_div2 | 0.2 | 0.003 | 0.003 | 0.004 |
+| divider | 0.4 | 0.007 | 0.006 | 0.008 |
+| pfd | | 0.002 | 0.002 | 0.002 |
+| pump | | 0.112 | 0.101 | 0.128 |
+| pfd and pump | 0.2 | 0.114 | 0.103 | 0.130 |
+| bias | 0.15 | **0.496** | 0.388 | 0.648 |
+| outbuf with its 20 fF | 0.5 | 0.078 | 0.069 | 0.089 |
+| sum | 4.15 | 2.173 | 1.684 | 2.919 |
+| band, pump code | | 6, 5 | 2, 6 | 11, 4 |
+| vctrl (V) | | 0.3771 | 0.3552 | 0.3531 |
+| CPU of the ngspice runs (s) | | 195 | 194 | 207 |
+
+The sums agree with the loop bench's power_mw of the sign-off run, 2.173, 1.684 and 2.919 mW, to
+the four digits that it prints, so splitting the supply moves no current. The bias block takes
+0.496 mW against its share of 0.15 mW, because its vbn and vbp loops force 266 µA and 220 µA
+straight into the rings' bias diodes (doc/failures/power-bias-budget.md). Every other block is
+within its share, and the sum is within the table's 4.15 mW.
+
+## Output clock
+
+The same runs give clk_out into 20 fF over the 8 measured reference cycles (192 output cycles). The
+duty cycle is taken at VDD/2 over whole periods. The swing is the highest less the lowest level of
+clk_out, and it exceeds VDD by 13 to 23 mV.
+
+| clk_out into 20 fF | tt | ss | ff |
+|---|---|---|---|
+| frequency (GHz) | 6.0009 | 6.0020 | 5.9999 |
+| duty cycle at VDD/2 (%) | 49.4 | 49.3 | 48.6 |
+| swing (mV) | 718 | 678 | 758 |
+| swing (% of VDD) | 102.6 | 102.0 | 103.1 |
+
+At the crossings of the ranges, outbuf alone driven at 6 GHz through 1 kΩ gives a duty cycle of
+48.3% to 48.8% and a swing of 102.2% to 103.3% of VDD into 20 fF (doc/crossings.md).
+
+## Mismatch
+
+Every device carries its own threshold offset of 12 mV sigma, and every group of identical parallel
+devices is one instance whose offset is drawn with sigma 12 mV/√n under the multiplier rule. The
+figures below are sixteen-seed sweeps on the schematic, made outside the sign-off, except where a
+sign-off bench is named.
+
+| Figure | tt | ss | ff | Budget | Run |
+|---|---|---|---|---|---|
+| ILFD free-running tracking sigma, bands 0, 15, 31, both control range ends (%) | 0.76 to 0.97 | 0.66 to 0.87 | 0.89 to 1.09 | at most 1.4 | make divider-tracking, doc/divider_lock.md |
+| margin of the nominal tracking to the ±11% locking range (sigmas) | 10.8 | 12.2 | 9.3 | | the same |
+| ring bias sigma, pull-down and pull-up (%) | 2.37, 1.52 | 2.01, 1.26 | 2.83, 1.95 | at most 3 | make bias-seeds, doc/bias.md |
+| pump reference sigma (%) | 0.28 | 0.33 | 0.26 | about 0.7 | the same |
+| pump code current sigma, codes 3 to 11, worst of up and down (%) | 0.87 | 0.96 | 0.87 | at most 1.4 | the same, doc/pump.md |
+| pump code current sigma, other codes (%) | 0.80 | 1.10 | 0.79 | at most 3 | the same |
+| pump code current sigma at the codes the trim chooses, as the model stacks it (%) | 0.84 | 0.86 | 0.85 | at most 1.4 | blocks bench, sign-off run |
+
+The tracking sweep ran on this revision's oscillator, ILFD and bias block, and its margin is counted
+against the architecture's ±11% locking range. Its lock part, which holds the divider at every band
+for each seed, last ran on the bias block before its amplifiers were stacked, where all 96 seeded
+runs and the 6 nominal ones held every band. The sign-off's divider benches, one fixed seed a corner
+and end, are the rows divider_lock_low and divider_lock_high above. The blocks bench measures the
+divider's edges at band 15 and v_mid in the sign-off run, +16.6%, +13.6% and +18.4% upper at tt, ss
+and ff, and beyond −38.5%, −31.8% and −43.9% lower, where the ramp ended with the divider still
+locked. The loop bench run with every device's offset at seed 7 (`make loop-mismatch CORNER=tt`,
+circuits of this revision) locked within 14.06 ppm with 0.99 ps of static phase error and a spur of
+−58.68 dBc (doc/loop.md).
+
+## Crossings
+
+Each block's shortest deck was run once at the crossings of the specification's ranges that the
+locked corners leave out: ss_cold (ss, −40 °C, 0.665 V), ff_hot_low (ff, 110 °C, 0.665 V), ff_hot
+(ff, 110 °C, 0.735 V), ss_passives_low (ss, 110 °C, 0.665 V, R −15%, C −10%) and ff_passives_high
+(ff, −40 °C, 0.735 V, R +15%, C +10%). On the circuits of this revision every figure of those decks
+is within its budget (scripts/crossings.py, schematic, mismatch = 0, doc/crossings.md). The worst
+points are band 31 at 0.50·VDD at 3.38 GHz against the 3.9 GHz range budget (ff_hot and ff_hot_low),
+the pump's worst code 2.17% below its tt table entry against ±3% (ss_passives_low) and the ILFD's
+free-running tracking at +1.61% against ±3% (ss_cold).
+
+The sweep does not run the ILFD's locking range. Run separately on the same circuits at band 31 and
+0.30·VDD, its upper edge holds only +7.6% at ff_hot and +9.5% at ff_hot_low against the
+architecture's ±11%, and at least +11.9% at the three other crossings. No sign-off row sees the
+miss, which is listed below.
+
+## CPU time
+
+CPU minutes of each sign-off bench at each corner in the sign-off run of .ci/run on a clean clone of
+commit 66e5886, from the benches' own printed CPU (blocks_cpu_s with model_cpu_s, bench_cpu_s,
+divider_cpu_s and logic_cpu_s), against the architecture's budget. The sign-off runs every bench of
+the three corners at once on 8 cores, so these are figures at a load of about 8.
+
+| Bench | Budget | tt | ss | ff |
+|---|---|---|---|---|
+| blocks, with the model | 6 | 6.1 | 4.7 | 9.6 |
+| loop | 25 | 16.0 | 15.3 | 16.7 |
+| divider_low | 8 | 2.0 | 1.7 | 2.7 |
+| divider_high | 8 | 2.2 | 2.0 | 2.6 |
+| logic (no corners) | 3 | 0.9 | | |
+
+The whole .ci/run took 45.5 minutes of wall time and 131.0 CPU-minutes on 8 cores shared with other
+simulations, within the architecture's 220 CPU-minutes. The make targets outside CI, with their CPU, are listed in doc/cpu_time.md. Of those made
+for this revision, `make power-blocks` took 195, 194 and 207 CPU-seconds of ngspice at tt, ss and ff,
+and the two crossing sweeps 1,365 and 1,123 s.
+
+## Plots
+
+The plots in doc/plots/ are written by scripts/plots.py (`make plots RUNS=path/build/signoff`) from
+the run folders of the sign-off run of .ci/run on a clean clone of commit 66e5886.
+
+| Plot | Content | Source |
+|---|---|---|
+| tuning_tt.png, tuning_ss.png, tuning_ff.png | f_osc of the 32 bands at 0.30, 0.50 and 0.70·VDD, the output range shaded | the blocks bench's tuning.csv at each corner, schematic |
+| lock_tt.png, upper two panels | f_osc and vctrl of the cold start at N = 24, band search, gain counts and trim included | the model with the logic, on the parameter file that the blocks bench wrote at tt |
+| lock_tt.png, lower panel | fdiv minus ref at each reference edge around the 100 ps step | the loop bench's phase_after_step.csv at tt, schematic |
+
+The cold start is run again by the plot script on that parameter file with the model testbench's
+trace of every reference edge, and its lock time at N = 24, 2.92 µs, is the one that the blocks bench
+printed for that ratio.
+
+![Oscillator tuning curves at tt](plots/tuning_tt.png)
+
+![Cold start of the model and step response of the transistor loop at tt](plots/lock_tt.png)
+
+## Not met
+
+The items below are not met in this revision. Each stands in signoff/pending with its figure and
+reason, and no release is cut while one stands there.
+
+Rows of the specification without a figure:
+
+- jitter, because the noise budget is not built.
+- bringup, because the C bring-up code, its register header and its Verilator run are not written.
+- flow_setup_slack, flow_hold_slack and flow_violations, because the OpenROAD flow for the logic is
+  not written. The logic has been synthesised to generic cells by Yosys only.
+- The move of every margin under doubled wire load, because those runs are not made.
+
+There is no layout, so no figure comes from an extracted netlist and the planted layout fault is not
+written. The four planted faults in the circuits and the logic are each caught by their rows. The
+sign-off run ended in SIGNOFF FAIL for one reason, that the fault ilfd_full_fin was caught at ss
+while its row still stood in signoff/pending, and that row has been taken out
+(doc/failures/fault-ilfd-full-fin-edges.md).
+
+Every measured row of the specification is met. The architecture's own budgets below are missed.
+
+| Budget | Figure | Run, source |
+|---|---|---|
+| ILFD locking range at least ±11% at both control range ends, every band and corner | upper edge +7.6% to +9.5% at the crossings ff_hot and ff_hot_low, 110 °C | lock_range.py sweeps, schematic (doc/crossings.md) |
+| model against transistors within 10% | model_agreement 17.04%, 15.27% and 15.06% | sign-off run, loop, schematic and model |
+| blocks bench within 6 CPU-minutes a corner | 9.6 at ff, 6.1 at tt | sign-off run |
+| VCO gain near v_mid 1.5 to 3.5 GHz/V | 4.24 GHz/V at the lock point in band 11 at ff, and 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 averaged over the control range at tt | loop bench, sign-off run, and blocks bench (doc/rings.md), schematic |
+| band 31 at 0.50·VDD at most 3.9 GHz | 3.903 GHz at ff in the ILFD tracking run, and 3.880 GHz in the band sweep | sign-off run, blocks, schematic (doc/rings.md) |
+| bias block 0.15 mW at 6 GHz, tt | 0.496 mW | make power-blocks, schematic |
+
+The equivalence run, which holds the multiplier rule against every group expanded, has not been
+made whole on this revision's bias block and pump (doc/equivalence.md).
