@@ -270,7 +270,7 @@ The lock time counts from reset release and holds the APB writes of bring-up (ab
 
 With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52 (`python3 scripts/model_run.py` on it), so the fault fails bandwidth_high, which the clean blocks bench at tt passes at 9.01 MHz. On a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) gave bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52, against 9.01 and 6.47 on the clean project.
 
-With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a patched copy of this revision, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of 49.6 to 78.2% over the nine points and locking edges of −18.1% and beyond +19.8% about the input at band 15 and v_mid. The model took them as the record `ilfd 0.65353 -0.51295 -0.28773`, a range to one side of the free-running point, which holds the steady detuning of −39.5%. Every cold start locked, and the bench printed lock_time_us = 3.04, which meets lock_time, and tracking_worst_pct = 78.19, which misses ilfd_tracking. The transistor divider bench agrees that the slip does not break lock (doc/divider_lock.md). At ss, in the sign-off run of commit 66e5886, the same bench measured the edges as −0.93% and +0.27%, no cold start locked, and lock_time read its 10 µs limit, which catches the fault.
+With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a patched copy of this revision, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of 49.6 to 78.2% over the nine points and locking edges of −18.1% and beyond +19.8% about the input at band 15 and v_mid. The model took them as the record `ilfd 0.65353 -0.51295 -0.28773`, a range to one side of the free-running point, which holds the steady detuning of −39.5%. Every cold start locked, and the bench printed lock_time_us = 3.04, which meets lock_time, and tracking_worst_pct = 78.19, which misses ilfd_tracking. At ss the same copy measured edges of −0.93% and +0.27%, so no ratio locked and lock_time read 10 µs, which is how the sign-off catches the fault (doc/failures/fault-ilfd-full-fin-edges.md). The transistor divider bench agrees that the slip does not break lock (doc/divider_lock.md). At ss, in the sign-off run of commit 66e5886, the same bench measured the edges as −0.93% and +0.27%, no cold start locked, and lock_time read its 10 µs limit, which catches the fault.
 
 | Blocks bench at tt, this revision | Full-fin ILFD |
 |---|---|

@@ -14,10 +14,8 @@ Before the edges were measured the model took the design's ±11% about the measu
 
 The writer and the model now take any ordered range above −1 (scripts/model_params.py, model/parameter_file.sv), with tests of a range to one side of the free-running point in tests/test_model_params.py and tests/test_model_run.py.
 
-On a patched copy of this revision at tt, `signoff sim signoff/hebilock.toml blocks --corner tt` (schematic and model) then gave lock_time 3.04 µs, which meets its limit, and ilfd_tracking 78.19%, which misses its ±3%. `signoff sim signoff/hebilock.toml divider_low --corner tt` on the same copy (seed 101, schematic) found 0 of 32 points unlocked. The slip does not break lock in this design, so the fault stays in signoff/hebilock.toml aimed at lock_time and stands in signoff/pending as a listed miss.
+On a patched copy of this revision at tt, `signoff sim signoff/hebilock.toml blocks --corner tt` (schematic and model) then gave lock_time 3.04 µs, which meets its limit, and ilfd_tracking 78.19%, which misses its ±3%. `signoff sim signoff/hebilock.toml divider_low --corner tt` on the same copy (seed 101, schematic) found 0 of 32 points unlocked. At tt the slip does not break lock.
 
-The circuit fault that breaks the divider is now tests/faults/ilfd_injection_rotation.patch, the second and third tails on each other's taps. On a patched copy, divider_low at tt (seed 101, schematic) found all 32 points unlocked, and the sign-off aims it at divider_lock_low. Giving all three tails the first tap also left all 32 points unlocked in the same bench and was not kept as a fault.
+The sign-off run of .ci/run on a clean clone of commit 66e5886 caught the fault through lock_time at ss. There the blocks bench on the patched copy measured the full-fin divider's locking edges at band 15 and v_mid as −0.93% and +0.27% (schematic), so the model's cold start locked at no ratio and lock_time read its 10 µs limit. At tt and ff the edges were −18.1% to beyond +19.8% and −22.9% to beyond +23.2%, and lock_time met its limit at 3.04 and 2.96 µs. That run failed only because the fault also stood in signoff/pending as a miss, which signoff refuses once the fault is caught, and the row was taken out.
 
-## Status
-
-In the sign-off run of .ci/run on a clean clone of commit 66e5886 the fault is caught by lock_time at ss. The blocks bench on the patched copy measured the full-fin divider's locking edges at band 15 and v_mid as −0.93% and +0.27% at ss (schematic), so the model's cold start locked at no ratio and lock_time read its 10 µs limit. At tt and ff the edges were −18.1% to beyond +19.8% and −22.9% to beyond +23.2%, and lock_time met its limit at 3.04 and 2.96 µs. The sign-off then failed only because the fault's row still stood in signoff/pending, and the row was taken out.
+tests/faults/ilfd_injection_rotation.patch, the second and third tails on each other's taps, breaks the divider at every corner. On a patched copy, divider_low at tt (seed 101, schematic) found all 32 points unlocked, and the sign-off aims it at divider_lock_low. Giving all three tails the first tap also left all 32 points unlocked in the same bench and was not kept as a fault.
