@@ -36,8 +36,10 @@ vout out 0 {0.5*vdd}
 
 * The first point starts with Newton's method and falls back to gmin stepping by itself. Starting in
 * gmin stepping with noopiter failed at ff for seed 16, where ngspice then stopped in its transient
-* operating point.
-.options rshunt=1e10
+* operating point. A sweep point gives up Newton's method after 12 iterations, not 50, because the
+* points where the code bits cross their threshold end in gmin stepping either way, and seed 1 at ff
+* then took 12.8 CPU-seconds against 25.5 with the same currents to every printed digit.
+.options rshunt=1e10 itl2=12
 .control
 let supply = @vsupply[dc]
 

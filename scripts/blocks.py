@@ -7,8 +7,11 @@ import lock_range
 import measure
 import model_params
 import model_run
+import noise_bench
 import spice
-from corner import BENCHES, BANDS, CONTROL_RATIOS, PUMP_CODES, TRACKING_BANDS, child_cpu, report, run_length
+from corner import BENCHES, BANDS, CONTROL_RATIOS, F_REF, PUMP_CODES, TRACKING_BANDS, child_cpu, report, run_length
+
+noise_model = model_run.load_model("noise")
 
 # band sweep: each group of bands is one transient whose band code steps once a dwell
 GROUP_SIZE = 8
@@ -445,9 +448,24 @@ def blocks(corner):
         print(f"pump sigma codes: {', '.join(str(code) for code in sorted(codes))}", flush=True)
 
     # cold start with the logic and the loop figures, from the model parameters written above
+    loops = []
     try:
-        for name, value in model_run.model_figures(path, corner.folder / "model",
-                                                   after_cold_start=take_trim_codes).items():
+        for name, value in model_run.model_figures(path, corner.folder / "model", after_cold_start=take_trim_codes,
+                                                   after_loops=loops.extend).items():
             report(name, value)
     except (model_run.ModelError, model_params.ModelParamsError) as error:
         raise measure.MeasureError(f"model: {error}") from None
+
+    # The noise budget runs at the lock states of the cold starts, after the model because it needs
+    # them. A noise budget that can't run leaves jitter_ps unprinted, so that its row fails and the
+    # bench's other rows keep their figures.
+    step = child_cpu()
+    print(f"noise budget: {noise_model.LABEL}", flush=True)
+    try:
+        figures = noise_bench.noise_budget(corner, loops, filter_values, pulse, F_REF, noise_model)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"noise budget failed: {error}", flush=True)
+        return
+    for name, value in figures.items():
+        report(name, value, 4)
+    report("noise_cpu_s", child_cpu() - step)

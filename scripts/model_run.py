@@ -46,15 +46,15 @@ class ModelError(Exception):
     pass
 
 
-def load_loop_model():
-    """model/loop.py under its own name, since scripts/loop.py is the transistor loop bench."""
-    spec = importlib.util.spec_from_file_location("loop_model", MODEL / "loop.py")
+def load_model(name):
+    """model/NAME.py under the name NAME_model, since scripts/loop.py is the transistor loop bench."""
+    spec = importlib.util.spec_from_file_location(f"{name}_model", MODEL / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-loop_model = load_loop_model()
+loop_model = load_model("loop")
 
 
 def child_cpu():
@@ -200,9 +200,11 @@ def trim_codes(rows):
     return sorted({int(row["icp"]) for row in rows if not row["divider_unlockable"]})
 
 
-def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print, after_cold_start=None):
+def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print, after_cold_start=None,
+                  after_loops=None):
     """Cold start at every ratio, then the loop figures; echo prints the detail lines. after_cold_start
-    takes the cold-start rows before the loop model reads the parameter file, so that it may rewrite it."""
+    takes the cold-start rows before the loop model reads the parameter file, so that it may rewrite it.
+    after_loops takes the linear loop of every ratio, which the noise budget needs."""
     started = child_cpu()
     rows = cold_start(parameters, folder)
     if after_cold_start is not None:
@@ -235,6 +237,8 @@ def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print
         return figures
 
     loops = loop_rows(parameters, rows, reference)
+    if after_loops is not None:
+        after_loops(loops)
     for row, state in zip(rows, loops):
         terms = ", ".join(f"{key} {100 * value:.1f}%" for key, value in state["terms"].items())
         echo(f"ratio {state['ratio']}: band {state['band']}, icp {state['code']}, lock at {state['vctrl']:.4f} V, "

@@ -59,12 +59,31 @@ def lock_transient(corner):
     figure.savefig(OUT / f"lock_{corner}.png")
 
 
+def phase_noise(corner, folder=None):
+    """Locked phase noise at the highest ratio by source, from the blocks bench's noise budget."""
+    path = Path(folder or run_folder("blocks", corner)) / "phase_noise.csv"
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for name in table.dtype.names[1:]:
+        axes.semilogx(table["offset_hz"], table[name], linewidth=1.6 if name == "total_dbc" else 0.9,
+                      color="black" if name == "total_dbc" else None, label=name.removesuffix("_dbc").replace("_", " "))
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_ylim(-160, -60)
+    axes.grid(True, which="major", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(f"Locked output at 6.0 GHz by source, estimate, {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / f"phase_noise_{corner}.png")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     corners = sys.argv[1:] or ["tt"]
     for corner in corners:
         tuning(corner)
         lock_transient(corner)
+        phase_noise(corner)
     return 0
 
 

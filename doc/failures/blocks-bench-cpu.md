@@ -32,6 +32,8 @@ Each attempt below was measured on its own before it was kept.
 | operating point without gmin stepping (gminsteps=0) in a tracking deck | one tracking deck at tt | 438 operating point iterations against 722, 3% of the run, tracking moved in its sixth digit | no |
 | noopiter in a tracking deck | one tracking deck at tt | the same figures, 96 of 11,186 iterations saved | no |
 | model with a bias step of 200 ps, an ILFD poll of 2 ns or a filter step of 1 ns | tb_cold_start at ratio code 4, tt | 8.1, 8.5 and 7.9 s against 8.1 s, and the lock time moved by up to 69 ns | no |
+| pump seed deck with KLU | seed 1 at tt through the bench's code | the first operating point failed | no |
+| pump seed deck giving up Newton's method at a sweep point after 8, 12, 15, 20 and 200 iterations, not 50 (itl2) | seed 1 at ff through the bench's code | 16.0, 12.8, 13.3, 16.7 and 39.7 CPU-seconds against 25.5, the same currents to every printed digit; with 12, the sixteen seeds in `signoff sim signoff/hebilock.toml blocks --corner CORNER` gave pump_sigma_pct 0.8355, 0.8641 and 0.8485 at tt, ss and ff as before, every entry of pump_sigma.csv within 4·10^-5 of a percentage point, in 79.9, 33.3 and 170.5 CPU-seconds against 110.5, 40.8 and 262.3 in runs at a load average of about 9 before | yes, 12 |
 
 The bias settling figures at both steps are below.
 

@@ -1,0 +1,113 @@
+# Noise budget
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter and phase noise of Hebilock are estimates from simulated sensitivities and device noise. The blocks bench runs four small decks on the schematic at the lock state that the model's cold start gives for N = 24, and model/noise.py combines their results through the loop's transfer functions at the bandwidth that the logic trimmed. The reference is taken as noiseless, as the specification's row jitter states.
+
+## Method
+
+### Impulse sensitivity of the ring
+
+benches/vco_isf.sp runs the oscillator of circuits/vco.sp at the band and control voltage of the N = 24 lock state, loaded as in the loop by the ILFD, count_div2 and outbuf with its 20 fF, with the bias block on vbn and vbp. Each tap carries a kick capacitor of 0.2 fF (scaled by cscale) from a PWL source. The source steps between 0 and VDD with 2 ps edges, up for a positive kick and down for a negative one, so each kick is a charge of 0.2 fF times VDD, 0.14 fC at tt, and no switch sits on a ring node. The check of linearity below shows the kick small enough. A run of 12 periods without kicks first measures the period, because the kicks are planned on it. The kicked transient then holds 60 kicks, 20 on each tap in turn, one every four periods, and each tap's kicks step through the cycle in twentieths. A tap whose kicks leave more than 0.15 of the cycle without a sample fails the budget (doc/failures/noise-isf-kick-bunching.md).
+
+scripts/noise_bench.py takes the rising edges of tap0 and fits, for every kick, one period, an alternation and two intercepts to the edges on either side of it, leaving out one period after the kick. The alternation is the divider's load on every second cycle of the taps. The step of the intercept is the kick's time shift, and
+
+h(x) = dphi / dq = -2 pi (shift / T) / q
+
+is the tap's sensitivity in rad/C at the kick's position x, the time since the fitted tap0 rising edge over the period. A late edge is a phase lag. h(x) is the ISF Gamma(x) over q_max of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC vol. 33 no. 2, 1998), so no tap capacitance or swing has to be assumed.
+
+### Device noise at frozen points
+
+benches/vco_noise.sp holds the three taps of the oscillator through voltage sources at their voltages from the kicked run at 36 equally spaced points of one unkicked cycle, the first where tap0 rises through VDD/2 as the ISF's positions are taken, and holds vctrl, vbn and vbp at their mean levels. The held taps and lines take every current that the ILFD, count_div2 and outbuf could draw, so the deck leaves those blocks out, whose operating points at a frozen point are not defined (doc/failures/noise-frozen-operating-point.md). At each point the script's control block runs an operating point, steps each line by 1 mV for the tap currents' slopes dI/dV, writes the currents to frozen_currents.txt, and runs .noise on the current of each tap's source, read as a voltage through a noiseless 1 ohm transresistance. Each spectrum from 10 kHz to 1 GHz is fitted as S(f) = S_w + S_f / f, the white and flicker parts of the tap's short-circuit noise current. The internal nodes of the stages settle to their operating point at each frozen point. At a few points ngspice ends an operating point on a state with a floating virtual rail, which shows as a tap current above 20 mA or a white noise more than 100 times the tap's median over the cycle. The budget drops those points, prints their count as frozen_points_dropped, and fails where fewer than three quarters of the points are left.
+
+The BSIM-CMG cards of the kit ($PDK_ROOT/asap7/models/ngspice/7nm_*.pm) leave their noise section empty and set neither fnoimod nor tnoimod, so the model's defaults apply. Those defaults give thermal and flicker noise, and the taps' spectra at tt hold a white part of 1.0 to 2.1·10^-22 A^2/Hz and a flicker part that equals it at 30 kHz to 1.6 MHz, depending on the point of the cycle.
+
+### Bias lines and pump
+
+benches/bias_noise.sp holds the taps at the first frozen point and runs .noise on vbn and vbp as the bias block drives them into the gates of both rings, the ILFD injected from the held taps, and on the sum of two controlled sources that weigh vbn and vbp with the oscillator's gains to them. That sum is the oscillator's frequency noise from the bias block with the correlation of the two lines kept.
+
+benches/pump_noise.sp runs .noise on the output current of the pump at each trim code that the cold starts chose, with up and down both on as in the detector's reset pulse and the output held at the lock state's vctrl. Both sources are steered to the dump node outside the pulse, so the noise reaches the filter only for the pulse, and the budget takes the pump's density times the duty, the detector's reset pulse times f_ref. The filter's resistors R1 and R3 carry 4kTR at the corner's temperature, taken to vctrl through the filter network with the pump as an open circuit.
+
+### Combination
+
+In the table, h_k(x) is the ISF of tap k, S_w,k(x) and S_f,k(x) are the white and flicker parts of its noise at position x, and every mean is taken over one cycle.
+
+| Term | Equation | Unit |
+|---|---|---|
+| white | W = sum over k of mean of h_k^2 S_w,k | rad^2/s |
+| flicker | F = sum over k of (mean of h_k sqrt(S_f,k) where h_k > 0)^2 + (the same where h_k < 0)^2 | rad^2/s^2 |
+| line gain | K_line = sum over k of mean of h_k dI_k/dV_line | rad/s per V |
+| ring, 1/f^2 | L = W / (2 (2 pi f)^2) | 1/Hz |
+| ring, 1/f^3 | L = F / f / (2 (2 pi f)^2) | 1/Hz |
+| bias lines | L = S_freq / (2 f^2) | 1/Hz |
+| flicker corner | f_c = F / W | Hz |
+
+The white term is Gamma_rms^2 i_n^2 / q_max^2 of Hajimiri and Lee with the noise's modulation over the cycle inside the mean. Their 1/f^3 term rests on Gamma_dc. Here each tap's cycle is split by the sign of h, because the positive part belongs to the tap's pull-up devices and the negative part to its pull-down devices, whose flicker noise is uncorrelated. K_vctrl / 2 pi is the oscillator's gain as the ISF sees it, which the bench prints as isf_kvco_ghz_per_v against the gain of the model's band curve.
+
+The locked output at ratio N has the open-loop gain G(s) = Icp / 2 pi Z(s) 2 pi Kvco / s / N exp(-s / 2 f_ref), with Z the filter of model/loop.py. The ring and bias noise reach the output through 1 / (1 + G), the pump's current through Z 2 pi Kvco / s / (1 + G), and the resistors' voltages through their transfer to vctrl and 2 pi Kvco / s / (1 + G). The ring's terms are taken at f_vco, about 6.0 GHz, and scaled as f_out^2 to the other ratios. The rms jitter is sqrt(2 times the integral of L from 10 kHz to 100 MHz) / (2 pi f_out), and the figure is the worst of the ratios 16 to 24.
+
+## Figures printed by the blocks bench
+
+| Figure | Meaning |
+|---|---|
+| jitter_ps | rms jitter 10 kHz to 100 MHz at the worst ratio, the row jitter (at most 5 ps) |
+| jitter_ratio | the ratio N at which it is worst |
+| vco_jitter_ps | its ring and bias share, against the architecture's 2.5 ps |
+| pump_filter_jitter_ps | its pump and filter share, against the architecture's 1.5 ps |
+| phase_noise_1mhz_dbc, phase_noise_10mhz_dbc | locked output at 6.0 GHz |
+| vco_phase_noise_1mhz_dbc | free-running ring with its bias at 6.0 GHz, against the architecture's -85 dBc/Hz |
+| flicker_corner_khz | the ring devices' 1/f^3 corner |
+| share_ring_thermal_pct, share_ring_flicker_pct, share_bias_pct, share_pump_pct, share_filter_pct | each source's share of the jitter variance at the worst ratio |
+| isf_kvco_ghz_per_v | the oscillator's gain from the ISF and the frozen points |
+| isf_fit_residual_ps | largest residual of the edge fits of the kicked run |
+| frozen_points_dropped | frozen points without a defined operating point, of 36 |
+| noise_cpu_s | CPU seconds of the noise decks and the budget |
+| isf_cpu_s, frozen_cpu_s, bias_noise_cpu_s, pump_noise_cpu_s | CPU seconds of each noise deck |
+
+The run folder holds noise_inputs.json, every input of the budget, and phase_noise.csv, the locked phase noise at N = 24 by source in dBc/Hz against offset. `python3 model/noise.py build/signoff/hebilock.sim.blocks/spec/blocks/tt/noise_inputs.json` prints the figures again from that file.
+
+## Checks of the method
+
+Each check below was run once at tt, outside the bench, through the functions of scripts/noise_bench.py and model/noise.py on the corner header and leaf netlist of the tt bench run (schematic runs, model budget). All but the ratio check use the ring at band 6 and 0.3761 V, the N = 24 lock state of that run. The linearity, time step and ratio checks ran on the frozen deck of an earlier revision of the bench, with twelve points and the tap loads in place, and compare runs of the same deck.
+
+| Check | Result |
+|---|---|
+| linearity, kicks of 0.1 fF against 0.2 fF at 200 steps a cycle | ISF rms of the three taps 22.1, 21.3 and 21.3 against 21.3, 21.4 and 21.2 (10^12 rad/C) |
+| time step, 100 and 150 against 200 steps a cycle, 0.2 fF | white term 219.9 and 221.3 against 220.8 (10^3 rad^2/s), vbn gain 15.83 and 15.53 against 15.66 GHz/V |
+| gain to vctrl from the ISF against the model's band curve | 3.46 against 3.18 GHz/V |
+| frozen points started where tap0 crosses 0.342 V, the middle of its swing, in place of VDD/2, 36 points | white term 220.8 against 219.1 (10^3 rad^2/s), gains to vctrl and vbn 3.60 and 16.30 against 3.68 and 16.66 GHz/V |
+| ring terms scaled from N = 24 to N = 16 as f_out^2, against the ISF and frozen points taken at the N = 16 lock state (band 18, 0.3562 V, code 6) | jitter at N = 16 of 5.90 against 5.93 ps, gain to vctrl 2.23 GHz/V against the model's 2.00 |
+
+Both kick sizes show the same spike of the ISF of tap0 at about 0.76 of the cycle, so it belongs to the circuit and not to the size of the kick.
+
+## Results
+
+Every figure below is an estimate from simulated sensitivities and device noise (model built on schematic runs), from `signoff sim signoff/hebilock.toml blocks --corner CORNER` on this revision, run at tt, ss and ff one after the other at a load average of about 3 on the 8 cores. The specification's limit is 5 ps, and the architecture's budgets are 2.5 ps for the ring with its bias, 1.5 ps for the pump and filter, 3.2 ps in all and -85 dBc/Hz at 1 MHz from 6.0 GHz for the free-running oscillator.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps, worst ratio | 6.21 | 7.76 | 5.03 |
+| ratio N at the worst | 16 | 22 | 18 |
+| ring and bias (ps) | 6.18 | 7.73 | 5.00 |
+| pump and filter (ps) | 0.61 | 0.66 | 0.54 |
+| locked at 6.0 GHz, 1 MHz (dBc/Hz) | -90.0 | -87.2 | -93.0 |
+| locked at 6.0 GHz, 10 MHz (dBc/Hz) | -88.9 | -86.9 | -90.9 |
+| free-running at 6.0 GHz, 1 MHz (dBc/Hz) | -69.3 | -67.4 | -71.3 |
+| ring thermal share (%) | 2.94 | 4.24 | 2.72 |
+| ring flicker share (%) | 0.14 | 0.14 | 0.13 |
+| bias share (%) | 96.0 | 94.9 | 96.0 |
+| pump share (%) | 0.12 | 0.12 | 0.12 |
+| filter share (%) | 0.83 | 0.61 | 1.02 |
+| ring flicker corner (kHz) | 255 | 165 | 283 |
+| gain to vctrl from the ISF (GHz/V) | 3.70 | 3.16 | 4.10 |
+| model's gain at the N = 24 lock state (GHz/V) | 3.18 | 2.88 | 3.40 |
+| frozen points dropped, of 36 | 0 | 0 | 1 |
+| kicked run (CPU s) | 53.0 | 53.1 | 56.1 |
+| frozen points (CPU s) | 3.1 | 1.5 | 3.2 |
+| bias lines (CPU s) | 0.6 | 0.5 | 0.7 |
+| pump (CPU s) | 0.3 | 0.2 | 0.7 |
+| noise budget in all (CPU s) | 57.0 | 55.3 | 60.8 |
+| pump seeds (CPU s) | 79.9 | 33.3 | 170.5 |
+| whole blocks bench with the model, user time of signoff (CPU min) | 6.3 | 5.3 | 8.7 |
+
+The row jitter is missed at every corner, by 0.03 ps at ff, and the noise of the ring's bias lines sets it (doc/failures/jitter-bias-line-noise.md). The ring's own devices give about 1.1 ps at tt, and the pump and filter meet their budget at every corner. The gain to vctrl from the ISF lies 10 to 21% above the model's band curve, so the line gains and with them the bias share may read high by about as much. doc/plots/phase_noise_tt.png shows the locked phase noise at N = 24 by source at tt.
+
+The budget leaves out the noise of the ILFD, the divider, the detector, the buffer and the supply, and takes the pump's noise only for the detector's reset pulse.
