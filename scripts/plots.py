@@ -126,6 +126,27 @@ def lock_transient(runs, corner):
     plt.close(figure)
 
 
+def phase_noise(runs, corner):
+    """Locked phase noise at the highest ratio by source, from the blocks bench's noise budget."""
+    path = run_folder(runs, "blocks", corner) / "phase_noise.csv"
+    if not path.is_file():
+        raise PlotError(f"no phase noise table {path}")
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for name in table.dtype.names[1:]:
+        axes.semilogx(table["offset_hz"], table[name], linewidth=1.6 if name == "total_dbc" else 0.9,
+                      color="black" if name == "total_dbc" else None, label=name.removesuffix("_dbc").replace("_", " "))
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_ylim(-160, -60)
+    axes.grid(True, which="major", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(f"Locked output at 6.0 GHz by source, estimate, {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / f"phase_noise_{corner}.png")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tuning curves and lock transient from a sign-off run's folders")
     parser.add_argument("--runs", default=str(RUNS), help="the signoff build folder that holds the run folders")
@@ -137,6 +158,7 @@ def main(argv=None):
         for corner in arguments.corners.split(","):
             tuning(arguments.runs, corner)
         lock_transient(arguments.runs, arguments.lock_corner)
+        phase_noise(arguments.runs, arguments.lock_corner)
     except PlotError as error:
         print(f"plots failed: {error}", file=sys.stderr)
         return 1
