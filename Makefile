@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 1
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long loop-mismatch test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence
+.PHONY: all setup build run blocks loop loop-long loop-mismatch test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence wireload
 
 all: build
 
@@ -109,3 +109,8 @@ crossings: build
 # the multiplier rule against every group expanded, sixteen seeds at tt and ff, three runs at a time
 equivalence: build
 	$(PYTHON) scripts/equivalence.py
+
+# every corner bench at tt, ss and ff with cwire at 0.15 and at 0.30 fF, outside CI, into doc/wireload.md:
+# make wireload JOBS=2
+wireload: build
+	$(PYTHON) scripts/wireload.py --jobs $(JOBS)

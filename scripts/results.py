@@ -1,5 +1,7 @@
 import argparse
+import csv
 import fnmatch
+import math
 import re
 import sys
 from pathlib import Path
@@ -7,6 +9,7 @@ from pathlib import Path
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 ROW = re.compile(r"^row ([a-z_][a-z0-9_]*), (.+)$")
 CONFIG_NAME = "hebilock"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 def figures(log):
@@ -17,6 +20,37 @@ def figures(log):
         if match:
             found.append((match.group(1), float(match.group(2))))
     return found
+
+
+def signoff_values(folder):
+    """Each row's figure at each place from the spec/values.csv that signoff sim wrote, as
+    {(row, where): (value, unit)}."""
+    path = Path(folder) / "spec" / "values.csv"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise ValueError(f"{path}: no values file") from None
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != VALUES_HEADER:
+        raise ValueError(f"{path}: header is {header}, not {VALUES_HEADER}")
+    values = {}
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != len(VALUES_HEADER):
+            raise ValueError(f"{path} line {number}: {len(fields)} fields")
+        row, where, value, unit = fields[:4]
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ValueError(f"{path} line {number}: cannot read the value '{value}'") from None
+        if not math.isfinite(number_value):
+            raise ValueError(f"{path} line {number}: {row} at {where} is {value}")
+        if (row, where) in values:
+            raise ValueError(f"{path} line {number}: {row} at {where} twice")
+        values[(row, where)] = (number_value, unit)
+    if not values:
+        raise ValueError(f"{path}: no figure")
+    return values
 
 
 def row_verdicts(text):

@@ -143,6 +143,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | make bias-seeds CORNER=tt | ring currents, the pump reference and the pump's up and down currents at every code over sixteen seeds | doc/pump.md, doc/bias.md |
 | make crossings | each block's shortest deck at the crossings of the ranges | doc/crossings.md |
 | make equivalence | the ILFD tracking and the ring and pump currents with every group lumped under the multiplier rule against every group expanded, sixteen seeds at tt and ff | doc/equivalence.md |
+| make wireload JOBS=2 | every bench that simulates a corner at tt, ss and ff with cwire at 0.15 and at 0.30 fF, each row's margin at both loads | doc/wireload.md |
 | make logic | the logic bench alone | doc/logic.md |
 | make model PARAMS=tests/cases/model_params_ss.txt | the model's cold start and loop figures from one parameter file | doc/model.md |
 
