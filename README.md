@@ -146,6 +146,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | make power-blocks | the power of every block at 6.0 GHz and clk_out into 20 fF, tt, ss and ff | doc/datasheet.md |
 | make plots RUNS=path/build/signoff | tuning curves at tt, ss and ff and the lock transient at tt from a sign-off run's folders | doc/plots/, doc/datasheet.md |
 | make equivalence | the ILFD tracking and the ring and pump currents with every group lumped under the multiplier rule against every group expanded, sixteen seeds at tt and ff | doc/equivalence.md |
+| make wireload JOBS=2 | every bench that simulates a corner at tt, ss and ff with cwire at 0.15 and at 0.30 fF, each row's margin at both loads | doc/wireload.md |
 | make logic | the logic bench alone | doc/logic.md |
 | make model PARAMS=tests/cases/model_params_ss.txt | the model's cold start and loop figures from one parameter file | doc/model.md |
 

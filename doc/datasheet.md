@@ -198,9 +198,32 @@ left open for their figures.
 ## Phase noise and jitter
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because
-ngspice has no periodic noise analysis and its devices are silent in transient. The noise budget
-that makes that estimate (.noise sources and the ring's impulse sensitivity function) is not in this
-revision, so the row jitter has no figure yet, and no phase noise is given.
+ngspice has no periodic noise analysis and its devices are silent in transient. The blocks bench
+measures the ring's impulse sensitivity function from 60 small charge kicks in one transient, the
+devices' thermal and flicker noise by .noise at 36 frozen points of the cycle, the bias lines' noise
+and the pump's and filter's noise by .noise, and model/noise.py combines them through the loop that
+the logic trimmed, with a noiseless reference (doc/noise.md). The figures below come from `signoff
+sim signoff/hebilock.toml blocks --corner CORNER` on this revision, model built on schematic runs.
+
+| Figure | tt | ss | ff | Limit or budget |
+|---|---|---|---|---|
+| jitter, 10 kHz to 100 MHz, worst of N = 16 to 24 (ps rms) | 6.21 | 7.76 | 5.03 | at most 5 |
+| ring and bias share (ps) | 6.18 | 7.73 | 5.00 | 2.5 |
+| pump and filter share (ps) | 0.61 | 0.66 | 0.54 | 1.5 |
+| locked output at 6.0 GHz, 1 MHz offset (dBc/Hz) | −90.0 | −87.2 | −93.0 | |
+| locked output at 6.0 GHz, 10 MHz offset (dBc/Hz) | −88.9 | −86.9 | −90.9 | |
+| free-running oscillator at 6.0 GHz, 1 MHz offset (dBc/Hz) | −69.3 | −67.4 | −71.3 | −85 |
+| ring flicker corner (kHz) | 255 | 165 | 283 | |
+| bias lines' share of the jitter variance (%) | 96.0 | 94.9 | 96.0 | |
+| ring devices' share, thermal and flicker (%) | 3.08 | 4.38 | 2.85 | |
+| pump and filter share (%) | 0.95 | 0.73 | 1.14 | |
+
+The row jitter is missed at every corner. The noise of the ring bias lines vbn and vbp sets it,
+because their filters leave the band from about 100 kHz to 35 MHz unfiltered, where the loop no
+longer suppresses the oscillator's noise (doc/failures/jitter-bias-line-noise.md). The budget leaves
+out the ILFD, the divider, the detector, the buffer and the supply.
+
+![Locked phase noise at 6.0 GHz by source at tt, estimate](plots/phase_noise_tt.png)
 
 ## Power at 6.0 GHz
 
@@ -346,7 +369,8 @@ reason, and no release is cut while one stands there.
 
 Rows of the specification without a figure:
 
-- jitter, because the noise budget is not built.
+- jitter, estimated at 6.21, 7.76 and 5.03 ps at tt, ss and ff against 5 ps, set by the noise of
+  the ring bias lines.
 - bringup, because the C bring-up code, its register header and its Verilator run are not written.
 - flow_setup_slack, flow_hold_slack and flow_violations, because the OpenROAD flow for the logic is
   not written. The logic has been synthesised to generic cells by Yosys only.
