@@ -29,8 +29,8 @@ neighbouring count, the gain counts at two forced control voltages, the pump tri
 table, and lock and loss-of-lock detection. A real-number SystemVerilog model of every analog block
 (model/) closes the loop around the logic in Icarus and in Verilator, and model/loop.py gives the
 loop's bandwidth and phase margin after trim. The register map is doc/registers.md, generated with
-the SystemVerilog package from rtl/registers.toml. The datasheet is doc/datasheet.md, and the
-noise budget model/noise.py (doc/noise.md). The C bring-up code and the flow are not built yet. The design notes are in doc/.
+the SystemVerilog package from rtl/registers.toml. The datasheet is doc/datasheet.md. The noise
+budget, the C bring-up code and the flow are not built yet. The design notes are in doc/.
 
 ## Results
 
@@ -92,11 +92,7 @@ seed 7, locks within 14.06 ppm with a static phase error of 0.99 ps (schematic, 
 the bias block before its amplifiers were stacked, and on the present one the ILFD's free-running
 tracking sigma over sixteen seeds is 0.66% to 1.09% at every corner and end and the ring bias sigma
 1.26% to 2.82% (make divider-tracking, schematic, doc/divider_lock.md). Random jitter and phase noise
-are estimates from simulated sensitivities and device noise (doc/noise.md). The ring bias lines are
-filtered at 160 kHz behind a fast start after en, because their noise set the jitter before
-(doc/failures/jitter-bias-line-noise.md). `make
-wireload` runs every corner bench at 0.15 and 0.30 fF of wire load, and every measured row is met at
-both (schematic, doc/wireload.md).
+have not been estimated yet.
 
 The sign-off plants four faults in copies of the project, each a patch in tests/faults/:
 band_search_farther (the band search keeps the farther neighbour, caught by logic_bench),
