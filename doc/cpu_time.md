@@ -17,11 +17,11 @@ with mismatch = 1 holds the same instances as one run with mismatch = 0.
 | divider (input inverter and three 2/3 cells) | 80 |
 | pump | 72 |
 | pfd | 28 |
-| bias | 69 |
+| bias | 60 |
 | count_div2 | 11 |
 | outbuf | 6 |
 | loop_filter | 6 |
-| core | 349 |
+| core | 340 |
 
 The divider benches' mismatch deck held 823 instances when each device of a group was its own
 instance, and holds about 130 now.
