@@ -349,9 +349,7 @@ def document(rows, corners, without_corners, benches, folders, printed, figures,
         "",
         "Signoff's verdict of each row over the three corners, as signoff sim printed it. Because --corner "
         "puts tt, ss and ff in place of each row's own corners, the verdicts of lock_typical and power "
-        "cover ss and ff too, while the rows table above lists them at tt alone. The jitter row is not "
-        "measured at either load, because the noise budget that would print it is not built yet "
-        "(signoff/pending).",
+        "cover ss and ff too, while the rows table above lists them at tt alone.",
         "",
         *verdict_table(rows, without_corners, benches, printed, loads),
         "",

@@ -29,8 +29,8 @@ neighbouring count, the gain counts at two forced control voltages, the pump tri
 table, and lock and loss-of-lock detection. A real-number SystemVerilog model of every analog block
 (model/) closes the loop around the logic in Icarus and in Verilator, and model/loop.py gives the
 loop's bandwidth and phase margin after trim. The register map is doc/registers.md, generated with
-the SystemVerilog package from rtl/registers.toml. The datasheet is doc/datasheet.md. The noise
-budget, the C bring-up code and the flow are not built yet. The design notes are in doc/.
+the SystemVerilog package from rtl/registers.toml. The datasheet is doc/datasheet.md, and the
+noise budget model/noise.py (doc/noise.md). The C bring-up code and the flow are not built yet. The design notes are in doc/.
 
 ## Results
 
@@ -39,7 +39,7 @@ R −15%, C −10%). Figures marked schematic come from hand-written transistor 
 on every local net and no extracted layout, simulated in ngspice 45 on the ASAP7 BSIM-CMG models.
 Figures marked model come from the real-number model with parameters that the blocks bench
 measured on the schematic at the same corner. Every figure in the table comes from the sign-off run
-of `bash .ci/run` on a clean clone of commit 5a6bb8e, whose circuits, benches and logic are those of
+of `bash .ci/run` on a clean clone of commit 38f4df0, whose circuits, benches and logic are those of
 this revision. The loop bench runs the pump code that the logic's trim rule picks from its gain counts,
 5, 6 and 4 at tt, ss and ff, and prints its own rule's code beside it (5, 6 and 3).
 
@@ -56,6 +56,7 @@ this revision. The loop bench runs the pump code that the logic's trim rule pick
 | bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.75 | 6.28 | 6.78 | blocks, model |
 | bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.74 | 8.94 | 8.95 | blocks, model |
 | phase_margin, least after trim (°) | at least 55 | 61.2 | 58.3 | 62.5 | blocks, model |
+| jitter, 10 kHz to 100 MHz, worst ratio, estimate (ps rms) | at most 5 | 6.21 | 7.76 | 5.03 | blocks, model on schematic sensitivities and device noise |
 | lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 2.98 | 3.17 | 2.94 | blocks, model with the logic |
 | lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 18.1 | 9.9 | 38.0 | loop, schematic |
 | ref_spur, sideband at 250 MHz (dBc) | at most −35 | −56.7 | −58.4 | −57.4 | loop, schematic |
@@ -71,13 +72,12 @@ this revision. The loop bench runs the pump code that the logic's trim rule pick
 
 The divider benches run the oscillator, the ILFD and the bias block with every device's threshold
 offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). In that sign-off run
-they took 1.9 to 2.8 CPU-minutes a corner, all with 0 unlocked points, and the loop bench 16.0 to 17.4,
-within the architecture's 8 and 25. The blocks bench took 6.5, 4.9 and 10.4 CPU-minutes at tt, ss and
-ff against its 6, because it now measures the pump over sixteen seeds (signoff/pending blocks_cpu,
-doc/cpu_time.md). The whole .ci/run took 35.0 minutes of wall time on 8 cores and 128 CPU-minutes
+the divider benches' own runs took 1.7 to 2.5 CPU-minutes a corner, all with 0 unlocked points, and the loop bench 15.1 to 16.6,
+within the architecture's 8 and 25. With its noise budget the blocks bench took 6.3, 5.3 and 8.7 CPU-minutes at tt, ss
+and ff in `signoff sim` runs against its 8 (signoff/pending blocks_cpu, doc/cpu_time.md). The whole .ci/run took 38.2 minutes of wall time on 8 cores and 129.7 CPU-minutes
 of user time, within the architecture's 220. The loop bench runs 440 ns, ten reference
 cycles before the 100 ps step and 100 after it, of which the last 25 are the figure window
-(doc/loop.md). The rows jitter, bringup and the flow rows are not measured yet. Every row that is
+(doc/loop.md). The rows bringup and the flow rows are not measured yet. Every row that is
 missed or not measured stands in signoff/pending with its figure and reason, together with the
 design budgets of the architecture that are not met yet. The mismatch sweeps, the ILFD's locking
 range and the crossings of the specification's ranges are recorded in doc/rings.md, doc/bias.md,
@@ -92,7 +92,10 @@ seed 7, locks within 14.06 ppm with a static phase error of 0.99 ps (schematic, 
 the bias block before its amplifiers were stacked, and on the present one the ILFD's free-running
 tracking sigma over sixteen seeds is 0.66% to 1.09% at every corner and end and the ring bias sigma
 1.26% to 2.82% (make divider-tracking, schematic, doc/divider_lock.md). Random jitter and phase noise
-have not been estimated yet.
+are estimates from simulated sensitivities and device noise (doc/noise.md), and the jitter row is
+missed, set by the noise of the ring bias lines (doc/failures/jitter-bias-line-noise.md,
+doc/failures/bias-line-filter-loop-drift.md). `make wireload` runs every corner bench at 0.15 and
+0.30 fF of wire load, and every measured row holds its verdict at both (schematic, doc/wireload.md).
 
 The sign-off plants four faults in copies of the project, each a patch in tests/faults/:
 band_search_farther (the band search keeps the farther neighbour, caught by logic_bench),

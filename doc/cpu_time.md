@@ -68,6 +68,20 @@ The faults reran the logic bench once and the blocks bench at each corner for pu
 ilfd_full_fin, and the blocks benches of ilfd_full_fin stopped before their model
 (doc/failures/fault-ilfd-full-fin-edges.md).
 
+## Sign-off run of commit 38f4df0
+
+The sign-off run of `bash .ci/run` on a clean clone of commit 38f4df0, with the noise budget in the blocks bench and four faults, took 38.2 minutes of wall time and 129.7 CPU-minutes of user time on 8 cores, the rows in 1310 s and the faults in 916 s, while `make wireload` ran beside it on three more cores. The benches' own printed CPU in seconds is below. blocks_cpu_s is the blocks bench's ngspice work before its model, and the whole blocks bench with the model and the noise budget took 377, 319 and 523 CPU-seconds in `signoff sim` runs of the same code (doc/noise.md).
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| blocks, blocks_cpu_s | 303 | 252 | 462 |
+| blocks, pump seeds | 82 | 33 | 171 |
+| loop, bench_cpu_s | 951 | 909 | 993 |
+| divider_low | 117 | 99 | 151 |
+| divider_high | 125 | 115 | 146 |
+
+`make wireload JOBS=3` on the same commit took 81 and 84 CPU-minutes of signoff sim at 0.15 and 0.30 fF, 164 CPU-minutes of user time in all over 64 minutes of wall time (doc/wireload.md).
+
 ## Make targets outside CI
 
 | Target | Run | CPU |

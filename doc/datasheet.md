@@ -145,7 +145,8 @@ The model's cold start to 100 ppm, band search and trim included, is the row loc
 ## Performance
 
 Every figure in the table below comes from the sign-off run of .ci/run on a clean clone of commit
-66e5886, whose circuits, benches, logic and model are those of this revision. Schematic figures are
+38f4df0, whose circuits, benches, logic and model are those of this revision. Its figures match
+those of the sign-off run of commit 66e5886, with the same circuits, in every row that both measured. Schematic figures are
 ngspice runs of the hand-written netlists with {cwire} on every local net. Model figures come from the
 real-number model with the parameters that the blocks bench measured on the schematic at the same
 corner, and model with the logic means that hebilock_ctrl runs the calibration around it. The loop
@@ -153,35 +154,35 @@ bench closes the whole core on transistors at N = 24 from preset codes and volta
 step on the reference (doc/loop.md). The margin is the distance of the worst corner's figure from the
 limit, in the row's unit.
 
-| Row | Limit | tt | ss | ff | Margin | Source | Doubled wire load |
+| Row | Limit | tt | ss | ff | Margin | Source | Largest move at 0.30 fF of wire load |
 |---|---|---|---|---|---|---|---|
-| range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | 0.41 | blocks, schematic | not yet |
-| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.34 | 7.12 | 9.54 | 1.12 | blocks, schematic | not yet |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.7 | 55.2 | 80.4 | 45.2 | blocks, schematic | not yet |
-| divider_lock_low, unlocked bands at 0.30·VDD, seeds 101 to 103 | 0 | 0 | 0 | 0 | none unlocked | divider_low, schematic with mismatch | not yet |
-| divider_lock_high, unlocked bands at 0.70·VDD, seeds 201 to 203 | 0 | 0 | 0 | 0 | none unlocked | divider_high, schematic with mismatch | not yet |
-| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.10 | 10.33 | 1.60 | blocks, schematic | not yet |
-| pump_step_low, least step (%) | at least 12 | 16.7 | 16.3 | 16.5 | 4.3 | blocks, schematic | not yet |
-| pump_step_high, largest step (%) | at most 22 | 17.0 | 17.6 | 16.9 | 4.4 | blocks, schematic | not yet |
-| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.75 | 6.28 | 6.78 | 0.28 | blocks, model | not yet |
-| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.74 | 8.94 | 8.95 | 1.05 | blocks, model | not yet |
-| phase_margin, least after trim (°) | at least 55 | 61.2 | 58.3 | 62.5 | 3.3 | blocks, model | not yet |
-| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 | not measured | not measured | not measured | | | |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 2.98 | 3.17 | 2.94 | 1.83 | blocks, model with the logic | not yet |
-| lock_typical, 24 clk_out periods against the reference period (ppm) | at most 100, tt | 18.1 | | | 81.9 | loop, schematic | not yet |
-| lock, the same at every corner (ppm) | at most 100 | 18.1 | 9.9 | 38.0 | 62.0 | loop, schematic | not yet |
-| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −56.7 | −58.4 | −57.4 | 21.7 | loop, schematic | not yet |
-| power at 6.0 GHz, buffer and 20 fF included (mW) | at most 20, tt | 2.17 | 1.68 | 2.92 | 17.83 | loop, schematic | not yet |
-| static_phase_error, stretch (ps) | at most 15 | 5.31 | 9.71 | 1.43 | 5.29 | loop, schematic | not yet |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 17.04 | 15.27 | 15.06 | 2.96 | loop, schematic and model | not yet |
+| range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | 0.41 | blocks, schematic | 3.589 to 3.59 at ff, margin -0.00169 |
+| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.34 | 7.12 | 9.54 | 1.12 | blocks, schematic | 8.342 to 8.272 at tt, margin -0.0696 |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.7 | 55.2 | 80.4 | 45.2 | blocks, schematic | 80.38 to 79.8 at ff, margin -0.576 |
+| divider_lock_low, unlocked bands at 0.30·VDD, seeds 101 to 103 | 0 | 0 | 0 | 0 | none unlocked | divider_low, schematic with mismatch | no move at any corner |
+| divider_lock_high, unlocked bands at 0.70·VDD, seeds 201 to 203 | 0 | 0 | 0 | 0 | none unlocked | divider_high, schematic with mismatch | no move at any corner |
+| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.10 | 10.33 | 1.60 | blocks, schematic | no move at any corner |
+| pump_step_low, least step (%) | at least 12 | 16.7 | 16.3 | 16.5 | 4.3 | blocks, schematic | no move at any corner |
+| pump_step_high, largest step (%) | at most 22 | 17.0 | 17.6 | 16.9 | 4.4 | blocks, schematic | no move at any corner |
+| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.75 | 6.28 | 6.78 | 0.28 | blocks, model | 6.278 to 6.272 at ss, margin -0.00622 |
+| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.74 | 8.94 | 8.95 | 1.05 | blocks, model | 8.937 to 8.943 at ss, margin -0.00585 |
+| phase_margin, least after trim (°) | at least 55 | 61.2 | 58.3 | 62.5 | 3.3 | blocks, model | 58.27 to 58.25 at ss, margin -0.0131 |
+| jitter, 10 kHz to 100 MHz, worst ratio (ps rms) | at most 5 | 6.21 | 7.76 | 5.03 | −2.76, missed | blocks, model on schematic sensitivities and device noise, estimate | 5.03 to 5.07 at ff, margin −0.039 |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 2.98 | 3.17 | 2.94 | 1.83 | blocks, model with the logic | 2.984 to 3.048 at tt, margin -0.0641 |
+| lock_typical, 24 clk_out periods against the reference period (ppm) | at most 100, tt | 18.1 | | | 81.9 | loop, schematic | 18.12 to 19.21 at tt, margin -1.09 |
+| lock, the same at every corner (ppm) | at most 100 | 18.1 | 9.9 | 38.0 | 62.0 | loop, schematic | 9.885 to 11.86 at ss, margin -1.97 |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −56.7 | −58.4 | −57.4 | 21.7 | loop, schematic | -57.35 to -56.54 at ff, margin -0.81 |
+| power at 6.0 GHz, buffer and 20 fF included (mW) | at most 20, tt | 2.17 | 1.68 | 2.92 | 17.83 | loop, schematic | 2.173 to 2.185 at tt, margin -0.012 |
+| static_phase_error, stretch (ps) | at most 15 | 5.31 | 9.71 | 1.43 | 5.29 | loop, schematic | 9.707 to 13.17 at ss, margin -3.46 |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 17.04 | 15.27 | 15.06 | 2.96 | loop, schematic and model | 15.27 to 17.81 at ss, margin -2.54 |
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | none failed | logic, model with the logic | |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | flagged | logic, model with the logic | |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | none unknown | logic, Icarus | |
 | bringup, failed steps of the C bring-up code | 0 | not measured | | | | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, at most 0 | not measured | | | | | |
-| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.49 | −1.22 | 0.57 | 1.78 | blocks, schematic | not yet |
-| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0015 | 0.0138 | 0.00014 | 0.086 | blocks, schematic | not yet |
-| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.13 | −0.01 | 0.18 | 1.82 | loop, schematic | not yet |
+| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.49 | −1.22 | 0.57 | 1.78 | blocks, schematic | -1.219 to -1.34 at ss, margin -0.121 |
+| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0015 | 0.0138 | 0.00014 | 0.086 | blocks, schematic | 0.01376 to 0.01405 at ss, margin -0.00029 |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.13 | −0.01 | 0.18 | 1.82 | loop, schematic | 0.1768 to 0.2268 at ff, margin -0.05 |
 
 The power row is held at tt alone, and the ss and ff figures are printed for reference. The loop runs
 the pump code that the logic's trim rule takes from its gain counts, 5, 6 and 4 at tt, ss and ff, in
@@ -191,9 +192,15 @@ outside its range (doc/divider_lock.md).
 
 ## Doubled wire load
 
-The specification asks how every margin moves when the wire load on every local net doubles from
-0.15 fF to 0.3 fF. Those runs are not in this revision, and the column of the performance table is
-left open for their figures.
+No analog block is drawn, so every local net carries an estimated wire load, 0.15 fF at every
+locked corner. `make wireload JOBS=3` ran every corner bench at tt, ss and ff at 0.15 fF and at
+0.30 fF on commit 38f4df0 (schematic with estimated wire loads), and doc/wireload.md, written by
+scripts/wireload.py, gives every row's figure and margin at both loads. The last column of the
+performance table gives the corner where a row loses most margin. Every measured row keeps its
+verdict at both loads. The stretch row static_phase_error loses most, 9.71 to 13.17 ps at ss, which
+leaves the architecture's 10 ps budget, and the detector's reset pulse at ss grows from 88.7 to
+108.4 ps, outside its 40 to 100 ps sizing rule (doc/failures/static-phase-wire-load-ss.md,
+doc/failures/pfd-reset-pulse-wire-load.md). Neither is mended in this revision.
 
 ## Phase noise and jitter
 
@@ -203,7 +210,8 @@ measures the ring's impulse sensitivity function from 60 small charge kicks in o
 devices' thermal and flicker noise by .noise at 36 frozen points of the cycle, the bias lines' noise
 and the pump's and filter's noise by .noise, and model/noise.py combines them through the loop that
 the logic trimmed, with a noiseless reference (doc/noise.md). The figures below come from `signoff
-sim signoff/hebilock.toml blocks --corner CORNER` on this revision, model built on schematic runs.
+sim signoff/hebilock.toml blocks --corner CORNER` on this revision, model built on schematic runs, and
+match the sign-off run of commit 38f4df0 to the digits shown.
 
 | Figure | tt | ss | ff | Limit or budget |
 |---|---|---|---|---|
@@ -353,6 +361,7 @@ the run folders of the sign-off run of .ci/run on a clean clone of commit 66e588
 | tuning_tt.png, tuning_ss.png, tuning_ff.png | f_osc of the 32 bands at 0.30, 0.50 and 0.70·VDD, the output range shaded | the blocks bench's tuning.csv at each corner, schematic |
 | lock_tt.png, upper two panels | f_osc and vctrl of the cold start at N = 24, band search, gain counts and trim included | the model with the logic, on the parameter file that the blocks bench wrote at tt |
 | lock_tt.png, lower panel | fdiv minus ref at each reference edge around the 100 ps step | the loop bench's phase_after_step.csv at tt, schematic |
+| phase_noise_tt.png | locked phase noise at 6.0 GHz by source, estimate | the noise budget's phase_noise.csv of `signoff sim signoff/hebilock.toml blocks --corner tt` on the circuits of this revision, model on schematic runs |
 
 The cold start is run again by the plot script on that parameter file with the model testbench's
 trace of every reference edge, and its lock time at N = 24, 2.92 µs, is the one that the blocks bench
@@ -367,31 +376,32 @@ printed for that ratio.
 The items below are not met in this revision. Each stands in signoff/pending with its figure and
 reason, and no release is cut while one stands there.
 
-Rows of the specification without a figure:
+Rows of the specification missed or without a figure:
 
 - jitter, estimated at 6.21, 7.76 and 5.03 ps at tt, ss and ff against 5 ps, set by the noise of
-  the ring bias lines.
+  the ring bias lines. A first attempt with filtered lines met it but moved the static phase error
+  (doc/failures/bias-line-filter-loop-drift.md).
 - bringup, because the C bring-up code, its register header and its Verilator run are not written.
 - flow_setup_slack, flow_hold_slack and flow_violations, because the OpenROAD flow for the logic is
   not written. The logic has been synthesised to generic cells by Yosys only.
-- The move of every margin under doubled wire load, because those runs are not made.
 
 There is no layout, so no figure comes from an extracted netlist and the planted layout fault is not
-written. The four planted faults in the circuits and the logic are each caught by their rows. The
-sign-off run ended in SIGNOFF FAIL for one reason, that the fault ilfd_full_fin was caught at ss
-while its row still stood in signoff/pending, and that row has been taken out
-(doc/failures/fault-ilfd-full-fin-edges.md).
+written. The four planted faults in the circuits and the logic are each caught by their rows in the
+sign-off run of commit 38f4df0, which ended in SIGNOFF OPEN.
 
-Every measured row of the specification is met. The architecture's own budgets below are missed.
+Every other measured row of the specification is met. The architecture's own budgets below are
+missed.
 
 | Budget | Figure | Run, source |
 |---|---|---|
 | ILFD locking range at least ±11% at both control range ends, every band and corner | upper edge +7.6% to +9.5% at the crossings ff_hot and ff_hot_low, 110 °C | lock_range.py sweeps, schematic (doc/crossings.md) |
 | model against transistors within 10% | model_agreement 17.04%, 15.27% and 15.06% | sign-off run, loop, schematic and model |
-| blocks bench within 6 CPU-minutes a corner | 9.6 at ff, 6.1 at tt | sign-off run |
+| blocks bench within 8 CPU-minutes a corner with the noise budget | 8.7 at ff | signoff sim blocks, doc/noise.md |
 | VCO gain near v_mid 1.5 to 3.5 GHz/V | 4.24 GHz/V at the lock point in band 11 at ff, and 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 averaged over the control range at tt | loop bench, sign-off run, and blocks bench (doc/rings.md), schematic |
 | band 31 at 0.50·VDD at most 3.9 GHz | 3.903 GHz at ff in the ILFD tracking run, and 3.880 GHz in the band sweep | sign-off run, blocks, schematic (doc/rings.md) |
 | bias block 0.15 mW at 6 GHz, tt | 0.496 mW | make power-blocks, schematic |
+| jitter, ring and bias at most 2.5 ps, 3.2 ps in all, free-running −85 dBc/Hz at 1 MHz | 6.18, 7.73 and 5.00 ps, and −69.3, −67.4 and −71.3 dBc/Hz | blocks bench noise budget, estimate (doc/noise.md) |
+| static phase error at most 10 ps under doubled wire load | 13.17 ps at ss at 0.30 fF | make wireload, schematic (doc/wireload.md) |
 
 The equivalence run, which holds the multiplier rule against every group expanded, has not been
 made whole on this revision's bias block and pump (doc/equivalence.md).

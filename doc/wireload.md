@@ -49,9 +49,9 @@ Margin is the distance from the figure to the nearer limit, in the row's unit, p
 | phase_margin | tt | ≥ 55 | deg | 61.24 | 6.238 | 61.24 | 6.244 | +0.0055 |
 | phase_margin | ss | ≥ 55 | deg | 58.27 | 3.268 | 58.25 | 3.255 | -0.0131 |
 | phase_margin | ff | ≥ 55 | deg | 62.52 | 7.524 | 62.53 | 7.53 | +0.0055 |
-| jitter | tt | ≤ 5 | ps | not measured |  | not measured |  |  |
-| jitter | ss | ≤ 5 | ps | not measured |  | not measured |  |  |
-| jitter | ff | ≤ 5 | ps | not measured |  | not measured |  |  |
+| jitter | tt | ≤ 5 | ps | 6.205 | -1.205 | 6.127 | -1.127 | +0.078 |
+| jitter | ss | ≤ 5 | ps | 7.758 | -2.758 | 7.639 | -2.639 | +0.119 |
+| jitter | ff | ≤ 5 | ps | 5.028 | -0.028 | 5.067 | -0.067 | -0.039 |
 | lock_time | tt | ≤ 5 | us | 2.984 | 2.016 | 3.048 | 1.952 | -0.0641 |
 | lock_time | ss | ≤ 5 | us | 3.169 | 1.831 | 3.164 | 1.836 | +0.0045 |
 | lock_time | ff | ≤ 5 | us | 2.938 | 2.062 | 2.97 | 2.03 | -0.0318 |
@@ -79,7 +79,7 @@ Margin is the distance from the figure to the nearer limit, in the row's unit, p
 | settled_vctrl | ss | ≥ -2 and ≤ 2 | mV | -0.006954 | 1.993 | 0.034 | 1.966 | -0.027 |
 | settled_vctrl | ff | ≥ -2 and ≤ 2 | mV | 0.1768 | 1.823 | 0.2268 | 1.773 | -0.05 |
 
-Rows that leave their limit or lose more than a tenth of their margin at 0.30 fF: static_phase_error at tt (-2.12), static_phase_error at ss (-3.46), model_agreement at tt (-1.58), model_agreement at ss (-2.54), model_agreement at ff (-1.37).
+Rows that leave their limit or lose more than a tenth of their margin at 0.30 fF: jitter at ff (-0.039), static_phase_error at tt (-2.12), static_phase_error at ss (-3.46), model_agreement at tt (-1.58), model_agreement at ss (-2.54), model_agreement at ff (-1.37).
 
 ## Budgets
 
@@ -126,7 +126,7 @@ Budgets that are left or lose more than a tenth of their margin at 0.30 fF: stat
 
 ## Verdicts
 
-Signoff's verdict of each row over the three corners, as signoff sim printed it. Because --corner puts tt, ss and ff in place of each row's own corners, the verdicts of lock_typical and power cover ss and ff too, while the rows table above lists them at tt alone. The jitter row is not measured at either load, because the noise budget that would print it is not built yet (signoff/pending).
+Signoff's verdict of each row over the three corners, as signoff sim printed it. Because --corner puts tt, ss and ff in place of each row's own corners, the verdicts of lock_typical and power cover ss and ff too, while the rows table above lists them at tt alone.
 
 | Row | 0.15 fF | 0.30 fF |
 |---|---|---|
@@ -141,7 +141,7 @@ Signoff's verdict of each row over the three corners, as signoff sim printed it.
 | bandwidth_low | met on the schematic | met on the schematic |
 | bandwidth_high | met on the schematic | met on the schematic |
 | phase_margin | met on the schematic | met on the schematic |
-| jitter | not measured | not measured |
+| jitter | missed on the schematic | missed on the schematic |
 | lock_time | met on the schematic | met on the schematic |
 | lock_typical | met on the schematic | met on the schematic |
 | lock | met on the schematic | met on the schematic |
@@ -171,25 +171,25 @@ The bring-up row and the rows of the flow are not measured at any load yet, beca
 
 | Load | Command | Circuits | CPU-minutes of signoff sim |
 |---|---|---|---|
-| 0.15 fF | `signoff sim signoff/hebilock.toml loop blocks divider_low divider_high --corner tt,ss,ff --at cwire=1.50e-16 -j 2 --out build/wireload/cwire_0.15` | commit 66e5886 | 79 |
-| 0.30 fF | `signoff sim signoff/hebilock.toml loop blocks divider_low divider_high --corner tt,ss,ff --at cwire=3.00e-16 -j 2 --out build/wireload/cwire_0.30` | commit 66e5886 | 81 |
+| 0.15 fF | `signoff sim signoff/hebilock.toml loop blocks divider_low divider_high --corner tt,ss,ff --at cwire=1.50e-16 -j 2 --out build/wireload/cwire_0.15` | commit 38f4df0 | 81 |
+| 0.30 fF | `signoff sim signoff/hebilock.toml loop blocks divider_low divider_high --corner tt,ss,ff --at cwire=3.00e-16 -j 2 --out build/wireload/cwire_0.30` | commit 38f4df0 | 84 |
 
 CPU-minutes of each bench at each corner, from the CPU figures that the bench prints (blocks_cpu_s with model_cpu_s, bench_cpu_s, divider_cpu_s).
 
 | Bench | Corner | 0.15 fF | 0.30 fF |
 |---|---|---|---|
-| loop | tt | 15.2 | 15.7 |
-| loop | ss | 14.6 | 16.5 |
-| loop | ff | 16.4 | 15.7 |
-| blocks | tt | 5.7 | 5.9 |
-| blocks | ss | 4.5 | 4.6 |
-| blocks | ff | 9.2 | 9.5 |
-| divider_low | tt | 1.9 | 2.0 |
-| divider_low | ss | 1.7 | 1.7 |
-| divider_low | ff | 2.5 | 2.5 |
-| divider_high | tt | 2.1 | 2.1 |
+| loop | tt | 15.6 | 16.3 |
+| loop | ss | 14.9 | 17.1 |
+| loop | ff | 16.3 | 17.0 |
+| blocks | tt | 5.2 | 5.2 |
+| blocks | ss | 4.4 | 4.4 |
+| blocks | ff | 7.8 | 7.7 |
+| divider_low | tt | 2.0 | 2.0 |
+| divider_low | ss | 1.8 | 1.7 |
+| divider_low | ff | 2.8 | 2.5 |
+| divider_high | tt | 2.2 | 2.1 |
 | divider_high | ss | 1.9 | 1.9 |
-| divider_high | ff | 2.4 | 2.4 |
+| divider_high | ff | 2.4 | 2.5 |
 
 ## Bench figures
 
@@ -198,10 +198,10 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | Bench | Corner | Figure | 0.15 fF | 0.30 fF | Change |
 |---|---|---|---|---|---|
 | loop | tt | agreement_pct | 17.04 | 18.62 | +1.58 |
-| loop | tt | bench_cpu_s | 914.5 | 939.2 | +24.7 |
+| loop | tt | bench_cpu_s | 936.3 | 975.3 | +39 |
 | loop | tt | bench_icp_code | 5 | 5 | +0 |
 | loop | tt | bench_vctrl_v | 0.3739 | 0.3802 | +0.00622 |
-| loop | tt | blocks_cpu_s | 139.5 | 140.5 | +0.992 |
+| loop | tt | blocks_cpu_s | 141.2 | 148.8 | +7.64 |
 | loop | tt | first_feedback_phase_ps | -0.09916 | 0.03377 | +0.133 |
 | loop | tt | gain_count_high | 3136 | 3125 | -11 |
 | loop | tt | gain_count_low | 2930 | 2920 | -10 |
@@ -209,12 +209,12 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | loop | tt | lock_error_ppm | 18.12 | 19.21 | +1.09 |
 | loop | tt | lock_up_ua | 43.72 | 43.69 | -0.029 |
 | loop | tt | logic_icp_code | 5 | 5 | +0 |
-| loop | tt | loop_cpu_s | 716.3 | 739.6 | +23.4 |
-| loop | tt | loop_cpu_s_per_100ns | 162.8 | 168.1 | +5.31 |
+| loop | tt | loop_cpu_s | 735.2 | 764.4 | +29.2 |
+| loop | tt | loop_cpu_s_per_100ns | 167.1 | 173.7 | +6.65 |
 | loop | tt | model_path_skew_ps | -2.892 | -3.895 | -1 |
 | loop | tt | model_pump_offset_ps | -0.01955 | -0.02351 | -0.00396 |
 | loop | tt | model_settled_offset_ps | -1.527 | -2.447 | -0.92 |
-| loop | tt | open_loop_cpu_s | 58.59 | 58.9 | +0.304 |
+| loop | tt | open_loop_cpu_s | 59.79 | 61.81 | +2.02 |
 | loop | tt | open_loop_ghz | 5.988 | 5.98 | -0.00791 |
 | loop | tt | overshoot_ps | 2.751 | 0.9548 | -1.8 |
 | loop | tt | peak_after_step_ps | -107.2 | -108.3 | -1.1 |
@@ -234,10 +234,10 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | loop | tt | vctrl_offset_mv | -0.1275 | -0.1118 | +0.0157 |
 | loop | tt | zero_charge_skew_ps | -2.912 | -3.918 | -1.01 |
 | loop | ss | agreement_pct | 15.27 | 17.81 | +2.54 |
-| loop | ss | bench_cpu_s | 876.4 | 992.4 | +116 |
+| loop | ss | bench_cpu_s | 894.1 | 1024 | +130 |
 | loop | ss | bench_icp_code | 6 | 6 | +0 |
 | loop | ss | bench_vctrl_v | 0.349 | 0.362 | +0.0131 |
-| loop | ss | blocks_cpu_s | 141 | 233.7 | +92.6 |
+| loop | ss | blocks_cpu_s | 143.3 | 248.4 | +105 |
 | loop | ss | first_feedback_phase_ps | -0.0328 | 0.04149 | +0.0743 |
 | loop | ss | gain_count_high | 3136 | 3115 | -21 |
 | loop | ss | gain_count_low | 2964 | 2945 | -19 |
@@ -245,12 +245,12 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | loop | ss | lock_error_ppm | 9.885 | 11.86 | +1.97 |
 | loop | ss | lock_up_ua | 42.76 | 42.69 | -0.07 |
 | loop | ss | logic_icp_code | 6 | 6 | +0 |
-| loop | ss | loop_cpu_s | 679.8 | 700.3 | +20.6 |
-| loop | ss | loop_cpu_s_per_100ns | 154.5 | 159.2 | +4.68 |
+| loop | ss | loop_cpu_s | 695.8 | 719.2 | +23.4 |
+| loop | ss | loop_cpu_s_per_100ns | 158.1 | 163.4 | +5.32 |
 | loop | ss | model_path_skew_ps | -6.623 | -8.151 | -1.53 |
 | loop | ss | model_pump_offset_ps | -0.3824 | -0.4599 | -0.0775 |
 | loop | ss | model_settled_offset_ps | -5.233 | -6.724 | -1.49 |
-| loop | ss | open_loop_cpu_s | 55.49 | 58.24 | +2.74 |
+| loop | ss | open_loop_cpu_s | 54.85 | 56.02 | +1.17 |
 | loop | ss | open_loop_ghz | 5.98 | 5.969 | -0.01 |
 | loop | ss | overshoot_ps | -2.568 | -6.415 | -3.85 |
 | loop | ss | peak_after_step_ps | -110.3 | -112.9 | -2.6 |
@@ -270,10 +270,10 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | loop | ss | vctrl_offset_mv | -0.006954 | 0.034 | +0.041 |
 | loop | ss | zero_charge_skew_ps | -7.006 | -8.611 | -1.61 |
 | loop | ff | agreement_pct | 15.06 | 16.43 | +1.37 |
-| loop | ff | bench_cpu_s | 982.8 | 941.4 | -41.4 |
+| loop | ff | bench_cpu_s | 975.5 | 1020 | +44.7 |
 | loop | ff | bench_icp_code | 3 | 3 | +0 |
 | loop | ff | bench_vctrl_v | 0.344 | 0.3468 | +0.00281 |
-| loop | ff | blocks_cpu_s | 152 | 146.8 | -5.14 |
+| loop | ff | blocks_cpu_s | 147.1 | 162.9 | +15.8 |
 | loop | ff | first_feedback_phase_ps | 0.116 | -0.1696 | -0.286 |
 | loop | ff | gain_count_high | 3236 | 3231 | -5 |
 | loop | ff | gain_count_low | 2986 | 2982 | -4 |
@@ -281,12 +281,12 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | loop | ff | lock_error_ppm | 37.95 | 25.74 | -12.2 |
 | loop | ff | lock_up_ua | 46.24 | 46.22 | -0.014 |
 | loop | ff | logic_icp_code | 4 | 4 | +0 |
-| loop | ff | loop_cpu_s | 766.8 | 734.5 | -32.3 |
-| loop | ff | loop_cpu_s_per_100ns | 174.3 | 166.9 | -7.34 |
+| loop | ff | loop_cpu_s | 759.9 | 796 | +36.1 |
+| loop | ff | loop_cpu_s_per_100ns | 172.7 | 180.9 | +8.21 |
 | loop | ff | model_path_skew_ps | 0.291 | -0.2253 | -0.516 |
 | loop | ff | model_pump_offset_ps | -0.01266 | -0.0153 | -0.00264 |
 | loop | ff | model_settled_offset_ps | 1.031 | 0.5478 | -0.483 |
-| loop | ff | open_loop_cpu_s | 63.88 | 59.94 | -3.94 |
+| loop | ff | open_loop_cpu_s | 68.47 | 61.2 | -7.27 |
 | loop | ff | open_loop_ghz | 5.961 | 5.956 | -0.00503 |
 | loop | ff | overshoot_ps | 12.89 | 12.37 | -0.52 |
 | loop | ff | peak_after_step_ps | -100.3 | -101.4 | -1.1 |
@@ -308,39 +308,58 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | blocks | tt | band_overlap_pct | 69.72 | 69.94 | +0.222 |
 | blocks | tt | bandwidth_max_mhz | 8.738 | 8.735 | -0.00326 |
 | blocks | tt | bandwidth_min_mhz | 6.747 | 6.751 | +0.00336 |
-| blocks | tt | bias_cpu_s | 16.61 | 16.37 | -0.237 |
+| blocks | tt | bias_cpu_s | 16.59 | 16.53 | -0.0627 |
 | blocks | tt | bias_delay_ns | 0 | 0 | +0 |
+| blocks | tt | bias_noise_cpu_s | 0.5831 | 0.7331 | +0.15 |
 | blocks | tt | bias_settling_pct | 0.00145 | 0.001494 | +4.4e-05 |
 | blocks | tt | bias_tau_ns | 9.965 | 9.987 | +0.022 |
-| blocks | tt | blocks_cpu_s | 328.3 | 339.9 | +11.6 |
+| blocks | tt | blocks_cpu_s | 301.1 | 299.1 | -2.05 |
 | blocks | tt | f_high_ghz | 8.342 | 8.272 | -0.0696 |
 | blocks | tt | f_low_ghz | 2.764 | 2.765 | +0.00109 |
+| blocks | tt | flicker_corner_khz | 254.9 | 257 | +2.1 |
+| blocks | tt | frozen_cpu_s | 3.243 | 3.135 | -0.108 |
+| blocks | tt | frozen_points_dropped | 0 | 0 | +0 |
 | blocks | tt | ibias_ua | 10.01 | 10.01 | +0 |
 | blocks | tt | ilfd_lock_high_beyond | 0 | 0 | +0 |
 | blocks | tt | ilfd_lock_high_pct | 16.58 | 16.6 | +0.02 |
 | blocks | tt | ilfd_lock_low_beyond | 1 | 1 | +0 |
 | blocks | tt | ilfd_lock_low_pct | -38.45 | -38.49 | -0.04 |
-| blocks | tt | lock_edge_cpu_s | 52.89 | 58.09 | +5.19 |
+| blocks | tt | isf_cpu_s | 53.75 | 53.3 | -0.45 |
+| blocks | tt | isf_fit_residual_ps | 0.04819 | 0.04636 | -0.00183 |
+| blocks | tt | isf_kvco_ghz_per_v | 3.701 | 3.678 | -0.023 |
+| blocks | tt | jitter_ps | 6.205 | 6.127 | -0.078 |
+| blocks | tt | jitter_ratio | 16 | 16 | +0 |
+| blocks | tt | lock_edge_cpu_s | 54.55 | 52.61 | -1.94 |
 | blocks | tt | lock_time_ratio0_us | 2.929 | 2.841 | -0.088 |
 | blocks | tt | lock_time_ratio1_us | 2.797 | 3.01 | +0.212 |
 | blocks | tt | lock_time_ratio2_us | 2.984 | 2.961 | -0.0226 |
 | blocks | tt | lock_time_ratio3_us | 2.829 | 3.048 | +0.218 |
 | blocks | tt | lock_time_ratio4_us | 2.92 | 2.977 | +0.0564 |
 | blocks | tt | lock_time_us | 2.984 | 3.048 | +0.0641 |
-| blocks | tt | model_cpu_s | 12.63 | 14.11 | +1.48 |
+| blocks | tt | model_cpu_s | 12.81 | 12.4 | -0.404 |
 | blocks | tt | model_warnings | 0 | 5 | +5 |
-| blocks | tt | oscillator_cpu_s | 74.02 | 73.22 | -0.793 |
-| blocks | tt | pfd_cpu_s | 3.872 | 3.856 | -0.0155 |
+| blocks | tt | noise_cpu_s | 57.86 | 57.46 | -0.4 |
+| blocks | tt | oscillator_cpu_s | 73.87 | 73.78 | -0.0927 |
+| blocks | tt | pfd_cpu_s | 3.893 | 3.946 | +0.0529 |
 | blocks | tt | pfd_pulse_ps | 62.82 | 76.05 | +13.2 |
 | blocks | tt | phase_margin_deg | 61.24 | 61.24 | +0.0055 |
-| blocks | tt | pump_cpu_s | 11.42 | 11.8 | +0.373 |
+| blocks | tt | phase_noise_10mhz_dbc | -88.89 | -89 | -0.11 |
+| blocks | tt | phase_noise_1mhz_dbc | -89.99 | -90.13 | -0.14 |
+| blocks | tt | pump_cpu_s | 11.68 | 11.72 | +0.0413 |
+| blocks | tt | pump_filter_jitter_ps | 0.6074 | 0.6167 | +0.0093 |
 | blocks | tt | pump_mismatch_worst_pct | 0.09658 | 0.09658 | +0 |
-| blocks | tt | pump_seed_cpu_s | 108.7 | 114.6 | +5.95 |
+| blocks | tt | pump_noise_cpu_s | 0.2874 | 0.2957 | +0.0083 |
+| blocks | tt | pump_seed_cpu_s | 79.21 | 79.17 | -0.0443 |
 | blocks | tt | pump_sigma_other_pct | 0.834 | 0.834 | +0 |
 | blocks | tt | pump_sigma_pct | 0.8355 | 0.8355 | +0 |
 | blocks | tt | pump_span | 10.29 | 10.29 | +0 |
 | blocks | tt | pump_step_max_pct | 16.97 | 16.97 | +0 |
 | blocks | tt | pump_step_min_pct | 16.73 | 16.73 | +0 |
+| blocks | tt | share_bias_pct | 95.96 | 95.83 | -0.13 |
+| blocks | tt | share_filter_pct | 0.8348 | 0.8594 | +0.0246 |
+| blocks | tt | share_pump_pct | 0.1232 | 0.1536 | +0.0304 |
+| blocks | tt | share_ring_flicker_pct | 0.1352 | 0.1396 | +0.0044 |
+| blocks | tt | share_ring_thermal_pct | 2.942 | 3.02 | +0.078 |
 | blocks | tt | tracking_b0_v30_pct | 0.01139 | -0.1566 | -0.168 |
 | blocks | tt | tracking_b0_v50_pct | 0.01835 | -0.1485 | -0.167 |
 | blocks | tt | tracking_b0_v70_pct | 0.08002 | -0.09161 | -0.172 |
@@ -350,45 +369,66 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | blocks | tt | tracking_b31_v30_pct | 0.1219 | 0.05358 | -0.0683 |
 | blocks | tt | tracking_b31_v50_pct | 0.04594 | -0.02127 | -0.0672 |
 | blocks | tt | tracking_b31_v70_pct | -0.01353 | -0.0805 | -0.067 |
-| blocks | tt | tracking_cpu_s | 60.81 | 61.91 | +1.11 |
+| blocks | tt | tracking_cpu_s | 61.32 | 61.31 | -0.0063 |
 | blocks | tt | tracking_worst_pct | -0.4875 | -0.5817 | -0.0942 |
 | blocks | tt | unlocked_ratios | 0 | 0 | +0 |
+| blocks | tt | vco_jitter_ps | 6.176 | 6.096 | -0.08 |
+| blocks | tt | vco_phase_noise_1mhz_dbc | -69.35 | -69.45 | -0.1 |
 | blocks | ss | band_overlap_pct | 55.24 | 56.66 | +1.42 |
 | blocks | ss | bandwidth_max_mhz | 8.937 | 8.943 | +0.00585 |
 | blocks | ss | bandwidth_min_mhz | 6.278 | 6.272 | -0.00622 |
-| blocks | ss | bias_cpu_s | 16.12 | 15.94 | -0.186 |
+| blocks | ss | bias_cpu_s | 15.82 | 15.92 | +0.0973 |
 | blocks | ss | bias_delay_ns | 0 | 0 | +0 |
+| blocks | ss | bias_noise_cpu_s | 0.5487 | 0.5264 | -0.0223 |
 | blocks | ss | bias_settling_pct | 0.01376 | 0.01405 | +0.00029 |
 | blocks | ss | bias_tau_ns | 11.96 | 11.98 | +0.02 |
-| blocks | ss | blocks_cpu_s | 256.4 | 259.5 | +3.11 |
+| blocks | ss | blocks_cpu_s | 250 | 249.6 | -0.47 |
 | blocks | ss | f_high_ghz | 7.12 | 7.052 | -0.0682 |
 | blocks | ss | f_low_ghz | 2.113 | 2.114 | +0.00069 |
+| blocks | ss | flicker_corner_khz | 165.3 | 163.7 | -1.6 |
+| blocks | ss | frozen_cpu_s | 1.542 | 1.401 | -0.141 |
+| blocks | ss | frozen_points_dropped | 0 | 0 | +0 |
 | blocks | ss | ibias_ua | 8.271 | 8.271 | +0 |
 | blocks | ss | ilfd_lock_high_beyond | 0 | 0 | +0 |
 | blocks | ss | ilfd_lock_high_pct | 13.6 | 13.56 | -0.04 |
 | blocks | ss | ilfd_lock_low_beyond | 1 | 1 | +0 |
 | blocks | ss | ilfd_lock_low_pct | -31.84 | -31.88 | -0.04 |
-| blocks | ss | lock_edge_cpu_s | 54.59 | 59.63 | +5.04 |
+| blocks | ss | isf_cpu_s | 54.92 | 52.94 | -1.98 |
+| blocks | ss | isf_fit_residual_ps | 0.04078 | 0.05122 | +0.0104 |
+| blocks | ss | isf_kvco_ghz_per_v | 3.159 | 3.114 | -0.045 |
+| blocks | ss | jitter_ps | 7.758 | 7.639 | -0.119 |
+| blocks | ss | jitter_ratio | 22 | 22 | +0 |
+| blocks | ss | lock_edge_cpu_s | 54.57 | 54.38 | -0.191 |
 | blocks | ss | lock_time_ratio0_us | 2.996 | 3.164 | +0.169 |
 | blocks | ss | lock_time_ratio1_us | 3.169 | 3.114 | -0.0555 |
 | blocks | ss | lock_time_ratio2_us | 2.769 | 2.857 | +0.0878 |
 | blocks | ss | lock_time_ratio3_us | 3.092 | 2.816 | -0.276 |
 | blocks | ss | lock_time_ratio4_us | 3.024 | 3.035 | +0.0115 |
 | blocks | ss | lock_time_us | 3.169 | 3.164 | -0.0045 |
-| blocks | ss | model_cpu_s | 12.74 | 14.35 | +1.61 |
+| blocks | ss | model_cpu_s | 12.52 | 12.5 | -0.0269 |
 | blocks | ss | model_warnings | 3 | 11 | +8 |
-| blocks | ss | oscillator_cpu_s | 73.12 | 72.17 | -0.95 |
-| blocks | ss | pfd_cpu_s | 3.752 | 3.802 | +0.05 |
+| blocks | ss | noise_cpu_s | 57.19 | 55.15 | -2.04 |
+| blocks | ss | oscillator_cpu_s | 73.13 | 72.73 | -0.402 |
+| blocks | ss | pfd_cpu_s | 3.706 | 3.79 | +0.0838 |
 | blocks | ss | pfd_pulse_ps | 88.72 | 108.4 | +19.7 |
 | blocks | ss | phase_margin_deg | 58.27 | 58.25 | -0.0131 |
-| blocks | ss | pump_cpu_s | 7.153 | 7.145 | -0.00864 |
+| blocks | ss | phase_noise_10mhz_dbc | -86.94 | -87.04 | -0.1 |
+| blocks | ss | phase_noise_1mhz_dbc | -87.22 | -87.44 | -0.22 |
+| blocks | ss | pump_cpu_s | 7.107 | 7.255 | +0.148 |
+| blocks | ss | pump_filter_jitter_ps | 0.6598 | 0.6781 | +0.0183 |
 | blocks | ss | pump_mismatch_worst_pct | 0.5762 | 0.5762 | +0 |
-| blocks | ss | pump_seed_cpu_s | 40.27 | 39.2 | -1.07 |
+| blocks | ss | pump_noise_cpu_s | 0.1797 | 0.2864 | +0.107 |
+| blocks | ss | pump_seed_cpu_s | 33.77 | 33.59 | -0.175 |
 | blocks | ss | pump_sigma_other_pct | 0.7985 | 0.7985 | +0 |
 | blocks | ss | pump_sigma_pct | 0.8641 | 0.8641 | +0 |
 | blocks | ss | pump_span | 10.1 | 10.1 | +0 |
 | blocks | ss | pump_step_max_pct | 17.6 | 17.6 | +0 |
 | blocks | ss | pump_step_min_pct | 16.33 | 16.33 | +0 |
+| blocks | ss | share_bias_pct | 94.9 | 94.69 | -0.21 |
+| blocks | ss | share_filter_pct | 0.6063 | 0.6377 | +0.0314 |
+| blocks | ss | share_pump_pct | 0.1172 | 0.1503 | +0.0331 |
+| blocks | ss | share_ring_flicker_pct | 0.137 | 0.1382 | +0.0012 |
+| blocks | ss | share_ring_thermal_pct | 4.241 | 4.383 | +0.142 |
 | blocks | ss | tracking_b0_v30_pct | -0.8509 | -1.079 | -0.228 |
 | blocks | ss | tracking_b0_v50_pct | -0.867 | -1.096 | -0.229 |
 | blocks | ss | tracking_b0_v70_pct | -0.8444 | -1.075 | -0.231 |
@@ -398,45 +438,66 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | blocks | ss | tracking_b31_v30_pct | -0.347 | -0.4307 | -0.0837 |
 | blocks | ss | tracking_b31_v50_pct | -0.4142 | -0.4971 | -0.0829 |
 | blocks | ss | tracking_b31_v70_pct | -0.4914 | -0.5747 | -0.0833 |
-| blocks | ss | tracking_cpu_s | 61.38 | 61.62 | +0.239 |
+| blocks | ss | tracking_cpu_s | 61.92 | 61.89 | -0.0301 |
 | blocks | ss | tracking_worst_pct | -1.219 | -1.34 | -0.121 |
 | blocks | ss | unlocked_ratios | 0 | 0 | +0 |
+| blocks | ss | vco_jitter_ps | 7.729 | 7.609 | -0.12 |
+| blocks | ss | vco_phase_noise_1mhz_dbc | -67.4 | -67.46 | -0.06 |
 | blocks | ff | band_overlap_pct | 80.38 | 79.8 | -0.576 |
 | blocks | ff | bandwidth_max_mhz | 8.953 | 8.948 | -0.00493 |
 | blocks | ff | bandwidth_min_mhz | 6.775 | 6.78 | +0.005 |
-| blocks | ff | bias_cpu_s | 16.86 | 16.74 | -0.123 |
+| blocks | ff | bias_cpu_s | 16.66 | 16.59 | -0.0726 |
 | blocks | ff | bias_delay_ns | 1.388 | 1.372 | -0.016 |
+| blocks | ff | bias_noise_cpu_s | 0.7268 | 0.8789 | +0.152 |
 | blocks | ff | bias_settling_pct | 0.0001405 | 0.0001378 | -2.7e-06 |
 | blocks | ff | bias_tau_ns | 7.293 | 7.309 | +0.016 |
-| blocks | ff | blocks_cpu_s | 542.3 | 559 | +16.7 |
+| blocks | ff | blocks_cpu_s | 454.3 | 446.2 | -8.14 |
 | blocks | ff | f_high_ghz | 9.545 | 9.478 | -0.0664 |
 | blocks | ff | f_low_ghz | 3.589 | 3.59 | +0.00169 |
+| blocks | ff | flicker_corner_khz | 282.7 | 284 | +1.3 |
+| blocks | ff | frozen_cpu_s | 3.438 | 2.848 | -0.59 |
+| blocks | ff | frozen_points_dropped | 1 | 0 | -1 |
 | blocks | ff | ibias_ua | 12.36 | 12.36 | +0 |
 | blocks | ff | ilfd_lock_high_beyond | 0 | 0 | +0 |
 | blocks | ff | ilfd_lock_high_pct | 18.38 | 18.66 | +0.28 |
 | blocks | ff | ilfd_lock_low_beyond | 1 | 1 | +0 |
 | blocks | ff | ilfd_lock_low_pct | -43.88 | -43.92 | -0.04 |
-| blocks | ff | lock_edge_cpu_s | 99.21 | 104.7 | +5.45 |
+| blocks | ff | isf_cpu_s | 66.41 | 55.93 | -10.5 |
+| blocks | ff | isf_fit_residual_ps | 0.01995 | 0.01934 | -0.00061 |
+| blocks | ff | isf_kvco_ghz_per_v | 4.103 | 4.123 | +0.02 |
+| blocks | ff | jitter_ps | 5.028 | 5.067 | +0.039 |
+| blocks | ff | jitter_ratio | 18 | 16 | -2 |
+| blocks | ff | lock_edge_cpu_s | 106.4 | 101.5 | -4.93 |
 | blocks | ff | lock_time_ratio0_us | 2.925 | 2.821 | -0.104 |
 | blocks | ff | lock_time_ratio1_us | 2.805 | 2.904 | +0.0982 |
 | blocks | ff | lock_time_ratio2_us | 2.908 | 2.912 | +0.0038 |
 | blocks | ff | lock_time_ratio3_us | 2.938 | 2.97 | +0.0318 |
 | blocks | ff | lock_time_ratio4_us | 2.868 | 2.824 | -0.0436 |
 | blocks | ff | lock_time_us | 2.938 | 2.97 | +0.0318 |
-| blocks | ff | model_cpu_s | 12.71 | 12.56 | -0.153 |
+| blocks | ff | model_cpu_s | 14.04 | 12.83 | -1.21 |
 | blocks | ff | model_warnings | 11 | 8 | -3 |
-| blocks | ff | oscillator_cpu_s | 77.25 | 84.21 | +6.95 |
-| blocks | ff | pfd_cpu_s | 4.06 | 4.092 | +0.0317 |
+| blocks | ff | noise_cpu_s | 71.31 | 60.02 | -11.3 |
+| blocks | ff | oscillator_cpu_s | 76.77 | 75.89 | -0.877 |
+| blocks | ff | pfd_cpu_s | 4.303 | 4.015 | -0.288 |
 | blocks | ff | pfd_pulse_ps | 45.01 | 53.96 | +8.95 |
 | blocks | ff | phase_margin_deg | 62.52 | 62.53 | +0.0055 |
-| blocks | ff | pump_cpu_s | 15.81 | 16.01 | +0.199 |
+| blocks | ff | phase_noise_10mhz_dbc | -90.88 | -90.85 | +0.03 |
+| blocks | ff | phase_noise_1mhz_dbc | -92.95 | -92.93 | +0.02 |
+| blocks | ff | pump_cpu_s | 15.9 | 16.09 | +0.193 |
+| blocks | ff | pump_filter_jitter_ps | 0.5364 | 0.5384 | +0.002 |
 | blocks | ff | pump_mismatch_worst_pct | 0.06498 | 0.06498 | +0 |
-| blocks | ff | pump_seed_cpu_s | 266.4 | 268.4 | +1.95 |
+| blocks | ff | pump_noise_cpu_s | 0.7344 | 0.361 | -0.373 |
+| blocks | ff | pump_seed_cpu_s | 171.2 | 169.4 | -1.76 |
 | blocks | ff | pump_sigma_other_pct | 0.8434 | 0.8434 | +0 |
 | blocks | ff | pump_sigma_pct | 0.8485 | 0.8485 | +0 |
 | blocks | ff | pump_span | 10.33 | 10.33 | +0 |
 | blocks | ff | pump_step_max_pct | 16.92 | 16.92 | +0 |
 | blocks | ff | pump_step_min_pct | 16.51 | 16.51 | +0 |
+| blocks | ff | share_bias_pct | 96.01 | 96.03 | +0.02 |
+| blocks | ff | share_filter_pct | 1.02 | 0.992 | -0.028 |
+| blocks | ff | share_pump_pct | 0.1174 | 0.1371 | +0.0197 |
+| blocks | ff | share_ring_flicker_pct | 0.1333 | 0.1345 | +0.0012 |
+| blocks | ff | share_ring_thermal_pct | 2.722 | 2.71 | -0.012 |
 | blocks | ff | tracking_b0_v30_pct | 0.3961 | 0.2857 | -0.11 |
 | blocks | ff | tracking_b0_v50_pct | 0.4214 | 0.3127 | -0.109 |
 | blocks | ff | tracking_b0_v70_pct | 0.5687 | 0.4512 | -0.117 |
@@ -446,10 +507,12 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | blocks | ff | tracking_b31_v30_pct | 0.3506 | 0.2988 | -0.0518 |
 | blocks | ff | tracking_b31_v50_pct | 0.2685 | 0.2172 | -0.0513 |
 | blocks | ff | tracking_b31_v70_pct | 0.2418 | 0.1918 | -0.05 |
-| blocks | ff | tracking_cpu_s | 62.67 | 64.91 | +2.23 |
+| blocks | ff | tracking_cpu_s | 63.08 | 62.68 | -0.401 |
 | blocks | ff | tracking_worst_pct | 0.5687 | 0.4512 | -0.117 |
 | blocks | ff | unlocked_ratios | 0 | 0 | +0 |
-| divider_low | tt | divider_cpu_s | 116.6 | 117.7 | +1.16 |
+| blocks | ff | vco_jitter_ps | 5 | 5.038 | +0.038 |
+| blocks | ff | vco_phase_noise_1mhz_dbc | -71.35 | -71.32 | +0.03 |
+| divider_low | tt | divider_cpu_s | 119.4 | 117.2 | -2.24 |
 | divider_low | tt | fewest_steps_per_period | 24 | 23.9 | -0.1 |
 | divider_low | tt | ibias_ua | 10 | 10 | +0 |
 | divider_low | tt | max_step_ps | 20 | 20 | +0 |
@@ -461,7 +524,7 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | divider_low | tt | time_points | 3.801e+04 | 3.792e+04 | -91 |
 | divider_low | tt | unlocked_points | 0 | 0 | +0 |
 | divider_low | tt | worst_drift_ui | 0.00286 | 0.002547 | -0.000313 |
-| divider_low | ss | divider_cpu_s | 100.9 | 100.6 | -0.303 |
+| divider_low | ss | divider_cpu_s | 110.7 | 99.94 | -10.8 |
 | divider_low | ss | fewest_steps_per_period | 20 | 20 | +0 |
 | divider_low | ss | ibias_ua | 8.303 | 8.303 | +0 |
 | divider_low | ss | max_step_ps | 20 | 20 | +0 |
@@ -473,7 +536,7 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | divider_low | ss | time_points | 3.287e+04 | 3.286e+04 | -8 |
 | divider_low | ss | unlocked_points | 0 | 0 | +0 |
 | divider_low | ss | worst_drift_ui | 0.003649 | 0.002503 | -0.00115 |
-| divider_low | ff | divider_cpu_s | 152.1 | 152.8 | +0.736 |
+| divider_low | ff | divider_cpu_s | 166.3 | 151.5 | -14.8 |
 | divider_low | ff | fewest_steps_per_period | 28.7 | 28.5 | -0.2 |
 | divider_low | ff | ibias_ua | 12.4 | 12.4 | +0 |
 | divider_low | ff | max_step_ps | 20 | 20 | +0 |
@@ -485,7 +548,7 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | divider_low | ff | time_points | 4.619e+04 | 4.619e+04 | +5 |
 | divider_low | ff | unlocked_points | 0 | 0 | +0 |
 | divider_low | ff | worst_drift_ui | 0.002243 | 0.002268 | +2.5e-05 |
-| divider_high | tt | divider_cpu_s | 124.1 | 129 | +4.87 |
+| divider_high | tt | divider_cpu_s | 130.7 | 123.7 | -6.97 |
 | divider_high | tt | fewest_steps_per_period | 24.1 | 24 | -0.1 |
 | divider_high | tt | ibias_ua | 9.986 | 9.986 | +0 |
 | divider_high | tt | max_step_ps | 20 | 20 | +0 |
@@ -497,7 +560,7 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | divider_high | tt | time_points | 3.855e+04 | 3.848e+04 | -73 |
 | divider_high | tt | unlocked_points | 0 | 0 | +0 |
 | divider_high | tt | worst_drift_ui | 0.0035 | 0.003282 | -0.000218 |
-| divider_high | ss | divider_cpu_s | 113.5 | 115.8 | +2.32 |
+| divider_high | ss | divider_cpu_s | 117 | 116.3 | -0.632 |
 | divider_high | ss | fewest_steps_per_period | 21 | 21 | +0 |
 | divider_high | ss | ibias_ua | 8.288 | 8.288 | +0 |
 | divider_high | ss | max_step_ps | 20 | 20 | +0 |
@@ -509,7 +572,7 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | divider_high | ss | time_points | 3.393e+04 | 3.393e+04 | -3 |
 | divider_high | ss | unlocked_points | 0 | 0 | +0 |
 | divider_high | ss | worst_drift_ui | 0.002334 | 0.003068 | +0.000734 |
-| divider_high | ff | divider_cpu_s | 142.2 | 142.9 | +0.733 |
+| divider_high | ff | divider_cpu_s | 144.4 | 149.6 | +5.19 |
 | divider_high | ff | fewest_steps_per_period | 29.1 | 29.1 | +0 |
 | divider_high | ff | ibias_ua | 12.36 | 12.36 | +0 |
 | divider_high | ff | max_step_ps | 20 | 20 | +0 |
