@@ -1,8 +1,6 @@
 import argparse
 import io
-import math
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -19,7 +17,6 @@ LONG_RUN = 1e-6
 MISMATCH_FIGURES = ("lock_error_ppm", "ref_spur_dbc", "static_phase_error_ps", "vctrl_offset_mv", "agreement_pct",
                     "logic_icp_code", "bench_icp_code", "preset_icp_code", "zero_charge_skew_ps",
                     "model_settled_offset_ps", "bench_cpu_s")
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class MismatchCorner(corner.Corner):
@@ -46,25 +43,8 @@ class Tee(io.TextIOBase):
 
 
 def read_figures(text, names=MISMATCH_FIGURES):
-    """The 'name = value' lines of the bench's output, each named figure once and finite."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        if match.group(1) in figures:
-            raise measure.MeasureError(f"{match.group(1)} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise measure.MeasureError(f"cannot read '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise measure.MeasureError(f"{match.group(1)} is not finite")
-        figures[match.group(1)] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise measure.MeasureError(f"no {', '.join(missing)} in the bench's output")
-    return figures
+    """The named figures of the bench's output, each once and finite."""
+    return measure.read_figures(text, names, "the bench's output")
 
 
 def write_results(path, corner_name, seed, figures):

@@ -188,6 +188,34 @@ def tagged_lines(log_text, tag, pattern):
     return matches
 
 
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_figures(text, names, source, every_line=False):
+    """The 'name = value' lines of a script's output or results file, each named figure once and
+    finite. With every_line, a line that is not one of the named figures fails too."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match or match.group(1) not in names:
+            if every_line and line.strip():
+                raise MeasureError(f"{source}: cannot read '{line.strip()}'")
+            continue
+        if match.group(1) in figures:
+            raise MeasureError(f"{source}: {match.group(1)} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{source}: cannot read '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{source}: {match.group(1)} is not finite")
+        figures[match.group(1)] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{source}: no {', '.join(missing)}")
+    return figures
+
+
 def read_measures(log_text, names):
     """Return {name: value} from the 'name = value' lines of an ngspice log. Names match
     without regard to case, because ngspice prints them in lower case."""

@@ -33,14 +33,19 @@ def run_folder(runs, bench, corner):
     raise PlotError(f"no {bench} run at {corner} under {runs}; run 'make run' or the sign-off first")
 
 
-def read_tuning(path):
-    """f_osc of 32 bands at 0.30, 0.50 and 0.70 of vdd, rising with vctrl and falling with the band code."""
+def load_table(path, what, load=np.loadtxt, **options):
+    """A comma-separated table, failing as a PlotError when it is missing or unreadable."""
     if not Path(path).is_file():
-        raise PlotError(f"no tuning table {path}")
+        raise PlotError(f"no {what} {path}")
     try:
-        table = np.loadtxt(path, delimiter=",", ndmin=2)
+        return load(path, delimiter=",", **options)
     except ValueError as error:
         raise PlotError(f"{path}: {error}") from None
+
+
+def read_tuning(path):
+    """f_osc of 32 bands at 0.30, 0.50 and 0.70 of vdd, rising with vctrl and falling with the band code."""
+    table = load_table(path, "tuning table", ndmin=2)
     if table.shape != (32, len(CONTROL_RATIOS)) or not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise PlotError(f"{path}: {table.shape} table where 32 bands of {len(CONTROL_RATIOS)} positive points are needed")
     if np.any(np.diff(table, axis=1) <= 0) or np.any(np.diff(table, axis=0) >= 0):
@@ -50,12 +55,7 @@ def read_tuning(path):
 
 def read_cold_start(path):
     """Columns of the cold start's trace, one row a reference edge, in time order."""
-    if not Path(path).is_file():
-        raise PlotError(f"no cold start trace {path}")
-    try:
-        trace = np.genfromtxt(path, delimiter=",", names=True, invalid_raise=True)
-    except ValueError as error:
-        raise PlotError(f"{path}: {error}") from None
+    trace = load_table(path, "cold start trace", np.genfromtxt, names=True, invalid_raise=True)
     if trace.dtype.names is None or tuple(trace.dtype.names) != COLD_START_COLUMNS or trace.size < 2:
         raise PlotError(f"{path}: columns {trace.dtype.names} and {trace.size} rows")
     if not all(np.all(np.isfinite(trace[name])) for name in COLD_START_COLUMNS):
@@ -67,12 +67,7 @@ def read_cold_start(path):
 
 def read_phase_trace(path):
     """Reference edge times and feedback minus reference of the loop bench, in s."""
-    if not Path(path).is_file():
-        raise PlotError(f"no phase trace {path}")
-    try:
-        table = np.loadtxt(path, delimiter=",", ndmin=2)
-    except ValueError as error:
-        raise PlotError(f"{path}: {error}") from None
+    table = load_table(path, "phase trace", ndmin=2)
     if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
         raise PlotError(f"{path}: {table.shape} table where two columns of edges are needed")
     if np.any(np.diff(table[:, 0]) <= 0):
@@ -129,9 +124,7 @@ def lock_transient(runs, corner):
 def phase_noise(runs, corner):
     """Locked phase noise at the highest ratio by source, from the blocks bench's noise budget."""
     path = run_folder(runs, "blocks", corner) / "phase_noise.csv"
-    if not path.is_file():
-        raise PlotError(f"no phase noise table {path}")
-    table = np.genfromtxt(path, delimiter=",", names=True)
+    table = load_table(path, "phase noise table", np.genfromtxt, names=True, invalid_raise=True)
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for name in table.dtype.names[1:]:
         axes.semilogx(table["offset_hz"], table[name], linewidth=1.6 if name == "total_dbc" else 0.9,

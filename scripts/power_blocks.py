@@ -1,7 +1,5 @@
 import argparse
-import math
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -34,7 +32,6 @@ FREQUENCY_TOLERANCE = 2e-3
 
 FIGURES = tuple(f"{name}_mw" for name, _, _ in BLOCKS) + (
     "total_mw", "f_out_ghz", "duty_pct", "swing_pct", "swing_mv", "band", "icp_code", "vctrl_v", "cpu_s")
-FIGURE_LINE = re.compile(r"^(\w+)\s+(\S+)$")
 
 
 def block_power(t, data, vdd, t_start, t_stop):
@@ -98,33 +95,16 @@ def write_results(path, figures):
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise measure.MeasureError(f"no {', '.join(missing)} to write")
-    lines = [f"{name} {figures[name]:.6g}" for name in FIGURES]
+    lines = [f"{name} = {figures[name]:.6g}" for name in FIGURES]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_results(path):
-    """The figures of one corner's results file, each once and finite."""
+    """The figures of one corner's results file, each once and finite, and nothing else."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"no results file {path}")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match.group(1) not in FIGURES:
-            raise measure.MeasureError(f"{path}: cannot read '{line.strip()}'")
-        if match.group(1) in figures:
-            raise measure.MeasureError(f"{path}: {match.group(1)} written twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise measure.MeasureError(f"{path}: cannot read '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise measure.MeasureError(f"{path}: {match.group(1)} is not finite")
-        figures[match.group(1)] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
-    return figures
+    return measure.read_figures(path.read_text(), FIGURES, str(path), every_line=True)
 
 
 def table(results):

@@ -127,13 +127,13 @@ def test_results_missing_or_garbled_fail(tmp_path, change):
     if change == "drop":
         lines = lines[1:]
     elif change == "garble":
-        lines[2] = lines[2].split()[0] + " 1.2.3"
+        lines[2] = lines[2].split(" = ")[0] + " = 1.2.3"
     elif change == "repeat":
         lines.append(lines[0])
     elif change == "nan":
-        lines[0] = lines[0].split()[0] + " nan"
+        lines[0] = lines[0].split(" = ")[0] + " = nan"
     else:
-        lines.append("flux_mw 1.0")
+        lines.append("flux_mw = 1.0")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         power_blocks.read_results(path)
