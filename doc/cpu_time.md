@@ -79,6 +79,7 @@ The sign-off run of `bash .ci/run` on a clean clone of commit 38f4df0, with the 
 | loop, bench_cpu_s | 951 | 909 | 993 |
 | divider_low | 117 | 99 | 151 |
 | divider_high | 125 | 115 | 146 |
+| logic (no corners) | 52 | | |
 
 `make wireload JOBS=3` on the same commit took 81 and 84 CPU-minutes of signoff sim at 0.15 and 0.30 fF, 164 CPU-minutes of user time in all over 64 minutes of wall time (doc/wireload.md).
 
