@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 1
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long loop-mismatch test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence power-blocks wireload
+.PHONY: all setup build run blocks loop loop-long loop-mismatch test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic bringup logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence power-blocks wireload
 
 all: build
 
@@ -15,7 +15,7 @@ setup:
 # the circuits and benches are read as they are, and the benches compile the logic and the model
 build: setup
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
-	@for tool in ngspice signoff iverilog vvp verilator $(PYTHON); do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+	@for tool in ngspice signoff iverilog vvp verilator cc $(PYTHON); do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 
 # signoff sim exits non-zero on an unmeasured row, so its verdicts are kept and held to signoff/pending
 run: build
@@ -63,13 +63,17 @@ deck: build
 behavioural: build
 	$(PYTHON) scripts/run_deck.py benches/loop_behavioural.sp $(CORNER)
 
-# the register package and table from rtl/registers.toml
+# the register package, table and C header from rtl/registers.toml
 registers:
 	$(PYTHON) scripts/registers.py
 
 # the calibration logic around its model, in Icarus
 logic: setup
 	$(PYTHON) scripts/logic_bench.py
+
+# the C bring-up code against the logic and its model in Verilator, which the logic bench also runs
+bringup: setup
+	$(PYTHON) scripts/bringup.py
 
 RTL = rtl/hebilock_registers_pkg.sv $(filter-out rtl/hebilock_registers_pkg.sv,$(wildcard rtl/*.sv))
 

@@ -5,8 +5,10 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
+
+import bringup
+from bringup import Case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -21,15 +23,6 @@ CASE_SECONDS = 120
 
 class BenchError(Exception):
     pass
-
-
-@dataclass
-class Case:
-    name: str
-    params: str
-    kind: str
-    ratio: int
-    second_ratio: int = -1
 
 
 CASE_LIST = [Case(f"cold_{corner}_ratio{ratio}", f"model_params_{corner}.txt", "cold", ratio)
@@ -241,6 +234,8 @@ def main():
     parser.add_argument("--case", action="append", help="run only these cases")
     parser.add_argument("--write-cases", action="store_true", help="rewrite the changed parameter sets")
     parser.add_argument("--standin", action="store_true", help="close the loops around the bench's small stand-in")
+    parser.add_argument("--skip-bringup", action="store_true",
+                        help="leave out the bring-up code's Verilator run, whose figures are then not printed")
     arguments = parser.parse_args()
     try:
         if arguments.write_cases:
@@ -253,7 +248,10 @@ def main():
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
         started = time.process_time()
         failures, flagged, unknown = run(folder, arguments.rtl.resolve(), cases, arguments.standin)
-    except (OSError, BenchError) as error:
+        if not arguments.skip_bringup:
+            sources = model_sources() + [arguments.rtl.resolve() / name for name in RTL]
+            bringup_failures, bringup_cpu = bringup.measured_run(folder / "bringup", sources)
+    except (OSError, BenchError, bringup.BringupError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     children = os.times()
@@ -263,6 +261,11 @@ def main():
     if flagged is not None:
         print(f"cal_fail_flagged = {flagged}")
     print(f"reset_unknown_outputs = {unknown}")
+    if not arguments.skip_bringup:
+        print(f"bringup_cases = {len(bringup.CASE_LIST)}")
+        print(f"bringup_failures = {bringup_failures}")
+        print(f"bringup_cpu_s = {bringup_cpu:.1f}")
+        cpu -= bringup_cpu
     print(f"logic_cpu_s = {cpu:.1f}")
     return 0
 

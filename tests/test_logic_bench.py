@@ -11,38 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import logic_bench  # noqa: E402
 import registers  # noqa: E402
 
-SOURCE = """
-address_width = 6
-data_width = 16
-
-[[register]]
-name = "mode"
-address = 0x04
-[[register.field]]
-name = "level"
-lsb = 0
-width = 3
-access = "rw"
-reset = 4
-[[register.field]]
-name = "on"
-lsb = 4
-width = 1
-access = "rw"
-reset = 1
-
-[[register]]
-name = "table"
-address = 0x10
-count = 2
-stride = 2
-[[register.field]]
-name = "entry"
-lsb = 0
-width = 16
-access = "rw"
-reset = [4096, 8192]
-"""
+SOURCE = (ROOT / "tests" / "cases" / "registers_small.toml").read_text()
 
 
 def base_set(step=0.1e9):
@@ -187,7 +156,7 @@ def bench(*arguments, env=None):
 
 
 def test_clean_logic_passes_a_cold_start(tmp_path):
-    result = bench("--standin", "--case", "cold_tt_ratio4",
+    result = bench("--standin", "--skip-bringup", "--case", "cold_tt_ratio4",
                    env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert "failures = 0" in result.stdout
@@ -200,7 +169,7 @@ def test_planted_band_search_fault_is_counted(tmp_path):
     patch = (ROOT / "tests" / "faults" / "band_search_farther.patch").read_text()
     assert "deliberate test bug" in patch.splitlines()[0]
     subprocess.run(["patch", "-p1", "-s"], input=patch, text=True, cwd=copy, check=True)
-    result = bench("--standin", "--rtl", str(copy / "rtl"), "--case", "cold_tt_ratio4",
+    result = bench("--standin", "--skip-bringup", "--rtl", str(copy / "rtl"), "--case", "cold_tt_ratio4",
                    env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
     assert result.returncode == 0, result.stderr
     assert "failures = 1" in result.stdout

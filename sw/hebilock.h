@@ -1,0 +1,87 @@
+#ifndef HEBILOCK_H
+#define HEBILOCK_H
+
+#include <stdint.h>
+
+#include "hebilock_registers.h"
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+typedef enum {
+    HEBILOCK_OK = 0,
+    HEBILOCK_ERROR_RATIO = 1,
+    HEBILOCK_ERROR_BUS = 2,
+    HEBILOCK_ERROR_READBACK = 3,
+    HEBILOCK_ERROR_TIMEOUT = 4,
+    HEBILOCK_ERROR_GAIN_IMPLAUSIBLE = 5,
+    HEBILOCK_ERROR_OUT_OF_REACH = 6,
+    HEBILOCK_ERROR_CALIBRATION = 7,
+    HEBILOCK_ERROR_LOCK_LOST = 8,
+    HEBILOCK_ERROR_NOT_LOCKED = 9
+} hebilock_result;
+
+#define HEBILOCK_RATIO_CODE_MAX 4u
+
+/* The last v_mid step lasts until the trim's division and table search are done. */
+#define HEBILOCK_TRIM_CYCLES 45u
+
+/* a count window with its opening and read cycles */
+#define HEBILOCK_WINDOW_EXTRA_CYCLES (1u + HEBILOCK_COUNT_READ_CYCLES)
+#define HEBILOCK_LOCK_WINDOW_CYCLES (HEBILOCK_LOCK_COUNT_CYCLES + HEBILOCK_WINDOW_EXTRA_CYCLES + 1u)
+
+/* start to release, 566 cycles */
+#define HEBILOCK_RELEASE_CYCLES                                                                  \
+    (HEBILOCK_BIAS_CYCLES + HEBILOCK_FORCE_MID_CYCLES +                                          \
+     6u * (HEBILOCK_SEARCH_SETTLE_CYCLES + HEBILOCK_SEARCH_COUNT_CYCLES + HEBILOCK_WINDOW_EXTRA_CYCLES) + \
+     2u * (HEBILOCK_GAIN_SETTLE_CYCLES + HEBILOCK_GAIN_COUNT_CYCLES + HEBILOCK_WINDOW_EXTRA_CYCLES) + \
+     HEBILOCK_TRIM_CYCLES)
+
+/*
+ * The logic decides within the acquisition limit after release. Three more lock windows cover the
+ * start write and the polling, 1394 cycles in all.
+ */
+#define HEBILOCK_LOCK_LIMIT_CYCLES \
+    (HEBILOCK_RELEASE_CYCLES + (HEBILOCK_ACQUIRE_WINDOWS + 3u) * HEBILOCK_LOCK_WINDOW_CYCLES)
+
+#define HEBILOCK_POLL_CYCLES 16u
+
+struct hebilock_config {
+    uint16_t pump_table[HEBILOCK_PUMP_TABLE_COUNT];
+    uint16_t trim_constant;
+    uint8_t gain_curvature;
+};
+
+struct hebilock_status {
+    unsigned locked;
+    unsigned lock_lost;
+    unsigned calibration_failed;
+    unsigned busy;
+    unsigned gain_implausible;
+    unsigned out_of_reach;
+    unsigned state;
+    unsigned ratio_code;
+    unsigned band;
+    unsigned icp;
+    uint16_t band_count;
+    uint16_t gain_low_count;
+    uint16_t gain_high_count;
+    uint16_t lock_count;
+};
+
+void hebilock_default_config(struct hebilock_config *config);
+hebilock_result hebilock_power_up(const struct hebilock_config *config);
+hebilock_result hebilock_set_ratio(unsigned ratio_code);
+hebilock_result hebilock_start(void);
+hebilock_result hebilock_wait_lock(uint32_t limit_cycles);
+hebilock_result hebilock_read_status(struct hebilock_status *status);
+hebilock_result hebilock_check_lock(void);
+hebilock_result hebilock_bring_up(const struct hebilock_config *config, unsigned ratio_code);
+const char *hebilock_result_name(hebilock_result result);
+
+#ifdef __cplusplus
+}
+#endif
+
+#endif

@@ -381,7 +381,8 @@ Rows of the specification missed or without a figure:
 - jitter, estimated at 6.21, 7.76 and 5.03 ps at tt, ss and ff against 5 ps, set by the noise of
   the ring bias lines. A first attempt with filtered lines met it but moved the static phase error
   (doc/failures/bias-line-filter-loop-drift.md).
-- bringup, because the C bring-up code, its register header and its Verilator run are not written.
+- bringup, which that run could not measure because the C bring-up code was not written yet. The
+  logic bench of a later revision runs it and met the row with no failed case (doc/bringup.md).
 - flow_setup_slack, flow_hold_slack and flow_violations, because the OpenROAD flow for the logic is
   not written. The logic has been synthesised to generic cells by Yosys only.
 

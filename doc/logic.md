@@ -17,8 +17,8 @@ and watches the lock. Software controls it through a small APB register block (d
 | hebilock_registers_pkg | addresses, fields, reset values and sequence constants |
 
 The register source is rtl/registers.toml. `python3 scripts/registers.py` writes the package
-rtl/hebilock_registers_pkg.sv and doc/registers.md from it, and `--check` fails when either differs
-from the source.
+rtl/hebilock_registers_pkg.sv, doc/registers.md and the C header sw/hebilock_registers.h from it, and
+`--check` fails when any of them differs from the source.
 
 ## Ports
 
@@ -102,8 +102,8 @@ g = c·M/Δ_lock, with c = 4π × 128 × 0.16 × F·VDD/(I0·R1·f_ref),
 which puts Icp·R1·Kvco/(2π·N) at F with N = 2·M. F is not the unity-gain frequency itself, because C2
 and C3 take part of the pump current near the crossover. With the typical filter the loop's unity gain
 is 7.75 MHz for F = 8.08 MHz, and with the pump's code 0 current and R1 of the typical
-characterisation c is 35.37. The trim_constant register holds c with eight fractional bits and resets
-to 0x235E. Both reset values are computed by model/loop.py from tests/cases/model_params_tt.txt, and
+characterisation c is 38.05. The trim_constant register holds c with eight fractional bits and resets
+to 0x260D (9741). Both reset values are computed by model/loop.py from tests/cases/model_params_tt.txt, and
 a unit test holds the registers to them.
 
 The trim module forms Δ_lock in quarter counts, with the product κ·(512·M − count_lo − count_hi)
@@ -213,31 +213,38 @@ The command prints these figures for signoff.
 | failures | logic_bench | cases that failed |
 | cal_fail_flagged | logic_cal_fail | 1 when the unreachable case ends with the flag set and no lock claimed |
 | reset_unknown_outputs | logic_reset | outputs seen unknown in the reset test |
-| cases, logic_cpu_s | | cases run, CPU time of the command and its simulations |
+| bringup_failures | bringup | cases of the C bring-up code's Verilator run that failed (doc/bringup.md) |
+| cases, logic_cpu_s | | cases run, CPU time of the command and its Icarus simulations |
+| bringup_cases, bringup_cpu_s | | bring-up cases run, CPU time of their build and runs |
+
+After the Icarus cases the command builds the bring-up harness once and runs its cases
+(doc/bringup.md). `--skip-bringup` leaves that run out and its figures unprinted, for the bench's own
+tests.
 
 ### Results
 
 The figures below come from one run of the bench through `signoff sim signoff/hebilock.toml logic`,
-with the RTL of rtl/ that trims from the gain at the lock point, on the corner sets of the blocks
-bench. They are model figures, with no transistor or layout in the loop. Lock is the time from the
-start write to locked, two lock windows after lock is reached, which is not the specification's lock
-time to 100 ppm. Every case passed, and the run took 124 CPU-seconds on a machine with a load of about
-11 on 8 cores.
+with the RTL of rtl/ that trims from the gain at the lock point and the trim constant's reset of
+0x260D, on the corner sets of the blocks bench. They are model figures, with no transistor or layout
+in the loop. Lock is the time from the start write to locked, two lock windows after lock is reached,
+which is not the specification's lock time to 100 ppm. Every case passed. The Icarus cases and the
+reset test took 63.6 CPU-seconds, and the bring-up run of the same command 40.6 (doc/bringup.md), on
+8 cores at a load average of about 8.
 
 | Corner set | Ratio | Band | Pump code | Lock (µs) |
 |---|---|---|---|---|
-| tt | 0, 1, 2, 3, 4 | 18, 14, 11, 8, 6 | 6, 6, 5, 5, 5 | 2.70 at every ratio |
-| ss | 0, 1, 2, 3, 4 | 11, 8, 5, 3, 2 | 7, 6, 7, 7, 6 | 2.70, 2.70, 2.70, 2.70, 2.56 |
-| ff | 0, 1, 2, 3, 4 | 29, 23, 19, 15, 11 | 5, 5, 5, 5, 5 | 2.70 at every ratio |
+| tt | 0, 1, 2, 3, 4 | 18, 14, 11, 8, 6 | 6 at every ratio | 2.70, 2.70, 2.56, 2.70, 2.70 |
+| ss | 0, 1, 2, 3, 4 | 11, 8, 5, 3, 2 | 7 at every ratio | 2.70 at every ratio |
+| ff | 0, 1, 2, 3, 4 | 29, 23, 19, 15, 11 | 6, 5, 5, 5, 5 | 2.70 at every ratio |
 
 | Case | Outcome |
 |---|---|
 | unreachable | calibration_failed and out_of_reach set, no lock, stopped in state failed |
-| ratio_change | band 18 and code 6 at ratio 0, then band 6 and code 5 at ratio 4, each locked at 2.70 µs |
-| band_shift | band 5 in place of 6, code 5, locked at 2.70 µs |
-| band0_between | band 0, code 6, no flag, locked at 2.70 µs |
+| ratio_change | band 18 and code 6 at ratio 0, then band 6 and code 6 at ratio 4, each locked at 2.70 µs |
+| band_shift | band 5 in place of 6, code 6, locked at 2.70 µs |
+| band0_between | band 0, code 7, no flag, locked at 2.70 µs |
 | band0_beyond | calibration_failed and out_of_reach set, no lock |
-| band31_between | band 31, code 5, no flag, locked at 2.70 µs |
+| band31_between | band 31, code 6, no flag, locked at 2.70 µs |
 | band31_beyond | calibration_failed and out_of_reach set, no lock |
 | ilfd_outside | no lock, lock_lost set 5.16 µs after start when the acquisition limit ran out |
 
