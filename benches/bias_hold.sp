@@ -10,7 +10,10 @@ bias hold: ring bias and pump reference held flat to 1 us after en rises
 .param t_max=100p
 
 vsupply vdd 0 {vdd}
-ven en 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
+* en comes through 1 kOhm with a 200 ps edge, as in the settling deck, because the ideal 50 ps edge
+* stopped the run at ff with a time step too small
+ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable+200p} {vdd})
+ren en_source en 1k
 vcal cal 0 0
 xbias en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
 

@@ -146,15 +146,37 @@ Npump_gate_off pump_gate en_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatc
 Npump_force ibias pump_gate sense_pump vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigvt,1)}
 rsense_pump sense_pump vss {24.5k*rscale}
 
-* noise filters, sized to settle within 100 ns of en at ss
-rfilter_n ndiode vbn {4k*rscale}
-cfilter_n vbn vss {1p*cscale}
-rfilter_p pdiode vbp {4k*rscale}
-cfilter_p vbp vdd {1p*cscale}
+* noise filters
+* The resistors stay at 100 kOhm because the rings' gate leakage flows through them, and a larger value
+* would let the lines drift for microseconds after the fast start.
+rfilter_n ndiode vbn {100k*rscale}
+cfilter_n vbn vss {10p*cscale}
+rfilter_p pdiode vbp {100k*rscale}
+cfilter_p vbp vdd {10p*cscale}
+
+* fast start delay
+* The delay capacitor is emptied by en_bar, so that a short drop of en restarts the whole fast start.
+rstart_delay en start_delay {200k*rscale}
+cstart_delay start_delay vss {1p*cscale}
+Nstart_reset start_delay en_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nstart_bar_p start_bar start_delay vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nstart_bar_n start_bar start_delay vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nstart_done_p start_done start_bar vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nstart_done_n start_done start_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
+
+* filter bypass, closed while en is low and through the fast start
+* Each bypass is a transmission gate, because a line sits near the middle of the supply, where
+* either device alone is close to its threshold.
+Nbypass_vbn_n ndiode start_bar vbn vss nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nbypass_vbn_p ndiode start_done vbn vdd pmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nbypass_vbp_n pdiode start_bar vbp vss nmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nbypass_vbp_p pdiode start_done vbp vdd pmos_slvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigvt,1)}
 
 * off state
-Nvbn_off vbn en_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
-Nvbp_off vbp en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
+* The pulls sit on the diodes and reach the lines through the bypass, so that their leakage never
+* flows through the filter resistors.
+Nvbn_off ndiode en_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nvbp_off pdiode en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
 
 cw_en_bar en_bar vss {cwire}
 cw_vref_high vref_high vss {cwire}
@@ -215,4 +237,7 @@ cw_high_out_source high_out_source vss {cwire}
 cw_high_gate high_gate vss {cwire}
 cw_sense_high sense_high vss {cwire}
 cw_ndiode ndiode vss {cwire}
+cw_start_delay start_delay vss {cwire}
+cw_start_bar start_bar vss {cwire}
+cw_start_done start_done vss {cwire}
 .ends

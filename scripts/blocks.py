@@ -314,22 +314,26 @@ FILTER_VALUE = re.compile(r"\{([0-9.eE+-]+)([a-zA-Z]*)\*(rscale|cscale)\}")
 SUFFIX = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-def filter_value(corner, element):
-    """One resistor or capacitor of the loop filter as simulated at this corner, read from the leaf netlist."""
+def cell_value(corner, cell, element):
+    """One resistor or capacitor of a leaf cell as simulated at this corner, read from the leaf netlist."""
     inside = False
     for line in corner.cells.splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "loop_filter"
+            inside = len(words) > 1 and words[1].lower() == cell
         elif inside and words[0].lower() == element:
             match = FILTER_VALUE.fullmatch(words[3]) if len(words) > 3 else None
             if not match or match.group(2).lower() not in SUFFIX:
                 raise spice.SimulationError(f"cannot read {element} from '{line.strip()}'")
             scale = corner.rscale if match.group(3) == "rscale" else corner.cscale
             return float(match.group(1)) * SUFFIX[match.group(2).lower()] * scale
-    raise spice.SimulationError(f"loop_filter has no element {element} in the netlist")
+    raise spice.SimulationError(f"{cell} has no element {element} in the netlist")
+
+
+def filter_value(corner, element):
+    return cell_value(corner, "loop_filter", element)
 
 
 def filter_r1(corner):

@@ -6,7 +6,7 @@ import numpy as np
 import measure
 import model_run
 import spice
-from blocks import filter_r1, oscillator, pfd_pulse, read_pump_log
+from blocks import cell_value, filter_r1, oscillator, pfd_pulse, read_pump_log
 from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, FIGURE_WINDOW_CYCLES, LOOP_AFTER_STEP,
                     LOOP_MAX_STEP, LOOP_STEP_AT, RATIO_N, REFERENCE_STEP, child_cpu, report)
 
@@ -21,13 +21,18 @@ REFINE_BEFORE = 30e-12
 REFINE_AFTER = 150e-12
 REFINE_SPACING = 5e-12
 
-# The start of the ring kicks the bias filter capacitors, which then take about 30 ns to settle,
-# so the open-loop run that measures the settled frequency lasts past that.
+# The ring bias lines reach the rings through filters of about 1 us, and the switching rings draw
+# another gate current from them than the still rings of the operating point. A line therefore drifts
+# for microseconds, and the open-loop runs read its drift rate from DRIFT_START on, past the start's kick.
 SETTLING_RUN = 32e-9
 EDGE_RUN = 5e-9
 FREQUENCY_WINDOW = 8e-9
 START_REFERENCE_EDGE = 2e-9
+DRIFT_START = 8e-9
+DRIFT_MEAN = 2e-9
 BIAS_NODES = ("vbn", "vbp")
+LINE_START_WINDOW = 20e-9
+LINE_FILTERS = {"vbn": ("rfilter_n", "cfilter_n"), "vbp": ("rfilter_p", "cfilter_p")}
 
 # the local gain is taken over this span of vctrl above the bench's vctrl for 6.0 GHz
 GAIN_SPAN = 12e-3
@@ -273,7 +278,7 @@ def write_source(path, points):
 
 def open_loop(corner, name, band, code, vctrl, bias, t_stop, max_step, settling=True):
     """The core with its detector off and the filter preset at vctrl: the settled output
-    frequency over the last FREQUENCY_WINDOW, the mean bias levels there, the first feedback
+    frequency over the last FREQUENCY_WINDOW, the bias presets and drift rates, the first feedback
     rising edge, and the delay from the start of a reference source edge to its crossing at
     the detector input."""
     edge = START_REFERENCE_EDGE
@@ -293,26 +298,42 @@ def open_loop(corner, name, band, code, vctrl, bias, t_stop, max_step, settling=
     if settling:
         window = (t_stop - FREQUENCY_WINDOW, t_stop)
         result["frequency"] = measure.frequency(t, data["v(clk_out)"], level, *window)
-        result["bias_preset"] = bias_preset(t, data, t_stop)
+        result["bias_preset"], result["bias_drift"] = bias_preset(t, data, t_stop, line_time_constants(corner))
     return result
 
 
-def bias_preset(t, data, t_stop):
-    """vbn and vbp to preset so that the ring's start lands them on their settled level. The start
-    kicks each filter capacitor by a fixed charge that then decays, so the decay is fitted on 2 ns
-    means and its amplitude taken off the operating point."""
-    starts = np.arange(2e-9, t_stop - 2e-9 + 1e-12, 2e-9)
-    preset = {}
+def line_time_constants(corner):
+    """Time constant of each ring bias line's filter at this corner."""
+    return {node: cell_value(corner, "bias", resistor) * cell_value(corner, "bias", capacitor)
+            for node, (resistor, capacitor) in LINE_FILTERS.items()}
+
+
+def bias_preset(t, data, t_stop, time_constants):
+    """vbn and vbp to preset so that each line starts where the switching rings hold it, and each
+    line's drift rate over the run. After the start's kick a line relaxes towards that level with its
+    filter's time constant, so the level lies the time constant times the drift rate away, and the
+    preset is the run's starting point moved by as much. Both come from DRIFT_MEAN means from
+    DRIFT_START on."""
+    starts = np.arange(DRIFT_START, t_stop - DRIFT_MEAN + 1e-12, DRIFT_MEAN)
+    if starts.size < 4:
+        raise measure.MeasureError(f"a run of {t_stop * 1e9:g} ns holds too few means to read the bias drift")
+    preset, drift = {}, {}
     for node in BIAS_NODES:
-        trace = data[f"v(xcore.{node})"]
-        means = [measure.mean_level(t, trace, start, start + 2e-9) for start in starts]
-        try:
-            _, amplitude, _ = measure.exponential_fit(starts + 1e-9, means, 1e-9, 200e-9)
-        except measure.MeasureError:
-            print(f"{node} shows no decay after the start and is preset at its operating point")
-            amplitude = 0.0
-        preset[node] = float(trace[0]) - amplitude
-    return preset
+        name = f"v(xcore.{node})"
+        if name not in data:
+            raise measure.MeasureError(f"the run wrote no {name}")
+        trace = np.asarray(data[name], dtype=float)
+        means = [measure.mean_level(t, trace, start, start + DRIFT_MEAN) for start in starts]
+        centres = starts + DRIFT_MEAN / 2
+        rate = float(np.polyfit(centres, means, 1)[0])
+        tau = time_constants[node]
+        if not (math.isfinite(rate) and math.isfinite(trace[0]) and tau > 0):
+            raise measure.MeasureError(f"{node}: drift {rate:g} V/s from {trace[0]:g} V with a filter of {tau:g} s")
+
+        # the rate is read about the window's middle, where the decay has already shrunk it a little
+        preset[node] = float(trace[0]) + tau * rate * math.exp(float(np.mean(centres)) / tau)
+        drift[node] = rate
+    return preset, drift
 
 
 def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_MAX_STEP):
@@ -352,12 +373,20 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
     report("model_path_skew_ps", path_skew * 1e12, 4)
     report("blocks_cpu_s", child_cpu() - started)
 
-    # open-loop runs of the deck itself give the settled frequency, the bias presets and the first feedback edge
+    # Open-loop runs of the deck itself give the bias presets, the settled frequency and the first feedback
+    # edge. The first finds where the switching rings hold the bias lines, and the second times the output
+    # with the lines started there, which should leave them still.
     child = child_cpu()
-    settling = open_loop(corner, "open_loop_settling", band, code, vctrl_bench, None, SETTLING_RUN, max_step)
+    lines = open_loop(corner, "open_loop_lines", band, code, vctrl_bench, None, SETTLING_RUN, max_step)
+    settling = open_loop(corner, "open_loop_settling", band, code, vctrl_bench, lines["bias_preset"], SETTLING_RUN,
+                         max_step)
     vctrl = vctrl_bench + (F_REF * RATIO_N - settling["frequency"]) / gain
     start = open_loop(corner, "open_loop_edge", band, code, vctrl, settling["bias_preset"], EDGE_RUN, max_step,
                       settling=False)
+    for node in BIAS_NODES:
+        report(f"{node}_drift_from_op_mv_per_us", lines["bias_drift"][node] * 1e-3, 4)
+        report(f"{node}_drift_preset_mv_per_us", settling["bias_drift"][node] * 1e-3, 4)
+        report(f"preset_{node}_v", settling["bias_preset"][node], 6)
     report("open_loop_ghz", settling["frequency"] / 1e9, 7)
     report("preset_vctrl_v", vctrl, 5)
     report("open_loop_cpu_s", child_cpu() - child)
@@ -493,6 +522,12 @@ def judge_loop(corner, data, t_step, t_stop, vctrl_bench):
     settled = measure.mean_level(t, data["v(xcore.vctrl)"], *window)
     report("settled_vctrl_v", settled, 5)
     report("vctrl_offset_mv", (settled - vctrl_bench) * 1e3, 4)
+
+    # a bias line preset off its level under the switching rings drifts through the whole run
+    for node in BIAS_NODES:
+        trace = data[f"v(xcore.{node})"]
+        change = measure.mean_level(t, trace, *window) - measure.mean_level(t, trace, 0.0, LINE_START_WINDOW)
+        report(f"{node}_change_mv", change * 1e3, 4)
 
     steps = ref[ref > quiet]
     offsets = measure.phase_offsets(fb[fb > quiet - 1 / F_REF], steps)

@@ -274,16 +274,55 @@ def test_write_records_formats_and_refuses_non_finite(tmp_path):
         loop.write_records(path, {"phase": float("nan")})
 
 
-def test_bias_preset_takes_the_kick_off_the_operating_point():
-    t = np.linspace(0, 32e-9, 32001)
-    data = {}
-    for node, settled, kick in (("vbn", 0.416, 1.6e-3), ("vbp", 0.257, -0.4e-3)):
-        trace = settled + kick * np.exp(-t / 6e-9) + 2e-3 * np.sin(2 * np.pi * 6e9 * t)
-        trace[0] = settled
-        data[f"v(xcore.{node})"] = trace
-    preset = loop.bias_preset(t, data, 32e-9)
-    assert preset["vbn"] == pytest.approx(0.416 - 1.6e-3, abs=30e-6)
-    assert preset["vbp"] == pytest.approx(0.257 + 0.4e-3, abs=30e-6)
+def line_run(settled, kick, tau=1e-6, t_stop=32e-9):
+    """A bias line that starts at its operating point, is kicked by the ring's start and relaxes towards
+    its level under switching with its filter's time constant, with the ring's ripple on it."""
+    t = np.linspace(0, t_stop, 64001)
+    start = 0.41
+    trace = settled + (start + kick - settled) * np.exp(-t / tau) + 0.2e-3 * np.sin(2 * np.pi * 6e9 * t)
+    trace[0] = start
+    return t, trace
+
+
+def test_bias_preset_lands_each_line_on_its_switching_level():
+    # vbn settles 0.4 mV above its operating point and vbp 0.6 mV below, with kicks of both signs,
+    # and swapping the nodes' values swaps the presets
+    for first, second in (((0.4104, 0.1e-3), (0.4094, -0.05e-3)), ((0.4094, -0.05e-3), (0.4104, 0.1e-3))):
+        t, vbn = line_run(*first)
+        _, vbp = line_run(*second)
+        preset, drift = loop.bias_preset(t, {"v(xcore.vbn)": vbn, "v(xcore.vbp)": vbp}, 32e-9,
+                                         {"vbn": 1e-6, "vbp": 1e-6})
+        assert preset["vbn"] == pytest.approx(first[0] - first[1], abs=10e-6)
+        assert preset["vbp"] == pytest.approx(second[0] - second[1], abs=10e-6)
+        assert drift["vbn"] == pytest.approx((first[0] - 0.41 - first[1]) / 1e-6, rel=0.05)
+
+
+def test_bias_preset_scales_with_the_filter_time_constant():
+    t, vbn = line_run(0.4104, 0.0, tau=2e-6)
+    preset, _ = loop.bias_preset(t, {"v(xcore.vbn)": vbn, "v(xcore.vbp)": vbn}, 32e-9, {"vbn": 2e-6, "vbp": 1e-6})
+    assert preset["vbn"] == pytest.approx(0.4104, abs=10e-6)
+    assert preset["vbp"] == pytest.approx(0.4102, abs=10e-6)
+
+
+def test_bias_preset_fails_without_a_line_or_a_long_enough_run():
+    t, vbn = line_run(0.4104, 0.0)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.bias_preset(t, {"v(xcore.vbn)": vbn}, 32e-9, {"vbn": 1e-6, "vbp": 1e-6})
+    with pytest.raises(loop.measure.MeasureError):
+        loop.bias_preset(t, {"v(xcore.vbn)": vbn, "v(xcore.vbp)": vbn}, 12e-9, {"vbn": 1e-6, "vbp": 1e-6})
+    with pytest.raises(loop.measure.MeasureError):
+        loop.bias_preset(t, {"v(xcore.vbn)": vbn, "v(xcore.vbp)": vbn * np.nan}, 32e-9, {"vbn": 1e-6, "vbp": 1e-6})
+
+
+def test_line_time_constants_read_the_bias_filters():
+    cells = (".subckt loop_filter cp vctrl vss\nr1 cp x {7.6k*rscale}\n.ends\n"
+             ".subckt bias en vbn vbp vdd vss\nrfilter_n ndiode vbn {100k*rscale}\ncfilter_n vbn vss {10p*cscale}\n"
+             "rfilter_p pdiode vbp {50k*rscale}\ncfilter_p vbp vdd {10p*cscale}\n.ends\n")
+    constants = loop.line_time_constants(SimpleNamespace(cells=cells, rscale=1.2, cscale=0.9))
+    assert constants["vbn"] == pytest.approx(100e3 * 1.2 * 10e-12 * 0.9)
+    assert constants["vbp"] == pytest.approx(50e3 * 1.2 * 10e-12 * 0.9)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.line_time_constants(SimpleNamespace(cells=cells.replace("cfilter_p", "cline_p"), rscale=1, cscale=1))
 
 
 def test_loop_long_without_pdk_fails(monkeypatch):
@@ -305,10 +344,11 @@ RUN_END = corner.LOOP_STEP_AT + corner.LOOP_AFTER_STEP
 
 
 def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=corner.LOOP_STEP_AT, t_stop=RUN_END,
-                   preset_lag=None, frequency_error=0.0, tail=None, residual=None):
+                   preset_lag=None, frequency_error=0.0, tail=None, residual=None, line_drift=None):
     # reference stepped by 100 ps at t_step, feedback lagging it by lag and following the step 40 ns later;
     # preset_lag replaces lag over the first half of the run before the step, tail is added to the last
-    # edges, and residual adds a lag to the edges from 40 ns after the step up to a time
+    # edges, residual adds a lag to the edges from 40 ns after the step up to a time, and line_drift
+    # ramps vbn up by that rate and vbp down by twice it
     base = 4.05e-9 + 4e-9 * np.arange(int((t_stop - 4.05e-9) / 4e-9) + 1)
     ref_edges = base + np.where(base >= t_step, 100e-12, 0)
     fb_edges = base + lag + np.where(base >= t_step + 40e-9, 100e-12, 0)
@@ -325,6 +365,8 @@ def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=corner.LOOP_STEP_A
     data = {"time": t, "i(vsupply)": np.full(t.size, -2e-3),
             "v(xcore.vctrl)": np.full(t.size, vctrl_settled), "v(xcore.cp)": np.full(t.size, vctrl_settled),
             "v(xcore.xfilter.c1_top)": np.full(t.size, vctrl_settled)}
+    data["v(xcore.vbn)"] = np.full(t.size, 0.4148) + (0 if line_drift is None else line_drift * t)
+    data["v(xcore.vbp)"] = np.full(t.size, 0.2558) - (0 if line_drift is None else 2 * line_drift * t)
     data["v(ref)"] = square(t, ref_edges, 4e-9)
     data["v(fdiv)"] = square(t, fb_edges, 4e-9)
     data["v(clk_out)"] = square(t, out_edges, 1 / 6e9)
@@ -348,6 +390,24 @@ def test_loop_timing_holds_the_lock_window_after_the_settling():
 
     # the lock row's last 20 reference cycles lie inside the figure window
     assert 20 / corner.F_REF < corner.FIGURE_WINDOW
+
+
+def test_judge_loop_reads_the_bias_lines_change(tmp_path, capsys):
+    # vbn rises by 300 V/s and vbp falls by twice that, so each line's change between the means of the
+    # first 20 ns and of the last 100 ns is the rate times the 380 ns between the windows' middles
+    _, figures, _ = judged(tmp_path, capsys, synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3612,
+                                                            line_drift=300.0))
+    assert figures["vbn_change_mv"] == pytest.approx(300.0 * 380e-9 * 1e3, rel=1e-3)
+    assert figures["vbp_change_mv"] == pytest.approx(-600.0 * 380e-9 * 1e3, rel=1e-3)
+    _, still, _ = judged(tmp_path, capsys, synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3612))
+    assert still["vbn_change_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_judge_loop_fails_without_the_bias_lines(tmp_path, capsys):
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3612)
+    del data["v(xcore.vbp)"]
+    with pytest.raises(KeyError):
+        judged(tmp_path, capsys, data)
 
 
 def test_judge_loop_known_figures(tmp_path, capsys):
@@ -457,7 +517,8 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
         open_runs.append((name, vctrl, t_stop, max_step))
         result = {"first_feedback": 4.1e-9, "reference_delay": 50e-12}
         if settling:
-            result.update({"frequency": 5.98e9, "bias_preset": {"vbn": 0.41, "vbp": 0.26}})
+            result.update({"frequency": 5.98e9, "bias_preset": {"vbn": 0.41, "vbp": 0.26},
+                           "bias_drift": {"vbn": 300.0, "vbp": -600.0}})
         return result
 
     monkeypatch.setattr(loop, "preset_band", lambda _corner: (6, 0.373, 3.68e9, np.array([5.5e9, 6.0e9, 6.5e9])))
@@ -510,10 +571,12 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
     assert float(figures["model_settled_offset_ps"]) == pytest.approx(4.4, abs=1e-3)
 
     # both open-loop runs at the deck's own step, the edge run from the vctrl moved onto 6.0 GHz
-    assert [(name, t_stop) for name, _, t_stop, _ in open_runs] == [("open_loop_settling", loop.SETTLING_RUN),
+    assert [(name, t_stop) for name, _, t_stop, _ in open_runs] == [("open_loop_lines", loop.SETTLING_RUN),
+                                                                   ("open_loop_settling", loop.SETTLING_RUN),
                                                                    ("open_loop_edge", loop.EDGE_RUN)]
     assert {max_step for *_, max_step in open_runs} == {corner.LOOP_MAX_STEP}
-    assert open_runs[1][1] == pytest.approx(0.373 + 20e6 / 3.68e9, abs=1e-9)
+    assert open_runs[1][1] == pytest.approx(0.373, abs=1e-9)
+    assert open_runs[2][1] == pytest.approx(0.373 + 20e6 / 3.68e9, abs=1e-9)
 
     # one closed-loop transient of 440 ns
     closed = [params for template, params, name in recording.runs if name == "loop"]

@@ -137,6 +137,12 @@ give the same highest inputs, edges, swing and duty cycle as in the sweep on the
 and their margins against the fastest oscillator point move by at most 0.01, with the oscillator's
 band 0 at 0.70·VDD, which moved by at most 0.02 GHz.
 
+The bias block with line filters and a fast start (doc/bias.md), as it stood in commit 082e3e7 and stands here, was run again at the crossings with
+`python3 scripts/crossings.py --blocks bias --jobs 1 --markdown build/dev/crossings_bias.md`, in 91
+CPU-seconds. Its settling error reads 0.033%, 0.010%, 0.011%, 0.008% and 0.016% at ss_cold,
+ff_hot_low, ff_hot, ss_passives_low and ff_passives_high, and the pump reference currents are those
+of the table.
+
 ### Locking range at the crossings
 
 The upper locking edge was run again at the points where it missed before, and at band 31 and

@@ -33,10 +33,18 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    filter in the simulated netlist at the corner's rscale.
 4. Lock point of the pump and the detector. Two block decks at the chosen code give the model its
    pump and detector at the bench vctrl of step 2 (see Static phase error).
-5. Settling run. The deck runs open-loop for 32 ns, with pfd_en low and the filter preset at the
-   bench vctrl. The output frequency over its last 8 ns, against the local gain, moves the preset
-   vctrl onto 6.0 GHz. The decay of vbn and vbp after the start is fitted, and both are preset below
-   their operating points by the fitted kick (doc/failures/loop-preset-offset.md).
+5. Bias lines and settling run. The deck runs open-loop twice for 32 ns, with pfd_en low and the
+   filter preset at the bench vctrl. The ring bias lines reach the rings through filters of about
+   1 µs (doc/bias.md), and the switching rings draw a few nA more gate current from them than the
+   still rings of the operating point, so each line relaxes towards another level for microseconds.
+   The first run starts the lines at their operating point and reads each line's drift rate from a
+   line through its 2 ns means from 8 ns on, past the start's kick. A line lies its filter's time
+   constant times that rate from the level that it settles at, so it is preset at its starting point
+   moved by as much, which also takes off the kick. The time constant is the filter's resistor times
+   its capacitor, read from the netlist at the corner's rscale and cscale. The second run starts the
+   lines at these presets, and its output frequency over the last 8 ns, against the local gain, moves
+   the preset vctrl onto 6.0 GHz. Its own drift rates refine the presets in the same way
+   (doc/failures/loop-preset-offset.md, doc/failures/bias-line-preset-switching-level.md).
 6. Edge run. A 5 ns open-loop run from the final preset gives the first rising edge of fdiv and the
    delay of a reference edge through its 1 kOhm. The reference's first edge is placed on that fdiv
    edge.
@@ -57,7 +65,7 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    0.50 and 0.70·VDD, because the quadratic through the band's own three points misses the slope at
    the lock point (see Model agreement).
 
-Both open-loop runs and the transient start from the same initial state: the filter nodes cp,
+The open-loop runs and the transient start from the same initial state: the filter nodes cp,
 c1_top and vctrl at the preset vctrl, vbn and vbp at their presets, the detector idle with the
 feedback latch disarmed, the divider just past an output edge, the ring tail mean node at VDD/2 and
 one ring tap low. The operating point is solved with these nodes held.
@@ -88,6 +96,10 @@ a smaller step. `make loop-mismatch` runs the sign-off bench with offsets (see R
 | static_phase_error_ps | magnitude of the mean fdiv minus ref edge time over the last 100 ns |
 | settled_vctrl_v | mean vctrl over the last 100 ns |
 | vctrl_offset_mv | settled_vctrl_v minus the preset vctrl, the vctrl for 6.0 GHz from the settling run (row settled_vctrl, within ±2 mV) |
+| vbn_drift_from_op_mv_per_us, vbp_drift_from_op_mv_per_us | drift rate of each bias line in the first open-loop run, from its operating point |
+| vbn_drift_preset_mv_per_us, vbp_drift_preset_mv_per_us | the same in the second run, from the presets |
+| preset_vbn_v, preset_vbp_v | the bias lines' presets of the edge run and the transient |
+| vbn_change_mv, vbp_change_mv | mean of each bias line over the last 100 ns less its mean over the first 20 ns of the transient |
 | first_feedback_phase_ps | first fdiv edge minus the nearest reference edge |
 | phase_before_step_ps | mean fdiv minus ref over the later half of the run before the step (20 ns) |
 | peak_after_step_ps, overshoot_ps | fdiv minus ref of largest magnitude after the step, and its most positive value |
@@ -200,7 +212,52 @@ because its pump and detector come from other draws than the loop deck's.
 
 ## Results
 
-### Sign-off run of this revision
+### Runs with the filtered bias lines
+
+These figures come from `signoff sim signoff/hebilock.toml loop --corner CORNER` on the working tree
+(schematic, the model for agreement_pct), with the bias block's lines filtered through 100 kOhm and
+10 pF behind a fast start (doc/bias.md) and the lines preset at their level under the switching
+rings (step 5). The tt run shared the machine with the blocks bench at tt and the ss and ff runs ran
+together, among the runs of other work, at a load of about 6 to 8 on the 8 cores. The earlier lines
+are those of the sign-off run of commit 5a6bb8e below. The first run with the filtered lines, whose
+deck started them at their operating point, read 12.12, 15.04 and 9.47 ps of static phase error
+(doc/failures/bias-line-filter-loop-drift.md).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| preset band, bench vctrl (V) | 6, 0.37383 | 2, 0.35080 | 11, 0.34309 | |
+| logic and bench code, current (µA) | 5 and 5, 43.8 | 6 and 6, 42.7 | 4 and 4, 46.1 | |
+| lock_up_ua, lock_down_ua | 43.718, 43.705 | 42.746, 42.563 | 46.242, 46.228 | |
+| zero_charge_skew_ps | -2.91 | -7.04 | 0.29 | |
+| vbn_drift_from_op_mv_per_us, vbp_drift_from_op_mv_per_us | 0.306, -0.611 | 0.486, -0.249 | 0.292, -1.168 | |
+| vbn_drift_preset_mv_per_us, vbp_drift_preset_mv_per_us | 0.0165, -0.0206 | -0.0017, -0.0067 | 0.0151, -0.0065 | |
+| preset_vbn_v, preset_vbp_v | 0.414778, 0.255766 | 0.420550, 0.219157 | 0.407546, 0.293080 | |
+| open_loop_ghz, preset_vctrl_v | 6.000561, 0.37367 | 5.996097, 0.35199 | 5.97773, 0.34837 | |
+| vbn_change_mv, vbp_change_mv | -0.012, +0.007 | -0.007, -0.001 | -0.014, +0.031 | |
+| phase_before_step_ps | -7.17 | -7.42 | -2.70 | |
+| lock_error_ppm | 12.29 | 11.33 | 13.57 | at most 100 |
+| ref_spur_dbc | -56.83 | -58.29 | -60.00 | at most -35 |
+| power_mw | 2.17 | 1.68 | 2.92 | at most 20 at tt |
+| static_phase_error_ps | 4.97 | 9.74 | 0.014 | at most 15, stretch |
+| the same, earlier lines | 5.31 | 9.71 | 1.43 | |
+| vctrl_offset_mv | -0.24 | -0.10 | 0.17 | -2 to 2 |
+| peak_after_step_ps, overshoot_ps | -109.3, 1.79 | -111.4, -3.29 | -102.7, 11.76 | |
+| settle_1ps_ns | 276 | 268 | 288 | |
+| model_settled_offset_ps | -1.65 | -5.37 | 1.03 | |
+| agreement_pct | 17.39 | 15.82 | 16.47 | at most 20 |
+| the same, earlier lines | 17.04 | 15.27 | 15.06 | |
+| blocks_cpu_s, open_loop_cpu_s, loop_cpu_s | 191, 148, 950 | 163, 120, 784 | 166, 140, 868 | |
+| bench_cpu_s | 1289 | 1068 | 1174 | |
+
+Every row is met. The presets leave each line drifting at 1% to 5% of its rate from the operating
+point, and over the transient the lines move by at most 0.031 mV, where the first run with these
+filters moved them by 0.10 and 0.21 mV at tt. The static phase error is within 0.03 ps of the earlier
+lines' at ss, 0.34 ps below it at tt and 1.4 ps below it at ff, and agreement_pct reads 0.4 to
+1.4 points above. The second open-loop run of 32 ns takes about 55 to 70 CPU-seconds of the open-loop time, in proportion to its length. The bench
+ran at a higher load than the sign-off run of commit 5a6bb8e, which is most of the rise of its block
+runs and its transient.
+
+### Sign-off run of commit 5a6bb8e, before the line filters
 
 These figures come from the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e
 (schematic, the model for agreement_pct), whose pump is built of degenerated groups with a two-stage

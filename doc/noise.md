@@ -80,34 +80,36 @@ Both kick sizes show the same spike of the ISF of tap0 at about 0.76 of the cycl
 
 ## Results
 
-Every figure below is an estimate from simulated sensitivities and device noise (model built on schematic runs), from `signoff sim signoff/hebilock.toml blocks --corner CORNER` on this revision, run at tt, ss and ff one after the other at a load average of about 3 on the 8 cores. The specification's limit is 5 ps, and the architecture's budgets are 2.5 ps for the ring with its bias, 1.5 ps for the pump and filter, 3.2 ps in all and -85 dBc/Hz at 1 MHz from 6.0 GHz for the free-running oscillator.
+Every figure below is an estimate from simulated sensitivities and device noise (model built on schematic runs), from `signoff sim signoff/hebilock.toml blocks --corner CORNER` on the working tree, with the bias block's lines filtered through 100 kOhm and 10 pF behind a fast start (doc/bias.md). Each run shared the 8 cores with one other run of this work and the runs of other work, at a load of about 6 to 8. The specification's limit is 5 ps, and the architecture's budgets are 2.5 ps for the ring with its bias, 1.5 ps for the pump and filter, 3.2 ps in all and -85 dBc/Hz at 1 MHz from 6.0 GHz for the free-running oscillator.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps, worst ratio | 6.21 | 7.76 | 5.03 |
-| ratio N at the worst | 16 | 22 | 18 |
-| ring and bias (ps) | 6.18 | 7.73 | 5.00 |
-| pump and filter (ps) | 0.61 | 0.66 | 0.54 |
-| locked at 6.0 GHz, 1 MHz (dBc/Hz) | -90.0 | -87.2 | -93.0 |
-| locked at 6.0 GHz, 10 MHz (dBc/Hz) | -88.9 | -86.9 | -90.9 |
-| free-running at 6.0 GHz, 1 MHz (dBc/Hz) | -69.3 | -67.4 | -71.3 |
-| ring thermal share (%) | 2.94 | 4.24 | 2.72 |
-| ring flicker share (%) | 0.14 | 0.14 | 0.13 |
-| bias share (%) | 96.0 | 94.9 | 96.0 |
-| pump share (%) | 0.12 | 0.12 | 0.12 |
-| filter share (%) | 0.83 | 0.61 | 1.02 |
-| ring flicker corner (kHz) | 255 | 165 | 283 |
-| gain to vctrl from the ISF (GHz/V) | 3.70 | 3.16 | 4.10 |
+| jitter_ps, worst ratio | 1.43 | 1.85 | 1.28 |
+| ratio N at the worst | 16 | 22 | 16 |
+| ring and bias (ps) | 1.30 | 1.73 | 1.16 |
+| pump and filter (ps) | 0.61 | 0.66 | 0.53 |
+| locked at 6.0 GHz, 1 MHz (dBc/Hz) | -98.3 | -97.7 | -98.3 |
+| locked at 6.0 GHz, 10 MHz (dBc/Hz) | -102.9 | -100.1 | -104.8 |
+| free-running at 6.0 GHz, 1 MHz (dBc/Hz) | -78.0 | -78.2 | -76.8 |
+| ring thermal share (%) | 56.3 | 71.6 | 43.2 |
+| ring flicker share (%) | 2.52 | 2.33 | 2.15 |
+| bias share (%) | 23.3 | 13.3 | 37.2 |
+| pump share (%) | 2.31 | 2.06 | 1.81 |
+| filter share (%) | 15.6 | 10.7 | 15.7 |
+| ring flicker corner (kHz) | 248 | 167 | 285 |
+| gain to vctrl from the ISF (GHz/V) | 3.61 | 3.13 | 4.11 |
 | model's gain at the N = 24 lock state (GHz/V) | 3.18 | 2.88 | 3.40 |
-| frozen points dropped, of 36 | 0 | 0 | 1 |
-| kicked run (CPU s) | 53.0 | 53.1 | 56.1 |
-| frozen points (CPU s) | 3.1 | 1.5 | 3.2 |
-| bias lines (CPU s) | 0.6 | 0.5 | 0.7 |
-| pump (CPU s) | 0.3 | 0.2 | 0.7 |
-| noise budget in all (CPU s) | 57.0 | 55.3 | 60.8 |
-| pump seeds (CPU s) | 79.9 | 33.3 | 170.5 |
-| whole blocks bench with the model, user time of signoff (CPU min) | 6.3 | 5.3 | 8.7 |
+| frozen points dropped, of 36 | 0 | 0 | 0 |
+| kicked run (CPU s) | 70.1 | 64.8 | 76.9 |
+| frozen points (CPU s) | 4.1 | 1.5 | 3.4 |
+| bias lines (CPU s) | 0.9 | 0.8 | 1.6 |
+| pump (CPU s) | 0.6 | 0.2 | 0.5 |
+| noise budget in all (CPU s) | 75.7 | 67.3 | 82.4 |
+| pump seeds (CPU s) | 142.5 | 43.8 | 212.1 |
+| whole blocks bench with the model, user time of signoff (CPU min) | 8.9 | 6.8 | 10.7 |
 
-The row jitter is missed at every corner, by 0.03 ps at ff, and the noise of the ring's bias lines sets it (doc/failures/jitter-bias-line-noise.md). The ring's own devices give about 1.1 ps at tt, and the pump and filter meet their budget at every corner. The gain to vctrl from the ISF lies 10 to 21% above the model's band curve, so the line gains and with them the bias share may read high by about as much. doc/plots/phase_noise_tt.png shows the locked phase noise at N = 24 by source at tt.
+The row jitter is met at every corner, and the loop bench presets the filtered lines at their level under the switching rings, so that they hold still through its run (doc/failures/bias-line-preset-switching-level.md). Before the line filters the bias lines set 95% to 96% of the jitter variance and the row was missed at every corner, with 6.21, 7.76 and 5.03 ps (doc/failures/jitter-bias-line-noise.md). The ring's own devices now set most of it, and the pump and filter meet their budget at every corner. The free-running oscillator misses the architecture's -85 dBc/Hz at 1 MHz, and the ring alone would give -84.5 dBc/Hz at tt (doc/failures/vco-phase-noise-ring-floor.md). The gain to vctrl from the ISF lies 9 to 21% above the model's band curve, so the line gains and with them the bias share may read high by about as much. doc/plots/phase_noise_tt.png shows the locked phase noise at N = 24 by source at tt. Below about 1 MHz the bias lines set the locked noise, from the thermal noise of their filter resistors below the filters' corner, which the loop suppresses.
+
+The blocks bench took 8.9 and 10.7 CPU-minutes at tt and ff, over the architecture's 8 minutes a corner, 3.5 of them in the pump seeds at ff. The same circuit's first runs, on a less loaded machine, took 7.1, 5.8 and 9.5 CPU-minutes, and the bench before the line filters 6.3, 5.3 and 8.7, so most of the rise is the load. Every noise figure of the table is the same to its digits as in those first runs.
 
 The budget leaves out the noise of the ILFD, the divider, the detector, the buffer and the supply, and takes the pump's noise only for the detector's reset pulse.

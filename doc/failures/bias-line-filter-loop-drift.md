@@ -24,4 +24,4 @@ The loop deck starts from its DC operating point, where the rings do not switch,
 
 ## Fix
 
-Not built. The bias block was returned to its 4 kOhm and 1 pF filters, and the row jitter stays in signoff/pending. A next attempt keeps the filtered lines and starts the loop deck's lines at their value under switching, or ends the fast start only once the rings run, and must hold the static phase error of the earlier lines. The architecture's −85 dBc/Hz needs the ring's main parts quieter as well, since with the bias noise set to zero the ring alone gave −84.5 dBc/Hz at tt in that attempt's noise budget.
+Not built in this attempt. The bias block was returned to its 4 kOhm and 1 pF filters, and the row jitter stayed in signoff/pending. The second attempt brought the same bias block back and presets the loop deck's lines at their level under switching, which holds the static phase error of the earlier lines (doc/failures/bias-line-preset-switching-level.md). The architecture's −85 dBc/Hz needs the ring's main parts quieter as well, since with the bias noise set to zero the ring alone gave −84.5 dBc/Hz at tt in that attempt's noise budget.

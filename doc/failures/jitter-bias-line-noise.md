@@ -20,4 +20,4 @@ The reference ladder's thermal noise is therefore about half of the line noise a
 
 ## Fix
 
-Filter the reference taps and the ring lines well below the loop bandwidth of about 7 MHz. The capacitors of the last row meet the specification's 5 ps and the architecture's 3.2 ps, but a ladder tap of 64 to 91 kOhm with 5 pF settles with 320 to 460 ns and a 4 kOhm filter with 10 pF with 40 ns, against the 100 ns of the row bias_settling. A fast start that shorts the filter resistors and drives the taps from a low-impedance copy for the first part of the 100 ns, then opens, keeps that row. The free-running -85 dBc/Hz at 1 MHz needs the lines about 12 dB quieter at 1 MHz than in the last row, a corner near 100 kHz. None of these has been built into the bias block or run in the bench.
+Filter the reference taps and the ring lines well below the loop bandwidth of about 7 MHz. The capacitors of the last row meet the specification's 5 ps and the architecture's 3.2 ps, but a ladder tap of 64 to 91 kOhm with 5 pF settles with 320 to 460 ns and a 4 kOhm filter with 10 pF with 40 ns, against the 100 ns of the row bias_settling. A fast start that shorts the filter resistors and drives the taps from a low-impedance copy for the first part of the 100 ns, then opens, keeps that row. The free-running -85 dBc/Hz at 1 MHz needs the lines about 12 dB quieter at 1 MHz than in the last row, a corner near 100 kHz. The bias block now filters the lines through 100 kOhm and 10 pF with a fast start of transmission gates across the filter resistors (doc/bias.md). The reference taps keep their 50 fF, because the line filters, with a corner of 160 kHz at tt, remove the taps' noise as well. `signoff sim signoff/hebilock.toml blocks --corner tt` on that block gives 1.43 ps for jitter_ps, 1.30 ps for the ring and bias, and -78.0 dBc/Hz for the free-running oscillator at 1 MHz (model budget on schematic runs). The first attempt with these filters was taken back because the lines drifted through the loop run (doc/failures/bias-line-filter-loop-drift.md), and the second keeps them with the loop deck's lines preset at their level under switching (doc/failures/bias-line-preset-switching-level.md).

@@ -5,3 +5,5 @@ The closed loop settled 9 to 11 mV above the vctrl for 6.0 GHz that the oscillat
 The loop bench now runs its own deck open-loop (detector off, filter preset) for 32 ns at the bench's vctrl, times the settled output over the last 8 ns, and moves the preset by the frequency error over the bench's local gain. It fits the decay of vbn and vbp after the start and presets both by the fitted kick below their operating points, so that they start at their settled levels. The loop bench prints the settled vctrl minus this preset as the row settled_vctrl.
 
 The oscillator bench itself still times the first periods of its run, so the tuning table of the blocks bench reads about 0.4% fast at tt. That bench is not part of the loop bench and is left as it is.
+
+With the ring bias lines filtered through 100 kOhm and 10 pF the kick no longer decays within the run, and the bench presets the lines from their drift rate in place of the fitted kick (doc/failures/bias-line-preset-switching-level.md).
