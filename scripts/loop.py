@@ -46,6 +46,13 @@ SKEW_WINDOW_BEFORE = 1e-9
 SKEW_RUNS = 2
 SKEW_LIMIT = 1e-9
 
+# The charge deck puts the pump on the loop filter and holds each feedback skew for two reference
+# periods after one at zero skew, taking the second. The filter takes about a quarter less charge
+# than a held output, so the model's pump currents at the lock point come from this deck.
+CHARGE_SKEWS = (-100e-12, 0.0, 100e-12)
+CHARGE_START_PERIODS = 1
+CHARGE_MAX_STEP = "4p"
+
 PUMP_LOCK_LINE = re.compile(r"^pump_lock_(up|down)\s+(\S+)\s*$")
 
 
@@ -132,12 +139,12 @@ def pump_at_lock(corner, code, vctrl):
     return read_pump_lock(log)
 
 
-def skew_schedule(skews):
+def skew_schedule(skews, start=SKEW_START_PERIODS, each=SKEW_PERIODS_EACH):
     """The feedback skew of every reference period of the skew bench, and the periods measured."""
-    schedule = [0.0] * SKEW_START_PERIODS
+    schedule = [0.0] * start
     measured = []
     for skew in skews:
-        schedule += [float(skew)] * SKEW_PERIODS_EACH
+        schedule += [float(skew)] * each
         measured.append(len(schedule) - 1)
     return schedule, measured
 
@@ -244,6 +251,47 @@ def detector_skew(corner, code, vctrl, max_step=SKEW_MAX_STEP):
                                f"after {SKEW_RUNS} runs")
 
 
+def filter_charges(corner, code, vctrl, max_step=CHARGE_MAX_STEP):
+    """Skews at the detector inputs and the net charge that the pump at this code gives the loop
+    filter in each measured period, the filter starting at vctrl."""
+    schedule, measured = skew_schedule(CHARGE_SKEWS, CHARGE_START_PERIODS)
+    feedback_source(corner.folder / "fb_source.spice", corner.vdd, schedule)
+    t_stop = SKEW_FIRST_EDGE + len(schedule) / F_REF
+    corner.run("pump_charge.sp", {"icp": code, "vstart": f"{vctrl:.6f}", "t_stop": f"{t_stop:.4e}",
+                                  "t_max": max_step}, "pump_charge", raw=True)
+    data = spice.read_raw(corner.folder / "pump_charge.raw")
+    missing = [name for name in ("time", "v(ref)", "v(fb)", "i(vprobe)") if name not in data]
+    if missing:
+        raise measure.MeasureError(f"the charge run has no {', '.join(missing)}")
+    t = data["time"]
+    level = corner.vdd / 2
+    ref = measure.crossings(t, data["v(ref)"], level, "rise")
+    fb = measure.crossings(t, data["v(fb)"], level, "rise")
+    return period_charges(t, data["i(vprobe)"], ref, fb, measured)
+
+
+def charge_currents(skews, charges):
+    """Up and down currents of the pump on the filter, as the slopes of the net charge against the
+    feedback's lag from the middle skew to the lagging one and from the leading one to the middle."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.shape != (3,) or charges.shape != (3,):
+        raise measure.MeasureError(f"{skews.size} skews and {charges.size} charges, needs three of each")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("a skew or a charge is not finite")
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    if np.any(np.diff(skews) <= 0):
+        raise measure.MeasureError("two periods have the same skew")
+    if not skews[0] < 0 < skews[2]:
+        raise measure.MeasureError(f"skews from {skews[0] * 1e12:.1f} to {skews[2] * 1e12:.1f} ps hold no "
+                                   "lead and lag of the feedback")
+    slopes = np.diff(charges) / np.diff(skews)
+    if np.any(slopes <= 0):
+        raise measure.MeasureError("the net charge falls as the feedback lags, so up and down are swapped")
+    return float(slopes[1]), float(slopes[0])
+
+
 def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE):
     """PWL reference from first_edge at F_REF, every edge from t_step on delayed by REFERENCE_STEP.
     Each rising edge carries extra collinear corners, which change nothing in the waveform but
@@ -335,17 +383,21 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
     report("preset_icp_code", code)
     report("preset_icp_ua", current * 1e6)
 
-    # the model's pump and detector at the lock point, from block runs of the same corner
+    # The model's pump and detector at the lock point, from block runs of the same corner. Its pump
+    # takes the currents that give the filter's charge, and the held currents are printed beside them.
     up, down = pump_at_lock(corner, code, vctrl_bench)
+    filter_up, filter_down = charge_currents(*filter_charges(corner, code, vctrl_bench))
     zero_skew = detector_skew(corner, code, vctrl_bench)
     pulse = pfd_pulse(corner)
     try:
-        pump_offset = loop_model.pump_offset(up, down, pulse)
+        pump_offset = loop_model.pump_offset(filter_up, filter_down, pulse)
     except loop_model.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from None
     path_skew = zero_skew - pump_offset
     report("lock_up_ua", up * 1e6, 5)
     report("lock_down_ua", down * 1e6, 5)
+    report("filter_up_ua", filter_up * 1e6, 5)
+    report("filter_down_ua", filter_down * 1e6, 5)
     report("zero_charge_skew_ps", zero_skew * 1e12, 4)
     report("pfd_pulse_ps", pulse * 1e12, 4)
     report("model_pump_offset_ps", pump_offset * 1e12, 4)
@@ -381,7 +433,7 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
 
     # model_agreement: the model started from step_state.txt, against phase_after_step.csv
     lock_pump = np.array(pump, dtype=float)
-    lock_pump[code] = (up, down)
+    lock_pump[code] = (filter_up, filter_down)
     try:
         model_run.write_step_parameters(corner, band, line, lock_pump, pulse)
         model_after, transistor_after = model_run.step_traces(corner.folder, skew=path_skew)

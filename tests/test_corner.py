@@ -476,6 +476,12 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
         lock_runs.append(("skew", code, vctrl))
         return 4.5e-12
 
+    # on the filter the pump gives three quarters of its held currents
+    def filter_charges(_corner, code, vctrl):
+        lock_runs.append(("charge", code, vctrl))
+        skews = np.array([-95e-12, 5e-12, 105e-12])
+        return skews, 0.2e-15 + np.array([-31.5e-6 * 100e-12, 0.0, 30e-6 * 100e-12])
+
     written = {}
 
     def write_step_parameters(_corner, band, _line, pump_table, pulse):
@@ -487,6 +493,7 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
 
     monkeypatch.setattr(loop, "pump_at_lock", pump_at_lock)
     monkeypatch.setattr(loop, "detector_skew", detector_skew)
+    monkeypatch.setattr(loop, "filter_charges", filter_charges)
     monkeypatch.setattr(loop, "pfd_pulse", lambda _corner: 60e-12)
     monkeypatch.setattr(loop.model_run, "write_step_parameters", write_step_parameters)
     monkeypatch.setattr(loop.model_run, "step_traces", step_traces)
@@ -496,12 +503,14 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
     # the loop and its block runs take the logic's code 6, and the bench's own rule gives 5
     assert figures["logic_icp_code"] == "6" and figures["preset_icp_code"] == "6"
     assert figures["bench_icp_code"] == "5"
-    assert lock_runs == [("pump", 6, 0.373), ("skew", 6, 0.373)]
+    assert lock_runs == [("pump", 6, 0.373), ("charge", 6, 0.373), ("skew", 6, 0.373)]
     assert {params["icp"] for template, params, _ in recording.runs if template == "loop.sp"} == {6}
 
-    # the model's pump row of code 6 is the lock point's, and its detector takes the zero-charge skew less
-    # the 60 ps pulse's 3 ps from the 5% stronger down current
-    assert written["pump"][6] == pytest.approx([40e-6, 42e-6])
+    # the model's pump row of code 6 holds the currents on the filter, and its detector takes the
+    # zero-charge skew less the 60 ps pulse's 3 ps from the 5% stronger down current
+    assert written["pump"][6] == pytest.approx([30e-6, 31.5e-6])
+    assert float(figures["lock_up_ua"]) == pytest.approx(40.0) and float(figures["filter_up_ua"]) == pytest.approx(30.0)
+    assert float(figures["filter_down_ua"]) == pytest.approx(31.5)
     assert written["pump"][5] == pytest.approx(pump[5])
     assert written["pulse"] == 60e-12
     assert written["skew"] == pytest.approx(1.5e-12, abs=1e-18)

@@ -97,7 +97,7 @@ def pulses(t, rises, width=2e-9, edge=20e-12):
     return np.interp(t, corners[:, 0], corners[:, 1])
 
 
-def synthetic_skew_run(folder, zero, driver_delay=5.2e-12, missing_feedback=False, t_stop=None):
+def synthetic_skew_run(folder, zero, driver_delay=5.2e-12, missing_feedback=None, t_stop=None):
     """Edges and pump current of the skew deck for the feedback source that the bench wrote, 1 ps
     samples, with a rectangular current pulse that carries net_charge of each period's skew at the
     detector inputs."""
@@ -112,8 +112,8 @@ def synthetic_skew_run(folder, zero, driver_delay=5.2e-12, missing_feedback=Fals
     current = np.zeros_like(t)
     for reference, feedback in zip(references, feedbacks):
         current[(t >= reference + 100e-12) & (t < reference + 200e-12)] = net_charge(feedback - reference, zero) / 100e-12
-    if missing_feedback:
-        feedbacks = np.delete(feedbacks, 5)
+    if missing_feedback is not None:
+        feedbacks = np.delete(feedbacks, missing_feedback)
     return {"time": t, "v(ref)": pulses(t, references), "v(fb)": pulses(t, feedbacks), "i(vout)": current}
 
 
@@ -168,7 +168,7 @@ def test_line_zero_refuses_a_falling_or_far_line():
 
 
 def test_detector_skew_fails_on_a_missing_edge_or_a_short_run(monkeypatch, tmp_path):
-    fake_raw(monkeypatch, tmp_path, [4.5e-12], missing_feedback=True)
+    fake_raw(monkeypatch, tmp_path, [4.5e-12], missing_feedback=5)
     with pytest.raises(MeasureError, match="0 feedback edges"):
         loop.detector_skew(SkewCorner(tmp_path), 6, 0.373)
     fake_raw(monkeypatch, tmp_path, [4.5e-12], t_stop=1e-9 + 14 * 4e-9)
@@ -229,3 +229,68 @@ def test_model_loop_settles_at_its_detector_skew_and_pump_offset(tmp_path):
     assert expected > 1.0
     assert model_settled(unequal, state, 0.0) - base == pytest.approx(expected, abs=0.3)
     assert model_settled(unequal, state, 2e-12) - base == pytest.approx(expected + 2.0, abs=0.3)
+
+
+def filter_case(up, down, bend=5e-12, skews=(-95e-12, 5e-12, 105e-12)):
+    """Net charges of a pump whose up and down currents meet at bend, at each skew."""
+    zero = bend + 60e-12 * (down - up) / up
+    return np.array(skews), np.array([net_charge(s, zero, up, down) for s in skews])
+
+
+def test_charge_currents_of_a_known_pump_in_any_order():
+    skews, charges = filter_case(33.5e-6, 31e-6)
+    assert loop.charge_currents(skews, charges) == pytest.approx((33.5e-6, 31e-6), rel=1e-9)
+    order = np.array([2, 0, 1])
+    assert loop.charge_currents(skews[order], charges[order]) == pytest.approx((33.5e-6, 31e-6), rel=1e-9)
+
+    # unequal currents the other way round, and twice the charge
+    skews, charges = filter_case(31e-6, 33.5e-6)
+    assert loop.charge_currents(skews, charges) == pytest.approx((31e-6, 33.5e-6), rel=1e-9)
+    assert loop.charge_currents(skews, 2 * charges) == pytest.approx((62e-6, 67e-6), rel=1e-9)
+
+
+@pytest.mark.parametrize("skews, charges, message", [
+    ([-95e-12, 5e-12, 105e-12], [3e-15, -0.3e-15, -3.4e-15], "swapped"),
+    ([-95e-12, 5e-12, 105e-12], [-3e-15, 0.5e-15, 0.4e-15], "swapped"),
+    ([-95e-12, 105e-12], [-3e-15, 3.4e-15], "2 skews and 2 charges, needs three"),
+    ([-95e-12, 5e-12, 105e-12, 205e-12], [-3e-15, 0.3e-15, 3.4e-15, 6.8e-15], "needs three"),
+    ([-95e-12, 5e-12, 105e-12], [-3e-15, float("nan"), 3.4e-15], "not finite"),
+    ([-95e-12, 5e-12, 5e-12], [-3e-15, 0.3e-15, 0.4e-15], "same skew"),
+    ([5e-12, 55e-12, 105e-12], [0.3e-15, 1.9e-15, 3.4e-15], "no lead and lag"),
+])
+def test_charge_currents_refuse_charges_they_cannot_read(skews, charges, message):
+    with pytest.raises(MeasureError, match=message):
+        loop.charge_currents(skews, charges)
+
+
+def fake_charge_raw(monkeypatch, folder, bend, **options):
+    """read_raw of the charge deck, its current on the probe between the pump and the filter."""
+    def read(_path):
+        data = synthetic_skew_run(folder, bend + 60e-12 * (42e-6 - 40e-6) / 40e-6, **options)
+        data["i(vprobe)"] = data.pop("i(vout)")
+        return data
+    monkeypatch.setattr(loop.spice, "read_raw", read)
+
+
+def test_filter_charges_of_a_known_run(monkeypatch, tmp_path):
+    fake = SkewCorner(tmp_path)
+    fake_charge_raw(monkeypatch, tmp_path, 5.2e-12)
+    skews, charges = loop.filter_charges(fake, 5, 0.374)
+    assert skews == pytest.approx([-94.8e-12, 5.2e-12, 105.2e-12], abs=0.05e-12)
+    assert loop.charge_currents(skews, charges) == pytest.approx((40e-6, 42e-6), rel=2e-3)
+    template, params, name, raw = fake.runs[0]
+    assert (template, name, raw) == ("pump_charge.sp", "pump_charge", True)
+    assert params["icp"] == 5 and float(params["vstart"]) == 0.374
+    assert float(params["t_stop"]) == pytest.approx(1e-9 + 7 * 4e-9, rel=1e-4)
+
+
+def test_filter_charges_fail_on_a_missing_edge_or_a_short_run(monkeypatch, tmp_path):
+    fake_charge_raw(monkeypatch, tmp_path, 5.2e-12, missing_feedback=4)
+    with pytest.raises(MeasureError, match="0 feedback edges"):
+        loop.filter_charges(SkewCorner(tmp_path), 5, 0.374)
+    fake_charge_raw(monkeypatch, tmp_path, 5.2e-12, t_stop=1e-9 + 5 * 4e-9)
+    with pytest.raises(MeasureError, match="does not cover"):
+        loop.filter_charges(SkewCorner(tmp_path), 5, 0.374)
+    monkeypatch.setattr(loop.spice, "read_raw", lambda _path: {"time": np.arange(3.0), "v(ref)": np.zeros(3)})
+    with pytest.raises(MeasureError, match="no v\\(fb\\), i\\(vprobe\\)"):
+        loop.filter_charges(SkewCorner(tmp_path), 5, 0.374)

@@ -66,7 +66,7 @@ def test_mismatch_corner_draws_offsets_in_every_deck(monkeypatch, environment):
 
 
 def test_loop_bench_decks_all_take_offsets():
-    for deck in ("vco_band.sp", "pump_codes.sp", "pump_lock.sp", "pfd_skew.sp", "pfd_pulse.sp", "loop.sp"):
+    for deck in ("vco_band.sp", "pump_codes.sp", "pump_lock.sp", "pump_charge.sp", "pfd_skew.sp", "pfd_pulse.sp", "loop.sp"):
         assert ".param mismatch=0" in (ROOT / "benches" / deck).read_text(), deck
 
 

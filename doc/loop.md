@@ -31,7 +31,7 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    bench's own rule is printed beside it as bench_icp_code. It keeps the code whose current is
    nearest, on a log scale, to 2π·N·fc/(R1·Kvco) for fc = 7.75 MHz, with R1 read from the loop
    filter in the simulated netlist at the corner's rscale.
-4. Lock point of the pump and the detector. Two block decks at the chosen code give the model its
+4. Lock point of the pump and the detector. Three block decks at the chosen code give the model its
    pump and detector at the bench vctrl of step 2 (see Static phase error).
 5. Settling run. The deck runs open-loop for 32 ns, with pfd_en low and the filter preset at the
    bench vctrl. The output frequency over its last 8 ns, against the local gain, moves the preset
@@ -51,7 +51,7 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    (doc/failures/loop-plateaus.md). The deck runs at ngspice's default charge tolerance
    (doc/failures/loop-bench-cpu.md).
 8. Model. The model's parameters for the step (model_params.txt) take the pump currents of step 3,
-   with the row of the loop's code replaced by the lock point's currents of step 4, and the filter
+   with the row of the loop's code replaced by the currents on the filter of step 4, and the filter
    values and the detector's reset pulse at the corner. The model's detector takes the path skew of
    step 4. The band record is the line through the two local gain runs of step 2, written at 0.30,
    0.50 and 0.70·VDD, because the quadratic through the band's own three points misses the slope at
@@ -76,7 +76,8 @@ a smaller step. `make loop-mismatch` runs the sign-off bench with offsets (see R
 | logic_icp_code | the code that the logic would set from those counts |
 | bench_icp_code | the code of the bench's own rule from its local gain |
 | preset_icp_code, preset_icp_ua | the code that the loop runs, the logic's, and the mean of its up and down currents in the pump codes run |
-| lock_up_ua, lock_down_ua | up and down currents at that code with the output at the bench vctrl |
+| lock_up_ua, lock_down_ua | up and down currents at that code with the output held at the bench vctrl |
+| filter_up_ua, filter_down_ua | slopes of the pump's net charge into the loop filter against the feedback's lag and lead, the model's pump currents at that code |
 | zero_charge_skew_ps | fdiv minus ref at the detector inputs at which a reference period leaves no net charge on the pump output |
 | pfd_pulse_ps | the detector's reset pulse that the model takes |
 | model_pump_offset_ps | fdiv minus ref at which the model's pump alone leaves no net charge |
@@ -115,14 +116,15 @@ The transistor loop settles with fdiv behind ref by a few ps. The detector's lat
 from VDD/2, and its two inputs arrive with different edges. ref rises from 20 to 80% of VDD in
 15.0 ps through its 1 kOhm, and fdiv in 4.3 ps from the divider's output inverter of 3 fins (tt).
 The pump's up and down currents also differ a little at the lock point, and the longer of its two
-pulses then makes up the difference. The model takes both effects from two block decks at the
-loop's code, with the pump output held at the bench vctrl of step 2 by a source that reads its
-current.
+pulses then makes up the difference. The model takes both effects from block decks at the loop's
+code, with the pump output held at the bench vctrl of step 2 by a source that reads its current.
+A third deck puts the pump on the loop filter and gives the model's pump currents.
 
 | Deck | Circuit | Result |
 |---|---|---|
 | benches/pump_lock.sp | bias block and one pump, its switch inputs and code behind 1 kOhm | up current with up on and down off, then down current with down on and up off, one operating point each |
 | benches/pfd_skew.sp | detector loaded by the pump and fed by the bias block | net charge on the pump output in each reference period, and fdiv minus ref at VDD/2 at the inputs |
+| benches/pump_charge.sp | detector, bias block and pump as in pfd_skew.sp, the pump driving circuits/loop_filter.sp preset at the bench vctrl through a 0 V probe | net charge into the filter in each reference period, and fdiv minus ref at VDD/2 at the inputs |
 
 The skew deck drives ref as the loop bench does, from 25 ps edges through 1 kOhm. It drives fb
 through an inverter of the divider's output size, whose input comes through 1 kOhm from an inverted
@@ -138,8 +140,20 @@ straight line through the charges, and the deck runs once more
 than once, where it falls as the feedback lags, where the line's zero lies beyond 1 ns, or where the
 second run does not bracket the zero either.
 
-The model's pump takes the lock point's currents in the row of the loop's code. Its detector holds
-both outputs high for the reset pulse τ, so that pump alone settles at
+The charge deck drives its inputs as the skew deck does, with the feedback source at -100, 0 and
++100 ps, each held for two reference periods after one at zero skew, and takes the charge of the
+second, with a 4 ps largest step. The charge rises in a straight line with the feedback's lag on
+either side of zero skew, so the slope from the middle skew to the lagging one is the up current
+and the slope from the leading one to the middle is the down current. The measurement fails unless
+there are three skews that hold a lead and a lag and the charge rises with the lag on both sides.
+On the filter the pump gives 71 to 79% of the charge of its held currents (see Results). cp moves
+by about 10 mV during a 100 ps pulse, and the drain of the steered source follows it and returns
+to the dump level once the switch opens, so the drain's capacitance most likely keeps part of each
+pulse from the filter (doc/failures/loop-agreement-filter-charge.md). The loop's gain on
+transistors is that of the currents on the filter, and the model's pump takes them in the row of
+the loop's code.
+
+The model's detector holds both outputs high for the reset pulse τ, so that its pump alone settles at
 
   Δ_pump = τ·(I_down − I_up) / min(I_up, I_down)
 
@@ -148,7 +162,7 @@ of fdiv behind ref. Its detector then delays the reference path by zero_charge_s
 loop bench measures the model's settled offset on the model's own step run. No figure of the
 closed-loop run enters the model.
 
-The block decks hold the pump output still and give fb no gate load beyond the detector's, while
+The skew deck holds the pump output still and gives fb no gate load beyond the detector's, while
 in the loop cp ripples during the pulses and fdiv also drives the divider's first cell. The part of
 the loop's static phase error that the decks miss (see Results) has not been traced further. The
 leakage of the filter's forcing switches, 0.44 nA at tt with cp at 0.373 V in a DC check, moves the
@@ -200,6 +214,28 @@ because its pump and detector come from other draws than the loop deck's.
 
 ## Results
 
+### Runs with the model's pump on the filter
+
+These figures come from `signoff sim signoff/hebilock.toml loop --corner CORNER` on the working tree
+(schematic, the model for agreement_pct), one corner after the other on the circuits of the
+sign-off run below, whose transistor figures they repeat to the digit. Only the model's pump
+currents changed, to the currents on the filter of benches/pump_charge.sp.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| lock_up_ua, lock_down_ua | 43.718, 43.704 | 42.755, 42.572 | 46.237, 46.224 | |
+| filter_up_ua, filter_down_ua | 33.559, 33.081 | 33.763, 30.928 | 32.667, 33.877 | |
+| model_pump_offset_ps, model_path_skew_ps | −0.91, −2.00 | −8.13, 1.13 | 1.67, −1.39 | |
+| model_settled_offset_ps | −1.00 | −4.35 | 1.33 | |
+| agreement_pct | 5.89 | 6.70 | 3.09 | at most 20 |
+| blocks_cpu_s, open_loop_cpu_s, loop_cpu_s | 205, 84, 897 | 158, 59, 764 | 162, 69, 929 | |
+| bench_cpu_s | 1186 | 982 | 1160 | |
+
+model_agreement meets the architecture's 10% at every corner. The model follows the transistors
+within 2.1 ps over the first 15 reference cycles after the step at ss and 1.1 ps at ff, and its
+largest difference lies in the tail, where it settles 5.4 ps above the transistors at ss and 2.8 ps
+at ff (doc/failures/loop-agreement-filter-charge.md).
+
 ### Sign-off run of this revision
 
 These figures come from the sign-off run of `bash .ci/run` on a clean clone of commit 5a6bb8e
@@ -229,10 +265,11 @@ corner. At ff the logic's code is 4 and the bench's own rule would give 3, and c
 | loop_cpu_s | 774 | 743 | 806 | |
 | bench_cpu_s | 994 | 962 | 1043 | |
 
-Every row is met. The model now settles within 2.3 to 3.8 ps of the transistors' phase before the
-step, but the transistor loop takes back the step more slowly in its first cycles than the model,
-and agreement_pct reads 15 to 17% against the architecture's 10% (signoff/pending
-model_agreement_budget, doc/failures/loop-agreement-grouped-pump.md). With the pump's first,
+Every row is met. The model of this run took the held currents of benches/pump_lock.sp. It settled
+within 2.3 to 3.8 ps of the transistors' phase before the step, but the transistor loop took back
+the step more slowly in its first cycles than the model, and agreement_pct read 15 to 17% against
+the architecture's 10% (doc/failures/loop-agreement-grouped-pump.md). The runs above, with the
+currents on the filter, give 3.1 to 6.7%. With the pump's first,
 one-stage dump follower the same bench at ss read 16.96 ps of static phase error against 15 ps
 (doc/failures/pump-dump-follower-offset.md).
 

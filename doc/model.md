@@ -51,7 +51,7 @@ An assertion only warns where a real block would keep running in a wrong state, 
 
 ## Parameter file
 
-The file has one record a line, as scripts/model_params.py writes it and reads it for the Python side. Each module reads the records it uses at its first use, so a file that holds only the N = 24 band and code serves the step bench. The loop bench writes such a file with model_run.write_step_parameters from its own runs of the preset band at the three control levels, the pump codes, the filter and the detector pulse. It has no ILFD measurement, so its ilfd record takes the architecture's least locking range of ±11% about zero offset (model_run.STEP_ILFD_LOCK), which only keeps the preset divider locked. That file has no pump_sigma record, because the step bench does not run the loop model.
+The file has one record a line, as scripts/model_params.py writes it and reads it for the Python side. Each module reads the records it uses at its first use, so a file that holds only the N = 24 band and code serves the step bench. The loop bench writes such a file with model_run.write_step_parameters from its own runs of the preset band at the three control levels, the pump codes, the filter and the detector pulse. Its pump record of the loop's code holds the up and down currents that benches/pump_charge.sp gives with the pump on the loop filter, where the pump delivers 71 to 79% of the charge of its held currents (doc/loop.md, doc/failures/loop-agreement-filter-charge.md). It has no ILFD measurement, so its ilfd record takes the architecture's least locking range of ±11% about zero offset (model_run.STEP_ILFD_LOCK), which only keeps the preset divider locked. That file has no pump_sigma record, because the step bench does not run the loop model.
 
 The ilfd offset may take any value above −1, where the free-running frequency would reach zero. A divider that free-runs far from f_osc/2 therefore reaches the model as a measured result, and the model shows what it does to the cold start.
 
@@ -174,7 +174,7 @@ A ratio that does not lock and hold, or that ends with the calibration flag, has
 
 Verilator builds the same testbenches with `verilator --binary --timing -Wno-fatal -Wno-ZERODLY --top-module TOP` and the file list of `model_run.sources(TOP)`. The ZERODLY warnings must be silenced, because every delay of the model is computed at run time, and none is zero.
 
-`model_run.agreement_pct(folder, skew=...)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, with the detector's path skew in seconds, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). `model_run.step_traces` returns the two traces themselves. The loop bench writes its parameter file and makes this call after it writes step_state.txt, and prints agreement_pct. scripts/loop_design.py prints the loop at its design values through the same model.
+`model_run.agreement_pct(folder, skew=...)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, with the detector's path skew in seconds, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). `model_run.step_traces` returns the two traces themselves. The loop bench writes its parameter file and makes this call after it writes step_state.txt, and prints agreement_pct. The blocks bench's parameter file keeps the held currents of benches/pump_codes.sp at every code, so its bandwidth, phase margin and lock time figures take a pump about 30% stronger than the one that drives the filter, which has not been assessed. With the pump on the filter the loop bench gave agreement_pct 5.89%, 6.70% and 3.09% at tt, ss and ff, where the held currents had given 17.04%, 15.27% and 15.06% (signoff sim loop on the working tree, schematic and model, doc/loop.md). scripts/loop_design.py prints the loop at its design values through the same model.
 
 ## Results
 

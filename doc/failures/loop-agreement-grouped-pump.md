@@ -16,4 +16,6 @@ The difference is largest six reference cycles after the 100 ps step at every co
 
 ## Fix
 
-Open. The pump's common gate moves by about 34 mV peak to peak at the steering edges (the same charge deck), and with 2 pF on it the movement fell to 0.37 mV. That capacitor was not run in the loop, and an earlier attempt with a capacitor on ibias stopped the bias start-up deck (doc/failures/pump-ibias-decoupling.md). The row stays in signoff/pending as model_agreement_budget.
+The cause was found in a third attempt. On the filter the pump gives about a quarter less charge than its held currents, and the model now takes its currents from a deck with the pump on the filter (doc/failures/loop-agreement-filter-charge.md). The checks above had held the output or measured the idle pump, so they could not show it.
+
+The second attempt followed from this. The pump's common gate moves by about 34 mV peak to peak at the steering edges (the same charge deck), and with 2 pF on it the movement fell to 0.37 mV. That capacitor was then run in the loop (doc/failures/loop-agreement-ibias-hold.md), after an earlier capacitor on ibias had stopped the bias start-up deck (doc/failures/pump-ibias-decoupling.md).

@@ -22,3 +22,5 @@ Not traced. Holding the common gate moved the settled phase by about 8 ps, so th
 ## Fix
 
 None kept. The capacitor is not in circuits/pump.sp, and the row model_agreement_budget stays in signoff/pending with this as its second attempt after the 8 pF dump capacitor.
+
+A third attempt found the cause in the charge that the pump gives the filter and met the budget (doc/failures/loop-agreement-filter-charge.md).
