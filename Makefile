@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 1
 PARAMS ?= tests/cases/model_params_tt.txt
 
-.PHONY: all setup build run blocks loop loop-long loop-mismatch test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence power-blocks wireload
+.PHONY: all setup build run blocks loop loop-long loop-mismatch test unit signoff plots deck behavioural model clean lock-range tracking-seeds registers logic logic-synth bias-seeds divider-tracking divider-seeds crossings equivalence power-blocks wireload flow
 
 all: build
 
@@ -78,6 +78,11 @@ logic-synth:
 	yosys -q -p "read_slang $(RTL) --top hebilock_ctrl; synth -top hebilock_ctrl; \
 	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; \
 	  check -assert; tee -o build/logic_synth_stat.txt stat"
+
+# the logic through the kit's OpenROAD flow on ASAP7, placed, clock tree, routed and timed at the slow
+# and fast corners with the 5% derate, in build/flow, with a picture of the routed block in doc/plots
+flow: setup
+	$(PYTHON) flow/run.py --image doc/plots/flow_layout.png
 
 # the model's cold start and loop figures from one parameter file: make model PARAMS=tests/cases/model_params_ss.txt
 model: setup

@@ -10,6 +10,7 @@ module hebilock_edge_counter #(
 
   logic [1:0]       gate_sync;
   logic [1:0]       prescale;
+  logic             upper_clock;
   logic [WIDTH-3:0] upper;
 
   // gate synchroniser
@@ -17,17 +18,27 @@ module hebilock_edge_counter #(
     if (!reset_n) gate_sync <= '0;
     else          gate_sync <= {gate_sync[0], gate};
 
-  // prescaler at the full fcnt rate
+  // The prescaler at the full fcnt rate counts in Gray code, so that each bit's next state is the
+  // other bit or its inverse, with no carry between them.
   always_ff @(posedge clock or posedge clear)
     if (clear)             prescale <= '0;
-    else if (gate_sync[1]) prescale <= prescale + 2'd1;
+    else if (gate_sync[1]) prescale <= {prescale[0], ~prescale[1]};
 
-  // The upper count is clocked by the prescaler's top bit, so that it runs at a quarter of fcnt.
-  // Its clear is released only while the gate is closed, when that clock cannot move.
-  always_ff @(negedge prescale[1] or posedge clear)
+  // The upper count's clock is the inverse of the prescaler's top bit, held in a flop of its own so
+  // that the upper count's clock pins do not load the prescaler's own loop. It takes its next state
+  // from the prescaler and never from itself, so that it drives clock pins only, and being the
+  // inverse it is not merged with prescale[1].
+  always_ff @(posedge clock or posedge clear)
+    if (clear) upper_clock <= 1'b1;
+    else       upper_clock <= ~(gate_sync[1] ? prescale[0] : prescale[1]);
+
+  // The upper count runs at a quarter of fcnt, stepping when the prescaler wraps. Its clear is
+  // released only while the gate is closed, when that clock cannot move.
+  always_ff @(posedge upper_clock or posedge clear)
     if (clear) upper <= '0;
     else       upper <= upper + 1'b1;
 
-  assign count = {upper, prescale};
+  // Gray 00, 01, 11, 10 read as binary 0 to 3
+  assign count = {upper, prescale[1], prescale[1] ^ prescale[0]};
 
 endmodule

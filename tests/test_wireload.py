@@ -135,7 +135,7 @@ def test_every_row_of_the_configuration_is_read():
     names = {row["name"] for row in rows}
     assert {"range_low", "jitter", "lock_typical", "ilfd_tracking", "settled_vctrl", "logic_bench"} <= names
     assert corners == ["tt", "ss", "ff"]
-    assert without_corners == {"logic"}
+    assert without_corners == {"logic", "flow"}
     assert set(wireload.BENCHES) <= benches
 
 

@@ -30,7 +30,8 @@ table, and lock and loss-of-lock detection. A real-number SystemVerilog model of
 (model/) closes the loop around the logic in Icarus and in Verilator, and model/loop.py gives the
 loop's bandwidth and phase margin after trim. The register map is doc/registers.md, generated with
 the SystemVerilog package from rtl/registers.toml. The datasheet is doc/datasheet.md, and the
-noise budget model/noise.py (doc/noise.md). The C bring-up code and the flow are not built yet. The design notes are in doc/.
+noise budget model/noise.py (doc/noise.md). flow/run.py takes the logic through the kit's OpenROAD flow
+(doc/flow.md). The C bring-up code is not built yet. The design notes are in doc/.
 
 ## Results
 
@@ -77,7 +78,8 @@ within the architecture's 8 and 25. With its noise budget the blocks bench took 
 and ff in `signoff sim` runs against its 8 (signoff/pending blocks_cpu, doc/cpu_time.md). The whole .ci/run took 38.2 minutes of wall time on 8 cores and 129.7 CPU-minutes
 of user time, within the architecture's 220. The loop bench runs 440 ns, ten reference
 cycles before the 100 ps step and 100 after it, of which the last 25 are the figure window
-(doc/loop.md). The rows bringup and the flow rows are not measured yet. Every row that is
+(doc/loop.md). The row bringup is not measured yet. The flow meets its rows but takes 1,230 CPU-s
+against its 10 minutes (doc/flow.md). Every row that is
 missed or not measured stands in signoff/pending with its figure and reason, together with the
 design budgets of the architecture that are not met yet. The mismatch sweeps, the ILFD's locking
 range and the crossings of the specification's ranges are recorded in doc/rings.md, doc/bias.md,
@@ -151,6 +153,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | make equivalence | the ILFD tracking and the ring and pump currents with every group lumped under the multiplier rule against every group expanded, sixteen seeds at tt and ff | doc/equivalence.md |
 | make wireload JOBS=2 | every bench that simulates a corner at tt, ss and ff with cwire at 0.15 and at 0.30 fF, each row's margin at both loads | doc/wireload.md |
 | make logic | the logic bench alone | doc/logic.md |
+| make flow | the logic through the kit's OpenROAD flow, routed and timed at the slow and fast corners, and a picture of the routed block | doc/flow.md |
 | make model PARAMS=tests/cases/model_params_ss.txt | the model's cold start and loop figures from one parameter file | doc/model.md |
 
 ## Repository
@@ -161,6 +164,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | benches/ | plain ngspice decks, filled in and run by the corner script |
 | scripts/ | the corner script and its bench modules, the measurement code, the logic bench and the plot generator |
 | rtl/ | the calibration logic hebilock_ctrl and the register source |
+| flow/ | the OpenROAD flow script of the logic, its configuration and constraints |
 | model/ | the real-number model of the analog blocks, its testbenches and the Python loop model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the logic bench (tests/logic/), test inputs (cases) and planted faults |

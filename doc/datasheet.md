@@ -74,7 +74,7 @@ core's ports of the same names, and fcnt comes from the core.
 | locked, lock_lost | out | status, also in the status register |
 
 The fcnt counter is a clock domain of its own at up to 4.5 GHz. doc/logic.md gives its timing
-exceptions, which the flow must apply.
+exceptions, and flow/constraint.sdc applies them (doc/flow.md).
 
 ## Operating conditions
 
@@ -382,12 +382,14 @@ Rows of the specification missed or without a figure:
   the ring bias lines. A first attempt with filtered lines met it but moved the static phase error
   (doc/failures/bias-line-filter-loop-drift.md).
 - bringup, because the C bring-up code, its register header and its Verilator run are not written.
-- flow_setup_slack, flow_hold_slack and flow_violations, because the OpenROAD flow for the logic is
-  not written. The logic has been synthesised to generic cells by Yosys only.
 
-There is no layout, so no figure comes from an extracted netlist and the planted layout fault is not
-written. The four planted faults in the circuits and the logic are each caught by their rows in the
-sign-off run of commit 38f4df0, which ended in SIGNOFF OPEN.
+The rows flow_setup_slack, flow_hold_slack and flow_violations are met in a `signoff sim` run of
+the flow bench on the routed logic, 26.4 ps, 20.0 ps and no violation (layout, doc/flow.md). The
+logic's routed block is the only layout, so no analog figure comes from an extracted netlist. The
+planted layout fault, the fcnt period written in ns, fails flow_setup_slack at -531.5 ps in a
+`signoff sim` run of the flow bench on a patched copy. The four planted faults in the circuits and
+the logic are each caught by their rows in the sign-off run of commit 38f4df0, which ended in
+SIGNOFF OPEN.
 
 Every other measured row of the specification is met. The architecture's own budgets below are
 missed.
@@ -397,6 +399,7 @@ missed.
 | ILFD locking range at least ±11% at both control range ends, every band and corner | upper edge +7.6% to +9.5% at the crossings ff_hot and ff_hot_low, 110 °C | lock_range.py sweeps, schematic (doc/crossings.md) |
 | model against transistors within 10% | model_agreement 17.04%, 15.27% and 15.06% | sign-off run, loop, schematic and model |
 | blocks bench within 8 CPU-minutes a corner with the noise budget | 8.7 at ff | signoff sim blocks, doc/noise.md |
+| logic flow within 10 CPU-minutes | 20.5 CPU-minutes with two threads, 18.3 with one | signoff sim flow and run F of flow/run.py, layout (doc/flow.md) |
 | VCO gain near v_mid 1.5 to 3.5 GHz/V | 4.24 GHz/V at the lock point in band 11 at ff, and 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 averaged over the control range at tt | loop bench, sign-off run, and blocks bench (doc/rings.md), schematic |
 | band 31 at 0.50·VDD at most 3.9 GHz | 3.903 GHz at ff in the ILFD tracking run, and 3.880 GHz in the band sweep | sign-off run, blocks, schematic (doc/rings.md) |
 | bias block 0.15 mW at 6 GHz, tt | 0.496 mW | make power-blocks, schematic |

@@ -140,8 +140,13 @@ away from 32·M while fdiv stays locked to the reference.
 
 The fcnt counter is a clock domain of its own, at up to 4.5 GHz at the fast corner. Two copies count
 the rising and the falling edges of fcnt, the second clocked by the inverted fcnt. Each has a
-two-flop synchroniser on its gate, a 2-bit synchronous prescaler clocked by fcnt, and a 13-bit upper
-count clocked by the prescaler's top bit, so only the prescaler runs at the full fcnt rate.
+two-flop synchroniser on its gate, a 2-bit synchronous prescaler clocked by fcnt that counts in Gray
+code, a flop upper_clock that holds the inverse of the prescaler's top bit, and a 13-bit upper count
+clocked by upper_clock, so only the prescaler and upper_clock run at the full fcnt rate. The count
+reads the Gray bits back to binary. The Gray code leaves no carry between the prescaler's flops, and
+upper_clock keeps the thirteen clock pins of the upper count off the prescaler's own loop, which has to
+close in 222 ps at the slow corner with the 5% derate (doc/flow.md,
+doc/failures/flow-count-prescaler-setup.md).
 
 The reference domain drives three signals into the fcnt domain, all from flops: the gate, the clear and
 the reset. The counts cross the other way without synchronisers. They are captured only when the gate
@@ -266,7 +271,7 @@ on one cold start with the stand-in.
 ### Synthesis
 
 Yosys 0.69 read the RTL with read_slang and synthesised hebilock_ctrl to its generic cells
-(`make logic-synth`). It reported no latch, no problem from its check pass and 5,459 cells, 640 of them
+(`make logic-synth`). It reported no latch, no problem from its check pass and 5,485 cells, 642 of them
 flops. Synthesised alone, the registers take 1,518 cells, the trim 2,554, the sequencer 1,171 and the
-counter 284. The trim grew from 1,340 cells with the curvature product and the wider division. Verilator 5.046 lints the RTL with -Wall and gives no warning other than for package
-parameters that no module uses. The OpenROAD flow on the kit's cells has not been run.
+counter 287. The trim grew from 1,340 cells with the curvature product and the wider division. Verilator 5.046 lints the RTL with -Wall and gives no warning other than for package
+parameters that no module uses. doc/flow.md gives the OpenROAD flow on the kit's cells.
