@@ -31,7 +31,8 @@ table, and lock and loss-of-lock detection. A real-number SystemVerilog model of
 loop's bandwidth and phase margin after trim. The register map is doc/registers.md, generated with
 the SystemVerilog package and the C header from rtl/registers.toml. The C bring-up code in sw/ runs
 against the logic and its model in Verilator (doc/bringup.md). The datasheet is doc/datasheet.md, and the
-noise budget model/noise.py (doc/noise.md). The flow is not built yet. The design notes are in doc/.
+noise budget model/noise.py (doc/noise.md). flow/run.py takes the logic through the
+kit's OpenROAD flow (doc/flow.md). The design notes are in doc/.
 
 ## Results
 
@@ -78,7 +79,8 @@ within the architecture's 8 and 25. With its noise budget the blocks bench took 
 and ff in `signoff sim` runs against its 8 (signoff/pending blocks_cpu, doc/cpu_time.md). The whole .ci/run took 38.2 minutes of wall time on 8 cores and 129.7 CPU-minutes
 of user time, within the architecture's 220. The loop bench runs 440 ns, ten reference
 cycles before the 100 ps step and 100 after it, of which the last 25 are the figure window
-(doc/loop.md). The flow rows are not measured yet. The logic bench runs the C bring-up code of sw/
+(doc/loop.md). The flow meets its rows but takes 1,230 CPU-s
+against its 10 minutes (doc/flow.md). The logic bench runs the C bring-up code of sw/
 against the logic and its model in Verilator for the row bringup (doc/bringup.md). Every row that is
 missed or not measured stands in signoff/pending with its figure and reason, together with the
 design budgets of the architecture that are not met yet. The mismatch sweeps, the ILFD's locking
@@ -154,6 +156,8 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | make wireload JOBS=2 | every bench that simulates a corner at tt, ss and ff with cwire at 0.15 and at 0.30 fF, each row's margin at both loads | doc/wireload.md |
 | make logic | the logic bench alone, the bring-up run included | doc/logic.md |
 | make bringup | the C bring-up code's Verilator run alone | doc/bringup.md |
+| make logic | the logic bench alone | doc/logic.md |
+| make flow | the logic through the kit's OpenROAD flow, routed and timed at the slow and fast corners, and a picture of the routed block | doc/flow.md |
 | make model PARAMS=tests/cases/model_params_ss.txt | the model's cold start and loop figures from one parameter file | doc/model.md |
 
 ## Repository
@@ -165,6 +169,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 | scripts/ | the corner script and its bench modules, the measurement code, the logic bench and the plot generator |
 | rtl/ | the calibration logic hebilock_ctrl and the register source |
 | sw/ | the C bring-up code, its generated register header and its Verilator harness |
+| flow/ | the OpenROAD flow script of the logic, its configuration and constraints |
 | model/ | the real-number model of the analog blocks, its testbenches and the Python loop model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the logic bench (tests/logic/), test inputs (cases) and planted faults |
