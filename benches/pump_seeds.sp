@@ -5,6 +5,7 @@ pump code currents of one mismatch seed at DC, fed by the bias block
 .include leaves.spice
 
 .param mismatch=1
+.param code_step=0.05
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -13,9 +14,9 @@ vcal cal 0 0
 * vbn and vbp drive only ring gates, which draw no current at DC, so the rings are left out
 xbias en cal ibias vbn vbp v_lo v_mid v_hi vdd 0 bias
 
-* The code bits move linearly from each code to the next as vcode is swept in twentieths, so that every
-* point of the sweep starts from the one before. An operating point of its own at each code needs gmin
-* stepping and took four times the CPU, to the same currents within 0.1%.
+* The code bits move linearly from each code to the next as vcode is swept, in twentieths of a code at
+* tt and ss, so that every point of the sweep starts from the one before. At ff most steps to the next
+* code end in gmin stepping however fine they are, so the bench sweeps whole codes there.
 .func bit(n, k) {floor(n/2**k) - 2*floor(n/2**(k+1))}
 .func level(x, k) {vdd*((1 - x + floor(x))*bit(floor(x), k) + (x - floor(x))*bit(floor(x) + 1, k))}
 vcode code 0 0
@@ -39,11 +40,13 @@ vout out 0 {0.5*vdd}
 * operating point. A sweep point gives up Newton's method after 12 iterations, not 50, because the
 * points where the code bits cross their threshold end in gmin stepping either way, and seed 1 at ff
 * then took 12.8 CPU-seconds against 25.5 with the same currents to every printed digit.
+* With whole codes at ff, a limit of 4 or 16 made single seeds take 12 to 42 times the iterations.
 .options rshunt=1e10 itl2=12
+.dc vcode 0 15 {code_step}
 .control
 let supply = @vsupply[dc]
 
-dc vcode 0 15 0.05
+run
 let pump_current = i(vout)
 let swept = v(code)
 let point = 0
@@ -60,7 +63,7 @@ alter vup dc = 0
 alter vupb dc = supply
 alter vdn dc = supply
 alter vdnb dc = 0
-dc vcode 0 15 0.05
+run
 let pump_current = -i(vout)
 let swept = v(code)
 let point = 0

@@ -51,6 +51,13 @@ BIAS_MAX_STEP = 20e-12
 
 PUMP_SEEDS = range(1, 17)
 
+# The pump seed deck sweeps the trim code in twentieths, where Newton's method follows most steps from
+# one code to the next at tt and ss. At ff most steps end in gmin stepping however fine they are, and
+# whole codes took 25% fewer iterations over the sixteen seeds, against 1.8 and 3.0 times as many over
+# seeds 1 to 4 at tt and ss.
+PUMP_SEED_CODE_STEPS = {"ff": 1.0}
+PUMP_SEED_CODE_STEP = 0.05
+
 # codes that the trim chooses at any corner, ratio and band
 TRIM_CODES = range(3, 12)
 
@@ -242,9 +249,18 @@ def read_pump_seed_log(log_text):
     return values
 
 
+def pump_seed_code_step(corner_name):
+    """Step of the pump seed deck's code sweep at this corner, which must hold every whole code."""
+    step = PUMP_SEED_CODE_STEPS.get(corner_name, PUMP_SEED_CODE_STEP)
+    if not 0 < step <= 1 or not math.isclose(1 / step, round(1 / step), abs_tol=1e-9):
+        raise measure.MeasureError(f"pump seed code step {step} does not land on every whole code")
+    return step
+
+
 def pump_seed_currents(corner, seeds=PUMP_SEEDS):
     """Up and down currents of every code at each seed, one ngspice run a seed."""
-    text = spice.render(BENCHES / "pump_seeds.sp", {"mismatch": 1}, corner.header, corner.netlist)
+    params = {"mismatch": 1, "code_step": f"{pump_seed_code_step(corner.name):g}"}
+    text = spice.render(BENCHES / "pump_seeds.sp", params, corner.header, corner.netlist)
     runs = []
     for seed in seeds:
         log = spice.run(spice.set_seed(text, seed), corner.folder, f"pump_seed{seed}")

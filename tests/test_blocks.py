@@ -312,6 +312,43 @@ def test_pump_seed_deck_measures_both_sides_of_every_code():
     assert "vout out 0 {0.5*vdd}" in text
     assert spice.set_seed(text, 7).count(".option seed=7") == 1
 
+    # one sweep of the code at the bench's step, run once for each side
+    assert ".dc vcode 0 15 {code_step}" in text
+    assert [line.strip() for line in text.splitlines()].count("run") == 2
+    rendered = spice.render(spice.ROOT / "benches" / "pump_seeds.sp", {"mismatch": 1, "code_step": "1"}, "h", "n")
+    assert ".param code_step=1" in rendered
+
+
+def test_pump_seed_code_step_is_whole_codes_at_ff_only():
+    assert blocks.pump_seed_code_step("ff") == 1.0
+    assert blocks.pump_seed_code_step("tt") == pytest.approx(0.05)
+    assert blocks.pump_seed_code_step("ss") == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("step", [0.3, 0.0, -1.0, 2.0])
+def test_pump_seed_code_step_must_land_on_every_code(monkeypatch, step):
+    monkeypatch.setitem(blocks.PUMP_SEED_CODE_STEPS, "ff", step)
+    with pytest.raises(measure.MeasureError):
+        blocks.pump_seed_code_step("ff")
+
+
+def test_pump_seed_log_of_the_deck_at_ff():
+    currents = blocks.read_pump_seed_log((CASES / "pump_seed_log_ff.txt").read_text())
+    assert currents[0] == pytest.approx([2.4915e-05, 2.44801e-05], rel=1e-6)
+
+    # the span of the nominal pump at ff is 10.33, and one seed's sides lie within 2% of it
+    assert currents[15] / currents[0] == pytest.approx([10.33, 10.33], rel=0.02)
+    assert np.all(np.diff(currents, axis=0) > 0)
+
+
+def test_pump_seed_log_of_the_deck_refuses_a_cut_or_garbled_copy():
+    text = (CASES / "pump_seed_log_ff.txt").read_text()
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("pump_seed down 15 "))
+    with pytest.raises(measure.MeasureError):
+        blocks.read_pump_seed_log(cut)
+    with pytest.raises(measure.MeasureError):
+        blocks.read_pump_seed_log(text.replace("pump_seed up 0 2.4915E-05", "pump_seed up 0 2.4915E-0x"))
+
 
 def test_locking_deck_loads_the_bias_with_the_pump():
     text = (spice.ROOT / "benches" / "ilfd_edges.sp").read_text()

@@ -83,6 +83,27 @@ The sign-off run of `bash .ci/run` on a clean clone of commit 38f4df0, with the 
 
 `make wireload JOBS=3` on the same commit took 81 and 84 CPU-minutes of signoff sim at 0.15 and 0.30 fF, 164 CPU-minutes of user time in all over 64 minutes of wall time (doc/wireload.md).
 
+## Blocks bench by step
+
+CPU seconds of each step that the blocks bench prints, from `signoff sim signoff/hebilock.toml blocks --corner CORNER` (schematic and model, with the noise budget), one run at a time while other simulations shared the 8 cores. The first two columns are commit bb00efe, the last three this revision, whose pump seed deck sweeps whole codes at ff (doc/failures/blocks-bench-cpu.md). The whole bench is the user time of the command.
+
+| Step | ff, bb00efe | tt, bb00efe | ff | tt | ss |
+|---|---|---|---|---|---|
+| oscillator table | 86.8 | 79.6 | 95.5 | 90.1 | 79.7 |
+| ILFD tracking | 87.0 | 61.8 | 69.6 | 69.4 | 67.8 |
+| bias settling | 23.3 | 16.3 | 18.8 | 17.4 | 17.0 |
+| pump codes | 20.4 | 11.9 | 17.5 | 11.8 | 7.6 |
+| detector reset pulse | 4.4 | 4.6 | 5.3 | 4.1 | 3.8 |
+| pump seeds, 16 runs | 203.5 | 92.9 | 145.2 | 93.3 | 37.2 |
+| ILFD locking edges, 2 runs | 104.6 | 64.3 | 115.0 | 66.5 | 57.0 |
+| blocks_cpu_s | 530.0 | 331.5 | 466.9 | 352.5 | 270.2 |
+| model | 12.9 | 14.3 | 13.7 | 14.2 | 13.5 |
+| noise budget | 62.2 | 69.5 | 73.0 | 60.4 | 61.0 |
+| whole bench | 610 | 419 | 559 | 431 | 349 |
+| load average at start and end | 0.4, 4.0 | 6.3, 4.3 | 2.7, 3.1 | 3.1, 6.0 | 6.0, 2.3 |
+
+A working copy of this revision whose deck swept whole codes at every corner took 536, 504 and 469 s at ff, tt and ss, with 135, 132 and 105 s of pump seeds, at a load of 5 to 7, so the deck keeps twentieths at tt and ss. Every printed figure of the bench and its parameter file are the same in the runs before and after at ff and tt. The ff bench stays above the architecture's 8 minutes in these runs, while tt and ss are within it (signoff/pending blocks_cpu).
+
 ## Make targets outside CI
 
 | Target | Run | CPU |

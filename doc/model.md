@@ -90,7 +90,7 @@ The blocks bench measures every record at its corner except the pump table and t
 
 #### Pump sigma
 
-benches/pump_seeds.sp holds one bias block feeding one pump, with mismatch = 1 on every device of both and out held at 0.5·VDD. Each seed is one ngspice run with `.option seed=N` ahead of the corner header. It sweeps the trim code at DC with the up source on and then with the down sink on. The code bits move linearly from each code to the next in twentieths of the sweep, so that every point starts from the one before. The first point starts with Newton's method, which falls back to gmin stepping by itself (doc/failures/pump-seeds-operating-point-ff.md). A fresh operating point at each code gave the same currents within 0.1% at tt, ss and ff (seeds 1, 2 and 7) in four times the CPU. The bench takes the sample sigma of each code's up and down current over seeds 1 to 16 as a percentage of their mean, and writes the table to pump_sigma.csv in its run folder.
+benches/pump_seeds.sp holds one bias block feeding one pump, with mismatch = 1 on every device of both and out held at 0.5·VDD. Each seed is one ngspice run with `.option seed=N` ahead of the corner header. It sweeps the trim code at DC with the up source on and then with the down sink on. The code bits move linearly from each code to the next, in twentieths of a code at tt and ss, so that every point starts from the one before. At ff most steps to the next code end in gmin stepping however fine they are, so the sweep there steps by whole codes, in 25% fewer Newton iterations to the same currents (doc/failures/blocks-bench-cpu.md). The first point starts with Newton's method, which falls back to gmin stepping by itself (doc/failures/pump-seeds-operating-point-ff.md). A fresh operating point at each code gave the same currents within 0.1% at tt, ss and ff (seeds 1, 2 and 7) in four times the CPU. The bench takes the sample sigma of each code's up and down current over seeds 1 to 16 as a percentage of their mean, and writes the table to pump_sigma.csv in its run folder.
 
 pump_sigma_pct is the worst of those sigmas over up and down at the codes that the trim chooses, codes 3 to 11 and any code that the model's own cold start picks at this corner over the five ratios. pump_sigma_other_pct is the worst at the remaining codes. The bench writes the parameter file with the sigma over codes 3 to 11, runs the cold starts, widens the codes to those that the trim picked, and writes the file again before model/loop.py reads it. The cold start itself does not read pump_sigma.
 
