@@ -160,11 +160,55 @@ scripts/crossings.py given to it by a one-off wrapper that is not committed (sch
 | ss_cold | 0 | 0.70·VDD | lower | beyond −19.8% | 45 |
 
 The divider's upper edge still falls short of the architecture's ±11% at 110 °C with fast
-transistors, at every point that was run there (signoff/pending ilfd_locking_range,
+transistors, at every point of the table above (signoff/pending ilfd_locking_range,
 doc/failures/ilfd-lock-upper-crossings.md). At the other three crossings it holds at least +11.9%,
 and every lower edge run lies beyond −15%. No sign-off row sees the miss, because the divider lock
-benches run at the locked corners only. Bands 0 and 15 and the top of the control range have not
-been run at ss_cold, ss_passives_low and ff_passives_high on this revision.
+benches run at the locked corners only.
+
+The other bands and the top of the control range were run afterwards on the same circuits, which
+are those of this revision, with the same deck and headers, one edge and one ngspice process at a
+time (schematic, mismatch = 0, 2 ps step, 1 ps at ff_passives_high). The wrapper, again not
+committed, called the sweep function of scripts/lock_range.py for one band, control level and
+direction.
+
+| Crossing | Band | Control voltage | Lower edge | CPU (s) | Upper edge | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss_passives_low | 0 | 0.30·VDD | beyond −15.8% | 50 | beyond +14.2% | 46 |
+| ss_passives_low | 15 | 0.30·VDD | beyond −15.9% | 42 | +12.7% | 45 |
+| ss_passives_low | 0 | 0.70·VDD | beyond −13.3% | 48 | beyond +12.0% | 53 |
+| ss_passives_low | 15 | 0.70·VDD | beyond −13.5% | 43 | beyond +12.3% | 53 |
+| ss_passives_low | 31 | 0.70·VDD | beyond −13.3% | 42 | beyond +12.1% | 48 |
+| ss_cold | 0 | 0.30·VDD | beyond −23.6% | 52 | beyond +21.3% | 52 |
+| ss_cold | 15 | 0.30·VDD | beyond −23.3% | 46 | beyond +21.5% | 45 |
+| ss_cold | 0 | 0.70·VDD | beyond −19.8% | 52 | beyond +17.8% | 49 |
+| ss_cold | 15 | 0.70·VDD | beyond −20.0% | 41 | beyond +18.5% | 48 |
+| ss_cold | 31 | 0.70·VDD | beyond −19.7% | 40 | beyond +18.3% | 47 |
+| ff_passives_high | 0 | 0.30·VDD | beyond −31.7% | 93 | +22.1% | 91 |
+| ff_passives_high | 15 | 0.30·VDD | beyond −31.3% | 84 | +16.5% | 101 |
+| ff_passives_high | 0 | 0.70·VDD | beyond −25.9% | 87 | beyond +25.4% | 99 |
+| ff_passives_high | 15 | 0.70·VDD | beyond −26.3% | 85 | +18.5% | 88 |
+| ff_passives_high | 31 | 0.70·VDD | beyond −26.1% | 93 | +16.9% | 77 |
+| ff_hot | 0 | 0.30·VDD | beyond −22.3% | 50 | +11.1% | 54 |
+| ff_hot | 15 | 0.30·VDD | beyond −22.1% | 44 | **+8.1% miss**, table above | |
+| ff_hot | 0 | 0.70·VDD | not run | | +14.7% | 49 |
+| ff_hot | 15 | 0.70·VDD | beyond −18.7% | 42 | **+9.9% miss** | 49 |
+| ff_hot | 31 | 0.70·VDD | beyond −18.4% | 41 | **+8.8% miss**, table above | |
+| ff_hot_low | 0 | 0.30·VDD | beyond −22.4% | 43 | +14.3% | 56 |
+| ff_hot_low | 0 | 0.70·VDD | not run | | beyond +17.4% | 43 |
+| ff_hot_low | 15 | 0.30·VDD | beyond −22.3% | 41 | **+10.1% miss** | 69 |
+| ff_hot_low | 15 | 0.70·VDD | beyond −18.9% | 43 | +12.0% | 49 |
+| ff_hot_low | 31 | 0.70·VDD | beyond −18.8% | 43 | **+10.6% miss** | 60 |
+
+At ss_cold, ss_passives_low and ff_passives_high every edge meets 11% on both sides at bands 0, 15
+and 31 and both control range ends. The least upper edge there is +11.9% at ss_passives_low, band 31
+and 0.30·VDD, in the table above, and at ss_passives_low most sweeps end with the divider still
+locked at +12.0% to +14.2% and −13.3% to −15.9%, so those entries are bounds. Band 0 meets 11%
+at both ends at ff_hot (+11.1% and +14.7%) and at ff_hot_low (+14.3% and beyond +17.4%), and so
+does band 15 at 0.70·VDD at ff_hot_low (+12.0%). Bands 15 and 31 miss at both ends at ff_hot (+7.6% to +9.9%), and at 0.30·VDD
+and band 31 at 0.70·VDD at ff_hot_low (+9.5% to +10.6%). Every lower edge run lies beyond −13%. An
+edge took 40 to 69 s of CPU at a 2 ps step and 77 to 101 s at 1 ps, with the machine at a load of 3
+to 7 on its 8 cores. The same deck and wrapper at ff, 50 °C and 0.735 V, which is not a crossing,
+gave +10.8% at band 31 and 0.30·VDD (doc/failures/ilfd-lock-upper-crossings.md).
 
 ### CPU time of this revision's sweeps
 

@@ -298,6 +298,33 @@ The bias block's amplifiers were then stacked in rows of groups (doc/bias.md), w
 
 The ring bias sigma is now within the architecture's 3% on both sides at every corner, and the tracking sigma within its 1.4%. The largest seeded tracking magnitude is 2.72% (seed 15, ff, 0.30·VDD, band 0).
 
+## Locking range
+
+The divider lock benches judge lock at the operating point. How far the input may move before the divider slips is measured by the sweep of scripts/lock_range.py on benches/ilfd_lock.sp, which doc/rings.md describes, against the architecture's ±11% at both control range ends, every band and corner. The sweep was run on the circuits of this revision one edge at a time, through a wrapper that calls the script's sweep function for one band, control level and direction, so that one ngspice process ran at a time (schematic, nominal circuit, mismatch = 0, seed 1, a 2 ps step at tt and ss and 1 ps at ff). Each figure is the input at the first slip as a fraction of the input at the operating point, or the end of the sweep where marked beyond.
+
+| Corner | Band | Control voltage (·VDD) | Lowest input held | Highest input held |
+|---|---|---|---|---|
+| tt | 0 | 0.30 | beyond −23.3% | +20.6% |
+| tt | 0 | 0.70 | beyond −19.4% | beyond +18.0% |
+| tt | 15 | 0.30 | beyond −22.9% | +15.3% |
+| tt | 15 | 0.70 | beyond −19.6% | +17.0% |
+| tt | 31 | 0.30 | beyond −22.4% | +14.2% |
+| tt | 31 | 0.70 | beyond −19.4% | +15.6% |
+| ss | 0 | 0.30 | beyond −19.4% | beyond +17.9% |
+| ss | 0 | 0.70 | beyond −16.2% | beyond +15.0% |
+| ss | 15 | 0.30 | beyond −19.3% | +12.5% |
+| ss | 15 | 0.70 | beyond −16.5% | +14.4% |
+| ss | 31 | 0.30 | beyond −18.7% | +11.6% |
+| ss | 31 | 0.70 | beyond −16.0% | +13.6% |
+| ff | 0 | 0.30 | beyond −27.2% | +22.3% |
+| ff | 0 | 0.70 | beyond −22.6% | beyond +21.1% |
+| ff | 15 | 0.30 | beyond −26.8% | +16.8% |
+| ff | 15 | 0.70 | beyond −22.9% | +19.1% |
+| ff | 31 | 0.30 | beyond −26.2% | +15.5% |
+| ff | 31 | 0.70 | beyond −22.7% | +17.2% |
+
+The upper edges at band 31 and 0.30·VDD at all three corners and at band 31 and 0.70·VDD at ss come from the earlier runs of doc/failures/ilfd-bank-offset.md on the same circuits, and the upper edge at ss, band 15 and 0.30·VDD was run again here with the same +12.5%. Every edge meets ±11% at every band and both ends at tt, ss and ff. The least margin is at ss, band 31 and 0.30·VDD (+11.6%), and every lower edge lies beyond −16%. An edge took 38 to 51 s of CPU at tt and ss and 78 to 94 s at ff, on a machine at a load of 3 to 6 on its 8 cores. At the crossings of doc/crossings.md the upper edge misses 11% at 110 °C with fast transistors (doc/failures/ilfd-lock-upper-crossings.md).
+
 ## Fault
 
 tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins, the slip of finding R3. On the first ILFD, injected from one tap, the divider then locked one to one with the oscillator, and `signoff sim signoff/hebilock.toml divider_low --corner tt` (seed 101, schematic, earlier schedule) gave 32 unlocked points in 419 s of CPU.
