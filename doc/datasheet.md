@@ -197,10 +197,15 @@ locked corner. `make wireload JOBS=3` ran every corner bench at tt, ss and ff at
 0.30 fF on commit 38f4df0 (schematic with estimated wire loads), and doc/wireload.md, written by
 scripts/wireload.py, gives every row's figure and margin at both loads. The last column of the
 performance table gives the corner where a row loses most margin. Every measured row keeps its
-verdict at both loads. The stretch row static_phase_error loses most, 9.71 to 13.17 ps at ss, which
-leaves the architecture's 10 ps budget, and the detector's reset pulse at ss grows from 88.7 to
-108.4 ps, outside its 40 to 100 ps sizing rule (doc/failures/static-phase-wire-load-ss.md,
-doc/failures/pfd-reset-pulse-wire-load.md). Neither is mended in this revision.
+verdict at both loads. On those circuits the stretch row static_phase_error lost most, 9.71 to
+13.17 ps at ss, which left the architecture's 10 ps budget, and the detector's reset pulse at ss grew
+from 88.7 to 108.4 ps, outside its 40 to 100 ps sizing rule (doc/failures/static-phase-wire-load-ss.md,
+doc/failures/pfd-reset-pulse-wire-load.md). The detector now drives each pump output switch one
+stage before its dump switch and has a reset path of larger devices (doc/failures/pfd-steering-order.md).
+The loop bench at ss then gives 0.85 ps of static phase error at 0.15 fF and 0.35 ps at 0.30 fF, and
+the reset pulse lies between 42.9 and 95.3 ps at tt, ss and ff at both loads (loop bench and pulse
+deck, schematic). doc/wireload.md carries the loop and blocks benches at ss from those runs, and its
+other cells still come from commit 38f4df0.
 
 ## Phase noise and jitter
 
@@ -402,7 +407,7 @@ missed.
 | band 31 at 0.50·VDD at most 3.9 GHz | 3.903 GHz at ff in the ILFD tracking run, and 3.880 GHz in the band sweep | sign-off run, blocks, schematic (doc/rings.md) |
 | bias block 0.15 mW at 6 GHz, tt | 0.496 mW | make power-blocks, schematic |
 | jitter, ring and bias at most 2.5 ps, 3.2 ps in all, free-running −85 dBc/Hz at 1 MHz | 6.18, 7.73 and 5.00 ps, and −69.3, −67.4 and −71.3 dBc/Hz | blocks bench noise budget, estimate (doc/noise.md) |
-| static phase error at most 10 ps under doubled wire load | 13.17 ps at ss at 0.30 fF | make wireload, schematic (doc/wireload.md) |
+| static phase error at most 10 ps under doubled wire load | 0.35 ps at ss at 0.30 fF on this detector, tt and ff at 0.30 fF not rerun on it | loop bench, schematic (doc/failures/pfd-steering-order.md) |
 
 The equivalence run, which holds the multiplier rule against every group expanded, has not been
 made whole on this revision's bias block and pump (doc/equivalence.md).

@@ -4,7 +4,7 @@ These three blocks turn the phase difference between the reference and the divid
 
 ## pfd
 
-The detector is a tri-state PFD built from two dynamic edge latches and a shared reset. Each latch has an arm node, precharged high through a PMOS while its clock is low and discharged by reset, and a latch node that falls when the clock rises with the arm node high. The latch node is the active-low up (or dn) state. An OAI gate raises reset_early when both latch nodes are low or when en is low. One inverter loaded by 2.5 fF and one driver delay it into reset, and that delay sets how long up and dn overlap at zero phase error, so the detector has no dead zone. While en is low, reset is held high, both arm nodes stay low and up and dn stay low.
+The detector is a tri-state PFD built from two dynamic edge latches and a shared reset. Each latch has an arm node, precharged high through a PMOS while its clock is low and discharged by reset, and a latch node that falls when the clock rises with the arm node high. The latch node is the active-low up (or dn) state. An OAI gate raises reset_early when both latch nodes are low or when en is low. One inverter loaded by 11 fF and one driver delay it into reset, and that delay sets how long up and dn overlap at zero phase error, so the detector has no dead zone. Each side drives its pump output switch one stage before its dump switch, upb before up and dn before dnb, so that the output switch closes before the dump switch opens and opens before the dump switch closes (doc/failures/pfd-steering-order.md). While en is low, reset is held high, both arm nodes stay low and up and dn stay low.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -18,24 +18,26 @@ The detector is a tri-state PFD built from two dynamic edge latches and a shared
 | Device | Type, fins | Reason |
 |---|---|---|
 | ref_arm_pull, fb_arm_pull | pmos_lvt, 1 | weak, so that reset wins when it arrives while the clock is low |
-| ref_arm_reset, fb_arm_reset | nmos_lvt, 2 | overrides the arm pull-up |
-| latch pull-up and two-high stack | 1 and 2 | dynamic latch node, held for at most half a reference period |
-| reset OAI | 1 and 2 | series PMOS pair has 2 fins |
-| reset_delay | 1 fin each, 2.5 fF load | sets the 40 to 100 ps overlap at every corner |
-| up, dn drivers | 4 and 3 | drive the second inverter and a 40-fin or 32-fin switch gate |
-| upb, dnb drivers | 8 and 6 | drive a 40-fin or 32-fin switch gate |
+| ref_arm_reset, fb_arm_reset | nmos_lvt, 6 | overrides the arm pull-up |
+| latch pull-up and two-high stack | 3 and 2 | dynamic latch node, held for at most half a reference period |
+| reset OAI | 3 and 6 | series PMOS pair has 6 fins |
+| reset_delay | 3 fins each, 11 fF load | sets the 40 to 100 ps overlap at every corner and at both wire loads |
+| reset driver | 6 each | drives the arm resets |
+| up_pre, dn_first, dn_second | 4 and 3 | first stages, 7 fins of gate on each latch node |
+| upb, dn drivers | 8 and 6 | drive the output switch gate of 40 or 32 fins and the next inverter |
+| up, dnb drivers | 8 and 6 | drive the dump switch gate of 40 or 32 fins |
 
 The dynamic nodes have no DC path while their clock is low, so a deck must start with en low (or preset the latch nodes with .ic), otherwise the operating point may not converge. The logic holds pfd_en low during start-up, and the closed-loop deck presets the latch nodes by .ic.
 
-Reset overlap at zero skew, measured at half supply on up and dn in benches/pfd.sp with the pump as load (code 7, output held at half supply):
+Reset overlap at zero skew, measured at half supply on up and dn in benches/pfd_pulse.sp with the pump as load (code 7, output held at half supply), schematic, at cwire 0.15 fF and 0.30 fF (doc/failures/pfd-steering-order.md):
 
-| Corner | up | dn |
-|---|---|---|
-| tt | 63 ps | 65 ps |
-| ss | 89 ps | 91 ps |
-| ff | 45 ps | 47 ps |
+| Corner | up, 0.15 fF | dn, 0.15 fF | up, 0.30 fF | dn, 0.30 fF |
+|---|---|---|---|---|
+| tt | 60.8 ps | 61.7 ps | 65.7 ps | 66.7 ps |
+| ss | 86.5 ps | 87.8 ps | 94.0 ps | 95.3 ps |
+| ff | 42.9 ps | 43.7 ps | 46.3 ps | 47.1 ps |
 
-At tt with the pump at code 7 (65 µA), a lag of fb against ref of 5, 10, 20 and 100 ps gives a net pump charge of 0.48, 0.81, 1.43 and 6.16 fC in one reference period, a lead of the same amounts gives -0.16, -0.48, -1.11 and -6.13 fC, and zero skew gives 0.17 fC. The offset of 0.17 fC corresponds to a static phase error of about -2.6 ps. A sweep of the skew from -8 to +12 ps in 1 ps steps with a 1 ps largest step gives a net charge that rises by 0.054 to 0.078 fC from one picosecond to the next, 0.064 fC a picosecond on average, with no flat stretch near zero skew. The detector's enable is the net pfd_en in benches/pfd.sp, apart from the bias block's en. With en low the largest level on up and dn is below 0.5 mV at every corner.
+On the detector before the steering order and reset path of doc/failures/pfd-steering-order.md, which benches/pfd.sp has not been rerun on, at tt with the pump at code 7 (65 µA) a lag of fb against ref of 5, 10, 20 and 100 ps gives a net pump charge of 0.48, 0.81, 1.43 and 6.16 fC in one reference period, a lead of the same amounts gives -0.16, -0.48, -1.11 and -6.13 fC, and zero skew gives 0.17 fC. The offset of 0.17 fC corresponds to a static phase error of about -2.6 ps. A sweep of the skew from -8 to +12 ps in 1 ps steps with a 1 ps largest step gives a net charge that rises by 0.054 to 0.078 fC from one picosecond to the next, 0.064 fC a picosecond on average, with no flat stretch near zero skew. The detector's enable is the net pfd_en in benches/pfd.sp, apart from the bias block's en. With en low the largest level on up and dn is below 0.5 mV at every corner.
 
 ## pump
 

@@ -50,24 +50,24 @@ Margin is the distance from the figure to the nearer limit, in the row's unit, p
 | phase_margin | ss | ≥ 55 | deg | 58.27 | 3.268 | 58.25 | 3.255 | -0.0131 |
 | phase_margin | ff | ≥ 55 | deg | 62.52 | 7.524 | 62.53 | 7.53 | +0.0055 |
 | jitter | tt | ≤ 5 | ps | 6.205 | -1.205 | 6.127 | -1.127 | +0.078 |
-| jitter | ss | ≤ 5 | ps | 7.758 | -2.758 | 7.639 | -2.639 | +0.119 |
+| jitter | ss | ≤ 5 | ps | 7.757 | -2.757 | 7.638 | -2.638 | +0.119 |
 | jitter | ff | ≤ 5 | ps | 5.028 | -0.028 | 5.067 | -0.067 | -0.039 |
 | lock_time | tt | ≤ 5 | us | 2.984 | 2.016 | 3.048 | 1.952 | -0.0641 |
-| lock_time | ss | ≤ 5 | us | 3.169 | 1.831 | 3.164 | 1.836 | +0.0045 |
+| lock_time | ss | ≤ 5 | us | 3.169 | 1.831 | 3.163 | 1.837 | +0.0055 |
 | lock_time | ff | ≤ 5 | us | 2.938 | 2.062 | 2.97 | 2.03 | -0.0318 |
 | lock_typical | tt | ≤ 100 | ppm | 18.12 | 81.88 | 19.21 | 80.79 | -1.09 |
 | lock | tt | ≤ 100 | ppm | 18.12 | 81.88 | 19.21 | 80.79 | -1.09 |
-| lock | ss | ≤ 100 | ppm | 9.885 | 90.11 | 11.86 | 88.14 | -1.97 |
+| lock | ss | ≤ 100 | ppm | 12.96 | 87.04 | 12.58 | 87.42 | +0.38 |
 | lock | ff | ≤ 100 | ppm | 37.95 | 62.05 | 25.74 | 74.26 | +12.2 |
 | ref_spur | tt | ≤ -35 | dBc | -56.73 | 21.73 | -57.49 | 22.49 | +0.76 |
-| ref_spur | ss | ≤ -35 | dBc | -58.37 | 23.37 | -58.7 | 23.7 | +0.33 |
+| ref_spur | ss | ≤ -35 | dBc | -57.9 | 22.9 | -57.41 | 22.41 | -0.49 |
 | ref_spur | ff | ≤ -35 | dBc | -57.35 | 22.35 | -56.54 | 21.54 | -0.81 |
 | power | tt | ≤ 20 | mW | 2.173 | 17.83 | 2.185 | 17.82 | -0.012 |
 | static_phase_error (stretch) | tt | ≤ 15 | ps | 5.314 | 9.686 | 7.436 | 7.564 | -2.12 |
-| static_phase_error (stretch) | ss | ≤ 15 | ps | 9.707 | 5.293 | 13.17 | 1.83 | -3.46 |
+| static_phase_error (stretch) | ss | ≤ 15 | ps | 0.8454 | 14.15 | 0.3491 | 14.65 | +0.496 |
 | static_phase_error (stretch) | ff | ≤ 15 | ps | 1.43 | 13.57 | 2.37 | 12.63 | -0.94 |
 | model_agreement | tt | ≤ 20 | % | 17.04 | 2.96 | 18.62 | 1.38 | -1.58 |
-| model_agreement | ss | ≤ 20 | % | 15.27 | 4.73 | 17.81 | 2.19 | -2.54 |
+| model_agreement | ss | ≤ 20 | % | 11.78 | 8.22 | 12.14 | 7.86 | -0.36 |
 | model_agreement | ff | ≤ 20 | % | 15.06 | 4.94 | 16.43 | 3.57 | -1.37 |
 | ilfd_tracking | tt | ≥ -3 and ≤ 3 | % | -0.4875 | 2.513 | -0.5817 | 2.418 | -0.0942 |
 | ilfd_tracking | ss | ≥ -3 and ≤ 3 | % | -1.219 | 1.781 | -1.34 | 1.66 | -0.121 |
@@ -76,10 +76,10 @@ Margin is the distance from the figure to the nearer limit, in the row's unit, p
 | bias_settling | ss | ≤ 0.1 | % | 0.01376 | 0.08624 | 0.01405 | 0.08595 | -0.00029 |
 | bias_settling | ff | ≤ 0.1 | % | 0.0001405 | 0.09986 | 0.0001378 | 0.09986 | +2.7e-06 |
 | settled_vctrl | tt | ≥ -2 and ≤ 2 | mV | -0.1275 | 1.873 | -0.1118 | 1.888 | +0.0157 |
-| settled_vctrl | ss | ≥ -2 and ≤ 2 | mV | -0.006954 | 1.993 | 0.034 | 1.966 | -0.027 |
+| settled_vctrl | ss | ≥ -2 and ≤ 2 | mV | 0.005048 | 1.995 | 0.05531 | 1.945 | -0.0503 |
 | settled_vctrl | ff | ≥ -2 and ≤ 2 | mV | 0.1768 | 1.823 | 0.2268 | 1.773 | -0.05 |
 
-Rows that leave their limit or lose more than a tenth of their margin at 0.30 fF: jitter at ff (-0.039), static_phase_error at tt (-2.12), static_phase_error at ss (-3.46), model_agreement at tt (-1.58), model_agreement at ss (-2.54), model_agreement at ff (-1.37).
+Rows that leave their limit or lose more than a tenth of their margin at 0.30 fF: jitter at ff (-0.039), static_phase_error at tt (-2.12), model_agreement at tt (-1.58), model_agreement at ff (-1.37).
 
 ## Budgets
 
@@ -106,23 +106,23 @@ The architecture's budgets that a bench prints a figure for, with margin and mov
 | phase margin | blocks.phase_margin_deg | ≥ 58 | ss | 58.27 | 0.2678 | 58.25 | 0.2547 | -0.0131 |
 | phase margin | blocks.phase_margin_deg | ≥ 58 | ff | 62.52 | 4.524 | 62.53 | 4.53 | +0.0055 |
 | lock time | blocks.lock_time_us | ≤ 4 | tt | 2.984 | 1.016 | 3.048 | 0.9523 | -0.0641 |
-| lock time | blocks.lock_time_us | ≤ 4 | ss | 3.169 | 0.831 | 3.164 | 0.8355 | +0.0045 |
+| lock time | blocks.lock_time_us | ≤ 4 | ss | 3.169 | 0.831 | 3.163 | 0.8365 | +0.0055 |
 | lock time | blocks.lock_time_us | ≤ 4 | ff | 2.938 | 1.062 | 2.97 | 1.03 | -0.0318 |
 | reference spur | loop.ref_spur_dbc | ≤ -45 | tt | -56.73 | 11.73 | -57.49 | 12.49 | +0.76 |
-| reference spur | loop.ref_spur_dbc | ≤ -45 | ss | -58.37 | 13.37 | -58.7 | 13.7 | +0.33 |
+| reference spur | loop.ref_spur_dbc | ≤ -45 | ss | -57.9 | 12.9 | -57.41 | 12.41 | -0.49 |
 | reference spur | loop.ref_spur_dbc | ≤ -45 | ff | -57.35 | 12.35 | -56.54 | 11.54 | -0.81 |
 | power at 6 GHz | loop.power_mw | ≤ 4.15 | tt | 2.173 | 1.977 | 2.185 | 1.965 | -0.012 |
 | static phase error | loop.static_phase_error_ps | ≤ 10 | tt | 5.314 | 4.686 | 7.436 | 2.564 | -2.12 |
-| static phase error | loop.static_phase_error_ps | ≤ 10 | ss | 9.707 | 0.293 | 13.17 | -3.17 | -3.46 |
+| static phase error | loop.static_phase_error_ps | ≤ 10 | ss | 0.8454 | 9.155 | 0.3491 | 9.651 | +0.496 |
 | static phase error | loop.static_phase_error_ps | ≤ 10 | ff | 1.43 | 8.57 | 2.37 | 7.63 | -0.94 |
 | model against transistors | loop.agreement_pct | ≤ 10 | tt | 17.04 | -7.04 | 18.62 | -8.62 | -1.58 |
-| model against transistors | loop.agreement_pct | ≤ 10 | ss | 15.27 | -5.27 | 17.81 | -7.81 | -2.54 |
+| model against transistors | loop.agreement_pct | ≤ 10 | ss | 11.78 | -1.78 | 12.14 | -2.14 | -0.36 |
 | model against transistors | loop.agreement_pct | ≤ 10 | ff | 15.06 | -5.06 | 16.43 | -6.43 | -1.37 |
 | detector reset pulse | blocks.pfd_pulse_ps | ≥ 40 and ≤ 100 | tt | 62.82 | 22.82 | 76.05 | 23.95 | +1.13 |
-| detector reset pulse | blocks.pfd_pulse_ps | ≥ 40 and ≤ 100 | ss | 88.72 | 11.28 | 108.4 | -8.4 | -19.7 |
+| detector reset pulse | blocks.pfd_pulse_ps | ≥ 40 and ≤ 100 | ss | 86.47 | 13.53 | 93.98 | 6.02 | -7.51 |
 | detector reset pulse | blocks.pfd_pulse_ps | ≥ 40 and ≤ 100 | ff | 45.01 | 5.01 | 53.96 | 13.96 | +8.95 |
 
-Budgets that are left or lose more than a tenth of their margin at 0.30 fF: static phase error at tt (-2.12), static phase error at ss (-3.46), static phase error at ff (-0.94), model against transistors at tt (-1.58), model against transistors at ss (-2.54), model against transistors at ff (-1.37), detector reset pulse at ss (-19.7).
+Budgets that are left or lose more than a tenth of their margin at 0.30 fF: static phase error at tt (-2.12), static phase error at ff (-0.94), model against transistors at tt (-1.58), model against transistors at ss (-0.36), model against transistors at ff (-1.37), detector reset pulse at ss (-7.51).
 
 ## Verdicts
 
@@ -173,16 +173,22 @@ The bring-up row and the rows of the flow are not measured at any load yet, beca
 |---|---|---|---|
 | 0.15 fF | `signoff sim signoff/hebilock.toml loop blocks divider_low divider_high --corner tt,ss,ff --at cwire=1.50e-16 -j 2 --out build/wireload/cwire_0.15` | commit 38f4df0 | 81 |
 | 0.30 fF | `signoff sim signoff/hebilock.toml loop blocks divider_low divider_high --corner tt,ss,ff --at cwire=3.00e-16 -j 2 --out build/wireload/cwire_0.30` | commit 38f4df0 | 84 |
+| 0.15 fF | `signoff sim signoff/hebilock.toml loop --corner ss -j 1 --out build/pfd3/loop_ss_0.15` | the detector of doc/failures/pfd-steering-order.md | 18.6 |
+| 0.30 fF | `signoff sim signoff/hebilock.toml loop --corner ss --at cwire=3e-16 -j 1 --out build/pfd3/loop_ss_0.30` | the detector of doc/failures/pfd-steering-order.md | 16.6 |
+| 0.15 fF | `signoff sim signoff/hebilock.toml blocks --corner ss -j 1 --out build/pfd3/blocks_ss_0.15` | the detector of doc/failures/pfd-steering-order.md | 6.1 |
+| 0.30 fF | `signoff sim signoff/hebilock.toml blocks --corner ss --at cwire=3e-16 -j 1 --out build/pfd3/blocks_ss_0.30` | the detector of doc/failures/pfd-steering-order.md | 6.0 |
+
+The loop and blocks benches at ss were rerun at both loads on the detector of doc/failures/pfd-steering-order.md, and every cell of those two benches at ss on this page comes from those four runs. Every other cell comes from commit 38f4df0, so the loop and blocks benches at tt and ff are those of the detector before. On the new detector the pulse deck gives 42.9 to 95.3 ps at tt, ss and ff at both loads (doc/failures/pfd-steering-order.md).
 
 CPU-minutes of each bench at each corner, from the CPU figures that the bench prints (blocks_cpu_s with model_cpu_s, bench_cpu_s, divider_cpu_s).
 
 | Bench | Corner | 0.15 fF | 0.30 fF |
 |---|---|---|---|
 | loop | tt | 15.6 | 16.3 |
-| loop | ss | 14.9 | 17.1 |
+| loop | ss | 18.5 | 16.5 |
 | loop | ff | 16.3 | 17.0 |
 | blocks | tt | 5.2 | 5.2 |
-| blocks | ss | 4.4 | 4.4 |
+| blocks | ss | 5.0 | 5.0 |
 | blocks | ff | 7.8 | 7.7 |
 | divider_low | tt | 2.0 | 2.0 |
 | divider_low | ss | 1.8 | 1.7 |
@@ -233,42 +239,42 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | loop | tt | trim_relative_current | 2.154 | 2.146 | -0.0078 |
 | loop | tt | vctrl_offset_mv | -0.1275 | -0.1118 | +0.0157 |
 | loop | tt | zero_charge_skew_ps | -2.912 | -3.918 | -1.01 |
-| loop | ss | agreement_pct | 15.27 | 17.81 | +2.54 |
-| loop | ss | bench_cpu_s | 894.1 | 1024 | +130 |
+| loop | ss | agreement_pct | 11.78 | 12.14 | +0.36 |
+| loop | ss | bench_cpu_s | 1113 | 990.7 | -122 |
 | loop | ss | bench_icp_code | 6 | 6 | +0 |
 | loop | ss | bench_vctrl_v | 0.349 | 0.362 | +0.0131 |
-| loop | ss | blocks_cpu_s | 143.3 | 248.4 | +105 |
-| loop | ss | first_feedback_phase_ps | -0.0328 | 0.04149 | +0.0743 |
+| loop | ss | blocks_cpu_s | 162.2 | 163.7 | +1.45 |
+| loop | ss | first_feedback_phase_ps | -0.004856 | 0.06068 | +0.0655 |
 | loop | ss | gain_count_high | 3136 | 3115 | -21 |
 | loop | ss | gain_count_low | 2964 | 2945 | -19 |
 | loop | ss | lock_down_ua | 42.57 | 42.5 | -0.068 |
-| loop | ss | lock_error_ppm | 9.885 | 11.86 | +1.97 |
+| loop | ss | lock_error_ppm | 12.96 | 12.58 | -0.38 |
 | loop | ss | lock_up_ua | 42.76 | 42.69 | -0.07 |
 | loop | ss | logic_icp_code | 6 | 6 | +0 |
-| loop | ss | loop_cpu_s | 695.8 | 719.2 | +23.4 |
-| loop | ss | loop_cpu_s_per_100ns | 158.1 | 163.4 | +5.32 |
-| loop | ss | model_path_skew_ps | -6.623 | -8.151 | -1.53 |
-| loop | ss | model_pump_offset_ps | -0.3824 | -0.4599 | -0.0775 |
-| loop | ss | model_settled_offset_ps | -5.233 | -6.724 | -1.49 |
-| loop | ss | open_loop_cpu_s | 54.85 | 56.02 | +1.17 |
+| loop | ss | loop_cpu_s | 885.9 | 761.2 | -125 |
+| loop | ss | loop_cpu_s_per_100ns | 201.4 | 173 | -28.4 |
+| loop | ss | model_path_skew_ps | -0.3425 | -0.8976 | -0.555 |
+| loop | ss | model_pump_offset_ps | -0.3727 | -0.3986 | -0.0259 |
+| loop | ss | model_settled_offset_ps | 1.114 | 0.6793 | -0.435 |
+| loop | ss | open_loop_cpu_s | 64.5 | 65.66 | +1.17 |
 | loop | ss | open_loop_ghz | 5.98 | 5.969 | -0.01 |
-| loop | ss | overshoot_ps | -2.568 | -6.415 | -3.85 |
-| loop | ss | peak_after_step_ps | -110.3 | -112.9 | -2.6 |
-| loop | ss | pfd_pulse_ps | 88.72 | 108.4 | +19.7 |
-| loop | ss | phase_before_step_ps | -6.433 | -8.2 | -1.77 |
-| loop | ss | power_mw | 1.684 | 1.698 | +0.014 |
+| loop | ss | overshoot_ps | 8.557 | 8.214 | -0.343 |
+| loop | ss | peak_after_step_ps | -100.7 | -101 | -0.3 |
+| loop | ss | pfd_pulse_ps | 86.47 | 93.98 | +7.51 |
+| loop | ss | phase_before_step_ps | 0.2482 | 0.2626 | +0.0144 |
+| loop | ss | power_mw | 1.686 | 1.699 | +0.013 |
 | loop | ss | preset_band | 2 | 2 | +0 |
 | loop | ss | preset_gain_ghz_per_v | 3.283 | 3.248 | -0.035 |
 | loop | ss | preset_icp_code | 6 | 6 | +0 |
 | loop | ss | preset_icp_ua | 42.74 | 42.74 | +0 |
 | loop | ss | preset_vctrl_v | 0.3552 | 0.3715 | +0.0162 |
-| loop | ss | ref_spur_dbc | -58.37 | -58.7 | -0.33 |
-| loop | ss | settle_1ps_ns | 268.3 | 260.3 | -8 |
+| loop | ss | ref_spur_dbc | -57.9 | -57.41 | +0.49 |
+| loop | ss | settle_1ps_ns | 280.3 | 284.3 | +4 |
 | loop | ss | settled_vctrl_v | 0.3552 | 0.3715 | +0.0163 |
-| loop | ss | static_phase_error_ps | 9.707 | 13.17 | +3.46 |
+| loop | ss | static_phase_error_ps | 0.8454 | 0.3491 | -0.496 |
 | loop | ss | trim_relative_current | 2.602 | 2.587 | -0.0147 |
-| loop | ss | vctrl_offset_mv | -0.006954 | 0.034 | +0.041 |
-| loop | ss | zero_charge_skew_ps | -7.006 | -8.611 | -1.61 |
+| loop | ss | vctrl_offset_mv | 0.005048 | 0.05531 | +0.0503 |
+| loop | ss | zero_charge_skew_ps | -0.7152 | -1.296 | -0.581 |
 | loop | ff | agreement_pct | 15.06 | 16.43 | +1.37 |
 | loop | ff | bench_cpu_s | 975.5 | 1020 | +44.7 |
 | loop | ff | bench_icp_code | 3 | 3 | +0 |
@@ -377,58 +383,58 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | blocks | ss | band_overlap_pct | 55.24 | 56.66 | +1.42 |
 | blocks | ss | bandwidth_max_mhz | 8.937 | 8.943 | +0.00585 |
 | blocks | ss | bandwidth_min_mhz | 6.278 | 6.272 | -0.00622 |
-| blocks | ss | bias_cpu_s | 15.82 | 15.92 | +0.0973 |
+| blocks | ss | bias_cpu_s | 18.88 | 16.27 | -2.61 |
 | blocks | ss | bias_delay_ns | 0 | 0 | +0 |
-| blocks | ss | bias_noise_cpu_s | 0.5487 | 0.5264 | -0.0223 |
+| blocks | ss | bias_noise_cpu_s | 0.5903 | 0.5671 | -0.0232 |
 | blocks | ss | bias_settling_pct | 0.01376 | 0.01405 | +0.00029 |
 | blocks | ss | bias_tau_ns | 11.96 | 11.98 | +0.02 |
-| blocks | ss | blocks_cpu_s | 250 | 249.6 | -0.47 |
+| blocks | ss | blocks_cpu_s | 288.4 | 283.2 | -5.14 |
 | blocks | ss | f_high_ghz | 7.12 | 7.052 | -0.0682 |
 | blocks | ss | f_low_ghz | 2.113 | 2.114 | +0.00069 |
 | blocks | ss | flicker_corner_khz | 165.3 | 163.7 | -1.6 |
-| blocks | ss | frozen_cpu_s | 1.542 | 1.401 | -0.141 |
+| blocks | ss | frozen_cpu_s | 1.772 | 1.658 | -0.114 |
 | blocks | ss | frozen_points_dropped | 0 | 0 | +0 |
 | blocks | ss | ibias_ua | 8.271 | 8.271 | +0 |
 | blocks | ss | ilfd_lock_high_beyond | 0 | 0 | +0 |
 | blocks | ss | ilfd_lock_high_pct | 13.6 | 13.56 | -0.04 |
 | blocks | ss | ilfd_lock_low_beyond | 1 | 1 | +0 |
 | blocks | ss | ilfd_lock_low_pct | -31.84 | -31.88 | -0.04 |
-| blocks | ss | isf_cpu_s | 54.92 | 52.94 | -1.98 |
+| blocks | ss | isf_cpu_s | 59.26 | 55.74 | -3.52 |
 | blocks | ss | isf_fit_residual_ps | 0.04078 | 0.05122 | +0.0104 |
 | blocks | ss | isf_kvco_ghz_per_v | 3.159 | 3.114 | -0.045 |
-| blocks | ss | jitter_ps | 7.758 | 7.639 | -0.119 |
+| blocks | ss | jitter_ps | 7.757 | 7.638 | -0.119 |
 | blocks | ss | jitter_ratio | 22 | 22 | +0 |
-| blocks | ss | lock_edge_cpu_s | 54.57 | 54.38 | -0.191 |
-| blocks | ss | lock_time_ratio0_us | 2.996 | 3.164 | +0.169 |
-| blocks | ss | lock_time_ratio1_us | 3.169 | 3.114 | -0.0555 |
+| blocks | ss | lock_edge_cpu_s | 58.96 | 57.18 | -1.78 |
+| blocks | ss | lock_time_ratio0_us | 2.996 | 3.163 | +0.168 |
+| blocks | ss | lock_time_ratio1_us | 3.169 | 3.116 | -0.0529 |
 | blocks | ss | lock_time_ratio2_us | 2.769 | 2.857 | +0.0878 |
-| blocks | ss | lock_time_ratio3_us | 3.092 | 2.816 | -0.276 |
+| blocks | ss | lock_time_ratio3_us | 3.088 | 2.816 | -0.272 |
 | blocks | ss | lock_time_ratio4_us | 3.024 | 3.035 | +0.0115 |
-| blocks | ss | lock_time_us | 3.169 | 3.164 | -0.0045 |
-| blocks | ss | model_cpu_s | 12.52 | 12.5 | -0.0269 |
+| blocks | ss | lock_time_us | 3.169 | 3.163 | -0.0055 |
+| blocks | ss | model_cpu_s | 13.5 | 15.7 | +2.2 |
 | blocks | ss | model_warnings | 3 | 11 | +8 |
-| blocks | ss | noise_cpu_s | 57.19 | 55.15 | -2.04 |
-| blocks | ss | oscillator_cpu_s | 73.13 | 72.73 | -0.402 |
-| blocks | ss | pfd_cpu_s | 3.706 | 3.79 | +0.0838 |
-| blocks | ss | pfd_pulse_ps | 88.72 | 108.4 | +19.7 |
+| blocks | ss | noise_cpu_s | 61.81 | 58.15 | -3.65 |
+| blocks | ss | oscillator_cpu_s | 82.44 | 91.59 | +9.15 |
+| blocks | ss | pfd_cpu_s | 5.055 | 4.019 | -1.04 |
+| blocks | ss | pfd_pulse_ps | 86.47 | 93.98 | +7.51 |
 | blocks | ss | phase_margin_deg | 58.27 | 58.25 | -0.0131 |
 | blocks | ss | phase_noise_10mhz_dbc | -86.94 | -87.04 | -0.1 |
 | blocks | ss | phase_noise_1mhz_dbc | -87.22 | -87.44 | -0.22 |
-| blocks | ss | pump_cpu_s | 7.107 | 7.255 | +0.148 |
-| blocks | ss | pump_filter_jitter_ps | 0.6598 | 0.6781 | +0.0183 |
+| blocks | ss | pump_cpu_s | 8.853 | 7.51 | -1.34 |
+| blocks | ss | pump_filter_jitter_ps | 0.6585 | 0.6694 | +0.0109 |
 | blocks | ss | pump_mismatch_worst_pct | 0.5762 | 0.5762 | +0 |
-| blocks | ss | pump_noise_cpu_s | 0.1797 | 0.2864 | +0.107 |
-| blocks | ss | pump_seed_cpu_s | 33.77 | 33.59 | -0.175 |
+| blocks | ss | pump_noise_cpu_s | 0.1793 | 0.1922 | +0.0129 |
+| blocks | ss | pump_seed_cpu_s | 36.41 | 35.61 | -0.805 |
 | blocks | ss | pump_sigma_other_pct | 0.7985 | 0.7985 | +0 |
 | blocks | ss | pump_sigma_pct | 0.8641 | 0.8641 | +0 |
 | blocks | ss | pump_span | 10.1 | 10.1 | +0 |
 | blocks | ss | pump_step_max_pct | 17.6 | 17.6 | +0 |
 | blocks | ss | pump_step_min_pct | 16.33 | 16.33 | +0 |
-| blocks | ss | share_bias_pct | 94.9 | 94.69 | -0.21 |
-| blocks | ss | share_filter_pct | 0.6063 | 0.6377 | +0.0314 |
-| blocks | ss | share_pump_pct | 0.1172 | 0.1503 | +0.0331 |
+| blocks | ss | share_bias_pct | 94.9 | 94.71 | -0.19 |
+| blocks | ss | share_filter_pct | 0.6063 | 0.6379 | +0.0316 |
+| blocks | ss | share_pump_pct | 0.1142 | 0.1303 | +0.0161 |
 | blocks | ss | share_ring_flicker_pct | 0.137 | 0.1382 | +0.0012 |
-| blocks | ss | share_ring_thermal_pct | 4.241 | 4.383 | +0.142 |
+| blocks | ss | share_ring_thermal_pct | 4.241 | 4.384 | +0.143 |
 | blocks | ss | tracking_b0_v30_pct | -0.8509 | -1.079 | -0.228 |
 | blocks | ss | tracking_b0_v50_pct | -0.867 | -1.096 | -0.229 |
 | blocks | ss | tracking_b0_v70_pct | -0.8444 | -1.075 | -0.231 |
@@ -438,7 +444,7 @@ Every figure that the benches printed, rows and budgets alike, with its change f
 | blocks | ss | tracking_b31_v30_pct | -0.347 | -0.4307 | -0.0837 |
 | blocks | ss | tracking_b31_v50_pct | -0.4142 | -0.4971 | -0.0829 |
 | blocks | ss | tracking_b31_v70_pct | -0.4914 | -0.5747 | -0.0833 |
-| blocks | ss | tracking_cpu_s | 61.92 | 61.89 | -0.0301 |
+| blocks | ss | tracking_cpu_s | 77.78 | 71.07 | -6.71 |
 | blocks | ss | tracking_worst_pct | -1.219 | -1.34 | -0.121 |
 | blocks | ss | unlocked_ratios | 0 | 0 | +0 |
 | blocks | ss | vco_jitter_ps | 7.729 | 7.609 | -0.12 |

@@ -29,3 +29,12 @@ The move fell to about 15%, and the dn pulse still exceeds 100 ps, because the c
 45.0 to 92.7 ps of the 2.5 to 1 window. The attempt was not run in the loop or the blocks bench, and the
 circuit is unchanged. The pulse is not a row of the specification, and phase_margin at ss, which takes the
 pulse as the detector's delay, moves from 58.27 to 58.25 degrees.
+
+## Second attempt
+
+Every reset path device and latch pull-up at three times its fins with an 11 fF delay load, together
+with new output drivers that leave each latch node with its 7 fins of driver gate, gives 86.5 and
+87.8 ps at ss with 0.15 fF, 94.0 and 95.3 ps at ss with 0.30 fF and 42.9 and 43.7 ps at ff with
+0.15 fF (pulse deck, schematic). The pulse grows by 8 to 9% with the doubled load, and it lies
+within 40 to 100 ps at every locked corner at both loads. That circuit is in circuits/pfd.sp
+(doc/failures/pfd-steering-order.md).

@@ -52,3 +52,12 @@ fb_latch, which lies in the reset path, and the reset pulse at ss reaches 100.1 
 at tt and ff with 0.15 fF, the blocks bench and the skew deck's other corners were not run on it. The circuit in circuits/pfd.sp is therefore unchanged. A fix has to speed the down
 steering edge without loading the latch node, for example a tapered dn driver of three stages whose first keeps
 the present 4 and 3 fins, with the same stages on the up side.
+
+## Second attempt
+
+The cause proved to be the order in which the detector drives the pump's two steering switches on
+each side, not the dn driver's fanout alone. The up side now closes its output switch one stage
+before it opens its dump switch, as the dn side does, and the reset path carries larger devices
+(doc/failures/pfd-steering-order.md). The loop bench at ss then settles with 0.85 ps of static
+phase error at 0.15 fF and 0.35 ps at 0.30 fF (`signoff sim signoff/hebilock.toml loop --corner ss`
+with and without `--at cwire=3e-16`, schematic), and that circuit is in circuits/pfd.sp.
