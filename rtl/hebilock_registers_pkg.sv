@@ -86,7 +86,7 @@ package hebilock_registers_pkg;
 
   // trim_constant
   localparam logic [5:0] TRIM_CONSTANT_ADDRESS = 6'h10;
-  localparam logic [15:0] TRIM_CONSTANT_RESET = 16'h260d;
+  localparam logic [15:0] TRIM_CONSTANT_RESET = 16'h31ea;
   localparam int TRIM_CONSTANT_VALUE_LSB = 0;
   localparam int TRIM_CONSTANT_VALUE_WIDTH = 16;
 

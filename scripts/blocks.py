@@ -54,6 +54,12 @@ PUMP_SEEDS = range(1, 17)
 # codes that the trim chooses at any corner, ratio and band
 TRIM_CODES = range(3, 12)
 
+# The pump gives the loop filter about a quarter less charge than its held currents, by a share that
+# differs between corners and falls by about 1% over every six codes (doc/failures/blocks-filter-charge.md).
+# The charge deck runs at two codes of the trim's range, and the model's pump takes every code's held
+# currents times the share on the line through them.
+CHARGE_CODES = (5, 11)
+
 # The ILFD's locking edges come from one ramp each way at one band and v_mid, after a hold at the
 # operating point that leaves 2 ns of divider edges past the settling of lock_range.lock_edge. The
 # lower edge lies beyond -30% at every corner, so its ramp goes twice as far in half the time and
@@ -219,6 +225,37 @@ def _numbers(tokens, line):
 def pump_currents(corner):
     currents, _ = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
     return currents
+
+
+def charge_shares(codes, shares):
+    """Share of the held currents that the pump gives the loop filter at every code, on the straight line
+    in the code through the shares measured at two or more codes."""
+    codes = np.asarray(codes, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if codes.ndim != 1 or codes.shape != shares.shape or codes.size < 2:
+        raise measure.MeasureError(f"{codes.size} codes and {shares.size} shares, needs two or more of each")
+    if not (np.all(np.isfinite(shares)) and np.all((shares > 0) & (shares < 2))):
+        raise measure.MeasureError(f"filter charge shares {shares} are not between 0 and 2")
+    if np.unique(codes).size != codes.size or codes.min() < 0 or codes.max() >= PUMP_CODES:
+        raise measure.MeasureError(f"charge codes {codes} are not distinct codes of the pump")
+    line = np.polyval(np.polyfit(codes, shares, 1), np.arange(PUMP_CODES))
+    if np.any(line <= 0):
+        raise measure.MeasureError("the filter charge share falls to zero within the codes")
+    return line
+
+
+def filter_currents(corner, held, vctrl, codes=CHARGE_CODES):
+    """Up and down currents of every code as the loop filter takes them: the held currents of the
+    pump_codes deck times the share of their mean that the charge deck gives the filter at vctrl."""
+    # the loop bench imports this module, so its charge deck is imported here
+    from loop import charge_currents, filter_charges
+
+    held = np.asarray(held, dtype=float)
+    shares = []
+    for code in codes:
+        up, down = charge_currents(*filter_charges(corner, code, vctrl))
+        shares.append((up + down) / held[code].sum())
+    return held * charge_shares(codes, shares)[:, None], shares
 
 
 PUMP_SEED_LINE = re.compile(r"^pump_seed\s+(up|down)\s+(\d+)\s+(\S+)\s*$")
@@ -401,6 +438,15 @@ def blocks(corner):
     np.savetxt(corner.folder / "pump.csv", currents, delimiter=",", header="i_up, i_down for codes 0 to 15")
     report("pump_cpu_s", child_cpu() - step)
 
+    # the model's pump delivers what the filter takes, not what a held output draws
+    step = child_cpu()
+    charge, shares = filter_currents(corner, currents, ladder[1])
+    for code, share in zip(CHARGE_CODES, shares):
+        report(f"filter_share_code{code}", share, 4)
+    np.savetxt(corner.folder / "pump_filter.csv", charge, delimiter=",",
+               header="i_up, i_down on the loop filter for codes 0 to 15")
+    report("filter_charge_cpu_s", child_cpu() - step)
+
     step = child_cpu()
     pulse = pfd_pulse(corner)
     report("pfd_pulse_ps", pulse * 1e12, 4)
@@ -432,7 +478,7 @@ def blocks(corner):
     def write_parameters(codes):
         worst, other = worst_sigma(sigmas, codes)
         try:
-            model_params.write(path, corner.name, corner.vdd, table, currents, filter_values, ladder, ilfd,
+            model_params.write(path, corner.name, corner.vdd, table, charge, filter_values, ladder, ilfd,
                                (tau, delay), pulse, worst / 100)
         except model_params.ModelParamsError as error:
             raise measure.MeasureError(f"model parameters: {error}") from None

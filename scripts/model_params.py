@@ -206,6 +206,7 @@ def write(path, corner, vdd, bands, pump, filter_values, ladder, ilfd, bias, pfd
     lines = [f"# written by scripts/model_params.py from the blocks bench at corner {corner}",
              "# ilfd: the offset is the mean free-running tracking measured at this corner, and the locking "
              "edges were measured at band 15 and v_mid and taken about the free-running point there",
+             "# pump: held currents times the share of them that the pump gives the loop filter, measured at two codes",
              "# pump_sigma: worst code current sigma over sixteen mismatch seeds at the codes the trim chooses",
              "# pump_table: relative currents of the committed tt characterisation, not re-measured",
              "# count_div2, divider: lower bounds of the highest input from the divider benches, not measured here",

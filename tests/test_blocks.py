@@ -320,3 +320,56 @@ def test_locking_deck_loads_the_bias_with_the_pump():
     assert len(pump) == 1 and pump[0].split()[-1] == "pump"
     # code 7: icp0 to icp2 high, icp3 low, and the bias block's ibias on the pump's
     assert pump[0].split()[5:10] == ["vdd", "vdd", "vdd", "0", "ibias"]
+
+
+def test_charge_shares_lie_on_the_line_through_the_measured_codes():
+    # 0.80 at code 5 and 0.74 at code 11 fall by 0.01 a code, so code 0 takes 0.85 and code 15 0.70
+    line = blocks.charge_shares([5, 11], [0.80, 0.74])
+    assert line.shape == (16,)
+    assert line[0] == pytest.approx(0.85)
+    assert line[8] == pytest.approx(0.77)
+    assert line[15] == pytest.approx(0.70)
+    assert blocks.charge_shares([11, 5], [0.74, 0.80]) == pytest.approx(line)
+    assert blocks.charge_shares([5, 11], [0.74, 0.80])[0] == pytest.approx(0.69)
+
+
+@pytest.mark.parametrize("codes, shares", [
+    ([5], [0.8]),
+    ([5, 5], [0.8, 0.7]),
+    ([5, 16], [0.8, 0.7]),
+    ([-1, 5], [0.8, 0.7]),
+    ([5, 11], [0.8, float("nan")]),
+    ([5, 11], [0.8, -0.7]),
+    ([5, 11], [0.8, 7.0]),
+    ([5, 11, 13], [0.8, 0.7]),
+    ([0, 1], [0.8, 0.2]),
+])
+def test_charge_shares_refuse_what_they_cannot_read(codes, shares):
+    with pytest.raises(measure.MeasureError):
+        blocks.charge_shares(codes, shares)
+
+
+def test_filter_currents_scale_the_held_currents_by_the_measured_share(monkeypatch):
+    import loop
+
+    held = np.array([[20e-6 * 1.17 ** k, 19.8e-6 * 1.17 ** k] for k in range(16)])
+    asked = []
+
+    # the fake filter takes 0.80 of the held sum at code 5 and 0.74 at code 11, split unequally
+    def filter_charges(_corner, code, vctrl):
+        asked.append((code, vctrl))
+        return code, None
+
+    def charge_currents(code, _charges):
+        share = {5: 0.80, 11: 0.74}[code]
+        total = share * held[code].sum()
+        return 0.6 * total, 0.4 * total
+
+    monkeypatch.setattr(loop, "filter_charges", filter_charges)
+    monkeypatch.setattr(loop, "charge_currents", charge_currents)
+    currents, shares = blocks.filter_currents(None, held, 0.35)
+    assert asked == [(5, 0.35), (11, 0.35)]
+    assert shares == pytest.approx([0.80, 0.74])
+    assert currents[5] == pytest.approx(0.80 * held[5])
+    assert currents[0] == pytest.approx(0.85 * held[0])
+    assert currents[15] == pytest.approx(0.70 * held[15])

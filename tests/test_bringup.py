@@ -40,7 +40,7 @@ def test_committed_header_is_generated_from_the_source():
 
 def test_check_fails_on_a_changed_header(tmp_path):
     header = tmp_path / "hebilock_registers.h"
-    header.write_text(registers.HEADER.read_text().replace("0x260du", "0x235eu"))
+    header.write_text(registers.HEADER.read_text().replace("0x31eau", "0x235eu"))
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "registers.py"), "--check", "--header", str(header)],
                             capture_output=True, text=True)
     assert result.returncode != 0
@@ -69,7 +69,7 @@ def test_header_compiles_as_c99_and_gives_the_sequence(tmp_path):
     subprocess.run(["cc", *bringup.C_FLAGS, "-I", str(ROOT / "sw"), str(program), "-o", str(tmp_path / "program")],
                    check=True)
     values = subprocess.run([str(tmp_path / "program")], capture_output=True, text=True, check=True).stdout.split()
-    assert values == ["566", "36", "1394", str(0x260D), "4785", "13", "32"]
+    assert values == ["566", "36", "1394", str(0x31EA), "4785", "13", "32"]
 
 
 # parsing of the harness's output

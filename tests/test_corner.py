@@ -108,16 +108,16 @@ def tap_oscillator(f_low, f_high):
 
 
 def test_logic_code_takes_the_logic_rule(monkeypatch):
-    # 5.72 and 6.10 GHz on the taps count 2929 and 3123, so delta is 194 and the lock point lies
-    # 6144 - 2929 - 3123 = 92 counts above the taps' middle. The reset curvature 20 adds
-    # (92 * 20 + 32) >> 6 = 29 quarters to 776, and 9741 * 12 * 64 // 805 = 9293 is nearest the table's
-    # 8914 (code 5). A correction of the wrong sign gives 10014 and code 6, counts of half the
-    # frequency give code 2.
-    monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.72e9, 6.10e9))
+    # 5.72 and 6.08 GHz on the taps count 2929 and 3113, so delta is 184 and the lock point lies
+    # 6144 - 2929 - 3113 = 102 counts above the taps' middle. The reset curvature 20 adds
+    # (102 * 20 + 32) >> 6 = 32 quarters to 768, and 12778 * 12 * 64 // 768 = 12778 is nearest the table's
+    # 12163 (code 7). A correction of the wrong sign gives 13939 and code 8, counts of half the
+    # frequency give code 4.
+    monkeypatch.setattr(loop, "oscillator", tap_oscillator(5.72e9, 6.08e9))
     code, counts, relative = loop.logic_code(fake_corner(), 6, LADDER)
-    assert counts == [2929, 3123]
-    assert relative == pytest.approx(9293 / 4096, abs=1e-12)
-    assert code == 5
+    assert counts == [2929, 3113]
+    assert relative == pytest.approx(12778 / 4096, abs=1e-12)
+    assert code == 7
 
 
 def test_logic_code_follows_gain_both_ways(monkeypatch):

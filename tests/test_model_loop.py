@@ -212,7 +212,7 @@ def test_register_resets_follow_the_typical_characterisation():
 
 def test_logic_registers_are_the_resets_and_the_written_table():
     constant, curvature, table = loop.logic_registers()
-    assert (constant, curvature) == (0x260D, 20)
+    assert (constant, curvature) == (0x31EA, 20)
     assert table[0] == 4096 and table[15] == round(4096 * 10.2868)
     assert len(table) == 16
 

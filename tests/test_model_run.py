@@ -355,13 +355,16 @@ def test_a_garbled_cold_start_fails(text, message):
 
 
 def test_pump_trim_bit_fault_moves_the_bandwidth(tmp_path):
+    # the fault shows only where the trim picks a code with bit 2 set, which it does at ff
     typical = CASES / "model_params_tt.txt"
-    fault = CASES / "model_params_fault_pump_trim_bit_tt.txt"
-    clean = model_run.cold_start(typical, tmp_path / "clean", ratio_codes=[4])
+    corner = CASES / "model_params_ff.txt"
+    fault = CASES / "model_params_fault_pump_trim_bit_ff.txt"
+    clean = model_run.cold_start(corner, tmp_path / "clean", ratio_codes=[4])
     faulty = model_run.cold_start(fault, tmp_path / "fault", ratio_codes=[4])
-    clean_loop = model_run.loop_model.summary(model_run.loop_rows(typical, clean, typical))
+    clean_loop = model_run.loop_model.summary(model_run.loop_rows(corner, clean, typical))
     faulty_loop = model_run.loop_model.summary(model_run.loop_rows(fault, faulty, typical))
     assert faulty[0]["icp"] == clean[0]["icp"]
+    assert int(clean[0]["icp"]) & 4
     assert clean_loop["bandwidth_max_mhz"] <= 10
     assert faulty_loop["bandwidth_max_mhz"] > 10
 

@@ -175,16 +175,19 @@ the start bit reaches the sequencer one edge after the write.
 
 | Parameter set | Ratio codes | Band | Pump code | Release (cycles) | Lock (cycles) |
 |---|---|---|---|---|---|
-| tt | 0, 1, 2, 3, 4 | 18, 14, 11, 8, 6 | 6 at every code | 567 | 675, 675, 639, 675, 675 |
-| ss | 0, 1, 2, 3, 4 | 11, 8, 5, 3, 2 | 7 at every code | 567 | 675 at every code |
-| ff | 0, 1, 2, 3, 4 | 29, 23, 19, 15, 11 | 6, 5, 5, 5, 5 | 567 | 675 at every code |
+| tt | 0, 1, 2, 3, 4 | 18, 14, 11, 8, 6 | 8 at every code | 567 | 675, 675, 639, 675, 675 |
+| ss | 0, 1, 2, 3, 4 | 11, 8, 5, 3, 2 | 9 at every code | 567 | 675 at every code |
+| ff | 0, 1, 2, 3, 4 | 29, 23, 19, 15, 11 | 7 at every code | 567 | 675 at every code |
 
 The Icarus cases of the same run chose the same bands and pump codes and declared lock at the same
-edges (2.702 µs, and 2.558 µs at tt code 2).
+edges (2.702 µs, and 2.558 µs at tt code 2). The pump codes are those of a later run,
+`python3 scripts/logic_bench.py`, after the trim constant's reset became 0x31EA (doc/logic.md). It moved
+every code up by one or two and left every cycle count of the tables as it was, and the bring-up run took
+37.0 CPU-seconds.
 
 | Case | Return codes | Outcome |
 |---|---|---|
-| ratio_change | ok, ok | band 18 and code 6 at ratio code 0, then band 6 and code 6 at ratio code 4, lock at 675 cycles after each start |
+| ratio_change | ok, ok | band 18 and code 8 at ratio code 0, then band 6 and code 8 at ratio code 4, lock at 675 cycles after each start |
 | unreachable | out_of_reach | band 0, state failed, no lock |
 | band0_beyond | out_of_reach | band 0, state failed, no lock |
 | band31_beyond | out_of_reach | band 31, state failed, no lock |

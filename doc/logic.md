@@ -101,10 +101,18 @@ g = c·M/Δ_lock, with c = 4π × 128 × 0.16 × F·VDD/(I0·R1·f_ref),
 
 which puts Icp·R1·Kvco/(2π·N) at F with N = 2·M. F is not the unity-gain frequency itself, because C2
 and C3 take part of the pump current near the crossover. With the typical filter the loop's unity gain
-is 7.75 MHz for F = 8.08 MHz, and with the pump's code 0 current and R1 of the typical
-characterisation c is 38.05. The trim_constant register holds c with eight fractional bits and resets
-to 0x260D (9741). Both reset values are computed by model/loop.py from tests/cases/model_params_tt.txt, and
-a unit test holds the registers to them.
+is 7.75 MHz for F = 8.08 MHz.
+
+I0 is the current of code 0 as the loop filter takes it, not as a held output draws it. During a pulse
+the pump's output moves with the filter, and the pump then gives the filter only about three quarters
+of the charge of its held currents, 0.763 of it at code 0 at tt (doc/pump.md,
+doc/failures/blocks-filter-charge.md). A constant taken from the held current of 20.13 µA put the loop's
+unity gain about a quarter below its aim. With the filter's code 0 current of 15.35 µA and R1 of the
+typical characterisation c is 49.92. The trim_constant register holds c with eight fractional bits and
+resets to 0x31EA (12778). Both reset values are computed by model/loop.py from
+tests/cases/model_params_tt.txt, whose pump records are the filter's currents, and a unit test holds the
+registers to them. The pump table holds each code over code 0, in which the share cancels but for its
+fall of about 1% over six codes, so the table keeps the held currents' ratios.
 
 The trim module forms Δ_lock in quarter counts, with the product κ·(512·M − count_lo − count_hi)
 rounded, and holds it between one quarter and 2^17 − 1 quarters. It then divides c·M by Δ_lock in 26
@@ -223,28 +231,31 @@ tests.
 
 ### Results
 
-The figures below come from one run of the bench through `signoff sim signoff/hebilock.toml logic`,
-with the RTL of rtl/ that trims from the gain at the lock point and the trim constant's reset of
-0x260D, on the corner sets of the blocks bench. They are model figures, with no transistor or layout
-in the loop. Lock is the time from the start write to locked, two lock windows after lock is reached,
-which is not the specification's lock time to 100 ppm. Every case passed. The Icarus cases and the
-reset test took 63.6 CPU-seconds, and the bring-up run of the same command 40.6 (doc/bringup.md), on
-8 cores at a load average of about 8.
+The figures below come from one run of the bench, `python3 scripts/logic_bench.py`, with the RTL of
+rtl/ that trims from the gain at the lock point and the trim constant's reset of 0x31EA, on the corner
+sets of the blocks bench with the pump records on the loop filter. They are model figures, with no
+transistor or layout in the loop. Lock is the time from the start write to locked, two lock windows
+after lock is reached, which is not the specification's lock time to 100 ppm. Every case passed, and
+every bring-up case. The Icarus cases and the reset test took 57.2 CPU-seconds and the bring-up run of
+the same command 37.0 (doc/bringup.md), 90.8 CPU-seconds for the command in all, on 8 cores at a load
+average of about 6.
 
 | Corner set | Ratio | Band | Pump code | Lock (µs) |
 |---|---|---|---|---|
-| tt | 0, 1, 2, 3, 4 | 18, 14, 11, 8, 6 | 6 at every ratio | 2.70, 2.70, 2.56, 2.70, 2.70 |
-| ss | 0, 1, 2, 3, 4 | 11, 8, 5, 3, 2 | 7 at every ratio | 2.70 at every ratio |
-| ff | 0, 1, 2, 3, 4 | 29, 23, 19, 15, 11 | 6, 5, 5, 5, 5 | 2.70 at every ratio |
+| tt | 0, 1, 2, 3, 4 | 18, 14, 11, 8, 6 | 8 at every ratio | 2.70, 2.70, 2.56, 2.70, 2.70 |
+| ss | 0, 1, 2, 3, 4 | 11, 8, 5, 3, 2 | 9 at every ratio | 2.70 at every ratio |
+| ff | 0, 1, 2, 3, 4 | 29, 23, 19, 15, 11 | 7 at every ratio | 2.70 at every ratio |
+
+The earlier reset of 0x260D took codes 6, 7 and 6 or 5 in the same bands.
 
 | Case | Outcome |
 |---|---|
 | unreachable | calibration_failed and out_of_reach set, no lock, stopped in state failed |
-| ratio_change | band 18 and code 6 at ratio 0, then band 6 and code 6 at ratio 4, each locked at 2.70 µs |
-| band_shift | band 5 in place of 6, code 6, locked at 2.70 µs |
-| band0_between | band 0, code 7, no flag, locked at 2.70 µs |
+| ratio_change | band 18 and code 8 at ratio 0, then band 6 and code 8 at ratio 4, each locked at 2.70 µs |
+| band_shift | band 5 in place of 6, code 8, locked at 2.70 µs |
+| band0_between | band 0, code 8, no flag, locked at 2.70 µs |
 | band0_beyond | calibration_failed and out_of_reach set, no lock |
-| band31_between | band 31, code 6, no flag, locked at 2.70 µs |
+| band31_between | band 31, code 8, no flag, locked at 2.70 µs |
 | band31_beyond | calibration_failed and out_of_reach set, no lock |
 | ilfd_outside | no lock, lock_lost set 5.16 µs after start when the acquisition limit ran out |
 

@@ -226,6 +226,45 @@ because its pump and detector come from other draws than the loop deck's.
 
 ## Results
 
+### Runs with the trim on the filter's charge
+
+These figures come from `signoff sim signoff/hebilock.toml loop --corner CORNER --out build/signoff_loop_CORNER`
+on the working tree after commit b77f0ae (schematic, the model for agreement_pct), the three corners at once on
+3 cores at a load of about 6 to 8 on the 8 cores. The circuits and the deck are those of the runs with the
+filtered bias lines below. The trim constant now resets to 49.92 in place of 38.05, because the pump gives the
+filter about three quarters of its held currents' charge (doc/failures/blocks-filter-charge.md), so the logic's
+code at N = 24 rose by two at every corner. The bench code is the bench's own rule on the held currents, which
+it only prints.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| preset band, bench vctrl (V) | 6, 0.37383 | 2, 0.35080 | 11, 0.34309 | |
+| logic and bench code, current (µA) | 7 and 5, 59.8 | 8 and 6, 58.5 | 6 and 4, 63.0 | |
+| lock_up_ua, lock_down_ua | 59.678, 59.647 | 58.520, 58.212 | 63.156, 63.133 | |
+| filter_up_ua, filter_down_ua | 45.048, 45.978 | 44.782, 39.902 | 43.901, 45.652 | |
+| zero_charge_skew_ps | -4.08 | -7.03 | -1.08 | |
+| model_pump_offset_ps, model_path_skew_ps | 1.30, -5.38 | -10.85, 3.82 | 1.80, -2.87 | |
+| vbn_change_mv, vbp_change_mv | -0.010, +0.007 | -0.009, +0.000 | -0.013, +0.032 | |
+| phase_before_step_ps | -8.64 | -9.56 | -4.06 | |
+| lock_error_ppm | 12.72 | 6.63 | 12.26 | at most 100 |
+| ref_spur_dbc | -57.11 | -58.53 | -57.93 | at most -35 |
+| power_mw | 2.21 | 1.68 | 2.96 | at most 20 at tt |
+| static_phase_error_ps | 6.71 | 10.23 | 2.13 | at most 15, stretch |
+| the same, codes 5, 6 and 4 | 4.97 | 9.74 | 0.014 | |
+| vctrl_offset_mv | -0.25 | -0.10 | 0.11 | -2 to 2 |
+| peak_after_step_ps, overshoot_ps | -110.7, -0.60 | -113.5, -2.36 | -104.5, 7.90 | |
+| settle_1ps_ns | 260 | 228 | 276 | |
+| model_settled_offset_ps | -2.82 | -5.12 | -0.30 | |
+| agreement_pct | 5.59 | 7.50 | 2.71 | at most 20 |
+| blocks_cpu_s, open_loop_cpu_s, loop_cpu_s | 185, 123, 870 | 184, 127, 817 | 196, 136, 881 | |
+| bench_cpu_s | 1179 | 1128 | 1213 | |
+| user time of the command (s) | 1183 | 1133 | 1217 | |
+
+Every row is met, and model_agreement meets the architecture's 10% at every corner. The static phase error
+at ss, 10.23 ps, lies 0.23 ps above the architecture's 10 ps budget, within the specification's 15 ps. Against
+the lower codes the settling to 1 ps after the step is 12 to 40 ns shorter, and the spur moves by -0.3, -0.2
+and +2.1 dB at tt, ss and ff.
+
 ### Runs with the filtered bias lines
 
 These figures come from `signoff sim signoff/hebilock.toml loop --corner CORNER` on the working tree

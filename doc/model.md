@@ -78,7 +78,7 @@ The blocks bench measures every record at its corner except the pump table and t
 | Record | Fields | Source at the corner |
 |---|---|---|
 | band K | f_osc at 0.30, 0.50 and 0.70·VDD | benches/vco_bands.sp, every band in groups of one transient |
-| pump K | up and down current at out = 0.5·VDD | benches/pump_codes.sp, nominal devices |
+| pump K | up and down current that the pump gives the loop filter | benches/pump_codes.sp with out held at 0.5·VDD, nominal devices, times the share from benches/pump_charge.sp |
 | pump_sigma | code current sigma as a fraction of the mean | benches/pump_seeds.sp, seeds 1 to 16 |
 | pump_table K | relative current of code K | scripts/model_params.py, the committed tt characterisation |
 | filter | R1, C1, C2, R3, C3 | circuits/loop_filter.sp values with the corner's rscale and cscale |
@@ -93,6 +93,10 @@ The blocks bench measures every record at its corner except the pump table and t
 benches/pump_seeds.sp holds one bias block feeding one pump, with mismatch = 1 on every device of both and out held at 0.5·VDD. Each seed is one ngspice run with `.option seed=N` ahead of the corner header. It sweeps the trim code at DC with the up source on and then with the down sink on. The code bits move linearly from each code to the next in twentieths of the sweep, so that every point starts from the one before. The first point starts with Newton's method, which falls back to gmin stepping by itself (doc/failures/pump-seeds-operating-point-ff.md). A fresh operating point at each code gave the same currents within 0.1% at tt, ss and ff (seeds 1, 2 and 7) in four times the CPU. The bench takes the sample sigma of each code's up and down current over seeds 1 to 16 as a percentage of their mean, and writes the table to pump_sigma.csv in its run folder.
 
 pump_sigma_pct is the worst of those sigmas over up and down at the codes that the trim chooses, codes 3 to 11 and any code that the model's own cold start picks at this corner over the five ratios. pump_sigma_other_pct is the worst at the remaining codes. The bench writes the parameter file with the sigma over codes 3 to 11, runs the cold starts, widens the codes to those that the trim picked, and writes the file again before model/loop.py reads it. The cold start itself does not read pump_sigma.
+
+#### Pump on the filter
+
+The pump gives the loop filter about a quarter less charge than its held currents (doc/failures/loop-agreement-filter-charge.md), by a share that differs between corners. The bench runs benches/pump_charge.sp through loop.filter_charges at codes 5 and 11, with the filter preset at v_mid of the pump_codes deck's ladder and the feedback at −100, 0 and +100 ps. The share of a code is its up and down currents on the filter, the slopes of the charge against the feedback's lag, over the sum of its held currents. Every code's held up and down currents are scaled by the share on the straight line in the code through the two, and written as its pump record. The bench prints the two shares as filter_share_code5 and filter_share_code11. The line's slope, about 1% over six codes, reaches the bandwidth stack through its current table term (doc/failures/blocks-filter-charge.md).
 
 #### ILFD locking edges
 
@@ -167,6 +171,8 @@ The blocks bench also prints the figures behind the pump_sigma and ilfd records,
 | ilfd_lock_low_pct, ilfd_lock_high_pct | locking edges about the operating point, percent of the input |
 | ilfd_lock_low_beyond, ilfd_lock_high_beyond | 1 where the divider held to the end of that ramp |
 | pump_seed_cpu_s, lock_edge_cpu_s | CPU time of the sixteen pump runs and of the two locking runs |
+| filter_share_code5, filter_share_code11 | share of the held currents that the pump gives the loop filter at codes 5 and 11 |
+| filter_charge_cpu_s | CPU time of the two charge runs |
 
 The ILFD's free-running frequency follows the oscillator's band curve times 1 + offset, so an input at f_osc sees the same steady detuning, 1/(1 + offset) − 1, at every band, control voltage and ring current. Where that detuning lies outside the locking range, the divider passes single edges at band steps but never holds f_osc/2, and no band or trim can lock the ratio. tb_cold_start then ends at time zero with an ilfd warning, prints divider_unlockable = 1 with the detuning, and takes the 10 µs limit as the lock time. `+full_run` (cold_start(..., full_run=True)) runs the whole cold start instead. Every other run prints divider_unlockable = 0.
 
@@ -174,9 +180,36 @@ A ratio that does not lock and hold, or that ends with the calibration flag, has
 
 Verilator builds the same testbenches with `verilator --binary --timing -Wno-fatal -Wno-ZERODLY --top-module TOP` and the file list of `model_run.sources(TOP)`. The ZERODLY warnings must be silenced, because every delay of the model is computed at run time, and none is zero.
 
-`model_run.agreement_pct(folder, skew=...)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, with the detector's path skew in seconds, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). `model_run.step_traces` returns the two traces themselves. The loop bench writes its parameter file and makes this call after it writes step_state.txt, and prints agreement_pct. The blocks bench's parameter file keeps the held currents of benches/pump_codes.sp at every code, so its bandwidth, phase margin and lock time figures take a pump about 30% stronger than the one that drives the filter, which has not been assessed. With the pump on the filter the loop bench gave agreement_pct 5.89%, 6.70% and 3.09% at tt, ss and ff, where the held currents had given 17.04%, 15.27% and 15.06% (signoff sim loop on the working tree, schematic and model, doc/loop.md). scripts/loop_design.py prints the loop at its design values through the same model.
+`model_run.agreement_pct(folder, skew=...)` reads step_state.txt, phase_after_step.csv and model_params.txt of a loop bench run folder, runs tb_step for as many reference edges as the transistor trace has after the step, with the detector's path skew in seconds, and returns the largest difference of the two phase traces as a percentage of the 100 ps step (row model_agreement). `model_run.step_traces` returns the two traces themselves. The loop bench writes its parameter file and makes this call after it writes step_state.txt, and prints agreement_pct. The blocks bench's parameter file takes the filter's charge at every code in the same way, from two codes (Pump on the filter, above). With the pump on the filter the loop bench gave agreement_pct 5.89%, 6.70% and 3.09% at tt, ss and ff, where the held currents had given 17.04%, 15.27% and 15.06% (signoff sim loop on the working tree, schematic and model, doc/loop.md). scripts/loop_design.py prints the loop at its design values through the same model.
 
 ## Results
+
+### Pump on the filter
+
+The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --corner CORNER --out build/signoff_blocks_CORNER`, on the working tree after commit b77f0ae with the pump records on the filter and the trim constant of 49.92 (schematic, the model on the parameter file that the bench wrote). The three corners ran at once at a load of about 6 to 8 on the 8 cores.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| filter_share_code5 | 0.7568 | 0.7462 | 0.7165 |
+| filter_share_code11 | 0.7502 | 0.7481 | 0.6988 |
+| pump_sigma_pct | 0.844 | 0.785 | 0.881 |
+| pump_sigma_other_pct | 0.809 | 0.800 | 0.832 |
+| ilfd_lock_low_pct | beyond −37.18 | beyond −32.30 | beyond −44.75 |
+| ilfd_lock_high_pct | +16.78 | +14.33 | +18.66 |
+| trim code at every ratio | 8 | 9 | 7 |
+| trimmed fc over the ratios (MHz) | 7.66 to 8.07 | 7.21 to 8.17 | 7.14 to 7.44 |
+| stack over the ratios | 14.2 to 14.9% | 15.0 to 16.3% | 20.4 to 21.3% |
+| bandwidth_min_mhz | 6.657 | 6.464 | 6.280 |
+| bandwidth_max_mhz | 8.826 | 8.762 | 9.439 |
+| phase_margin_deg | 61.09 | 58.66 | 61.96 |
+| lock_time_us | 3.069 | 3.149 | 2.937 |
+| jitter_ps (estimate from simulated sensitivities and device noise) | 1.439 | 1.863 | 1.299 |
+| filter_charge_cpu_s | 24.6 | 28.1 | 24.2 |
+| blocks_cpu_s | 425.5 | 343.7 | 573.3 |
+| noise_cpu_s | 64.3 | 63.6 | 67.8 |
+| user time of the command (s) | 508.4 | 424.6 | 658.6 |
+
+ff now sets the low end. Its share of 0.71 against 0.76 at tt puts its Icp·R1/VDD 4.6% below the typical set's, and the share's fall over the codes gives a current table term of 2.6%.
 
 ### Measured pump sigma and locking edges
 
@@ -188,10 +221,10 @@ The blocks bench in the sign-off run of `bash .ci/run` on a clean clone of commi
 | pump_sigma_other_pct | 0.834 | 0.798 | 0.843 |
 | ilfd_lock_low_pct | beyond −38.45 | beyond −31.84 | beyond −43.88 |
 | ilfd_lock_high_pct | +16.58 | +13.60 | +18.38 |
-| bandwidth_min_mhz | 6.747 | 6.278 | 6.775 |
-| bandwidth_max_mhz | 8.738 | 8.937 | 8.953 |
-| phase_margin_deg | 61.24 | 58.27 | 62.52 |
-| lock_time_us | 2.984 | 3.169 | 2.938 |
+| bandwidth_min_mhz, held currents | 6.747 | 6.278 | 6.775 |
+| bandwidth_max_mhz, held currents | 8.738 | 8.937 | 8.953 |
+| phase_margin_deg, held currents | 61.24 | 58.27 | 62.52 |
+| lock_time_us, held currents | 2.984 | 3.169 | 2.938 |
 
 | CPU of the bench (s) | tt | ss | ff |
 |---|---|---|---|
@@ -268,7 +301,7 @@ The bias records of tests/cases/model_params_{tt,ss,ff}.txt give time constants 
 
 The lock time counts from reset release and holds the APB writes of bring-up (about 0.2 µs), the calibration sequence (about 2.1 µs, the ring bias settling of the bias record included) and the acquisition. In the three blocks bench runs above the output reaches 100 ppm between 2.58 and 3.10 µs.
 
-With tests/faults/pump_trim_bit.patch the pump at tt gives 1.262 times the clean current at codes 4 and 5 (benches/pump_code.sp on the patched and clean schematic). The tt set with codes 4 to 7 and 12 to 15 scaled by that ratio, tests/cases/model_params_fault_pump_trim_bit_tt.txt, gives bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52 (`python3 scripts/model_run.py` on it), so the fault fails bandwidth_high, which the clean blocks bench at tt passes at 9.01 MHz. On a copy of the project with the patch applied, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) gave bandwidth_max_mhz = 10.84 and bandwidth_min_mhz = 4.52, against 9.01 and 6.47 on the clean project.
+With tests/faults/pump_trim_bit.patch the pump gives 1.262 times the clean current at codes 4 and 5 at tt and 1.225 times at ff (benches/pump_code.sp on the patched and clean schematic). The fault shows only where the trim picks a code with bit 2 set. On held currents the trim picked codes 5 and 6, and a patched copy of the blocks bench at tt gave bandwidth_max_mhz = 10.84 against 9.01 on the clean project. With the trim constant on the filter's charge the trim picks code 8 at tt and 9 at ss, where bit 2 is clear, and code 7 at ff, so the sign-off catches the fault at ff. On a patched copy of the working tree the blocks bench at ff (`signoff sim signoff/hebilock.toml blocks --corner ff`, schematic and model) gave bandwidth_max_mhz = 10.79 and bandwidth_min_mhz = 4.89, against 9.44 and 6.28 on the clean tree. The ff set with codes 4 to 7 and 12 to 15 scaled by 1.225, tests/cases/model_params_fault_pump_trim_bit_ff.txt, gives bandwidth_max_mhz = 10.90 and bandwidth_min_mhz = 4.77 (`python3 scripts/model_run.py` on it, with the set's typed-in pump sigma of 2%), where the clean ff set gives 9.69 and 6.02.
 
 With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a patched copy of this revision, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of 49.6 to 78.2% over the nine points and locking edges of −18.1% and beyond +19.8% about the input at band 15 and v_mid. The model took them as the record `ilfd 0.65353 -0.51295 -0.28773`, a range to one side of the free-running point, which holds the steady detuning of −39.5%. Every cold start locked, and the bench printed lock_time_us = 3.04, which meets lock_time, and tracking_worst_pct = 78.19, which misses ilfd_tracking. At ss the same copy measured edges of −0.93% and +0.27%, so no ratio locked and lock_time read 10 µs, which is how the sign-off catches the fault (doc/failures/fault-ilfd-full-fin-edges.md). The transistor divider bench agrees that the slip does not break lock (doc/divider_lock.md). At ss, in the sign-off run of commit 66e5886, the same bench measured the edges as −0.93% and +0.27%, no cold start locked, and lock_time read its 10 µs limit, which catches the fault.
 

@@ -138,20 +138,22 @@ The code current spread comes from `make bias-seeds CORNER=X` (scripts/bias_seed
 
 At codes 3 to 11 the pump's own share is 0.40 to 0.58% up and 0.55 to 0.96% down at tt, 0.41 to 0.60% and 0.61 to 1.02% at ss, and 0.39 to 0.59% and 0.54 to 0.97% at ff. The down side carries two mirror pairs to the up side's one, and it is largest at codes 4, 8 and 9, where the degeneration is least. The code currents meet 1.4% at every code at ff, at all but codes 8 and 9 (down) at tt, and at codes 3, 5, 6, 7 and 11 at ss, where the reference alone spreads by 1.42% (doc/failures/pump-reference-share.md). The sigma of (I_up − I_down) over their mean lies between 0.49% and 0.96% at tt, 0.53% and 1.10% at ss and 0.50% and 0.97% at ff, and its mean within 0.31% at tt and ff and 0.73% at ss. The lowest ibias over all seeds and codes is 0.491·VDD at tt, 0.579·VDD at ss and 0.437·VDD at ff. The sweeps took 153, 75 and 180 CPU-seconds at tt, ss and ff.
 
-The register table's reset values (rtl/registers.toml, pump_table), the model's table (scripts/model_params.py) and the pump records of tests/cases/model_params_tt.txt come from benches/pump_codes.sp in the blocks bench at tt, as the mean of the up and down currents over code 0. The reset of trim_constant, 38.05, follows from that characterisation through model/loop.py. The blocks bench (`signoff sim signoff/hebilock.toml blocks --corner X --out build/signoff_X`) then gives the rows below.
+The register table's reset values (rtl/registers.toml, pump_table) and the model's table (scripts/model_params.py) come from benches/pump_codes.sp in the blocks bench at tt, as the mean of the up and down currents over code 0. In the loop the pump gives the filter only about three quarters of the charge of those held currents, 0.763 of it at code 0, 0.757 at code 5 and 0.750 at code 11 at tt (benches/pump_charge.sp, schematic, doc/failures/blocks-filter-charge.md). The share falls by about 1% over six codes, so the table's relative currents hold within 1.1% at the codes that the trim picks at tt, and the table was kept. The pump records of tests/cases/model_params_tt.txt are the held currents times that share, as the blocks bench measures it at codes 5 and 11, and the reset of trim_constant, 49.92, follows from their code 0 current of 15.35 µA through model/loop.py, so that the trim aims at the charge that the filter takes. The blocks bench (`signoff sim signoff/hebilock.toml blocks --corner X --out build/signoff_blocks_X`, schematic and model, working tree after commit b77f0ae) then gives the rows below.
 
 | Row | tt | ss | ff |
 |---|---|---|---|
-| pump_span | 10.29 | 10.13 | 10.33 |
-| pump_step_low (%) | 16.73 | 16.35 | 16.52 |
-| pump_step_high (%) | 16.97 | 17.41 | 16.92 |
-| pump_mismatch_worst_pct at 0.50·VDD | 0.10 | 0.89 | 0.07 |
-| bandwidth_low (MHz) | 6.49 | 6.08 | 6.52 |
-| bandwidth_high (MHz) | 8.99 | 9.12 | 9.21 |
-| phase_margin (°) | 60.8 | 57.8 | 62.2 |
-| CPU of the bench (s) | 151 | 150 | 162 |
+| pump_span | 10.29 | 10.10 | 10.33 |
+| pump_step_low (%) | 16.73 | 16.33 | 16.51 |
+| pump_step_high (%) | 16.97 | 17.60 | 16.92 |
+| pump_mismatch_worst_pct at 0.50·VDD | 0.10 | 0.58 | 0.06 |
+| filter share at codes 5 and 11 | 0.757, 0.750 | 0.746, 0.748 | 0.717, 0.699 |
+| trim code at every ratio | 8 | 9 | 7 |
+| bandwidth_low (MHz) | 6.66 | 6.46 | 6.28 |
+| bandwidth_high (MHz) | 8.83 | 8.76 | 9.44 |
+| phase_margin (°) | 61.1 | 58.7 | 62.0 |
+| CPU of the bench (s) | 508 | 425 | 659 |
 
-The model's stack still takes three times the 2% budget of pump code current sigma, not the sweep's figures.
+With the held currents in the model and the constant of 38.05 from them, the sign-off run of commit 5a6bb8e gave 6.75, 6.28 and 6.78 MHz, 8.74, 8.94 and 8.95 MHz and 61.2°, 58.3° and 62.5°, at trim codes 6, 7 and 5.
 
 ## loop_filter
 

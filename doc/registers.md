@@ -21,7 +21,7 @@ hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is alwa
 | 0x0a | gain_low_count | count | 14:0 | ro | 0 | Rising and falling fcnt edges over 128 reference cycles at v_trim_lo. |
 | 0x0c | gain_high_count | count | 14:0 | ro | 0 | Rising and falling fcnt edges over 128 reference cycles at v_trim_hi. |
 | 0x0e | lock_count | count | 14:0 | ro | 0 | Rising fcnt edges in the last lock window of 32 reference cycles, against a target of 32·M. |
-| 0x10 | trim_constant | value | 15:0 | rw | 0x260d | The constant c of the trim, unsigned with 8 fractional bits. The trim looks for the pump table entry nearest c·M/Δ_lock, with Δ_lock from the gain_curvature register. |
+| 0x10 | trim_constant | value | 15:0 | rw | 0x31ea | The constant c of the trim, unsigned with 8 fractional bits. The trim looks for the pump table entry nearest c·M/Δ_lock, with Δ_lock from the gain_curvature register. |
 | 0x12 | override | band_manual | 0 | rw | 0 | Use the band field and skip the band search. The gain counts and their checks still run. |
 |  |  | icp_manual | 1 | rw | 0 | Use the icp field in place of the trim result. |
 |  |  | band | 8:4 | rw | 0 | Manual band code. |

@@ -52,4 +52,4 @@ The currents come from the loop bench runs below (schematic). The deck's CPU com
 
 Every row of the loop bench is met at the three corners, and model_agreement meets the architecture's 10%. The transistor loop's figures do not change, since its deck is the same. The model's first 15 reference cycles after the step now lie within 2.1 ps of the transistors' at ss and 1.1 ps at ff, where the held currents left 17 ps at tt six cycles after the step. The largest difference moved to the tail, +6.70 ps 156 ns after the step at ss and +3.09 ps 384 ns after it at ff, where the model settles 5.4 ps and 2.8 ps above the transistors (−4.35 against −9.71 ps at ss and +1.33 against −1.43 ps at ff over the last 25 reference cycles). The model's trace at tt was not kept. The runs took place at a load of 5 to 7 on the 8 cores.
 
-The blocks bench's own model, for the bandwidth, phase margin and lock time rows, still takes the held currents of benches/pump_codes.sp at every code. Its bandwidth and phase margin figures therefore take a pump about 30% stronger than the one on the filter, and how far they move has not been assessed.
+The blocks bench's own model, for the bandwidth, phase margin and lock time rows, took the held currents of benches/pump_codes.sp at every code. It now takes them times the share that the charge deck gives at two codes, and the trim constant was raised to match (doc/failures/blocks-filter-charge.md).
