@@ -56,7 +56,9 @@ SKEW_LIMIT = 1e-9
 # than a held output, so the model's pump currents at the lock point come from this deck.
 CHARGE_SKEWS = (-100e-12, 0.0, 100e-12)
 CHARGE_START_PERIODS = 1
-CHARGE_MAX_STEP = "4p"
+# 4 ps stopped the ff run on a time step too small at a reference edge once the detector drove
+# its steering switches in order, so the step is 3 ps (doc/failures/pump-charge-timestep-ff.md)
+CHARGE_MAX_STEP = "3p"
 
 PUMP_LOCK_LINE = re.compile(r"^pump_lock_(up|down)\s+(\S+)\s*$")
 

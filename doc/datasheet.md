@@ -251,30 +251,28 @@ into the gates of the blocks it drives, so the oscillator carries the ILFD's inj
 inputs of count_div2 and outbuf. The budget is the architecture's table of power at 6 GHz, typical,
 which gives the detector and the pump one share together.
 
-The figures come from `python3 scripts/power_blocks.py tt`, then `python3 scripts/power_blocks.py ss
-ff`, the commands behind `make power-blocks` (schematic, mismatch = 0, circuits of this revision).
+The figures come from `python3 scripts/power_blocks.py tt ss ff`, the command behind `make power-blocks`,
+on a clean clone of commit 16bc3de (schematic, mismatch = 0).
 
 | Block | Budget (mW) | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|---|
-| vco | 2.0 | 1.030 | 0.776 | 1.425 |
+| vco | 2.0 | 1.030 | 0.776 | 1.426 |
 | ilfd | 0.7 | 0.446 | 0.340 | 0.616 |
 | count_div2 | 0.2 | 0.003 | 0.003 | 0.004 |
 | divider | 0.4 | 0.007 | 0.006 | 0.008 |
-| pfd | | 0.002 | 0.002 | 0.002 |
-| pump | | 0.112 | 0.101 | 0.128 |
-| pfd and pump | 0.2 | 0.114 | 0.103 | 0.130 |
+| pfd | | 0.003 | 0.003 | 0.004 |
+| pump | | 0.144 | 0.097 | 0.163 |
+| pfd and pump | 0.2 | 0.148 | 0.100 | 0.166 |
 | bias | 0.15 | **0.496** | 0.388 | 0.648 |
 | outbuf with its 20 fF | 0.5 | 0.078 | 0.069 | 0.089 |
-| sum | 4.15 | 2.173 | 1.684 | 2.919 |
-| band, pump code | | 6, 5 | 2, 6 | 11, 4 |
-| vctrl (V) | | 0.3771 | 0.3552 | 0.3531 |
-| CPU of the ngspice runs (s) | | 195 | 194 | 207 |
+| sum | 4.15 | 2.207 | 1.682 | 2.958 |
+| band, pump code | | 6, 7 | 2, 8 | 11, 6 |
+| vctrl (V) | | 0.3775 | 0.3558 | 0.3531 |
+| CPU of the ngspice runs (s) | | 259 | 249 | 266 |
 
-The sums agree with the loop bench's power_mw of the sign-off run, 2.173, 1.684 and 2.919 mW, to
-the four digits that it prints, so splitting the supply moves no current. The bias block takes
-0.496 mW against its share of 0.15 mW, because its vbn and vbp loops force 266 µA and 220 µA
-straight into the rings' bias diodes (doc/failures/power-bias-budget.md). Every other block is
-within its share, and the sum is within the table's 4.15 mW.
+The bias block takes 0.496 mW against its share of 0.15 mW, because its vbn and vbp loops force
+266 µA and 220 µA straight into the rings' bias diodes (doc/failures/power-bias-budget.md). Every
+other block is within its share, and the sum is within the table's 4.15 mW.
 
 ## Output clock
 
@@ -284,8 +282,8 @@ clk_out, and it exceeds VDD by 13 to 23 mV.
 
 | clk_out into 20 fF | tt | ss | ff |
 |---|---|---|---|
-| frequency (GHz) | 6.0009 | 6.0020 | 5.9999 |
-| duty cycle at VDD/2 (%) | 49.4 | 49.3 | 48.6 |
+| frequency (GHz) | 6.0026 | 6.0029 | 6.0034 |
+| duty cycle at VDD/2 (%) | 49.3 | 49.3 | 48.5 |
 | swing (mV) | 718 | 678 | 758 |
 | swing (% of VDD) | 102.6 | 102.0 | 103.1 |
 
