@@ -40,79 +40,72 @@ The corners are tt (0.7 V, 25 °C), ss (0.665 V, 110 °C, R +15%, C +10%) and ff
 R −15%, C −10%). Figures marked schematic come from hand-written transistor netlists with {cwire}
 on every local net and no extracted layout, simulated in ngspice 45 on the ASAP7 BSIM-CMG models.
 Figures marked model come from the real-number model with parameters that the blocks bench
-measured on the schematic at the same corner. Every figure in the table comes from the sign-off run
-of `bash .ci/run` on a clean clone of commit 38f4df0, whose circuits, benches and logic are those of
-this revision. The loop bench runs the pump code that the logic's trim rule picks from its gain counts,
-5, 6 and 4 at tt, ss and ff, and prints its own rule's code beside it (5, 6 and 3).
+measured on the schematic at the same corner. Figures marked layout come from the routed logic of
+the kit's OpenROAD flow. Every figure in the table comes from the sign-off run of `bash .ci/run` on a
+clean clone of commit 242ec0b, which ended in SIGNOFF PASS. The loop bench runs the pump code that the
+logic's trim rule picks from its gain counts, 7, 8 and 6 at tt, ss and ff.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | blocks, schematic |
-| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.34 | 7.12 | 9.54 | blocks, schematic |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.7 | 55.2 | 80.4 | blocks, schematic |
+| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.34 | 7.11 | 9.55 | blocks, schematic |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.6 | 55.3 | 80.2 | blocks, schematic |
 | divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_low, schematic with mismatch |
 | divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | divider_high, schematic with mismatch |
 | pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.10 | 10.33 | blocks, schematic |
 | pump_step_low, least step (%) | at least 12 | 16.7 | 16.3 | 16.5 | blocks, schematic |
 | pump_step_high, largest step (%) | at most 22 | 17.0 | 17.6 | 16.9 | blocks, schematic |
-| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.75 | 6.28 | 6.78 | blocks, model |
-| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.74 | 8.94 | 8.95 | blocks, model |
-| phase_margin, least after trim (°) | at least 55 | 61.2 | 58.3 | 62.5 | blocks, model |
-| jitter, 10 kHz to 100 MHz, worst ratio, estimate (ps rms) | at most 5 | 6.21 | 7.76 | 5.03 | blocks, model on schematic sensitivities and device noise |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 2.98 | 3.17 | 2.94 | blocks, model with the logic |
-| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 18.1 | 9.9 | 38.0 | loop, schematic |
-| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −56.7 | −58.4 | −57.4 | loop, schematic |
-| power at 6 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.17 | 1.68 | 2.92 | loop, schematic |
-| static_phase_error, stretch (ps) | at most 15 | 5.31 | 9.71 | 1.43 | loop, schematic |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 17.04 | 15.27 | 15.06 | loop, schematic and model |
+| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.61 | 6.45 | 6.33 | blocks, model |
+| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.87 | 8.78 | 9.39 | blocks, model |
+| phase_margin, least after trim (°) | at least 55 | 61.0 | 58.6 | 62.0 | blocks, model |
+| jitter, 10 kHz to 100 MHz, worst ratio, estimate (ps rms) | at most 5 | 1.44 | 1.86 | 1.29 | blocks, model on schematic sensitivities and device noise |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.07 | 3.15 | 2.94 | blocks, model with the logic |
+| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 7.3 | 9.0 | 65.5 | loop, schematic |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −59.0 | −58.4 | −59.7 | loop, schematic |
+| power at 6.0 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.21 | 1.68 | 2.96 | loop, schematic |
+| static_phase_error, stretch (ps) | at most 15 | 2.29 | 1.51 | 4.10 | loop, schematic |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 1.00 | 9.99 | 3.07 | loop, schematic and model |
+| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.43 | −1.18 | 0.64 | blocks, schematic |
+| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0058 | 0.0529 | 0.0034 | blocks, schematic |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.25 | −0.08 | 0.17 | loop, schematic |
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.49 | −1.22 | 0.57 | blocks, schematic |
-| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0014 | 0.0138 | 0.00014 | blocks, schematic |
-| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.13 | −0.01 | 0.18 | loop, schematic |
+| bringup, failed cases of the C bring-up code | 0 | 0 | | | logic, C code on the model with the logic in Verilator |
+| flow_setup_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0247 | | | flow, layout |
+| flow_hold_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0198 | | | flow, layout |
+| flow_violations, after detailed routing | 0 | 0 | | | flow, layout |
 
-The divider benches run the oscillator, the ILFD and the bias block with every device's threshold
-offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). In that sign-off run
-the divider benches' own runs took 1.7 to 2.5 CPU-minutes a corner, all with 0 unlocked points, and the loop bench 15.1 to 16.6,
-within the architecture's 8 and 25. With its noise budget the blocks bench took 6.3, 5.3 and 8.7 CPU-minutes at tt, ss
-and ff in `signoff sim` runs against its 8 (signoff/pending blocks_cpu, doc/cpu_time.md). The whole .ci/run took 38.2 minutes of wall time on 8 cores and 129.7 CPU-minutes
-of user time, within the architecture's 220. The loop bench runs 440 ns, ten reference
-cycles before the 100 ps step and 100 after it, of which the last 25 are the figure window
-(doc/loop.md). The flow meets its rows but takes 1,230 CPU-s
-against its 10 minutes (doc/flow.md). The logic bench runs the C bring-up code of sw/
-against the logic and its model in Verilator for the row bringup (doc/bringup.md). Every row that is
-missed or not measured stands in signoff/pending with its figure and reason, together with the
-design budgets of the architecture that are not met yet. The mismatch sweeps, the ILFD's locking
-range and the crossings of the specification's ranges are recorded in doc/rings.md, doc/bias.md,
-doc/pump.md, doc/divider_lock.md, doc/equivalence.md and doc/crossings.md. The blocks bench measures
-the pump's code currents over sixteen seeds at its corner and the model stacks three times that
-sigma, 0.84%, 0.86% and 0.85% at tt, ss and ff against 1.4% (pump_sigma_pct at the codes that the trim chooses, schematic).
-It also measures the ILFD's locking edges at band 15 and v_mid and hands them to the model. `make
-bias-seeds` gives the pump's code current sigma at most 0.96% at codes 3 to 11 and 1.10% at the
-others over tt, ss and ff, against 1.4% and 3% (schematic, doc/pump.md). `make loop-mismatch` at tt,
-seed 7, locks within 14.06 ppm with a static phase error of 0.99 ps (schematic, doc/loop.md). In
-`make divider-seeds` every one of the 96 seeded lock runs and the 6 nominal ones held every band on
-the bias block before its amplifiers were stacked, and on the present one the ILFD's free-running
-tracking sigma over sixteen seeds is 0.66% to 1.09% at every corner and end and the ring bias sigma
-1.26% to 2.82% (make divider-tracking, schematic, doc/divider_lock.md). Random jitter and phase noise
-are estimates from simulated sensitivities and device noise (doc/noise.md), and the jitter row is
-missed, set by the noise of the ring bias lines (doc/failures/jitter-bias-line-noise.md,
-doc/failures/bias-line-filter-loop-drift.md). `make wireload` runs every corner bench at 0.15 and
-0.30 fF of wire load, and every measured row holds its verdict at both (schematic, doc/wireload.md).
+The jitter row and the phase noise are estimates from simulated sensitivities and device noise
+(doc/noise.md). The divider benches run the oscillator, the ILFD and the bias block with every
+device's threshold offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). In
+the same run the benches took 8.5, 7.1 and 12.3 CPU-minutes a corner for blocks, 19.2, 18.5 and 20.2 for the loop,
+1.9 to 2.9 for each divider bench, 1.6 for the logic with its bring-up run and 18.4 for the
+flow, and the whole .ci/run took 50.6 minutes of wall time on 8 cores and 198.2 CPU-minutes of
+user time, against the architecture's 220 (doc/cpu_time.md). The blocks bench and the flow are over
+their own budgets and stand in signoff/pending.
 
-The sign-off plants four faults in copies of the project, each a patch in tests/faults/:
+signoff/pending lists every row that is missed or not measured, with its figure and reason, and the
+design budgets of the architecture that are not met yet: the free-running phase noise, the flow's
+CPU time, the doubled wire load not yet rerun as a whole, the ILFD's upper locking edge at 110 °C with
+fast transistors, the oscillator gain, the range budget at ff, the bias block's power, the crossings
+left to run, the equivalence run and the blocks bench's CPU time. The mismatch sweeps, the ILFD's
+locking range and the crossings of the specification's ranges are recorded in doc/rings.md,
+doc/bias.md, doc/pump.md, doc/divider_lock.md, doc/equivalence.md and doc/crossings.md.
+
+The sign-off plants five faults in copies of the project, each a patch in tests/faults/:
 band_search_farther (the band search keeps the farther neighbour, caught by logic_bench),
-pump_trim_bit (a pump trim bit of the wrong weight, caught by bandwidth_high),
-ilfd_injection_rotation (the ILFD's second and third tails on each other's taps, aimed at
-divider_lock_low) and ilfd_full_fin (the ILFD's starving devices at full fins, aimed at lock_time).
-The full-fin divider still divides by two under injection at tt and ff, where lock_time does not
-move, but at ss its measured locking range is under 1% and lock_time reads the cold start's 10 µs
-limit, which catches the fault (doc/failures/fault-ilfd-full-fin-edges.md).
+pump_trim_bit (a pump trim bit of the wrong weight, caught by bandwidth_high at ff, where the trim
+picks a code with that bit set), ilfd_injection_rotation (the ILFD's second and third tails on each
+other's taps, caught by divider_lock_low), ilfd_full_fin (the ILFD's starving devices at full fins,
+caught by lock_time at ss, doc/failures/fault-ilfd-full-fin-edges.md) and flow_count_period_units
+(the fcnt clock's period written in ns in the flow's constraints, which are in ps, caught by
+flow_setup_slack). In that run all five were caught.
 
-The tuning curves at tt, ss and ff and the lock transient at tt in doc/plots/ are written by `make
-plots RUNS=path/build/signoff` (scripts/plots.py) from the run folders of the sign-off run of .ci/run
-on a clean clone of commit 66e5886 (doc/datasheet.md).
+The tuning curves at tt, ss and ff, the lock transient at tt and the phase noise by source in
+doc/plots/ are written by `make plots RUNS=path/build/signoff` (scripts/plots.py) from the run folders
+of a sign-off run (doc/datasheet.md names the run of each), and doc/plots/flow_layout.png by
+flow/image.py from the flow bench's routed block (doc/flow.md).
 
 ## Use
 

@@ -68,6 +68,29 @@ The faults reran the logic bench once and the blocks bench at each corner for pu
 ilfd_full_fin, and the blocks benches of ilfd_full_fin stopped before their model
 (doc/failures/fault-ilfd-full-fin-edges.md).
 
+## Sign-off run of commit 242ec0b
+
+The sign-off run of `bash .ci/run` on a clean clone of commit 242ec0b on 8 cores, with an empty HOME,
+took 50.6 minutes of wall time and 198.2 CPU-minutes of user time, the rows in 1364 s and the faults in 1566 s, and ended in SIGNOFF PASS. It
+holds the filtered bias lines, the detector that drives its steering switches in order, the filter
+charge deck, the bring-up run and the flow with its layout fault. The benches' own printed CPU in
+seconds is below. blocks is blocks_cpu_s with model_cpu_s and noise_cpu_s, and logic is logic_cpu_s
+with bringup_cpu_s.
+
+| Bench | Budget (s) | tt | ss | ff |
+|---|---|---|---|---|
+| blocks, whole | 480 | 507 | 427 | 738 |
+| blocks, filter charge runs | | 33 | 34 | 34 |
+| loop, bench_cpu_s | 1500 | 1149 | 1108 | 1214 |
+| divider_low | 480 | 136 | 116 | 170 |
+| divider_high | 480 | 142 | 130 | 176 |
+| logic, with the bring-up run (no corners) | 180 and 180 | 56 and 42 | | |
+| flow, flow_cpu_s (no corners, one thread) | 600 | 1106 | | |
+
+The blocks bench at tt and ff and the flow are over their budgets (signoff/pending blocks_cpu and
+flow). An earlier sign-off run of commit 16bc3de stopped at ff on the filter charge deck
+(doc/failures/pump-charge-timestep-ff.md), and its benches at tt and ss took CPU within 10% of these.
+
 ## Sign-off run of commit 38f4df0
 
 The sign-off run of `bash .ci/run` on a clean clone of commit 38f4df0, with the noise budget in the blocks bench and four faults, took 38.2 minutes of wall time and 129.7 CPU-minutes of user time on 8 cores, the rows in 1310 s and the faults in 916 s, while `make wireload` ran beside it on three more cores. The benches' own printed CPU in seconds is below. blocks_cpu_s is the blocks bench's ngspice work before its model, and the whole blocks bench with the model and the noise budget took 377, 319 and 523 CPU-seconds in `signoff sim` runs of the same code (doc/noise.md).

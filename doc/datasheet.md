@@ -145,8 +145,8 @@ The model's cold start to 100 ppm, band search and trim included, is the row loc
 ## Performance
 
 Every figure in the table below comes from the sign-off run of .ci/run on a clean clone of commit
-38f4df0, whose circuits, benches, logic and model are those of this revision. Its figures match
-those of the sign-off run of commit 66e5886, with the same circuits, in every row that both measured. Schematic figures are
+242ec0b, whose circuits, benches, logic and model are those of this revision. Layout figures come
+from the routed logic of the kit's OpenROAD flow (doc/flow.md). Schematic figures are
 ngspice runs of the hand-written netlists with {cwire} on every local net. Model figures come from the
 real-number model with the parameters that the blocks bench measured on the schematic at the same
 corner, and model with the logic means that hebilock_ctrl runs the calibration around it. The loop
@@ -154,50 +154,50 @@ bench closes the whole core on transistors at N = 24 from preset codes and volta
 step on the reference (doc/loop.md). The margin is the distance of the worst corner's figure from the
 limit, in the row's unit.
 
-| Row | Limit | tt | ss | ff | Margin | Source | Largest move at 0.30 fF of wire load |
-|---|---|---|---|---|---|---|---|
-| range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | 0.41 | blocks, schematic | 3.589 to 3.59 at ff, margin -0.00169 |
-| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.34 | 7.12 | 9.54 | 1.12 | blocks, schematic | 8.342 to 8.272 at tt, margin -0.0696 |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.7 | 55.2 | 80.4 | 45.2 | blocks, schematic | 80.38 to 79.8 at ff, margin -0.576 |
-| divider_lock_low, unlocked bands at 0.30·VDD, seeds 101 to 103 | 0 | 0 | 0 | 0 | none unlocked | divider_low, schematic with mismatch | no move at any corner |
-| divider_lock_high, unlocked bands at 0.70·VDD, seeds 201 to 203 | 0 | 0 | 0 | 0 | none unlocked | divider_high, schematic with mismatch | no move at any corner |
-| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.10 | 10.33 | 1.60 | blocks, schematic | no move at any corner |
-| pump_step_low, least step (%) | at least 12 | 16.7 | 16.3 | 16.5 | 4.3 | blocks, schematic | no move at any corner |
-| pump_step_high, largest step (%) | at most 22 | 17.0 | 17.6 | 16.9 | 4.4 | blocks, schematic | no move at any corner |
-| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.75 | 6.28 | 6.78 | 0.28 | blocks, model | 6.278 to 6.272 at ss, margin -0.00622 |
-| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.74 | 8.94 | 8.95 | 1.05 | blocks, model | 8.937 to 8.943 at ss, margin -0.00585 |
-| phase_margin, least after trim (°) | at least 55 | 61.2 | 58.3 | 62.5 | 3.3 | blocks, model | 58.27 to 58.25 at ss, margin -0.0131 |
-| jitter, 10 kHz to 100 MHz, worst ratio (ps rms) | at most 5 | 6.21 | 7.76 | 5.03 | −2.76, missed | blocks, model on schematic sensitivities and device noise, estimate | 5.03 to 5.07 at ff, margin −0.039 |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 2.98 | 3.17 | 2.94 | 1.83 | blocks, model with the logic | 2.984 to 3.048 at tt, margin -0.0641 |
-| lock_typical, 24 clk_out periods against the reference period (ppm) | at most 100, tt | 18.1 | | | 81.9 | loop, schematic | 18.12 to 19.21 at tt, margin -1.09 |
-| lock, the same at every corner (ppm) | at most 100 | 18.1 | 9.9 | 38.0 | 62.0 | loop, schematic | 9.885 to 11.86 at ss, margin -1.97 |
-| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −56.7 | −58.4 | −57.4 | 21.7 | loop, schematic | -57.35 to -56.54 at ff, margin -0.81 |
-| power at 6.0 GHz, buffer and 20 fF included (mW) | at most 20, tt | 2.17 | 1.68 | 2.92 | 17.83 | loop, schematic | 2.173 to 2.185 at tt, margin -0.012 |
-| static_phase_error, stretch (ps) | at most 15 | 5.31 | 9.71 | 1.43 | 5.29 | loop, schematic | 9.707 to 13.17 at ss, margin -3.46 |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 17.04 | 15.27 | 15.06 | 2.96 | loop, schematic and model | 15.27 to 17.81 at ss, margin -2.54 |
-| logic_bench, failed checks of 23 cases | 0 | 0 | | | none failed | logic, model with the logic | |
-| logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | flagged | logic, model with the logic | |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | none unknown | logic, Icarus | |
-| bringup, failed steps of the C bring-up code | 0 | not measured | | | | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 ns, at most 0 | not measured | | | | | |
-| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.49 | −1.22 | 0.57 | 1.78 | blocks, schematic | -1.219 to -1.34 at ss, margin -0.121 |
-| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0015 | 0.0138 | 0.00014 | 0.086 | blocks, schematic | 0.01376 to 0.01405 at ss, margin -0.00029 |
-| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.13 | −0.01 | 0.18 | 1.82 | loop, schematic | 0.1768 to 0.2268 at ff, margin -0.05 |
+| Row | Limit | tt | ss | ff | Margin | Source |
+|---|---|---|---|---|---|---|
+| range_low, lowest f_osc over all bands (GHz) | at most 4.0 | 2.76 | 2.11 | 3.59 | 0.41 | blocks, schematic |
+| range_high, highest f_osc over all bands (GHz) | at least 6.0 | 8.34 | 7.11 | 9.55 | 1.11 | blocks, schematic |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 69.6 | 55.3 | 80.2 | 45.3 | blocks, schematic |
+| divider_lock_low, unlocked bands at 0.30·VDD, one fixed seed | 0 | 0 | 0 | 0 | none | divider_low, schematic with mismatch |
+| divider_lock_high, unlocked bands at 0.70·VDD, one fixed seed | 0 | 0 | 0 | 0 | none | divider_high, schematic with mismatch |
+| pump_span, code 15 over code 0 | 8.5 to 12 | 10.29 | 10.10 | 10.33 | 1.60 | blocks, schematic |
+| pump_step_low, least step (%) | at least 12 | 16.7 | 16.3 | 16.5 | 4.3 | blocks, schematic |
+| pump_step_high, largest step (%) | at most 22 | 17.0 | 17.6 | 16.9 | 4.4 | blocks, schematic |
+| bandwidth_low, least unity-gain frequency after trim (MHz) | at least 6 | 6.61 | 6.45 | 6.33 | 0.33 | blocks, model |
+| bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.87 | 8.78 | 9.39 | 0.61 | blocks, model |
+| phase_margin, least after trim (°) | at least 55 | 61.0 | 58.6 | 62.0 | 3.6 | blocks, model |
+| jitter, 10 kHz to 100 MHz, worst ratio, estimate (ps rms) | at most 5 | 1.44 | 1.86 | 1.29 | 3.14 | blocks, model on schematic sensitivities and device noise |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.07 | 3.15 | 2.94 | 1.85 | blocks, model with the logic |
+| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 7.3 | 9.0 | 65.5 | 34.5 | loop, schematic |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −59.0 | −58.4 | −59.7 | 23.4 | loop, schematic |
+| power at 6.0 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.21 | 1.68 | 2.96 | 17.79 | loop, schematic |
+| static_phase_error, stretch (ps) | at most 15 | 2.29 | 1.51 | 4.10 | 10.90 | loop, schematic |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 1.00 | 9.99 | 3.07 | 10.01 | loop, schematic and model |
+| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.43 | −1.18 | 0.64 | 1.82 | blocks, schematic |
+| bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0058 | 0.0529 | 0.0034 | 0.0471 | blocks, schematic |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.25 | −0.08 | 0.17 | 1.75 | loop, schematic |
+| logic_bench, failed checks of 23 cases | 0 | 0 | | | | logic, model with the logic |
+| logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | | logic, model with the logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | | logic, Icarus |
+| bringup, failed cases of the C bring-up code | 0 | 0 | | | | logic, C code on the model with the logic in Verilator |
+| flow_setup_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0247 | | | | flow, layout |
+| flow_hold_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0198 | | | | flow, layout |
+| flow_violations, after detailed routing | 0 | 0 | | | | flow, layout |
 
 The power row is held at tt alone, and the ss and ff figures are printed for reference. The loop runs
-the pump code that the logic's trim rule takes from its gain counts, 5, 6 and 4 at tt, ss and ff, in
+the pump code that the logic's trim rule takes from its gain counts, 7, 8 and 6 at tt, ss and ff, in
 bands 6, 2 and 11. The divider benches run the oscillator, the ILFD and the bias block with every
 device's offset under one fixed seed a corner and end, each band dwelling for the beat of a divider 1%
-outside its range (doc/divider_lock.md).
+outside its range (doc/divider_lock.md). The flow's slacks are the worst of the slow and fast corners
+with the 5% derate.
 
 ## Doubled wire load
 
 No analog block is drawn, so every local net carries an estimated wire load, 0.15 fF at every
 locked corner. `make wireload JOBS=3` ran every corner bench at tt, ss and ff at 0.15 fF and at
 0.30 fF on commit 38f4df0 (schematic with estimated wire loads), and doc/wireload.md, written by
-scripts/wireload.py, gives every row's figure and margin at both loads. The last column of the
-performance table gives the corner where a row loses most margin. Every measured row keeps its
-verdict at both loads. On those circuits the stretch row static_phase_error lost most, 9.71 to
+scripts/wireload.py, gives every row's figure and margin at both loads. Every measured row kept its verdict at both loads. On those circuits the stretch row static_phase_error lost most, 9.71 to
 13.17 ps at ss, which left the architecture's 10 ps budget, and the detector's reset pulse at ss grew
 from 88.7 to 108.4 ps, outside its 40 to 100 ps sizing rule (doc/failures/static-phase-wire-load-ss.md,
 doc/failures/pfd-reset-pulse-wire-load.md). The detector now drives each pump output switch one
@@ -214,27 +214,29 @@ ngspice has no periodic noise analysis and its devices are silent in transient. 
 measures the ring's impulse sensitivity function from 60 small charge kicks in one transient, the
 devices' thermal and flicker noise by .noise at 36 frozen points of the cycle, the bias lines' noise
 and the pump's and filter's noise by .noise, and model/noise.py combines them through the loop that
-the logic trimmed, with a noiseless reference (doc/noise.md). The figures below come from `signoff
-sim signoff/hebilock.toml blocks --corner CORNER` on this revision, model built on schematic runs, and
-match the sign-off run of commit 38f4df0 to the digits shown.
+the logic trimmed, with a noiseless reference (doc/noise.md). The figures below come from the blocks
+bench of the sign-off run of commit 242ec0b, model built on schematic runs.
 
 | Figure | tt | ss | ff | Limit or budget |
 |---|---|---|---|---|
-| jitter, 10 kHz to 100 MHz, worst of N = 16 to 24 (ps rms) | 6.21 | 7.76 | 5.03 | at most 5 |
-| ring and bias share (ps) | 6.18 | 7.73 | 5.00 | 2.5 |
-| pump and filter share (ps) | 0.61 | 0.66 | 0.54 | 1.5 |
-| locked output at 6.0 GHz, 1 MHz offset (dBc/Hz) | −90.0 | −87.2 | −93.0 | |
-| locked output at 6.0 GHz, 10 MHz offset (dBc/Hz) | −88.9 | −86.9 | −90.9 | |
-| free-running oscillator at 6.0 GHz, 1 MHz offset (dBc/Hz) | −69.3 | −67.4 | −71.3 | −85 |
-| ring flicker corner (kHz) | 255 | 165 | 283 | |
-| bias lines' share of the jitter variance (%) | 96.0 | 94.9 | 96.0 | |
-| ring devices' share, thermal and flicker (%) | 3.08 | 4.38 | 2.85 | |
-| pump and filter share (%) | 0.95 | 0.73 | 1.14 | |
+| jitter, 10 kHz to 100 MHz, worst of N = 16 to 24 (ps rms) | 1.44 | 1.86 | 1.29 | at most 5 |
+| ring and bias share (ps) | 1.28 | 1.71 | 1.18 | 2.5 |
+| pump and filter share (ps) | 0.66 | 0.73 | 0.54 | 1.5 |
+| locked output at 6.0 GHz, 1 MHz offset (dBc/Hz) | −98.5 | −97.7 | −98.0 | |
+| locked output at 6.0 GHz, 10 MHz offset (dBc/Hz) | −102.8 | −100.0 | −104.7 | |
+| free-running oscillator at 6.0 GHz, 1 MHz offset (dBc/Hz) | −78.0 | −78.2 | −76.8 | −85 |
+| ring flicker corner (kHz) | 248 | 167 | 285 | |
+| ring thermal share of the jitter variance (%) | 54.8 | 69.7 | 42.7 | |
+| ring flicker share (%) | 2.4 | 2.2 | 2.2 | |
+| bias lines' share (%) | 21.9 | 12.6 | 37.8 | |
+| pump share (%) | 5.7 | 5.2 | 1.8 | |
+| filter share (%) | 15.2 | 10.4 | 15.5 | |
 
-The row jitter is missed at every corner. The noise of the ring bias lines vbn and vbp sets it,
-because their filters leave the band from about 100 kHz to 35 MHz unfiltered, where the loop no
-longer suppresses the oscillator's noise (doc/failures/jitter-bias-line-noise.md). The budget leaves
-out the ILFD, the divider, the detector, the buffer and the supply.
+The jitter row is met at every corner. The ring bias lines are filtered at about 160 kHz behind a fast
+start (doc/bias.md), where their noise set the jitter at 5.03 to 7.76 ps before
+(doc/failures/jitter-bias-line-noise.md). The free-running oscillator still misses the architecture's
+−85 dBc/Hz at 1 MHz, because the ring's own devices set it (doc/failures/vco-phase-noise-ring-floor.md).
+The budget leaves out the ILFD, the divider, the detector, the buffer and the supply. The plot below is from the same run (doc/noise.md).
 
 ![Locked phase noise at 6.0 GHz by source at tt, estimate](plots/phase_noise_tt.png)
 
@@ -329,46 +331,45 @@ points are band 31 at 0.50·VDD at 3.38 GHz against the 3.9 GHz range budget (ff
 the pump's worst code 2.17% below its tt table entry against ±3% (ss_passives_low) and the ILFD's
 free-running tracking at +1.61% against ±3% (ss_cold).
 
-The sweep does not run the ILFD's locking range. Run separately on the same circuits at band 31 and
-0.30·VDD, its upper edge holds only +7.6% at ff_hot and +9.5% at ff_hot_low against the
-architecture's ±11%, and at least +11.9% at the three other crossings. No sign-off row sees the
-miss, which is listed below.
+The sweep does not run the ILFD's locking range. Run separately at bands 0, 15 and 31 and both control
+range ends, every edge holds 11% at ss_cold, ss_passives_low and ff_passives_high (least +11.9%), but
+the upper edge at bands 15 and 31 holds only +7.6% to +10.6% at ff_hot and ff_hot_low against the
+architecture's ±11% (doc/crossings.md). No sign-off row sees the miss, which is listed below.
 
 ## CPU time
 
 CPU minutes of each sign-off bench at each corner in the sign-off run of .ci/run on a clean clone of
-commit 66e5886, from the benches' own printed CPU (blocks_cpu_s with model_cpu_s, bench_cpu_s,
-divider_cpu_s and logic_cpu_s), against the architecture's budget. The sign-off runs every bench of
-the three corners at once on 8 cores, so these are figures at a load of about 8.
+commit 242ec0b, from the benches' own printed CPU, against the architecture's budget. The sign-off
+runs the benches of the three corners at once on 8 cores, so these are figures at a load of about 8.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with the model | 6 | 6.1 | 4.7 | 9.6 |
-| loop | 25 | 16.0 | 15.3 | 16.7 |
-| divider_low | 8 | 2.0 | 1.7 | 2.7 |
-| divider_high | 8 | 2.2 | 2.0 | 2.6 |
-| logic (no corners) | 3 | 0.9 | | |
+| blocks, with the model and the noise budget | 8 | 8.5 | 7.1 | 12.3 |
+| loop | 25 | 19.2 | 18.5 | 20.2 |
+| divider_low | 8 | 2.3 | 1.9 | 2.8 |
+| divider_high | 8 | 2.4 | 2.2 | 2.9 |
+| logic with the bring-up run (no corners) | 3 and 3 | 1.6 | | |
+| flow (no corners) | 10 | 18.4 | | |
 
-The whole .ci/run took 45.5 minutes of wall time and 131.0 CPU-minutes on 8 cores shared with other
-simulations, within the architecture's 220 CPU-minutes. The make targets outside CI, with their CPU, are listed in doc/cpu_time.md. Of those made
-for this revision, `make power-blocks` took 195, 194 and 207 CPU-seconds of ngspice at tt, ss and ff,
-and the two crossing sweeps 1,365 and 1,123 s.
+The whole .ci/run took 50.6 minutes of wall time and 198.2 CPU-minutes of user time on 8 cores,
+against the architecture's 220 CPU-minutes. The make targets outside CI, with their CPU, are listed
+in doc/cpu_time.md.
 
 ## Plots
 
 The plots in doc/plots/ are written by scripts/plots.py (`make plots RUNS=path/build/signoff`) from
-the run folders of the sign-off run of .ci/run on a clean clone of commit 66e5886.
+the run folders of the sign-off run of .ci/run on a clean clone of commit 242ec0b.
 
 | Plot | Content | Source |
 |---|---|---|
 | tuning_tt.png, tuning_ss.png, tuning_ff.png | f_osc of the 32 bands at 0.30, 0.50 and 0.70·VDD, the output range shaded | the blocks bench's tuning.csv at each corner, schematic |
 | lock_tt.png, upper two panels | f_osc and vctrl of the cold start at N = 24, band search, gain counts and trim included | the model with the logic, on the parameter file that the blocks bench wrote at tt |
 | lock_tt.png, lower panel | fdiv minus ref at each reference edge around the 100 ps step | the loop bench's phase_after_step.csv at tt, schematic |
-| phase_noise_tt.png | locked phase noise at 6.0 GHz by source, estimate | the noise budget's phase_noise.csv of `signoff sim signoff/hebilock.toml blocks --corner tt` on the circuits of this revision, model on schematic runs |
+| phase_noise_tt.png | locked phase noise at 6.0 GHz by source, estimate | the noise budget's phase_noise.csv of the blocks bench at tt, model on schematic runs |
 
 The cold start is run again by the plot script on that parameter file with the model testbench's
-trace of every reference edge, and its lock time at N = 24, 2.92 µs, is the one that the blocks bench
-printed for that ratio.
+trace of every reference edge, and locks within 100 ppm 2.98 µs after reset release at N = 24. The
+blocks bench's worst ratio at tt took 3.07 µs.
 
 ![Oscillator tuning curves at tt](plots/tuning_tt.png)
 
@@ -376,39 +377,20 @@ printed for that ratio.
 
 ## Not met
 
-The items below are not met in this revision. Each stands in signoff/pending with its figure and
-reason, and no release is cut while one stands there.
-
-Rows of the specification missed or without a figure:
-
-- jitter, estimated at 6.21, 7.76 and 5.03 ps at tt, ss and ff against 5 ps, set by the noise of
-  the ring bias lines. A first attempt with filtered lines met it but moved the static phase error
-  (doc/failures/bias-line-filter-loop-drift.md).
-- bringup, which that run could not measure because the C bring-up code was not written yet. The
-  logic bench of a later revision runs it and met the row with no failed case (doc/bringup.md).
-
-The rows flow_setup_slack, flow_hold_slack and flow_violations are met in a `signoff sim` run of
-the flow bench on the routed logic, 26.4 ps, 20.0 ps and no violation (layout, doc/flow.md). The
-logic's routed block is the only layout, so no analog figure comes from an extracted netlist. The
-planted layout fault, the fcnt period written in ns, fails flow_setup_slack at -531.5 ps in a
-`signoff sim` run of the flow bench on a patched copy. The four planted faults in the circuits and
-the logic are each caught by their rows in the sign-off run of commit 38f4df0, which ended in
-SIGNOFF OPEN.
-
-Every other measured row of the specification is met. The architecture's own budgets below are
-missed.
+Every row of the specification is met in the sign-off run of commit 242ec0b, and the planted faults are
+each caught by their rows. The architecture's own budgets below are missed, and each stands in
+signoff/pending with its figure and reason.
 
 | Budget | Figure | Run, source |
 |---|---|---|
-| ILFD locking range at least ±11% at both control range ends, every band and corner | upper edge +7.6% to +9.5% at the crossings ff_hot and ff_hot_low, 110 °C | lock_range.py sweeps, schematic (doc/crossings.md) |
-| model against transistors within 10% | model_agreement 17.04%, 15.27% and 15.06% | sign-off run, loop, schematic and model |
-| blocks bench within 8 CPU-minutes a corner with the noise budget | 8.7 at ff | signoff sim blocks, doc/noise.md |
-| logic flow within 10 CPU-minutes | 20.5 CPU-minutes with two threads, 18.3 with one | signoff sim flow and run F of flow/run.py, layout (doc/flow.md) |
-| VCO gain near v_mid 1.5 to 3.5 GHz/V | 4.24 GHz/V at the lock point in band 11 at ff, and 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 averaged over the control range at tt | loop bench, sign-off run, and blocks bench (doc/rings.md), schematic |
-| band 31 at 0.50·VDD at most 3.9 GHz | 3.903 GHz at ff in the ILFD tracking run, and 3.880 GHz in the band sweep | sign-off run, blocks, schematic (doc/rings.md) |
-| bias block 0.15 mW at 6 GHz, tt | 0.496 mW | make power-blocks, schematic |
-| jitter, ring and bias at most 2.5 ps, 3.2 ps in all, free-running −85 dBc/Hz at 1 MHz | 6.18, 7.73 and 5.00 ps, and −69.3, −67.4 and −71.3 dBc/Hz | blocks bench noise budget, estimate (doc/noise.md) |
-| static phase error at most 10 ps under doubled wire load | 0.35 ps at ss at 0.30 fF on this detector, tt and ff at 0.30 fF not rerun on it | loop bench, schematic (doc/failures/pfd-steering-order.md) |
+| ILFD locking range at least ±11% at both control range ends, every band and corner | met at tt, ss and ff, upper edge +7.6% to +10.6% at bands 15 and 31 at ff_hot and ff_hot_low, and +10.8% at ff and 50 °C | lock_range.py sweeps, schematic (doc/divider_lock.md, doc/crossings.md) |
+| blocks bench within 8 CPU-minutes a corner with the noise budget | 8.5 at tt and 12.3 at ff | sign-off run, doc/cpu_time.md |
+| logic flow within 10 CPU-minutes | 18.4 CPU-minutes with one thread | sign-off run, flow bench, layout (doc/flow.md) |
+| VCO gain near v_mid 1.5 to 3.5 GHz/V | 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 averaged over the control range at tt | blocks bench, schematic (doc/rings.md) |
+| band 31 at 0.50·VDD at most 3.9 GHz | 3.903 GHz at ff in the ILFD tracking run, and 3.880 GHz in the band sweep | blocks bench, schematic (doc/rings.md) |
+| bias block 0.15 mW at 6 GHz, tt | 0.496 mW | make power-blocks on commit 16bc3de, schematic |
+| free-running oscillator −85 dBc/Hz at 1 MHz from 6.0 GHz | −78.0, −78.2 and −76.8 dBc/Hz at tt, ss and ff | blocks bench noise budget, estimate (doc/noise.md) |
+| doubled wire load rerun whole on this revision | 0.35 ps of static phase error at ss at 0.30 fF, reset pulse 42.9 to 95.3 ps at both loads, the rest not rerun on this detector | loop bench at ss and pulse deck, schematic (doc/failures/pfd-steering-order.md) |
 
 The equivalence run, which holds the multiplier rule against every group expanded, has not been
 made whole on this revision's bias block and pump (doc/equivalence.md).
