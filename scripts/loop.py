@@ -190,19 +190,27 @@ def period_charges(t, current, ref, fb, measured):
     return np.array(skews), np.array(charges)
 
 
-def zero_charge_skew(skews, charges):
-    """The skew at which a reference period delivers no net charge, linear between the two
-    measured skews that bracket it. The charge must rise with the feedback's lag and cross zero once."""
+def sorted_periods(skews, charges, wanted):
+    """Skews and net charges as float arrays in order of skew, failing on a count other than wanted
+    ("two or more" or three), a value that is not finite or two periods at one skew."""
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 2:
-        raise measure.MeasureError(f"{skews.size} skews and {charges.size} charges, needs two or more of each")
+    counted = skews.size >= 2 if wanted == "two or more" else skews.size == 3
+    if skews.ndim != 1 or skews.shape != charges.shape or not counted:
+        raise measure.MeasureError(f"{skews.size} skews and {charges.size} charges, needs {wanted} of each")
     if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
         raise measure.MeasureError("a skew or a charge is not finite")
     order = np.argsort(skews)
     skews, charges = skews[order], charges[order]
     if np.any(np.diff(skews) <= 0):
         raise measure.MeasureError("two periods have the same skew")
+    return skews, charges
+
+
+def zero_charge_skew(skews, charges):
+    """The skew at which a reference period delivers no net charge, linear between the two
+    measured skews that bracket it. The charge must rise with the feedback's lag and cross zero once."""
+    skews, charges = sorted_periods(skews, charges, "two or more")
     signs = np.sign(charges)
     crossings = [k for k in range(skews.size - 1) if signs[k] <= 0 < signs[k + 1] or signs[k] >= 0 > signs[k + 1]]
     if len(crossings) != 1:
@@ -280,16 +288,7 @@ def filter_charges(corner, code, vctrl, max_step=CHARGE_MAX_STEP):
 def charge_currents(skews, charges):
     """Up and down currents of the pump on the filter, as the slopes of the net charge against the
     feedback's lag from the middle skew to the lagging one and from the leading one to the middle."""
-    skews = np.asarray(skews, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if skews.shape != (3,) or charges.shape != (3,):
-        raise measure.MeasureError(f"{skews.size} skews and {charges.size} charges, needs three of each")
-    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
-        raise measure.MeasureError("a skew or a charge is not finite")
-    order = np.argsort(skews)
-    skews, charges = skews[order], charges[order]
-    if np.any(np.diff(skews) <= 0):
-        raise measure.MeasureError("two periods have the same skew")
+    skews, charges = sorted_periods(skews, charges, "three")
     if not skews[0] < 0 < skews[2]:
         raise measure.MeasureError(f"skews from {skews[0] * 1e12:.1f} to {skews[2] * 1e12:.1f} ps hold no "
                                    "lead and lag of the feedback")

@@ -4,7 +4,7 @@ The noise budget puts 95% of the jitter on the ring bias lines vbn and vbp (doc/
 
 ## Runs
 
-The sign-off run of .ci/run on a clean clone of the revision with that bias block (commit 2ddeb90), stopped by hand during its faults once its rows were judged, gave the figures below, against the sign-off run of commit 38f4df0 with the earlier filters. Jitter figures are estimates from simulated sensitivities and device noise (model built on schematic runs), the rest schematic.
+The sign-off run of .ci/run on a clean clone of the revision with that bias block (commit 2ddeb90), stopped during its faults once its rows were judged, gave the figures below, against the sign-off run of commit 38f4df0 with the earlier filters. Jitter figures are estimates from simulated sensitivities and device noise (model built on schematic runs), the rest schematic.
 
 | Row | 38f4df0, tt / ss / ff | Filtered lines, tt / ss / ff |
 |---|---|---|

@@ -17,7 +17,7 @@ The model's pump took its currents from decks whose pump output is held by a sou
 | +65.2 | 2.997 | 2.461 | 0.82 |
 | +105.2 | 4.719 | 3.791 | 0.80 |
 
-The charge on the filter rises in a straight line with the lag on either side of zero, with a slope of 33.6 µA against 44.5 µA held on the lead side and 33.7 µA against 43.3 µA on the lag side, so the loss is a loss of gain rather than of large pulses only. The whole loss arrives within 150 ps of the reference source's edge, while the detector's outputs are high, and in the rest of the period the filter's charge moves by only 0.08 fC. In the present deck with the pump's internal nodes saved, the down source's drain fell by 12 mV during a 100 ps down pulse while cp fell by 8 to 10 mV, and went back near its level before the pulse once the switch steered it to dump. The drain capacitance of the steered source, about 10,000 fins, most likely keeps part of each pulse from the filter and hands it back to dump. The loss of 1.1 fC would take about 100 fF at that swing. That path was not separated from others. The pump's output capacitance of 1.3 to 13.5 fF measured earlier is that of the idle pump, with both switches steering to dump.
+The charge on the filter rises in a straight line with the lag on either side of zero, with a slope of 33.6 µA against 44.5 µA held on the lead side and 33.7 µA against 43.3 µA on the lag side, so the loss is a loss of gain rather than of large pulses only. The whole loss arrives within 150 ps of the reference source's edge, while the detector's outputs are high, and in the rest of the period the filter's charge moves by only 0.08 fC. In the present deck with the pump's internal nodes saved, the down source's drain fell by 12 mV during a 100 ps down pulse while cp fell by 8 to 10 mV, and went back near its level before the pulse once the switch steered it to dump. The drain capacitance of the steered source, about 10,000 fins, most likely keeps part of each pulse from the filter and returns it to dump. The loss of 1.1 fC would take about 100 fF at that swing. That path was not separated from others. The pump's output capacitance of 1.3 to 13.5 fF measured earlier is that of the idle pump, with both switches steering to dump.
 
 A held deck therefore overstates the charge of every pulse by about 30%, the 30% that the model took back too fast after the step. The charge's zero lies 2 to 3 ps lower on the filter in these runs (−5.9 ps against −2.8 ps), nearer the transistor loop's −5.3 ps before the step at tt. The model keeps the zero of the skew deck, whose seven skews and 1 ps step place it more finely, and a zero taken from the filter has not been tried.
 
