@@ -131,7 +131,7 @@ A working copy of this revision whose deck swept whole codes at every corner too
 
 | Target | Run | CPU |
 |---|---|---|
-| make run | the blocks bench at tt with its noise budget and the model, and its table, user time of the whole command on a clean clone of commit b2f29b0 while the sign-off ran beside it | 6.4 minutes |
+| make run | the blocks bench at tt with its noise budget, the filter charge runs and the model, and its table, user time of the whole command on a clean clone of commit 237873f with an empty HOME, exit 0 | 9.2 minutes |
 | make equivalence | tt and ff, sixteen seeds, both copies (doc/equivalence.md) | 179.3 minutes in 61.9 of wall time, 3 runs at a time |
 | make divider-seeds | nominal and sixteen seeds, both ends, three corners, 102 tracking and 102 lock runs (doc/divider_lock.md) | 16 to 20 s a tracking run and 161 to 213 s a lock run, 4 runs at a time at a load of 7 to 8 |
 | make power-blocks | the core at 6.0 GHz with a supply for each block, tt, ss and ff (doc/datasheet.md) | 195, 194 and 207 s of ngspice a corner, at a load of 8 to 13 |
