@@ -11,6 +11,36 @@ ROW = re.compile(r"^row ([a-z_][a-z0-9_]*), (.+)$")
 CONFIG_NAME = "hebilock"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
+# Where each printed figure comes from, first match wins. A figure that matches no pattern stops the
+# table, so that a new figure can't be printed under a source that it does not have.
+SCHEMATIC = "schematic"
+MODEL = "model"
+ESTIMATE = "estimate from simulated sensitivities and device noise"
+MIXED = "schematic and model"
+RUN = "run statistics"
+SOURCES = [
+    ("*_cpu_s", RUN), ("*_cpu_s_per_*", RUN), ("time_points", RUN), ("simulated_ns", RUN),
+    ("max_step_ps", RUN), ("*_steps_per_period", RUN), ("seed", RUN),
+    ("lock_time*_us", MODEL), ("logic_lock*", MODEL), ("unlocked_ratios", MODEL), ("model_warnings", MODEL),
+    ("bandwidth_*", MODEL), ("phase_margin_*", MODEL), ("model_*", MODEL), ("phase_calibration_*", MODEL),
+    ("frac_lock_time_us", MODEL), ("frac_error_ppm", MODEL), ("frac_spur_dbc", MODEL), ("ssc_*", MODEL),
+    ("agreement_pct", MIXED),
+    ("frac_jitter_ps", ESTIMATE), ("jitter_*", ESTIMATE), ("vco_jitter_ps", ESTIMATE),
+    ("pump_filter_jitter_ps", ESTIMATE), ("*phase_noise_*", ESTIMATE), ("flicker_corner_khz", ESTIMATE),
+    ("isf_*", ESTIMATE), ("share_*_pct", ESTIMATE), ("frozen_points_dropped", ESTIMATE),
+    ("frac_*", MODEL),
+    ("f_low_ghz", SCHEMATIC), ("f_high_ghz", SCHEMATIC), ("band_overlap_pct", SCHEMATIC),
+    ("tracking_*", SCHEMATIC), ("bias_*", SCHEMATIC), ("ibias_ua", SCHEMATIC), ("pump_*", SCHEMATIC),
+    ("filter_*", SCHEMATIC), ("pfd_*", SCHEMATIC), ("ilfd_*", SCHEMATIC), ("unlocked_points", SCHEMATIC),
+    ("worst_drift_ui", SCHEMATIC), ("preset_*", SCHEMATIC), ("bench_*", SCHEMATIC), ("logic_icp_code", SCHEMATIC),
+    ("gain_count_*", SCHEMATIC), ("lock_*", SCHEMATIC), ("open_loop_ghz", SCHEMATIC), ("settle_*", SCHEMATIC),
+    ("overshoot_ps", SCHEMATIC), ("peak_after_step_ps", SCHEMATIC), ("phase_before_step_ps", SCHEMATIC),
+    ("first_feedback_phase_ps", SCHEMATIC), ("power_mw", SCHEMATIC), ("ref_spur_dbc", SCHEMATIC),
+    ("static_phase_error_ps", SCHEMATIC), ("settled_vctrl_v", SCHEMATIC), ("vctrl_offset_mv", SCHEMATIC),
+    ("zero_charge_skew_ps", SCHEMATIC), ("trim_relative_current", SCHEMATIC), ("*_drift_*", SCHEMATIC),
+    ("*_change_mv", SCHEMATIC), ("divider_*", SCHEMATIC), ("ring_*", SCHEMATIC),
+]
+
 
 def figures(log):
     """The 'name = value' lines that the corner script printed, in order."""
@@ -83,6 +113,14 @@ def unmet_outside(verdicts, keys):
     return outside
 
 
+def source(name):
+    """The source of a printed figure, from SOURCES."""
+    for pattern, where in SOURCES:
+        if fnmatch.fnmatchcase(name, pattern):
+            return where
+    raise ValueError(f"no source is known for the figure {name}")
+
+
 def print_figures(folders):
     logs = sorted(log for folder in folders for log in folder.glob("spec/*/*/command.log"))
     if not logs:
@@ -95,7 +133,7 @@ def print_figures(folders):
         if not values:
             raise ValueError(f"{log}: the run printed no figure")
         for name, value in values:
-            print(f"| {bench} | {corner} | {name} | {value:.6g} | schematic |")
+            print(f"| {bench} | {corner} | {name} | {value:.6g} | {source(name)} |")
 
 
 def main():

@@ -36,6 +36,33 @@ def test_table_lists_each_figure(tmp_path):
     assert "| loop | tt | power_mw | 3.25 | schematic |" in result.stdout
 
 
+def test_each_figure_carries_its_own_source(tmp_path):
+    write_log(tmp_path, "blocks", "tt", "f_low_ghz = 2.76\nlock_time_us = 3.07\nbandwidth_min_mhz = 6.61\n"
+                                        "phase_margin_deg = 61\njitter_ps = 1.44\nfrac_jitter_ps = 2.9\n"
+                                        "frac_lock_time_us = 3.5\nblocks_cpu_s = 352\n")
+    write_log(tmp_path, "loop", "tt", "agreement_pct = 1.0\nlock_error_ppm = 7.3\n")
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "| blocks | tt | f_low_ghz | 2.76 | schematic |" in result.stdout
+    assert "| blocks | tt | lock_time_us | 3.07 | model |" in result.stdout
+    assert "| blocks | tt | bandwidth_min_mhz | 6.61 | model |" in result.stdout
+    assert "| blocks | tt | phase_margin_deg | 61 | model |" in result.stdout
+    estimate = "estimate from simulated sensitivities and device noise"
+    assert f"| blocks | tt | jitter_ps | 1.44 | {estimate} |" in result.stdout
+    assert f"| blocks | tt | frac_jitter_ps | 2.9 | {estimate} |" in result.stdout
+    assert "| blocks | tt | frac_lock_time_us | 3.5 | model |" in result.stdout
+    assert "| blocks | tt | blocks_cpu_s | 352 | run statistics |" in result.stdout
+    assert "| loop | tt | agreement_pct | 1 | schematic and model |" in result.stdout
+    assert "| loop | tt | lock_error_ppm | 7.3 | schematic |" in result.stdout
+
+
+def test_figure_of_unknown_source_fails(tmp_path):
+    write_log(tmp_path, "blocks", "tt", "f_low_ghz = 2.76\nmystery_figure = 1\n")
+    result = run(tmp_path)
+    assert result.returncode == 1
+    assert "mystery_figure" in result.stderr
+
+
 def test_run_without_figures_fails(tmp_path):
     write_log(tmp_path, "loop", "tt", "corner script failed: no raw file\n")
     assert run(tmp_path).returncode == 1
