@@ -65,7 +65,8 @@ logic's trim rule picks from its gain counts, 7, 8 and 6 at tt, ss and ff.
 | power at 6.0 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.21 | 1.68 | 2.96 | loop, schematic |
 | static_phase_error, stretch (ps) | at most 15 | 2.29 | 1.51 | 4.10 | loop, schematic |
 | model_agreement, phase error after the 100 ps step (%) | at most 20 | 1.00 | 9.99 | 3.07 | loop, schematic and model |
-| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.43 | −1.18 | 0.64 | blocks, schematic |
+| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.43 | −1.18 | 0.64 | ilfd_tracking, schematic |
+| pump_table, worst code current over code 0 against the register table pump_table (%, own row) | −3 to 3 | | | | pump_table, schematic |
 | bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0058 | 0.0529 | 0.0034 | blocks, schematic |
 | settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.25 | −0.08 | 0.17 | loop, schematic |
 | logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
@@ -77,7 +78,9 @@ logic's trim rule picks from its gain counts, 7, 8 and 6 at tt, ss and ff.
 | flow_violations, after detailed routing | 0 | 0 | | | flow, layout |
 
 The jitter row and the phase noise are estimates from simulated sensitivities and device noise
-(doc/noise.md). The divider benches run the oscillator, the ILFD and the bias block with every
+(doc/noise.md). In the sign-off run of commit 242ec0b the blocks bench printed the ilfd_tracking
+figures, which now come from a short bench of their own, and the pump_table row did not exist yet.
+Both short benches and their `signoff sim` figures are in doc/short_benches.md. The divider benches run the oscillator, the ILFD and the bias block with every
 device's threshold offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). In
 the same run the benches took 8.5, 7.1 and 12.3 CPU-minutes a corner for blocks, 19.2, 18.5 and 20.2 for the loop,
 1.9 to 2.9 for each divider bench, 1.6 for the logic with its bring-up run and 18.4 for the
@@ -93,14 +96,15 @@ left to run, the equivalence run and the blocks bench's CPU time. The mismatch s
 locking range and the crossings of the specification's ranges are recorded in doc/rings.md,
 doc/bias.md, doc/pump.md, doc/divider_lock.md, doc/equivalence.md and doc/crossings.md.
 
-The sign-off plants five faults in copies of the project, each a patch in tests/faults/:
-band_search_farther (the band search keeps the farther neighbour, caught by logic_bench),
-pump_trim_bit (a pump trim bit of the wrong weight, caught by bandwidth_high at ff, where the trim
-picks a code with that bit set), ilfd_injection_rotation (the ILFD's second and third tails on each
-other's taps, caught by divider_lock_low), ilfd_full_fin (the ILFD's starving devices at full fins,
-caught by lock_time at ss, doc/failures/fault-ilfd-full-fin-edges.md) and flow_count_period_units
-(the fcnt clock's period written in ns in the flow's constraints, which are in ps, caught by
-flow_setup_slack). In that run all five were caught.
+The sign-off plants five faults in copies of the project, each a patch in tests/faults/ aimed at
+the row of the shortest bench that shows it: band_search_farther (the band search keeps the farther
+neighbour, logic_bench), pump_trim_bit (a pump trim bit of the wrong weight, pump_table),
+ilfd_injection_rotation (the ILFD's second and third tails on each other's taps, divider_lock_low),
+ilfd_full_fin (the ILFD's starving devices at full fins, ilfd_tracking) and flow_count_period_units
+(the fcnt clock's period written in ns in the flow's constraints, which are in ps,
+flow_setup_slack). In the sign-off run of commit 242ec0b all five were caught, pump_trim_bit by
+bandwidth_high at ff and ilfd_full_fin by lock_time at ss, both through the whole blocks bench
+(doc/failures/fault-ilfd-full-fin-edges.md).
 
 The tuning curves at tt, ss and ff, the lock transient at tt and the phase noise by source in
 doc/plots/ are written by `make plots RUNS=path/build/signoff` (scripts/plots.py) from the run folders
@@ -110,7 +114,7 @@ flow/image.py from the flow bench's routed block (doc/flow.md).
 ## Use
 
 Two commands do all the set-up. The main job installs the Python packages it imports, measures the
-blocks at the typical corner, runs the model's cold start with the logic at every ratio and prints
+blocks, the pump table and the ILFD tracking at the typical corner, runs the model's cold start with the logic at every ratio and prints
 the figures and each row's verdict. It exits 0 while every unmet row stands in signoff/pending, and
 fails on a row that is unmet outside it:
 

@@ -91,6 +91,10 @@ The blocks bench at tt and ff and the flow are over their budgets (signoff/pendi
 flow). An earlier sign-off run of commit 16bc3de stopped at ff on the filter charge deck
 (doc/failures/pump-charge-timestep-ff.md), and its benches at tt and ss took CPU within 10% of these.
 
+## Short benches
+
+The pump_table and ilfd_tracking benches (doc/short_benches.md) took 16, 12 and 20 and 78, 83 and 82 CPU-seconds at tt, ss and ff, the user time of `signoff sim` on the working tree of commit eaf74a8 with two runs at a time. On the copies patched with their faults they took 22, 17 and 22 and 79, 82 and 89. That is 10.0 CPU-minutes of sign-off for the two rows and the two faults, where the faults' reruns of the blocks bench took about 56 in the sign-off run of commit 242ec0b, an estimate from the clean blocks bench's CPU in that run.
+
 ## Sign-off run of commit 38f4df0
 
 The sign-off run of `bash .ci/run` on a clean clone of commit 38f4df0, with the noise budget in the blocks bench and four faults, took 38.2 minutes of wall time and 129.7 CPU-minutes of user time on 8 cores, the rows in 1310 s and the faults in 916 s, while `make wireload` ran beside it on three more cores. The benches' own printed CPU in seconds is below. blocks_cpu_s is the blocks bench's ngspice work before its model, and the whole blocks bench with the model and the noise budget took 377, 319 and 523 CPU-seconds in `signoff sim` runs of the same code (doc/noise.md).

@@ -301,9 +301,9 @@ The bias records of tests/cases/model_params_{tt,ss,ff}.txt give time constants 
 
 The lock time counts from reset release and holds the APB writes of bring-up (about 0.2 µs), the calibration sequence (about 2.1 µs, the ring bias settling of the bias record included) and the acquisition. In the three blocks bench runs above the output reaches 100 ppm between 2.58 and 3.10 µs.
 
-With tests/faults/pump_trim_bit.patch the pump gives 1.262 times the clean current at codes 4 and 5 at tt and 1.225 times at ff (benches/pump_code.sp on the patched and clean schematic). The fault shows only where the trim picks a code with bit 2 set. On held currents the trim picked codes 5 and 6, and a patched copy of the blocks bench at tt gave bandwidth_max_mhz = 10.84 against 9.01 on the clean project. With the trim constant on the filter's charge the trim picks code 8 at tt and 9 at ss, where bit 2 is clear, and code 7 at ff, so the sign-off catches the fault at ff. On a patched copy of the working tree the blocks bench at ff (`signoff sim signoff/hebilock.toml blocks --corner ff`, schematic and model) gave bandwidth_max_mhz = 10.79 and bandwidth_min_mhz = 4.89, against 9.44 and 6.28 on the clean tree. The ff set with codes 4 to 7 and 12 to 15 scaled by 1.225, tests/cases/model_params_fault_pump_trim_bit_ff.txt, gives bandwidth_max_mhz = 10.90 and bandwidth_min_mhz = 4.77 (`python3 scripts/model_run.py` on it, with the set's typed-in pump sigma of 2%), where the clean ff set gives 9.69 and 6.02.
+With tests/faults/pump_trim_bit.patch the pump gives 1.262 times the clean current at codes 4 and 5 at tt and 1.225 times at ff (benches/pump_code.sp on the patched and clean schematic). The fault shows only where the trim picks a code with bit 2 set. On held currents the trim picked codes 5 and 6, and a patched copy of the blocks bench at tt gave bandwidth_max_mhz = 10.84 against 9.01 on the clean project. With the trim constant on the filter's charge the trim picks code 8 at tt and 9 at ss, where bit 2 is clear, and code 7 at ff, so bandwidth_high shows the fault at ff only, and the sign-off aims it at pump_table (doc/short_benches.md). On a patched copy of the working tree the blocks bench at ff (`signoff sim signoff/hebilock.toml blocks --corner ff`, schematic and model) gave bandwidth_max_mhz = 10.79 and bandwidth_min_mhz = 4.89, against 9.44 and 6.28 on the clean tree. The ff set with codes 4 to 7 and 12 to 15 scaled by 1.225, tests/cases/model_params_fault_pump_trim_bit_ff.txt, gives bandwidth_max_mhz = 10.90 and bandwidth_min_mhz = 4.77 (`python3 scripts/model_run.py` on it, with the set's typed-in pump sigma of 2%), where the clean ff set gives 9.69 and 6.02.
 
-With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a patched copy of this revision, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of 49.6 to 78.2% over the nine points and locking edges of −18.1% and beyond +19.8% about the input at band 15 and v_mid. The model took them as the record `ilfd 0.65353 -0.51295 -0.28773`, a range to one side of the free-running point, which holds the steady detuning of −39.5%. Every cold start locked, and the bench printed lock_time_us = 3.04, which meets lock_time, and tracking_worst_pct = 78.19, which misses ilfd_tracking. At ss the same copy measured edges of −0.93% and +0.27%, so no ratio locked and lock_time read 10 µs, which is how the sign-off catches the fault (doc/failures/fault-ilfd-full-fin-edges.md). The transistor divider bench agrees that the slip does not break lock (doc/divider_lock.md). At ss, in the sign-off run of commit 66e5886, the same bench measured the edges as −0.93% and +0.27%, no cold start locked, and lock_time read its 10 µs limit, which catches the fault.
+With tests/faults/ilfd_full_fin.patch the ILFD's starving devices have the oscillator's full fins. On a patched copy of this revision, the blocks bench at tt (`signoff sim signoff/hebilock.toml blocks --corner tt`, schematic and model) measured a free-running tracking of 49.6 to 78.2% over the nine points and locking edges of −18.1% and beyond +19.8% about the input at band 15 and v_mid. The model took them as the record `ilfd 0.65353 -0.51295 -0.28773`, a range to one side of the free-running point, which holds the steady detuning of −39.5%. Every cold start locked, and the bench printed lock_time_us = 3.04, which meets lock_time, and tracking_worst_pct = 78.19, which misses ilfd_tracking. At ss the same copy measured edges of −0.93% and +0.27%, so no ratio locked and lock_time read 10 µs, which is how the sign-off caught the fault before it was aimed at ilfd_tracking (doc/short_benches.md, doc/failures/fault-ilfd-full-fin-edges.md). The transistor divider bench agrees that the slip does not break lock (doc/divider_lock.md). At ss, in the sign-off run of commit 66e5886, the same bench measured the edges as −0.93% and +0.27%, no cold start locked, and lock_time read its 10 µs limit, which caught the fault.
 
 | Blocks bench at tt, this revision | Full-fin ILFD |
 |---|---|

@@ -56,4 +56,4 @@ The transistor loop runs the logic's code at N = 24, which rose from 5, 6 and 4 
 
 ## Planted fault
 
-tests/faults/pump_trim_bit.patch gives every code with bit 2 set 22% more current than the register table says (1.262 times the clean current at tt and 1.225 at ff, benches/pump_code.sp at codes 4 and 5). The new constant moves the trim to code 8 at tt and code 9 at ss, where bit 2 is clear and the fault leaves the loop as it is, and to code 7 at ff, where it is set. The sign-off therefore catches the fault at ff only. On a copy of the working tree with the patch applied, the blocks bench at ff (`signoff sim signoff/hebilock.toml blocks --corner ff`, schematic and model, 681 CPU-seconds) gave bandwidth_max_mhz = 10.79 and bandwidth_min_mhz = 4.89 at code 7 against 9.44 and 6.28 on the clean tree, and its pump_step rows missed as well. The patched pump's shares were 0.707 and 0.691 at codes 5 and 11. tests/cases/model_params_fault_pump_trim_bit_tt.txt was replaced by a set made the same way from tests/cases/model_params_ff.txt with the ff ratio, and the unit test checks that the trim picks a code with bit 2 there.
+tests/faults/pump_trim_bit.patch gives codes 4 to 7 about 22% more current than the register table says and codes 12 to 15 about 6% (1.262 times the clean current at tt and 1.225 at ff, benches/pump_code.sp at codes 4 and 5). The new constant moves the trim to code 8 at tt and code 9 at ss, where bit 2 is clear and the fault leaves the loop as it is, and to code 7 at ff, where it is set. The sign-off therefore caught the fault at ff only, until it was aimed at the pump_table row (doc/short_benches.md). On a copy of the working tree with the patch applied, the blocks bench at ff (`signoff sim signoff/hebilock.toml blocks --corner ff`, schematic and model, 681 CPU-seconds) gave bandwidth_max_mhz = 10.79 and bandwidth_min_mhz = 4.89 at code 7 against 9.44 and 6.28 on the clean tree, and its pump_step rows missed as well. The patched pump's shares were 0.707 and 0.691 at codes 5 and 11. tests/cases/model_params_fault_pump_trim_bit_tt.txt was replaced by a set made the same way from tests/cases/model_params_ff.txt with the ff ratio, and the unit test checks that the trim picks a code with bit 2 there.

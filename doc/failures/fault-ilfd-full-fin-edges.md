@@ -19,3 +19,5 @@ On a patched copy of this revision at tt, `signoff sim signoff/hebilock.toml blo
 The sign-off run of .ci/run on a clean clone of commit 66e5886 caught the fault through lock_time at ss. There the blocks bench on the patched copy measured the full-fin divider's locking edges at band 15 and v_mid as −0.93% and +0.27% (schematic), so the model's cold start locked at no ratio and lock_time read its 10 µs limit. At tt and ff the edges were −18.1% to beyond +19.8% and −22.9% to beyond +23.2%, and lock_time met its limit at 3.04 and 2.96 µs. That run failed only because the fault also stood in signoff/pending as a miss, which signoff refuses once the fault is caught, and the row was taken out.
 
 tests/faults/ilfd_injection_rotation.patch, the second and third tails on each other's taps, breaks the divider at every corner. On a patched copy, divider_low at tt (seed 101, schematic) found all 32 points unlocked, and the sign-off aims it at divider_lock_low. Giving all three tails the first tap also left all 32 points unlocked in the same bench and was not kept as a fault.
+
+The sign-off now aims the fault at ilfd_tracking on a bench of its own, where the full-fin divider free-runs 78.22%, 80.04% and 75.53% above f_osc/2 at worst at tt, ss and ff (doc/short_benches.md). The catch no longer rests on the locking edges at ss.
