@@ -93,7 +93,7 @@ flow). An earlier sign-off run of commit 16bc3de stopped at ff on the filter cha
 
 ## Short benches
 
-The pump_table and ilfd_tracking benches (doc/short_benches.md) took 16, 12 and 20 and 78, 83 and 82 CPU-seconds at tt, ss and ff, the user time of `signoff sim` on the working tree of commit eaf74a8 with two runs at a time. On the copies patched with their faults they took 22, 17 and 22 and 79, 82 and 89. That is 10.0 CPU-minutes of sign-off for the two rows and the two faults, where the faults' reruns of the blocks bench took about 56 in the sign-off run of commit 242ec0b, an estimate from the clean blocks bench's CPU in that run.
+The pump_table and ilfd_tracking benches (doc/short_benches.md) took 20, 16 and 29 and 90, 102 and 117 CPU-seconds at tt, ss and ff, the user time of `signoff sim` on the working tree of commit 557c5ed with two runs at a time at a load average of 2.5 to 6.1. On the copies patched with their faults they took 33, 22 and 23 and 128, 106 and 133. That is 13.6 CPU-minutes of sign-off for the two rows and the two faults, where the faults' reruns of the blocks bench took about 56 in the sign-off run of commit 242ec0b, an estimate from the clean blocks bench's CPU in that run.
 
 ## Sign-off run of commit 38f4df0
 

@@ -23,25 +23,25 @@ tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillato
 
 ## Results
 
-The runs are `signoff sim signoff/hebilock.toml BENCH --corner C` on the schematic, on the working tree of commit eaf74a8 and on copies of it with each patch applied. They ran two at a time on the 8 cores, beside other workers, except the clean pump_table run at tt, which ran alone. The CPU is the bench's own printed figure and the user time of the command.
+The runs are `signoff sim signoff/hebilock.toml BENCH --corner C` on the schematic, on the working tree of commit 557c5ed and on copies of it with each patch applied. They ran two at a time on the 8 cores beside other workers, at a load average of 2.5 to 6.1 at their start. The CPU is the bench's own printed figure and the user time of the command.
 
 | Bench | Copy | Corner | Worst figure (%) | Where | Verdict | Printed CPU (s) | User time (s) |
 |---|---|---|---|---|---|---|---|
-| pump_table | clean | tt | −0.0153 | code 1 | met | 13.7 | 16.2 |
-| pump_table | clean | ss | −1.843 | code 15 | met | 9.4 | 11.6 |
-| pump_table | clean | ff | 0.376 | code 15 | met | 17.9 | 20.1 |
-| pump_table | pump_trim_bit | tt | 22.46 | code 4 | missed | 19.1 | 22.0 |
-| pump_table | pump_trim_bit | ss | 21.76 | code 4 | missed | 14.2 | 16.6 |
-| pump_table | pump_trim_bit | ff | 22.80 | code 7 | missed | 19.2 | 21.6 |
-| ilfd_tracking | clean | tt | −0.433 | band 15, 0.70·VDD | met | 75.8 | 78.1 |
-| ilfd_tracking | clean | ss | −1.179 | band 15, 0.70·VDD | met | 79.8 | 82.6 |
-| ilfd_tracking | clean | ff | 0.642 | band 0, 0.70·VDD | met | 79.7 | 82.4 |
-| ilfd_tracking | ilfd_full_fin | tt | 78.22 | band 31, 0.30·VDD | missed | 76.9 | 79.4 |
-| ilfd_tracking | ilfd_full_fin | ss | 80.04 | band 31, 0.30·VDD | missed | 79.4 | 82.0 |
-| ilfd_tracking | ilfd_full_fin | ff | 75.53 | band 31, 0.70·VDD | missed | 85.7 | 88.9 |
+| pump_table | clean | tt | −0.0153 | code 1 | met | 17.2 | 20.0 |
+| pump_table | clean | ss | −1.843 | code 15 | met | 12.8 | 15.9 |
+| pump_table | clean | ff | 0.376 | code 15 | met | 26.2 | 29.1 |
+| pump_table | pump_trim_bit | tt | 22.46 | code 4 | missed | 29.8 | 32.5 |
+| pump_table | pump_trim_bit | ss | 21.76 | code 4 | missed | 19.1 | 22.4 |
+| pump_table | pump_trim_bit | ff | 22.80 | code 7 | missed | 20.5 | 23.4 |
+| ilfd_tracking | clean | tt | −0.433 | band 15, 0.70·VDD | met | 86.1 | 89.6 |
+| ilfd_tracking | clean | ss | −1.179 | band 15, 0.70·VDD | met | 99.0 | 102.2 |
+| ilfd_tracking | clean | ff | 0.642 | band 0, 0.70·VDD | met | 113.0 | 116.5 |
+| ilfd_tracking | ilfd_full_fin | tt | 78.22 | band 31, 0.30·VDD | missed | 125.0 | 127.8 |
+| ilfd_tracking | ilfd_full_fin | ss | 80.04 | band 31, 0.30·VDD | missed | 102.0 | 105.9 |
+| ilfd_tracking | ilfd_full_fin | ff | 75.53 | band 31, 0.70·VDD | missed | 129.3 | 133.0 |
 
-The clean tracking figures equal those that the blocks bench printed in the sign-off run of commit 242ec0b to its printed digits, −0.43, −1.18 and 0.64%. Of each tracking bench the band sweeps took 12.7 to 15.2 s and the tracking runs 63.2 to 70.5 s.
+Of each tracking bench the band sweeps took 14.5 to 22.4 CPU-seconds and the tracking runs 70.1 to 106.8. The same twelve runs on the working tree just before commit eaf74a8, whose script took the same worst in another function and did not yet refuse a non-numeric input, printed the same figures in 9.4 to 85.7 CPU-seconds a run at a lower load. The clean tracking figures equal those that the blocks bench printed in the sign-off run of commit 242ec0b to its printed digits, −0.43, −1.18 and 0.64%.
 
 ## CPU
 
-The rows of the two benches add 291 CPU-seconds at the three corners, and their faults 311, together 10.0 CPU-minutes. Each fault used to rerun the blocks bench at three corners, which took 507, 427 and 738 CPU-seconds clean in the sign-off run of commit 242ec0b. Taking that figure for each patched copy, the two faults cost about 56 CPU-minutes there, so the move saves about 46 CPU-minutes of CI, an estimate, since the patched blocks benches of that run were not timed one by one. The faults have not yet been planted on these benches by a whole sign-off run.
+The rows of the two benches and their faults took 13.6 CPU-minutes of user time in the runs above, 6.2 for the rows and 7.4 for the faults. Each fault used to rerun the blocks bench at three corners, which took 507, 427 and 738 CPU-seconds clean in the sign-off run of commit 242ec0b. Taking that figure for each patched copy, the two faults cost about 56 CPU-minutes there, so the move saves about 42 CPU-minutes of CI. That is an estimate, since the patched blocks benches of that run were not timed one by one. The faults have not yet been planted on these benches by a whole sign-off run.
