@@ -15,7 +15,7 @@ tests/faults/pump_trim_bit.patch gives bit 2 six fins a unit in place of four. C
 
 ## ilfd_tracking
 
-Each tracking run takes its length and time step from the oscillator's period at its band and control level, as in the blocks bench. This bench measures those nine periods with the blocks bench's band sweep restricted to bands 0, 15 and 31, one transient a level, the top level first on the design's period bounds and each lower level on the one above. It then runs the blocks bench's own nine tracking runs. The ring keeps slowing for tens of nanoseconds after start-up, so these periods can differ from the blocks bench's full table by a few tenths of a per cent. That moves only the length and step of the tracking runs, which measure f_osc and f_ILFD themselves.
+Each tracking run takes its length and time step from the oscillator's period at its band and control level, as in the blocks bench. This bench measures those nine periods with the blocks bench's band sweep restricted to bands 0, 15 and 31, one transient a level, the top level first on the design's period bounds and each lower level on the one above. It then runs the blocks bench's own nine tracking runs. The ring keeps slowing for tens of nanoseconds after start-up (doc/cpu_time.md), so these periods can differ slightly from those of the blocks bench's full table, which were not compared point by point. That moves only the length and step of the tracking runs, which measure f_osc and f_ILFD themselves.
 
 The blocks bench still runs its tracking, whose mean is the model's ILFD offset, and still prints tracking_worst_pct, which no row judges now. The main job (`make run`) runs both short benches beside the blocks bench, so that it still prints the ilfd_tracking row at tt.
 
