@@ -31,7 +31,7 @@ SOURCES = [
     ("frac_*", MODEL),
     ("f_low_ghz", SCHEMATIC), ("f_high_ghz", SCHEMATIC), ("band_overlap_pct", SCHEMATIC),
     ("tracking_*", SCHEMATIC), ("bias_*", SCHEMATIC), ("ibias_ua", SCHEMATIC), ("pump_*", SCHEMATIC),
-    ("filter_*", SCHEMATIC), ("pfd_*", SCHEMATIC), ("ilfd_*", SCHEMATIC), ("unlocked_points", SCHEMATIC),
+    ("filter_*", SCHEMATIC), ("table_error_*", SCHEMATIC), ("pfd_*", SCHEMATIC), ("ilfd_*", SCHEMATIC), ("unlocked_points", SCHEMATIC),
     ("worst_drift_ui", SCHEMATIC), ("preset_*", SCHEMATIC), ("bench_*", SCHEMATIC), ("logic_icp_code", SCHEMATIC),
     ("gain_count_*", SCHEMATIC), ("lock_*", SCHEMATIC), ("open_loop_ghz", SCHEMATIC), ("settle_*", SCHEMATIC),
     ("overshoot_ps", SCHEMATIC), ("peak_after_step_ps", SCHEMATIC), ("phase_before_step_ps", SCHEMATIC),
