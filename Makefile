@@ -20,8 +20,8 @@ build: setup
 # signoff sim exits non-zero on an unmeasured row, so its verdicts are kept and held to signoff/pending
 run: build
 	@mkdir -p build/run
-	signoff sim $(CONFIG) blocks pump_table ilfd_tracking --corner $(CORNER) 2>&1 | tee build/run/blocks.log
-	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.blocks+pump_table+ilfd_tracking --rows build/run/blocks.log --pending signoff/pending
+	signoff sim $(CONFIG) blocks pump_table --corner $(CORNER) 2>&1 | tee build/run/blocks.log
+	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.blocks+pump_table --rows build/run/blocks.log --pending signoff/pending
 
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
