@@ -17,7 +17,7 @@ tests/faults/pump_trim_bit.patch gives bit 2 six fins a unit in place of four. C
 
 Each tracking run takes its length and time step from the oscillator's period at its band and control level, as in the blocks bench. This bench measures those nine periods with the blocks bench's band sweep restricted to bands 0, 15 and 31, one transient a level, the top level first on the design's period bounds and each lower level on the one above. It then runs the blocks bench's own nine tracking runs. The ring keeps slowing for tens of nanoseconds after start-up (doc/cpu_time.md), so these periods can differ slightly from those of the blocks bench's full table, which were not compared point by point. That moves only the length and step of the tracking runs, which measure f_osc and f_ILFD themselves.
 
-The blocks bench still runs its tracking, whose mean is the model's ILFD offset, and still prints tracking_worst_pct, which no row judges now. The main job (`make run`) runs both short benches beside the blocks bench, so that it still prints the ilfd_tracking row at tt.
+The blocks bench still runs its tracking, whose mean is the model's ILFD offset, and still prints tracking_worst_pct, which no row judges now. The main job (`make run`) runs the pump_table bench beside the blocks bench and leaves out the ilfd_tracking bench, which would add about 1.5 CPU-minutes to a job held within 10, so that its table shows tracking_worst_pct among the blocks bench's figures and no verdict of the ilfd_tracking row.
 
 tests/faults/ilfd_full_fin.patch gives the ILFD's starving devices the oscillator's full fins. The divider then free-runs 47.7 to 80.0% above f_osc/2 at every corner. Before this bench the fault was caught through lock_time at ss only, where its locking range shrinks below 1% (doc/failures/fault-ilfd-full-fin-edges.md).
 
