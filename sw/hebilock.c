@@ -168,6 +168,21 @@ hebilock_result hebilock_bring_up(const struct hebilock_config *config, unsigned
     return result;
 }
 
+hebilock_result hebilock_frequency_plan(uint32_t frequency_khz, struct hebilock_plan *plan)
+{
+    const uint64_t step_khz = 2u * (uint64_t)HEBILOCK_REFERENCE_KHZ;
+    uint64_t steps;
+
+    if (frequency_khz < HEBILOCK_FREQUENCY_MIN_KHZ || frequency_khz > HEBILOCK_FREQUENCY_MAX_KHZ)
+        return HEBILOCK_ERROR_FREQUENCY;
+
+    /* Round M and F as one number, so that an F rounded up to 65536 carries into M. */
+    steps = (((uint64_t)frequency_khz << HEBILOCK_FRACTION_BITS) + step_khz / 2u) / step_khz;
+    plan->ratio = (unsigned)(steps >> HEBILOCK_FRACTION_BITS);
+    plan->fraction = (unsigned)(steps & ((1u << HEBILOCK_FRACTION_BITS) - 1u));
+    return HEBILOCK_OK;
+}
+
 const char *hebilock_result_name(hebilock_result result)
 {
     switch (result) {
@@ -191,6 +206,8 @@ const char *hebilock_result_name(hebilock_result result)
         return "lock_lost";
     case HEBILOCK_ERROR_NOT_LOCKED:
         return "not_locked";
+    case HEBILOCK_ERROR_FREQUENCY:
+        return "frequency";
     }
     return "unknown";
 }

@@ -19,10 +19,18 @@ typedef enum {
     HEBILOCK_ERROR_OUT_OF_REACH = 6,
     HEBILOCK_ERROR_CALIBRATION = 7,
     HEBILOCK_ERROR_LOCK_LOST = 8,
-    HEBILOCK_ERROR_NOT_LOCKED = 9
+    HEBILOCK_ERROR_NOT_LOCKED = 9,
+    HEBILOCK_ERROR_FREQUENCY = 10
 } hebilock_result;
 
 #define HEBILOCK_RATIO_CODE_MAX 4u
+
+/* frequency plan, f_out = 2*(M + F/65536)*f_ref */
+#define HEBILOCK_REFERENCE_KHZ 250000u
+#define HEBILOCK_FREQUENCY_MIN_KHZ 4000000u
+#define HEBILOCK_FREQUENCY_MAX_KHZ 6000000u
+#define HEBILOCK_RATIO_MIN 8u
+#define HEBILOCK_FRACTION_BITS 16u
 
 /* The last v_mid step lasts until the trim's division and table search are done. */
 #define HEBILOCK_TRIM_CYCLES 45u
@@ -46,6 +54,17 @@ typedef enum {
     (HEBILOCK_RELEASE_CYCLES + (HEBILOCK_ACQUIRE_WINDOWS + 3u) * HEBILOCK_LOCK_WINDOW_CYCLES)
 
 #define HEBILOCK_POLL_CYCLES 16u
+
+/* how the logic took a change of F while locked */
+typedef enum {
+    HEBILOCK_CHANGE_IN_PLACE = 0,
+    HEBILOCK_CHANGE_CALIBRATED = 1
+} hebilock_change;
+
+struct hebilock_plan {
+    unsigned ratio;
+    unsigned fraction;
+};
 
 struct hebilock_config {
     uint16_t pump_table[HEBILOCK_PUMP_TABLE_COUNT];
@@ -78,6 +97,10 @@ hebilock_result hebilock_wait_lock(uint32_t limit_cycles);
 hebilock_result hebilock_read_status(struct hebilock_status *status);
 hebilock_result hebilock_check_lock(void);
 hebilock_result hebilock_bring_up(const struct hebilock_config *config, unsigned ratio_code);
+hebilock_result hebilock_frequency_plan(uint32_t frequency_khz, struct hebilock_plan *plan);
+hebilock_result hebilock_set_frequency(uint32_t frequency_khz);
+hebilock_result hebilock_bring_up_frequency(const struct hebilock_config *config, uint32_t frequency_khz);
+hebilock_result hebilock_change_frequency(uint32_t frequency_khz, hebilock_change *change);
 const char *hebilock_result_name(hebilock_result result);
 
 #ifdef __cplusplus

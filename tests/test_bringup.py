@@ -72,6 +72,108 @@ def test_header_compiles_as_c99_and_gives_the_sequence(tmp_path):
     assert values == ["566", "36", "1394", str(0x31EA), "4785", "13", "32"]
 
 
+# The frequency plan on a platform of plain memory, which counts its accesses.
+PLAN_PROGRAM = r"""
+#include <stdio.h>
+#include <stdlib.h>
+#include "hebilock.h"
+#include "hebilock_platform.h"
+
+static uint16_t memory[1u << HEBILOCK_ADDRESS_WIDTH];
+static unsigned accesses;
+
+int hebilock_platform_read16(uint16_t address, uint16_t *value)
+{
+    accesses++;
+    *value = memory[address];
+    return 0;
+}
+
+int hebilock_platform_write16(uint16_t address, uint16_t value)
+{
+    accesses++;
+    memory[address] = value;
+    return 0;
+}
+
+void hebilock_platform_wait_cycles(uint32_t cycles)
+{
+    (void)cycles;
+}
+
+int main(int argc, char **argv)
+{
+    int k;
+
+    for (k = 1; k < argc; k++) {
+        uint32_t frequency = (uint32_t)strtoul(argv[k], NULL, 10);
+        struct hebilock_plan plan = {99u, 99u};
+        struct hebilock_config config;
+        hebilock_change change = HEBILOCK_CHANGE_IN_PLACE;
+        hebilock_result planned = hebilock_frequency_plan(frequency, &plan);
+        unsigned before = accesses;
+        hebilock_result set;
+
+        hebilock_default_config(&config);
+        if (planned != HEBILOCK_OK) {
+            printf("%s %s %s %s %u %u %u\n", argv[k], hebilock_result_name(planned),
+                   hebilock_result_name(hebilock_set_frequency(frequency)),
+                   hebilock_result_name(hebilock_bring_up_frequency(&config, frequency)),
+                   hebilock_result_name(hebilock_change_frequency(frequency, &change)), plan.ratio, accesses - before);
+            continue;
+        }
+        set = hebilock_set_frequency(frequency);
+        printf("%s %s %u %u %s %u %u\n", argv[k], hebilock_result_name(planned), plan.ratio, plan.fraction,
+               hebilock_result_name(set), (unsigned)memory[HEBILOCK_RATIO_ADDRESS],
+               (unsigned)memory[HEBILOCK_FRACTION_ADDRESS]);
+    }
+    return 0;
+}
+"""
+
+FREQUENCY_PLAN = {
+    "4000000": (8, 0),
+    "6000000": (12, 0),
+    "4001000": (8, 131),
+    "5999000": (11, 65405),
+    "4015625": (8, 2048),
+    "4000003": (8, 0),
+    "4000004": (8, 1),
+    "5999996": (11, 65535),
+    "5999997": (12, 0),
+}
+REFUSED = ["3999999", "6000001", "0", "4294967295"]
+
+
+@pytest.fixture(scope="module")
+def plan_program(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("plan")
+    (folder / "program.c").write_text(PLAN_PROGRAM)
+    subprocess.run(["cc", *bringup.C_FLAGS, "-I", str(ROOT / "sw"), str(folder / "program.c"),
+                    str(ROOT / "sw" / "hebilock.c"), "-o", str(folder / "program")], check=True)
+    return folder / "program"
+
+
+def test_frequency_plan_rounds_to_the_nearest_step(plan_program):
+    lines = subprocess.run([str(plan_program), *FREQUENCY_PLAN], capture_output=True, text=True,
+                           check=True).stdout.splitlines()
+    assert len(lines) == len(FREQUENCY_PLAN)
+    for line in lines:
+        frequency, planned, ratio, fraction, written, ratio_register, fraction_register = line.split()
+        assert planned == "ok" and written == "ok", line
+        assert (int(ratio), int(fraction)) == FREQUENCY_PLAN[frequency], line
+        assert int(ratio_register) == int(ratio) - 8, line
+        assert int(fraction_register) == int(fraction), line
+
+
+def test_frequency_outside_the_range_is_refused_before_any_access(plan_program):
+    lines = subprocess.run([str(plan_program), *REFUSED], capture_output=True, text=True,
+                           check=True).stdout.splitlines()
+    assert [line.split()[0] for line in lines] == REFUSED
+    for line in lines:
+        assert line.split()[1:] == ["frequency"] * 4 + ["99", "0"], line
+
+
 # parsing of the harness's output
 
 def test_known_pass_is_counted_as_none():

@@ -5,13 +5,16 @@ module core_standin (
   input  logic       cal,
   input  logic       pfd_en,
   input  logic [4:0] band,
-  input  logic [2:0] ratio,
+  input  logic [3:0] value,
+  input  logic [2:0] phase_step,
+  input  logic [41:0] trims,
   input  logic [3:0] icp,
   input  logic       force_lo,
   input  logic       force_mid,
   input  logic       force_hi,
   output logic       clk_out,
   output logic       fdiv,
+  output logic       sign,
   output logic       fcnt,
   output real        vctrl,
   output real        f_osc,
@@ -35,6 +38,11 @@ module core_standin (
   real reference_period;
   real force_tau;
   int  detector;
+  real spacing_error [6];
+  real cycle_length;
+  real edge_delay;
+  int  selected;
+  bit  value_reported;
 
   // clk_out stays low, because the logic never sees it
   initial begin
@@ -42,6 +50,12 @@ module core_standin (
     ilfd_locked = 1'b0;
     f_osc       = 0.0;
     fdiv        = 1'b0;
+    sign        = 1'b0;
+    cycle_length = 0.0;
+    selected    = 0;
+    value_reported = 1'b0;
+    for (int a = 0; a < 6; a++)
+      if (!$value$plusargs($sformatf("spacing_error%0d=%%f", a), spacing_error[a])) spacing_error[a] = 0.0;
     fcnt        = 1'b0;
     detector    = 0;
     kick        = 0.0;
@@ -65,6 +79,25 @@ module core_standin (
   end
 
   always @(posedge en) en_time = $realtime;
+
+  // Phase a of the ILFD lags its ideal place by its spacing error and trim_a * 0.5 ps. The fixed
+  // 40 ps keeps every delay positive at trim code 0 with an error of up to -40 ps.
+  function automatic real phase_delay(input int a);
+    return 40.0 + spacing_error[a] + 0.5 * trims[7 * a +: 7];
+  endfunction
+
+  // The chain takes value and phase_step at its output edge, and the selector then moves phase_step
+  // sixths, so the cycle lasts value + phase_step/6 ILFD periods and ends on the new phase.
+  task automatic take_divide_value();
+    if (en && (value < 4'd7 || value > 4'd12) && !value_reported) begin
+      $display("ERROR: core_standin: divider value %0d outside the chain's 7 to 12 at %t", value, $realtime);
+      value_reported = 1'b1;
+    end
+    cycle_length = value + phase_step / 6.0;
+    selected = (selected + phase_step) % 6;
+  endtask
+
+  always @(posedge en) take_divide_value();
 
   function automatic real limited(input real value, input real low, input real high);
     return value < low ? low : (value > high ? high : value);
@@ -96,11 +129,12 @@ module core_standin (
       ilfd_locked = detuning >= ilfd_lock_low && detuning <= ilfd_lock_high;
       ilfd_step = ilfd_locked ? 0.5 : 0.5 * (1.0 + ilfd_offset);
       ilfd_cycles = ilfd_cycles + ilfd_step;
-      if (ilfd_cycles >= 8.0 + ratio) begin
-        ilfd_cycles = ilfd_cycles - (8.0 + ratio);
+      if (cycle_length > 0.0 && ilfd_cycles >= cycle_length) begin
+        ilfd_cycles = ilfd_cycles - cycle_length;
         overshoot = ilfd_cycles / ilfd_step;
-        fdiv <= #(period * (1.0 - overshoot)) 1'b1;
-        fdiv <= #(period * (1.0 - overshoot) + 0.5 * period * (8.0 + ratio) / ilfd_step) 1'b0;
+        edge_delay = period * (1.0 - overshoot) + phase_delay(selected);
+        fdiv <= #(edge_delay) 1'b1;
+        fdiv <= #(edge_delay + 0.5 * period * cycle_length / ilfd_step) 1'b0;
       end
     end
   end
@@ -132,7 +166,11 @@ module core_standin (
     end
   end
 
+  always @(posedge fdiv) take_divide_value();
+
+  // sign, up active when the feedback edge arrives
   always @(posedge fdiv) begin
+    sign <= #1 (pfd_en && detector > 0);
     if (pfd_en) begin
       if (detector > 0) begin
         up_time = ($realtime - pulse_start) * 1e-12;

@@ -20,9 +20,11 @@ module tb_hebilock;
   logic        pslverr;
   logic        en, cal, pfd_en, force_lo, force_mid, force_hi, locked, lock_lost;
   logic [4:0]  band;
-  logic [2:0]  ratio;
+  logic [3:0]  value;
+  logic [2:0]  phase_step;
+  logic [41:0] trims;
   logic [3:0]  icp;
-  logic        clk_out, fdiv, fcnt;
+  logic        clk_out, fdiv, fcnt, sign;
   real         vctrl;
   real         f_osc;
   logic        ilfd_locked;
@@ -41,6 +43,8 @@ module tb_hebilock;
     .clk       (clk),
     .rst_n     (rst_n),
     .fcnt      (fcnt),
+    .fdiv      (fdiv),
+    .sign      (sign),
     .psel      (psel),
     .penable   (penable),
     .pwrite    (pwrite),
@@ -53,7 +57,9 @@ module tb_hebilock;
     .cal       (cal),
     .pfd_en    (pfd_en),
     .band      (band),
-    .ratio     (ratio),
+    .value     (value),
+    .phase_step(phase_step),
+    .trims     (trims),
     .icp       (icp),
     .force_lo  (force_lo),
     .force_mid (force_mid),
@@ -72,13 +78,16 @@ module tb_hebilock;
     .cal         (cal),
     .pfd_en      (pfd_en),
     .band        (band),
-    .ratio       (ratio),
+    .value       (value),
+    .phase_step  (phase_step),
+    .trims       (trims),
     .icp         (icp),
     .force_lo    (force_lo),
     .force_mid   (force_mid),
     .force_hi    (force_hi),
     .clk_out     (clk_out),
     .fdiv        (fdiv),
+    .sign        (sign),
     .fcnt        (fcnt),
     .vctrl       (vctrl),
     .f_osc       (f_osc),
