@@ -7,6 +7,7 @@ module hebilock_counter
   input  logic        start,
   input  logic        abort,
   input  logic [7:0]  length,
+  output logic        gate,
   output logic        done,
   output logic [14:0] rising,
   output logic [14:0] both
@@ -17,7 +18,6 @@ module hebilock_counter
   phase_t      phase;
   logic [7:0]  timer;
   logic        clear;
-  logic        gate;
   logic        pending;
   logic [14:0] rising_fast;
   logic [14:0] falling_fast;

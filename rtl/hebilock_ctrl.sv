@@ -4,6 +4,8 @@ module hebilock_ctrl
   input  logic        clk,
   input  logic        rst_n,
   input  logic        fcnt,
+  input  logic        fdiv,
+  input  logic        sign,
 
   input  logic        psel,
   input  logic        penable,
@@ -18,7 +20,9 @@ module hebilock_ctrl
   output logic        cal,
   output logic        pfd_en,
   output logic [4:0]  band,
-  output logic [2:0]  ratio,
+  output logic [3:0]  value,
+  output logic [2:0]  phase_step,
+  output logic [41:0] trims,
   output logic [3:0]  icp,
   output logic        force_lo,
   output logic        force_mid,
@@ -31,6 +35,23 @@ module hebilock_ctrl
   logic          reset_n;
   logic          start;
   logic [2:0]    ratio_request;
+  logic [15:0]   fraction_request;
+  logic          fraction_write;
+  logic [1:0]    mode_request;
+  logic          phase_calibration;
+  logic [41:0]   trims_start;
+  logic          trims_write;
+  logic [41:0]   trims_read;
+  logic [15:0]   fraction;
+  logic          fractional;
+  logic          modulator_restart;
+  logic          status_clear;
+  logic          value_out_of_range;
+  logic          fraction_kept;
+  logic          fraction_recalibrated;
+  logic          window_open;
+  logic [15:0]   window_sum;
+  logic          window_sum_ready;
   logic [15:0]   trim_constant;
   logic [7:0]    gain_curvature;
   logic          band_manual;
@@ -80,6 +101,12 @@ module hebilock_ctrl
     .pslverr            (pslverr),
     .start              (start),
     .ratio_request      (ratio_request),
+    .fraction_request   (fraction_request),
+    .fraction_write     (fraction_write),
+    .mode_request       (mode_request),
+    .phase_calibration  (phase_calibration),
+    .trims_start        (trims_start),
+    .trims_write        (trims_write),
     .trim_constant      (trim_constant),
     .gain_curvature     (gain_curvature),
     .band_manual        (band_manual),
@@ -94,6 +121,10 @@ module hebilock_ctrl
     .calibration_failed (calibration_failed),
     .gain_implausible   (gain_implausible),
     .out_of_reach       (out_of_reach),
+    .value_out_of_range (value_out_of_range),
+    .fraction_kept      (fraction_kept),
+    .fraction_recalibrated (fraction_recalibrated),
+    .trims              (trims_read),
     .band               (band),
     .icp                (icp),
     .band_count         (band_count),
@@ -107,6 +138,9 @@ module hebilock_ctrl
     .reset_n            (reset_n),
     .start              (start),
     .ratio_request      (ratio_request),
+    .fraction_request   (fraction_request),
+    .fractional_request (mode_request == 2'd1),
+    .fraction_write     (fraction_write),
     .band_manual        (band_manual),
     .band_override      (band_override),
     .icp_manual         (icp_manual),
@@ -121,11 +155,16 @@ module hebilock_ctrl
     .modulus            (modulus),
     .trim_done          (trim_done),
     .trim_code          (trim_code),
+    .window_sum         (window_sum),
+    .window_sum_ready   (window_sum_ready),
     .en                 (en),
     .cal                (cal),
     .pfd_en             (pfd_en),
     .band               (band),
-    .ratio              (ratio),
+    .fraction           (fraction),
+    .fractional         (fractional),
+    .modulator_restart  (modulator_restart),
+    .status_clear       (status_clear),
     .icp                (icp),
     .force_lo           (force_lo),
     .force_mid          (force_mid),
@@ -137,6 +176,8 @@ module hebilock_ctrl
     .calibration_failed (calibration_failed),
     .gain_implausible   (gain_implausible),
     .out_of_reach       (out_of_reach),
+    .fraction_kept      (fraction_kept),
+    .fraction_recalibrated (fraction_recalibrated),
     .band_count         (band_count),
     .gain_low_count     (gain_low_count),
     .gain_high_count    (gain_high_count),
@@ -150,6 +191,7 @@ module hebilock_ctrl
     .start   (count_start),
     .abort   (count_abort),
     .length  (count_length),
+    .gate    (window_open),
     .done    (count_done),
     .rising  (count_rising),
     .both    (count_both)
@@ -162,11 +204,37 @@ module hebilock_ctrl
     .count_low      (gain_low_count),
     .count_high     (gain_high_count),
     .modulus        (modulus),
+    .fraction       (fraction),
     .trim_constant  (trim_constant),
     .gain_curvature (gain_curvature),
     .pump_table     (pump_table),
     .done           (trim_done),
     .code           (trim_code)
+  );
+
+  hebilock_fraction fraction_domain (
+    .clock              (clk),
+    .reset_n            (reset_n),
+    .rst_n              (rst_n),
+    .fdiv               (fdiv),
+    .sign               (sign),
+    .fractional         (fractional),
+    .modulus            (modulus),
+    .fraction           (fraction),
+    .restart            (modulator_restart),
+    .clear              (status_clear),
+    .calibration_enable (phase_calibration),
+    .locked             (locked),
+    .trims_write        (trims_write),
+    .trims_start        (trims_start),
+    .window_open        (window_open),
+    .value              (value),
+    .phase_step         (phase_step),
+    .trims              (trims),
+    .trims_read         (trims_read),
+    .value_out_of_range (value_out_of_range),
+    .window_sum         (window_sum),
+    .window_sum_ready   (window_sum_ready)
   );
 
 endmodule

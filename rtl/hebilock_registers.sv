@@ -15,6 +15,12 @@ module hebilock_registers
 
   output logic          start,
   output logic [2:0]    ratio_request,
+  output logic [15:0]   fraction_request,
+  output logic          fraction_write,
+  output logic [1:0]    mode_request,
+  output logic          phase_calibration,
+  output logic [41:0]   trims_start,
+  output logic          trims_write,
   output logic [15:0]   trim_constant,
   output logic [7:0]    gain_curvature,
   output logic          band_manual,
@@ -30,6 +36,10 @@ module hebilock_registers
   input  logic          calibration_failed,
   input  logic          gain_implausible,
   input  logic          out_of_reach,
+  input  logic          value_out_of_range,
+  input  logic          fraction_kept,
+  input  logic          fraction_recalibrated,
+  input  logic [41:0]   trims,
   input  logic [4:0]    band,
   input  logic [3:0]    icp,
   input  logic [14:0]   band_count,
@@ -39,11 +49,15 @@ module hebilock_registers
 );
 
   localparam logic [6:0] PUMP_TABLE_END = 7'(PUMP_TABLE_ADDRESS) + 7'(PUMP_TABLE_COUNT * PUMP_TABLE_STRIDE);
+  localparam logic [6:0] PHASE_TRIM_END = 7'(PHASE_TRIM_ADDRESS) + 7'(PHASE_TRIM_COUNT * PHASE_TRIM_STRIDE);
 
   logic        access;
   logic        writing;
   logic        in_table;
   logic [3:0]  table_index;
+  logic        in_trims;
+  logic [1:0]  pair_index;
+  logic [15:0] mode_value;
   logic [15:0] override_value;
   logic [15:0] read_value;
   logic        known;
@@ -53,6 +67,11 @@ module hebilock_registers
   assign writing     = access && pwrite;
   assign in_table    = (paddr >= PUMP_TABLE_ADDRESS) && (7'(paddr) < PUMP_TABLE_END);
   assign table_index = 4'((paddr - PUMP_TABLE_ADDRESS) >> 1);
+  assign in_trims    = (paddr >= PHASE_TRIM_ADDRESS) && (7'(paddr) < PHASE_TRIM_END);
+  assign pair_index  = 2'((paddr - PHASE_TRIM_ADDRESS) >> 1);
+
+  assign mode_value = 16'(mode_request) << MODE_SELECT_LSB |
+                      16'(phase_calibration) << MODE_PHASE_CALIBRATION_LSB;
 
   assign override_value = 16'(band_manual) << OVERRIDE_BAND_MANUAL_LSB |
                           16'(icp_manual) << OVERRIDE_ICP_MANUAL_LSB |
@@ -68,6 +87,9 @@ module hebilock_registers
       known = 1'b0;
     end else if (in_table) begin
       read_value = pump_table[table_index*16 +: 16];
+    end else if (in_trims) begin
+      read_value = 16'(trims[pair_index*14 +: 7]) << PHASE_TRIM_EVEN_LSB |
+                   16'(trims[pair_index*14 + 7 +: 7]) << PHASE_TRIM_ODD_LSB;
     end else begin
       case (paddr)
         CONTROL_ADDRESS:       read_value = '0;
@@ -79,6 +101,9 @@ module hebilock_registers
                        16'(busy) << STATUS_BUSY_LSB |
                        16'(gain_implausible) << STATUS_GAIN_IMPLAUSIBLE_LSB |
                        16'(out_of_reach) << STATUS_OUT_OF_REACH_LSB |
+                       16'(value_out_of_range) << STATUS_VALUE_OUT_OF_RANGE_LSB |
+                       16'(fraction_kept) << STATUS_FRACTION_KEPT_LSB |
+                       16'(fraction_recalibrated) << STATUS_FRACTION_RECALIBRATED_LSB |
                        16'(state) << STATUS_STATE_LSB;
           writable = 1'b0;
         end
@@ -105,16 +130,20 @@ module hebilock_registers
         TRIM_CONSTANT_ADDRESS:  read_value = trim_constant;
         GAIN_CURVATURE_ADDRESS: read_value = 16'(gain_curvature);
         OVERRIDE_ADDRESS:       read_value = override_value;
+        FRACTION_ADDRESS:       read_value = fraction_request;
+        MODE_ADDRESS:           read_value = mode_value;
         default:                known = 1'b0;
       endcase
     end
   end
 
-  // An unknown address, a write to a read-only register or a ratio code above 4 is refused.
+  // An unknown address, a write to a read-only register, a ratio code above 4 or a mode above 1 is
+  // refused.
   assign pready  = 1'b1;
   assign prdata  = (access && !pwrite && known) ? read_value : '0;
   assign pslverr = access && (!known || (pwrite && !writable) ||
-                              (pwrite && paddr == RATIO_ADDRESS && pwdata[RATIO_CODE_WIDTH-1:0] > 3'd4));
+                              (pwrite && paddr == RATIO_ADDRESS && pwdata[RATIO_CODE_WIDTH-1:0] > 3'd4) ||
+                              (pwrite && paddr == MODE_ADDRESS && pwdata[MODE_SELECT_LSB +: MODE_SELECT_WIDTH] > 2'd1));
 
   // register writes
   always_ff @(posedge clock or negedge reset_n)
@@ -128,17 +157,40 @@ module hebilock_registers
       band_override  <= OVERRIDE_RESET[OVERRIDE_BAND_LSB +: OVERRIDE_BAND_WIDTH];
       icp_override   <= OVERRIDE_RESET[OVERRIDE_ICP_LSB +: OVERRIDE_ICP_WIDTH];
       pump_table     <= PUMP_TABLE_RESET;
+      fraction_request  <= FRACTION_RESET;
+      fraction_write    <= 1'b0;
+      mode_request      <= MODE_RESET[MODE_SELECT_LSB +: MODE_SELECT_WIDTH];
+      phase_calibration <= MODE_RESET[MODE_PHASE_CALIBRATION_LSB];
+      trims_write       <= 1'b0;
+      for (int k = 0; k < PHASE_TRIM_COUNT; k++) begin
+        trims_start[k*14 +: 7]     <= PHASE_TRIM_RESET[k*16 + PHASE_TRIM_EVEN_LSB +: PHASE_TRIM_EVEN_WIDTH];
+        trims_start[k*14 + 7 +: 7] <= PHASE_TRIM_RESET[k*16 + PHASE_TRIM_ODD_LSB +: PHASE_TRIM_ODD_WIDTH];
+      end
     end else begin
-      start <= 1'b0;
+      start          <= 1'b0;
+      fraction_write <= 1'b0;
+      trims_write    <= 1'b0;
       if (writing && !pslverr) begin
         if (in_table) begin
           pump_table[table_index*16 +: 16] <= pwdata;
+        end else if (in_trims) begin
+          trims_start[pair_index*14 +: 7]     <= pwdata[PHASE_TRIM_EVEN_LSB +: PHASE_TRIM_EVEN_WIDTH];
+          trims_start[pair_index*14 + 7 +: 7] <= pwdata[PHASE_TRIM_ODD_LSB +: PHASE_TRIM_ODD_WIDTH];
+          trims_write                         <= 1'b1;
         end else begin
           case (paddr)
             CONTROL_ADDRESS:        start <= pwdata[CONTROL_START_LSB];
             RATIO_ADDRESS:          ratio_request <= pwdata[RATIO_CODE_LSB +: RATIO_CODE_WIDTH];
             TRIM_CONSTANT_ADDRESS:  trim_constant <= pwdata;
             GAIN_CURVATURE_ADDRESS: gain_curvature <= pwdata[GAIN_CURVATURE_VALUE_LSB +: GAIN_CURVATURE_VALUE_WIDTH];
+            FRACTION_ADDRESS: begin
+              fraction_request <= pwdata;
+              fraction_write   <= 1'b1;
+            end
+            MODE_ADDRESS: begin
+              mode_request      <= pwdata[MODE_SELECT_LSB +: MODE_SELECT_WIDTH];
+              phase_calibration <= pwdata[MODE_PHASE_CALIBRATION_LSB];
+            end
             OVERRIDE_ADDRESS: begin
               band_manual   <= pwdata[OVERRIDE_BAND_MANUAL_LSB];
               icp_manual    <= pwdata[OVERRIDE_ICP_MANUAL_LSB];

@@ -31,6 +31,12 @@ package hebilock_registers_pkg;
   localparam int STATUS_GAIN_IMPLAUSIBLE_WIDTH = 1;
   localparam int STATUS_OUT_OF_REACH_LSB = 5;
   localparam int STATUS_OUT_OF_REACH_WIDTH = 1;
+  localparam int STATUS_VALUE_OUT_OF_RANGE_LSB = 6;
+  localparam int STATUS_VALUE_OUT_OF_RANGE_WIDTH = 1;
+  localparam int STATUS_FRACTION_KEPT_LSB = 7;
+  localparam int STATUS_FRACTION_KEPT_WIDTH = 1;
+  localparam int STATUS_FRACTION_RECALIBRATED_LSB = 12;
+  localparam int STATUS_FRACTION_RECALIBRATED_WIDTH = 1;
   localparam int STATUS_STATE_LSB = 8;
   localparam int STATUS_STATE_WIDTH = 4;
   typedef enum logic [3:0] {
@@ -108,6 +114,30 @@ package hebilock_registers_pkg;
   localparam int GAIN_CURVATURE_VALUE_LSB = 0;
   localparam int GAIN_CURVATURE_VALUE_WIDTH = 8;
 
+  // fraction
+  localparam logic [5:0] FRACTION_ADDRESS = 6'h16;
+  localparam logic [15:0] FRACTION_RESET = 16'h0000;
+  localparam int FRACTION_VALUE_LSB = 0;
+  localparam int FRACTION_VALUE_WIDTH = 16;
+
+  // mode
+  localparam logic [5:0] MODE_ADDRESS = 6'h18;
+  localparam logic [15:0] MODE_RESET = 16'h0010;
+  localparam int MODE_SELECT_LSB = 0;
+  localparam int MODE_SELECT_WIDTH = 2;
+  localparam int MODE_PHASE_CALIBRATION_LSB = 4;
+  localparam int MODE_PHASE_CALIBRATION_WIDTH = 1;
+
+  // phase_trim
+  localparam logic [5:0] PHASE_TRIM_ADDRESS = 6'h1a;
+  localparam int PHASE_TRIM_COUNT = 3;
+  localparam int PHASE_TRIM_STRIDE = 2;
+  localparam logic [47:0] PHASE_TRIM_RESET = {16'h4040, 16'h4040, 16'h4040};
+  localparam int PHASE_TRIM_EVEN_LSB = 0;
+  localparam int PHASE_TRIM_EVEN_WIDTH = 7;
+  localparam int PHASE_TRIM_ODD_LSB = 8;
+  localparam int PHASE_TRIM_ODD_WIDTH = 7;
+
   // pump_table
   localparam logic [5:0] PUMP_TABLE_ADDRESS = 6'h20;
   localparam int PUMP_TABLE_COUNT = 16;
@@ -116,7 +146,7 @@ package hebilock_registers_pkg;
   localparam int PUMP_TABLE_RELATIVE_CURRENT_LSB = 0;
   localparam int PUMP_TABLE_RELATIVE_CURRENT_WIDTH = 16;
 
-  // sequence, in reference cycles
+  // sequence and calibration constants, in reference or fdiv cycles and counts
   localparam int BIAS_CYCLES = 25;
   localparam int FORCE_MID_CYCLES = 24;
   localparam int SEARCH_SETTLE_CYCLES = 8;
@@ -128,5 +158,10 @@ package hebilock_registers_pkg;
   localparam int ACQUIRE_WINDOWS = 20;
   localparam int GAIN_COUNT_MIN = 24;
   localparam int GAIN_COUNT_MAX = 480;
+  localparam int WINDOW_WAIT_CYCLES = 16;
+  localparam int PHASE_BIN = 8192;
+  localparam int PHASE_VOTES = 8;
+  localparam int PHASE_HOLDOFF_CYCLES = 1024;
+  localparam int TRIM_SNAPSHOT_CYCLES = 16;
 
 endpackage

@@ -6,6 +6,9 @@ module hebilock_sequencer
 
   input  logic          start,
   input  logic [2:0]    ratio_request,
+  input  logic [15:0]   fraction_request,
+  input  logic          fractional_request,
+  input  logic          fraction_write,
   input  logic          band_manual,
   input  logic [4:0]    band_override,
   input  logic          icp_manual,
@@ -23,11 +26,17 @@ module hebilock_sequencer
   input  logic          trim_done,
   input  logic [3:0]    trim_code,
 
+  input  logic [15:0]   window_sum,
+  input  logic          window_sum_ready,
+
   output logic          en,
   output logic          cal,
   output logic          pfd_en,
   output logic [4:0]    band,
-  output logic [2:0]    ratio,
+  output logic [15:0]   fraction,
+  output logic          fractional,
+  output logic          modulator_restart,
+  output logic          status_clear,
   output logic [3:0]    icp,
   output logic          force_lo,
   output logic          force_mid,
@@ -40,6 +49,8 @@ module hebilock_sequencer
   output logic          calibration_failed,
   output logic          gain_implausible,
   output logic          out_of_reach,
+  output logic          fraction_kept,
+  output logic          fraction_recalibrated,
   output logic [14:0]   band_count,
   output logic [14:0]   gain_low_count,
   output logic [14:0]   gain_high_count,
@@ -49,6 +60,7 @@ module hebilock_sequencer
   localparam logic signed [15:0] DELTA_MIN = 16'(GAIN_COUNT_MIN);
   localparam logic signed [15:0] DELTA_MAX = 16'(GAIN_COUNT_MAX);
 
+  logic [2:0]  ratio;
   logic [7:0]  timer;
   logic [2:0]  bit_index;
   logic [4:0]  code;
@@ -58,44 +70,76 @@ module hebilock_sequencer
   logic        trim_ready;
   logic        window_good;
   logic [5:0]  windows;
+  logic        retrim_pending;
+  logic        count_restart;
+  logic        sum_awaited;
+  logic        sum_fresh;
+  logic [4:0]  sum_timer;
+  logic [15:0] held_sum;
 
   logic [4:0]  trial;
   logic [4:0]  next_code;
   logic [4:0]  pair_low;
   logic [4:0]  neighbour;
-  logic [14:0] search_target;
-  logic [14:0] lock_target;
-  logic [15:0] trial_distance;
-  logic [15:0] count_distance;
-  logic signed [19:0] gain_target;
+  logic [19:0] ratio_fixed;
+  logic [19:0] new_ratio_fixed;
+  logic [26:0] count_scaled;
+  logic [26:0] trial_scaled;
+  logic [27:0] trial_distance;
+  logic [27:0] count_distance;
+  logic signed [26:0] gain_target;
   logic signed [19:0] reach_low;
   logic signed [19:0] reach_high;
   logic signed [15:0] delta;
-  logic [15:0] lock_error;
+  logic        lock_point_inside;
+  logic        window_ready;
+  logic        window_missing;
+  logic [14:0] window_count;
+  logic [17:0] window_sixths;
+  logic [17:0] expected_sixths;
+  logic [17:0] lock_error;
 
-  // targets of the three count windows
-  assign modulus       = 4'd8 + 4'(ratio);
-  assign search_target = 15'(modulus) << 4;
-  assign lock_target   = 15'(modulus) << 5;
-  assign gain_target   = 20'(modulus) << 10;
+  // The ratio M + F/65536 is held with 16 fractional bits. The band search compares counts with
+  // 16 times it, so its target with 12 fractional bits is the ratio's own bit pattern.
+  assign modulus         = 4'd8 + 4'(ratio);
+  assign ratio_fixed     = {modulus, fraction};
+  assign new_ratio_fixed = {modulus, fraction_request};
+  assign count_scaled    = {count_rising, 12'd0};
+  assign trial_scaled    = {trial_count, 12'd0};
 
   // band search arithmetic
   assign trial     = code | (5'd1 << bit_index);
-  assign next_code = (count_rising >= search_target) ? trial : code;
+  assign next_code = (count_scaled >= 27'(ratio_fixed)) ? trial : code;
   assign pair_low  = (next_code == 5'd31) ? 5'd30 : next_code;
   assign neighbour = (trial == pair_low) ? pair_low + 5'd1 : pair_low;
-  assign trial_distance = (trial_count > search_target) ? 16'(trial_count - search_target)
-                                                        : 16'(search_target - trial_count);
-  assign count_distance = (count_rising > search_target) ? 16'(count_rising - search_target)
-                                                         : 16'(search_target - count_rising);
+  assign trial_distance = (trial_scaled > 27'(ratio_fixed)) ? 28'(trial_scaled - 27'(ratio_fixed))
+                                                            : 28'(27'(ratio_fixed) - trial_scaled);
+  assign count_distance = (count_scaled > 27'(ratio_fixed)) ? 28'(count_scaled - 27'(ratio_fixed))
+                                                            : 28'(27'(ratio_fixed) - count_scaled);
 
   // gain plausibility and reach, at four times the count so that 0.75*delta stays whole
   assign delta      = 16'(count_both) - 16'(gain_low_count);
   assign reach_low  = (20'(gain_low_count) << 2) - 20'(delta) * 20'sd3;
   assign reach_high = (20'(count_both) << 2) + 20'(delta) * 20'sd3;
 
-  assign lock_error = (count_rising > lock_target) ? 16'(count_rising - lock_target)
-                                                   : 16'(lock_target - count_rising);
+  // the gain target 1024*(M + F/65536) quarter counts, with 6 fractional bits
+  assign gain_target = $signed(27'(ratio_fixed));
+
+  // a new fraction keeps the calibration while 256*(M + F/65536) lies between the two gain counts
+  assign lock_point_inside = (23'(new_ratio_fixed) >= {gain_low_count, 8'd0}) &&
+                             (23'(new_ratio_fixed) <= {gain_high_count, 8'd0});
+
+  // Lock windows compare six times the count with the expected sixths, 192*M in integer mode and the
+  // window's sum of divide values in fractional mode, which comes a few cycles after the count.
+  assign window_ready    = fractional ? sum_awaited && (sum_fresh || sum_timer == 5'(WINDOW_WAIT_CYCLES))
+                                      : count_done;
+  assign window_missing  = fractional && !sum_fresh;
+  assign window_count    = fractional ? lock_count : count_rising;
+  assign window_sixths   = 18'(window_count) * 18'd6;
+  assign expected_sixths = fractional ? 18'(held_sum) : 18'(modulus) * 18'd192;
+  assign lock_error      = window_missing ? '1 :
+                           (window_sixths > expected_sixths) ? window_sixths - expected_sixths
+                                                             : expected_sixths - window_sixths;
 
   assign busy = (state != STATE_IDLE) && (state != STATE_LOCKED) && (state != STATE_LOST) &&
                 (state != STATE_FAILED);
@@ -115,6 +159,14 @@ module hebilock_sequencer
                  (next == STATE_FAILED);
   endtask
 
+  // in fractional mode a closed window waits for its sum
+  task automatic wait_for_sum();
+    lock_count  <= count_rising;
+    sum_awaited <= 1'b1;
+    sum_fresh   <= window_sum_ready;
+    sum_timer   <= '0;
+  endtask
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       state              <= STATE_IDLE;
@@ -127,6 +179,18 @@ module hebilock_sequencer
       force_hi           <= 1'b0;
       band               <= '0;
       ratio              <= 3'(RATIO_RESET);
+      fraction           <= '0;
+      fractional         <= 1'b0;
+      modulator_restart  <= 1'b0;
+      status_clear       <= 1'b0;
+      fraction_kept      <= 1'b0;
+      fraction_recalibrated <= 1'b0;
+      retrim_pending     <= 1'b0;
+      count_restart      <= 1'b0;
+      sum_awaited        <= 1'b0;
+      sum_fresh          <= 1'b0;
+      sum_timer          <= '0;
+      held_sum           <= '0;
       icp                <= '0;
       bit_index          <= '0;
       code               <= '0;
@@ -150,19 +214,49 @@ module hebilock_sequencer
       count_length       <= '0;
       trim_start         <= 1'b0;
     end else begin
-      count_start <= 1'b0;
-      count_abort <= 1'b0;
-      trim_start  <= 1'b0;
+      count_start       <= count_restart;
+      count_restart     <= 1'b0;
+      count_abort       <= 1'b0;
+      trim_start        <= 1'b0;
+      modulator_restart <= 1'b0;
+      status_clear      <= 1'b0;
       if (trim_done) begin
         trim_result <= trim_code;
         trim_ready  <= 1'b1;
       end
 
-      if (start) begin
-        // A start latches the ratio and runs the whole sequence, also from lock, so that the divider
-        // modulus never changes under a running loop.
+      // a pump code recomputed for a kept fraction goes out as soon as it is ready
+      if (trim_done && retrim_pending) begin
+        icp            <= icp_manual ? icp_override : trim_code;
+        retrim_pending <= 1'b0;
+      end
+
+      // window sum of the fdiv domain
+      if (window_sum_ready) begin
+        held_sum  <= window_sum;
+        sum_fresh <= 1'b1;
+      end
+      if (sum_awaited && sum_timer != 5'(WINDOW_WAIT_CYCLES)) sum_timer <= sum_timer + 5'd1;
+
+      if (start || (fraction_write && state == STATE_LOCKED && fractional && !lock_point_inside)) begin
+        // A start latches the ratio, the fraction and the mode and runs the whole sequence, also from
+        // lock, so that the divider modulus never changes under a running loop. A fraction whose lock
+        // point leaves the gain taps runs the same sequence on the ratio and mode already latched.
         en                 <= 1'b1;
-        ratio              <= ratio_request;
+        if (start) begin
+          ratio                 <= ratio_request;
+          fractional            <= fractional_request;
+          fraction              <= fractional_request ? fraction_request : 16'd0;
+          status_clear          <= 1'b1;
+          fraction_kept         <= 1'b0;
+          fraction_recalibrated <= 1'b0;
+        end else begin
+          fraction              <= fraction_request;
+          fraction_recalibrated <= 1'b1;
+        end
+        modulator_restart  <= 1'b1;
+        retrim_pending     <= 1'b0;
+        sum_awaited        <= 1'b0;
         band               <= band_manual ? band_override : 5'd16;
         code               <= '0;
         bit_index          <= 3'd4;
@@ -177,7 +271,24 @@ module hebilock_sequencer
         lock_count         <= '0;
         trim_ready         <= 1'b0;
         count_abort        <= 1'b1;
+        count_restart      <= 1'b0;
         enter(STATE_BIAS, 8'(BIAS_CYCLES - 1));
+
+      // A fraction whose lock point stays between the gain taps is taken at once. The pump code is
+      // recomputed and lock is acquired again, with the windows restarted after the abort.
+      end else if (fraction_write && state == STATE_LOCKED && fractional) begin
+        fraction          <= fraction_request;
+        fraction_kept     <= 1'b1;
+        modulator_restart <= 1'b1;
+        trim_start        <= 1'b1;
+        retrim_pending    <= 1'b1;
+        locked            <= 1'b0;
+        windows           <= '0;
+        window_good       <= 1'b0;
+        sum_awaited       <= 1'b0;
+        count_abort       <= 1'b1;
+        count_restart     <= 1'b1;
+        enter(STATE_ACQUIRE, '0);
       end else begin
         case (state)
           STATE_BIAS:
@@ -273,7 +384,7 @@ module hebilock_sequencer
                 gain_implausible   <= 1'b1;
                 calibration_failed <= 1'b1;
                 enter(STATE_FAILED, '0);
-              end else if (gain_target < reach_low || gain_target > reach_high) begin
+              end else if (gain_target < (27'(reach_low) <<< 6) || gain_target > (27'(reach_high) <<< 6)) begin
                 out_of_reach       <= 1'b1;
                 calibration_failed <= 1'b1;
                 enter(STATE_FAILED, '0);
@@ -297,11 +408,12 @@ module hebilock_sequencer
 
           // two windows in a row within one count declare lock
           STATE_ACQUIRE:
-            if (count_done) begin
-              lock_count  <= count_rising;
-              window_good <= lock_error < 16'd2;
+            if (window_ready) begin
+              lock_count  <= window_count;
+              sum_awaited <= 1'b0;
+              window_good <= lock_error <= 18'd6;
               windows     <= windows + 6'd1;
-              if (lock_error < 16'd2 && window_good) begin
+              if (lock_error <= 18'd6 && window_good) begin
                 locked       <= 1'b1;
                 count_start  <= 1'b1;
                 enter(STATE_LOCKED, '0);
@@ -311,18 +423,23 @@ module hebilock_sequencer
               end else begin
                 count_start <= 1'b1;
               end
+            end else if (count_done) begin
+              wait_for_sum();
             end
 
           STATE_LOCKED:
-            if (count_done) begin
-              lock_count <= count_rising;
-              if (lock_error > 16'd2) begin
+            if (window_ready) begin
+              lock_count  <= window_count;
+              sum_awaited <= 1'b0;
+              if (lock_error > 18'd12) begin
                 locked    <= 1'b0;
                 lock_lost <= 1'b1;
                 enter(STATE_LOST, '0);
               end else begin
                 count_start <= 1'b1;
               end
+            end else if (count_done) begin
+              wait_for_sum();
             end
 
           default: ;

@@ -5,6 +5,7 @@ module hebilock_trim (
   input  logic [14:0]  count_low,
   input  logic [14:0]  count_high,
   input  logic [3:0]   modulus,
+  input  logic [15:0]  fraction,
   input  logic [15:0]  trim_constant,
   input  logic [7:0]   gain_curvature,
   input  logic [255:0] pump_table,
@@ -16,9 +17,11 @@ module hebilock_trim (
 
   phase_t             phase;
   logic [14:0]        delta;
-  logic signed [17:0] offset;
+  logic [19:0]        ratio_fixed;
+  logic signed [24:0] offset;
   logic signed [26:0] correction;
   logic signed [26:0] lock_quarters;
+  logic [25:0]        product;
   logic [16:0]        divisor;
   logic [4:0]         step;
   logic [25:0]        dividend;
@@ -30,16 +33,21 @@ module hebilock_trim (
   logic [25:0]        entry;
   logic [25:0]        error;
 
-  // Gain count at the lock point, delta*(1 + curvature*x), where x = (512*M - low - high)/delta is the
-  // lock point's place between the taps in half tap steps, linear in the counts. It is kept in quarter
-  // counts, so that rounding the curvature's product adds at most an eighth of a count.
+  // Gain count at the lock point, delta*(1 + curvature*x), where x = (512*N - low - high)/delta is the
+  // lock point's place between the taps in half tap steps, linear in the counts, and N = M + F/65536.
+  // The offset 512*N - low - high has 7 fractional bits, in which 512*N is the ratio's own bit
+  // pattern. The gain count is kept in quarter counts, so that rounding the curvature's product adds
+  // at most an eighth of a count.
+  assign ratio_fixed   = {modulus, fraction};
   assign delta         = count_high - count_low;
-  assign offset        = 18'sd512 * $signed(18'(modulus)) - $signed(18'(count_low)) - $signed(18'(count_high));
-  assign correction    = (27'(offset) * $signed(27'(gain_curvature)) + 27'sd32) >>> 6;
+  assign offset        = $signed(25'(ratio_fixed)) - ($signed(25'(count_low)) <<< 7) - ($signed(25'(count_high)) <<< 7);
+  assign correction    = 27'((36'(offset) * $signed(36'(gain_curvature)) + 36'sd4096) >>> 13);
   assign lock_quarters = $signed(27'(delta)) * 27'sd4 + correction;
 
-  // The constant has 8 fractional bits, the divisor 2 and the table 12, so c*M is shifted by 6 before
-  // the division and the quotient lands in the table's format.
+  // The constant has 8 fractional bits, the ratio 16, the divisor 2 and the table 12. Dropping the
+  // product's lowest 10 bits before the division gives the same quotient as dividing the whole
+  // product, since both are truncated.
+  assign product = 26'((36'(trim_constant) * 36'(ratio_fixed)) >> 10);
   assign shifted = {remainder, dividend[25]};
   assign entry   = 26'(pump_table[index*16 +: 16]);
   assign error   = (entry > quotient) ? entry - quotient : quotient - entry;
@@ -59,7 +67,7 @@ module hebilock_trim (
     end else begin
       done <= 1'b0;
       if (start) begin
-        dividend  <= {20'(trim_constant) * 20'(modulus), 6'd0};
+        dividend  <= product;
         if (lock_quarters < 27'sd1)
           divisor <= 17'd1;
         else if (lock_quarters > 27'sd131071)

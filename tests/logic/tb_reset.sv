@@ -6,6 +6,8 @@ module tb_reset;
   logic        clock_running = 1'b0;
   logic        rst_n = 1'b1;
   logic        fcnt = 1'b0;
+  logic        fdiv = 1'b0;
+  logic        sign = 1'b0;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;
@@ -16,22 +18,29 @@ module tb_reset;
   logic        pslverr;
   logic        en, cal, pfd_en, force_lo, force_mid, force_hi, locked, lock_lost;
   logic [4:0]  band;
-  logic [2:0]  ratio;
+  logic [3:0]  value;
+  logic [2:0]  phase_step;
+  logic [41:0] trims;
   logic [3:0]  icp;
 
   // one bit for each output port, set when that port is seen unknown
-  logic [15:0] unknown = '0;
-  string       names [16] = '{"prdata", "pready", "pslverr", "en", "cal", "pfd_en", "band", "ratio", "icp",
-                              "force_lo", "force_mid", "force_hi", "locked", "lock_lost",
-                              "prdata during reads", "pslverr during reads"};
+  logic [17:0] unknown = '0;
+  string       names [18] = '{"prdata", "pready", "pslverr", "en", "cal", "pfd_en", "band", "value",
+                              "phase_step", "trims", "icp", "force_lo", "force_mid", "force_hi", "locked",
+                              "lock_lost", "prdata during reads", "pslverr during reads"};
 
   always #2000 if (clock_running) clk = ~clk;
   always #167 fcnt = ~fcnt;
+
+  // fdiv runs with the reference, a quarter period behind it
+  always @(clk) fdiv <= #1000 clk;
 
   hebilock_ctrl dut (
     .clk       (clk),
     .rst_n     (rst_n),
     .fcnt      (fcnt),
+    .fdiv      (fdiv),
+    .sign      (sign),
     .psel      (psel),
     .penable   (penable),
     .pwrite    (pwrite),
@@ -44,7 +53,9 @@ module tb_reset;
     .cal       (cal),
     .pfd_en    (pfd_en),
     .band      (band),
-    .ratio     (ratio),
+    .value     (value),
+    .phase_step (phase_step),
+    .trims     (trims),
     .icp       (icp),
     .force_lo  (force_lo),
     .force_mid (force_mid),
@@ -61,13 +72,15 @@ module tb_reset;
     if ($isunknown(cal))       unknown[4] = 1'b1;
     if ($isunknown(pfd_en))    unknown[5] = 1'b1;
     if ($isunknown(band))      unknown[6] = 1'b1;
-    if ($isunknown(ratio))     unknown[7] = 1'b1;
-    if ($isunknown(icp))       unknown[8] = 1'b1;
-    if ($isunknown(force_lo))  unknown[9] = 1'b1;
-    if ($isunknown(force_mid)) unknown[10] = 1'b1;
-    if ($isunknown(force_hi))  unknown[11] = 1'b1;
-    if ($isunknown(locked))    unknown[12] = 1'b1;
-    if ($isunknown(lock_lost)) unknown[13] = 1'b1;
+    if ($isunknown(value))      unknown[7] = 1'b1;
+    if ($isunknown(phase_step)) unknown[8] = 1'b1;
+    if ($isunknown(trims))      unknown[9] = 1'b1;
+    if ($isunknown(icp))        unknown[10] = 1'b1;
+    if ($isunknown(force_lo))   unknown[11] = 1'b1;
+    if ($isunknown(force_mid))  unknown[12] = 1'b1;
+    if ($isunknown(force_hi))   unknown[13] = 1'b1;
+    if ($isunknown(locked))     unknown[14] = 1'b1;
+    if ($isunknown(lock_lost))  unknown[15] = 1'b1;
   endtask
 
   initial begin
@@ -92,8 +105,8 @@ module tb_reset;
       @(negedge clk);
       penable = 1'b1;
       #1;
-      if ($isunknown(prdata))  unknown[14] = 1'b1;
-      if ($isunknown(pslverr)) unknown[15] = 1'b1;
+      if ($isunknown(prdata))  unknown[16] = 1'b1;
+      if ($isunknown(pslverr)) unknown[17] = 1'b1;
       @(negedge clk);
       psel = 1'b0;
       penable = 1'b0;
@@ -102,7 +115,7 @@ module tb_reset;
     check_outputs();
 
     count = 0;
-    for (int i = 0; i < 16; i++)
+    for (int i = 0; i < 18; i++)
       if (unknown[i]) begin
         count++;
         $display("unknown output %s", names[i]);

@@ -8,12 +8,13 @@ module tb_trim;
   logic [14:0]  count_low;
   logic [14:0]  count_high;
   logic [3:0]   modulus;
+  logic [15:0]  fraction;
   logic [7:0]   gain_curvature;
   logic [15:0]  trim_constant;
   logic [255:0] pump_table = PUMP_TABLE_RESET;
   logic         done;
   logic [3:0]   code;
-  int           low, high, ratio, curvature, constant;
+  int           low, high, ratio, curvature, constant, fraction_value = 0;
   int           cycles;
 
   always #2000 clock = ~clock;
@@ -25,6 +26,7 @@ module tb_trim;
     .count_low      (count_low),
     .count_high     (count_high),
     .modulus        (modulus),
+    .fraction       (fraction),
     .trim_constant  (trim_constant),
     .gain_curvature (gain_curvature),
     .pump_table     (pump_table),
@@ -41,6 +43,8 @@ module tb_trim;
     count_low      = 15'(low);
     count_high     = 15'(high);
     modulus        = 4'(ratio);
+    void'($value$plusargs("fraction=%d", fraction_value));
+    fraction       = 16'(fraction_value);
     gain_curvature = 8'(curvature);
 
     repeat (2) @(negedge clock);

@@ -2,36 +2,44 @@
 
 # Registers
 
-hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is always high. pslverr is raised for an unknown or odd address, a write to a read-only register and a ratio code above 4, and such a write changes nothing. Reserved bits read as 0.
+hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is always high. pslverr is raised for an unknown or odd address, a write to a read-only register, a ratio code above 4 and a mode above 1, and such a write changes nothing. Reserved bits read as 0.
 
 | Address | Register | Field | Bits | Access | Reset | Use |
 |---|---|---|---|---|---|---|
-| 0x00 | control | start | 0 | w1 | 0 | Writing 1 latches the ratio, clears locked, lock_lost and the failure flags, and runs the whole sequence from bias start. |
+| 0x00 | control | start | 0 | w1 | 0 | Writing 1 latches the ratio, the fraction and the mode, clears locked, lock_lost and the failure flags, and runs the whole sequence from bias start. |
 | 0x02 | ratio | code | 2:0 | rw | 4 | 0 to 4 for M = 8 to 12, that is N = 16 to 24 and 4.0 to 6.0 GHz. |
-| 0x04 | status | locked | 0 | ro | 0 | Two lock windows in a row gave 32·M within one count. |
+| 0x04 | status | locked | 0 | ro | 0 | Two lock windows in a row gave their expected count within one count, 32·M in integer mode and the sum of the divide values over the window in fractional mode. |
 |  |  | lock_lost | 1 | ro | 0 | A lock window was off by more than two counts after lock, or lock was not reached within the acquisition limit. |
 |  |  | calibration_failed | 2 | ro | 0 | Calibration failed. Set with one of the two cause bits. |
 |  |  | busy | 3 | ro | 0 | The sequence is between start and release, or acquiring. |
 |  |  | gain_implausible | 4 | ro | 0 | The gain count lies outside its plausible range. |
 |  |  | out_of_reach | 5 | ro | 0 | The chosen band, extrapolated to 0.30·VDD and 0.70·VDD, does not reach the target. |
+|  |  | value_out_of_range | 6 | ro | 0 | The modulator asked for a divide value outside 7 to 12 whole ILFD periods, which was clamped into the chain's range. M = 12 with F other than 0 can set it. |
+|  |  | fraction_kept | 7 | ro | 0 | A write of the fraction while locked kept the calibration, with a pump code recomputed for the new ratio. |
+|  |  | fraction_recalibrated | 12 | ro | 0 | A write of the fraction while locked moved the lock point outside the gain taps, and the whole calibration ran again. |
 |  |  | state | 11:8 | ro | 0 | Sequencer state, for debug. 0 idle, 1 bias, 2 force_mid, 3 search_settle, 4 search_count, 5 neighbour_settle, 6 neighbour_count, 7 gain_low_settle, 8 gain_low_count, 9 gain_high_settle, 10 gain_high_count, 11 final_mid, 12 acquire, 13 locked, 14 lost, 15 failed. |
 | 0x06 | codes | band | 4:0 | ro | 0 | Band code, 0 is the fastest band. |
 |  |  | icp | 11:8 | ro | 0 | Pump trim code. |
-| 0x08 | band_count | count | 14:0 | ro | 0 | Rising fcnt edges over 16 reference cycles in the chosen band at v_mid, against a target of 16·M. |
+| 0x08 | band_count | count | 14:0 | ro | 0 | Rising fcnt edges over 16 reference cycles in the chosen band at v_mid, against a target of 16·(M + F/65536). |
 | 0x0a | gain_low_count | count | 14:0 | ro | 0 | Rising and falling fcnt edges over 128 reference cycles at v_trim_lo. |
 | 0x0c | gain_high_count | count | 14:0 | ro | 0 | Rising and falling fcnt edges over 128 reference cycles at v_trim_hi. |
-| 0x0e | lock_count | count | 14:0 | ro | 0 | Rising fcnt edges in the last lock window of 32 reference cycles, against a target of 32·M. |
-| 0x10 | trim_constant | value | 15:0 | rw | 0x31ea | The constant c of the trim, unsigned with 8 fractional bits. The trim looks for the pump table entry nearest c·M/Δ_lock, with Δ_lock from the gain_curvature register. |
+| 0x0e | lock_count | count | 14:0 | ro | 0 | Rising fcnt edges in the last lock window of 32 reference cycles, against a target of 32·M or, in fractional mode, the window's divide values. |
+| 0x10 | trim_constant | value | 15:0 | rw | 0x31ea | The constant c of the trim, unsigned with 8 fractional bits. The trim looks for the pump table entry nearest c·(M + F/65536)/Δ_lock, with Δ_lock from the gain_curvature register. |
 | 0x12 | override | band_manual | 0 | rw | 0 | Use the band field and skip the band search. The gain counts and their checks still run. |
 |  |  | icp_manual | 1 | rw | 0 | Use the icp field in place of the trim result. |
 |  |  | band | 8:4 | rw | 0 | Manual band code. |
 |  |  | icp | 15:12 | rw | 0 | Manual pump trim code. |
-| 0x14 | gain_curvature | value | 7:0 | rw | 20 | The rise κ of the oscillator gain from v_mid to v_trim_hi, relative to the gain at v_mid, unsigned with 8 fractional bits. The trim takes the gain count at the lock point as Δ_lock = Δ + κ·(512·M − gain_low_count − gain_high_count), with Δ = gain_high_count − gain_low_count. |
+| 0x14 | gain_curvature | value | 7:0 | rw | 20 | The rise κ of the oscillator gain from v_mid to v_trim_hi, relative to the gain at v_mid, unsigned with 8 fractional bits. The trim takes the gain count at the lock point as Δ_lock = Δ + κ·(512·(M + F/65536) − gain_low_count − gain_high_count), with Δ = gain_high_count − gain_low_count. |
+| 0x16 | fraction | value | 15:0 | rw | 0x0000 | Taken at the next start. A write while locked in fractional mode takes effect at once, and either keeps the calibration with a new pump code or calibrates again (status bits fraction_kept and fraction_recalibrated). |
+| 0x18 | mode | select | 1:0 | rw | 0 | 0 integer, 1 fractional. A write of 2 (spread) or 3 is refused with pslverr. |
+|  |  | phase_calibration | 4 | rw | 1 | Run the phase-trim calibration in the background while locked in fractional mode. |
+| 0x1a to 0x1e | phase_trim | even | 6:0 | rw | 64 | Trim of phase 2k. |
+|  |  | odd | 14:8 | rw | 64 | Trim of phase 2k+1. |
 | 0x20 to 0x3e | pump_table | relative_current | 15:0 | rw | see below | Current of pump trim code k over that of code 0, unsigned with 12 fractional bits, written by software from the pump's characterisation. |
 
 **control.** Starts calibration.
 
-**ratio.** Divider ratio code for the next start. A write of 5 to 7 is refused with pslverr.
+**ratio.** Divider ratio code for the next start, the whole part M. A write of 5 to 7 is refused with pslverr.
 
 **status.** Lock and calibration status. The flags hold until the next start.
 
@@ -39,13 +47,19 @@ hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is alwa
 
 **override.** Manual codes for debug, written before start.
 
+**fraction.** The fraction F of the ratio M + F/65536 in fractional mode.
+
+**mode.** Divider mode for the next start, and the phase-trim calibration.
+
+**phase_trim.** Delay trims of the six ILFD phases, 0.5 ps a code. Register k holds phase 2k in bits 6:0 and phase 2k+1 in bits 14:8. A read gives the trims in use. A write stores a start value, which the fdiv domain loads within a few cycles and the calibration then moves.
+
 Reset values of pump_table.relative_current by index:
 
 | Index | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Reset | 4096 | 4785 | 5590 | 6529 | 7632 | 8914 | 10415 | 12163 | 14227 | 16617 | 19413 | 22670 | 26462 | 30903 | 36095 | 42135 |
 
-Sequence constants, in reference cycles or counts, as the package gives them:
+Sequence and calibration constants, in reference or fdiv cycles and counts, as the package gives them:
 
 | Constant | Value |
 |---|---|
@@ -60,3 +74,8 @@ Sequence constants, in reference cycles or counts, as the package gives them:
 | ACQUIRE_WINDOWS | 20 |
 | GAIN_COUNT_MIN | 24 |
 | GAIN_COUNT_MAX | 480 |
+| WINDOW_WAIT_CYCLES | 16 |
+| PHASE_BIN | 8192 |
+| PHASE_VOTES | 8 |
+| PHASE_HOLDOFF_CYCLES | 1024 |
+| TRIM_SNAPSHOT_CYCLES | 16 |
