@@ -49,7 +49,9 @@ module tb_trim;
 
     repeat (2) @(negedge clock);
     reset_n = 1'b1;
-    @(negedge clock);
+
+    // the product c*N takes 21 cycles from reset, long before any start of the sequence
+    repeat (24) @(negedge clock);
     start = 1'b1;
     @(negedge clock);
     start = 1'b0;
