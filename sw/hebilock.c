@@ -111,7 +111,8 @@ hebilock_result hebilock_read_status(struct hebilock_status *status)
 {
     static const uint16_t addresses[] = {
         HEBILOCK_STATUS_ADDRESS, HEBILOCK_RATIO_ADDRESS, HEBILOCK_CODES_ADDRESS, HEBILOCK_BAND_COUNT_ADDRESS,
-        HEBILOCK_GAIN_LOW_COUNT_ADDRESS, HEBILOCK_GAIN_HIGH_COUNT_ADDRESS, HEBILOCK_LOCK_COUNT_ADDRESS
+        HEBILOCK_GAIN_LOW_COUNT_ADDRESS, HEBILOCK_GAIN_HIGH_COUNT_ADDRESS, HEBILOCK_LOCK_COUNT_ADDRESS,
+        HEBILOCK_FRACTION_ADDRESS, HEBILOCK_MODE_ADDRESS
     };
     uint16_t values[sizeof addresses / sizeof addresses[0]];
     unsigned k;
@@ -128,6 +129,11 @@ hebilock_result hebilock_read_status(struct hebilock_status *status)
     status->gain_implausible = field(values[0], HEBILOCK_STATUS_GAIN_IMPLAUSIBLE_MASK,
                                      HEBILOCK_STATUS_GAIN_IMPLAUSIBLE_LSB);
     status->out_of_reach = field(values[0], HEBILOCK_STATUS_OUT_OF_REACH_MASK, HEBILOCK_STATUS_OUT_OF_REACH_LSB);
+    status->value_out_of_range = field(values[0], HEBILOCK_STATUS_VALUE_OUT_OF_RANGE_MASK,
+                                       HEBILOCK_STATUS_VALUE_OUT_OF_RANGE_LSB);
+    status->fraction_kept = field(values[0], HEBILOCK_STATUS_FRACTION_KEPT_MASK, HEBILOCK_STATUS_FRACTION_KEPT_LSB);
+    status->fraction_recalibrated = field(values[0], HEBILOCK_STATUS_FRACTION_RECALIBRATED_MASK,
+                                          HEBILOCK_STATUS_FRACTION_RECALIBRATED_LSB);
     status->state = field(values[0], HEBILOCK_STATUS_STATE_MASK, HEBILOCK_STATUS_STATE_LSB);
     status->ratio_code = field(values[1], HEBILOCK_RATIO_CODE_MASK, HEBILOCK_RATIO_CODE_LSB);
     status->band = field(values[2], HEBILOCK_CODES_BAND_MASK, HEBILOCK_CODES_BAND_LSB);
@@ -138,6 +144,8 @@ hebilock_result hebilock_read_status(struct hebilock_status *status)
     status->gain_high_count = (uint16_t)field(values[5], HEBILOCK_GAIN_HIGH_COUNT_COUNT_MASK,
                                               HEBILOCK_GAIN_HIGH_COUNT_COUNT_LSB);
     status->lock_count = (uint16_t)field(values[6], HEBILOCK_LOCK_COUNT_COUNT_MASK, HEBILOCK_LOCK_COUNT_COUNT_LSB);
+    status->fraction = field(values[7], HEBILOCK_FRACTION_VALUE_MASK, HEBILOCK_FRACTION_VALUE_LSB);
+    status->mode = field(values[8], HEBILOCK_MODE_SELECT_MASK, HEBILOCK_MODE_SELECT_LSB);
     return HEBILOCK_OK;
 }
 
@@ -181,6 +189,92 @@ hebilock_result hebilock_frequency_plan(uint32_t frequency_khz, struct hebilock_
     plan->ratio = (unsigned)(steps >> HEBILOCK_FRACTION_BITS);
     plan->fraction = (unsigned)(steps & ((1u << HEBILOCK_FRACTION_BITS) - 1u));
     return HEBILOCK_OK;
+}
+
+hebilock_result hebilock_set_frequency(uint32_t frequency_khz)
+{
+    struct hebilock_plan plan;
+    unsigned select;
+    uint16_t mode;
+    hebilock_result result = hebilock_frequency_plan(frequency_khz, &plan);
+
+    if (result != HEBILOCK_OK)
+        return result;
+
+    /* F = 0 runs in integer mode, where the modulator is still */
+    select = plan.fraction ? HEBILOCK_MODE_FRACTIONAL : HEBILOCK_MODE_INTEGER;
+    result = hebilock_set_ratio(plan.ratio - HEBILOCK_RATIO_MIN);
+    if (result == HEBILOCK_OK)
+        result = write_verified(HEBILOCK_FRACTION_ADDRESS, (uint16_t)(plan.fraction << HEBILOCK_FRACTION_VALUE_LSB));
+
+    /* the phase calibration bit is kept */
+    if (result == HEBILOCK_OK)
+        result = read_register(HEBILOCK_MODE_ADDRESS, &mode);
+    if (result == HEBILOCK_OK)
+        result = write_verified(HEBILOCK_MODE_ADDRESS,
+                                (uint16_t)((mode & ~HEBILOCK_MODE_SELECT_MASK) | select << HEBILOCK_MODE_SELECT_LSB));
+    return result;
+}
+
+hebilock_result hebilock_bring_up_frequency(const struct hebilock_config *config, uint32_t frequency_khz)
+{
+    struct hebilock_plan plan;
+    hebilock_result result = hebilock_frequency_plan(frequency_khz, &plan);
+
+    if (result == HEBILOCK_OK)
+        result = hebilock_power_up(config);
+    if (result == HEBILOCK_OK)
+        result = hebilock_set_frequency(frequency_khz);
+    if (result == HEBILOCK_OK)
+        result = hebilock_start();
+    if (result == HEBILOCK_OK)
+        result = hebilock_wait_lock(HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES);
+    return result;
+}
+
+hebilock_result hebilock_change_frequency(uint32_t frequency_khz, hebilock_change *change)
+{
+    struct hebilock_plan plan;
+    uint16_t ratio;
+    uint16_t mode;
+    uint16_t status;
+    hebilock_result result = hebilock_frequency_plan(frequency_khz, &plan);
+
+    if (result != HEBILOCK_OK)
+        return result;
+    result = hebilock_check_lock();
+    if (result != HEBILOCK_OK)
+        return result;
+    if (read_register(HEBILOCK_RATIO_ADDRESS, &ratio) != HEBILOCK_OK ||
+        read_register(HEBILOCK_MODE_ADDRESS, &mode) != HEBILOCK_OK)
+        return HEBILOCK_ERROR_BUS;
+
+    /* another M or the integer mode takes a new start */
+    if (field(ratio, HEBILOCK_RATIO_CODE_MASK, HEBILOCK_RATIO_CODE_LSB) != plan.ratio - HEBILOCK_RATIO_MIN ||
+        field(mode, HEBILOCK_MODE_SELECT_MASK, HEBILOCK_MODE_SELECT_LSB) != HEBILOCK_MODE_FRACTIONAL) {
+        *change = HEBILOCK_CHANGE_CALIBRATED;
+        result = hebilock_set_frequency(frequency_khz);
+        if (result == HEBILOCK_OK)
+            result = hebilock_start();
+        if (result == HEBILOCK_OK)
+            result = hebilock_wait_lock(HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES);
+        return result;
+    }
+
+    /*
+     * The logic takes the write at once. It reacquires in place while the new lock point lies between
+     * the gain taps, and otherwise runs the whole calibration, which the state read back at once tells
+     * apart, because the status bits of both outcomes hold until the next start.
+     */
+    result = write_verified(HEBILOCK_FRACTION_ADDRESS, (uint16_t)(plan.fraction << HEBILOCK_FRACTION_VALUE_LSB));
+    if (result == HEBILOCK_OK)
+        result = read_register(HEBILOCK_STATUS_ADDRESS, &status);
+    if (result != HEBILOCK_OK)
+        return result;
+    *change = field(status, HEBILOCK_STATUS_STATE_MASK, HEBILOCK_STATUS_STATE_LSB) == HEBILOCK_STATUS_STATE_ACQUIRE
+                  ? HEBILOCK_CHANGE_IN_PLACE
+                  : HEBILOCK_CHANGE_CALIBRATED;
+    return hebilock_wait_lock(HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES);
 }
 
 const char *hebilock_result_name(hebilock_result result)

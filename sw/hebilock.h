@@ -53,7 +53,19 @@ typedef enum {
 #define HEBILOCK_LOCK_LIMIT_CYCLES \
     (HEBILOCK_RELEASE_CYCLES + (HEBILOCK_ACQUIRE_WINDOWS + 3u) * HEBILOCK_LOCK_WINDOW_CYCLES)
 
+/*
+ * A fractional lock window waits up to WINDOW_WAIT_CYCLES and one more for its sum of divide values,
+ * 1785 cycles in all.
+ */
+#define HEBILOCK_FRACTIONAL_WINDOW_CYCLES (HEBILOCK_LOCK_WINDOW_CYCLES + HEBILOCK_WINDOW_WAIT_CYCLES + 1u)
+#define HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES \
+    (HEBILOCK_RELEASE_CYCLES + (HEBILOCK_ACQUIRE_WINDOWS + 3u) * HEBILOCK_FRACTIONAL_WINDOW_CYCLES)
+
 #define HEBILOCK_POLL_CYCLES 16u
+
+/* values of the mode register's select field */
+#define HEBILOCK_MODE_INTEGER 0u
+#define HEBILOCK_MODE_FRACTIONAL 1u
 
 /* how the logic took a change of F while locked */
 typedef enum {
@@ -79,8 +91,13 @@ struct hebilock_status {
     unsigned busy;
     unsigned gain_implausible;
     unsigned out_of_reach;
+    unsigned value_out_of_range;
+    unsigned fraction_kept;
+    unsigned fraction_recalibrated;
     unsigned state;
     unsigned ratio_code;
+    unsigned fraction;
+    unsigned mode;
     unsigned band;
     unsigned icp;
     uint16_t band_count;

@@ -116,16 +116,16 @@ int main(int argc, char **argv)
 
         hebilock_default_config(&config);
         if (planned != HEBILOCK_OK) {
-            printf("%s %s %s %s %u %u %u\n", argv[k], hebilock_result_name(planned),
+            printf("%s %s %s %s %s %u %u\n", argv[k], hebilock_result_name(planned),
                    hebilock_result_name(hebilock_set_frequency(frequency)),
                    hebilock_result_name(hebilock_bring_up_frequency(&config, frequency)),
                    hebilock_result_name(hebilock_change_frequency(frequency, &change)), plan.ratio, accesses - before);
             continue;
         }
         set = hebilock_set_frequency(frequency);
-        printf("%s %s %u %u %s %u %u\n", argv[k], hebilock_result_name(planned), plan.ratio, plan.fraction,
+        printf("%s %s %u %u %s %u %u %u\n", argv[k], hebilock_result_name(planned), plan.ratio, plan.fraction,
                hebilock_result_name(set), (unsigned)memory[HEBILOCK_RATIO_ADDRESS],
-               (unsigned)memory[HEBILOCK_FRACTION_ADDRESS]);
+               (unsigned)memory[HEBILOCK_FRACTION_ADDRESS], (unsigned)memory[HEBILOCK_MODE_ADDRESS]);
     }
     return 0;
 }
@@ -159,11 +159,12 @@ def test_frequency_plan_rounds_to_the_nearest_step(plan_program):
                            check=True).stdout.splitlines()
     assert len(lines) == len(FREQUENCY_PLAN)
     for line in lines:
-        frequency, planned, ratio, fraction, written, ratio_register, fraction_register = line.split()
+        frequency, planned, ratio, fraction, written, ratio_register, fraction_register, mode = line.split()
         assert planned == "ok" and written == "ok", line
         assert (int(ratio), int(fraction)) == FREQUENCY_PLAN[frequency], line
         assert int(ratio_register) == int(ratio) - 8, line
         assert int(fraction_register) == int(fraction), line
+        assert int(mode) == (1 if int(fraction) else 0), line
 
 
 def test_frequency_outside_the_range_is_refused_before_any_access(plan_program):
