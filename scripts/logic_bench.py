@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "tests" / "logic"
 RTL = ["hebilock_registers_pkg.sv", "hebilock_reset_sync.sv", "hebilock_edge_counter.sv", "hebilock_counter.sv",
-       "hebilock_trim.sv", "hebilock_sequencer.sv", "hebilock_registers.sv", "hebilock_ctrl.sv"]
+       "hebilock_trim.sv", "hebilock_sequencer.sv", "hebilock_registers.sv", "hebilock_modulator.sv",
+       "hebilock_phase_calibration.sv", "hebilock_fraction.sv", "hebilock_ctrl.sv"]
 MODEL = ROOT / "model"
 BENCH_FILES = ["tb_hebilock.sv"]
 STANDIN = "core_standin.sv"

@@ -54,8 +54,10 @@ module core_standin (
     cycle_length = 0.0;
     selected    = 0;
     value_reported = 1'b0;
-    for (int a = 0; a < 6; a++)
-      if (!$value$plusargs($sformatf("spacing_error%0d=%%f", a), spacing_error[a])) spacing_error[a] = 0.0;
+    for (int a = 0; a < 6; a++) begin
+      if (!$value$plusargs($sformatf("spacing_error%0d=%%f", a), edge_delay)) edge_delay = 0.0;
+      spacing_error[a] = edge_delay;
+    end
     fcnt        = 1'b0;
     detector    = 0;
     kick        = 0.0;
@@ -97,7 +99,7 @@ module core_standin (
     selected = (selected + phase_step) % 6;
   endtask
 
-  always @(posedge en) take_divide_value();
+  always @(posedge en) cycle_length = value + phase_step / 6.0;
 
   function automatic real limited(input real value, input real low, input real high);
     return value < low ? low : (value > high ? high : value);

@@ -7,9 +7,11 @@ module tb_hebilock;
   localparam real LOCK_LIMIT = 8e6;
   localparam real HOLD_TIME = 1e5;
   localparam real MEASURE_TIME = 2e5;
+  localparam int  LOG_SIZE = 2048;
+  localparam real SPACING_SIGMA_LIMIT = 1.0;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;
@@ -36,6 +38,14 @@ module tb_hebilock;
   real         start_time;
   real         lock_time;
   bit          ever_locked;
+  int          fraction;
+  bit          fractional;
+
+  // divide values as the divider takes them, 6*value + phase_step, from a start or a fraction write
+  int          divide_log [LOG_SIZE];
+  int          log_count;
+  bit          logging;
+  int          highest_value;
 
   always #(REFERENCE_PERIOD / 2) clk = ~clk;
 
@@ -95,6 +105,27 @@ module tb_hebilock;
   );
 
   always @(posedge locked) ever_locked = 1'b1;
+
+  always @(posedge fdiv) begin
+    if (logging && log_count < LOG_SIZE) begin
+      divide_log[log_count] = 6 * value + phase_step;
+      log_count++;
+    end
+    if (en && value > highest_value) highest_value = value;
+  end
+
+  task automatic log_restart();
+    log_count = 0;
+    logging = 1'b1;
+  endtask
+
+  // one line for the bench's comparison with the reference modulator
+  task automatic print_divide_values(input int ratio_code);
+    logging = 1'b0;
+    $write("divide_values %s %0d %0d %0d", case_name, 8 + ratio_code, fraction, log_count);
+    for (int k = 0; k < log_count; k++) $write(" %0d", divide_log[k]);
+    $write("\n");
+  endtask
 
   function automatic void fail(input string reason);
     failures++;
@@ -194,12 +225,15 @@ module tb_hebilock;
     return 16'($rtoi(pump_table[code] * 4096.0 + 0.5));
   endfunction
 
-  // bring-up as software does it: table, ratio, start
+  // bring-up as software does it: table, ratio, fraction and mode, start
   task automatic start_calibration(input int ratio_code);
     for (int k = 0; k < 16; k++)
       write_checked(PUMP_TABLE_ADDRESS + 6'(2 * k), table_entry(k));
     write_checked(RATIO_ADDRESS, 16'(ratio_code));
+    write_checked(FRACTION_ADDRESS, 16'(fraction));
+    write_checked(MODE_ADDRESS, 16'(fractional) << MODE_SELECT_LSB | 16'(1) << MODE_PHASE_CALIBRATION_LSB);
     reset_timing();
+    log_restart();
     write_checked(CONTROL_ADDRESS, 16'd1 << CONTROL_START_LSB);
     start_time = $realtime;
     @(posedge clk);
@@ -221,9 +255,11 @@ module tb_hebilock;
     if (error) fail($sformatf("read of 0x%02h refused", address));
   endtask
 
-  // the checks of a calibration that must lock
-  task automatic check_lock(input int ratio_code);
+  // The checks of a calibration that must lock. A fraction kept in place runs no calibration, so only
+  // its pump code, lock and frequency are checked.
+  task automatic check_lock(input int ratio_code, input bit calibrated = 1'b1);
     int          modulus;
+    real         ratio_real;
     real         target;
     real         best_distance;
     real         distance;
@@ -246,7 +282,8 @@ module tb_hebilock;
     logic [15:0] entry;
 
     modulus = 8 + ratio_code;
-    target = 2.0 * modulus * f_ref;
+    ratio_real = modulus + fraction / 65536.0;
+    target = 2.0 * ratio_real * f_ref;
     wait_outcome(LOCK_LIMIT);
     if (!locked) begin
       fail($sformatf("no lock %0.2f us after start (state %0d)", LOCK_LIMIT * 1e-6,
@@ -264,7 +301,13 @@ module tb_hebilock;
     chosen_icp = codes[CODES_ICP_LSB +: CODES_ICP_WIDTH];
     if (status[STATUS_CALIBRATION_FAILED_LSB] || status[STATUS_LOCK_LOST_LSB])
       fail($sformatf("status 0x%04h with lock", status));
-    if (ratio != 3'(ratio_code)) fail($sformatf("ratio output %0d, written %0d", ratio, ratio_code));
+    if (!fractional && (value != 4'(modulus) || phase_step != 3'd0))
+      fail($sformatf("divider value %0d and phase step %0d in integer mode at M = %0d", value, phase_step, modulus));
+
+    if (!calibrated) begin
+      if (search_windows != 0 || gain_windows != 0)
+        fail($sformatf("%0d search and %0d gain windows for a fraction kept in place", search_windows, gain_windows));
+    end
 
     // band nearest the target at v_mid, within two counts of 16 cycles
     best_distance = 1e30;
@@ -274,13 +317,13 @@ module tb_hebilock;
     end
     distance = band_mid[chosen_band] > target ? band_mid[chosen_band] - target
                                               : target - band_mid[chosen_band];
-    if (distance > best_distance + 4.0 * f_ref / SEARCH_COUNT_CYCLES)
+    if (calibrated && distance > best_distance + 4.0 * f_ref / SEARCH_COUNT_CYCLES)
       fail($sformatf("band %0d is %0.1f MHz from the target, the nearest band %0.1f MHz",
                      chosen_band, distance * 1e-6, best_distance * 1e-6));
 
     // counts against the band curves, to 2%
     expected = SEARCH_COUNT_CYCLES * band_frequency(chosen_band, ladder_mid) / (2.0 * f_ref);
-    if (band_count < 0.98 * expected || band_count > 1.02 * expected)
+    if (calibrated && (band_count < 0.98 * expected || band_count > 1.02 * expected))
       fail($sformatf("band count %0d, expected %0.1f", band_count, expected));
     expected = GAIN_COUNT_CYCLES * band_frequency(chosen_band, ladder_low) / f_ref;
     if (low_count < 0.98 * expected || low_count > 1.02 * expected)
@@ -290,8 +333,8 @@ module tb_hebilock;
       fail($sformatf("gain count at v_trim_hi %0d, expected %0.1f", high_count, expected));
 
     // trim code nearest c*M/delta_lock in the table as written, the correction rounded to quarter counts
-    gain = (constant / 256.0) * modulus /
-           (high_count - low_count + $floor(curvature * (512.0 * modulus - low_count - high_count) / 64.0 + 0.5) / 4.0);
+    gain = (constant / 256.0) * ratio_real /
+           (high_count - low_count + $floor(curvature * (512.0 * ratio_real - low_count - high_count) / 64.0 + 0.5) / 4.0);
     best_error = 1e30;
     for (int k = 0; k < 16; k++) begin
       distance = table_entry(k) / 4096.0 - gain;
@@ -315,19 +358,21 @@ module tb_hebilock;
     if (!locked || lock_lost) fail("lock not held");
 
     // within the lock window's own tolerance of one count in 32*M
-    error_ppm = (count_edges / ((last_edge - first_edge) * 1e-12) / (modulus * f_ref) - 1.0) * 1e6;
+    error_ppm = (count_edges / ((last_edge - first_edge) * 1e-12) / (ratio_real * f_ref) - 1.0) * 1e6;
     if (error_ppm > 1e6 / (LOCK_COUNT_CYCLES * modulus) || error_ppm < -1e6 / (LOCK_COUNT_CYCLES * modulus))
       fail($sformatf("fcnt %0.1f ppm from M times the reference", error_ppm));
 
     // sequence timing
-    if (bias_cycles != BIAS_CYCLES) fail($sformatf("bias start took %0d cycles", bias_cycles));
-    if (search_windows != 6 || gain_windows != 2 || bad_windows != 0)
-      fail($sformatf("%0d search and %0d gain windows, %0d of wrong length or settling",
-                     search_windows, gain_windows, bad_windows));
-    if (final_mid_cycles < FORCE_MID_CYCLES)
-      fail($sformatf("final v_mid held %0d cycles", final_mid_cycles));
-    $display("result %s ratio %0d band %0d icp %0d lock_us %0.3f ppm %0.1f bias %0d first_settle %0d final_mid %0d lock_windows %0d",
-             case_name, ratio_code, chosen_band, chosen_icp, lock_time * 1e-6, error_ppm, bias_cycles,
+    if (calibrated) begin
+      if (bias_cycles != BIAS_CYCLES) fail($sformatf("bias start took %0d cycles", bias_cycles));
+      if (search_windows != 6 || gain_windows != 2 || bad_windows != 0)
+        fail($sformatf("%0d search and %0d gain windows, %0d of wrong length or settling",
+                       search_windows, gain_windows, bad_windows));
+      if (final_mid_cycles < FORCE_MID_CYCLES)
+        fail($sformatf("final v_mid held %0d cycles", final_mid_cycles));
+    end
+    $display("result %s ratio %0d fraction %0d band %0d icp %0d lock_us %0.3f ppm %0.1f bias %0d first_settle %0d final_mid %0d lock_windows %0d",
+             case_name, ratio_code, fraction, chosen_band, chosen_icp, lock_time * 1e-6, error_ppm, bias_cycles,
              first_search_settle, final_mid_cycles, lock_windows);
   endtask
 
@@ -371,8 +416,6 @@ module tb_hebilock;
     if (!error) fail("status write accepted");
     apb_read(6'h01, data, error);
     if (!error || data != 0) fail("odd address read accepted");
-    apb_read(6'h16, data, error);
-    if (!error || data != 0) fail("reserved address read accepted");
     apb_write(PUMP_TABLE_ADDRESS + 6'd30, 16'h1234, error);
     apb_read(PUMP_TABLE_ADDRESS + 6'd30, data, error);
     if (error || data != 16'h1234) fail($sformatf("pump table entry 15 reads 0x%04h", data));
@@ -406,12 +449,93 @@ module tb_hebilock;
       fail($sformatf("%0d search and %0d gain windows with a manual band", search_windows, gain_windows));
   endtask
 
+  // A fraction written while locked is kept in place or calibrated again, as the case expects.
+  task automatic change_fraction(input int ratio_code, input int second_fraction, input string expected);
+    logic [15:0] status;
+    bit          kept;
+
+    fraction = second_fraction;
+    reset_timing();
+    log_restart();
+    write_checked(FRACTION_ADDRESS, 16'(second_fraction));
+    start_time = $realtime;
+    repeat (4) @(posedge clk);
+    read_register(STATUS_ADDRESS, status);
+    kept = status[STATUS_FRACTION_KEPT_LSB];
+    if (expected == "kept" && !(kept && !status[STATUS_FRACTION_RECALIBRATED_LSB]))
+      fail($sformatf("fraction not kept in place, status 0x%04h", status));
+    if (expected == "recalibrated" && !(status[STATUS_FRACTION_RECALIBRATED_LSB] && !kept))
+      fail($sformatf("no new calibration for the fraction, status 0x%04h", status));
+    check_lock(ratio_code, expected != "kept");
+    read_register(STATUS_ADDRESS, status);
+    if (status[STATUS_LOCK_LOST_LSB]) fail("lock_lost after the fraction change");
+    $display("result %s change %s status 0x%04h", case_name, expected, status);
+  endtask
+
+  // M = 12 with a fraction asks for more than 12 whole periods, which the logic clamps and flags
+  task automatic check_out_of_range(input int ratio_code);
+    logic [15:0] status;
+    wait_outcome(LOCK_LIMIT);
+    repeat (64) @(posedge clk);
+    read_register(STATUS_ADDRESS, status);
+    if (!status[STATUS_VALUE_OUT_OF_RANGE_LSB]) fail($sformatf("value_out_of_range not set, status 0x%04h", status));
+    if (highest_value > 12) fail($sformatf("divider value %0d reached the chain", highest_value));
+    $display("result %s ratio %0d fraction %0d status 0x%04h highest_value %0d", case_name, ratio_code, fraction,
+             status, highest_value);
+  endtask
+
+  // trims read back after the background calibration, against the stand-in's spacing errors
+  task automatic check_phase_trims(input real settle_time);
+    real         spacing [6];
+    real         residual [6];
+    int          code [6];
+    real         mean_before, mean_after, sigma_before, sigma_after;
+    logic [15:0] pair;
+
+    for (int a = 0; a < 6; a++) begin
+      if (!$value$plusargs($sformatf("spacing_error%0d=%%f", a), mean_before)) $fatal(1, "no +spacing_error%0d", a);
+      spacing[a] = mean_before;
+    end
+    #(settle_time);
+    if (!locked || lock_lost) fail("lock not held through the phase calibration");
+    for (int k = 0; k < 3; k++) begin
+      read_register(PHASE_TRIM_ADDRESS + 6'(2 * k), pair);
+      code[2 * k] = pair[PHASE_TRIM_EVEN_LSB +: PHASE_TRIM_EVEN_WIDTH];
+      code[2 * k + 1] = pair[PHASE_TRIM_ODD_LSB +: PHASE_TRIM_ODD_WIDTH];
+    end
+    mean_before = 0.0;
+    mean_after = 0.0;
+    for (int a = 0; a < 6; a++) begin
+      if (code[a] != trims[7 * a +: 7]) fail($sformatf("phase %0d trim reads %0d, drives %0d", a, code[a], trims[7 * a +: 7]));
+      residual[a] = spacing[a] + 0.5 * code[a];
+      mean_before += spacing[a] / 6.0;
+      mean_after += residual[a] / 6.0;
+    end
+    sigma_before = 0.0;
+    sigma_after = 0.0;
+    for (int a = 0; a < 6; a++) begin
+      sigma_before += (spacing[a] - mean_before) ** 2 / 6.0;
+      sigma_after += (residual[a] - mean_after) ** 2 / 6.0;
+    end
+    sigma_before = $sqrt(sigma_before);
+    sigma_after = $sqrt(sigma_after);
+    if (sigma_after > SPACING_SIGMA_LIMIT)
+      fail($sformatf("spacing %0.2f ps rms after the phase calibration", sigma_after));
+    $display("phase_trims %s %0d %0d %0d %0d %0d %0d before_ps %0.3f after_ps %0.3f", case_name, code[0], code[1],
+             code[2], code[3], code[4], code[5], sigma_before, sigma_after);
+  endtask
+
   initial begin
     int          ratio_code;
     int          second_ratio;
+    int          second_fraction;
+    string       change;
+    real         settle_us;
     logic [15:0] status;
-    logic [2:0]  ratio_before;
+    logic [3:0]  value_before;
 
+    // The fdiv domain has no clock in reset, so its flops reset only on a falling edge of rst_n.
+    rst_n = 1'b0;
     failures = 0;
     problems = "";
     ever_locked = 1'b0;
@@ -419,6 +543,10 @@ module tb_hebilock;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
     if (!$value$plusargs("kind=%s", kind)) $fatal(1, "no +kind");
     if (!$value$plusargs("ratio=%d", ratio_code)) $fatal(1, "no +ratio");
+    if (!$value$plusargs("fraction=%d", fraction)) fraction = 0;
+    fractional = fraction != 0;
+    logging = 1'b0;
+    highest_value = 0;
     load();
     need(vdd_seen, "vdd");
     need(f_ref_seen, "f_ref");
@@ -436,6 +564,24 @@ module tb_hebilock;
     if (kind == "cold") begin
       start_calibration(ratio_code);
       check_lock(ratio_code);
+      if (fractional) print_divide_values(ratio_code);
+    end else if (kind == "fraction_change") begin
+      if (!$value$plusargs("second_fraction=%d", second_fraction)) $fatal(1, "no +second_fraction");
+      if (!$value$plusargs("change=%s", change)) $fatal(1, "no +change");
+      start_calibration(ratio_code);
+      check_lock(ratio_code);
+      print_divide_values(ratio_code);
+      change_fraction(ratio_code, second_fraction, change);
+      print_divide_values(ratio_code);
+    end else if (kind == "out_of_range") begin
+      start_calibration(ratio_code);
+      check_out_of_range(ratio_code);
+    end else if (kind == "phase_trim") begin
+      if (!$value$plusargs("settle_us=%f", settle_us)) $fatal(1, "no +settle_us");
+      start_calibration(ratio_code);
+      check_lock(ratio_code);
+      print_divide_values(ratio_code);
+      check_phase_trims(settle_us * 1e6);
     end else if (kind == "fail") begin
       start_calibration(ratio_code);
       check_failure(ratio_code);
@@ -449,10 +595,10 @@ module tb_hebilock;
       if (!$value$plusargs("second_ratio=%d", second_ratio)) $fatal(1, "no +second_ratio");
       start_calibration(ratio_code);
       check_lock(ratio_code);
-      ratio_before = ratio;
+      value_before = value;
       write_checked(RATIO_ADDRESS, 16'(second_ratio));
       repeat (100) @(posedge clk);
-      if (ratio != ratio_before || !locked) fail("ratio write acted before start");
+      if (value != value_before || !locked) fail("ratio write acted before start");
       ever_locked = 1'b0;
       reset_timing();
       write_checked(CONTROL_ADDRESS, 16'd1 << CONTROL_START_LSB);
