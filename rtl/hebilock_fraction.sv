@@ -58,6 +58,8 @@ module hebilock_fraction
   logic               sticky_range;
   logic signed [18:0] error;
   logic               calibration_on;
+  logic [15:0]        sixth_fraction;
+  logic               tonal;
 
   logic               window_falling;
   logic [2:0]         window_sync;
@@ -153,7 +155,7 @@ module hebilock_fraction
       end
 
       // the calibration waits for the loop to settle after lock and after a restart
-      if (!(run_calibration && run_fractional && locked_sync[1]) || run_restart)
+      if (!(run_calibration && run_fractional && locked_sync[1]) || tonal || run_restart)
         holdoff <= '0;
       else if (holdoff != 11'(PHASE_HOLDOFF_CYCLES))
         holdoff <= holdoff + 11'd1;
@@ -163,6 +165,12 @@ module hebilock_fraction
     end
 
   assign calibration_on = holdoff == 11'(PHASE_HOLDOFF_CYCLES);
+
+  // When 6F lies within PHASE_TONAL_MARGIN of a whole sixth, the modulator's error repeats in long
+  // patterns that visit the phases unevenly, and the trims are held rather than pulled off.
+  assign sixth_fraction = 16'(run_fraction * 16'd6);
+  assign tonal          = (sixth_fraction < 16'(PHASE_TONAL_MARGIN)) ||
+                          (sixth_fraction > 16'(65536 - PHASE_TONAL_MARGIN));
 
   hebilock_modulator modulator (
     .clock        (fdiv),

@@ -19,6 +19,8 @@ module hebilock_phase_calibration
   logic signed [18:0] active_error;
   logic [2:0]         edge_position;
   logic signed [18:0] edge_error;
+  logic signed [21:0] followed;
+  logic signed [19:0] unfollowed;
   logic [3:0]         position_sum;
   logic               in_bin;
   logic signed [4:0]  votes [6];
@@ -31,8 +33,12 @@ module hebilock_phase_calibration
   // error of an edge are those of the value two edges before it.
   assign position_sum = 4'(edge_position) + 4'(active_step);
 
-  // a compared edge whose known error lies within the bin
-  assign in_bin     = (edge_error < BIN) && (edge_error > -BIN);
+  // The loop follows the slow part of the known error, so the bin is taken on what a first-order
+  // model of the loop at about its bandwidth leaves over.
+  assign unfollowed = 20'(edge_error) - 20'(followed >>> 3);
+
+  // a compared edge whose remaining error lies within the bin
+  assign in_bin     = (unfollowed < 20'(BIN)) && (unfollowed > -20'(BIN));
   assign next_votes = votes[edge_position] + (sign ? -5'sd1 : 5'sd1);
 
   always_comb begin
@@ -51,6 +57,7 @@ module hebilock_phase_calibration
       active_error  <= '0;
       edge_position <= '0;
       edge_error    <= '0;
+      followed      <= '0;
       for (int a = 0; a < 6; a++) begin
         votes[a] <= '0;
         trim[a]  <= 7'd64;
@@ -62,6 +69,7 @@ module hebilock_phase_calibration
       active_error  <= error;
       edge_position <= (position_sum >= 4'd6) ? 3'(position_sum - 4'd6) : 3'(position_sum);
       edge_error    <= active_error;
+      followed      <= followed + (22'(unfollowed) <<< 3 >>> PHASE_FOLLOW_SHIFT);
 
       // The sign sampled at this edge is that of the edge held in edge_position and edge_error. A late
       // edge votes for less delay on its phase, and a phase steps one code after VOTES net votes.

@@ -161,6 +161,8 @@ package hebilock_registers_pkg;
   localparam int WINDOW_WAIT_CYCLES = 16;
   localparam int PHASE_BIN = 8192;
   localparam int PHASE_VOTES = 8;
+  localparam int PHASE_FOLLOW_SHIFT = 3;
+  localparam int PHASE_TONAL_MARGIN = 256;
   localparam int PHASE_HOLDOFF_CYCLES = 1024;
   localparam int TRIM_SNAPSHOT_CYCLES = 16;
 

@@ -77,5 +77,7 @@ Sequence and calibration constants, in reference or fdiv cycles and counts, as t
 | WINDOW_WAIT_CYCLES | 16 |
 | PHASE_BIN | 8192 |
 | PHASE_VOTES | 8 |
+| PHASE_FOLLOW_SHIFT | 3 |
+| PHASE_TONAL_MARGIN | 256 |
 | PHASE_HOLDOFF_CYCLES | 1024 |
 | TRIM_SNAPSHOT_CYCLES | 16 |
