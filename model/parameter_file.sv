@@ -23,9 +23,10 @@ package parameter_file;
   real   pfd_reset_pulse;
   real   count_div2_f_max;
   real   divider_f_max;
+  real   phase_spacing [6];
 
   bit    corner_seen, vdd_seen, f_ref_seen, filter_seen, ladder_seen, ilfd_seen, bias_seen;
-  bit    pfd_seen, count_div2_seen, divider_seen, pump_sigma_seen;
+  bit    pfd_seen, count_div2_seen, divider_seen, pump_sigma_seen, phase_spacing_seen;
   bit    band_seen [BANDS];
   bit    pump_seen [PUMP_CODES];
   bit    pump_table_seen [PUMP_CODES];
@@ -201,6 +202,14 @@ package parameter_file;
     end else if (key == "divider") begin
       fields(1); once(divider_seen);
       divider_f_max = number(1); divider_seen = 1;
+    end else if (key == "phase_spacing") begin
+      fields(6); once(phase_spacing_seen);
+      for (k = 0; k < 6; k++) begin
+        phase_spacing[k] = number(k + 1);
+        if (phase_spacing[k] > 50e-12 || phase_spacing[k] < -50e-12)
+          $fatal(1, "%s:%0d: phase spacing error %g s is beyond 50 ps", path, line_number, phase_spacing[k]);
+      end
+      phase_spacing_seen = 1;
     end else begin
       $fatal(1, "%s:%0d: unknown record '%s'", path, line_number, key);
     end

@@ -5,7 +5,8 @@ module pfd (
   input  logic feedback,
   input  logic en,
   output logic up,
-  output logic dn
+  output logic dn,
+  output logic sign
 );
   import parameter_file::*;
 
@@ -17,6 +18,7 @@ module pfd (
   initial begin
     up = 0;
     dn = 0;
+    sign = 0;
     load();
     need(pfd_seen, "pfd");
     reset_pulse = pfd_reset_pulse * 1e12;
@@ -41,6 +43,10 @@ module pfd (
     if (en) dn = 1;
   end
   always @(negedge en) begin up = 0; dn = 0; end
+
+  // The sampling flip-flop takes up at the feedback edge, so that it reads 1 when the reference
+  // edge came first. It settles after the edge, as a flip-flop's output does.
+  always @(posedge feedback) sign <= en && up;
 
   // both outputs stay high for the reset pulse, so there is no dead zone
   always @(posedge up or posedge dn) begin

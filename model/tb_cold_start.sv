@@ -18,6 +18,8 @@ module tb_cold_start;
   logic        en, cal, pfd_en, force_lo, force_mid, force_hi;
   logic [4:0]  band;
   logic [2:0]  ratio;
+  logic [3:0]  value;
+  logic        sign;
   logic [3:0]  icp;
   logic        locked, lock_lost;
   logic        clk_out, fdiv, fcnt, ilfd_locked;
@@ -44,10 +46,12 @@ module tb_cold_start;
                        .force_mid(force_mid), .force_hi(force_hi), .locked(locked),
                        .lock_lost(lock_lost));
 
-  core_model xcore (.reference(clk), .en(en), .cal(cal), .pfd_en(pfd_en), .band(band), .ratio(ratio),
-                    .icp(icp), .force_lo(force_lo), .force_mid(force_mid), .force_hi(force_hi),
-                    .clk_out(clk_out), .fdiv(fdiv), .fcnt(fcnt), .vctrl(vctrl), .f_osc(f_osc),
-                    .ilfd_locked(ilfd_locked));
+  assign value = 4'd8 + 4'(ratio);
+
+  core_model xcore (.reference(clk), .en(en), .cal(cal), .pfd_en(pfd_en), .band(band), .value(value),
+                    .phase_step(3'd0), .trims({6{7'd64}}), .icp(icp), .force_lo(force_lo), .force_mid(force_mid),
+                    .force_hi(force_hi), .clk_out(clk_out), .fdiv(fdiv), .sign(sign), .fcnt(fcnt), .vctrl(vctrl),
+                    .f_osc(f_osc), .ilfd_locked(ilfd_locked));
 
   lock_monitor xmonitor (.clk_out(clk_out), .ratio_n(ratio_n), .last_outside(last_outside),
                          .worst_ppm_after(worst_ppm));

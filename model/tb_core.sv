@@ -7,6 +7,8 @@ module tb_core;
   logic       en, cal, pfd_en, force_lo, force_mid, force_hi;
   logic [4:0] band;
   logic [2:0] ratio;
+  logic [3:0] value;
+  logic       sign;
   logic [3:0] icp;
   logic       clk_out, fdiv, fcnt, ilfd_locked;
   real        vctrl, f_osc;
@@ -20,8 +22,8 @@ module tb_core;
   longint     clk_edges;
 
   core_model xcore (.reference(reference), .en(en), .cal(cal), .pfd_en(pfd_en), .band(band),
-                    .ratio(ratio), .icp(icp), .force_lo(force_lo), .force_mid(force_mid),
-                    .force_hi(force_hi), .clk_out(clk_out), .fdiv(fdiv), .fcnt(fcnt),
+                    .value(value), .phase_step(3'd0), .trims({6{7'd64}}), .icp(icp), .force_lo(force_lo),
+                    .force_mid(force_mid), .force_hi(force_hi), .clk_out(clk_out), .fdiv(fdiv), .sign(sign), .fcnt(fcnt),
                     .vctrl(vctrl), .f_osc(f_osc), .ilfd_locked(ilfd_locked));
   lock_monitor xmonitor (.clk_out(clk_out), .ratio_n(ratio_n), .last_outside(last_outside),
                          .worst_ppm_after(worst_ppm));
@@ -46,6 +48,7 @@ module tb_core;
     icp = code[3:0];
     if (!$value$plusargs("ratio=%d", code)) $fatal(1, "tb_core: +ratio= missing");
     ratio = code[2:0];
+    value = 4'd8 + 4'(ratio);
     if (!$value$plusargs("stop_us=%f", stop_time)) stop_time = 3.0;
     ratio_n = 2 * (8 + ratio);
     fcnt_edges = 0;

@@ -6,6 +6,8 @@ module tb_step;
   logic       reference;
   logic [4:0] band;
   logic [2:0] ratio;
+  logic [3:0] value;
+  logic       sign;
   logic [3:0] icp;
   logic       clk_out, fdiv, fcnt, ilfd_locked;
   real        vctrl, f_osc;
@@ -16,8 +18,9 @@ module tb_step;
   int         edges;
 
   core_model xcore (.reference(reference), .en(1'b1), .cal(1'b0), .pfd_en(1'b1), .band(band),
-                    .ratio(ratio), .icp(icp), .force_lo(1'b0), .force_mid(1'b0), .force_hi(1'b0),
-                    .clk_out(clk_out), .fdiv(fdiv), .fcnt(fcnt), .vctrl(vctrl), .f_osc(f_osc),
+                    .value(value), .phase_step(3'd0), .trims({6{7'd64}}), .icp(icp), .force_lo(1'b0),
+                    .force_mid(1'b0), .force_hi(1'b0),
+                    .clk_out(clk_out), .fdiv(fdiv), .sign(sign), .fcnt(fcnt), .vctrl(vctrl), .f_osc(f_osc),
                     .ilfd_locked(ilfd_locked));
 
   initial begin
@@ -27,6 +30,7 @@ module tb_step;
     icp = code[3:0];
     if (!$value$plusargs("ratio=%d", code)) $fatal(1, "tb_step: +ratio= missing");
     ratio = code[2:0];
+    value = 4'd8 + 4'(ratio);
     if (!$value$plusargs("reference_first_edge=%f", first_edge)) $fatal(1, "tb_step: +reference_first_edge= missing");
     if (!$value$plusargs("step=%f", step)) $fatal(1, "tb_step: +step= missing");
     if (!$value$plusargs("edges=%d", edges)) $fatal(1, "tb_step: +edges= missing");
