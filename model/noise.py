@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize, signal
 
 BOLTZMANN = 1.380649e-23
 F_LOW = 1e4
@@ -148,6 +149,126 @@ def worst_ratio(jitters):
 
 def dbc(ssb, offsets, frequency):
     return 10 * math.log10(float(np.interp(math.log10(frequency), np.log10(offsets), ssb)))
+
+
+def _modulator():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("modulator", Path(__file__).resolve().parent / "modulator.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+modulator = _modulator()
+
+# The phases' spacing is a design figure until the divider benches measure it: six errors drawn
+# with this sigma for each of sixteen fixed seeds.
+DESIGN_SPACING_SIGMA = 7.5e-12
+SPACING_SEEDS = range(1, 17)
+SPACING_LABEL = "rests on the design spacing, six errors with 7.5 ps sigma over sixteen fixed seeds"
+FRACTION_CYCLES = 1 << 16
+
+
+def design_spacing(seed, sigma=DESIGN_SPACING_SIGMA):
+    """Six spacing errors in seconds, phase a in element a."""
+    return np.random.default_rng(seed).normal(0.0, sigma, modulator.SIXTHS)
+
+
+def edge_errors(values, ratio, fraction, f_out, spacing):
+    """Lateness of each feedback edge in seconds: the modulator's phase error in sixths of an ILFD
+    period, and the spacing error of the phase that ends the cycle, the running sum of the divide
+    values modulo six."""
+    spacing = _array("spacing", spacing)
+    if spacing.shape != (modulator.SIXTHS,) or not f_out > 0:
+        raise NoiseError("six spacing errors and a positive output frequency are needed")
+    sixth = 1 / (3 * f_out)
+    error = modulator.phase_error(values, ratio, fraction)
+    selected = np.cumsum(np.asarray(values, dtype=np.int64)) % modulator.SIXTHS
+    return error * sixth + spacing[selected]
+
+
+def closed_loop(frequencies, state):
+    """Output time error over feedback edge time error, G / (1 + G), at fractional or whole N."""
+    s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+    gain = open_loop(s, state["pump_a"], state["kvco"], state["ratio"], state["filter"], state["f_ref"])
+    return gain / (1 + gain)
+
+
+def unity_frequency(state):
+    """Unity-gain frequency of the open loop, by bisection on its magnitude."""
+    def excess(frequency):
+        s = 2j * math.pi * frequency
+        return abs(open_loop(s, state["pump_a"], state["kvco"], state["ratio"], state["filter"], state["f_ref"])) - 1
+
+    try:
+        return optimize.brentq(excess, 1e4, 1e9, xtol=1.0)
+    except ValueError:
+        raise NoiseError("no unity-gain frequency between 10 kHz and 1 GHz") from None
+
+
+def with_unity(state, target):
+    """The same loop with its pump current set for a unity-gain frequency of target."""
+    def excess(scale):
+        return unity_frequency(dict(state, pump_a=state["pump_a"] * scale)) - target
+
+    try:
+        scale = optimize.brentq(excess, 0.05, 20, xtol=1e-6)
+    except ValueError:
+        raise NoiseError(f"no pump current gives {target / 1e6:.3f} MHz") from None
+    return dict(state, pump_a=state["pump_a"] * scale)
+
+
+def edge_jitter_s(errors, state, low=F_LOW, high=F_HIGH):
+    """rms output jitter in seconds, low to high, from edge errors at f_ref through the closed loop,
+    one-sided density of the sequence with a Hann window so that tones keep their power."""
+    errors = _array("edge errors", errors)
+    if errors.ndim != 1 or errors.size < 1024:
+        raise NoiseError("at least 1024 edge errors are needed")
+    frequencies, density = signal.periodogram(errors, fs=state["f_ref"], window="hann", scaling="density")
+    band = (frequencies >= low) & (frequencies <= high)
+    if band.sum() < 16:
+        raise NoiseError("the sequence is too short to resolve the band")
+    step = frequencies[1] - frequencies[0]
+    transfer = np.abs(closed_loop(frequencies[band], state)) ** 2
+    return math.sqrt(float(np.sum(transfer * density[band]) * step))
+
+
+def largest_spur(errors, state, f_out, low=F_LOW):
+    """Largest sideband of the output in dBc and its offset, from the edge errors' spectrum with a flat
+    top window through the closed loop. A bin of noise counts as a spur, so the figure is an upper bound."""
+    errors = _array("edge errors", errors)
+    if errors.ndim != 1 or errors.size < 1024 or not f_out > 0:
+        raise NoiseError("at least 1024 edge errors and a positive output frequency are needed")
+    frequencies, power = signal.periodogram(errors, fs=state["f_ref"], window="flattop", scaling="spectrum")
+    band = (frequencies >= low) & (frequencies < state["f_ref"] / 2)
+    phase = (2 * math.pi * f_out * np.abs(closed_loop(frequencies[band], state))) ** 2 * power[band] / 2
+    worst = int(np.argmax(phase))
+    return 10 * math.log10(max(float(phase[worst]), 1e-30)), float(frequencies[band][worst])
+
+
+def fractional_terms(state, ratio, fraction, spacings, cycles=FRACTION_CYCLES):
+    """Quantisation jitter alone, and for each spacing pattern the jitter of quantisation and spacing
+    together and the largest spur, at one setting of M and F through one loop."""
+    values = modulator.sequence(ratio, fraction, cycles)
+    f_out = 2 * (ratio + fraction / modulator.FRACTION_STEPS) * state["f_ref"]
+    alone = edge_jitter_s(edge_errors(values, ratio, fraction, f_out, np.zeros(modulator.SIXTHS)), state)
+    rows = []
+    for spacing in spacings:
+        errors = edge_errors(values, ratio, fraction, f_out, spacing)
+        spur, offset = largest_spur(errors, state, f_out)
+        rows.append({"jitter": edge_jitter_s(errors, state), "spur_dbc": spur, "spur_offset": offset})
+    return {"f_out": f_out, "quantisation": alone, "patterns": rows}
+
+
+def worst_setting(values):
+    """Key of the largest value of {key: number}, the first key on a tie."""
+    if not values:
+        raise NoiseError("no setting to judge")
+    numbers = {key: float(value) for key, value in values.items()}
+    if not all(math.isfinite(value) for value in numbers.values()):
+        raise NoiseError("a figure is not finite")
+    return max(numbers, key=lambda key: (numbers[key], -list(numbers).index(key)))
 
 
 def budget(inputs, offsets=OFFSETS):

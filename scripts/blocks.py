@@ -1,5 +1,6 @@
 import math
 import re
+import time
 
 import numpy as np
 
@@ -535,3 +536,20 @@ def blocks(corner):
     for name, value in figures.items():
         report(name, value, 4)
     report("noise_cpu_s", child_cpu() - step)
+
+    # fractional budget from the modulator's sequence through the trimmed loops, in this process
+    step = time.process_time()
+    print(f"fractional budget: {noise_model.LABEL}, and it {noise_model.SPACING_LABEL}", flush=True)
+    print("fractional budget: the model's phase calibration is not yet in the logic, so frac_jitter_ps and "
+          "frac_spur_dbc take the spacing at reset trims", flush=True)
+    try:
+        fractional = noise_bench.fractional_budget(loops, filter_values, F_REF, figures["jitter_ps"] * 1e-12,
+                                                   noise_model)
+    except measure.MeasureError as error:
+        print(f"fractional budget failed: {error}", flush=True)
+        return
+    for name, value in fractional.items():
+        report(name, value, 4)
+        if name in ("frac_jitter_ps", "frac_spur_dbc", "frac_jitter_trim_step_ps", "frac_spur_trim_step_dbc"):
+            print(f"{name} {noise_model.SPACING_LABEL}", flush=True)
+    report("frac_noise_cpu_s", time.process_time() - step)

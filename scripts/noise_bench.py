@@ -398,3 +398,72 @@ def noise_budget(corner, loops, filter_values, pulse, f_ref, noise_model):
     figures["frozen_points_dropped"] = dropped
     figures.update(cpu)
     return figures
+
+
+# Fractional settings (M, F) of the budget: near-integer ones at 4.001 and 5.999 GHz, ordinary ones, and
+# neighbours of sixths, where the whole sixths I change and the modulator's fraction is nearly 0 or 1.
+FRACTIONS = ((8, 131), (11, 65405), (9, 32768), (10, 19661), (8, 10923), (9, 21845), (10, 43691), (11, 54613))
+TRIM_STEP = 0.5e-12
+
+
+def fractional_state(loops, ratio, filter_values, f_ref):
+    """The loop at a fractional N from the trimmed loop of the nearest whole N, its pump current scaled
+    with N so that Icp Kvco / N keeps its trimmed value, as the logic's recomputed code aims to."""
+    if not loops:
+        raise NoiseBenchError("no trimmed loop to take the fractional loop from")
+    row = min(loops, key=lambda row: (abs(row["ratio"] - ratio), row["ratio"]))
+    names = ("r1", "c1", "c2", "r3", "c3")
+    state = {"ratio": ratio, "pump_a": row["pump_a"] * ratio / row["ratio"], "kvco": row["kvco"],
+             "filter": dict(zip(names, filter_values)), "f_ref": f_ref}
+    return state, row
+
+
+def trim_step_residue(spacing, step=TRIM_STEP):
+    """Spacing errors against phase 0 left by trims at their nearest codes, the least a calibration can leave."""
+    relative = np.asarray(spacing, dtype=float) - spacing[0]
+    return relative - step * np.round(relative / step)
+
+
+def fractional_budget(loops, filter_values, f_ref, base_jitter_s, noise_model, fractions=FRACTIONS,
+                      seeds=None, echo=print):
+    """Figures of the fractional mode from the bit-exact modulator through the trimmed loops: the
+    quantisation, and quantisation with the phases' spacing pattern as the trims at reset leave it, and
+    as trims at their nearest codes would leave it, worst over the fractions and spacing seeds. The
+    integer mode's jitter is added in power."""
+    if not math.isfinite(base_jitter_s) or base_jitter_s < 0:
+        raise NoiseBenchError("the integer mode's jitter is not a finite, non-negative number")
+    seeds = noise_model.SPACING_SEEDS if seeds is None else seeds
+    patterns = [noise_model.design_spacing(seed) for seed in seeds]
+    trimmed = [trim_step_residue(spacing) for spacing in patterns]
+    jitter, spur, quantisation, top, jitter_trimmed, spur_trimmed = {}, {}, {}, {}, {}, {}
+    try:
+        for ratio, fraction in fractions:
+            n = 2 * (ratio + fraction / noise_model.modulator.FRACTION_STEPS)
+            state, row = fractional_state(loops, n, filter_values, f_ref)
+            terms = noise_model.fractional_terms(state, ratio, fraction, patterns + trimmed)
+            uncalibrated, calibrated = terms["patterns"][:len(patterns)], terms["patterns"][len(patterns):]
+            key = (ratio, fraction)
+            quantisation[key] = terms["quantisation"]
+            jitter[key] = max(math.hypot(base_jitter_s, p["jitter"]) for p in uncalibrated)
+            spur[key] = max(p["spur_dbc"] for p in uncalibrated)
+            jitter_trimmed[key] = max(math.hypot(base_jitter_s, p["jitter"]) for p in calibrated)
+            spur_trimmed[key] = max(p["spur_dbc"] for p in calibrated)
+            stack_top = noise_model.with_unity(state, row["fc_high"])
+            top[key] = noise_model.fractional_terms(stack_top, ratio, fraction, [])["quantisation"]
+            worst_pattern = max(uncalibrated, key=lambda p: p["spur_dbc"])
+            echo(f"fraction M {ratio} F {fraction} ({terms['f_out'] / 1e9:.6f} GHz, from N {row['ratio']}): "
+                 f"quantisation {1e12 * terms['quantisation']:.3f} ps, {1e12 * top[key]:.3f} ps at the stack top "
+                 f"{row['fc_high'] / 1e6:.2f} MHz; with the spacing at reset trims {1e12 * jitter[key]:.3f} ps in all, "
+                 f"spur {spur[key]:.1f} dBc at {worst_pattern['spur_offset'] / 1e3:.1f} kHz; at the nearest trim "
+                 f"codes {1e12 * jitter_trimmed[key]:.3f} ps, {spur_trimmed[key]:.1f} dBc")
+    except (noise_model.NoiseError, noise_model.modulator.ModulatorError) as error:
+        raise NoiseBenchError(f"fractional budget: {error}") from None
+    figures = {}
+    for name, values in (("frac_jitter_ps", jitter), ("frac_spur_dbc", spur), ("frac_quantisation_ps", quantisation),
+                         ("frac_quantisation_top_ps", top), ("frac_jitter_trim_step_ps", jitter_trimmed),
+                         ("frac_spur_trim_step_dbc", spur_trimmed)):
+        worst = noise_model.worst_setting(values)
+        scale = 1 if name.endswith("dbc") else 1e12
+        figures[name] = scale * values[worst]
+        echo(f"{name}: worst at M {worst[0]} F {worst[1]}")
+    return figures

@@ -310,3 +310,136 @@ def test_too_many_undefined_points_fail():
         currents[(point, "base")] = np.array([1.0, 0.0, 0.0])
     with pytest.raises(measure.MeasureError):
         noise_bench.kept_points(currents, rows)
+
+
+FILTER = {"r1": 7600, "c1": 2e-11, "c2": 3.5e-13, "r3": 5000, "c3": 2e-13}
+
+
+def fractional_loop(ratio=16.004, fc=7.75e6):
+    state = {"ratio": ratio, "pump_a": 40e-6, "kvco": 3e9, "filter": FILTER, "f_ref": 250e6}
+    return noise.with_unity(state, fc)
+
+
+def test_edge_errors_follow_the_selected_phase():
+    spacing = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0]) * 1e-12
+    values = noise.modulator.sequence(8, 32768, 6)
+    errors = noise.edge_errors(values, 8, 32768, 4.25e9, spacing)
+    assert errors == pytest.approx([4e-12, 1e-12, 4e-12, 1e-12, 4e-12, 1e-12], abs=1e-18)
+
+
+def test_edge_errors_take_a_sixth_of_the_ilfd_period():
+    values = np.array([49, 48, 48, 48])
+    errors = noise.edge_errors(values, 8, 0, 4e9, np.zeros(6))
+    assert errors == pytest.approx(np.full(4, 1 / (3 * 4e9)), rel=1e-12)
+
+
+def test_edge_errors_refuse_a_bad_spacing():
+    with pytest.raises(noise.NoiseError):
+        noise.edge_errors([48, 48], 8, 0, 4e9, np.zeros(5))
+    with pytest.raises(noise.NoiseError):
+        noise.edge_errors([48, 48], 8, 0, 4e9, [0, 0, 0, float("nan"), 0, 0])
+
+
+def tone(amplitude, frequency, count=1 << 16, f_ref=250e6):
+    return amplitude * np.sin(2 * math.pi * frequency * np.arange(count) / f_ref)
+
+
+def test_jitter_of_a_tone_in_the_band():
+    state = fractional_loop()
+    frequency = 250e6 * 400 / (1 << 16)
+    gain = abs(noise.closed_loop([frequency], state)[0])
+    jitter = noise.edge_jitter_s(tone(1e-12, frequency), state)
+    assert jitter == pytest.approx(1e-12 / math.sqrt(2) * gain, rel=0.03)
+
+
+def test_jitter_leaves_a_tone_below_the_band_out():
+    state = fractional_loop()
+    assert noise.edge_jitter_s(tone(1e-12, 250e6 * 1 / (1 << 16)), state) < 0.2e-12
+
+
+def test_spur_of_a_tone_through_the_loop():
+    state = fractional_loop()
+    frequency = 250e6 * 2000.3 / (1 << 16)
+    gain = abs(noise.closed_loop([frequency], state)[0])
+    spur, offset = noise.largest_spur(tone(1e-12, frequency), state, 4e9)
+    assert spur == pytest.approx(20 * math.log10(2 * math.pi * 4e9 * 1e-12 * gain / 2), abs=0.3)
+    assert offset == pytest.approx(frequency, abs=2 * 250e6 / (1 << 16))
+
+
+def test_short_or_garbled_sequences_fail():
+    state = fractional_loop()
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter_s(np.zeros(100), state)
+    with pytest.raises(noise.NoiseError):
+        noise.largest_spur(np.full(4096, np.nan), state, 4e9)
+    with pytest.raises(noise.NoiseError):
+        noise.largest_spur(np.zeros(4096), state, 0.0)
+
+
+def test_quantisation_meets_the_architecture_check_figure():
+    state = fractional_loop(2 * (8 + 20000 / 65536))
+    assert noise.unity_frequency(state) == pytest.approx(7.75e6, rel=1e-4)
+    terms = noise.fractional_terms(state, 8, 20000, [])
+    assert 2.1e-12 < terms["quantisation"] < 2.7e-12
+
+
+def test_uncalibrated_spacing_tone_near_integer():
+    ratio, fraction = 8, 131
+    state = fractional_loop(2 * (ratio + fraction / 65536))
+    patterns = [noise.design_spacing(seed) for seed in noise.SPACING_SEEDS]
+    terms = noise.fractional_terms(state, ratio, fraction, patterns)
+    spurs = [row["spur_dbc"] for row in terms["patterns"]]
+    assert -29 < np.median(spurs) < -21
+    at_fundamental = [abs(row["spur_offset"] / 500e3 - 1) < 0.02 for row in terms["patterns"]]
+    assert sum(at_fundamental) >= 14
+
+
+def test_design_spacing_is_fixed_by_its_seed():
+    assert np.array_equal(noise.design_spacing(3), noise.design_spacing(3))
+    assert not np.array_equal(noise.design_spacing(3), noise.design_spacing(4))
+    draws = np.concatenate([noise.design_spacing(seed) for seed in range(1, 201)])
+    assert np.std(draws) == pytest.approx(7.5e-12, rel=0.1)
+
+
+def test_worst_setting_in_both_orders():
+    assert noise.worst_setting({(8, 1): 2.0, (9, 2): 3.0}) == (9, 2)
+    assert noise.worst_setting({(9, 2): 3.0, (8, 1): 2.0}) == (9, 2)
+    assert noise.worst_setting({(8, 1): -30.0, (9, 2): -40.0}) == (8, 1)
+    with pytest.raises(noise.NoiseError):
+        noise.worst_setting({})
+    with pytest.raises(noise.NoiseError):
+        noise.worst_setting({(8, 1): float("nan")})
+
+
+LOOPS = [{"ratio": r, "pump_a": 30e-6 * r / 16, "kvco": 3e9, "fc_high": 9.4e6} for r in (16, 18, 20, 22, 24)]
+FILTER_VALUES = [FILTER[key] for key in ("r1", "c1", "c2", "r3", "c3")]
+
+
+def test_fractional_state_takes_the_nearest_whole_ratio():
+    state, row = noise_bench.fractional_state(LOOPS, 17.1, FILTER_VALUES, 250e6)
+    assert row["ratio"] == 18
+    assert state["pump_a"] == pytest.approx(30e-6 * 18 / 16 * 17.1 / 18)
+    state, row = noise_bench.fractional_state(LOOPS[::-1], 16.9, FILTER_VALUES, 250e6)
+    assert row["ratio"] == 16
+    with pytest.raises(noise_bench.NoiseBenchError):
+        noise_bench.fractional_state([], 17.0, FILTER_VALUES, 250e6)
+
+
+def test_trim_step_residue():
+    spacing = np.array([1.0, 1.2, 0.4, -3.1, 1.0, 2.74]) * 1e-12
+    residue = noise_bench.trim_step_residue(spacing)
+    assert residue == pytest.approx(np.array([0.0, 0.2, -0.1, -0.1, 0.0, 0.24]) * 1e-12, abs=1e-18)
+
+
+def test_fractional_budget_worst_and_refusals():
+    lines = []
+    figures = noise_bench.fractional_budget(LOOPS, FILTER_VALUES, 250e6, 1.5e-12, noise,
+                                            fractions=((9, 32768), (8, 131)), seeds=range(1, 5), echo=lines.append)
+    assert figures["frac_spur_dbc"] > -35
+    assert figures["frac_jitter_trim_step_ps"] < figures["frac_jitter_ps"]
+    assert figures["frac_jitter_trim_step_ps"] >= 1.5
+    assert any("worst at M 8 F 131" in line for line in lines)
+    with pytest.raises(noise_bench.NoiseBenchError):
+        noise_bench.fractional_budget(LOOPS, FILTER_VALUES, 250e6, float("nan"), noise)
+    with pytest.raises(noise_bench.NoiseBenchError):
+        noise_bench.fractional_budget(LOOPS, FILTER_VALUES, 250e6, 1e-12, noise, fractions=((12, 5),))
