@@ -63,6 +63,8 @@ def child_cpu():
 
 def sources(testbench):
     files = [MODEL / name for name in MODEL_FILES]
+    if testbench == "tb_divider":
+        files = [MODEL / "parameter_file.sv", MODEL / "divider.sv"]
     if testbench == "tb_cold_start":
         files = [RTL / name for name in LOGIC_FILES] + files
     return files + [MODEL / f"{testbench}.sv"]
@@ -259,6 +261,27 @@ def model_figures(parameters, folder, reference=REFERENCE_PARAMETERS, echo=print
         raise ModelError(str(error)) from None
     figures["model_cpu_s"] = child_cpu() - started
     return figures
+
+
+def divider_edges(parameters, values, period_s, folder, trims=None):
+    """Rising output edges of the model's divider in seconds, clocked by a clean ILFD phase 0 of
+    period_s, with the divide values in sixths given one a cycle as the logic gives them."""
+    values = [int(value) for value in values]
+    if not values or not period_s > 0:
+        raise ModelError("the divider run needs divide values and a positive period")
+    folder = Path(folder)
+    vvp = compile_icarus("tb_divider", folder)
+    (folder / "divide_values.txt").write_text("\n".join(str(value) for value in values) + "\n")
+    plusargs = {"model_params": Path(parameters).resolve(), "period": f"{period_s * 1e12:.6f}",
+                "values": "divide_values.txt"}
+    for phase, code in enumerate(trims or []):
+        plusargs[f"trim{phase}"] = int(code)
+    text = simulate(vvp, plusargs, folder, "divider")
+    edges = np.array([float(m) for m in re.findall(r"^edge (\S+)$", text, re.MULTILINE)]) * 1e-12
+    cycles = read_figures(text, ["cycles"], "divider")["cycles"]
+    if edges.size != cycles or edges.size < len(values):
+        raise ModelError(f"divider: {edges.size} edges for {len(values)} values")
+    return edges
 
 
 def read_step_state(path):
