@@ -17,8 +17,9 @@ module tb_cold_start;
   logic        pready, pslverr;
   logic        en, cal, pfd_en, force_lo, force_mid, force_hi;
   logic [4:0]  band;
-  logic [2:0]  ratio;
   logic [3:0]  value;
+  logic [2:0]  phase_step;
+  logic [41:0] trims;
   logic        sign;
   logic [3:0]  icp;
   logic        locked, lock_lost;
@@ -38,23 +39,58 @@ module tb_cold_start;
   bit          held;
   string       trace_name;
   int          trace_file;
+  int          fraction;
+  bit          fractional;
+  real         target_ratio;
+  real         fraction_outside;
+  real         outside;
+  real         long_us;
+  real         fit_start;
+  real         fit_time;
+  real         fit_count;
+  real         sum_index, sum_time, sum_index_time, sum_index_index;
+  bit          fitting;
+  int          lock_lost_events;
+  logic [41:0] trims_last;
+  logic [15:0] trims_word;
 
-  hebilock_ctrl xctrl (.clk(clk), .rst_n(rst_n), .fcnt(fcnt), .psel(psel), .penable(penable),
+  hebilock_ctrl xctrl (.clk(clk), .rst_n(rst_n), .fcnt(fcnt), .fdiv(fdiv), .sign(sign), .psel(psel), .penable(penable),
                        .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
                        .pready(pready), .pslverr(pslverr), .en(en), .cal(cal), .pfd_en(pfd_en),
-                       .band(band), .ratio(ratio), .icp(icp), .force_lo(force_lo),
+                       .band(band), .value(value), .phase_step(phase_step), .trims(trims), .icp(icp), .force_lo(force_lo),
                        .force_mid(force_mid), .force_hi(force_hi), .locked(locked),
                        .lock_lost(lock_lost));
 
-  assign value = 4'd8 + 4'(ratio);
-
   core_model xcore (.reference(clk), .en(en), .cal(cal), .pfd_en(pfd_en), .band(band), .value(value),
-                    .phase_step(3'd0), .trims({6{7'd64}}), .icp(icp), .force_lo(force_lo), .force_mid(force_mid),
+                    .phase_step(phase_step), .trims(trims), .icp(icp), .force_lo(force_lo), .force_mid(force_mid),
                     .force_hi(force_hi), .clk_out(clk_out), .fdiv(fdiv), .sign(sign), .fcnt(fcnt), .vctrl(vctrl),
                     .f_osc(f_osc), .ilfd_locked(ilfd_locked));
 
   lock_monitor xmonitor (.clk_out(clk_out), .ratio_n(ratio_n), .last_outside(last_outside),
                          .worst_ppm_after(worst_ppm));
+  frequency_monitor xfrequency (.clk_out(clk_out), .ratio(target_ratio), .last_outside(fraction_outside));
+
+  // lost locks after the release
+  always @(posedge lock_lost) if (rst_n) lock_lost_events++;
+
+  // every change of the phase trims after the release, for the calibration's settling
+  always @(trims) if (fractional && rst_n && trims !== trims_last) begin
+    for (int a = 0; a < 6; a++)
+      if (trims[7 * a +: 7] !== trims_last[7 * a +: 7])
+        $display("trim %.1f %0d %0d", $realtime - release_time, a, trims[7 * a +: 7]);
+    trims_last = trims;
+  end
+
+  // Least-squares line through the output edges of the long run. Times are taken from its first edge,
+  // so that the sums keep their precision over 10^5 edges.
+  always @(posedge clk_out) if (fitting) begin
+    fit_time = $realtime - fit_start;
+    sum_index += fit_count;
+    sum_time += fit_time;
+    sum_index_time += fit_count * fit_time;
+    sum_index_index += fit_count * fit_count;
+    fit_count += 1;
+  end
 
   // reference
   initial begin
@@ -121,6 +157,15 @@ module tb_cold_start;
     if (!$value$plusargs("ratio=%d", ratio_code) || ratio_code < 0 || ratio_code > 4)
       $fatal(1, "tb_cold_start: +ratio= must be 0 to 4");
     ratio_n = 2 * (8 + ratio_code);
+    fractional = $value$plusargs("fraction=%d", fraction);
+    if (fractional && (fraction < 0 || fraction > 65535 || (ratio_code == 4 && fraction != 0)))
+      $fatal(1, "tb_cold_start: +fraction= must be 0 to 65535, and 0 with ratio code 4");
+    if (!fractional)
+      fraction = 0;
+    target_ratio = 2 * (8 + ratio_code + fraction / 65536.0);
+    if (!$value$plusargs("long_us=%f", long_us))
+      long_us = 0;
+    trims_last = {6{7'd64}};
     {psel, penable, pwrite} = 0;
     paddr = 0;
     pwdata = 0;
@@ -150,6 +195,10 @@ module tb_cold_start;
     for (int k = 0; k < PUMP_CODES; k++)
       apb_write(PUMP_TABLE_ADDRESS + 6'(2 * k), 16'($rtoi(pump_table[k] * 4096.0 + 0.5)));
     apb_write(RATIO_ADDRESS, 16'(ratio_code));
+    if (fractional) begin
+      apb_write(FRACTION_ADDRESS, 16'(fraction));
+      apb_write(MODE_ADDRESS, (16'd1 << MODE_SELECT_LSB) | (16'd1 << MODE_PHASE_CALIBRATION_LSB));
+    end
     apb_write(CONTROL_ADDRESS, 16'd1 << CONTROL_START_LSB);
 
     // until lock, a flag or the limit, polled as software would
@@ -162,8 +211,13 @@ module tb_cold_start;
 
     // hold past the last edge outside the limit, then average the lock voltage
     #(HOLD);
-    while (last_outside > $realtime - HOLD && $realtime - release_time < LIMIT + HOLD)
-      #(last_outside + HOLD - $realtime + 1);
+    if (fractional) begin
+      while (fraction_outside > $realtime - HOLD && $realtime - release_time < LIMIT + HOLD)
+        #(fraction_outside + HOLD - $realtime + 1);
+    end else begin
+      while (last_outside > $realtime - HOLD && $realtime - release_time < LIMIT + HOLD)
+        #(last_outside + HOLD - $realtime + 1);
+    end
     vctrl_sum = 0;
     repeat (AVERAGE_CYCLES) begin
       @(posedge clk);
@@ -172,7 +226,8 @@ module tb_cold_start;
     apb_read(STATUS_ADDRESS, status);
     apb_read(CODES_ADDRESS, codes);
     apb_read(GAIN_CURVATURE_ADDRESS, curvature);
-    held = status[STATUS_LOCKED_LSB] && last_outside <= $realtime - HOLD;
+    outside = fractional ? fraction_outside : last_outside;
+    held = status[STATUS_LOCKED_LSB] && outside <= $realtime - HOLD;
 
     $display("ratio_code = %0d", ratio_code);
     $display("divider_unlockable = 0");
@@ -180,7 +235,7 @@ module tb_cold_start;
     $display("lock_lost = %0d", status[STATUS_LOCK_LOST_LSB]);
     $display("calibration_failed = %0d", status[STATUS_CALIBRATION_FAILED_LSB]);
     $display("held = %0d", held);
-    $display("lock_time_us = %.4f", (last_outside - release_time) * 1e-6);
+    $display("lock_time_us = %.4f", (outside - release_time) * 1e-6);
     $display("logic_lock_us = %.4f", (outcome_time - release_time) * 1e-6);
     $display("band = %0d", codes[CODES_BAND_LSB +: CODES_BAND_WIDTH]);
     $display("icp = %0d", codes[CODES_ICP_LSB +: CODES_ICP_WIDTH]);
@@ -189,6 +244,32 @@ module tb_cold_start;
     $display("gain_curvature = %.6f", curvature[GAIN_CURVATURE_VALUE_LSB +: GAIN_CURVATURE_VALUE_WIDTH] / 256.0);
     $display("ilfd_locked = %0d", ilfd_locked);
     $display("limit_us = %.4f", LIMIT * 1e-6);
+    if (fractional) begin
+      @(posedge clk_out);
+      fit_start = $realtime;
+      fit_count = 0;
+      sum_index = 0;
+      sum_time = 0;
+      sum_index_time = 0;
+      sum_index_index = 0;
+      fitting = 1;
+      #(long_us * 1e6);
+      fitting = 0;
+      for (int k = 0; k < 3; k++) begin
+        apb_read(PHASE_TRIM_ADDRESS + 6'(PHASE_TRIM_STRIDE * k), trims_word);
+        $display("phase_trim%0d = %0d", 2 * k, trims_word[PHASE_TRIM_EVEN_LSB +: PHASE_TRIM_EVEN_WIDTH]);
+        $display("phase_trim%0d = %0d", 2 * k + 1, trims_word[PHASE_TRIM_ODD_LSB +: PHASE_TRIM_ODD_WIDTH]);
+      end
+      apb_read(STATUS_ADDRESS, status);
+      $display("fraction = %0d", fraction);
+      $display("target_ratio = %.9f", target_ratio);
+      $display("long_edges = %.0f", fit_count);
+      $display("long_period_ps = %.9f", (fit_count * sum_index_time - sum_index * sum_time) /
+                                         (fit_count * sum_index_index - sum_index * sum_index));
+      $display("lock_lost_events = %0d", lock_lost_events);
+      $display("value_out_of_range = %0d", status[STATUS_VALUE_OUT_OF_RANGE_LSB]);
+      $display("end_us = %.4f", ($realtime - release_time) * 1e-6);
+    end
     $finish;
   end
 

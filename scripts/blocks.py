@@ -52,6 +52,9 @@ BIAS_MAX_STEP = 20e-12
 
 PUMP_SEEDS = range(1, 17)
 
+# design draw of the ILFD phases' spacing that the model's fractional runs take
+SPACING_SEED = 1
+
 # The pump seed deck sweeps the trim code in twentieths, where Newton's method follows most steps from
 # one code to the next at tt and ss. At ff most steps end in gmin stepping however fine they are, and
 # whole codes took 25% fewer iterations over the sixteen seeds, against 1.8 and 3.0 times as many over
@@ -496,7 +499,7 @@ def blocks(corner):
         worst, other = worst_sigma(sigmas, codes)
         try:
             model_params.write(path, corner.name, corner.vdd, table, charge, filter_values, ladder, ilfd,
-                               (tau, delay), pulse, worst / 100)
+                               (tau, delay), pulse, worst / 100, noise_model.design_spacing(SPACING_SEED), SPACING_SEED)
         except model_params.ModelParamsError as error:
             raise measure.MeasureError(f"model parameters: {error}") from None
         return worst, other
@@ -523,6 +526,24 @@ def blocks(corner):
     except (model_run.ModelError, model_params.ModelParamsError) as error:
         raise measure.MeasureError(f"model: {error}") from None
 
+    # fractional cold starts and long runs with the logic, on the design spacing of one seed
+    seed_label = f"rests on the design spacing, six errors drawn with 7.5 ps sigma at seed {SPACING_SEED}"
+    print(f"fractional model: the calibration's settling and spacing figures {seed_label.replace('rests', 'rest')}",
+          flush=True)
+    calibrated = None
+    try:
+        fractional, rows = model_run.fractional_figures(path, corner.folder / "model")
+    except (model_run.ModelError, model_params.ModelParamsError) as error:
+        print(f"fractional model failed: {error}", flush=True)
+    else:
+        for name, value in fractional.items():
+            report(name, value)
+            if name.startswith(("frac_calibration", "frac_spacing")):
+                print(f"{name} {seed_label}", flush=True)
+        if "frac_calibration_settling_us" in fractional:
+            trimmed = max(rows, key=lambda row: len(row["trim_changes"]))
+            calibrated = (noise_model.design_spacing(SPACING_SEED), model_run.trims_of(trimmed))
+
     # The noise budget runs at the lock states of the cold starts, after the model because it needs
     # them. A noise budget that can't run leaves jitter_ps unprinted, so that its row fails and the
     # bench's other rows keep their figures.
@@ -540,16 +561,22 @@ def blocks(corner):
     # fractional budget from the modulator's sequence through the trimmed loops, in this process
     step = time.process_time()
     print(f"fractional budget: {noise_model.LABEL}, and it {noise_model.SPACING_LABEL}", flush=True)
-    print("fractional budget: the model's phase calibration is not yet in the logic, so frac_jitter_ps and "
-          "frac_spur_dbc take the spacing at reset trims", flush=True)
+    if calibrated is None:
+        print("fractional budget: no calibrated trims from the model, so frac_jitter_ps and frac_spur_dbc take "
+              "the spacing at reset trims", flush=True)
+    else:
+        print(f"fractional budget: frac_jitter_ps and frac_spur_dbc take the trims that the logic's calibration "
+              f"left in the model, {[int(code) for code in calibrated[1]]}", flush=True)
     try:
         fractional = noise_bench.fractional_budget(loops, filter_values, F_REF, figures["jitter_ps"] * 1e-12,
-                                                   noise_model)
+                                                   noise_model, calibrated)
     except measure.MeasureError as error:
         print(f"fractional budget failed: {error}", flush=True)
         return
     for name, value in fractional.items():
         report(name, value, 4)
-        if name in ("frac_jitter_ps", "frac_spur_dbc", "frac_jitter_trim_step_ps", "frac_spur_trim_step_dbc"):
-            print(f"{name} {noise_model.SPACING_LABEL}", flush=True)
+        if name.startswith(("frac_jitter", "frac_spur")):
+            seeded = name.startswith(("frac_jitter_calibrated", "frac_spur_calibrated")) or (
+                calibrated is not None and name in ("frac_jitter_ps", "frac_spur_dbc"))
+            print(f"{name} {seed_label if seeded else noise_model.SPACING_LABEL}", flush=True)
     report("frac_noise_cpu_s", time.process_time() - step)

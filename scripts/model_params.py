@@ -9,7 +9,7 @@ CORNERS = ("tt", "ss", "ff")
 
 # record name: number of fields after the name; the first field of an indexed record is its index
 FIELDS = {"corner": 1, "vdd": 1, "f_ref": 1, "band": 4, "pump": 3, "pump_table": 2, "pump_sigma": 1, "filter": 5,
-          "ladder": 3, "ilfd": 3, "bias": 2, "pfd": 1, "count_div2": 1, "divider": 1}
+          "ladder": 3, "ilfd": 3, "bias": 2, "pfd": 1, "count_div2": 1, "divider": 1, "phase_spacing": 6}
 INDEXED = {"band": 32, "pump": 16, "pump_table": 16}
 
 # Register table that bring-up writes: code k current over code 0 current, the mean of up and down,
@@ -23,6 +23,9 @@ PUMP_TABLE = (1.0000, 1.1681, 1.3648, 1.5939, 1.8632, 2.1763, 2.5427, 2.9696,
 # corner; the frequency lists of those benches stopped at these values, so they are lower bounds
 COUNT_DIV2_F_MAX = 14e9
 DIVIDER_F_MAX = 6e9
+
+# largest spacing error of an ILFD phase that the model takes, as its divider does
+PHASE_SPACING_MAX = 50e-12
 
 # share of the settling error over which the bias fit is made
 FIT_HIGH = 0.5
@@ -94,6 +97,9 @@ def _check(name, values, where):
         # model as the fault it is. Only a positive frequency bounds it.
         if values[0] <= -1:
             raise ModelParamsError(f"{where}: ilfd offset {values[0]} gives no positive free-running frequency")
+    elif name == "phase_spacing":
+        if any(abs(value) > PHASE_SPACING_MAX for value in values):
+            raise ModelParamsError(f"{where}: a phase spacing error lies beyond {PHASE_SPACING_MAX * 1e12:g} ps")
     elif name == "bias":
         if values[0] <= 0 or values[1] < 0:
             raise ModelParamsError(f"{where}: bias needs TAU > 0 and DELAY >= 0")
@@ -194,9 +200,11 @@ def ilfd_record_edges(low, high, tracking):
     return (1 + low) / (1 + tracking) - 1, (1 + high) / (1 + tracking) - 1
 
 
-def write(path, corner, vdd, bands, pump, filter_values, ladder, ilfd, bias, pfd_pulse, pump_sigma):
+def write(path, corner, vdd, bands, pump, filter_values, ladder, ilfd, bias, pfd_pulse, pump_sigma, spacing=None,
+          spacing_seed=None):
     """Write the parameter file of one corner from what the blocks bench measured. ilfd is the
-    offset and the two locking edges about the natural input, pump_sigma a fraction of the mean."""
+    offset and the two locking edges about the natural input, pump_sigma a fraction of the mean, and
+    spacing the six phases' spacing errors in seconds, a design draw of spacing_seed."""
     bands = np.asarray(bands, dtype=float)
     pump = np.asarray(pump, dtype=float)
     if bands.shape != (INDEXED["band"], 3) or pump.shape != (INDEXED["pump"], 2):
@@ -224,6 +232,11 @@ def write(path, corner, vdd, bands, pump, filter_values, ladder, ilfd, bias, pfd
               f"pfd {pfd_pulse:.5g}",
               f"count_div2 {COUNT_DIV2_F_MAX:.5g}",
               f"divider {DIVIDER_F_MAX:.5g}"]
+    if spacing is not None:
+        if len(spacing) != 6:
+            raise ModelParamsError(f"phase_spacing takes six errors, got {len(spacing)}")
+        lines += [f"# phase_spacing: a design draw of six errors with 7.5 ps sigma, seed {spacing_seed}, not measured here",
+                  "phase_spacing " + " ".join(f"{value:.5g}" for value in spacing)]
     text = "\n".join(lines) + "\n"
 
     # the file must read back whole before it is written

@@ -18,10 +18,10 @@ RTL = ROOT / "rtl"
 REFERENCE_PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 
 MODEL_FILES = ["parameter_file.sv", "bias.sv", "vco.sv", "ilfd.sv", "count_div2.sv", "divider.sv", "pfd.sv",
-               "pump.sv", "loop_filter.sv", "core_model.sv", "lock_monitor.sv"]
+               "pump.sv", "loop_filter.sv", "core_model.sv", "lock_monitor.sv", "frequency_monitor.sv"]
 LOGIC_FILES = ["hebilock_registers_pkg.sv", "hebilock_reset_sync.sv", "hebilock_edge_counter.sv",
                "hebilock_counter.sv", "hebilock_trim.sv", "hebilock_sequencer.sv", "hebilock_registers.sv",
-               "hebilock_ctrl.sv"]
+               "hebilock_modulator.sv", "hebilock_phase_calibration.sv", "hebilock_fraction.sv", "hebilock_ctrl.sv"]
 
 RATIO_CODES = range(5)
 LOOP_RATIO_CODE = 4
@@ -282,6 +282,136 @@ def divider_edges(parameters, values, period_s, folder, trims=None):
     if edges.size != cycles or edges.size < len(values):
         raise ModelError(f"divider: {edges.size} edges for {len(values)} values")
     return edges
+
+
+FRACTIONAL_FIELDS = ["phase_trim0", "phase_trim1", "phase_trim2", "phase_trim3", "phase_trim4", "phase_trim5",
+                     "fraction", "target_ratio", "long_edges", "long_period_ps", "lock_lost_events",
+                     "value_out_of_range", "end_us"]
+TRIM_LINE = re.compile(r"^trim (\S+) (\d) (\d+)$", re.MULTILINE)
+TRIM_STEP = 0.5e-12
+
+
+def read_fractional(text, source):
+    """Figures of one fractional cold start and its long run, with every change of the phase trims as
+    (time in seconds, phase, code)."""
+    row = read_cold_start(text, source)
+    if row["divider_unlockable"]:
+        return row
+    row.update(read_figures(text, FRACTIONAL_FIELDS, source))
+    if not row["long_edges"] >= 1000 or not row["long_period_ps"] > 0:
+        raise ModelError(f"{source}: the long run has {row['long_edges']:g} edges and a period of "
+                         f"{row['long_period_ps']:g} ps")
+    row["trim_changes"] = [(float(m.group(1)) * 1e-12, int(m.group(2)), int(m.group(3)))
+                           for m in TRIM_LINE.finditer(text)]
+    if len(row["trim_changes"]) != len(re.findall(r"^trim ", text, re.MULTILINE)):
+        raise ModelError(f"{source}: cannot read every trim line")
+    return row
+
+
+def frequency_error_ppm(row, f_ref):
+    """Mean output frequency of the long run against 2 (M + F/65536) f_ref, in ppm."""
+    expected = 2 * (8 + int(row["ratio_code"]) + int(row["fraction"]) / 65536)
+    if abs(row["target_ratio"] - expected) > 1e-8:
+        raise ModelError(f"the run took a ratio of {row['target_ratio']:.9f}, expected {expected:.9f}")
+    return 1e6 * (1e12 / row["long_period_ps"] / (expected * f_ref) - 1)
+
+
+def trims_of(row):
+    return np.array([int(row[f"phase_trim{phase}"]) for phase in range(6)])
+
+
+def calibration_settling_s(row, start_s):
+    """Time from start_s after which every phase trim stays within one code of its last value, and
+    whether that came before the last quarter of the run, so that it is a settling and not the run's end."""
+    final = trims_of(row)
+    current = np.full(6, 64)
+    last_away = start_s
+    for time, phase, code in row["trim_changes"]:
+        current[phase] = code
+        if np.any(np.abs(current - final) > 1):
+            last_away = time
+    if not np.array_equal(current, final):
+        raise ModelError("the trim changes do not end at the trims read back")
+    end = row["end_us"] * 1e-6
+    settled = last_away <= end - 0.25 * (end - start_s)
+    return max(last_away - start_s, 0.0), settled
+
+
+def spacing_sigma_s(spacing, trims):
+    """Spread of the six phases' delays about their mean, each its spacing error and its trim."""
+    spacing = np.asarray(spacing, dtype=float)
+    trims = np.asarray(trims, dtype=float)
+    if spacing.shape != (6,) or trims.shape != (6,) or not np.all(np.isfinite(spacing)):
+        raise ModelError("six spacing errors and six trims are needed")
+    return float(np.std(spacing + TRIM_STEP * trims))
+
+
+# Fractional cold starts of the blocks bench, (ratio code, F, long run in us): near-integer 4.001 and
+# 5.999 GHz, an ordinary 5.15 GHz and neighbours of sixths at 4.083 and 4.667 GHz. The first runs long
+# enough for the phase calibration to settle, about 120 us at tt, and the others long enough for their
+# mean frequency to better 0.1 ppm.
+FRACTIONAL_SETTINGS = ((0, 131, 200.0), (3, 65405, 3.0), (2, 19661, 3.0), (0, 10923, 3.0), (1, 21845, 3.0))
+
+
+def fractional_cold_start(parameters, folder, settings=FRACTIONAL_SETTINGS):
+    """Cold start of the logic and the model in fractional mode at each (ratio code, F, long_us), then
+    long_us of locked running, one row a setting."""
+    parameters = Path(parameters).resolve()
+    vvp = compile_icarus("tb_cold_start", folder)
+    rows = []
+    for code, fraction, long_us in settings:
+        name = f"cold_start_ratio{code}_fraction{fraction}"
+        plusargs = {"model_params": parameters, "ratio": code, "fraction": fraction, "long_us": f"{long_us:g}"}
+        row = read_fractional(simulate(vvp, plusargs, folder, name), name)
+        if int(row["ratio_code"]) != code or (not row["divider_unlockable"] and int(row["fraction"]) != fraction):
+            raise ModelError(f"{name}: ran another setting")
+        row["fraction_setting"] = fraction
+        row["long_us"] = long_us
+        rows.append(row)
+    return rows
+
+
+def fractional_figures(parameters, folder, settings=FRACTIONAL_SETTINGS, echo=print):
+    """frac_lock_time_us and frac_error_ppm, worst over the settings, the lost locks, and the phase
+    calibration's settling and residual spacing at the setting with the most trim changes."""
+    started = child_cpu()
+    rows = fractional_cold_start(parameters, folder, settings)
+    try:
+        records = model_params.read(parameters)
+        spacing = np.array(records.fields("phase_spacing"))
+        f_ref = records.value("f_ref")
+    except model_params.ModelParamsError as error:
+        raise ModelError(str(error)) from None
+    figures = {"frac_lock_time_us": lock_time_us(rows)}
+    held = [row for row in rows if locked_and_held(row)]
+    for row in rows:
+        if row not in held:
+            echo(f"ratio {int(row['ratio_code'])} F {row['fraction_setting']}: no lock held, lock time taken as "
+                 f"{ratio_lock_time_us(row):.3f} us")
+    if len(held) < len(rows):
+        figures["frac_unlocked"] = len(rows) - len(held)
+        figures["frac_model_cpu_s"] = child_cpu() - started
+        return figures, rows
+    errors = [frequency_error_ppm(row, f_ref) for row in rows]
+    figures["frac_error_ppm"] = max(abs(error) for error in errors)
+    figures["frac_lock_lost_events"] = sum(int(row["lock_lost_events"]) for row in rows)
+    figures["frac_value_out_of_range"] = sum(int(row["value_out_of_range"]) for row in rows)
+    for row, error in zip(rows, errors):
+        echo(f"ratio {int(row['ratio_code'])} F {row['fraction_setting']}: lock {row['lock_time_us']:.3f} us, "
+             f"band {int(row['band'])}, icp {int(row['icp'])}, mean frequency {error:+.4f} ppm over "
+             f"{row['long_us']:g} us, lock_lost {int(row['lock_lost_events'])}, trims {[int(code) for code in trims_of(row)]}")
+    calibrated = max(rows, key=lambda row: len(row["trim_changes"]))
+    settling, settled = calibration_settling_s(calibrated, calibrated["logic_lock_us"] * 1e-6)
+    figures["frac_calibration_settling_us"] = settling * 1e6
+    figures["frac_calibration_settled"] = int(settled)
+    figures["frac_spacing_before_ps"] = 1e12 * spacing_sigma_s(spacing, np.full(6, 64))
+    figures["frac_spacing_after_ps"] = 1e12 * spacing_sigma_s(spacing, trims_of(calibrated))
+    echo(f"phase calibration at ratio {int(calibrated['ratio_code'])} F {calibrated['fraction_setting']}: "
+         f"{len(calibrated['trim_changes'])} trim changes, "
+         + ("settled" if settled else "not settled within the run, so the time is a lower bound")
+         + f" {settling * 1e6:.2f} us after the logic's lock")
+    figures["frac_model_cpu_s"] = child_cpu() - started
+    return figures, rows
 
 
 def read_step_state(path):

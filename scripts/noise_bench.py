@@ -424,46 +424,60 @@ def trim_step_residue(spacing, step=TRIM_STEP):
     return relative - step * np.round(relative / step)
 
 
-def fractional_budget(loops, filter_values, f_ref, base_jitter_s, noise_model, fractions=FRACTIONS,
+def fractional_budget(loops, filter_values, f_ref, base_jitter_s, noise_model, calibrated=None, fractions=FRACTIONS,
                       seeds=None, echo=print):
-    """Figures of the fractional mode from the bit-exact modulator through the trimmed loops: the
-    quantisation, and quantisation with the phases' spacing pattern as the trims at reset leave it, and
-    as trims at their nearest codes would leave it, worst over the fractions and spacing seeds. The
-    integer mode's jitter is added in power."""
+    """Figures of the fractional mode from the bit-exact modulator through the trimmed loops, worst over
+    the fractions: the quantisation alone, and with the phases' spacing pattern. frac_jitter_ps and
+    frac_spur_dbc take the pattern of calibrated, six spacing errors and the six trims that the logic's
+    calibration left in the model; without it they take the design spacing at reset trims, worst over
+    the seeds. The pattern at reset trims and at the nearest trim codes over the seeds are printed
+    beside them. The integer mode's jitter is added in power."""
     if not math.isfinite(base_jitter_s) or base_jitter_s < 0:
         raise NoiseBenchError("the integer mode's jitter is not a finite, non-negative number")
     seeds = noise_model.SPACING_SEEDS if seeds is None else seeds
-    patterns = [noise_model.design_spacing(seed) for seed in seeds]
-    trimmed = [trim_step_residue(spacing) for spacing in patterns]
-    jitter, spur, quantisation, top, jitter_trimmed, spur_trimmed = {}, {}, {}, {}, {}, {}
+    patterns = {"reset_trims": [noise_model.design_spacing(seed) for seed in seeds]}
+    patterns["trim_step"] = [trim_step_residue(spacing) for spacing in patterns["reset_trims"]]
+    if calibrated is not None:
+        spacing, trims = (np.asarray(values, dtype=float) for values in calibrated)
+        if spacing.shape != (6,) or trims.shape != (6,) or not np.all(np.isfinite(spacing)):
+            raise NoiseBenchError("the calibrated pattern needs six spacing errors and six trims")
+        patterns["calibrated"] = [spacing + TRIM_STEP * trims]
+    jitter = {name: {} for name in patterns}
+    spur = {name: {} for name in patterns}
+    quantisation, top = {}, {}
     try:
         for ratio, fraction in fractions:
             n = 2 * (ratio + fraction / noise_model.modulator.FRACTION_STEPS)
             state, row = fractional_state(loops, n, filter_values, f_ref)
-            terms = noise_model.fractional_terms(state, ratio, fraction, patterns + trimmed)
-            uncalibrated, calibrated = terms["patterns"][:len(patterns)], terms["patterns"][len(patterns):]
+            flat = [pattern for group in patterns.values() for pattern in group]
+            terms = noise_model.fractional_terms(state, ratio, fraction, flat)
             key = (ratio, fraction)
             quantisation[key] = terms["quantisation"]
-            jitter[key] = max(math.hypot(base_jitter_s, p["jitter"]) for p in uncalibrated)
-            spur[key] = max(p["spur_dbc"] for p in uncalibrated)
-            jitter_trimmed[key] = max(math.hypot(base_jitter_s, p["jitter"]) for p in calibrated)
-            spur_trimmed[key] = max(p["spur_dbc"] for p in calibrated)
-            stack_top = noise_model.with_unity(state, row["fc_high"])
-            top[key] = noise_model.fractional_terms(stack_top, ratio, fraction, [])["quantisation"]
-            worst_pattern = max(uncalibrated, key=lambda p: p["spur_dbc"])
-            echo(f"fraction M {ratio} F {fraction} ({terms['f_out'] / 1e9:.6f} GHz, from N {row['ratio']}): "
+            top[key] = noise_model.fractional_terms(noise_model.with_unity(state, row["fc_high"]), ratio, fraction,
+                                                    [])["quantisation"]
+            first = 0
+            parts = []
+            for name, group in patterns.items():
+                results = terms["patterns"][first:first + len(group)]
+                first += len(group)
+                jitter[name][key] = max(math.hypot(base_jitter_s, p["jitter"]) for p in results)
+                worst = max(results, key=lambda p: p["spur_dbc"])
+                spur[name][key] = worst["spur_dbc"]
+                parts.append(f"{name.replace('_', ' ')} {1e12 * jitter[name][key]:.3f} ps and "
+                             f"{spur[name][key]:.1f} dBc at {worst['spur_offset'] / 1e3:.1f} kHz")
+            echo(f"fraction M {ratio} F {fraction} ({terms['f_out'] / 1e9:.6f} GHz, loop of N {row['ratio']}): "
                  f"quantisation {1e12 * terms['quantisation']:.3f} ps, {1e12 * top[key]:.3f} ps at the stack top "
-                 f"{row['fc_high'] / 1e6:.2f} MHz; with the spacing at reset trims {1e12 * jitter[key]:.3f} ps in all, "
-                 f"spur {spur[key]:.1f} dBc at {worst_pattern['spur_offset'] / 1e3:.1f} kHz; at the nearest trim "
-                 f"codes {1e12 * jitter_trimmed[key]:.3f} ps, {spur_trimmed[key]:.1f} dBc")
+                 f"{row['fc_high'] / 1e6:.2f} MHz; in all with the spacing at " + ", ".join(parts))
     except (noise_model.NoiseError, noise_model.modulator.ModulatorError) as error:
         raise NoiseBenchError(f"fractional budget: {error}") from None
+    chosen = "calibrated" if calibrated is not None else "reset_trims"
+    tables = [("frac_jitter_ps", jitter[chosen]), ("frac_spur_dbc", spur[chosen]),
+              ("frac_quantisation_ps", quantisation), ("frac_quantisation_top_ps", top)]
+    for name in patterns:
+        tables += [(f"frac_jitter_{name}_ps", jitter[name]), (f"frac_spur_{name}_dbc", spur[name])]
     figures = {}
-    for name, values in (("frac_jitter_ps", jitter), ("frac_spur_dbc", spur), ("frac_quantisation_ps", quantisation),
-                         ("frac_quantisation_top_ps", top), ("frac_jitter_trim_step_ps", jitter_trimmed),
-                         ("frac_spur_trim_step_dbc", spur_trimmed)):
+    for name, values in tables:
         worst = noise_model.worst_setting(values)
-        scale = 1 if name.endswith("dbc") else 1e12
-        figures[name] = scale * values[worst]
+        figures[name] = values[worst] * (1 if name.endswith("dbc") else 1e12)
         echo(f"{name}: worst at M {worst[0]} F {worst[1]}")
     return figures

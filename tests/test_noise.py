@@ -435,10 +435,23 @@ def test_fractional_budget_worst_and_refusals():
     lines = []
     figures = noise_bench.fractional_budget(LOOPS, FILTER_VALUES, 250e6, 1.5e-12, noise,
                                             fractions=((9, 32768), (8, 131)), seeds=range(1, 5), echo=lines.append)
-    assert figures["frac_spur_dbc"] > -35
+    assert figures["frac_spur_dbc"] == figures["frac_spur_reset_trims_dbc"] > -35
     assert figures["frac_jitter_trim_step_ps"] < figures["frac_jitter_ps"]
     assert figures["frac_jitter_trim_step_ps"] >= 1.5
-    assert any("worst at M 8 F 131" in line for line in lines)
+    assert any("frac_spur_dbc: worst at M 8 F 131" in line for line in lines)
+
+
+def test_fractional_budget_takes_the_calibrated_pattern():
+    spacing = noise.design_spacing(1)
+    trims = 64 - np.round((spacing - spacing[0]) / 0.5e-12)
+    common = dict(fractions=((9, 32768), (8, 131)), seeds=range(1, 3), echo=lambda line: None)
+    calibrated = noise_bench.fractional_budget(LOOPS, FILTER_VALUES, 250e6, 1.5e-12, noise, (spacing, trims), **common)
+    reset = noise_bench.fractional_budget(LOOPS, FILTER_VALUES, 250e6, 1.5e-12, noise,
+                                          (spacing, np.full(6, 64)), **common)
+    assert calibrated["frac_spur_dbc"] < -45 < reset["frac_spur_dbc"]
+    assert calibrated["frac_jitter_ps"] < reset["frac_jitter_ps"]
+    with pytest.raises(noise_bench.NoiseBenchError):
+        noise_bench.fractional_budget(LOOPS, FILTER_VALUES, 250e6, 1.5e-12, noise, (spacing[:5], trims), **common)
     with pytest.raises(noise_bench.NoiseBenchError):
         noise_bench.fractional_budget(LOOPS, FILTER_VALUES, 250e6, float("nan"), noise)
     with pytest.raises(noise_bench.NoiseBenchError):
