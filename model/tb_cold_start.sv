@@ -45,6 +45,7 @@ module tb_cold_start;
   real         fraction_outside;
   real         outside;
   real         long_us;
+  real         settle_us;
   real         fit_start;
   real         fit_time;
   real         fit_count;
@@ -165,6 +166,8 @@ module tb_cold_start;
     target_ratio = 2 * (8 + ratio_code + fraction / 65536.0);
     if (!$value$plusargs("long_us=%f", long_us))
       long_us = 0;
+    if (!$value$plusargs("settle_us=%f", settle_us))
+      settle_us = 0;
     trims_last = {6{7'd64}};
     {psel, penable, pwrite} = 0;
     paddr = 0;
@@ -245,6 +248,7 @@ module tb_cold_start;
     $display("ilfd_locked = %0d", ilfd_locked);
     $display("limit_us = %.4f", LIMIT * 1e-6);
     if (fractional) begin
+      #(settle_us * 1e6);
       @(posedge clk_out);
       fit_start = $realtime;
       fit_count = 0;

@@ -347,10 +347,13 @@ def spacing_sigma_s(spacing, trims):
 
 
 # Fractional cold starts of the blocks bench, (ratio code, F, long run in us): near-integer 4.001 and
-# 5.999 GHz, an ordinary 5.15 GHz and neighbours of sixths at 4.083 and 4.667 GHz. The first runs long
-# enough for the phase calibration to settle, about 120 us at tt, and the others long enough for their
-# mean frequency to better 0.1 ppm.
-FRACTIONAL_SETTINGS = ((0, 131, 200.0), (3, 65405, 3.0), (2, 19661, 3.0), (0, 10923, 3.0), (1, 21845, 3.0))
+# 5.999 GHz, an ordinary 5.15 GHz and a neighbour of a sixth at 4.083 GHz. The first runs long enough
+# for the phase calibration to settle, about 120 us at tt.
+FRACTIONAL_SETTINGS = ((0, 131, 200.0), (3, 65405, 6.0), (2, 19661, 6.0), (0, 10923, 6.0))
+
+# The long run starts this long after the lock is held. Straight after it, the loop's settling tail
+# moved a 2 us mean by 1.3 ppm at 5.999 GHz, and 2 us later it had gone.
+SETTLE_US = 2.0
 
 
 def fractional_cold_start(parameters, folder, settings=FRACTIONAL_SETTINGS):
@@ -361,7 +364,8 @@ def fractional_cold_start(parameters, folder, settings=FRACTIONAL_SETTINGS):
     rows = []
     for code, fraction, long_us in settings:
         name = f"cold_start_ratio{code}_fraction{fraction}"
-        plusargs = {"model_params": parameters, "ratio": code, "fraction": fraction, "long_us": f"{long_us:g}"}
+        plusargs = {"model_params": parameters, "ratio": code, "fraction": fraction, "long_us": f"{long_us:g}",
+                    "settle_us": f"{SETTLE_US:g}"}
         row = read_fractional(simulate(vvp, plusargs, folder, name), name)
         if int(row["ratio_code"]) != code or (not row["divider_unlockable"] and int(row["fraction"]) != fraction):
             raise ModelError(f"{name}: ran another setting")

@@ -233,3 +233,22 @@ def test_every_case_file_carries_the_pump_sigma_and_says_where_it_came_from():
             text = (CASES / derived.group(1)).read_text()
         comments = [line for line in text.splitlines() if line.startswith("#")]
         assert any("pump_sigma" in line for line in comments), path.name
+
+
+SPACING = (2.6e-12, 6.2e-12, 2.5e-12, -9.8e-12, 6.8e-12, 3.3e-12)
+
+
+def test_phase_spacing_is_written_with_its_seed(tmp_path):
+    path = written(tmp_path, spacing=SPACING, spacing_seed=1)
+    assert model_params.read(path).fields("phase_spacing") == pytest.approx(SPACING)
+    assert "design draw of six errors with 7.5 ps sigma, seed 1" in path.read_text()
+    assert not model_params.read(written(tmp_path)).has("phase_spacing")
+
+
+def test_phase_spacing_needs_six_errors_within_50_ps(tmp_path):
+    with pytest.raises(ModelParamsError):
+        written(tmp_path, spacing=SPACING[:5], spacing_seed=1)
+    with pytest.raises(ModelParamsError, match="beyond 50 ps"):
+        written(tmp_path, spacing=(51e-12, 0, 0, 0, 0, 0), spacing_seed=1)
+    with pytest.raises(ModelParamsError, match="takes 6 fields"):
+        model_params.parse("phase_spacing 1e-12 2e-12\n")

@@ -435,3 +435,100 @@ def test_cold_start_trace_follows_the_run(tmp_path):
     assert trace["f_osc_hz"][-1] == pytest.approx(6e9, rel=1e-3)
     assert trace["locked"][-1] == 1 and trace["locked"][0] == 0
     assert trace["time_us"][-1] > rows[0]["lock_time_us"]
+
+
+FRACTIONAL_TEXT = """ratio_code = 0
+divider_unlockable = 0
+locked = 1
+lock_lost = 0
+calibration_failed = 0
+held = 1
+lock_time_us = 2.9824
+logic_lock_us = 2.9010
+band = 18
+icp = 8
+lock_vctrl_v = 0.35633
+f_osc_hz = 3.997691e+09
+gain_curvature = 0.078125
+ilfd_locked = 1
+limit_us = 10.0000
+trim 3500000.0 3 65
+trim 9000000.0 3 68
+trim 12000000.0 1 63
+trim 30000000.0 3 67
+trim 31000000.0 3 66
+phase_trim0 = 64
+phase_trim1 = 63
+phase_trim2 = 64
+phase_trim3 = 66
+phase_trim4 = 64
+phase_trim5 = 64
+fraction = 131
+target_ratio = 16.003997803
+long_edges = 40011
+long_period_ps = 249.937556516
+lock_lost_events = 0
+value_out_of_range = 0
+end_us = 40.0
+"""
+
+
+def test_read_fractional_takes_the_trim_changes():
+    row = model_run.read_fractional(FRACTIONAL_TEXT, "run")
+    assert row["trim_changes"][0] == (pytest.approx(3.5e-6), 3, 65)
+    assert len(row["trim_changes"]) == 5
+    assert list(model_run.trims_of(row)) == [64, 63, 64, 66, 64, 64]
+
+
+@pytest.mark.parametrize("line, replacement", [("long_period_ps = 249.937556516", "long_period_ps = fast"),
+                                               ("trim 12000000.0 1 63", "trim 12000000.0 x 63"),
+                                               ("end_us = 40.0\n", ""),
+                                               ("long_edges = 40011", "long_edges = 12")])
+def test_read_fractional_refuses_garbled_or_missing_lines(line, replacement):
+    with pytest.raises(model_run.ModelError):
+        model_run.read_fractional(FRACTIONAL_TEXT.replace(line, replacement), "run")
+
+
+def test_frequency_error_known_answer_and_sign():
+    row = model_run.read_fractional(FRACTIONAL_TEXT, "run")
+    exact = 1e12 / (16.003997803 * 250e6)
+    row["long_period_ps"] = exact / (1 + 0.5e-6)
+    assert model_run.frequency_error_ppm(row, 250e6) == pytest.approx(0.5, abs=1e-3)
+    row["long_period_ps"] = exact / (1 - 0.25e-6)
+    assert model_run.frequency_error_ppm(row, 250e6) == pytest.approx(-0.25, abs=1e-3)
+    row["target_ratio"] = 16.0
+    with pytest.raises(model_run.ModelError):
+        model_run.frequency_error_ppm(row, 250e6)
+
+
+def test_calibration_settling_from_the_trim_changes():
+    row = model_run.read_fractional(FRACTIONAL_TEXT, "run")
+    settling, settled = model_run.calibration_settling_s(row, 2.9e-6)
+    assert settling == pytest.approx(12e-6 - 2.9e-6)
+    assert settled
+    row["end_us"] = 14.0
+    assert not model_run.calibration_settling_s(row, 2.9e-6)[1]
+    row["phase_trim1"] = 62
+    with pytest.raises(model_run.ModelError):
+        model_run.calibration_settling_s(row, 2.9e-6)
+
+
+def test_spacing_sigma_with_trims():
+    spacing = np.array([0.0, 1.0, 0.0, -1.0, 0.0, 0.0]) * 1e-12
+    assert model_run.spacing_sigma_s(spacing, [64] * 6) == pytest.approx(np.std(spacing))
+    assert model_run.spacing_sigma_s(spacing, [64, 62, 64, 66, 64, 64]) == pytest.approx(0.0, abs=1e-18)
+    assert model_run.spacing_sigma_s(spacing, [64, 66, 64, 62, 64, 64]) == pytest.approx(3 * np.std(spacing))
+    with pytest.raises(model_run.ModelError):
+        model_run.spacing_sigma_s(spacing[:5], [64] * 5)
+
+
+def test_fractional_cold_start_locks_near_integer(tmp_path):
+    parameters = tmp_path / "model_params.txt"
+    spacing = model_run.load_model("noise").design_spacing(1)
+    parameters.write_text(HAND_TT.read_text() + "phase_spacing " + " ".join(f"{v:.5g}" for v in spacing) + "\n")
+    figures, rows = model_run.fractional_figures(parameters, tmp_path, settings=((3, 65405, 4.0),),
+                                                 echo=lambda line: None)
+    assert figures["frac_lock_time_us"] < 5
+    assert figures["frac_error_ppm"] < 0.5
+    assert figures["frac_lock_lost_events"] == 0
+    assert rows[0]["band"] < 16
