@@ -29,6 +29,11 @@ class Case:
     kind: str
     ratio: int
     second_ratio: int = -1
+    fraction: int = 0
+    second_fraction: int = -1
+    change: str = ""
+    settle_us: float = 0.0
+    standin: bool = False
 
 
 CASE_LIST = [Case(f"cold_{corner}_ratio{ratio}", f"model_params_{corner}.txt", "cold", ratio)

@@ -1,4 +1,5 @@
 import argparse
+import importlib.util
 import os
 import re
 import shutil
@@ -6,6 +7,8 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 import bringup
 from bringup import Case
@@ -20,6 +23,16 @@ MODEL = ROOT / "model"
 BENCH_FILES = ["tb_hebilock.sv"]
 STANDIN = "core_standin.sv"
 CASE_SECONDS = 120
+MODULATOR = MODEL / "modulator.py"
+
+# The divider takes the modulator's first value a few fdiv cycles after a start or a fraction write,
+# once the settings have crossed into the fdiv domain, and at least this many values must follow it.
+RESTART_OFFSET_MAX = 16
+COMPARED_VALUES_MIN = 100
+
+# the design figure of the phase spacing error until the divider benches measure it
+SPACING_SIGMA = 7.5e-12
+SPACING_SEED = 1
 
 
 class BenchError(Exception):
@@ -37,8 +50,20 @@ CASE_LIST += [
     Case("band31_between", "model_params_band31_between.txt", "cold", 0),
     Case("band31_beyond", "model_params_band31_beyond.txt", "fail", 0),
     Case("ilfd_outside", "model_params_ilfd_outside.txt", "no_lock", 4),
+    Case("fractional_near_integer", "model_params_spacing_tt.txt", "cold", 0, fraction=131),
+    Case("fractional_ordinary", "model_params_spacing_tt.txt", "cold", 2, fraction=16182),
+    Case("fraction_kept", "model_params_spacing_tt.txt", "fraction_change", 2, fraction=6554,
+         second_fraction=19661, change="kept"),
+    Case("fraction_recalibrated", "model_params_spacing_tt.txt", "fraction_change", 2, fraction=6554,
+         second_fraction=45875, change="recalibrated"),
+    Case("value_out_of_range", "model_params_spacing_tt.txt", "out_of_range", 4, fraction=30000),
+    Case("phase_trim", "model_params_spacing_tt.txt", "phase_trim", 2, fraction=16182, settle_us=100.0,
+         standin=True),
 ]
 FAILING_CASE = "unreachable"
+
+# divide-value records that each kind prints in fractional mode
+DIVIDE_RECORDS = {"cold": 1, "fraction_change": 2, "phase_trim": 1}
 
 
 # parameter sets changed from the corner sets
@@ -104,6 +129,12 @@ def derive(name, base_text):
         factor = 1.0375 * 4.0e9 / table[31][0]
         how = f"every band frequency times {factor:.4f}, so that band 31 runs at 4.15 GHz at 0.30 VDD"
         lines = scaled(rows, factor)
+    elif name == "model_params_spacing_tt.txt":
+        spacing = np.random.default_rng(SPACING_SEED).normal(0.0, SPACING_SIGMA, 6)
+        how = (f"six phase spacing errors drawn with {SPACING_SIGMA * 1e12:.1f} ps sigma at seed {SPACING_SEED}, "
+               "a design figure until the divider benches measure them")
+        lines = [line for line in rewrite(rows, table) if not line.startswith("phase_spacing")]
+        lines.append("phase_spacing " + " ".join(f"{value:.4e}" for value in spacing))
     elif name == "model_params_ilfd_outside.txt":
         how = "the ILFD's free-running offset set to -10%, so that its input lies 11% above twice its own frequency, outside the locking range of -15% to +3%"
         lines = rewrite(rows, table, ilfd=("-0.10", "-0.15", "0.03"))
@@ -115,7 +146,7 @@ def derive(name, base_text):
 DERIVED = {"model_params_unreachable.txt": "tt", "model_params_band_shift.txt": "tt",
            "model_params_band0_between.txt": "ss", "model_params_band0_beyond.txt": "ss",
            "model_params_band31_between.txt": "ff", "model_params_band31_beyond.txt": "ff",
-           "model_params_ilfd_outside.txt": "tt"}
+           "model_params_ilfd_outside.txt": "tt", "model_params_spacing_tt.txt": "tt"}
 
 
 def derived_text(name, folder=CASES):
@@ -167,6 +198,73 @@ def failure_flagged(output):
     return int(match.group(1) == "1" and match.group(2) == "0")
 
 
+def reference_modulator(path=MODULATOR):
+    """model/modulator.py, the bit-exact reference of the logic's modulator."""
+    if not path.exists():
+        raise BenchError(f"no reference modulator {path}")
+    spec = importlib.util.spec_from_file_location("reference_modulator", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def divide_records(name, output):
+    """(M, F, divide values) of each divide_values line of a case."""
+    records = []
+    for line in re.findall(rf"^divide_values {re.escape(name)}(?: .*)?$", output, re.MULTILINE):
+        fields = line.split()[2:]
+        if len(fields) < 3 or not all(re.fullmatch(r"\d+", field) for field in fields):
+            raise BenchError(f"case {name} printed an unreadable divide_values line: {line[:200]}")
+        ratio, fraction, count, *values = map(int, fields)
+        if count != len(values):
+            raise BenchError(f"case {name} printed {len(values)} divide values for a count of {count}")
+        records.append((ratio, fraction, values))
+    return records
+
+
+def modulator_mismatch(ratio, fraction, values, reference):
+    """None when the values hold the reference sequence from its restart, else the reason."""
+    expected = [int(value) for value in reference.sequence(ratio, fraction, len(values))]
+    for offset in range(min(RESTART_OFFSET_MAX, len(values) - COMPARED_VALUES_MIN) + 1):
+        if values[offset:] == expected[:len(values) - offset]:
+            return None
+    if len(values) < COMPARED_VALUES_MIN:
+        return f"only {len(values)} divide values at M = {ratio}, F = {fraction}"
+    first = next(k for k, (a, b) in enumerate(zip(values[RESTART_OFFSET_MAX:], expected))
+                 if a != b)
+    return (f"divide values at M = {ratio}, F = {fraction} differ from the reference modulator, "
+            f"first at value {first} after a restart {RESTART_OFFSET_MAX} values in")
+
+
+def phase_trims(name, output):
+    """The six trims and the spacing sigma before and after, from a phase_trim case."""
+    match = re.search(rf"^phase_trims {re.escape(name)} ((?:\d+ ){{6}})before_ps ([\d.]+) after_ps ([\d.]+)$",
+                      output, re.MULTILINE)
+    if match is None:
+        raise BenchError(f"case {name} printed no phase trims:\n{output[-2000:]}")
+    return [int(code) for code in match.group(1).split()], float(match.group(2)), float(match.group(3))
+
+
+def case_outcome(case, output, reference):
+    """Pass and verdict line of a case, with its divide values held to the reference."""
+    passed, line = verdict(case.name, output)
+    errors = re.findall(r"^ERROR: .*$", output, re.MULTILINE)
+    if errors:
+        return False, f"FAIL {case.name}; the model reported {errors[0]}"
+    if case.fraction and case.kind in DIVIDE_RECORDS:
+        records = divide_records(case.name, output)
+        if len(records) != DIVIDE_RECORDS[case.kind]:
+            raise BenchError(f"case {case.name} printed {len(records)} divide_values lines, "
+                             f"not {DIVIDE_RECORDS[case.kind]}")
+        reasons = [reason for reason in (modulator_mismatch(*record, reference) for record in records) if reason]
+        if reasons:
+            prefix = line if not passed else f"FAIL {case.name}"
+            return False, "; ".join([prefix, *reasons])
+    if case.kind == "phase_trim":
+        phase_trims(case.name, output)
+    return passed, line
+
+
 def unknown_outputs(output):
     match = re.search(r"^reset_unknown_outputs (\d+)$", output, re.MULTILINE)
     if match is None:
@@ -182,34 +280,47 @@ def model_sources():
     return sorted(files, key=lambda path: not re.search(r"^package ", path.read_text(), re.MULTILINE))
 
 
+def case_arguments(case, params_folder=CASES):
+    params = params_folder / case.params
+    if not params.exists():
+        raise BenchError(f"no parameter set {params}")
+    arguments = [f"+model_params={params}", f"+case={case.name}", f"+kind={case.kind}", f"+ratio={case.ratio}"]
+    if case.second_ratio >= 0:
+        arguments.append(f"+second_ratio={case.second_ratio}")
+    if case.fraction:
+        arguments.append(f"+fraction={case.fraction}")
+    if case.second_fraction >= 0:
+        arguments += [f"+second_fraction={case.second_fraction}", f"+change={case.change}"]
+    if case.settle_us:
+        arguments.append(f"+settle_us={case.settle_us}")
+    return arguments
+
+
 def run(folder, rtl_folder, cases, standin=False):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     folder.mkdir(parents=True, exist_ok=True)
     rtl = [rtl_folder / name for name in RTL]
-    bench = folder / "bench.vvp"
-    if standin:
-        core = ["-DHEBILOCK_CORE=core_standin", MODEL / "parameter_file.sv", BENCH / STANDIN]
-    else:
-        core = model_sources()
-    compile_bench(iverilog, ["-s", "tb_hebilock", *core, *rtl, *[BENCH / name for name in BENCH_FILES]],
-                  bench, folder)
+    reference = reference_modulator()
+
+    # the model's image, and the stand-in's for the cases that run on it
+    images = {}
+    for on_standin in sorted({standin or case.standin for case in cases}):
+        image = folder / ("standin.vvp" if on_standin else "bench.vvp")
+        if on_standin:
+            core = ["-DHEBILOCK_CORE=core_standin", MODEL / "parameter_file.sv", BENCH / STANDIN]
+        else:
+            core = model_sources()
+        compile_bench(iverilog, ["-s", "tb_hebilock", *core, *rtl, *[BENCH / name for name in BENCH_FILES]],
+                      image, folder)
+        images[on_standin] = image
 
     failures = 0
     flagged = None
     for case in cases:
-        params = CASES / case.params
-        if not params.exists():
-            raise BenchError(f"no parameter set {params}")
-        arguments = [f"+model_params={params}", f"+case={case.name}", f"+kind={case.kind}", f"+ratio={case.ratio}"]
-        if case.second_ratio >= 0:
-            arguments.append(f"+second_ratio={case.second_ratio}")
-        output = simulate(vvp, bench, arguments, folder)
-        passed, line = verdict(case.name, output)
-        errors = re.findall(r"^ERROR: .*$", output, re.MULTILINE)
-        if errors:
-            passed, line = False, f"FAIL {case.name}; the model reported {errors[0]}"
+        output = simulate(vvp, images[standin or case.standin], case_arguments(case), folder)
+        passed, line = case_outcome(case, output, reference)
         failures += not passed
-        for result in re.findall(r"^(?:result|calibration_failure_flag) .*$", output, re.MULTILINE):
+        for result in re.findall(r"^(?:result|calibration_failure_flag|phase_trims) .*$", output, re.MULTILINE):
             print(result)
         print(line if passed else f"{line} (miss)")
         if case.name == FAILING_CASE:

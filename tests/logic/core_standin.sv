@@ -54,10 +54,6 @@ module core_standin (
     cycle_length = 0.0;
     selected    = 0;
     value_reported = 1'b0;
-    for (int a = 0; a < 6; a++) begin
-      if (!$value$plusargs($sformatf("spacing_error%0d=%%f", a), edge_delay)) edge_delay = 0.0;
-      spacing_error[a] = edge_delay;
-    end
     fcnt        = 1'b0;
     detector    = 0;
     kick        = 0.0;
@@ -76,14 +72,16 @@ module core_standin (
     need(bias_seen, "bias");
     for (int k = 0; k < 32; k++) need_band(k);
     for (int k = 0; k < 16; k++) need_pump(k);
+    for (int a = 0; a < 6; a++) spacing_error[a] = phase_spacing_seen ? 1e12 * phase_spacing[a] : 0.0;
     c1_voltage = 0.0;
     vctrl      = 0.0;
   end
 
   always @(posedge en) en_time = $realtime;
 
-  // Phase a of the ILFD lags its ideal place by its spacing error and trim_a * 0.5 ps. The fixed
-  // 40 ps keeps every delay positive at trim code 0 with an error of up to -40 ps.
+  // Phase a of the ILFD lags its ideal place by its spacing error from the parameter file, if it has
+  // one, and trim_a * 0.5 ps. The fixed 40 ps keeps every delay positive at trim code 0 with an error
+  // of up to -40 ps.
   function automatic real phase_delay(input int a);
     return 40.0 + spacing_error[a] + 0.5 * trims[7 * a +: 7];
   endfunction

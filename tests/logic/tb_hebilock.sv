@@ -484,7 +484,7 @@ module tb_hebilock;
              status, highest_value);
   endtask
 
-  // trims read back after the background calibration, against the stand-in's spacing errors
+  // trims read back after the background calibration, against the parameter file's spacing errors
   task automatic check_phase_trims(input real settle_time);
     real         spacing [6];
     real         residual [6];
@@ -492,10 +492,8 @@ module tb_hebilock;
     real         mean_before, mean_after, sigma_before, sigma_after;
     logic [15:0] pair;
 
-    for (int a = 0; a < 6; a++) begin
-      if (!$value$plusargs($sformatf("spacing_error%0d=%%f", a), mean_before)) $fatal(1, "no +spacing_error%0d", a);
-      spacing[a] = mean_before;
-    end
+    need(phase_spacing_seen, "phase_spacing");
+    for (int a = 0; a < 6; a++) spacing[a] = 1e12 * phase_spacing[a];
     #(settle_time);
     if (!locked || lock_lost) fail("lock not held through the phase calibration");
     for (int k = 0; k < 3; k++) begin
