@@ -34,6 +34,8 @@ class Case:
     change: str = ""
     settle_us: float = 0.0
     standin: bool = False
+    frequency: int = 0
+    second_frequency: int = 0
 
 
 CASE_LIST = [Case(f"cold_{corner}_ratio{ratio}", f"model_params_{corner}.txt", "cold", ratio)
@@ -47,6 +49,13 @@ CASE_LIST += [
     Case("ilfd_outside", "model_params_ilfd_outside.txt", "no_lock", 4),
     Case("bad_ratio", "model_params_tt.txt", "bad_ratio", 2),
     Case("wait_limit", "model_params_tt.txt", "timeout", 0),
+    Case("frequency_near_integer", "model_params_spacing_tt.txt", "frequency", 0, frequency=4001000),
+    Case("frequency_ordinary", "model_params_spacing_tt.txt", "frequency", 0, frequency=5123456),
+    Case("bad_frequency", "model_params_spacing_tt.txt", "bad_frequency", 0, frequency=5050000),
+    Case("frequency_kept", "model_params_spacing_tt.txt", "frequency_change", 0, frequency=5050000,
+         second_frequency=5150000, change="kept"),
+    Case("frequency_recalibrated", "model_params_spacing_tt.txt", "frequency_change", 0, frequency=5050000,
+         second_frequency=5350000, change="recalibrated"),
 ]
 
 
@@ -73,7 +82,7 @@ def build(folder, sources, software=SOFTWARE):
         raise BringupError(f"cc failed on sw/hebilock.c:\n{result.stderr}")
 
     command = [verilator, "--cc", "--exe", "--timing", "--build", "-j", str(BUILD_JOBS),
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "--top-module", "bringup_top",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "--x-initial-edge", "--top-module", "bringup_top",
                "-Mdir", str(objects), "-o", "bringup", "-CFLAGS", f"-I{software}", "-MAKEFLAGS", MAKE_FLAGS,
                *map(str, sources), str(software / "harness" / "bringup_top.sv"),
                str(software / "harness" / "main.cpp"), str(code)]
@@ -91,6 +100,10 @@ def arguments(case, params_folder=CASES):
     line = [f"+model_params={params}", f"+case={case.name}", f"+kind={case.kind}", f"+ratio={case.ratio}"]
     if case.second_ratio >= 0:
         line.append(f"+second_ratio={case.second_ratio}")
+    if case.frequency:
+        line.append(f"+frequency={case.frequency}")
+    if case.second_frequency:
+        line += [f"+second_frequency={case.second_frequency}", f"+change={case.change}"]
     return line
 
 

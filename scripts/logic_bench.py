@@ -230,10 +230,8 @@ def modulator_mismatch(ratio, fraction, values, reference):
             return None
     if len(values) < COMPARED_VALUES_MIN:
         return f"only {len(values)} divide values at M = {ratio}, F = {fraction}"
-    first = next(k for k, (a, b) in enumerate(zip(values[RESTART_OFFSET_MAX:], expected))
-                 if a != b)
-    return (f"divide values at M = {ratio}, F = {fraction} differ from the reference modulator, "
-            f"first at value {first} after a restart {RESTART_OFFSET_MAX} values in")
+    return (f"divide values at M = {ratio}, F = {fraction} differ from the reference modulator "
+            f"restarted at any of the first {RESTART_OFFSET_MAX + 1} values")
 
 
 def phase_trims(name, output):

@@ -14,7 +14,9 @@ module bringup_top (
   output logic         pslverr,
   output logic         en,
   output logic         pfd_en,
-  output logic [2:0]   ratio,
+  output logic [3:0]   value,
+  output logic [2:0]   phase_step,
+  output logic [41:0]  trims,
   output logic [4:0]   band,
   output logic [3:0]   icp,
   output logic         locked,
@@ -27,21 +29,21 @@ module bringup_top (
   localparam real PUSHED_ILFD_OFFSET = -0.10;
 
   logic cal, force_lo, force_mid, force_hi;
-  logic clk_out, fdiv, fcnt, ilfd_locked;
+  logic clk_out, fdiv, sign, fcnt, ilfd_locked;
   real  vctrl, f_osc;
   real  period;
 
-  hebilock_ctrl xctrl (.clk(clk), .rst_n(rst_n), .fcnt(fcnt), .psel(psel), .penable(penable),
-                       .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
+  hebilock_ctrl xctrl (.clk(clk), .rst_n(rst_n), .fcnt(fcnt), .fdiv(fdiv), .sign(sign), .psel(psel),
+                       .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
                        .pready(pready), .pslverr(pslverr), .en(en), .cal(cal), .pfd_en(pfd_en),
-                       .band(band), .ratio(ratio), .icp(icp), .force_lo(force_lo),
-                       .force_mid(force_mid), .force_hi(force_hi), .locked(locked),
+                       .band(band), .value(value), .phase_step(phase_step), .trims(trims), .icp(icp),
+                       .force_lo(force_lo), .force_mid(force_mid), .force_hi(force_hi), .locked(locked),
                        .lock_lost(lock_lost));
 
-  core_model xcore (.reference(clk), .en(en), .cal(cal), .pfd_en(pfd_en), .band(band), .ratio(ratio),
-                    .icp(icp), .force_lo(force_lo), .force_mid(force_mid), .force_hi(force_hi),
-                    .clk_out(clk_out), .fdiv(fdiv), .fcnt(fcnt), .vctrl(vctrl), .f_osc(f_osc),
-                    .ilfd_locked(ilfd_locked));
+  core_model xcore (.reference(clk), .en(en), .cal(cal), .pfd_en(pfd_en), .band(band), .value(value),
+                    .phase_step(phase_step), .trims(trims), .icp(icp), .force_lo(force_lo),
+                    .force_mid(force_mid), .force_hi(force_hi), .clk_out(clk_out), .fdiv(fdiv), .sign(sign),
+                    .fcnt(fcnt), .vctrl(vctrl), .f_osc(f_osc), .ilfd_locked(ilfd_locked));
 
   // reference and the characterised pump table
   initial begin
@@ -59,7 +61,8 @@ module bringup_top (
     end
   end
 
-  // The loss-of-lock case moves the divider's free-running frequency while the loop runs.
-  always @(posedge ilfd_push) ilfd_offset = PUSHED_ILFD_OFFSET;
+  // The loss-of-lock case moves the divider's free-running frequency while the loop runs. The level is
+  // tested as well, because the build's initial edges also wake this block with ilfd_push low.
+  always @(posedge ilfd_push) if (ilfd_push) ilfd_offset = PUSHED_ILFD_OFFSET;
 
 endmodule

@@ -157,23 +157,33 @@ hebilock_config characterised_config()
 
 void print_result(const std::string &name, const char *step, hebilock_result result, const hebilock_status &status)
 {
-    std::printf("result %s %s return %s ratio %u band %u icp %u state %u lock_count %u release %llu outcome %llu\n",
-                name.c_str(), step, hebilock_result_name(result), status.ratio_code, status.band, status.icp,
-                status.state, status.lock_count, static_cast<unsigned long long>(release_cycle),
+    std::printf("result %s %s return %s ratio %u fraction %u mode %u band %u icp %u state %u lock_count %u release %llu "
+                "outcome %llu\n",
+                name.c_str(), step, hebilock_result_name(result), status.ratio_code, status.fraction, status.mode,
+                status.band, status.icp, status.state, status.lock_count, static_cast<unsigned long long>(release_cycle),
                 static_cast<unsigned long long>(outcome_cycle));
 }
 
-// status of a loop in lock at the ratio, as read and as the pins show it
-void check_locked(const hebilock_status &status, unsigned ratio_code)
+// status of a loop in lock at M + F/65536, as read and as the pins show it
+void check_locked(const hebilock_status &status, unsigned ratio_code, unsigned fraction = 0)
 {
-    unsigned target = HEBILOCK_LOCK_COUNT_CYCLES * modulus(ratio_code);
+    double target = HEBILOCK_LOCK_COUNT_CYCLES * (modulus(ratio_code) + fraction / 65536.0);
+    unsigned mode = fraction ? HEBILOCK_MODE_FRACTIONAL : HEBILOCK_MODE_INTEGER;
     expect(status.locked && !status.lock_lost && !status.calibration_failed && !status.busy,
            "status flags locked " + std::to_string(status.locked) + " lock_lost " + std::to_string(status.lock_lost) +
            " calibration_failed " + std::to_string(status.calibration_failed) + " busy " +
            std::to_string(status.busy));
     expect(status.state == HEBILOCK_STATUS_STATE_LOCKED, "state " + std::to_string(status.state));
     expect(status.ratio_code == ratio_code, "ratio register " + std::to_string(status.ratio_code));
-    expect(top->ratio == ratio_code, "ratio output " + std::to_string(top->ratio));
+    expect(status.fraction == fraction && status.mode == mode,
+           "fraction register " + std::to_string(status.fraction) + " mode " + std::to_string(status.mode));
+    expect(!status.value_out_of_range, "value_out_of_range set");
+    if (!fraction)
+        expect(top->value == modulus(ratio_code) && top->phase_step == 0,
+               "divider value " + std::to_string(top->value) + " phase step " + std::to_string(top->phase_step));
+    else
+        expect(top->value + 1 >= modulus(ratio_code) && top->value <= modulus(ratio_code) + 1,
+               "divider value " + std::to_string(top->value) + " at M = " + std::to_string(modulus(ratio_code)));
     expect(top->locked, "locked output low");
     expect(status.lock_count + 2 >= target && status.lock_count <= target + 2,
            "lock count " + std::to_string(status.lock_count) + " against " + std::to_string(target));
@@ -214,7 +224,7 @@ void run_case(const std::string &name, const std::string &kind, unsigned ratio_c
             return;
         expect_result(hebilock_set_ratio(second), HEBILOCK_OK, "hebilock_set_ratio");
         hebilock_platform_wait_cycles(4 * HEBILOCK_LOCK_WINDOW_CYCLES);
-        expect(top->ratio == ratio_code, "ratio output moved before start");
+        expect(top->value == modulus(ratio_code), "divider value moved before start");
         expect_result(hebilock_check_lock(), HEBILOCK_OK, "hebilock_check_lock before the new start");
         expect_result(hebilock_start(), HEBILOCK_OK, "hebilock_start");
         result = hebilock_wait_lock(HEBILOCK_LOCK_LIMIT_CYCLES);
@@ -302,6 +312,82 @@ void run_case(const std::string &name, const std::string &kind, unsigned ratio_c
         expect_result(result, HEBILOCK_OK, "hebilock_wait_lock");
         check_locked(status, ratio_code);
 
+    } else if (kind == "frequency") {
+        uint32_t frequency = std::stoul(plusarg("frequency"));
+        hebilock_plan plan{};
+        expect_result(hebilock_frequency_plan(frequency, &plan), HEBILOCK_OK, "hebilock_frequency_plan");
+        result = hebilock_bring_up_frequency(&config, frequency);
+        status = read_status();
+        print_result(name, "bring_up_frequency", result, status);
+        expect_result(result, HEBILOCK_OK, "hebilock_bring_up_frequency");
+        if (result == HEBILOCK_OK) {
+            check_locked(status, plan.ratio - HEBILOCK_RATIO_MIN, plan.fraction);
+            check_held();
+        }
+
+    } else if (kind == "bad_frequency") {
+        uint32_t frequency = std::stoul(plusarg("frequency"));
+        hebilock_plan plan{};
+        hebilock_change change = HEBILOCK_CHANGE_IN_PLACE;
+        expect_result(hebilock_frequency_plan(frequency, &plan), HEBILOCK_OK, "hebilock_frequency_plan");
+        expect_result(hebilock_power_up(&config), HEBILOCK_OK, "hebilock_power_up");
+        expect_result(hebilock_set_frequency(frequency), HEBILOCK_OK, "hebilock_set_frequency");
+        for (uint32_t refused : {3999999u, 6000001u, 0u, 0xffffffffu}) {
+            uint64_t before = accesses;
+            std::string khz = "(" + std::to_string(refused) + ")";
+            expect_result(hebilock_set_frequency(refused), HEBILOCK_ERROR_FREQUENCY, "hebilock_set_frequency" + khz);
+            expect_result(hebilock_bring_up_frequency(&config, refused), HEBILOCK_ERROR_FREQUENCY,
+                          "hebilock_bring_up_frequency" + khz);
+            expect_result(hebilock_change_frequency(refused, &change), HEBILOCK_ERROR_FREQUENCY,
+                          "hebilock_change_frequency" + khz);
+            expect(accesses == before, std::to_string(accesses - before) + " bus accesses for " + khz + " kHz");
+        }
+        status = read_status();
+        expect(status.ratio_code == plan.ratio - HEBILOCK_RATIO_MIN && status.fraction == plan.fraction &&
+                   status.mode == HEBILOCK_MODE_FRACTIONAL,
+               "registers ratio " + std::to_string(status.ratio_code) + " fraction " + std::to_string(status.fraction) +
+                   " mode " + std::to_string(status.mode) + " after refused frequencies");
+        expect(status.state == HEBILOCK_STATUS_STATE_IDLE && !top->en, "not idle after refused frequencies");
+        expect_result(hebilock_start(), HEBILOCK_OK, "hebilock_start");
+        result = hebilock_wait_lock(HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES);
+        status = read_status();
+        print_result(name, "start", result, status);
+        expect_result(result, HEBILOCK_OK, "hebilock_wait_lock");
+        check_locked(status, plan.ratio - HEBILOCK_RATIO_MIN, plan.fraction);
+
+    } else if (kind == "frequency_change") {
+        uint32_t first = std::stoul(plusarg("frequency"));
+        uint32_t second = std::stoul(plusarg("second_frequency"));
+        std::string expected = plusarg("change");
+        hebilock_plan plan{};
+        hebilock_change change = HEBILOCK_CHANGE_IN_PLACE;
+        result = hebilock_bring_up_frequency(&config, first);
+        status = read_status();
+        print_result(name, "bring_up_frequency", result, status);
+        expect_result(result, HEBILOCK_OK, "hebilock_bring_up_frequency");
+        if (result != HEBILOCK_OK)
+            return;
+        expect_result(hebilock_frequency_plan(second, &plan), HEBILOCK_OK, "hebilock_frequency_plan");
+        start_cycle = rising_edges;
+        release_cycle = 0;
+        outcome_cycle = 0;
+        result = hebilock_change_frequency(second, &change);
+        status = read_status();
+        print_result(name, change == HEBILOCK_CHANGE_IN_PLACE ? "change_in_place" : "change_calibrated", result,
+                     status);
+        expect_result(result, HEBILOCK_OK, "hebilock_change_frequency");
+        expect((expected == "kept") == (change == HEBILOCK_CHANGE_IN_PLACE),
+               std::string("change ") + (change == HEBILOCK_CHANGE_IN_PLACE ? "in place" : "calibrated") +
+                   ", expected " + expected);
+        expect(expected == "kept" ? status.fraction_kept && !status.fraction_recalibrated
+                                  : status.fraction_recalibrated && !status.fraction_kept,
+               "status fraction_kept " + std::to_string(status.fraction_kept) + " fraction_recalibrated " +
+                   std::to_string(status.fraction_recalibrated));
+        if (result == HEBILOCK_OK) {
+            check_locked(status, plan.ratio - HEBILOCK_RATIO_MIN, plan.fraction);
+            check_held();
+        }
+
     } else {
         throw std::runtime_error("unknown kind " + kind);
     }
@@ -347,7 +433,10 @@ int main(int argc, char **argv)
         std::string kind = plusarg("kind");
         unsigned ratio_code = std::stoul(plusarg("ratio"));
 
-        // reset, released between edges
+        // Reset falls from high, because the fdiv domain has no clock in reset and its flops reset only on
+        // that edge. It is released between edges.
+        top->rst_n = 1;
+        top->eval();
         top->rst_n = 0;
         top->psel = top->penable = top->pwrite = 0;
         top->paddr = 0;
