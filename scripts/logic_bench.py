@@ -57,7 +57,7 @@ CASE_LIST += [
     Case("fraction_recalibrated", "model_params_spacing_tt.txt", "fraction_change", 2, fraction=6554,
          second_fraction=45875, change="recalibrated"),
     Case("value_out_of_range", "model_params_spacing_tt.txt", "out_of_range", 4, fraction=30000),
-    Case("phase_trim", "model_params_spacing_tt.txt", "phase_trim", 2, fraction=16182, settle_us=100.0,
+    Case("phase_trim", "model_params_spacing_tt.txt", "phase_trim", 2, fraction=16182, settle_us=80.0,
          standin=True),
 ]
 FAILING_CASE = "unreachable"

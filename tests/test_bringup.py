@@ -48,16 +48,18 @@ def test_check_fails_on_a_changed_header(tmp_path):
 
 
 # The sequence figures below are the cycle counts that the harness measures at tt, release at 567
-# cycles after the edge that takes the start write and lock_lost at 20 windows of 36 after it.
+# cycles after the edge that takes the start write and lock_lost at 20 windows of 36 after it, and the
+# fractional limit with 17 more cycles a window for the window's sum of divide values.
 PROGRAM = r"""
 #include <stdio.h>
 #include "hebilock.h"
 static const unsigned short table[] = HEBILOCK_PUMP_TABLE_RESET;
 int main(void)
 {
-    printf("%u %u %u %u %u %u %u\n", (unsigned)HEBILOCK_RELEASE_CYCLES, (unsigned)HEBILOCK_LOCK_WINDOW_CYCLES,
+    printf("%u %u %u %u %u %u %u %u\n", (unsigned)HEBILOCK_RELEASE_CYCLES, (unsigned)HEBILOCK_LOCK_WINDOW_CYCLES,
            (unsigned)HEBILOCK_LOCK_LIMIT_CYCLES, (unsigned)HEBILOCK_TRIM_CONSTANT_RESET, (unsigned)table[1],
-           (unsigned)HEBILOCK_STATUS_STATE_LOCKED, (unsigned)HEBILOCK_STATUS_OUT_OF_REACH_MASK);
+           (unsigned)HEBILOCK_STATUS_STATE_LOCKED, (unsigned)HEBILOCK_STATUS_OUT_OF_REACH_MASK,
+           (unsigned)HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES);
     return 0;
 }
 """
@@ -69,7 +71,7 @@ def test_header_compiles_as_c99_and_gives_the_sequence(tmp_path):
     subprocess.run(["cc", *bringup.C_FLAGS, "-I", str(ROOT / "sw"), str(program), "-o", str(tmp_path / "program")],
                    check=True)
     values = subprocess.run([str(tmp_path / "program")], capture_output=True, text=True, check=True).stdout.split()
-    assert values == ["566", "36", "1394", str(0x31EA), "4785", "13", "32"]
+    assert values == ["566", "36", "1394", str(0x31EA), "4785", "13", "32", "1785"]
 
 
 # The frequency plan on a platform of plain memory, which counts its accesses.
@@ -231,7 +233,10 @@ def test_case_list_covers_every_ratio_and_the_error_paths():
     cold = {case.ratio for case in bringup.CASE_LIST if case.kind == "cold" and case.params == "model_params_tt.txt"}
     kinds = {case.kind for case in bringup.CASE_LIST}
     assert cold == set(range(5))
-    assert {"ratio_change", "fail", "lock_lost", "no_lock", "bad_ratio", "timeout"} <= kinds
+    assert {"ratio_change", "fail", "lock_lost", "no_lock", "bad_ratio", "timeout", "frequency", "bad_frequency",
+            "frequency_change"} <= kinds
+    changes = {case.change for case in bringup.CASE_LIST if case.kind == "frequency_change"}
+    assert changes == {"kept", "recalibrated"}
     for case in bringup.CASE_LIST:
         assert (CASES / case.params).exists(), case.params
 

@@ -90,6 +90,81 @@ def test_missing_failure_flag_fails():
         logic_bench.failure_flagged("PASS unreachable\n")
 
 
+# divide values against the reference modulator
+
+def reference():
+    return logic_bench.reference_modulator()
+
+
+def divide_line(name, ratio, fraction, values):
+    return f"divide_values {name} {ratio} {fraction} {len(values)} " + " ".join(map(str, values))
+
+
+def sequence(ratio, fraction, count):
+    return [int(value) for value in reference().sequence(ratio, fraction, count)]
+
+
+def test_divide_values_from_a_restart_match():
+    values = [72, 72, 72] + sequence(10, 16182, 300)
+    records = logic_bench.divide_records("frac", divide_line("frac", 10, 16182, values) + "\nPASS frac\n")
+    assert records == [(10, 16182, values)]
+    assert logic_bench.modulator_mismatch(*records[0], reference()) is None
+
+
+def test_dropped_carry_is_a_mismatch():
+    values = sequence(8, 131, 300)
+    changed = next(k for k in range(20, 300) if values[k] != values[k - 1])
+    values[changed] -= 1
+    assert "differ from the reference" in logic_bench.modulator_mismatch(8, 131, values, reference())
+
+
+def test_another_fraction_is_a_mismatch():
+    assert logic_bench.modulator_mismatch(10, 16183, sequence(10, 16182, 300), reference()) is not None
+
+
+def test_too_few_divide_values_fail():
+    assert "only 50" in logic_bench.modulator_mismatch(10, 16182, sequence(10, 16182, 50), reference())
+
+
+@pytest.mark.parametrize("line", ["divide_values frac 10 16182 3 61 62",
+                                  "divide_values frac 10 16182 2 61 x",
+                                  "divide_values frac 10"])
+def test_garbled_divide_values_fail(line):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.divide_records("frac", line + "\n")
+
+
+def test_fractional_case_without_divide_values_fails():
+    case = logic_bench.Case("frac", "model_params_spacing_tt.txt", "cold", 2, fraction=16182)
+    with pytest.raises(logic_bench.BenchError, match="0 divide_values lines"):
+        logic_bench.case_outcome(case, "PASS frac\n", reference())
+
+
+def test_fractional_case_with_wrong_values_fails():
+    case = logic_bench.Case("frac", "model_params_spacing_tt.txt", "cold", 2, fraction=16182)
+    output = divide_line("frac", 10, 16182, sequence(10, 16181, 300)) + "\nPASS frac\n"
+    passed, line = logic_bench.case_outcome(case, output, reference())
+    assert not passed and line.startswith("FAIL frac; divide values")
+
+
+def test_missing_reference_modulator_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError, match="no reference modulator"):
+        logic_bench.reference_modulator(tmp_path / "modulator.py")
+
+
+def test_phase_trims_read():
+    output = "phase_trims trim 62 55 65 87 57 63 before_ps 5.496 after_ps 0.703\nPASS trim\n"
+    assert logic_bench.phase_trims("trim", output) == ([62, 55, 65, 87, 57, 63], 5.496, 0.703)
+
+
+@pytest.mark.parametrize("output", ["PASS trim\n",
+                                    "phase_trims trim 62 55 65 87 57 before_ps 5.496 after_ps 0.703\n",
+                                    "phase_trims trim 62 55 65 87 57 63 before_ps 5.496 after_ps nan\n"])
+def test_missing_or_garbled_phase_trims_fail(output):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.phase_trims("trim", output)
+
+
 def test_unknown_outputs_read():
     assert logic_bench.unknown_outputs("unknown output icp\nreset_unknown_outputs 3\n") == 3
 
@@ -173,6 +248,23 @@ def test_planted_band_search_fault_is_counted(tmp_path):
                    env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
     assert result.returncode == 0, result.stderr
     assert "failures = 1" in result.stdout
+
+
+def fractional_case():
+    return next(case for case in logic_bench.CASE_LIST if case.name == "fractional_ordinary")
+
+
+def test_clean_logic_passes_a_fractional_cold_start(tmp_path):
+    assert logic_bench.run(tmp_path, ROOT / "rtl", [fractional_case()], standin=True)[0] == 0
+
+
+def test_planted_modulator_carry_fault_is_counted(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = (ROOT / "tests" / "faults" / "modulator_carry.patch").read_text()
+    assert "deliberate test bug" in patch.splitlines()[0].lower()
+    subprocess.run(["patch", "-p1", "-s"], input=patch, text=True, cwd=copy, check=True)
+    assert logic_bench.run(tmp_path / "run", copy / "rtl", [fractional_case()], standin=True)[0] == 1
 
 
 def test_manual_codes_skip_search_and_trim(tmp_path):
