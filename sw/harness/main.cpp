@@ -129,6 +129,13 @@ unsigned modulus(unsigned ratio_code)
     return 8 + ratio_code;
 }
 
+std::string decimal(double number)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.2f", number);
+    return text;
+}
+
 std::string name_of(hebilock_result result)
 {
     return hebilock_result_name(result);
@@ -186,7 +193,7 @@ void check_locked(const hebilock_status &status, unsigned ratio_code, unsigned f
                "divider value " + std::to_string(top->value) + " at M = " + std::to_string(modulus(ratio_code)));
     expect(top->locked, "locked output low");
     expect(status.lock_count + 2 >= target && status.lock_count <= target + 2,
-           "lock count " + std::to_string(status.lock_count) + " against " + std::to_string(target));
+           "lock count " + std::to_string(status.lock_count) + " against " + decimal(target));
     expect(status.band_count > 0 && status.gain_high_count > status.gain_low_count, "counts not read");
 }
 

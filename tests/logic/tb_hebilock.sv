@@ -452,7 +452,19 @@ module tb_hebilock;
   // A fraction written while locked is kept in place or calibrated again, as the case expects.
   task automatic change_fraction(input int ratio_code, input int second_fraction, input string expected);
     logic [15:0] status;
+    logic [15:0] low_count;
+    logic [15:0] high_count;
     bit          kept;
+    bit          between_taps;
+
+    // the case's fraction must sit on the side of the gain taps that it expects
+    read_register(GAIN_LOW_COUNT_ADDRESS, low_count);
+    read_register(GAIN_HIGH_COUNT_ADDRESS, high_count);
+    between_taps = 256.0 * (8 + ratio_code + second_fraction / 65536.0) >= low_count &&
+                   256.0 * (8 + ratio_code + second_fraction / 65536.0) <= high_count;
+    if (between_taps != (expected == "kept"))
+      fail($sformatf("F = %0d against gain counts %0d and %0d does not test a fraction %s", second_fraction,
+                     low_count, high_count, expected));
 
     fraction = second_fraction;
     reset_timing();
@@ -467,6 +479,7 @@ module tb_hebilock;
     if (expected == "recalibrated" && !(status[STATUS_FRACTION_RECALIBRATED_LSB] && !kept))
       fail($sformatf("no new calibration for the fraction, status 0x%04h", status));
     check_lock(ratio_code, expected != "kept");
+
     read_register(STATUS_ADDRESS, status);
     if (status[STATUS_LOCK_LOST_LSB]) fail("lock_lost after the fraction change");
     $display("result %s change %s status 0x%04h", case_name, expected, status);

@@ -38,6 +38,10 @@ Addresses are byte offsets of the 16-bit registers from the block's base.
 | hebilock_read_status | pointer to a struct hebilock_status | reads status, ratio, codes and the four counts |
 | hebilock_check_lock | none | reads status once and reports lock or its loss |
 | hebilock_bring_up | the configuration, ratio code | checks the ratio code, then power-up, ratio, start and the wait with HEBILOCK_LOCK_LIMIT_CYCLES |
+| hebilock_frequency_plan | frequency in kHz, pointer to a struct hebilock_plan | M and F of the nearest step, with no bus access |
+| hebilock_set_frequency | frequency in kHz | writes the ratio code, the fraction and the mode's select field and reads each back, for the next start |
+| hebilock_bring_up_frequency | the configuration, frequency in kHz | checks the frequency, then power-up, the frequency, start and the wait with HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES |
+| hebilock_change_frequency | frequency in kHz, pointer to a hebilock_change | changes the frequency of a locked loop and reports whether the logic kept its calibration |
 | hebilock_result_name | a result code | a short name for logs |
 
 The ratio code selects M = 8 + code, that is N = 2·M and an output of N × 250 MHz.
@@ -49,6 +53,51 @@ The ratio code selects M = 8 + code, that is N = 2·M and an output of N × 250 
 
 The configuration should carry the pump table of the part's characterisation. The resets are the
 typical characterisation of doc/pump.md.
+
+## Frequency in kHz
+
+The output is f_out = 2·(M + F/65536)·f_ref with f_ref = 250 MHz, so one step of F is 500 MHz/65536,
+about 7.63 kHz. hebilock_frequency_plan takes a frequency from 4,000,000 to 6,000,000 kHz and returns
+the nearest step as M = 8 to 12 and F = 0 to 65535. It forms 65536·f/500,000 rounded to the nearest
+whole number in 64-bit integers and splits it into M, the bits above 16, and F, the low 16 bits. An F
+that rounds up to 65536 so carries into M, and 6.0 GHz and every frequency within half a step of it
+give M = 12 with F = 0. No frequency in kHz lies exactly halfway between two steps, because
+65536·f/500,000 has a denominator of 15,625 after reduction, which is odd.
+
+| Frequency (kHz) | M | F | Note |
+|---|---|---|---|
+| 4,000,000 | 8 | 0 | lower end |
+| 4,000,003 | 8 | 0 | 0.393 of a step, rounded down |
+| 4,000,004 | 8 | 1 | 0.524 of a step, rounded up |
+| 4,001,000 | 8 | 131 | near-integer, 4.001 GHz |
+| 4,015,625 | 8 | 2048 | an exact step |
+| 5,999,000 | 11 | 65405 | 5.999 GHz |
+| 5,999,996 | 11 | 65535 | the last step below 6.0 GHz |
+| 5,999,997 | 12 | 0 | rounded up into M |
+| 6,000,000 | 12 | 0 | upper end |
+
+A frequency outside the range returns HEBILOCK_ERROR_FREQUENCY from all four frequency calls before
+any bus access, so nothing changes. hebilock_set_frequency writes the ratio code M − 8 and the
+fraction F, and sets the mode's select field to fractional when F is not 0 and to integer when it is,
+keeping the mode's phase_calibration bit as read. Like the ratio, these take effect at the next start.
+While the loop is locked in fractional mode, however, the logic takes a write of the fraction at once
+(doc/registers.md), so a locked loop changes its frequency through hebilock_change_frequency.
+
+hebilock_change_frequency first checks the frequency and then that the loop is locked, returning the
+result of hebilock_check_lock and writing nothing when it is not. When the new frequency keeps M and
+the loop runs in fractional mode, it writes only the fraction and reads status at once. The logic
+reacquires in place while 256·(M + F/65536) lies between the two gain counts, which is the lock point
+between the forcing taps at 0.42 and 0.58·VDD, and otherwise runs the whole calibration again. The call
+tells the two apart by the state read right after the write, acquire for the first and a calibration
+state for the second, because the status bits fraction_kept and fraction_recalibrated both hold until
+the next start and may both be set after several changes. It then waits for the outcome with
+HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES. A new M, or a loop locked in integer mode, takes
+hebilock_set_frequency and a new start, which the call reports as a new calibration.
+
+| hebilock_change | Value | Meaning |
+|---|---|---|
+| HEBILOCK_CHANGE_IN_PLACE | 0 | the logic kept the band and gain counts, recomputed the pump code and reacquired |
+| HEBILOCK_CHANGE_CALIBRATED | 1 | the whole calibration ran from bias start |
 
 ## Result codes
 
@@ -66,6 +115,7 @@ Every function except hebilock_default_config and hebilock_result_name returns a
 | HEBILOCK_ERROR_CALIBRATION | 7 | calibration_failed without a cause bit, which the logic never sets |
 | HEBILOCK_ERROR_LOCK_LOST | 8 | lock_lost, after lock or when the acquisition limit ran out |
 | HEBILOCK_ERROR_NOT_LOCKED | 9 | from hebilock_check_lock, neither locked nor a failure, the sequence idle or busy |
+| HEBILOCK_ERROR_FREQUENCY | 10 | frequency outside 4,000,000 to 6,000,000 kHz, refused before any bus access, nothing changed |
 
 A failure takes precedence over lock_lost, and lock_lost over locked, as status is decoded.
 
@@ -98,11 +148,15 @@ the logic has declared lock, lock_lost or a failure at every outcome.
 | margin, three lock windows | 108 | |
 | limit | 1394 (5.58 µs) | HEBILOCK_LOCK_LIMIT_CYCLES |
 
+In fractional mode each lock window waits up to WINDOW_WAIT_CYCLES and one cycle more for its sum of
+divide values from the fdiv domain, so HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES counts 23 windows of
+36 + 17 = 53 cycles after release, 1785 cycles (7.14 µs) in all.
+
 The trim's 45 cycles are not a register constant, because they follow from the trim's division and
 table search (doc/logic.md). The limit counts only the cycles that hebilock_wait_lock hands to
 hebilock_platform_wait_cycles. The status reads between them take bus time on top, so the real wait
-is longer than the limit and never cut short by it. A unit test holds the three derived figures to
-566, 36 and 1394.
+is longer than the limit and never cut short by it. A unit test holds the four derived figures to
+566, 36, 1394 and 1785.
 
 ## Harness
 
@@ -119,6 +173,12 @@ cannot consume simulated time, and it implements the platform functions on the s
 | next falling edge | penable set |
 | rising edge | prdata and pslverr taken in the last time slot before the edge, where the logic's flops sample |
 | next falling edge | psel, penable and pwrite cleared |
+
+The harness drives rst_n high and then low before the first edge, and verilator builds with
+--x-initial-edge. The logic's fdiv domain has no clock while the oscillator is off, so its flops take
+their reset only from the falling edge of the synchronised reset, and Verilator's flops start at 0,
+where that edge would otherwise not occur. The block that moves the ILFD offset in the loss-of-lock
+case also tests ilfd_push high, because the initial edges wake it once.
 
 pready is always high, so a transfer takes no wait states. hebilock_platform_wait_cycles passes the
 given number of rising reference edges. A case that runs past 20,000 cycles stops with an error.
@@ -137,9 +197,11 @@ an error, so no figure is printed.
 ## Cases
 
 Every case checks the return code of each call and the status that hebilock_read_status reads. A
-case that must lock also checks that the ratio output pin and the ratio register hold the code, that
-the status reads state locked with no flag and not busy, that the last lock window counted 32·M
-within two, and that hebilock_check_lock still returns HEBILOCK_OK ten lock windows later.
+case that must lock also checks that the ratio, fraction and mode registers hold what was written, that
+the divider's value pins hold M with phase_step 0 in integer mode and stay within one of M in
+fractional mode, that the status reads state locked with no flag, not busy and value_out_of_range
+clear, that the last lock window counted 32·(M + F/65536) within two, and that hebilock_check_lock
+still returns HEBILOCK_OK ten lock windows later.
 
 | Case | Parameter set | Calls | Must |
 |---|---|---|---|
@@ -151,6 +213,16 @@ within two, and that hebilock_check_lock still returns HEBILOCK_OK ten lock wind
 | ilfd_outside | tt with the ILFD outside its range | hebilock_bring_up at code 4 | return HEBILOCK_ERROR_LOCK_LOST when the acquisition limit runs out, status lock_lost and state lost |
 | bad_ratio | tt | hebilock_power_up, hebilock_set_ratio(2), then hebilock_set_ratio and hebilock_bring_up with codes 5, 6, 7, 8, 255 and 2^32 − 1, then hebilock_start and hebilock_wait_lock | refuse each bad code with HEBILOCK_ERROR_RATIO and no bus access, leave the ratio register at 2 and the logic idle, then lock at code 2 |
 | wait_limit | tt | hebilock_start, hebilock_wait_lock(100), then hebilock_wait_lock with the full limit | return HEBILOCK_ERROR_TIMEOUT with status busy, then lock |
+| frequency_near_integer | spacing_tt | hebilock_bring_up_frequency(4,001,000) | lock at M = 8, F = 131 in fractional mode |
+| frequency_ordinary | spacing_tt | hebilock_bring_up_frequency(5,123,456) | lock at M = 10, F = 16182 |
+| bad_frequency | spacing_tt | hebilock_power_up, hebilock_set_frequency(5,050,000), then hebilock_set_frequency, hebilock_bring_up_frequency and hebilock_change_frequency with 3,999,999, 6,000,001, 0 and 2^32 − 1 kHz, then hebilock_start and hebilock_wait_lock | refuse each bad frequency with HEBILOCK_ERROR_FREQUENCY and no bus access, leave M = 10, F = 6554 and fractional mode in the registers and the logic idle, then lock |
+| frequency_kept | spacing_tt | hebilock_bring_up_frequency(5,050,000), then hebilock_change_frequency(5,150,000) | lock, then report HEBILOCK_CHANGE_IN_PLACE with fraction_kept alone set, and lock at F = 19661 |
+| frequency_recalibrated | spacing_tt | hebilock_bring_up_frequency(5,050,000), then hebilock_change_frequency(5,350,000) | lock, then report HEBILOCK_CHANGE_CALIBRATED with fraction_recalibrated alone set, and lock at F = 45875 |
+
+spacing_tt is tests/cases/model_params_spacing_tt.txt, the tt set with six phase spacing errors drawn
+with 7.5 ps sigma at one fixed seed, a design figure until the divider benches measure them
+(doc/logic.md). In band 10 at tt the gain taps lie at 4.96 and 5.25 GHz, so 5.15 GHz keeps the lock
+point between them and 5.35 GHz leaves it.
 
 In lock_lost the harness writes the model's ilfd_offset through its ilfd_push input, the offset of
 model_params_ilfd_outside.txt. The divider then free-runs below f_osc/2, the detector drives the

@@ -185,12 +185,12 @@ The command exits non-zero when iverilog or vvp is missing or fails, or when a c
 `--standin` closes the loops around the bench's own small behavioural core (tests/logic/core_standin.sv)
 in place of the model, which the bench's tests use because it runs about ten times faster.
 
-Every case first checks that a ratio code of 5, a write to status, an odd address and a reserved
-address are refused with pslverr, that the refused ratio write left the register unchanged, and that
+Every case first checks that a ratio code of 5, a write to status and an odd address are refused with
+pslverr, that the refused ratio write left the register unchanged, and that
 a pump table entry reads back what was written. A case that must lock then checks the following.
 
-- Lock is declared within 8 µs of start, with no failure flag and no lock_lost, and the ratio output
-  equals the code written.
+- Lock is declared within 8 µs of start, with no failure flag and no lock_lost, and in integer mode
+  the divider's value output equals M with phase_step 0.
 - The chosen band's frequency at v_mid lies within two counts of 16 cycles (62.5 MHz) of the nearest
   band's distance to the target.
 - band_count and the two gain counts lie within 2% of the counts that the parameter file's band curve
@@ -214,9 +214,17 @@ a pump table entry reads back what was written. A case that must lock then check
 | band31_between | ff scaled so that 4.0 GHz lies between band 31 at 0.30 and 0.50·VDD | lock at ratio 0 in band 31 with no flag |
 | band31_beyond | ff scaled so that band 31 runs at 4.15 GHz at 0.30·VDD | flag at ratio 0, claim no lock, stop |
 | ilfd_outside | tt with the ILFD's input 11% above twice its free-running frequency | never lock, end with lock_lost or the flag |
+| fractional_near_integer | spacing_tt | lock at M = 8, F = 131 (4.001 GHz) with every check of a cold start taken at M + F/65536, and divide values that hold the reference sequence of model/modulator.py from its restart |
+| fractional_ordinary | spacing_tt | the same at M = 10, F = 16182 (5.123 GHz) |
+| fraction_kept | spacing_tt | lock at M = 10, F = 6554, then after a write of F = 19661 set fraction_kept alone, run no band search or gain count, give the pump code nearest c·(M + F/65536)/Δ_lock, reacquire lock with no lock_lost, and hold the reference sequence from the restart at the write |
+| fraction_recalibrated | spacing_tt | lock at M = 10, F = 6554, then after a write of F = 45875 set fraction_recalibrated alone, run the whole calibration and lock in the band nearest 5.35 GHz with every check of a cold start |
+| value_out_of_range | spacing_tt | at M = 12, F = 30000 set value_out_of_range and never drive a value above 12 |
+| phase_trim | spacing_tt, on the stand-in | lock at M = 10, F = 16182, then after 80 µs read trims from the phase_trim registers equal to the trims output, whose delays cancel the spacing errors to at most 1.0 ps rms about their mean |
 
 The three corner sets were written by the blocks bench from schematic runs at each corner, as their
-first lines say. The changed sets are written from the corner sets by
+first lines say. spacing_tt, tests/cases/model_params_spacing_tt.txt, is the tt set with six phase
+spacing errors drawn with 7.5 ps sigma at seed 1, a design figure until the divider benches measure
+them, by which the model and the stand-in delay the six ILFD phases. The changed sets are written from the corner sets by
 `python3 scripts/logic_bench.py --write-cases`, and each first line says from what and how.
 
 The command prints these figures for signoff.
