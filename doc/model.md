@@ -14,11 +14,11 @@ Every module uses `timescale 1ps/1fs` and real ports, and runs in Icarus 13 (`iv
 | vco | band, vctrl, ring_scale, loop_closed; clk, frequency | f = ring_scale · f_band(vctrl), a square wave whose half period is taken from f at each edge. |
 | ilfd | in, input_frequency, band, vctrl, ring_scale; out, locked | Free-runs at ring_scale · f_band(vctrl)/2 · (1 + OFFSET). It toggles on every rising input edge while the input lies between (1 + LOCK_LOW) and (1 + LOCK_HIGH) times twice its own frequency, and runs at its own frequency otherwise. |
 | count_div2 | in; out | Toggles on each rising input edge, and stops while the input is above F_MAX. |
-| divider | in, ratio[2:0]; out | Counts falling input edges. The output rises on the M-th edge, with M = 8 + ratio, and stays high for one input period. M is taken again at each output edge, so a new ratio never cuts a cycle short. It stops while the input is above F_MAX. |
-| pfd | reference, feedback, en; up, dn | Tri-state. up rises with the reference, dn with the feedback, and both clear RESET_PULSE after the later of the two. The plusarg +pfd_skew gives a delay in ps of the reference path over the feedback path, negative for a slower feedback path, and is zero without it. |
+| divider | in, value[3:0], phase_step[2:0], trims[41:0]; out | Counts falling edges of ILFD phase 0 and ends each cycle on the selected phase, so that a cycle lasts value + phase_step/6 ILFD periods (Fractional mode, below). value and phase_step are taken at each output edge, so a new value never cuts a cycle short. It stops while the input is above F_MAX. |
+| pfd | reference, feedback, en; up, dn, sign | Tri-state. sign takes up at each rising feedback edge, 1 where the reference edge came first. up rises with the reference, dn with the feedback, and both clear RESET_PULSE after the later of the two. The plusarg +pfd_skew gives a delay in ps of the reference path over the feedback path, negative for a slower feedback path, and is zero without it. |
 | pump | up, dn, icp[3:0]; current | current = up · I_UP(icp) − dn · I_DOWN(icp), into cp. |
 | loop_filter | current, force_lo, force_mid, force_hi, v_lo, v_mid, v_hi, taps_on; cp, c1, vctrl | The three node equations below, by fourth-order Runge-Kutta steps of at most 50 ps, and at every change of the pump current or the forcing. |
-| core_model | reference, en, cal, pfd_en, band[4:0], ratio[2:0], icp[3:0], force_lo, force_mid, force_hi; clk_out, fdiv, fcnt, vctrl, f_osc, ilfd_locked | The blocks above as in circuits/core.sp. The outbuf is a wire from the oscillator to clk_out. |
+| core_model | reference, en, cal, pfd_en, band[4:0], value[3:0], phase_step[2:0], trims[41:0], icp[3:0], force_lo, force_mid, force_hi; clk_out, fdiv, sign, fcnt, vctrl, f_osc, ilfd_locked | The blocks above as in circuits/core.sp. The outbuf is a wire from the oscillator to clk_out. |
 
 The port named ref in circuits/core.sp is reference here, because ref is a SystemVerilog keyword. The circuit's ILFD takes three injection taps, one a stage, and the model's ilfd takes the oscillator output once, since the model has no phases inside a ring.
 
@@ -43,7 +43,7 @@ While a forcing input is high, the tap drives a node behind 1 kΩ of ladder, whi
 | vco | band code known while the ring runs | fatal |
 | ilfd | the input inside the locking window while the ring runs at full bias | warning once an excursion, also for a divider that never locked, and the divider free-runs |
 | pump | trim code known while up or dn is high, and its pump record present | fatal |
-| divider | ratio code 0 to 4 at each output edge | fatal |
+| divider | value 7 to 12 and phase_step 0 to 5 at each output edge, trims known and the phase_spacing record present once a phase other than 0 ends a cycle, and no phase ahead of phase 0 | fatal |
 | count_div2, divider | input below F_MAX | warning, and the output stops |
 | loop_filter | at most one forcing input high, and the taps on while forcing | fatal, warning |
 
@@ -68,12 +68,13 @@ The ilfd offset may take any value above −1, where the free-running frequency 
 | bias | bias, unless +bias_settled |
 | pfd | pfd |
 | count_div2, divider | count_div2, divider, at their first input edge |
+| phase_spacing | divider, once a phase other than 0 ends a cycle |
 
 A run names the file with +model_params=PATH (default model_params.txt in the working folder).
 
 ### Where the records come from
 
-The blocks bench measures every record at its corner except the pump table and the dividers' highest inputs. A record that the model needs and the file lacks stops the run, and no record falls back to a design figure.
+The blocks bench measures every record at its corner except the pump table, the dividers' highest inputs and the phase spacing. A record that the model needs and the file lacks stops the run, and no record falls back to a design figure.
 
 | Record | Fields | Source at the corner |
 |---|---|---|
@@ -87,6 +88,7 @@ The blocks bench measures every record at its corner except the pump table and t
 | bias | TAU, DELAY | fit to vbn in benches/bias_settling.sp |
 | pfd | reset pulse | benches/pfd_pulse.sp |
 | count_div2, divider | F_MAX | scripts/model_params.py, lower bounds from doc/dividers.md |
+| phase_spacing | spacing error of ILFD phases 0 to 5 in seconds | a design draw of six errors with 7.5 ps sigma at seed 1 (noise.design_spacing), until the divider benches measure them |
 
 #### Pump sigma
 
@@ -115,13 +117,62 @@ The bench prints the edges about the operating point, where the input is f_osc, 
 
 | Testbench | Use |
 |---|---|
-| model/tb_cold_start.sv | hebilock_ctrl and core_model. Bring-up writes the pump table from the pump_table records and the ratio through APB, sets start, and polls the status register until lock, a flag or 10 µs. It then reads back the codes and the gain_curvature register, which the loop model takes. |
+| model/tb_cold_start.sv | hebilock_ctrl and core_model. Bring-up writes the pump table from the pump_table records and the ratio through APB, and in fractional mode the fraction and the mode, sets start, and polls the status register until lock, a flag or 10 µs. It then reads back the codes and the gain_curvature register, which the loop model takes. |
 | model/tb_step.sv | core_model started in lock, for the comparison with the transistor loop |
 | model/tb_core.sv | core_model with codes set directly and v_mid forced for 24 cycles before release |
+| model/tb_divider.sv | the divider alone on a clean phase 0, with divide values from a file |
 
 lock_monitor times ratio_n output periods against one reference period at every output edge, the same measure as the loop bench's lock_error_ppm. The cold-start lock time is the last output edge at which that error is 100 ppm or more, counted from reset release. It counts only if the error then stays below 100 ppm for 1 µs and the logic holds locked. The lock voltage is vctrl averaged over the last 25 reference cycles of the run.
 
 The step testbench starts from the loop bench's step_state.txt. Its reference edge 0 is the last edge before the step, and every later edge is delayed by 100 ps. The oscillator's first rising edge, which the preset ILFD and divider pass straight to fdiv, comes at the measured phase after edge 0. vctrl is set to the voltage at which the band runs at N divided by the measured feedback period, and c1 and cp keep their measured offsets from vctrl. The bias starts settled.
+
+## Fractional mode
+
+### Phases, selector and sign
+
+The ILFD's three stage outputs and their complements are six phases a sixth of its period apart. The model's ilfd still gives phase 0 alone, and the divider places phase a at each falling edge of phase 0 plus a sixth of the last measured ILFD period times a, plus its spacing error and trim against those of phase 0:
+
+    t_a = t_0 + a·T_ILFD/6 + (s_a − s_0) + 0.5 ps·(trim_a − trim_0)
+
+s_a is field a of the phase_spacing record and trim_a is bits 7a+6 to 7a of trims. A delay common to all six phases only moves the loop's static phase, so phase 0 with its own error and trim is the origin, and the integer mode, which stays on phase 0, runs exactly as before. Six event streams would cost six times the ILFD's events in every run, so the model computes the one edge that ends each cycle.
+
+The selected phase is the running sum of phase_step modulo six. A cycle counts value falling edges of phase 0, one more where the selected phase wraps past phase 5, and ends on the selected phase. The circuit's selector moves one sixth at a time, at most once an ILFD period, and every cycle is at least seven periods long, so only the phase that ends the cycle decides its edge. The model does not model the moves themselves or a glitch of the selector. The logic changes value and phase_step just after a rising fdiv edge and the divider takes them at its next output edge, so that values set at fdiv edge k govern the cycle from edge k+1 to edge k+2.
+
+The detector's sign is up as it stands at the rising feedback edge, assigned after the edge as a flip-flop's output is. It is 1 where the reference edge came first, which is a late feedback edge.
+
+### Fractional cold start and long run
+
+tb_cold_start runs the fractional mode with `+fraction=F` beside `+ratio=CODE`, for M = 8 + CODE. Bring-up then also writes the fraction register and the mode register with select 1 and the phase calibration on, before start. Without `+fraction` it runs the integer mode as before.
+
+| Plusarg | Meaning |
+|---|---|
+| +fraction=F | 0 to 65535, and 0 with code 4 |
+| +settle_us=T | wait after the lock is held, before the long run |
+| +long_us=T | length of the long run |
+
+frequency_monitor times 1024 output periods, about 200 ns, against 1024/(N·f_ref) with N = 2·(M + F/65536) at every output edge, because the modulator moves single reference periods by far more than 100 ppm. The fractional lock time is the last output edge at which that error is 100 ppm or more, counted from reset release, and it counts only if the error then stays below 100 ppm for 1 µs and the logic holds locked. The long run fits a straight line to the times of every output edge, and its slope is the mean output period. The testbench prints every change of a phase trim with its time from release, the six trims that the phase_trim registers read at the end, the lock_lost events after release and the value_out_of_range status bit.
+
+`model_run.fractional_figures` runs these settings (model_run.FRACTIONAL_SETTINGS), each with 2 µs of settling before its long run.
+
+| Code | F | f_out (GHz) | Kind | Long run (µs) |
+|---|---|---|---|---|
+| 0 | 131 | 4.000999 | near-integer, and the calibration's run | 200 |
+| 3 | 65405 | 5.999001 | near-integer | 6 |
+| 2 | 19661 | 5.150002 | ordinary | 6 |
+| 0 | 10923 | 4.083336 | just above a sixth | 6 |
+
+| Figure | Meaning |
+|---|---|
+| frac_lock_time_us | worst fractional lock time, with the lower bound of the integer mode for a setting that does not lock and hold |
+| frac_error_ppm | largest magnitude of the long run's mean frequency against 2·(M + F/65536)·f_ref |
+| frac_lock_lost_events | lost locks after release, summed over the settings |
+| frac_value_out_of_range | settings that set the status bit |
+| frac_calibration_settling_us | time from the logic's lock after which every trim stays within one code of its final value, in the run with the most trim changes |
+| frac_calibration_settled | 1 where that time ends before the last quarter of the run, 0 where it is only a lower bound |
+| frac_spacing_before_ps, frac_spacing_after_ps | spread of the six phases' delays about their mean at reset trims and at the final trims |
+| frac_model_cpu_s | CPU time of the fractional runs |
+
+model/tb_divider.sv drives the divider alone from a clean phase 0 with the divide values of a file, as the logic gives them, and prints its output edges. `model_run.divider_edges` runs it, and tests/test_model_divider.py holds its edges against the shared interface's timing within 1 fs.
 
 ## Loop model
 

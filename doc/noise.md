@@ -64,6 +64,45 @@ The locked output at ratio N has the open-loop gain G(s) = Icp / 2 pi Z(s) 2 pi 
 
 The run folder holds noise_inputs.json, every input of the budget, and phase_noise.csv, the locked phase noise at N = 24 by source in dBc/Hz against offset. `python3 model/noise.py build/signoff/hebilock.sim.blocks/spec/blocks/tt/noise_inputs.json` prints the figures again from that file.
 
+## Fractional mode
+
+In fractional mode the divider's edges carry two more errors, which noise_bench.fractional_budget takes through the same loop. Both enter as a time error of the feedback edge, which reaches the output through G / (1 + G).
+
+| Term | Source | Edge error |
+|---|---|---|
+| quantisation | the bit-exact sequence of model/modulator.py, 65,536 reference cycles from the modulator's restart | the running sum of D − 6·(M + F/65536), in sixths of an ILFD period of 1/(3·f_out) |
+| spacing | the spacing errors and trims of the six ILFD phases | s_a + 0.5 ps·trim_a of the phase that ends the cycle, the running sum of D modulo six |
+
+The one-sided density of the edge errors, with a Hann window so that a tone keeps its power, times |G/(1 + G)|^2, integrated from 10 kHz to 100 MHz, gives the jitter of a setting. The integer mode's jitter at its worst ratio is added in power. The largest spur is the largest bin of the errors' spectrum with a flat top window, taken to the output as (2π f_out |G/(1 + G)|)^2 times the bin's power over 2, from 10 kHz to half the reference. A bin of noise counts as a spur there, so that figure is an upper bound. The loop at a fractional N is the trimmed loop of the nearest whole N from the model's cold starts, its pump current scaled with N, so that Icp·Kvco/N keeps its trimmed value. The code that the logic recomputes for the fractional ratio is not taken here.
+
+The phases' spacing is a design figure until the divider benches measure it. model/noise.py draws six errors with 7.5 ps sigma at each of seeds 1 to 16 (design_spacing), and every figure that rests on it says so where the bench prints it. frac_jitter_ps and frac_spur_dbc take the spacing of seed 1 with the trims that the logic's calibration left in the model's 200 µs run at 4.001 GHz (doc/model.md), or the sixteen seeds at reset trims where that run gave no trims. Beside them the bench prints the sixteen seeds at reset trims and at their nearest trim codes, which is the least that a calibration can leave.
+
+| Setting | M | F | f_out (GHz) |
+|---|---|---|---|
+| near-integer | 8 | 131 | 4.000999 |
+| near-integer | 11 | 65405 | 5.999001 |
+| half | 9 | 32768 | 4.750000 |
+| ordinary | 10 | 19661 | 5.150002 |
+| just above a sixth | 8 | 10923 | 4.083336 |
+| just below two sixths | 9 | 21845 | 4.666664 |
+| just above four sixths | 10 | 43691 | 5.333336 |
+| just above five sixths | 11 | 54613 | 5.916664 |
+
+| Figure | Meaning |
+|---|---|
+| frac_jitter_ps | jitter in all with the calibrated pattern, worst setting (row frac_jitter) |
+| frac_spur_dbc | largest spur with the calibrated pattern, worst setting (row frac_spur) |
+| frac_quantisation_ps | quantisation alone through the trimmed loop, worst setting |
+| frac_quantisation_top_ps | quantisation alone with the pump current at the top of the bandwidth stack, worst setting |
+| frac_jitter_calibrated_ps, frac_spur_calibrated_dbc | the same as frac_jitter_ps and frac_spur_dbc, printed where the model's calibration ran |
+| frac_jitter_reset_trims_ps, frac_spur_reset_trims_dbc | sixteen seeds at reset trims, worst seed and setting |
+| frac_jitter_trim_step_ps, frac_spur_trim_step_dbc | sixteen seeds at their nearest trim codes, worst seed and setting |
+| frac_noise_cpu_s | CPU seconds of the fractional budget |
+
+### Checks
+
+The architecture's check figures were run through model/noise.py on the typical filter with Kvco of 3 GHz/V, and tests/test_noise.py holds them. At M = 8 with F = 131, 10923, 20000, 32771 and 45007, trimmed to 7.75 MHz, the quantisation alone reads 2.23 to 2.45 ps, and 2.81 to 3.08 ps at 9.4 MHz, against the architecture's 2.4 and 3.1 ps. At 4.001 GHz with the design spacing at reset trims, the tone sits at 500 kHz and its median over the sixteen seeds is −24.0 dBc, against about −25 dBc. The mean of exp(j2πE/6) over the modulator's phase error E is 0.753 at that setting (tests/test_modulator.py).
+
 ## Checks of the method
 
 Each check below was run once at tt, outside the bench, through the functions of scripts/noise_bench.py and model/noise.py on the corner header and leaf netlist of the tt bench run (schematic runs, model budget). All but the ratio check use the ring at band 6 and 0.3761 V, the N = 24 lock state of that run. The linearity, time step and ratio checks ran on the frozen deck of an earlier revision of the bench, with twelve points and the tap loads in place, and compare runs of the same deck.
