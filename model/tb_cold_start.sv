@@ -53,7 +53,6 @@ module tb_cold_start;
   bit          fitting;
   int          lock_lost_events;
   logic [41:0] trims_last;
-  logic [15:0] trims_word;
 
   hebilock_ctrl xctrl (.clk(clk), .rst_n(rst_n), .fcnt(fcnt), .fdiv(fdiv), .sign(sign), .psel(psel), .penable(penable),
                        .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
@@ -259,11 +258,11 @@ module tb_cold_start;
       fitting = 1;
       #(long_us * 1e6);
       fitting = 0;
-      for (int k = 0; k < 3; k++) begin
-        apb_read(PHASE_TRIM_ADDRESS + 6'(PHASE_TRIM_STRIDE * k), trims_word);
-        $display("phase_trim%0d = %0d", 2 * k, trims_word[PHASE_TRIM_EVEN_LSB +: PHASE_TRIM_EVEN_WIDTH]);
-        $display("phase_trim%0d = %0d", 2 * k + 1, trims_word[PHASE_TRIM_ODD_LSB +: PHASE_TRIM_ODD_WIDTH]);
-      end
+
+      // The trims are taken from the core's inputs, since the registers read them through a
+      // synchroniser and lag a change by a few cycles.
+      for (int a = 0; a < 6; a++)
+        $display("phase_trim%0d = %0d", a, trims[7 * a +: 7]);
       apb_read(STATUS_ADDRESS, status);
       $display("fraction = %0d", fraction);
       $display("target_ratio = %.9f", target_ratio);
