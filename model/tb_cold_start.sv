@@ -54,11 +54,11 @@ module tb_cold_start;
   int          lock_lost_events;
   logic [41:0] trims_last;
 
-  hebilock_ctrl xctrl (.clk(clk), .rst_n(rst_n), .fcnt(fcnt), .fdiv(fdiv), .sign(sign), .psel(psel), .penable(penable),
-                       .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
+  hebilock_ctrl xctrl (.clk(clk), .rst_n(rst_n), .fcnt(fcnt), .fdiv(fdiv), .sign(sign), .psel(psel),
+                       .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
                        .pready(pready), .pslverr(pslverr), .en(en), .cal(cal), .pfd_en(pfd_en),
-                       .band(band), .value(value), .phase_step(phase_step), .trims(trims), .icp(icp), .force_lo(force_lo),
-                       .force_mid(force_mid), .force_hi(force_hi), .locked(locked),
+                       .band(band), .value(value), .phase_step(phase_step), .trims(trims), .icp(icp),
+                       .force_lo(force_lo), .force_mid(force_mid), .force_hi(force_hi), .locked(locked),
                        .lock_lost(lock_lost));
 
   core_model xcore (.reference(clk), .en(en), .cal(cal), .pfd_en(pfd_en), .band(band), .value(value),

@@ -23,8 +23,8 @@ module tb_core;
 
   core_model xcore (.reference(reference), .en(en), .cal(cal), .pfd_en(pfd_en), .band(band),
                     .value(value), .phase_step(3'd0), .trims({6{7'd64}}), .icp(icp), .force_lo(force_lo),
-                    .force_mid(force_mid), .force_hi(force_hi), .clk_out(clk_out), .fdiv(fdiv), .sign(sign), .fcnt(fcnt),
-                    .vctrl(vctrl), .f_osc(f_osc), .ilfd_locked(ilfd_locked));
+                    .force_mid(force_mid), .force_hi(force_hi), .clk_out(clk_out), .fdiv(fdiv), .sign(sign),
+                    .fcnt(fcnt), .vctrl(vctrl), .f_osc(f_osc), .ilfd_locked(ilfd_locked));
   lock_monitor xmonitor (.clk_out(clk_out), .ratio_n(ratio_n), .last_outside(last_outside),
                          .worst_ppm_after(worst_ppm));
 

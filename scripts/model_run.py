@@ -403,7 +403,8 @@ def fractional_figures(parameters, folder, settings=FRACTIONAL_SETTINGS, echo=pr
     for row, error in zip(rows, errors):
         echo(f"ratio {int(row['ratio_code'])} F {row['fraction_setting']}: lock {row['lock_time_us']:.3f} us, "
              f"band {int(row['band'])}, icp {int(row['icp'])}, mean frequency {error:+.4f} ppm over "
-             f"{row['long_us']:g} us, lock_lost {int(row['lock_lost_events'])}, trims {[int(code) for code in trims_of(row)]}")
+             f"{row['long_us']:g} us, lock_lost {int(row['lock_lost_events'])}, "
+             f"trims {[int(code) for code in trims_of(row)]}")
     calibrated = max(rows, key=lambda row: len(row["trim_changes"]))
     settling, settled = calibration_settling_s(calibrated, calibrated["logic_lock_us"] * 1e-6)
     figures["frac_calibration_settling_us"] = settling * 1e6
