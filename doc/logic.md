@@ -271,6 +271,19 @@ The earlier reset of 0x260D took codes 6, 7 and 6 or 5 in the same bands.
 | band31_between | band 31, code 8, no flag, locked at 2.70 µs |
 | band31_beyond | calibration_failed and out_of_reach set, no lock |
 | ilfd_outside | no lock, lock_lost set 5.16 µs after start when the acquisition limit ran out |
+| fractional_near_integer | band 18, code 8, locked at 2.59 µs, divide values equal to the reference from their restart (run below) |
+| fractional_ordinary | band 10, code 8, locked at 2.76 µs, divide values equal to the reference (run below) |
+| fraction_kept | locked in band 10 at 2.59 µs, then fraction_kept, no calibration, code 8, locked again 0.34 µs after the write (run below) |
+| fraction_recalibrated | locked in band 10 at 2.59 µs, then fraction_recalibrated and locked in band 9, code 8, 2.76 µs after the write (run below) |
+| value_out_of_range | value_out_of_range set, highest value driven 12 (run below) |
+| phase_trim | trims 62, 55, 66, 88, 56 and 62, spacing 5.50 ps rms before and 0.65 ps after 80 µs, on the stand-in with the spacing design figure (run below) |
+
+The six fractional rows come from `signoff sim signoff/hebilock.toml logic` with the fractional logic and
+the six-phase divider, model figures but for phase_trim, which runs on the stand-in. With
+tests/faults/modulator_carry.patch applied to a copy, the same six cases failed in a run of
+`python3 scripts/logic_bench.py --skip-bringup`, the four cold starts and changes and phase_trim on
+divide values outside the reference and fcnt 7,000 to 10,000 ppm below the target, value_out_of_range
+with its flag never set, and phase_trim also at 4.59 ps rms.
 
 ### Trim test
 
