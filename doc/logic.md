@@ -278,12 +278,13 @@ The earlier reset of 0x260D took codes 6, 7 and 6 or 5 in the same bands.
 | value_out_of_range | value_out_of_range set, highest value driven 12 (run below) |
 | phase_trim | trims 62, 55, 66, 88, 56 and 62, spacing 5.50 ps rms before and 0.65 ps after 80 µs, on the stand-in with the spacing design figure (run below) |
 
-The six fractional rows come from `signoff sim signoff/hebilock.toml logic` with the fractional logic and
-the six-phase divider, model figures but for phase_trim, which runs on the stand-in. With
+The six fractional rows come from a run of `python3 scripts/logic_bench.py` with the fractional logic
+and the six-phase divider, model figures but for phase_trim, which runs on the stand-in, and
+`signoff sim signoff/hebilock.toml logic` on the same revision met all four of the bench's rows. With
 tests/faults/modulator_carry.patch applied to a copy, the same six cases failed in a run of
-`python3 scripts/logic_bench.py --skip-bringup`, the four cold starts and changes and phase_trim on
-divide values outside the reference and fcnt 7,000 to 10,000 ppm below the target, value_out_of_range
-with its flag never set, and phase_trim also at 4.59 ps rms.
+`python3 scripts/logic_bench.py --skip-bringup` while cold_tt_ratio4 passed. The cold starts, the two
+changes and phase_trim failed on divide values outside the reference and fcnt 5,000 to 10,300 ppm
+below the target, value_out_of_range on its flag never set, and phase_trim also on 5.05 ps rms left.
 
 ### Trim test
 
