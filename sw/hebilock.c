@@ -201,13 +201,13 @@ hebilock_result hebilock_set_frequency(uint32_t frequency_khz)
     if (result != HEBILOCK_OK)
         return result;
 
-    /* F = 0 runs in integer mode, where the modulator is still */
+    /* Run F = 0 in integer mode, where the modulator stays still. */
     select = plan.fraction ? HEBILOCK_MODE_FRACTIONAL : HEBILOCK_MODE_INTEGER;
     result = hebilock_set_ratio(plan.ratio - HEBILOCK_RATIO_MIN);
     if (result == HEBILOCK_OK)
         result = write_verified(HEBILOCK_FRACTION_ADDRESS, (uint16_t)(plan.fraction << HEBILOCK_FRACTION_VALUE_LSB));
 
-    /* the phase calibration bit is kept */
+    /* mode, keeping the phase calibration bit */
     if (result == HEBILOCK_OK)
         result = read_register(HEBILOCK_MODE_ADDRESS, &mode);
     if (result == HEBILOCK_OK)
@@ -249,7 +249,7 @@ hebilock_result hebilock_change_frequency(uint32_t frequency_khz, hebilock_chang
         read_register(HEBILOCK_MODE_ADDRESS, &mode) != HEBILOCK_OK)
         return HEBILOCK_ERROR_BUS;
 
-    /* another M or the integer mode takes a new start */
+    /* new start for another M or from integer mode */
     if (field(ratio, HEBILOCK_RATIO_CODE_MASK, HEBILOCK_RATIO_CODE_LSB) != plan.ratio - HEBILOCK_RATIO_MIN ||
         field(mode, HEBILOCK_MODE_SELECT_MASK, HEBILOCK_MODE_SELECT_LSB) != HEBILOCK_MODE_FRACTIONAL) {
         *change = HEBILOCK_CHANGE_CALIBRATED;
@@ -262,9 +262,8 @@ hebilock_result hebilock_change_frequency(uint32_t frequency_khz, hebilock_chang
     }
 
     /*
-     * The logic takes the write at once. It reacquires in place while the new lock point lies between
-     * the gain taps, and otherwise runs the whole calibration, which the state read back at once tells
-     * apart, because the status bits of both outcomes hold until the next start.
+     * Read the state right after the write to tell a fraction kept in place (acquire) from a new
+     * calibration, because the status bits of both outcomes hold until the next start.
      */
     result = write_verified(HEBILOCK_FRACTION_ADDRESS, (uint16_t)(plan.fraction << HEBILOCK_FRACTION_VALUE_LSB));
     if (result == HEBILOCK_OK)

@@ -97,6 +97,7 @@ module core_standin (
     selected = (selected + phase_step) % 6;
   endtask
 
+  // first cycle, before any output edge
   always @(posedge en) cycle_length = value + phase_step / 6.0;
 
   function automatic real limited(input real value, input real low, input real high);
