@@ -38,7 +38,7 @@ module hebilock_ctrl
   logic [15:0]   fraction_request;
   logic          fraction_write;
   logic [1:0]    mode_request;
-  logic          phase_calibration;
+  logic          hold_trims;
   logic [41:0]   trims_start;
   logic          trims_write;
   logic [41:0]   trims_read;
@@ -104,7 +104,7 @@ module hebilock_ctrl
     .fraction_request   (fraction_request),
     .fraction_write     (fraction_write),
     .mode_request       (mode_request),
-    .phase_calibration  (phase_calibration),
+    .hold_trims         (hold_trims),
     .trims_start        (trims_start),
     .trims_write        (trims_write),
     .trim_constant      (trim_constant),
@@ -215,7 +215,6 @@ module hebilock_ctrl
   hebilock_fraction fraction_domain (
     .clock              (clk),
     .reset_n            (reset_n),
-    .rst_n              (rst_n),
     .fdiv               (fdiv),
     .sign               (sign),
     .fractional         (fractional),
@@ -223,7 +222,7 @@ module hebilock_ctrl
     .fraction           (fraction),
     .restart            (modulator_restart),
     .clear              (status_clear),
-    .calibration_enable (phase_calibration),
+    .calibration_enable (!hold_trims),
     .locked             (locked),
     .trims_write        (trims_write),
     .trims_start        (trims_start),

@@ -3,7 +3,6 @@ module hebilock_fraction
 (
   input  logic        clock,
   input  logic        reset_n,
-  input  logic        rst_n,
   input  logic        fdiv,
   input  logic        sign,
 
@@ -78,9 +77,11 @@ module hebilock_fraction
   logic [2:0]         snapshot_sync;
   logic [1:0]         range_sync;
 
+  // The fdiv domain's reset follows the reference domain's, which is asserted at once with rst_n and
+  // also at the first reference edge when rst_n starts low.
   hebilock_reset_sync fdiv_reset_sync (
     .clock      (fdiv),
-    .reset_n_in (rst_n),
+    .reset_n_in (reset_n),
     .reset_n    (fdiv_reset_n)
   );
 
@@ -91,7 +92,7 @@ module hebilock_fraction
       config_fractional  <= 1'b0;
       config_modulus     <= 4'd12;
       config_fraction    <= '0;
-      config_calibration <= MODE_RESET[MODE_PHASE_CALIBRATION_LSB];
+      config_calibration <= !RATIO_RESET[RATIO_HOLD_TRIMS_LSB];
       config_restart     <= 1'b0;
       config_clear       <= 1'b0;
       config_load_trims  <= 1'b0;
@@ -137,7 +138,7 @@ module hebilock_fraction
       run_fractional  <= 1'b0;
       run_modulus     <= 4'd12;
       run_fraction    <= '0;
-      run_calibration <= MODE_RESET[MODE_PHASE_CALIBRATION_LSB];
+      run_calibration <= !RATIO_RESET[RATIO_HOLD_TRIMS_LSB];
       run_restart     <= 1'b0;
       locked_sync     <= '0;
       holdoff         <= '0;

@@ -18,7 +18,7 @@ module hebilock_registers
   output logic [15:0]   fraction_request,
   output logic          fraction_write,
   output logic [1:0]    mode_request,
-  output logic          phase_calibration,
+  output logic          hold_trims,
   output logic [41:0]   trims_start,
   output logic          trims_write,
   output logic [15:0]   trim_constant,
@@ -57,7 +57,7 @@ module hebilock_registers
   logic [3:0]  table_index;
   logic        in_trims;
   logic [1:0]  pair_index;
-  logic [15:0] mode_value;
+  logic [15:0] ratio_value;
   logic [15:0] override_value;
   logic [15:0] read_value;
   logic        known;
@@ -70,8 +70,9 @@ module hebilock_registers
   assign in_trims    = (paddr >= PHASE_TRIM_ADDRESS) && (7'(paddr) < PHASE_TRIM_END);
   assign pair_index  = 2'((paddr - PHASE_TRIM_ADDRESS) >> 1);
 
-  assign mode_value = 16'(mode_request) << MODE_SELECT_LSB |
-                      16'(phase_calibration) << MODE_PHASE_CALIBRATION_LSB;
+  assign ratio_value = 16'(ratio_request) << RATIO_CODE_LSB |
+                       16'(mode_request) << RATIO_MODE_LSB |
+                       16'(hold_trims) << RATIO_HOLD_TRIMS_LSB;
 
   assign override_value = 16'(band_manual) << OVERRIDE_BAND_MANUAL_LSB |
                           16'(icp_manual) << OVERRIDE_ICP_MANUAL_LSB |
@@ -93,7 +94,7 @@ module hebilock_registers
     end else begin
       case (paddr)
         CONTROL_ADDRESS:       read_value = '0;
-        RATIO_ADDRESS:         read_value = 16'(ratio_request);
+        RATIO_ADDRESS:         read_value = ratio_value;
         STATUS_ADDRESS: begin
           read_value = 16'(locked) << STATUS_LOCKED_LSB |
                        16'(lock_lost) << STATUS_LOCK_LOST_LSB |
@@ -131,7 +132,6 @@ module hebilock_registers
         GAIN_CURVATURE_ADDRESS: read_value = 16'(gain_curvature);
         OVERRIDE_ADDRESS:       read_value = override_value;
         FRACTION_ADDRESS:       read_value = fraction_request;
-        MODE_ADDRESS:           read_value = mode_value;
         default:                known = 1'b0;
       endcase
     end
@@ -142,14 +142,15 @@ module hebilock_registers
   assign pready  = 1'b1;
   assign prdata  = (access && !pwrite && known) ? read_value : '0;
   assign pslverr = access && (!known || (pwrite && !writable) ||
-                              (pwrite && paddr == RATIO_ADDRESS && pwdata[RATIO_CODE_WIDTH-1:0] > 3'd4) ||
-                              (pwrite && paddr == MODE_ADDRESS && pwdata[MODE_SELECT_LSB +: MODE_SELECT_WIDTH] > 2'd1));
+                              (pwrite && paddr == RATIO_ADDRESS &&
+                               (pwdata[RATIO_CODE_LSB +: RATIO_CODE_WIDTH] > 3'd4 ||
+                                pwdata[RATIO_MODE_LSB +: RATIO_MODE_WIDTH] > 2'd1)));
 
   // register writes
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       start          <= 1'b0;
-      ratio_request  <= RATIO_RESET[RATIO_CODE_WIDTH-1:0];
+      ratio_request  <= RATIO_RESET[RATIO_CODE_LSB +: RATIO_CODE_WIDTH];
       trim_constant  <= TRIM_CONSTANT_RESET;
       gain_curvature <= GAIN_CURVATURE_RESET[GAIN_CURVATURE_VALUE_LSB +: GAIN_CURVATURE_VALUE_WIDTH];
       band_manual    <= OVERRIDE_RESET[OVERRIDE_BAND_MANUAL_LSB];
@@ -159,8 +160,8 @@ module hebilock_registers
       pump_table     <= PUMP_TABLE_RESET;
       fraction_request  <= FRACTION_RESET;
       fraction_write    <= 1'b0;
-      mode_request      <= MODE_RESET[MODE_SELECT_LSB +: MODE_SELECT_WIDTH];
-      phase_calibration <= MODE_RESET[MODE_PHASE_CALIBRATION_LSB];
+      mode_request      <= RATIO_RESET[RATIO_MODE_LSB +: RATIO_MODE_WIDTH];
+      hold_trims        <= RATIO_RESET[RATIO_HOLD_TRIMS_LSB];
       trims_write       <= 1'b0;
       for (int k = 0; k < PHASE_TRIM_COUNT; k++) begin
         trims_start[k*14 +: 7]     <= PHASE_TRIM_RESET[k*16 + PHASE_TRIM_EVEN_LSB +: PHASE_TRIM_EVEN_WIDTH];
@@ -180,16 +181,16 @@ module hebilock_registers
         end else begin
           case (paddr)
             CONTROL_ADDRESS:        start <= pwdata[CONTROL_START_LSB];
-            RATIO_ADDRESS:          ratio_request <= pwdata[RATIO_CODE_LSB +: RATIO_CODE_WIDTH];
+            RATIO_ADDRESS: begin
+              ratio_request <= pwdata[RATIO_CODE_LSB +: RATIO_CODE_WIDTH];
+              mode_request  <= pwdata[RATIO_MODE_LSB +: RATIO_MODE_WIDTH];
+              hold_trims    <= pwdata[RATIO_HOLD_TRIMS_LSB];
+            end
             TRIM_CONSTANT_ADDRESS:  trim_constant <= pwdata;
             GAIN_CURVATURE_ADDRESS: gain_curvature <= pwdata[GAIN_CURVATURE_VALUE_LSB +: GAIN_CURVATURE_VALUE_WIDTH];
             FRACTION_ADDRESS: begin
               fraction_request <= pwdata;
               fraction_write   <= 1'b1;
-            end
-            MODE_ADDRESS: begin
-              mode_request      <= pwdata[MODE_SELECT_LSB +: MODE_SELECT_WIDTH];
-              phase_calibration <= pwdata[MODE_PHASE_CALIBRATION_LSB];
             end
             OVERRIDE_ADDRESS: begin
               band_manual   <= pwdata[OVERRIDE_BAND_MANUAL_LSB];

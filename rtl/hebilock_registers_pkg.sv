@@ -15,6 +15,10 @@ package hebilock_registers_pkg;
   localparam logic [15:0] RATIO_RESET = 16'h0004;
   localparam int RATIO_CODE_LSB = 0;
   localparam int RATIO_CODE_WIDTH = 3;
+  localparam int RATIO_MODE_LSB = 4;
+  localparam int RATIO_MODE_WIDTH = 2;
+  localparam int RATIO_HOLD_TRIMS_LSB = 8;
+  localparam int RATIO_HOLD_TRIMS_WIDTH = 1;
 
   // status
   localparam logic [5:0] STATUS_ADDRESS = 6'h04;
@@ -115,18 +119,10 @@ package hebilock_registers_pkg;
   localparam int GAIN_CURVATURE_VALUE_WIDTH = 8;
 
   // fraction
-  localparam logic [5:0] FRACTION_ADDRESS = 6'h16;
+  localparam logic [5:0] FRACTION_ADDRESS = 6'h18;
   localparam logic [15:0] FRACTION_RESET = 16'h0000;
   localparam int FRACTION_VALUE_LSB = 0;
   localparam int FRACTION_VALUE_WIDTH = 16;
-
-  // mode
-  localparam logic [5:0] MODE_ADDRESS = 6'h18;
-  localparam logic [15:0] MODE_RESET = 16'h0010;
-  localparam int MODE_SELECT_LSB = 0;
-  localparam int MODE_SELECT_WIDTH = 2;
-  localparam int MODE_PHASE_CALIBRATION_LSB = 4;
-  localparam int MODE_PHASE_CALIBRATION_WIDTH = 1;
 
   // phase_trim
   localparam logic [5:0] PHASE_TRIM_ADDRESS = 6'h1a;

@@ -179,7 +179,7 @@ def markdown(source):
              "# Registers", "",
              f"hebilock_ctrl has {data_width}-bit registers on APB at even byte addresses. pready is always high. "
              "pslverr is raised for an unknown or odd address, a write to a read-only register, a ratio code "
-             "above 4 and a mode above 1, and such a write changes nothing. Reserved bits read as 0.", "",
+             "above 4 and a ratio mode above 1, and such a write changes nothing. Reserved bits read as 0.", "",
              "| Address | Register | Field | Bits | Access | Reset | Use |", "|---|---|---|---|---|---|---|"]
     tables = []
     shown = set()

@@ -2,12 +2,14 @@
 
 # Registers
 
-hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is always high. pslverr is raised for an unknown or odd address, a write to a read-only register, a ratio code above 4 and a mode above 1, and such a write changes nothing. Reserved bits read as 0.
+hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is always high. pslverr is raised for an unknown or odd address, a write to a read-only register, a ratio code above 4 and a ratio mode above 1, and such a write changes nothing. Reserved bits read as 0.
 
 | Address | Register | Field | Bits | Access | Reset | Use |
 |---|---|---|---|---|---|---|
 | 0x00 | control | start | 0 | w1 | 0 | Writing 1 latches the ratio, the fraction and the mode, clears locked, lock_lost and the failure flags, and runs the whole sequence from bias start. |
-| 0x02 | ratio | code | 2:0 | rw | 4 | 0 to 4 for M = 8 to 12, that is N = 16 to 24 and 4.0 to 6.0 GHz. |
+| 0x02 | ratio | code | 2:0 | rw | 4 | 0 to 4 for M = 8 to 12, that is N = 16 to 24 and 4.0 to 6.0 GHz in integer mode. |
+|  |  | mode | 5:4 | rw | 0 | 0 integer, 1 fractional with the ratio M + F/65536. 2, spread, is refused until the spread is built. |
+|  |  | hold_trims | 8 | rw | 0 | Hold the six phase trims. At 0 the phase-trim calibration runs in the background while locked in fractional mode. |
 | 0x04 | status | locked | 0 | ro | 0 | Two lock windows in a row gave their expected count within one count, 32·M in integer mode and the sum of the divide values over the window in fractional mode. |
 |  |  | lock_lost | 1 | ro | 0 | A lock window was off by more than two counts after lock, or lock was not reached within the acquisition limit. |
 |  |  | calibration_failed | 2 | ro | 0 | Calibration failed. Set with one of the two cause bits. |
@@ -30,16 +32,14 @@ hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is alwa
 |  |  | band | 8:4 | rw | 0 | Manual band code. |
 |  |  | icp | 15:12 | rw | 0 | Manual pump trim code. |
 | 0x14 | gain_curvature | value | 7:0 | rw | 20 | The rise κ of the oscillator gain from v_mid to v_trim_hi, relative to the gain at v_mid, unsigned with 8 fractional bits. The trim takes the gain count at the lock point as Δ_lock = Δ + κ·(512·(M + F/65536) − gain_low_count − gain_high_count), with Δ = gain_high_count − gain_low_count. |
-| 0x16 | fraction | value | 15:0 | rw | 0x0000 | Taken at the next start. A write while locked in fractional mode takes effect at once, and either keeps the calibration with a new pump code or calibrates again (status bits fraction_kept and fraction_recalibrated). |
-| 0x18 | mode | select | 1:0 | rw | 0 | 0 integer, 1 fractional. A write of 2 (spread) or 3 is refused with pslverr. |
-|  |  | phase_calibration | 4 | rw | 1 | Run the phase-trim calibration in the background while locked in fractional mode. |
+| 0x18 | fraction | value | 15:0 | rw | 0x0000 | Taken at the next start. A write while locked in fractional mode takes effect at once, and either keeps the calibration with a new pump code or calibrates again (status bits fraction_kept and fraction_recalibrated). |
 | 0x1a to 0x1e | phase_trim | even | 6:0 | rw | 64 | Trim of phase 2k. |
 |  |  | odd | 14:8 | rw | 64 | Trim of phase 2k+1. |
 | 0x20 to 0x3e | pump_table | relative_current | 15:0 | rw | see below | Current of pump trim code k over that of code 0, unsigned with 12 fractional bits, written by software from the pump's characterisation. |
 
 **control.** Starts calibration.
 
-**ratio.** Divider ratio code for the next start, the whole part M. A write of 5 to 7 is refused with pslverr.
+**ratio.** Divider ratio code and mode for the next start. A write of a code of 5 to 7 or of a mode of 2 or 3 is refused with pslverr.
 
 **status.** Lock and calibration status. The flags hold until the next start.
 
@@ -48,8 +48,6 @@ hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is alwa
 **override.** Manual codes for debug, written before start.
 
 **fraction.** The fraction F of the ratio M + F/65536 in fractional mode.
-
-**mode.** Divider mode for the next start, and the phase-trim calibration.
 
 **phase_trim.** Delay trims of the six ILFD phases, 0.5 ps a code. Register k holds phase 2k in bits 6:0 and phase 2k+1 in bits 14:8. A read gives the trims in use. A write stores a start value, which the fdiv domain loads within a few cycles and the calibration then moves.
 
