@@ -3,7 +3,9 @@
 hebilock_ctrl is synthesisable SystemVerilog in rtl/, clocked by the 250 MHz reference. It starts the
 bias, picks the band by a binary search on a frequency count, measures the oscillator gain by counting
 at two forced control voltages, sets the pump current from that gain and the ratio, releases the loop
-and watches the lock. Software controls it through a small APB register block (doc/registers.md).
+and watches the lock. In fractional mode a modulator in a domain clocked by fdiv sets the divide value
+of every reference cycle, and a background calibration trims the six ILFD phases of the divider.
+Software controls it through a small APB register block (doc/registers.md).
 
 | Module | Function |
 |---|---|
@@ -14,6 +16,9 @@ and watches the lock. Software controls it through a small APB register block (d
 | hebilock_counter | count windows in the reference domain and the two fcnt counters |
 | hebilock_edge_counter | fcnt domain counter with its gate synchroniser |
 | hebilock_trim | pump code from the gain counts |
+| hebilock_fraction | fdiv domain, its crossings and the running sum of divide values |
+| hebilock_modulator | MASH 1-1-1 modulator, value and phase_step |
+| hebilock_phase_calibration | phase-trim calibration |
 | hebilock_registers_pkg | addresses, fields, reset values and sequence constants |
 
 The register source is rtl/registers.toml. `python3 scripts/registers.py` writes the package
@@ -26,21 +31,28 @@ rtl/hebilock_registers_pkg.sv, doc/registers.md and the C header sw/hebilock_reg
 |---|---|---|
 | clk, rst_n | in | reference clock, asynchronous reset with synchronised release |
 | fcnt | in | f_osc/2 from count_div2 |
+| fdiv | in | divider output, the clock of the fdiv domain |
+| sign | in | sampling flip-flop beside the detector, 1 when the reference edge came first |
 | psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | APB register access |
 | prdata[15:0], pready, pslverr | out | APB response |
-| en, cal, pfd_en, band[4:0], ratio[2:0], icp[3:0], force_lo, force_mid, force_hi | out | analog controls |
+| en, cal, pfd_en, band[4:0], icp[3:0], force_lo, force_mid, force_hi | out | analog controls |
+| value[3:0], phase_step[2:0] | out | whole ILFD periods (7 to 12) and sixths (0 to 5) of the next divider cycle |
+| trims[41:0] | out | six 7-bit phase trims, phase a in bits 7a+6 to 7a, 0.5 ps a code |
 | locked, lock_lost | out | status, also in the registers |
 
-Every analog control comes straight from a flop of the reference domain.
+Every analog control comes straight from a flop of the reference domain, and value, phase_step and
+trims from flops of the fdiv domain.
 
 ## Start and ratio changes
 
 Calibration never starts at reset release. Reset leaves the bias off (en low), the detector disabled,
-locked clear and the ratio output at code 4. Software writes the pump table and the ratio register and
-then writes 1 to the start bit of the control register. Start latches the ratio, clears locked,
-lock_lost and the failure flags, disables the detector, stops any count window in progress and runs
-the whole sequence from bias start. A ratio write takes effect only at the next start, so the divider
-never changes its modulus under a running loop. A start from lock keeps en high. After lock_lost the
+locked clear, value at 12, phase_step at 0 and every trim at 64. Software writes the pump table, the
+fraction and the ratio register with its code and mode, and then writes 1 to the start bit of the
+control register. Start latches the ratio, the fraction and the mode, clears locked, lock_lost and the
+status flags, disables the detector, stops any count window in progress, restarts the modulator and
+runs the whole sequence from bias start. A ratio or mode write takes effect only at the next start, so
+the divider never changes its modulus under a running loop. A write of the fraction while locked in
+fractional mode is the one exception (Change of the fraction). A start from lock keeps en high. After lock_lost the
 logic keeps its codes and the detector running, raises the status bit and waits for software, which
 restarts by writing start again.
 
@@ -67,11 +79,16 @@ second gain count, so the last v_mid step lasts 45 cycles in place of 24.
 
 ### Band search
 
-Band 0 is the fastest band. The search counts rising fcnt edges over 16 cycles against 16·M, with
+In what follows N = M + F/65536 is the ratio of fcnt to the reference, with F = 0 in integer mode.
+The logic holds N with 16 fractional bits, as the bit pattern {M, F}, and every target below is exact
+in that fixed point.
+
+Band 0 is the fastest band. The search counts rising fcnt edges over 16 cycles against 16·N, with
 vctrl forced to v_mid. Each of the five trials sets the next bit of the code below those already
 decided, and keeps it when the count reaches the target, so the result is the slowest band that still
 reaches the target. The band next to it on the slow side (band 30 when the result is 31) is then
-counted, and the band of the pair whose count lies nearer 16·M is kept, the first counted on a tie.
+counted, and the band of the pair whose count lies nearer 16·N is kept, the first counted on a tie.
+The count with twelve fractional bits appended is compared with {M, F}, which is 16·N in that format.
 The end codes 0 and 31 pass through the same pair rule, and the search itself never fails.
 
 ### Gain and trim
@@ -85,10 +102,10 @@ chord by up to 11% at ss (doc/failures/bandwidth-stack-ss.md).
 
 The trim therefore takes the gain count at the lock point,
 
-Δ_lock = Δ·(1 + κ·x), with x = (512·M − count_lo − count_hi)/Δ,
+Δ_lock = Δ·(1 + κ·x), with x = (512·N − count_lo − count_hi)/Δ,
 
 where x is the lock point's place above v_mid in units of half the tap step, interpolated linearly
-between the two counts (512·M is twice the count of the target frequency), and κ is the rise of the
+between the two counts (512·N is twice the count of the target frequency), and κ is the rise of the
 gain from v_mid to v_trim_hi relative to the gain at v_mid. κ is a property of the ring's control
 devices. The gain_curvature register holds it with eight fractional bits and resets to 20 (0.078),
 the mean over all 32 bands of the typical characterisation. The ss and ff bands give 0.097 and 0.050,
@@ -97,11 +114,11 @@ so a lock point one half step from v_mid leaves up to 2% of gain error at ss and
 The pump current is Icp = g·I0, where g is the pump table entry of the code and I0 the current of
 code 0. Both I0·R1 and the forced step scale with VDD, so the supply drops out and the code needs
 
-g = c·M/Δ_lock, with c = 4π × 128 × 0.16 × F·VDD/(I0·R1·f_ref),
+g = c·N/Δ_lock, with c = 4π × 128 × 0.16 × f_u·VDD/(I0·R1·f_ref),
 
-which puts Icp·R1·Kvco/(2π·N) at F with N = 2·M. F is not the unity-gain frequency itself, because C2
-and C3 take part of the pump current near the crossover. With the typical filter the loop's unity gain
-is 7.75 MHz for F = 8.08 MHz.
+which puts Icp·R1·Kvco/(2π·2N) at f_u. f_u is not the unity-gain frequency itself, because C2 and C3
+take part of the pump current near the crossover. With the typical filter the loop's unity gain is
+7.75 MHz for f_u = 8.08 MHz.
 
 I0 is the current of code 0 as the loop filter takes it, not as a held output draws it. During a pulse
 the pump's output moves with the filter, and the pump then gives the filter only about three quarters
@@ -114,12 +131,16 @@ tests/cases/model_params_tt.txt, whose pump records are the filter's currents, a
 registers to them. The pump table holds each code over code 0, in which the share cancels but for its
 fall of about 1% over six codes, so the table keeps the held currents' ratios.
 
-The trim module forms Δ_lock in quarter counts, with the product κ·(512·M − count_lo − count_hi)
-rounded, and holds it between one quarter and 2^17 − 1 quarters. It then divides c·M by Δ_lock in 26
-cycles (restoring division, one quotient bit a cycle) and compares the quotient with the 16 table
-entries, one a cycle, keeping the entry of least distance and the lower code on a tie. The table entry
-nearest c·M/Δ_lock is the one of least relative bandwidth error, because that error is
-g/(c·M/Δ_lock) − 1.
+The trim module forms Δ_lock in quarter counts, with the product κ·(512·N − count_lo − count_hi)
+rounded, and holds it between one quarter and 2^17 − 1 quarters. The offset 512·N − count_lo − count_hi
+is formed with seven fractional bits, in which 512·N is {M, F}, so that with F = 0 the rounding is the
+integer mode's own. It then divides c·N by Δ_lock in 26 cycles (restoring division, one quotient bit a
+cycle) and compares the quotient with the 16 table entries, one a cycle, keeping the entry of least
+distance and the lower code on a tie. The product c·N is formed one bit of N a cycle, 21 cycles, and
+formed again whenever it is done, and a start that finds the product older than its operands waits for
+the next one. The product's lowest ten bits are dropped before the division, which leaves the truncated
+quotient as it is. The table entry nearest c·N/Δ_lock is the one of least relative bandwidth error,
+because that error is g/(c·N/Δ_lock) − 1.
 
 ### Failure
 
@@ -130,7 +151,7 @@ detector off (state failed) until the next start.
 | Cause | Condition |
 |---|---|
 | gain_implausible | Δ below 24 or above 480 counts, that is below 0.42 GHz/V or above 8.4 GHz/V at 0.7 V |
-| out_of_reach | 256·M lies below the low count extrapolated to 0.30·VDD, count_lo − 0.75·Δ, or above the high count extrapolated to 0.70·VDD, count_hi + 0.75·Δ |
+| out_of_reach | 256·N lies below the low count extrapolated to 0.30·VDD, count_lo − 0.75·Δ, or above the high count extrapolated to 0.70·VDD, count_hi + 0.75·Δ |
 
 The extrapolation is linear. The rings' tuning curves are convex, so the straight line through the two
 gain points lies below the curve at both ends of the control range. At 0.70·VDD that errs towards a
@@ -138,11 +159,161 @@ flag, and at 0.30·VDD towards a pass.
 
 ### Lock detection
 
-After release, windows of 32 cycles count rising fcnt edges against 32·M. Two windows in a row within
-one count set locked. Once locked, a window off by more than two counts clears locked and sets
-lock_lost. When 20 windows (2.9 µs) pass after release without lock, lock_lost is set as well. Because
+After release, windows of 32 cycles count rising fcnt edges. The detector compares six times the
+count with the expected count in sixths of an ILFD period, 192·M in integer mode and the sum of the
+divide values over the window in fractional mode (Lock windows in fractional mode). Two windows in a row
+within one count (six sixths) set locked. Once locked, a window off by more than two counts (twelve
+sixths) clears locked and sets lock_lost. When 20 windows (2.9 µs) pass after release without lock, lock_lost is set as well. Because
 fcnt comes from count_div2 on the oscillator, an ILFD that stops dividing by two shows as an fcnt count
 away from 32·M while fdiv stays locked to the reference.
+
+## Fractional mode
+
+In fractional mode (ratio.mode = 1) the output is 2·(M + F/65536)·f_ref, with M = 8 to 11 and F from the
+fraction register, or M = 12 and F = 0. The divider counts whole ILFD periods and advances its clock
+phase by sixths of an ILFD period, so each reference cycle takes D sixths, D = 6·value + phase_step. The
+modulator, the running sum of D and the phase-trim calibration run in a clock domain of their own,
+clocked by fdiv. In integer mode the same domain drives value = M and phase_step = 0 and leaves the
+trims alone.
+
+### Modulator
+
+hebilock_modulator is the third-order MASH 1-1-1 of the shared interface, on sixths. K = 6·F has 19 bits,
+its top three bits are the whole sixths I (0 to 5) and its low 16 bits the fraction f. Three 16-bit
+accumulators add f, the new value of the first and the new value of the second, and their carries give
+the correction
+
+c = c1 + (c2 − c2[k−1]) + (c3 − 2·c3[k−1] + c3[k−2]), from −3 to +4,
+
+so that D = 6·M + I + c. A restart sets the first accumulator to 1 and the others and the carry history
+to 0, and the restart's own fdiv edge already takes the first step from that seed, so the first value
+after a restart is the first value of the reference sequence. The odd seed keeps every fraction, F = 0
+included, off a short limit cycle.
+
+value and phase_step are flops that change just after a rising fdiv edge, and the divider takes them
+at its next output edge, so the value set at edge k governs the cycle from edge k+1 to edge k+2. D is
+clamped into the chain's 42 to 77 sixths (7 whole periods to 12 and five sixths), and a clamped value
+sets the sticky status bit value_out_of_range until the next start. Only M = 12 with F other than 0
+reaches past 77, and only when I + c reaches 6.
+
+The running sum of D minus the ideal 6·N a cycle, the phase error of the divider's edges, is
+−(a3[k] − 2·a3[k−1] + a3[k−2]) in units of 2^−16 sixth, up to a constant that the loop takes up, where
+a3 is the third accumulator. The modulator gives this second difference with each value, and the
+calibration uses it as the known error of the edge that the value ends. It spans −1.96 to +1.96 sixths
+with 0.71 sixth rms at the fractions of the modulator bench.
+
+### fdiv domain and crossings
+
+| Crossing | Direction | Form |
+|---|---|---|
+| ratio, fraction, mode, restart, status clear, trim hold, stored trims | reference to fdiv | held in reference flops behind a request toggle, loaded when the two-flop synchronised toggle changes, acknowledged by a toggle back through two flops, and a change made meanwhile waits as pending |
+| locked | reference to fdiv | two-flop synchroniser |
+| window gate | reference to fdiv | relaunched on the falling reference edge, then three flops |
+| window sum | fdiv to reference | held in an fdiv flop behind a toggle, taken when the three-flop synchronised toggle changes, ready one cycle later |
+| trims for reading | fdiv to reference | copied every 16 fdiv cycles behind a toggle, taken the same way |
+| value_out_of_range | fdiv to reference | sticky flop, two-flop synchroniser |
+
+The sequencer latches the ratio, fraction and mode at start, and hebilock_fraction sends them with a
+restart on every start, recalibration and kept change of the fraction. The settings reach the
+modulator two to three fdiv edges after the request and restart it one edge later. Until fdiv runs
+they wait, and the modulator keeps its reset value of 12. The stored trims of the phase_trim registers
+are sent on every write of those registers and replace the trims in use.
+
+### Lock windows in fractional mode
+
+The count of a window of 32 reference cycles follows the oscillator, whose phase is smooth, while the
+sum of D over the 32 fdiv cycles of the same window differs from 6·32·N by the change of the
+modulator's phase error across it, up to about four sixths. A window of D shifted by a cycle or two
+differs from the counted one by up to about 1.4 counts, which would trip the two-count rule, so the two
+windows are aligned to the cycle.
+
+The fdiv domain keeps the running sum of D in sixths, 16 bits wrapping, as the phase of each fdiv edge,
+with copies one and two edges old. When the loop is locked the fdiv edges fall within about 250 ps of
+the rising reference edges, where the counter's gate changes, so a synchroniser launched there would
+see the gate after one or two fdiv edges at random. The gate is therefore launched again on the falling
+reference edge, half a period from the fdiv edges, and the fdiv domain sees each change of it three
+edges after the fdiv edge that coincides with the gate's reference edge. At that edge the copy two
+edges old holds the phase of the coinciding edge, and the sum of the window is the difference of that
+copy at the gate's fall and at its rise.
+
+The sum reaches the reference domain about seven cycles after the gate closes, three or four after the count.
+In fractional mode the sequencer stores the count when the window closes, waits up to 16 cycles for the
+sum and then applies the lock rule, with a missing sum counting as a window off by more than two
+counts. The next window opens after that decision, so no sum of one window is taken for another.
+
+### Change of the fraction
+
+A write of the fraction register while locked in fractional mode takes effect at once. The gain
+counts were taken at v_trim_lo and v_trim_hi, so the new lock point lies between the taps when the
+new count 256·N, both edges over 128 cycles, lies between gain_low_count and gain_high_count, that is
+when {M, F} lies between the two counts shifted left by eight bits.
+
+| New lock point | Action | Status |
+|---|---|---|
+| between the counts | the modulator restarts with the new F, the trim recomputes the pump code from the stored gain counts with the new ratio, locked clears and the lock windows restart in state acquire, and the new pump code goes to icp when the trim is done | fraction_kept |
+| outside them | the whole calibration runs again from bias start with the latched ratio and mode and the new F | fraction_recalibrated |
+
+Both status bits hold until the next start by software. A write of the fraction in any other state
+only stores it for the next start.
+
+### Phase-trim calibration
+
+The calibration runs in the background while locked in fractional mode, unless ratio.hold_trims is set.
+It waits 1024 fdiv cycles after lock and after every restart of the modulator, for the loop to settle.
+
+The sign of each edge's comparison reaches the logic one fdiv edge after that edge. The sign tells
+whether the edge came late, and the edge's skew is the modulator's known error, hundreds of ps, plus the
+spacing error and trim of its phase, a few ps, plus the loop's own phase. The selected phase follows the
+known error, so a plain average of the sign over each phase would settle on the wrong trims. The
+calibration uses an edge only when its known error lies within a narrow bin about zero, where that
+error's density is flat and even, and then votes on the trim of that edge's phase. The loop itself
+follows the slow part of the known error, so the bin is taken on the known error less a first-order
+low-pass of it (1/8 a cycle, about the loop's 7.75 MHz), and the bin is ±1/8 of a sixth (±8192 in units
+of 2^−16). A late edge votes for less delay and an early one for more, and a phase's trim moves one
+code after eight net votes in one direction. The loop takes up any delay common to all six phases, so
+whenever all six trims lie above 64 they all step down by one, and up when all lie below.
+
+The pipeline holds the value, its phase step and its known error for the two edges that the divider
+takes to use them. After edge k the position register holds the phase of edge k, the running sum of the
+steps modulo six, and the error register the known error of edge k, and at edge k+1 the sign of edge k
+is taken against them. The position counts from phase 0 at reset, as the divider's selector does.
+
+About one edge in eight falls in the bin, one in 48 for each phase, so a phase whose delay error lies
+outside the bin moves one code every 400 cycles (1.6 µs) or so, and 30 codes (15 ps) take about 50 µs.
+Near its end the trim walks about the point where the phase's late and early votes balance, with a step
+of 0.5 ps and a pull that grows with the error over the bin's width. When 6F lies within 256 of a
+multiple of 65536, the known error repeats in long patterns that visit the phases unevenly and keep its
+value in the bin off zero, so the trims are held there (F = 0 in fractional mode included).
+
+The figures below come from tests/test_phase_calibration.py, which runs the modulator and
+hebilock_phase_calibration in Icarus (tests/logic/tb_phase_calibration.sv). The bench gives each edge a
+skew of its known phase error, the spacing error and trim of its phase, 1 ps rms of detector noise and a
+first-order loop that moves its phase by 0.2 of each skew. The spacing errors are the architecture's
+design figure, six draws of 7.5 ps sigma under each of the seeds 1 to 16 (numpy's default generator),
+not a measurement of the divider. The residual is the rms about their mean of the six phases' delays
+with their trims, checked every 1,000 fdiv cycles over 50,000 cycles (200 µs), and the calibration
+counts as settled at the first check after which every check is within 1.0 ps. They are logic figures on
+a behavioural skew, with no model of the loop filter and no transistor.
+
+The sixteen draws start at 3.43 to 11.96 ps of residual. The 32 runs took 30.7 CPU-seconds.
+
+| Output, M and F | Settled, least, median and most of 16 seeds (µs) | Residual, rms of the last ten checks (ps) | Worst of the last ten checks (ps) |
+|---|---|---|---|
+| 4.09 GHz, 8 and 12345 | 44, 72, 172 | 0.57 to 0.78 | 1.08 |
+| 5.91 GHz, 11 and 54321 | 28, 52, 84 | 0.43 to 0.58 | 0.75 |
+
+The residual keeps moving by a few tenths of a ps from check to check after settling, the sign-sign
+walk of the trims, and its rms over the last ten checks is the figure for the 1.0 ps budget.
+
+tests/test_fraction.py runs the whole hebilock_ctrl in Icarus on a stand-in core of its own
+(tests/logic/tb_fraction.sv), in which the ILFD runs at N·f_ref, or 4% off under force_lo and force_hi,
+the divider ends each cycle the value it took later on the phase that the steps select, delayed by that
+phase's spacing error and trim, and a first-order loop moves the ILFD by 0.1 of each skew. With F = 12345
+and M = 8 and spacing errors of 6.1, −9.0, 3.2, −11.8, 5.4 and 1.1 ps, the logic locked 2.70 µs after
+start and held lock to 200 µs. The worst window while locked was 7 sixths off, the mean of 20,000
+divide values was 49.13025 sixths against 49.13022, and the residual fell from 7.00 ps at lock to 0.51
+ps at 112 µs and 0.24 ps at 203 µs. The same bench shows a kept and a recalibrated change of the fraction, the clamp and
+value_out_of_range at M = 12 with F = 30000, and the trims held at F = 0.
 
 ## Counter and clock domains
 
@@ -169,7 +340,9 @@ oscillator that slow lies far outside every band's range.
 ## Reset
 
 rst_n resets every flop asynchronously through hebilock_reset_sync, whose output rises two reference
-edges after rst_n. The fcnt counters are cleared by the clear flop, which resets to 1. Nothing in
+edges after rst_n. The fdiv domain has a reset synchroniser of its own, clocked by fdiv and reset by
+the reference domain's reset, which also reaches the fdiv domain when rst_n is low from the start and
+only the first reference edge sets the synchroniser. The fcnt counters are cleared by the clear flop, which resets to 1. Nothing in
 rtl/ has an initial block or a latch.
 
 ## Verification
