@@ -73,11 +73,24 @@ hebilock_result hebilock_power_up(const struct hebilock_config *config)
     return result;
 }
 
+/* ratio code and mode, keeping hold_trims */
+static hebilock_result write_ratio(unsigned ratio_code, unsigned mode)
+{
+    uint16_t ratio;
+    hebilock_result result = read_register(HEBILOCK_RATIO_ADDRESS, &ratio);
+
+    if (result == HEBILOCK_OK)
+        result = write_verified(HEBILOCK_RATIO_ADDRESS,
+                                (uint16_t)((ratio & HEBILOCK_RATIO_HOLD_TRIMS_MASK) |
+                                           ratio_code << HEBILOCK_RATIO_CODE_LSB | mode << HEBILOCK_RATIO_MODE_LSB));
+    return result;
+}
+
 hebilock_result hebilock_set_ratio(unsigned ratio_code)
 {
     if (ratio_code > HEBILOCK_RATIO_CODE_MAX)
         return HEBILOCK_ERROR_RATIO;
-    return write_verified(HEBILOCK_RATIO_ADDRESS, (uint16_t)(ratio_code << HEBILOCK_RATIO_CODE_LSB));
+    return write_ratio(ratio_code, HEBILOCK_MODE_INTEGER);
 }
 
 hebilock_result hebilock_start(void)
@@ -112,7 +125,7 @@ hebilock_result hebilock_read_status(struct hebilock_status *status)
     static const uint16_t addresses[] = {
         HEBILOCK_STATUS_ADDRESS, HEBILOCK_RATIO_ADDRESS, HEBILOCK_CODES_ADDRESS, HEBILOCK_BAND_COUNT_ADDRESS,
         HEBILOCK_GAIN_LOW_COUNT_ADDRESS, HEBILOCK_GAIN_HIGH_COUNT_ADDRESS, HEBILOCK_LOCK_COUNT_ADDRESS,
-        HEBILOCK_FRACTION_ADDRESS, HEBILOCK_MODE_ADDRESS
+        HEBILOCK_FRACTION_ADDRESS
     };
     uint16_t values[sizeof addresses / sizeof addresses[0]];
     unsigned k;
@@ -136,6 +149,7 @@ hebilock_result hebilock_read_status(struct hebilock_status *status)
                                           HEBILOCK_STATUS_FRACTION_RECALIBRATED_LSB);
     status->state = field(values[0], HEBILOCK_STATUS_STATE_MASK, HEBILOCK_STATUS_STATE_LSB);
     status->ratio_code = field(values[1], HEBILOCK_RATIO_CODE_MASK, HEBILOCK_RATIO_CODE_LSB);
+    status->mode = field(values[1], HEBILOCK_RATIO_MODE_MASK, HEBILOCK_RATIO_MODE_LSB);
     status->band = field(values[2], HEBILOCK_CODES_BAND_MASK, HEBILOCK_CODES_BAND_LSB);
     status->icp = field(values[2], HEBILOCK_CODES_ICP_MASK, HEBILOCK_CODES_ICP_LSB);
     status->band_count = (uint16_t)field(values[3], HEBILOCK_BAND_COUNT_COUNT_MASK, HEBILOCK_BAND_COUNT_COUNT_LSB);
@@ -145,7 +159,6 @@ hebilock_result hebilock_read_status(struct hebilock_status *status)
                                               HEBILOCK_GAIN_HIGH_COUNT_COUNT_LSB);
     status->lock_count = (uint16_t)field(values[6], HEBILOCK_LOCK_COUNT_COUNT_MASK, HEBILOCK_LOCK_COUNT_COUNT_LSB);
     status->fraction = field(values[7], HEBILOCK_FRACTION_VALUE_MASK, HEBILOCK_FRACTION_VALUE_LSB);
-    status->mode = field(values[8], HEBILOCK_MODE_SELECT_MASK, HEBILOCK_MODE_SELECT_LSB);
     return HEBILOCK_OK;
 }
 
@@ -194,25 +207,16 @@ hebilock_result hebilock_frequency_plan(uint32_t frequency_khz, struct hebilock_
 hebilock_result hebilock_set_frequency(uint32_t frequency_khz)
 {
     struct hebilock_plan plan;
-    unsigned select;
-    uint16_t mode;
     hebilock_result result = hebilock_frequency_plan(frequency_khz, &plan);
 
     if (result != HEBILOCK_OK)
         return result;
 
     /* Run F = 0 in integer mode, where the modulator stays still. */
-    select = plan.fraction ? HEBILOCK_MODE_FRACTIONAL : HEBILOCK_MODE_INTEGER;
-    result = hebilock_set_ratio(plan.ratio - HEBILOCK_RATIO_MIN);
+    result = write_ratio(plan.ratio - HEBILOCK_RATIO_MIN,
+                         plan.fraction ? HEBILOCK_MODE_FRACTIONAL : HEBILOCK_MODE_INTEGER);
     if (result == HEBILOCK_OK)
         result = write_verified(HEBILOCK_FRACTION_ADDRESS, (uint16_t)(plan.fraction << HEBILOCK_FRACTION_VALUE_LSB));
-
-    /* mode, keeping the phase calibration bit */
-    if (result == HEBILOCK_OK)
-        result = read_register(HEBILOCK_MODE_ADDRESS, &mode);
-    if (result == HEBILOCK_OK)
-        result = write_verified(HEBILOCK_MODE_ADDRESS,
-                                (uint16_t)((mode & ~HEBILOCK_MODE_SELECT_MASK) | select << HEBILOCK_MODE_SELECT_LSB));
     return result;
 }
 
@@ -236,7 +240,6 @@ hebilock_result hebilock_change_frequency(uint32_t frequency_khz, hebilock_chang
 {
     struct hebilock_plan plan;
     uint16_t ratio;
-    uint16_t mode;
     uint16_t status;
     hebilock_result result = hebilock_frequency_plan(frequency_khz, &plan);
 
@@ -245,13 +248,12 @@ hebilock_result hebilock_change_frequency(uint32_t frequency_khz, hebilock_chang
     result = hebilock_check_lock();
     if (result != HEBILOCK_OK)
         return result;
-    if (read_register(HEBILOCK_RATIO_ADDRESS, &ratio) != HEBILOCK_OK ||
-        read_register(HEBILOCK_MODE_ADDRESS, &mode) != HEBILOCK_OK)
+    if (read_register(HEBILOCK_RATIO_ADDRESS, &ratio) != HEBILOCK_OK)
         return HEBILOCK_ERROR_BUS;
 
     /* new start for another M or from integer mode */
     if (field(ratio, HEBILOCK_RATIO_CODE_MASK, HEBILOCK_RATIO_CODE_LSB) != plan.ratio - HEBILOCK_RATIO_MIN ||
-        field(mode, HEBILOCK_MODE_SELECT_MASK, HEBILOCK_MODE_SELECT_LSB) != HEBILOCK_MODE_FRACTIONAL) {
+        field(ratio, HEBILOCK_RATIO_MODE_MASK, HEBILOCK_RATIO_MODE_LSB) != HEBILOCK_MODE_FRACTIONAL) {
         *change = HEBILOCK_CHANGE_CALIBRATED;
         result = hebilock_set_frequency(frequency_khz);
         if (result == HEBILOCK_OK)

@@ -63,7 +63,7 @@ typedef enum {
 
 #define HEBILOCK_POLL_CYCLES 16u
 
-/* values of the mode register's select field */
+/* values of the ratio register's mode field */
 #define HEBILOCK_MODE_INTEGER 0u
 #define HEBILOCK_MODE_FRACTIONAL 1u
 

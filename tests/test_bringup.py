@@ -81,7 +81,7 @@ PLAN_PROGRAM = r"""
 #include "hebilock.h"
 #include "hebilock_platform.h"
 
-static uint16_t memory[1u << HEBILOCK_ADDRESS_WIDTH];
+static uint16_t memory[1u << HEBILOCK_ADDRESS_WIDTH] = {[HEBILOCK_RATIO_ADDRESS] = HEBILOCK_RATIO_HOLD_TRIMS_MASK};
 static unsigned accesses;
 
 int hebilock_platform_read16(uint16_t address, uint16_t *value)
@@ -127,7 +127,7 @@ int main(int argc, char **argv)
         set = hebilock_set_frequency(frequency);
         printf("%s %s %u %u %s %u %u %u\n", argv[k], hebilock_result_name(planned), plan.ratio, plan.fraction,
                hebilock_result_name(set), (unsigned)memory[HEBILOCK_RATIO_ADDRESS],
-               (unsigned)memory[HEBILOCK_FRACTION_ADDRESS], (unsigned)memory[HEBILOCK_MODE_ADDRESS]);
+               (unsigned)memory[HEBILOCK_FRACTION_ADDRESS], (unsigned)HEBILOCK_RATIO_HOLD_TRIMS_MASK);
     }
     return 0;
 }
@@ -161,12 +161,11 @@ def test_frequency_plan_rounds_to_the_nearest_step(plan_program):
                            check=True).stdout.splitlines()
     assert len(lines) == len(FREQUENCY_PLAN)
     for line in lines:
-        frequency, planned, ratio, fraction, written, ratio_register, fraction_register, mode = line.split()
+        frequency, planned, ratio, fraction, written, ratio_register, fraction_register, hold = line.split()
         assert planned == "ok" and written == "ok", line
         assert (int(ratio), int(fraction)) == FREQUENCY_PLAN[frequency], line
-        assert int(ratio_register) == int(ratio) - 8, line
+        assert int(ratio_register) == int(hold) | (int(ratio) - 8) | (16 if int(fraction) else 0), line
         assert int(fraction_register) == int(fraction), line
-        assert int(mode) == (1 if int(fraction) else 0), line
 
 
 def test_frequency_outside_the_range_is_refused_before_any_access(plan_program):

@@ -225,13 +225,12 @@ module tb_hebilock;
     return 16'($rtoi(pump_table[code] * 4096.0 + 0.5));
   endfunction
 
-  // bring-up as software does it: table, ratio, fraction and mode, start
+  // bring-up as software does it: table, ratio and mode, fraction, start
   task automatic start_calibration(input int ratio_code);
     for (int k = 0; k < 16; k++)
       write_checked(PUMP_TABLE_ADDRESS + 6'(2 * k), table_entry(k));
-    write_checked(RATIO_ADDRESS, 16'(ratio_code));
+    write_checked(RATIO_ADDRESS, 16'(ratio_code) << RATIO_CODE_LSB | 16'(fractional) << RATIO_MODE_LSB);
     write_checked(FRACTION_ADDRESS, 16'(fraction));
-    write_checked(MODE_ADDRESS, 16'(fractional) << MODE_SELECT_LSB | 16'(1) << MODE_PHASE_CALIBRATION_LSB);
     reset_timing();
     log_restart();
     write_checked(CONTROL_ADDRESS, 16'd1 << CONTROL_START_LSB);
@@ -416,6 +415,8 @@ module tb_hebilock;
     if (!error) fail("status write accepted");
     apb_read(6'h01, data, error);
     if (!error || data != 0) fail("odd address read accepted");
+    apb_read(6'h16, data, error);
+    if (!error || data != 0) fail("reserved address read accepted");
     apb_write(PUMP_TABLE_ADDRESS + 6'd30, 16'h1234, error);
     apb_read(PUMP_TABLE_ADDRESS + 6'd30, data, error);
     if (error || data != 16'h1234) fail($sformatf("pump table entry 15 reads 0x%04h", data));

@@ -358,8 +358,8 @@ The command exits non-zero when iverilog or vvp is missing or fails, or when a c
 `--standin` closes the loops around the bench's own small behavioural core (tests/logic/core_standin.sv)
 in place of the model, which the bench's tests use because it runs about ten times faster.
 
-Every case first checks that a ratio code of 5, a write to status and an odd address are refused with
-pslverr, that the refused ratio write left the register unchanged, and that
+Every case first checks that a ratio code of 5, a write to status, an odd address and a reserved
+address are refused with pslverr, that the refused ratio write left the register unchanged, and that
 a pump table entry reads back what was written. A case that must lock then checks the following.
 
 - Lock is declared within 8 µs of start, with no failure flag and no lock_lost, and in integer mode
