@@ -541,7 +541,7 @@ def blocks(corner):
             if name.startswith(("frac_calibration", "frac_spacing")):
                 print(f"{name} {seed_label}", flush=True)
         if "frac_calibration_settling_us" in fractional:
-            trimmed = max(rows, key=lambda row: len(row["trim_changes"]))
+            trimmed = model_run.calibration_row(rows)
             calibrated = (noise_model.design_spacing(SPACING_SEED), model_run.trims_of(trimmed))
 
     # The noise budget runs at the lock states of the cold starts, after the model because it needs

@@ -375,9 +375,16 @@ def fractional_cold_start(parameters, folder, settings=FRACTIONAL_SETTINGS):
     return rows
 
 
+def calibration_row(rows):
+    """The longest run, the first of them on a tie, in which the phase calibration has run furthest."""
+    if not rows:
+        raise ModelError("no fractional rows")
+    return max(rows, key=lambda row: (row["long_us"], -rows.index(row)))
+
+
 def fractional_figures(parameters, folder, settings=FRACTIONAL_SETTINGS, echo=print):
     """frac_lock_time_us and frac_error_ppm, worst over the settings, the lost locks, and the phase
-    calibration's settling and residual spacing at the setting with the most trim changes."""
+    calibration's settling and residual spacing in the longest run."""
     started = child_cpu()
     rows = fractional_cold_start(parameters, folder, settings)
     try:
@@ -405,7 +412,7 @@ def fractional_figures(parameters, folder, settings=FRACTIONAL_SETTINGS, echo=pr
              f"band {int(row['band'])}, icp {int(row['icp'])}, mean frequency {error:+.4f} ppm over "
              f"{row['long_us']:g} us, lock_lost {int(row['lock_lost_events'])}, "
              f"trims {[int(code) for code in trims_of(row)]}")
-    calibrated = max(rows, key=lambda row: len(row["trim_changes"]))
+    calibrated = calibration_row(rows)
     settling, settled = calibration_settling_s(calibrated, calibrated["logic_lock_us"] * 1e-6)
     figures["frac_calibration_settling_us"] = settling * 1e6
     figures["frac_calibration_settled"] = int(settled)

@@ -532,3 +532,11 @@ def test_fractional_cold_start_locks_near_integer(tmp_path):
     assert figures["frac_error_ppm"] < 0.5
     assert figures["frac_lock_lost_events"] == 0
     assert rows[0]["band"] < 16
+
+
+def test_calibration_row_is_the_longest_run():
+    rows = [{"long_us": 6.0, "name": "a"}, {"long_us": 200.0, "name": "b"}, {"long_us": 200.0, "name": "c"}]
+    assert model_run.calibration_row(rows)["name"] == "b"
+    assert model_run.calibration_row(rows[::-1])["name"] == "c"
+    with pytest.raises(model_run.ModelError):
+        model_run.calibration_row([])

@@ -167,7 +167,7 @@ frequency_monitor times 1024 output periods, about 200 ns, against 1024/(N·f_re
 | frac_error_ppm | largest magnitude of the long run's mean frequency against 2·(M + F/65536)·f_ref |
 | frac_lock_lost_events | lost locks after release, summed over the settings |
 | frac_value_out_of_range | settings that set the status bit |
-| frac_calibration_settling_us | time from the logic's lock after which every trim stays within one code of its final value, in the run with the most trim changes |
+| frac_calibration_settling_us | time from the logic's lock after which every trim stays within one code of its final value, in the longest run |
 | frac_calibration_settled | 1 where that time ends before the last quarter of the run, 0 where it is only a lower bound |
 | frac_spacing_before_ps, frac_spacing_after_ps | spread of the six phases' delays about their mean at reset trims and at the final trims |
 | frac_model_cpu_s | CPU time of the fractional runs |
