@@ -196,10 +196,11 @@ module tb_cold_start;
     release_time = $realtime;
     for (int k = 0; k < PUMP_CODES; k++)
       apb_write(PUMP_TABLE_ADDRESS + 6'(2 * k), 16'($rtoi(pump_table[k] * 4096.0 + 0.5)));
-    apb_write(RATIO_ADDRESS, 16'(ratio_code));
     if (fractional) begin
       apb_write(FRACTION_ADDRESS, 16'(fraction));
-      apb_write(MODE_ADDRESS, (16'd1 << MODE_SELECT_LSB) | (16'd1 << MODE_PHASE_CALIBRATION_LSB));
+      apb_write(RATIO_ADDRESS, 16'(ratio_code) | (16'd1 << RATIO_MODE_LSB));
+    end else begin
+      apb_write(RATIO_ADDRESS, 16'(ratio_code));
     end
     apb_write(CONTROL_ADDRESS, 16'd1 << CONTROL_START_LSB);
 

@@ -3,7 +3,6 @@ module hebilock_fraction
 (
   input  logic        clock,
   input  logic        reset_n,
-  input  logic        rst_n,
   input  logic        fdiv,
   input  logic        sign,
 
@@ -58,6 +57,8 @@ module hebilock_fraction
   logic               sticky_range;
   logic signed [18:0] error;
   logic               calibration_on;
+  logic [15:0]        sixth_fraction;
+  logic               tonal;
 
   logic               window_falling;
   logic [2:0]         window_sync;
@@ -76,9 +77,11 @@ module hebilock_fraction
   logic [2:0]         snapshot_sync;
   logic [1:0]         range_sync;
 
+  // The fdiv domain's reset follows the reference domain's, which is asserted at once with rst_n and
+  // also at the first reference edge when rst_n starts low.
   hebilock_reset_sync fdiv_reset_sync (
     .clock      (fdiv),
-    .reset_n_in (rst_n),
+    .reset_n_in (reset_n),
     .reset_n    (fdiv_reset_n)
   );
 
@@ -89,7 +92,7 @@ module hebilock_fraction
       config_fractional  <= 1'b0;
       config_modulus     <= 4'd12;
       config_fraction    <= '0;
-      config_calibration <= MODE_RESET[MODE_PHASE_CALIBRATION_LSB];
+      config_calibration <= !RATIO_RESET[RATIO_HOLD_TRIMS_LSB];
       config_restart     <= 1'b0;
       config_clear       <= 1'b0;
       config_load_trims  <= 1'b0;
@@ -135,7 +138,7 @@ module hebilock_fraction
       run_fractional  <= 1'b0;
       run_modulus     <= 4'd12;
       run_fraction    <= '0;
-      run_calibration <= MODE_RESET[MODE_PHASE_CALIBRATION_LSB];
+      run_calibration <= !RATIO_RESET[RATIO_HOLD_TRIMS_LSB];
       run_restart     <= 1'b0;
       locked_sync     <= '0;
       holdoff         <= '0;
@@ -153,7 +156,7 @@ module hebilock_fraction
       end
 
       // the calibration waits for the loop to settle after lock and after a restart
-      if (!(run_calibration && run_fractional && locked_sync[1]) || run_restart)
+      if (!(run_calibration && run_fractional && locked_sync[1]) || tonal || run_restart)
         holdoff <= '0;
       else if (holdoff != 11'(PHASE_HOLDOFF_CYCLES))
         holdoff <= holdoff + 11'd1;
@@ -163,6 +166,12 @@ module hebilock_fraction
     end
 
   assign calibration_on = holdoff == 11'(PHASE_HOLDOFF_CYCLES);
+
+  // When 6F lies within PHASE_TONAL_MARGIN of a whole sixth, the modulator's error repeats in long
+  // patterns that visit the phases unevenly, and the trims are held rather than pulled off.
+  assign sixth_fraction = 16'(run_fraction * 16'd6);
+  assign tonal          = (sixth_fraction < 16'(PHASE_TONAL_MARGIN)) ||
+                          (sixth_fraction > 16'(65536 - PHASE_TONAL_MARGIN));
 
   hebilock_modulator modulator (
     .clock        (fdiv),

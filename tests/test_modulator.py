@@ -1,105 +1,105 @@
-import importlib.util
+import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+import modulator_reference  # noqa: E402
+
+SOURCES = [ROOT / "rtl" / "hebilock_modulator.sv", ROOT / "tests" / "logic" / "tb_modulator.sv"]
+PATCH = ROOT / "tests" / "faults" / "modulator_carry.patch"
 
 
-def load(path):
-    spec = importlib.util.spec_from_file_location("modulator_copy", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def build(folder, sources):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    output = folder / "tb_modulator.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(output)] + [str(path) for path in sources], check=True)
+    return output
 
 
-modulator = load(ROOT / "model" / "modulator.py")
-
-FRACTIONS = [1, 131, 10923, 10922, 21845, 32767, 32768, 43691, 54613, 65535]
-
-
-def third_sum_residue(module, fraction_sixths, cycles):
-    """cumsum^3 of the input over 2^16 less cumsum^3 of c, which is acc3 / 2^16 and lies in [0, 1)."""
-    corrections = module.corrections(fraction_sixths, cycles)
-    inputs = np.full(cycles, fraction_sixths, dtype=np.int64)
-    inputs[0] += 1
-    triple_input = np.cumsum(np.cumsum(np.cumsum(inputs)))
-    triple_output = np.cumsum(np.cumsum(np.cumsum(corrections)))
-    return triple_input - (triple_output << modulator.WIDTH)
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("modulator"), SOURCES)
 
 
-@pytest.mark.parametrize("fraction", FRACTIONS)
-def test_mean_meets_the_programmed_ratio_within_the_residue(fraction):
-    cycles = 65536
-    values = modulator.sequence(9, fraction, cycles)
-    ideal = 6 * (9 + fraction / 65536)
-    assert abs(values.sum() - cycles * ideal) <= 3
-    assert abs(values.mean() - ideal) < 1e-4
+@pytest.fixture(scope="module")
+def faulty_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("modulator_fault")
+    copy = folder / "project"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(SOURCES[0], copy / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
+    return build(folder, [copy / "rtl" / "hebilock_modulator.sv", SOURCES[1]])
 
 
-def test_integer_and_half_settings_give_constant_values():
-    assert np.all(modulator.sequence(8, 0, 100) == 48)
-    assert np.all(modulator.sequence(12, 0, 100) == 72)
-    assert np.all(modulator.sequence(10, 32768, 100) == 63)
+def run(bench, modulus, fraction, cycles):
+    """The integer-mode output and the (value, phase_step, error, out_of_range) of each step."""
+    result = subprocess.run(["vvp", "-n", str(bench), f"+modulus={modulus}", f"+fraction={fraction}",
+                             f"+cycles={cycles}"], capture_output=True, text=True)
+    steps = [tuple(int(field) for field in match)
+             for match in re.findall(r"^step (\d+) (\d+) (-?\d+) (\d)$", result.stdout, re.MULTILINE)]
+    integer = re.findall(r"^integer (\d+) (\d+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or "FATAL" in result.stdout or len(steps) != cycles or len(integer) != 1:
+        raise AssertionError(result.stdout + result.stderr)
+    return tuple(int(field) for field in integer[0]), steps
 
 
-def test_first_values_of_a_small_fraction():
-    # 6 * 10923 = 65538, so one whole sixth and a fraction of 2 / 65536
-    values = modulator.sequence(8, 10923, 5)
-    assert list(values) == [49, 49, 49, 49, 49]
-    value, step = modulator.divider_inputs([42, 47, 48, 53, 72])
-    assert list(value) == [7, 7, 8, 8, 12]
-    assert list(step) == [0, 5, 0, 5, 0]
+@pytest.mark.parametrize("modulus, fraction, values", modulator_reference.read())
+def test_divide_values_match_the_reference(bench, modulus, fraction, values):
+    integer, steps = run(bench, modulus, fraction, len(values))
+    assert integer == (modulus, 0)
+    for index, (value, (whole, sixths, _, flagged)) in enumerate(zip(values, steps)):
+        held, clamped = modulator_reference.clamp(value)
+        assert (whole, sixths, flagged) == (held // 6, held % 6, int(clamped)), f"step {index}"
 
 
-@pytest.mark.parametrize("fraction", FRACTIONS)
-def test_correction_stays_within_its_range(fraction):
-    k = 6 * fraction
-    corrections = modulator.corrections(k & modulator.MASK, 20000)
-    assert corrections.min() >= -3 and corrections.max() <= 4
+def test_reference_gives_the_mean_ratio():
+    values = modulator_reference.sequence(10, 10923, 65536)
+    assert abs(sum(values) / len(values) - 6 * (10 + 10923 / 65536)) < 1e-3
 
 
-def test_correction_reaches_both_ends_of_its_range():
-    corrections = np.concatenate([modulator.corrections(f, 20000) for f in (20011, 32771, 45007)])
-    assert corrections.min() == -3 and corrections.max() == 4
+def test_reference_refuses_a_ratio_out_of_range():
+    with pytest.raises(ValueError):
+        modulator_reference.sequence(13, 0, 10)
 
 
-@pytest.mark.parametrize("fraction_sixths", [3, 786, 20011, 65534])
-def test_every_carry_is_counted(fraction_sixths):
-    residue = third_sum_residue(modulator, fraction_sixths, 4096)
-    assert residue.min() >= 0 and residue.max() < 1 << modulator.WIDTH
+def test_garbled_vectors_fail(tmp_path):
+    garbled = tmp_path / "vectors.txt"
+    garbled.write_text("8 1 48 4x8\n")
+    with pytest.raises(ValueError):
+        modulator_reference.read(garbled)
+    garbled.write_text("# nothing\n")
+    with pytest.raises(ValueError):
+        modulator_reference.read(garbled)
 
 
-def test_phase_error_spread_of_the_architecture():
-    values = modulator.sequence(8, 131, 100000)
-    error = modulator.phase_error(values, 8, 131)
-    assert 0.65 < error.std() < 0.77
-    assert -2.5 < error.min() < -1.5 and 1.5 < error.max() < 2.5
-    assert abs(np.mean(np.exp(2j * np.pi * error / 6))) == pytest.approx(0.75, abs=0.02)
+def test_vectors_are_generated_from_the_reference():
+    assert modulator_reference.VECTORS.read_text() == modulator_reference.text()
 
 
-def test_planted_dropped_carry_is_seen(tmp_path):
-    patch = (ROOT / "tests" / "faults" / "modulator_third_carry_dropped.patch").read_text()
-    assert "deliberate test bug" in patch.splitlines()[0].lower()
-    (tmp_path / "model").mkdir()
-    shutil.copy(ROOT / "model" / "modulator.py", tmp_path / "model" / "modulator.py")
-    subprocess.run(["patch", "-p1", "-s"], input=patch, text=True, cwd=tmp_path, check=True)
-    broken = load(tmp_path / "model" / "modulator.py")
-    residue = third_sum_residue(broken, 20011, 4096)
-    assert residue.min() < 0 or residue.max() >= 1 << modulator.WIDTH
+def test_known_error_follows_the_running_sum(bench):
+    # The running sum of D minus the ideal 6*(M + F/65536) a step equals minus the error output up to
+    # a constant, in units of 2^-16 sixth.
+    _, steps = run(bench, 9, 12345, 400)
+    ideal = 6 * 12345
+    drift = []
+    running = 0
+    for whole, sixths, error, _ in steps:
+        running += (6 * whole + sixths - 6 * 9) * 65536 - ideal
+        drift.append(running + error)
+    assert max(drift[4:]) == min(drift[4:])
+    assert max(-error for *_, error, _ in steps) > 65536
 
 
-@pytest.mark.parametrize("ratio, fraction", [(6, 0), (12, 1), (13, 0), (8, 65536), (8, -1), (8.0, 3), (8, "3")])
-def test_settings_outside_the_plan_are_refused(ratio, fraction):
-    with pytest.raises(modulator.ModulatorError):
-        modulator.sequence(ratio, fraction, 10)
-
-
-def test_bad_counts_and_fractions_are_refused():
-    with pytest.raises(modulator.ModulatorError):
-        modulator.corrections(1 << 16, 10)
-    with pytest.raises(modulator.ModulatorError):
-        modulator.corrections(5, 0)
+def test_dropped_carry_moves_the_mean(faulty_bench):
+    # with c3's contribution gone the mean divide value misses 6*(M + F/65536) by far more than
+    # the reference's boundary term
+    _, steps = run(faulty_bench, 10, 12345, 4000)
+    mean = sum(6 * whole + sixths for whole, sixths, _, _ in steps) / len(steps)
+    assert abs(mean - 6 * (10 + 12345 / 65536)) > 0.05

@@ -142,7 +142,7 @@ The detector's sign is up as it stands at the rising feedback edge, assigned aft
 
 ### Fractional cold start and long run
 
-tb_cold_start runs the fractional mode with `+fraction=F` beside `+ratio=CODE`, for M = 8 + CODE. Bring-up then also writes the fraction register and the mode register with select 1 and the phase calibration on, before start. Without `+fraction` it runs the integer mode as before.
+tb_cold_start runs the fractional mode with `+fraction=F` beside `+ratio=CODE`, for M = 8 + CODE. Bring-up then writes the fraction register and the ratio register with mode 1, and leaves hold_trims at 0 so that the phase calibration runs, before start. Without `+fraction` it runs the integer mode as before.
 
 | Plusarg | Meaning |
 |---|---|
