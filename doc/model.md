@@ -142,7 +142,7 @@ The detector's sign is up as it stands at the rising feedback edge, assigned aft
 
 ### Fractional cold start and long run
 
-tb_cold_start runs the fractional mode with `+fraction=F` beside `+ratio=CODE`, for M = 8 + CODE. Bring-up then also writes the fraction register and the mode register with select 1 and the phase calibration on, before start. Without `+fraction` it runs the integer mode as before.
+tb_cold_start runs the fractional mode with `+fraction=F` beside `+ratio=CODE`, for M = 8 + CODE. Bring-up then writes the fraction register and the ratio register with mode 1, and leaves hold_trims at 0 so that the phase calibration runs, before start. Without `+fraction` it runs the integer mode as before.
 
 | Plusarg | Meaning |
 |---|---|
@@ -167,7 +167,7 @@ frequency_monitor times 1024 output periods, about 200 ns, against 1024/(N·f_re
 | frac_error_ppm | largest magnitude of the long run's mean frequency against 2·(M + F/65536)·f_ref |
 | frac_lock_lost_events | lost locks after release, summed over the settings |
 | frac_value_out_of_range | settings that set the status bit |
-| frac_calibration_settling_us | time from the logic's lock after which every trim stays within one code of its final value, in the run with the most trim changes |
+| frac_calibration_settling_us | time from the logic's lock after which every trim stays within one code of its final value, in the longest run |
 | frac_calibration_settled | 1 where that time ends before the last quarter of the run, 0 where it is only a lower bound |
 | frac_spacing_before_ps, frac_spacing_after_ps | spread of the six phases' delays about their mean at reset trims and at the final trims |
 | frac_model_cpu_s | CPU time of the fractional runs |
