@@ -32,14 +32,14 @@ Addresses are byte offsets of the 16-bit registers from the block's base.
 |---|---|---|
 | hebilock_default_config | pointer to a struct hebilock_config | fills the pump table, trim constant and gain curvature with the register resets |
 | hebilock_power_up | the configuration | writes the pump table, trim_constant and gain_curvature and reads each back |
-| hebilock_set_ratio | ratio code 0 to 4 | writes the ratio register and reads it back, for the next start |
+| hebilock_set_ratio | ratio code 0 to 4 | writes the ratio code with integer mode, keeping hold_trims, and reads it back, for the next start |
 | hebilock_start | none | writes the start bit |
 | hebilock_wait_lock | limit in reference cycles | polls status every 16 cycles until locked, a failure, lock_lost or the limit |
 | hebilock_read_status | pointer to a struct hebilock_status | reads status, ratio, codes and the four counts |
 | hebilock_check_lock | none | reads status once and reports lock or its loss |
 | hebilock_bring_up | the configuration, ratio code | checks the ratio code, then power-up, ratio, start and the wait with HEBILOCK_LOCK_LIMIT_CYCLES |
 | hebilock_frequency_plan | frequency in kHz, pointer to a struct hebilock_plan | M and F of the nearest step, with no bus access |
-| hebilock_set_frequency | frequency in kHz | writes the ratio code, the fraction and the mode's select field and reads each back, for the next start |
+| hebilock_set_frequency | frequency in kHz | writes the ratio code and mode, keeping hold_trims, and the fraction, and reads each back, for the next start |
 | hebilock_bring_up_frequency | the configuration, frequency in kHz | checks the frequency, then power-up, the frequency, start and the wait with HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES |
 | hebilock_change_frequency | frequency in kHz, pointer to a hebilock_change | changes the frequency of a locked loop and reports whether the logic kept its calibration |
 | hebilock_result_name | a result code | a short name for logs |
@@ -78,8 +78,8 @@ give M = 12 with F = 0. No frequency in kHz lies exactly halfway between two ste
 
 A frequency outside the range returns HEBILOCK_ERROR_FREQUENCY from all four frequency calls before
 any bus access, so nothing changes. hebilock_set_frequency writes the ratio code M − 8 and the
-fraction F, and sets the mode's select field to fractional when F is not 0 and to integer when it is,
-keeping the mode's phase_calibration bit as read. Like the ratio, these take effect at the next start.
+fraction F, and sets the ratio register's mode field to fractional when F is not 0 and to integer when
+it is, keeping the hold_trims bit as read. Like the ratio, these take effect at the next start.
 While the loop is locked in fractional mode, however, the logic takes a write of the fraction at once
 (doc/registers.md), so a locked loop changes its frequency through hebilock_change_frequency.
 
