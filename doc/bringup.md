@@ -236,9 +236,10 @@ bad_ratio case must fail.
 
 ## Results
 
-The figures below come from one run of the logic bench through
-`signoff sim signoff/hebilock.toml logic` on this revision, with the fractional logic of rtl/ and the
-six-phase divider of model/. They come from the model with the logic (the RTL of rtl/ around the
+The figures below come from one run of the logic bench, `python3 scripts/logic_bench.py`, on this
+revision, with the fractional logic of rtl/ and the six-phase divider of model/, whose figures
+`signoff sim signoff/hebilock.toml logic` repeated on the revision before, where the ratio register
+did not yet hold the mode. They come from the model with the logic (the RTL of rtl/ around the
 real-number model on the parameter sets of tests/cases/), with no transistor or layout in the loop.
 Every one of the 28 cases passed, so bringup_failures was 0 and the row bringup was met. Cycles count
 reference edges from the edge that takes the start write, or in the two change cases from the edge
@@ -261,17 +262,17 @@ the start write, and 2.558 µs at tt ratio code 3.
 | unreachable | out_of_reach | band 0, state failed, no lock |
 | band0_beyond | out_of_reach | band 0, state failed, no lock |
 | band31_beyond | out_of_reach | band 31, state failed, no lock |
-| lock_lost | ok, lock_lost | lock at 675 cycles, lock_lost 33 cycles after the divider was moved, last lock window 421 counts against 384 |
+| lock_lost | ok, lock_lost | lock at 675 cycles, lock_lost 36 cycles after the divider was moved, last lock window 426 counts against 384 |
 | ilfd_outside | lock_lost | lock_lost at 1287 cycles, 20 lock windows after release, last window 427 counts against 384 |
 | bad_ratio | ratio for every bad code, then ok | no bus access for a bad code, ratio register 2, lock at 675 cycles |
 | wait_limit | timeout, ok | busy in state search_count after the 100-cycle wait, then lock |
 | frequency_near_integer | ok | M = 8, F = 131, band 18, code 8, lock at 648 cycles, last window 256 counts |
 | frequency_ordinary | ok | M = 10, F = 16182, band 10, code 8, lock at 730 cycles, last window 328 counts against 327.9 |
 | bad_frequency | frequency for every bad frequency, then ok | no bus access for a bad frequency, M = 10, F = 6554 and fractional mode kept, lock at 687 cycles in band 10 |
-| frequency_kept | ok, ok | lock at 687 cycles in band 10, then in place at 5.15 GHz, lock 97 cycles after the change with band 10 and code 8 |
-| frequency_recalibrated | ok, ok | lock at 687 cycles in band 10, then calibrated again for 5.35 GHz, release at 579 and lock at 702 cycles in band 9 with code 8 |
+| frequency_kept | ok, ok | lock at 687 cycles in band 10, then in place at 5.15 GHz, lock 94 cycles after the change with band 10 and code 8 |
+| frequency_recalibrated | ok, ok | lock at 687 cycles in band 10, then calibrated again for 5.35 GHz, release at 576 and lock at 699 cycles in band 9 with code 8 |
 
-The bring-up run took 34.4 CPU-seconds, the harness build with two compile jobs included, and the
-Icarus cases and the reset test of the same run 74.3 CPU-seconds, 108.7 together against the
+The bring-up run took 35.4 CPU-seconds, the harness build with two compile jobs included, and the
+Icarus cases and the reset test of the same run 75.3 CPU-seconds, 110.7 together against the
 architecture's 3 CPU-minutes for the logic bench, at a load average of about 6 on 8 cores. An earlier
 run of the same cases with the phase_trim case at 100 µs, at a higher load, took 47.0 and 128.8.
