@@ -237,9 +237,9 @@ bad_ratio case must fail.
 ## Results
 
 The figures below come from one run of the logic bench, `python3 scripts/logic_bench.py`, on this
-revision, with the fractional logic of rtl/ and the six-phase divider of model/, whose figures
-`signoff sim signoff/hebilock.toml logic` repeated on the revision before, where the ratio register
-did not yet hold the mode. They come from the model with the logic (the RTL of rtl/ around the
+revision, with the fractional logic of rtl/ and the six-phase divider of model/.
+`signoff sim signoff/hebilock.toml logic` on the same revision met the rows logic_bench, logic_cal_fail,
+logic_reset and bringup, and took 30.9 CPU-seconds for the bring-up run and 74 for the rest. They come from the model with the logic (the RTL of rtl/ around the
 real-number model on the parameter sets of tests/cases/), with no transistor or layout in the loop.
 Every one of the 28 cases passed, so bringup_failures was 0 and the row bringup was met. Cycles count
 reference edges from the edge that takes the start write, or in the two change cases from the edge
