@@ -426,6 +426,12 @@ average of about 6.
 
 The earlier reset of 0x260D took codes 6, 7 and 6 or 5 in the same bands.
 
+The RTL with the fractional mode was run in integer mode on a copy of the project in which
+tb_hebilock.sv had the new ports (the model's ratio code taken as value − 8, sign held at 0) and the
+bench's list of RTL files the three new modules, without the bring-up run. Every one of the 23 cases
+passed with the bands, pump codes and lock times of the tables here, the reset test saw no unknown
+output, and the cases took 55.9 CPU-seconds.
+
 | Case | Outcome |
 |---|---|
 | unreachable | calibration_failed and out_of_reach set, no lock, stopped in state failed |
@@ -445,13 +451,44 @@ holds it to hand-worked cases at M = 12 and c = 34.0, where the lock point lies 
 or below v_mid and a curvature of 0.25 moves the gain count by more than a table step. A correction of
 the wrong sign, of twice or half the size or on the wrong target then picks another code.
 
+### Fractional targets
+
+tests/logic/tb_targets.sv runs hebilock_sequencer alone at M = 8 and F = 12345 and answers every count
+window with given counts, and tests/test_fraction_targets.py holds the results to the fixed point of the
+targets. The search target 16·N is 131.014 counts, so a search count of 131 keeps no bit and 132 keeps
+all five, where 16·M would take both. The gain target 1024·N is 8384.89 quarter counts, and high and low
+counts whose extrapolations lie at 8380 and 8387 quarters (high) and at 8388 and 8384 (low) flag and
+pass on the right side. The same file runs tb_trim with a fraction (+fraction) at six sets of counts,
+ratio and curvature against a Python form of the trim's own integer arithmetic, and checks that the
+fraction changes the code or the divisor where it must. With the fraction dropped from both modules
+seven of its cases fail.
+
+### Modulator test
+
+tests/modulator_reference.py gives the divide values of the shared interface's definition, and wrote
+tests/cases/modulator_vectors.txt with nine cases of 100 to 300 values from a restart: F = 1, 12345,
+32768, 10922, 10923, 43690, 65535, 0 and 30000 at M = 8 to 12. The vectors come from that script of this
+project, written from the definition, and model/modulator.py, the interface's bit-exact reference, is to
+be compared with them. tests/logic/tb_modulator.sv runs hebilock_modulator first in integer mode, then at
+another fraction, then restarts it on the case's fraction, and tests/test_modulator.py holds every value
+and phase step to the vectors with the clamp and its flag, and the error output to the running sum of
+D minus 6·N, constant after the fourth value.
+
+### Fractional bench
+
+tests/test_fraction.py runs tests/logic/tb_fraction.sv (Fractional mode, Phase-trim calibration) in
+six cases: the registers (mode 2 refused, trim reset and a stored trim read back and driven), integer
+mode (value M and phase step 0 on every fdiv edge, locked), fractional lock held with the trims
+calibrated, the two kinds of change of the fraction, the clamp at M = 12 with F = 30000, and the trims
+held at F = 0. The eight tests took 16.5 CPU-seconds.
+
 ### Reset test
 
 tests/logic/tb_reset.sv asserts rst_n with the reference clock stopped and checks every output, then
 releases it on a running clock, checks again, reads all 64 addresses and checks once more. It prints
 the number of output ports seen with an x or z bit.
 
-### Planted fault
+### Planted faults
 
 tests/faults/band_search_farther.patch makes the band search keep the farther band of the pair.
 Applied to a copy of the project with the trim from the gain at the lock point, it made 11 of the 23
@@ -459,10 +496,18 @@ cases fail around the model, among them 7 of the 15 cold starts and band0_betwee
 its calibration. The bench's tests repeat it
 on one cold start with the stand-in.
 
+tests/faults/modulator_carry.patch leaves the present carry c3 out of the modulator's correction and
+keeps −2·c3[k−1] + c3[k−2], whose mean is not zero. On a patched copy of rtl/hebilock_modulator.sv the
+mean of 4,000 divide values at M = 10 and F = 12345 was 60.6347 sixths against 61.1302, and 61.1300
+without the patch. tests/test_modulator.py applies it to a copy and requires a mean off by more than
+0.05 sixth.
+
 ### Synthesis
 
 Yosys 0.69 read the RTL with read_slang and synthesised hebilock_ctrl to its generic cells
-(`make logic-synth`). It reported no latch, no problem from its check pass and 5,485 cells, 642 of them
-flops. Synthesised alone, the registers take 1,518 cells, the trim 2,554, the sequencer 1,171 and the
-counter 287. The trim grew from 1,340 cells with the curvature product and the wider division. Verilator 5.046 lints the RTL with -Wall and gives no warning other than for package
-parameters that no module uses. doc/flow.md gives the OpenROAD flow on the kit's cells.
+(`make logic-synth`). It reported no latch, no problem from its check pass and 9,758 cells, 1,444 of them
+flops. Synthesised alone, the registers take 1,747 cells, the trim 3,278, the sequencer 1,939, the
+counter 291 and the fdiv domain with its crossings 2,584, of which the modulator takes 808 and the
+phase-trim calibration 1,162. The integer-mode logic took 5,485 cells with 642 flops. The trim forms
+c·N bit-serially, since a 16 by 20 bit multiplier took it to 4,441 cells. Verilator 5.046 lints the RTL
+with -Wall and gives no warning other than for package parameters that no module uses. doc/flow.md gives the OpenROAD flow on the kit's cells.
