@@ -398,3 +398,86 @@ def noise_budget(corner, loops, filter_values, pulse, f_ref, noise_model):
     figures["frozen_points_dropped"] = dropped
     figures.update(cpu)
     return figures
+
+
+# Fractional settings (M, F) of the budget: near-integer ones at 4.001 and 5.999 GHz, ordinary ones, and
+# neighbours of sixths, where the whole sixths I change and the modulator's fraction is nearly 0 or 1.
+FRACTIONS = ((8, 131), (11, 65405), (9, 32768), (10, 19661), (8, 10923), (9, 21845), (10, 43691), (11, 54613))
+TRIM_STEP = 0.5e-12
+
+
+def fractional_state(loops, ratio, filter_values, f_ref):
+    """The loop at a fractional N from the trimmed loop of the nearest whole N, its pump current scaled
+    with N so that Icp Kvco / N keeps its trimmed value, as the logic's recomputed code aims to."""
+    if not loops:
+        raise NoiseBenchError("no trimmed loop to take the fractional loop from")
+    row = min(loops, key=lambda row: (abs(row["ratio"] - ratio), row["ratio"]))
+    names = ("r1", "c1", "c2", "r3", "c3")
+    state = {"ratio": ratio, "pump_a": row["pump_a"] * ratio / row["ratio"], "kvco": row["kvco"],
+             "filter": dict(zip(names, filter_values)), "f_ref": f_ref}
+    return state, row
+
+
+def trim_step_residue(spacing, step=TRIM_STEP):
+    """Spacing errors against phase 0 left by trims at their nearest codes, the least a calibration can leave."""
+    relative = np.asarray(spacing, dtype=float) - spacing[0]
+    return relative - step * np.round(relative / step)
+
+
+def fractional_budget(loops, filter_values, f_ref, base_jitter_s, noise_model, calibrated=None, fractions=FRACTIONS,
+                      seeds=None, echo=print):
+    """Figures of the fractional mode from the bit-exact modulator through the trimmed loops, worst over
+    the fractions: the quantisation alone, and with the phases' spacing pattern. frac_jitter_ps and
+    frac_spur_dbc take the pattern of calibrated, six spacing errors and the six trims that the logic's
+    calibration left in the model; without it they take the design spacing at reset trims, worst over
+    the seeds. The pattern at reset trims and at the nearest trim codes over the seeds are printed
+    beside them. The integer mode's jitter is added in power."""
+    if not math.isfinite(base_jitter_s) or base_jitter_s < 0:
+        raise NoiseBenchError("the integer mode's jitter is not a finite, non-negative number")
+    seeds = noise_model.SPACING_SEEDS if seeds is None else seeds
+    patterns = {"reset_trims": [noise_model.design_spacing(seed) for seed in seeds]}
+    patterns["trim_step"] = [trim_step_residue(spacing) for spacing in patterns["reset_trims"]]
+    if calibrated is not None:
+        spacing, trims = (np.asarray(values, dtype=float) for values in calibrated)
+        if spacing.shape != (6,) or trims.shape != (6,) or not np.all(np.isfinite(spacing)):
+            raise NoiseBenchError("the calibrated pattern needs six spacing errors and six trims")
+        patterns["calibrated"] = [spacing + TRIM_STEP * trims]
+    jitter = {name: {} for name in patterns}
+    spur = {name: {} for name in patterns}
+    quantisation, top = {}, {}
+    try:
+        for ratio, fraction in fractions:
+            n = 2 * (ratio + fraction / noise_model.modulator.FRACTION_STEPS)
+            state, row = fractional_state(loops, n, filter_values, f_ref)
+            flat = [pattern for group in patterns.values() for pattern in group]
+            terms = noise_model.fractional_terms(state, ratio, fraction, flat)
+            key = (ratio, fraction)
+            quantisation[key] = terms["quantisation"]
+            top[key] = noise_model.fractional_terms(noise_model.with_unity(state, row["fc_high"]), ratio, fraction,
+                                                    [])["quantisation"]
+            first = 0
+            parts = []
+            for name, group in patterns.items():
+                results = terms["patterns"][first:first + len(group)]
+                first += len(group)
+                jitter[name][key] = max(math.hypot(base_jitter_s, p["jitter"]) for p in results)
+                worst = max(results, key=lambda p: p["spur_dbc"])
+                spur[name][key] = worst["spur_dbc"]
+                parts.append(f"{name.replace('_', ' ')} {1e12 * jitter[name][key]:.3f} ps and "
+                             f"{spur[name][key]:.1f} dBc at {worst['spur_offset'] / 1e3:.1f} kHz")
+            echo(f"fraction M {ratio} F {fraction} ({terms['f_out'] / 1e9:.6f} GHz, loop of N {row['ratio']}): "
+                 f"quantisation {1e12 * terms['quantisation']:.3f} ps, {1e12 * top[key]:.3f} ps at the stack top "
+                 f"{row['fc_high'] / 1e6:.2f} MHz; in all with the spacing at " + ", ".join(parts))
+    except (noise_model.NoiseError, noise_model.modulator.ModulatorError) as error:
+        raise NoiseBenchError(f"fractional budget: {error}") from None
+    chosen = "calibrated" if calibrated is not None else "reset_trims"
+    tables = [("frac_jitter_ps", jitter[chosen]), ("frac_spur_dbc", spur[chosen]),
+              ("frac_quantisation_ps", quantisation), ("frac_quantisation_top_ps", top)]
+    for name in patterns:
+        tables += [(f"frac_jitter_{name}_ps", jitter[name]), (f"frac_spur_{name}_dbc", spur[name])]
+    figures = {}
+    for name, values in tables:
+        worst = noise_model.worst_setting(values)
+        figures[name] = values[worst] * (1 if name.endswith("dbc") else 1e12)
+        echo(f"{name}: worst at M {worst[0]} F {worst[1]}")
+    return figures

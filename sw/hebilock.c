@@ -73,11 +73,24 @@ hebilock_result hebilock_power_up(const struct hebilock_config *config)
     return result;
 }
 
+/* ratio code and mode, keeping hold_trims */
+static hebilock_result write_ratio(unsigned ratio_code, unsigned mode)
+{
+    uint16_t ratio;
+    hebilock_result result = read_register(HEBILOCK_RATIO_ADDRESS, &ratio);
+
+    if (result == HEBILOCK_OK)
+        result = write_verified(HEBILOCK_RATIO_ADDRESS,
+                                (uint16_t)((ratio & HEBILOCK_RATIO_HOLD_TRIMS_MASK) |
+                                           ratio_code << HEBILOCK_RATIO_CODE_LSB | mode << HEBILOCK_RATIO_MODE_LSB));
+    return result;
+}
+
 hebilock_result hebilock_set_ratio(unsigned ratio_code)
 {
     if (ratio_code > HEBILOCK_RATIO_CODE_MAX)
         return HEBILOCK_ERROR_RATIO;
-    return write_verified(HEBILOCK_RATIO_ADDRESS, (uint16_t)(ratio_code << HEBILOCK_RATIO_CODE_LSB));
+    return write_ratio(ratio_code, HEBILOCK_MODE_INTEGER);
 }
 
 hebilock_result hebilock_start(void)
@@ -111,7 +124,8 @@ hebilock_result hebilock_read_status(struct hebilock_status *status)
 {
     static const uint16_t addresses[] = {
         HEBILOCK_STATUS_ADDRESS, HEBILOCK_RATIO_ADDRESS, HEBILOCK_CODES_ADDRESS, HEBILOCK_BAND_COUNT_ADDRESS,
-        HEBILOCK_GAIN_LOW_COUNT_ADDRESS, HEBILOCK_GAIN_HIGH_COUNT_ADDRESS, HEBILOCK_LOCK_COUNT_ADDRESS
+        HEBILOCK_GAIN_LOW_COUNT_ADDRESS, HEBILOCK_GAIN_HIGH_COUNT_ADDRESS, HEBILOCK_LOCK_COUNT_ADDRESS,
+        HEBILOCK_FRACTION_ADDRESS
     };
     uint16_t values[sizeof addresses / sizeof addresses[0]];
     unsigned k;
@@ -128,8 +142,14 @@ hebilock_result hebilock_read_status(struct hebilock_status *status)
     status->gain_implausible = field(values[0], HEBILOCK_STATUS_GAIN_IMPLAUSIBLE_MASK,
                                      HEBILOCK_STATUS_GAIN_IMPLAUSIBLE_LSB);
     status->out_of_reach = field(values[0], HEBILOCK_STATUS_OUT_OF_REACH_MASK, HEBILOCK_STATUS_OUT_OF_REACH_LSB);
+    status->value_out_of_range = field(values[0], HEBILOCK_STATUS_VALUE_OUT_OF_RANGE_MASK,
+                                       HEBILOCK_STATUS_VALUE_OUT_OF_RANGE_LSB);
+    status->fraction_kept = field(values[0], HEBILOCK_STATUS_FRACTION_KEPT_MASK, HEBILOCK_STATUS_FRACTION_KEPT_LSB);
+    status->fraction_recalibrated = field(values[0], HEBILOCK_STATUS_FRACTION_RECALIBRATED_MASK,
+                                          HEBILOCK_STATUS_FRACTION_RECALIBRATED_LSB);
     status->state = field(values[0], HEBILOCK_STATUS_STATE_MASK, HEBILOCK_STATUS_STATE_LSB);
     status->ratio_code = field(values[1], HEBILOCK_RATIO_CODE_MASK, HEBILOCK_RATIO_CODE_LSB);
+    status->mode = field(values[1], HEBILOCK_RATIO_MODE_MASK, HEBILOCK_RATIO_MODE_LSB);
     status->band = field(values[2], HEBILOCK_CODES_BAND_MASK, HEBILOCK_CODES_BAND_LSB);
     status->icp = field(values[2], HEBILOCK_CODES_ICP_MASK, HEBILOCK_CODES_ICP_LSB);
     status->band_count = (uint16_t)field(values[3], HEBILOCK_BAND_COUNT_COUNT_MASK, HEBILOCK_BAND_COUNT_COUNT_LSB);
@@ -138,6 +158,7 @@ hebilock_result hebilock_read_status(struct hebilock_status *status)
     status->gain_high_count = (uint16_t)field(values[5], HEBILOCK_GAIN_HIGH_COUNT_COUNT_MASK,
                                               HEBILOCK_GAIN_HIGH_COUNT_COUNT_LSB);
     status->lock_count = (uint16_t)field(values[6], HEBILOCK_LOCK_COUNT_COUNT_MASK, HEBILOCK_LOCK_COUNT_COUNT_LSB);
+    status->fraction = field(values[7], HEBILOCK_FRACTION_VALUE_MASK, HEBILOCK_FRACTION_VALUE_LSB);
     return HEBILOCK_OK;
 }
 
@@ -168,6 +189,95 @@ hebilock_result hebilock_bring_up(const struct hebilock_config *config, unsigned
     return result;
 }
 
+hebilock_result hebilock_frequency_plan(uint32_t frequency_khz, struct hebilock_plan *plan)
+{
+    const uint64_t step_khz = 2u * (uint64_t)HEBILOCK_REFERENCE_KHZ;
+    uint64_t steps;
+
+    if (frequency_khz < HEBILOCK_FREQUENCY_MIN_KHZ || frequency_khz > HEBILOCK_FREQUENCY_MAX_KHZ)
+        return HEBILOCK_ERROR_FREQUENCY;
+
+    /* Round M and F as one number, so that an F rounded up to 65536 carries into M. */
+    steps = (((uint64_t)frequency_khz << HEBILOCK_FRACTION_BITS) + step_khz / 2u) / step_khz;
+    plan->ratio = (unsigned)(steps >> HEBILOCK_FRACTION_BITS);
+    plan->fraction = (unsigned)(steps & ((1u << HEBILOCK_FRACTION_BITS) - 1u));
+    return HEBILOCK_OK;
+}
+
+hebilock_result hebilock_set_frequency(uint32_t frequency_khz)
+{
+    struct hebilock_plan plan;
+    hebilock_result result = hebilock_frequency_plan(frequency_khz, &plan);
+
+    if (result != HEBILOCK_OK)
+        return result;
+
+    /* Run F = 0 in integer mode, where the modulator stays still. */
+    result = write_ratio(plan.ratio - HEBILOCK_RATIO_MIN,
+                         plan.fraction ? HEBILOCK_MODE_FRACTIONAL : HEBILOCK_MODE_INTEGER);
+    if (result == HEBILOCK_OK)
+        result = write_verified(HEBILOCK_FRACTION_ADDRESS, (uint16_t)(plan.fraction << HEBILOCK_FRACTION_VALUE_LSB));
+    return result;
+}
+
+hebilock_result hebilock_bring_up_frequency(const struct hebilock_config *config, uint32_t frequency_khz)
+{
+    struct hebilock_plan plan;
+    hebilock_result result = hebilock_frequency_plan(frequency_khz, &plan);
+
+    if (result == HEBILOCK_OK)
+        result = hebilock_power_up(config);
+    if (result == HEBILOCK_OK)
+        result = hebilock_set_frequency(frequency_khz);
+    if (result == HEBILOCK_OK)
+        result = hebilock_start();
+    if (result == HEBILOCK_OK)
+        result = hebilock_wait_lock(HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES);
+    return result;
+}
+
+hebilock_result hebilock_change_frequency(uint32_t frequency_khz, hebilock_change *change)
+{
+    struct hebilock_plan plan;
+    uint16_t ratio;
+    uint16_t status;
+    hebilock_result result = hebilock_frequency_plan(frequency_khz, &plan);
+
+    if (result != HEBILOCK_OK)
+        return result;
+    result = hebilock_check_lock();
+    if (result != HEBILOCK_OK)
+        return result;
+    if (read_register(HEBILOCK_RATIO_ADDRESS, &ratio) != HEBILOCK_OK)
+        return HEBILOCK_ERROR_BUS;
+
+    /* new start for another M or from integer mode */
+    if (field(ratio, HEBILOCK_RATIO_CODE_MASK, HEBILOCK_RATIO_CODE_LSB) != plan.ratio - HEBILOCK_RATIO_MIN ||
+        field(ratio, HEBILOCK_RATIO_MODE_MASK, HEBILOCK_RATIO_MODE_LSB) != HEBILOCK_MODE_FRACTIONAL) {
+        *change = HEBILOCK_CHANGE_CALIBRATED;
+        result = hebilock_set_frequency(frequency_khz);
+        if (result == HEBILOCK_OK)
+            result = hebilock_start();
+        if (result == HEBILOCK_OK)
+            result = hebilock_wait_lock(HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES);
+        return result;
+    }
+
+    /*
+     * Read the state right after the write to tell a fraction kept in place (acquire) from a new
+     * calibration, because the status bits of both outcomes hold until the next start.
+     */
+    result = write_verified(HEBILOCK_FRACTION_ADDRESS, (uint16_t)(plan.fraction << HEBILOCK_FRACTION_VALUE_LSB));
+    if (result == HEBILOCK_OK)
+        result = read_register(HEBILOCK_STATUS_ADDRESS, &status);
+    if (result != HEBILOCK_OK)
+        return result;
+    *change = field(status, HEBILOCK_STATUS_STATE_MASK, HEBILOCK_STATUS_STATE_LSB) == HEBILOCK_STATUS_STATE_ACQUIRE
+                  ? HEBILOCK_CHANGE_IN_PLACE
+                  : HEBILOCK_CHANGE_CALIBRATED;
+    return hebilock_wait_lock(HEBILOCK_FRACTIONAL_LOCK_LIMIT_CYCLES);
+}
+
 const char *hebilock_result_name(hebilock_result result)
 {
     switch (result) {
@@ -191,6 +301,8 @@ const char *hebilock_result_name(hebilock_result result)
         return "lock_lost";
     case HEBILOCK_ERROR_NOT_LOCKED:
         return "not_locked";
+    case HEBILOCK_ERROR_FREQUENCY:
+        return "frequency";
     }
     return "unknown";
 }
