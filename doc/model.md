@@ -235,6 +235,37 @@ Verilator builds the same testbenches with `verilator --binary --timing -Wno-fat
 
 ## Results
 
+### Fractional mode
+
+The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --corner CORNER`, on a copy of commit 8310d82, with the logic of work-logic at commit 093ffb1 (model with the logic, on the parameter file that the bench wrote from schematic runs). tt and ff ran at once, then ss, while other work loaded the 8 cores. The phase spacing is a design draw, six errors with 7.5 ps sigma at seed 1, and so are the calibration figures that rest on it.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| frac_lock_time_us, worst setting (5.15 GHz at every corner) | at most 5 | 3.178 | 3.298 | 3.121 |
+| frac_error_ppm, worst setting (5.15 GHz at every corner) | at most 1 | 0.235 | 0.293 | 0.240 |
+| frac_lock_lost_events | | 0 | 0 | 0 |
+| frac_value_out_of_range | | 0 | 0 | 0 |
+| frac_calibration_settling_us, after the logic's lock | | 130.8 | beyond 178.2 | beyond 172.7 |
+| frac_spacing_before_ps, design spacing | | 5.50 | 5.50 | 5.50 |
+| frac_spacing_after_ps, design spacing | | 0.81 | 0.87 | 1.15 |
+| final trims at 4.001 GHz | | 66, 59, 64, 86, 56, 63 | 72, 64, 68, 92, 62, 69 | 67, 59, 63, 85, 57, 64 |
+| frac_model_cpu_s | | 79.3 | 74.9 | 77.0 |
+
+The 200 µs run at 4.001 GHz settles its trims 130.8 µs after the logic's lock at tt. At ss and ff a trim still moved by more than one code in the last quarter of the run, so those figures are lower bounds, and the architecture's 200 µs for the calibration is not shown there. The runs at 4.083 GHz leave the trims at 64, since the logic holds them where 6F lies within 256 of a multiple of 65536. No setting raised lock_lost.
+
+The integer rows of the bench at tt read as before the fractional mode (bench at tt on commit 776ff59, schematic and model) in bandwidth_min_mhz 6.606, bandwidth_max_mhz 8.875, phase_margin_deg 61.01 and jitter_ps 1.439. lock_time_us reads 3.054 against 3.069, and model_warnings 9 against 2, where the cold starts at ratio codes 0 to 3 drive vctrl to 0.29·VDD for a few cycles near 2.5 µs. The model alone gives the same integer cold starts as before to the last digit (tb_cold_start on tests/cases/model_params_tt.txt, ratio codes 0 and 4, with the logic of commit 776ff59), so the change comes with the logic of work-logic.
+
+| CPU of the bench (s) | tt | ss | ff |
+|---|---|---|---|
+| blocks_cpu_s | 359.0 | 278.5 | 560.1 |
+| model_cpu_s, integer cold starts | 12.5 | 12.8 | 12.7 |
+| noise_cpu_s | 58.5 | 55.3 | 61.0 |
+| frac_model_cpu_s | 79.3 | 74.9 | 77.0 |
+| frac_noise_cpu_s | 6.4 | 7.8 | 5.7 |
+| user time of the command | 519 | 432 | 720 |
+
+The fractional steps add 81 to 86 CPU-seconds a corner, against the aim of about a minute. Most of it is the 200 µs calibration run, which took 72.6 CPU-seconds alone in a separate vvp run at tt on tests/cases/model_params_tt.txt with the same spacing, about 2.8 µs of model time a CPU-second.
+
 ### Pump on the filter
 
 The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --corner CORNER --out build/signoff_blocks_CORNER`, on the working tree after commit b77f0ae with the pump records on the filter and the trim constant of 49.92 (schematic, the model on the parameter file that the bench wrote). The three corners ran at once at a load of about 6 to 8 on the 8 cores.

@@ -99,6 +99,25 @@ The phases' spacing is a design figure until the divider benches measure it. mod
 | frac_jitter_trim_step_ps, frac_spur_trim_step_dbc | sixteen seeds at their nearest trim codes, worst seed and setting |
 | frac_noise_cpu_s | CPU seconds of the fractional budget |
 
+### Results
+
+The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --corner CORNER`, on a copy of commit 8310d82 (estimates from simulated sensitivities and device noise, the model on schematic runs, with the modulator's bit-exact sequence). Every jitter and spur figure rests on the design spacing, frac_jitter_ps and frac_spur_dbc on seed 1 with the trims of the model's 200 µs calibration run (doc/model.md), the others on sixteen seeds.
+
+| Figure | Limit or budget | tt | ss | ff |
+|---|---|---|---|---|
+| frac_jitter_ps, worst at 4.001 GHz | at most 5 | 2.87 | 2.90 | 3.05 |
+| frac_spur_dbc, worst at 5.999 GHz | at most −35 | −36.8 | −35.9 | −33.7 |
+| frac_quantisation_ps, worst at 4.001 GHz | | 2.41 | 2.12 | 2.64 |
+| frac_quantisation_top_ps, worst at 4.001 GHz | 3.3 | 2.88 | 2.42 | 3.61 |
+| frac_jitter_reset_trims_ps | | 8.34 | 8.37 | 8.36 |
+| frac_spur_reset_trims_dbc | | −13.9 | −13.9 | −14.0 |
+| frac_jitter_trim_step_ps | | 2.81 | 2.83 | 2.94 |
+| frac_spur_trim_step_dbc | | −52.4 | −52.4 | −52.4 |
+| stack top at N = 16 (MHz) | | 8.87 | 8.73 | 9.39 |
+| frac_noise_cpu_s | | 6.4 | 7.8 | 5.7 |
+
+Without calibration the spacing pattern leaves a tone of −13.9 dBc at 500 kHz from 5.999 GHz at the worst of the sixteen seeds, and 8.4 ps in all. With the trims of the model's calibration the tone falls to −36.8 dBc at tt and −33.7 dBc at ff, where the trims had not settled (frac_spacing_after_ps 1.15 ps). Trims at their nearest codes would leave −52.4 dBc. At ff the quantisation at the top of the stack, 9.39 MHz, reads 3.61 ps against the architecture's 3.3 ps, above the 3.08 ps that the typical filter gives at 9.4 MHz.
+
 ### Checks
 
 The architecture's check figures were run through model/noise.py on the typical filter with Kvco of 3 GHz/V, and tests/test_noise.py holds them. At M = 8 with F = 131, 10923, 20000, 32771 and 45007, trimmed to 7.75 MHz, the quantisation alone reads 2.23 to 2.45 ps, and 2.81 to 3.08 ps at 9.4 MHz, against the architecture's 2.4 and 3.1 ps. At 4.001 GHz with the design spacing at reset trims, the tone sits at 500 kHz and its median over the sixteen seeds is −24.0 dBc, against about −25 dBc. The mean of exp(j2πE/6) over the modulator's phase error E is 0.753 at that setting (tests/test_modulator.py).
