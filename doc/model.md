@@ -172,7 +172,7 @@ frequency_monitor times 1024 output periods, about 200 ns, against 1024/(N·f_re
 | frac_spacing_before_ps, frac_spacing_after_ps | spread of the six phases' delays about their mean at reset trims and at the final trims |
 | frac_model_cpu_s | CPU time of the fractional runs |
 
-model/tb_divider.sv drives the divider alone from a clean phase 0 with the divide values of a file, as the logic gives them, and prints its output edges. `model_run.divider_edges` runs it, and tests/test_model_divider.py holds its edges against the shared interface's timing within 1 fs. Built with Verilator 5.046 (`--binary --timing`), it gave the first edges of 50 values at M = 8, F = 10923 as Icarus does, to the 0.1 fs that it prints, in one run.
+model/tb_divider.sv drives the divider alone from a clean phase 0 with the divide values of a file, as the logic gives them, and prints its output edges. `model_run.divider_edges` runs it, and tests/test_model_divider.py holds its edges against the shared interface's timing within 1 fs. Built with Verilator 5.046 (`--binary --timing`), it gave the first four output edges of a run of 50 values at M = 8, F = 10923 as Icarus does, to the 0.1 fs that it prints.
 
 ## Loop model
 
