@@ -25,7 +25,7 @@ SOURCES = [
     ("bandwidth_*", MODEL), ("phase_margin_*", MODEL), ("model_*", MODEL), ("phase_calibration_*", MODEL),
     ("frac_lock_time_us", MODEL), ("frac_error_ppm", MODEL), ("frac_spur_dbc", MODEL), ("ssc_*", MODEL),
     ("agreement_pct", MIXED),
-    ("frac_jitter_ps", ESTIMATE), ("jitter_*", ESTIMATE), ("vco_jitter_ps", ESTIMATE),
+    ("frac_jitter*", ESTIMATE), ("frac_quantisation*", ESTIMATE), ("jitter_*", ESTIMATE), ("vco_jitter_ps", ESTIMATE),
     ("pump_filter_jitter_ps", ESTIMATE), ("*phase_noise_*", ESTIMATE), ("flicker_corner_khz", ESTIMATE),
     ("isf_*", ESTIMATE), ("share_*_pct", ESTIMATE), ("frozen_points_dropped", ESTIMATE),
     ("frac_*", MODEL),

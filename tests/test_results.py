@@ -39,7 +39,7 @@ def test_table_lists_each_figure(tmp_path):
 def test_each_figure_carries_its_own_source(tmp_path):
     write_log(tmp_path, "blocks", "tt", "f_low_ghz = 2.76\nlock_time_us = 3.07\nbandwidth_min_mhz = 6.61\n"
                                         "phase_margin_deg = 61\njitter_ps = 1.44\nfrac_jitter_ps = 2.9\n"
-                                        "frac_lock_time_us = 3.5\nblocks_cpu_s = 352\n")
+                                        "frac_jitter_calibrated_ps = 2.8\nfrac_lock_time_us = 3.5\nblocks_cpu_s = 352\n")
     write_log(tmp_path, "loop", "tt", "agreement_pct = 1.0\nlock_error_ppm = 7.3\n")
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -50,6 +50,7 @@ def test_each_figure_carries_its_own_source(tmp_path):
     estimate = "estimate from simulated sensitivities and device noise"
     assert f"| blocks | tt | jitter_ps | 1.44 | {estimate} |" in result.stdout
     assert f"| blocks | tt | frac_jitter_ps | 2.9 | {estimate} |" in result.stdout
+    assert f"| blocks | tt | frac_jitter_calibrated_ps | 2.8 | {estimate} |" in result.stdout
     assert "| blocks | tt | frac_lock_time_us | 3.5 | model |" in result.stdout
     assert "| blocks | tt | blocks_cpu_s | 352 | run statistics |" in result.stdout
     assert "| loop | tt | agreement_pct | 1 | schematic and model |" in result.stdout
