@@ -20,7 +20,7 @@ MIXED = "schematic and model"
 RUN = "run statistics"
 SOURCES = [
     ("*_cpu_s", RUN), ("*_cpu_s_per_*", RUN), ("time_points", RUN), ("simulated_ns", RUN),
-    ("max_step_ps", RUN), ("*_steps_per_period", RUN), ("seed", RUN),
+    ("max_step_ps", RUN), ("*_steps_per_period", RUN), ("seed", RUN), ("cases", RUN), ("bringup_cases", RUN),
     ("lock_time*_us", MODEL), ("logic_lock*", MODEL), ("unlocked_ratios", MODEL), ("model_warnings", MODEL),
     ("bandwidth_*", MODEL), ("phase_margin_*", MODEL), ("model_*", MODEL), ("phase_calibration_*", MODEL),
     ("frac_lock_time_us", MODEL), ("frac_error_ppm", MODEL), ("frac_spur_dbc", MODEL), ("ssc_*", MODEL),
@@ -39,6 +39,7 @@ SOURCES = [
     ("static_phase_error_ps", SCHEMATIC), ("settled_vctrl_v", SCHEMATIC), ("vctrl_offset_mv", SCHEMATIC),
     ("zero_charge_skew_ps", SCHEMATIC), ("trim_relative_current", SCHEMATIC), ("*_drift_*", SCHEMATIC),
     ("*_change_mv", SCHEMATIC), ("divider_*", SCHEMATIC), ("ring_*", SCHEMATIC),
+    ("failures", MODEL), ("cal_fail_flagged", MODEL), ("bringup_failures", MODEL), ("reset_unknown_outputs", "logic in Icarus"),
 ]
 
 
