@@ -11,6 +11,7 @@ about 1,250 to 1,570 violations in 290 to 340 CPU-s, and three to five more iter
 | E | as B without ABC's area script at utilisation 45%, SLVT cells offered to the repair | 803 | stopped at the fill step (doc/failures/flow-slvt-fillers.md) |
 | F | as E with one site of padding on each side of every cell | 891 | 1,100 |
 | signoff sim | as F, two threads | 976 | 1,230 |
+| G | as F, with the fractional mode's RTL, 11,931 cells and 1,444 flops | 1,478 | 1,743 |
 
 Lower utilisation made the first iteration slower, not faster (337 CPU-s against 300). Reusing the
 access points saved the router's 91 CPU-s. Padding cut global routing's pin access from 90 to 15
