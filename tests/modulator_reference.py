@@ -5,6 +5,9 @@ vectors of tests/cases/modulator_vectors.txt that the logic's modulator bench is
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import modulator  # noqa: E402
+
 VECTORS = Path(__file__).resolve().parent / "cases" / "modulator_vectors.txt"
 MASK = 0xFFFF
 
@@ -15,25 +18,16 @@ CASES = [(8, 1, 300), (8, 12345, 300), (9, 32768, 300), (10, 10922, 300), (10, 1
 
 
 def sequence(modulus, fraction, count):
-    """count divide values in sixths, unclamped, from a (re)start: acc1 = 1, acc2 = acc3 = 0."""
+    """count divide values in sixths, unclamped, from a (re)start: acc1 = 1, acc2 = acc3 = 0. The
+    corrections are model/modulator.py's, and M = 12 with F other than 0 is allowed here, because the
+    logic must flag it."""
     if not (7 <= modulus <= 12 and 0 <= fraction <= MASK and count >= 0):
         raise ValueError(f"M = {modulus}, F = {fraction} or {count} cycles out of range")
+    if count == 0:
+        return []
     sixths = 6 * fraction
     whole, step = sixths >> 16, sixths & MASK
-    acc1, acc2, acc3 = 1, 0, 0
-    carry2_old = carry3_old = carry3_older = 0
-    values = []
-    for _ in range(count):
-        acc1 += step
-        carry1, acc1 = acc1 >> 16, acc1 & MASK
-        acc2 += acc1
-        carry2, acc2 = acc2 >> 16, acc2 & MASK
-        acc3 += acc2
-        carry3, acc3 = acc3 >> 16, acc3 & MASK
-        correction = carry1 + (carry2 - carry2_old) + (carry3 - 2 * carry3_old + carry3_older)
-        values.append(6 * modulus + whole + correction)
-        carry2_old, carry3_older, carry3_old = carry2, carry3_old, carry3
-    return values
+    return [6 * modulus + whole + int(correction) for correction in modulator.corrections(step, count)]
 
 
 def clamp(value):
