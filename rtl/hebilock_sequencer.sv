@@ -252,6 +252,7 @@ module hebilock_sequencer
           fraction_recalibrated <= 1'b0;
         end else begin
           fraction              <= fraction_request;
+          fraction_kept         <= 1'b0;
           fraction_recalibrated <= 1'b1;
         end
         modulator_restart  <= 1'b1;
@@ -277,8 +278,9 @@ module hebilock_sequencer
       // A fraction whose lock point stays between the gain taps is taken at once. The pump code is
       // recomputed and lock is acquired again, with the windows restarted after the abort.
       end else if (fraction_write && state == STATE_LOCKED && fractional) begin
-        fraction          <= fraction_request;
-        fraction_kept     <= 1'b1;
+        fraction              <= fraction_request;
+        fraction_kept         <= 1'b1;
+        fraction_recalibrated <= 1'b0;
         modulator_restart <= 1'b1;
         trim_start        <= 1'b1;
         retrim_pending    <= 1'b1;

@@ -93,7 +93,7 @@ def test_fraction_change_keeps_or_recalibrates(bench):
     assert (kept["kept"], kept["recalibrated"], kept["locked"], kept["state"]) == (1, 0, 0, 12)
     assert report(text, "kept")["locked"] == 1
     recalibrating = report(text, "recalibrating")
-    assert recalibrating["recalibrated"] == 1 and recalibrating["state"] not in (12, 13)
+    assert recalibrating["recalibrated"] == 1 and recalibrating["kept"] == 0 and recalibrating["state"] not in (12, 13)
     final = report(text, "recalibrated")
     assert final["locked"] == 1 and final["lost_events"] == 0
 

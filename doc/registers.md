@@ -17,8 +17,8 @@ hebilock_ctrl has 16-bit registers on APB at even byte addresses. pready is alwa
 |  |  | gain_implausible | 4 | ro | 0 | The gain count lies outside its plausible range. |
 |  |  | out_of_reach | 5 | ro | 0 | The chosen band, extrapolated to 0.30·VDD and 0.70·VDD, does not reach the target. |
 |  |  | value_out_of_range | 6 | ro | 0 | The modulator asked for a divide value outside 7 to 12 whole ILFD periods, which was clamped into the chain's range. M = 12 with F other than 0 can set it. |
-|  |  | fraction_kept | 7 | ro | 0 | A write of the fraction while locked kept the calibration, with a pump code recomputed for the new ratio. |
-|  |  | fraction_recalibrated | 12 | ro | 0 | A write of the fraction while locked moved the lock point outside the gain taps, and the whole calibration ran again. |
+|  |  | fraction_kept | 7 | ro | 0 | The last write of the fraction while locked kept the calibration, with a pump code recomputed for the new ratio. Cleared by a start and by a write that calibrates again. |
+|  |  | fraction_recalibrated | 12 | ro | 0 | The last write of the fraction while locked moved the lock point outside the gain taps, and the whole calibration ran again. Cleared by a start and by a write that keeps the calibration. |
 |  |  | state | 11:8 | ro | 0 | Sequencer state, for debug. 0 idle, 1 bias, 2 force_mid, 3 search_settle, 4 search_count, 5 neighbour_settle, 6 neighbour_count, 7 gain_low_settle, 8 gain_low_count, 9 gain_high_settle, 10 gain_high_count, 11 final_mid, 12 acquire, 13 locked, 14 lost, 15 failed. |
 | 0x06 | codes | band | 4:0 | ro | 0 | Band code, 0 is the fastest band. |
 |  |  | icp | 11:8 | ro | 0 | Pump trim code. |
