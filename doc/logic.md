@@ -253,7 +253,7 @@ when {M, F} lies between the two counts shifted left by eight bits.
 | between the counts | the modulator restarts with the new F, the trim recomputes the pump code from the stored gain counts with the new ratio, locked clears and the lock windows restart in state acquire, and the new pump code goes to icp when the trim is done | fraction_kept |
 | outside them | the whole calibration runs again from bias start with the latched ratio and mode and the new F | fraction_recalibrated |
 
-Both status bits hold until the next start by software. A write of the fraction in any other state
+Each status bit holds until the next start by software or a later write of the fraction that takes the other action, which clears it, so the bit that is set tells what the last change did. A write of the fraction in any other state
 only stores it for the next start.
 
 ### Phase-trim calibration
