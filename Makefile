@@ -26,19 +26,24 @@ run: build
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
+# the loop bench at N = RATIO (16 to 24, even) with a reference step of STEP_PS, in build/loop/CORNER_nRATIO:
+# make loop CORNER=ff RATIO=20
+RATIO ?= 24
+STEP_PS ?= 100
+LOOP_OUT = build/loop/$(CORNER)_n$(RATIO)
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) scripts/results.py build/signoff/hebilock.sim.loop
+	LOOP_RATIO=$(RATIO) LOOP_STEP_PS=$(STEP_PS) signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT)
+	$(PYTHON) scripts/results.py $(LOOP_OUT)/hebilock.sim.loop
 
 # the loop bench run to 1 us, outside signoff, in build/loop_long/CORNER
 loop-long: build
-	$(PYTHON) scripts/loop_long.py $(CORNER)
+	LOOP_RATIO=$(RATIO) LOOP_STEP_PS=$(STEP_PS) $(PYTHON) scripts/loop_long.py $(CORNER)
 
 # the sign-off loop bench with every device's offset drawn at one fixed seed, outside signoff,
 # its figures in build/loop_mismatch/CORNER/results.txt
 LOOP_MISMATCH_SEED = 7
 loop-mismatch: build
-	$(PYTHON) scripts/loop_long.py $(CORNER) --seed $(LOOP_MISMATCH_SEED)
+	LOOP_RATIO=$(RATIO) LOOP_STEP_PS=$(STEP_PS) $(PYTHON) scripts/loop_long.py $(CORNER) --seed $(LOOP_MISMATCH_SEED)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

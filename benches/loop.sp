@@ -1,4 +1,4 @@
-hebilock closed loop at N = 24
+hebilock closed loop at N = 16 to 24
 .include corner.spice
 .include leaves.spice
 .include circuits/vco.sp
@@ -9,6 +9,7 @@ hebilock closed loop at N = 24
 .param mismatch=0
 .param band=0
 .param icp=0
+.param ratio=4
 .param vctrl_preset=0.35
 .param pfd_enable=1
 .param t_stop=1u
@@ -34,10 +35,10 @@ vsource_icp1 source_icp1 0 {vdd*(floor(icp/2)-2*floor(icp/4))}
 vsource_icp2 source_icp2 0 {vdd*(floor(icp/4)-2*floor(icp/8))}
 vsource_icp3 source_icp3 0 {vdd*(floor(icp/8)-2*floor(icp/16))}
 
-* ratio 4 selects N = 24
-vsource_ratio0 source_ratio0 0 0
-vsource_ratio1 source_ratio1 0 0
-vsource_ratio2 source_ratio2 0 {vdd}
+* ratio code M - 8, 4 for N = 24
+vsource_ratio0 source_ratio0 0 {vdd*(floor(ratio/1)-2*floor(ratio/2))}
+vsource_ratio1 source_ratio1 0 {vdd*(floor(ratio/2)-2*floor(ratio/4))}
+vsource_ratio2 source_ratio2 0 {vdd*(floor(ratio/4)-2*floor(ratio/8))}
 
 rdriver_en source_en en 1k
 rdriver_cal source_cal cal 1k

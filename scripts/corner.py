@@ -13,14 +13,18 @@ ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
 
 F_REF = 250e6
-RATIO_N = 24
 FC_TARGET = 7.75e6
 CONTROL_RATIOS = (0.30, 0.50, 0.70)
 TRACKING_BANDS = (0, 15, 31)
 BANDS = 32
 PUMP_CODES = 16
 
+# The loop bench runs at N = 24 with a 100 ps reference step unless LOOP_RATIO or LOOP_STEP_PS says
+# otherwise. The model takes the step from the bench's step_state.txt, so both run the same step.
+RATIO_N = 24
+LOOP_RATIOS = (16, 18, 20, 22, 24)
 REFERENCE_STEP = 100e-12
+REFERENCE_STEP_LIMIT = 1e-9
 
 # The model starts from the loop's measured state at the step, so the loop runs only ten reference
 # cycles before it. Every length is whole reference cycles, so that the figure window averages whole
@@ -33,9 +37,11 @@ STEP_SETTLING = STEP_SETTLING_CYCLES / F_REF
 FIGURE_WINDOW = FIGURE_WINDOW_CYCLES / F_REF
 LOOP_AFTER_STEP = STEP_SETTLING + FIGURE_WINDOW
 
-# 50 time steps a cycle at 6 GHz
+# The loop deck's largest step is 3.3 ps at every ratio, 50 steps a clk_out cycle at N = 24 and more
+# at lower N. At ff a step of period/50 at N = 16, 18 and 20 stopped the deck at an edge of the divider
+# (doc/failures/loop-ratio-timestep-ff.md).
 LOOP_MAX_STEP = "3.3p"
-
+LOOP_STEPS_PER_CYCLE = 50
 
 class Corner:
     """What signoff hands a command bench: the corner header, the leaf cells and a run folder."""
@@ -66,6 +72,41 @@ def report(name, value, digits=6):
     if not math.isfinite(value):
         raise measure.MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def loop_ratio(environment=None):
+    """N of the loop bench, from LOOP_RATIO where it is set."""
+    text = (os.environ if environment is None else environment).get("LOOP_RATIO", "").strip()
+    if not text:
+        return RATIO_N
+    try:
+        ratio = int(text)
+    except ValueError:
+        raise spice.SimulationError(f"LOOP_RATIO '{text}' is not a whole number") from None
+    if ratio not in LOOP_RATIOS:
+        raise spice.SimulationError(f"LOOP_RATIO {ratio} is not one of {', '.join(map(str, LOOP_RATIOS))}")
+    return ratio
+
+
+def reference_step(environment=None):
+    """The loop bench's reference step in seconds, from LOOP_STEP_PS where it is set."""
+    text = (os.environ if environment is None else environment).get("LOOP_STEP_PS", "").strip()
+    if not text:
+        return REFERENCE_STEP
+    try:
+        step = float(text) * 1e-12
+    except ValueError:
+        raise spice.SimulationError(f"LOOP_STEP_PS '{text}' is not a number") from None
+    if not 0 < step <= REFERENCE_STEP_LIMIT:
+        raise spice.SimulationError(f"LOOP_STEP_PS {text} lies outside 0 to {REFERENCE_STEP_LIMIT * 1e12:g} ps")
+    return step
+
+
+def ratio_code(ratio):
+    """The ratio register's code for N, M - 8."""
+    if ratio not in LOOP_RATIOS:
+        raise spice.SimulationError(f"N = {ratio} is not one of {', '.join(map(str, LOOP_RATIOS))}")
+    return ratio // 2 - 8
 
 
 def run_length(band, base, per_band):

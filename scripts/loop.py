@@ -8,7 +8,8 @@ import model_run
 import spice
 from blocks import cell_value, filter_r1, oscillator, pfd_pulse, read_pump_log
 from corner import (BANDS, CONTROL_RATIOS, F_REF, FC_TARGET, FIGURE_WINDOW, FIGURE_WINDOW_CYCLES, LOOP_AFTER_STEP,
-                    LOOP_MAX_STEP, LOOP_STEP_AT, RATIO_N, REFERENCE_STEP, child_cpu, report)
+                    LOOP_MAX_STEP, LOOP_STEP_AT, RATIO_N, REFERENCE_STEP, child_cpu, loop_ratio,
+                    ratio_code, reference_step, report)
 
 loop_model = model_run.loop_model
 
@@ -20,6 +21,12 @@ REFERENCE_EDGE = 25e-12
 REFINE_BEFORE = 30e-12
 REFINE_AFTER = 150e-12
 REFINE_SPACING = 5e-12
+
+# At ff and an odd M the divider's first output edge from the preset state, 0.40 ns in, stopped the
+# deck on a time step too small at a 3.3 ps largest step. Corners every 2 ps over the first 1 ns
+# of the reference source force finer steps there (doc/failures/loop-ratio-timestep-ff.md).
+START_REFINE = 1e-9
+START_REFINE_SPACING = 2e-12
 
 # The ring bias lines reach the rings through filters of about 1 us, and the switching rings draw
 # another gate current from them than the still rings of the operating point. A line therefore drifts
@@ -63,10 +70,10 @@ CHARGE_MAX_STEP = "3p"
 PUMP_LOCK_LINE = re.compile(r"^pump_lock_(up|down)\s+(\S+)\s*$")
 
 
-def preset_band(corner):
-    """The band whose curve holds 6.0 GHz nearest its middle, the vctrl that the oscillator
-    bench gives for 6.0 GHz in it, the gain there, and the band record for the step model."""
-    target = F_REF * RATIO_N
+def preset_band(corner, ratio=RATIO_N):
+    """The band whose curve holds N f_ref nearest its middle, the vctrl that the oscillator
+    bench gives for N f_ref in it, the gain there, and the band record for the step model."""
+    target = F_REF * ratio
     low, high = 0, BANDS - 1
     middle = {}
     while low < high:
@@ -99,15 +106,15 @@ def preset_band(corner):
     return band, vctrl, gain, line
 
 
-def trim_code(corner, gain, pump):
+def trim_code(corner, gain, pump, ratio=RATIO_N):
     """The pump code nearest the bandwidth target, from the up and down currents of every code."""
     currents = np.asarray(pump, dtype=float).mean(axis=1)
-    wanted = FC_TARGET * 2 * math.pi * RATIO_N / (filter_r1(corner) * gain)
+    wanted = FC_TARGET * 2 * math.pi * ratio / (filter_r1(corner) * gain)
     code = int(np.argmin(np.abs(np.log(currents / wanted))))
     return code, currents[code], wanted
 
 
-def logic_code(corner, band, ladder):
+def logic_code(corner, band, ladder, ratio=RATIO_N):
     """The pump code that the logic picks in this band: its two gain counts, taken here from oscillator runs
     with vctrl on the forcing taps v_lo and v_hi that the pump run measured, through the trim's arithmetic
     with the registers as the model's bring-up leaves them."""
@@ -115,7 +122,7 @@ def logic_code(corner, band, ladder):
     counts = [loop_model.gain_count(oscillator(corner, band, volts / corner.vdd), F_REF) for volts in (v_low, v_high)]
     constant, curvature, table = loop_model.logic_registers()
     try:
-        code, quotient = loop_model.logic_trim_code(*counts, RATIO_N // 2, constant, curvature, table)
+        code, quotient = loop_model.logic_trim_code(*counts, ratio // 2, constant, curvature, table)
     except loop_model.ModelError as error:
         raise measure.MeasureError(f"trim: {error}") from None
     return code, counts, quotient / loop_model.TABLE_ONE
@@ -298,15 +305,15 @@ def charge_currents(skews, charges):
     return float(slopes[1]), float(slopes[0])
 
 
-def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE):
-    """PWL reference from first_edge at F_REF, every edge from t_step on delayed by REFERENCE_STEP.
+def reference_source(path, vdd, first_edge, t_step, t_stop, step=REFERENCE_STEP, edge=REFERENCE_EDGE):
+    """PWL reference from first_edge at F_REF, every edge from t_step on delayed by step.
     Each rising edge carries extra collinear corners, which change nothing in the waveform but
     make ngspice take time points where the detector and the pump switch."""
     points = [(0.0, 0.0)]
     period = 1 / F_REF
     k = 0
     while True:
-        start = first_edge + k * period + (REFERENCE_STEP if first_edge + k * period >= t_step else 0)
+        start = first_edge + k * period + (step if first_edge + k * period >= t_step else 0)
 
         # Every rising edge before t_stop is written, even where its falling edge lies past the end,
         # because a feedback edge without its reference edge drives the pump down to the end of the run.
@@ -321,11 +328,18 @@ def reference_source(path, vdd, first_edge, t_step, t_stop, edge=REFERENCE_EDGE)
 
 
 def write_source(path, points):
+    """PWL reference source, with collinear corners at zero over the start's refinement ahead of its points."""
+    start = [(float(t), 0.0) for t in np.arange(0.0, START_REFINE + START_REFINE_SPACING / 2, START_REFINE_SPACING)]
+    times, volts = np.array(points, dtype=float).T
+    if times[0] != 0.0 or np.any(volts[times <= START_REFINE] != 0.0) or np.interp(START_REFINE, times, volts) != 0.0:
+        raise measure.MeasureError("a reference source must start at zero and stay there over the first "
+                                   f"{START_REFINE * 1e9:g} ns")
+    points = start + [point for point in points if point[0] > START_REFINE]
     body = "\n".join(f"+ {t:.10e} {v:.5f}" for t, v in points)
     path.write_text(f"vref ref_source 0 pwl(\n{body} )\n")
 
 
-def open_loop(corner, name, band, code, vctrl, bias, t_stop, max_step, settling=True):
+def open_loop(corner, name, band, code, vctrl, bias, t_stop, max_step, settling=True, ratio=RATIO_N):
     """The core with its detector off and the filter preset at vctrl: the settled output
     frequency over the last FREQUENCY_WINDOW, the bias presets and drift rates, the first feedback
     rising edge, and the delay from the start of a reference source edge to its crossing at
@@ -333,8 +347,8 @@ def open_loop(corner, name, band, code, vctrl, bias, t_stop, max_step, settling=
     edge = START_REFERENCE_EDGE
     write_source(corner.folder / "ref_source.spice", [(0.0, 0.0), (edge, 0.0), (edge + REFERENCE_EDGE, corner.vdd)])
     (corner.folder / "preset.spice").write_text(preset_lines(vctrl, corner.vdd, bias))
-    corner.run("loop.sp", {"band": band, "icp": code, "pfd_enable": 0, "t_stop": f"{t_stop:.4e}",
-                           "t_max": max_step}, name, raw=True)
+    corner.run("loop.sp", {"band": band, "icp": code, "ratio": ratio_code(ratio), "pfd_enable": 0,
+                           "t_stop": f"{t_stop:.4e}", "t_max": max_step}, name, raw=True)
     data = spice.read_raw(corner.folder / f"{name}.raw")
     t = data["time"]
     level = corner.vdd / 2
@@ -385,14 +399,22 @@ def bias_preset(t, data, t_stop, time_constants):
     return preset, drift
 
 
-def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_MAX_STEP):
+def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_MAX_STEP, ratio=None, step=None):
+    """The closed loop at N = ratio with a reference step of step seconds, each taken from the
+    environment where not given."""
     started = child_cpu()
-    band, vctrl_bench, gain, line = preset_band(corner)
+    ratio = loop_ratio() if ratio is None else ratio
+    step = reference_step() if step is None else step
+    code_of_ratio = ratio_code(ratio)
+    report("ratio_n", ratio)
+    report("reference_step_ps", step * 1e12)
+    print(f"largest time step {max_step}", flush=True)
+    band, vctrl_bench, gain, line = preset_band(corner, ratio)
     pump, ladder = read_pump_log(corner.run("pump_codes.sp", {}, "pump_codes"))
-    bench_code, _, _ = trim_code(corner, gain, pump)
+    bench_code, _, _ = trim_code(corner, gain, pump, ratio)
 
     # the loop runs the code that the logic's rule takes from the gain counts, as the chip does
-    code, counts, wanted = logic_code(corner, band, ladder)
+    code, counts, wanted = logic_code(corner, band, ladder, ratio)
     current = pump[code].mean()
     report("preset_band", band)
     report("bench_vctrl_v", vctrl_bench)
@@ -430,12 +452,12 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
     # edge. The first finds where the switching rings hold the bias lines, and the second times the output
     # with the lines started there, which should leave them still.
     child = child_cpu()
-    lines = open_loop(corner, "open_loop_lines", band, code, vctrl_bench, None, SETTLING_RUN, max_step)
+    lines = open_loop(corner, "open_loop_lines", band, code, vctrl_bench, None, SETTLING_RUN, max_step, ratio=ratio)
     settling = open_loop(corner, "open_loop_settling", band, code, vctrl_bench, lines["bias_preset"], SETTLING_RUN,
-                         max_step)
-    vctrl = vctrl_bench + (F_REF * RATIO_N - settling["frequency"]) / gain
+                         max_step, ratio=ratio)
+    vctrl = vctrl_bench + (F_REF * ratio - settling["frequency"]) / gain
     start = open_loop(corner, "open_loop_edge", band, code, vctrl, settling["bias_preset"], EDGE_RUN, max_step,
-                      settling=False)
+                      settling=False, ratio=ratio)
     for node in BIAS_NODES:
         report(f"{node}_drift_from_op_mv_per_us", lines["bias_drift"][node] * 1e-3, 4)
         report(f"{node}_drift_preset_mv_per_us", settling["bias_drift"][node] * 1e-3, 4)
@@ -447,18 +469,18 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
     # the reference's first edge is placed on the first feedback edge of the open-loop run
     first_edge = start["first_feedback"] - start["reference_delay"]
     t_stop = t_step + after_step
-    reference_source(corner.folder / "ref_source.spice", corner.vdd, first_edge, t_step, t_stop)
+    reference_source(corner.folder / "ref_source.spice", corner.vdd, first_edge, t_step, t_stop, step)
     (corner.folder / "preset.spice").write_text(preset_lines(vctrl, corner.vdd, settling["bias_preset"]))
     child = child_cpu()
-    corner.run("loop.sp", {"band": band, "icp": code, "pfd_enable": 1, "t_stop": f"{t_stop:.4e}",
-                           "t_max": max_step}, "loop", raw=True)
+    corner.run("loop.sp", {"band": band, "icp": code, "ratio": code_of_ratio, "pfd_enable": 1,
+                           "t_stop": f"{t_stop:.4e}", "t_max": max_step}, "loop", raw=True)
     cpu = child_cpu() - child
     report("loop_cpu_s", cpu)
     report("loop_cpu_s_per_100ns", cpu / (t_stop / 100e-9))
 
     data = spice.read_raw(corner.folder / "loop.raw")
-    state = judge_loop(corner, data, t_step, t_stop, vctrl)
-    state.update({"icp_code": code, "band": band})
+    state = judge_loop(corner, data, t_step, t_stop, vctrl, ratio)
+    state.update({"icp_code": code, "band": band, "ratio_code": code_of_ratio, "step": step})
     write_records(corner.folder / "step_state.txt", state)
 
     # model_agreement: the model started from step_state.txt, against phase_after_step.csv
@@ -468,7 +490,7 @@ def loop(corner, t_step=LOOP_STEP_AT, after_step=LOOP_AFTER_STEP, max_step=LOOP_
         model_run.write_step_parameters(corner, band, line, lock_pump, pulse)
         model_after, transistor_after = model_run.step_traces(corner.folder, skew=path_skew)
         report("model_settled_offset_ps", settled_offset(model_after), 4)
-        report("agreement_pct", model_run.agreement(model_after, transistor_after), 4)
+        report("agreement_pct", model_run.agreement(model_after, transistor_after, step), 4)
     except model_run.ModelError as error:
         raise measure.MeasureError(f"model: {error}") from None
 
@@ -548,7 +570,7 @@ def write_records(path, records):
     path.write_text("\n".join(lines) + "\n")
 
 
-def judge_loop(corner, data, t_step, t_stop, vctrl_bench):
+def judge_loop(corner, data, t_step, t_stop, vctrl_bench, ratio=RATIO_N):
     t = data["time"]
     level = corner.vdd / 2
     ref = measure.crossings(t, data["v(ref)"], level, "rise")
@@ -568,7 +590,7 @@ def judge_loop(corner, data, t_step, t_stop, vctrl_bench):
     before = measure.static_phase_error_ps(fb, ref, quiet, t_step - 1e-12)
     report("phase_before_step_ps", before, 4)
 
-    report("lock_error_ppm", measure.lock_error_ppm(out, ref, 24, 20), 4)
+    report("lock_error_ppm", measure.lock_error_ppm(out, ref, ratio, 20), 4)
     report("ref_spur_dbc", measure.ref_spur_dbc(out, F_REF, *window), 4)
     report("power_mw", measure.power_mw(t, -data["i(vsupply)"], corner.vdd, *window), 4)
     report("static_phase_error_ps", abs(measure.static_phase_error_ps(fb, ref, *window)), 4)

@@ -24,8 +24,6 @@ LOGIC_FILES = ["hebilock_registers_pkg.sv", "hebilock_reset_sync.sv", "hebilock_
                "hebilock_ctrl.sv"]
 
 RATIO_CODES = range(5)
-LOOP_RATIO_CODE = 4
-REFERENCE_STEP = 100e-12
 RUN_SECONDS = 600
 
 # the step bench starts its first reference edge this far in, so that a leading feedback edge fits
@@ -266,7 +264,7 @@ def read_step_state(path):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"no step state {path}")
-    names = {"t_step", "phase", "period", "vctrl", "c1", "cp", "icp_code", "band"}
+    names = {"t_step", "phase", "period", "vctrl", "c1", "cp", "icp_code", "band", "ratio_code", "step"}
     state = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split("#", 1)[0].split()
@@ -285,6 +283,10 @@ def read_step_state(path):
         raise ModelError(f"{path}: no {', '.join(missing)}")
     if not state["period"] > 0:
         raise ModelError(f"{path}: period must be positive")
+    if state["ratio_code"] not in RATIO_CODES:
+        raise ModelError(f"{path}: ratio_code {state['ratio_code']:g} is not one of {list(RATIO_CODES)}")
+    if not 0 < state["step"] < 1 / model_params.F_REF / 2:
+        raise ModelError(f"{path}: step {state['step']:g} s lies outside half a reference period")
     return state
 
 
@@ -325,7 +327,8 @@ def control_voltage(vdd, points, frequency):
 
 
 def step_plusargs(parameters, state, edges):
-    """Start of the step bench: the transistor loop's edge phase, and a filter that gives its period."""
+    """Start of the step bench: the transistor loop's ratio, reference step and edge phase, and a filter
+    that gives its period."""
     band = int(state["band"])
     try:
         records = model_params.read(parameters)
@@ -334,12 +337,12 @@ def step_plusargs(parameters, state, edges):
     except model_params.ModelParamsError as error:
         raise ModelError(str(error)) from None
 
-    ratio = 2 * (8 + LOOP_RATIO_CODE)
-    vctrl = control_voltage(vdd, points, ratio / state["period"])
+    code = int(state["ratio_code"])
+    vctrl = control_voltage(vdd, points, 2 * (8 + code) / state["period"])
     first_reference = STEP_START + max(0.0, -state["phase"])
     first_feedback = first_reference + state["phase"]
     return {"model_params": Path(parameters).resolve(), "band": band, "icp": int(state["icp_code"]),
-            "ratio": LOOP_RATIO_CODE, "edges": edges, "step": f"{REFERENCE_STEP * 1e12:.6f}",
+            "ratio": code, "edges": edges, "step": f"{state['step'] * 1e12:.6f}",
             "reference_first_edge": f"{first_reference * 1e12:.6f}",
             "vco_first_edge": f"{first_feedback * 1e12:.6f}",
             "filter_start_time": f"{min(first_reference, first_feedback) * 1e12:.6f}",
@@ -404,8 +407,10 @@ def model_step(parameters, state, edges, folder, skew=0.0):
     return measure.phase_offsets(feedback, reference)[1:]
 
 
-def agreement(model_after, transistor_after, step=REFERENCE_STEP):
+def agreement(model_after, transistor_after, step):
     """Largest difference of the two phase traces after the step, in percent of the step."""
+    if not (math.isfinite(step) and step > 0):
+        raise ModelError(f"a reference step of {step:g} s")
     model_after = np.asarray(model_after, dtype=float)
     transistor_after = np.asarray(transistor_after, dtype=float)
     if model_after.shape != transistor_after.shape or model_after.size == 0:
@@ -429,8 +434,10 @@ def step_traces(folder, parameters=None, skew=0.0):
 
 
 def agreement_pct(folder, parameters=None, skew=0.0):
-    """The model started from the loop bench's step_state.txt against its phase_after_step.csv."""
-    return agreement(*step_traces(folder, parameters, skew))
+    """The model started from the loop bench's step_state.txt against its phase_after_step.csv, in percent
+    of the step that both ran."""
+    step = read_step_state(Path(folder) / "step_state.txt")["step"]
+    return agreement(*step_traces(folder, parameters, skew), step)
 
 
 def main():

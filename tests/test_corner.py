@@ -344,14 +344,15 @@ RUN_END = corner.LOOP_STEP_AT + corner.LOOP_AFTER_STEP
 
 
 def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=corner.LOOP_STEP_AT, t_stop=RUN_END,
-                   preset_lag=None, frequency_error=0.0, tail=None, residual=None, line_drift=None):
+                   preset_lag=None, frequency_error=0.0, tail=None, residual=None, line_drift=None, output=6e9,
+                   step=100e-12):
     # reference stepped by 100 ps at t_step, feedback lagging it by lag and following the step 40 ns later;
     # preset_lag replaces lag over the first half of the run before the step, tail is added to the last
     # edges, residual adds a lag to the edges from 40 ns after the step up to a time, and line_drift
     # ramps vbn up by that rate and vbp down by twice it
     base = 4.05e-9 + 4e-9 * np.arange(int((t_stop - 4.05e-9) / 4e-9) + 1)
-    ref_edges = base + np.where(base >= t_step, 100e-12, 0)
-    fb_edges = base + lag + np.where(base >= t_step + 40e-9, 100e-12, 0)
+    ref_edges = base + np.where(base >= t_step, step, 0)
+    fb_edges = base + lag + np.where(base >= t_step + 40e-9, step, 0)
     if preset_lag is not None:
         fb_edges[base < t_step / 2] += preset_lag - lag
     if tail is not None:
@@ -359,7 +360,7 @@ def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=corner.LOOP_STEP_A
     if residual is not None:
         until, size = residual
         fb_edges[(base >= t_step + 40e-9) & (base < until)] += size
-    out_edges = 4.05e-9 + np.arange(int((t_stop - 4.05e-9) * 6e9) + 1) / (6e9 * (1 + frequency_error))
+    out_edges = 4.05e-9 + np.arange(int((t_stop - 4.05e-9) * output) + 1) / (output * (1 + frequency_error))
     out_edges += spur_amplitude * np.sin(2 * np.pi * 250e6 * out_edges)
     t = np.arange(0, t_stop + 1e-12, 2e-12)
     data = {"time": t, "i(vsupply)": np.full(t.size, -2e-3),
@@ -369,12 +370,13 @@ def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=corner.LOOP_STEP_A
     data["v(xcore.vbp)"] = np.full(t.size, 0.2558) - (0 if line_drift is None else 2 * line_drift * t)
     data["v(ref)"] = square(t, ref_edges, 4e-9)
     data["v(fdiv)"] = square(t, fb_edges, 4e-9)
-    data["v(clk_out)"] = square(t, out_edges, 1 / 6e9)
+    data["v(clk_out)"] = square(t, out_edges, 1 / output)
     return data
 
 
-def judged(tmp_path, capsys, data, vctrl_bench=0.3600, t_stop=RUN_END):
-    state = loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, corner.LOOP_STEP_AT, t_stop, vctrl_bench)
+def judged(tmp_path, capsys, data, vctrl_bench=0.3600, t_stop=RUN_END, ratio=24):
+    state = loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, corner.LOOP_STEP_AT, t_stop, vctrl_bench,
+                            ratio)
     out = capsys.readouterr().out
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
     return state, figures, out
@@ -509,11 +511,13 @@ class RecordingCorner:
 
 
 def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("LOOP_RATIO", raising=False)
+    monkeypatch.delenv("LOOP_STEP_PS", raising=False)
     recording = RecordingCorner(tmp_path)
     pump = np.array([[20e-6 * 1.17 ** k] * 2 for k in range(16)])
     open_runs = []
 
-    def open_loop(_corner, name, band, code, vctrl, bias, t_stop, max_step, settling=True):
+    def open_loop(_corner, name, band, code, vctrl, bias, t_stop, max_step, settling=True, ratio=24):
         open_runs.append((name, vctrl, t_stop, max_step))
         result = {"first_feedback": 4.1e-9, "reference_delay": 50e-12}
         if settling:
@@ -521,9 +525,9 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
                            "bias_drift": {"vbn": 300.0, "vbp": -600.0}})
         return result
 
-    monkeypatch.setattr(loop, "preset_band", lambda _corner: (6, 0.373, 3.68e9, np.array([5.5e9, 6.0e9, 6.5e9])))
+    monkeypatch.setattr(loop, "preset_band", lambda _corner, _ratio: (6, 0.373, 3.68e9, np.array([5.5e9, 6.0e9, 6.5e9])))
     monkeypatch.setattr(loop, "read_pump_log", lambda _log: (pump, LADDER))
-    monkeypatch.setattr(loop, "logic_code", lambda _corner, _band, _ladder: (6, [2932, 3137], 2.0))
+    monkeypatch.setattr(loop, "logic_code", lambda _corner, _band, _ladder, _ratio: (6, [2932, 3137], 2.0))
     monkeypatch.setattr(loop, "open_loop", open_loop)
     monkeypatch.setattr(loop.spice, "read_raw", lambda _path: synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12,
                                                                              vctrl_settled=0.3785))

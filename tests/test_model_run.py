@@ -122,17 +122,23 @@ def test_an_unlocked_ratio_prints_its_lock_time_and_no_loop_figures(monkeypatch,
 
 def test_agreement_is_the_largest_difference_over_the_step():
     model = np.array([-100e-12, -60e-12, -20e-12, 5e-12, 2e-12])
-    assert model_run.agreement(model, model) == 0
+    assert model_run.agreement(model, model, 100e-12) == 0
     shifted = model.copy()
     shifted[3] += 7e-12
-    assert model_run.agreement(model, shifted) == pytest.approx(7.0)
+    assert model_run.agreement(model, shifted, 100e-12) == pytest.approx(7.0)
     shifted[3] -= 14e-12
-    assert model_run.agreement(model, shifted) == pytest.approx(7.0)
-    assert model_run.agreement(shifted, model) == pytest.approx(7.0)
+    assert model_run.agreement(model, shifted, 100e-12) == pytest.approx(7.0)
+    assert model_run.agreement(shifted, model, 100e-12) == pytest.approx(7.0)
+
+    # the same 7 ps against a 150 ps step
+    assert model_run.agreement(shifted, model, 150e-12) == pytest.approx(7.0 / 1.5)
     with pytest.raises(model_run.ModelError):
-        model_run.agreement(model, model[:-1])
+        model_run.agreement(model, model[:-1], 100e-12)
     with pytest.raises(model_run.ModelError):
-        model_run.agreement(model, np.where(model > 0, np.nan, model))
+        model_run.agreement(model, np.where(model > 0, np.nan, model), 100e-12)
+    for step in (0.0, -100e-12, float("nan")):
+        with pytest.raises(model_run.ModelError, match="reference step"):
+            model_run.agreement(model, shifted, step)
 
 
 def test_model_locks_to_the_ratio_it_is_given(core_bench):
@@ -201,7 +207,7 @@ def test_icarus_and_verilator_give_the_same_edges(core_bench, tmp_path):
 def step_case(folder, phase=6e-12, period=4e-9, t_step=500e-9):
     folder.mkdir(parents=True, exist_ok=True)
     records = {"t_step": t_step, "phase": phase, "period": period, "vctrl": 0.3689, "c1": 0.3689, "cp": 0.3689,
-               "icp_code": 5, "band": 5}
+               "icp_code": 5, "band": 5, "ratio_code": 4, "step": 100e-12}
     (folder / "step_state.txt").write_text("".join(f"{k} {v}\n" for k, v in records.items()))
     shutil.copy(HAND_TT, folder / "model_params.txt")
     return records
@@ -244,6 +250,14 @@ def test_agreement_fails_without_its_inputs(tmp_path):
     lines = HAND_TT.read_text().splitlines()
     (folder / "model_params.txt").write_text("\n".join(l for l in lines if not l.startswith("band 5 ")) + "\n")
     with pytest.raises(model_run.ModelError, match="no band 5 record"):
+        model_run.agreement_pct(folder)
+    good = (folder / "step_state.txt").read_text()
+    for record, value in (("ratio_code", "7"), ("step", "0"), ("step", "3e-9")):
+        (folder / "step_state.txt").write_text(re.sub(rf"^{record} .*$", f"{record} {value}", good, flags=re.M))
+        with pytest.raises(model_run.ModelError, match=record):
+            model_run.agreement_pct(folder)
+    (folder / "step_state.txt").write_text(re.sub(r"^step .*\n", "", good, flags=re.M))
+    with pytest.raises(model_run.ModelError, match="no step"):
         model_run.agreement_pct(folder)
     (folder / "step_state.txt").write_text("t_step 5e-7\nphase 6e-12\n")
     with pytest.raises(model_run.ModelError, match="no "):
