@@ -540,6 +540,34 @@ def preset_lines(vctrl, vdd, bias=None):
     return "".join(f".ic v({node})={value}\n" for node, value in volts.items())
 
 
+def lock_errors(out, ref, ratio):
+    """Start of every reference period whose N clk_out periods the edges cover, and the error of
+    those N periods against it in ppm, as the lock row takes it."""
+    out = np.asarray(out, dtype=float)
+    ref = np.asarray(ref, dtype=float)
+    if ref.size < 2 or out.size <= ratio or np.any(np.diff(out) <= 0) or np.any(np.diff(ref) <= 0):
+        raise measure.MeasureError(f"{out.size} clk_out and {ref.size} reference edges cannot give a lock trace")
+    starts, errors = [], []
+    for k in range(ref.size - 1):
+        first = int(np.searchsorted(out, ref[k]))
+        if first + ratio >= out.size:
+            break
+        if out[first] >= ref[k + 1]:
+            raise measure.MeasureError(f"no clk_out edge in the reference period at {ref[k]:g} s")
+        starts.append(ref[k])
+        errors.append(((out[first + ratio] - out[first]) / (ref[k + 1] - ref[k]) - 1) * 1e6)
+    if not starts:
+        raise measure.MeasureError("the clk_out edges cover no reference period")
+    return np.array(starts), np.array(errors)
+
+
+def lock_trace(path, out, ref, ratio):
+    """lock_after_step.csv, the lock row's error in every reference period after the step."""
+    starts, errors = lock_errors(out, ref, ratio)
+    np.savetxt(path, np.column_stack([starts, errors]), delimiter=",",
+               header=f"reference edge s, error of {ratio} clk_out periods against the reference period ppm")
+
+
 def step_state(t, traces, ref, fb, t_step):
     """Loop state at the last reference edge before the step: edge phase, feedback period and the
     filter voltages there. t_step is where the first delayed reference edge would have come."""
@@ -591,6 +619,7 @@ def judge_loop(corner, data, t_step, t_stop, vctrl_bench, ratio=RATIO_N):
     report("phase_before_step_ps", before, 4)
 
     report("lock_error_ppm", measure.lock_error_ppm(out, ref, ratio, 20), 4)
+    lock_trace(corner.folder / "lock_after_step.csv", out, ref[ref > t_step], ratio)
     report("ref_spur_dbc", measure.ref_spur_dbc(out, F_REF, *window), 4)
     report("power_mw", measure.power_mw(t, -data["i(vsupply)"], corner.vdd, *window), 4)
     report("static_phase_error_ps", abs(measure.static_phase_error_ps(fb, ref, *window)), 4)

@@ -200,3 +200,35 @@ def test_the_model_takes_the_decks_step(monkeypatch, tmp_path, capsys, step_ps):
     # the model's step plusarg in ps is the same, and agreement is taken against it
     assert float(plusargs["step"]) * 1e-12 == pytest.approx(deck_step, abs=1e-15)
     assert float(figures["agreement_pct"]) == pytest.approx(6.0 / step_ps * 100, rel=1e-3)
+
+
+def test_lock_trace_of_a_known_frequency_offset(tmp_path, capsys):
+    # 30 ppm fast at 5 GHz, as the row reads it, in every reference period after the step
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, frequency_error=30e-6, output=5e9)
+    judged(tmp_path, capsys, data, ratio=20)
+    trace = np.loadtxt(tmp_path / "lock_after_step.csv", delimiter=",")
+    assert trace[0, 0] > corner.LOOP_STEP_AT
+    assert trace.shape[0] >= 95
+    assert np.allclose(trace[:, 1], -30.0, atol=0.5)
+
+
+def test_lock_errors_take_n_periods_in_either_direction():
+    ref = 4e-9 * np.arange(6)
+    slow = np.arange(200) / (5e9 * (1 - 50e-6))
+    fast = np.arange(200) / (5e9 * (1 + 50e-6))
+    assert np.allclose(loop.lock_errors(slow, ref, 20)[1], 50.0, atol=0.01)
+    assert np.allclose(loop.lock_errors(fast, ref, 20)[1], -50.0, atol=0.01)
+    assert np.allclose(loop.lock_errors(fast, ref, 24)[1], 0.2e6 - 50.0 * 1.2, rtol=1e-3)
+
+
+def test_lock_errors_missing_or_garbled_edges_fail():
+    ref = 4e-9 * np.arange(6)
+    out = np.arange(200) / 5e9
+    with pytest.raises(loop.measure.MeasureError):
+        loop.lock_errors(out[:10], ref, 20)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.lock_errors(out[::-1], ref, 20)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.lock_errors(out, ref[:1], 20)
+    with pytest.raises(loop.measure.MeasureError, match="no clk_out edge"):
+        loop.lock_errors(np.concatenate([out[:5], 30e-9 + out[:100]]), ref, 20)

@@ -1,7 +1,8 @@
 # Closed loop on transistors
 
-The closed-loop deck benches/loop.sp holds the whole core at N = 24 (ratio 4, 6.0 GHz) with every
-analog block on transistors. The reference enters through 1 kOhm with 25 ps edges, clk_out drives the
+The closed-loop deck benches/loop.sp holds the whole core at one ratio N = 2M of 16 to 24 with every
+analog block on transistors. The sign-off runs it at N = 24 (ratio code 4, 6.0 GHz) with a 100 ps
+reference step, and the text below gives the figures of that bench unless it names another ratio. The reference enters through 1 kOhm with 25 ps edges, clk_out drives the
 specified 20 fF, and fcnt drives 0.6 fF in place of the counter flip-flop's clock pin. The logic's
 outputs do not change once it has released the loop, so they are sources behind 1 kOhm at the levels
 it holds in lock: en high, cal and the forcing inputs low, pfd_en high, and the band and trim codes
@@ -9,17 +10,35 @@ found below. The logic's own lock detection is exercised around the model by the
 
 The loop starts as close to lock as the bench can place it, so that the whole run after the
 reference step is the loop's response to that step. The preset puts C1 on the vctrl where the deck's
-own oscillator runs at 6.0 GHz, the ring bias on its settled level and the first feedback edge on the
+own oscillator runs at N·f_ref, the ring bias on its settled level and the first feedback edge on the
 first reference edge.
+
+## Ratio and reference step
+
+`make loop CORNER=c RATIO=n STEP_PS=s` passes the ratio and the step to scripts/corner.py through the
+environment. Without them the bench runs the sign-off's N = 24 and 100 ps.
+
+| Variable | Make variable | Values | Default |
+|---|---|---|---|
+| LOOP_RATIO | RATIO | 16, 18, 20, 22 or 24 | 24 |
+| LOOP_STEP_PS | STEP_PS | above 0 and at most 1000 ps | 100 |
+
+A value outside these fails the bench before any run. The ratio sets the ratio code M − 8 on the
+deck's ratio inputs, the target frequency N·f_ref of the band search, the bench vctrl, the preset and
+the settled_vctrl row, the modulus M of the logic's trim and the bench's own trim rule, and the count
+of clk_out periods in the lock row. The figure windows are whole reference cycles and do not change.
+The bench writes the ratio code and the step into step_state.txt, and the model takes both from
+there, so that the model's step is always the one that the deck ran. The run folder of `make loop`
+is build/loop/CORNER_nRATIO, so that two runs can share the machine.
 
 ## Procedure
 
 The corner script (scripts/corner.py, bench loop) runs these steps at each corner.
 
 1. Band. A binary search over the band code at 0.50·VDD, on benches/vco_band.sp, finds the first
-   band at or below 6.0 GHz, and the nearer of it and its neighbour is kept. Each oscillator run
+   band at or below N·f_ref, and the nearer of it and its neighbour is kept. Each oscillator run
    stops at the ninth rising edge of tap0, where its frequency is taken.
-2. Bench vctrl. The chosen band is simulated at 0.30 and 0.70·VDD, and vctrl for 6.0 GHz is
+2. Bench vctrl. The chosen band is simulated at 0.30 and 0.70·VDD, and vctrl for N·f_ref is
    interpolated. Two more runs, at that vctrl and 12 mV above it, give the local gain.
 3. Trim code. All 16 pump codes are simulated with the bias block in one run
    (benches/pump_codes.sp), which also reads the forcing taps v_lo and v_hi of the ladder. The loop
@@ -43,14 +62,16 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    moved by as much, which also takes off the kick. The time constant is the filter's resistor times
    its capacitor, read from the netlist at the corner's rscale and cscale. The second run starts the
    lines at these presets, and its output frequency over the last 8 ns, against the local gain, moves
-   the preset vctrl onto 6.0 GHz. Its own drift rates refine the presets in the same way
+   the preset vctrl onto N·f_ref. Its own drift rates refine the presets in the same way
    (doc/failures/loop-preset-offset.md, doc/failures/bias-line-preset-switching-level.md).
 6. Edge run. A 5 ns open-loop run from the final preset gives the first rising edge of fdiv and the
    delay of a reference edge through its 1 kOhm. The reference's first edge is placed on that fdiv
    edge.
-7. Transient. The reference runs at 250 MHz, every edge from 40 ns on is delayed by 100 ps, and the
-   run ends at 440 ns, with trapezoidal integration and a 3.3 ps largest step (50 steps a cycle at
-   6 GHz). The model starts from the loop's state at the step, so the loop needs only ten reference
+7. Transient. The reference runs at 250 MHz, every edge from 40 ns on is delayed by the step, and
+   the run ends at 440 ns, with trapezoidal integration and a 3.3 ps largest step at every ratio (50
+   steps a cycle at 6 GHz, 75 at 4 GHz). Every reference source of the deck also carries corners at
+   zero every 2 ps over the first nanosecond, where the divider makes its first edge from the preset
+   state (doc/failures/loop-ratio-timestep-ff.md). The model starts from the loop's state at the step, so the loop needs only ten reference
    cycles past its preset before it. The 100 cycles after the step hold 75 for the step to settle
    (300 ns) and the 25 of the 100 ns figure window, whose last 20 give the lock row. Every length is
    whole reference cycles, and every rising reference edge before the end is written
@@ -79,6 +100,7 @@ a smaller step. `make loop-mismatch` runs the sign-off bench with offsets (see R
 
 | Figure | Definition |
 |---|---|
+| ratio_n, reference_step_ps | the ratio and the reference step that the bench ran |
 | gain_count_low, gain_count_high | the logic's gain counts from the oscillator runs on the forcing taps |
 | trim_relative_current | the quotient c·M/Δ_lock that the trim matches against the pump table |
 | logic_icp_code | the code that the logic would set from those counts |
@@ -91,12 +113,12 @@ a smaller step. `make loop-mismatch` runs the sign-off bench with offsets (see R
 | model_pump_offset_ps | fdiv minus ref at which the model's pump alone leaves no net charge |
 | model_path_skew_ps | the model detector's reference path delay over its feedback path, zero_charge_skew_ps less model_pump_offset_ps |
 | model_settled_offset_ps | mean fdiv minus ref of the model's step run over its last 25 reference edges |
-| lock_error_ppm | largest error of the time of 24 clk_out periods against the reference period, over the last 20 reference cycles |
+| lock_error_ppm | largest error of the time of N clk_out periods against the reference period, over the last 20 reference cycles |
 | ref_spur_dbc | sideband at 250 MHz from the clk_out edge times over the last 100 ns, as narrow-band phase modulation |
 | power_mw | mean supply power over the last 100 ns, with the buffer and its load |
 | static_phase_error_ps | magnitude of the mean fdiv minus ref edge time over the last 100 ns |
 | settled_vctrl_v | mean vctrl over the last 100 ns |
-| vctrl_offset_mv | settled_vctrl_v minus the preset vctrl, the vctrl for 6.0 GHz from the settling run (row settled_vctrl, within ±2 mV) |
+| vctrl_offset_mv | settled_vctrl_v minus the preset vctrl, the vctrl for N·f_ref from the settling run (row settled_vctrl, within ±2 mV) |
 | vbn_drift_from_op_mv_per_us, vbp_drift_from_op_mv_per_us | drift rate of each bias line in the first open-loop run, from its operating point |
 | vbn_drift_preset_mv_per_us, vbp_drift_preset_mv_per_us | the same in the second run, from the presets |
 | preset_vbn_v, preset_vbp_v | the bias lines' presets of the edge run and the transient |
@@ -121,6 +143,8 @@ starts its own response to the same step. step_state.txt has one record a line, 
 | vctrl, c1, cp | filter voltages at that edge |
 | icp_code | pump trim code |
 | band | band code |
+| ratio_code | ratio code, M − 8 |
+| step | reference step |
 
 ## Static phase error
 
