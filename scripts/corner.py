@@ -27,10 +27,11 @@ REFERENCE_STEP = 100e-12
 REFERENCE_STEP_LIMIT = 1e-9
 
 # The model starts from the loop's measured state at the step, so the loop runs only ten reference
-# cycles before it. Every length is whole reference cycles, so that the figure window averages whole
+# cycles before it. At ff the loop leaves its last plateau about 340 ns after the step, so the step
+# has 100 cycles to settle before the figure window (doc/failures/loop-lock-ff-plateau.md). Every length is whole reference cycles, so that the figure window averages whole
 # cycles and the run ends at the reference phase where it started.
 LOOP_CYCLES_BEFORE_STEP = 10
-STEP_SETTLING_CYCLES = 75
+STEP_SETTLING_CYCLES = 100
 FIGURE_WINDOW_CYCLES = 25
 LOOP_STEP_AT = LOOP_CYCLES_BEFORE_STEP / F_REF
 STEP_SETTLING = STEP_SETTLING_CYCLES / F_REF

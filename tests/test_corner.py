@@ -385,7 +385,7 @@ def judged(tmp_path, capsys, data, vctrl_bench=0.3600, t_stop=RUN_END, ratio=24)
 def test_loop_timing_holds_the_lock_window_after_the_settling():
     # ten reference cycles before the step and 110 in all
     assert corner.LOOP_STEP_AT == pytest.approx(10 / corner.F_REF)
-    assert RUN_END == pytest.approx(440e-9)
+    assert RUN_END == pytest.approx(540e-9)
     assert corner.LOOP_AFTER_STEP - corner.FIGURE_WINDOW == pytest.approx(corner.STEP_SETTLING)
     for length in (corner.LOOP_STEP_AT, corner.STEP_SETTLING, corner.FIGURE_WINDOW):
         assert length * corner.F_REF == pytest.approx(round(length * corner.F_REF), abs=1e-9)
@@ -396,11 +396,11 @@ def test_loop_timing_holds_the_lock_window_after_the_settling():
 
 def test_judge_loop_reads_the_bias_lines_change(tmp_path, capsys):
     # vbn rises by 300 V/s and vbp falls by twice that, so each line's change between the means of the
-    # first 20 ns and of the last 100 ns is the rate times the 380 ns between the windows' middles
+    # first 20 ns and of the last 100 ns is the rate times the 480 ns between the windows' middles
     _, figures, _ = judged(tmp_path, capsys, synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3612,
                                                             line_drift=300.0))
-    assert figures["vbn_change_mv"] == pytest.approx(300.0 * 380e-9 * 1e3, rel=1e-3)
-    assert figures["vbp_change_mv"] == pytest.approx(-600.0 * 380e-9 * 1e3, rel=1e-3)
+    assert figures["vbn_change_mv"] == pytest.approx(300.0 * 480e-9 * 1e3, rel=1e-3)
+    assert figures["vbp_change_mv"] == pytest.approx(-600.0 * 480e-9 * 1e3, rel=1e-3)
     _, still, _ = judged(tmp_path, capsys, synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3612))
     assert still["vbn_change_mv"] == pytest.approx(0.0, abs=1e-9)
 
@@ -434,7 +434,7 @@ def test_judge_loop_known_figures(tmp_path, capsys):
     assert state["vctrl"] == pytest.approx(0.3612)
     trace = np.loadtxt(tmp_path / "phase_after_step.csv", delimiter=",")
     assert trace[0, 0] == pytest.approx(20.05e-9, abs=1e-12)
-    assert trace[-1, 0] == pytest.approx(436.15e-9, abs=1e-12)
+    assert trace[-1, 0] == pytest.approx(536.15e-9, abs=1e-12)
 
 
 def test_judge_loop_leading_feedback_reads_the_same_magnitude(tmp_path, capsys):
@@ -461,18 +461,18 @@ def test_judge_loop_lock_error_of_a_known_frequency_offset(tmp_path, capsys):
 
 
 def test_judge_loop_late_settling_is_reported(tmp_path, capsys):
-    # 3 ps of residual lag up to 348 ns, so that the phase settles at the edge of 348.15 ns, 8.15 ns into
-    # the figure window that starts at 340 ns
-    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(348e-9, 3e-12))
+    # 3 ps of residual lag up to 448 ns, so that the phase settles at the edge of 448.15 ns, 8.15 ns into
+    # the figure window that starts at 440 ns
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(448e-9, 3e-12))
     _, figures, out = judged(tmp_path, capsys, data)
-    assert figures["settle_1ps_ns"] == pytest.approx(308.15, abs=0.06)
+    assert figures["settle_1ps_ns"] == pytest.approx(408.15, abs=0.06)
     late = re.search(r"the phase settles ([0-9.]+) ns into the figure window", out)
     assert late and float(late.group(1)) == pytest.approx(8.15, abs=0.06)
 
     # settled 4 ns before the window, nothing is said
-    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(336e-9, 3e-12))
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(436e-9, 3e-12))
     _, figures, out = judged(tmp_path, capsys, data)
-    assert figures["settle_1ps_ns"] == pytest.approx(296.15, abs=0.06)
+    assert figures["settle_1ps_ns"] == pytest.approx(396.15, abs=0.06)
     assert "into the figure window" not in out
 
 
@@ -591,19 +591,19 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
     assert open_runs[1][1] == pytest.approx(0.373, abs=1e-9)
     assert open_runs[2][1] == pytest.approx(0.373 + 20e6 / 3.68e9, abs=1e-9)
 
-    # one closed-loop transient of 440 ns
+    # one closed-loop transient of 540 ns
     closed = [params for template, params, name in recording.runs if name == "loop"]
     assert len(closed) == 1
-    assert float(closed[0]["t_stop"]) == pytest.approx(440e-9, rel=1e-4)
+    assert float(closed[0]["t_stop"]) == pytest.approx(540e-9, rel=1e-4)
     assert closed[0]["pfd_enable"] == 1
 
     # the reference, first rising at 4.05 ns, is delayed once, from its edge at 40.05 ns, and its last
-    # edge is the one at 436.15 ns
+    # edge is the one at 536.15 ns
     times, volts = read_source(tmp_path / "ref_source.spice")
-    fine = np.arange(0, 440e-9, 0.1e-12)
+    fine = np.arange(0, 540e-9, 0.1e-12)
     rises = loop.measure.crossings(fine, np.interp(fine, times, volts), 0.35, "rise")
     assert rises[0] == pytest.approx(4.05e-9 + 12.5e-12, abs=1e-15)
-    assert rises[-1] == pytest.approx(436.15e-9 + 12.5e-12, abs=1e-15)
+    assert rises[-1] == pytest.approx(536.15e-9 + 12.5e-12, abs=1e-15)
     late = np.flatnonzero(np.abs(np.diff(rises) - 4e-9) > 1e-15)
     assert late.size == 1 and rises[late[0] + 1] == pytest.approx(40.15e-9 + 12.5e-12, abs=1e-15)
 

@@ -10,7 +10,7 @@ import corner  # noqa: E402
 import loop  # noqa: E402
 import model_run  # noqa: E402
 import spice  # noqa: E402
-from test_corner import LADDER, RecordingCorner, judged, read_source, synthetic_loop  # noqa: E402
+from test_corner import LADDER, RUN_END, RecordingCorner, judged, read_source, synthetic_loop  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND_TT = ROOT / "tests" / "cases" / "model_params_hand_tt.txt"
@@ -192,7 +192,7 @@ def test_the_model_takes_the_decks_step(monkeypatch, tmp_path, capsys, step_ps):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 
     # the deck's step, read from the reference source that it ran
-    spacing = np.diff(rises(tmp_path / "ref_source.spice", 440e-9))
+    spacing = np.diff(rises(tmp_path / "ref_source.spice", RUN_END))
     deck_step = spacing.max() - 4e-9
     assert deck_step == pytest.approx(step_ps * 1e-12, abs=1e-15)
     assert np.sum(np.abs(spacing - 4e-9) > 1e-15) == 1

@@ -134,7 +134,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/:
 
 | Target | Run | Record |
 |---|---|---|
-| make loop CORNER=tt | the loop bench through signoff at one corner | doc/loop.md |
+| make loop CORNER=tt RATIO=24 STEP_PS=100 | the loop bench through signoff at one corner, ratio and reference step | doc/loop.md |
 | make loop-long CORNER=tt | the loop bench's code run to 1 µs outside signoff | doc/loop.md |
 | make loop-mismatch CORNER=tt | the loop bench with every device's offset under the fixed seed 7, outside signoff | doc/loop.md |
 | make divider-tracking | the divider sweep's free-running tracking and bias currents, nominal and sixteen seeds, both ends, at the three corners | doc/divider_lock.md |
