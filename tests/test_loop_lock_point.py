@@ -199,7 +199,7 @@ def test_settled_offset_is_the_mean_of_the_last_window():
 def step_case(folder, up=None, down=None):
     folder.mkdir(parents=True, exist_ok=True)
     records = {"t_step": 500e-9, "phase": 0.0, "period": 4e-9, "vctrl": 0.3689, "c1": 0.3689, "cp": 0.3689,
-               "icp_code": 5, "band": 5}
+               "icp_code": 5, "band": 5, "ratio_code": 4, "step": 100e-12}
     (folder / "step_state.txt").write_text("".join(f"{k} {v}\n" for k, v in records.items()))
     lines = HAND_TT.read_text().splitlines()
     if up is not None:

@@ -68,12 +68,13 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    delay of a reference edge through its 1 kOhm. The reference's first edge is placed on that fdiv
    edge.
 7. Transient. The reference runs at 250 MHz, every edge from 40 ns on is delayed by the step, and
-   the run ends at 440 ns, with trapezoidal integration and a 3.3 ps largest step at every ratio (50
+   the run ends at 540 ns, with trapezoidal integration and a 3.3 ps largest step at every ratio (50
    steps a cycle at 6 GHz, 75 at 4 GHz). Every reference source of the deck also carries corners at
    zero every 2 ps over the first nanosecond, where the divider makes its first edge from the preset
    state (doc/failures/loop-ratio-timestep-ff.md). The model starts from the loop's state at the step, so the loop needs only ten reference
-   cycles past its preset before it. The 100 cycles after the step hold 75 for the step to settle
-   (300 ns) and the 25 of the 100 ns figure window, whose last 20 give the lock row. Every length is
+   cycles past its preset before it. The 125 cycles after the step hold 100 for the step to settle
+   (400 ns) and the 25 of the 100 ns figure window, whose last 20 give the lock row. At ff the loop
+   leaves its last plateau about 340 ns after the step (doc/failures/loop-lock-ff-plateau.md). Every length is
    whole reference cycles, and every rising reference edge before the end is written
    (doc/failures/loop-run-end-reference.md). Every rising reference edge carries corners every 5 ps
    from 30 ps before to 150 ps after it, which force finer steps where the detector and pump switch
@@ -93,8 +94,8 @@ one ring tap low. The operating point is solved with these nodes held.
 
 `make loop` runs the bench at one corner through signoff. `make loop-long` runs the same bench outside
 signoff to 1 µs (step at 40 ns, 960 ns after it) in build/loop_long/CORNER, and
-`python3 scripts/loop_long.py CORNER --after 332e-9 --max-step 2p` repeats the bench's own run with
-a smaller step. `make loop-mismatch` runs the sign-off bench with offsets (see Run with offsets).
+`python3 scripts/loop_long.py CORNER --after 500e-9 --max-step 2p` repeats the bench's own run with
+a smaller step. Both take RATIO and STEP_PS as `make loop` does. `make loop-mismatch` runs the sign-off bench with offsets (see Run with offsets).
 
 ## Figures
 
@@ -208,7 +209,7 @@ missed most of the offset.
 
 ## Run with offsets
 
-`make loop-mismatch CORNER=c` runs the sign-off bench of 440 ns outside signoff, with every device's
+`make loop-mismatch CORNER=c` runs the sign-off bench outside signoff, with every device's
 threshold offset drawn at the seed LOOP_MISMATCH_SEED of the Makefile, 7. The corner header carries
 `.option seed=7`, and every deck that the bench runs, the loop deck and each block deck, gets
 mismatch = 1. A deck without a mismatch parameter fails to render rather than run without offsets.
@@ -249,6 +250,19 @@ draw read -44.1 ps, of which the follower's offset made all but about 4 ps
 because its pump and detector come from other draws than the loop deck's.
 
 ## Results
+
+### Runs at N = 16 and 20, and at ff with the longer settling
+
+These figures come from `make loop CORNER=c RATIO=n`, that is `signoff sim signoff/hebilock.toml loop
+--corner c` with LOOP_RATIO set (schematic, the model for agreement_pct), at mismatch 0, two runs at a
+time beside the runs of other work at a load of about 4 to 8 on the 8 cores. The runs at ff and at ss
+with N = 16 ran the 440 ns bench of commit 3baae39. The others ran the 540 ns bench of commit 2076bc6,
+whose step has 100 cycles to settle, and the last column is that bench at N = 24 at ff, run outside
+signoff as `python3 scripts/loop_long.py ff --after 500e-9`, which gives it the same length.
+
+RESULTS_TABLE
+
+RESULTS_TEXT
 
 ### Runs with the trim on the filter's charge
 
@@ -640,7 +654,8 @@ at tt with a 2 ps largest step and chgtol at 1e-16 (`python3 scripts/loop_long.p
 The present deck therefore agrees with the finer step where the old one drifted, and that drift
 was an error of the old deck's time steps (doc/failures/loop-step-tail.md).
 
-`make loop-long` (1 µs) has not been run on this version of the circuit.
+`make loop-long` (1 µs) has not been run on this version of the circuit. The runs of 540 and 624 ns at
+ff in doc/failures/loop-lock-ff-plateau.md are the longest since.
 
 ## CPU time
 
