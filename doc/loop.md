@@ -262,7 +262,25 @@ signoff as `python3 scripts/loop_long.py ff --after 500e-9`, which gives it the 
 
 RESULTS_TABLE
 
-RESULTS_TEXT
+Every row is met at every ratio and corner that ran. The loop settles at 1.3 to 3.1 ps of static phase
+error at N = 16 and 20, against 2.1 to 10.2 ps at N = 24 in the runs below, and its spur lies 4 to
+10 dB lower. At ss agreement_pct reads 11.1 and 11.2%, above the architecture's aim of 10% and within
+the specification's 20%. There the transistors take back the step faster than the model, and the
+largest difference is -11.2 ps at the eighth and ninth reference edges after the step, 32 to 36 ns,
+where the model's trace reads -14.6 and -8.8 ps. The traces lie within 1.2 ps of each other again by the twentieth edge. This
+has not been traced further.
+
+At N = 18 and 22 only the open-loop deck of doc/failures/loop-ratio-timestep-ff.md has run, at ff.
+
+The ff column at N = 24 is the run behind doc/failures/loop-lock-ff-plateau.md. The 440 ns bench
+would have read its lock row from the 20 reference periods 320 to 396 ns after the step, where the
+same run reads 63.5 ppm, the figure of the sign-off run of commit 242ec0b (65.5 ppm). With 100 cycles
+to settle the row reads 4.63 ppm.
+
+The CPU of the 540 ns bench lies between 1185 and 1246 s where it ran, 19.8 to 20.8 CPU-minutes,
+within the 25 minutes of the architecture's table. At ff the transient took 175 s a 100 ns at
+N = 24 and 197 s at N = 16 in the 440 ns bench. The figures of the sign-off run at N = 24 at tt and
+ss with the 540 ns bench are those of the next sign-off run.
 
 ### Runs with the trim on the filter's charge
 
