@@ -28,8 +28,9 @@ REFERENCE_STEP_LIMIT = 1e-9
 
 # The model starts from the loop's measured state at the step, so the loop runs only ten reference
 # cycles before it. At ff the loop leaves its last plateau about 340 ns after the step, so the step
-# has 100 cycles to settle before the figure window (doc/failures/loop-lock-ff-plateau.md). Every length is whole reference cycles, so that the figure window averages whole
-# cycles and the run ends at the reference phase where it started.
+# has 100 cycles to settle before the figure window (doc/failures/loop-lock-ff-plateau.md). Every
+# length is whole reference cycles, so that the figure window averages whole cycles and the run ends
+# at the reference phase where it started.
 LOOP_CYCLES_BEFORE_STEP = 10
 STEP_SETTLING_CYCLES = 100
 FIGURE_WINDOW_CYCLES = 25
@@ -43,6 +44,7 @@ LOOP_AFTER_STEP = STEP_SETTLING + FIGURE_WINDOW
 # (doc/failures/loop-ratio-timestep-ff.md).
 LOOP_MAX_STEP = "3.3p"
 LOOP_STEPS_PER_CYCLE = 50
+
 
 class Corner:
     """What signoff hands a command bench: the corner header, the leaf cells and a run folder."""

@@ -525,7 +525,8 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
                            "bias_drift": {"vbn": 300.0, "vbp": -600.0}})
         return result
 
-    monkeypatch.setattr(loop, "preset_band", lambda _corner, _ratio: (6, 0.373, 3.68e9, np.array([5.5e9, 6.0e9, 6.5e9])))
+    curve = np.array([5.5e9, 6.0e9, 6.5e9])
+    monkeypatch.setattr(loop, "preset_band", lambda _corner, _ratio: (6, 0.373, 3.68e9, curve))
     monkeypatch.setattr(loop, "read_pump_log", lambda _log: (pump, LADDER))
     monkeypatch.setattr(loop, "logic_code", lambda _corner, _band, _ladder, _ratio: (6, [2932, 3137], 2.0))
     monkeypatch.setattr(loop, "open_loop", open_loop)

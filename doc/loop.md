@@ -255,16 +255,33 @@ because its pump and detector come from other draws than the loop deck's.
 
 These figures come from `make loop CORNER=c RATIO=n`, that is `signoff sim signoff/hebilock.toml loop
 --corner c` with LOOP_RATIO set (schematic, the model for agreement_pct), at mismatch 0, two runs at a
-time beside the runs of other work at a load of about 4 to 8 on the 8 cores. The runs at ff and at ss
-with N = 16 ran the 440 ns bench of commit 3baae39. The others ran the 540 ns bench of commit 2076bc6,
+time beside the runs of other work at a load of about 4 to 8 on the 8 cores. The runs at ff at N = 16
+and 20 and at ss at N = 16 ran the 440 ns bench of commit 3baae39. The others ran the 540 ns bench of commit 2076bc6,
 whose step has 100 cycles to settle, and the last column is that bench at N = 24 at ff, run outside
 signoff as `python3 scripts/loop_long.py ff --after 500e-9`, which gives it the same length.
 
-RESULTS_TABLE
+| Figure | ff, 16 | ff, 20 | ss, 16 | ss, 20 | tt, 16 | tt, 20 | ff, 24 | Limit |
+|---|---|---|---|---|---|---|---|---|
+| bench length (ns) | 440 | 440 | 440 | 540 | 540 | 540 | 540 |  |
+| preset band, bench vctrl (V) | 29, 0.35502 | 19, 0.38227 | 11, 0.35790 | 5, 0.28685 | 18, 0.35399 | 11, 0.37212 | 11, 0.34309 |  |
+| local gain (GHz/V) | 2.69 | 3.34 | 2.13 | 2.50 | 2.40 | 3.01 | 4.22 |  |
+| logic and bench code, current (µA) | 6 and 4, 63.0 | 6 and 4, 63.0 | 8 and 6, 58.5 | 8 and 6, 58.5 | 7 and 5, 59.8 | 7 and 5, 59.8 | 6 and 4, 63.0 |  |
+| zero_charge_skew_ps | 1.42 | 0.83 | 0.08 | 1.80 | 1.17 | 0.72 | 1.71 |  |
+| phase_before_step_ps | -0.26 | -2.07 | 0.00 | 2.92 | -0.11 |  | -0.94 |  |
+| lock_error_ppm | 13.05 | 14.40 | 8.14 | 8.00 | 5.23 |  | 4.63 | at most 100 |
+| ref_spur_dbc | -68.46 | -64.40 | -69.13 | -63.25 | -68.17 |  | -59.21 | at most -35 |
+| power_mw | 2.92 | 2.97 | 1.66 | 1.65 | 2.16 |  | 2.96 | at most 20 |
+| static_phase_error_ps | 2.39 | 2.14 | 1.32 | 3.14 | 2.42 |  | 3.10 | at most 15, stretch |
+| vctrl_offset_mv | 0.009 | 0.004 | -0.038 | 0.071 | -0.115 |  | 0.205 | -2 to 2 |
+| peak_after_step_ps, overshoot_ps | -100.1, 13.63 | -102.0, 12.40 | -100.6, 10.17 | -97.3, 13.08 | -99.9, 10.48 | ,  | -100.9, 13.59 |  |
+| settle_1ps_ns | 276 | 260 | 244 | 336 | 280 |  | 336 |  |
+| model_settled_offset_ps | 2.17 | 1.58 | 1.96 | 3.07 | 1.73 |  | 1.96 |  |
+| agreement_pct | 2.31 | 1.52 | 11.21 | 11.14 | 2.05 |  | 3.04 | at most 20 |
+| blocks_cpu_s, open_loop_cpu_s, loop_cpu_s | 233, 171, 867 | 174, 132, 738 | 189, 114, 635 | 166, 115, 917 | 172, 116, 897 | 172, 124,  | 167, 135, 944 |  |
+| bench_cpu_s | 1272 | 1045 | 937 | 1199 | 1185 |  | 1246 |  |
 
-Every row is met at every ratio and corner that ran. The loop settles at 1.3 to 3.1 ps of static phase
-error at N = 16 and 20, against 2.1 to 10.2 ps at N = 24 in the runs below, and its spur lies 4 to
-10 dB lower. At ss agreement_pct reads 11.1 and 11.2%, above the architecture's aim of 10% and within
+Every row is met at every ratio and corner that ran. At N = 16 and 20 the spur lies SPUR_RANGE dBc,
+below the -58.4 to -59.7 dBc of the sign-off run of commit 242ec0b at N = 24. At ss agreement_pct reads 11.1 and 11.2%, above the architecture's aim of 10% and within
 the specification's 20%. There the transistors take back the step faster than the model, and the
 largest difference is -11.2 ps at the eighth and ninth reference edges after the step, 32 to 36 ns,
 where the model's trace reads -14.6 and -8.8 ps. The traces lie within 1.2 ps of each other again by the twentieth edge. This
