@@ -133,8 +133,9 @@ a smaller step. Both take RATIO and STEP_PS as `make loop` does. `make loop-mism
 ## Step state
 
 The bench writes phase_after_step.csv, the fdiv minus ref edge time of every reference cycle from
-the middle of the run before the step (20 ns before it), and step_state.txt, from which the model
-starts its own response to the same step. step_state.txt has one record a line, in SI units.
+the middle of the run before the step (20 ns before it), lock_after_step.csv, the lock row's error of
+N clk_out periods against every reference period from the step on, and step_state.txt, from which
+the model starts its own response to the same step. step_state.txt has one record a line, in SI units.
 
 | Record | Content |
 |---|---|
