@@ -258,47 +258,49 @@ These figures come from `make loop CORNER=c RATIO=n`, that is `signoff sim signo
 --corner c` with LOOP_RATIO set (schematic, the model for agreement_pct), at mismatch 0, two runs at a
 time beside the runs of other work at a load of about 4 to 8 on the 8 cores. The runs at ff at N = 16
 and 20 and at ss at N = 16 ran the 440 ns bench of commit 3baae39. The others ran the 540 ns bench of commit 2076bc6,
-whose step has 100 cycles to settle, and the last column is that bench at N = 24 at ff, run outside
-signoff as `python3 scripts/loop_long.py ff --after 500e-9`, which gives it the same length.
+whose step has 100 cycles to settle. The column at N = 24 at ff is that bench run outside signoff as
+`python3 scripts/loop_long.py ff --after 500e-9` on commit 1a81d78, which gives it the same length,
+and the column at N = 24 at tt is the sign-off bench through signoff.
 
-| Figure | ff, 16 | ff, 20 | ss, 16 | ss, 20 | tt, 16 | tt, 20 | ff, 24 | Limit |
-|---|---|---|---|---|---|---|---|---|
-| bench length (ns) | 440 | 440 | 440 | 540 | 540 | 540 | 540 |  |
-| preset band, bench vctrl (V) | 29, 0.35502 | 19, 0.38227 | 11, 0.35790 | 5, 0.28685 | 18, 0.35399 | 11, 0.37212 | 11, 0.34309 |  |
-| local gain (GHz/V) | 2.69 | 3.34 | 2.13 | 2.50 | 2.40 | 3.01 | 4.22 |  |
-| logic and bench code, current (µA) | 6 and 4, 63.0 | 6 and 4, 63.0 | 8 and 6, 58.5 | 8 and 6, 58.5 | 7 and 5, 59.8 | 7 and 5, 59.8 | 6 and 4, 63.0 |  |
-| zero_charge_skew_ps | 1.42 | 0.83 | 0.08 | 1.80 | 1.17 | 0.72 | 1.71 |  |
-| phase_before_step_ps | -0.26 | -2.07 | 0.00 | 2.92 | -0.11 |  | -0.94 |  |
-| lock_error_ppm | 13.05 | 14.40 | 8.14 | 8.00 | 5.23 |  | 4.63 | at most 100 |
-| ref_spur_dbc | -68.46 | -64.40 | -69.13 | -63.25 | -68.17 |  | -59.21 | at most -35 |
-| power_mw | 2.92 | 2.97 | 1.66 | 1.65 | 2.16 |  | 2.96 | at most 20 |
-| static_phase_error_ps | 2.39 | 2.14 | 1.32 | 3.14 | 2.42 |  | 3.10 | at most 15, stretch |
-| vctrl_offset_mv | 0.009 | 0.004 | -0.038 | 0.071 | -0.115 |  | 0.205 | -2 to 2 |
-| peak_after_step_ps, overshoot_ps | -100.1, 13.63 | -102.0, 12.40 | -100.6, 10.17 | -97.3, 13.08 | -99.9, 10.48 | ,  | -100.9, 13.59 |  |
-| settle_1ps_ns | 276 | 260 | 244 | 336 | 280 |  | 336 |  |
-| model_settled_offset_ps | 2.17 | 1.58 | 1.96 | 3.07 | 1.73 |  | 1.96 |  |
-| agreement_pct | 2.31 | 1.52 | 11.21 | 11.14 | 2.05 |  | 3.04 | at most 20 |
-| blocks_cpu_s, open_loop_cpu_s, loop_cpu_s | 233, 171, 867 | 174, 132, 738 | 189, 114, 635 | 166, 115, 917 | 172, 116, 897 | 172, 124,  | 167, 135, 944 |  |
-| bench_cpu_s | 1272 | 1045 | 937 | 1199 | 1185 |  | 1246 |  |
+| Figure | ff, 16 | ff, 20 | ss, 16 | ss, 20 | tt, 16 | tt, 20 | ff, 24 | tt, 24 | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| bench length (ns) | 440 | 440 | 440 | 540 | 540 | 540 | 540 | 540 |  |
+| preset band, bench vctrl (V) | 29, 0.35502 | 19, 0.38227 | 11, 0.35790 | 5, 0.28685 | 18, 0.35399 | 11, 0.37212 | 11, 0.34309 | 6, 0.37383 |  |
+| local gain (GHz/V) | 2.69 | 3.34 | 2.13 | 2.50 | 2.40 | 3.01 | 4.22 | 3.67 |  |
+| logic and bench code, current (µA) | 6 and 4, 63.0 | 6 and 4, 63.0 | 8 and 6, 58.5 | 8 and 6, 58.5 | 7 and 5, 59.8 | 7 and 5, 59.8 | 6 and 4, 63.0 | 7 and 5, 59.8 |  |
+| zero_charge_skew_ps | 1.42 | 0.83 | 0.08 | 1.80 | 1.17 | 0.72 | 1.71 | 0.68 |  |
+| phase_before_step_ps | -0.26 | -2.07 | 0.00 | 2.92 | -0.11 | -0.35 | -0.94 | -1.25 |  |
+| lock_error_ppm | 13.05 | 14.40 | 8.14 | 8.00 | 5.23 | 5.48 | 4.63 | 7.44 | at most 100 |
+| ref_spur_dbc | -68.46 | -64.40 | -69.13 | -63.25 | -68.17 | -62.98 | -59.21 | -57.84 | at most -35 |
+| power_mw | 2.92 | 2.97 | 1.66 | 1.65 | 2.16 | 2.19 | 2.96 | 2.21 | at most 20 |
+| static_phase_error_ps | 2.39 | 2.14 | 1.32 | 3.14 | 2.42 | 1.62 | 3.10 | 1.66 | at most 15, stretch |
+| vctrl_offset_mv | 0.009 | 0.004 | -0.038 | 0.071 | -0.115 | -0.115 | 0.205 | -0.208 | -2 to 2 |
+| peak_after_step_ps, overshoot_ps | -100.1, 13.63 | -102.0, 12.40 | -100.6, 10.17 | -97.3, 13.08 | -99.9, 10.48 | -100.4, 9.60 | -100.9, 13.59 | -101.3, 8.72 |  |
+| settle_1ps_ns | 276 | 260 | 244 | 336 | 280 | 312 | 336 | 288 |  |
+| model_settled_offset_ps | 2.17 | 1.58 | 1.96 | 3.07 | 1.73 | 1.29 | 1.96 | 1.24 |  |
+| agreement_pct | 2.31 | 1.52 | 11.21 | 11.14 | 2.05 | 1.79 | 3.04 | 0.94 | at most 20 |
+| blocks_cpu_s, open_loop_cpu_s, loop_cpu_s | 233, 171, 867 | 174, 132, 738 | 189, 114, 635 | 166, 115, 917 | 172, 116, 897 | 172, 124, 871 | 167, 135, 944 | 159, 127, 935 |  |
+| bench_cpu_s | 1272 | 1045 | 937 | 1199 | 1185 | 1168 | 1246 | 1222 |  |
 
-Every row is met at every ratio and corner that ran. At N = 16 and 20 the spur lies SPUR_RANGE dBc,
-below the -58.4 to -59.7 dBc of the sign-off run of commit 242ec0b at N = 24. At ss agreement_pct reads 11.1 and 11.2%, above the architecture's aim of 10% and within
-the specification's 20%. There the transistors take back the step faster than the model, and the
-largest difference is -11.2 ps at the eighth and ninth reference edges after the step, 32 to 36 ns,
-where the model's trace reads -14.6 and -8.8 ps. The traces lie within 1.2 ps of each other again by the twentieth edge. This
-has not been traced further.
+Every row is met at every ratio and corner that ran. At N = 16 and 20 the spur lies -63.0 to -69.1 dBc,
+below the -58.4 to -59.7 dBc of the sign-off run of commit 242ec0b at N = 24. At ss agreement_pct reads
+11.1 and 11.2%, above the architecture's aim of 10% and within the specification's 20%. There the
+transistors take back the step faster than the model, and the largest difference is -11.2 ps at the
+eighth and ninth reference edges after the step, 32 to 36 ns, where the model's trace reads -14.6 and
+-8.8 ps. The traces lie within 1.2 ps of each other again by the twentieth edge. This has not been
+traced further.
 
 At N = 18 and 22 only the open-loop deck of doc/failures/loop-ratio-timestep-ff.md has run, at ff.
 
 The ff column at N = 24 is the run behind doc/failures/loop-lock-ff-plateau.md. The 440 ns bench
 would have read its lock row from the 20 reference periods 320 to 396 ns after the step, where the
-same run reads 63.5 ppm, the figure of the sign-off run of commit 242ec0b (65.5 ppm). With 100 cycles
+same run reads 63.5 ppm, near the 65.5 ppm of the sign-off run of commit 242ec0b. With 100 cycles
 to settle the row reads 4.63 ppm.
 
-The CPU of the 540 ns bench lies between 1185 and 1246 s where it ran, 19.8 to 20.8 CPU-minutes,
-within the 25 minutes of the architecture's table. At ff the transient took 175 s a 100 ns at
-N = 24 and 197 s at N = 16 in the 440 ns bench. The figures of the sign-off run at N = 24 at tt and
-ss with the 540 ns bench are those of the next sign-off run.
+The 540 ns bench took 1168 to 1246 CPU-seconds where it ran, 19.5 to 20.8 minutes, within the
+25 minutes a corner of the architecture's table, at a load average that fell from about 6 to 1 during
+the last runs. At N = 24 it reads 7.44 ppm at tt, where the sign-off run of commit 242ec0b read 7.3.
+The 540 ns bench has not run at N = 24 at ss.
 
 ### Runs with the trim on the filter's charge
 
