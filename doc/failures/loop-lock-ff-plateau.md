@@ -26,4 +26,4 @@ The flat stretches have not been traced to the detector, the pump or the integra
 
 ## Fix
 
-The step now has 100 reference cycles to settle before the 25 of the figure window, and the bench runs 540 ns. The first run above is that bench at ff and reads 4.63 ppm, with every other row met, in 1246 CPU-seconds.
+The step now has 100 reference cycles to settle before the 25 of the figure window, and the bench runs 540 ns. The first run above is that bench at ff and reads 4.63 ppm, with every other row met, in 1246 CPU-seconds. Through signoff at tt the same bench reads 7.44 ppm in 1222 CPU-seconds (doc/loop.md).
