@@ -33,7 +33,7 @@ STEP_PS ?= 100
 LOOP_OUT = build/loop/$(CORNER)_n$(RATIO)
 loop: build
 	LOOP_RATIO=$(RATIO) LOOP_STEP_PS=$(STEP_PS) signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT)
-	$(PYTHON) scripts/results.py $(LOOP_OUT)/hebilock.sim.loop
+	$(PYTHON) scripts/results.py $(LOOP_OUT)
 
 # the loop bench run to 1 us, outside signoff, in build/loop_long/CORNER
 loop-long: build
