@@ -344,14 +344,15 @@ RUN_END = corner.LOOP_STEP_AT + corner.LOOP_AFTER_STEP
 
 
 def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=corner.LOOP_STEP_AT, t_stop=RUN_END,
-                   preset_lag=None, frequency_error=0.0, tail=None, residual=None, line_drift=None):
+                   preset_lag=None, frequency_error=0.0, tail=None, residual=None, line_drift=None, output=6e9,
+                   step=100e-12):
     # reference stepped by 100 ps at t_step, feedback lagging it by lag and following the step 40 ns later;
     # preset_lag replaces lag over the first half of the run before the step, tail is added to the last
     # edges, residual adds a lag to the edges from 40 ns after the step up to a time, and line_drift
     # ramps vbn up by that rate and vbp down by twice it
     base = 4.05e-9 + 4e-9 * np.arange(int((t_stop - 4.05e-9) / 4e-9) + 1)
-    ref_edges = base + np.where(base >= t_step, 100e-12, 0)
-    fb_edges = base + lag + np.where(base >= t_step + 40e-9, 100e-12, 0)
+    ref_edges = base + np.where(base >= t_step, step, 0)
+    fb_edges = base + lag + np.where(base >= t_step + 40e-9, step, 0)
     if preset_lag is not None:
         fb_edges[base < t_step / 2] += preset_lag - lag
     if tail is not None:
@@ -359,7 +360,7 @@ def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=corner.LOOP_STEP_A
     if residual is not None:
         until, size = residual
         fb_edges[(base >= t_step + 40e-9) & (base < until)] += size
-    out_edges = 4.05e-9 + np.arange(int((t_stop - 4.05e-9) * 6e9) + 1) / (6e9 * (1 + frequency_error))
+    out_edges = 4.05e-9 + np.arange(int((t_stop - 4.05e-9) * output) + 1) / (output * (1 + frequency_error))
     out_edges += spur_amplitude * np.sin(2 * np.pi * 250e6 * out_edges)
     t = np.arange(0, t_stop + 1e-12, 2e-12)
     data = {"time": t, "i(vsupply)": np.full(t.size, -2e-3),
@@ -369,12 +370,13 @@ def synthetic_loop(lag, spur_amplitude, vctrl_settled, t_step=corner.LOOP_STEP_A
     data["v(xcore.vbp)"] = np.full(t.size, 0.2558) - (0 if line_drift is None else 2 * line_drift * t)
     data["v(ref)"] = square(t, ref_edges, 4e-9)
     data["v(fdiv)"] = square(t, fb_edges, 4e-9)
-    data["v(clk_out)"] = square(t, out_edges, 1 / 6e9)
+    data["v(clk_out)"] = square(t, out_edges, 1 / output)
     return data
 
 
-def judged(tmp_path, capsys, data, vctrl_bench=0.3600, t_stop=RUN_END):
-    state = loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, corner.LOOP_STEP_AT, t_stop, vctrl_bench)
+def judged(tmp_path, capsys, data, vctrl_bench=0.3600, t_stop=RUN_END, ratio=24):
+    state = loop.judge_loop(SimpleNamespace(vdd=0.7, folder=tmp_path), data, corner.LOOP_STEP_AT, t_stop, vctrl_bench,
+                            ratio)
     out = capsys.readouterr().out
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
     return state, figures, out
@@ -383,7 +385,7 @@ def judged(tmp_path, capsys, data, vctrl_bench=0.3600, t_stop=RUN_END):
 def test_loop_timing_holds_the_lock_window_after_the_settling():
     # ten reference cycles before the step and 110 in all
     assert corner.LOOP_STEP_AT == pytest.approx(10 / corner.F_REF)
-    assert RUN_END == pytest.approx(440e-9)
+    assert RUN_END == pytest.approx(540e-9)
     assert corner.LOOP_AFTER_STEP - corner.FIGURE_WINDOW == pytest.approx(corner.STEP_SETTLING)
     for length in (corner.LOOP_STEP_AT, corner.STEP_SETTLING, corner.FIGURE_WINDOW):
         assert length * corner.F_REF == pytest.approx(round(length * corner.F_REF), abs=1e-9)
@@ -394,11 +396,11 @@ def test_loop_timing_holds_the_lock_window_after_the_settling():
 
 def test_judge_loop_reads_the_bias_lines_change(tmp_path, capsys):
     # vbn rises by 300 V/s and vbp falls by twice that, so each line's change between the means of the
-    # first 20 ns and of the last 100 ns is the rate times the 380 ns between the windows' middles
+    # first 20 ns and of the last 100 ns is the rate times the 480 ns between the windows' middles
     _, figures, _ = judged(tmp_path, capsys, synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3612,
                                                             line_drift=300.0))
-    assert figures["vbn_change_mv"] == pytest.approx(300.0 * 380e-9 * 1e3, rel=1e-3)
-    assert figures["vbp_change_mv"] == pytest.approx(-600.0 * 380e-9 * 1e3, rel=1e-3)
+    assert figures["vbn_change_mv"] == pytest.approx(300.0 * 480e-9 * 1e3, rel=1e-3)
+    assert figures["vbp_change_mv"] == pytest.approx(-600.0 * 480e-9 * 1e3, rel=1e-3)
     _, still, _ = judged(tmp_path, capsys, synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12, vctrl_settled=0.3612))
     assert still["vbn_change_mv"] == pytest.approx(0.0, abs=1e-9)
 
@@ -432,7 +434,7 @@ def test_judge_loop_known_figures(tmp_path, capsys):
     assert state["vctrl"] == pytest.approx(0.3612)
     trace = np.loadtxt(tmp_path / "phase_after_step.csv", delimiter=",")
     assert trace[0, 0] == pytest.approx(20.05e-9, abs=1e-12)
-    assert trace[-1, 0] == pytest.approx(436.15e-9, abs=1e-12)
+    assert trace[-1, 0] == pytest.approx(536.15e-9, abs=1e-12)
 
 
 def test_judge_loop_leading_feedback_reads_the_same_magnitude(tmp_path, capsys):
@@ -459,18 +461,18 @@ def test_judge_loop_lock_error_of_a_known_frequency_offset(tmp_path, capsys):
 
 
 def test_judge_loop_late_settling_is_reported(tmp_path, capsys):
-    # 3 ps of residual lag up to 348 ns, so that the phase settles at the edge of 348.15 ns, 8.15 ns into
-    # the figure window that starts at 340 ns
-    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(348e-9, 3e-12))
+    # 3 ps of residual lag up to 448 ns, so that the phase settles at the edge of 448.15 ns, 8.15 ns into
+    # the figure window that starts at 440 ns
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(448e-9, 3e-12))
     _, figures, out = judged(tmp_path, capsys, data)
-    assert figures["settle_1ps_ns"] == pytest.approx(308.15, abs=0.06)
+    assert figures["settle_1ps_ns"] == pytest.approx(408.15, abs=0.06)
     late = re.search(r"the phase settles ([0-9.]+) ns into the figure window", out)
     assert late and float(late.group(1)) == pytest.approx(8.15, abs=0.06)
 
     # settled 4 ns before the window, nothing is said
-    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(336e-9, 3e-12))
+    data = synthetic_loop(lag=3e-12, spur_amplitude=0.0, vctrl_settled=0.36, residual=(436e-9, 3e-12))
     _, figures, out = judged(tmp_path, capsys, data)
-    assert figures["settle_1ps_ns"] == pytest.approx(296.15, abs=0.06)
+    assert figures["settle_1ps_ns"] == pytest.approx(396.15, abs=0.06)
     assert "into the figure window" not in out
 
 
@@ -509,11 +511,13 @@ class RecordingCorner:
 
 
 def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("LOOP_RATIO", raising=False)
+    monkeypatch.delenv("LOOP_STEP_PS", raising=False)
     recording = RecordingCorner(tmp_path)
     pump = np.array([[20e-6 * 1.17 ** k] * 2 for k in range(16)])
     open_runs = []
 
-    def open_loop(_corner, name, band, code, vctrl, bias, t_stop, max_step, settling=True):
+    def open_loop(_corner, name, band, code, vctrl, bias, t_stop, max_step, settling=True, ratio=24):
         open_runs.append((name, vctrl, t_stop, max_step))
         result = {"first_feedback": 4.1e-9, "reference_delay": 50e-12}
         if settling:
@@ -521,9 +525,10 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
                            "bias_drift": {"vbn": 300.0, "vbp": -600.0}})
         return result
 
-    monkeypatch.setattr(loop, "preset_band", lambda _corner: (6, 0.373, 3.68e9, np.array([5.5e9, 6.0e9, 6.5e9])))
+    curve = np.array([5.5e9, 6.0e9, 6.5e9])
+    monkeypatch.setattr(loop, "preset_band", lambda _corner, _ratio: (6, 0.373, 3.68e9, curve))
     monkeypatch.setattr(loop, "read_pump_log", lambda _log: (pump, LADDER))
-    monkeypatch.setattr(loop, "logic_code", lambda _corner, _band, _ladder: (6, [2932, 3137], 2.0))
+    monkeypatch.setattr(loop, "logic_code", lambda _corner, _band, _ladder, _ratio: (6, [2932, 3137], 2.0))
     monkeypatch.setattr(loop, "open_loop", open_loop)
     monkeypatch.setattr(loop.spice, "read_raw", lambda _path: synthetic_loop(lag=3e-12, spur_amplitude=0.1e-12,
                                                                              vctrl_settled=0.3785))
@@ -587,19 +592,19 @@ def test_loop_runs_the_short_transient(monkeypatch, tmp_path, capsys):
     assert open_runs[1][1] == pytest.approx(0.373, abs=1e-9)
     assert open_runs[2][1] == pytest.approx(0.373 + 20e6 / 3.68e9, abs=1e-9)
 
-    # one closed-loop transient of 440 ns
+    # one closed-loop transient of 540 ns
     closed = [params for template, params, name in recording.runs if name == "loop"]
     assert len(closed) == 1
-    assert float(closed[0]["t_stop"]) == pytest.approx(440e-9, rel=1e-4)
+    assert float(closed[0]["t_stop"]) == pytest.approx(540e-9, rel=1e-4)
     assert closed[0]["pfd_enable"] == 1
 
     # the reference, first rising at 4.05 ns, is delayed once, from its edge at 40.05 ns, and its last
-    # edge is the one at 436.15 ns
+    # edge is the one at 536.15 ns
     times, volts = read_source(tmp_path / "ref_source.spice")
-    fine = np.arange(0, 440e-9, 0.1e-12)
+    fine = np.arange(0, 540e-9, 0.1e-12)
     rises = loop.measure.crossings(fine, np.interp(fine, times, volts), 0.35, "rise")
     assert rises[0] == pytest.approx(4.05e-9 + 12.5e-12, abs=1e-15)
-    assert rises[-1] == pytest.approx(436.15e-9 + 12.5e-12, abs=1e-15)
+    assert rises[-1] == pytest.approx(536.15e-9 + 12.5e-12, abs=1e-15)
     late = np.flatnonzero(np.abs(np.diff(rises) - 4e-9) > 1e-15)
     assert late.size == 1 and rises[late[0] + 1] == pytest.approx(40.15e-9 + 12.5e-12, abs=1e-15)
 

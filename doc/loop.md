@@ -1,7 +1,8 @@
 # Closed loop on transistors
 
-The closed-loop deck benches/loop.sp holds the whole core at N = 24 (ratio 4, 6.0 GHz) with every
-analog block on transistors. The reference enters through 1 kOhm with 25 ps edges, clk_out drives the
+The closed-loop deck benches/loop.sp holds the whole core at one ratio N = 2M of 16 to 24 with every
+analog block on transistors. The sign-off runs it at N = 24 (ratio code 4, 6.0 GHz) with a 100 ps
+reference step, and the text below gives the figures of that bench unless it names another ratio. The reference enters through 1 kOhm with 25 ps edges, clk_out drives the
 specified 20 fF, and fcnt drives 0.6 fF in place of the counter flip-flop's clock pin. The logic's
 outputs do not change once it has released the loop, so they are sources behind 1 kOhm at the levels
 it holds in lock: en high, cal and the forcing inputs low, pfd_en high, and the band and trim codes
@@ -9,17 +10,35 @@ found below. The logic's own lock detection is exercised around the model by the
 
 The loop starts as close to lock as the bench can place it, so that the whole run after the
 reference step is the loop's response to that step. The preset puts C1 on the vctrl where the deck's
-own oscillator runs at 6.0 GHz, the ring bias on its settled level and the first feedback edge on the
+own oscillator runs at N·f_ref, the ring bias on its settled level and the first feedback edge on the
 first reference edge.
+
+## Ratio and reference step
+
+`make loop CORNER=c RATIO=n STEP_PS=s` passes the ratio and the step to scripts/corner.py through the
+environment. Without them the bench runs the sign-off's N = 24 and 100 ps.
+
+| Variable | Make variable | Values | Default |
+|---|---|---|---|
+| LOOP_RATIO | RATIO | 16, 18, 20, 22 or 24 | 24 |
+| LOOP_STEP_PS | STEP_PS | above 0 and at most 1000 ps | 100 |
+
+A value outside these fails the bench before any run. The ratio sets the ratio code M − 8 on the
+deck's ratio inputs, the target frequency N·f_ref of the band search, the bench vctrl, the preset and
+the settled_vctrl row, the modulus M of the logic's trim and the bench's own trim rule, and the count
+of clk_out periods in the lock row. The figure windows are whole reference cycles and do not change.
+The bench writes the ratio code and the step into step_state.txt, and the model takes both from
+there, so that the model's step is always the one that the deck ran. The run folder of `make loop`
+is build/loop/CORNER_nRATIO, so that two runs can share the machine.
 
 ## Procedure
 
 The corner script (scripts/corner.py, bench loop) runs these steps at each corner.
 
 1. Band. A binary search over the band code at 0.50·VDD, on benches/vco_band.sp, finds the first
-   band at or below 6.0 GHz, and the nearer of it and its neighbour is kept. Each oscillator run
+   band at or below N·f_ref, and the nearer of it and its neighbour is kept. Each oscillator run
    stops at the ninth rising edge of tap0, where its frequency is taken.
-2. Bench vctrl. The chosen band is simulated at 0.30 and 0.70·VDD, and vctrl for 6.0 GHz is
+2. Bench vctrl. The chosen band is simulated at 0.30 and 0.70·VDD, and vctrl for N·f_ref is
    interpolated. Two more runs, at that vctrl and 12 mV above it, give the local gain.
 3. Trim code. All 16 pump codes are simulated with the bias block in one run
    (benches/pump_codes.sp), which also reads the forcing taps v_lo and v_hi of the ladder. The loop
@@ -43,16 +62,19 @@ The corner script (scripts/corner.py, bench loop) runs these steps at each corne
    moved by as much, which also takes off the kick. The time constant is the filter's resistor times
    its capacitor, read from the netlist at the corner's rscale and cscale. The second run starts the
    lines at these presets, and its output frequency over the last 8 ns, against the local gain, moves
-   the preset vctrl onto 6.0 GHz. Its own drift rates refine the presets in the same way
+   the preset vctrl onto N·f_ref. Its own drift rates refine the presets in the same way
    (doc/failures/loop-preset-offset.md, doc/failures/bias-line-preset-switching-level.md).
 6. Edge run. A 5 ns open-loop run from the final preset gives the first rising edge of fdiv and the
    delay of a reference edge through its 1 kOhm. The reference's first edge is placed on that fdiv
    edge.
-7. Transient. The reference runs at 250 MHz, every edge from 40 ns on is delayed by 100 ps, and the
-   run ends at 440 ns, with trapezoidal integration and a 3.3 ps largest step (50 steps a cycle at
-   6 GHz). The model starts from the loop's state at the step, so the loop needs only ten reference
-   cycles past its preset before it. The 100 cycles after the step hold 75 for the step to settle
-   (300 ns) and the 25 of the 100 ns figure window, whose last 20 give the lock row. Every length is
+7. Transient. The reference runs at 250 MHz, every edge from 40 ns on is delayed by the step, and
+   the run ends at 540 ns, with trapezoidal integration and a 3.3 ps largest step at every ratio (50
+   steps a cycle at 6 GHz, 75 at 4 GHz). Every reference source of the deck also carries corners at
+   zero every 2 ps over the first nanosecond, where the divider makes its first edge from the preset
+   state (doc/failures/loop-ratio-timestep-ff.md). The model starts from the loop's state at the step, so the loop needs only ten reference
+   cycles past its preset before it. The 125 cycles after the step hold 100 for the step to settle
+   (400 ns) and the 25 of the 100 ns figure window, whose last 20 give the lock row. At ff the loop
+   leaves its last plateau about 340 ns after the step (doc/failures/loop-lock-ff-plateau.md). Every length is
    whole reference cycles, and every rising reference edge before the end is written
    (doc/failures/loop-run-end-reference.md). Every rising reference edge carries corners every 5 ps
    from 30 ps before to 150 ps after it, which force finer steps where the detector and pump switch
@@ -72,13 +94,14 @@ one ring tap low. The operating point is solved with these nodes held.
 
 `make loop` runs the bench at one corner through signoff. `make loop-long` runs the same bench outside
 signoff to 1 µs (step at 40 ns, 960 ns after it) in build/loop_long/CORNER, and
-`python3 scripts/loop_long.py CORNER --after 332e-9 --max-step 2p` repeats the bench's own run with
-a smaller step. `make loop-mismatch` runs the sign-off bench with offsets (see Run with offsets).
+`python3 scripts/loop_long.py CORNER --after 500e-9 --max-step 2p` repeats the bench's own run with
+a smaller step. Both take RATIO and STEP_PS as `make loop` does. `make loop-mismatch` runs the sign-off bench with offsets (see Run with offsets).
 
 ## Figures
 
 | Figure | Definition |
 |---|---|
+| ratio_n, reference_step_ps | the ratio and the reference step that the bench ran |
 | gain_count_low, gain_count_high | the logic's gain counts from the oscillator runs on the forcing taps |
 | trim_relative_current | the quotient c·M/Δ_lock that the trim matches against the pump table |
 | logic_icp_code | the code that the logic would set from those counts |
@@ -91,12 +114,12 @@ a smaller step. `make loop-mismatch` runs the sign-off bench with offsets (see R
 | model_pump_offset_ps | fdiv minus ref at which the model's pump alone leaves no net charge |
 | model_path_skew_ps | the model detector's reference path delay over its feedback path, zero_charge_skew_ps less model_pump_offset_ps |
 | model_settled_offset_ps | mean fdiv minus ref of the model's step run over its last 25 reference edges |
-| lock_error_ppm | largest error of the time of 24 clk_out periods against the reference period, over the last 20 reference cycles |
+| lock_error_ppm | largest error of the time of N clk_out periods against the reference period, over the last 20 reference cycles |
 | ref_spur_dbc | sideband at 250 MHz from the clk_out edge times over the last 100 ns, as narrow-band phase modulation |
 | power_mw | mean supply power over the last 100 ns, with the buffer and its load |
 | static_phase_error_ps | magnitude of the mean fdiv minus ref edge time over the last 100 ns |
 | settled_vctrl_v | mean vctrl over the last 100 ns |
-| vctrl_offset_mv | settled_vctrl_v minus the preset vctrl, the vctrl for 6.0 GHz from the settling run (row settled_vctrl, within ±2 mV) |
+| vctrl_offset_mv | settled_vctrl_v minus the preset vctrl, the vctrl for N·f_ref from the settling run (row settled_vctrl, within ±2 mV) |
 | vbn_drift_from_op_mv_per_us, vbp_drift_from_op_mv_per_us | drift rate of each bias line in the first open-loop run, from its operating point |
 | vbn_drift_preset_mv_per_us, vbp_drift_preset_mv_per_us | the same in the second run, from the presets |
 | preset_vbn_v, preset_vbp_v | the bias lines' presets of the edge run and the transient |
@@ -110,8 +133,9 @@ a smaller step. `make loop-mismatch` runs the sign-off bench with offsets (see R
 ## Step state
 
 The bench writes phase_after_step.csv, the fdiv minus ref edge time of every reference cycle from
-the middle of the run before the step (20 ns before it), and step_state.txt, from which the model
-starts its own response to the same step. step_state.txt has one record a line, in SI units.
+the middle of the run before the step (20 ns before it), lock_after_step.csv, the lock row's error of
+N clk_out periods against every reference period from the step on, and step_state.txt, from which
+the model starts its own response to the same step. step_state.txt has one record a line, in SI units.
 
 | Record | Content |
 |---|---|
@@ -121,6 +145,8 @@ starts its own response to the same step. step_state.txt has one record a line, 
 | vctrl, c1, cp | filter voltages at that edge |
 | icp_code | pump trim code |
 | band | band code |
+| ratio_code | ratio code, M − 8 |
+| step | reference step |
 
 ## Static phase error
 
@@ -184,7 +210,7 @@ missed most of the offset.
 
 ## Run with offsets
 
-`make loop-mismatch CORNER=c` runs the sign-off bench of 440 ns outside signoff, with every device's
+`make loop-mismatch CORNER=c` runs the sign-off bench outside signoff, with every device's
 threshold offset drawn at the seed LOOP_MISMATCH_SEED of the Makefile, 7. The corner header carries
 `.option seed=7`, and every deck that the bench runs, the loop deck and each block deck, gets
 mismatch = 1. A deck without a mismatch parameter fails to render rather than run without offsets.
@@ -225,6 +251,56 @@ draw read -44.1 ps, of which the follower's offset made all but about 4 ps
 because its pump and detector come from other draws than the loop deck's.
 
 ## Results
+
+### Runs at N = 16 and 20, and at ff with the longer settling
+
+These figures come from `make loop CORNER=c RATIO=n`, that is `signoff sim signoff/hebilock.toml loop
+--corner c` with LOOP_RATIO set (schematic, the model for agreement_pct), at mismatch 0, two runs at a
+time beside the runs of other work at a load of about 4 to 8 on the 8 cores. The runs at ff at N = 16
+and 20 and at ss at N = 16 ran the 440 ns bench of commit 3baae39. The others ran the 540 ns bench of commit 2076bc6,
+whose step has 100 cycles to settle. The column at N = 24 at ff is that bench run outside signoff as
+`python3 scripts/loop_long.py ff --after 500e-9` on commit 1a81d78, which gives it the same length,
+and the column at N = 24 at tt is the sign-off bench through signoff.
+
+| Figure | ff, 16 | ff, 20 | ss, 16 | ss, 20 | tt, 16 | tt, 20 | ff, 24 | tt, 24 | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| bench length (ns) | 440 | 440 | 440 | 540 | 540 | 540 | 540 | 540 |  |
+| preset band, bench vctrl (V) | 29, 0.35502 | 19, 0.38227 | 11, 0.35790 | 5, 0.28685 | 18, 0.35399 | 11, 0.37212 | 11, 0.34309 | 6, 0.37383 |  |
+| local gain (GHz/V) | 2.69 | 3.34 | 2.13 | 2.50 | 2.40 | 3.01 | 4.22 | 3.67 |  |
+| logic and bench code, current (µA) | 6 and 4, 63.0 | 6 and 4, 63.0 | 8 and 6, 58.5 | 8 and 6, 58.5 | 7 and 5, 59.8 | 7 and 5, 59.8 | 6 and 4, 63.0 | 7 and 5, 59.8 |  |
+| zero_charge_skew_ps | 1.42 | 0.83 | 0.08 | 1.80 | 1.17 | 0.72 | 1.71 | 0.68 |  |
+| phase_before_step_ps | -0.26 | -2.07 | 0.00 | 2.92 | -0.11 | -0.35 | -0.94 | -1.25 |  |
+| lock_error_ppm | 13.05 | 14.40 | 8.14 | 8.00 | 5.23 | 5.48 | 4.63 | 7.44 | at most 100 |
+| ref_spur_dbc | -68.46 | -64.40 | -69.13 | -63.25 | -68.17 | -62.98 | -59.21 | -57.84 | at most -35 |
+| power_mw | 2.92 | 2.97 | 1.66 | 1.65 | 2.16 | 2.19 | 2.96 | 2.21 | at most 20 |
+| static_phase_error_ps | 2.39 | 2.14 | 1.32 | 3.14 | 2.42 | 1.62 | 3.10 | 1.66 | at most 15, stretch |
+| vctrl_offset_mv | 0.009 | 0.004 | -0.038 | 0.071 | -0.115 | -0.115 | 0.205 | -0.208 | -2 to 2 |
+| peak_after_step_ps, overshoot_ps | -100.1, 13.63 | -102.0, 12.40 | -100.6, 10.17 | -97.3, 13.08 | -99.9, 10.48 | -100.4, 9.60 | -100.9, 13.59 | -101.3, 8.72 |  |
+| settle_1ps_ns | 276 | 260 | 244 | 336 | 280 | 312 | 336 | 288 |  |
+| model_settled_offset_ps | 2.17 | 1.58 | 1.96 | 3.07 | 1.73 | 1.29 | 1.96 | 1.24 |  |
+| agreement_pct | 2.31 | 1.52 | 11.21 | 11.14 | 2.05 | 1.79 | 3.04 | 0.94 | at most 20 |
+| blocks_cpu_s, open_loop_cpu_s, loop_cpu_s | 233, 171, 867 | 174, 132, 738 | 189, 114, 635 | 166, 115, 917 | 172, 116, 897 | 172, 124, 871 | 167, 135, 944 | 159, 127, 935 |  |
+| bench_cpu_s | 1272 | 1045 | 937 | 1199 | 1185 | 1168 | 1246 | 1222 |  |
+
+Every row is met at every ratio and corner that ran. At N = 16 and 20 the spur lies -63.0 to -69.1 dBc,
+below the -58.4 to -59.7 dBc of the sign-off run of commit 242ec0b at N = 24. At ss agreement_pct reads
+11.1 and 11.2%, above the architecture's aim of 10% and within the specification's 20%. There the
+transistors take back the step faster than the model, and the largest difference is -11.2 ps at the
+eighth and ninth reference edges after the step, 32 to 36 ns, where the model's trace reads -14.6 and
+-8.8 ps. The traces lie within 1.2 ps of each other again by the twentieth edge. This has not been
+traced further.
+
+At N = 18 and 22 only the open-loop deck of doc/failures/loop-ratio-timestep-ff.md has run, at ff.
+
+The ff column at N = 24 is the run behind doc/failures/loop-lock-ff-plateau.md. The 440 ns bench
+would have read its lock row from the 20 reference periods 320 to 396 ns after the step, where the
+same run reads 63.5 ppm, near the 65.5 ppm of the sign-off run of commit 242ec0b. With 100 cycles
+to settle the row reads 4.63 ppm.
+
+The 540 ns bench took 1168 to 1246 CPU-seconds where it ran, 19.5 to 20.8 minutes, within the
+25 minutes a corner of the architecture's table, at a load average that fell from about 6 to 1 during
+the last runs. At N = 24 it reads 7.44 ppm at tt, where the sign-off run of commit 242ec0b read 7.3.
+The 540 ns bench has not run at N = 24 at ss.
 
 ### Runs with the trim on the filter's charge
 
@@ -616,7 +692,8 @@ at tt with a 2 ps largest step and chgtol at 1e-16 (`python3 scripts/loop_long.p
 The present deck therefore agrees with the finer step where the old one drifted, and that drift
 was an error of the old deck's time steps (doc/failures/loop-step-tail.md).
 
-`make loop-long` (1 µs) has not been run on this version of the circuit.
+`make loop-long` (1 µs) has not been run on this version of the circuit. The runs of 540 and 624 ns at
+ff in doc/failures/loop-lock-ff-plateau.md are the longest since.
 
 ## CPU time
 
