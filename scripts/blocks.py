@@ -80,6 +80,9 @@ LOCK_RATIO = 0.50
 LOCK_HOLD = 5e-9
 LOCK_RAMPS = {"low": (-0.08, 8e-9), "high": (0.04, 16e-9)}
 
+# fractional figures on the design spacing, under names that no row reads
+DESIGN_SPACING_NAMES = {"frac_jitter_ps": "frac_jitter_design_ps", "frac_spur_dbc": "frac_spur_design_dbc"}
+
 
 def oscillator(corner, band, ratio):
     log = corner.run("vco_band.sp", {"band": band, "vctrl_ratio": ratio, "tstop": run_length(band, 2.5, 0.1)},
@@ -562,10 +565,10 @@ def blocks(corner):
     step = time.process_time()
     print(f"fractional budget: {noise_model.LABEL}, and it {noise_model.SPACING_LABEL}", flush=True)
     if calibrated is None:
-        print("fractional budget: no calibrated trims from the model, so frac_jitter_ps and frac_spur_dbc take "
+        print("fractional budget: no calibrated trims from the model, so frac_jitter_design_ps and frac_spur_design_dbc take "
               "the spacing at reset trims", flush=True)
     else:
-        print(f"fractional budget: frac_jitter_ps and frac_spur_dbc take the trims that the logic's calibration "
+        print(f"fractional budget: frac_jitter_design_ps and frac_spur_design_dbc take the trims that the logic's calibration "
               f"left in the model, {[int(code) for code in calibrated[1]]}", flush=True)
     try:
         fractional = noise_bench.fractional_budget(loops, filter_values, F_REF, figures["jitter_ps"] * 1e-12,
@@ -573,10 +576,14 @@ def blocks(corner):
     except measure.MeasureError as error:
         print(f"fractional budget failed: {error}", flush=True)
         return
+    # The rows frac_jitter and frac_spur take the phases' spacing that the divider benches measure on
+    # transistors, so until then their figures on the design spacing are printed under other names and
+    # the rows stay unmeasured.
     for name, value in fractional.items():
+        name = DESIGN_SPACING_NAMES.get(name, name)
         report(name, value, 4)
         if name.startswith(("frac_jitter", "frac_spur")):
             seeded = name.startswith(("frac_jitter_calibrated", "frac_spur_calibrated")) or (
-                calibrated is not None and name in ("frac_jitter_ps", "frac_spur_dbc"))
+                calibrated is not None and name in DESIGN_SPACING_NAMES.values())
             print(f"{name} {seed_label if seeded else noise_model.SPACING_LABEL}", flush=True)
     report("frac_noise_cpu_s", time.process_time() - step)

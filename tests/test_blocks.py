@@ -410,3 +410,11 @@ def test_filter_currents_scale_the_held_currents_by_the_measured_share(monkeypat
     assert currents[5] == pytest.approx(0.80 * held[5])
     assert currents[0] == pytest.approx(0.85 * held[0])
     assert currents[15] == pytest.approx(0.70 * held[15])
+
+
+def test_design_spacing_figures_are_read_by_no_row():
+    import tomllib
+    limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "hebilock.limits.toml").read_text())
+    read = {row["figure"].split(".", 1)[1] for row in limits["spec"] if row["figure"].startswith("blocks.")}
+    assert set(blocks.DESIGN_SPACING_NAMES) == {"frac_jitter_ps", "frac_spur_dbc"} <= read
+    assert not read & set(blocks.DESIGN_SPACING_NAMES.values())

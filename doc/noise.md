@@ -75,7 +75,7 @@ In fractional mode the divider's edges carry two more errors, which noise_bench.
 
 The one-sided density of the edge errors, with a Hann window so that a tone keeps its power, times |G/(1 + G)|^2, integrated from 10 kHz to 100 MHz, gives the jitter of a setting. The integer mode's jitter at its worst ratio is added in power. The largest spur is the largest bin of the errors' spectrum with a flat top window, taken to the output as (2π f_out |G/(1 + G)|)^2 times the bin's power over 2, from 10 kHz to half the reference. A bin of noise counts as a spur there, so that figure is an upper bound. The loop at a fractional N is the trimmed loop of the nearest whole N from the model's cold starts, its pump current scaled with N, so that Icp·Kvco/N keeps its trimmed value. The code that the logic recomputes for the fractional ratio is not taken here.
 
-The phases' spacing is a design figure until the divider benches measure it. model/noise.py draws six errors with 7.5 ps sigma at each of seeds 1 to 16 (design_spacing), and every figure that rests on it says so where the bench prints it. frac_jitter_ps and frac_spur_dbc take the spacing of seed 1 with the trims that the logic's calibration left in the model's 200 µs run at 4.001 GHz (doc/model.md), or the sixteen seeds at reset trims where that run gave no trims. Beside them the bench prints the sixteen seeds at reset trims and at their nearest trim codes, which is the least that a calibration can leave.
+The phases' spacing is a design figure until the divider benches measure it. model/noise.py draws six errors with 7.5 ps sigma at each of seeds 1 to 16 (design_spacing), and every figure that rests on it says so where the bench prints it. frac_jitter_design_ps and frac_spur_design_dbc take the spacing of seed 1 with the trims that the logic's calibration left in the model's 200 µs run at 4.001 GHz (doc/model.md), or the sixteen seeds at reset trims where that run gave no trims. Beside them the bench prints the sixteen seeds at reset trims and at their nearest trim codes, which is the least that a calibration can leave.
 
 | Setting | M | F | f_out (GHz) |
 |---|---|---|---|
@@ -90,14 +90,19 @@ The phases' spacing is a design figure until the divider benches measure it. mod
 
 | Figure | Meaning |
 |---|---|
-| frac_jitter_ps | jitter in all with the calibrated pattern, worst setting (row frac_jitter) |
-| frac_spur_dbc | largest spur with the calibrated pattern, worst setting (row frac_spur) |
+| frac_jitter_design_ps | jitter in all with the calibrated pattern, worst setting |
+| frac_spur_design_dbc | largest spur with the calibrated pattern, worst setting |
 | frac_quantisation_ps | quantisation alone through the trimmed loop, worst setting |
 | frac_quantisation_top_ps | quantisation alone with the pump current at the top of the bandwidth stack, worst setting |
-| frac_jitter_calibrated_ps, frac_spur_calibrated_dbc | the same as frac_jitter_ps and frac_spur_dbc, printed where the model's calibration ran |
+| frac_jitter_calibrated_ps, frac_spur_calibrated_dbc | the same as frac_jitter_design_ps and frac_spur_design_dbc, printed where the model's calibration ran |
 | frac_jitter_reset_trims_ps, frac_spur_reset_trims_dbc | sixteen seeds at reset trims, worst seed and setting |
 | frac_jitter_trim_step_ps, frac_spur_trim_step_dbc | sixteen seeds at their nearest trim codes, worst seed and setting |
 | frac_noise_cpu_s | CPU seconds of the fractional budget |
+
+The rows frac_jitter and frac_spur read frac_jitter_ps and frac_spur_dbc, which the bench will print once
+the divider benches measure the phases' spacing on transistors, because a model row takes the figure that
+the circuit shows. Until then it prints the same figures on the design spacing as frac_jitter_design_ps
+and frac_spur_design_dbc, and both rows stay unmeasured and in signoff/pending.
 
 ### Results
 
@@ -105,8 +110,8 @@ The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --cor
 
 | Figure | Limit or budget | tt | ss | ff |
 |---|---|---|---|---|
-| frac_jitter_ps, worst at 4.001 GHz | at most 5 | 2.87 | 2.90 | 3.05 |
-| frac_spur_dbc, worst at 5.999 GHz | at most −35 | −36.8 | −35.9 | −33.7 |
+| frac_jitter_design_ps, worst at 4.001 GHz | at most 5 | 2.87 | 2.90 | 3.05 |
+| frac_spur_design_dbc, worst at 5.999 GHz | at most −35 | −36.8 | −35.9 | −33.7 |
 | frac_quantisation_ps, worst at 4.001 GHz | | 2.41 | 2.12 | 2.64 |
 | frac_quantisation_top_ps, worst at 4.001 GHz | 3.3 | 2.88 | 2.42 | 3.61 |
 | frac_jitter_reset_trims_ps | | 8.34 | 8.37 | 8.36 |
