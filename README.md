@@ -1,11 +1,14 @@
 # Hebilock
 
 Hebilock is a core-clock PLL IP for ASAP7 at 0.7 V. It multiplies a 250 MHz reference to 4.0 to
-6.0 GHz in 500 MHz steps. It is an integer-N charge-pump loop whose first divide-by-two is an
+6.0 GHz in 500 MHz steps, and in its fractional-N mode in steps of 7.63 kHz. It is a charge-pump loop whose first divide-by-two is an
 injection-locked ring divider (ILFD) built from the oscillator's own delay cell and band bank, with
 half the fins in its starving devices and inverters. The ILFD takes the oscillator's control voltage and band code, so
 its free-running frequency follows f_osc/2 at every code and its narrow locking range never limits
-tuning.
+tuning. In the fractional mode a third-order modulator in the logic sets the divide value of each
+reference cycle in sixths of an ILFD period, and the ILFD's three nodes and their complements are the
+six phases between which the feedback divider moves its clock. The fractional mode runs in the logic
+and the model, and its divider is not yet on transistors.
 
 ```
 ref ──► pfd ──up/dn──► pump ──► loop_filter ──vctrl──┬──► vco ──┬──► outbuf ──► clk_out (20 fF)
@@ -26,11 +29,15 @@ mismatch deck costs what a nominal one does. `make equivalence` holds this multi
 the same circuits with every device of a group its own instance (doc/equivalence.md). The
 calibration logic hebilock_ctrl (rtl/) runs the start-up sequence, the binary band search with its
 neighbouring count, the gain counts at two forced control voltages, the pump trim from a register
-table, and lock and loss-of-lock detection. A real-number SystemVerilog model of every analog block
+table, and lock and loss-of-lock detection. In the fractional mode it also runs the MASH 1-1-1
+modulator, the lock windows against the sum of the divide values, the recalibration on a change of the
+fraction and the background calibration of the six phase trims, in a domain clocked by fdiv
+(doc/logic.md). A real-number SystemVerilog model of every analog block
 (model/) closes the loop around the logic in Icarus and in Verilator, and model/loop.py gives the
 loop's bandwidth and phase margin after trim. The register map is doc/registers.md, generated with
 the SystemVerilog package and the C header from rtl/registers.toml. The C bring-up code in sw/ runs
-against the logic and its model in Verilator (doc/bringup.md). The datasheet is doc/datasheet.md, and the
+against the logic and its model in Verilator, with calls that set the output frequency in kHz and change
+the fraction while locked (doc/bringup.md). The datasheet is doc/datasheet.md, and the
 noise budget model/noise.py (doc/noise.md). flow/run.py takes the logic through the
 kit's OpenROAD flow (doc/flow.md). The design notes are in doc/.
 
