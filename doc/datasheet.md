@@ -53,7 +53,7 @@ level from the logic.
 | cal | in | switches on the forcing ladder |
 | pfd_en | in | low holds up and dn low |
 | band[4:0] | in | band code, 0 the fastest |
-| ratio[2:0] | in | 0 to 4 for M = 8 to 12, N = 2·M |
+| ratio[2:0] | in | 0 to 4 for M = 8 to 12, N = 2·M, from the logic's value − 8 in integer mode |
 | icp[3:0] | in | pump trim code |
 | force_lo, force_mid, force_hi | in | force vctrl to 0.42, 0.50 or 0.58·VDD |
 | vdd, vss | supply | |
@@ -68,13 +68,23 @@ core's ports of the same names, and fcnt comes from the core.
 | clk | in | reference clock, 250 MHz |
 | rst_n | in | asynchronous reset, release synchronised after two reference edges |
 | fcnt | in | f_osc/2 from the core |
+| fdiv | in | the feedback divider's output, which clocks the fractional domain |
+| sign | in | the detector's sign, 1 where the reference edge came before the feedback edge |
 | psel, penable, pwrite, paddr[5:0], pwdata[15:0] | in | APB register access |
 | prdata[15:0], pready, pslverr | out | APB response |
-| en, cal, pfd_en, band[4:0], ratio[2:0], icp[3:0], force_lo, force_mid, force_hi | out | analog controls |
+| en, cal, pfd_en, band[4:0], icp[3:0], force_lo, force_mid, force_hi | out | analog controls |
+| value[3:0], phase_step[2:0] | out | whole ILFD periods (7 to 12) and sixths of a period (0 to 5) of the next divider cycle |
+| trims[41:0] | out | six 7-bit delay trims of the ILFD phases, phase a in bits 7a+6 to 7a, 0.5 ps a code |
 | locked, lock_lost | out | status, also in the status register |
 
-The fcnt counter is a clock domain of its own at up to 4.5 GHz. doc/logic.md gives its timing
-exceptions, and flow/constraint.sdc applies them (doc/flow.md).
+The fcnt counter is a clock domain of its own at up to 4.5 GHz, and the modulator, the running sum of
+the divide values and the phase-trim calibration are a domain of their own clocked by fdiv.
+doc/logic.md gives their timing exceptions, and flow/constraint.sdc applies them (doc/flow.md).
+
+The core's divider on transistors still takes ratio[2:0], which is value − 8 in integer mode. The
+phase-switching divider that takes value, phase_step and trims, the six phase taps of the ILFD and the
+detector's sign flip-flop are not yet on transistors, so the fractional mode runs in the logic and the
+model only (section Fractional-N mode).
 
 ## Operating conditions
 
@@ -106,13 +116,15 @@ value and the pump table's reset values, is doc/registers.md, generated from rtl
 | Address | Register | Use |
 |---|---|---|
 | 0x00 | control | writing 1 to start runs the whole calibration |
-| 0x02 | ratio | 0 to 4 for N = 16 to 24, taken at the next start |
-| 0x04 | status | locked, lock_lost, calibration_failed and its two cause bits, busy, sequencer state |
+| 0x02 | ratio | 0 to 4 for M = 8 to 12, the mode (integer or fractional) and the phase trims' hold, taken at the next start |
+| 0x04 | status | locked, lock_lost, calibration_failed and its two cause bits, busy, value_out_of_range, fraction_kept, fraction_recalibrated, sequencer state |
 | 0x06 | codes | band and pump code driven to the core |
 | 0x08 to 0x0e | band_count, gain_low_count, gain_high_count, lock_count | the last counts, for debug |
 | 0x10 | trim_constant | the constant c of the pump trim |
 | 0x12 | override | manual band and pump codes |
 | 0x14 | gain_curvature | the rise κ of the oscillator gain above v_mid |
+| 0x18 | fraction | the fraction F of the ratio M + F/65536 |
+| 0x1a to 0x1e | phase_trim | the six phase trims, two a register |
 | 0x20 to 0x3e | pump_table | current of each pump code over that of code 0 |
 
 ## Calibration
@@ -141,6 +153,61 @@ when the gain count lies outside 24 to 480 or the chosen band extrapolated to 0.
 doc/logic.md describes the search, the trim arithmetic and the counter domain.
 
 The model's cold start to 100 ppm, band search and trim included, is the row lock_time below.
+
+## Fractional-N mode
+
+In fractional mode the output is f_out = 2·(M + F/65536)·f_ref, with M = 8 to 11 and F = 0 to 65535,
+or M = 12 and F = 0, so the loop reaches any output from 4.0 to 6.0 GHz in steps of 7.63 kHz. A
+third-order MASH 1-1-1 modulator in the logic gives the divide value of each reference cycle in sixths
+of an ILFD period. The ILFD's three stage outputs and their complements are six phases a sixth of its
+period apart, and the divider moves its clock to the next later phase one sixth at a time, so a step of
+one divide value is a third of an oscillator period. Each phase carries a delay trim of 0.5 ps a code,
+and the logic sets the six trims in the background from the correlation of the detector's sign with
+the selected phase, so that the phases' spacing error does not stay a tone near integer ratios.
+
+| Quantity | Value |
+|---|---|
+| Output | 4.0 to 6.0 GHz, M = 8 to 11 with F = 0 to 65535, or M = 12 with F = 0 |
+| Step | f_ref/32768 = 7.63 kHz |
+| Modulator | MASH 1-1-1 on sixths of an ILFD period, 16-bit accumulators, first accumulator started at 1 |
+| Divide value a cycle | 7 to 12 whole ILFD periods and 0 to 5 sixths |
+| Phase trims | six, 7 bits, 0.5 ps a code, reset 64 |
+| Lock detection | 32-cycle windows against the sum of the divide values over the window |
+
+Software writes the fraction register and the ratio register with mode 1 before start, or calls
+hebilock_set_frequency with the frequency in kHz (doc/bringup.md). The band search, the gain counts'
+reach test and the pump trim take the fractional ratio. A write of the fraction while locked takes
+effect at once. When the new lock point lies between the forcing taps, 0.42 to 0.58·VDD, the logic
+keeps its calibration, recomputes the pump code from its stored gain counts and sets fraction_kept.
+Otherwise it runs the whole calibration again and sets fraction_recalibrated. doc/logic.md describes
+the modulator, the fdiv domain and its crossings, the lock windows and the phase-trim calibration.
+
+The figures below come from the model with the logic at each corner, with parameters that the blocks
+bench measured on the schematic at the same corner, in the sign-off run of `bash .ci/run` on a clean clone of commit d6332f7. The fractional jitter, the spur and the
+calibration figures rest on a design spacing of the six phases, six errors drawn with 7.5 ps sigma at
+seed 1 (sixteen seeds at reset trims), because the phases are not yet on transistors. The jitter
+figures are estimates from simulated sensitivities and device noise with the modulator's bit-exact
+sequence (doc/noise.md). The settings are 4.000999, 5.999001, 5.150002 and 4.083336 GHz for the cold
+starts and long runs (doc/model.md) and eight settings for the noise budget (doc/noise.md).
+
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| frac_lock_time, cold start to 100 ppm, worst setting (µs) | at most 5 | 3.18 | 3.30 | 3.12 | model with the logic |
+| frac_error, mean frequency of the long run against 2·(M + F/65536)·f_ref (ppm) | at most 1 | 0.235 | 0.293 | 0.240 | model with the logic |
+| lock_lost events after release, all settings | | 0 | 0 | 0 | model with the logic |
+| jitter on the design spacing with calibrated trims, worst setting (ps rms) | at most 5 (row frac_jitter) | 2.87 | 2.90 | 3.05 | estimate, design spacing |
+| largest spur on the design spacing with calibrated trims (dBc) | at most −35 (row frac_spur) | −36.8 | −35.9 | −33.7 | model, design spacing |
+| jitter on the design spacing at reset trims, worst of sixteen seeds (ps rms) | | 8.34 | 8.37 | 8.36 | estimate, design spacing |
+| modulator quantisation alone, worst setting (ps rms) | | 2.41 | 2.12 | 2.64 | estimate |
+| modulator quantisation at the top of the bandwidth stack (ps rms) | 3.3 (budget) | 2.88 | 2.42 | 3.61 | estimate |
+| phase spacing sigma before and after calibration (ps) | 1.0 after (budget) | 5.50, 0.81 | 5.50, 0.87 | 5.50, 1.15 | model with the logic, design spacing |
+| calibration settling after lock (µs) | 200 (budget) | 130.8 | beyond 178.2 | beyond 172.7 | model with the logic, design spacing |
+
+frac_jitter and frac_spur stand in signoff/pending until the divider benches measure the phases'
+spacing on transistors, so the bench prints their figures on the design spacing under other names
+(frac_jitter_design_ps and frac_spur_design_dbc) and both rows stay unmeasured. On the design spacing
+the spur misses −35 dBc at ff, the quantisation at the top of the stack misses its 3.3 ps budget at ff,
+and the calibration does not settle within its 200 µs run at ss and ff.
 
 ## Performance
 
