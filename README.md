@@ -49,7 +49,7 @@ on every local net and no extracted layout, simulated in ngspice 45 on the ASAP7
 Figures marked model come from the real-number model with parameters that the blocks bench
 measured on the schematic at the same corner. Figures marked layout come from the routed logic of
 the kit's OpenROAD flow. Every figure in the table comes from the sign-off run of `bash .ci/run` on a
-clean clone of commit 242ec0b, which ended in SIGNOFF PASS. The loop bench runs the pump code that the
+clean clone of commit d6332f7, which ended in SIGNOFF OPEN with every unmet row in signoff/pending. The loop bench runs the pump code that the
 logic's trim rule picks from its gain counts, 7, 8 and 6 at tt, ss and ff.
 
 | Row | Limit | tt | ss | ff | Run, source |
@@ -66,52 +66,57 @@ logic's trim rule picks from its gain counts, 7, 8 and 6 at tt, ss and ff.
 | bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.87 | 8.78 | 9.39 | blocks, model |
 | phase_margin, least after trim (°) | at least 55 | 61.0 | 58.6 | 62.0 | blocks, model |
 | jitter, 10 kHz to 100 MHz, worst ratio, estimate (ps rms) | at most 5 | 1.44 | 1.86 | 1.29 | blocks, model on schematic sensitivities and device noise |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.07 | 3.15 | 2.94 | blocks, model with the logic |
-| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 7.3 | 9.0 | 65.5 | loop, schematic |
-| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −59.0 | −58.4 | −59.7 | loop, schematic |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.05 | 3.16 | 2.97 | blocks, model with the logic |
+| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 7.4 | 5.7 | 4.6 | loop, schematic |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −57.8 | −57.5 | −59.2 | loop, schematic |
 | power at 6.0 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.21 | 1.68 | 2.96 | loop, schematic |
-| static_phase_error, stretch (ps) | at most 15 | 2.29 | 1.51 | 4.10 | loop, schematic |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 1.00 | 9.99 | 3.07 | loop, schematic and model |
+| static_phase_error, stretch (ps) | at most 15 | 1.66 | 0.91 | 3.10 | loop, schematic |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 0.94 | 9.99 | 3.05 | loop, schematic and model |
+| frac_lock_time, fractional cold start to 100 ppm, worst setting (µs) | at most 5 | 3.18 | 3.30 | 3.12 | blocks, model with the logic |
+| frac_error, fractional mean frequency against its programmed value (ppm) | at most 1 | 0.235 | 0.293 | 0.240 | blocks, model with the logic |
 | ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.43 | −1.18 | 0.64 | ilfd_tracking, schematic |
-| pump_table, worst code current over code 0 against the register table pump_table (%, own row) | −3 to 3 | | | | pump_table, schematic |
+| pump_table, worst code current over code 0 against the register table pump_table (%, own row) | −3 to 3 | −0.02 | −1.84 | 0.38 | pump_table, schematic |
 | bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0058 | 0.0529 | 0.0034 | blocks, schematic |
-| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.25 | −0.08 | 0.17 | loop, schematic |
-| logic_bench, failed checks of 23 cases | 0 | 0 | | | logic, model with the logic |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.21 | −0.09 | 0.20 | loop, schematic |
+| logic_bench, failed checks of 29 cases | 0 | 0 | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | bringup, failed cases of the C bring-up code | 0 | 0 | | | logic, C code on the model with the logic in Verilator |
-| flow_setup_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0247 | | | flow, layout |
-| flow_hold_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0198 | | | flow, layout |
+| flow_setup_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0076 | | | flow, layout |
+| flow_hold_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0184 | | | flow, layout |
 | flow_violations, after detailed routing | 0 | 0 | | | flow, layout |
 
 The jitter row and the phase noise are estimates from simulated sensitivities and device noise
-(doc/noise.md). In the sign-off run of commit 242ec0b the blocks bench printed the ilfd_tracking
-figures, which now come from a short bench of their own, and the pump_table row did not exist yet.
-Both short benches and their `signoff sim` figures are in doc/short_benches.md. The divider benches run the oscillator, the ILFD and the bias block with every
-device's threshold offset under a fixed seed a corner and end (101 to 103 low, 201 to 203 high). In
-the same run the benches took 8.5, 7.1 and 12.3 CPU-minutes a corner for blocks, 19.2, 18.5 and 20.2 for the loop,
-1.9 to 2.9 for each divider bench, 1.6 for the logic with its bring-up run and 18.4 for the
-flow, and the whole .ci/run took 50.6 minutes of wall time on 8 cores and 198.2 CPU-minutes of
-user time, against the architecture's 220 (doc/cpu_time.md). The blocks bench and the flow are over
-their own budgets and stand in signoff/pending.
+(doc/noise.md). The fractional rows come from the model with the logic at four fractional settings,
+near-integer ones among them (doc/model.md). The rows frac_jitter and frac_spur wait for the phases'
+spacing measured on transistors, and the bench prints their figures on a design spacing under other
+names (doc/datasheet.md, Fractional-N mode). The spread-spectrum rows and the fractional loop on
+transistors (lock_fractional and frac_agreement) are not built yet. The divider benches run the
+oscillator, the ILFD and the bias block with every device's threshold offset under a fixed seed a
+corner and end (101 to 103 low, 201 to 203 high). In the same run the benches took 12.0, 9.5 and 14.8
+CPU-minutes a corner for blocks, 26.9, 24.7 and 30.2 for the loop, 2.0 to 3.5 for each divider bench,
+0.3 to 0.5 for pump_table, 1.5 to 1.8 for ilfd_tracking, 2.4 for the logic with its bring-up run and
+38.6 for the flow. The whole .ci/run took 85.3 minutes of wall time and 246.0 CPU-minutes of user time on 8 cores with an empty HOME, the rows in 2641 s and the six faults in 2298 s, and ended in SIGNOFF OPEN with exit 0. That is over the architecture's 220 CPU-minutes, and at about 123 CPU-minutes a core it would not finish inside CI's 120 minutes on a 2-core machine (signoff/pending ci_cpu). The blocks bench, the loop bench at tt and ff and the flow are over their
+own budgets and stand in signoff/pending (doc/cpu_time.md).
 
 signoff/pending lists every row that is missed or not measured, with its figure and reason, and the
 design budgets of the architecture that are not met yet: the free-running phase noise, the flow's
-CPU time, the doubled wire load not yet rerun as a whole, the ILFD's upper locking edge at 110 °C with
+and the loop bench's CPU time, the fractional quantisation at the top of the bandwidth stack at ff, the
+phase calibration's settling at ss and ff, the model's agreement at other ratios at ss, the doubled wire load not yet rerun as a whole, the ILFD's upper locking edge at 110 °C with
 fast transistors, the oscillator gain, the range budget at ff, the bias block's power, the crossings
-left to run, the equivalence run and the blocks bench's CPU time. The mismatch sweeps, the ILFD's
+left to run, the equivalence run and the blocks bench's CPU time. It also holds the parts of the
+specification not built yet: the phase-switching divider on transistors with its step row, the pump's
+linearity on the real filter, the phase spacing over seeds, the spread-spectrum mode and its fault. The mismatch sweeps, the ILFD's
 locking range and the crossings of the specification's ranges are recorded in doc/rings.md,
 doc/bias.md, doc/pump.md, doc/divider_lock.md, doc/equivalence.md and doc/crossings.md.
 
-The sign-off plants five faults in copies of the project, each a patch in tests/faults/ aimed at
+The sign-off plants six faults in copies of the project, each a patch in tests/faults/ aimed at
 the row of the shortest bench that shows it: band_search_farther (the band search keeps the farther
-neighbour, logic_bench), pump_trim_bit (a pump trim bit of the wrong weight, pump_table),
-ilfd_injection_rotation (the ILFD's second and third tails on each other's taps, divider_lock_low),
-ilfd_full_fin (the ILFD's starving devices at full fins, ilfd_tracking) and flow_count_period_units
-(the fcnt clock's period written in ns in the flow's constraints, which are in ps,
-flow_setup_slack). In the sign-off run of commit 242ec0b all five were caught, pump_trim_bit by
-bandwidth_high at ff and ilfd_full_fin by lock_time at ss, both through the whole blocks bench
-(doc/failures/fault-ilfd-full-fin-edges.md).
+neighbour, logic_bench), modulator_carry (the modulator's third carry left out, logic_bench),
+pump_trim_bit (a pump trim bit of the wrong weight, pump_table), ilfd_injection_rotation (the ILFD's
+second and third tails on each other's taps, divider_lock_low), ilfd_full_fin (the ILFD's starving
+devices at full fins, ilfd_tracking) and flow_count_period_units (the fcnt clock's period written in
+ns in the flow's constraints, which are in ps, flow_setup_slack). In the sign-off run of commit d6332f7 all six were caught, pump_trim_bit and ilfd_full_fin on their short benches (doc/short_benches.md).
 
 The tuning curves at tt, ss and ff, the lock transient at tt and the phase noise by source in
 doc/plots/ are written by `make plots RUNS=path/build/signoff` (scripts/plots.py) from the run folders

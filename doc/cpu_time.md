@@ -68,6 +68,31 @@ The faults reran the logic bench once and the blocks bench at each corner for pu
 ilfd_full_fin, and the blocks benches of ilfd_full_fin stopped before their model
 (doc/failures/fault-ilfd-full-fin-edges.md).
 
+## Sign-off run of commit d6332f7
+
+The sign-off run of `bash .ci/run` on a clean clone of commit d6332f7 on 8 cores, with an empty HOME,
+holds the fractional logic, the model's fractional runs, the loop bench of 540 ns and the two short
+benches that carry the faults pump_trim_bit and ilfd_full_fin (doc/short_benches.md). The whole .ci/run took 85.3 minutes of wall time and 246.0 CPU-minutes of user time on 8 cores with an empty HOME, the rows in 2641 s and the six faults in 2298 s, and ended in SIGNOFF OPEN with exit 0. That is over the architecture's 220 CPU-minutes, and at about 123 CPU-minutes a core it would not finish inside CI's 120 minutes on a 2-core machine (signoff/pending ci_cpu). The
+benches' own printed CPU in seconds is below. blocks is blocks_cpu_s with model_cpu_s,
+frac_model_cpu_s, noise_cpu_s and frac_noise_cpu_s, and logic is logic_cpu_s with bringup_cpu_s.
+
+| Bench | Budget (s) | tt | ss | ff |
+|---|---|---|---|---|
+| blocks, whole | 480 | 718 | 568 | 890 |
+| blocks, fractional runs (frac_model_cpu_s) | | 113 | 99 | 93 |
+| loop, bench_cpu_s | 1500 | 1612 | 1482 | 1811 |
+| divider_low | 480 | 157 | 118 | 209 |
+| divider_high | 480 | 157 | 148 | 202 |
+| pump_table | | 25 | 18 | 28 |
+| ilfd_tracking | | 91 | 92 | 109 |
+| logic, with the bring-up run (no corners) | 180 and 180 | 96 and 46 | | |
+| flow, flow_cpu_s (no corners, one thread) | 600 | 2314 | | |
+
+The blocks bench at every corner, the loop bench at tt and ff and the flow are over their budgets
+(signoff/pending blocks_cpu, loop_cpu and flow). The main job, `make run`, took 563.7 CPU-seconds of
+user time and 9 minutes 7 seconds of wall time on a clean clone of commit b5d7925 with an empty HOME,
+with the blocks and pump_table benches at tt, and exited 0.
+
 ## Sign-off run of commit 242ec0b
 
 The sign-off run of `bash .ci/run` on a clean clone of commit 242ec0b on 8 cores, with an empty HOME,
@@ -135,7 +160,7 @@ A working copy of this revision whose deck swept whole codes at every corner too
 
 | Target | Run | CPU |
 |---|---|---|
-| make run | the blocks bench at tt with its noise budget, the filter charge runs and the model, and its table, user time of the whole command on a clean clone of commit 237873f with an empty HOME, exit 0 | 9.2 minutes |
+| make run | the blocks bench at tt with its noise budget, the filter charge runs, the model and its fractional runs, and the pump_table bench, and its table, user time of the whole command on a clean clone of commit b5d7925 with an empty HOME, exit 0 | 9.4 minutes |
 | make equivalence | tt and ff, sixteen seeds, both copies (doc/equivalence.md) | 179.3 minutes in 61.9 of wall time, 3 runs at a time |
 | make divider-seeds | nominal and sixteen seeds, both ends, three corners, 102 tracking and 102 lock runs (doc/divider_lock.md) | 16 to 20 s a tracking run and 161 to 213 s a lock run, 4 runs at a time at a load of 7 to 8 |
 | make power-blocks | the core at 6.0 GHz with a supply for each block, tt, ss and ff (doc/datasheet.md) | 195, 194 and 207 s of ngspice a corner, at a load of 8 to 13 |

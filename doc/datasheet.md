@@ -212,7 +212,7 @@ and the calibration does not settle within its 200 µs run at ss and ff.
 ## Performance
 
 Every figure in the table below comes from the sign-off run of .ci/run on a clean clone of commit
-242ec0b, whose circuits, benches, logic and model are those of this revision. Layout figures come
+d6332f7, whose circuits, benches, logic and model are those of this revision. Layout figures come
 from the routed logic of the kit's OpenROAD flow (doc/flow.md). Schematic figures are
 ngspice runs of the hand-written netlists with {cwire} on every local net. Model figures come from the
 real-number model with the parameters that the blocks bench measured on the schematic at the same
@@ -235,21 +235,24 @@ limit, in the row's unit.
 | bandwidth_high, greatest unity-gain frequency after trim (MHz) | at most 10 | 8.87 | 8.78 | 9.39 | 0.61 | blocks, model |
 | phase_margin, least after trim (°) | at least 55 | 61.0 | 58.6 | 62.0 | 3.6 | blocks, model |
 | jitter, 10 kHz to 100 MHz, worst ratio, estimate (ps rms) | at most 5 | 1.44 | 1.86 | 1.29 | 3.14 | blocks, model on schematic sensitivities and device noise |
-| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.07 | 3.15 | 2.94 | 1.85 | blocks, model with the logic |
-| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 7.3 | 9.0 | 65.5 | 34.5 | loop, schematic |
-| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −59.0 | −58.4 | −59.7 | 23.4 | loop, schematic |
+| lock_time, cold start to 100 ppm, worst ratio (µs) | at most 5 | 3.05 | 3.16 | 2.97 | 2.03 | blocks, model with the logic |
+| lock_typical and lock, 24 clk_out periods against the reference period (ppm) | at most 100 | 7.4 | 5.7 | 4.6 | 92.6 | loop, schematic |
+| ref_spur, sideband at 250 MHz (dBc) | at most −35 | −57.8 | −57.5 | −59.2 | 22.5 | loop, schematic |
 | power at 6.0 GHz with the buffer and its 20 fF (mW) | at most 20 (tt) | 2.21 | 1.68 | 2.96 | 17.79 | loop, schematic |
-| static_phase_error, stretch (ps) | at most 15 | 2.29 | 1.51 | 4.10 | 10.90 | loop, schematic |
-| model_agreement, phase error after the 100 ps step (%) | at most 20 | 1.00 | 9.99 | 3.07 | 10.01 | loop, schematic and model |
-| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.43 | −1.18 | 0.64 | 1.82 | blocks, schematic |
+| static_phase_error, stretch (ps) | at most 15 | 1.66 | 0.91 | 3.10 | 11.90 | loop, schematic |
+| model_agreement, phase error after the 100 ps step (%) | at most 20 | 0.94 | 9.99 | 3.05 | 10.01 | loop, schematic and model |
+| frac_lock_time, fractional cold start to 100 ppm, worst setting (µs) | at most 5 | 3.18 | 3.30 | 3.12 | 1.70 | blocks, model with the logic |
+| frac_error, fractional mean frequency against its programmed value (ppm) | at most 1 | 0.235 | 0.293 | 0.240 | 0.707 | blocks, model with the logic |
+| ilfd_tracking, worst free-running 2·f_ILFD/f_osc − 1 (%, own row) | −3 to 3 | −0.43 | −1.18 | 0.64 | 1.82 | ilfd_tracking, schematic |
+| pump_table, worst code current over code 0 against the register table pump_table (%, own row) | −3 to 3 | −0.02 | −1.84 | 0.38 | 1.16 | pump_table, schematic |
 | bias_settling, vbn and vbp 100 ns after en (%, own row) | at most 0.1 | 0.0058 | 0.0529 | 0.0034 | 0.0471 | blocks, schematic |
-| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.25 | −0.08 | 0.17 | 1.75 | loop, schematic |
-| logic_bench, failed checks of 23 cases | 0 | 0 | | | | logic, model with the logic |
+| settled_vctrl, settled vctrl against the oscillator runs' vctrl for 6.0 GHz (mV, own row) | −2 to 2 | −0.21 | −0.09 | 0.20 | 1.79 | loop, schematic |
+| logic_bench, failed checks of 29 cases | 0 | 0 | | | | logic, model with the logic |
 | logic_cal_fail, case that can't calibrate flagged | 1 | 1 | | | | logic, model with the logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | | logic, Icarus |
 | bringup, failed cases of the C bring-up code | 0 | 0 | | | | logic, C code on the model with the logic in Verilator |
-| flow_setup_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0247 | | | | flow, layout |
-| flow_hold_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0198 | | | | flow, layout |
+| flow_setup_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0076 | | | | flow, layout |
+| flow_hold_slack, worst of slow and fast with 5% derate (ns) | at least 0 | 0.0184 | | | | flow, layout |
 | flow_violations, after detailed routing | 0 | 0 | | | | flow, layout |
 
 The power row is held at tt alone, and the ss and ff figures are printed for reference. The loop runs
@@ -406,21 +409,21 @@ architecture's ±11% (doc/crossings.md). No sign-off row sees the miss, which is
 ## CPU time
 
 CPU minutes of each sign-off bench at each corner in the sign-off run of .ci/run on a clean clone of
-commit 242ec0b, from the benches' own printed CPU, against the architecture's budget. The sign-off
+commit d6332f7, from the benches' own printed CPU, against the architecture's budget. The sign-off
 runs the benches of the three corners at once on 8 cores, so these are figures at a load of about 8.
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with the model and the noise budget | 8 | 8.5 | 7.1 | 12.3 |
-| loop | 25 | 19.2 | 18.5 | 20.2 |
-| divider_low | 8 | 2.3 | 1.9 | 2.8 |
-| divider_high | 8 | 2.4 | 2.2 | 2.9 |
-| logic with the bring-up run (no corners) | 3 and 3 | 1.6 | | |
-| flow (no corners) | 10 | 18.4 | | |
+| blocks, with the model, the noise budget and the fractional runs | 8 | 12.0 | 9.5 | 14.8 |
+| loop | 25 | 26.9 | 24.7 | 30.2 |
+| divider_low | 8 | 2.6 | 2.0 | 3.5 |
+| divider_high | 8 | 2.6 | 2.5 | 3.4 |
+| pump_table | | 0.4 | 0.3 | 0.5 |
+| ilfd_tracking | | 1.5 | 1.5 | 1.8 |
+| logic with the bring-up run (no corners) | 3 and 3 | 1.6 and 0.8 | | |
+| flow (no corners) | 10 | 38.6 | | |
 
-The whole .ci/run took 50.6 minutes of wall time and 198.2 CPU-minutes of user time on 8 cores,
-against the architecture's 220 CPU-minutes. The make targets outside CI, with their CPU, are listed
-in doc/cpu_time.md.
+The whole .ci/run took 85.3 minutes of wall time and 246.0 CPU-minutes of user time on 8 cores with an empty HOME, the rows in 2641 s and the six faults in 2298 s, and ended in SIGNOFF OPEN with exit 0. That is over the architecture's 220 CPU-minutes, and at about 123 CPU-minutes a core it would not finish inside CI's 120 minutes on a 2-core machine (signoff/pending ci_cpu). The make targets outside CI, with their CPU, are listed in doc/cpu_time.md.
 
 ## Plots
 
@@ -444,15 +447,20 @@ blocks bench's worst ratio at tt took 3.07 µs.
 
 ## Not met
 
-Every row of the specification is met in the sign-off run of commit 242ec0b, and the planted faults are
-each caught by their rows. The architecture's own budgets below are missed, and each stands in
+Every row of the integer mode is met in the sign-off run of commit d6332f7, and the planted faults
+are each caught by their rows. The rows of the fractional and spread-spectrum modes that are not built
+or not measured on the circuit stand in signoff/pending (section Fractional-N mode). The architecture's own budgets below are missed, and each stands in
 signoff/pending with its figure and reason.
 
 | Budget | Figure | Run, source |
 |---|---|---|
 | ILFD locking range at least ±11% at both control range ends, every band and corner | met at tt, ss and ff, upper edge +7.6% to +10.6% at bands 15 and 31 at ff_hot and ff_hot_low, and +10.8% at ff and 50 °C | lock_range.py sweeps, schematic (doc/divider_lock.md, doc/crossings.md) |
-| blocks bench within 8 CPU-minutes a corner with the noise budget | 8.5 at tt and 12.3 at ff | sign-off run, doc/cpu_time.md |
-| logic flow within 10 CPU-minutes | 18.4 CPU-minutes with one thread | sign-off run, flow bench, layout (doc/flow.md) |
+| blocks bench within 8 CPU-minutes a corner with the noise budget | 12.0, 9.5 and 14.8 at tt, ss and ff | sign-off run of commit d6332f7, doc/cpu_time.md |
+| loop bench within 25 CPU-minutes a corner | 26.9 at tt and 30.2 at ff | sign-off run of commit d6332f7, doc/cpu_time.md |
+| logic flow within 10 CPU-minutes | 38.6 CPU-minutes with one thread | sign-off run of commit d6332f7, flow bench, layout (doc/flow.md) |
+| modulator quantisation at most 3.3 ps at the top of the bandwidth stack | 3.61 ps at ff | sign-off run of commit d6332f7, blocks bench, estimate from simulated sensitivities and device noise |
+| phase spacing at most 1.0 ps after calibration, settled within 200 µs | 1.15 ps at ff, not settled within the run at ss and ff, on the design spacing | sign-off run of commit d6332f7, blocks bench, model with the logic |
+| model against transistors within 10% | 11.14 and 11.21% at ss at N = 20 and 16 | make loop, schematic and model (doc/loop.md) |
 | VCO gain near v_mid 1.5 to 3.5 GHz/V | 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 averaged over the control range at tt | blocks bench, schematic (doc/rings.md) |
 | band 31 at 0.50·VDD at most 3.9 GHz | 3.903 GHz at ff in the ILFD tracking run, and 3.880 GHz in the band sweep | blocks bench, schematic (doc/rings.md) |
 | bias block 0.15 mW at 6 GHz, tt | 0.496 mW | make power-blocks on commit 16bc3de, schematic |

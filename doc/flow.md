@@ -129,3 +129,8 @@ hold slack 0.9 ps, no route violation and 1,505 CPU-s (layout).
 
 flow/image.py drew the picture from the routed DEF of run G with the kit's LEF
 abstracts, so it shows pins, wires and power straps, and not the cells' insides.
+
+The flow bench in the sign-off run of .ci/run on a clean clone of commit d6332f7, whose RTL differs
+from run G's only in how the two fraction status bits clear, gave a setup slack of 7.6 ps and a hold
+slack of 18.4 ps, the worst of the slow and fast corners with the 5% derate, and 0 route violations,
+in 2,314 CPU-seconds with one thread at the sign-off's load of about 8 (layout).
