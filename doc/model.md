@@ -237,7 +237,7 @@ Verilator builds the same testbenches with `verilator --binary --timing -Wno-fat
 
 ### Fractional mode
 
-The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --corner CORNER`, on a copy of commit 8310d82, with the logic of work-logic at commit 093ffb1 (model with the logic, on the parameter file that the bench wrote from schematic runs). tt and ff ran at once, then ss, while other work loaded the 8 cores. The phase spacing is a design draw, six errors with 7.5 ps sigma at seed 1, and so are the calibration figures that rest on it.
+The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --corner CORNER`, on a copy of commit 8310d82, with the fractional logic of commit 093ffb1 (model with the logic, on the parameter file that the bench wrote from schematic runs). tt and ff ran at once, then ss, while other work loaded the 8 cores. The sign-off run of .ci/run on a clean clone of commit d6332f7 printed the same fractional figures to their printed digits, with frac_model_cpu_s of 113, 99 and 93 s at its load. The phase spacing is a design draw, six errors with 7.5 ps sigma at seed 1, and so are the calibration figures that rest on it.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -253,7 +253,7 @@ The blocks bench at each corner, `signoff sim signoff/hebilock.toml blocks --cor
 
 The 200 µs run at 4.001 GHz settles its trims 130.8 µs after the logic's lock at tt. At ss and ff a trim still moved by more than one code in the last quarter of the run, so those figures are lower bounds, and the architecture's 200 µs for the calibration is not shown there. The runs at 4.083 GHz leave the trims at 64, since the logic holds them where 6F lies within 256 of a multiple of 65536. No setting raised lock_lost.
 
-The integer rows of the bench at tt read as before the fractional mode (bench at tt on commit 776ff59, schematic and model) in bandwidth_min_mhz 6.606, bandwidth_max_mhz 8.875, phase_margin_deg 61.01 and jitter_ps 1.439. lock_time_us reads 3.054 against 3.069, and model_warnings 9 against 2, where the cold starts at ratio codes 0 to 3 drive vctrl to 0.29·VDD for a few cycles near 2.5 µs. The model alone gives the same integer cold starts as before to the last digit (tb_cold_start on tests/cases/model_params_tt.txt, ratio codes 0 and 4, with the logic of commit 776ff59), so the change comes with the logic of work-logic.
+The integer rows of the bench at tt read as before the fractional mode (bench at tt on commit 776ff59, schematic and model) in bandwidth_min_mhz 6.606, bandwidth_max_mhz 8.875, phase_margin_deg 61.01 and jitter_ps 1.439. lock_time_us reads 3.054 against 3.069, and model_warnings 9 against 2, where the cold starts at ratio codes 0 to 3 drive vctrl to 0.29·VDD for a few cycles near 2.5 µs. The model alone gives the same integer cold starts as before to the last digit (tb_cold_start on tests/cases/model_params_tt.txt, ratio codes 0 and 4, with the logic of commit 776ff59), so the change comes with the fractional logic of commit 093ffb1. Its cause has not been traced.
 
 | CPU of the bench (s) | tt | ss | ff |
 |---|---|---|---|
@@ -263,6 +263,8 @@ The integer rows of the bench at tt read as before the fractional mode (bench at
 | frac_model_cpu_s | 79.3 | 74.9 | 77.0 |
 | frac_noise_cpu_s | 6.4 | 7.8 | 5.7 |
 | user time of the command | 519 | 432 | 720 |
+
+frac_lock_time and frac_error run on the same design spacing, so the tt runs were made again with the phase_spacing record set to zero, through `model_run.fractional_figures` on the parameter file that the blocks bench wrote at tt in the sign-off run of commit d6332f7 (model with the logic, 113 CPU-seconds). frac_lock_time read 3.204 µs against 3.178, and frac_error 0.388 ppm against 0.235, both worst at 5.15 GHz, with no lost lock. The spacing moves the lock time by under 1% and the mean frequency by under 0.2 ppm, so neither row's verdict rests on the design spacing, and both are held as met. The calibration there walked the trims to 0.34 ps of spread from zero.
 
 The fractional steps add 81 to 86 CPU-seconds a corner, against the aim of about a minute. Most of it is the 200 µs calibration run, which took 72.6 CPU-seconds alone in a separate vvp run at tt on tests/cases/model_params_tt.txt with the same spacing, about 2.8 µs of model time a CPU-second.
 

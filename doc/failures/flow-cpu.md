@@ -21,3 +21,10 @@ CPU-s. ABC's area script took only about 140 of 6,300 cells away (runs A and B),
 Still open. The routed block holds 6,568 cells, 642 of them flops with an asynchronous set and reset,
 the only asynchronous flop of the kit, each with five pins, and the router's first iteration alone
 takes half of the budget.
+
+With the fractional mode the logic holds 9,758 cells after generic synthesis and 11,931 routed, with
+1,444 flops, and the flow took 1,743 CPU-s in `make flow` and 2,314 CPU-s as the flow bench in the
+sign-off run of .ci/run on a clean clone of commit d6332f7 (layout, doc/flow.md). Detailed routing
+took 1,478 and 1,889 s of them. The flow fault reruns the whole flow, so the flow now costs CI about
+77 CPU-minutes and is the largest share of the run's 246 (signoff/pending ci_cpu). No change to the
+flow was tried on the fractional logic.
