@@ -27,6 +27,10 @@ TRACKING_BANDS = (0, 15, 31)
 RANGE_BANDS = (0, 31)
 RANGE_RATIOS = (0.30, 0.50, 0.70)
 OUTBUF_FREQUENCY = 6e9
+
+# count_div2 clocked by the oscillator's own tap, at the slow bands where its held nodes wait longest
+COUNT_TAP_BANDS = (16, 20, 24, 28, 31)
+COUNT_TAP_WINDOW_PCT = 0.1
 OUTBUF_WAVEFORM = "outbuf_out.txt"
 
 # a second ngspice run is started only while the machine's one-minute load is below this
@@ -135,6 +139,8 @@ FIGURES += [
     Figure("count_div2", "fmax", "highest input divided", "GHz"),
     Figure("count_div2", "margin", "highest input over highest f_osc", "ratio", Budget(low=1.2, source="divider budget")),
     Figure("count_div2", "pause", "fewest output edges after a pause", "edges", Budget(low=2, high=2, source="bench pass rule")),
+    Figure("count_div2", "tap_division", "fcnt from the tap, worst 2·f_fcnt/f_osc − 1, bands 16 to 31 at 0.30 and 0.70 VDD",
+           "%", Budget(low=-COUNT_TAP_WINDOW_PCT, high=COUNT_TAP_WINDOW_PCT, source="counter check")),
     Figure("divider", "fmax", "highest input divided, every ratio", "GHz"),
     Figure("divider", "margin", "highest input over highest f_osc/2", "ratio", Budget(low=1.2, source="divider budget")),
     Figure("divider", "first_edge", "first edge from .ic, ratio 4 at 3 GHz", "cycles", Budget(low=12, high=13, source="bench pass rule")),
@@ -201,6 +207,10 @@ def runs(blocks):
         chosen += [Run("pump", f"pump_{code}", "pump_code.sp", (("icp", code),)) for code in range(PUMP_CODES)]
     if "count_div2" in blocks:
         chosen.append(Run("count_div2", "count_div2", "count_div2.sp"))
+        for band in COUNT_TAP_BANDS:
+            for ratio in CONTROL_ENDS:
+                chosen.append(Run("count_div2", f"count_tap_b{band}_{ratio_name(ratio)}", "count_tap.sp",
+                                  (("band", band), ("vctrl_ratio", ratio))))
     if "divider" in blocks:
         chosen.append(Run("divider", "divider", "divider.sp"))
     if "pfd" in blocks:
@@ -382,8 +392,14 @@ def read_block(block, logs, crossing, pump_table=None, oscillator=None):
         return pump_figures(currents, pump_table)
     if block == "count_div2":
         found = measure.read_measures(logs["count_div2"], ["fmax", "rises_after_high", "rises_after_low"])
+        pairs = []
+        for band in COUNT_TAP_BANDS:
+            for ratio in CONTROL_ENDS:
+                tap = measure.read_measures(logs[f"count_tap_b{band}_{ratio_name(ratio)}"], ["f_count", "f_osc"])
+                pairs.append((tap["f_count"], tap["f_osc"]))
         return {"fmax": found["fmax"] / 1e9, "margin": found["fmax"] / oscillator,
-                "pause": min(found["rises_after_high"], found["rises_after_low"])}
+                "pause": min(found["rises_after_high"], found["rises_after_low"]),
+                "tap_division": 100 * measure.worst_tracking(pairs)}
     if block == "divider":
         found = measure.read_measures(logs["divider"], ["fmax", "first_edge_cycles", "fdiv_rise", "fdiv_fall"])
         return {"fmax": found["fmax"] / 1e9, "margin": found["fmax"] / (oscillator / 2),

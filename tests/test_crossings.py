@@ -89,7 +89,7 @@ def test_budget_edges_and_sides():
 
 def test_runs_of_every_block():
     chosen = crossings.runs(crossings.BLOCKS)
-    assert len(chosen) == 6 + 6 + 1 + 16 + 4
+    assert len(chosen) == 6 + 6 + 1 + 16 + 4 + 10
     assert len({run.name for run in chosen}) == len(chosen)
     ilfd = {dict(run.params)["vctrl_ratio"] for run in chosen if run.block == "ilfd"}
     assert ilfd == {0.30, 0.70}
@@ -210,9 +210,68 @@ def test_evaluate_reads_misses_and_failures():
     assert len(problems) == 1
 
 
+def count_tap_logs(counts=None, f_osc=3.2e9):
+    """Logs of the tap-clocked count_div2 runs, each fcnt at f_osc/2 unless counts names another."""
+    counts = counts or {}
+    return {f"count_tap_b{band}_v{volts}": f"f_osc = {f_osc:e}\nf_count = {counts.get((band, volts), f_osc / 2):e}\n"
+            for band in crossings.COUNT_TAP_BANDS for volts in (30, 70)}
+
+
+def test_count_tap_runs_cover_the_slow_bands_at_both_ends():
+    chosen = [run for run in crossings.runs(("count_div2",)) if run.deck == "count_tap.sp"]
+    assert {(dict(run.params)["band"], dict(run.params)["vctrl_ratio"]) for run in chosen} == \
+        {(band, ratio) for band in (16, 20, 24, 28, 31) for ratio in (0.30, 0.70)}
+
+
+def count_tap_cell(counts):
+    logs = vco_logs(NOMINAL_VCO)
+    logs["count_div2"] = "fmax = 1.4e10\nrises_after_high = 2\nrises_after_low = 2\n"
+    logs.update(count_tap_logs(counts))
+    cells = crossings.evaluate(("count_div2",), [SS_COLD], outcomes_of(logs), None)
+    return cells[("ss_cold", "count_div2", "tap_division")]
+
+
+def test_count_tap_division_of_known_counts():
+    assert count_tap_cell({}).value == pytest.approx(0.0, abs=1e-9)
+    assert count_tap_cell({}).met(crossings.BUDGETS[("count_div2", "tap_division")])
+
+    # fcnt at f_osc, a flip-flop that toggles on every input edge
+    cell = count_tap_cell({(24, 70): 3.2e9})
+    assert cell.value == pytest.approx(100.0)
+    assert not cell.met(crossings.BUDGETS[("count_div2", "tap_division")])
+
+    # a count 0.15% slow just misses, and 0.05% passes
+    assert count_tap_cell({(31, 30): 1.6e9 * 0.9985}).value == pytest.approx(-0.15)
+    assert not count_tap_cell({(31, 30): 1.6e9 * 0.9985}).met(crossings.BUDGETS[("count_div2", "tap_division")])
+    assert count_tap_cell({(31, 30): 1.6e9 * 0.9995}).met(crossings.BUDGETS[("count_div2", "tap_division")])
+
+
+def test_count_tap_division_worst_in_both_orders():
+    assert count_tap_cell({(16, 30): 1.6e9 * 1.004, (31, 70): 1.6e9 * 0.997}).value == pytest.approx(0.4)
+    assert count_tap_cell({(16, 30): 1.6e9 * 0.997, (31, 70): 1.6e9 * 1.004}).value == pytest.approx(0.4)
+    assert count_tap_cell({(16, 30): 1.6e9 * 0.996, (31, 70): 1.6e9 * 1.003}).value == pytest.approx(-0.4)
+
+
+def test_count_tap_division_missing_or_garbled_fails():
+    logs = vco_logs(NOMINAL_VCO)
+    logs["count_div2"] = "fmax = 1.4e10\nrises_after_high = 2\nrises_after_low = 2\n"
+    logs.update(count_tap_logs())
+    del logs["count_tap_b28_v30"]
+    cells = crossings.evaluate(("count_div2",), [SS_COLD], outcomes_of(logs), None)
+    assert cells[("ss_cold", "count_div2", "tap_division")].value is None
+    logs.update(count_tap_logs())
+    logs["count_tap_b20_v70"] = "f_osc = 3.2e9\nf_count = slow\n"
+    cells = crossings.evaluate(("count_div2",), [SS_COLD], outcomes_of(logs), None)
+    assert cells[("ss_cold", "count_div2", "tap_division")].value is None
+    logs.update(count_tap_logs())
+    cells = crossings.evaluate(("count_div2",), [SS_COLD], outcomes_of(logs, errors=("count_tap_b16_v70",)), None)
+    assert cells[("ss_cold", "count_div2", "tap_division")].value is None
+
+
 def test_divider_need_follows_the_fastest_oscillator():
     logs = vco_logs(NOMINAL_VCO)
     logs["count_div2"] = "fmax = 1.2e10\nrises_after_high = 2\nrises_after_low = 1\n"
+    logs.update(count_tap_logs())
     outcomes = outcomes_of(logs)
     cells = crossings.evaluate(("count_div2",), [SS_COLD], outcomes, None)
     assert cells[("ss_cold", "count_div2", "margin")].value == pytest.approx(12 / 8.1)
