@@ -38,6 +38,7 @@ higher bias resistors that set the ring current.
 | benches/bias_settling.sp | as written | larger vbn or vbp error 100 ns after en, pump reference current |
 | benches/pump_code.sp | codes 0 to 15 | span, least and largest step, each code's current ratio to code 0 against the same ratio at tt, up and down mismatch at 0.50·VDD |
 | benches/count_div2.sp | as written, input list to 14 GHz | highest input divided, edges after each pause |
+| benches/count_tap.sp | bands 16, 20, 24, 28 and 31 at 0.30 and 0.70·VDD, count_div2 clocked by tap1 with every tap load | 2·f_fcnt/f_osc − 1 of largest magnitude |
 | benches/divider.sp | as written, every ratio, input list to 6 GHz | highest input divided, first edge from .ic, fdiv edges |
 | benches/pfd.sp | as written, skew 0 and ±100 ps | up and dn reset pulses at zero skew, pump charge at ±100 ps |
 | benches/outbuf.sp | 6 GHz into 20 fF | swing and duty cycle at VDD/2 over input cycles 10 to 16, rise and fall |
@@ -55,7 +56,8 @@ The budgets come from the architecture's budget table (range, pump and divider b
 the rows of signoff/hebilock.toml (ilfd_tracking, bias_settling, pump_span, pump_step_low and
 pump_step_high). The pfd pulse of 40 to 100 ps is the detector's sizing rule. The first-edge window
 and the pause count are the pass rules of the divider decks, and the 20 ps limit on fdiv edges
-comes from the dividers note. The outbuf swing (at least 90% of VDD) and duty cycle (45% to 55%) are
+comes from the dividers note. The ±0.1% on the tap-clocked count is the sweep's own check that fcnt
+runs at f_osc/2, which one lost or extra fcnt edge in the deck's window misses by far. The outbuf swing (at least 90% of VDD) and duty cycle (45% to 55%) are
 checks of this sweep alone, with no row or budget behind them.
 
 ## Use
@@ -89,7 +91,9 @@ outbuf decks, whose circuits have not changed, ran after it with `python3 script
 --blocks count_div2,divider,outbuf --jobs 1 --markdown build/crossings/crossings_dividers.md`, in a
 worktree that held the new power bench as its only uncommitted bench, which none of these decks
 reads. Both sweeps exited with status 0, so every figure was read and every figure is within its
-budget.
+budget. count_div2 then gained its input buffer (doc/dividers.md), and its rows were run again on
+commit 2f1be9b with `python3 scripts/crossings.py --blocks count_div2 --jobs 2`, which exited with
+status 0. The count_div2 rows of the table come from that sweep.
 
 | Block | Figure | Unit | Budget | Source | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|---|---|
@@ -117,8 +121,9 @@ budget.
 | pfd | charge, fb 100 ps late | fC | above 0 | sign check | 5.32 | 7.17 | 7.82 | 7.38 | 5.59 |
 | pfd | charge, fb 100 ps early | fC | below 0 | sign check | -4.55 | -6.45 | -7.23 | -6.19 | -5.32 |
 | count_div2 | highest input divided | GHz | none | printed | 14 | 14 | 14 | 14 | 14 |
-| count_div2 | highest input over highest f_osc | ratio | at least 1.2 | divider budget | 1.68 | 1.7 | 1.73 | 1.71 | 1.71 |
+| count_div2 | highest input over highest f_osc | ratio | at least 1.2 | divider budget | 1.68 | 1.71 | 1.73 | 1.72 | 1.72 |
 | count_div2 | fewest output edges after a pause | edges | exactly 2 | bench pass rule | 2 | 2 | 2 | 2 | 2 |
+| count_div2 | fcnt from the tap, worst 2·f_fcnt/f_osc − 1, five bands from 16 to 31 at 0.30 and 0.70 VDD | % | -0.1 to 0.1 | counter check | 0.003 | -0.005 | -0.004 | 0.00035 | 0.002 |
 | divider | highest input divided, every ratio | GHz | none | printed | 6 | 6 | 6 | 6 | 6 |
 | divider | highest input over highest f_osc/2 | ratio | at least 1.2 | divider budget | 1.44 | 1.46 | 1.48 | 1.47 | 1.47 |
 | divider | first edge from .ic, ratio 4 at 3 GHz | cycles | 12 to 13 | bench pass rule | 12.1 | 12.1 | 12.1 | 12.1 | 12.1 |
@@ -131,7 +136,9 @@ budget.
 
 Nothing misses. The pump's worst code now lies 2.17% below its tt table entry at ss_passives_low,
 within 3%, where the pump of single-instance mirrors missed by 6.20%
-(doc/failures/pump-table-crossings.md). The ILFD's free-running tracking spans −1.34% to +1.61% over
+(doc/failures/pump-table-crossings.md). count_div2 clocked by the oscillator's own tap runs fcnt at
+f_osc/2 within 0.005% at every crossing, where the flip-flop clocked directly by the tap ran fcnt at
+f_osc at the slow bands at ff_hot (doc/failures/count-div2-tap-leakage.md). The ILFD's free-running tracking spans −1.34% to +1.61% over
 the crossings, and the bias block settles to 0.018% or better. count_div2, the divider and outbuf
 give the same highest inputs, edges, swing and duty cycle as in the sweep on the earlier circuits,
 and their margins against the fastest oscillator point move by at most 0.01, with the oscillator's
@@ -220,13 +227,16 @@ gave +10.8% at band 31 and 0.30·VDD (doc/failures/ilfd-lock-upper-crossings.md)
 
 CPU seconds of ngspice for each deck at each crossing, summed over its runs. The first sweep took
 1,365 s with the tt pump table and the second 1,123 s, with the machine at a load of 8 to 13 on its
-8 cores from a sign-off run beside them. The second sweep's fastest-oscillator runs (2 to 3 s a
-crossing) are left out.
+8 cores from a sign-off run beside them. The count_div2 sweep on commit 2f1be9b took 1,038 s, two
+runs at a time at a load of about 8, and its figures stand in the table's count_div2.sp and
+count_tap.sp rows. The fastest-oscillator runs of the later sweeps (2 to 3 s a crossing) are left
+out.
 
 | Deck | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | bias_settling.sp | 16 | 16 | 18 | 16 | 17 |
-| count_div2.sp | 46 | 46 | 46 | 46 | 48 |
+| count_div2.sp | 60 | 59 | 61 | 61 | 60 |
+| count_tap.sp | 169 | 126 | 130 | 147 | 151 |
 | divider.sp | 169 | 174 | 177 | 171 | 185 |
 | ilfd_tracking.sp | 95 | 96 | 96 | 95 | 102 |
 | outbuf.sp | 0 | 0 | 0 | 0 | 0 |

@@ -13,7 +13,7 @@ Every module uses `timescale 1ps/1fs` and real ports, and runs in Icarus 13 (`iv
 | bias | en, cal; ring_scale, v_lo, v_mid, v_hi, taps_on | After en rises the ring current follows 1 − exp(−(t − t_en − DELAY)/TAU) from the bias record, and drops to zero with en. The ladder taps are on while en and cal are both high. |
 | vco | band, vctrl, ring_scale, loop_closed; clk, frequency | f = ring_scale · f_band(vctrl), a square wave whose half period is taken from f at each edge. |
 | ilfd | in, input_frequency, band, vctrl, ring_scale; out, locked | Free-runs at ring_scale · f_band(vctrl)/2 · (1 + OFFSET). It toggles on every rising input edge while the input lies between (1 + LOCK_LOW) and (1 + LOCK_HIGH) times twice its own frequency, and runs at its own frequency otherwise. |
-| count_div2 | in; out | Toggles on each rising input edge, and stops while the input is above F_MAX. |
+| count_div2 | in; out | Toggles on each rising input edge, and stops while the input is above F_MAX. It has no lower limit, because the circuit divides the tap at every band at both ends of the control range at every corner and crossing (doc/dividers.md). |
 | divider | in, value[3:0], phase_step[2:0], trims[41:0]; out | Counts falling edges of ILFD phase 0 and ends each cycle on the selected phase, so that a cycle lasts value + phase_step/6 ILFD periods (Fractional mode, below). value and phase_step are taken at each output edge, so a new value never cuts a cycle short. It stops while the input is above F_MAX. |
 | pfd | reference, feedback, en; up, dn, sign | Tri-state. sign takes up at each rising feedback edge, 1 where the reference edge came first. up rises with the reference, dn with the feedback, and both clear RESET_PULSE after the later of the two. The plusarg +pfd_skew gives a delay in ps of the reference path over the feedback path, negative for a slower feedback path, and is zero without it. |
 | pump | up, dn, icp[3:0]; current | current = up · I_UP(icp) − dn · I_DOWN(icp), into cp. |
