@@ -33,4 +33,10 @@ Nring_nmos 0 vbn 0 0 nmos_lvt l=40n nfin=648
 .meas tran settling_vbn_pct param='100*abs(vbn_start-vbn_end)/vbn_end'
 .meas tran settling_vbp_pct param='100*abs(vbp_start-vbp_end)/(vdd-vbp_end)'
 .meas tran ibias_ua find par('-1e6*i(vsense_ibias)') at={t_stop}
+
+* regulation at the end, each sense resistor's drop against its ladder tap
+.meas tran vbn_regulation_pct find par('100*((vdd-v(xbias.sense_high))/(vdd-v(xbias.vref_high))-1)') at={t_stop}
+.meas tran vbp_regulation_pct find par('100*(v(xbias.sense_low)/v(xbias.vref_low)-1)') at={t_stop}
+.meas tran pump_regulation_pct find par('100*(v(xbias.sense_pump)/v(xbias.vref_pump)-1)') at={t_stop}
+.meas tran vbn_headroom_mv find par('1e3*(v(xbias.sense_high)-v(xbias.ndiode))') at={t_stop}
 .end

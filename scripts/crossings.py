@@ -28,6 +28,11 @@ RANGE_BANDS = (0, 31)
 RANGE_RATIOS = (0.30, 0.50, 0.70)
 OUTBUF_FREQUENCY = 6e9
 
+# each bias loop's sense drop against its ladder tap, which a loop whose forcing device runs out of
+# headroom leaves by several per cent
+REGULATION_WINDOW_PCT = 0.5
+BIAS_LOOPS = ("vbn", "vbp", "pump")
+
 # count_div2 clocked by the oscillator's own tap, at the slow bands where its held nodes wait longest
 COUNT_TAP_BANDS = (16, 20, 24, 28, 31)
 COUNT_TAP_WINDOW_PCT = 0.1
@@ -131,6 +136,9 @@ FIGURES += [
 FIGURES += [
     Figure("bias", "settling", "vbn and vbp error 100 ns after en", "%", Budget(high=0.1, source="row bias_settling")),
     Figure("bias", "ibias", "pump reference current", "µA"),
+    Figure("bias", "regulation", "worst loop, sense drop against its ladder tap at the end", "%",
+           Budget(low=-REGULATION_WINDOW_PCT, high=REGULATION_WINDOW_PCT, source="regulation check")),
+    Figure("bias", "vbn_headroom", "vbn forcing device, source to drain at the end", "mV"),
     Figure("pump", "span", "code 15 over code 0", "ratio", Budget(low=8.5, high=12, source="row pump_span")),
     Figure("pump", "step_min", "least step", "%", Budget(low=12, source="row pump_step_low")),
     Figure("pump", "step_max", "largest step", "%", Budget(high=22, source="row pump_step_high")),
@@ -383,8 +391,12 @@ def read_block(block, logs, crossing, pump_table=None, oscillator=None):
                     100 * measure.tracking(found["f_ilfd"], found["f_osc"])
         return values
     if block == "bias":
-        found = measure.read_measures(logs["bias_settling"], ["settling_vbn_pct", "settling_vbp_pct", "ibias_ua"])
-        return {"settling": max(found["settling_vbn_pct"], found["settling_vbp_pct"]), "ibias": found["ibias_ua"]}
+        names = ["settling_vbn_pct", "settling_vbp_pct", "ibias_ua", "vbn_headroom_mv"]
+        names += [f"{loop}_regulation_pct" for loop in BIAS_LOOPS]
+        found = measure.read_measures(logs["bias_settling"], names)
+        return {"settling": max(found["settling_vbn_pct"], found["settling_vbp_pct"]), "ibias": found["ibias_ua"],
+                "regulation": measure.worst([found[f"{loop}_regulation_pct"] for loop in BIAS_LOOPS], "magnitude"),
+                "vbn_headroom": found["vbn_headroom_mv"]}
     if block == "pump":
         if pump_table is None:
             raise measure.MeasureError("no tt pump table to compare with")

@@ -331,3 +331,40 @@ def test_tracking_figure_sign():
     cells = crossings.evaluate(("ilfd",), [SS_COLD], outcomes_of(logs, deck="ilfd_tracking.sp"), None)
     assert cells[("ss_cold", "ilfd", "tracking_b15_v30")].value == pytest.approx(2.0)
     assert cells[("ss_cold", "ilfd", "tracking_b0_v70")].value == pytest.approx(-1.0)
+
+
+def bias_log(vbn=-0.01, vbp=0.06, pump=0.03, headroom=75.6):
+    return (f"settling_vbn_pct = 5.2e-03\nsettling_vbp_pct = 5.8e-03\nibias_ua = 10.01\n"
+            f"vbn_regulation_pct = {vbn:e}\nvbp_regulation_pct = {vbp:e}\npump_regulation_pct = {pump:e}\n"
+            f"vbn_headroom_mv = {headroom:e}\n")
+
+
+def bias_cells(text, errors=()):
+    outcomes = outcomes_of({"bias_settling": text}, deck="bias_settling.sp", errors=errors)
+    return crossings.evaluate(("bias",), [SS_COLD], outcomes, None)
+
+
+def test_bias_regulation_of_known_loops():
+    cells = bias_cells(bias_log())
+    assert cells[("ss_cold", "bias", "regulation")].value == pytest.approx(0.06)
+    assert cells[("ss_cold", "bias", "vbn_headroom")].value == pytest.approx(75.6)
+
+    # a railed vbn loop, 7.9% short of its tap, misses, and 0.4% passes
+    railed = bias_cells(bias_log(vbn=-7.9, headroom=32.6))[("ss_cold", "bias", "regulation")]
+    assert railed.value == pytest.approx(-7.9)
+    assert not railed.met(crossings.BUDGETS[("bias", "regulation")])
+    assert bias_cells(bias_log(vbn=-0.4))[("ss_cold", "bias", "regulation")].met(crossings.BUDGETS[("bias", "regulation")])
+    assert not bias_cells(bias_log(pump=0.6))[("ss_cold", "bias", "regulation")].met(crossings.BUDGETS[("bias", "regulation")])
+
+
+def test_bias_regulation_worst_in_both_orders():
+    assert bias_cells(bias_log(vbn=-0.3, vbp=0.2))[("ss_cold", "bias", "regulation")].value == pytest.approx(-0.3)
+    assert bias_cells(bias_log(vbn=-0.2, vbp=0.3))[("ss_cold", "bias", "regulation")].value == pytest.approx(0.3)
+
+
+def test_bias_regulation_missing_or_garbled_fails():
+    text = bias_log().replace("pump_regulation_pct = 3.000000e-02\n", "")
+    assert bias_cells(text)[("ss_cold", "bias", "regulation")].value is None
+    text = bias_log().replace("vbn_headroom_mv = 7.560000e+01", "vbn_headroom_mv = low")
+    assert bias_cells(text)[("ss_cold", "bias", "vbn_headroom")].value is None
+    assert bias_cells(bias_log(), errors=("bias_settling",))[("ss_cold", "bias", "regulation")].value is None
