@@ -12,9 +12,9 @@
 Nenable_bar_p en_bar en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
 Nenable_bar_n en_bar en vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
 
-* reference ladder, taps at 0.20, 0.35 and 0.70 of vdd
-rladder_top vdd vref_high {120k*rscale}
-rladder_upper vref_high vref_pump {140k*rscale}
+* reference ladder, taps at 0.20, 0.35 and 0.75 of vdd
+rladder_top vdd vref_high {100k*rscale}
+rladder_upper vref_high vref_pump {160k*rscale}
 rladder_lower vref_pump vref_low {60k*rscale}
 rladder_bottom vref_low ladder_foot {80k*rscale}
 Nladder_foot ladder_foot en vss vss nmos_slvt l=20n nfin=64 delvtrand={mismatch*agauss(0,sigvt,1)}
@@ -79,7 +79,7 @@ rsense_low sense_low vss {637*rscale}
 * vbp diode, at the current density of the rings' pull-up main parts
 Npdiode pdiode pdiode vdd vdd pmos_lvt l=40n nfin={pdiode_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(pdiode_units)}
 
-* vbn loop, 0.30 vdd across rsense_high
+* vbn loop, 0.25 vdd across rsense_high
 Nhigh_tail high_tail nbias ampfoot vss nmos_lvt l=40n nfin={high_tail_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(high_tail_units)}
 
 * input pair
@@ -107,9 +107,12 @@ chigh_compensate high_gate high_zero {200f*cscale}
 rhigh_zero high_zero high_stage1 {8k*rscale}
 
 * force device
+* The drop across rsense_high, the vbn diode and this device share the supply, so the drop is 0.25 vdd
+* and the device is wide enough to keep the loop's gain with under 40 mV across it at ss with low
+* resistors. It is lvt so that its gate sits near the second stage's balanced level at 110 C.
 Nhigh_gate_off high_gate en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
-Nhigh_force ndiode high_gate sense_high vdd pmos_slvt l=20n nfin=128 delvtrand={mismatch*agauss(0,sigvt,1)}
-rsense_high vdd sense_high {790*rscale}
+Nhigh_force ndiode high_gate sense_high vdd pmos_lvt l=20n nfin=512 delvtrand={mismatch*agauss(0,sigvt,1)}
+rsense_high vdd sense_high {658.3*rscale}
 
 * vbn diode, at the current density of the rings' pull-down main parts
 Nndiode ndiode ndiode vss vss nmos_lvt l=40n nfin={ndiode_units} delvtrand={mismatch*agauss(0,sigvt,1)/sqrt(ndiode_units)}
