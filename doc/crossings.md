@@ -35,7 +35,7 @@ higher bias resistors that set the ring current.
 |---|---|---|
 | benches/vco_band.sp | bands 0 and 31 at 0.30, 0.50 and 0.70·VDD, run length as in the blocks bench | f_osc |
 | benches/ilfd_tracking.sp | bands 0, 15 and 31 at 0.30 and 0.70·VDD, run length as in the blocks bench | 2·f_ILFD/f_osc − 1, free-running |
-| benches/bias_settling.sp | as written | larger vbn or vbp error 100 ns after en, pump reference current |
+| benches/bias_settling.sp | as written | larger vbn or vbp error 100 ns after en, pump reference current, each loop's sense drop against its ladder tap at the end, the vbn forced device's source-to-drain voltage |
 | benches/pump_code.sp | codes 0 to 15 | span, least and largest step, each code's current ratio to code 0 against the same ratio at tt, up and down mismatch at 0.50·VDD |
 | benches/count_div2.sp | as written, input list to 14 GHz | highest input divided, edges after each pause |
 | benches/count_tap.sp | bands 16, 20, 24, 28 and 31 at 0.30 and 0.70·VDD, count_div2 clocked by tap1 with every tap load | 2·f_fcnt/f_osc − 1 of largest magnitude |
@@ -57,7 +57,9 @@ the rows of signoff/hebilock.toml (ilfd_tracking, bias_settling, pump_span, pump
 pump_step_high). The pfd pulse of 40 to 100 ps is the detector's sizing rule. The first-edge window
 and the pause count are the pass rules of the divider decks, and the 20 ps limit on fdiv edges
 comes from the dividers note. The ±0.1% on the tap-clocked count is the sweep's own check that fcnt
-runs at f_osc/2, which one lost or extra fcnt edge in the deck's window misses by far. The outbuf swing (at least 90% of VDD) and duty cycle (45% to 55%) are
+runs at f_osc/2, which one lost or extra fcnt edge in the deck's window misses by far, and the ±0.5%
+on each bias loop's sense drop is its own check that a loop regulates, which a loop whose forced
+device has run out of headroom misses by several per cent. The outbuf swing (at least 90% of VDD) and duty cycle (45% to 55%) are
 checks of this sweep alone, with no row or budget behind them.
 
 ## Use
@@ -93,24 +95,30 @@ worktree that held the new power bench as its only uncommitted bench, which none
 reads. Both sweeps exited with status 0, so every figure was read and every figure is within its
 budget. count_div2 then gained its input buffer (doc/dividers.md), and its rows were run again on
 commit 2f1be9b with `python3 scripts/crossings.py --blocks count_div2 --jobs 2`, which exited with
-status 0. The count_div2 rows of the table come from that sweep.
+status 0. The count_div2 rows of the table come from that sweep. The bias block's vbn loop then moved to
+0.25·VDD with a wider forced device (doc/bias.md), and the bias rows come from a sweep on commit
+8a98f4d with `python3 scripts/crossings.py --blocks bias --jobs 2`, which exited with status 0. The
+oscillator and ILFD rows come from `python3 scripts/crossings.py --blocks vco,ilfd --jobs 2` on the
+same commit, which exited with status 0.
 
 | Block | Figure | Unit | Budget | Source | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|---|---|
-| vco | band 0 at 0.70 VDD | GHz | at least 6.3 | range budget | 8.32 | 8.21 | 8.09 | 8.17 | 8.16 |
-| vco | band 0 at 0.50 VDD | GHz | at least 6.1 | range budget | 7.69 | 7.63 | 7.48 | 7.72 | 7.33 |
-| vco | band 0 at 0.30 VDD | GHz | none | printed | 7.31 | 7.13 | 6.9 | 7.36 | 6.6 |
-| vco | band 31 at 0.30 VDD | GHz | at most 3.8 | range budget | 2.37 | 3.17 | 3.14 | 2.83 | 2.64 |
-| vco | band 31 at 0.50 VDD | GHz | at most 3.9 | range budget | 2.48 | 3.38 | 3.38 | 2.96 | 2.9 |
-| vco | band 31 at 0.70 VDD | GHz | none | printed | 2.67 | 3.62 | 3.64 | 3.13 | 3.18 |
-| ilfd | tracking, band 0 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 1.55 | -1 | -1.12 | -0.945 | 0.515 |
-| ilfd | tracking, band 0 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 1.61 | -1.04 | -1.14 | -0.950 | 0.771 |
-| ilfd | tracking, band 15 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.214 | -0.936 | -0.933 | -1.17 | 0.241 |
-| ilfd | tracking, band 15 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.023 | -1.12 | -1.11 | -1.34 | 0.112 |
-| ilfd | tracking, band 31 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.556 | -0.644 | -0.605 | -0.589 | 0.543 |
-| ilfd | tracking, band 31 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.416 | -0.756 | -0.722 | -0.712 | 0.422 |
-| bias | vbn and vbp error 100 ns after en | % | at most 0.1 | row bias_settling | 0.018 | 2e-05 | 2.4e-05 | 0.0001 | 0.015 |
+| vco | band 0 at 0.70 VDD | GHz | at least 6.3 | range budget | 8.32 | 8.21 | 8.09 | 8.32 | 8.16 |
+| vco | band 0 at 0.50 VDD | GHz | at least 6.1 | range budget | 7.7 | 7.63 | 7.48 | 7.89 | 7.33 |
+| vco | band 0 at 0.30 VDD | GHz | none | printed | 7.31 | 7.13 | 6.91 | 7.55 | 6.6 |
+| vco | band 31 at 0.30 VDD | GHz | at most 3.8 | range budget | 2.37 | 3.17 | 3.14 | 2.9 | 2.64 |
+| vco | band 31 at 0.50 VDD | GHz | at most 3.9 | range budget | 2.49 | 3.38 | 3.38 | 3.02 | 2.9 |
+| vco | band 31 at 0.70 VDD | GHz | none | printed | 2.67 | 3.62 | 3.64 | 3.18 | 3.18 |
+| ilfd | tracking, band 0 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 1.61 | -0.866 | -0.969 | -0.870 | 0.638 |
+| ilfd | tracking, band 0 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 1.65 | -0.942 | -1.03 | -0.895 | 0.856 |
+| ilfd | tracking, band 15 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.284 | -0.790 | -0.767 | -1.13 | 0.371 |
+| ilfd | tracking, band 15 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.072 | -1.02 | -0.994 | -1.32 | 0.204 |
+| ilfd | tracking, band 31 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.628 | -0.488 | -0.422 | -0.536 | 0.680 |
+| ilfd | tracking, band 31 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.466 | -0.643 | -0.586 | -0.677 | 0.518 |
+| bias | vbn and vbp error 100 ns after en | % | at most 0.1 | row bias_settling | 0.023 | 0.010 | 0.011 | 0.007 | 0.012 |
 | bias | pump reference current | µA | none | printed | 8.26 | 11.2 | 12.4 | 11.2 | 9.13 |
+| bias | worst loop, sense drop against its ladder tap at the end | % | -0.5 to 0.5 | regulation check | 0.034 | 0.249 | 0.360 | 0.141 | 0.020 |
+| bias | vbn forcing device, source to drain at the end | mV | none | printed | 73.8 | 106.7 | 147.4 | 38.5 | 168.8 |
 | pump | code 15 over code 0 | ratio | 8.5 to 12 | row pump_span | 10.3 | 10.1 | 10.1 | 10.1 | 10.3 |
 | pump | least step | % | at least 12 | row pump_step_low | 16.3 | 16.3 | 16.3 | 16 | 16.6 |
 | pump | largest step | % | at most 22 | row pump_step_high | 17 | 17.8 | 17.8 | 17.5 | 16.9 |
@@ -138,17 +146,16 @@ Nothing misses. The pump's worst code now lies 2.17% below its tt table entry at
 within 3%, where the pump of single-instance mirrors missed by 6.20%
 (doc/failures/pump-table-crossings.md). count_div2 clocked by the oscillator's own tap runs fcnt at
 f_osc/2 within 0.005% at every crossing, where the flip-flop clocked directly by the tap ran fcnt at
-f_osc at the slow bands at ff_hot (doc/failures/count-div2-tap-leakage.md). The ILFD's free-running tracking spans −1.34% to +1.61% over
-the crossings, and the bias block settles to 0.018% or better. count_div2, the divider and outbuf
+f_osc at the slow bands at ff_hot (doc/failures/count-div2-tap-leakage.md). The ILFD's free-running tracking spans −1.32% to +1.65% over
+the crossings, and the bias block settles to 0.023% or better. count_div2, the divider and outbuf
 give the same highest inputs, edges, swing and duty cycle as in the sweep on the earlier circuits,
 and their margins against the fastest oscillator point move by at most 0.01, with the oscillator's
 band 0 at 0.70·VDD, which moved by at most 0.02 GHz.
 
-The bias block with line filters and a fast start (doc/bias.md), as it stood in commit 082e3e7 and stands here, was run again at the crossings with
-`python3 scripts/crossings.py --blocks bias --jobs 1 --markdown build/dev/crossings_bias.md`, in 91
-CPU-seconds. Its settling error reads 0.033%, 0.010%, 0.011%, 0.008% and 0.016% at ss_cold,
-ff_hot_low, ff_hot, ss_passives_low and ff_passives_high, and the pump reference currents are those
-of the table.
+The bias loops hold their sense drops within 0.36% of their ladder taps at every crossing, the
+worst being the vbn loop at ff_hot, and the vbn loop's forced device keeps 38.5 mV at
+ss_passives_low, where the block that forced 0.30·VDD left it 32.6 mV and read 7.9% short
+(doc/failures/bias-vbn-headroom-low-resistors.md).
 
 ### Locking range at the crossings
 
@@ -177,6 +184,13 @@ transistors, at every point of the table above (signoff/pending ilfd_locking_ran
 doc/failures/ilfd-lock-upper-crossings.md). At the other three crossings it holds at least +11.9%,
 and every lower edge run lies beyond −15%. No sign-off row sees the miss, because the divider lock
 benches run at the locked corners only.
+
+The upper edges at ff_hot, ff_hot_low and ss_passives_low were run again on commit 8a98f4d, which carries
+count_div2's input buffer and the vbn loop at 0.25·VDD, with the same deck and wrapper (schematic,
+mismatch = 0, 2 ps step). They read +7.8%, +8.3% and +9.0% at band 31 and 0.30·VDD, band 15 and
+0.30·VDD and band 31 and 0.70·VDD at ff_hot, +9.6%, +10.3% and +10.7% at the same points at
+ff_hot_low, and at ss_passives_low +12.1% at band 31 and 0.30·VDD, +13.1% at band 15 and 0.30·VDD and
+beyond +11.7% at band 31 and 0.70·VDD.
 
 The other bands and the top of the control range were run afterwards on the same circuits, which
 are those of this revision, with the same deck and headers, one edge and one ngspice process at a
@@ -227,22 +241,23 @@ gave +10.8% at band 31 and 0.30·VDD (doc/failures/ilfd-lock-upper-crossings.md)
 
 CPU seconds of ngspice for each deck at each crossing, summed over its runs. The first sweep took
 1,365 s with the tt pump table and the second 1,123 s, with the machine at a load of 8 to 13 on its
-8 cores from a sign-off run beside them. The count_div2 sweep on commit 2f1be9b took 1,038 s, two
-runs at a time at a load of about 8, and its figures stand in the table's count_div2.sp and
-count_tap.sp rows. The fastest-oscillator runs of the later sweeps (2 to 3 s a crossing) are left
+8 cores from a sign-off run beside them. The count_div2 sweep on commit 2f1be9b took 1,038 s and
+the bias sweep on commit 8a98f4d 116 s and its oscillator and ILFD sweep 913 s, two runs at a time
+at a load of about 8, and their figures stand in the table's count_div2.sp, count_tap.sp,
+bias_settling.sp, ilfd_tracking.sp and vco_band.sp rows. The fastest-oscillator runs of the later sweeps (2 to 3 s a crossing) are left
 out.
 
 | Deck | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| bias_settling.sp | 16 | 16 | 18 | 16 | 17 |
+| bias_settling.sp | 26 | 25 | 21 | 21 | 23 |
 | count_div2.sp | 60 | 59 | 61 | 61 | 60 |
 | count_tap.sp | 169 | 126 | 130 | 147 | 151 |
 | divider.sp | 169 | 174 | 177 | 171 | 185 |
-| ilfd_tracking.sp | 95 | 96 | 96 | 95 | 102 |
+| ilfd_tracking.sp | 133 | 143 | 162 | 132 | 137 |
 | outbuf.sp | 0 | 0 | 0 | 0 | 0 |
 | pfd.sp | 128 | 118 | 117 | 119 | 122 |
 | pump_code.sp | 13 | 7 | 8 | 7 | 20 |
-| vco_band.sp | 27 | 24 | 22 | 27 | 29 |
+| vco_band.sp | 49 | 38 | 37 | 45 | 38 |
 
 The ILFD tracking and bias settling decks take about half the CPU of the earlier sweep, because
 their runs were shortened (commit e2cc686).
