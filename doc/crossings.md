@@ -99,7 +99,8 @@ status 0. The count_div2 rows of the table come from that sweep. The bias block'
 0.25·VDD with a wider forced device (doc/bias.md), and the bias rows come from a sweep on commit
 8a98f4d with `python3 scripts/crossings.py --blocks bias --jobs 2`, which exited with status 0. The
 oscillator and ILFD rows come from `python3 scripts/crossings.py --blocks vco,ilfd --jobs 2` on the
-same commit, which exited with status 0.
+same commit, which exited with status 0. The pump's decks, run again there with `--blocks pump`,
+gave the table's pump rows to their last digit.
 
 | Block | Figure | Unit | Budget | Source | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|---|---|
