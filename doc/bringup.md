@@ -125,8 +125,9 @@ The logic keeps the bias off after reset, and hebilock_power_up only writes the 
 The bias, the band search and the trim all start with the start bit. After reset, software calls
 hebilock_bring_up with the part's configuration and the ratio code. On
 HEBILOCK_OK the loop is locked and the status reads state locked with the ratio output at the code.
-Software then calls hebilock_check_lock when it chooses. On HEBILOCK_ERROR_LOCK_LOST it restarts with
-hebilock_start and hebilock_wait_lock, which recalibrate from bias start. A ratio change needs no
+Software then calls hebilock_check_lock when it chooses. The band is held from start, so software
+should also call it after a large change of temperature or supply. On HEBILOCK_ERROR_LOCK_LOST it
+restarts with hebilock_start and hebilock_wait_lock, which recalibrate from bias start. A ratio change needs no
 reset: hebilock_set_ratio, then hebilock_start and hebilock_wait_lock. The ratio written takes effect
 at the start, so the divider keeps its modulus until then. A calibration error leaves the oscillator
 held at v_mid with the detector off until the next start.

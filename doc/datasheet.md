@@ -150,6 +150,10 @@ more than two counts clears locked and sets lock_lost, as does the lack of lock 
 release. Calibration fails, with calibration_failed and a cause bit set and no lock claimed, only
 when the gain count lies outside 24 to 480 or the chosen band extrapolated to 0.30·VDD and
 0.70·VDD does not reach the target. After lock_lost or a failure the logic waits for a new start.
+The band and the pump code are chosen at start and held while the loop runs, so lock is assured only
+while temperature and supply stay near their values at start. A drift that takes vctrl beyond 0.30
+to 0.70·VDD can lose lock and set lock_lost. Software must then run hebilock_start again, which
+recalibrates and interrupts the output.
 doc/logic.md describes the search, the trim arithmetic and the counter domain.
 
 The model's cold start to 100 ppm, band search and trim included, is the row lock_time below.
