@@ -1,34 +1,26 @@
 .subckt count_div2 in out vdd vss
 
-* Two inverters square the tap before the flip-flop, because the tap swings short of both rails
-* with slow edges, and at 110 C a fast clock device held that near its rail leaks a held node away
-* within half a period. The first presents the four fins of the outbuf input.
-Nbuffer_p clock_bar in vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
-Nbuffer_n clock_bar in vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
-Nclock_p clock clock_bar vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
-Nclock_n clock clock_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
-
-* input latch, transparent while clock is low
+* input latch, transparent while in is low
 Nlatch_data_p latch_top state vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
-Nlatch_clock_p x clock latch_top vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nlatch_clock_p x in latch_top vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
 Nlatch_data_n x state vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
 
 * precharge stage
-Nprecharge_p y clock vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nprecharge_p y in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
 Nevaluate_data_n y x evaluate_mid vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
-Nevaluate_clock_n evaluate_mid clock vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nevaluate_clock_n evaluate_mid in vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
 
-* output latch, holds while clock is low
+* output latch, holds while in is low
+* The clock device is rvt, because the tap's low level sits about 50 mV above ground and at 110 C an
+* lvt device there leaked the held state away within half a period.
 Nstate_p state y vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
-Nstate_clock_n state clock state_mid vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
+Nstate_clock_n state in state_mid vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
 Nstate_data_n state_mid y vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigvt,1)}
 
 * output inverter
 Nout_p out state vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
 Nout_n out state vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigvt,1)}
 
-cw_clock_bar clock_bar vss {cwire}
-cw_clock clock vss {cwire}
 cw_latch_top latch_top vss {cwire}
 cw_x x vss {cwire}
 cw_y y vss {cwire}
