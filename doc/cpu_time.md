@@ -18,10 +18,10 @@ with mismatch = 1 holds the same instances as one run with mismatch = 0.
 | pump | 72 |
 | pfd | 28 |
 | bias | 60 |
-| count_div2 | 15 |
+| count_div2 | 11 |
 | outbuf | 6 |
 | loop_filter | 6 |
-| core | 344 |
+| core | 340 |
 
 The divider benches' mismatch deck held 823 instances when each device of a group was its own
 instance, and holds about 130 now.
@@ -163,8 +163,8 @@ A working copy of this revision whose deck swept whole codes at every corner too
 | make run | the blocks bench at tt with its noise budget, the filter charge runs, the model and its fractional runs, and the pump_table bench, and its table, user time of the whole command on a clean clone of commit b5d7925 with an empty HOME, exit 0 | 9.4 minutes |
 | make equivalence | tt and ff, sixteen seeds, both copies (doc/equivalence.md) | 179.3 minutes in 61.9 of wall time, 3 runs at a time |
 | make divider-seeds | nominal and sixteen seeds, both ends, three corners, 102 tracking and 102 lock runs (doc/divider_lock.md) | 16 to 20 s a tracking run and 161 to 213 s a lock run, 4 runs at a time at a load of 7 to 8 |
-| make power-blocks | the core at 6.0 GHz with a supply for each block, tt, ss and ff (doc/datasheet.md) | 326, 310 and 339 s of ngspice a corner on commit 8a98f4d, the three corners at once at a load of about 10 |
-| make crossings | every block's shortest deck at five crossings, in three sweeps of this revision (doc/crossings.md) | 1,365 s for the oscillator, ILFD, bias, pump and detector decks, 1,123 s for count_div2, the divider and outbuf, one run at a time at a load of 8 to 13, and 1,038 s for count_div2 with its tap-clocked runs on commit 2f1be9b, two runs at a time at a load of about 8 |
+| make power-blocks | the core at 6.0 GHz with a supply for each block, tt, ss and ff (doc/datasheet.md) | 280, 275 and 293 s of ngspice a corner on commit 4145541, the three corners at once at a load of about 10 |
+| make crossings | every block's shortest deck at five crossings, in three sweeps of this revision (doc/crossings.md) | 1,365 s for the oscillator, ILFD, bias, pump and detector decks and 1,123 s for count_div2, the divider and outbuf, one run at a time at a load of 8 to 13, and 2,205 s for the oscillator, ILFD, bias, pump and count_div2 decks with its tap-clocked runs on commit 4145541, two runs at a time at a load of about 8 to 12 |
 
 The sections below record the CPU of earlier revisions, whose divider decks carried every device
 of a group as its own instance and whose loop ran 600 ns.

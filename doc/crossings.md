@@ -93,14 +93,11 @@ outbuf decks, whose circuits have not changed, ran after it with `python3 script
 --blocks count_div2,divider,outbuf --jobs 1 --markdown build/crossings/crossings_dividers.md`, in a
 worktree that held the new power bench as its only uncommitted bench, which none of these decks
 reads. Both sweeps exited with status 0, so every figure was read and every figure is within its
-budget. count_div2 then gained its input buffer (doc/dividers.md), and its rows were run again on
-commit 2f1be9b with `python3 scripts/crossings.py --blocks count_div2 --jobs 2`, which exited with
-status 0. The count_div2 rows of the table come from that sweep. The bias block's vbn loop then moved to
-0.25·VDD with a wider forced device (doc/bias.md), and the bias rows come from a sweep on commit
-8a98f4d with `python3 scripts/crossings.py --blocks bias --jobs 2`, which exited with status 0. The
-oscillator and ILFD rows come from `python3 scripts/crossings.py --blocks vco,ilfd --jobs 2` on the
-same commit, which exited with status 0. The pump's decks, run again there with `--blocks pump`,
-gave the table's pump rows to their last digit.
+budget. The oscillator, ILFD, bias, pump and count_div2 decks were then run again on commit 4145541,
+which carries count_div2's rvt clock device and the vbn loop at 0.25·VDD, with `python3
+scripts/crossings.py --blocks vco,ilfd,bias,pump,count_div2 --jobs 2`, which exited with status 0.
+The rows of those blocks come from that sweep, and the detector, divider and outbuf rows from the
+sweeps on commit 5a6bb8e, whose circuits have not changed since.
 
 | Block | Figure | Unit | Budget | Source | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|---|---|
@@ -110,12 +107,12 @@ gave the table's pump rows to their last digit.
 | vco | band 31 at 0.30 VDD | GHz | at most 3.8 | range budget | 2.37 | 3.17 | 3.14 | 2.9 | 2.64 |
 | vco | band 31 at 0.50 VDD | GHz | at most 3.9 | range budget | 2.49 | 3.38 | 3.38 | 3.02 | 2.9 |
 | vco | band 31 at 0.70 VDD | GHz | none | printed | 2.67 | 3.62 | 3.64 | 3.18 | 3.18 |
-| ilfd | tracking, band 0 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 1.61 | -0.866 | -0.969 | -0.870 | 0.638 |
-| ilfd | tracking, band 0 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 1.65 | -0.942 | -1.03 | -0.895 | 0.856 |
-| ilfd | tracking, band 15 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.284 | -0.790 | -0.767 | -1.13 | 0.371 |
-| ilfd | tracking, band 15 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.072 | -1.02 | -0.994 | -1.32 | 0.204 |
-| ilfd | tracking, band 31 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.628 | -0.488 | -0.422 | -0.536 | 0.680 |
-| ilfd | tracking, band 31 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.466 | -0.643 | -0.586 | -0.677 | 0.518 |
+| ilfd | tracking, band 0 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 1.59 | -0.896 | -1 | -0.896 | 0.606 |
+| ilfd | tracking, band 0 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 1.63 | -0.971 | -1.06 | -0.920 | 0.825 |
+| ilfd | tracking, band 15 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.270 | -0.811 | -0.788 | -1.15 | 0.352 |
+| ilfd | tracking, band 15 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.058 | -1.04 | -1.02 | -1.34 | 0.185 |
+| ilfd | tracking, band 31 at 0.30 VDD | % | -3 to 3 | row ilfd_tracking | 0.617 | -0.503 | -0.437 | -0.549 | 0.666 |
+| ilfd | tracking, band 31 at 0.70 VDD | % | -3 to 3 | row ilfd_tracking | 0.456 | -0.658 | -0.602 | -0.690 | 0.504 |
 | bias | vbn and vbp error 100 ns after en | % | at most 0.1 | row bias_settling | 0.023 | 0.010 | 0.011 | 0.007 | 0.012 |
 | bias | pump reference current | µA | none | printed | 8.26 | 11.2 | 12.4 | 11.2 | 9.13 |
 | bias | worst loop, sense drop against its ladder tap at the end | % | -0.5 to 0.5 | regulation check | 0.034 | 0.249 | 0.360 | 0.141 | 0.020 |
@@ -130,9 +127,9 @@ gave the table's pump rows to their last digit.
 | pfd | charge, fb 100 ps late | fC | above 0 | sign check | 5.32 | 7.17 | 7.82 | 7.38 | 5.59 |
 | pfd | charge, fb 100 ps early | fC | below 0 | sign check | -4.55 | -6.45 | -7.23 | -6.19 | -5.32 |
 | count_div2 | highest input divided | GHz | none | printed | 14 | 14 | 14 | 14 | 14 |
-| count_div2 | highest input over highest f_osc | ratio | at least 1.2 | divider budget | 1.68 | 1.71 | 1.73 | 1.72 | 1.72 |
+| count_div2 | highest input over highest f_osc | ratio | at least 1.2 | divider budget | 1.68 | 1.7 | 1.73 | 1.68 | 1.72 |
 | count_div2 | fewest output edges after a pause | edges | exactly 2 | bench pass rule | 2 | 2 | 2 | 2 | 2 |
-| count_div2 | fcnt from the tap, worst 2·f_fcnt/f_osc − 1, five bands from 16 to 31 at 0.30 and 0.70 VDD | % | -0.1 to 0.1 | counter check | 0.003 | -0.005 | -0.004 | 0.00035 | 0.002 |
+| count_div2 | fcnt from the tap, worst 2·f_fcnt/f_osc − 1, five bands from 16 to 31 at 0.30 and 0.70 VDD | % | -0.1 to 0.1 | counter check | 0.003 | -0.005 | -0.004 | 0.00034 | 0.002 |
 | divider | highest input divided, every ratio | GHz | none | printed | 6 | 6 | 6 | 6 | 6 |
 | divider | highest input over highest f_osc/2 | ratio | at least 1.2 | divider budget | 1.44 | 1.46 | 1.48 | 1.47 | 1.47 |
 | divider | first edge from .ic, ratio 4 at 3 GHz | cycles | 12 to 13 | bench pass rule | 12.1 | 12.1 | 12.1 | 12.1 | 12.1 |
@@ -147,7 +144,7 @@ Nothing misses. The pump's worst code now lies 2.17% below its tt table entry at
 within 3%, where the pump of single-instance mirrors missed by 6.20%
 (doc/failures/pump-table-crossings.md). count_div2 clocked by the oscillator's own tap runs fcnt at
 f_osc/2 within 0.005% at every crossing, where the flip-flop clocked directly by the tap ran fcnt at
-f_osc at the slow bands at ff_hot (doc/failures/count-div2-tap-leakage.md). The ILFD's free-running tracking spans −1.32% to +1.65% over
+f_osc at the slow bands at ff_hot (doc/failures/count-div2-tap-leakage.md). The ILFD's free-running tracking spans −1.34% to +1.63% over
 the crossings, and the bias block settles to 0.023% or better. count_div2, the divider and outbuf
 give the same highest inputs, edges, swing and duty cycle as in the sweep on the earlier circuits,
 and their margins against the fastest oscillator point move by at most 0.01, with the oscillator's
@@ -186,12 +183,12 @@ doc/failures/ilfd-lock-upper-crossings.md). At the other three crossings it hold
 and every lower edge run lies beyond −15%. No sign-off row sees the miss, because the divider lock
 benches run at the locked corners only.
 
-The upper edges at ff_hot, ff_hot_low and ss_passives_low were run again on commit 8a98f4d, which carries
-count_div2's input buffer and the vbn loop at 0.25·VDD, with the same deck and wrapper (schematic,
-mismatch = 0, 2 ps step). They read +7.8%, +8.3% and +9.0% at band 31 and 0.30·VDD, band 15 and
-0.30·VDD and band 31 and 0.70·VDD at ff_hot, +9.6%, +10.3% and +10.7% at the same points at
-ff_hot_low, and at ss_passives_low +12.1% at band 31 and 0.30·VDD, +13.1% at band 15 and 0.30·VDD and
-beyond +11.7% at band 31 and 0.70·VDD.
+The upper edges at ff_hot, ff_hot_low and ss_passives_low were run again on commit 4145541, which
+carries count_div2's rvt clock device and the vbn loop at 0.25·VDD, with the same deck and wrapper
+(schematic, mismatch = 0, 2 ps step). They read +7.8%, +8.3% and +9.0% at band 31 and 0.30·VDD,
+band 15 and 0.30·VDD and band 31 and 0.70·VDD at ff_hot, +9.6%, +10.3% and +10.7% at the same points
+at ff_hot_low, and at ss_passives_low +12.1% at band 31 and 0.30·VDD, +12.9% at band 15 and
+0.30·VDD and beyond +11.7% at band 31 and 0.70·VDD.
 
 The other bands and the top of the control range were run afterwards on the same circuits, which
 are those of this revision, with the same deck and headers, one edge and one ngspice process at a
@@ -242,23 +239,22 @@ gave +10.8% at band 31 and 0.30·VDD (doc/failures/ilfd-lock-upper-crossings.md)
 
 CPU seconds of ngspice for each deck at each crossing, summed over its runs. The first sweep took
 1,365 s with the tt pump table and the second 1,123 s, with the machine at a load of 8 to 13 on its
-8 cores from a sign-off run beside them. The count_div2 sweep on commit 2f1be9b took 1,038 s and
-the bias sweep on commit 8a98f4d 116 s and its oscillator and ILFD sweep 913 s, two runs at a time
-at a load of about 8, and their figures stand in the table's count_div2.sp, count_tap.sp,
-bias_settling.sp, ilfd_tracking.sp and vco_band.sp rows. The fastest-oscillator runs of the later sweeps (2 to 3 s a crossing) are left
-out.
+8 cores from a sign-off run beside them. The sweep on commit 4145541 took 2,205 s with its tt pump
+table, two runs at a time at a load of about 8 to 12, and its figures stand in the table's
+bias_settling.sp, count_div2.sp, count_tap.sp, ilfd_tracking.sp, pump_code.sp and vco_band.sp rows.
+The second sweep's fastest-oscillator runs (2 to 3 s a crossing) are left out.
 
 | Deck | ss_cold | ff_hot_low | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| bias_settling.sp | 26 | 25 | 21 | 21 | 23 |
-| count_div2.sp | 60 | 59 | 61 | 61 | 60 |
-| count_tap.sp | 169 | 126 | 130 | 147 | 151 |
+| bias_settling.sp | 24 | 18 | 19 | 20 | 26 |
+| count_div2.sp | 53 | 53 | 61 | 53 | 65 |
+| count_tap.sp | 190 | 153 | 169 | 184 | 190 |
 | divider.sp | 169 | 174 | 177 | 171 | 185 |
-| ilfd_tracking.sp | 133 | 143 | 162 | 132 | 137 |
+| ilfd_tracking.sp | 134 | 105 | 128 | 133 | 138 |
 | outbuf.sp | 0 | 0 | 0 | 0 | 0 |
 | pfd.sp | 128 | 118 | 117 | 119 | 122 |
-| pump_code.sp | 13 | 7 | 8 | 7 | 20 |
-| vco_band.sp | 49 | 38 | 37 | 45 | 38 |
+| pump_code.sp | 31 | 15 | 18 | 10 | 28 |
+| vco_band.sp | 44 | 26 | 26 | 37 | 34 |
 
 The ILFD tracking and bias settling decks take about half the CPU of the earlier sweep, because
 their runs were shortened (commit e2cc686).

@@ -30,7 +30,7 @@ on each node, band 0 the fastest. Each starving position holds a main part biase
 and a light control part on vctrl, so the starving devices set the delay and the bands set the range.
 Each ILFD stage is injected through a tail device from the oscillator tap whose phase at f_osc is
 twice the stage's own phase at f_osc/2. count_div2 is a TSPC
-divide-by-two clocked from an oscillator tap through two inverters, so the logic counts the oscillator itself and sees an ILFD that
+divide-by-two on an oscillator tap, so the logic counts the oscillator itself and sees an ILFD that
 stops dividing. The feedback divider is three TSPC 2/3 cells. The pump has a 4-bit trim in steps of
 about 17%. The filter is R1 with C1, C2 and an extra pole R3, C3, and during calibration a switch
 shorts R1 and the bias block's ladder taps force vctrl. The design notes are doc/rings.md,
@@ -328,23 +328,23 @@ inputs of count_div2 and outbuf. The budget is the architecture's table of power
 which gives the detector and the pump one share together.
 
 The figures come from `python3 scripts/power_blocks.py tt ss ff`, the command behind `make power-blocks`,
-on commit 8a98f4d (schematic, mismatch = 0).
+on commit 4145541 (schematic, mismatch = 0).
 
 | Block | Budget (mW) | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|---|
 | vco | 2.0 | 1.030 | 0.776 | 1.426 |
 | ilfd | 0.7 | 0.446 | 0.340 | 0.616 |
-| count_div2 | 0.2 | 0.006 | 0.005 | 0.007 |
+| count_div2 | 0.2 | 0.003 | 0.003 | 0.004 |
 | divider | 0.4 | 0.007 | 0.006 | 0.008 |
 | pfd | | 0.003 | 0.003 | 0.004 |
 | pump | | 0.144 | 0.097 | 0.163 |
-| pfd and pump | 0.2 | 0.148 | 0.100 | 0.167 |
+| pfd and pump | 0.2 | 0.148 | 0.100 | 0.166 |
 | bias | 0.15 | **0.497** | 0.390 | 0.649 |
 | outbuf with its 20 fF | 0.5 | 0.078 | 0.069 | 0.089 |
-| sum | 4.15 | 2.211 | 1.687 | 2.962 |
+| sum | 4.15 | 2.208 | 1.684 | 2.959 |
 | band, pump code | | 6, 7 | 2, 8 | 11, 6 |
-| vctrl (V) | | 0.3776 | 0.3538 | 0.3534 |
-| CPU of the ngspice runs (s) | | 326 | 310 | 339 |
+| vctrl (V) | | 0.3771 | 0.3532 | 0.3530 |
+| CPU of the ngspice runs (s) | | 280 | 275 | 293 |
 
 The bias block takes 0.497 mW against its share of 0.15 mW, because its vbn and vbp loops force
 266 µA and 220 µA straight into the rings' bias diodes (doc/failures/power-bias-budget.md). Every
@@ -354,14 +354,14 @@ other block is within its share, and the sum is within the table's 4.15 mW.
 
 The same runs give clk_out into 20 fF over the 8 measured reference cycles (192 output cycles). The
 duty cycle is taken at VDD/2 over whole periods. The swing is the highest less the lowest level of
-clk_out, and it exceeds VDD by 13 to 22 mV.
+clk_out, and it exceeds VDD by 13 to 23 mV.
 
 | clk_out into 20 fF | tt | ss | ff |
 |---|---|---|---|
-| frequency (GHz) | 6.0013 | 6.0019 | 6.0017 |
-| duty cycle at VDD/2 (%) | 49.4 | 49.3 | 48.6 |
-| swing (mV) | 718 | 678 | 757 |
-| swing (% of VDD) | 102.6 | 102.0 | 103.0 |
+| frequency (GHz) | 6.0026 | 6.0029 | 6.0031 |
+| duty cycle at VDD/2 (%) | 49.3 | 49.3 | 48.5 |
+| swing (mV) | 718 | 678 | 758 |
+| swing (% of VDD) | 102.6 | 102.0 | 103.1 |
 
 At the crossings of the ranges, outbuf alone driven at 6 GHz through 1 kΩ gives a duty cycle of
 48.3% to 48.8% and a swing of 102.2% to 103.3% of VDD into 20 fF (doc/crossings.md).
@@ -403,10 +403,10 @@ locked corners leave out: ss_cold (ss, −40 °C, 0.665 V), ff_hot_low (ff, 110 
 is within its budget (scripts/crossings.py, schematic, mismatch = 0, doc/crossings.md). The worst
 points are band 31 at 0.50·VDD at 3.38 GHz against the 3.9 GHz range budget (ff_hot and ff_hot_low),
 the pump's worst code 2.17% below its tt table entry against ±3% (ss_passives_low) and the ILFD's
-free-running tracking at +1.65% against ±3% (ss_cold). count_div2, clocked by the oscillator's own
+free-running tracking at +1.63% against ±3% (ss_cold). count_div2, clocked by the oscillator's own
 tap at five bands from 16 to 31 and both ends of the control range, runs fcnt at f_osc/2 within 0.005% at
-every crossing (sweep on commit 2f1be9b). The bias block's three loops hold the drops across their
-sense resistors within 0.36% of their ladder taps at every crossing (sweep on commit 8a98f4d).
+every crossing. The bias block's three loops hold the drops across their sense resistors within
+0.36% of their ladder taps at every crossing (sweep on commit 4145541).
 
 The sweep does not run the ILFD's locking range. Run separately at bands 0, 15 and 31 and both control
 range ends, every edge holds 11% at ss_cold, ss_passives_low and ff_passives_high (least +11.9%), but
@@ -470,7 +470,7 @@ signoff/pending with its figure and reason.
 | model against transistors within 10% | 11.14 and 11.21% at ss at N = 20 and 16 | make loop, schematic and model (doc/loop.md) |
 | VCO gain near v_mid 1.5 to 3.5 GHz/V | 4.0 GHz/V at band 0 and 1.4 GHz/V at band 31 averaged over the control range at tt | blocks bench, schematic (doc/rings.md) |
 | band 31 at 0.50·VDD at most 3.9 GHz | 3.903 GHz at ff in the ILFD tracking run, and 3.880 GHz in the band sweep | blocks bench, schematic (doc/rings.md) |
-| bias block 0.15 mW at 6 GHz, tt | 0.497 mW | make power-blocks on commit 8a98f4d, schematic |
+| bias block 0.15 mW at 6 GHz, tt | 0.497 mW | make power-blocks on commit 4145541, schematic |
 | free-running oscillator −85 dBc/Hz at 1 MHz from 6.0 GHz | −78.0, −78.2 and −76.8 dBc/Hz at tt, ss and ff | blocks bench noise budget, estimate (doc/noise.md) |
 | doubled wire load rerun whole on this revision | 0.35 ps of static phase error at ss at 0.30 fF, reset pulse 42.9 to 95.3 ps at both loads, the rest not rerun on this detector | loop bench at ss and pulse deck, schematic (doc/failures/pfd-steering-order.md) |
 

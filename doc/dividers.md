@@ -4,7 +4,7 @@ This note covers the three digital-style high-speed blocks: count_div2, which di
 
 ## count_div2
 
-count_div2 is a true single-phase clock (TSPC) flip-flop whose inverted output is fed back to its data input, followed by one output inverter. It is clocked from the VCO tap through two inverters, so the counter sees the oscillator and not the ILFD. The tap swings short of both rails with slow edges (0.053 V to 0.678 V with a 72 ps rise at ff, 0.735 V, 110 °C, band 31 and 0.30·VDD), and the inverters give the flip-flop's clock devices full rails and short edges. The first inverter has 2 p and 2 n fins, the same input as outbuf, so every tap that drives a block carries four fins of gate.
+count_div2 is a true single-phase clock (TSPC) flip-flop whose inverted output is fed back to its data input, followed by one output inverter. It is clocked directly by the VCO tap, so the counter sees the oscillator and not the ILFD. The four clock devices have one fin each, so the tap carries four fins of gate, the load of two minimum inverters and the same as the outbuf input. The tap swings short of both rails with slow edges (0.053 V to 0.678 V with a 72 ps rise at ff, 0.735 V, 110 °C, band 31 and 0.30·VDD), so the clock device below the held node state is rvt.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -14,14 +14,12 @@ count_div2 is a true single-phase clock (TSPC) flip-flop whose inverted output i
 
 | Device | Fins | Reason |
 |---|---|---|
-| buffer_p, buffer_n | 2, 2 | tap load as the outbuf input |
-| clock_p, clock_n | 1, 1 | drives the four clock gates |
-| latch_data_p, latch_clock_p, latch_data_n | 2, 1, 1 | input latch, transparent while clock is low |
-| precharge_p, evaluate_data_n, evaluate_clock_n | 1, 2, 1 | precharged stage, evaluates while clock is high |
-| state_p, state_clock_n, state_data_n | 2, 1, 2 | output latch on node state |
+| latch_data_p, latch_clock_p, latch_data_n | 2, 1, 1 | input latch, transparent while in is low |
+| precharge_p, evaluate_data_n, evaluate_clock_n | 1, 2, 1 | precharged stage, evaluates while in is high |
+| state_p, state_clock_n, state_data_n | 2, 1, 2 | output latch on node state, state_clock_n rvt |
 | out_p, out_n | 1, 1 | keeps the counter's load off the dynamic node |
 
-The node state is dynamic only while the clock is low, and the input latch node x only while it is high. A clock device whose gate sits 50 mV from its rail leaks a held node away within half a period at 110 °C with fast devices, which is why the tap does not clock the flip-flop directly. With full-rail clocks the bench divides at 2 GHz, where a node holds for 250 ps, at every corner and crossing, and the tap-clocked deck below divides at every band at both ends of the control range. A toggle flip-flop has no illegal state, so if the input stops and a held node leaks away, the divider at most loses or gains one count when the input returns and then divides again. The bench holds the input high for 50 ns and then low for 50 ns at 2 GHz and counts two output edges in the four input cycles after each pause.
+The node state is dynamic only while in is low, and the input latch node x only while in is high. While the tap is low, state_clock_n's gate sits about 50 mV above ground, and an lvt device there leaks a high state away within half a period at 110 °C with fast devices. The rvt device holds state at 0.654 V or above through every low phase at ff, 0.735 V, 110 °C, band 31 and 0.30·VDD. While the tap is high, latch_clock_p's leakage only pulls x further up, and a low x is held by latch_data_n. The bench divides at 2 GHz, where a node holds for 250 ps, at every corner and crossing, and the tap-clocked deck below divides at every band at both ends of the control range. A toggle flip-flop has no illegal state, so if the input stops and a held node leaks away, the divider at most loses or gains one count when the input returns and then divides again. The bench holds the input high for 50 ns and then low for 50 ns at 2 GHz and counts two output edges in the four input cycles after each pause.
 
 ## divider
 
@@ -84,7 +82,7 @@ outbuf is three inverters with fins of 2/2, 8/6 and 30/24 (p/n), from a VCO tap 
 
 Every bench drives its input from a PULSE source behind 1 kΩ, with 30 ps edges for count_div2 and outbuf and 40 ps for the divider. count_div2 drives a one-fin inverter and 0.3 fF, and the divider drives two one-fin inverters and 0.5 fF of wire. A trial frequency passes when the output crosses both 20% and 80% of vdd rising exactly the expected number of times in a fixed window (10 for count_div2 over 20 input cycles, 3 for the divider over 3·M input cycles). For the divider the first rising edge from the starting state must also fall in the M-th input cycle. The highest working frequency is the highest list entry below which every entry passed, so a value equal to the top of the list is a lower bound.
 
-The count_div2 figures come from `python3 scripts/run_deck.py benches/count_div2.sp CORNER` on commit 2f1be9b, and the other blocks' figures from runs on circuits that have not changed since (schematic, mismatch = 0).
+The count_div2 figures come from `python3 scripts/run_deck.py benches/count_div2.sp CORNER` on commit 4145541, and the other blocks' figures from runs on circuits that have not changed since (schematic, mismatch = 0).
 
 | Figure | tt | ss | ff | Required | Deck |
 |---|---|---|---|---|---|
@@ -96,7 +94,7 @@ The count_div2 figures come from `python3 scripts/run_deck.py benches/count_div2
 
 | Power at 6 GHz output, tt | Measured | Budget |
 |---|---|---|
-| count_div2 at 6 GHz input | 5.3 µW | 0.2 mW |
+| count_div2 at 6 GHz input | 2.9 µW | 0.2 mW |
 | divider at 3 GHz input, ratio 4 | 6.4 µW | 0.4 mW |
 | outbuf at 6 GHz into 20 fF | 77 µW | 0.5 mW |
 
@@ -108,11 +106,11 @@ benches/count_tap.sp clocks count_div2 from tap1 of the oscillator with every ta
 
 | Block | Device instances | Aim |
 |---|---|---|
-| count_div2 | 15 | 12 |
+| count_div2 | 11 | 12 |
 | divider (input inverter and 3 × 26 in divider_cell) | 80 | 60 |
 | outbuf | 6 | 8 |
 
-count_div2 is 3 instances above its aim for its input buffer, and the divider 20 above its own. A TSPC flip-flop inverts, and every cell needs both the modulus signal and a flip-flop that samples it, so each cell holds two flip-flops and one inverter. The modin pull-up adds one device a cell and the program gating four.
+The divider is 20 instances above its aim. A TSPC flip-flop inverts, and every cell needs both the modulus signal and a flip-flop that samples it, so each cell holds two flip-flops and one inverter. The modin pull-up adds one device a cell and the program gating four.
 
 ## Simulation notes
 
